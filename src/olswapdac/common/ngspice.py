@@ -1,0 +1,112 @@
+"""Batch ngspice: write a deck into a run folder with the kit's OSDI models, run it, read wrdata output.
+
+Samples and corners run as separate processes (one ngspice thread each): the toolchain notes saw
+thread oversubscription slow a run a hundredfold.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .pdk import PAIRED, ToolError, check_corner, models_dir, osdi_dir, require_tool
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def spiceinit_text(extra_osdi: tuple[str, ...] = ()) -> str:
+    lines = ["* written by olswapdac: absolute paths, so PDK in the environment does not matter"]
+    lines += [f"osdi '{osdi_dir() / m}'" for m in OSDI_MODELS]
+    lines += [f"osdi '{p}'" for p in extra_osdi]
+    return "\n".join(lines) + "\n"
+
+
+def lib_lines(corner: str = "mos_tt", mismatch: bool = False, res: str | None = None,
+              cap: str | None = None) -> str:
+    """The .lib lines of a deck for one process condition; mismatch adds the local *_mismatch sections."""
+    check_corner(corner)
+    r, c = PAIRED[corner]
+    r, c = res or r, cap or c
+    sfx = "_mismatch" if mismatch else ""
+    m = models_dir()
+    return "\n".join([
+        f".lib '{m / 'cornerMOShv.lib'}' {corner}{sfx}",
+        f".lib '{m / 'cornerRES.lib'}' {r}{sfx}",
+        f".lib '{m / 'cornerCAP.lib'}' {c}{sfx}",
+    ]) + "\n"
+
+
+@dataclass
+class RunResult:
+    rundir: Path
+    log: str
+    returncode: int
+
+
+def run_deck(deck: str, rundir: Path, name: str = "deck", timeout: float = 1800,
+             extra_osdi: tuple[str, ...] = ()) -> RunResult:
+    """Run one deck in batch mode in rundir. Raises on a simulator error, with the log's tail."""
+    require_tool("ngspice")
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(spiceinit_text(extra_osdi))
+    cir = rundir / f"{name}.cir"
+    cir.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, capture_output=True, text=True,
+                       timeout=timeout, env=env)
+    log = p.stdout + p.stderr
+    (rundir / f"{name}.log").write_text(log)
+    bad = [ln for ln in log.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation interrupted" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if p.returncode != 0 or bad:
+        tail = "\n".join(log.splitlines()[-25:])
+        raise ToolError(f"ngspice failed in {rundir} (rc={p.returncode}):\n{tail}")
+    return RunResult(rundir, log, p.returncode)
+
+
+def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+    """Read an ngspice `wrdata` file (pairs of x,y columns, one per vector) into a dict of arrays.
+
+    names: the vector names in the order they were written; the first x column is returned as 'x'.
+    """
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise ValueError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    out = {"x": data[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = data[:, 2 * i + 1]
+    return out
+
+
+def parallel_map(fn, items, workers: int | None = None, progress: str | None = None):
+    """Run fn over items in separate processes; results in input order; a one-line progress display."""
+    items = list(items)
+    workers = workers or int(os.environ.get("OLSWAPDAC_JOBS", min(os.cpu_count() or 2, 8)))
+    results = [None] * len(items)
+    if workers <= 1 or len(items) <= 1:
+        for i, it in enumerate(items):
+            results[i] = fn(it)
+            _progress(progress, i + 1, len(items))
+        return results
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(fn, it): i for i, it in enumerate(items)}
+        done = 0
+        from concurrent.futures import as_completed
+        for f in as_completed(futs):
+            results[futs[f]] = f.result()
+            done += 1
+            _progress(progress, done, len(items))
+    return results
+
+
+def _progress(label, done, total):
+    if label:
+        import sys
+        end = "\n" if done == total else "\r"
+        sys.stderr.write(f"{label}: {done}/{total}{end}")
+        sys.stderr.flush()
