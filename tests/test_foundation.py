@@ -1,0 +1,96 @@
+"""The foundation: every brief row is in the datasheets, the CLI refuses bad input cleanly."""
+import subprocess
+import sys
+
+import pytest
+
+from olswapdac import cli
+from olswapdac.common import spec
+
+# Every row of the brief's specification table (brief.md), mapped to the datasheet row that carries it.
+BRIEF_ROWS = {
+    ("stage", "full_scale"): "1 mA",
+    ("stage", "clock"): "1 MHz",
+    ("stage", "ratio_error_rotated"): "3e-5",
+    ("stage", "ratio_error_static"): "reported",
+    ("stage", "ripple_msb"): "61 nA",
+    ("stage", "inl"): "1 LSB",
+    ("stage", "area"): "0.4 mm2",
+    ("amp", "swing_low"): "0.15 V",
+    ("amp", "swing_high"): "3.15 V",
+    ("amp", "gbw"): "30 MHz",
+    ("amp", "phase_margin"): "60",
+    ("amp", "settling"): "1 us",
+    ("amp", "thd"): "-80 dB",
+    ("amp", "noise"): "20 nV",
+    ("amp", "psrr"): "60 dB",
+    ("amp", "iq"): "1.5 mA",
+    ("amp", "area"): "0.05 mm2",
+}
+
+
+@pytest.mark.parametrize("key,brief", BRIEF_ROWS.items(), ids=[f"{b}.{r}" for b, r in BRIEF_ROWS])
+def test_every_brief_row_present_with_its_figure(key, brief):
+    r = spec.row(*key)
+    assert brief in r["brief"]
+    assert r.get("bench"), "each row names the bench that measures it"
+    if not r.get("report_only") and r.get("typ") is None:
+        assert r.get("min") is not None or r.get("max") is not None
+    if r.get("revised"):
+        assert len(r["revised"]) > 80, "a revised limit carries its engineering reason"
+
+
+def test_conditions_cover_typical_and_two_extremes():
+    for b in spec.BLOCKS:
+        c = spec.load(b)["conditions"]
+        assert c["supply_V"] == [3.0, 3.3, 3.6] and c["temp_C"] == [-40, 27, 85]
+        assert len(c["extremes"]) >= 2
+
+
+def test_spec_table_prints_limit_beside_brief(capsys):
+    assert cli.main(["spec"]) == 0
+    out = capsys.readouterr().out
+    for (b, rid), brief in BRIEF_ROWS.items():
+        line = next(ln for ln in out.splitlines() if ln.startswith(rid) and brief in ln)
+        assert spec.limit_text(spec.row(b, rid)) in line
+
+
+def test_check_passes_and_fails_on_limits():
+    assert spec.check("stage", "ratio_error_rotated", 2.9e-5).passed
+    assert not spec.check("stage", "ratio_error_rotated", -3.1e-5).passed  # |x| counts
+    assert not spec.check("amp", "gbw", 29e6).passed
+    assert spec.check("amp", "gbw", 31e6).passed
+    assert not spec.check("amp", "gbw", float("nan")).passed
+    assert spec.check("stage", "ratio_error_static", 1e-3).passed is None
+
+
+def _run(*argv, env=None):
+    return subprocess.run([sys.executable, "-m", "olswapdac.cli", *argv], capture_output=True, text=True, env=env)
+
+
+def test_unknown_corner_is_refused(tmp_path):
+    p = _run("sim", "stage", "--corner", "mos_xx")
+    assert p.returncode == 2 and "invalid choice" in p.stderr and p.stdout == ""
+
+
+def test_negative_mc_is_refused():
+    p = _run("sim", "stage", "--mc", "-3")
+    assert p.returncode == 2 and "must be 0 or more" in p.stderr
+
+
+def test_missing_pdk_is_named(tmp_path, monkeypatch):
+    import os
+    env = dict(os.environ, PDK_ROOT=str(tmp_path), OLSWAPDAC_BUILD=str(tmp_path / "build"))
+    p = _run("sim", "stage", "--mc", "0", env=env)
+    # either the stage is not built yet (exit 4) or it names the missing kit (exit 3); never a result
+    assert p.returncode in (3, 4), p.stderr
+    if p.returncode == 3:
+        assert "ihp-sg13g2" in p.stderr or "PDK_ROOT" in p.stderr
+        assert not any((tmp_path / "build").rglob("*.json")), "no partial results"
+
+
+def test_unset_pdk_root_names_it(monkeypatch):
+    from olswapdac.common import pdk
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pdk.ToolError, match="PDK_ROOT"):
+        pdk.pdk_root()

@@ -1,0 +1,59 @@
+# olswapdac
+
+```
+make signoff     # the main job: sets up .venv, checks tools and kit, signs off everything that exists
+make test        # the test suite that CI runs (.ci/run): short benches, spec checks, planted faults
+```
+
+Both commands do all set-up on a fresh machine of this kind: they create `.venv` with Python 3.11 and
+install the package with numpy, scipy, jinja2, pyyaml, matplotlib and pytest from PyPI. The EDA tools
+(ngspice 45, Magic 8.3, Netgen, KLayout 0.30 with `$PYTHON_EXE`, OpenVAF) and the IHP SG13G2 kit at
+`$PDK_ROOT/ihp-sg13g2` must be on the machine; `make tools` checks them and names what is missing.
+`make help` lists every target.
+
+## What it is
+
+The heart of the classic 14-bit dynamic-element-matching DAC (van de Plassche and Goedhart, 1979;
+`../shared/reference/`) on SG13G2 3.3 V devices: a CMOS current divider whose four nearly equal element
+currents are interchanged by a 4-phase ring counter, with per-bit on-chip RC ripple filters, and the
+rail-to-rail class-AB I-to-V amplifier that the original left off-chip. Two views of one system are kept
+in agreement: the transistor level (ngspice transients over whole rotation periods, corners, Monte Carlo,
+extracted layout) and an event-level numpy model fed with the element currents and phase timings measured
+on each Monte Carlo sample. A rotated divider's residual error is the product of timing asymmetry and
+element mismatch; a static-Gaussian model and a DC sweep both miss it.
+
+## Commands
+
+```
+olswapdac spec                                          # the datasheets: limit in force beside the brief's figure
+olswapdac hand                                          # regenerate docs/hand_analysis.md from the sizing code
+olswapdac sim stage --corner mos_ss --mc 40 --seed 7    # one 4-way rotated divider stage, transient over whole rotation periods
+olswapdac agree stage --view schematic|extracted        # numpy model fed with each sample's measured currents and timings
+olswapdac inl --stages 5 --passive 4 --dem off|on       # 14-bit INL/DNL in the behavioural loop
+olswapdac amp bench loopgain|settle|fft|psrr|noise|swing
+olswapdac layout stage|amp
+olswapdac signoff [--short]
+```
+
+A command whose block is not built yet says so in one line and exits with code 4; a failed spec check
+exits 1; bad input 2; a missing tool or kit 3.
+
+## Tree
+
+| path | what |
+|---|---|
+| `src/olswapdac/cli.py` | the one command-line entry |
+| `src/olswapdac/common/` | shared helpers: kit paths and tool checks, batch ngspice, Jinja2, datasheet checks, the measurement schema both views share |
+| `src/olswapdac/stage/` | the divider stage: spec.yaml, sizing.py, SPICE templates, benches |
+| `src/olswapdac/amp/` | the I-to-V amplifier: spec.yaml, sizing.py, SPICE template, Verilog-A model, benches |
+| `src/olswapdac/model/` | the behavioural view: event-level divider model, ripple filter, 14-bit INL/DNL, agreement |
+| `src/olswapdac/layout/` | Python that writes Magic Tcl; KLayout DRC/LVS of the kit; rule script; render |
+| `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
+| `docs/` | generated reports (hand analysis, agreement), small plots |
+
+Built output (GDS, waveforms, extraction, run logs) goes to `build/` and is never committed.
+
+## Packages
+
+Every package the brief names is served by PyPI and used as named (numpy, scipy, jinja2, pytest,
+matplotlib, plus pyyaml for the datasheets).
