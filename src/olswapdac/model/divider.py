@@ -1,0 +1,160 @@
+"""Event-level model of one rotated n-way current divider (the paper's Fig. 2 for n=2, Fig. 3/4 for n=4).
+
+Closed form per phase, never time-stepping. One rotation period is the sequence of segments
+    phase 0, transition 0, phase 1, transition 1, ..., phase n-1, transition n-1
+where element k feeds slot (k + p) mod n during phase p (common.measurement.slot_of). The period is the
+sum of the segment durations (|transition| for an overlap).
+
+In a transition after phase p:
+  * overlap (duration < 0): both switches conduct; element k's current splits half to its old slot
+    (at its phase-p value) and half to its new slot (at its phase-(p+1) value);
+  * non-overlap gap (duration > 0): gap_mode "lost" drops the element current (it goes nowhere useful),
+    gap_mode "hold" stores it on the element's drain and dumps it into the new slot as the next
+    phase starts (an impulse);
+  * a measured transition charge Q[p][s] (from the transistor bench) replaces both rules: it is spread
+    evenly over the transition, or is an impulse if the transition has zero length.
+
+Every array may carry leading batch dimensions (Monte Carlo samples), so a whole population of stages is
+computed at once: I (..., n, n) element currents [element k, phase p]; T (..., n) phase durations;
+tr (..., n) transition durations; Q (..., n, n) transition charges [phase p, slot s] or None.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..common.measurement import OUTPUTS, StageMeasurement
+
+# the 2-way divider of the paper's Fig. 2: two slots, one output each
+OUTPUTS_2WAY = {"a": (0,), "b": (1,)}
+
+
+def slot_map(n: int) -> np.ndarray:
+    """M[k, p, s] = 1 when element k feeds slot s in phase p."""
+    k, p, s = np.ogrid[:n, :n, :n]
+    return ((k + p) % n == s).astype(float)
+
+
+@dataclass
+class Divider:
+    I: np.ndarray                 # (..., n, n) element current [k, p], A
+    T: np.ndarray                 # (..., n) phase durations, s
+    tr: np.ndarray | None = None  # (..., n) transition after phase p: >0 gap, <0 overlap, s
+    Q: np.ndarray | None = None   # (..., n, n) measured transition charge [p, s], C
+    gap_mode: str = "lost"
+    outputs: dict | None = None   # name -> slots; default the 4-way (2I, I, I) map
+    rotation: bool = True
+
+    def __post_init__(self):
+        self.I = np.asarray(self.I, float)
+        self.T = np.asarray(self.T, float)
+        self.n = self.I.shape[-1]
+        self.tr = np.zeros_like(self.T) if self.tr is None else np.asarray(self.tr, float)
+        if self.Q is not None:
+            self.Q = np.asarray(self.Q, float)
+        if self.outputs is None:
+            self.outputs = OUTPUTS if self.n == 4 else OUTPUTS_2WAY if self.n == 2 else {
+                f"s{s}": (s,) for s in range(self.n)}
+        if self.gap_mode not in ("lost", "hold"):
+            raise ValueError(f"gap_mode must be 'lost' or 'hold', not '{self.gap_mode}'")
+
+    # -- the model's one switch for the planted fault --------------------------------------------
+    def drop_timing(self) -> "Divider":
+        """The same divider with every phase (and every transition) treated as equal: the faulty model."""
+        T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
+        tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
+        return Divider(self.I, T, tr, None, self.gap_mode, self.outputs, self.rotation)
+
+    def static(self) -> "Divider":
+        """No rotation: phase 0 held for ever (the stuck ring counter)."""
+        I0 = np.repeat(self.I[..., :, :1], self.n, axis=-1)
+        return Divider(I0, self.T, np.zeros_like(self.tr), None, self.gap_mode, self.outputs, False)
+
+    # -- the waveform as segments ------------------------------------------------------------------
+    def segments(self):
+        """(d, u, q): durations (..., 2n), slot currents (..., 2n, n) and impulses at segment start (..., 2n, n)."""
+        n, I = self.n, self.I
+        M = slot_map(n)
+        if not self.rotation:  # element k stays on slot k
+            M = np.broadcast_to(M[:, :1, :], M.shape)
+        In = np.roll(I, -1, axis=-1)           # element current in phase p+1
+        Mn = np.roll(M, -1, axis=1)            # slot in phase p+1
+        steady = np.einsum("...kp,kps->...ps", I, M)
+        ntr = np.einsum("...kp,kps->...ps", In, Mn)
+        dtr = np.abs(self.tr)
+        u_tr = np.zeros_like(steady)
+        q_next = np.zeros_like(steady)         # impulse at the start of phase p+1 (indexed by p)
+        q_tr = np.zeros_like(steady)           # impulse at the start of transition p
+        if self.Q is not None:
+            spread = dtr > 0
+            safe = np.where(spread, dtr, 1.0)[..., None]
+            u_tr = np.where(spread[..., None], self.Q / safe, 0.0)
+            q_tr = np.where(spread[..., None], 0.0, self.Q)
+        else:
+            ov = (self.tr < 0)[..., None]
+            u_tr = np.where(ov, 0.5 * (steady + ntr), 0.0)
+            if self.gap_mode == "hold":
+                q_next = np.where(ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
+        shape = self.T.shape[:-1] + (2 * n,)
+        d = np.empty(shape)
+        d[..., 0::2], d[..., 1::2] = self.T, dtr
+        u = np.empty(shape + (n,))
+        u[..., 0::2, :], u[..., 1::2, :] = steady, u_tr
+        q = np.zeros(shape + (n,))
+        q[..., 1::2, :] = q_tr
+        q[..., 0::2, :] = np.roll(q_next, 1, axis=-2)  # the dump after transition p lands at phase p+1
+        return d, u, q
+
+    def to_outputs(self, x: np.ndarray) -> dict:
+        """Sum slot quantities (last axis) into the outputs."""
+        return {o: x[..., list(sl)].sum(-1) for o, sl in self.outputs.items()}
+
+    # -- averages over whole periods -----------------------------------------------------------------
+    def slot_average(self) -> np.ndarray:
+        d, u, q = self.segments()
+        charge = (d[..., None] * u).sum(-2) + q.sum(-2)
+        return charge / d.sum(-1)[..., None]
+
+    def average(self) -> dict:
+        return self.to_outputs(self.slot_average())
+
+    def ratio_errors(self) -> dict:
+        """Each output against its ideal share of the total of the outputs: I_o/(share*sum) - 1."""
+        avg = self.average()
+        total = sum(avg.values())
+        share = {o: len(sl) / self.n for o, sl in self.outputs.items()}
+        return {o: avg[o] / (share[o] * total) - 1.0 for o in avg}
+
+    def slot_errors(self) -> np.ndarray:
+        """Each slot against 1/n of the total: the quantity of the product form."""
+        a = self.slot_average()
+        return a / (a.sum(-1, keepdims=True) / self.n) - 1.0
+
+    # -- after the ripple filters --------------------------------------------------------------------
+    def filtered(self, tau) -> dict:
+        """{output: ripple.Steady} after each output's first-order filter (tau: scalar or {output: tau})."""
+        from .ripple import first_order_steady
+        d, u, q = self.segments()
+        uo, qo = self.to_outputs(u), self.to_outputs(q)
+        return {o: first_order_steady(d, uo[o], qo[o], tau[o] if isinstance(tau, dict) else tau)
+                for o in self.outputs}
+
+
+def from_measurement(m: StageMeasurement, gap_mode: str = "lost", use_charge: bool = True) -> Divider:
+    """The model fed with what the transistor bench measured on one sample (rotation as measured)."""
+    n = len(m.phase_durations)
+    tr = m.transition_durations or [0.0] * n
+    Q = m.transition_charge if (use_charge and m.transition_charge) else None
+    return Divider(np.array(m.element_currents), np.array(m.phase_durations), np.array(tr),
+                   None if Q is None else np.array(Q), gap_mode, OUTPUTS, bool(m.rotation))
+
+
+def filter_taus(filt: dict) -> dict | float:
+    """The filter of a measurement as the model takes it: first order only (the paper's Fig. 6 RC)."""
+    order = int(filt.get("order", 1))
+    if order != 1:
+        raise ValueError(f"the model has first-order ripple filters only; the bench reports order {order}")
+    if "tau" not in filt:
+        raise ValueError("the measurement's filter has no 'tau'")
+    return filt["tau"]

@@ -1,0 +1,113 @@
+"""The divider model against closed forms (inputs in tests/cases/model_closed_forms.json)."""
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from olswapdac.common.measurement import StageMeasurement
+from olswapdac.model.divider import Divider, from_measurement, filter_taus
+from olswapdac.model.ripple import first_order_steady
+
+CASES = json.loads((Path(__file__).parent / "cases" / "model_closed_forms.json").read_text())
+
+
+def _four(c, eps=None):
+    I = c["I"] * (1 + np.array(c["delta"]))
+    e = np.zeros(4) if eps is None else np.array(eps)
+    return Divider(np.repeat(I[:, None], 4, axis=1), 1e-6 * (1 + e))
+
+
+@pytest.mark.parametrize("c", CASES["two_way"])
+def test_two_way_paper_result(c):
+    # Fig. 2: I1,2 = I +- dI, intervals differ by dt: (I3 - I4)/I = dt/t * dI/I exactly
+    I, dI, t, dt = c["I"], c["dI_rel"] * c["I"], c["t"], c["dt_rel"] * c["t"]
+    el = np.array([[I + dI] * 2, [I - dI] * 2])
+    avg = Divider(el, [t + dt / 2, t - dt / 2]).average()
+    got = (avg["a"] - avg["b"]) / ((avg["a"] + avg["b"]) / 2)
+    assert got == pytest.approx(c["dt_rel"] * c["dI_rel"], rel=1e-9, abs=1e-16)
+    assert abs(got) > 0
+
+
+@pytest.mark.parametrize("c", CASES["four_way"])
+def test_four_way_product_form(c):
+    d, e = np.array(c["delta"]), np.array(c["eps"])
+    want = [0.25 * sum(e[p] * d[(s - p) % 4] for p in range(4)) for s in range(4)]
+    got = _four(c, e).slot_errors()
+    np.testing.assert_allclose(got, want, rtol=1e-9, atol=1e-15)
+    r = _four(c, e).ratio_errors()
+    assert r["o2"] == pytest.approx((want[0] + want[1]) / 2, rel=1e-9, abs=1e-15)
+    assert r["o1b"] == pytest.approx(want[3], rel=1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("c", CASES["mis_sized"])
+def test_mis_sized_element_alone_is_corrected(c):
+    r = _four(c).ratio_errors()
+    assert max(abs(v) for v in r.values()) < 1e-14
+    # ... but not once one phase is stretched (the brief's planted fault), nor by the no-timing model
+    stretched = _four(c, [0.3, -0.1, -0.1, -0.1])
+    assert max(abs(v) for v in stretched.ratio_errors().values()) > 1e-4
+    assert max(abs(v) for v in stretched.drop_timing().ratio_errors().values()) < 1e-14
+
+
+@pytest.mark.parametrize("c", CASES["four_way"])
+def test_no_rotation_gives_static_error(c):
+    d = np.array(c["delta"])
+    r = _four(c, c["eps"]).static().ratio_errors()
+    assert r["o2"] == pytest.approx((d[0] + d[1]) / 2, rel=1e-9, abs=1e-15)
+    assert r["o1a"] == pytest.approx(d[2], rel=1e-9, abs=1e-15)
+    assert r["o1b"] == pytest.approx(d[3], rel=1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("c", CASES["square_wave"])
+def test_square_wave_ripple_first_order(c):
+    A, P, tau = c["amplitude"], c["period"], c["tau"]
+    want = A * np.tanh(P / (4 * tau))  # analytic peak-to-peak of a 50 % square wave through one RC
+    st = first_order_steady([P / 2, P / 2], [A, 0.0], [0.0, 0.0], tau)
+    assert st.pp == pytest.approx(want, rel=1e-12)
+    assert st.mean == pytest.approx(A / 2, rel=1e-12)
+    # the same wave from a 2-way divider with one dead element
+    f = Divider([[A, A], [0.0, 0.0]], [P / 2, P / 2]).filtered(tau)
+    assert f["a"].pp == pytest.approx(want, rel=1e-12)
+
+
+def test_impulse_step_and_lost_gap():
+    tau, I, t, g = 1e-6, 1e-4, 1e-6, 1e-8
+    el = np.full((4, 4), I)
+    T = np.full(4, t)
+    # a gap loses I*g per element per transition when the current goes nowhere, keeps it when held
+    lost = Divider(el, T, np.full(4, g)).slot_average()
+    held = Divider(el, T, np.full(4, g), gap_mode="hold").slot_average()
+    period = 4 * (t + g)
+    np.testing.assert_allclose(lost, I * 4 * t / period, rtol=1e-12)
+    np.testing.assert_allclose(held, I, rtol=1e-12)
+    # overlap splits, so charge is conserved and equal elements stay equal
+    np.testing.assert_allclose(Divider(el, T, np.full(4, -g)).slot_average(), I, rtol=1e-12)
+    # one impulse q on a constant current steps the filter by q/tau
+    st = first_order_steady([t, t], [I, I], [1e-12, 0.0], tau)
+    assert st.pp == pytest.approx(1e-12 / tau, rel=1e-9)
+
+
+def test_gap_in_one_phase_only():
+    # a lost gap is dead time for every element alike: no ratio error; a held gap dumps each element's
+    # charge into its next slot, exactly as if the next phase were longer by the gap
+    d = np.array([0.01, -0.004, 0.002, -0.008])
+    el = np.repeat((1e-4 * (1 + d))[:, None], 4, axis=1)
+    g = np.array([5e-9, 0, 0, 0])
+    lost = Divider(el, np.full(4, 1e-6), g).slot_average()
+    np.testing.assert_allclose(lost / lost.sum(), 0.25, rtol=1e-13)
+    held = Divider(el, np.full(4, 1e-6), g, gap_mode="hold").slot_average()
+    longer = Divider(el, 1e-6 + np.roll(g, 1), np.zeros(4)).slot_average()
+    np.testing.assert_allclose(held, longer, rtol=1e-12)
+    assert np.ptp(held / held.sum()) > 1e-6
+
+
+def test_from_measurement_case():
+    m = StageMeasurement.load(Path(__file__).parent / "cases" / "model_stage_measurement.json")
+    div = from_measurement(m)
+    avg = div.average()
+    assert sum(avg.values()) == pytest.approx(sum(np.array(m.element_currents).mean(1)), rel=1e-2)
+    f = div.filtered(filter_taus(m.filter))
+    assert 0 < f["o1a"].pp < f["o1a"].values.mean()
+    with pytest.raises(ValueError):
+        filter_taus({"order": 2, "tau": 1e-6})
