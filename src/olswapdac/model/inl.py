@@ -1,0 +1,197 @@
+"""olswapdac inl: 14-bit INL/DNL of the Fig. 5 network over all 16384 codes, over Monte Carlo.
+
+INL and DNL are in LSB of the measured transfer: endpoint (line through codes 0 and 16383) and best fit
+(least squares over all codes). The figure held against the datasheet is the averaged (DC) endpoint INL,
+as a static linearity measurement sees it (the paper's Fig. 8); the INL at the worst instant of the
+rotation (the filtered ripple included) is printed beside it.
+"""
+from __future__ import annotations
+
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..common import spec
+from ..common.pdk import build_dir
+from . import network as net
+
+CODES = np.arange(2 ** net.N_BITS)
+CHUNK = 64  # samples per block: 16384 x 64 doubles = 8 MB per array
+
+
+def code_bits() -> np.ndarray:
+    """(16384, 14) bit matrix, MSB first."""
+    return ((CODES[:, None] >> np.arange(net.N_BITS - 1, -1, -1)) & 1).astype(float)
+
+
+@dataclass
+class Linearity:
+    inl_max: np.ndarray      # (M,) max |INL| endpoint, LSB
+    inl_bf_max: np.ndarray   # (M,) max |INL| best fit
+    dnl_max: np.ndarray      # (M,) max |DNL|
+    worst_code: np.ndarray   # (M,) code of the endpoint max |INL|
+    worst_dnl_code: np.ndarray
+
+
+def _one_block(out: np.ndarray):
+    """out (..., 16384) transfer -> endpoint INL, best-fit INL, DNL in LSB."""
+    n = out.shape[-1]
+    lsb = (out[..., -1:] - out[..., :1]) / (n - 1)
+    inl = (out - out[..., :1]) / lsb - CODES
+    dnl = np.diff(out, axis=-1) / lsb - 1
+    c = CODES - CODES.mean()
+    slope = (out * c).sum(-1, keepdims=True) / (c * c).sum()
+    fit = out.mean(-1, keepdims=True) + slope * c
+    inl_bf = (out - fit) / slope
+    return inl, inl_bf, dnl
+
+
+def linearity(W: np.ndarray, keep: int | None = None):
+    """W (M, 14) weights -> Linearity; with keep=i also the INL, best-fit INL and DNL curves of sample i."""
+    B = code_bits()
+    M = W.shape[0]
+    r = {k: np.empty(M) for k in ("inl", "bf", "dnl", "wc", "wd")}
+    curves = None
+    for s in range(0, M, CHUNK):
+        out = W[s:s + CHUNK] @ B.T
+        inl, bf, dnl = _one_block(out)
+        a = np.abs(inl)
+        r["wc"][s:s + CHUNK] = a.argmax(-1)
+        r["inl"][s:s + CHUNK] = a.max(-1)
+        r["bf"][s:s + CHUNK] = np.abs(bf).max(-1)
+        ad = np.abs(dnl)
+        r["dnl"][s:s + CHUNK] = ad.max(-1)
+        r["wd"][s:s + CHUNK] = ad.argmax(-1) + 1
+        if keep is not None and s <= keep < s + CHUNK:
+            curves = (inl[keep - s].copy(), bf[keep - s].copy(), dnl[keep - s].copy())
+    lin = Linearity(r["inl"], r["bf"], r["dnl"], r["wc"].astype(int), r["wd"].astype(int))
+    return lin, curves
+
+
+def inl_at_instants(W_inst: np.ndarray) -> np.ndarray:
+    """(M, K, 14) -> (M,) max |INL| endpoint over the K instants (ripple included)."""
+    M, K, _ = W_inst.shape
+    lin, _ = linearity(W_inst.reshape(M * K, -1))
+    return lin.inl_max.reshape(M, K).max(-1)
+
+
+def measured_draws(view: str, M: int, stages: int):
+    """Stage draws from the transistor bench's StageMeasurement files (stage 1), others by the area law."""
+    from ..common.measurement import StageMeasurement
+    from .divider import from_measurement
+    root = build_dir("stage", view)
+    files = sorted(root.glob("**/*.json"))
+    ms = [StageMeasurement.load(f) for f in files]
+    ms = [m for m in ms if m.rotation and m.fault == "none" and m.element_currents]
+    if not ms:
+        raise ValueError(f"no stage bench results for the {view} view under {root}: run olswapdac sim stage first")
+    notes = [f"stage 1 from {len(ms)} measured {view} sample(s) in {root}"
+             + (f", cycled over {M} Monte Carlo samples" if M > len(ms) else "")]
+    pick = [ms[i % len(ms)] for i in range(M)]
+    divs = [from_measurement(m) for m in pick]
+    total = np.array([d.I[:, 0].sum() for d in divs])   # stage input as measured
+    I = np.stack([d.I for d in divs]) / total[:, None, None]
+    T = np.stack([d.T for d in divs])
+    T = T / T.mean(-1, keepdims=True) * net.T_CLK
+    tr = np.stack([d.tr for d in divs]) / np.stack([d.T for d in divs]).mean(-1, keepdims=True) * net.T_CLK
+    Q = None
+    if all(d.Q is not None for d in divs):
+        Q = np.stack([d.Q for d in divs]) / total[:, None, None]
+    draws = [net.StageDraw(I, tr, Q, T)]
+    i_el = net.I_EL_MSB
+    dev = I * 4 - 1
+    for j in range(1, stages):
+        scale = np.sqrt(net.I_EL_MSB / (i_el / 4 ** j))
+        draws.append(net.StageDraw((1 + dev * scale) / 4, tr, None if Q is None else Q, T))
+    if stages > 1:
+        notes.append(f"stages 2..{stages} not simulated at transistor level: stage 1's element errors scaled by "
+                     "the area law (x2 per stage), its timing and transitions reused")
+    return draws, notes
+
+
+def plot(curves, lin_all: Linearity | None, title: str, path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    inl, bf, dnl = curves
+    nrow = 3 if lin_all is not None and len(lin_all.inl_max) > 1 else 2
+    fig, ax = plt.subplots(nrow, 1, figsize=(7, 2.3 * nrow), constrained_layout=True)
+    ax[0].plot(CODES, inl, ",", label="endpoint")
+    ax[0].plot(CODES, bf, ",", alpha=0.5, label="best fit")
+    ax[0].set_ylabel("INL (LSB)")
+    ax[0].legend(loc="upper right", fontsize=7, markerscale=20)
+    ax[0].set_title(title, fontsize=9)
+    ax[1].plot(CODES[1:], dnl, ",", color="C2")
+    ax[1].set_ylabel("DNL (LSB)")
+    ax[1].set_xlabel("code")
+    if nrow == 3:
+        ax[2].hist(lin_all.inl_max, bins=40, color="C3")
+        ax[2].axvline(1.0, color="k", ls="--", lw=0.8)
+        ax[2].set_xlabel("max |INL| endpoint (LSB) over Monte Carlo")
+        ax[2].set_ylabel("samples")
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timing=False):
+    M = max(mc, 1)
+    rng = np.random.default_rng(seed)
+    draws, notes = (None, []) if weights == "model" else measured_draws(weights, M, stages)
+    nw = net.build(rng, M, stages, passive, dem, draws, drop_timing)
+    nw.notes[:0] = notes
+    return nw
+
+
+def main(args) -> int:
+    dem = args.dem == "on"
+    nw = run(args.stages, args.passive, dem, args.mc, args.seed, args.weights)
+    M = nw.W.shape[0]
+    lin, _ = linearity(nw.W)
+    worst = int(lin.inl_max.argmax())
+    _, curves = linearity(nw.W[worst:worst + 1], keep=0)
+    inl_inst = inl_at_instants(nw.W_inst) if dem else lin.inl_max
+    tag = f"dem_{args.dem}"
+    print(f"olswapdac inl: {net.N_BITS} bits = MSB + {args.stages} stages x 2 + {args.passive - 1} passive "
+          f"({args.passive} elements, one terminates); DEM {args.dem}; weights {args.weights}; "
+          f"{'one mismatch draw' if args.mc == 0 else f'{M} Monte Carlo samples'}, seed {args.seed}")
+    print(f"  element sigma: {net.sigma_source()}; phase sigma {net.DEFAULT_SIGMA_PHASE:.2%}; "
+          f"filter tau {net.filter_tau() * 1e6:.3g} us")
+    for n in nw.notes:
+        print("  note:", n)
+    q = lambda x: f"{np.median(x):.4g} median, {np.percentile(x, 99):.4g} p99, {x.max():.4g} max"  # noqa: E731
+    print(f"  max |INL| endpoint  (LSB): {q(lin.inl_max)}")
+    print(f"  max |INL| best fit  (LSB): {q(lin.inl_bf_max)}")
+    print(f"  max |DNL|           (LSB): {q(lin.dnl_max)}")
+    print(f"  worst sample {worst}: INL {lin.inl_max[worst]:.4g} LSB at code {lin.worst_code[worst]}, "
+          f"DNL {lin.dnl_max[worst]:.4g} LSB at code {lin.worst_dnl_code[worst]}")
+    if dem:
+        print(f"  max |INL| at the worst instant of the rotation, ripple included (LSB): {q(inl_inst)}")
+        print(f"  stage ripple after the filter, worst output, MSB stage: {q(nw.ripple_pp[:, 0] * 1e9)} nA")
+    y_inl = float((lin.inl_max <= 1.0).mean())
+    y_dnl = float((lin.dnl_max <= 1.0).mean())
+    print(f"  yield |INL| <= 1 LSB: {y_inl:.1%}  (|DNL| <= 1 LSB: {y_dnl:.1%}; "
+          f"INL with ripple: {float((inl_inst <= 1.0).mean()):.1%})")
+    out = build_dir("inl") / f"inl_{tag}_{args.weights}.png"
+    plot(curves, lin, f"{net.N_BITS}-bit INL/DNL, DEM {args.dem}, {args.weights} weights, worst of {M} "
+         f"(seed {args.seed})", out)
+    print(f"  plot: {out}")
+    c = spec.check("stage", "inl", float(lin.inl_max.max()), f"DEM {args.dem}, worst of {M}, {args.weights}")
+    if not dem:
+        print("  DEM off: static INL, reported only (the datasheet row holds DEM on)")
+        print("  " + spec.Check(c.block, c.rid, c.value, None, c.condition).line())
+        return 0
+    print("  " + c.line())
+    if args.weights == "model":
+        print("  note: 'model' weights hold no transistor data; the datasheet row is met only with measured weights")
+    return 0 if c.passed else 1
+
+
+def copy_to_docs(src: Path, name: str) -> Path:
+    """One small plot for the docs (run by hand, not by every CLI call)."""
+    from ..common.pdk import repo_root
+    dst = repo_root() / "docs" / name
+    dst.parent.mkdir(exist_ok=True)
+    shutil.copyfile(src, dst)
+    return dst

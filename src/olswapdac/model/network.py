@@ -1,0 +1,163 @@
+"""The 14-bit binary-weighted current network of the paper's Fig. 5, as bit weights over Monte Carlo.
+
+How the bits add up to 14 (--stages 5 --passive 4):
+  * MSB: the reference current itself, I_ref = FS/2 = 0.5 mA (2^13 LSB; not filtered, as in the paper).
+  * Stage 1 takes 4I = I_ref through the "accurate current mirror" (reference + current amplifier). We model
+    that mirror as a 2-way rotated divider (Fig. 2) whose one half the amplifier servoes to I_ref and whose
+    other half feeds stage 1: our reading of Fig. 5, whose drawing is not in the text copy we hold.
+  * Each of the 5 switched stages divides its input 4I into 2I, I, I: 2I and one I are bits (2 bits per
+    stage: 2^12 and 2^11 LSB for stage 1, ... 2^4 and 2^3 LSB for stage 5); the other I (output o1b) is
+    the next stage's input. 5 stages give 10 bits.
+  * The last I (8 LSB) feeds a passive divider of 4 elements sized 4:2:1:1: the 4, 2 and 1 are the three
+    LSBs, the last 1 is the termination (dumped). '--passive B' means B elements, B-1 bits.
+  1 + 2*5 + (4 - 1) = 14. Other counts are refused: the converter is 14 bits.
+
+Mismatch ('model' weights): each element's sigma(I)/I comes from the stage sizing code when it offers
+`element_sigma(current_A)`, else from DEFAULT_SIGMA_EL at the MSB-stage element current scaled by the
+area law (sigma ~ 1/sqrt(area), area ~ current at a fixed current density). One ring counter clocks all
+stages, so all stages share one set of phase durations per sample (switch skew between stages ignored).
+A stage's input is taken as its average: the ripple it receives from the stage above times its own
+rotation is a product of two small terms (~1e-6 of the stage current, < 1/50 LSB) and is left out.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .divider import Divider
+
+N_BITS = 14
+FULL_SCALE = 1e-3             # A, the brief's full scale; the MSB is half of it
+T_CLK = 1e-6                  # s, one phase per clock (1 MHz interchange clock)
+I_EL_MSB = FULL_SCALE / 2 / 4  # A, one element of the MSB stage (4I = 0.5 mA)
+# sigma(I)/I of one MSB-stage element when the sizing code offers none: the issue's stated default (0.1 %)
+DEFAULT_SIGMA_EL = 1e-3
+# relative sigma of one phase duration of the ring counter: the paper's dt/t ~ 0.1 %
+DEFAULT_SIGMA_PHASE = 1e-3
+# first-order ripple filter time constant when the sizing code offers none (keeps the MSB ripple < 61 nA
+# for 0.1 % elements: a 1 us step of ~250 nA is cut ~tenfold)
+DEFAULT_TAU = 10e-6
+LSB = FULL_SCALE / 2 ** N_BITS
+
+
+def sizing_hook(name: str):
+    """A function or value of the stage sizing module if it exists and offers it, else None."""
+    try:
+        from ..stage import sizing  # noqa: PLC0415 - optional: built by the stage teammate
+    except ImportError:
+        return None
+    return getattr(sizing, name, None)
+
+
+def sigma_el(current: float) -> float:
+    f = sizing_hook("element_sigma")
+    if callable(f):
+        return float(f(current))
+    return DEFAULT_SIGMA_EL * np.sqrt(I_EL_MSB / current)
+
+
+def sigma_source() -> str:
+    f = sizing_hook("element_sigma")
+    return ("stage.sizing.element_sigma" if callable(f) else
+            f"default {DEFAULT_SIGMA_EL:.2%} at {I_EL_MSB * 1e6:.0f} uA, area law")
+
+
+def filter_tau() -> float:
+    v = sizing_hook("FILTER_TAU")
+    return float(v) if v is not None else DEFAULT_TAU
+
+
+def bit_count(stages: int, passive: int) -> int:
+    return 1 + 2 * stages + (passive - 1)
+
+
+def passive_sizes(passive: int) -> np.ndarray:
+    """4:2:1:1 for 4 elements (binary, with a unit termination)."""
+    return np.array([2.0 ** (passive - 2 - i) for i in range(passive - 1)] + [1.0])
+
+
+@dataclass
+class StageDraw:
+    """What one switched stage is made of in one Monte Carlo population."""
+    I: np.ndarray                  # (M, 4, 4) element currents for a 1 A input (scaled later)
+    tr: np.ndarray | None = None   # (M, 4)
+    Q: np.ndarray | None = None    # (M, 4, 4) per 1 A of input
+    T: np.ndarray | None = None    # (M, 4) own timing (measured), else the shared ring counter
+
+
+@dataclass
+class Network:
+    """Bit weights over a population: W (M, 14) averaged, W_inst (M, K, 14) at K instants of the period."""
+    W: np.ndarray
+    W_inst: np.ndarray
+    ripple_pp: np.ndarray          # (M, stages) worst output ripple after the filter, A
+    labels: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+
+def ideal_weights() -> np.ndarray:
+    return LSB * 2.0 ** np.arange(N_BITS - 1, -1, -1)
+
+
+def model_stage_draws(rng, M: int, stages: int) -> list[StageDraw]:
+    """Element errors drawn from sigma(I): static over phases (the mismatch of a sized device)."""
+    out = []
+    i_in = FULL_SCALE / 2
+    for _ in range(stages):
+        d = 1 + sigma_el(i_in / 4) * rng.standard_normal((M, 4))
+        d /= d.mean(-1, keepdims=True)          # the four share the stage input exactly
+        out.append(StageDraw(np.repeat(d[:, :, None] / 4, 4, axis=2)))
+        i_in /= 4
+    return out
+
+
+def build(rng, M: int, stages: int, passive: int, dem: bool, draws: list[StageDraw] | None = None,
+          drop_timing: bool = False) -> Network:
+    """Weights of the whole network for M samples; `draws` replaces the model's stage mismatch."""
+    if bit_count(stages, passive) != N_BITS:
+        raise ValueError(f"--stages {stages} --passive {passive} gives {bit_count(stages, passive)} bits: "
+                         f"the network is 1 (MSB) + 2 per stage + (passive - 1) = {N_BITS}")
+    notes = []
+    if draws is None:
+        draws = model_stage_draws(rng, M, stages)
+    T = T_CLK * (1 + DEFAULT_SIGMA_PHASE * rng.standard_normal((M, 4)))
+    tau = filter_tau()
+    i_ref = FULL_SCALE / 2
+    # reference mirror: 2-way divider at 2 x I_ref; half a servoed to I_ref, half b feeds stage 1
+    d2 = 1 + sigma_el(i_ref) * rng.standard_normal((M, 2))
+    d2 /= d2.mean(-1, keepdims=True)
+    mirror = Divider(np.repeat(d2[:, :, None], 2, axis=2), np.stack([T[:, :2].sum(-1), T[:, 2:].sum(-1)], -1))
+    if not dem:
+        mirror = mirror.static()
+    a = mirror.average()
+    i_in = i_ref * a["b"] / a["a"]            # (M,)
+    cols, inst, rip, labels = [np.full(M, i_ref)], [np.full((M, 4), i_ref)], [], ["MSB (I_ref)"]
+    for j, dr in enumerate(draws):
+        Ts = dr.T if dr.T is not None else T
+        div = Divider(dr.I * i_in[:, None, None], Ts, dr.tr,
+                      None if dr.Q is None else dr.Q * i_in[:, None, None])
+        if drop_timing:
+            div = div.drop_timing()
+        if not dem:
+            div = div.static()
+        avg = div.average()
+        f = div.filtered(tau) if dem else None
+        for o in ("o2", "o1a"):
+            cols.append(avg[o])
+            # phase starts, before any impulse: where a first-order output has its extremes
+            inst.append(f[o].values[:, 0::4] if dem else np.repeat(avg[o][:, None], 4, axis=1))
+            labels.append(f"stage {j + 1} {'2I' if o == 'o2' else 'I'}")
+        rip.append(np.maximum(f["o2"].pp, f["o1a"].pp) if dem else np.zeros(M))
+        i_in = avg["o1b"]
+    sizes = passive_sizes(passive)
+    base = sigma_el(i_in.mean() / sizes.sum())
+    dp = sizes * (1 + base / np.sqrt(sizes) * rng.standard_normal((M, passive)))
+    dp /= dp.sum(-1, keepdims=True)
+    for i in range(passive - 1):
+        cols.append(i_in * dp[:, i])
+        inst.append(np.repeat(cols[-1][:, None], 4, axis=1))
+        labels.append(f"passive {sizes[i]:g}")
+    if not dem:
+        notes.append("DEM off: every element keeps its static mismatch")
+    return Network(np.stack(cols, -1), np.stack(inst, -1), np.stack(rip, -1), labels, notes)
