@@ -157,7 +157,7 @@ def main(args) -> int:
           f"({args.passive} elements, one terminates); DEM {args.dem}; weights {args.weights}; "
           f"{'one mismatch draw' if args.mc == 0 else f'{M} Monte Carlo samples'}, seed {args.seed}")
     print(f"  element sigma: {net.sigma_source()}; phase sigma {net.DEFAULT_SIGMA_PHASE:.2%}; "
-          f"filter tau {net.filter_tau() * 1e6:.3g} us")
+          f"filter tau {net.filter_source()}")
     for n in nw.notes:
         print("  note:", n)
     q = lambda x: f"{np.median(x):.4g} median, {np.percentile(x, 99):.4g} p99, {x.max():.4g} max"  # noqa: E731

@@ -12,9 +12,9 @@ How the bits add up to 14 (--stages 5 --passive 4):
     LSBs, the last 1 is the termination (dumped). '--passive B' means B elements, B-1 bits.
   1 + 2*5 + (4 - 1) = 14. Other counts are refused: the converter is 14 bits.
 
-Mismatch ('model' weights): each element's sigma(I)/I comes from the stage sizing code when it offers
-`element_sigma(current_A)`, else from DEFAULT_SIGMA_EL at the MSB-stage element current scaled by the
-area law (sigma ~ 1/sqrt(area), area ~ current at a fixed current density). One ring counter clocks all
+Mismatch ('model' weights): sigma/I of an MSB-stage element comes from stage.sizing.element_sigma() when
+that module exists, else DEFAULT_SIGMA_EL; smaller elements scale by the area law (sigma ~ 1/sqrt(area),
+area ~ current at a fixed current density). The ripple filters' tau likewise from stage.sizing.tau_filter. One ring counter clocks all
 stages, so all stages share one set of phase durations per sample (switch skew between stages ignored).
 A stage's input is taken as its average: the ripple it receives from the stage above times its own
 rotation is a product of two small terms (~1e-6 of the stage current, < 1/50 LSB) and is left out.
@@ -51,21 +51,30 @@ def sizing_hook(name: str):
 
 
 def sigma_el(current: float) -> float:
-    f = sizing_hook("element_sigma")
-    if callable(f):
-        return float(f(current))
-    return DEFAULT_SIGMA_EL * np.sqrt(I_EL_MSB / current)
+    """sigma(I)/I of one element carrying `current`: the MSB-stage figure scaled by the area law."""
+    f = sizing_hook("element_sigma")   # stage.sizing: sigma of one MSB-stage element (typical corner)
+    s0 = float(f()) if callable(f) else DEFAULT_SIGMA_EL
+    return s0 * np.sqrt(I_EL_MSB / current)
 
 
 def sigma_source() -> str:
     f = sizing_hook("element_sigma")
-    return ("stage.sizing.element_sigma" if callable(f) else
-            f"default {DEFAULT_SIGMA_EL:.2%} at {I_EL_MSB * 1e6:.0f} uA, area law")
+    return (f"stage.sizing.element_sigma() = {sigma_el(I_EL_MSB):.3g}" if callable(f) else
+            f"default {DEFAULT_SIGMA_EL:.2%}") + f" at {I_EL_MSB * 1e6:.0f} uA, area law below"
 
 
-def filter_tau() -> float:
-    v = sizing_hook("FILTER_TAU")
-    return float(v) if v is not None else DEFAULT_TAU
+def filter_tau() -> dict:
+    """Ripple filter time constant per output: stage.sizing.tau_filter when it exists, else DEFAULT_TAU."""
+    f = sizing_hook("tau_filter")
+    if callable(f):
+        return {"o2": float(f("o2")), "o1a": float(f("o1")), "o1b": float(f("o1"))}
+    return {o: DEFAULT_TAU for o in ("o2", "o1a", "o1b")}
+
+
+def filter_source() -> str:
+    t = filter_tau()
+    src = "stage.sizing.tau_filter" if callable(sizing_hook("tau_filter")) else "default"
+    return f"{src}: " + ", ".join(f"{o} {v * 1e6:.3g} us" for o, v in t.items())
 
 
 def bit_count(stages: int, passive: int) -> int:

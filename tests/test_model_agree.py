@@ -1,0 +1,88 @@
+"""The agreement check's logic, fed measurements whose 'transistor' answers are closed forms (not the model)."""
+import argparse
+
+import numpy as np
+import pytest
+
+from olswapdac.common.measurement import StageMeasurement
+from olswapdac.model import agree
+
+I, t, tau = 1.25e-4, 1e-6, 5e-6
+
+
+def closed_form_sample(sample, x, eps, resolution=1e-8):
+    """Element 0 off by x (the others by -x/3); phase durations t(1+eps).
+
+    Ratio errors by the product form; o1a's ripple is a pulse of height 4xI/3 during phase 2 (element 0
+    sits in slot 2 then) through one RC: pp = A (1-e^-a/tau)(1-e^-(P-a)/tau)/(1-e^-P/tau)."""
+    d = np.array([x, -x / 3, -x / 3, -x / 3])
+    e = np.array(eps)
+    slot = [0.25 * sum(e[p] * d[(s - p) % 4] for p in range(4)) for s in range(4)]
+    T = t * (1 + e)
+    A, a, P = abs(4 * x * I / 3), T[2], T.sum()
+    pp = A * (1 - np.exp(-a / tau)) * (1 - np.exp(-(P - a) / tau)) / (1 - np.exp(-P / tau))
+    return StageMeasurement(
+        corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=sample, rotation=True,
+        phase_durations=T.tolist(), transition_durations=[0.0] * 4,
+        element_currents=np.repeat((I * (1 + d))[:, None], 4, 1).tolist(),
+        filter={"order": 1, "tau": tau},
+        ratio_error={"o2": (slot[0] + slot[1]) / 2, "o1a": slot[2], "o1b": slot[3]},
+        ripple_pp={"o1a": float(pp)}, resolution=resolution)
+
+
+SAMPLES = [closed_form_sample(0, 0.01, [0.02, -0.01, 0.0, -0.01]),
+           closed_form_sample(1, -0.02, [-0.005, 0.01, 0.005, -0.01])]
+
+
+def _args(**kw):
+    a = dict(corner="mos_tt", vdd=3.3, temp=27.0, mc=2, seed=7, jobs=0, view="schematic", drop_timing=False)
+    a.update(kw)
+    return argparse.Namespace(**a)
+
+
+def _fake(monkeypatch, samples):
+    def run_samples(corner, vdd, temp, mc, seed, view="schematic"):
+        return samples
+    monkeypatch.setattr(agree, "bench_runner", lambda: run_samples)
+
+
+def test_without_the_bench_says_so(monkeypatch, capsys):
+    monkeypatch.setattr(agree, "bench_runner", lambda: None)
+    assert agree.main(_args()) == agree.NOT_BUILT
+    assert "needs the stage bench" in capsys.readouterr().err
+
+
+def test_agrees_with_closed_forms(monkeypatch, capsys):
+    _fake(monkeypatch, SAMPLES)
+    assert agree.main(_args()) == 0
+    out = capsys.readouterr().out
+    assert "PASS" in out and "7 comparison(s) resolved" in out
+
+
+def test_drop_timing_fault_fails(monkeypatch, capsys):
+    _fake(monkeypatch, SAMPLES)
+    assert agree.main(_args(drop_timing=True)) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_unresolved_is_not_agreement(monkeypatch, capsys):
+    # equal phases: the true error is zero, so a coarse resolution leaves nothing to compare
+    _fake(monkeypatch, [closed_form_sample(0, 0.01, [0, 0, 0, 0], resolution=1e-7)])
+    rows = agree.compare(closed_form_sample(0, 0.01, [0, 0, 0, 0], resolution=1e-7))
+    assert all(r["rel"] is None for r in rows if r["q"] == "ratio_error")
+    assert agree.main(_args()) == 0  # the ripple is resolved and agrees
+    assert "3 unresolved" in capsys.readouterr().out
+
+
+def test_a_wrong_transistor_answer_fails(monkeypatch):
+    bad = closed_form_sample(0, 0.01, [0.02, -0.01, 0.0, -0.01])
+    bad.ratio_error = {k: 1.3 * v for k, v in bad.ratio_error.items()}
+    _fake(monkeypatch, [bad])
+    assert agree.main(_args()) == 1
+
+
+def test_extracted_view_needs_a_bench_that_takes_it(monkeypatch):
+    monkeypatch.setattr(agree, "bench_runner", lambda: (lambda corner, vdd, temp, mc, seed: SAMPLES))
+    assert agree.main(_args()) == 0
+    with pytest.raises(ValueError, match="no view"):
+        agree.main(_args(view="extracted"))
