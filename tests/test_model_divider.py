@@ -111,3 +111,17 @@ def test_from_measurement_case():
     assert 0 < f["o1a"].pp < f["o1a"].values.mean()
     with pytest.raises(ValueError):
         filter_taus({"order": 2, "tau": 1e-6})
+
+
+def test_overlap_is_half_a_phase_each_side():
+    # with constant element currents an overlap ov_p (inside phases p and p+1) splits each element half and
+    # half: the same averages as no overlap with T_p - ov_(p-1)/2 - ov_p/2, over the same period
+    d = np.array([0.01, -0.004, 0.002, -0.008])
+    el = np.repeat((1e-4 * (1 + d))[:, None], 4, axis=1)
+    T = 1e-6 * np.array([1.0, 1.001, 0.999, 1.0])
+    ov = np.array([3e-9, 1e-9, 0.0, 7e-9])
+    a = Divider(el, T, -ov).slot_average()
+    b = Divider(el, T - ov / 2 - np.roll(ov, 1) / 2).slot_average()
+    np.testing.assert_allclose(a, b, rtol=1e-12)
+    with pytest.raises(ValueError, match="overlap"):
+        Divider(el, T, np.full(4, -0.6e-6)).slot_average()

@@ -2,8 +2,10 @@
 
 Closed form per phase, never time-stepping. One rotation period is the sequence of segments
     phase 0, transition 0, phase 1, transition 1, ..., phase n-1, transition n-1
-where element k feeds slot (k + p) mod n during phase p (common.measurement.slot_of). The period is the
-sum of the segment durations (|transition| for an overlap).
+where element k feeds slot (k + p) mod n during phase p (common.measurement.slot_of). Timings follow the
+StageMeasurement convention: a phase duration T_p is its gate's time active (mid-supply crossings), so an
+overlap lies inside both neighbouring phases: phase p alone conducts for T_p - ov_(p-1) - ov_p, and the
+period is sum(T) + sum(tr) with tr signed (gap > 0, overlap < 0).
 
 In a transition after phase p:
   * overlap (duration < 0): both switches conduct; element k's current splits half to its old slot
@@ -61,10 +63,12 @@ class Divider:
 
     # -- the model's one switch for the planted fault --------------------------------------------
     def drop_timing(self) -> "Divider":
-        """The same divider with every phase (and every transition) treated as equal: the faulty model."""
+        """The same divider with every phase (and every transition) of equal length: the faulty model.
+
+        Currents and transition charges stay as they are; only the timing term goes."""
         T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
         tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
-        return Divider(self.I, T, tr, None, self.gap_mode, self.outputs, self.rotation)
+        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation)
 
     def static(self) -> "Divider":
         """No rotation: phase 0 held for ever (the stuck ring counter)."""
@@ -83,6 +87,10 @@ class Divider:
         steady = np.einsum("...kp,kps->...ps", I, M)
         ntr = np.einsum("...kp,kps->...ps", In, Mn)
         dtr = np.abs(self.tr)
+        ov = np.clip(-self.tr, 0, None)
+        alone = self.T - ov - np.roll(ov, 1, axis=-1)   # overlaps eat into both neighbouring phases
+        if np.any(alone < 0):
+            raise ValueError("an overlap is longer than the phase it lies in")
         u_tr = np.zeros_like(steady)
         q_next = np.zeros_like(steady)         # impulse at the start of phase p+1 (indexed by p)
         q_tr = np.zeros_like(steady)           # impulse at the start of transition p
@@ -92,13 +100,13 @@ class Divider:
             u_tr = np.where(spread[..., None], self.Q / safe, 0.0)
             q_tr = np.where(spread[..., None], 0.0, self.Q)
         else:
-            ov = (self.tr < 0)[..., None]
-            u_tr = np.where(ov, 0.5 * (steady + ntr), 0.0)
+            is_ov = (self.tr < 0)[..., None]
+            u_tr = np.where(is_ov, 0.5 * (steady + ntr), 0.0)
             if self.gap_mode == "hold":
-                q_next = np.where(ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
+                q_next = np.where(is_ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
         shape = self.T.shape[:-1] + (2 * n,)
         d = np.empty(shape)
-        d[..., 0::2], d[..., 1::2] = self.T, dtr
+        d[..., 0::2], d[..., 1::2] = alone, dtr
         u = np.empty(shape + (n,))
         u[..., 0::2, :], u[..., 1::2, :] = steady, u_tr
         q = np.zeros(shape + (n,))

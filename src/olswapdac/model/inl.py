@@ -100,10 +100,9 @@ def measured_draws(view: str, M: int, stages: int):
     if all(d.Q is not None for d in divs):
         Q = np.stack([d.Q for d in divs]) / total[:, None, None]
     draws = [net.StageDraw(I, tr, Q, T)]
-    i_el = net.I_EL_MSB
     dev = I * 4 - 1
     for j in range(1, stages):
-        scale = np.sqrt(net.I_EL_MSB / (i_el / 4 ** j))
+        scale = 2.0 ** j  # sqrt of the 4x smaller area per stage
         draws.append(net.StageDraw((1 + dev * scale) / 4, tr, None if Q is None else Q, T))
     if stages > 1:
         notes.append(f"stages 2..{stages} not simulated at transistor level: stage 1's element errors scaled by "
