@@ -74,9 +74,11 @@ def test_measured_weights(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("OLSWAPDAC_BUILD", str(tmp_path))
     with pytest.raises(ValueError, match="no stage bench results"):
         inl.main(_args(weights="schematic"))
-    d = tmp_path / "stage" / "schematic"
+    d = tmp_path / "stage" / "run0"
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / "model_stage_measurement.json", d / "s0.json")
+    shutil.copy(CASES / "model_stage_measurement.json", d / "measurement.json")
+    with pytest.raises(ValueError, match="extracted"):
+        inl.main(_args(weights="extracted"))
     inl.main(_args(weights="schematic", mc=3))
     out = capsys.readouterr().out
     assert "area law" in out and "cycled" in out

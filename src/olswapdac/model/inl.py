@@ -81,10 +81,12 @@ def measured_draws(view: str, M: int, stages: int):
     """Stage draws from the transistor bench's StageMeasurement files (stage 1), others by the area law."""
     from ..common.measurement import StageMeasurement
     from .divider import from_measurement
-    root = build_dir("stage", view)
-    files = sorted(root.glob("**/*.json"))
-    ms = [StageMeasurement.load(f) for f in files]
-    ms = [m for m in ms if m.rotation and m.fault == "none" and m.element_currents]
+    # the stage bench writes build/stage/<run>/measurement.json; a run tagged extra["view"] = "extracted"
+    # comes from the extracted netlist, any other from the schematic
+    root = build_dir("stage")
+    ms = [StageMeasurement.load(f) for f in sorted(root.glob("**/measurement.json"))]
+    ms = [m for m in ms if m.rotation and m.fault == "none" and m.element_currents
+          and m.extra.get("view", "schematic") == view]
     if not ms:
         raise ValueError(f"no stage bench results for the {view} view under {root}: run olswapdac sim stage first")
     notes = [f"stage 1 from {len(ms)} measured {view} sample(s) in {root}"
