@@ -1,0 +1,161 @@
+"""`olswapdac layout stage|amp [--fault ...]`: Magic layout, KLayout DRC (full deck), Magic DRC
+beside it, KLayout LVS against the CDL reference, the guard/dummy rule script, a PNG.
+
+Returns 0 when the KLayout DRC is clean, LVS matches and the rule script passes; 1 otherwise.
+Everything is written under build/layout/<cell>[_<fault>]/; the PNG of a fault-free run is
+copied to docs/layout_<block>.png.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..common.pdk import build_dir, repo_root
+from . import klayout as kdecks
+from . import quad
+from .render import render
+
+FAULTS = ("none", "open_rf", "short_outputs", "spacing", "no_guard", "no_dummy")
+
+
+@dataclass
+class BlockLayout:
+    """What a block builder returns: the Magic cell, its CDL reference, and rule-check targets."""
+    cell: object
+    cdl: str
+    quad_cell: str | None = None      # cell holding the mirror quad (rule script), or None
+    quad_active: int = 0
+    notes: list[str] = field(default_factory=list)
+
+
+def build_quad(fault: str) -> BlockLayout:
+    if fault == "open_rf":
+        raise ValueError("fault open_rf applies to the amplifier")
+    q = quad.build(fault=fault)
+    return BlockLayout(q.cell, quad.reference_cdl(q.cell.name, q.sizes), q.cell.name, q.n_active, q.notes)
+
+
+def build_stage(fault: str) -> BlockLayout:
+    b = build_quad(fault)
+    b.notes.append("stage layout so far = the mirror quad only (switch matrix, ring counter, "
+                   "ripple filters, bias not yet laid out)")
+    return b
+
+
+def build_amp(fault: str) -> BlockLayout:
+    from . import amp  # noqa: F401  (raises ModuleNotFoundError until built)
+    return amp.build(fault)
+
+
+BUILDERS = {"quad": build_quad, "stage": build_stage, "amp": build_amp}
+
+
+@dataclass
+class FlowResult:
+    block: str
+    fault: str
+    cell: str
+    run_dir: Path
+    magic_drc: int | None
+    drc_count: int
+    drc_rules: dict
+    lvs_match: bool
+    lvs_summary: str
+    rules_ok: bool | None
+    rules: dict
+    seconds: dict
+    notes: list[str]
+
+    @property
+    def ok(self) -> bool:
+        return self.drc_count == 0 and self.lvs_match and self.rules_ok is not False
+
+
+def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
+    script = Path(__file__).with_name("rules_check.py")
+    # -P: do not put this folder on sys.path (klayout.py here would shadow the klayout module)
+    p = subprocess.run([kdecks.kit_python(), "-P", str(script), str(gds), cell, str(n_active)],
+                       capture_output=True, text=True, timeout=600)
+    try:
+        r = json.loads(p.stdout.strip().splitlines()[-1])
+    except (IndexError, json.JSONDecodeError):
+        r = {"ok": False, "errors": [f"rule script failed: {p.stderr[-400:]}"]}
+    if bool(r.get("ok")) != (p.returncode == 0):
+        r = {"ok": False, "errors": [f"rule script exit {p.returncode} disagrees with its report"]}
+    return r
+
+
+def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rules: bool = True,
+        png: bool | None = None, mp: int = 2) -> FlowResult:
+    if fault not in FAULTS:
+        raise ValueError(f"unknown fault {fault}")
+    t = {}
+    t0 = time.time()
+    b = BUILDERS[block](fault)
+    name = b.cell.name
+    run_dir = build_dir("layout", f"{block}_{fault}")
+    w = b.cell.write(run_dir)
+    t["magic"] = time.time() - t0
+    gds = w["gds"]
+    cdl = run_dir / f"{name}.cdl"
+    cdl.write_text(b.cdl)
+
+    drc_count, drc_rules = -1, {}
+    if drc:
+        t1 = time.time()
+        d = kdecks.run_drc(gds, name, run_dir / "drc", mp=mp)
+        drc_count, drc_rules = d.count, d.by_rule
+        t["drc"] = time.time() - t1
+    lvs_match, lvs_summary = False, "not run"
+    if lvs:
+        t1 = time.time()
+        lv = kdecks.run_lvs(gds, cdl, name, run_dir / "lvs")
+        lvs_match, lvs_summary = lv.match, lv.summary
+        t["lvs"] = time.time() - t1
+    rules_ok, rules_rep = None, {}
+    if rules and b.quad_cell:
+        t1 = time.time()
+        rules_rep = run_rules_check(gds, b.quad_cell, b.quad_active)
+        rules_ok = bool(rules_rep.get("ok"))
+        t["rules"] = time.time() - t1
+    if png if png is not None else fault == "none":
+        out = render(gds, run_dir / f"{name}.png", 900, 600)
+        if fault == "none" and block in ("stage", "amp"):
+            shutil.copy(out, repo_root() / "docs" / f"layout_{block}.png")
+    return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
+                      rules_ok, rules_rep, t, b.notes)
+
+
+def table(r: FlowResult) -> str:
+    rows = [
+        ("cell", r.cell),
+        ("fault", r.fault),
+        ("KLayout DRC (full deck, no density)", "clean" if r.drc_count == 0 else
+         ("not run" if r.drc_count < 0 else f"{r.drc_count} errors {r.drc_rules}")),
+        ("Magic DRC drc(full)", "not run" if r.magic_drc is None else f"{r.magic_drc} errors"),
+        ("KLayout LVS", r.lvs_summary),
+        ("guard ring / dummies", "not applicable" if r.rules_ok is None else
+         ("pass" if r.rules_ok else "FAIL: " + "; ".join(r.rules.get("errors", [])))),
+        ("runtime", ", ".join(f"{k} {v:.0f} s" for k, v in r.seconds.items())),
+        ("outputs", str(r.run_dir)),
+        ("result", "PASS" if r.ok else "FAIL"),
+    ]
+    wd = max(len(a) for a, _ in rows)
+    lines = [f"{a:<{wd}}  {b}" for a, b in rows]
+    lines += [f"note: {n}" for n in r.notes]
+    return "\n".join(lines)
+
+
+def main(args) -> int:
+    fault = getattr(args, "fault", "none") or "none"
+    try:
+        r = run(args.block, fault)
+    except ModuleNotFoundError as e:
+        print(f"olswapdac layout {args.block}: not built yet ({e.name})")
+        return 1
+    print(table(r))
+    return 0 if r.ok else 1

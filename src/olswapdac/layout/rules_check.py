@@ -1,0 +1,154 @@
+"""Layout rule script (KLayout Python on the GDS): the guard ring around the mirror quad
+and the dummies at the ends of its row.
+
+Run as ``$PYTHON_EXE rules_check.py GDS CELL N_ACTIVE`` (needs the ``klayout`` module);
+prints one JSON object and exits 0 when every check passes, 1 otherwise.
+
+Checks on the flattened cell CELL:
+  row      : the thick-oxide NMOS gates (GatPoly & Activ & ThickGateOx, outside NWell) form
+             one row of equal W and L at a constant pitch;
+  dummies  : the first and last gate of the row are dummies (gate, source and drain on one
+             net, by connectivity through Cont/Metal1..Metal3) and exactly N_ACTIVE gates
+             between them are not;
+  guard    : a p+ (Activ & pSD) ring with a hole encloses every gate and every PolyRes shape
+             of the cell, carries contacts along all four sides and is covered by Metal1.
+"""
+from __future__ import annotations
+
+import json
+import sys
+
+L = {  # SG13G2 GDS layer numbers
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "PolyRes": (128, 0),
+}
+
+
+def _ring_around(region, target):
+    """(polygon, hole bbox) of a polygon of region with a hole holding the box target."""
+    import klayout.db as kdb
+    for p in region.each():
+        for h in range(p.holes()):
+            hole = kdb.Polygon([pt for pt in p.each_point_hole(h)]).bbox()
+            if hole.contains(target.p1) and hole.contains(target.p2):
+                return p, hole
+    return None
+
+
+def check(gds: str, cellname: str, n_active: int) -> dict:
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(gds)
+    cell = ly.cell(cellname)
+    if cell is None:
+        return {"ok": False, "errors": [f"cell {cellname} not in {gds}"]}
+    dbu = ly.dbu
+
+    def reg(name: str) -> "kdb.Region":
+        li = ly.find_layer(*L[name])
+        if li is None:
+            return kdb.Region()
+        return kdb.Region(cell.begin_shapes_rec(li)).merged()
+
+    R = {k: reg(k) for k in L}
+    errors: list[str] = []
+    res: dict = {"cell": cellname, "n_active_expected": n_active}
+
+    # ---- the row of hv NMOS gates
+    gates = (R["GatPoly"] & R["Activ"] & R["ThickGateOx"]) - R["NWell"]
+    boxes = sorted((p.bbox() for p in gates.each()), key=lambda b: (b.center().x, b.center().y))
+    res["gates"] = len(boxes)
+    if len(boxes) < 3:
+        errors.append(f"row: {len(boxes)} hv nmos gates found, at least 3 needed")
+        return {**res, "ok": False, "errors": errors}
+    # gate length = poly width along x (vertical gate stripes), W along y
+    sizes = {(b.width(), b.height()) for b in boxes}
+    ys = {b.center().y for b in boxes}
+    if len(sizes) != 1:
+        errors.append(f"row: gates differ in size {sorted(sizes)}")
+    if len(ys) != 1:
+        errors.append("row: gates not on one row")
+    pitches = {boxes[i + 1].center().x - boxes[i].center().x for i in range(len(boxes) - 1)}
+    if len(pitches) != 1:
+        errors.append(f"row: uneven pitch {sorted(p * dbu for p in pitches)} um")
+    res["pitch_um"] = sorted(p * dbu for p in pitches)
+
+    # ---- connectivity for the dummies
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    lay = {}
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+        li = ly.find_layer(*L[name])
+        lay[name] = l2n.make_layer(li, name) if li is not None else l2n.make_layer(name)
+    sd = lay["Activ"] - lay["GatPoly"]
+    poly = lay["GatPoly"]
+    l2n.register(sd, "SD")
+    chain = [sd, lay["Cont"], lay["Metal1"], lay["Via1"], lay["Metal2"], lay["Via2"], lay["Metal3"]]
+    for a in chain + [poly]:
+        l2n.connect(a)
+    l2n.connect(poly, lay["Cont"])
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a, b)
+    l2n.extract_netlist()
+
+    def net_at(layer, x: int, y: int):
+        n = l2n.probe_net(layer, kdb.DPoint(x * dbu, y * dbu))
+        return None if n is None else n.cluster_id
+
+    dummy = []
+    for b in boxes:
+        c = b.center()
+        g = net_at(poly, c.x, c.y)
+        s = net_at(sd, b.left - 20, c.y)
+        d = net_at(sd, b.right + 20, c.y)
+        dummy.append(g is not None and g == s == d)
+    res["dummy_flags"] = dummy
+    if not (dummy[0] and dummy[-1]):
+        errors.append("dummies: the row does not end in a dummy at both ends")
+    inner = dummy[1:-1]
+    if any(inner):
+        errors.append("dummies: a device inside the row is a dummy")
+    if len(inner) != n_active:
+        errors.append(f"dummies: {len(inner)} devices between the ends, {n_active} expected")
+
+    # ---- guard ring
+    target = gates.bbox() + R["PolyRes"].bbox()
+    ring = R["Activ"] & R["pSD"]
+    found = _ring_around(ring, target)
+    if found is None:
+        errors.append("guard: no p+ ring encloses the quad's devices")
+    else:
+        poly_ring, hole = found
+        rring = kdb.Region(poly_ring)
+        conts = R["Cont"] & rring
+        outer = poly_ring.bbox()
+        sides = {
+            "left": kdb.Box(outer.left, outer.bottom, hole.left, outer.top),
+            "right": kdb.Box(hole.right, outer.bottom, outer.right, outer.top),
+            "bottom": kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+            "top": kdb.Box(outer.left, hole.top, outer.right, outer.top),
+        }
+        per_side = {k: conts.interacting(kdb.Region(v)).count() for k, v in sides.items()}
+        res["guard_contacts"] = per_side
+        for k, v in per_side.items():
+            if v < 2:
+                errors.append(f"guard: {v} contacts on the {k} side")
+        if not (conts - R["Metal1"]).is_empty():
+            errors.append("guard: ring contacts not covered by Metal1")
+        if _ring_around(R["Metal1"].interacting(rring), target) is None:
+            errors.append("guard: no closed Metal1 ring over the p+ ring")
+    res["ok"] = not errors
+    res["errors"] = errors
+    return res
+
+
+def main(argv: list[str]) -> int:
+    gds, cell, n = argv[1], argv[2], int(argv[3])
+    r = check(gds, cell, n)
+    print(json.dumps(r))
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
