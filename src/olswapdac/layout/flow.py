@@ -35,7 +35,10 @@ class BlockLayout:
 def build_quad(fault: str) -> BlockLayout:
     if fault == "open_rf":
         raise ValueError("fault open_rf applies to the amplifier")
-    q = quad.build(fault=fault)
+    # the small test quad: provisional sizes, whatever the stage sizing says
+    from .sizes import PROVISIONAL
+    sizes = dict(PROVISIONAL, source="provisional test quad")
+    q = quad.build(fault=fault, sizes=sizes)
     return BlockLayout(q.cell, quad.reference_cdl(q.cell.name, q.sizes), q.cell.name, q.n_active, q.notes)
 
 
@@ -69,6 +72,7 @@ class FlowResult:
     rules: dict
     seconds: dict
     notes: list[str]
+    devices: list[str] = field(default_factory=list)   # device lines of the LVS-extracted netlist
 
     @property
     def ok(self) -> bool:
@@ -90,7 +94,7 @@ def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
 
 
 def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rules: bool = True,
-        png: bool | None = None, mp: int = 2) -> FlowResult:
+        png: bool | None = None, mp: int = 2, drc_tables: tuple[str, ...] = ()) -> FlowResult:
     if fault not in FAULTS:
         raise ValueError(f"unknown fault {fault}")
     t = {}
@@ -107,14 +111,15 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
     drc_count, drc_rules = -1, {}
     if drc:
         t1 = time.time()
-        d = kdecks.run_drc(gds, name, run_dir / "drc", mp=mp)
+        d = kdecks.run_drc(gds, name, run_dir / "drc", mp=mp, tables=drc_tables)
         drc_count, drc_rules = d.count, d.by_rule
         t["drc"] = time.time() - t1
-    lvs_match, lvs_summary = False, "not run"
+    lvs_match, lvs_summary, devices = False, "not run", []
     if lvs:
         t1 = time.time()
         lv = kdecks.run_lvs(gds, cdl, name, run_dir / "lvs")
         lvs_match, lvs_summary = lv.match, lv.summary
+        devices = kdecks.extracted_devices(run_dir / "lvs")
         t["lvs"] = time.time() - t1
     rules_ok, rules_rep = None, {}
     if rules and b.quad_cell:
@@ -127,7 +132,7 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
         if fault == "none" and block in ("stage", "amp"):
             shutil.copy(out, repo_root() / "docs" / f"layout_{block}.png")
     return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
-                      rules_ok, rules_rep, t, b.notes)
+                      rules_ok, rules_rep, t, b.notes, devices)
 
 
 def table(r: FlowResult) -> str:

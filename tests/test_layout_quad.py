@@ -1,0 +1,106 @@
+"""Layout flow on the mirror quad test cell: Magic Tcl, KLayout DRC/LVS, the guard/dummy rule
+script and planted layout faults.  Tool-free tests first; the rest need Magic + KLayout + kit."""
+import os
+import shutil
+
+import pytest
+
+from olswapdac.layout import flow, klayout as kdecks, quad
+from olswapdac.layout.sizes import PROVISIONAL
+
+SIZES = dict(PROVISIONAL, source="test")
+
+
+def _tools() -> bool:
+    return bool(shutil.which("magic") and shutil.which("klayout") and os.environ.get("PDK_ROOT")
+                and os.environ.get("PYTHON_EXE"))
+
+
+needs_tools = pytest.mark.skipif(not _tools(), reason="needs magic, klayout, PDK_ROOT and PYTHON_EXE")
+
+
+# ---------------------------------------------------------------- without tools
+
+def test_reference_cdl_splits_elements_into_halves():
+    cdl = quad.reference_cdl(sizes=SIZES)
+    ms = [ln for ln in cdl.splitlines() if ln.startswith("M")]
+    rs = [ln for ln in cdl.splitlines() if ln.startswith("R")]
+    assert len(ms) == 8 and len(rs) == 8
+    assert all("W=5.0u L=2.0u" in ln for ln in ms)
+    assert all("w=2.0u l=5.0u" in ln for ln in rs)
+    # each element: two MOS halves on one drain, two resistor halves in series to VSS
+    for e in "ABCD":
+        assert sum(f" OUT{e} G S{e} VSS" in ln for ln in ms) == 2
+        assert any(f" S{e} MID{e} VSS rppd" in ln for ln in rs)
+        assert any(f" MID{e} VSS VSS rppd" in ln for ln in rs)
+
+
+def test_lvs_log_parse():
+    assert kdecks.parse_lvs_log("x\nCongratulations! Netlists match.\n")[0] is True
+    ok, summ, _ = kdecks.parse_lvs_log("ERROR : Netlists don't match\n")
+    assert not ok and "not" in summ
+    assert kdecks.parse_lvs_log("crashed\n")[0] is False
+
+
+def test_lyrdb_parse(tmp_path):
+    p = tmp_path / "r.lyrdb"
+    p.write_text("<report-database><items>"
+                 "<item><category>'M2.b'</category></item>"
+                 "<item><category>'M2.b'</category></item>"
+                 "<item><category>'M3.b'</category></item></items></report-database>")
+    assert kdecks.parse_lyrdb(p) == {"M2.b": 2, "M3.b": 1}
+
+
+# ---------------------------------------------------------------- with tools
+
+@needs_tools
+def test_tcl_uses_kit_generators_without_ports(tmp_path):
+    q = quad.build(sizes=SIZES)
+    tcl = q.cell.tcl(tmp_path / "x.gds")
+    gens = [ln for ln in tcl.splitlines() if ln.startswith("magic::gencell")]
+    assert len(gens) == 20                      # 10 nmos (8 + 2 dummies) + 10 rppd
+    assert all("doports 0" in ln for ln in gens)
+    assert sum("sg13g2::sg13_hv_nmos" in ln for ln in gens) == 10
+    assert tcl.count("port make") == 6          # G OUTA..OUTD VSS
+
+
+@pytest.mark.layout
+@needs_tools
+def test_quad_drc_lvs_rules_clean():
+    r = flow.run("quad", "none", png=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.magic_drc == 0
+    assert r.lvs_match, r.lvs_summary
+    assert r.rules_ok, r.rules
+    # device sizes as compared: halves combined back into the element (W 10u, series l 10u)
+    mos = [d for d in r.devices if "sg13_hv_nmos" in d]
+    res = [d for d in r.devices if "rppd" in d]
+    assert len(mos) == 4 and all("L=2u" in d and "W=10u" in d for d in mos)
+    assert len(res) == 4 and all("w=2u" in d and "l=10u" in d for d in res)
+    assert r.ok
+
+
+@pytest.mark.layout
+@needs_tools
+def test_fault_short_outputs_fails_lvs():
+    r = flow.run("quad", "short_outputs", drc=False, rules=False, png=False)
+    assert not r.lvs_match
+    assert r.lvs_summary == "netlists do not match"
+
+
+@pytest.mark.layout
+@needs_tools
+def test_fault_spacing_fails_drc():
+    # the metal rule tables suffice to see the cut; the clean cell is checked on the full deck above
+    r = flow.run("quad", "spacing", lvs=False, rules=False, png=False, drc_tables=("metaln",))
+    assert r.drc_count > 0
+    assert r.drc_rules.get("M3.b", 0) >= 1, r.drc_rules
+
+
+@pytest.mark.layout
+@needs_tools
+@pytest.mark.parametrize("fault,word", [("no_guard", "guard"), ("no_dummy", "dummies")])
+def test_rule_script_catches_missing_guard_or_dummies(fault, word):
+    r = flow.run("quad", fault, drc=False, lvs=False, png=False)
+    assert r.rules_ok is False
+    assert any(e.startswith(word) for e in r.rules["errors"]), r.rules
