@@ -1,0 +1,515 @@
+"""`olswapdac amp bench loopgain|settle|fft|psrr|noise|swing|all`: the amplifier's transistor benches.
+
+Ideal elements (supply, reference, reference current, DAC current, load return, loop probes and the
+ideal stand-in of the fft/noise floors) live only here in the bench decks, never inside the
+amplifier subcircuit. The DAC is represented at the summing node by its current sink with the
+estimated output capacitance and resistance (sizing.C_DAC, sizing.R_DAC).
+Every figure is printed against its datasheet row (limit in force, brief's figure beside it).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from ..common import spec
+from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
+from ..common.pdk import build_dir
+from ..common.templates import render
+from . import sizing
+
+HERE = Path(__file__).resolve().parent
+BENCHES = ("loopgain", "settle", "fft", "psrr", "noise", "swing")
+K_B = 1.380649e-23
+SETTLE_TOL = 0.024e-2       # of the full-scale output step
+F_SIG = 20e3                # fft bench tone
+
+
+@dataclass(frozen=True)
+class Cond:
+    corner: str = "mos_tt"
+    temp: float = 27.0
+    vdd: float = 3.3
+    fault: str = "none"
+    model: str = "transistor"      # transistor | va (Verilog-A model) | ideal (bench floor only)
+
+    @property
+    def tag(self) -> str:
+        t = f"{self.corner}_{self.vdd:g}V_{self.temp:g}C"
+        if self.fault != "none":
+            t += f"_{self.fault}"
+        if self.model != "transistor":
+            t += f"_{self.model}"
+        return t
+
+    def text(self) -> str:
+        s = f"{self.corner} {self.vdd:g} V {self.temp:g} C"
+        return s + (f" fault={self.fault}" if self.fault != "none" else "") + \
+            (f" [{self.model}]" if self.model != "transistor" else "")
+
+
+TYPICAL = Cond()
+EXTREMES = (Cond("mos_ss", 85.0, 3.0), Cond("mos_ff", -40.0, 3.6))
+
+
+def subckt(fault: str = "none", cdl: bool = False) -> str:
+    return render(HERE, "amp_classab.sp.j2", cdl=cdl, **sizing.template_params(fault))
+
+
+def dut_lines(c: Cond) -> str:
+    """The amplifier between the bench nets inn fb inp out vdd 0 iref."""
+    if c.model == "transistor":
+        return subckt(c.fault) + "XAMP inn fb inp out vdd 0 iref amp_classab\n"
+    if c.model == "va":
+        from .vamodel import va_lines
+        return va_lines(c)
+    if c.model == "ideal":
+        # bench floor: ideal op-amp, ideal feedback resistor and capacitor (never part of the block)
+        return (f"EAMP out 0 inp inn 1e7\nRFI out fb {sizing.R_F:g} noisy=0\nCFI out fb {sizing.C_F:g}\n"
+                "RIREF iref 0 1k noisy=0\n")
+    raise ValueError(c.model)
+
+
+def header(c: Cond, idac: str = "DC 0", vdd_ac: str = "", link: bool = True) -> str:
+    """Supply, reference (mid-supply), DAC (current sink with its output C and R), load to mid-supply."""
+    vmid = c.vdd / 2
+    lib = lib_lines(c.corner) if c.model != "ideal" else ""
+    noisy = " noisy=0" if c.model == "ideal" else ""
+    return f"""* olswapdac amp bench {c.text()}
+{lib}.temp {c.temp:g}
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+VDD vdd 0 DC {c.vdd:g} {vdd_ac}
+IREF vdd iref DC {sizing.I_REF:g}
+VREF inp 0 DC {sizing.VREF:g} AC 0
+VMID mid 0 DC {vmid:g}
+IDAC fb 0 {idac}
+CDAC fb 0 {sizing.C_DAC:g}
+RDAC fb 0 {sizing.R_DAC:g}{noisy}
+RL out mid {sizing.R_L:g}{noisy}
+CL out 0 {sizing.C_L:g}
+{'VSUM fb inn DC 0' if link else ''}
+{dut_lines(c)}"""
+
+
+def _run(deck: str, c: Cond, name: str) -> Path:
+    d = build_dir("amp", name, c.tag)
+    extra = ()
+    if c.model == "va":
+        from .vamodel import compile_model
+        extra = (str(compile_model()),)
+    run_deck(deck, d, name, extra_osdi=extra)
+    return d
+
+
+def _cross(x, y, level, rising=False):
+    """First x where y crosses level (log-x interpolation), NaN if never."""
+    for i in range(1, len(y)):
+        if (y[i - 1] - level) * (y[i] - level) <= 0 and y[i - 1] != y[i]:
+            t = (level - y[i - 1]) / (y[i] - y[i - 1])
+            return float(10 ** (math.log10(x[i - 1]) + t * (math.log10(x[i]) - math.log10(x[i - 1]))))
+    return float("nan")
+
+
+def loop_figures(f, T) -> dict:
+    mag = 20 * np.log10(np.abs(T))
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    ph -= 360 * round(ph[0] / 360)
+    fu = _cross(f, mag, 0.0)
+    pm = float(np.interp(math.log10(fu), np.log10(f), ph)) + 180 if fu == fu else float("nan")
+    f180 = _cross(f, ph, -180.0)
+    gm = -float(np.interp(math.log10(f180), np.log10(f), mag)) if f180 == f180 else float("inf")
+    return {"gbw": fu, "pm": pm, "gm": gm, "f180": f180, "dc_db": float(mag[0])}
+
+
+# ---------------------------------------------------------------------------------------- loop gain
+def double_injection(vx1, ix1, vx2, ix2):
+    """Loop gain from the two injections of Tian's method, solved explicitly.
+
+    Probe: VI from fb (+) to inn (-), II into inn. Model of the broken loop: the gate side is an
+    impedance Zg (v_inn = Zg * i_g, i_g = i(VI) + II), the feedback side a source -A*v_inn behind Zy
+    (v_fb = -A*v_inn - Zy*i(VI)). Run 1 (VI=1, II=0) and run 2 (VI=0, II=1) give Zg from run 1 and
+    A, Zy from the two equations; the loop gain is T = A * Zg / (Zg + Zy). Exact for a linear loop,
+    with no assumption on the impedance levels on either side of the break."""
+    zg = vx1 / ix1
+    # A*vx + Zy*ix = -(v_fb):  run 1 v_fb = vx1 + 1, run 2 v_fb = vx2
+    det = vx1 * ix2 - vx2 * ix1
+    a = (-(vx1 + 1) * ix2 + vx2 * ix1) / det
+    zy = (-vx1 * vx2 + vx2 * (vx1 + 1)) / det
+    return a * zg / (zg + zy)
+
+
+def loopgain(c: Cond, plot: bool = True) -> dict:
+    """Loop broken at the summing node between the input gate (inn) and the feedback/DAC node (fb).
+    Tian's method (two AC runs, voltage and current injection; DC point untouched) gives T; the
+    open-loop AC (1 GH from fb to inn keeps the DC point, 1 F injects AC at the gate) cross-checks it."""
+    tian = header(c, link=False) + f"""VI fb inn DC 0 AC 1
+II 0 inn DC 0 AC 0
+.control
+ac dec 40 100 2g
+wrdata tian1.txt real(v(inn)) imag(v(inn)) real(i(vi)) imag(i(vi))
+alter @vi[acmag]=0
+alter @ii[acmag]=1
+ac dec 40 100 2g
+wrdata tian2.txt real(v(inn)) imag(v(inn)) real(i(vi)) imag(i(vi))
+.endc
+.end
+"""
+    d = _run(tian, c, "loopgain")
+    r1 = read_wrdata(d / "tian1.txt", ["vr", "vi", "ir", "ii"])
+    r2 = read_wrdata(d / "tian2.txt", ["vr", "vi", "ir", "ii"])
+    f = r1["x"]
+    vx1, ix1 = r1["vr"] + 1j * r1["vi"], r1["ir"] + 1j * r1["ii"]
+    vx2, ix2 = r2["vr"] + 1j * r2["vi"], r2["ir"] + 1j * r2["ii"]
+    T = double_injection(vx1, ix1, vx2, ix2)
+    # the gate's own admittance (from run 1: Yg = ix1/vx1) at 1 MHz, as a capacitance put back on the
+    # feedback side of the open-loop break, so that both methods load the feedback network alike
+    k1 = int(np.argmin(np.abs(f - 1e6)))
+    cg = float(np.imag(ix1[k1] / vx1[k1]) / (2 * np.pi * f[k1]))
+    ol = header(c, link=False) + f"""LBRK fb inn 1G
+CGATE fb 0 {max(cg, 0.0):g}
+CINJ inn src 1
+VSRC src 0 DC 0 AC 1
+.control
+ac dec 40 100 2g
+wrdata ol.txt real(v(fb)) imag(v(fb)) real(v(inn)) imag(v(inn))
+.endc
+.end
+"""
+    d2 = _run(ol, c, "openloop")
+    o = read_wrdata(d2 / "ol.txt", ["fr", "fi", "nr", "ni"])
+    Tol = -(o["fr"] + 1j * o["fi"]) / (o["nr"] + 1j * o["ni"])
+    res = loop_figures(f, T)
+    olf = loop_figures(o["x"], Tol)
+    res.update({"gbw_ol": olf["gbw"], "pm_ol": olf["pm"], "c_gate": cg, "f": f, "T": T, "Tol": Tol})
+    if plot:
+        _plot_bode(c, f, T, o["x"], Tol, res)
+    return res
+
+
+def _plot_bode(c, f, T, fo, Tol, r):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    a1.semilogx(f, 20 * np.log10(abs(T)), label="Tian")
+    a1.semilogx(fo, 20 * np.log10(abs(Tol)), "--", label="open-loop AC")
+    a1.axhline(0, color="k", lw=0.5)
+    a1.set_ylabel("|T| / dB")
+    a1.legend()
+    a1.set_title(f"loop gain {c.text()}: GBW {r['gbw']/1e6:.1f} MHz, PM {r['pm']:.1f} deg")
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    ph -= 360 * round(ph[0] / 360)
+    pho = np.degrees(np.unwrap(np.angle(Tol)))
+    pho -= 360 * round(pho[0] / 360)
+    a2.semilogx(f, ph)
+    a2.semilogx(fo, pho, "--")
+    a2.axhline(-180, color="k", lw=0.5)
+    a2.set_ylabel("phase / deg")
+    a2.set_xlabel("f / Hz")
+    fig.tight_layout()
+    fig.savefig(build_dir("amp") / f"bode_{c.tag}.png", dpi=80)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------------------- settle
+def settle(c: Cond, plot: bool = True) -> dict:
+    """Full-scale current step 0 -> 1 mA at 0.2 us and back at 2.2 us (1 ns edges); settling time =
+    last time the output is outside +-0.024 % of the full-scale output step around its final value."""
+    t1, t2, tend = 0.2e-6, 2.2e-6, 4.2e-6
+    deck = header(c, idac=f"PULSE(0 {sizing.I_FS:g} {t1:g} 1n 1n {t2 - t1 - 1e-9:g} 1)") + f"""
+.control
+tran 0.5n {tend:g} 0 0.5n
+linearize v(out)
+wrdata settle.txt v(out)
+.endc
+.end
+"""
+    d = _run(deck, c, "settle")
+    r = read_wrdata(d / "settle.txt", ["out"])
+    t, v = r["x"], r["out"]
+    v0 = float(np.mean(v[(t > t1 - 0.1e-6) & (t < t1 - 0.01e-6)]))
+    v1 = float(np.mean(v[(t > t2 - 0.1e-6) & (t < t2 - 0.01e-6)]))
+    v2 = float(np.mean(v[(t > tend - 0.1e-6)]))
+    step = abs(v1 - v0)
+    tol = SETTLE_TOL * step
+    times = []
+    for ts, te, vf in ((t1, t2 - 0.1e-6, v1), (t2, tend - 0.1e-6, v2)):
+        m = (t >= ts) & (t <= te)
+        out = np.nonzero(np.abs(v[m] - vf) > tol)[0]
+        times.append(float(t[m][out[-1]] - ts) if len(out) else 0.0)
+        if len(out) and t[m][out[-1]] > te - 0.2e-6:
+            times[-1] = float("inf")     # never settled inside the window
+    res = {"settling": max(times), "t_rise": times[0], "t_fall": times[1], "step": step, "tol": tol,
+           "t": t, "v": v}
+    if plot:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5))
+        a1.plot(t * 1e6, v)
+        a1.set_ylabel("out / V")
+        a1.set_title(f"full-scale step {c.text()}: settling {res['settling']*1e9:.0f} ns")
+        m = (t >= t1 - 0.05e-6) & (t <= t1 + 1.2e-6)
+        a2.plot((t[m] - t1) * 1e9, (v[m] - v1) / step * 100)
+        a2.axhline(SETTLE_TOL * 100, color="r", lw=0.5)
+        a2.axhline(-SETTLE_TOL * 100, color="r", lw=0.5)
+        a2.set_ylim(-0.2, 0.2)
+        a2.set_xlabel("t after rising step / ns")
+        a2.set_ylabel("error / % of step")
+        fig.tight_layout()
+        fig.savefig(build_dir("amp") / f"step_{c.tag}.png", dpi=80)
+        plt.close(fig)
+    return res
+
+
+# ---------------------------------------------------------------------------------------------- fft
+def fft(c: Cond, plot: bool = True, cycles: int = 11, npts: int = 2048) -> dict:
+    """Full-scale 20 kHz sine current (0..1 mA); one settling period, then `cycles` periods sampled
+    coherently with npts points (cycles and npts coprime), Blackman-Harris window; THD from
+    harmonics 2..6."""
+    per = 1 / F_SIG
+    tstart = per
+    tend = tstart + cycles * per
+    fs = npts / (cycles * per)
+    deck = header(c, idac=f"DC {sizing.I_FS/2:g} SIN({sizing.I_FS/2:g} {sizing.I_FS/2:g} {F_SIG:g})") + f"""
+.control
+tran {1/fs:g} {tend:g} {tstart:g} {per/2000:g}
+linearize v(out)
+wrdata fft.txt v(out)
+.endc
+.end
+"""
+    d = _run(deck, c, "fft")
+    r = read_wrdata(d / "fft.txt", ["out"])
+    v = r["out"][:npts]
+    if len(v) < npts:
+        raise ValueError(f"fft bench: {len(v)} points, expected {npts}")
+    w = _blackman_harris(npts)
+    s = np.fft.rfft((v - v.mean()) * w)
+    p = np.abs(s) ** 2
+    k0 = cycles
+    band = 3
+
+    def power(k):
+        return float(p[max(k - band, 1):k + band + 1].sum())
+
+    p1 = power(k0)
+    harm = [power(h * k0) for h in range(2, 7) if h * k0 + band < len(p)]
+    thd = 10 * math.log10(sum(harm) / p1)
+    res = {"thd": thd, "harm_db": [10 * math.log10(x / p1) for x in harm], "spec": p / p1,
+           "f": np.arange(len(p)) * fs / npts}
+    if plot:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, a = plt.subplots(figsize=(6, 3.5))
+        a.plot(res["f"] / 1e3, 10 * np.log10(res["spec"] + 1e-30))
+        a.set_xlim(0, 8 * F_SIG / 1e3)
+        a.set_ylim(-160, 5)
+        a.set_xlabel("f / kHz")
+        a.set_ylabel("dBc")
+        a.set_title(f"20 kHz full scale {c.text()}: THD {thd:.1f} dB")
+        fig.tight_layout()
+        fig.savefig(build_dir("amp") / f"spectrum_{c.tag}.png", dpi=80)
+        plt.close(fig)
+    return res
+
+
+def _blackman_harris(n):
+    k = np.arange(n)
+    a = (0.35875, 0.48829, 0.14128, 0.01168)
+    x = 2 * np.pi * k / n
+    return a[0] - a[1] * np.cos(x) + a[2] * np.cos(2 * x) - a[3] * np.cos(3 * x)
+
+
+# --------------------------------------------------------------------------------------------- psrr
+def psrr(c: Cond, f0: float = 1e3) -> dict:
+    """Supply to output at mid-scale input current (0.5 mA): PSRR = -20 log |v(out)/v(vdd)|."""
+    deck = header(c, idac=f"DC {sizing.I_FS/2:g}", vdd_ac="AC 1") + f"""
+.control
+ac dec 20 10 100meg
+wrdata psrr.txt real(v(out)) imag(v(out))
+.endc
+.end
+"""
+    d = _run(deck, c, "psrr")
+    r = read_wrdata(d / "psrr.txt", ["re", "im"])
+    h = np.abs(r["re"] + 1j * r["im"])
+    g = float(np.interp(math.log10(f0), np.log10(r["x"]), h))
+    return {"psrr": -20 * math.log10(g), "f": r["x"], "h": h}
+
+
+# -------------------------------------------------------------------------------------------- noise
+def noise(c: Cond, f0: float = 10e3, plot: bool = True) -> dict:
+    """Output noise at `out` and input-referred noise (referred to the reference input inp, i.e. the
+    amplifier's equivalent input voltage noise including RF and the DAC's R), mid-scale current."""
+    deck = header(c, idac=f"DC {sizing.I_FS/2:g}") + """
+.control
+noise v(out) VREF dec 20 10 100meg
+setplot noise1
+wrdata noise.txt onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+    d = _run(deck, c, "noise")
+    r = read_wrdata(d / "noise.txt", ["on", "inn"])
+    lf = np.log10(r["x"])
+    vin = float(10 ** np.interp(math.log10(f0), lf, np.log10(r["inn"])))
+    von = float(10 ** np.interp(math.log10(f0), lf, np.log10(r["on"])))
+    res = {"noise": vin, "out_noise": von, "f": r["x"], "in": r["inn"], "on": r["on"]}
+    if plot:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, a = plt.subplots(figsize=(6, 3.5))
+        a.loglog(r["x"], r["inn"] * 1e9, label="input-referred")
+        a.loglog(r["x"], r["on"] * 1e9, label="output")
+        a.axvline(f0, color="k", lw=0.5)
+        a.set_xlabel("f / Hz")
+        a.set_ylabel("nV/rtHz")
+        a.legend()
+        a.set_title(f"noise {c.text()}: {vin*1e9:.1f} nV/rtHz at 10 kHz (in)")
+        fig.tight_layout()
+        fig.savefig(build_dir("amp") / f"noise_{c.tag}.png", dpi=80)
+        plt.close(fig)
+    return res
+
+
+def noise_selfcheck(temp: float = 27.0, r: float = 10e3) -> dict:
+    """The noise bench's arithmetic against 4kTR: an ideal resistor, same wrdata/readback path."""
+    deck = f"""* noise bench check
+.temp {temp:g}
+V1 a 0 DC 0 AC 1
+R1 a n {r:g}
+R2 n 0 1e15 noisy=0
+.control
+noise v(n) V1 dec 5 1k 100k
+setplot noise1
+wrdata noise.txt onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+    d = build_dir("amp", "noise_check", f"{temp:g}C")
+    run_deck(deck, d, "noise")
+    x = read_wrdata(d / "noise.txt", ["on", "inn"])
+    sim = float(np.median(x["on"]))
+    ana = math.sqrt(4 * K_B * (temp + 273.15) * r)
+    return {"sim": sim, "analytic": ana, "rel": sim / ana - 1}
+
+
+# -------------------------------------------------------------------------------------------- swing
+def swing(c: Cond) -> dict:
+    """DC sweep of the input current over +-1.5 mA (either sign of full scale) into 2 kOhm to mid-supply
+    || 20 pF: the output range where the incremental transimpedance stays within 1 % of its value at
+    zero current; and the quiescent supply current (no input current, no load current)."""
+    deck = header(c) + """
+.control
+op
+print i(VDD)
+wrdata iq.txt i(VDD)
+dc IDAC -2.5m 2.5m 10u
+wrdata swing.txt v(out)
+.endc
+.end
+"""
+    d = _run(deck, c, "swing")
+    iq = -float(np.loadtxt(d / "iq.txt", ndmin=2)[0, 1])
+    r = read_wrdata(d / "swing.txt", ["out"])
+    i, v = r["x"], r["out"]
+    g = np.gradient(v, i)
+    g0 = float(np.interp(0.0, i, g))
+    ok = np.abs(g / g0 - 1) <= 0.01
+    k0 = int(np.argmin(np.abs(i)))
+    lo = hi = k0
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi < len(i) - 1 and ok[hi + 1]:
+        hi += 1
+    return {"swing_low": float(min(v[lo], v[hi])), "swing_high": float(max(v[lo], v[hi])), "iq": iq,
+            "rt": g0, "v_at_fs": float(np.interp(sizing.I_FS, i, v)), "v_at_mfs": float(np.interp(-sizing.I_FS, i, v))}
+
+
+# ------------------------------------------------------------------------------------ offset (MC)
+def _offset_one(args) -> float:
+    seed, c = args
+    deck = subckt(c.fault) + f"""* offset sample seed {seed}
+{lib_lines(c.corner, mismatch=True)}.temp {c.temp:g}
+.option seed={seed}
+VDD vdd 0 DC {c.vdd:g}
+IREF vdd iref DC {sizing.I_REF:g}
+VREF inp 0 DC {sizing.VREF:g}
+VMID mid 0 DC {c.vdd/2:g}
+RL out mid {sizing.R_L:g}
+VSUM fb inn DC 0
+XAMP inn fb inp out vdd 0 iref amp_classab
+.control
+op
+wrdata off.txt v(inn)-v(inp)
+.endc
+.end
+"""
+    d = build_dir("amp", "offset", f"{c.tag}_s{seed}")
+    run_deck(deck, d, "offset")
+    return float(np.loadtxt(d / "off.txt", ndmin=2)[0, 1])
+
+
+def offset_mc(c: Cond, n: int = 8, seed: int = 1, jobs: int | None = None) -> dict:
+    offs = parallel_map(_offset_one, [(seed * 1000 + k, c) for k in range(n)], workers=jobs)
+    a = np.array(offs)
+    return {"offsets": offs, "mean": float(a.mean()), "sigma": float(a.std(ddof=1)) if n > 1 else 0.0}
+
+
+# ------------------------------------------------------------------------------------------ checks
+def measure(c: Cond, which: str, plot: bool = True) -> list[spec.Check]:
+    """Run one bench at one condition and hold its figures against the datasheet."""
+    cond = c.text()
+    if which == "loopgain":
+        r = loopgain(c, plot)
+        extra = f"(open-loop AC: {r['gbw_ol']/1e6:.1f} MHz, {r['pm_ol']:.1f} deg; GM {r['gm']:.1f} dB)"
+        return [spec.check("amp", "gbw", r["gbw"], cond + " " + extra),
+                spec.check("amp", "phase_margin", r["pm"], cond)]
+    if which == "settle":
+        r = settle(c, plot)
+        return [spec.check("amp", "settling", r["settling"],
+                           cond + f" (rise {r['t_rise']*1e9:.0f} ns, fall {r['t_fall']*1e9:.0f} ns)")]
+    if which == "fft":
+        r = fft(c, plot)
+        return [spec.check("amp", "thd", r["thd"], cond)]
+    if which == "psrr":
+        return [spec.check("amp", "psrr", psrr(c)["psrr"], cond + " at 1 kHz")]
+    if which == "noise":
+        r = noise(c, plot=plot)
+        return [spec.check("amp", "noise", r["noise"], cond + f" (output {r['out_noise']*1e9:.1f} nV/rtHz)")]
+    if which == "swing":
+        r = swing(c)
+        # the high end is held 150 mV from the rail at every supply: referred to the 3.3 V rail
+        hi33 = r["swing_high"] + (3.3 - c.vdd)
+        return [spec.check("amp", "swing_low", r["swing_low"], cond),
+                spec.check("amp", "swing_high", hi33, cond + f" (measured {r['swing_high']:.3f} V at {c.vdd:g} V,"
+                           f" referred to 3.3 V)"),
+                spec.check("amp", "iq", r["iq"], cond + " (incl. 10 uA reference current)")]
+    raise ValueError(which)
+
+
+def main(args) -> int:
+    c = Cond(args.corner, float(args.temp), float(args.vdd), getattr(args, "fault", "none"))
+    which = BENCHES if args.bench == "all" else (args.bench,)
+    checks = []
+    for b in which:
+        if b == "noise":
+            sc = noise_selfcheck(c.temp)
+            print(f"noise bench check: ideal 10 kOhm {sc['sim']*1e9:.3f} nV/rtHz, 4kTR {sc['analytic']*1e9:.3f}"
+                  f" nV/rtHz ({sc['rel']*100:+.3f} %)")
+        if b == "fft":
+            fl = fft(replace(c, model="ideal", fault="none"), plot=False)
+            print(f"fft bench floor (ideal op-amp stand-in in the bench): THD {fl['thd']:.1f} dB")
+        for ch in measure(c, b):
+            checks.append(ch)
+            print(ch.line(), flush=True)
+    if getattr(args, "mc", 0):
+        r = offset_mc(c, args.mc, args.seed, args.jobs or None)
+        print(f"report offset MC ({args.mc} samples, seed {args.seed}, {c.text()}): mean {r['mean']*1e3:.3f} mV,"
+              f" sigma {r['sigma']*1e3:.3f} mV")
+    return 0 if all(ch.passed is not False for ch in checks) else 1
