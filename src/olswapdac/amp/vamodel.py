@@ -1,0 +1,91 @@
+"""The amplifier's Verilog-A model: compile with OpenVAF into build/, fit its parameters to the transistor
+circuit's own figures at one condition, and put it into a bench deck (bench.Cond(model="va")).
+
+Parameters measured on the transistor circuit (same corner, supply, temperature):
+  gm1, itail   gm of M1 and current of M5 at the operating point (no input current)
+  gm2, ro      gm and gds of MN plus MP
+  cx, cy       gate capacitance of MN (plus cdg of M2, taken equal to M1's), of MP
+  cgdn, cgdp   cdg of MN, MP (gate-drain capacitance from x, y to out)
+  gman, gmap   gm of MAN, of MAP (the floating pair between x and y)
+  gm3, cm      load mirror pole: gm of M3 over (1 + gm R_S), cgg of M3 and M4 plus cdg of M1
+  cin          gate capacitance of M1 (seen at inn)
+  rf           incremental transimpedance of the swing bench (rppd corner included)
+  r1           from the DC loop gain of the Tian bench: T0 = gm1 r1 gm2 (ro || RL || (rf + RDAC)) RDAC/(rf + RDAC)
+Design values (sizing): cc (halved by the comp_half fault), rz, cf.
+"""
+from __future__ import annotations
+
+import json
+import subprocess
+from dataclasses import asdict, replace
+from pathlib import Path
+
+import numpy as np
+
+from ..common.ngspice import run_deck
+from ..common.pdk import ToolError, build_dir, require_tool
+from . import sizing
+
+HERE = Path(__file__).resolve().parent
+VA = HERE / "amp.va"
+
+
+def compile_model() -> Path:
+    """openvaf amp.va -o build/amp/va/amp.osdi (again only when the source is newer)."""
+    out = build_dir("amp", "va") / "amp.osdi"
+    if out.is_file() and out.stat().st_mtime >= VA.stat().st_mtime:
+        return out
+    require_tool("openvaf")
+    p = subprocess.run(["openvaf", str(VA), "-o", str(out)], capture_output=True, text=True)
+    if p.returncode != 0 or not out.is_file():
+        raise ToolError(f"openvaf failed on {VA}:\n{p.stdout}\n{p.stderr}")
+    return out
+
+
+def _op_figures(c) -> dict:
+    from .bench import header
+    names = {"gm1": ("xm1", "pmos", "gm"), "itail": ("xm5", "pmos", "ids"), "gmn": ("xmn", "nmos", "gm"),
+             "gmp": ("xmp", "pmos", "gm"), "gdsn": ("xmn", "nmos", "gds"), "gdsp": ("xmp", "pmos", "gds"),
+             "cggn": ("xmn", "nmos", "cgg"), "cggp": ("xmp", "pmos", "cgg"), "cin": ("xm1", "pmos", "cgg"),
+             "gman": ("xman", "nmos", "gm"), "gmap": ("xmap", "pmos", "gm"), "gm3": ("xm3", "nmos", "gm"),
+             "cgg3": ("xm3", "nmos", "cgg"), "cdg1": ("xm1", "pmos", "cdg"), "cdgn": ("xmn", "nmos", "cdg"),
+             "cdgp": ("xmp", "pmos", "cdg")}
+    vecs = [f"@n.xamp.{d}.nsg13_hv_{k}[{p}]" for d, k, p in names.values()]
+    deck = header(replace(c, model="transistor")) + ".control\nop\nwrdata op.txt " + " ".join(vecs) + "\n.endc\n.end\n"
+    d = build_dir("amp", "vafit", c.tag)
+    run_deck(deck, d, "op")
+    row = np.loadtxt(d / "op.txt", ndmin=2)[0]
+    vals = [abs(float(row[2 * i + 1])) for i in range(len(names))]
+    return dict(zip(names, vals))
+
+
+def fit(c) -> dict:
+    """Model parameters for condition c from the transistor circuit (cached per condition in build/)."""
+    from .bench import loopgain, swing
+    tc = replace(c, model="transistor")
+    cache = build_dir("amp", "vafit", tc.tag) / "params.json"
+    if cache.is_file():
+        return json.loads(cache.read_text())
+    op = _op_figures(tc)
+    rt = swing(tc)["rt"]
+    t0 = 10 ** (loopgain(tc, plot=False)["dc_db"] / 20)
+    gm2 = op["gmn"] + op["gmp"]
+    ro = 1 / (op["gdsn"] + op["gdsp"])
+    rl = 1 / (1 / ro + 1 / sizing.R_L + 1 / (rt + sizing.R_DAC))
+    beta0 = sizing.R_DAC / (rt + sizing.R_DAC)
+    cc = sizing.C_C * (0.5 if c.fault == "comp_half" else 1.0)
+    p = {"gm1": op["gm1"], "itail": op["itail"], "r1": t0 / (op["gm1"] * gm2 * rl * beta0),
+         "cx": op["cggn"] + op["cdg1"], "cgdn": op["cdgn"], "cgdp": op["cdgp"], "cy": op["cggp"],
+         "gman": op["gman"], "gmap": op["gmap"], "cc": cc, "rz": sizing.R_Z,
+         "gmn": op["gmn"], "gmp": op["gmp"], "ro": ro,
+         "gm3": op["gm3"] / (1 + op["gm3"] * sizing.V_DEG["M3"] / (sizing.I_TAIL / 2)),
+         "cm": 2 * op["cgg3"] + op["cdg1"],
+         "cin": op["cin"], "rf": rt, "cf": sizing.C_F, "imax": 3e-3, "iq": 1e-3}
+    cache.write_text(json.dumps({"cond": asdict(tc), **p}, indent=1))
+    return {"cond": asdict(tc), **p}
+
+
+def va_lines(c) -> str:
+    p = {k: v for k, v in fit(c).items() if k != "cond"}
+    params = " ".join(f"{k}={v:.6g}" for k, v in p.items())
+    return f".model amp_va amp_classab_va {params}\nNAMP inn fb inp out vdd 0 iref amp_va\n"
