@@ -1,0 +1,280 @@
+"""`olswapdac sim stage`: transient of one rotated divider stage, averaged over whole rotation periods.
+
+One ngspice process per Monte Carlo sample (one thread each). Averages come from integrating the
+wrdata currents here (trapezoid over the simulator's own points, exact window ends), not from .meas.
+"""
+from __future__ import annotations
+
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..common import spec
+from ..common.measurement import N_EL, OUTPUTS, SHARE, StageMeasurement, ratio_errors, slot_of
+from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
+from ..common.pdk import build_dir, check_corner
+from ..common.templates import render
+from . import sizing
+
+TPL = Path(__file__).parent / "templates"
+T_CLK = 1.0 / sizing.F_CLK
+T_EDGE = 5e-9            # clock rise/fall
+N_RESET_CLK = 1          # clock edges while reset is held
+SETTLE_CLK = 2           # clock periods discarded before averaging (filters settle in ~0.1 us)
+DEFAULT_PERIODS = 2
+RELTOL = 2e-4           # gear; the convergence test holds it against 1e-4
+STRETCH = 1.30           # fault: one clock period in four is 30 % longer
+TMAX = float(os.environ.get("OLSWAPDAC_STAGE_TMAX", "20e-9"))   # max step mid-phase; edges step themselves
+METHOD = os.environ.get("OLSWAPDAC_STAGE_METHOD", "gear maxord=2")
+
+
+def stage_netlist(fault: str = "none", cdl: bool = False) -> str:
+    """The stage subcircuits (no ideal element), sized by sizing.params()."""
+    p = sizing.params(fault)
+    filters = [(o, 2 if o == "o2" else 1) + tuple(p["cf_m"][o]) for o in ("o2", "o1a", "o1b")]
+    return render(TPL, "stage_top.sp.j2", cdl=cdl, filters=filters, **p)
+
+
+@dataclass
+class Plan:
+    edges: list              # rising clock edges; the counter advances on each
+    t_first: float           # first edge after reset: phase 0 becomes active
+    t_avg0: float
+    t_avg1: float
+    t_stop: float
+    t_rot: float
+
+
+def plan(rotation: bool, fault: str, periods: int) -> Plan:
+    per4 = [T_CLK] * 4
+    if fault == "stretch_widen":
+        per4[1] = T_CLK * STRETCH          # phase 1 lasts 1.3 clock periods
+    t_rot = sum(per4)
+    t_first = (N_RESET_CLK + 0.5) * T_CLK
+    t_avg0 = t_first + (SETTLE_CLK + 0.5) * T_CLK   # window ends fall mid-phase (quiet)
+    t_avg1 = t_avg0 + periods * t_rot
+    t_stop = t_avg1 + 0.2 * T_CLK
+    edges = [(j + 0.5) * T_CLK for j in range(N_RESET_CLK + 1)]
+    j = 0
+    while edges[-1] < t_stop:
+        edges.append(edges[-1] + per4[j % 4])
+        j += 1
+    return Plan(edges, t_first, t_avg0, t_avg1, t_stop, t_rot)
+
+
+def clock_pwl(pl: Plan, vdd: float, run: bool) -> str:
+    """Rising edge at each planned edge, high for half a clock; stops (low) after t_first if not run."""
+    pts = [(0.0, 0.0)]
+    for e in pl.edges:
+        if not run and e > pl.t_first + 1e-9:
+            break
+        pts += [(e, 0.0), (e + T_EDGE, vdd), (e + T_CLK / 2, vdd), (e + T_CLK / 2 + T_EDGE, 0.0)]
+    pts.append((pl.t_stop + 1e-6, 0.0))
+    return " ".join(f"{a:.12g} {b:.6g}" for a, b in pts)
+
+
+def _saves() -> tuple[list[str], list[str]]:
+    names, vecs = [], []
+    for o in OUTPUTS:
+        names.append(f"i_{o}"); vecs.append(f"i(v{o})")
+    for p in range(4):
+        names.append(f"g{p}"); vecs.append(f"v(xstage.g{p})")
+    for k in range(N_EL):
+        names.append(f"el{k}"); vecs.append(f"@n.xstage.xq.xme{k}.nsg13_hv_nmos[ids]")
+    for k in range(N_EL):
+        for p in range(4):
+            names.append(f"sw{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[ids]")
+    names.append("n2"); vecs.append("v(xstage.n2)")
+    names.append("d0"); vecs.append("v(xstage.d0)")
+    return names, vecs
+
+
+def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat"):
+    pl = plan(rotation, fault, periods)
+    run = rotation and fault != "stuck"
+    names, vecs = _saves()
+    deck = render(TPL, "bench.sp.j2", title=f"{corner} {vdd} V {temp} C seed {seed} rot {rotation} fault {fault}",
+                  libs=lib_lines(corner, mismatch=seed is not None), temp=temp, seed=seed, reltol=reltol,
+                  stage=stage_netlist(fault), vdd=vdd, iin=sizing.I_IN, clk_pwl=clock_pwl(pl, vdd, run),
+                  t_rst=N_RESET_CLK * T_CLK + 0.25 * T_CLK, t_ramp=0.2 * T_CLK, v_load=sizing.V_LOAD, saves=vecs, method=METHOD,
+                  tstep=1e-9, tstop=pl.t_stop, tmax=TMAX, datafile=datafile)
+    return deck, names, pl
+
+
+def _integ(t, y, a, b):
+    """Integral of y over [a, b] (trapezoid on the simulator's points, interpolated ends)."""
+    m = (t > a) & (t < b)
+    tt = np.concatenate([[a], t[m], [b]])
+    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
+    return float(np.trapz(yy, tt)) if hasattr(np, "trapz") else float(np.trapezoid(yy, tt))
+
+
+def _crossings(t, v, level, rising):
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] >= 0) & (s[1:] < 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def analyse(d: dict, pl: Plan, vdd: float, m: StageMeasurement) -> StageMeasurement:
+    t = d["x"]
+    a, b = pl.t_avg0, pl.t_avg1
+    win = b - a
+    iout = {o: -d[f"i_{o}"] for o in OUTPUTS}          # the stage sinks: current into its output pins
+    avg = {o: _integ(t, iout[o], a, b) / win for o in OUTPUTS}
+    m.avg_out = avg
+    m.ratio_error = ratio_errors(avg)
+    # convergence of the window: the same figure over the last rotation period alone
+    if (b - a) >= 2 * pl.t_rot - 1e-12:
+        avg_last = {o: _integ(t, iout[o], b - pl.t_rot, b) / pl.t_rot for o in OUTPUTS}
+        e2 = ratio_errors(avg_last)
+        m.resolution = max(abs(e2[o] - m.ratio_error[o]) for o in OUTPUTS)
+    # ripple: steady state, the last whole rotation period
+    mk = (t >= b - pl.t_rot) & (t <= b)
+    m.ripple_pp = {o: float(np.ptp(iout[o][mk])) for o in OUTPUTS}
+    # phase timings from the ring counter's own outputs (driver outputs g0..g3), mid-supply crossings
+    rise = {p: _crossings(t, d[f"g{p}"], vdd / 2, True) for p in range(4)}
+    fall = {p: _crossings(t, d[f"g{p}"], vdd / 2, False) for p in range(4)}
+    durs, trans, tq = [], [], []
+    for p in range(4):
+        r = rise[p][(rise[p] >= max(a - pl.t_rot, pl.t_first - 0.1 * T_CLK)) & (rise[p] < b)]
+        ds, ts = [], []
+        for tr in r:
+            f = fall[p][fall[p] > tr]
+            if len(f):
+                ds.append(f[0] - tr)
+                nr = rise[(p + 1) % 4][rise[(p + 1) % 4] > tr]
+                if len(nr):
+                    ts.append(nr[0] - f[0])
+        durs.append(float(np.mean(ds)) if ds else float("nan"))
+        trans.append(float(np.mean(ts)) if ts else float("nan"))
+    m.phase_durations, m.transition_durations = durs, trans
+    # exactly one phase high in the middle of every clock period of the window (one-hot after reset)
+    mids = [e + 0.5 * T_CLK for e in pl.edges if a <= e + 0.5 * T_CLK <= b]
+    highs = [sum(float(np.interp(tm, t, d[f"g{p}"])) > vdd / 2 for p in range(4)) for tm in mids]
+    m.extra["one_hot"] = bool(highs) and all(h == 1 for h in highs)
+    m.t_clk = T_CLK
+    # element currents per phase (steady middle half of each phase) and transition charge per slot
+    cur = [[[] for _ in range(4)] for _ in range(N_EL)]
+    qtr = [[[] for _ in range(4)] for _ in range(4)]
+    slot_i = [sum(d[f"sw{k}{p}"] for k in range(N_EL) for p in range(4) if slot_of(k, p) == s) for s in range(4)]
+    for p in range(4):
+        r = rise[p][(rise[p] >= a) & (rise[p] < b)]
+        for tr in r:
+            f = fall[p][fall[p] > tr]
+            if not len(f):
+                continue
+            t0, t1 = tr + 0.25 * (f[0] - tr), tr + 0.75 * (f[0] - tr)
+            for k in range(N_EL):
+                cur[k][p].append(_integ(t, d[f"el{k}"], t0, t1) / (t1 - t0))
+            te = f[0] + (trans[p] if trans[p] == trans[p] else 0.0) / 2
+            for s in range(4):
+                qtr[p][s].append(_integ(t, slot_i[s], te - 20e-9, te + 80e-9))
+    m.element_currents = [[float(np.mean(c)) if c else float("nan") for c in row] for row in cur]
+    m.transition_charge = [[float(np.mean(q)) if q else float("nan") for q in row] for row in qtr]
+    m.extra.update(window=[a, b], t_rot=pl.t_rot, transition_window=[-20e-9, 80e-9],
+                   v_n2_mean=float(np.mean(d["n2"][mk])), v_d0_min=float(np.min(d["d0"][mk])),
+                   v_d0_max=float(np.max(d["d0"][mk])))
+    return m
+
+
+def _filter_info(fault: str) -> dict:
+    """Nominal ladder values of each output (slot -R1- x -R2- out, C1 at slot, C2 at x)."""
+    cm = sizing.params(fault)["cf_m"]
+    out = {"order": 2, "source": "sizing (nominal)", "topology": "slot-R1-x-R2-out, C1 slot, C2 x"}
+    for o in ("o2", "o1a", "o1b"):
+        r = sizing.R_F1 / 2 / (2 if o == "o2" else 1)
+        c1, c2 = sizing.cf_value(cm[o][0]), sizing.cf_value(cm[o][1])
+        out[o] = {"r1": r, "r2": r, "c1": c1, "c2": c2, "tau1": r * c1, "tau2": r * c2}
+    return out
+
+
+def sample_seed(seed: int, sample: int) -> int:
+    return seed * 1000 + sample + 1
+
+
+def run_one(job: dict) -> StageMeasurement:
+    corner, vdd, temp, seed, sample = job["corner"], job["vdd"], job["temp"], job["seed"], job["sample"]
+    mc = job["mc"]
+    sp_seed = sample_seed(seed, sample) if mc > 0 else None
+    tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
+           f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}")
+    rundir = build_dir("stage", tag)
+    deck, names, pl = build_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
+                                 reltol=job["reltol"])
+    t0 = time.time()
+    run_deck(deck, rundir, name="stage")
+    d = read_wrdata(rundir / "out.dat", names)
+    m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
+                         rotation=job["rotation"], fault=job["fault"])
+    m.filter = _filter_info(job["fault"])
+    analyse(d, pl, vdd, m)
+    m.extra.update(wall_s=time.time() - t0, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
+    m.save(rundir / "measurement.json")
+    return m
+
+
+def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
+                fault: str = "none", periods: int | None = None, jobs: int | None = None,
+                reltol: float = RELTOL, progress: bool = True) -> list[StageMeasurement]:
+    """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers."""
+    check_corner(corner)
+    periods = periods or DEFAULT_PERIODS
+    n = max(mc, 1)
+    items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
+                  fault=fault, periods=periods, reltol=reltol) for i in range(n)]
+    return parallel_map(run_one, items, workers=jobs or None,
+                        progress=f"stage {corner} {vdd:g} V {temp:g} C" if progress else None)
+
+
+def worst(m: StageMeasurement, what: str) -> float:
+    v = getattr(m, what)
+    return max(abs(x) for x in v.values())
+
+
+def checks(ms: list[StageMeasurement], cond: str) -> list:
+    rot = ms[0].rotation
+    er = max(worst(m, "ratio_error") for m in ms)
+    rp = max(worst(m, "ripple_pp") for m in ms)
+    out = [spec.check("stage", "ratio_error_rotated" if rot else "ratio_error_static", er, cond)]
+    if rot:
+        out.append(spec.check("stage", "ripple_msb", rp, cond))
+    return out
+
+
+def summary(ms: list[StageMeasurement]) -> str:
+    rows = [f"{'sample':>6s} {'err o2':>10s} {'err o1a':>10s} {'err o1b':>10s} {'|err| max':>10s} "
+            f"{'rip o2 nA':>9s} {'rip o1a':>8s} {'rip o1b':>8s} {'phase us (0..3)':>30s} {'trans ns':>24s} {'resol':>8s}"]
+    for m in ms:
+        e, r = m.ratio_error, m.ripple_pp
+        rows.append(f"{m.sample:>6d} {e['o2']:>10.2e} {e['o1a']:>10.2e} {e['o1b']:>10.2e} {worst(m, 'ratio_error'):>10.2e} "
+                    f"{r['o2']*1e9:>9.1f} {r['o1a']*1e9:>8.1f} {r['o1b']*1e9:>8.1f} "
+                    f"{' '.join(f'{x*1e6:.4f}' for x in m.phase_durations):>30s} "
+                    f"{' '.join(f'{x*1e9:.1f}' for x in m.transition_durations):>24s} {m.resolution:>8.1e}")
+    we = np.array([worst(m, "ratio_error") for m in ms])
+    wr = np.array([worst(m, "ripple_pp") for m in ms])
+    sd = lambda x: float(np.std(x, ddof=1)) if len(x) > 1 else 0.0
+    rows.append(f"{'mean':>6s} {'':>32s} {we.mean():>10.2e} {wr.mean()*1e9:>9.1f}")
+    rows.append(f"{'sigma':>6s} {'':>32s} {sd(we):>10.2e} {sd(wr)*1e9:>9.1f}")
+    iw = int(np.argmax(we)); ir = int(np.argmax(wr))
+    rows.append(f"{'worst':>6s} {'':>32s} {we[iw]:>10.2e} {wr[ir]*1e9:>9.1f}   (error: sample {ms[iw].sample}, ripple: sample {ms[ir].sample})")
+    return "\n".join(rows)
+
+
+def main(args) -> int:
+    rotation = args.rotation == "on"
+    t0 = time.time()
+    ms = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, rotation=rotation,
+                     fault=args.fault, periods=args.periods or None, jobs=args.jobs or None)
+    cond = f"{args.corner} {args.vdd:g} V {args.temp:g} C mc {args.mc} seed {args.seed}" + \
+        (f" fault {args.fault}" if args.fault != "none" else "") + ("" if rotation else " rotation off")
+    print(f"olswapdac sim stage: {cond}  ({time.time() - t0:.1f} s, results in {build_dir('stage')})")
+    print(summary(ms))
+    cs = checks(ms, cond)
+    for c in cs:
+        print(c.line())
+    return 0 if all(c.passed is not False for c in cs) else 1
