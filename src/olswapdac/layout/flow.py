@@ -43,10 +43,12 @@ def build_quad(fault: str) -> BlockLayout:
 
 
 def build_stage(fault: str) -> BlockLayout:
-    b = build_quad(fault)
-    b.notes.append("stage layout so far = the mirror quad only (switch matrix, ring counter, "
-                   "ripple filters, bias not yet laid out)")
-    return b
+    if fault == "open_rf":
+        raise ValueError("fault open_rf applies to the amplifier")
+    q = quad.build_stage_quad(fault=fault)
+    notes = q.notes + ["stage layout so far = its mirror quad (stage_mirror_quad of the stage template); "
+                       "switch matrix, ring counter, ripple filters, bias not yet laid out"]
+    return BlockLayout(q.cell, quad.stage_quad_cdl(), q.cell.name, q.n_active, notes)
 
 
 def build_amp(fault: str) -> BlockLayout:

@@ -11,6 +11,7 @@ tracks, the gate bus on metal2, VSS on metal3 tied to the guard ring.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from .magic import Cell, Rect
@@ -35,6 +36,17 @@ class QuadInfo:
     notes: list[str] = field(default_factory=list)
 
 
+@dataclass
+class Element:
+    """One mirror element laid out as two unit columns (parallel MOS halves, series R halves)."""
+    key: str
+    mos: dict        # gencell parameters of one MOS half (w = finger width, nf fingers)
+    res: dict        # gencell parameters of one rppd half (l = half the length)
+    drain: str       # net of the drain
+    gate: str        # net of the gate (the gate bus)
+    res2: dict | None = None   # the second rppd half if it differs (lengths that do not halve on the grid)
+
+
 def unit_params(sizes: dict) -> tuple[dict, dict]:
     mos = dict(w=round(sizes["mirror_w"] / 2, 3), l=sizes["mirror_l"], nf=1, m=1, guard=0, botc=0)
     res = dict(w=sizes["rdeg_w"], l=round(sizes["rdeg_l"] / 2, 3), guard=0)
@@ -42,100 +54,130 @@ def unit_params(sizes: dict) -> tuple[dict, dict]:
 
 
 def build(name: str = "olswap_quad", fault: str = "none", sizes: dict | None = None) -> QuadInfo:
+    """The small test quad (provisional sizes): Dm A B C D D C B A Dm."""
     sizes = sizes or quad_sizes()
     mos_p, res_p = unit_params(sizes)
+    els = [Element(e, mos_p, res_p, f"OUT{e}", "G") for e in ELEMENTS]
+    cell = build_row(name, els, list(ORDER), "G", "VSS", ["G", "OUTA", "OUTB", "OUTC", "OUTD", "VSS"], fault)
+    return QuadInfo(cell, ["G", "OUTA", "OUTB", "OUTC", "OUTD", "VSS"], dict(sizes), n_active=len(ORDER),
+                    notes=[f"order DUM {' '.join(ORDER)} DUM", f"sizes from {sizes.get('source', '?')}"])
+
+
+def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vss: str, pins: list[str],
+              fault: str = "none", pitch_gap: float = 3.0) -> Cell:
+    """A common-centroid row  DUM order... DUM  with a guard ring; see the module doc."""
+    by_key = {e.key: e for e in els}
     c = Cell(name)
     dummies = fault != "no_dummy"
-    cols = (["DUM"] if dummies else []) + list(ORDER) + (["DUM"] if dummies else [])
-    n = len(cols)
-    xs = [i * PITCH for i in range(n)]
+    dum = by_key[order[0]]
+    cols = (["DUM"] if dummies else []) + list(order) + (["DUM"] if dummies else [])
+    unit = {k: by_key[k] if k != "DUM" else dum for k in set(cols)}
+    mos_w = max(c_ for c_ in (characterize_w("sg13_hv_nmos", unit[k].mos) for k in unit))
+    res_w = max(c_ for c_ in (characterize_w("rppd", unit[k].res) for k in unit))
+    pitch = max(mos_w, res_w) + pitch_gap
+    xs = [i * pitch for i in range(len(cols))]
 
-    # --- mirror row centred on y = 0
-    mos = [c.device_centered(f"M{i}", "sg13_hv_nmos", x, 0.0, **mos_p) for i, x in enumerate(xs)]
-    m0 = mos[0]
-    s_bot = min(m.term("sd0").y1 for m in mos)
-    s_top = max(m.term("sd0").y2 for m in mos)
-    g_top = max(m.term("g0").y2 for m in mos)
-
+    # --- mirror row, bottoms aligned at y = 0
+    mos = []
+    for i, (k, x) in enumerate(zip(cols, xs)):
+        probe = c.device_centered("PROBE", "sg13_hv_nmos", x, 0.0, **unit[k].mos)
+        c.devices.remove(probe)
+        dy = -probe.bbox.y1
+        mos.append(c.device_centered(f"M{i}", "sg13_hv_nmos", x, dy, **unit[k].mos))
+    sds = [[t for n, t in sorted(m.geom.terms.items()) if n.startswith("sd")] for m in mos]
+    sds = [sorted((m.term(n) for n in m.geom.terms if n.startswith("sd")), key=lambda r: r.x1) for m in mos]
+    gts = [[m.term(n) for n in m.geom.terms if n.startswith("g")] for m in mos]
+    s_bot = min(t.y1 for ts in sds for t in ts)
+    s_top = min(t.y2 for ts in sds for t in ts)
+    g_top = max(t.y2 for ts in gts for t in ts)
     active = [i for i, k in enumerate(cols) if k != "DUM"]
-    xa1 = xs[active[0]] - 1.9
-    xa2 = xs[active[-1]] + 1.9
+    xa1 = mos[active[0]].bbox.x1 - 1.0
+    xa2 = mos[active[-1]].bbox.x2 + 1.0
 
-    # output tracks (metal3) inside the mirror row
+    drains = list(dict.fromkeys(by_key[k].drain for k in order))
     out_y = {}
     span = s_top - s_bot
-    for k, e in enumerate(ELEMENTS):
-        out_y[e] = s_bot + span * (k + 1) / (len(ELEMENTS) + 1)
-        c.rect("metal3", xa1, out_y[e] - TRACK_W / 2, xa2, out_y[e] + TRACK_W / 2)
-    # gate bus (metal2) above the row
+    for j, net in enumerate(drains):
+        out_y[net] = s_bot + span * (j + 1) / (len(drains) + 1)
+        c.rect("metal3", xa1, out_y[net] - TRACK_W / 2, xa2, out_y[net] + TRACK_W / 2)
     gy = g_top + 1.0
     c.rect("metal2", xa1, gy - 0.25, xa2, gy + 0.25)
+    keys = list(dict.fromkeys(order))
+    s_y = {k: s_bot - 1.0 - j * TRACK_P for j, k in enumerate(keys)}
+    for k in keys:
+        c.rect("metal3", xa1, s_y[k] - TRACK_W / 2, xa2, s_y[k] + TRACK_W / 2)
 
-    # source tracks below the row
-    s_y = {e: s_bot - 1.0 - k * TRACK_P for k, e in enumerate(ELEMENTS)}
-    for e in ELEMENTS:
-        c.rect("metal3", xa1, s_y[e] - TRACK_W / 2, xa2, s_y[e] + TRACK_W / 2)
-
-    # resistor row
+    # --- resistor row, tops aligned
     r_top = min(s_y.values()) - 1.0
-    probe = c.device_centered("RPROBE", "rppd", 0, 0, **res_p)
-    c.devices.remove(probe)
-    r_h = probe.bbox.h
-    r_cy = r_top - r_h / 2
-    res = [c.device_centered(f"R{i}", "rppd", x, r_cy, **res_p) for i, x in enumerate(xs)]
+    res = []
+    seen_r: set[str] = set()
+    for i, (k, x) in enumerate(zip(cols, xs)):
+        rp = unit[k].res if (k == "DUM" or k not in seen_r or unit[k].res2 is None) else unit[k].res2
+        seen_r.add(k)
+        probe = c.device_centered("PROBE", "rppd", x, 0.0, **rp)
+        c.devices.remove(probe)
+        res.append(c.device_centered(f"R{i}", "rppd", x, r_top - probe.bbox.h / 2, **rp))
     rb_bot = min(r.bbox.y1 for r in res)
-    m_y = {e: rb_bot - 1.0 - k * TRACK_P for k, e in enumerate(ELEMENTS)}
-    for e in ELEMENTS:
-        c.rect("metal3", xa1, m_y[e] - TRACK_W / 2, xa2, m_y[e] + TRACK_W / 2)
+    m_y = {k: rb_bot - 1.0 - j * TRACK_P for j, k in enumerate(keys)}
+    for k in keys:
+        c.rect("metal3", xa1, m_y[k] - TRACK_W / 2, xa2, m_y[k] + TRACK_W / 2)
     vss_y = min(m_y.values()) - 1.2
 
-    # --- per column wiring
-    seen: dict[str, int] = {}
-    for i, kind in enumerate(cols):
+    # a drain net that is also the gate net (the diode): tie its track to the gate bus
+    for net in drains:
+        if net == gate_net:
+            xl = xa1 + 0.3
+            c.rect("metal2", xl - STUB_W / 2, out_y[net], xl + STUB_W / 2, gy)
+            c.via("via2", xl, out_y[net])
+
+    seen: set[str] = set()
+    for i, k in enumerate(cols):
         m, r = mos[i], res[i]
-        sd0, sd1, g = m.term("sd0"), m.term("sd1"), m.term("g0")
         rt, rb = r.term("t0"), r.term("t1")
         for t in (rt, rb):
             # the generator's metal1 over the rppd contact bar ends 0.043 um past the bar
             # in the written GDS (CntB.h1 wants 0.05): widen it in the top cell
             c.rect("metal1", t.x1 - 0.1, t.y1, t.x2 + 0.1, t.y2)
-        if kind == "DUM":
-            # everything to VSS through a metal3 column
-            x1, x2 = sd0.x1 - 0.1, sd1.x2 + 0.1
-            c.rect("metal3", x1, vss_y, x2, g.y2 + 0.1)
-            for t in (sd0, sd1):
+        if k == "DUM":
+            # everything to VSS: a metal3 bar over the gate contacts, a metal3 strap down from
+            # every source/drain strip to the VSS bus, one more over the resistor's contacts
+            gyc = sum(t.cy for t in gts[i]) / len(gts[i])
+            c.rect("metal3", min(t.x1 for t in sds[i]) - 0.1, gyc - 0.2, max(t.x2 for t in sds[i]) + 0.1, gyc + 0.2)
+            for t in gts[i]:
                 c.via("via2", t.cx, t.cy)
-            c.via("via2", g.cx, g.cy)
+            for t in sds[i]:
+                c.via("via2", t.cx, t.cy)
+                c.rect("metal3", t.cx - 0.2, vss_y, t.cx + 0.2, gyc)
             c.via("via2", rt.cx, rt.cy)
             c.via("via2", rb.cx, rb.cy)
+            c.rect("metal3", rt.cx - 0.2, vss_y, rt.cx + 0.2, rt.y2 + 0.05)
             continue
-        first = kind not in seen
-        seen[kind] = i
-        # drain -> OUT track
-        c.via("via2", sd1.cx, out_y[kind])
-        # gate -> gate bus
-        c.rect("metal2", g.cx - STUB_W / 2, g.y1, g.cx + STUB_W / 2, gy)
-        # source strip down to its S track
-        c.rect("metal2", sd0.x1, s_y[kind] - 0.15, sd0.x2, sd0.y1 + 0.05)
-        c.via("via2", sd0.cx, s_y[kind])
-        if first:
-            # R(i): top -> S track, bottom -> M track
-            c.rect("metal2", rt.cx - STUB_W / 2, s_y[kind], rt.cx + STUB_W / 2, rt.y2)
-            c.via("via2", rt.cx, s_y[kind])
-            c.rect("metal2", rb.cx - STUB_W / 2, m_y[kind], rb.cx + STUB_W / 2, rb.y1)
-            c.via("via2", rb.cx, m_y[kind])
+        e = by_key[k]
+        for j, t in enumerate(sds[i]):
+            if j % 2 == 1:      # drain strips
+                c.via("via2", t.cx, out_y[e.drain])
+            else:               # source strips down to the S track
+                c.rect("metal2", t.x1, s_y[k] - 0.15, t.x2, t.y1 + 0.05)
+                c.via("via2", t.cx, s_y[k])
+        for t in gts[i]:
+            c.rect("metal2", t.cx - STUB_W / 2, t.y1, t.cx + STUB_W / 2, gy)
+        if k not in seen:
+            c.rect("metal2", rt.cx - STUB_W / 2, s_y[k], rt.cx + STUB_W / 2, rt.y2)
+            c.via("via2", rt.cx, s_y[k])
+            c.rect("metal2", rb.cx - STUB_W / 2, m_y[k], rb.cx + STUB_W / 2, rb.y1)
+            c.via("via2", rb.cx, m_y[k])
         else:
-            # R(j): top -> M track (around the resistor's left side), bottom -> VSS
             xj = r.bbox.x1 - 0.6
             c.rect("metal2", xj - STUB_W / 2, rt.y1, rt.x1 + 0.1, rt.y2)
-            c.rect("metal2", xj - STUB_W / 2, m_y[kind], xj + STUB_W / 2, rt.y2)
-            c.via("via2", xj, m_y[kind])
+            c.rect("metal2", xj - STUB_W / 2, m_y[k], xj + STUB_W / 2, rt.y2)
+            c.via("via2", xj, m_y[k])
             c.rect("metal2", rb.cx - STUB_W / 2, vss_y, rb.cx + STUB_W / 2, rb.y1)
             c.via("via2", rb.cx, vss_y)
+        seen.add(k)
 
     # --- guard ring (p+ substrate contacts with metal1) and the VSS bus
-    bx1 = min(m.bbox.x1 for m in mos) - RING_MARGIN
-    bx2 = max(m.bbox.x2 for m in mos) + RING_MARGIN
+    bx1 = min(m.bbox.x1 for m in mos + res) - RING_MARGIN
+    bx2 = max(m.bbox.x2 for m in mos + res) + RING_MARGIN
     by1 = vss_y - 1.0 - RING_MARGIN
     by2 = gy + RING_MARGIN
     c.rect("metal3", bx1 - RING_W / 2, vss_y - 0.4, bx2 + RING_W / 2, vss_y + 0.4)
@@ -164,23 +206,76 @@ def build(name: str = "olswap_quad", fault: str = "none", sizes: dict | None = N
         c.via("via1", x1 + RING_W / 2, vss_y, ny=2)
         c.via("via2", x1 + RING_W / 2, vss_y, ny=2)
 
-    # --- pins
-    for e in ELEMENTS:
-        c.label(f"OUT{e}", "metal3", Rect("metal3", xa2 - 0.4, out_y[e] - 0.15, xa2 - 0.1, out_y[e] + 0.15))
-    c.label("G", "metal2", Rect("metal2", xa2 - 0.4, gy - 0.15, xa2 - 0.1, gy + 0.15))
-    c.label("VSS", "metal3", Rect("metal3", xa2 - 0.4, vss_y - 0.15, xa2 - 0.1, vss_y + 0.15))
+    # --- pins (labels at the right end of their tracks)
+    for net in drains:
+        if net != gate_net:
+            c.label(net, "metal3", Rect("metal3", xa2 - 0.4, out_y[net] - 0.15, xa2 - 0.1, out_y[net] + 0.15))
+    c.label(gate_net, "metal2", Rect("metal2", xa2 - 0.4, gy - 0.15, xa2 - 0.1, gy + 0.15))
+    c.label(vss, "metal3", Rect("metal3", xa2 - 0.4, vss_y - 0.15, xa2 - 0.1, vss_y + 0.15))
 
     # --- planted faults
+    d0, d1 = [n for n in drains if n != gate_net][:2]
     if fault == "short_outputs":
-        # a metal3 bridge from OUTA to OUTB at the left end of the tracks
-        c.rect("metal3", xa1, out_y["A"], xa1 + 0.4, out_y["B"])
+        # a metal3 bridge between the first two output tracks at their left end
+        c.rect("metal3", xa1, out_y[d0], xa1 + 0.4, out_y[d1])
     elif fault == "spacing":
-        # a metal3 stub on OUTA reaching 0.1 um from OUTB (rule M3.b: 0.21 um)
-        c.rect("metal3", xa1, out_y["A"], xa1 + 0.4, out_y["B"] - TRACK_W / 2 - 0.1)
+        # a metal3 stub on one output track reaching 0.1 um from the next (rule M3.b: 0.21 um)
+        lo, hi = sorted((out_y[d0], out_y[d1]))
+        c.rect("metal3", xa1 + 0.6, lo, xa1 + 1.0, hi - TRACK_W / 2 - 0.1)
+    return c
 
-    pins = ["G", "OUTA", "OUTB", "OUTC", "OUTD", "VSS"]
-    return QuadInfo(c, pins, dict(sizes), n_active=len(ORDER),
-                    notes=[f"order {' '.join(cols)}", f"sizes from {sizes.get('source', '?')}"])
+
+def characterize_w(kind: str, params: dict) -> float:
+    from .magic import characterize
+    p = dict(params)
+    p.setdefault("doports", 0)
+    return characterize(kind, p).bbox.w
+
+
+STAGE_ORDER = ["E0", "E1", "E2", "E3", "REF", "REF", "E3", "E2", "E1", "E0"]
+
+
+def stage_elements(p: dict) -> list[Element]:
+    """The stage's mirror quad from stage.sizing.params(): elements E0..E3 and the 4I diode REF.
+    MOS halves: W/2 as ng fingers of W/ng (the generator keeps fingers < 29 um wide)."""
+    def mos_half(sz):
+        ng = int(sz.get("ng", 1))
+        wf = sz["w"] / ng
+        nf = ng
+        while wf > 20.0:           # keep the finger below the generator's tap-spacing limit
+            wf /= 2
+            nf *= 2
+        return dict(w=round(wf, 3), l=sz["l"], nf=nf // 2, m=1, guard=1, botc=0)
+
+    def res_halves(sz):
+        # halves on the 0.01 um grid that add up exactly to l (LVS adds series lengths, no tolerance)
+        l1 = math.floor(sz["l"] * 100 / 2) / 100
+        l2 = round(sz["l"] - l1, 2)
+        return dict(w=sz["w"], l=l1, guard=0), dict(w=sz["w"], l=l2, guard=0)
+
+    els = [Element(f"E{k}", mos_half(p["el"][k]), *res_halves(p["el_r"])[:1], f"d{k}", "iin",
+                   res_halves(p["el_r"])[1]) for k in range(4)]
+    els.append(Element("REF", mos_half(p["ref"]), res_halves(p["ref_r"])[0], "iin", "iin", res_halves(p["ref_r"])[1]))
+    return els
+
+
+def build_stage_quad(name: str = "stage_mirror_quad", fault: str = "none") -> QuadInfo:
+    from ..stage import sizing
+    p = sizing.params()
+    els = stage_elements(p)
+    cell = build_row(name, els, STAGE_ORDER, "iin", "vss", ["iin", "d0", "d1", "d2", "d3", "vss"], fault)
+    return QuadInfo(cell, ["iin", "d0", "d1", "d2", "d3", "vss"], {"el": p["el"], "ref": p["ref"]},
+                    n_active=len(STAGE_ORDER),
+                    notes=[f"order DUM {' '.join(STAGE_ORDER)} DUM", "sizes from olswapdac.stage.sizing.params()"])
+
+
+def stage_quad_cdl() -> str:
+    """The stage_mirror_quad subcircuit of the stage template rendered as CDL (cdl=True)."""
+    from ..stage.bench import stage_netlist
+    t = stage_netlist(cdl=True)
+    i = t.index(".subckt stage_mirror_quad")
+    j = t.index(".ends", i)
+    return t[i:t.index("\n", j) + 1]
 
 
 def reference_cdl(name: str = "olswap_quad", sizes: dict | None = None) -> str:

@@ -5,11 +5,12 @@ Run as ``$PYTHON_EXE rules_check.py GDS CELL N_ACTIVE`` (needs the ``klayout`` m
 prints one JSON object and exits 0 when every check passes, 1 otherwise.
 
 Checks on the flattened cell CELL:
-  row      : the thick-oxide NMOS gates (GatPoly & Activ & ThickGateOx, outside NWell) form
-             one row of equal W and L at a constant pitch;
-  dummies  : the first and last gate of the row are dummies (gate, source and drain on one
-             net, by connectivity through Cont/Metal1..Metal3) and exactly N_ACTIVE gates
-             between them are not;
+  row      : the thick-oxide NMOS gates (GatPoly & Activ & ThickGateOx, outside NWell), grouped
+             into devices (fingers closer than UNIT_GAP), form one row at a constant pitch whose
+             device sizes are mirror-symmetric about the centre (common centroid);
+  dummies  : the first and last device of the row are dummies (all gates, sources and drains on
+             one net, by connectivity through Cont/Metal1..Metal3), sized like their neighbours,
+             and exactly N_ACTIVE devices between them are not;
   guard    : a p+ (Activ & pSD) ring with a hole encloses every gate and every PolyRes shape
              of the cell, carries contacts along all four sides and is covered by Metal1.
 """
@@ -17,6 +18,8 @@ from __future__ import annotations
 
 import json
 import sys
+
+UNIT_GAP = 2.0  # um: fingers of one device are closer than this, devices are further apart
 
 L = {  # SG13G2 GDS layer numbers
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
@@ -56,24 +59,39 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
     errors: list[str] = []
     res: dict = {"cell": cellname, "n_active_expected": n_active}
 
-    # ---- the row of hv NMOS gates
+    # ---- the row of hv NMOS devices: gates grouped into devices (fingers closer than UNIT_GAP)
     gates = (R["GatPoly"] & R["Activ"] & R["ThickGateOx"]) - R["NWell"]
     boxes = sorted((p.bbox() for p in gates.each()), key=lambda b: (b.center().x, b.center().y))
+    units: list[list] = []
+    for b in boxes:
+        if units and b.left - units[-1][-1].right < UNIT_GAP / dbu and b.bottom == units[-1][-1].bottom:
+            units[-1].append(b)
+        else:
+            units.append([b])
     res["gates"] = len(boxes)
-    if len(boxes) < 3:
-        errors.append(f"row: {len(boxes)} hv nmos gates found, at least 3 needed")
+    res["devices"] = len(units)
+    if len(units) < 3:
+        errors.append(f"row: {len(units)} hv nmos devices found, at least 3 needed")
         return {**res, "ok": False, "errors": errors}
-    # gate length = poly width along x (vertical gate stripes), W along y
-    sizes = {(b.width(), b.height()) for b in boxes}
-    ys = {b.center().y for b in boxes}
-    if len(sizes) != 1:
-        errors.append(f"row: gates differ in size {sorted(sizes)}")
-    if len(ys) != 1:
-        errors.append("row: gates not on one row")
-    pitches = {boxes[i + 1].center().x - boxes[i].center().x for i in range(len(boxes) - 1)}
+    ubox = []
+    for u in units:
+        bb = kdb.Box()
+        for b in u:
+            bb += b
+        ubox.append(bb)
+    # a device's signature: finger count and finger size (L across x, W along y)
+    sig = [(len(u), u[0].width(), u[0].height()) for u in units]
+    res["signatures_um"] = [(n, w * dbu, h * dbu) for n, w, h in sig]
+    if len({b.center().y for b in ubox}) != 1:
+        errors.append("row: devices not on one row")
+    pitches = {ubox[i + 1].center().x - ubox[i].center().x for i in range(len(ubox) - 1)}
     if len(pitches) != 1:
         errors.append(f"row: uneven pitch {sorted(p * dbu for p in pitches)} um")
     res["pitch_um"] = sorted(p * dbu for p in pitches)
+    if sig != sig[::-1]:
+        errors.append("row: device sizes not mirror-symmetric about the row centre")
+    if sig[0] != sig[1] or sig[-1] != sig[-2]:
+        errors.append("dummies: an end device differs in size from its neighbour")
 
     # ---- connectivity for the dummies
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
@@ -97,12 +115,12 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
         return None if n is None else n.cluster_id
 
     dummy = []
-    for b in boxes:
-        c = b.center()
-        g = net_at(poly, c.x, c.y)
-        s = net_at(sd, b.left - 20, c.y)
-        d = net_at(sd, b.right + 20, c.y)
-        dummy.append(g is not None and g == s == d)
+    for u in units:
+        nets = set()
+        for b in u:
+            c = b.center()
+            nets |= {net_at(poly, c.x, c.y), net_at(sd, b.left - 20, c.y), net_at(sd, b.right + 20, c.y)}
+        dummy.append(None not in nets and len(nets) == 1)
     res["dummy_flags"] = dummy
     if not (dummy[0] and dummy[-1]):
         errors.append("dummies: the row does not end in a dummy at both ends")
