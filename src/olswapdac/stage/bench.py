@@ -163,7 +163,7 @@ def analyse(d: dict, pl: Plan, vdd: float, m: StageMeasurement) -> StageMeasurem
     qtr = [[[] for _ in range(4)] for _ in range(4)]
     slot_i = [sum(d[f"sw{k}{p}"] for k in range(N_EL) for p in range(4) if slot_of(k, p) == s) for s in range(4)]
     for p in range(4):
-        r = rise[p][(rise[p] >= a) & (rise[p] < b)]
+        r = rise[p][(rise[p] >= max(a - pl.t_rot, pl.t_first - 0.1 * T_CLK)) & (rise[p] < b)]
         for tr in r:
             f = fall[p][fall[p] > tr]
             if not len(f):
@@ -202,7 +202,7 @@ def run_one(job: dict) -> StageMeasurement:
     mc = job["mc"]
     sp_seed = sample_seed(seed, sample) if mc > 0 else None
     tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
-           f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}")
+           f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}")
     rundir = build_dir("stage", tag)
     deck, names, pl = build_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
                                  reltol=job["reltol"])

@@ -326,14 +326,14 @@ def report() -> str:
         % (np.median(np.maximum(rd["o1"], rd["o2"])) * 1e9,
            np.quantile(np.maximum(rd["o1"], rd["o2"]), 0.99) * 1e9,
            np.quantile(np.maximum(rd["o1"], rd["o2"]), 0.9987) * 1e9),
-        "set by matching (row 1): the filter cannot reach 250 kHz on chip (row 9)")
+        "confirmed as the dominant ripple: set by matching (row 1); the filter cannot reach 250 kHz on chip (row 9)")
     row(8, "ripple filter: ladder slot-R1-x-R2-out, R1 = R2 = %.1f kohm, C1 = C2 = %.1f pF per I output "
         "(2I: R/2, 2C); DC drop %.1f V" % (R_F1 / 2e3, cf_value() * 1e12, V_FILT),
         "tau1 = tau2 = %.0f ns; |H(250 kHz)| = %.3f; interchange dipole Q = %.1f fC, skew %.1f ns -> glitch "
         "p-p %.0f nA (o1), %.0f nA (o2); without the ladder (one RC, same C) %.0f nA"
         % (t1 * 1e9, 1 / math.hypot(1, w * (t1 + t2)), g["q"] * 1e15, T_SKEW * 1e9, g["o1"] * 1e9,
            g["o2"] * 1e9, 2 * g["q"] / (R_F1 * 2 * cf_value()) * 1e9),
-        "confirmed: the filter's job at 1 MHz is the interchange glitch")
+        "confirmed: at 1 MHz the filter's job is the interchange glitch")
     need = float(np.quantile(np.maximum(rd["o1"], rd["o2"]), 0.9987)) / RIPPLE_BRIEF
     tau_n = math.sqrt(max(need ** 2 - 1, 0)) / w
     c_n = tau_n / R_F1
@@ -344,7 +344,7 @@ def report() -> str:
         "mirror area x %.1f = %.2f mm2"
         % (need, tau_n * 1e6, c_n * 1e12, 4 * c_n * 1e12, 4 * c_n / CMIM * 1e-6, 1.6e-3 / (2 * math.pi * 25e3) * 1e9,
            1 / need, need ** 2, need ** 2 * am["mirror quad (4 elements: MOS + rppd)"]),
-        "neither fits 0.4 mm2 with the rest of the stage")
+        "revised to the ladder of row 8 because neither fits 0.4 mm2 with the rest of the stage")
     lim = ripple_limit_revised()
     row(10, "MSB ripple limit", "3-sigma (99.87 %%) mismatch p-p + glitch p-p, rounded up to 10 nA = %.0f nA"
         % (lim * 1e9), "revised to %.0f nA because a 250 kHz ripple cannot be filtered on chip in 0.4 mm2 "

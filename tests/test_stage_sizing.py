@@ -1,0 +1,70 @@
+"""Stage hand sizing and netlists: figures come from code, the stage holds no ideal element, CDL form works."""
+import re
+
+import pytest
+
+from olswapdac.common import spec
+from olswapdac.stage import bench, sizing
+
+
+def test_report_rows_end_in_a_verdict():
+    rep = sizing.report()
+    rows = [ln for ln in rep.splitlines() if re.match(r"\| \d+ \|", ln)]
+    assert len(rows) >= 10
+    for ln in rows:
+        assert re.search(r"\| (confirmed|revised)[^|]*\|$", ln), ln
+
+
+def test_element_sigma_from_kit_coefficients():
+    s = sizing.element_sigma()
+    t = sizing._mm_terms()
+    # Pelgrom on the kit numbers: 7 mV*um over sqrt(400*40 um^2) = 55 uV, times gm/I / (1+gmR)
+    assert t["s_vt"] == pytest.approx(sizing.kit_mismatch()["nmos_delvto"] / (400 * 40) ** 0.5)
+    assert 5e-5 < s < 2e-4
+
+
+def test_rotated_budget_below_limit_and_ripple_revision_matches_spec():
+    ro, tr, se = sizing.rout_error(), sizing.timing_residual(), sizing.switch_errors()
+    assert ro["err"] + ro["err_c"] + tr["err"] + se["residual"] < sizing.RATIO_LIMIT
+    r = spec.row("stage", "ripple_msb")
+    assert r["brief"] == "<= 61 nA" and r.get("revised")
+    assert r["max"] == pytest.approx(sizing.ripple_limit_revised())
+    assert spec.row("stage", "ratio_error_rotated")["max"] == 3e-5
+
+
+def test_area_fits():
+    a = sizing.area_mm2()
+    assert max(a.values()) <= sizing.AREA_LIMIT_MM2
+
+
+def test_stage_subcircuit_has_no_ideal_element():
+    net = bench.stage_netlist()
+    for ln in net.splitlines():
+        s = ln.strip()
+        if not s or s.startswith(("*", ".subckt", ".ends", "+")):
+            continue
+        assert s[0] in "Xx", f"non-subcircuit instance in the stage: {s}"
+        assert re.search(r"\b(sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim|stage_\w+)\s", s + " "), s
+
+
+def test_cdl_form_emits_primitives():
+    net = bench.stage_netlist(cdl=True)
+    kinds = {ln.strip()[0] for ln in net.splitlines()
+             if ln.strip() and not ln.strip().startswith(("*", ".", "X"))}
+    assert kinds == {"M", "R", "C"}
+    assert re.search(r"^MME0 d0 iin s0 vss sg13_hv_nmos W=400.0u L=40.0u", net, re.M)
+
+
+def test_switch_matrix_maps_element_k_to_slot_k_plus_p():
+    net = bench.stage_netlist()
+    for k in range(4):
+        for p in range(4):
+            assert re.search(rf"^XMS{k}{p} slot{(k + p) % 4} g{p} c{k} vss sg13_hv_nmos", net, re.M)
+
+
+def test_faults_change_the_netlist_as_named():
+    base = sizing.params()
+    assert sizing.params("widen")["el"][0]["w"] == pytest.approx(base["el"][0]["w"] * 1.1)
+    assert sizing.params("filter_cap")["cf_m"]["o2"][1] < base["cf_m"]["o2"][1]
+    pl = bench.plan(True, "stretch_widen", 1)
+    assert pl.t_rot == pytest.approx(4.3e-6)
