@@ -90,6 +90,8 @@ def test_same_seed_same_numbers(runs):
 def test_fault_stuck_fails_ratio_error(runs):
     assert _passed(runs["typ"], "ratio_error_rotated") is True
     assert _passed(runs["stuck"], "ratio_error_rotated") is False
+    for m in runs["stuck"]:
+        assert all(d != d for d in m.phase_durations), "the ring counter's outputs show no rotation"
 
 
 def test_fault_stretch_with_widen_fails_ratio_error_widen_alone_passes(runs):

@@ -96,7 +96,7 @@ def _saves() -> tuple[list[str], list[str]]:
 
 def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat"):
     pl = plan(rotation, fault, periods)
-    run = rotation and fault != "stuck"
+    run = rotation
     names, vecs = _saves()
     deck = render(TPL, "bench.sp.j2", title=f"{corner} {vdd} V {temp} C seed {seed} rot {rotation} fault {fault}",
                   libs=lib_lines(corner, mismatch=seed is not None), temp=temp, seed=seed, reltol=reltol,

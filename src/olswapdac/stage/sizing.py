@@ -112,7 +112,7 @@ def params(fault: str = "none") -> dict:
     cf_m = {"o2": (2 * CF_M1, 2 * CF_M1), "o1a": (CF_M1, CF_M1), "o1b": (CF_M1, CF_M1)}
     if fault == "filter_cap":
         cf_m["o2"] = (2 * CF_M1, max(1, 2 * CF_M1 // 16))   # the 2I output's C2 shrunk 16x
-    return dict(el=el, el_r=EL_R, ref=REF, ref_r=REF_R, cas=CAS, sw=SW, bias_cas=BIAS_CAS,
+    return dict(stuck=fault == "stuck", el=el, el_r=EL_R, ref=REF, ref_r=REF_R, cas=CAS, sw=SW, bias_cas=BIAS_CAS,
                 bias_dio=BIAS_DIO, bias_r=BIAS_R, rf=RF, cf_unit=CF_UNIT, cf_m=cf_m,
                 logic_n=LOGIC_N, logic_p=LOGIC_P, drv_n=DRV_N, drv_p=DRV_P, skew_p=SKEW_P, skew_n=SKEW_N)
 
