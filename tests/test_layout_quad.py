@@ -104,3 +104,21 @@ def test_rule_script_catches_missing_guard_or_dummies(fault, word):
     r = flow.run("quad", fault, drc=False, lvs=False, png=False)
     assert r.rules_ok is False
     assert any(e.startswith(word) for e in r.rules["errors"]), r.rules
+
+
+# ---------------------------------------------------------------- the stage's own mirror quad
+
+@pytest.mark.layout
+@needs_tools
+def test_stage_mirror_quad_matches_stage_template():
+    """Sizes from stage.sizing, reference = the stage template's stage_mirror_quad rendered as CDL."""
+    r = flow.run("stage", "none", png=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.magic_drc == 0
+    assert r.lvs_match, r.lvs_summary
+    assert r.rules_ok, r.rules
+    from olswapdac.layout.quad import stage_quad_cdl
+    cdl = stage_quad_cdl()
+    assert cdl.startswith(".subckt stage_mirror_quad") and "sg13_hv_nmos W=" in cdl
+    mos = [d for d in r.devices if "sg13_hv_nmos" in d]
+    assert len(mos) == 5          # four elements and the 4I diode, halves combined

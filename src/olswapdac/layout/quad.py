@@ -103,7 +103,14 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     gy = g_top + 1.0
     c.rect("metal2", xa1, gy - 0.25, xa2, gy + 0.25)
     keys = list(dict.fromkeys(order))
-    s_y = {k: s_bot - 1.0 - j * TRACK_P for j, k in enumerate(keys)}
+    # p+ substrate tap bar under the mirror row (latch-up: every n-diffusion within 20 um of a
+    # tap; the ring alone is too far from tall devices).  Kept apart from the ring.
+    tap_y = min(m.bbox.y1 for m in mos) - 1.4
+    tx1, tx2 = min(m.bbox.x1 for m in mos), max(m.bbox.x2 for m in mos)
+    c.rect("psubdiff", tx1, tap_y - 0.4, tx2, tap_y + 0.4)
+    c.rect("psubdiffcont", tx1 + 0.2, tap_y - 0.2, tx2 - 0.2, tap_y + 0.2)
+    c.rect("metal1", tx1 + 0.1, tap_y - 0.3, tx2 - 0.1, tap_y + 0.3)
+    s_y = {k: tap_y - 1.5 - j * TRACK_P for j, k in enumerate(keys)}
     for k in keys:
         c.rect("metal3", xa1, s_y[k] - TRACK_W / 2, xa2, s_y[k] + TRACK_W / 2)
 
@@ -245,7 +252,7 @@ def stage_elements(p: dict) -> list[Element]:
         while wf > 20.0:           # keep the finger below the generator's tap-spacing limit
             wf /= 2
             nf *= 2
-        return dict(w=round(wf, 3), l=sz["l"], nf=nf // 2, m=1, guard=1, botc=0)
+        return dict(w=round(wf, 3), l=sz["l"], nf=nf // 2, m=1, guard=0, botc=0)
 
     def res_halves(sz):
         # halves on the 0.01 um grid that add up exactly to l (LVS adds series lengths, no tolerance)
