@@ -52,7 +52,7 @@ def build_stage(fault: str) -> BlockLayout:
 
 
 def build_amp(fault: str) -> BlockLayout:
-    from . import amp  # noqa: F401  (raises ModuleNotFoundError until built)
+    from . import amp
     return amp.build(fault)
 
 

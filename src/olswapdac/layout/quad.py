@@ -187,31 +187,7 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     bx2 = max(m.bbox.x2 for m in mos + res) + RING_MARGIN
     by1 = vss_y - 1.0 - RING_MARGIN
     by2 = gy + RING_MARGIN
-    c.rect("metal3", bx1 - RING_W / 2, vss_y - 0.4, bx2 + RING_W / 2, vss_y + 0.4)
-    if fault != "no_guard":
-        for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
-                                 (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
-                                 (bx1 - RING_W, by1, bx1, by2),
-                                 (bx2, by1, bx2 + RING_W, by2)):
-            c.rect("psubdiff", x1, y1, x2, y2)
-            c.rect("psubdiffcont", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
-        # metal1 over the ring, closed at the corners
-        for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
-                                 (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
-                                 (bx1 - RING_W, by1 - RING_W, bx1, by2 + RING_W),
-                                 (bx2, by1 - RING_W, bx2 + RING_W, by2 + RING_W)):
-            c.rect("metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-        for x in (bx1 - RING_W / 2, bx2 + RING_W / 2):
-            c.via("via1", x, vss_y, ny=2)
-            c.via("via2", x, vss_y, ny=2)
-    else:
-        # without the ring the substrate still needs its tie: one small tap
-        x1, y1 = bx1 - RING_W, vss_y - 0.4
-        c.rect("psubdiff", x1, y1, x1 + RING_W, y1 + RING_W)
-        c.rect("psubdiffcont", x1 + 0.2, y1 + 0.2, x1 + RING_W - 0.2, y1 + RING_W - 0.2)
-        c.rect("metal1", x1 + 0.1, y1 + 0.1, x1 + RING_W - 0.1, y1 + RING_W - 0.1)
-        c.via("via1", x1 + RING_W / 2, vss_y, ny=2)
-        c.via("via2", x1 + RING_W / 2, vss_y, ny=2)
+    guard_ring(c, bx1, by1, bx2, by2, vss_y, full=fault != "no_guard")
 
     # --- pins (labels at the right end of their tracks)
     for net in drains:
@@ -230,6 +206,34 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
         lo, hi = sorted((out_y[d0], out_y[d1]))
         c.rect("metal3", xa1 + 0.6, lo, xa1 + 1.0, hi - TRACK_W / 2 - 0.1)
     return c
+
+
+def guard_ring(c: Cell, bx1: float, by1: float, bx2: float, by2: float, vss_y: float, full: bool = True) -> None:
+    """A p+ substrate ring (contacts, metal1 closed at the corners) outside the box, and a metal3
+    VSS bus at vss_y across it, tied to the ring on both sides.  full=False: one small tap only."""
+    c.rect("metal3", bx1 - RING_W / 2, vss_y - 0.4, bx2 + RING_W / 2, vss_y + 0.4)
+    if full:
+        for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
+                                 (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
+                                 (bx1 - RING_W, by1, bx1, by2),
+                                 (bx2, by1, bx2 + RING_W, by2)):
+            c.rect("psubdiff", x1, y1, x2, y2)
+            c.rect("psubdiffcont", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+        for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
+                                 (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
+                                 (bx1 - RING_W, by1 - RING_W, bx1, by2 + RING_W),
+                                 (bx2, by1 - RING_W, bx2 + RING_W, by2 + RING_W)):
+            c.rect("metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        for x in (bx1 - RING_W / 2, bx2 + RING_W / 2):
+            c.via("via1", x, vss_y, ny=2)
+            c.via("via2", x, vss_y, ny=2)
+    else:
+        x1, y1 = bx1 - RING_W, vss_y - 0.4
+        c.rect("psubdiff", x1, y1, x1 + RING_W, y1 + RING_W)
+        c.rect("psubdiffcont", x1 + 0.2, y1 + 0.2, x1 + RING_W - 0.2, y1 + RING_W - 0.2)
+        c.rect("metal1", x1 + 0.1, y1 + 0.1, x1 + RING_W - 0.1, y1 + RING_W - 0.1)
+        c.via("via1", x1 + RING_W / 2, vss_y, ny=2)
+        c.via("via2", x1 + RING_W / 2, vss_y, ny=2)
 
 
 def characterize_w(kind: str, params: dict) -> float:
