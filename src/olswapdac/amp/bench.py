@@ -93,8 +93,15 @@ CL out 0 {sizing.C_L:g}
 {dut_lines(c)}"""
 
 
+def one_thread(deck: str) -> str:
+    """ngspice otherwise starts a second device-evaluation thread per run, which spins against the
+    other runs of a parallel map (toolchain notes: oversubscription slowed runs a hundredfold)."""
+    return deck.replace(".control\n", ".control\nset num_threads=1\n", 1)
+
+
 def _run(deck: str, c: Cond, name: str) -> Path:
     d = build_dir("amp", name, c.tag)
+    deck = one_thread(deck)
     extra = ()
     if c.model == "va":
         from .vamodel import compile_model
@@ -392,7 +399,7 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 .end
 """
     d = build_dir("amp", "noise_check", f"{temp:g}C")
-    run_deck(deck, d, "noise")
+    run_deck(one_thread(deck), d, "noise")
     x = read_wrdata(d / "noise.txt", ["on", "inn"])
     sim = float(np.median(x["on"]))
     ana = math.sqrt(4 * K_B * (temp + 273.15) * r)
@@ -451,7 +458,7 @@ wrdata off.txt v(inn)-v(inp)
 .end
 """
     d = build_dir("amp", "offset", f"{c.tag}_s{seed}")
-    run_deck(deck, d, "offset")
+    run_deck(one_thread(deck), d, "offset")
     return float(np.loadtxt(d / "off.txt", ndmin=2)[0, 1])
 
 

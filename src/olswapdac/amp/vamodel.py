@@ -53,7 +53,8 @@ def _op_figures(c) -> dict:
     vecs = [f"@n.xamp.{d}.nsg13_hv_{k}[{p}]" for d, k, p in names.values()]
     deck = header(replace(c, model="transistor")) + ".control\nop\nwrdata op.txt " + " ".join(vecs) + "\n.endc\n.end\n"
     d = build_dir("amp", "vafit", c.tag)
-    run_deck(deck, d, "op")
+    from .bench import one_thread
+    run_deck(one_thread(deck), d, "op")
     row = np.loadtxt(d / "op.txt", ndmin=2)[0]
     vals = [abs(float(row[2 * i + 1])) for i in range(len(names))]
     return dict(zip(names, vals))

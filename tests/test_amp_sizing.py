@@ -1,0 +1,66 @@
+"""Amplifier hand sizing: the report, the kit constants behind it, and the template it sizes."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+
+import pytest
+
+from olswapdac.amp import bench, sizing
+
+
+def test_report_has_every_row_with_a_verdict():
+    rep = sizing.report()
+    rows = [ln for ln in rep.splitlines() if ln.startswith("| ") and not ln.startswith("| row")]
+    names = {r.split("|")[1].strip() for r in rows}
+    for n in ("feedback resistor", "swing low end", "swing high end", "GBW (unity loop gain)", "phase margin",
+              "Miller capacitor", "slew and settling", "noise at 10 kHz (input-referred)", "THD at 20 kHz",
+              "PSRR at 1 kHz", "quiescent current", "area"):
+        assert n in names, n
+    for r in rows:
+        verdict = r.rstrip(" |").split("|")[-1].strip()
+        assert verdict.startswith(("confirmed", "revised to")), r
+
+
+def test_hand_figures_meet_the_limits_they_confirm():
+    h = sizing.hand()
+    assert h["gbw"] >= 30e6 and h["pm"] >= 60
+    assert h["settling"] <= 1e-6 and h["noise"] <= 20e-9 and h["thd"] <= -80
+    assert h["iq"] <= 1.5e-3 and h["area"] <= 0.05
+    assert h["swing_low"] <= 0.15 and h["swing_high"] >= 3.15
+    assert h["out_range"][2] <= 3.0 - 0.15        # DAC full scale fits a 3.0 V supply at rppd +10 %
+
+
+def test_template_has_only_kit_devices_and_cdl_primitives():
+    sp = bench.subckt()
+    body = [ln for ln in sp.splitlines() if ln and not ln.startswith(("*", ".subckt", ".ends"))]
+    assert body and all(ln.startswith("X") for ln in body)
+    assert all(re.search(r" (sg13_hv_nmos|sg13_hv_pmos|rppd|cap_cmim) ", ln) for ln in body)
+    cdl = bench.subckt(cdl=True)
+    cbody = [ln for ln in cdl.splitlines() if ln and not ln.startswith(("*", ".subckt", ".ends"))]
+    assert len(cbody) == len(body)
+    assert all(ln[0] in "MRC" for ln in cbody)
+    assert all(" W=" in ln for ln in cbody if ln[0] == "M")
+
+
+def test_comp_half_halves_only_the_miller_capacitors():
+    a = {d.name: d for d in sizing.devices()}
+    b = {d.name: d for d in sizing.devices("comp_half")}
+    for n in a:
+        area_a, area_b = a[n].w * a[n].l, b[n].w * b[n].l
+        if n in ("CC1", "CC2"):
+            assert area_b == pytest.approx(area_a / 2)
+        else:
+            assert area_b == area_a
+
+
+@pytest.mark.spice
+@pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"), reason="needs ngspice and the kit")
+def test_hand_constants_match_the_kit():
+    m = sizing.characterise()
+    assert m["KP_N"] == pytest.approx(sizing.KP_N, rel=0.1)
+    assert m["KP_P"] == pytest.approx(sizing.KP_P, rel=0.1)
+    assert m["COX"] == pytest.approx(sizing.COX, rel=0.1)
+    assert m["KF_N"] == pytest.approx(sizing.KF_N, rel=0.15)
+    assert m["KF_P"] == pytest.approx(sizing.KF_P, rel=0.15)

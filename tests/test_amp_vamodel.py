@@ -1,0 +1,40 @@
+"""The Verilog-A model compiles with OpenVAF, loads in ngspice and agrees with the transistor circuit."""
+from __future__ import annotations
+
+import os
+import shutil
+from dataclasses import replace
+
+import pytest
+
+from olswapdac.amp import bench, vamodel
+
+pytestmark = [pytest.mark.spice,
+              pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("openvaf"))
+                                 or not os.environ.get("PDK_ROOT"), reason="needs ngspice, openvaf and the kit")]
+
+# Stated tolerances of the macromodel (it has no model of the ~80 MHz resonance of the transistor output
+# stage, so it shows lower GBW and faster settling): GBW within 25 %, settling within 40 %,
+# phase margin within 15 deg.
+TOL_GBW = 0.25
+TOL_SETTLE = 0.40
+
+
+def test_model_compiles_into_build():
+    p = vamodel.compile_model()
+    assert p.is_file() and p.suffix == ".osdi"
+    assert "build" in p.parts
+
+
+@pytest.mark.parametrize("cond", [bench.TYPICAL, bench.EXTREMES[0]], ids=lambda c: c.tag)
+def test_model_agrees_on_gbw_and_settling(cond):
+    tr_l = bench.loopgain(cond, plot=False)
+    tr_s = bench.settle(cond, plot=False)
+    va = replace(cond, model="va")
+    va_l = bench.loopgain(va, plot=False)
+    va_s = bench.settle(va, plot=False)
+    print(f"{cond.tag}: GBW {tr_l['gbw']/1e6:.1f} / {va_l['gbw']/1e6:.1f} MHz, "
+          f"settling {tr_s['settling']*1e9:.0f} / {va_s['settling']*1e9:.0f} ns (transistor / model)")
+    assert abs(va_l["gbw"] / tr_l["gbw"] - 1) < TOL_GBW
+    assert abs(va_s["settling"] / tr_s["settling"] - 1) < TOL_SETTLE
+    assert abs(va_l["pm"] - tr_l["pm"]) < 15.0
