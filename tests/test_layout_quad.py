@@ -78,6 +78,10 @@ def test_quad_drc_lvs_rules_clean():
     assert len(mos) == 4 and all("L=2u" in d and "W=10u" in d for d in mos)
     assert len(res) == 4 and all("w=2u" in d and "l=10u" in d for d in res)
     assert r.ok
+    # Magic R+C extraction: kit devices, parasitic resistors and capacitors
+    rc = r.pex["rc"].read_text()
+    assert "sg13_hv_nmos" in rc and " rppd " in rc
+    assert r.pex["rc_res"] > 0 and r.pex["rc_caps"] > 0
 
 
 @pytest.mark.layout

@@ -1,5 +1,6 @@
 """`olswapdac layout stage|amp [--fault ...]`: Magic layout, KLayout DRC (full deck), Magic DRC
-beside it, KLayout LVS against the CDL reference, the guard/dummy rule script, a PNG.
+beside it, KLayout LVS against the CDL reference, the guard/dummy rule script, Magic R+C
+extraction and a PNG (the last two on fault-free runs).
 
 Returns 0 when the KLayout DRC is clean, LVS matches and the rule script passes; 1 otherwise.
 Everything is written under build/layout/<cell>[_<fault>]/; the PNG of a fault-free run is
@@ -17,6 +18,7 @@ from pathlib import Path
 from ..common.pdk import build_dir, repo_root
 from . import klayout as kdecks
 from . import quad
+from .magic import extract
 from .render import render
 
 FAULTS = ("none", "open_rf", "short_outputs", "spacing", "no_guard", "no_dummy")
@@ -75,6 +77,7 @@ class FlowResult:
     seconds: dict
     notes: list[str]
     devices: list[str] = field(default_factory=list)   # device lines of the LVS-extracted netlist
+    pex: dict = field(default_factory=dict)             # Magic R+C extraction (netlists and counts)
 
     @property
     def ok(self) -> bool:
@@ -96,7 +99,8 @@ def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
 
 
 def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rules: bool = True,
-        png: bool | None = None, mp: int = 2, drc_tables: tuple[str, ...] = ()) -> FlowResult:
+        png: bool | None = None, mp: int = 2, drc_tables: tuple[str, ...] = (),
+        pex: bool | None = None) -> FlowResult:
     if fault not in FAULTS:
         raise ValueError(f"unknown fault {fault}")
     t = {}
@@ -129,12 +133,17 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
         rules_rep = run_rules_check(gds, b.quad_cell, b.quad_active)
         rules_ok = bool(rules_rep.get("ok"))
         t["rules"] = time.time() - t1
+    pex_rep = {}
+    if pex if pex is not None else fault == "none":
+        t1 = time.time()
+        pex_rep = extract(name, run_dir)
+        t["pex"] = time.time() - t1
     if png if png is not None else fault == "none":
         out = render(gds, run_dir / f"{name}.png", 900, 600)
         if fault == "none" and block in ("stage", "amp"):
             shutil.copy(out, repo_root() / "docs" / f"layout_{block}.png")
     return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
-                      rules_ok, rules_rep, t, b.notes, devices)
+                      rules_ok, rules_rep, t, b.notes, devices, pex_rep)
 
 
 def table(r: FlowResult) -> str:
@@ -147,6 +156,8 @@ def table(r: FlowResult) -> str:
         ("KLayout LVS", r.lvs_summary),
         ("guard ring / dummies", "not applicable" if r.rules_ok is None else
          ("pass" if r.rules_ok else "FAIL: " + "; ".join(r.rules.get("errors", [])))),
+        ("Magic extraction (R+C)", "not run" if not r.pex else
+         f"{r.pex['rc_devices']} X-calls, {r.pex['rc_res']} R, {r.pex['rc_caps']} C -> {r.pex['rc'].name}"),
         ("runtime", ", ".join(f"{k} {v:.0f} s" for k, v in r.seconds.items())),
         ("outputs", str(r.run_dir)),
         ("result", "PASS" if r.ok else "FAIL"),

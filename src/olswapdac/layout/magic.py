@@ -364,3 +364,31 @@ class Cell:
             res["magic_drc"] = int(lines[0].split()[1])
             res["magic_drc_rules"] = lines[1:]
         return res
+
+
+def extract(cell: str, run_dir: Path) -> dict:
+    """Parasitic extraction with Magic from the .mag files in run_dir: C only (ext2spice, all
+    coupling caps) and R+C (extresist).  Netlists are X-calls of the kit subcircuits."""
+    c_net = run_dir / f"{cell}_pex_c.spice"
+    rc_net = run_dir / f"{cell}_pex_rc.spice"
+    for f in (c_net, rc_net):
+        if f.exists():
+            f.unlink()
+    tcl = run_dir / f"{cell}_pex.tcl"
+    tcl.write_text("\n".join([
+        f"load {cell}", "select top cell", "extract all",
+        "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {c_net.name}",
+        "extresist tolerance 10", "extresist all",
+        "ext2spice lvs", "ext2spice cthresh 0", "ext2spice extresist on", f"ext2spice -o {rc_net.name}",
+        "quit -noprompt", ""]))
+    run_magic(tcl, run_dir)
+    out = {}
+    for key, f in (("c", c_net), ("rc", rc_net)):
+        if not f.is_file():
+            raise ToolError(f"magic extraction wrote no {f.name}; see {run_dir / (tcl.stem + '.log')}")
+        text = f.read_text()
+        out[key] = f
+        out[f"{key}_devices"] = sum(1 for ln in text.splitlines() if ln[:1] in "Xx")
+        out[f"{key}_caps"] = sum(1 for ln in text.splitlines() if ln[:1] in "Cc")
+        out[f"{key}_res"] = sum(1 for ln in text.splitlines() if ln[:1] in "Rr")
+    return out
