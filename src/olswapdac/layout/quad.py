@@ -121,9 +121,7 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     for i, (k, x) in enumerate(zip(cols, xs)):
         rp = unit[k].res if (k == "DUM" or k not in seen_r or unit[k].res2 is None) else unit[k].res2
         seen_r.add(k)
-        probe = c.device_centered("PROBE", "rppd", x, 0.0, **rp)
-        c.devices.remove(probe)
-        res.append(c.device_centered(f"R{i}", "rppd", x, r_top - probe.bbox.h / 2, **rp))
+        res.append(ResChain(c, f"R{i}", x, r_top, rp, max(mos_w, res_w), link=k != "DUM"))
     rb_bot = min(r.bbox.y1 for r in res)
     m_y = {k: rb_bot - 1.0 - j * TRACK_P for j, k in enumerate(keys)}
     for k in keys:
@@ -141,10 +139,6 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     for i, k in enumerate(cols):
         m, r = mos[i], res[i]
         rt, rb = r.term("t0"), r.term("t1")
-        for t in (rt, rb):
-            # the generator's metal1 over the rppd contact bar ends 0.043 um past the bar
-            # in the written GDS (CntB.h1 wants 0.05): widen it in the top cell
-            c.rect("metal1", t.x1 - 0.1, t.y1, t.x2 + 0.1, t.y2)
         if k == "DUM":
             # everything to VSS: a metal3 bar over the gate contacts, a metal3 strap down from
             # every source/drain strip to the VSS bus, one more over the resistor's contacts
@@ -155,9 +149,11 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
             for t in sds[i]:
                 c.via("via2", t.cx, t.cy)
                 c.rect("metal3", t.cx - 0.2, vss_y, t.cx + 0.2, gyc)
-            c.via("via2", rt.cx, rt.cy)
-            c.via("via2", rb.cx, rb.cy)
-            c.rect("metal3", rt.cx - 0.2, vss_y, rt.cx + 0.2, rt.y2 + 0.05)
+            for seg in r.segs:      # every resistor segment: both ends on VSS
+                st, sb = seg.term("t0"), seg.term("t1")
+                c.via("via2", st.cx, st.cy)
+                c.via("via2", sb.cx, sb.cy)
+                c.rect("metal3", st.cx - 0.2, vss_y, st.cx + 0.2, st.y2 + 0.05)
             continue
         e = by_key[k]
         for j, t in enumerate(sds[i]):
@@ -206,6 +202,52 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
         lo, hi = sorted((out_y[d0], out_y[d1]))
         c.rect("metal3", xa1 + 0.6, lo, xa1 + 1.0, hi - TRACK_W / 2 - 0.1)
     return c
+
+
+SEG_GAP = 1.5   # space between the segments of a folded resistor
+
+
+class ResChain:
+    """One rppd of length l as n series segments side by side (odd n, so that the ends are the
+    first segment's top and the last one's bottom), folded to fit max_width.  Segment lengths
+    are on the 0.01 um grid and add up exactly to l (LVS adds series lengths).  link=False leaves
+    the segments unconnected (dummies tie each segment themselves)."""
+
+    def __init__(self, c: Cell, name: str, cx: float, top: float, params: dict, max_width: float,
+                 link: bool = True):
+        w, l = params["w"], params["l"]
+        n = max(1, int((max_width + SEG_GAP) // (w + SEG_GAP)))
+        if n % 2 == 0:
+            n -= 1
+        n = max(n, 1)
+        cents = round(l * 100)
+        lens = [(cents // n + (1 if j < cents % n else 0)) / 100 for j in range(n)]
+        pitch = w + SEG_GAP
+        x0 = cx - (n - 1) * pitch / 2
+        self.segs = []
+        for j, lj in enumerate(lens):
+            p = dict(params, l=lj)
+            probe = c.device_centered("PROBE", "rppd", 0.0, 0.0, **p)
+            c.devices.remove(probe)
+            self.segs.append(c.device_centered(f"{name}_{j}", "rppd", x0 + j * pitch, top - probe.bbox.h / 2, **p))
+        for sg in self.segs:
+            for t in (sg.term("t0"), sg.term("t1")):
+                # the generator's metal1 over the rppd contact bar ends 0.043 um past the bar
+                # in the written GDS (CntB.h1 wants 0.05): widen it in the top cell
+                c.rect("metal1", t.x1 - 0.1, t.y1, t.x2 + 0.1, t.y2)
+        if link:
+            for j in range(n - 1):
+                tn = "t1" if j % 2 == 0 else "t0"
+                a, b = self.segs[j].term(tn), self.segs[j + 1].term(tn)
+                c.rect("metal2", a.x1, min(a.y1, b.y1), b.x2, max(a.y2, b.y2))
+
+    def term(self, name: str) -> Rect:
+        return self.segs[0].term("t0") if name == "t0" else self.segs[-1].term("t1")
+
+    @property
+    def bbox(self) -> Rect:
+        bs = [s.bbox for s in self.segs]
+        return Rect("bbox", min(b.x1 for b in bs), min(b.y1 for b in bs), max(b.x2 for b in bs), max(b.y2 for b in bs))
 
 
 def guard_ring(c: Cell, bx1: float, by1: float, bx2: float, by2: float, vss_y: float, full: bool = True) -> None:
