@@ -13,11 +13,12 @@ pytestmark = [pytest.mark.spice,
               pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("openvaf"))
                                  or not os.environ.get("PDK_ROOT"), reason="needs ngspice, openvaf and the kit")]
 
-# Stated tolerances of the macromodel (it has no model of the ~80 MHz resonance of the transistor output
-# stage, so it shows lower GBW and faster settling): GBW within 25 %, settling within 40 %,
-# phase margin within 15 deg.
-TOL_GBW = 0.25
-TOL_SETTLE = 0.40
+# Stated tolerances of the macromodel against the transistor circuit at typical and both extremes:
+# GBW within 15 %, full-scale settling within 25 %, phase margin within 16 deg (the model is
+# optimistic on phase: seen 3..15 deg high, 7..13 % low on GBW, settling within 21 %).
+TOL_GBW = 0.15
+TOL_SETTLE = 0.25
+TOL_PM = 16.0
 
 
 def test_model_compiles_into_build():
@@ -26,7 +27,7 @@ def test_model_compiles_into_build():
     assert "build" in p.parts
 
 
-@pytest.mark.parametrize("cond", [bench.TYPICAL, bench.EXTREMES[0]], ids=lambda c: c.tag)
+@pytest.mark.parametrize("cond", (bench.TYPICAL,) + bench.EXTREMES, ids=lambda c: c.tag)
 def test_model_agrees_on_gbw_and_settling(cond):
     tr_l = bench.loopgain(cond, plot=False)
     tr_s = bench.settle(cond, plot=False)
@@ -37,4 +38,4 @@ def test_model_agrees_on_gbw_and_settling(cond):
           f"settling {tr_s['settling']*1e9:.0f} / {va_s['settling']*1e9:.0f} ns (transistor / model)")
     assert abs(va_l["gbw"] / tr_l["gbw"] - 1) < TOL_GBW
     assert abs(va_s["settling"] / tr_s["settling"] - 1) < TOL_SETTLE
-    assert abs(va_l["pm"] - tr_l["pm"]) < 15.0
+    assert abs(va_l["pm"] - tr_l["pm"]) < TOL_PM

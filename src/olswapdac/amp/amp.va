@@ -2,7 +2,7 @@
 // Two-stage Miller macromodel: a tanh-limited input transconductor (slew = itail/cc) into the
 // high-impedance node x, half of it directly (M2) and half through the load mirror's pole (node m:
 // gm3 || cm, the M3/M4 gate node); x (r1 || cx, the NMOS output gate); node y (the PMOS output gate, cy) follows x
-// through the floating class-AB pair (gain gman/gmap, pole gmap/cy); Miller cc/2 through rz from each of x and y to
+// through the floating class-AB pair (gain gman/gmap, pole gmap/cy, at most iab); Miller cc/2 through rz from each of x and y to
 // out; output transconductances gmn (from x) and gmp (from y), tanh-limited to +-imax, with ro; the
 // feedback network rf || cf from out to fb.
 // Parameters come from the transistor circuit's own operating point (olswapdac.amp.vamodel).
@@ -11,7 +11,7 @@
 
 module amp_classab_va(inn, fb, inp, out, vdd, vss, iref);
   inout inn, fb, inp, out, vdd, vss, iref;
-  electrical inn, fb, inp, out, vdd, vss, iref, x, y, z1, z2, m;
+  electrical inn, fb, inp, out, vdd, vss, iref, x, y, z1, z2, m, t;
 
   parameter real gm1 = 1.3e-3 from (0:inf);     // input pair transconductance (one device)
   parameter real itail = 300e-6 from (0:inf);   // tail current (slew limit)
@@ -22,6 +22,7 @@ module amp_classab_va(inn, fb, inp, out, vdd, vss, iref);
   parameter real cy = 0.7e-12 from (0:inf);     // capacitance at y (PMOS output gate)
   parameter real gman = 0.2e-3 from (0:inf);    // floating pair: gm of MAN (source on x, drain on y)
   parameter real gmap = 0.1e-3 from (0:inf);    // floating pair: gm of MAP (source on y, drain on x)
+  parameter real iab = 40e-6 from (0:inf);      // class-AB branch current (MIP): the most the pair can move from x to y
   parameter real cgdn = 0.1e-12 from [0:inf);   // gate-drain capacitance of the NMOS output (x to out)
   parameter real cgdp = 0.1e-12 from [0:inf);   // gate-drain capacitance of the PMOS output (y to out)
   parameter real cc = 3.6e-12 from (0:inf);     // Miller capacitance (sum of both halves)
@@ -30,27 +31,37 @@ module amp_classab_va(inn, fb, inp, out, vdd, vss, iref);
   parameter real gmp = 10e-3 from (0:inf);      // PMOS output transconductance
   parameter real imax = 3e-3 from (0:inf);      // output current limit
   parameter real ro = 5e3 from (0:inf);         // output resistance
-  parameter real cin = 1.7e-12 from [0:inf);    // input gate capacitance at inn
+  parameter real cin = 0.3e-12 from [0:inf);    // input gate capacitance at inn to ground (cgg - cgs)
+  parameter real cgs = 1.4e-12 from [0:inf);    // gate-source capacitance of each input device (to node t)
+  parameter real ct = 0.8e-12 from [0:inf);     // capacitance of the tail node t (source junctions, M5 drain)
   parameter real rf = 1.5e3 from (0:inf);       // feedback resistor
   parameter real cf = 6e-12 from [0:inf);       // feedback capacitor
   parameter real iq = 1.1e-3 from [0:inf);      // quiescent supply current
   parameter real rref = 60e3 from (0:inf);      // iref pin: diode-like load of the reference current
 
-  real vd, vmid, i1;
+  real vmid, i1, i2, ixy;
 
   analog begin
-    vd = V(inn, inp);
     vmid = 0.5 * V(vdd, vss);
-    // first stage: inn up drives x up (x is the NMOS output gate: out goes down)
-    i1 = 0.5 * itail * tanh(gm1 * vd / itail);
-    I(vss, x) <+ i1;
+    // first stage: PMOS pair on the tail node t (fixed tail current: the pair's current changes charge
+    // ct); M1's change goes through the load mirror (node m) into x, M2's straight into x.
+    // inn up drives x up (x is the NMOS output gate: out goes down). Voltages are increments.
+    i1 = 0.5 * itail * tanh(2 * gm1 * V(t, inn) / itail);
+    i2 = 0.5 * itail * tanh(2 * gm1 * V(t, inp) / itail);
+    I(t, vss) <+ i1 + i2 + ct * ddt(V(t, vss));
+    I(inn, t) <+ cgs * ddt(V(inn, t));
+    I(inp, t) <+ cgs * ddt(V(inp, t));
     I(vss, m) <+ i1;
     I(m, vss) <+ gm3 * V(m, vss) + cm * ddt(V(m, vss));
-    I(vss, x) <+ gm3 * V(m, vss);
+    I(x, vss) <+ gm3 * V(m, vss);
+    I(vss, x) <+ i2;
     I(x, vss) <+ V(x, vss) / r1 + cx * ddt(V(x, vss));
-    // floating pair with fixed gates: MAN carries -gman*v(x), MAP gmap*v(y), both from y into x
-    I(x, vss) <+ gman * V(x, vss) - gmap * V(y, vss);
-    I(y, vss) <+ gmap * V(y, vss) - gman * V(x, vss);
+    // floating pair with fixed gates: MAN carries -gman*v(x), MAP gmap*v(y), both from y into x; the
+    // change of that current is a current from x to y, which cannot exceed the branch current (pair off)
+    ixy = gman * V(x, vss) - gmap * V(y, vss);
+    if (ixy > 0)
+      ixy = iab * tanh(ixy / iab);
+    I(x, y) <+ ixy;
     I(y, vss) <+ cy * ddt(V(y, vss));
     // Miller compensation, one half on each output gate
     I(x, z1) <+ 0.5 * cc * ddt(V(x, z1));

@@ -6,9 +6,10 @@ Parameters measured on the transistor circuit (same corner, supply, temperature)
   gm2, ro      gm and gds of MN plus MP
   cx, cy       gate capacitance of MN (plus cdg of M2, taken equal to M1's), of MP
   cgdn, cgdp   cdg of MN, MP (gate-drain capacitance from x, y to out)
-  gman, gmap   gm of MAN, of MAP (the floating pair between x and y)
+  gman, gmap   gm of MAN, of MAP (the floating pair between x and y); iab: current of MIP
   gm3, cm      load mirror pole: gm of M3 over (1 + gm R_S), cgg of M3 and M4 plus cdg of M1
-  cin          gate capacitance of M1 (seen at inn)
+  cin, cgs     gate capacitance of M1 to ground (cgg - cgs) and to the tail node (cgs)
+  ct           tail node: csb of M1 and M2 plus cjd of M5
   rf           incremental transimpedance of the swing bench (rppd corner included)
   r1           from the DC loop gain of the Tian bench: T0 = gm1 r1 gm2 (ro || RL || (rf + RDAC)) RDAC/(rf + RDAC)
 Design values (sizing): cc (halved by the comp_half fault), rz, cf.
@@ -49,7 +50,8 @@ def _op_figures(c) -> dict:
              "cggn": ("xmn", "nmos", "cgg"), "cggp": ("xmp", "pmos", "cgg"), "cin": ("xm1", "pmos", "cgg"),
              "gman": ("xman", "nmos", "gm"), "gmap": ("xmap", "pmos", "gm"), "gm3": ("xm3", "nmos", "gm"),
              "cgg3": ("xm3", "nmos", "cgg"), "cdg1": ("xm1", "pmos", "cdg"), "cdgn": ("xmn", "nmos", "cdg"),
-             "cdgp": ("xmp", "pmos", "cdg")}
+             "cdgp": ("xmp", "pmos", "cdg"), "cgs1": ("xm1", "pmos", "cgs"), "csb1": ("xm1", "pmos", "csb"),
+             "cjd5": ("xm5", "pmos", "cjd"), "iab": ("xmip", "pmos", "ids")}
     vecs = [f"@n.xamp.{d}.nsg13_hv_{k}[{p}]" for d, k, p in names.values()]
     deck = header(replace(c, model="transistor")) + ".control\nop\nwrdata op.txt " + " ".join(vecs) + "\n.endc\n.end\n"
     d = build_dir("amp", "vafit", c.tag)
@@ -77,11 +79,11 @@ def fit(c) -> dict:
     cc = sizing.C_C * (0.5 if c.fault == "comp_half" else 1.0)
     p = {"gm1": op["gm1"], "itail": op["itail"], "r1": t0 / (op["gm1"] * gm2 * rl * beta0),
          "cx": op["cggn"] + op["cdg1"], "cgdn": op["cdgn"], "cgdp": op["cdgp"], "cy": op["cggp"],
-         "gman": op["gman"], "gmap": op["gmap"], "cc": cc, "rz": sizing.R_Z,
+         "gman": op["gman"], "gmap": op["gmap"], "iab": op["iab"], "cc": cc, "rz": sizing.R_Z,
          "gmn": op["gmn"], "gmp": op["gmp"], "ro": ro,
          "gm3": op["gm3"] / (1 + op["gm3"] * sizing.V_DEG["M3"] / (sizing.I_TAIL / 2)),
          "cm": 2 * op["cgg3"] + op["cdg1"],
-         "cin": op["cin"], "rf": rt, "cf": sizing.C_F, "imax": 3e-3, "iq": 1e-3}
+         "cin": max(op["cin"] - op["cgs1"], 0.0), "cgs": op["cgs1"], "ct": 2 * op["csb1"] + op["cjd5"], "rf": rt, "cf": sizing.C_F, "imax": 3e-3, "iq": 1e-3}
     cache.write_text(json.dumps({"cond": asdict(tc), **p}, indent=1))
     return {"cond": asdict(tc), **p}
 
