@@ -50,6 +50,19 @@ exit 0
 
 Open points: the comp_half fault fails phase margin (38.1, 41.4, 33.4 deg at tt, ss, ff) but NOT settling (72, 92, 63 ns against the 1 us limit); tests/test_amp_fault.py marks that strict xfail. The area row is measured by the layout flow; the hand estimate is in the report. System bench (stage output into the amplifier) not built yet.
 
+## Verilog-A model against the transistor circuit
+
+Parameters from the transistor circuit's own operating point at each condition (`vamodel.fit`), compiled by OpenVAF
+into build/amp/va/amp.osdi and loaded by ngspice through the run's .spiceinit. Measured (transistor / model):
+
+| condition | GBW | phase margin | settling 0.024 % |
+|---|---|---|---|
+| mos_tt 3.3 V 27 C | 48.1 / 42.6 MHz | 66.5 / 75.5 deg | 99.5 / 106.5 ns |
+| mos_ss 3.0 V 85 C | 40.1 / 34.9 MHz | 70.3 / 73.3 deg | 126.5 / 116.5 ns |
+| mos_ff 3.6 V -40 C | 58.1 / 53.9 MHz | 61.3 / 76.4 deg | 80.0 / 96.5 ns |
+
+Stated tolerance (tests/test_amp_vamodel.py): GBW 15 %, settling 25 %, phase margin 16 deg.
+
 ![Bode](amp_bode.png) ![step](amp_step.png) ![spectrum](amp_spectrum.png)
 
 ## Amplifier (class-AB I-to-V): hand analysis, milestone 1
