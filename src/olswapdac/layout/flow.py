@@ -139,9 +139,19 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
         pex_rep = extract(name, run_dir)
         t["pex"] = time.time() - t1
     if png if png is not None else fault == "none":
-        out = render(gds, run_dir / f"{name}.png", 900, 600)
+        bb = b.cell.bbox()
+        wpx = 1200
+        hpx = int(min(900, max(160, wpx * bb.h / max(bb.w, 1e-9))))
+        outs = [render(gds, run_dir / f"{name}.png", wpx, hpx)]
+        if bb.w > 4 * bb.h:
+            # a long row: also a detail of its left end, at the height of the cell
+            d = 1.5 * bb.h
+            outs.append(render(gds, run_dir / f"{name}_detail.png", 900, 450,
+                               (bb.x1, bb.y1 - 0.25 * d, bb.x1 + 2 * d, bb.y2 + 0.25 * d)))
         if fault == "none" and block in ("stage", "amp"):
-            shutil.copy(out, repo_root() / "docs" / f"layout_{block}.png")
+            shutil.copy(outs[0], repo_root() / "docs" / f"layout_{block}.png")
+            if len(outs) > 1:
+                shutil.copy(outs[1], repo_root() / "docs" / f"layout_{block}_detail.png")
     return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
                       rules_ok, rules_rep, t, b.notes, devices, pex_rep)
 

@@ -309,6 +309,12 @@ class Cell:
             rect = Rect(layer, *rect)
         self.labels.append(Label(text, layer, rect, port))
 
+    def bbox(self) -> Rect:
+        """Bounding box of devices and paint (um)."""
+        bs = [d.bbox for d in self.devices] + self.rects
+        return Rect("bbox", min(b.x1 for b in bs), min(b.y1 for b in bs), max(b.x2 for b in bs),
+                    max(b.y2 for b in bs))
+
     # ------------------------------------------------------------ output
     def tcl(self, gds: Path, drc_report: Path | None = None, mag_dir: Path | None = None) -> str:
         out = [f"# written by olswapdac.layout.magic for cell {self.name}", "snap internal",

@@ -15,12 +15,18 @@ v.set_config("background-color", "#ffffff")
 v.set_config("grid-visible", "false")
 v.set_config("text-visible", "true")
 v.max_hier()
-v.zoom_fit()
+if box:
+    x1, y1, x2, y2 = (float(t) for t in box.split(","))
+    v.zoom_box(pya.DBox(x1, y1, x2, y2))
+else:
+    v.zoom_fit()
 v.save_image(png, int(width), int(height))
 """
 
 
-def render(gds: Path, png: Path, width: int = 1000, height: int = 700) -> Path:
+def render(gds: Path, png: Path, width: int = 1000, height: int = 700,
+           box: tuple[float, float, float, float] | None = None) -> Path:
+    """Whole cell (zoom to fit), or the window box = (x1, y1, x2, y2) in um."""
     lyp = kit_path("libs.tech", "klayout", "tech", "sg13g2.lyp")
     if not lyp.is_file():
         raise ToolError(f"the kit's layer properties are missing: {lyp}")
@@ -30,7 +36,8 @@ def render(gds: Path, png: Path, width: int = 1000, height: int = 700) -> Path:
     script.write_text(_SCRIPT)
     kl = require_tool("klayout")
     p = subprocess.run([kl, "-zz", "-rd", f"gds={Path(gds).resolve()}", "-rd", f"lyp={lyp}", "-rd", f"png={png}",
-                        "-rd", f"width={width}", "-rd", f"height={height}", "-r", str(script)],
+                        "-rd", f"width={width}", "-rd", f"height={height}",
+                        "-rd", "box=" + (",".join(str(v) for v in box) if box else ""), "-r", str(script)],
                        capture_output=True, text=True, timeout=300)
     if p.returncode != 0 or not png.is_file():
         raise ToolError(f"klayout render failed: {p.stderr[-500:]}")
