@@ -37,7 +37,7 @@ def test_cli_exit_code_follows_the_fault():
     assert cli(["amp", "bench", "loopgain", "--fault", "comp_half"]) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="known gap: with the Miller capacitance halved the loop keeps ~38 deg "
+@pytest.mark.xfail(strict=True, reason="known gap: with the Miller capacitance halved the loop keeps ~50 deg "
                    "of phase margin and settles in ~70 ns, far inside the 1 us limit; the settling row "
                    "does not catch this fault (phase margin does)")
 def test_comp_half_fails_settling():

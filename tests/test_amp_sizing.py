@@ -64,3 +64,12 @@ def test_hand_constants_match_the_kit():
     assert m["COX"] == pytest.approx(sizing.COX, rel=0.1)
     assert m["KF_N"] == pytest.approx(sizing.KF_N, rel=0.15)
     assert m["KF_P"] == pytest.approx(sizing.KF_P, rel=0.15)
+
+
+def test_summing_node_meets_the_divider_compliance():
+    """Interface with the stage: its outputs (the summing node) need the voltage its headroom gives at
+    ss, 3.0 V, 85 C; the amplifier's VREF holds them there, and full scale still fits 3.0 V."""
+    from olswapdac.stage import sizing as stage_sizing
+    out_min = dict(stage_sizing.headroom())["output minimum"]
+    assert sizing.VREF >= out_min - 1e-9, (sizing.VREF, out_min)
+    assert sizing.VREF + sizing.I_FS * sizing.R_F * 1.1 <= 3.0 - 0.15

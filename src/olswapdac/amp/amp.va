@@ -1,8 +1,8 @@
 // Behavioural model of the olswapdac class-AB I-to-V amplifier (amp_classab), same pins.
-// Two-stage Miller macromodel: a tanh-limited input transconductor (slew = itail/cc) into the
-// high-impedance node x, half of it directly (M2) and half through the load mirror's pole (node m:
-// gm3 || cm, the M3/M4 gate node); x (r1 || cx, the NMOS output gate); node y (the PMOS output gate, cy) follows x
-// through the floating class-AB pair (gain gman/gmap, pole gmap/cy, at most iab); Miller cc/2 through rz from each of x and y to
+// Two-stage Miller macromodel: a tanh-limited NMOS input pair on a tail node (slew = itail/cc) into the
+// high-impedance node y (r1, the PMOS output gate, cy), half of it directly (M2) and half through the
+// PMOS load mirror's pole (node m: gm3 || cm); node x (the NMOS output gate, cx) is tied to y by the
+// floating class-AB pair (MAN gm on x, MAP gm on y, its current change at most iab); Miller cc/2 through rz from each of x and y to
 // out; output transconductances gmn (from x) and gmp (from y), tanh-limited to +-imax, with ro; the
 // feedback network rf || cf from out to fb.
 // Parameters come from the transistor circuit's own operating point (olswapdac.amp.vamodel).
@@ -17,7 +17,7 @@ module amp_classab_va(inn, fb, inp, out, vdd, vss, iref);
   parameter real itail = 300e-6 from (0:inf);   // tail current (slew limit)
   parameter real gm3 = 0.5e-3 from (0:inf);     // load mirror: effective (degenerated) gm of M3
   parameter real cm = 2.4e-12 from (0:inf);     // load mirror: capacitance of the M3/M4 gate node
-  parameter real r1 = 1e6 from (0:inf);         // resistance at the first-stage output
+  parameter real r1 = 1e6 from (0:inf);         // resistance at the first-stage output (y)
   parameter real cx = 0.3e-12 from (0:inf);     // capacitance at x (NMOS output gate)
   parameter real cy = 0.7e-12 from (0:inf);     // capacitance at y (PMOS output gate)
   parameter real gman = 0.2e-3 from (0:inf);    // floating pair: gm of MAN (source on x, drain on y)
@@ -43,19 +43,20 @@ module amp_classab_va(inn, fb, inp, out, vdd, vss, iref);
 
   analog begin
     vmid = 0.5 * V(vdd, vss);
-    // first stage: PMOS pair on the tail node t (fixed tail current: the pair's current changes charge
-    // ct); M1's change goes through the load mirror (node m) into x, M2's straight into x.
-    // inn up drives x up (x is the NMOS output gate: out goes down). Voltages are increments.
-    i1 = 0.5 * itail * tanh(2 * gm1 * V(t, inn) / itail);
-    i2 = 0.5 * itail * tanh(2 * gm1 * V(t, inp) / itail);
-    I(t, vss) <+ i1 + i2 + ct * ddt(V(t, vss));
+    // first stage: NMOS pair on the tail node t (fixed tail current: the pair's current change charges
+    // ct); M1's change goes through the PMOS load mirror (node m: its gate drive) into y, M2 draws from y.
+    // inn up drives y up (y is the PMOS output gate: out goes down). Voltages are increments.
+    i1 = 0.5 * itail * tanh(2 * gm1 * V(inn, t) / itail);
+    i2 = 0.5 * itail * tanh(2 * gm1 * V(inp, t) / itail);
+    I(t, vss) <+ ct * ddt(V(t, vss)) - (i1 + i2);
     I(inn, t) <+ cgs * ddt(V(inn, t));
     I(inp, t) <+ cgs * ddt(V(inp, t));
     I(vss, m) <+ i1;
     I(m, vss) <+ gm3 * V(m, vss) + cm * ddt(V(m, vss));
-    I(x, vss) <+ gm3 * V(m, vss);
-    I(vss, x) <+ i2;
-    I(x, vss) <+ V(x, vss) / r1 + cx * ddt(V(x, vss));
+    I(vss, y) <+ gm3 * V(m, vss);
+    I(y, vss) <+ i2;
+    I(y, vss) <+ V(y, vss) / r1;
+    I(x, vss) <+ cx * ddt(V(x, vss));
     // floating pair with fixed gates: MAN carries -gman*v(x), MAP gmap*v(y), both from y into x; the
     // change of that current is a current from x to y, which cannot exceed the branch current (pair off)
     ixy = gman * V(x, vss) - gmap * V(y, vss);

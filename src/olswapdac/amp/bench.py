@@ -408,7 +408,7 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 
 # -------------------------------------------------------------------------------------------- swing
 def swing(c: Cond) -> dict:
-    """DC sweep of the input current over +-1.5 mA (either sign of full scale) into 2 kOhm to mid-supply
+    """DC sweep of the input current over +-5 mA (either sign of full scale) into 2 kOhm to mid-supply
     || 20 pF: the output range where the incremental transimpedance stays within 1 % of its value at
     zero current; and the quiescent supply current (no input current, no load current)."""
     deck = header(c) + """
@@ -416,7 +416,7 @@ def swing(c: Cond) -> dict:
 op
 print i(VDD)
 wrdata iq.txt i(VDD)
-dc IDAC -2.5m 2.5m 10u
+dc IDAC -5m 5m 10u
 wrdata swing.txt v(out)
 .endc
 .end

@@ -5,13 +5,14 @@ writes the milestone-1 hand analysis of the amplifier from the same numbers.
 
 Topology (pins: inn fb inp out vdd vss iref; inn is the input gate, fb the lower end of the feedback
 resistor: in use both are tied to the DAC output, the benches break the loop between them):
-  * first stage: PMOS input pair M1/M2 (tail M5 from vdd), NMOS mirror load M3/M4, output node X;
-  * class-AB output: NMOS MN (gate X) and PMOS MP (gate Y); Y is held a "battery" above X by the
+  * first stage: NMOS input pair M1/M2 (tail M5 to vss; the summing node sits at VREF = 2.0 V, where a
+    PMOS pair has no headroom at 3.0 V), degenerated PMOS mirror load M3/M4, output node Y;
+  * class-AB output: NMOS MN (gate X) and PMOS MP (gate Y); X is held a "battery" below Y by the
     floating class-AB pair MAN/MAP (Hogervorst/Monticelli), biased by the current sources MIP (vdd->Y)
     and MIN (X->vss); the gates of MAN/MAP sit on two translinear replica stacks (MRN+MRAN, MRP+MRAP),
     so the quiescent output current is set by the m ratios, not by the supply;
   * Miller compensation: CC1 (out->X) and CC2 (out->Y), each through a nulling rppd RZ1/RZ2;
-  * I-to-V feedback: RF (rppd) from out to inn, with CF (cap_cmim) across it for phase;
+  * I-to-V feedback: RF (rppd) from out to fb, with CF (cap_cmim) across it for phase;
   * bias: all currents mirrored from the reference current IREF (10 uA into pin iref, from the chip's
     bandgap/reference block; an ideal source only in the benches).
 The input inn sees the DAC: C_DAC = 2 pF and R_DAC = 1 MOhm (estimate: the MSB stage's four switched
@@ -33,8 +34,8 @@ V_LO, V_HI = 0.15, 3.15
 C_DAC = 2e-12          # DAC output capacitance at inn (estimate, see module doc)
 R_DAC = 1e6            # DAC output resistance at inn (estimate)
 C_L, R_L = 20e-12, 2e3
-VREF = 1.2             # reference at inp (from the chip's bandgap, fixed over supply) = summing-node voltage
-                       # = output at zero current; 1 mA then spans 1.2..2.7 V (2.85 V with rppd +10 %)
+VREF = 2.02            # reference at inp (bandgap-derived, fixed over supply) = summing-node voltage = output
+                       # at zero current; the divider outputs need >= 2.0 V at ss/3.0 V/85 C (stage.sizing.headroom)
 I_REF = 10e-6          # reference current into pin iref
 
 # --- kit figures (cornerRES/cornerCAP typical) ---------------------------------------------------
@@ -78,19 +79,19 @@ def cmim_side(c: float) -> float:
 
 
 # --- design decisions ----------------------------------------------------------------------------
-R_F = 1.5e3                         # 1 mA full scale -> 1.5 V (see report: why not 3 kOhm over 0.15..3.15 V)
+R_F = 680.0                         # 1 mA -> 0.68 V: 2.0..2.68 V, 2.75 V with rppd +10 % (see report)
 C_F = 6e-12                         # phase-lead capacitor across RF (see report)
-C_C = 3.6e-12                       # total Miller capacitance, split in two halves (X and Y)
-R_Z = 2250.0                        # nulling resistor (each half): LHP zero near the output pole
-I_TAIL = 300e-6
+C_C = 6.5e-12                       # total Miller capacitance, split in two halves (X and Y)
+R_Z = 2500.0                        # nulling resistor (each half): LHP zero near the output pole
+I_TAIL = 175e-6
 I_AB = 40e-6                        # floating class-AB branch (MIP, MIN)
 I_UNIT = 20e-6                      # replica-stack current = MAN/MAP quiescent current
 M_OUT = 32                          # output = M_OUT x replica unit (20 uA each by the translinear loop)
 W_RF = 12e-6                        # wide: rppd 1/f noise falls with area
 # drop on the source-degeneration resistors, one value per mirror family (a mirror's ratio holds only
 # with equal drops): NMOS bias family 0.25 V and load 0.1 V (X swings down to ~0.55 V), PMOS bias 0.3 V
-V_DEG = {"MB0": 0.25, "MB1": 0.25, "MIN": 0.25, "MBN": 0.25,
-         "MB2": 0.3, "M5": 0.3, "MIP": 0.3, "MBP": 0.3,
+V_DEG = {"MB0": 0.25, "MB1": 0.25, "MIN": 0.25, "MBN": 0.25, "M5": 0.25,
+         "MB2": 0.3, "MIP": 0.3, "MBP": 0.3,
          "M3": 0.1, "M4": 0.1}
 M_REP = 3                           # replica stacks: M_REP units each (area for 1/f noise)
 W_DEG = 1e-6
@@ -104,7 +105,7 @@ WP_O, LP_O = 20e-6, 0.4e-6          # PMOS output unit
 WN_A, LN_A = 20e-6, 2e-6            # floating NMOS (long: its 1/f noise moves the X-Y battery)
 WP_A, LP_A = 40e-6, 2e-6            # floating PMOS
 W_IN, L_IN, NG_IN = 400e-6, 1.5e-6, 20   # input pair (each side): area for 1/f noise
-W_LD, L_LD, NG_LD = 80e-6, 4e-6, 4   # mirror load (degenerated)
+W_LD, L_LD, NG_LD = 80e-6, 2e-6, 4   # mirror load (degenerated)
 
 
 def _degen(name, kind, d, g, rail, w, l, m, i_dev, ng=1):
@@ -131,7 +132,7 @@ def devices(fault: str = "none") -> list[Dev]:
     d += _degen("MB0", "nmos", "iref", "iref", "vss", WN_B, LN_B, 1, u)
     d += _degen("MB1", "nmos", "pb", "iref", "vss", WN_B, LN_B, 2, 2 * u)
     d += _degen("MB2", "pmos", "pb", "pb", "vdd", WP_B, LP_B, 2, 2 * u)
-    d += _degen("M5", "pmos", "tail", "pb", "vdd", WP_B, LP_B, mb, I_TAIL)
+    d += _degen("M5", "nmos", "tail", "iref", "vss", WN_B, LN_B, mb, I_TAIL)
     d += _degen("MIP", "pmos", "y", "pb", "vdd", WP_B, LP_B, mab, I_AB)
     d += _degen("MIN", "nmos", "x", "iref", "vss", WN_B, LN_B, mab, I_AB)
     # replica stacks (translinear loops) for the floating pair's gates
@@ -141,11 +142,11 @@ def devices(fault: str = "none") -> list[Dev]:
     d += _degen("MBN", "nmos", "vbp", "iref", "vss", WN_B, LN_B, mu, M_REP * I_UNIT)
     d += [Dev("MRAP", "pmos", ("vbp", "vbp", "rp", "vdd"), WP_A, LP_A, M_REP),
           Dev("MRP", "pmos", ("rp", "rp", "vdd", "vdd"), WP_O, LP_O, M_REP)]
-    # first stage: PMOS pair, degenerated NMOS mirror load
-    d += [Dev("M1", "pmos", ("d1", "inn", "tail", "vdd"), W_IN, L_IN, 1, NG_IN),
-          Dev("M2", "pmos", ("x", "inp", "tail", "vdd"), W_IN, L_IN, 1, NG_IN)]
-    d += _degen("M3", "nmos", "d1", "d1", "vss", W_LD, L_LD, 1, I_TAIL / 2, NG_LD)
-    d += _degen("M4", "nmos", "x", "d1", "vss", W_LD, L_LD, 1, I_TAIL / 2, NG_LD)
+    # first stage: NMOS pair (the summing node sits at 2.1 V), degenerated PMOS mirror load, output on y
+    d += [Dev("M1", "nmos", ("d1", "inn", "tail", "vss"), W_IN, L_IN, 1, NG_IN),
+          Dev("M2", "nmos", ("y", "inp", "tail", "vss"), W_IN, L_IN, 1, NG_IN)]
+    d += _degen("M3", "pmos", "d1", "d1", "vdd", W_LD, L_LD, 1, I_TAIL / 2, NG_LD)
+    d += _degen("M4", "pmos", "y", "d1", "vdd", W_LD, L_LD, 1, I_TAIL / 2, NG_LD)
     d += [
         # floating class-AB control
         Dev("MAN", "nmos", ("y", "vbn", "x", "vss"), WN_A, LN_A, 1),
@@ -197,7 +198,7 @@ KF_P = 5.1e-10
 LAMBDA_L_N = 0.043    # 1/V x um: gds/Id x L (W=10u L=2u NMOS at 40 uA: 0.0215 /V)
 LAMBDA_L_P = 0.009    # 1/V x um (PMOS at 9 uA: 0.0045 /V)
 GAMMA = 2 / 3         # channel thermal-noise factor
-GM_ID_PAIR = 8.9      # 1/V of the input pair at 150 uA in W/L 267 (moderate inversion, from the W=10 sweep)
+GM_ID_PAIR = 17.0     # 1/V of the NMOS input pair at 88 uA in W/L 267 (weak/moderate inversion: 1/(n UT) ~ 27 at most)
 GM_ID_OUT = 15.0      # 1/V of the output devices at ~20 uA per unit (moderate/weak inversion)
 
 
@@ -270,8 +271,8 @@ def hand() -> dict:
     h["out_range"] = (VREF, VREF + I_FS * R_F, VREF + I_FS * R_F * 1.1)
     # output devices at the swing ends: triode resistance with the gate driven to its limit
     wl_n, wl_p = M_OUT * WN_O / LN_O, M_OUT * WP_O / LP_O
-    vgs_max = 2.4                      # X up to ~VDD - 0.3 V (tail degeneration) - 0.6 V (tail, pair)
-    vsg_max = 2.6                      # Y down to ~0.7 V (MIP/MAN headroom)
+    vgs_max = 1.8                      # X up to ~Y_max (VDD - 0.1 V - Vsd,sat of M4 ~ 2.8 V) less a squeezed battery
+    vsg_max = 2.0                      # Y down to ~1.3 V (M2 and tail headroom above the 2.0 V summing node)
     r_on_n = 1 / (KP_N * wl_n * (vgs_max - VT_N))
     r_on_p = 1 / (KP_P * wl_p * (vsg_max - VT_P))
     i_lo = (VDD / 2 - V_LO) / R_L + (VREF - V_LO) / R_F
@@ -292,13 +293,16 @@ def hand() -> dict:
     def beta(f):
         s = 2j * math.pi * f
         return (1 + s * R_F * C_F) / (1 + s * R_F * (C_F + c_in))
-    # mirror pole-zero doublet (M3/M4 gate node) and Y-node pole (PMOS output gate through MAP)
-    gm3 = 2 * (I_TAIL / 2) / 0.45 / (1 + 2 * (I_TAIL / 2) / 0.45 * V_DEG["M3"] / (I_TAIL / 2))
+    # PMOS load mirror pole-zero doublet (M3/M4 gate node) and X-node pole (NMOS output gate, driven
+    # from Y through MAN)
+    vov3 = math.sqrt(2 * (I_TAIL / 2) / (KP_P * W_LD / L_LD))
+    gm3_raw = 2 * (I_TAIL / 2) / vov3
+    gm3 = gm3_raw / (1 + gm3_raw * V_DEG["M3"] / (I_TAIL / 2))
     c_m = 2 * COX * W_LD * L_LD * 1e12 * 2 / 3
     f_m = gm3 / (2 * math.pi * c_m)
-    gmap = GM_ID_OUT * I_AB / 2
-    c_y = COX * M_OUT * WP_O * LP_O * 1e12 * 2 / 3
-    f_y = gmap / (2 * math.pi * c_y)
+    gman = GM_ID_OUT * I_AB / 2
+    c_y = COX * M_OUT * WN_O * LN_O * 1e12 * 2 / 3
+    f_y = gman / (2 * math.pi * c_y)
     f_p2 = gm_out / (2 * math.pi * cl)
     f_z = 1 / (2 * math.pi * C_C * (R_Z / 2 - 1 / gm_out))    # halves in parallel: Cc with Rz/2
 
@@ -306,7 +310,7 @@ def hand() -> dict:
         s = 2j * math.pi * f
         a = gm1 / (s * C_C) * (1 + s / (2 * math.pi * f_z)) / (1 + s / (2 * math.pi * f_p2))
         a *= (1 + s / (4 * math.pi * f_m)) / (1 + s / (2 * math.pi * f_m))
-        a *= 1 / (1 + s / (2 * math.pi * f_y * 2))                # Y carries half of the Miller path
+        a *= 1 / (1 + s / (2 * math.pi * f_y * 2))                # X carries half of the Miller path
         return a * beta(f)
     lo, hi = 1e5, 1e9
     for _ in range(80):
@@ -318,7 +322,7 @@ def hand() -> dict:
              beta_hf=C_F / (C_F + c_in), beta_lag=-math.degrees(math.atan2(beta(fu).imag, beta(fu).real)))
     # slew and settling
     h["slew"] = sr = I_TAIL / C_C
-    step = I_FS * R_F * 1.1
+    h["step"] = step = I_FS * R_F * 1.1
     n = math.log(1 / 0.024e-2)
     tau = R_F * C_F + 1 / (2 * math.pi * fu)
     t_sl = max(step - sr * tau, 0.0) / sr       # slews until the remaining error is what the linear loop takes
@@ -328,11 +332,10 @@ def hand() -> dict:
     # noise at 10 kHz, input-referred (noise gain 1 + RF/R_DAC ~ 1)
     f0 = 1e4
     v_pair_th = 2 * kt * GAMMA / gm1
-    v_pair_ff = 2 * KF_P / (W_IN * L_IN * 1e12 * f0)
+    v_pair_ff = 2 * KF_N / (W_IN * L_IN * 1e12 * f0)
     r_l = V_DEG["M3"] / (I_TAIL / 2)
-    gm3_raw = 2 * (I_TAIL / 2) / 0.45
     i_load = 2 * (kt * GAMMA * gm3_raw / (1 + gm3_raw * r_l) ** 2
-                  + KF_N / (W_LD * L_LD * 1e12 * f0) * (gm3_raw / (1 + gm3_raw * r_l)) ** 2
+                  + KF_P / (W_LD * L_LD * 1e12 * f0) * (gm3_raw / (1 + gm3_raw * r_l)) ** 2
                   + kt / r_l * (gm3_raw * r_l / (1 + gm3_raw * r_l)) ** 2)
     v_load = i_load / gm1 ** 2
     r_min = V_DEG["MIN"] / I_AB
@@ -352,9 +355,8 @@ def hand() -> dict:
     # PSRR at 1 kHz: supply ripple reaching the output stage, divided by the loop gain
     gds_n, gds_p = LAMBDA_L_N / (LN_O * 1e6) * iq_out, LAMBDA_L_P / (LP_O * 1e6) * iq_out
     r_out = _par(R_L, R_F, 1 / (gds_n + gds_p))
-    ro2 = 1 / (LAMBDA_L_P / (L_IN * 1e6) * I_TAIL / 2)
-    gm4 = 2 * (I_TAIL / 2) / 0.45
-    ro4 = (1 + gm4 * V_DEG["M4"] / (I_TAIL / 2)) / (LAMBDA_L_N / (L_LD * 1e6) * I_TAIL / 2)
+    ro2 = 1 / (LAMBDA_L_N / (L_IN * 1e6) * I_TAIL / 2)
+    ro4 = (1 + gm3_raw * V_DEG["M4"] / (I_TAIL / 2)) / (LAMBDA_L_P / (L_LD * 1e6) * I_TAIL / 2)
     h["r1"] = r1 = _par(ro2, ro4)
     t0 = gm1 * r1 * gm_out * r_out
     t1k = abs(1 / (1 / t0 + 1 / loop(1e3)))
@@ -362,8 +364,8 @@ def hand() -> dict:
     h["t1k_db"] = 20 * math.log10(t1k)
     # bound: Y held fixed, MP's Vsg takes the whole ripple
     h["psrr_bound"] = 20 * math.log10(t1k / (gmp * r_out))
-    # design: Y follows the supply through MAP, whose gate vbp hangs from the supply-referenced replica
-    # stack; what is left reaches the output through MP's gds
+    # design: Y follows the supply through the PMOS load mirror (both referenced to vdd); what is left
+    # reaches the output through MP's gds
     h["psrr"] = 20 * math.log10(t1k / (gds_p * r_out))
     # quiescent current and area
     h["iq"] = sum(iq_budget().values())
@@ -395,23 +397,25 @@ def report() -> str:
         "|---|---|---|---|",
         _row("feedback resistor",
              f"1 mA over 0.15..3.15 V would need RF = 3.0 V / 1 mA = {h['rf_for_full_range']/1e3:.1f} kOhm with the "
-             f"summing node (VREF) at 0.15 V, which leaves the divider outputs no compliance; a 0.5 mA offset "
-             f"current instead costs 0.5 mA of the 1.5 mA budget. Chosen RF = {R_F/1e3:.1f} kOhm rppd, VREF = "
-             f"{VREF} V (bandgap-derived, fixed): 0..1 mA gives {h['out_range'][0]:.2f}..{h['out_range'][1]:.2f} V, "
-             f"{h['out_range'][2]:.2f} V with rppd +10 %, i.e. >= 150 mV below a 3.0 V rail",
-             "design figure", "confirmed (output range of the DAC's 1 mA: 1.2..2.7 V)"),
+             f"summing node (VREF) at 0.15 V. The divider sinks its current and its outputs need >= 2.0 V "
+             f"(stage hand analysis, ss 3.0 V 85 C), so out = VREF + I RF can only rise from VREF >= 2.0 V to "
+             f"2.85 V (150 mV from a 3.0 V rail): RF <= 0.85 V / (1 mA x 1.1, rppd +10 %) = 773 Ohm. Chosen "
+             f"RF = {R_F:.0f} Ohm rppd, VREF = {VREF} V (bandgap-derived, fixed): 0..1 mA gives "
+             f"{h['out_range'][0]:.2f}..{h['out_range'][1]:.2f} V, {h['out_range'][2]:.2f} V with rppd +10 %. "
+             "The amplifier's own swing (rows below) still covers 0.15..3.15 V for a bipolar test current",
+             "design figure", "confirmed (the DAC's 1 mA uses 0.68 V of the swing, not 3 V)"),
         _row("swing low end",
              f"out 0.15 V sinks {h['i_lo']*1e3:.2f} mA (load to mid-supply + RF); MN W/L {M_OUT*WN_O/LN_O:.0f} at "
-             f"Vgs 2.4 V: R_on = 1/(KP_N W/L (Vgs-Vt)) -> {h['swing_low']*1e3:.0f} mV drop",
+             f"Vgs 1.8 V: R_on = 1/(KP_N W/L (Vgs-Vt)) -> {h['swing_low']*1e3:.0f} mV drop",
              f"{lim['swing_low']} (0.15 V)", "confirmed"),
         _row("swing high end",
-             f"out 3.15 V sources {h['i_hi']*1e3:.2f} mA; MP W/L {M_OUT*WP_O/LP_O:.0f} at Vsg 2.6 V -> "
+             f"out 3.15 V sources {h['i_hi']*1e3:.2f} mA; MP W/L {M_OUT*WP_O/LP_O:.0f} at Vsg 2.0 V -> "
              f"{h['swing_high']:.3f} V", f"{lim['swing_high']} (3.15 V)", "confirmed"),
         _row("GBW (unity loop gain)",
-             f"gm1 = {GM_ID_PAIR} /V x {I_TAIL/2*1e6:.0f} uA = {h['gm1']*1e3:.2f} mS, Cc = {C_C*1e12:.1f} pF; "
+             f"gm1 = {GM_ID_PAIR} /V x {I_TAIL/2*1e6:.1f} uA = {h['gm1']*1e3:.2f} mS, Cc = {C_C*1e12:.1f} pF; "
              f"feedback factor (1+sRF CF)/(1+sRF(CF+Cin)), Cin = C_DAC + Cgs1 = {h['c_in']*1e12:.2f} pF, "
              f"beta_hf = {h['beta_hf']:.2f}; output pole gm_out/CL = {h['f_p2']/1e6:.0f} MHz, zero "
-             f"{h['f_z']/1e6:.0f} MHz, mirror doublet {h['f_m']/1e6:.0f} MHz, Y node {h['f_y']/1e6:.0f} MHz: "
+             f"{h['f_z']/1e6:.0f} MHz, mirror doublet {h['f_m']/1e6:.0f} MHz, X node {h['f_y']/1e6:.0f} MHz: "
              f"|T| = 1 at {h['gbw']/1e6:.1f} MHz", f"{lim['gbw']} (>= 30 MHz)", "confirmed"),
         _row("phase margin",
              f"same loop: 180 + arg T(f_u) = {h['pm']:.1f} deg (feedback network alone costs {h['beta_lag']:.1f} deg)",
@@ -420,7 +424,8 @@ def report() -> str:
              f"Cc = {C_C*1e12:.1f} pF as two {C_C/2*1e12:.1f} pF cap_cmim halves on X and Y, each with "
              f"RZ = {R_Z:.0f} Ohm rppd (LHP zero near the output pole)", "design figure", "confirmed"),
         _row("slew and settling",
-             f"SR = I_tail/Cc = {h['slew']/1e6:.0f} V/us; slewing part of the 1.65 V step {h['t_slew']*1e9:.0f} ns; "
+             f"SR = I_tail/Cc = {h['slew']/1e6:.0f} V/us; slewing part of the {h['step']:.2f} V step (rppd +10 %) "
+             f"{h['t_slew']*1e9:.0f} ns; "
              f"linear tau = RF CF + 1/(2 pi f_u) = {h['tau_cl']*1e9:.1f} ns, ln(1/2.4e-4) = 8.3 tau -> "
              f"{h['settling']*1e9:.0f} ns", f"{lim['settling']} (<= 1 us)", "confirmed"),
         _row("noise at 10 kHz (input-referred)",
@@ -433,7 +438,7 @@ def report() -> str:
              f"DC loop gain gm1 r1 gm_out R_out with r1 = ro2 || ro4(1+gm4 Rs) = {h['r1']/1e3:.0f} kOhm: "
              f"{h['t0_db']:.1f} dB, at 1 kHz {h['t1k_db']:.1f} dB. If Y stood still, MP's Vsg would take the whole "
              f"ripple: gm_p R_out over the loop gain -> {h['psrr_bound']:.1f} dB (bound). Y follows the supply "
-             f"through MAP (gate on the supply-referenced replica stack), leaving gds_p R_out -> "
+             f"through the PMOS load mirror (referenced to vdd), leaving gds_p R_out -> "
              f"{h['psrr']:.0f} dB; second-order paths (mirror and tail mismatch) are left to the bench",
              f"{lim['psrr']} (>= 60 dB)", "confirmed" if h["psrr_bound"] >= 60 else
              f"confirmed only through the Y tracking (bound {h['psrr_bound']:.1f} dB)"),

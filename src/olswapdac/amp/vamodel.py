@@ -4,14 +4,15 @@ circuit's own figures at one condition, and put it into a bench deck (bench.Cond
 Parameters measured on the transistor circuit (same corner, supply, temperature):
   gm1, itail   gm of M1 and current of M5 at the operating point (no input current)
   gm2, ro      gm and gds of MN plus MP
-  cx, cy       gate capacitance of MN (plus cdg of M2, taken equal to M1's), of MP
+  cx, cy       gate capacitance of MN, of MP (plus cdg of M2, taken equal to M1's)
   cgdn, cgdp   cdg of MN, MP (gate-drain capacitance from x, y to out)
   gman, gmap   gm of MAN, of MAP (the floating pair between x and y); iab: current of MIP
   gm3, cm      load mirror pole: gm of M3 over (1 + gm R_S), cgg of M3 and M4 plus cdg of M1
   cin, cgs     gate capacitance of M1 to ground (cgg - cgs) and to the tail node (cgs)
   ct           tail node: csb of M1 and M2 plus cjd of M5
   rf           incremental transimpedance of the swing bench (rppd corner included)
-  r1           from the DC loop gain of the Tian bench: T0 = gm1 r1 gm2 (ro || RL || (rf + RDAC)) RDAC/(rf + RDAC)
+  r1           from the DC loop gain of the Tian bench: T0 = gm1 r1 gm2 (ro || RL || (rf + RDAC)) RDAC/(rf + RDAC),
+               gm2 = gmp + gmn gmap/gman (y to out, x following y through the floating pair)
 Design values (sizing): cc (halved by the comp_half fault), rz, cf.
 """
 from __future__ import annotations
@@ -45,13 +46,13 @@ def compile_model() -> Path:
 
 def _op_figures(c) -> dict:
     from .bench import header
-    names = {"gm1": ("xm1", "pmos", "gm"), "itail": ("xm5", "pmos", "ids"), "gmn": ("xmn", "nmos", "gm"),
+    names = {"gm1": ("xm1", "nmos", "gm"), "itail": ("xm5", "nmos", "ids"), "gmn": ("xmn", "nmos", "gm"),
              "gmp": ("xmp", "pmos", "gm"), "gdsn": ("xmn", "nmos", "gds"), "gdsp": ("xmp", "pmos", "gds"),
-             "cggn": ("xmn", "nmos", "cgg"), "cggp": ("xmp", "pmos", "cgg"), "cin": ("xm1", "pmos", "cgg"),
-             "gman": ("xman", "nmos", "gm"), "gmap": ("xmap", "pmos", "gm"), "gm3": ("xm3", "nmos", "gm"),
-             "cgg3": ("xm3", "nmos", "cgg"), "cdg1": ("xm1", "pmos", "cdg"), "cdgn": ("xmn", "nmos", "cdg"),
-             "cdgp": ("xmp", "pmos", "cdg"), "cgs1": ("xm1", "pmos", "cgs"), "csb1": ("xm1", "pmos", "csb"),
-             "cjd5": ("xm5", "pmos", "cjd"), "iab": ("xmip", "pmos", "ids")}
+             "cggn": ("xmn", "nmos", "cgg"), "cggp": ("xmp", "pmos", "cgg"), "cin": ("xm1", "nmos", "cgg"),
+             "gman": ("xman", "nmos", "gm"), "gmap": ("xmap", "pmos", "gm"), "gm3": ("xm3", "pmos", "gm"),
+             "cgg3": ("xm3", "pmos", "cgg"), "cdg1": ("xm1", "nmos", "cdg"), "cdgn": ("xmn", "nmos", "cdg"),
+             "cdgp": ("xmp", "pmos", "cdg"), "cgs1": ("xm1", "nmos", "cgs"), "csb1": ("xm1", "nmos", "csb"),
+             "cjd5": ("xm5", "nmos", "cjd"), "iab": ("xmip", "pmos", "ids")}
     vecs = [f"@n.xamp.{d}.nsg13_hv_{k}[{p}]" for d, k, p in names.values()]
     deck = header(replace(c, model="transistor")) + ".control\nop\nwrdata op.txt " + " ".join(vecs) + "\n.endc\n.end\n"
     d = build_dir("amp", "vafit", c.tag)
@@ -72,13 +73,14 @@ def fit(c) -> dict:
     op = _op_figures(tc)
     rt = swing(tc)["rt"]
     t0 = 10 ** (loopgain(tc, plot=False)["dc_db"] / 20)
-    gm2 = op["gmn"] + op["gmp"]
+    # stage 1 drives y; x follows at DC by gmap/gman (the floating pair): transconductance from y to out
+    gm2 = op["gmp"] + op["gmn"] * op["gmap"] / op["gman"]
     ro = 1 / (op["gdsn"] + op["gdsp"])
     rl = 1 / (1 / ro + 1 / sizing.R_L + 1 / (rt + sizing.R_DAC))
     beta0 = sizing.R_DAC / (rt + sizing.R_DAC)
     cc = sizing.C_C * (0.5 if c.fault == "comp_half" else 1.0)
     p = {"gm1": op["gm1"], "itail": op["itail"], "r1": t0 / (op["gm1"] * gm2 * rl * beta0),
-         "cx": op["cggn"] + op["cdg1"], "cgdn": op["cdgn"], "cgdp": op["cdgp"], "cy": op["cggp"],
+         "cx": op["cggn"], "cgdn": op["cdgn"], "cgdp": op["cdgp"], "cy": op["cggp"] + op["cdg1"],
          "gman": op["gman"], "gmap": op["gmap"], "iab": op["iab"], "cc": cc, "rz": sizing.R_Z,
          "gmn": op["gmn"], "gmp": op["gmp"], "ro": ro,
          "gm3": op["gm3"] / (1 + op["gm3"] * sizing.V_DEG["M3"] / (sizing.I_TAIL / 2)),
