@@ -2,7 +2,8 @@
 beside it, KLayout LVS against the CDL reference, the guard/dummy rule script, Magic R+C
 extraction and a PNG (the last two on fault-free runs).
 
-Returns 0 when the KLayout DRC is clean, LVS matches and the rule script passes; 1 otherwise.
+Returns 0 when, for every cell of the block, the KLayout DRC is clean, LVS matches and the rule
+script passes, and the block is complete (MISSING); 1 otherwise.
 Everything is written under build/layout/<cell>[_<fault>]/; the PNG of a fault-free run is
 copied to docs/layout_<block>.png.
 """
@@ -48,8 +49,7 @@ def build_stage(fault: str) -> BlockLayout:
     if fault == "open_rf":
         raise ValueError("fault open_rf applies to the amplifier")
     q = quad.build_stage_quad(fault=fault)
-    notes = q.notes + ["stage layout so far = its mirror quad (stage_mirror_quad of the stage template); "
-                       "switch matrix, ring counter, ripple filters, bias not yet laid out"]
+    notes = q.notes + ["the stage's mirror quad (stage_mirror_quad of the stage template)"]
     return BlockLayout(q.cell, quad.stage_quad_cdl(), q.cell.name, q.n_active, notes)
 
 
@@ -58,7 +58,29 @@ def build_amp(fault: str) -> BlockLayout:
     return amp.build(fault)
 
 
-BUILDERS = {"quad": build_quad, "stage": build_stage, "amp": build_amp}
+def _stage_sub(name: str):
+    def build(fault: str) -> BlockLayout:
+        if fault != "none":
+            raise ValueError(f"planted layout faults are placed in the mirror quad, not in {name}")
+        from ..stage.bench import stage_netlist
+        from .rowroute import build as rowbuild
+        t = stage_netlist(cdl=True)
+        i = t.index(f".subckt {name} ")
+        text = t[i:t.index("\n", t.index(".ends", i)) + 1]
+        return BlockLayout(rowbuild(text), text, None, 0,
+                           [f"{name}: one row, a metal3 track per net (rowroute), from the stage template"])
+    return build
+
+
+BUILDERS = {"quad": build_quad, "stage": build_stage, "amp": build_amp,
+            "stage_switch_matrix": _stage_sub("stage_switch_matrix"), "stage_bias": _stage_sub("stage_bias")}
+# the cells `olswapdac layout <block>` checks; planted faults go into the first one only
+PARTS = {"stage": ("stage", "stage_switch_matrix", "stage_bias"), "amp": ("amp",)}
+# what each block still lacks; while listed, `olswapdac layout <block>` exits 1 after the checks
+MISSING = {
+    "stage": "ring counter (PMOS logic), ripple filters (cap_cmim), the stage top cell wiring the parts",
+    "amp": "everything but the feedback resistor RF (pair, mirrors, class-AB output, Miller and feedback caps)",
+}
 
 
 @dataclass
@@ -148,7 +170,7 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
             d = 1.5 * bb.h
             outs.append(render(gds, run_dir / f"{name}_detail.png", 900, 450,
                                (bb.x1, bb.y1 - 0.25 * d, bb.x1 + 2 * d, bb.y2 + 0.25 * d)))
-        if fault == "none" and block in ("stage", "amp"):
+        if fault == "none" and block in BUILDERS:
             shutil.copy(outs[0], repo_root() / "docs" / f"layout_{block}.png")
             if len(outs) > 1:
                 shutil.copy(outs[1], repo_root() / "docs" / f"layout_{block}_detail.png")
@@ -180,10 +202,18 @@ def table(r: FlowResult) -> str:
 
 def main(args) -> int:
     fault = getattr(args, "fault", "none") or "none"
-    try:
-        r = run(args.block, fault)
-    except ModuleNotFoundError as e:
-        print(f"olswapdac layout {args.block}: not built yet ({e.name})")
+    parts = PARTS.get(args.block, (args.block,))
+    if fault != "none":
+        parts = parts[:1]
+    ok = True
+    for part in parts:
+        r = run(part, fault)
+        print(table(r))
+        print()
+        ok = ok and r.ok
+    missing = MISSING.get(args.block)
+    if missing and fault == "none":
+        print(f"{args.block}: the cells above pass their checks, but the block is INCOMPLETE; "
+              f"not laid out yet: {missing}")
         return 1
-    print(table(r))
-    return 0 if r.ok else 1
+    return 0 if ok else 1

@@ -189,8 +189,12 @@ def _terminals(g: DeviceGeom) -> dict[str, Rect]:
     t: dict[str, Rect] = {}
     if g.kind in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"):
         cl = _clusters(_conductor(g, "metal2"))
-        sd = sorted((c for c in cl if c.h > c.w), key=lambda c: c.x1)
-        gates = sorted((c for c in cl if c.h <= c.w), key=lambda c: -c.y1)
+        pcs = g.layers.get("polycont", [])
+
+        def on_poly(c: Rect) -> bool:
+            return any(c.x1 < p.x2 and p.x1 < c.x2 and c.y1 < p.y2 and p.y1 < c.y2 for p in pcs)
+        sd = sorted((c for c in cl if not on_poly(c)), key=lambda c: c.x1)
+        gates = sorted((c for c in cl if on_poly(c)), key=lambda c: (-c.y1, c.x1))
         for i, c in enumerate(sd):
             t[f"sd{i}"] = c
         for i, c in enumerate(gates):

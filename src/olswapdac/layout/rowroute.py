@@ -1,0 +1,161 @@
+"""Generic netlist-to-layout for small NMOS/rppd blocks: every device of a CDL subcircuit in one
+row, one metal3 track per net in a channel below the row (sources, drains, resistor bottoms)
+and one above it (gates, resistor tops); a net with pins on both sides gets a metal4 link at the
+left end.  Substrate: a p+ tap bar under the row and a guard ring around it, tied to `vss`.
+
+The reference for LVS is the same CDL text (rendered from the block's Jinja2 template), so the
+layout is correct by construction and LVS checks the construction.  PMOS and capacitors are not
+handled here.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+from .magic import Cell, Rect
+from .quad import RING_MARGIN, STUB_W, TRACK_P, TRACK_W, ResChain, guard_ring
+
+GAP = 2.0           # between devices in the row
+MAX_FINGER_W = 20.0  # the generator refuses wider fingers (tap spacing)
+RES_FOLD_W = 40.0    # fold long resistors to about this width
+
+
+@dataclass
+class Card:
+    name: str
+    kind: str          # nmos | rppd
+    nodes: list[str]
+    w: float
+    l: float
+    ng: int = 1
+    m: int = 1
+
+
+def _num(s: str) -> float:
+    return float(s.rstrip("uU"))
+
+
+def parse_subckt(text: str) -> tuple[str, list[str], list[Card]]:
+    """Name, pins and device cards of the first .subckt in CDL text."""
+    name, pins, cards = "", [], []
+    for ln in text.splitlines():
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].lower() == ".subckt":
+            name, pins = f[1], f[2:]
+            continue
+        if f[0].lower().startswith(".ends"):
+            break
+        kv = {k.lower(): v for k, v in (t.split("=", 1) for t in f if "=" in t)}
+        if f[0][0] in "Mm" and f[5] == "sg13_hv_nmos":
+            cards.append(Card(f[0], "nmos", f[1:5], _num(kv["w"]), _num(kv["l"]), int(kv.get("ng", 1)),
+                              int(kv.get("m", 1))))
+        elif f[0][0] in "Rr" and f[4] == "rppd":
+            cards.append(Card(f[0], "rppd", f[1:4], _num(kv["w"]), _num(kv["l"]), 1, int(kv.get("m", 1))))
+        elif f[0][0] in "MmRrCcXx":
+            raise ValueError(f"rowroute handles sg13_hv_nmos and rppd only: {ln.strip()}")
+    if not name:
+        raise ValueError("no .subckt in the text")
+    return name, pins, cards
+
+
+def _mos_params(c: Card) -> dict:
+    if c.m != 1:
+        raise ValueError(f"{c.name}: m={c.m} not handled (use ng)")
+    wf, nf = c.w / c.ng, c.ng
+    while wf > MAX_FINGER_W:
+        wf /= 2
+        nf *= 2
+    return dict(w=round(wf, 3), l=c.l, nf=nf, m=1, guard=0, botc=0)
+
+
+def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
+    name, pins, cards = parse_subckt(text)
+    c = Cell(name)
+    x = 0.0
+    placed = []          # (card, device or chain)
+    for card in cards:
+        if card.kind == "nmos":
+            p = _mos_params(card)
+            probe = c.device_centered("PROBE", "sg13_hv_nmos", 0, 0, **p)
+            c.devices.remove(probe)
+            d = c.device_centered(card.name, "sg13_hv_nmos", x + probe.bbox.w / 2, -probe.bbox.y1, **p)
+            x = d.bbox.x2 + GAP
+        else:
+            if card.m != 1:
+                raise ValueError(f"{card.name}: m={card.m} not handled")
+            p = dict(w=card.w, l=card.l, guard=0)
+            dry = ResChain(Cell("dry"), card.name, 0.0, 0.0, p, RES_FOLD_W).bbox   # measure first
+            d = ResChain(c, card.name, x + 0.6 - dry.x1, -dry.y1, p, RES_FOLD_W)
+            x = d.bbox.x2 + GAP
+        placed.append((card, d))
+
+    # terminals per side: (net, rect) below (sources/drains/res bottoms) and above (gates/res tops)
+    below: list[tuple[str, Rect]] = []
+    above: list[tuple[str, Rect]] = []
+    for card, d in placed:
+        if card.kind == "nmos":
+            dn, gn, sn, _ = card.nodes
+            sds = sorted((d.term(t) for t in d.geom.terms if t.startswith("sd")), key=lambda r: r.x1)
+            for j, t in enumerate(sds):
+                below.append((sn if j % 2 == 0 else dn, t))
+            for t in (d.term(t) for t in d.geom.terms if t.startswith("g")):
+                above.append((gn, t))
+        else:
+            a, b, _ = card.nodes
+            above.append((a, d.term("t0")))
+            below.append((b, d.term("t1")))
+
+    row_bot = min(t.y1 for _, t in below)
+    row_top = max(t.y2 for _, t in above)
+    dev_bot = min((d.bbox.y1 for _, d in placed))
+    x1 = min(d.bbox.x1 for _, d in placed) - 3.0
+    x2 = max(d.bbox.x2 for _, d in placed) + 1.0
+    # p+ tap bar under the row (latch-up), then the lower channel
+    tap_y = dev_bot - 1.4
+    c.rect("psubdiff", x1 + 2.0, tap_y - 0.4, x2, tap_y + 0.4)
+    c.rect("psubdiffcont", x1 + 2.2, tap_y - 0.2, x2 - 0.2, tap_y + 0.2)
+    c.rect("metal1", x1 + 2.1, tap_y - 0.3, x2 - 0.1, tap_y + 0.3)
+    lo_nets = list(dict.fromkeys(n for n, _ in below))
+    hi_nets = list(dict.fromkeys(n for n, _ in above))
+    lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
+    hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
+    for ys in (lo_y, hi_y):
+        for n, y in ys.items():
+            c.rect("metal3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+    for n, t in below:
+        c.rect("metal2", t.cx - 0.1, lo_y[n] - 0.15, t.cx + 0.1, t.y1 + 0.05)
+        c.via("via2", t.cx, lo_y[n])
+    for n, t in above:
+        c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
+        c.via("via2", t.cx, hi_y[n])
+    # nets on both sides: metal4 link at the left end
+    for j, n in enumerate(n for n in lo_nets if n in hi_y):
+        xl = x1 + 0.4 + j * 1.0
+        c.rect("metal4", xl - 0.25, lo_y[n] - 0.25, xl + 0.25, hi_y[n] + 0.25)
+        c.via("via3", xl, lo_y[n])
+        c.via("via3", xl, hi_y[n])
+    vss_y = min(lo_y.values()) - 1.2
+    if vss in lo_y or vss in hi_y:
+        # the vss track(s) join the VSS bus through a metal4 strap at the right end
+        xr = x2 - 0.4
+        top = max(lo_y.get(vss, vss_y), hi_y.get(vss, vss_y))
+        c.rect("metal4", xr - 0.25, vss_y - 0.25, xr + 0.25, top + 0.25)
+        c.via("via3", xr, vss_y)
+        for y in (lo_y.get(vss), hi_y.get(vss)):
+            if y is not None:
+                c.via("via3", xr, y)
+    by2 = (max(hi_y.values()) if hi_y else row_top) + RING_MARGIN
+    guard_ring(c, x1 - RING_MARGIN, vss_y - 1.0 - RING_MARGIN, x2 + RING_MARGIN, by2, vss_y)
+    for p in pins:
+        y = lo_y.get(p, hi_y.get(p))
+        if p == vss:
+            y = vss_y
+        if y is None:
+            raise ValueError(f"pin {p} has no device terminal")
+        c.label(p, "metal3", Rect("metal3", x2 - 2.4, y - 0.15, x2 - 2.1, y + 0.15))
+    if fault == "short_outputs":
+        a, b = [n for n in lo_nets if n in pins and n != vss][:2]
+        c.rect("metal3", x1 + 5.0, min(lo_y[a], lo_y[b]), x1 + 5.4, max(lo_y[a], lo_y[b]))
+    return c

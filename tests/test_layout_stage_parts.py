@@ -1,0 +1,56 @@
+"""Stage parts laid out by rowroute from the stage template's CDL: LVS (and DRC) per cell."""
+import os
+import shutil
+
+import pytest
+
+from olswapdac.layout import flow, rowroute
+
+needs_tools = pytest.mark.skipif(
+    not (shutil.which("magic") and shutil.which("klayout") and os.environ.get("PDK_ROOT")
+         and os.environ.get("PYTHON_EXE")),
+    reason="needs magic, klayout, PDK_ROOT and PYTHON_EXE")
+
+CDL = """* test
+.subckt blk a b g vss
+M1 a g s vss sg13_hv_nmos W=50.0u L=1.0u ng=2 m=1
+R1 s vss vss rppd w=1.0u l=20.5u b=0 m=1
+M2 b g vss vss sg13_hv_nmos W=5u L=0.45u ng=1 m=1
+.ends blk
+"""
+
+
+def test_parse_subckt():
+    name, pins, cards = rowroute.parse_subckt(CDL)
+    assert name == "blk" and pins == ["a", "b", "g", "vss"]
+    assert [c.kind for c in cards] == ["nmos", "rppd", "nmos"]
+    assert cards[0].w == 50.0 and cards[0].ng == 2 and cards[1].l == 20.5
+
+
+def test_fingers_kept_below_generator_limit():
+    _, _, cards = rowroute.parse_subckt(CDL)
+    p = rowroute._mos_params(cards[0])
+    assert p["w"] <= rowroute.MAX_FINGER_W and p["w"] * p["nf"] == pytest.approx(50.0)
+
+
+def test_pmos_refused():
+    with pytest.raises(ValueError):
+        rowroute.parse_subckt(".subckt x a vdd\nM1 a a vdd vdd sg13_hv_pmos W=1u L=1u\n.ends\n")
+
+
+@pytest.mark.layout
+@needs_tools
+def test_switch_matrix_clean():
+    r = flow.run("stage_switch_matrix", png=False, pex=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.lvs_match, r.lvs_summary
+    assert sum("sg13_hv_nmos" in d for d in r.devices) == 20
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
+def test_bias_clean():
+    r = flow.run("stage_bias", png=False, pex=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.lvs_match, r.lvs_summary
