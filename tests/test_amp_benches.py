@@ -32,7 +32,7 @@ def all_checks():
 
 
 # Known misses, measured and printed as FAIL by the bench; strict, so a fix shows up as XPASS and fails.
-KNOWN_MISSES = {("mos_ss_3V_85C", "psrr"): "PSRR at 1 kHz 58.5 dB at mos_ss 3.0 V 85 C (limit 60 dB)"}
+KNOWN_MISSES: dict = {}
 
 
 @pytest.mark.parametrize("cond", CONDS, ids=lambda c: c.tag)

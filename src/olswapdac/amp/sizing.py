@@ -105,7 +105,8 @@ WP_O, LP_O = 20e-6, 0.4e-6          # PMOS output unit
 WN_A, LN_A = 20e-6, 2e-6            # floating NMOS (long: its 1/f noise moves the X-Y battery)
 WP_A, LP_A = 40e-6, 2e-6            # floating PMOS
 W_IN, L_IN, NG_IN = 400e-6, 1.5e-6, 20   # input pair (each side): area for 1/f noise
-W_LD, L_LD, NG_LD = 80e-6, 2e-6, 4   # mirror load (degenerated)
+W_LD, L_LD, NG_LD = 160e-6, 1e-6, 8  # PMOS mirror load (degenerated); wide and short: low Vsg lifts d1 so the
+                                    # pair drains sit close (their gds mismatch sets the PSRR)
 
 
 def _degen(name, kind, d, g, rail, w, l, m, i_dev, ng=1):
@@ -439,7 +440,9 @@ def report() -> str:
              f"{h['t0_db']:.1f} dB, at 1 kHz {h['t1k_db']:.1f} dB. If Y stood still, MP's Vsg would take the whole "
              f"ripple: gm_p R_out over the loop gain -> {h['psrr_bound']:.1f} dB (bound). Y follows the supply "
              f"through the PMOS load mirror (referenced to vdd), leaving gds_p R_out -> "
-             f"{h['psrr']:.0f} dB; second-order paths (mirror and tail mismatch) are left to the bench",
+             f"{h['psrr']:.0f} dB. Second-order path (found on the bench, not in this estimate): the two pair "
+             "drains move with the supply, so a gds difference between M1 and M2 (unequal Vds) turns supply "
+             "ripple into input offset; the wide, short PMOS load keeps d1 close to y",
              f"{lim['psrr']} (>= 60 dB)", "confirmed" if h["psrr_bound"] >= 60 else
              f"confirmed only through the Y tracking (bound {h['psrr_bound']:.1f} dB)"),
         _row("quiescent current",
