@@ -283,7 +283,9 @@ def report() -> str:
         "gmR = %.2f; sigma(I)/I terms: Vt %.2e (A_Vt/sqrt(WL) x gm/I / (1+gmR)), beta %.2e, R %.2e "
         "(x gmR/(1+gmR)) -> sigma(I)/I = %.2e (%.1f nA); area %.3f mm2"
         % (t["gmr"], t["vt"], t["beta"], t["r"], s, s * I_EL * 1e9, am["mirror quad (4 elements: MOS + rppd)"]),
-        "confirmed: static ratio error ~%.1e (only reported); rotation removes it" % (s * math.sqrt(0.75)))
+        "confirmed: static ratio error ~%.1e (only reported); rotation removes it. At ss 85 C sigma = %.2e, "
+        "at ff -40 C %.2e (gm/I higher: more ripple at the cold fast corner)"
+        % (s * math.sqrt(0.75), element_sigma("ss85"), element_sigma("ff-40")))
     hr = headroom()
     hd = dict(hr)
     row(2, "headroom at 3.0 V, ss, 85 C, output held at %.1f V" % V_LOAD,
