@@ -7,64 +7,62 @@ Pins: `inn` (input gate) and `fb` (lower end of RF/CF) tie to the DAC output in 
 ## Measured (olswapdac amp bench all --mc 16 --seed 7, typical and two extremes)
 
 ```
-PASS   Unity-loop-gain frequency (GBW)                              42.42 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C (open-loop AC: 42.3 MHz, 72.8 deg; GM 13.0 dB)
-PASS   Phase margin                                                 74.12 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C
-PASS   Full-scale settling to 0.024 %                                130.5 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C (rise 130 ns, fall 91 ns)
+PASS   Unity-loop-gain frequency (GBW)                              50.43 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C (open-loop AC: 50.4 MHz, 69.2 deg; GM 10.7 dB)
+PASS   Phase margin                                                 70.26 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C
+PASS   Full-scale settling to 0.024 %                                  131 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C (rise 131 ns, fall 90 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
-PASS   THD at 20 kHz                                                -99.45 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_tt 3.3 V 27 C
-PASS   PSRR at 1 kHz                                                 63.79 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_tt 3.3 V 27 C at 1 kHz
+PASS   THD at 20 kHz                                                -99.75 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_tt 3.3 V 27 C
+PASS   PSRR at 1 kHz                                                 71.38 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_tt 3.3 V 27 C at 1 kHz
 noise bench check: ideal 10 kOhm 12.875 nV/rtHz, 4kTR 12.875 nV/rtHz (-0.000 %)
-PASS   Input-referred noise at 10 kHz                           14.13 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_tt 3.3 V 27 C (output 14.1 nV/rtHz)
-PASS   Output swing, low end into 2 kOhm || 20 pF                    33.33 mV  limit          <= 150 mV  (brief 0.15 V)  mos_tt 3.3 V 27 C
-PASS   Output swing, high end into 2 kOhm || 20 pF                    3.171 V  limit          >= 3.15 V  (brief 3.15 V)  mos_tt 3.3 V 27 C (measured 3.171 V at 3.3 V, referred to 3.3 V)
+PASS   Input-referred noise at 10 kHz                           14.35 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_tt 3.3 V 27 C (output 14.4 nV/rtHz)
+PASS   Output swing, low end into 2 kOhm || 20 pF                    31.95 mV  limit          <= 150 mV  (brief 0.15 V)  mos_tt 3.3 V 27 C
+PASS   Output swing, high end into 2 kOhm || 20 pF                    3.169 V  limit          >= 3.15 V  (brief 3.15 V)  mos_tt 3.3 V 27 C (measured 3.169 V at 3.3 V, referred to 3.3 V)
 PASS   Quiescent current                                             1.282 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_tt 3.3 V 27 C (incl. 10 uA reference current)
-report offset MC (16 samples, seed 7, mos_tt 3.3 V 27 C): mean 2.146 mV, sigma 0.516 mV
+report offset MC (16 samples, seed 7, mos_tt 3.3 V 27 C): mean 0.754 mV, sigma 0.618 mV
 exit 0
-PASS   Unity-loop-gain frequency (GBW)                              37.88 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C (open-loop AC: 37.8 MHz, 77.2 deg; GM 13.7 dB)
-PASS   Phase margin                                                 78.41 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C
+PASS   Unity-loop-gain frequency (GBW)                              45.74 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C (open-loop AC: 45.7 MHz, 72.4 deg; GM 11.3 dB)
+PASS   Phase margin                                                 73.34 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C
 PASS   Full-scale settling to 0.024 %                                  161 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C (rise 161 ns, fall 83 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
-PASS   THD at 20 kHz                                                 -82.7 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ss 3 V 85 C
-FAIL   PSRR at 1 kHz                                                 58.52 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ss 3 V 85 C at 1 kHz
+PASS   THD at 20 kHz                                                -82.74 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ss 3 V 85 C
+PASS   PSRR at 1 kHz                                                  68.7 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ss 3 V 85 C at 1 kHz
 noise bench check: ideal 10 kOhm 14.064 nV/rtHz, 4kTR 14.064 nV/rtHz (-0.000 %)
-PASS   Input-referred noise at 10 kHz                           16.38 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ss 3 V 85 C (output 16.4 nV/rtHz)
-PASS   Output swing, low end into 2 kOhm || 20 pF                    39.89 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ss 3 V 85 C
-PASS   Output swing, high end into 2 kOhm || 20 pF                    3.169 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ss 3 V 85 C (measured 2.869 V at 3 V, referred to 3.3 V)
+PASS   Input-referred noise at 10 kHz                           16.62 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ss 3 V 85 C (output 16.6 nV/rtHz)
+PASS   Output swing, low end into 2 kOhm || 20 pF                    38.14 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ss 3 V 85 C
+PASS   Output swing, high end into 2 kOhm || 20 pF                    3.167 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ss 3 V 85 C (measured 2.867 V at 3 V, referred to 3.3 V)
 PASS   Quiescent current                                             1.286 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ss 3 V 85 C (incl. 10 uA reference current)
-report offset MC (16 samples, seed 7, mos_ss 3 V 85 C): mean 2.623 mV, sigma 0.555 mV
-exit 1
-PASS   Unity-loop-gain frequency (GBW)                              48.17 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C (open-loop AC: 48.1 MHz, 67.5 deg; GM 12.1 dB)
-PASS   Phase margin                                                 68.93 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C
+report offset MC (16 samples, seed 7, mos_ss 3 V 85 C): mean 0.872 mV, sigma 0.679 mV
+exit 0
+PASS   Unity-loop-gain frequency (GBW)                              56.34 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C (open-loop AC: 56.4 MHz, 64.9 deg; GM 10.0 dB)
+PASS   Phase margin                                                 66.08 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C
 PASS   Full-scale settling to 0.024 %                                  100 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C (rise 100 ns, fall 77 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
-PASS   THD at 20 kHz                                                -103.5 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ff 3.6 V -40 C
-PASS   PSRR at 1 kHz                                                 67.27 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ff 3.6 V -40 C at 1 kHz
+PASS   THD at 20 kHz                                                -103.6 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ff 3.6 V -40 C
+PASS   PSRR at 1 kHz                                                 73.45 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ff 3.6 V -40 C at 1 kHz
 noise bench check: ideal 10 kOhm 11.347 nV/rtHz, 4kTR 11.347 nV/rtHz (-0.000 %)
-PASS   Input-referred noise at 10 kHz                           11.74 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ff 3.6 V -40 C (output 11.7 nV/rtHz)
-PASS   Output swing, low end into 2 kOhm || 20 pF                    27.64 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ff 3.6 V -40 C
-PASS   Output swing, high end into 2 kOhm || 20 pF                    3.172 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ff 3.6 V -40 C (measured 3.472 V at 3.6 V, referred to 3.3 V)
-PASS   Quiescent current                                             1.291 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ff 3.6 V -40 C (incl. 10 uA reference current)
-report offset MC (16 samples, seed 7, mos_ff 3.6 V -40 C): mean 1.834 mV, sigma 0.484 mV
+PASS   Input-referred noise at 10 kHz                           11.94 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ff 3.6 V -40 C (output 11.9 nV/rtHz)
+PASS   Output swing, low end into 2 kOhm || 20 pF                    26.51 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ff 3.6 V -40 C
+PASS   Output swing, high end into 2 kOhm || 20 pF                    3.171 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ff 3.6 V -40 C (measured 3.471 V at 3.6 V, referred to 3.3 V)
+PASS   Quiescent current                                              1.29 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ff 3.6 V -40 C (incl. 10 uA reference current)
+report offset MC (16 samples, seed 7, mos_ff 3.6 V -40 C): mean 0.688 mV, sigma 0.568 mV
 exit 0
 ```
-
-PSRR at 1 kHz misses its limit at mos_ss 3.0 V 85 C (58.5 dB against 60 dB); tests/test_amp_benches.py marks that one case strict-xfail. Not revised: the hand analysis confirmed the row, and a limit is never revised to pass a simulation. The mechanism is not found yet (neither the PMOS bias current source of the vbn stack, nor longer output or input devices, moved it by more than 1 dB).
 
 ## Planted fault: Miller capacitors halved (--fault comp_half)
 
 ```
-PASS   Unity-loop-gain frequency (GBW)                              46.37 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C fault=comp_half (open-loop AC: 46.2 MHz, 48.9 deg; GM 12.8 dB)
-FAIL   Phase margin                                                 50.28 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C fault=comp_half
-PASS   Full-scale settling to 0.024 %                                   66 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C fault=comp_half (rise 66 ns, fall 57 ns)
-PASS   Unity-loop-gain frequency (GBW)                              41.13 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C fault=comp_half (open-loop AC: 41.0 MHz, 54.4 deg; GM 13.5 dB)
-FAIL   Phase margin                                                 55.73 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C fault=comp_half
-PASS   Full-scale settling to 0.024 %                                   83 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C fault=comp_half (rise 83 ns, fall 61 ns)
-PASS   Unity-loop-gain frequency (GBW)                              52.96 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C fault=comp_half (open-loop AC: 52.8 MHz, 42.4 deg; GM 11.7 dB)
-FAIL   Phase margin                                                 43.94 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C fault=comp_half
-PASS   Full-scale settling to 0.024 %                                   51 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C fault=comp_half (rise 51 ns, fall 41 ns)
+PASS   Unity-loop-gain frequency (GBW)                              51.99 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C fault=comp_half (open-loop AC: 51.9 MHz, 48.5 deg; GM 10.5 dB)
+FAIL   Phase margin                                                 49.55 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C fault=comp_half
+PASS   Full-scale settling to 0.024 %                                   67 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C fault=comp_half (rise 67 ns, fall 59 ns)
+PASS   Unity-loop-gain frequency (GBW)                              46.55 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C fault=comp_half (open-loop AC: 46.5 MHz, 53.5 deg; GM 11.2 dB)
+FAIL   Phase margin                                                  54.4 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C fault=comp_half
+PASS   Full-scale settling to 0.024 %                                   84 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C fault=comp_half (rise 84 ns, fall 66 ns)
+PASS   Unity-loop-gain frequency (GBW)                              58.81 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C fault=comp_half (open-loop AC: 58.8 MHz, 42.5 deg; GM 9.6 dB)
+FAIL   Phase margin                                                 43.67 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C fault=comp_half
+PASS   Full-scale settling to 0.024 %                                 52.5 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C fault=comp_half (rise 52 ns, fall 52 ns)
 ```
 
-Phase margin fails at all three conditions. Settling does NOT fail: the loop keeps 44..56 deg and settles in 51..83 ns against the 1 us limit. tests/test_amp_fault.py asserts the unfaulted pass and the faulted phase-margin fail, and marks the settling fail strict-xfail (known gap).
+Phase margin fails at all three conditions. Settling does NOT fail: the loop keeps 44..54 deg and settles in 52..84 ns against the 1 us limit. tests/test_amp_fault.py asserts the unfaulted pass and the faulted phase-margin fail, and marks the settling fail strict-xfail (known gap).
 
 ## Verilog-A model against the transistor circuit
 
@@ -72,9 +70,9 @@ Parameters from the transistor circuit's own operating point at each condition (
 
 | condition | GBW | phase margin | settling 0.024 % |
 |---|---|---|---|
-| mos_tt 3.3 V 27 C | 42.4 / 38.7 MHz | 74.1 / 84.1 deg | 130.5 / 123.5 ns |
-| mos_ss 3 V 85 C | 37.9 / 32.1 MHz | 78.4 / 84.7 deg | 161.0 / 125.5 ns |
-| mos_ff 3.6 V -40 C | 48.2 / 47.4 MHz | 68.9 / 81.9 deg | 100.0 / 116.5 ns |
+| mos_tt 3.3 V 27 C | 50.4 / 46.3 MHz | 70.3 / 82.4 deg | 131.0 / 124.5 ns |
+| mos_ss 3 V 85 C | 45.7 / 37.9 MHz | 73.3 / 85.4 deg | 161.0 / 127.0 ns |
+| mos_ff 3.6 V -40 C | 56.3 / 56.5 MHz | 66.1 / 77.7 deg | 100.0 / 117.5 ns |
 
 Stated tolerance (tests/test_amp_vamodel.py): GBW 20 %, settling 25 %, phase margin 16 deg.
 
@@ -91,13 +89,13 @@ Sizes: `src/olswapdac/amp/sizing.py` (the template and the layout read the same 
 | feedback resistor | 1 mA over 0.15..3.15 V would need RF = 3.0 V / 1 mA = 3.0 kOhm with the summing node (VREF) at 0.15 V. The divider sinks its current and its outputs need >= 2.0 V (stage hand analysis, ss 3.0 V 85 C), so out = VREF + I RF can only rise from VREF >= 2.0 V to 2.85 V (150 mV from a 3.0 V rail): RF <= 0.85 V / (1 mA x 1.1, rppd +10 %) = 773 Ohm. Chosen RF = 680 Ohm rppd, VREF = 2.02 V (bandgap-derived, fixed): 0..1 mA gives 2.02..2.70 V, 2.77 V with rppd +10 %. The amplifier's own swing (rows below) still covers 0.15..3.15 V for a bipolar test current | design figure | confirmed (the DAC's 1 mA uses 0.68 V of the swing, not 3 V) |
 | swing low end | out 0.15 V sinks 3.50 mA (load to mid-supply + RF); MN W/L 711 at Vgs 1.8 V: R_on = 1/(KP_N W/L (Vgs-Vt)) -> 37 mV drop | <= 150 mV (0.15 V) | confirmed |
 | swing high end | out 3.15 V sources 2.41 mA; MP W/L 1600 at Vsg 2.0 V -> 3.257 V | >= 3.15 V (3.15 V) | confirmed |
-| GBW (unity loop gain) | gm1 = 17.0 /V x 87.5 uA = 1.49 mS, Cc = 6.5 pF; feedback factor (1+sRF CF)/(1+sRF(CF+Cin)), Cin = C_DAC + Cgs1 = 3.20 pF, beta_hf = 0.65; output pole gm_out/CL = 76 MHz, zero 21 MHz, mirror doublet 72 MHz, X node 166 MHz: |T| = 1 at 49.1 MHz | >= 30 MHz (>= 30 MHz) | confirmed |
-| phase margin | same loop: 180 + arg T(f_u) = 88.8 deg (feedback network alone costs 11.1 deg) | >= 60 deg (>= 60 deg) | confirmed |
+| GBW (unity loop gain) | gm1 = 17.0 /V x 87.5 uA = 1.49 mS, Cc = 6.5 pF; feedback factor (1+sRF CF)/(1+sRF(CF+Cin)), Cin = C_DAC + Cgs1 = 3.20 pF, beta_hf = 0.65; output pole gm_out/CL = 76 MHz, zero 21 MHz, mirror doublet 108 MHz, X node 166 MHz: |T| = 1 at 53.5 MHz | >= 30 MHz (>= 30 MHz) | confirmed |
+| phase margin | same loop: 180 + arg T(f_u) = 91.0 deg (feedback network alone costs 10.7 deg) | >= 60 deg (>= 60 deg) | confirmed |
 | Miller capacitor | Cc = 6.5 pF as two 3.2 pF cap_cmim halves on X and Y, each with RZ = 2500 Ohm rppd (LHP zero near the output pole) | design figure | confirmed |
-| slew and settling | SR = I_tail/Cc = 27 V/us; slewing part of the 0.75 V step (rppd +10 %) 20 ns; linear tau = RF CF + 1/(2 pi f_u) = 7.3 ns, ln(1/2.4e-4) = 8.3 tau -> 82 ns | <= 1 us (<= 1 us) | confirmed |
-| noise at 10 kHz (input-referred) | sum of squares of (input pair thermal 3.9, input pair 1/f 13.4, load mirror 5.3, MIN+MIP sources 1.5, RF thermal 3.4, RF 1/f (estimate) 4.0) nV/rtHz = 15.9 nV/rtHz (1/f: KF/(W L f)) | <= 20 nV/rtHz (<= 20 nV/rtHz) | confirmed |
+| slew and settling | SR = I_tail/Cc = 27 V/us; slewing part of the 0.75 V step (rppd +10 %) 21 ns; linear tau = RF CF + 1/(2 pi f_u) = 7.1 ns, ln(1/2.4e-4) = 8.3 tau -> 80 ns | <= 1 us (<= 1 us) | confirmed |
+| noise at 10 kHz (input-referred) | sum of squares of (input pair thermal 3.9, input pair 1/f 13.4, load mirror 7.8, MIN+MIP sources 1.5, RF thermal 3.4, RF 1/f (estimate) 4.0) nV/rtHz = 16.9 nV/rtHz (1/f: KF/(W L f)) | <= 20 nV/rtHz (<= 20 nV/rtHz) | confirmed |
 | THD at 20 kHz | open-loop class-AB stage ~-20 dB at full swing (class-B at the peaks), loop gain at 20 kHz 65.2 dB -> -85.2 dB | <= -80 dB (<= -80 dB) | confirmed |
-| PSRR at 1 kHz | DC loop gain gm1 r1 gm_out R_out with r1 = ro2 || ro4(1+gm4 Rs) = 361 kOhm: 68.0 dB, at 1 kHz 68.0 dB. If Y stood still, MP's Vsg would take the whole ripple: gm_p R_out over the loop gain -> 61.5 dB (bound). Y follows the supply through the PMOS load mirror (referenced to vdd), leaving gds_p R_out -> 111 dB; second-order paths (mirror and tail mismatch) are left to the bench | >= 60 dB (>= 60 dB) | confirmed |
+| PSRR at 1 kHz | DC loop gain gm1 r1 gm_out R_out with r1 = ro2 || ro4(1+gm4 Rs) = 344 kOhm: 67.6 dB, at 1 kHz 67.6 dB. If Y stood still, MP's Vsg would take the whole ripple: gm_p R_out over the loop gain -> 61.1 dB (bound). Y follows the supply through the PMOS load mirror (referenced to vdd), leaving gds_p R_out -> 111 dB. Second-order path (found on the bench, not in this estimate): the two pair drains move with the supply, so a gds difference between M1 and M2 (unequal Vds) turns supply ripple into input offset; the wide, short PMOS load keeps d1 close to y | >= 60 dB (>= 60 dB) | confirmed |
 | quiescent current | iref 10 uA + bias mirror MB1/MB2 20 uA + tail 175 uA + class-AB branch 40 uA + replica stacks 120 uA + output pair 640 uA = 1.005 mA | <= 1.5 mA (<= 1.5 mA) | confirmed |
 | area | device area x 3 for routing, guard rings and spacing = 0.0424 mm2 | <= 0.05 mm2 (<= 0.05 mm2) | confirmed |
 
