@@ -68,3 +68,15 @@ def test_faults_change_the_netlist_as_named():
     assert sizing.params("filter_cap")["cf_m"]["o2"][1] < base["cf_m"]["o2"][1]
     pl = bench.plan(True, "stretch_widen", 1)
     assert pl.t_rot == pytest.approx(4.3e-6)
+
+
+def test_outputs_held_at_the_amplifier_summing_node():
+    amp = pytest.importorskip("olswapdac.amp.sizing")
+    assert sizing.V_LOAD == pytest.approx(amp.VREF)
+    assert dict(sizing.headroom())["margin"] >= 0
+
+
+def test_tau_filter_is_the_ladder_first_order_equivalent():
+    t1, t2 = sizing.ladder_taus()
+    assert sizing.tau_filter("o2") == pytest.approx(2 * t1 + t2)
+    assert sizing.tau_filter("o1") == sizing.tau_filter("o2")

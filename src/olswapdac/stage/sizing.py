@@ -28,8 +28,9 @@ VDD_MIN, VDD_NOM, VDD_MAX = 3.0, 3.3, 3.6
 RATIO_LIMIT = 3.0e-5
 RIPPLE_BRIEF = 61e-9
 AREA_LIMIT_MM2 = 0.4
-# The voltage the next stage / amplifier virtual ground holds the outputs at (interface to the amp).
-V_LOAD = 2.1
+# The voltage the amplifier's summing node holds the outputs at (amp.sizing.VREF; the interface test
+# in tests/test_stage_sizing.py keeps the two equal).
+V_LOAD = 2.02
 
 # ---- kit characterisation (tt 27 C unless noted) ----------------------------------------------
 KIT_GM_OVER_I = {"tt": 4.02, "ss85": 3.46, "ff-40": 4.71}   # 1/V at 125 uA, 400/40
@@ -156,10 +157,18 @@ def ripple_distribution(n: int = 4000, seed: int = 1) -> dict:
     return {"o1": np.ptp(lv1, axis=1), "o2": np.ptp(lv2, axis=1)}
 
 
-def tau_filter() -> tuple[float, float]:
-    """Ladder time constants of an I output (the 2I output: R/2 and 2C, the same)."""
+def ladder_taus() -> tuple[float, float]:
+    """Ladder time constants R1*C1, R2*C2 of an I output (the 2I output: R/2 and 2C, the same)."""
     r = R_F1 / 2
     return r * cf_value(CF_M1), r * cf_value(CF_M1)
+
+
+def tau_filter(out: str = "o1") -> float:
+    """First-order equivalent of the ladder for the behavioural model: I_out/I_in =
+    1/(1 + s(C1(R1+R2) + C2 R2) + s^2 R1 R2 C1 C2); the s term is its time constant (same for every output)."""
+    r = R_F1 / 2
+    c = cf_value(CF_M1)
+    return c * 2 * r + c * r
 
 
 def glitch_pp() -> dict:
@@ -167,7 +176,7 @@ def glitch_pp() -> dict:
     into C1; what leaks through R1 during the skew reaches C2: peak = Q*T_SKEW/(tau1*tau2), p-p ~2x.
     The 2I output sees two such dipoles per interchange."""
     q = SW["w"] * SW["l"] * KIT_COX * (VDD_NOM - 1.7 - KIT_VT_N_BODY + 0.3) + SW["w"] * KIT_COV * VDD_NOM
-    t1, t2 = tau_filter()
+    t1, t2 = ladder_taus()
     pk = q * T_SKEW / (t1 * t2)
     return dict(q=q, t1=t1, t2=t2, o1=2 * pk, o2=4 * pk)
 
@@ -288,7 +297,7 @@ def report() -> str:
         % (s * math.sqrt(0.75), element_sigma("ss85"), element_sigma("ff-40")))
     hr = headroom()
     hd = dict(hr)
-    row(2, "headroom at 3.0 V, ss, 85 C, output held at %.1f V" % V_LOAD,
+    row(2, "headroom at 3.0 V, ss, 85 C, output held at %.2f V" % V_LOAD,
         "; ".join(f"{n} {v:.2f}" for n, v in hr),
         ("confirmed: margin %.2f V if the next stage/amplifier holds the outputs at >= %.2f V"
          % (hd["margin"], hd["output minimum"])) if hd["margin"] > 0 else "revised: no margin")
@@ -321,7 +330,7 @@ def report() -> str:
         "confirmed: limit 3e-5 kept" if budget < RATIO_LIMIT else "revised: budget exceeded")
     rd = ripple_distribution()
     g = glitch_pp()
-    t1, t2 = tau_filter()
+    t1, t2 = ladder_taus()
     w = 2 * math.pi / T_ROT
     row(7, "ripple from element mismatch (staircase, fundamental 250 kHz)",
         "worst-output p-p (o2 = two adjacent elements) median %.0f nA, 99 %% %.0f nA, 99.87 %% %.0f nA"
