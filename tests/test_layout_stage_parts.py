@@ -33,9 +33,20 @@ def test_fingers_kept_below_generator_limit():
     assert p["w"] <= rowroute.MAX_FINGER_W and p["w"] * p["nf"] == pytest.approx(50.0)
 
 
-def test_pmos_refused():
+def test_capacitor_refused():
     with pytest.raises(ValueError):
-        rowroute.parse_subckt(".subckt x a vdd\nM1 a a vdd vdd sg13_hv_pmos W=1u L=1u\n.ends\n")
+        rowroute.parse_subckt(".subckt x a vss\nC1 a vss cap_cmim w=10u l=10u m=1\n.ends\n")
+
+
+def test_flatten_expands_calls():
+    text = (".subckt inv a y vdd vss\nMP y a vdd vdd sg13_hv_pmos W=2u L=0.4u ng=1 m=1\n"
+            "MN y a vss vss sg13_hv_nmos W=1u L=0.45u ng=1 m=1\n.ends inv\n"
+            ".subckt buf a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends buf\n")
+    flat = rowroute.flatten(text, "buf")
+    _, pins, cards = rowroute.parse_subckt(flat)
+    assert pins == ["a", "y", "vdd", "vss"] and len(cards) == 4
+    nets = {n for c in cards for n in c.nodes}
+    assert nets == {"a", "m", "y", "vdd", "vss"}     # the internal net keeps one name across calls
 
 
 @pytest.mark.layout
@@ -45,6 +56,15 @@ def test_switch_matrix_clean():
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     assert sum("sg13_hv_nmos" in d for d in r.devices) == 20
+
+
+@pytest.mark.layout
+@needs_tools
+def test_ring_counter_clean():
+    r = flow.run("stage_ring_counter", png=False, pex=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.lvs_match, r.lvs_summary
+    assert any("sg13_hv_pmos" in d for d in r.devices)
 
 
 @pytest.mark.layout

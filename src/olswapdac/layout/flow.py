@@ -63,22 +63,22 @@ def _stage_sub(name: str):
         if fault != "none":
             raise ValueError(f"planted layout faults are placed in the mirror quad, not in {name}")
         from ..stage.bench import stage_netlist
-        from .rowroute import build as rowbuild
+        from .rowroute import build as rowbuild, flatten
         t = stage_netlist(cdl=True)
-        i = t.index(f".subckt {name} ")
-        text = t[i:t.index("\n", t.index(".ends", i)) + 1]
-        return BlockLayout(rowbuild(text), text, None, 0,
+        # layout from the flattened subcircuit; LVS reference = the whole template CDL
+        return BlockLayout(rowbuild(flatten(t, name)), t, None, 0,
                            [f"{name}: one row, a metal3 track per net (rowroute), from the stage template"])
     return build
 
 
 BUILDERS = {"quad": build_quad, "stage": build_stage, "amp": build_amp,
-            "stage_switch_matrix": _stage_sub("stage_switch_matrix"), "stage_bias": _stage_sub("stage_bias")}
+            "stage_switch_matrix": _stage_sub("stage_switch_matrix"), "stage_bias": _stage_sub("stage_bias"),
+            "stage_ring_counter": _stage_sub("stage_ring_counter")}
 # the cells `olswapdac layout <block>` checks; planted faults go into the first one only
-PARTS = {"stage": ("stage", "stage_switch_matrix", "stage_bias"), "amp": ("amp",)}
+PARTS = {"stage": ("stage", "stage_switch_matrix", "stage_ring_counter", "stage_bias"), "amp": ("amp",)}
 # what each block still lacks; while listed, `olswapdac layout <block>` exits 1 after the checks
 MISSING = {
-    "stage": "ring counter (PMOS logic), ripple filters (cap_cmim), the stage top cell wiring the parts",
+    "stage": "ripple filters (cap_cmim), the stage top cell wiring the parts",
     "amp": "everything but the feedback resistor RF (pair, mirrors, class-AB output, Miller and feedback caps)",
 }
 

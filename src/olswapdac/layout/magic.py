@@ -199,6 +199,13 @@ def _terminals(g: DeviceGeom) -> dict[str, Rect]:
             t[f"sd{i}"] = c
         for i, c in enumerate(gates):
             t[f"g{i}"] = c
+        # a guard ring (generator option guard 1): its metal1, the left side as the tap terminal
+        m1 = _clusters(_conductor(g, "metal1"))
+        if g.params.get("guard") and m1:
+            ring = max(m1, key=lambda c: c.w * c.h)
+            left = [r for r in g.layers.get("metal1", []) if abs(r.x1 - ring.x1) < 1e-6]
+            if left:
+                t["ring_left"] = Rect("metal1", ring.x1, ring.y1 + 0.3, max(r.x2 for r in left), ring.y2 - 0.3)
     elif g.kind == "rppd":
         cl = sorted(_clusters(_conductor(g, "metal2")), key=lambda c: -c.y1)
         for i, c in enumerate(cl):

@@ -18,6 +18,8 @@ from .quad import RING_MARGIN, STUB_W, TRACK_P, TRACK_W, ResChain, guard_ring
 GAP = 2.0           # between devices in the row
 MAX_FINGER_W = 20.0  # the generator refuses wider fingers (tap spacing)
 RES_FOLD_W = 40.0    # fold long resistors to about this width
+NWELL_GAP = 4.0      # between the PMOS (n-well) group and the rest
+NWELL_OVER = 0.6     # n-well enclosure of the n+ tap bar
 
 
 @dataclass
@@ -35,6 +37,46 @@ def _num(s: str) -> float:
     return float(s.rstrip("uU"))
 
 
+def flatten(text: str, top: str) -> str:
+    """CDL of subcircuit top with every X call expanded (instance path joined by '_')."""
+    subs: dict[str, tuple[list[str], list[str]]] = {}
+    cur = None
+    for ln in text.splitlines():
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].lower() == ".subckt":
+            cur = f[1]
+            subs[cur] = (f[2:], [])
+        elif f[0].lower().startswith(".ends"):
+            cur = None
+        elif cur:
+            subs[cur][1].append(ln.strip())
+
+    def expand(name: str, prefix: str, netmap: dict) -> list[str]:
+        pins, body = subs[name]
+        out = []
+        for ln in body:
+            f = ln.split()
+            if f[0][0] in "Xx":
+                # X<name> nets... subckt
+                cell = f[-1]
+                nets = f[1:-1]
+                inner = {p: (netmap.get(n, prefix + n) if n not in netmap else netmap[n])
+                         for p, n in zip(subs[cell][0], nets)}
+                out += expand(cell, prefix + f[0] + "_", inner)
+                continue
+            kind = f[0][0]
+            nterm = 4 if kind in "Mm" else (3 if kind in "Rr" else 2)
+            nodes = [netmap.get(n, prefix + n) for n in f[1:1 + nterm]]
+            out.append(" ".join([kind + prefix + f[0][1:]] + nodes + f[1 + nterm:]))
+        return out
+
+    pins = subs[top][0]
+    body = expand(top, "", {p: p for p in pins})
+    return "\n".join([f".subckt {top} " + " ".join(pins)] + body + [f".ends {top}", ""])
+
+
 def parse_subckt(text: str) -> tuple[str, list[str], list[Card]]:
     """Name, pins and device cards of the first .subckt in CDL text."""
     name, pins, cards = "", [], []
@@ -48,22 +90,21 @@ def parse_subckt(text: str) -> tuple[str, list[str], list[Card]]:
         if f[0].lower().startswith(".ends"):
             break
         kv = {k.lower(): v for k, v in (t.split("=", 1) for t in f if "=" in t)}
-        if f[0][0] in "Mm" and f[5] == "sg13_hv_nmos":
-            cards.append(Card(f[0], "nmos", f[1:5], _num(kv["w"]), _num(kv["l"]), int(kv.get("ng", 1)),
-                              int(kv.get("m", 1))))
+        if f[0][0] in "Mm" and f[5] in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            cards.append(Card(f[0], "nmos" if f[5].endswith("nmos") else "pmos", f[1:5], _num(kv["w"]),
+                              _num(kv["l"]), int(kv.get("ng", 1)), int(kv.get("m", 1))))
         elif f[0][0] in "Rr" and f[4] == "rppd":
             cards.append(Card(f[0], "rppd", f[1:4], _num(kv["w"]), _num(kv["l"]), 1, int(kv.get("m", 1))))
         elif f[0][0] in "MmRrCcXx":
-            raise ValueError(f"rowroute handles sg13_hv_nmos and rppd only: {ln.strip()}")
+            raise ValueError(f"rowroute handles sg13_hv_nmos/pmos and rppd only: {ln.strip()}")
     if not name:
         raise ValueError("no .subckt in the text")
     return name, pins, cards
 
 
 def _mos_params(c: Card) -> dict:
-    if c.m != 1:
-        raise ValueError(f"{c.name}: m={c.m} not handled (use ng)")
-    wf, nf = c.w / c.ng, c.ng
+    # m parallel devices of ng fingers each: drawn as one device of m*ng fingers
+    wf, nf = c.w / c.ng, c.ng * c.m
     while wf > MAX_FINGER_W:
         wf /= 2
         nf *= 2
@@ -73,14 +114,20 @@ def _mos_params(c: Card) -> dict:
 def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
-    x = 0.0
+    x = 3.0
     placed = []          # (card, device or chain)
-    for card in cards:
-        if card.kind == "nmos":
+    # PMOS first (one n-well group at the left), then NMOS and resistors
+    cards = [k for k in cards if k.kind == "pmos"] + [k for k in cards if k.kind != "pmos"]
+    n_p = sum(k.kind == "pmos" for k in cards)
+    for ci, card in enumerate(cards):
+        if n_p and ci == n_p:
+            x += NWELL_GAP
+        if card.kind in ("nmos", "pmos"):
             p = _mos_params(card)
-            probe = c.device_centered("PROBE", "sg13_hv_nmos", 0, 0, **p)
+            model = f"sg13_hv_{card.kind}"
+            probe = c.device_centered("PROBE", model, 0, 0, **p)
             c.devices.remove(probe)
-            d = c.device_centered(card.name, "sg13_hv_nmos", x + probe.bbox.w / 2, -probe.bbox.y1, **p)
+            d = c.device_centered(card.name, model, x + probe.bbox.w / 2, -probe.bbox.y1, **p)
             x = d.bbox.x2 + GAP
         else:
             if card.m != 1:
@@ -94,9 +141,13 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     # terminals per side: (net, rect) below (sources/drains/res bottoms) and above (gates/res tops)
     below: list[tuple[str, Rect]] = []
     above: list[tuple[str, Rect]] = []
+    taps: list[tuple[str, Rect]] = []      # n-well tap bar (metal1) -> the PMOS bulk net, above
+    nbulk: set[str] = set()
     for card, d in placed:
-        if card.kind == "nmos":
-            dn, gn, sn, _ = card.nodes
+        if card.kind in ("nmos", "pmos"):
+            dn, gn, sn, bn = card.nodes
+            if card.kind == "pmos":
+                nbulk.add(bn)
             sds = sorted((d.term(t) for t in d.geom.terms if t.startswith("sd")), key=lambda r: r.x1)
             for j, t in enumerate(sds):
                 below.append((sn if j % 2 == 0 else dn, t))
@@ -117,8 +168,22 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     c.rect("psubdiff", x1 + 2.0, tap_y - 0.4, x2, tap_y + 0.4)
     c.rect("psubdiffcont", x1 + 2.2, tap_y - 0.2, x2 - 0.2, tap_y + 0.2)
     c.rect("metal1", x1 + 2.1, tap_y - 0.3, x2 - 0.1, tap_y + 0.3)
+    # n-well over the PMOS group with an n+ tap bar above the devices (latch-up, bulk contact)
+    if n_p:
+        if len(nbulk) != 1:
+            raise ValueError(f"PMOS bulks on several nets {sorted(nbulk)}")
+        pm = [d for k, d in placed if k.kind == "pmos"]
+        px1, px2 = min(d.bbox.x1 for d in pm), max(d.bbox.x2 for d in pm)
+        ntap_y = row_top + 1.0
+        bx = px1 - 1.8          # the bar reaches left of the devices for its via, clear of the gates
+        c.rect("nsubdiff", bx, ntap_y - 0.4, px2 - 0.5, ntap_y + 0.4)
+        c.rect("nsubdiffcont", bx + 0.2, ntap_y - 0.2, px2 - 0.7, ntap_y + 0.2)
+        c.rect("metal1", bx + 0.1, ntap_y - 0.3, px2 - 0.6, ntap_y + 0.3)
+        c.rect("nwell", bx - NWELL_OVER, min(d.bbox.y1 for d in pm), px2, ntap_y + 0.4 + NWELL_OVER)
+        taps.append((nbulk.pop(), Rect("metal1", bx + 0.2, ntap_y - 0.3, bx + 0.8, ntap_y + 0.3)))
+        row_top = ntap_y + 0.4 + NWELL_OVER
     lo_nets = list(dict.fromkeys(n for n, _ in below))
-    hi_nets = list(dict.fromkeys(n for n, _ in above))
+    hi_nets = list(dict.fromkeys([n for n, _ in above] + [n for n, _ in taps]))
     lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
     hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
     for ys in (lo_y, hi_y):
@@ -127,6 +192,11 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     for n, t in below:
         c.rect("metal2", t.cx - 0.1, lo_y[n] - 0.15, t.cx + 0.1, t.y1 + 0.05)
         c.via("via2", t.cx, lo_y[n])
+    for n, t in taps:
+        xt, yt = t.cx, t.cy
+        c.via("via1", xt, yt)
+        c.rect("metal2", xt - STUB_W / 2, yt, xt + STUB_W / 2, hi_y[n] + 0.15)
+        c.via("via2", xt, hi_y[n])
     for n, t in above:
         c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", t.cx, hi_y[n])
