@@ -435,7 +435,8 @@ wrdata swing.txt v(out)
     while hi < len(i) - 1 and ok[hi + 1]:
         hi += 1
     return {"swing_low": float(min(v[lo], v[hi])), "swing_high": float(max(v[lo], v[hi])), "iq": iq,
-            "rt": g0, "v_at_fs": float(np.interp(sizing.I_FS, i, v)), "v_at_mfs": float(np.interp(-sizing.I_FS, i, v))}
+            "rt": g0, "v_at_fs": float(np.interp(sizing.I_FS, i, v)), "v_at_mfs": float(np.interp(-sizing.I_FS, i, v)),
+            "i": i, "v": v}
 
 
 # ------------------------------------------------------------------------------------ offset (MC)
@@ -520,3 +521,45 @@ def main(args) -> int:
         print(f"report offset MC ({args.mc} samples, seed {args.seed}, {c.text()}): mean {r['mean']*1e3:.3f} mV,"
               f" sigma {r['sigma']*1e3:.3f} mV")
     return 0 if all(ch.passed is not False for ch in checks) else 1
+
+
+# ------------------------------------------------------------------------------ system (stage -> amp)
+def system(c: Cond, periods: int = 2) -> dict:
+    """The stage teammate's rotated divider stage (olswapdac.stage, nominal, rotation on) with its 2I
+    output (o2) into this amplifier's summing node; o1a and o1b are held at VREF by the bench. Over
+    whole rotation periods: the averaged output current of o2 (through a 0 V ammeter) against the
+    averaged (out - inn)/RF of the amplifier, RF as the swing bench's chord at that current, and the
+    output ripple.
+    The stage itself is the DAC here: no C_DAC/R_DAC estimate at the summing node."""
+    import re
+    from ..stage import bench as sb
+    deck, names, pl = sb.build_deck(c.corner, c.vdd, c.temp, None, True, "none", periods)
+    t_ramp = 0.2 * sb.T_CLK
+    deck = re.sub(r"^Vo2 o2 0 PWL\(.*\)$", "Vo2 o2 fb 0", deck, flags=re.M)
+    deck = re.sub(r"^(Vo1[ab] o1[ab] 0 PWL\(0 0 \S+) \S+\)$", rf"\1 {sizing.VREF:g})", deck, flags=re.M)
+    amp = (subckt() + f"""* --- amplifier bench parts (ideal sources only here) ---
+IREF vdd iref PWL(0 0 {t_ramp:g} {sizing.I_REF:g})
+VREF inp 0 PWL(0 0 {t_ramp:g} {sizing.VREF:g})
+VMID mid 0 PWL(0 0 {t_ramp:g} {c.vdd / 2:g})
+RL out mid {sizing.R_L:g}
+CL out 0 {sizing.C_L:g}
+VSUM fb inn 0
+XAMP inn fb inp out vdd 0 iref amp_classab
+""")
+    deck = deck.replace(".control\n", amp + ".control\n", 1)
+    deck = re.sub(r"^((?:wrdata \S+|save) .*)$", r"\1 v(out) v(inn)", deck, flags=re.M)
+    d = build_dir("amp", "system", c.tag)
+    run_deck(deck, d, "system")
+    r = read_wrdata(d / "out.dat", names + ["out", "inn"])
+    t = r["x"]
+    m = (t >= pl.t_avg0) & (t <= pl.t_avg1)
+
+    def avg(y):
+        return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+    i_o2 = avg(r["i_o2"])
+    sw = swing(c)
+    # RF as a chord at this current (rppd is not perfectly linear): out(I) - out(0) of the swing sweep
+    rt = float((np.interp(abs(i_o2), sw["i"], sw["v"]) - np.interp(0.0, sw["i"], sw["v"])) / abs(i_o2))
+    v = avg(r["out"] - r["inn"])
+    return {"i_o2": i_o2, "v_rf": v, "rt": rt, "rel": v / (abs(i_o2) * rt) - 1 if i_o2 else float("nan"),
+            "ripple_pp": float(np.ptp(r["out"][m])), "out_avg": avg(r["out"])}
