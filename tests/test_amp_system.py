@@ -18,8 +18,8 @@ def test_stage_output_into_amplifier_typical():
     print(r)
     # the stage sinks 2I = 0.25 mA from the summing node (its static error is the stage's business: 1 %)
     assert r["i_o2"] == pytest.approx(-0.25e-3, rel=1e-2)
-    # the amplifier turns it into (out - inn) = |I| RF: RF as the swing bench's chord; seen +0.10 %
-    # (unexplained: about 0.25 uA more through RF than the ammeter reads); tolerance 0.2 %
-    assert abs(r["rel"]) < 2e-3, r
+    # the amplifier turns it into (out - inn) = |I| RF, RF as the swing bench's chord of (out - inn):
+    # seen 7e-7; held to 1e-4
+    assert abs(r["rel"]) < 1e-4, r
     # and the output sits where the hand analysis puts it
     assert r["out_avg"] == pytest.approx(sizing.VREF + 0.25e-3 * sizing.R_F, abs=0.01)

@@ -417,13 +417,13 @@ op
 print i(VDD)
 wrdata iq.txt i(VDD)
 dc IDAC -5m 5m 10u
-wrdata swing.txt v(out)
+wrdata swing.txt v(out) v(out)-v(inn)
 .endc
 .end
 """
     d = _run(deck, c, "swing")
     iq = -float(np.loadtxt(d / "iq.txt", ndmin=2)[0, 1])
-    r = read_wrdata(d / "swing.txt", ["out"])
+    r = read_wrdata(d / "swing.txt", ["out", "vrf"])
     i, v = r["x"], r["out"]
     g = np.gradient(v, i)
     g0 = float(np.interp(0.0, i, g))
@@ -436,7 +436,7 @@ wrdata swing.txt v(out)
         hi += 1
     return {"swing_low": float(min(v[lo], v[hi])), "swing_high": float(max(v[lo], v[hi])), "iq": iq,
             "rt": g0, "v_at_fs": float(np.interp(sizing.I_FS, i, v)), "v_at_mfs": float(np.interp(-sizing.I_FS, i, v)),
-            "i": i, "v": v}
+            "i": i, "v": v, "vrf": r["vrf"]}
 
 
 # ------------------------------------------------------------------------------------ offset (MC)
@@ -558,8 +558,9 @@ XAMP inn fb inp out vdd 0 iref amp_classab
         return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
     i_o2 = avg(r["i_o2"])
     sw = swing(c)
-    # RF as a chord at this current (rppd is not perfectly linear): out(I) - out(0) of the swing sweep
-    rt = float((np.interp(abs(i_o2), sw["i"], sw["v"]) - np.interp(0.0, sw["i"], sw["v"])) / abs(i_o2))
+    # RF as a chord at this current (rppd is not perfectly linear): the swing sweep's (out - inn) at I
+    # less its value at 0 (the 1 MOhm DAC estimate's current), over I
+    rt = float((np.interp(abs(i_o2), sw["i"], sw["vrf"]) - np.interp(0.0, sw["i"], sw["vrf"])) / abs(i_o2))
     v = avg(r["out"] - r["inn"])
     return {"i_o2": i_o2, "v_rf": v, "rt": rt, "rel": v / (abs(i_o2) * rt) - 1 if i_o2 else float("nan"),
             "ripple_pp": float(np.ptp(r["out"][m])), "out_avg": avg(r["out"])}
