@@ -76,7 +76,11 @@ Parameters from the transistor circuit's own operating point at each condition (
 
 Stated tolerance (tests/test_amp_vamodel.py): GBW 20 %, settling 25 %, phase margin 16 deg.
 
-Not done: a system bench (stage output current into the amplifier).
+## System bench (stage into amplifier, `bench.system`, typical only)
+
+The stage's 2I output (olswapdac.stage, nominal, rotation on, 2 rotation periods averaged) into the summing node:
+I(o2) = -250.48 uA, averaged output 2.1911 V, (out - inn) against |I| x RF (swing bench chord) agrees to 7e-7,
+output ripple 13.6 uV peak-to-peak in the averaging window. Extremes and Monte Carlo of the system bench are not run.
 
 ![Bode](amp_bode.png) ![step](amp_step.png) ![spectrum](amp_spectrum.png)
 
