@@ -33,9 +33,9 @@ def test_fingers_kept_below_generator_limit():
     assert p["w"] <= rowroute.MAX_FINGER_W and p["w"] * p["nf"] == pytest.approx(50.0)
 
 
-def test_capacitor_refused():
+def test_other_devices_refused():
     with pytest.raises(ValueError):
-        rowroute.parse_subckt(".subckt x a vss\nC1 a vss cap_cmim w=10u l=10u m=1\n.ends\n")
+        rowroute.parse_subckt(".subckt x a vss\nC1 a vss cap_rfcmim w=10u l=10u m=1\n.ends\n")
 
 
 def test_flatten_expands_calls():
@@ -65,6 +65,16 @@ def test_ring_counter_clean():
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     assert any("sg13_hv_pmos" in d for d in r.devices)
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
+def test_filter_o2_clean():
+    """cap_cmim arrays (m=32) and parallel rppd (m=2)."""
+    r = flow.run("stage_filter_o2", png=False, pex=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.lvs_match, r.lvs_summary
 
 
 @pytest.mark.layout

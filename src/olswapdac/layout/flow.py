@@ -73,12 +73,14 @@ def _stage_sub(name: str):
 
 BUILDERS = {"quad": build_quad, "stage": build_stage, "amp": build_amp,
             "stage_switch_matrix": _stage_sub("stage_switch_matrix"), "stage_bias": _stage_sub("stage_bias"),
-            "stage_ring_counter": _stage_sub("stage_ring_counter")}
+            "stage_ring_counter": _stage_sub("stage_ring_counter"),
+            **{f"stage_filter_{o}": _stage_sub(f"stage_filter_{o}") for o in ("o2", "o1a", "o1b")}}
 # the cells `olswapdac layout <block>` checks; planted faults go into the first one only
-PARTS = {"stage": ("stage", "stage_switch_matrix", "stage_ring_counter", "stage_bias"), "amp": ("amp",)}
+PARTS = {"stage": ("stage", "stage_switch_matrix", "stage_ring_counter", "stage_filter_o2", "stage_filter_o1a",
+                   "stage_filter_o1b", "stage_bias"), "amp": ("amp",)}
 # what each block still lacks; while listed, `olswapdac layout <block>` exits 1 after the checks
 MISSING = {
-    "stage": "ripple filters (cap_cmim), the stage top cell wiring the parts",
+    "stage": "the stage top cell wiring the parts together",
     "amp": "everything but the feedback resistor RF (pair, mirrors, class-AB output, Miller and feedback caps)",
 }
 

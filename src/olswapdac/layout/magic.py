@@ -259,6 +259,7 @@ VIA_RULES = {  # cut layer: (lower metal, upper metal, enclosure below, enclosur
     "via2": ("metal2", "metal3", 0.05, 0.05),
     "via3": ("metal3", "metal4", 0.05, 0.05),
     "via4": ("metal4", "metal5", 0.05, 0.05),
+    "via5": ("metal5", "metal6", 0.1, 0.52),   # TopVia1: draw with size=0.62 (Magic's via5 minimum)
 }
 
 

@@ -9,6 +9,7 @@ handled here.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -95,8 +96,10 @@ def parse_subckt(text: str) -> tuple[str, list[str], list[Card]]:
                               _num(kv["l"]), int(kv.get("ng", 1)), int(kv.get("m", 1))))
         elif f[0][0] in "Rr" and f[4] == "rppd":
             cards.append(Card(f[0], "rppd", f[1:4], _num(kv["w"]), _num(kv["l"]), 1, int(kv.get("m", 1))))
+        elif f[0][0] in "Cc" and f[3] == "cap_cmim":
+            cards.append(Card(f[0], "cmim", f[1:3], _num(kv["w"]), _num(kv["l"]), 1, int(kv.get("m", 1))))
         elif f[0][0] in "MmRrCcXx":
-            raise ValueError(f"rowroute handles sg13_hv_nmos/pmos and rppd only: {ln.strip()}")
+            raise ValueError(f"rowroute handles sg13_hv_nmos/pmos, rppd and cap_cmim only: {ln.strip()}")
     if not name:
         raise ValueError("no .subckt in the text")
     return name, pins, cards
@@ -129,13 +132,23 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
             c.devices.remove(probe)
             d = c.device_centered(card.name, model, x + probe.bbox.w / 2, -probe.bbox.y1, **p)
             x = d.bbox.x2 + GAP
+        elif card.kind == "cmim":
+            nx = next(k for k in range(math.isqrt(card.m), 0, -1) if card.m % k == 0)
+            p = dict(w=card.w, l=card.l, nx=card.m // nx, ny=nx)
+            probe = c.device_centered("PROBE", "cap_cmim", 0, 0, **p)
+            c.devices.remove(probe)
+            d = c.device_centered(card.name, "cap_cmim", x + 3.0 + probe.bbox.w / 2, -probe.bbox.y1 + 2.0, **p)
+            x = d.bbox.x2 + GAP
         else:
-            if card.m != 1:
-                raise ValueError(f"{card.name}: m={card.m} not handled")
+            # m parallel resistors: m chains side by side, each between the same two nets
             p = dict(w=card.w, l=card.l, guard=0)
             dry = ResChain(Cell("dry"), card.name, 0.0, 0.0, p, RES_FOLD_W).bbox   # measure first
-            d = ResChain(c, card.name, x + 0.6 - dry.x1, -dry.y1, p, RES_FOLD_W)
-            x = d.bbox.x2 + GAP
+            for k in range(card.m):
+                d = ResChain(c, f"{card.name}_{k}" if card.m > 1 else card.name, x + 0.6 - dry.x1, -dry.y1,
+                             p, RES_FOLD_W)
+                x = d.bbox.x2 + GAP
+                if k < card.m - 1:
+                    placed.append((card, d))
         placed.append((card, d))
 
     # terminals per side: (net, rect) below (sources/drains/res bottoms) and above (gates/res tops)
@@ -143,6 +156,9 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     above: list[tuple[str, Rect]] = []
     taps: list[tuple[str, Rect]] = []      # n-well tap bar (metal1) -> the PMOS bulk net, above
     nbulk: set[str] = set()
+    caps: list = []
+    drops_lo: list[tuple[str, float, float]] = []   # (net, x, y) metal4 drops to the lower channel
+    drops_hi: list[tuple[str, float, float]] = []
     for card, d in placed:
         if card.kind in ("nmos", "pmos"):
             dn, gn, sn, bn = card.nodes
@@ -153,13 +169,37 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
                 below.append((sn if j % 2 == 0 else dn, t))
             for t in (d.term(t) for t in d.geom.terms if t.startswith("g")):
                 above.append((gn, t))
+        elif card.kind == "cmim":
+            caps.append((card, d))
         else:
             a, b, _ = card.nodes
             above.append((a, d.term("t0")))
             below.append((b, d.term("t1")))
 
-    row_bot = min(t.y1 for _, t in below)
-    row_top = max(t.y2 for _, t in above)
+    for card, d in caps:
+        top_net, bot_net = card.nodes
+        bb = d.bbox
+        m5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h < 2]
+        m6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal6", []) if r.h < 2]
+        # bottom plates: a metal5 bar under the array joining the column tabs, via4/via3 at its left end
+        plates5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h >= 2]
+        plates6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("mimcapcontact", [])]
+        yb = bb.y1 - 0.5
+        # the bar reaches onto the plates so that no narrow notch is left between the tabs
+        c.rect("metal5", bb.x1 - 3.0, yb - 0.5, bb.x2, min(r.y1 for r in plates5) + 0.2)
+        assert any(abs(r.y1 - bb.y1) < 1e-6 for r in m5), "no bottom-plate tabs at the array bottom"
+        c.via("via4", bb.x1 - 2.0, yb, nx=2, ny=2)
+        drops_lo.append((bot_net, bb.x1 - 2.0, yb))
+        # top plates: a TopMetal1 bar over the array top edge, up to a TopVia1 pad, via4 to metal4
+        c.rect("metal6", bb.x1, max(r.y2 for r in plates6) - 0.2, bb.x2, bb.y2 + 1.7)
+        assert any(abs(r.y2 - bb.y2) < 1e-6 for r in m6), "no top-plate tabs at the array top"
+        xt, yt = bb.x1 + 1.0, bb.y2 + 4.0
+        c.rect("metal6", bb.x1, bb.y2, xt + 1.7, yt + 0.85)
+        c.via("via5", xt, yt, size=0.62)
+        c.via("via4", xt, yt, nx=2, ny=2)
+        drops_hi.append((top_net, xt, yt))
+    row_bot = min([t.y1 for _, t in below] + [y for _, _, y in drops_lo])
+    row_top = max([t.y2 for _, t in above] + [y + 1.0 for _, _, y in drops_hi])
     dev_bot = min((d.bbox.y1 for _, d in placed))
     x1 = min(d.bbox.x1 for _, d in placed) - 3.0
     x2 = max(d.bbox.x2 for _, d in placed) + 1.0
@@ -182,8 +222,8 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
         c.rect("nwell", bx - NWELL_OVER, min(d.bbox.y1 for d in pm), px2, ntap_y + 0.4 + NWELL_OVER)
         taps.append((nbulk.pop(), Rect("metal1", bx + 0.2, ntap_y - 0.3, bx + 0.8, ntap_y + 0.3)))
         row_top = ntap_y + 0.4 + NWELL_OVER
-    lo_nets = list(dict.fromkeys(n for n, _ in below))
-    hi_nets = list(dict.fromkeys([n for n, _ in above] + [n for n, _ in taps]))
+    lo_nets = list(dict.fromkeys([n for n, _ in below] + [n for n, _, _ in drops_lo]))
+    hi_nets = list(dict.fromkeys([n for n, _ in above] + [n for n, _ in taps] + [n for n, _, _ in drops_hi]))
     lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
     hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
     for ys in (lo_y, hi_y):
@@ -200,6 +240,10 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     for n, t in above:
         c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", t.cx, hi_y[n])
+    for n, xd, yd in drops_lo + drops_hi:
+        ty = lo_y[n] if (n, xd, yd) in drops_lo else hi_y[n]
+        c.rect("metal4", xd - 0.4, min(ty, yd) - 0.4, xd + 0.4, max(ty, yd) + 0.4)
+        c.via("via3", xd, ty, nx=2, ny=1)
     # nets on both sides: metal4 link at the left end
     for j, n in enumerate(n for n in lo_nets if n in hi_y):
         xl = x1 + 0.4 + j * 1.0
