@@ -22,6 +22,8 @@ def spiceinit_text(extra_osdi: tuple[str, ...] = ()) -> str:
     lines = ["* written by olswapdac: absolute paths, so PDK in the environment does not matter"]
     lines += [f"osdi '{osdi_dir() / m}'" for m in OSDI_MODELS]
     lines += [f"osdi '{p}'" for p in extra_osdi]
+    # one thread per ngspice: samples run as processes, and a second thread per run hung 2-core machines
+    lines += ["set num_threads=1"]
     return "\n".join(lines) + "\n"
 
 
