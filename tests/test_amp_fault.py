@@ -1,12 +1,15 @@
-"""Planted fault: Miller compensation capacitors halved (--fault comp_half)."""
+"""Planted faults: Miller compensation capacitors halved (--fault comp_half, the brief's fault) and
+Miller branches removed (comp_open, bench-level: Cond(fault="comp_open"); not yet a CLI choice)."""
 from __future__ import annotations
 
 import os
 import shutil
 
+import numpy as np
 import pytest
 
 from olswapdac.amp import bench
+from olswapdac.common import spec
 from olswapdac.cli import main as cli
 
 pytestmark = [pytest.mark.spice,
@@ -14,6 +17,7 @@ pytestmark = [pytest.mark.spice,
                                  reason="needs ngspice and the SG13G2 kit")]
 
 HALF = bench.Cond(fault="comp_half")
+OPEN = bench.Cond(fault="comp_open")
 
 
 def _by_rid(checks):
@@ -43,3 +47,26 @@ def test_cli_exit_code_follows_the_fault():
 def test_comp_half_fails_settling():
     st = _by_rid(bench.measure(HALF, "settle", plot=False))
     assert st["settling"].passed is False, st["settling"].line()
+
+
+def test_comp_open_fails_settling():
+    """Second planted fault, the one that shows the settling row can fail: without the Miller
+    branches the loop has negative phase margin and oscillates; the output never enters the
+    0.024 % band (seen: rail-to-rail-scale ringing, 1.6 V peak-to-peak, at 1.6..2.2 us)."""
+    r = bench.settle(OPEN, plot=False)
+    st = spec.check("amp", "settling", r["settling"], OPEN.text())
+    assert st.passed is False, st.line()
+    t, v = r["t"], r["v"]
+    late = (t > 1.6e-6) & (t < 2.19e-6)
+    assert np.ptp(v[late]) > 0.1, np.ptp(v[late])      # still oscillating 1.4 us after the step
+
+
+def test_comp_open_fails_phase_margin():
+    lg = _by_rid(bench.measure(OPEN, "loopgain", plot=False))
+    assert lg["phase_margin"].passed is False, lg["phase_margin"].line()
+    assert lg["phase_margin"].value < 0, lg["phase_margin"].line()
+
+
+def test_unknown_fault_name_is_refused():
+    with pytest.raises(ValueError):
+        bench.subckt("comp_typo")

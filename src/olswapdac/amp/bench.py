@@ -72,14 +72,14 @@ def dut_lines(c: Cond) -> str:
     raise ValueError(c.model)
 
 
-def header(c: Cond, idac: str = "DC 0", vdd_ac: str = "", link: bool = True) -> str:
+def header(c: Cond, idac: str = "DC 0", vdd_ac: str = "", link: bool = True, reltol: float = 1e-4) -> str:
     """Supply, reference (mid-supply), DAC (current sink with its output C and R), load to mid-supply."""
     vmid = c.vdd / 2
     lib = lib_lines(c.corner) if c.model != "ideal" else ""
     noisy = " noisy=0" if c.model == "ideal" else ""
     return f"""* olswapdac amp bench {c.text()}
 {lib}.temp {c.temp:g}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+.option reltol={reltol:g} abstol=1e-13 vntol=1e-7
 VDD vdd 0 DC {c.vdd:g} {vdd_ac}
 IREF vdd iref DC {sizing.I_REF:g}
 VREF inp 0 DC {sizing.VREF:g} AC 0
@@ -221,19 +221,22 @@ def _plot_bode(c, f, T, fo, Tol, r):
 
 
 # ------------------------------------------------------------------------------------------- settle
-def settle(c: Cond, plot: bool = True) -> dict:
+def settle(c: Cond, plot: bool = True, tstep: float = 0.5e-9, reltol: float = 1e-4) -> dict:
     """Full-scale current step 0 -> 1 mA at 0.2 us and back at 2.2 us (1 ns edges); settling time =
-    last time the output is outside +-0.024 % of the full-scale output step around its final value."""
+    last time the output is outside +-0.024 % of the full-scale output step around its final value.
+    tstep (also the maximum internal step) and reltol are the defaults of the bench; the fault
+    investigation reruns it finer and tighter (docs/amp.md)."""
     t1, t2, tend = 0.2e-6, 2.2e-6, 4.2e-6
-    deck = header(c, idac=f"PULSE(0 {sizing.I_FS:g} {t1:g} 1n 1n {t2 - t1 - 1e-9:g} 1)") + f"""
+    deck = header(c, idac=f"PULSE(0 {sizing.I_FS:g} {t1:g} 1n 1n {t2 - t1 - 1e-9:g} 1)", reltol=reltol) + f"""
 .control
-tran 0.5n {tend:g} 0 0.5n
+tran {tstep:g} {tend:g} 0 {tstep:g}
 linearize v(out)
 wrdata settle.txt v(out)
 .endc
 .end
 """
-    d = _run(deck, c, "settle")
+    name = "settle" if (tstep, reltol) == (0.5e-9, 1e-4) else f"settle_{tstep:g}_{reltol:g}"
+    d = _run(deck, c, name)
     r = read_wrdata(d / "settle.txt", ["out"])
     t, v = r["x"], r["out"]
     v0 = float(np.mean(v[(t > t1 - 0.1e-6) & (t < t1 - 0.01e-6)]))

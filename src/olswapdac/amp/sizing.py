@@ -119,8 +119,15 @@ def _degen(name, kind, d, g, rail, w, l, m, i_dev, ng=1):
                 W_DEG, rppd_length(r, W_DEG))]
 
 
+# planted faults of the amplifier (bench.Cond.fault): comp_half halves both Miller capacitors (brief);
+# comp_open removes both Miller branches (CC1/RZ1, CC2/RZ2), as an opened compensation via would
+FAULTS = ("none", "comp_half", "comp_open")
+
+
 def devices(fault: str = "none") -> list[Dev]:
     """Every device of the amplifier subcircuit, in template order."""
+    if fault not in FAULTS:
+        raise ValueError(f"unknown amplifier fault {fault!r}; one of {FAULTS}")
     cc = C_C / 2 * (0.5 if fault == "comp_half" else 1.0)
     side_cc = cmim_side(cc)
     side_cf = cmim_side(C_F)
@@ -164,6 +171,8 @@ def devices(fault: str = "none") -> list[Dev]:
         Dev("RF", "rppd", ("out", "fb", "vss"), W_RF, rppd_length(R_F, W_RF)),
         Dev("CF", "cmim", ("out", "fb"), side_cf, side_cf),
     ]
+    if fault == "comp_open":
+        d = [x for x in d if x.name not in ("RZ1", "CC1", "RZ2", "CC2")]
     return d
 
 

@@ -64,6 +64,42 @@ PASS   Full-scale settling to 0.024 %                                 52.5 ns  l
 
 Phase margin fails at all three conditions. Settling does NOT fail: the loop keeps 44..54 deg and settles in 52..84 ns against the 1 us limit. tests/test_amp_fault.py asserts the unfaulted pass and the faulted phase-margin fail, and marks the settling fail strict-xfail (known gap).
 
+### Is settling with halved Cc really clean? (investigation, follow-up 1a)
+
+`bench.settle` rerun with the bench defaults (0.5 ns step and maximum step, reltol 1e-4) and finer and tighter
+(0.05 ns, reltol 1e-6), both step directions (0 -> 1 mA rise, 1 mA -> 0 fall), unfaulted and comp_half, at five
+conditions. Settling to 0.024 % of the step (rise / fall) and peak overshoot (rise / fall, % of the step):
+
+| condition | unfaulted 0.5 ns, 1e-4 | unfaulted 0.05 ns, 1e-6 | comp_half 0.5 ns, 1e-4 | comp_half 0.05 ns, 1e-6 | comp_half overshoot |
+|---|---|---|---|---|---|
+| mos_tt 3.3 V 27 C | 131.0 / 90.5 ns | 131.1 / 90.6 ns | 67.0 / 59.0 ns | 67.3 / 59.1 ns | 3.6 / 16.4 % |
+| mos_ss 3.0 V 85 C | 161.0 / 83.5 ns | 161.4 / 83.6 ns | 84.0 / 66.5 ns | 84.1 / 62.6 ns | 3.1 / 13.8 % |
+| mos_ff 3.6 V -40 C | 100.0 / 77.0 ns | 100.1 / 77.3 ns | 52.0 / 52.5 ns | 52.4 / 52.0 ns | 5.8 / 19.7 % |
+| mos_sf 3.3 V 27 C | 132.5 / 91.5 ns | 132.8 / 91.9 ns | 67.5 / 59.0 ns | 67.9 / 55.2 ns | 3.4 / 16.5 % |
+| mos_fs 3.3 V 27 C | 129.0 / 90.5 ns | 129.4 / 90.8 ns | 66.5 / 59.0 ns | 66.7 / 59.1 ns | 3.7 / 16.3 % |
+
+(unfaulted overshoot: rise 0.001..0.33 %, fall 1.2..5.2 %.) Finer steps and a 100x tighter reltol move no
+settling time by more than 4 ns. The finding is genuine: halving Cc doubles the slew rate (I_tail/Cc) and the
+bandwidth, and at 44..54 deg the ringing (up to 20 % overshoot on the falling step) dies out within ~60 ns, so the
+faulted amplifier settles about twice as FAST as the unfaulted one. Settling to 0.024 % in 1 us cannot catch a
+halved Cc here; phase margin (and the overshoot, not a datasheet row) does. The strict xfail stays.
+
+### Second planted fault: Miller branches removed (comp_open, bench level)
+
+`sizing.devices("comp_open")` drops CC1/RZ1 and CC2/RZ2 (an opened compensation via); reached as
+`bench.Cond(fault="comp_open")`; a CLI `--fault comp_open` choice still has to be added to cli.py by its owner.
+Measured (default bench settings):
+
+| condition | phase margin (Tian / open-loop AC) | GM | settling | output 1.6..2.2 us after the rise |
+|---|---|---|---|---|
+| mos_tt 3.3 V 27 C | -33.8 / -35.0 deg FAIL | -19.9 dB | never (inf) FAIL | oscillating, 1.61 V p-p |
+| mos_ss 3.0 V 85 C | -30.7 / -31.7 deg FAIL | -18.7 dB | never (inf) FAIL | oscillating, 0.27 V p-p |
+| mos_ff 3.6 V -40 C | -37.6 / -38.9 deg FAIL | -21.0 dB | never (inf) FAIL | oscillating, 2.58 V p-p |
+
+tests/test_amp_fault.py: unfaulted settling passes, comp_open fails settling (and still oscillates > 0.1 V p-p
+1.4 us after the step) and phase margin (< 0 deg); an unknown fault name is refused (it used to build the
+unfaulted circuit silently).
+
 ## Verilog-A model against the transistor circuit
 
 Parameters from the transistor circuit's own operating point at each condition (`vamodel.fit`); transistor / model:
