@@ -66,6 +66,8 @@ def _op_figures(c) -> dict:
 def fit(c) -> dict:
     """Model parameters for condition c from the transistor circuit (cached per condition in build/)."""
     from .bench import loopgain, swing
+    if c.fault not in ("none", "comp_half"):
+        raise ValueError(f"the Verilog-A model does not represent fault {c.fault!r}")
     tc = replace(c, model="transistor")
     cache = build_dir("amp", "vafit", tc.tag) / "params.json"
     if cache.is_file():
