@@ -33,6 +33,7 @@ class BlockLayout:
     quad_cell: str | None = None      # cell holding the mirror quad (rule script), or None
     quad_active: int = 0
     notes: list[str] = field(default_factory=list)
+    subcells: list = field(default_factory=list)   # Cells written first into the same folder
 
 
 def build_quad(fault: str) -> BlockLayout:
@@ -71,16 +72,19 @@ def _stage_sub(name: str):
     return build
 
 
-BUILDERS = {"quad": build_quad, "stage": build_stage, "amp": build_amp,
+def build_stage_top(fault: str) -> BlockLayout:
+    from .stagetop import build
+    return build(fault)
+
+
+BUILDERS = {"quad": build_quad, "stage_quad": build_stage, "stage": build_stage_top, "amp": build_amp,
             "stage_switch_matrix": _stage_sub("stage_switch_matrix"), "stage_bias": _stage_sub("stage_bias"),
             "stage_ring_counter": _stage_sub("stage_ring_counter"),
             **{f"stage_filter_{o}": _stage_sub(f"stage_filter_{o}") for o in ("o2", "o1a", "o1b")}}
 # the cells `olswapdac layout <block>` checks; planted faults go into the first one only
-PARTS = {"stage": ("stage", "stage_switch_matrix", "stage_ring_counter", "stage_filter_o2", "stage_filter_o1a",
-                   "stage_filter_o1b", "stage_bias"), "amp": ("amp",)}
+PARTS = {"stage": ("stage",), "amp": ("amp",)}
 # what each block still lacks; while listed, `olswapdac layout <block>` exits 1 after the checks
 MISSING = {
-    "stage": "the stage top cell wiring the parts together",
     "amp": "everything but the feedback resistor RF (pair, mirrors, class-AB output, Miller and feedback caps)",
 }
 
@@ -132,7 +136,9 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
     b = BUILDERS[block](fault)
     name = b.cell.name
     run_dir = build_dir("layout", f"{block}_{fault}")
-    w = b.cell.write(run_dir)
+    for k, sub in enumerate(b.subcells):
+        sub.write(run_dir, magic_drc=False, clean=k == 0)
+    w = b.cell.write(run_dir, clean=not b.subcells)
     t["magic"] = time.time() - t0
     gds = w["gds"]
     cdl = run_dir / f"{name}.cdl"

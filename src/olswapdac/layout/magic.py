@@ -270,6 +270,9 @@ class Cell:
         self.rects: list[Rect] = []
         self.labels: list[Label] = []
         self.erased: list[Rect] = []
+        self.instances: list[tuple[str, str, float, float]] = []   # (cell, instance, dx, dy)
+        self.sub_bboxes: list[Rect] = []                             # their boxes, placed
+        self.tracks: dict[str, tuple[str, float, float, float]] = {}  # net -> (layer, y, x1, x2)
 
     def device(self, name: str, kind: str, x: float, y: float, **params) -> Placed:
         params.setdefault("doports", 0)
@@ -323,7 +326,7 @@ class Cell:
 
     def bbox(self) -> Rect:
         """Bounding box of devices and paint (um)."""
-        bs = [d.bbox for d in self.devices] + self.rects
+        bs = [d.bbox for d in self.devices] + self.rects + self.sub_bboxes
         return Rect("bbox", min(b.x1 for b in bs), min(b.y1 for b in bs), max(b.x2 for b in bs),
                     max(b.y2 for b in bs))
 
@@ -335,6 +338,10 @@ class Cell:
             out.append(f"box values {fmt(d.x)} {fmt(d.y)} {fmt(d.x)} {fmt(d.y)}")
             out.append(f"magic::gencell sg13g2::{d.geom.kind} {d.name} {_param_str(d.geom.params)}")
         out.append(f"load {self.name}")
+        for cell, inst, dx, dy in self.instances:
+            # subcells written before into the same folder; child origin at (dx, dy)
+            out.append(f"getcell {cell} child 0 0 parent {fmt(dx)} {fmt(dy)}")
+            out.append(f"identify {inst}")
         for r in self.rects:
             out.append(f"box values {fmt(r.x1)} {fmt(r.y1)} {fmt(r.x2)} {fmt(r.y2)}")
             out.append(f"paint {r.layer}")
@@ -362,11 +369,13 @@ class Cell:
         out.append("quit -noprompt")
         return "\n".join(out) + "\n"
 
-    def write(self, run_dir: Path, magic_drc: bool = True) -> dict:
-        """Write the Tcl, run Magic, return paths and the Magic DRC count."""
+    def write(self, run_dir: Path, magic_drc: bool = True, clean: bool = True) -> dict:
+        """Write the Tcl, run Magic, return paths and the Magic DRC count.  clean=False keeps the
+        .mag files already in run_dir (subcells written before)."""
         run_dir.mkdir(parents=True, exist_ok=True)
-        for f in run_dir.glob("*.mag"):
-            f.unlink()
+        if clean:
+            for f in run_dir.glob("*.mag"):
+                f.unlink()
         gds = run_dir / f"{self.name}.gds"
         rep = run_dir / f"{self.name}.magic_drc.txt"
         if rep.exists():

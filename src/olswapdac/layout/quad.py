@@ -100,6 +100,7 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     for j, net in enumerate(drains):
         out_y[net] = s_bot + span * (j + 1) / (len(drains) + 1)
         c.rect("metal3", xa1, out_y[net] - TRACK_W / 2, xa2, out_y[net] + TRACK_W / 2)
+        c.tracks[net] = ("metal3", out_y[net], xa1, xa2)
     gy = g_top + 1.0
     c.rect("metal2", xa1, gy - 0.25, xa2, gy + 0.25)
     keys = list(dict.fromkeys(order))
@@ -184,6 +185,7 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     by1 = vss_y - 1.0 - RING_MARGIN
     by2 = gy + RING_MARGIN
     guard_ring(c, bx1, by1, bx2, by2, vss_y, full=fault != "no_guard")
+    c.tracks[vss] = ("metal3", vss_y, bx1, bx2)
 
     # --- pins (labels at the right end of their tracks)
     for net in drains:

@@ -38,8 +38,9 @@ def _num(s: str) -> float:
     return float(s.rstrip("uU"))
 
 
-def flatten(text: str, top: str) -> str:
-    """CDL of subcircuit top with every X call expanded (instance path joined by '_')."""
+def flatten(text: str, top: str, keep: tuple[str, ...] = ()) -> str:
+    """CDL of subcircuit top with every X call expanded (instance path joined by '_'); calls of
+    the subcircuits in keep are dropped (laid out elsewhere)."""
     subs: dict[str, tuple[list[str], list[str]]] = {}
     cur = None
     for ln in text.splitlines():
@@ -59,6 +60,8 @@ def flatten(text: str, top: str) -> str:
         out = []
         for ln in body:
             f = ln.split()
+            if f[0][0] in "Xx" and f[-1] in keep:
+                continue
             if f[0][0] in "Xx":
                 # X<name> nets... subckt
                 cell = f[-1]
@@ -214,14 +217,15 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
             raise ValueError(f"PMOS bulks on several nets {sorted(nbulk)}")
         pm = [d for k, d in placed if k.kind == "pmos"]
         px1, px2 = min(d.bbox.x1 for d in pm), max(d.bbox.x2 for d in pm)
-        ntap_y = row_top + 1.0
+        # just above the PMOS gates (not above the tallest device of the row: latch-up LU.a)
+        ntap_y = max(d.term(t).y2 for d in pm for t in d.geom.terms if t.startswith("g")) + 1.0
         bx = px1 - 1.8          # the bar reaches left of the devices for its via, clear of the gates
         c.rect("nsubdiff", bx, ntap_y - 0.4, px2 - 0.5, ntap_y + 0.4)
         c.rect("nsubdiffcont", bx + 0.2, ntap_y - 0.2, px2 - 0.7, ntap_y + 0.2)
         c.rect("metal1", bx + 0.1, ntap_y - 0.3, px2 - 0.6, ntap_y + 0.3)
         c.rect("nwell", bx - NWELL_OVER, min(d.bbox.y1 for d in pm), px2, ntap_y + 0.4 + NWELL_OVER)
         taps.append((nbulk.pop(), Rect("metal1", bx + 0.2, ntap_y - 0.3, bx + 0.8, ntap_y + 0.3)))
-        row_top = ntap_y + 0.4 + NWELL_OVER
+        row_top = max(row_top, ntap_y + 0.4 + NWELL_OVER)
     lo_nets = list(dict.fromkeys([n for n, _ in below] + [n for n, _, _ in drops_lo]))
     hi_nets = list(dict.fromkeys([n for n, _ in above] + [n for n, _ in taps] + [n for n, _, _ in drops_hi]))
     lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
@@ -229,6 +233,7 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     for ys in (lo_y, hi_y):
         for n, y in ys.items():
             c.rect("metal3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+            c.tracks.setdefault(n, ("metal3", y, x1, x2))
     for n, t in below:
         c.rect("metal2", t.cx - 0.1, lo_y[n] - 0.15, t.cx + 0.1, t.y1 + 0.05)
         c.via("via2", t.cx, lo_y[n])
@@ -260,6 +265,7 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
         for y in (lo_y.get(vss), hi_y.get(vss)):
             if y is not None:
                 c.via("via3", xr, y)
+    c.tracks[vss] = ("metal3", vss_y, x1, x2)
     by2 = (max(hi_y.values()) if hi_y else row_top) + RING_MARGIN
     guard_ring(c, x1 - RING_MARGIN, vss_y - 1.0 - RING_MARGIN, x2 + RING_MARGIN, by2, vss_y)
     for p in pins:

@@ -1,0 +1,68 @@
+"""The divider stage laid out whole: the common-centroid mirror quad (quad.py) above one row
+with everything else of the stage template (switch matrix, ring counter, ripple filters, bias;
+rowroute.py), joined by metal4 straps on the interface nets d0..d3 and vss.
+
+Hierarchy: stage -> stage_mirror_quad (compared as the template's subcircuit of that name)
+and stage_rest (no counterpart in the template: LVS flattens it).
+"""
+from __future__ import annotations
+
+from .magic import Cell, Rect
+from .quad import build_stage_quad
+from .rowroute import build as rowbuild, flatten, parse_subckt
+
+GAP_Y = 6.0
+IFACE = ("d0", "d1", "d2", "d3", "vss")
+
+
+def stage_cdl() -> str:
+    from ..stage.bench import stage_netlist
+    return stage_netlist(cdl=True)
+
+
+def build(fault: str = "none"):
+    from .flow import BlockLayout
+    text = stage_cdl()
+    q = build_stage_quad("stage_mirror_quad", fault=fault)
+    flat = flatten(text, "stage", keep=("stage_mirror_quad",))
+    name, pins, cards = parse_subckt(flat)
+    used = {n for c in cards for n in c.nodes}
+    rest_pins = [p for p in pins if p in used] + [n for n in IFACE if n not in pins]
+    lines = flat.splitlines()
+    lines[0] = ".subckt stage_rest " + " ".join(rest_pins)
+    lines = [(".ends stage_rest" if ln.startswith(".ends") else ln) for ln in lines]
+    rest = rowbuild("\n".join(lines) + "\n")
+
+    top = Cell("stage")
+    rb, qb = rest.bbox(), q.cell.bbox()
+    # align the right ends of the interface tracks; the straps go down just left of them
+    dxr = 0.0
+    dxq = min(rest.tracks[n][3] for n in IFACE) - min(q.cell.tracks[n][3] for n in IFACE)
+    dyq = rb.y2 + GAP_Y - qb.y1
+    top.instances = [("stage_rest", "Xrest", dxr, 0.0), ("stage_mirror_quad", "Xq", dxq, dyq)]
+    top.sub_bboxes = [rb.moved(dxr, 0.0), qb.moved(dxq, dyq)]
+    xr = min(rest.tracks[n][3] for n in IFACE) + dxr - 4.0
+    for k, net in enumerate(IFACE):
+        _, yq, qx1, qx2 = q.cell.tracks[net]
+        _, yr, rx1, rx2 = rest.tracks[net]
+        x = xr - 3.0 * k
+        assert qx1 + dxq < x < qx2 + dxq and rx1 + dxr < x < rx2 + dxr, \
+            f"no room for the {net} strap: x={x} quad {qx1 + dxq}..{qx2 + dxq} rest {rx1 + dxr}..{rx2 + dxr}"
+        y1, y2 = yr, yq + dyq
+        top.rect("metal4", x - 0.4, y1 - 0.4, x + 0.4, y2 + 0.4)
+        top.via("via3", x, y1, nx=2)
+        top.via("via3", x, y2, nx=2)
+    # top-level pins: a patch of metal3 on the subcell's track under each label
+    for p in pins:
+        if p == "iin":
+            _, y, x1, x2 = q.cell.tracks["iin"]
+            y, xe = y + dyq, x2 + dxq
+        else:
+            _, y, x1, x2 = rest.tracks[p]
+            xe = x2 + dxr
+        r = top.rect("metal3", xe - 1.2, y - 0.15, xe - 0.9, y + 0.15)
+        top.label(p, "metal3", r)
+    notes = q.notes + ["stage = mirror quad above one row of the rest (rowroute), metal4 straps on d0..d3, vss"]
+    b = BlockLayout(top, text, "stage_mirror_quad", q.n_active, notes)
+    b.subcells = [q.cell, rest]
+    return b
