@@ -112,11 +112,24 @@ Parameters from the transistor circuit's own operating point at each condition (
 
 Stated tolerance (tests/test_amp_vamodel.py): GBW 20 %, settling 25 %, phase margin 16 deg.
 
-## System bench (stage into amplifier, `bench.system`, typical only)
+## System bench (stage into amplifier, `bench.system`)
 
 The stage's 2I output (olswapdac.stage, nominal, rotation on, 2 rotation periods averaged) into the summing node:
 I(o2) = -250.48 uA, averaged output 2.1911 V, (out - inn) against |I| x RF (swing bench chord) agrees to 7e-7,
-output ripple 13.6 uV peak-to-peak in the averaging window. Extremes and Monte Carlo of the system bench are not run.
+output ripple 13.6 uV peak-to-peak in the averaging window.
+
+Short runs at the two extremes (one rotation period averaged; tests/test_amp_system.py, ~40 s each):
+
+| condition | I(o2) | RF chord (swing bench) | averaged out | (out - inn) vs abs(I) x RF | output ripple p-p |
+|---|---|---|---|---|---|
+| mos_tt 3.3 V 27 C (2 periods) | -250.48 uA | 679.6 Ohm | 2.1911 V | 6.8e-7 | 13.6 uV |
+| mos_tt 3.3 V 27 C (1 period) | -250.48 uA | 679.6 Ohm | 2.1911 V | 6.9e-7 | 13.5 uV |
+| mos_ss 3.0 V 85 C | -250.27 uA | 755.0 Ohm | 2.2099 V | 9.3e-7 | 9.8 uV |
+| mos_ff 3.6 V -40 C | -250.57 uA | 606.8 Ohm | 2.1728 V | 5.7e-7 | 20.0 uV |
+
+Note: RF at mos_ss/85 C is 755 Ohm, +11.0 % on 680 Ohm, a little beyond the +10 % the hand analysis assumed for
+rppd; it stays under the hand bound of 773 Ohm (full scale then reaches 2.02 + 0.755 = 2.78 V, 0.22 V below the
+3.0 V rail). The test holds RF < 773 Ohm at each condition. Monte Carlo of the system bench is not run.
 
 ![Bode](amp_bode.png) ![step](amp_step.png) ![spectrum](amp_spectrum.png)
 
