@@ -17,7 +17,7 @@ import numpy as np
 from ..common import spec
 from ..common.measurement import N_EL, OUTPUTS, SHARE, StageMeasurement, ratio_errors, slot_of
 from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
-from ..common.pdk import build_dir, check_corner
+from ..common.pdk import ToolError, build_dir, check_corner
 from ..common.templates import render
 from . import sizing
 
@@ -94,7 +94,7 @@ def _saves() -> tuple[list[str], list[str]]:
     return names, vecs
 
 
-def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat"):
+def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None):
     pl = plan(rotation, fault, periods)
     run = rotation
     names, vecs = _saves()
@@ -102,7 +102,7 @@ def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL,
                   libs=lib_lines(corner, mismatch=seed is not None), temp=temp, seed=seed, reltol=reltol,
                   stage=stage_netlist(fault), vdd=vdd, iin=sizing.I_IN, clk_pwl=clock_pwl(pl, vdd, run),
                   t_rst=N_RESET_CLK * T_CLK + 0.25 * T_CLK, t_ramp=0.2 * T_CLK, v_load=sizing.V_LOAD, saves=vecs, method=METHOD,
-                  tstep=1e-9, tstop=pl.t_stop, tmax=TMAX, datafile=datafile)
+                  tstep=1e-9, tstop=pl.t_stop, tmax=tmax or TMAX, datafile=datafile)
     return deck, names, pl
 
 
@@ -204,16 +204,26 @@ def run_one(job: dict) -> StageMeasurement:
     tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
            f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}")
     rundir = build_dir("stage", tag)
-    deck, names, pl = build_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
-                                 reltol=job["reltol"])
     t0 = time.time()
-    run_deck(deck, rundir, name="stage")
+    retry = 0
+    for tmax in (TMAX, TMAX / 10):
+        deck, names, pl = build_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
+                                     reltol=job["reltol"], tmax=tmax)
+        try:
+            run_deck(deck, rundir, name="stage")
+            break
+        except ToolError as e:
+            # gear occasionally stalls at start-up (all switches open under reset); a finer max step
+            # gets through. Deterministic: same seed, same path. Recorded in extra["retry"].
+            if "timestep too small" not in str(e).lower() or retry:
+                raise
+            retry += 1
     d = read_wrdata(rundir / "out.dat", names)
     m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
                          rotation=job["rotation"], fault=job["fault"])
     m.filter = _filter_info(job["fault"])
     analyse(d, pl, vdd, m)
-    m.extra.update(wall_s=time.time() - t0, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
+    m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
     m.save(rundir / "measurement.json")
     return m
 
