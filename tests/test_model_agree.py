@@ -81,8 +81,33 @@ def test_a_wrong_transistor_answer_fails(monkeypatch):
     assert agree.main(_args()) == 1
 
 
-def test_extracted_view_needs_a_bench_that_takes_it(monkeypatch):
+def test_extracted_view_is_not_built_until_the_bench_takes_it(monkeypatch, capsys):
     monkeypatch.setattr(agree, "bench_runner", lambda: (lambda corner, vdd, temp, mc, seed: SAMPLES))
     assert agree.main(_args()) == 0
-    with pytest.raises(ValueError, match="no view"):
-        agree.main(_args(view="extracted"))
+    assert agree.main(_args(view="extracted")) == agree.NOT_BUILT == 4
+    assert "not built" in capsys.readouterr().err
+
+
+def test_ladder_steady_against_an_ode_solver():
+    """The closed-form ladder steady state against scipy's integrator over many periods."""
+    from scipy.integrate import solve_ivp
+    from olswapdac.model.ripple import ladder_matrices, ladder_steady
+    r1, r2, c1, c2 = 1600.0, 1600.0, 1e-11, 2e-11
+    d = np.array([3e-7, 1e-7, 2e-7, 1.5e-7])
+    u = np.array([1e-4, 1.3e-4, 0.9e-4, 1.1e-4])
+    st = ladder_steady(d, u, np.zeros(4), r1, r2, c1, c2)
+    A, B, C = ladder_matrices(r1, r2, c1, c2)
+    P, edges = d.sum(), np.concatenate([[0], np.cumsum(d)])
+    f = lambda t, x: A @ x + B * u[np.searchsorted(edges, t % P, side="right") - 1]
+    sol = solve_ivp(f, (0, 30 * P), [0.0, 0.0], max_step=2e-9, rtol=1e-9, atol=1e-12, dense_output=True)
+    tt = np.linspace(29 * P, 30 * P, 20001)
+    y = C @ sol.sol(tt)
+    assert abs(st.pp - np.ptp(y)) < 1e-3 * np.ptp(y)
+    assert abs(st.mean - np.trapezoid(y, tt) / P) < 1e-3 * st.mean
+
+
+def test_ladder_with_fast_poles_passes_the_staircase():
+    from olswapdac.model.ripple import ladder_steady
+    u = np.array([1.0, 1.2, 0.9, 1.0]) * 1e-4
+    st = ladder_steady(np.full(4, 1e-6), u, np.zeros(4), 1600, 1600, 1.5e-11, 1.5e-11)
+    assert abs(st.pp - np.ptp(u)) < 1e-6 * np.ptp(u)
