@@ -59,6 +59,33 @@ def test_loopgain_tian_agrees_with_open_loop_ac():
     assert abs(r["pm_ol"] - r["pm"]) < 3.0, (r["pm"], r["pm_ol"])
 
 
+def test_settle_second_reading_and_hand_estimate():
+    """Settling read twice from one waveform (last exit from the band; exponential fit of the error
+    envelope's tail, read at the band): seen 131/90.5 vs 130.4/90.5 ns at typical. The hand estimate
+    (measured slew, single pole tau = RF CF + 1/(2 pi GBW)) gives 71 ns: a lower bound, the measured
+    tail decays with ~20-27 ns, slower than the single pole (docs/amp.md)."""
+    st = bench.settle(bench.TYPICAL, plot=False)
+    fit = bench.settle_tail_fit(st)
+    assert abs(fit["rise"] / st["t_rise"] - 1) < 0.05, (fit, st["t_rise"])
+    assert abs(fit["fall"] / st["t_fall"] - 1) < 0.15, (fit, st["t_fall"])
+    hand = bench.slew_single_pole(st, bench.loopgain(bench.TYPICAL, plot=False)["gbw"])
+    assert 0.3 * st["settling"] < hand["settling"] < st["settling"], (hand, st["settling"])
+
+
+def test_thd_second_reading_least_squares():
+    """THD from the windowed FFT and from a least-squares harmonic fit of the same samples: seen
+    -99.75 vs -100.35 dB at typical."""
+    r = bench.fft(bench.TYPICAL, plot=False)
+    assert abs(bench.thd_lsq(r["v"], r["cycles"]) - r["thd"]) < 2.0
+
+
+def test_psrr_ac_against_dc_sweep_of_the_supply():
+    """PSRR at 1 kHz (AC) against the DC sweep of the supply: seen 71.38 vs 71.38 dB at typical."""
+    a = bench.psrr(bench.TYPICAL)["psrr"]
+    d = bench.psrr_dc(bench.TYPICAL)["psrr_dc"]
+    assert abs(a - d) < 1.0, (a, d)
+
+
 def test_noise_bench_matches_4ktr():
     for t in (-40.0, 27.0, 85.0):
         r = bench.noise_selfcheck(t)

@@ -252,7 +252,7 @@ wrdata settle.txt v(out)
         if len(out) and t[m][out[-1]] > te - 0.2e-6:
             times[-1] = float("inf")     # never settled inside the window
     res = {"settling": max(times), "t_rise": times[0], "t_fall": times[1], "step": step, "tol": tol,
-           "t": t, "v": v}
+           "t": t, "v": v, "edges": ((t1, t2 - 0.1e-6, v1), (t2, tend - 0.1e-6, v2))}
     if plot:
         import matplotlib
         matplotlib.use("Agg")
@@ -309,7 +309,7 @@ wrdata fft.txt v(out)
     harm = [power(h * k0) for h in range(2, 7) if h * k0 + band < len(p)]
     thd = 10 * math.log10(sum(harm) / p1)
     res = {"thd": thd, "harm_db": [10 * math.log10(x / p1) for x in harm], "spec": p / p1,
-           "f": np.arange(len(p)) * fs / npts}
+           "f": np.arange(len(p)) * fs / npts, "v": v, "cycles": cycles}
     if plot:
         import matplotlib
         matplotlib.use("Agg")
@@ -349,6 +349,75 @@ wrdata psrr.txt real(v(out)) imag(v(out))
     h = np.abs(r["re"] + 1j * r["im"])
     g = float(np.interp(math.log10(f0), np.log10(r["x"]), h))
     return {"psrr": -20 * math.log10(g), "f": r["x"], "h": h}
+
+
+def psrr_dc(c: Cond, dv: float = 0.05) -> dict:
+    """Second method for PSRR: DC sweep of the supply by +-dv around its value at mid-scale current;
+    the chord slope d(out)/d(vdd) is the low-frequency supply gain (AC is flat to 1 kHz)."""
+    deck = header(c, idac=f"DC {sizing.I_FS/2:g}") + f"""
+.control
+dc VDD {c.vdd - dv:g} {c.vdd + dv:g} {dv / 10:g}
+wrdata psrrdc.txt v(out)
+.endc
+.end
+"""
+    d = _run(deck, c, "psrr_dc")
+    r = read_wrdata(d / "psrrdc.txt", ["out"])
+    g = float((r["out"][-1] - r["out"][0]) / (r["x"][-1] - r["x"][0]))
+    return {"psrr_dc": -20 * math.log10(abs(g)), "slope": g}
+
+
+def thd_lsq(v: np.ndarray, cycles: int, nh: int = 6) -> float:
+    """Second reading of THD from the fft bench's own samples: least-squares fit of DC and harmonics
+    1..nh at their exact (coherent) frequencies, no window; THD from the fitted amplitudes 2..nh."""
+    n = len(v)
+    ph = 2 * np.pi * cycles * np.arange(n) / n
+    cols = [np.ones(n)] + [f(h * ph) for h in range(1, nh + 1) for f in (np.cos, np.sin)]
+    a = np.linalg.lstsq(np.column_stack(cols), v, rcond=None)[0]
+    amp = np.hypot(a[1::2], a[2::2])
+    return 10 * math.log10(float(np.sum(amp[1:] ** 2)) / float(amp[0] ** 2))
+
+
+def settle_tail_fit(res: dict) -> dict:
+    """Second reading of settling from the same waveform: in each direction, take the error's
+    envelope (largest |error| from each time on), fit an exponential to it (log linear in t) from the
+    last time it is above 4x the band to the last time it is above 1/4 of the band, and read where
+    the fitted exponential crosses the band. Returns the readings and the fitted time constants."""
+    t, v, tol = res["t"], res["v"], res["tol"]
+    out = {}
+    for key, (ts, te, vf) in zip(("rise", "fall"), res["edges"]):
+        m = (t >= ts) & (t <= te)
+        tt = t[m] - ts
+        env = np.maximum.accumulate(np.abs(v[m] - vf)[::-1])[::-1]
+        k0 = int(np.count_nonzero(env > 4 * tol))
+        k1 = int(np.count_nonzero(env > tol / 4))
+        if k1 - k0 < 5:
+            out[key], out["tau_" + key] = float("nan"), float("nan")
+            continue
+        slope, icpt = np.polyfit(tt[k0:k1], np.log(env[k0:k1]), 1)
+        out[key] = float((math.log(tol) - icpt) / slope)
+        out["tau_" + key] = float(-1 / slope)
+    out["settling"] = max(out["rise"], out["fall"])
+    return out
+
+
+def slew_single_pole(res: dict, gbw: float) -> dict:
+    """Hand estimate from measured quantities (docs/amp.md slew and settling row): slew rate as the
+    waveform's steepest slope in each direction; linear settling single-pole with
+    tau = RF CF + 1/(2 pi GBW) over ln(1/0.024 %) time constants; the slewing part is the step less
+    the linear range SR tau, at SR."""
+    t, v, step = res["t"], res["v"], res["step"]
+    dvdt = np.gradient(v, t)
+    tau = sizing.R_F * sizing.C_F + 1 / (2 * math.pi * gbw)
+    lin = math.log(1 / SETTLE_TOL) * tau
+    o = {"tau": tau}
+    for key, (ts, _te, _vf) in zip(("rise", "fall"), res["edges"]):
+        m = (t >= ts) & (t <= ts + 0.3e-6)
+        sr = float(np.max(np.abs(dvdt[m])))
+        o["sr_" + key] = sr
+        o[key] = max(step - sr * tau, 0.0) / sr + lin
+    o["settling"] = max(o["rise"], o["fall"])
+    return o
 
 
 # -------------------------------------------------------------------------------------------- noise
@@ -483,13 +552,17 @@ def measure(c: Cond, which: str, plot: bool = True) -> list[spec.Check]:
                 spec.check("amp", "phase_margin", r["pm"], cond)]
     if which == "settle":
         r = settle(c, plot)
+        x = settle_tail_fit(r)
         return [spec.check("amp", "settling", r["settling"],
-                           cond + f" (rise {r['t_rise']*1e9:.0f} ns, fall {r['t_fall']*1e9:.0f} ns)")]
+                           cond + f" (rise {r['t_rise']*1e9:.0f} ns, fall {r['t_fall']*1e9:.0f} ns;"
+                           f" tail-fit reading {x['rise']*1e9:.0f} / {x['fall']*1e9:.0f} ns)")]
     if which == "fft":
         r = fft(c, plot)
-        return [spec.check("amp", "thd", r["thd"], cond)]
+        return [spec.check("amp", "thd", r["thd"], cond + f" (least-squares harmonic fit, no window:"
+                           f" {thd_lsq(r['v'], r['cycles']):.1f} dB)")]
     if which == "psrr":
-        return [spec.check("amp", "psrr", psrr(c)["psrr"], cond + " at 1 kHz")]
+        return [spec.check("amp", "psrr", psrr(c)["psrr"], cond + f" at 1 kHz (DC sweep of the supply:"
+                           f" {psrr_dc(c)['psrr_dc']:.2f} dB)")]
     if which == "noise":
         r = noise(c, plot=plot)
         return [spec.check("amp", "noise", r["noise"], cond + f" (output {r['out_noise']*1e9:.1f} nV/rtHz)")]

@@ -9,10 +9,10 @@ Pins: `inn` (input gate) and `fb` (lower end of RF/CF) tie to the DAC output in 
 ```
 PASS   Unity-loop-gain frequency (GBW)                              50.43 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C (open-loop AC: 50.4 MHz, 69.2 deg; GM 10.7 dB)
 PASS   Phase margin                                                 70.26 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C
-PASS   Full-scale settling to 0.024 %                                  131 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C (rise 131 ns, fall 90 ns)
+PASS   Full-scale settling to 0.024 %                                  131 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C (rise 131 ns, fall 90 ns; tail-fit reading 130 / 91 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
-PASS   THD at 20 kHz                                                -99.75 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_tt 3.3 V 27 C
-PASS   PSRR at 1 kHz                                                 71.38 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_tt 3.3 V 27 C at 1 kHz
+PASS   THD at 20 kHz                                                -99.75 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_tt 3.3 V 27 C (least-squares harmonic fit, no window: -100.3 dB)
+PASS   PSRR at 1 kHz                                                 71.38 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_tt 3.3 V 27 C at 1 kHz (DC sweep of the supply: 71.38 dB)
 noise bench check: ideal 10 kOhm 12.875 nV/rtHz, 4kTR 12.875 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           14.35 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_tt 3.3 V 27 C (output 14.4 nV/rtHz)
 PASS   Output swing, low end into 2 kOhm || 20 pF                    31.95 mV  limit          <= 150 mV  (brief 0.15 V)  mos_tt 3.3 V 27 C
@@ -22,10 +22,10 @@ report offset MC (16 samples, seed 7, mos_tt 3.3 V 27 C): mean 0.754 mV, sigma 0
 exit 0
 PASS   Unity-loop-gain frequency (GBW)                              45.74 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C (open-loop AC: 45.7 MHz, 72.4 deg; GM 11.3 dB)
 PASS   Phase margin                                                 73.34 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C
-PASS   Full-scale settling to 0.024 %                                  161 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C (rise 161 ns, fall 83 ns)
+PASS   Full-scale settling to 0.024 %                                  161 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C (rise 161 ns, fall 83 ns; tail-fit reading 160 / 91 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
-PASS   THD at 20 kHz                                                -82.74 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ss 3 V 85 C
-PASS   PSRR at 1 kHz                                                  68.7 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ss 3 V 85 C at 1 kHz
+PASS   THD at 20 kHz                                                -82.74 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ss 3 V 85 C (least-squares harmonic fit, no window: -82.8 dB)
+PASS   PSRR at 1 kHz                                                  68.7 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ss 3 V 85 C at 1 kHz (DC sweep of the supply: 68.70 dB)
 noise bench check: ideal 10 kOhm 14.064 nV/rtHz, 4kTR 14.064 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           16.62 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ss 3 V 85 C (output 16.6 nV/rtHz)
 PASS   Output swing, low end into 2 kOhm || 20 pF                    38.14 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ss 3 V 85 C
@@ -35,10 +35,10 @@ report offset MC (16 samples, seed 7, mos_ss 3 V 85 C): mean 0.872 mV, sigma 0.6
 exit 0
 PASS   Unity-loop-gain frequency (GBW)                              56.34 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C (open-loop AC: 56.4 MHz, 64.9 deg; GM 10.0 dB)
 PASS   Phase margin                                                 66.08 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C
-PASS   Full-scale settling to 0.024 %                                  100 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C (rise 100 ns, fall 77 ns)
+PASS   Full-scale settling to 0.024 %                                  100 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C (rise 100 ns, fall 77 ns; tail-fit reading 98 / 78 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
-PASS   THD at 20 kHz                                                -103.6 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ff 3.6 V -40 C
-PASS   PSRR at 1 kHz                                                 73.45 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ff 3.6 V -40 C at 1 kHz
+PASS   THD at 20 kHz                                                -103.6 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ff 3.6 V -40 C (least-squares harmonic fit, no window: -104.1 dB)
+PASS   PSRR at 1 kHz                                                 73.45 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ff 3.6 V -40 C at 1 kHz (DC sweep of the supply: 73.46 dB)
 noise bench check: ideal 10 kOhm 11.347 nV/rtHz, 4kTR 11.347 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           11.94 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ff 3.6 V -40 C (output 11.9 nV/rtHz)
 PASS   Output swing, low end into 2 kOhm || 20 pF                    26.51 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ff 3.6 V -40 C
@@ -47,6 +47,28 @@ PASS   Quiescent current                                              1.29 mA  l
 report offset MC (16 samples, seed 7, mos_ff 3.6 V -40 C): mean 0.688 mV, sigma 0.568 mV
 exit 0
 ```
+
+## Second methods (cross-checks, follow-up 3)
+
+Every bench now has a second reading; the settle, fft and psrr lines above carry it in brackets.
+
+| bench | second method | mos_tt 3.3 V 27 C | mos_ss 3.0 V 85 C | mos_ff 3.6 V -40 C |
+|---|---|---|---|---|
+| loop gain (Tian) | open-loop AC, gate load put back | 50.4 / 50.4 MHz, 70.3 / 69.2 deg | 45.7 / 45.7 MHz, 73.3 / 72.4 deg | 56.3 / 56.4 MHz, 66.1 / 64.9 deg |
+| noise | 4kTR of an ideal 10 kOhm through the same readback | -0.000 % | -0.000 % | -0.000 % |
+| settling (last exit from the band), rise / fall | exponential fit of the error envelope's tail, read at the band (`settle_tail_fit`), same waveform | 131 / 90.5 vs 130.4 / 90.5 ns | 161 / 83.5 vs 159.9 / 91.3 ns | 100 / 77 vs 98.2 / 78.0 ns |
+| settling | hand: measured slew (steepest slope: rise 62, fall 37..38 V/us) + single pole tau = RF CF + 1/(2 pi GBW) = 6.9..7.6 ns over ln(1/2.4e-4) = 8.3 tau (`slew_single_pole`) | 71 ns | 76 ns | 66 ns |
+| THD at 20 kHz | least-squares fit of DC + harmonics 1..6 on the same coherent samples, no window (`thd_lsq`) | -99.75 vs -100.3 dB | -82.74 vs -82.8 dB | -103.6 vs -104.1 dB |
+| PSRR at 1 kHz (AC) | DC sweep of the supply +-50 mV at mid-scale, chord slope (`psrr_dc`) | 71.38 vs 71.38 dB | 68.70 vs 68.70 dB | 73.45 vs 73.46 dB |
+
+The two readings of settling agree to 2 % on the figure in force (the larger direction), up to 9 % on the
+faster direction at mos_ss. The hand single-pole + slew estimate does NOT reproduce the measurement: it gives
+66..76 ns against 100..161 ns (measured 1.5..2.1x longer). The error tail decays with a time constant of
+20..27 ns on the rising step (fit), about three times the single-pole 7.2 ns: a slow settling component
+(pole-zero doublet; candidates the degenerated PMOS mirror load and the RZ/Cc zeros; not yet traced) carries
+the last 0.1 % of the step. It costs nothing against the 1 us limit (6x margin at the worst corner), but the
+milestone-1 row "slew and settling ... -> 80 ns" is optimistic by this factor. The test holds the hand figure
+as a lower bound and the two readings within 5 % (rise) and 15 % (fall) at typical.
 
 ## Planted fault: Miller capacitors halved (--fault comp_half)
 
