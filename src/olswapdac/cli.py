@@ -87,7 +87,7 @@ def build_parser() -> argparse.ArgumentParser:
     ab = ampsub.add_parser("bench")
     ab.add_argument("bench", choices=("loopgain", "settle", "fft", "psrr", "noise", "swing", "all"))
     _conditions(ab)
-    ab.add_argument("--fault", choices=("none", "comp_half"), default="none", help="planted fault (tests only)")
+    ab.add_argument("--fault", choices=("none", "comp_half", "comp_open"), default="none", help="planted fault (tests only)")
     ab.set_defaults(target="olswapdac.amp.bench:main")
 
     lay = sub.add_parser("layout", help="generate the layout (Magic Tcl), run DRC, LVS and extraction")
