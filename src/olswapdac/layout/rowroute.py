@@ -19,6 +19,7 @@ from .quad import RING_MARGIN, STUB_W, TRACK_P, TRACK_W, ResChain, guard_ring
 GAP = 2.0           # between devices in the row
 MAX_FINGER_W = 20.0  # the generator refuses wider fingers (tap spacing)
 RES_FOLD_W = 40.0    # fold long resistors to about this width
+CAP_MAX = 30.0       # the kit generator's largest cap_cmim side
 NWELL_GAP = 4.0      # between the PMOS (n-well) group and the rest
 NWELL_OVER = 0.6     # n-well enclosure of the n+ tap bar
 
@@ -136,6 +137,9 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
             d = c.device_centered(card.name, model, x + probe.bbox.w / 2, -probe.bbox.y1, **p)
             x = d.bbox.x2 + GAP
         elif card.kind == "cmim":
+            if max(card.w, card.l) > CAP_MAX:
+                raise ValueError(f"{card.name}: cap_cmim {card.w}x{card.l} um is beyond the generator's "
+                                 f"{CAP_MAX} um; write it as an array (w, l <= {CAP_MAX}, m > 1) in the template")
             nx = next(k for k in range(math.isqrt(card.m), 0, -1) if card.m % k == 0)
             p = dict(w=card.w, l=card.l, nx=card.m // nx, ny=nx)
             probe = c.device_centered("PROBE", "cap_cmim", 0, 0, **p)
