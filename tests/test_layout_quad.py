@@ -113,10 +113,11 @@ def test_rule_script_catches_missing_guard_or_dummies(fault, word):
 # ---------------------------------------------------------------- the stage's own mirror quad
 
 @pytest.mark.layout
+@pytest.mark.slow
 @needs_tools
 def test_stage_mirror_quad_matches_stage_template():
-    """Sizes from stage.sizing, reference = the stage template's stage_mirror_quad rendered as CDL."""
-    r = flow.run("stage", "none", png=False)
+    """The quad alone (it is also inside the whole stage, tested in test_layout_stage_parts)."""
+    r = flow.run("stage_quad", "none", png=False, pex=False)
     assert r.drc_count == 0, r.drc_rules
     assert r.magic_drc == 0
     assert r.lvs_match, r.lvs_summary

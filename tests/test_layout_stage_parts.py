@@ -1,4 +1,4 @@
-"""Stage parts laid out by rowroute from the stage template's CDL: LVS (and DRC) per cell."""
+"""The whole stage (mirror quad + rowroute row) and its parts, from the stage template's CDL."""
 import os
 import shutil
 
@@ -51,6 +51,20 @@ def test_flatten_expands_calls():
 
 @pytest.mark.layout
 @needs_tools
+def test_whole_stage_clean():
+    """The central block laid out whole: full-deck DRC, LVS against the stage template (pins and
+    sizes), the guard/dummy rule script on its mirror quad, Magic R+C extraction."""
+    r = flow.run("stage", png=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.lvs_match, r.lvs_summary
+    assert r.rules_ok, r.rules
+    assert r.pex["rc_res"] > 0 and r.pex["rc_caps"] > 0
+    assert any("cap_cmim" in d for d in r.devices) and any("sg13_hv_pmos" in d for d in r.devices)
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
 def test_switch_matrix_clean():
     r = flow.run("stage_switch_matrix", png=False, pex=False)
     assert r.drc_count == 0, r.drc_rules
@@ -59,6 +73,7 @@ def test_switch_matrix_clean():
 
 
 @pytest.mark.layout
+@pytest.mark.slow
 @needs_tools
 def test_ring_counter_clean():
     r = flow.run("stage_ring_counter", png=False, pex=False)
