@@ -106,6 +106,7 @@ class FlowResult:
     notes: list[str]
     devices: list[str] = field(default_factory=list)   # device lines of the LVS-extracted netlist
     pex: dict = field(default_factory=dict)             # Magic R+C extraction (netlists and counts)
+    area_mm2: float = 0.0                               # bounding box of the drawn cell
 
     @property
     def ok(self) -> bool:
@@ -183,7 +184,8 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
             if len(outs) > 1:
                 shutil.copy(outs[1], repo_root() / "docs" / f"layout_{block}_detail.png")
     return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
-                      rules_ok, rules_rep, t, b.notes, devices, pex_rep)
+                      rules_ok, rules_rep, t, b.notes, devices, pex_rep,
+                      b.cell.bbox().w * b.cell.bbox().h * 1e-6)
 
 
 def table(r: FlowResult) -> str:
@@ -198,6 +200,7 @@ def table(r: FlowResult) -> str:
          ("pass" if r.rules_ok else "FAIL: " + "; ".join(r.rules.get("errors", [])))),
         ("Magic extraction (R+C)", "not run" if not r.pex else
          f"{r.pex['rc_devices']} X-calls, {r.pex['rc_res']} R, {r.pex['rc_caps']} C -> {r.pex['rc'].name}"),
+        ("area (bounding box)", f"{r.area_mm2:.3f} mm2"),
         ("runtime", ", ".join(f"{k} {v:.0f} s" for k, v in r.seconds.items())),
         ("outputs", str(r.run_dir)),
         ("result", "PASS" if r.ok else "FAIL"),
