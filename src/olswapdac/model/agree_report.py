@@ -8,6 +8,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import agree
 
 CORNERS = [("mos_tt", 3.3, 27.0), ("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
@@ -34,6 +36,12 @@ def _worst(ev, label, q):
     return f"{max(rs):.1%}" if rs else "n/a"
 
 
+def _glitch() -> str:
+    from ..stage import sizing
+    g = sizing.glitch_pp()
+    return f"o1 {g['o1'] * 1e9:.1f} nA, o2 {g['o2'] * 1e9:.1f} nA"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--mc", type=int, default=20)
@@ -55,7 +63,7 @@ def main(argv=None) -> int:
           "| condition | nominal ratio err worst | nominal ripple worst | stretched ratio err worst | "
           "stretched ripple worst | unresolved samples | verdict | drop-timing: stretched ratio err worst | "
           "drop-timing verdict |", "|" + "---|" * 9]
-    body, pts, rc_all = [], [], 0
+    body, pts, rc_all, notes = [], [], 0, []
     for corner, vdd, temp in CORNERS:
         ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
                                 view="schematic", drop_timing=False)
@@ -71,9 +79,25 @@ def main(argv=None) -> int:
                   f"{_worst(ev, 'stretched', 'ratio_error')} | {_worst(ev, 'stretched', 'ripple_pp')} | "
                   f"{len(ev['unresolved_samples'])} | {'PASS' if ok(ev) else 'FAIL'} | "
                   f"{_worst(evd, 'stretched', 'ratio_error')} | {'PASS' if ok(evd) else 'FAIL'} |")
+        nq = [abs(r["diag"] - r["meas"]) / abs(r["meas"]) for r in ev["rows"]
+              if r["q"] == "ratio_error" and r["set"] == "nominal" and r["rel"] is not None and r["diag"] is not None]
+        fo = [abs(r["diag"] - r["model"]) / r["model"] for r in ev["rows"]
+              if r["q"] == "ripple_pp" and r["diag"] is not None and r["model"] > 0]
+        gap = {o: [r["meas"] - r["model"] for r in ev["rows"] if r["q"] == "ripple_pp" and r["set"] == "nominal"
+                   and r["out"] == o] for o in ("o2", "o1a", "o1b")}
+        notes.append(f"- {name}: nominal ratio error with the measured excess transition charge fed in (+Q) "
+                     f"within {max(nq):.1%} of the transistor figure (worst of {len(nq)}); ripple, transistor "
+                     "minus model, mean "
+                     + ", ".join(f"{o} {np.mean(v) * 1e9:.1f} nA" for o, v in gap.items() if v)
+                     + f"; ladder vs its first-order equivalent: worst {max(fo):.2%} apart" if nq and fo else
+                     f"- {name}: no resolved nominal comparison")
         body += ["", f"## {name}", ""] + _table(ev)
         pts += [(corner, r["set"], r["meas"], r["model"]) for r in ev["rows"] if r["q"] == "ratio_error"]
-    md += ["", "A drop-timing verdict of FAIL is the planted fault being caught."] + body
+    md += ["", "A drop-timing verdict of FAIL is the planted fault being caught. An unresolved sample has a "
+           "comparison within 10 resolutions of zero (ratio error: the bench's convergence figure; ripple: "
+           "the p-p change from the previous rotation period).", "", "Diagnostics (computed, not counted):"] \
+        + notes + ["", f"Hand estimate of the interchange glitch at the output (stage.sizing.glitch_pp): "
+                   f"{_glitch()}."] + body
     DOCS.mkdir(exist_ok=True)
     (DOCS / "agreement.md").write_text("\n".join(md) + "\n")
     fig, axs = plt.subplots(1, 2, figsize=(10, 4.5))
