@@ -94,3 +94,37 @@ def test_unset_pdk_root_names_it(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(pdk.ToolError, match="PDK_ROOT"):
         pdk.pdk_root()
+
+
+def test_hand_analysis_is_generated_by_the_sizing_code():
+    """docs/hand_analysis.md holds the figures the sizing code computes now (none typed by hand)."""
+    from olswapdac.common import hand
+    from olswapdac.common.pdk import repo_root
+    committed = (repo_root() / "docs" / "hand_analysis.md").read_text()
+    assert committed == hand.build(), "run `olswapdac hand` and commit docs/hand_analysis.md"
+
+
+def test_sizing_figures_against_independent_closed_forms():
+    import math
+    from olswapdac.stage import sizing
+    # Pelgrom: sigma(dVt) of one device = A_Vt / sqrt(W L), with the kit's delvto coefficient (7 mV*um, hv nmos)
+    import re
+    from olswapdac.common.pdk import models_dir
+    lib = (models_dir() / "sg13g2_moshv_mismatch.lib").read_text()
+    kit = float(re.search(r"sg13g2_hv_nmos_delvto_mm\s*=\s*([0-9.eE+-]+)", lib).group(1))
+    assert sizing.kit_mismatch()["nmos_delvto"] == pytest.approx(kit)   # V*um
+    assert sizing._mm_terms()["s_vt"] == pytest.approx(kit / math.sqrt(sizing.EL["w"] * sizing.EL["l"]))  # element W*L in um2
+    # the ladder: both sections R/2*C, first-order equivalent = C(R1+R2) + C2 R2 = 3 r c
+    t1, t2 = sizing.ladder_taus()
+    assert sizing.tau_filter() == pytest.approx(2 * t1 + t2)
+    # |H| of the 2-RC ladder at 250 kHz from its own polynomial, against a numerical two-port evaluation
+    w = 2 * math.pi * 250e3
+    r, c = sizing.R_F1 / 2, sizing.cf_value(sizing.CF_M1)
+    s = 1j * w
+    h_poly = 1 / (1 + s * (c * 2 * r + c * r) + s * s * r * r * c * c)
+    # current into the ladder input, Norton: node voltages by nodal analysis with the output into a short
+    import numpy as np
+    Y = np.array([[s * c + 1 / r, -1 / r], [-1 / r, 1 / r + s * c + 1 / r]])
+    v = np.linalg.solve(Y, np.array([1.0, 0.0]))
+    h_nodal = (v[1] / r)
+    assert abs(h_nodal) == pytest.approx(abs(h_poly), rel=1e-9)
