@@ -212,9 +212,14 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     x2 = max(d.bbox.x2 for _, d in placed) + 1.0
     # p+ tap bar under the row (latch-up), then the lower channel
     tap_y = dev_bot - 1.4
-    c.rect("psubdiff", x1 + 2.0, tap_y - 0.4, x2, tap_y + 0.4)
-    c.rect("psubdiffcont", x1 + 2.2, tap_y - 0.2, x2 - 0.2, tap_y + 0.2)
-    c.rect("metal1", x1 + 2.1, tap_y - 0.3, x2 - 0.1, tap_y + 0.3)
+    # p+ bar under the NMOS/resistor part; under the PMOS group an n+ bar in the n-well instead
+    nx1 = min((d.bbox.x1 for k, d in placed if k.kind != "pmos"), default=x2) - 1.0
+    if n_p:
+        nx1 = max(nx1, max(d.bbox.x2 for k, d in placed if k.kind == "pmos") + NWELL_GAP / 2)
+    if nx1 < x2 - 1.0:
+        c.rect("psubdiff", nx1, tap_y - 0.4, x2, tap_y + 0.4)
+        c.rect("psubdiffcont", nx1 + 0.2, tap_y - 0.2, x2 - 0.2, tap_y + 0.2)
+        c.rect("metal1", nx1 + 0.1, tap_y - 0.3, x2 - 0.1, tap_y + 0.3)
     # n-well over the PMOS group with an n+ tap bar above the devices (latch-up, bulk contact)
     if n_p:
         if len(nbulk) != 1:
@@ -227,7 +232,12 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
         c.rect("nsubdiff", bx, ntap_y - 0.4, px2 - 0.5, ntap_y + 0.4)
         c.rect("nsubdiffcont", bx + 0.2, ntap_y - 0.2, px2 - 0.7, ntap_y + 0.2)
         c.rect("metal1", bx + 0.1, ntap_y - 0.3, px2 - 0.6, ntap_y + 0.3)
-        c.rect("nwell", bx - NWELL_OVER, min(d.bbox.y1 for d in pm), px2, ntap_y + 0.4 + NWELL_OVER)
+        c.rect("nwell", bx - NWELL_OVER, tap_y - 0.4 - NWELL_OVER, px2, ntap_y + 0.4 + NWELL_OVER)
+        # the lower n+ bar (tall PMOS: every p+ within 20 um of a tie), joined to the upper one
+        c.rect("nsubdiff", bx, tap_y - 0.4, px2 - 0.5, tap_y + 0.4)
+        c.rect("nsubdiffcont", bx + 0.2, tap_y - 0.2, px2 - 0.7, tap_y + 0.2)
+        c.rect("metal1", bx + 0.1, tap_y - 0.3, px2 - 0.6, tap_y + 0.3)
+        c.rect("metal1", bx + 0.1, tap_y - 0.3, bx + 0.7, ntap_y + 0.3)
         taps.append((nbulk.pop(), Rect("metal1", bx + 0.2, ntap_y - 0.3, bx + 0.8, ntap_y + 0.3)))
         row_top = max(row_top, ntap_y + 0.4 + NWELL_OVER)
     lo_nets = list(dict.fromkeys([n for n, _ in below] + [n for n, _, _ in drops_lo]))
