@@ -69,13 +69,31 @@ def rppd_value(w: float, l: float) -> float:
     return RSH_RPPD * l / (w + 0.006e-6) + 2 * RZ_RPPD / w
 
 
+GRID = 0.01e-6         # drawn sizes (rppd w/l, cap sides) snap to 10 nm (the layout grid is 5 nm)
+CAP_MAX = 30e-6        # the kit's cap_cmim generator draws sides up to 30 um
+
+
+def snap(x: float) -> float:
+    return round(x / GRID) * GRID
+
+
 def rppd_length(r: float, w: float) -> float:
-    return (r - 2 * RZ_RPPD / w) * (w + 0.006e-6) / RSH_RPPD
+    """Drawn length (on the 10 nm grid) of a straight rppd of value r and width w."""
+    return snap((r - 2 * RZ_RPPD / w) * (w + 0.006e-6) / RSH_RPPD)
 
 
 def cmim_side(c: float) -> float:
-    """Side of a square cap_cmim (m) for capacitance c (perimeter term ignored: 40 aF/um)."""
-    return math.sqrt(c / C_MIM) * 1e-6
+    """Side of a square cap_cmim (m) for capacitance c (perimeter term ignored: 40 aF/um), on the grid."""
+    return snap(math.sqrt(c / C_MIM) * 1e-6)
+
+
+def cmim_array(c: float) -> tuple[float, int]:
+    """Total capacitance c as m equal square units of side <= CAP_MAX: (side, m).  m is even and at
+    least 4, so that the layout draws an array of two or more rows (the generator puts the plate tabs
+    only on arrays with ny >= 2)."""
+    m = max(4, math.ceil(c / (C_MIM * (CAP_MAX * 1e6) ** 2) - 1e-9))
+    m += m % 2
+    return cmim_side(c / m), m
 
 
 # --- design decisions ----------------------------------------------------------------------------
@@ -129,8 +147,8 @@ def devices(fault: str = "none") -> list[Dev]:
     if fault not in FAULTS:
         raise ValueError(f"unknown amplifier fault {fault!r}; one of {FAULTS}")
     cc = C_C / 2 * (0.5 if fault == "comp_half" else 1.0)
-    side_cc = cmim_side(cc)
-    side_cf = cmim_side(C_F)
+    side_cc, m_cc = cmim_array(cc)
+    side_cf, m_cf = cmim_array(C_F)
     u = 10e-6
     mb = int(round(I_TAIL / u))
     mab = int(round(I_AB / u))
@@ -164,12 +182,12 @@ def devices(fault: str = "none") -> list[Dev]:
         Dev("MP", "pmos", ("out", "y", "vdd", "vdd"), WP_O, LP_O, M_OUT),
         # Miller compensation with nulling resistors
         Dev("RZ1", "rppd", ("out", "z1", "vss"), W_RZ, rppd_length(R_Z, W_RZ)),
-        Dev("CC1", "cmim", ("z1", "x"), side_cc, side_cc),
+        Dev("CC1", "cmim", ("z1", "x"), side_cc, side_cc, m_cc),
         Dev("RZ2", "rppd", ("out", "z2", "vss"), W_RZ, rppd_length(R_Z, W_RZ)),
-        Dev("CC2", "cmim", ("z2", "y"), side_cc, side_cc),
+        Dev("CC2", "cmim", ("z2", "y"), side_cc, side_cc, m_cc),
         # I-to-V feedback
         Dev("RF", "rppd", ("out", "fb", "vss"), W_RF, rppd_length(R_F, W_RF)),
-        Dev("CF", "cmim", ("out", "fb"), side_cf, side_cf),
+        Dev("CF", "cmim", ("out", "fb"), side_cf, side_cf, m_cf),
     ]
     if fault == "comp_open":
         d = [x for x in d if x.name not in ("RZ1", "CC1", "RZ2", "CC2")]
