@@ -7,38 +7,38 @@ Pins: `inn` (input gate) and `fb` (lower end of RF/CF) tie to the DAC output in 
 ## Measured (olswapdac amp bench all --mc 16 --seed 7, typical and two extremes)
 
 ```
-PASS   Unity-loop-gain frequency (GBW)                              50.43 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C (open-loop AC: 50.4 MHz, 69.2 deg; GM 10.7 dB)
-PASS   Phase margin                                                 70.26 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C
-PASS   Full-scale settling to 0.024 %                                  131 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C (rise 131 ns, fall 90 ns; tail-fit reading 130 / 91 ns)
+PASS   Unity-loop-gain frequency (GBW)                              50.43 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C (open-loop AC: 50.4 MHz, 69.3 deg; GM 10.7 dB)
+PASS   Phase margin                                                 70.32 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C
+PASS   Full-scale settling to 0.024 %                                  131 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C (rise 131 ns, fall 90 ns; tail-fit reading 131 / 91 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
-PASS   THD at 20 kHz                                                -99.75 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_tt 3.3 V 27 C (least-squares harmonic fit, no window: -100.3 dB)
-PASS   PSRR at 1 kHz                                                 71.38 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_tt 3.3 V 27 C at 1 kHz (DC sweep of the supply: 71.38 dB)
+PASS   THD at 20 kHz                                                -99.74 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_tt 3.3 V 27 C (least-squares harmonic fit, no window: -100.3 dB)
+PASS   PSRR at 1 kHz                                                 71.39 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_tt 3.3 V 27 C at 1 kHz (DC sweep of the supply: 71.39 dB)
 noise bench check: ideal 10 kOhm 12.875 nV/rtHz, 4kTR 12.875 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           14.35 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_tt 3.3 V 27 C (output 14.4 nV/rtHz)
-PASS   Output swing, low end into 2 kOhm || 20 pF                    31.95 mV  limit          <= 150 mV  (brief 0.15 V)  mos_tt 3.3 V 27 C
+PASS   Output swing, low end into 2 kOhm || 20 pF                    31.94 mV  limit          <= 150 mV  (brief 0.15 V)  mos_tt 3.3 V 27 C
 PASS   Output swing, high end into 2 kOhm || 20 pF                    3.169 V  limit          >= 3.15 V  (brief 3.15 V)  mos_tt 3.3 V 27 C (measured 3.169 V at 3.3 V, referred to 3.3 V)
-PASS   Quiescent current                                             1.282 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_tt 3.3 V 27 C (incl. 10 uA reference current)
-report offset MC (16 samples, seed 7, mos_tt 3.3 V 27 C): mean 0.754 mV, sigma 0.618 mV
+PASS   Quiescent current                                             1.281 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_tt 3.3 V 27 C (incl. 10 uA reference current)
+report offset MC (16 samples, seed 7, mos_tt 3.3 V 27 C): mean 0.753 mV, sigma 0.618 mV
 exit 0
-PASS   Unity-loop-gain frequency (GBW)                              45.74 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C (open-loop AC: 45.7 MHz, 72.4 deg; GM 11.3 dB)
-PASS   Phase margin                                                 73.34 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C
-PASS   Full-scale settling to 0.024 %                                  161 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C (rise 161 ns, fall 83 ns; tail-fit reading 160 / 91 ns)
+PASS   Unity-loop-gain frequency (GBW)                              45.74 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C (open-loop AC: 45.7 MHz, 72.5 deg; GM 11.3 dB)
+PASS   Phase margin                                                 73.39 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C
+PASS   Full-scale settling to 0.024 %                                161.5 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C (rise 162 ns, fall 83 ns; tail-fit reading 160 / 92 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
 PASS   THD at 20 kHz                                                -82.74 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ss 3 V 85 C (least-squares harmonic fit, no window: -82.8 dB)
-PASS   PSRR at 1 kHz                                                  68.7 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ss 3 V 85 C at 1 kHz (DC sweep of the supply: 68.70 dB)
+PASS   PSRR at 1 kHz                                                  68.7 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ss 3 V 85 C at 1 kHz (DC sweep of the supply: 68.71 dB)
 noise bench check: ideal 10 kOhm 14.064 nV/rtHz, 4kTR 14.064 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           16.62 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ss 3 V 85 C (output 16.6 nV/rtHz)
 PASS   Output swing, low end into 2 kOhm || 20 pF                    38.14 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ss 3 V 85 C
 PASS   Output swing, high end into 2 kOhm || 20 pF                    3.167 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ss 3 V 85 C (measured 2.867 V at 3 V, referred to 3.3 V)
 PASS   Quiescent current                                             1.286 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ss 3 V 85 C (incl. 10 uA reference current)
-report offset MC (16 samples, seed 7, mos_ss 3 V 85 C): mean 0.872 mV, sigma 0.679 mV
+report offset MC (16 samples, seed 7, mos_ss 3 V 85 C): mean 0.871 mV, sigma 0.678 mV
 exit 0
-PASS   Unity-loop-gain frequency (GBW)                              56.34 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C (open-loop AC: 56.4 MHz, 64.9 deg; GM 10.0 dB)
-PASS   Phase margin                                                 66.08 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C
+PASS   Unity-loop-gain frequency (GBW)                              56.35 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C (open-loop AC: 56.4 MHz, 65.0 deg; GM 10.0 dB)
+PASS   Phase margin                                                 66.16 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C
 PASS   Full-scale settling to 0.024 %                                  100 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C (rise 100 ns, fall 77 ns; tail-fit reading 98 / 78 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
 PASS   THD at 20 kHz                                                -103.6 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ff 3.6 V -40 C (least-squares harmonic fit, no window: -104.1 dB)
-PASS   PSRR at 1 kHz                                                 73.45 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ff 3.6 V -40 C at 1 kHz (DC sweep of the supply: 73.46 dB)
+PASS   PSRR at 1 kHz                                                 73.46 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ff 3.6 V -40 C at 1 kHz (DC sweep of the supply: 73.47 dB)
 noise bench check: ideal 10 kOhm 11.347 nV/rtHz, 4kTR 11.347 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           11.94 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ff 3.6 V -40 C (output 11.9 nV/rtHz)
 PASS   Output swing, low end into 2 kOhm || 20 pF                    26.51 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ff 3.6 V -40 C
