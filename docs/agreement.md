@@ -8,7 +8,14 @@
 | mos_ss 3 V 85 C | 197.9% | 82.6% | 2.5% | 0.4% | 11 | FAIL | 100.1% | FAIL |
 | mos_ff 3.6 V -40 C | 121.0% | 85.3% | 3.1% | 1.3% | 1 | FAIL | 100.0% | FAIL |
 
-A drop-timing verdict of FAIL is the planted fault being caught.
+A drop-timing verdict of FAIL is the planted fault being caught. An unresolved sample has a comparison within 10 resolutions of zero (ratio error: the bench's convergence figure; ripple: the p-p change from the previous rotation period).
+
+Diagnostics (computed, not counted):
+- mos_tt 3.3 V 27 C: nominal ratio error with the measured excess transition charge fed in (+Q) within 5.5% of the transistor figure (worst of 60); ripple, transistor minus model, mean o2 30.0 nA, o1a 13.9 nA, o1b 14.2 nA; ladder vs its first-order equivalent: worst 0.00% apart
+- mos_ss 3 V 85 C: nominal ratio error with the measured excess transition charge fed in (+Q) within 37.5% of the transistor figure (worst of 60); ripple, transistor minus model, mean o2 17.8 nA, o1a 9.3 nA, o1b 8.8 nA; ladder vs its first-order equivalent: worst 0.00% apart
+- mos_ff 3.6 V -40 C: nominal ratio error with the measured excess transition charge fed in (+Q) within 240.8% of the transistor figure (worst of 59); ripple, transistor minus model, mean o2 46.0 nA, o1a 21.2 nA, o1b 21.7 nA; ladder vs its first-order equivalent: worst 0.00% apart
+
+Hand estimate of the interchange glitch at the output (stage.sizing.glitch_pp): o1 21.0 nA, o2 42.1 nA.
 
 ## mos_tt 3.3 V 27 C
 
