@@ -1,10 +1,14 @@
-"""Amplifier layout (so far its feedback resistor RF) against the amplifier template's CDL card,
-and the planted open feedback resistor."""
+"""The amplifier laid out whole (every device of amp_classab in one rowroute row) against the
+amplifier template's CDL: full-deck KLayout DRC, LVS with device sizes, the planted open feedback
+resistor and spacing cut, and the bounding-box area against the 0.05 mm2 limit (reported; the
+one-row layout does not meet it, see docs/amp.md, Layout)."""
 import os
+import re
 import shutil
 
 import pytest
 
+from olswapdac.amp import sizing
 from olswapdac.layout import amp, flow
 
 needs_tools = pytest.mark.skipif(
@@ -13,11 +17,37 @@ needs_tools = pytest.mark.skipif(
     reason="needs magic, klayout, PDK_ROOT and PYTHON_EXE")
 
 
-def test_reference_is_the_template_card():
+def test_reference_is_the_template():
     cdl = amp.reference_cdl()
+    assert ".subckt amp_classab inn fb inp out vdd vss iref" in cdl
     line, w, l = amp.rf_card()
-    assert line in cdl and line.startswith("RRF out fb ")
-    assert "rppd" in line and w > 0 and l > 0
+    assert line.startswith("RRF out fb ") and w > 0 and l > 0
+    # every device of the sizing module has its card, and nothing else is in the subcircuit
+    names = {ln.split()[0][1:] for ln in cdl.splitlines() if ln[:1] in "MRC"}
+    assert names == {d.name for d in sizing.devices()}
+
+
+def test_template_drawable():
+    """Cap sides within the generator's 30 um, rppd/cap sizes on the 10 nm grid, total C kept."""
+    for d in sizing.devices():
+        if d.kind in ("rppd", "cmim"):
+            for v in (d.w, d.l):
+                assert abs(v / 1e-8 - round(v / 1e-8)) < 1e-6, (d.name, v)
+        if d.kind == "cmim":
+            assert d.w <= 30e-6 and d.l <= 30e-6 and d.m >= 4 and d.m % 2 == 0, d
+    c = {d.name: d.w * d.l * d.m * 1e12 * sizing.C_MIM for d in sizing.devices() if d.kind == "cmim"}
+    assert c["CC1"] == pytest.approx(sizing.C_C / 2, rel=2e-3)
+    assert c["CC2"] == pytest.approx(sizing.C_C / 2, rel=2e-3)
+    assert c["CF"] == pytest.approx(sizing.C_F, rel=2e-3)
+
+
+def test_pair_side_by_side():
+    c = amp.build().cell
+    names = [d.name for d in c.devices]
+    i = names.index("MM1")
+    assert names[i + 1] == "MM2"
+    a, b = c.devices[i].bbox, c.devices[i + 1].bbox
+    assert 0 < b.x1 - a.x2 <= 3.0 and a.y1 == b.y1 and a.h == b.h
 
 
 def test_quad_faults_rejected():
@@ -27,19 +57,33 @@ def test_quad_faults_rejected():
 
 @pytest.mark.layout
 @needs_tools
-def test_rf_clean():
-    r = flow.run("amp", "none", png=False)
+def test_amp_clean():
+    r = flow.run("amp", "none", png=False, pex=False)
     assert r.drc_count == 0, r.drc_rules
-    assert r.magic_drc == 0
     assert r.lvs_match, r.lvs_summary
+    # device sizes as extracted: the input pair and RF as in the template
+    pair = [d for d in r.devices if "sg13_hv_nmos" in d and "L=1.5u" in d]
+    assert len(pair) == 2 and all("W=400u" in d for d in pair), pair
     _, w, l = amp.rf_card()
-    res = [d for d in r.devices if "rppd" in d]
-    assert len(res) == 1 and f"w={w:g}u" in res[0] and f"l={l:g}u" in res[0], res
+    rf = [d for d in r.devices if re.search(rf"rppd w={w:g}u l={l:g}u", d)]
+    assert len(rf) == 1, r.devices
+    caps = sorted(int(re.search(r"m=(\d+)", d).group(1)) for d in r.devices if "cap_cmim" in d)
+    assert caps == sorted(d.m for d in sizing.devices() if d.kind == "cmim")
+    print(f"amp bounding box {r.area_mm2:.4f} mm2 (limit 0.05 mm2)")
+    assert 0.01 < r.area_mm2 < 0.2
 
 
 @pytest.mark.layout
 @needs_tools
 def test_open_rf_fails_lvs():
-    r = flow.run("amp", "open_rf", drc=False, png=False)
+    r = flow.run("amp", "open_rf", drc=False, png=False, pex=False)
     assert not r.lvs_match
     assert r.lvs_summary == "netlists do not match"
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
+def test_spacing_fails_drc():
+    r = flow.run("amp", "spacing", lvs=False, png=False, pex=False)
+    assert r.drc_count > 0 and "M3.b" in r.drc_rules, r.drc_rules

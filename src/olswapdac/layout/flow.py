@@ -84,9 +84,7 @@ BUILDERS = {"quad": build_quad, "stage_quad": build_stage, "stage": build_stage_
 # the cells `olswapdac layout <block>` checks; planted faults go into the first one only
 PARTS = {"stage": ("stage",), "amp": ("amp",)}
 # what each block still lacks; while listed, `olswapdac layout <block>` exits 1 after the checks
-MISSING = {
-    "amp": "everything but the feedback resistor RF (pair, mirrors, class-AB output, Miller and feedback caps)",
-}
+MISSING: dict[str, str] = {}
 
 
 @dataclass

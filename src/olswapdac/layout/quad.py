@@ -207,6 +207,7 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
 
 
 SEG_GAP = 1.5   # space between the segments of a folded resistor
+SEG_MIN_L = 1.0  # shortest segment (the generator clamps rppd l below 0.5 um)
 
 
 class ResChain:
@@ -219,6 +220,7 @@ class ResChain:
                  link: bool = True):
         w, l = params["w"], params["l"]
         n = max(1, int((max_width + SEG_GAP) // (w + SEG_GAP)))
+        n = min(n, max(1, int(l // SEG_MIN_L)))   # short resistors: fewer segments, none below SEG_MIN_L
         if n % 2 == 0:
             n -= 1
         n = max(n, 1)

@@ -118,7 +118,7 @@ def _mos_params(c: Card) -> dict:
     return dict(w=round(wf, 3), l=c.l, nf=nf, m=1, guard=0, botc=0)
 
 
-def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
+def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF") -> Cell:
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     x = 3.0
@@ -166,6 +166,7 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
     caps: list = []
     drops_lo: list[tuple[str, float, float]] = []   # (net, x, y) metal4 drops to the lower channel
     drops_hi: list[tuple[str, float, float]] = []
+    open_terms: list[Rect] = []            # fault open_rf: terminals left unconnected
     for card, d in placed:
         if card.kind in ("nmos", "pmos"):
             dn, gn, sn, bn = card.nodes
@@ -180,6 +181,8 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
             caps.append((card, d))
         else:
             a, b, _ = card.nodes
+            if card.name == open_res:
+                open_terms.append(d.term("t0"))
             above.append((a, d.term("t0")))
             below.append((b, d.term("t1")))
 
@@ -257,6 +260,8 @@ def build(text: str, vss: str = "vss", fault: str = "none") -> Cell:
         c.rect("metal2", xt - STUB_W / 2, yt, xt + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", xt, hi_y[n])
     for n, t in above:
+        if fault == "open_rf" and t in open_terms:
+            continue        # planted fault: the feedback resistor's top end is not connected
         c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", t.cx, hi_y[n])
     for n, xd, yd in drops_lo + drops_hi:
