@@ -13,6 +13,7 @@ from .quad import TRACK_W
 from .rowroute import build as rowbuild
 
 CELL = "amp_classab"
+RES_FOLD_W = 8.0    # resistors folded narrow and tall (up to ~32 um, within the cap arrays' height)
 
 
 def reference_cdl() -> str:
@@ -33,7 +34,7 @@ def build(fault: str = "none"):
     if fault not in ("none", "open_rf", "spacing"):
         raise ValueError(f"fault {fault} does not apply to the amplifier layout")
     text = reference_cdl()
-    c = rowbuild(text, fault=fault, open_res="RRF")
+    c = rowbuild(text, fault=fault, open_res="RRF", res_fold_w=RES_FOLD_W)
     if fault == "spacing":
         _, y, x1, _ = c.tracks["out"]
         c.rect("metal3", x1 + 10.0, y + TRACK_W / 2 + 0.1, x1 + 11.0, y + TRACK_W / 2 + 0.5)

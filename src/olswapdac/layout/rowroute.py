@@ -118,7 +118,8 @@ def _mos_params(c: Card) -> dict:
     return dict(w=round(wf, 3), l=c.l, nf=nf, m=1, guard=0, botc=0)
 
 
-def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF") -> Cell:
+def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
+          res_fold_w: float = RES_FOLD_W) -> Cell:
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     x = 3.0
@@ -149,10 +150,10 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         else:
             # m parallel resistors: m chains side by side, each between the same two nets
             p = dict(w=card.w, l=card.l, guard=0)
-            dry = ResChain(Cell("dry"), card.name, 0.0, 0.0, p, RES_FOLD_W).bbox   # measure first
+            dry = ResChain(Cell("dry"), card.name, 0.0, 0.0, p, res_fold_w).bbox   # measure first
             for k in range(card.m):
                 d = ResChain(c, f"{card.name}_{k}" if card.m > 1 else card.name, x + 0.6 - dry.x1, -dry.y1,
-                             p, RES_FOLD_W)
+                             p, res_fold_w)
                 x = d.bbox.x2 + GAP
                 if k < card.m - 1:
                     placed.append((card, d))

@@ -179,12 +179,12 @@ No limit of the amplifier is revised: every row is met on paper with the sizes a
 
 ## Layout (`olswapdac layout amp`)
 
-The amplifier is laid out whole (`src/olswapdac/layout/amp.py`): every device of `amp_classab`, as the template writes it in CDL, in one `rowroute` row: the PMOS group at the left in its n-well, then the NMOS devices with their degeneration rppd, the input pair M1/M2 side by side (same height, 2 um apart), the Miller branches, RF (rppd w=12u l=31.13u) and the cap_cmim arrays CC1, CC2 (4 x 23.27 um each) and CF (6 x 25.82 um). One metal3 track per net. The LVS reference is the template's CDL itself.
+The amplifier is laid out whole (`src/olswapdac/layout/amp.py`): every device of `amp_classab`, as the template writes it in CDL, in one `rowroute` row: the PMOS group at the left in its n-well, then the NMOS devices each followed by its degeneration rppd, the input pair M1/M2 side by side (same height, 2 um apart), the Miller branches, RF (rppd w=12u l=31.13u) and the cap_cmim arrays CC1, CC2 (4 x 23.27 um each) and CF (6 x 25.82 um). One metal3 track per net. The LVS reference is the template's CDL itself.
 
 Sizing change for the layout: the kit's cap_cmim generator draws sides up to 30 um and only puts plate tabs on arrays of two or more rows, so `sizing.cmim_array` writes each capacitor as m (even, >= 4) equal square units with the total kept (3.25 pF per Miller half, 6 pF for CF; within 0.1 % after rounding the side to 10 nm); rppd lengths are rounded to 10 nm as well. The measured section above was rerun after this change.
 
-Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "netlists match" (pins and W/L/m of every device); Magic's own drc(full) reports 90 boxes (42 MIM.e, the hierarchical artefact also seen on the stage, and 48 LU.b, which the KLayout sign-off deck does not report). Planted faults: `--fault open_rf` (RF's top end not connected to `out`) fails LVS; `--fault spacing` (a metal3 sliver 0.1 um from the `out` track) fails DRC on M3.b.
+Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "netlists match" (pins and W/L/m of every device); Magic's own drc(full) reports 90 boxes (MIM.e, the hierarchical artefact also seen on the stage, and LU.b, which the KLayout sign-off deck does not report; not investigated further). Planted faults: `--fault open_rf` (RF's top end not connected to `out`) fails LVS; `--fault spacing` (a metal3 sliver 0.1 um from the `out` track) fails DRC on M3.b.
 
-**Area: the bounding box is 1110 um x 109 um = 0.121 mm2, over the 0.05 mm2 limit** (the hand estimate, device area x 3, was 0.042 mm2). The one-row floorplan is the cause: the 1 um wide degeneration resistors, folded to 40 um, and the cap arrays sit in the same row as the transistors, and the row has track channels above and below. Splitting the devices over two rows (transistors; resistors and caps) measured 492 x 61 um and 625 x 88 um as separate rowroute cells, about 0.10 mm2 stacked: folding alone does not reach the limit. A compact floorplan (resistors under the caps, the output devices as a block) is still to be done.
+**Area: the bounding box is 798 um x 109 um = 0.087 mm2, over the 0.05 mm2 limit** (the hand estimate, device area x 3, was 0.042 mm2). The resistors are folded narrow and tall (`amp.RES_FOLD_W` = 8 um, segments up to 32 um, within the height of the cap arrays); folded to 40 um wide as on the stage the same row measured 1110 x 109 um = 0.121 mm2. The one-row floorplan with a track channel above and below is what remains: split into two stacked rowroute cells (transistors 492 x 61 um; resistors and caps 313 x 88 um) it would come to about 0.08 mm2, still over. Meeting 0.05 mm2 needs a compact floorplan (resistors under or beside the cap arrays, output devices and pair as blocks, shorter track channels); not done.
 
 ![amp layout](layout_amp.png)
