@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import math
 import os
+import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -33,11 +34,182 @@ TMAX = float(os.environ.get("OLSWAPDAC_STAGE_TMAX", "20e-9"))   # max step mid-p
 METHOD = os.environ.get("OLSWAPDAC_STAGE_METHOD", "gear maxord=2")
 
 
+VIEWS = ("schematic", "extracted")
+EXTRACTED_OPTIONS = ".option rshunt=1e14\n"   # floating nodes of the extraction (rppd bodies, open ends): a 1e14 ohm leak to ground, <1e-8 of the output currents
+
+
 def stage_netlist(fault: str = "none", cdl: bool = False) -> str:
     """The stage subcircuits (no ideal element), sized by sizing.params()."""
     p = sizing.params(fault)
     filters = [(o, 2 if o == "o2" else 1) + tuple(p["cf_m"][o]) for o in ("o2", "o1a", "o1b")]
     return render(TPL, "stage_top.sp.j2", cdl=cdl, filters=filters, **p)
+
+
+def _subckt_pins(text: str, name: str = "stage") -> list[str]:
+    """Pin list of `.subckt name` in a SPICE text (continuation lines joined)."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            pins = tok[2:]
+            for nx in lines[i + 1:]:
+                if not nx.startswith("+"):
+                    break
+                pins += nx[1:].split()
+            return [p for p in pins if "=" not in p]
+    raise ToolError(f"no .subckt {name} in the netlist")
+
+
+def extracted_netlist(force: bool = False) -> Path:
+    """The stage's Magic R+C extraction (kit devices as X-calls), built by the layout flow's own
+    functions into build/stage/pex/ (never committed).  Rebuilt when the stage template or the layout
+    code changed (their CDL and a hash are kept beside it) or when force is set."""
+    from ..layout import flow
+    from ..layout.magic import extract
+    import hashlib
+    d = build_dir("stage", "pex")
+    net, ref = d / "stage_pex_rc.spice", d / "stage.ref.cdl"
+    src = sorted(Path(flow.__file__).parent.glob("*.py"))
+    key = "* layout code " + hashlib.sha256(b"".join(f.read_bytes() for f in src)).hexdigest() + "\n"
+    cdl = key + stage_netlist(cdl=True)
+    if force or not net.is_file() or not ref.is_file() or ref.read_text() != cdl:
+        # built in a private folder and moved into place: concurrent benches never read a partial file
+        w = build_dir("stage", "pex", f"work_{os.getpid()}")
+        b = flow.BUILDERS["stage"]("none")
+        for k, sub in enumerate(b.subcells):
+            sub.write(w, magic_drc=False, clean=k == 0)
+        b.cell.write(w, magic_drc=False, clean=not b.subcells)
+        out = extract(b.cell.name, w)
+        if out["rc"].name != net.name:
+            raise ToolError(f"layout flow extracted to {out['rc']}, expected {net.name}")
+        os.replace(out["rc"], net)
+        (w / "stage.ref.cdl").write_text(cdl)
+        os.replace(w / "stage.ref.cdl", ref)
+        shutil.rmtree(w, ignore_errors=True)
+    return net
+
+
+def extracted_stage(fault: str = "none") -> str:
+    """The extracted stage subcircuit text for the bench, pins checked against the schematic's."""
+    if fault != "none":
+        raise ValueError("the extracted view exists for the fault-free layout only")
+    net = extracted_netlist()
+    text = net.read_text()
+    sch, ext = _subckt_pins(stage_netlist()), _subckt_pins(text)
+    if sch != ext:
+        raise ToolError(f"extracted stage pins {ext} differ from the schematic's {sch} ({net})")
+    return text
+
+
+def _parse_subckts(text: str) -> dict:
+    """{name: (pins, [cards])} of a flat SPICE text, continuation lines joined, cards as token lists."""
+    cards, out, cur = [], {}, None
+    for ln in text.splitlines():
+        if ln.startswith("+") and cards:
+            cards[-1] += ln[1:].split()
+        elif ln.strip() and not ln.startswith("*"):
+            cards.append(ln.split())
+    for c in cards:
+        if c[0].lower() == ".subckt":
+            cur = c[1]
+            out[cur] = ([t for t in c[2:] if "=" not in t], [])
+        elif c[0].lower().startswith(".ends"):
+            cur = None
+        elif cur is not None:
+            out[cur][1].append(c)
+    return out
+
+
+def _xcall(card: list) -> tuple[list, str]:
+    """Nodes and subcircuit name of an X card (parameters dropped)."""
+    toks = [t for t in card[1:] if "=" not in t]
+    return toks[:-1], toks[-1]
+
+
+def extracted_probes(text: str) -> tuple[str, list[str], list[str], dict]:
+    """Probe the extracted stage where the schematic bench probes the stage's internal nets.
+
+    Magic keeps the schematic's device names (XMXs_MS<k><p> for switch MS<k><p>) but not its
+    internal net names, so the nets come from the switches' connections: g<p> = gate of MS0<p>,
+    n2 = the slot-0 net (drain side of MS00), c<k> = the net all four switches of element k share.
+    Zero-volt probe sources are added inside the subcircuit holding the switches; their currents
+    are not used, only the node voltages.  Element currents are the sums of the element's switch
+    currents (the cascode carries the element current; the bench takes them mid-phase), signed so
+    that current flows slot -> element as in the schematic.
+    Returns (text with probes, names, vectors, {"sign": {...}, "holder": ...})."""
+    subs = _parse_subckts(text)
+    top_pins, top_cards = subs["stage"]
+    holder = inst = None
+    for c in top_cards:
+        if c[0][:1].lower() == "x":
+            nodes, sub = _xcall(c)
+            if sub in subs and any(k[0].upper().startswith("XMXS_MS") for k in subs[sub][1]):
+                holder, inst = sub, c[0]
+    if holder is None:
+        raise ToolError("extracted stage: no subcircuit holds the switches XMXs_MS<k><p>")
+    sw = {}
+    for c in subs[holder][1]:
+        if c[0].upper().startswith("XMXS_MS") and len(c[0]) == 9:
+            nodes, cell = _xcall(c)
+            pins, body = subs[cell]
+            dev = [b for b in body if b[0][:1].upper() == "X" and "sg13_hv_nmos" in b]
+            if not dev:
+                raise ToolError(f"extracted switch {c[0]}: no sg13_hv_nmos inside {cell}")
+            m = dict(zip(pins, nodes))
+            sw[(int(c[0][7]), int(c[0][8]))] = [(b[0], m[b[1]], m[b[2]], m[b[3]]) for b in dev]
+    if len(sw) != 16:
+        raise ToolError(f"extracted stage: found {len(sw)} of 16 switches")
+    ck = {}
+    for k in range(4):
+        sets = [{x for f in sw[(k, p)] for x in (f[1], f[3])} for p in range(4)]
+        common = set.intersection(*sets)
+        if len(common) != 1:
+            raise ToolError(f"extracted stage: element {k}'s cascode net is ambiguous {common}")
+        ck[k] = common.pop()
+    gates = {p: {f[2] for f in sw[(0, p)]} for p in range(4)}
+    if any(len(g) != 1 for g in gates.values()):
+        raise ToolError(f"extracted stage: switch gates not single nets {gates}")
+    slot0 = {f[1] if f[3] == ck[0] else f[3] for f in sw[(0, 0)]}
+    d0 = "d0" if "d0" in subs[holder][0] else None
+    probes = {**{f"g{p}": gates[p].pop() for p in range(4)}, "n2": slot0.pop()}
+    if d0:
+        probes["d0"] = d0
+    lines = [f"Vprobe_{n} olsw_probe_{n} {net} 0" for n, net in probes.items()]
+    out, cur = [], None
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok[:2] == [".subckt", holder]:
+            cur = holder
+        if cur == holder and tok[:1] and tok[0].lower().startswith(".ends"):
+            out += ["* olswapdac bench probes (voltages only)"] + lines
+            cur = None
+        out.append(ln)
+    pre = f"xstage.{inst.lower()}"
+    names, vecs, sign = [], [], {}
+    for o in OUTPUTS:
+        names.append(f"i_{o}"); vecs.append(f"i(v{o})")
+    for p in range(4):
+        names.append(f"g{p}"); vecs.append(f"v({pre}.olsw_probe_g{p})")
+    for k in range(4):
+        for p in range(4):
+            for j, (x, d, g, s) in enumerate(sw[(k, p)]):
+                names.append(f"sw{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[ids]")
+                sign[f"sw{k}{p}_{j}"] = -1.0 if d == ck[k] else 1.0
+    names.append("n2"); vecs.append(f"v({pre}.olsw_probe_n2)")
+    if d0:
+        names.append("d0"); vecs.append(f"v({pre}.olsw_probe_d0)")
+    return "\n".join(out) + "\n", names, vecs, {"sign": sign, "holder": holder, "nets": probes, "cascode": ck}
+
+
+def _combine_extracted(d: dict, info: dict) -> dict:
+    """Signed finger sums -> sw<k><p>; el<k> = sum over phases of sw<k><p>."""
+    for k in range(4):
+        for p in range(4):
+            fs = [n for n in info["sign"] if n.startswith(f"sw{k}{p}_")]
+            d[f"sw{k}{p}"] = sum(info["sign"][n] * d[n] for n in fs)
+        d[f"el{k}"] = sum(d[f"sw{k}{p}"] for p in range(4))
+    d.setdefault("d0", np.full_like(d["x"], np.nan))
+    return d
 
 
 @dataclass
@@ -95,15 +267,32 @@ def _saves() -> tuple[list[str], list[str]]:
 
 
 def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None):
+    """The schematic deck, the wrdata names and the plan."""
+    deck, names, pl, _ = build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol, datafile, tmax)
+    return deck, names, pl
+
+
+def build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
+                    view="schematic"):
+    """The deck, the wrdata names and the plan; view 'extracted' puts the Magic R+C netlist of the
+    layout in place of the stage subcircuit (info for combining its probes in extra)."""
     pl = plan(rotation, fault, periods)
     run = rotation
-    names, vecs = _saves()
+    info = None
+    if view == "schematic":
+        names, vecs = _saves()
+        stage = stage_netlist(fault)
+    elif view == "extracted":
+        stage, names, vecs, info = extracted_probes(extracted_stage(fault))
+        stage += EXTRACTED_OPTIONS
+    else:
+        raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
     deck = render(TPL, "bench.sp.j2", title=f"{corner} {vdd} V {temp} C seed {seed} rot {rotation} fault {fault}",
                   libs=lib_lines(corner, mismatch=seed is not None), temp=temp, seed=seed, reltol=reltol,
-                  stage=stage_netlist(fault), vdd=vdd, iin=sizing.I_IN, clk_pwl=clock_pwl(pl, vdd, run),
+                  stage=stage, vdd=vdd, iin=sizing.I_IN, clk_pwl=clock_pwl(pl, vdd, run),
                   t_rst=N_RESET_CLK * T_CLK + 0.25 * T_CLK, t_ramp=0.2 * T_CLK, v_load=sizing.V_LOAD, saves=vecs, method=METHOD,
                   tstep=1e-9, tstop=pl.t_stop, tmax=tmax or TMAX, datafile=datafile)
-    return deck, names, pl
+    return deck, names, pl, info
 
 
 def _integ(t, y, a, b):
@@ -200,15 +389,17 @@ def sample_seed(seed: int, sample: int) -> int:
 def run_one(job: dict) -> StageMeasurement:
     corner, vdd, temp, seed, sample = job["corner"], job["vdd"], job["temp"], job["seed"], job["sample"]
     mc = job["mc"]
+    view = job.get("view", "schematic")
     sp_seed = sample_seed(seed, sample) if mc > 0 else None
     tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
-           f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}")
+           f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}"
+           + ("" if view == "schematic" else f"_{view}"))
     rundir = build_dir("stage", tag)
     t0 = time.time()
     retry = 0
     for tmax in (TMAX, TMAX / 10):
-        deck, names, pl = build_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
-                                     reltol=job["reltol"], tmax=tmax)
+        deck, names, pl, info = build_view_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
+                                           reltol=job["reltol"], tmax=tmax, view=view)
         try:
             run_deck(deck, rundir, name="stage")
             break
@@ -219,10 +410,15 @@ def run_one(job: dict) -> StageMeasurement:
                 raise
             retry += 1
     d = read_wrdata(rundir / "out.dat", names)
+    if info is not None:
+        d = _combine_extracted(d, info)
     m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
                          rotation=job["rotation"], fault=job["fault"])
     m.filter = _filter_info(job["fault"])
     analyse(d, pl, vdd, m)
+    m.extra["view"] = view
+    if info is not None:
+        m.extra.update(pex_netlist=str(build_dir("stage", "pex") / "stage_pex_rc.spice"), pex_probes=info["nets"])
     m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
     m.save(rundir / "measurement.json")
     return m
@@ -230,15 +426,20 @@ def run_one(job: dict) -> StageMeasurement:
 
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
                 fault: str = "none", periods: int | None = None, jobs: int | None = None,
-                reltol: float = RELTOL, progress: bool = True) -> list[StageMeasurement]:
-    """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers."""
+                reltol: float = RELTOL, progress: bool = True, view: str = "schematic") -> list[StageMeasurement]:
+    """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers.
+    view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing)."""
     check_corner(corner)
+    if view not in VIEWS:
+        raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
+    if view == "extracted":
+        extracted_stage(fault)      # build once here, not in every worker
     periods = periods or DEFAULT_PERIODS
     n = max(mc, 1)
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
-                  fault=fault, periods=periods, reltol=reltol) for i in range(n)]
+                  fault=fault, periods=periods, reltol=reltol, view=view) for i in range(n)]
     return parallel_map(run_one, items, workers=jobs or None,
-                        progress=f"stage {corner} {vdd:g} V {temp:g} C" if progress else None)
+                        progress=f"stage {corner} {vdd:g} V {temp:g} C {view}" if progress else None)
 
 
 def worst(m: StageMeasurement, what: str) -> float:
@@ -278,9 +479,11 @@ def summary(ms: list[StageMeasurement]) -> str:
 def main(args) -> int:
     rotation = args.rotation == "on"
     t0 = time.time()
+    view = getattr(args, "view", "schematic") or "schematic"
     ms = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, rotation=rotation,
-                     fault=args.fault, periods=args.periods or None, jobs=args.jobs or None)
+                     fault=args.fault, periods=args.periods or None, jobs=args.jobs or None, view=view)
     cond = f"{args.corner} {args.vdd:g} V {args.temp:g} C mc {args.mc} seed {args.seed}" + \
+        ("" if view == "schematic" else f" view {view}") + \
         (f" fault {args.fault}" if args.fault != "none" else "") + ("" if rotation else " rotation off")
     print(f"olswapdac sim stage: {cond}  ({time.time() - t0:.1f} s, results in {build_dir('stage')})")
     print(summary(ms))
