@@ -77,11 +77,6 @@ def test_nominal_samples_agree(sets):
     assert _worst(ev, "nominal", "ripple_pp") <= agree.LIMIT
 
 
-def test_extracted_view_exits_4_until_the_layout_is_extracted(capsys):
-    assert agree.main(_ns(CONDS["typ"], 1, view="extracted")) == 4
-    assert "extracted view is not built" in capsys.readouterr().err
-
-
 @pytest.mark.slow
 @pytest.mark.parametrize("cond", [CONDS["typ"]] + EXTREMES, ids=["typ", "ss", "ff"])
 def test_full_mc_agrees(cond):

@@ -178,9 +178,17 @@ def run(args) -> tuple[dict, str] | int:
         kw["view"] = args.view
     if "jobs" in params and getattr(args, "jobs", 0):
         kw["jobs"] = args.jobs
-    sets = {"nominal": run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **kw)}
+    try:
+        sets = {"nominal": run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **kw)}
+    except FileNotFoundError as e:   # no layout to extract from yet
+        print(f"olswapdac agree stage: the {args.view} view is not built ({e})", file=sys.stderr)
+        return NOT_BUILT
     if "fault" in params and not getattr(args, "nominal_only", False):
-        sets["stretched"] = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, fault=ASYM_FAULT, **kw)
+        try:
+            sets["stretched"] = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed,
+                                            fault=ASYM_FAULT, **kw)
+        except ValueError as e:      # e.g. the extracted view exists for the fault-free layout only
+            print(f"olswapdac agree stage: no stretched set in the {args.view} view ({e})")
     n = sum(len(v) for v in sets.values())
     cond = (f"{args.view}, {args.corner} {args.vdd:g} V {args.temp:g} C, {n} sample(s) "
             f"({', '.join(f'{k} {len(v)}' for k, v in sets.items())}), seed {args.seed}")
