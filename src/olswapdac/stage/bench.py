@@ -386,15 +386,22 @@ def sample_seed(seed: int, sample: int) -> int:
     return seed * 1000 + sample + 1
 
 
+def job_dir(job: dict) -> Path:
+    """The run folder of one bench job (its measurement.json lands there)."""
+    corner, vdd, temp, seed, sample, mc = (job[k] for k in ("corner", "vdd", "temp", "seed", "sample", "mc"))
+    view = job.get("view", "schematic")
+    tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
+           f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}"
+           + ("" if view == "schematic" else f"_{view}"))
+    return build_dir("stage", tag)
+
+
 def run_one(job: dict) -> StageMeasurement:
     corner, vdd, temp, seed, sample = job["corner"], job["vdd"], job["temp"], job["seed"], job["sample"]
     mc = job["mc"]
     view = job.get("view", "schematic")
     sp_seed = sample_seed(seed, sample) if mc > 0 else None
-    tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
-           f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}"
-           + ("" if view == "schematic" else f"_{view}"))
-    rundir = build_dir("stage", tag)
+    rundir = job_dir(job)
     t0 = time.time()
     retry = 0
     for tmax in (TMAX, TMAX / 10):
