@@ -37,7 +37,13 @@ def load_waves(m: StageMeasurement) -> dict:
     from ..common.ngspice import read_wrdata
     from ..stage import bench  # the bench's own vector names, in its write order
     names, _ = bench._saves()
-    return read_wrdata(Path(m.extra["rundir"]) / "out.dat", names)
+    try:
+        return read_wrdata(Path(m.extra["rundir"]) / "out.dat", names)
+    except ValueError as e:
+        # the extracted view writes other probes (combined in the bench); their names are not recorded
+        raise RuntimeError(f"sample {m.sample}: the transient's vectors are not the schematic's ({e}); the "
+                           "agreement needs the bench to record its wrdata names and probe combination "
+                           "per sample") from e
 
 
 def inputs(m: StageMeasurement, d: dict | None = None) -> dict:
