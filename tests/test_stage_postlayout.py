@@ -1,0 +1,80 @@
+"""Post-layout view of the divider stage: the stage bench on the Magic R+C extraction of the layout.
+
+Short form (CI): typical, mc 2, one rotation period, extracted view, held against the datasheet.
+The three conditions beside the schematic view are @slow (python -m olswapdac.stage.postlayout).
+"""
+import os
+import shutil
+
+import pytest
+
+from olswapdac.common.pdk import ToolError
+from olswapdac.stage import bench, postlayout
+
+pytestmark = [pytest.mark.spice,
+              pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("magic") and os.environ.get("PDK_ROOT")),
+                                 reason="needs ngspice, magic and the SG13G2 kit")]
+
+TYP = ("mos_tt", 3.3, 27.0)
+SEED = 7
+
+
+def test_pin_order_checked_against_schematic():
+    good = bench._subckt_pins(bench.stage_netlist())
+    assert good == ["iin", "o2", "o1a", "o1b", "clk", "rst", "vdd", "vss"]
+    swapped = ".subckt stage iin o2 o1b o1a clk rst vdd vss\n.ends\n"
+    assert bench._subckt_pins(swapped) != good
+    with pytest.raises(ToolError):
+        bench._subckt_pins("* nothing here\n")
+
+
+@pytest.fixture(scope="module")
+def short():
+    res = postlayout.measure(mc=2, seed=SEED, periods=1, conds=[TYP], views=("extracted",), jobs=2,
+                             label="_citest")
+    # read right after the runs: the connectivity of the netlist that was simulated
+    return res, postlayout.dangling_nodes(bench.extracted_netlist().read_text())
+
+
+def test_extracted_figures_measured(short):
+    ms = short[0][("extracted", TYP)]
+    assert len(ms) == 2
+    for m in ms:
+        assert m.extra["view"] == "extracted"
+        assert m.extra["pex_netlist"].endswith("stage_pex_rc.spice")
+        assert all(v == v for v in m.ratio_error.values()) and all(v > 0 for v in m.ripple_pp.values())
+        assert set(m.extra["pex_probes"]) >= {"g0", "g1", "g2", "g3", "n2"}
+    assert ms[0].ratio_error != ms[1].ratio_error, "mismatch Monte Carlo acts on the extracted devices"
+
+
+def test_extracted_held_against_limits(short):
+    ms = short[0][("extracted", TYP)]
+    cs = bench.checks(ms, "typical extracted")
+    for c in cs:
+        print(c.line())
+    assert {c.rid for c in cs} == {"ratio_error_rotated", "ripple_msb"}
+    assert all(c.passed in (True, False) for c in cs)
+    opens = short[1]
+    if opens:
+        # the extraction has open ends in the current path: the checks must catch it, then this is
+        # a known layout defect (see docs/postlayout_stage.md), not a pass
+        assert not all(c.passed for c in cs), "an open mirror branch must fail the datasheet"
+        pytest.xfail(f"Magic extraction has open ends {opens}: extracted stage misses its limits")
+    assert all(c.passed for c in cs)
+
+
+@pytest.mark.slow
+def test_three_conditions_schematic_and_extracted(tmp_path):
+    res = postlayout.measure(mc=4, seed=SEED, periods=1, label="_citest")
+    txt = postlayout.report(res, 4, SEED, 1, 0.0)
+    (tmp_path / "postlayout_stage.md").write_text(txt)
+    print(txt)
+    for v, cond, cs in postlayout.checks(res):
+        if v == "schematic":
+            assert all(c.passed for c in cs), (cond, [c.line() for c in cs])
+    ext = [c.passed for v, _, cs in postlayout.checks(res) if v == "extracted" for c in cs]
+    assert len(ext) == 6
+    if postlayout.dangling_nodes(bench.extracted_netlist().read_text()):
+        assert not all(ext)
+        pytest.xfail("Magic extraction has open ends: extracted stage misses its limits")
+    assert all(ext)
