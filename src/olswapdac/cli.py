@@ -61,6 +61,8 @@ def build_parser() -> argparse.ArgumentParser:
     _conditions(st)
     st.add_argument("--rotation", choices=("on", "off"), default="on")
     st.add_argument("--periods", type=_nonneg_int, default=0, help="rotation periods to average (0: default)")
+    st.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                    help="stage netlist: schematic, or the layout's Magic R+C extraction (built if missing)")
     st.add_argument("--fault", choices=("none", "stuck", "stretch_widen", "widen", "filter_cap"), default="none",
                     help="planted fault (tests only)")
     st.set_defaults(target="olswapdac.stage.bench:main")
