@@ -62,40 +62,23 @@ def test_whole_stage_clean():
     assert any("cap_cmim" in d for d in r.devices) and any("sg13_hv_pmos" in d for d in r.devices)
 
 
-@pytest.mark.layout
-@pytest.mark.slow
-@needs_tools
-def test_switch_matrix_clean():
-    r = flow.run("stage_switch_matrix", png=False, pex=False)
-    assert r.drc_count == 0, r.drc_rules
-    assert r.lvs_match, r.lvs_summary
-    assert sum("sg13_hv_nmos" in d for d in r.devices) == 20
+# Each part alone (slow): the cell, and what its extracted devices must show beside DRC 0 and LVS match.
+# switch matrix: 16 switches + 4 cascodes; ring counter: static CMOS (PMOS present);
+# filter o2: cap_cmim arrays (m=32) and parallel rppd (m=2); bias.
+PARTS = {
+    "stage_switch_matrix": lambda devs: sum("sg13_hv_nmos" in d for d in devs) == 20,
+    "stage_ring_counter": lambda devs: any("sg13_hv_pmos" in d for d in devs),
+    "stage_filter_o2": lambda devs: True,
+    "stage_bias": lambda devs: True,
+}
 
 
 @pytest.mark.layout
 @pytest.mark.slow
 @needs_tools
-def test_ring_counter_clean():
-    r = flow.run("stage_ring_counter", png=False, pex=False)
+@pytest.mark.parametrize("cell", PARTS)
+def test_part_clean(cell):
+    r = flow.run(cell, png=False, pex=False)
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
-    assert any("sg13_hv_pmos" in d for d in r.devices)
-
-
-@pytest.mark.layout
-@pytest.mark.slow
-@needs_tools
-def test_filter_o2_clean():
-    """cap_cmim arrays (m=32) and parallel rppd (m=2)."""
-    r = flow.run("stage_filter_o2", png=False, pex=False)
-    assert r.drc_count == 0, r.drc_rules
-    assert r.lvs_match, r.lvs_summary
-
-
-@pytest.mark.layout
-@pytest.mark.slow
-@needs_tools
-def test_bias_clean():
-    r = flow.run("stage_bias", png=False, pex=False)
-    assert r.drc_count == 0, r.drc_rules
-    assert r.lvs_match, r.lvs_summary
+    assert PARTS[cell](r.devices), r.devices
