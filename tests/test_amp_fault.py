@@ -41,9 +41,9 @@ def test_cli_exit_code_follows_the_fault():
     assert cli(["amp", "bench", "loopgain", "--fault", "comp_half"]) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="known gap: with the Miller capacitance halved the loop keeps ~50 deg "
-                   "of phase margin and settles in ~70 ns, far inside the 1 us limit; the settling row "
-                   "does not catch this fault (phase margin does)")
+@pytest.mark.xfail(strict=True, reason="known gap (docs/amp_comp_sweep.md): with the Miller capacitance halved "
+                   "the loop keeps ~50 deg of phase margin and settles in ~70 ns, far inside the 1 us limit; "
+                   "the settling row does not catch this fault (phase margin does)")
 def test_comp_half_fails_settling():
     st = _by_rid(bench.measure(HALF, "settle", plot=False))
     assert st["settling"].passed is False, st["settling"].line()
@@ -70,3 +70,23 @@ def test_comp_open_fails_phase_margin():
 def test_unknown_fault_name_is_refused():
     with pytest.raises(ValueError):
         bench.subckt("comp_typo")
+
+
+def test_hand_bound_of_the_settling_row():
+    """The standard two-pole figures: zeta 0.5 -> 51.8 deg, zeta 0.6 -> 59.2 deg; and the damping that
+    just takes 1 us to 0.024 % at 50 MHz: ln(1/2.4e-4) / (1 us 2 pi 50 MHz) = 0.0265."""
+    from olswapdac.amp import compsweep
+    assert compsweep.pm_of_zeta(0.5) == pytest.approx(51.83, abs=0.05)
+    assert compsweep.pm_of_zeta(0.6) == pytest.approx(59.19, abs=0.05)
+    assert compsweep.zeta_max(50e6) == pytest.approx(0.02655, rel=1e-3)
+
+
+def test_settling_row_catches_the_miller_capacitor_only_near_the_stability_edge():
+    """The sweep's two last points: at k = 0.15 (PM a few degrees, still above the hand bound) the loop
+    rings for several hundred ns but settles inside 1 us; at k = 0.1 it oscillates and settling fails."""
+    from olswapdac.amp import compsweep
+    r15, r10 = compsweep.sweep(bench.TYPICAL, (0.15, 0.1))
+    bound = compsweep.pm_of_zeta(compsweep.zeta_max(r15["gbw"]))
+    assert bound < r15["pm"] < 15, r15
+    assert 2 * 131e-9 < r15["settling"] < 1e-6 and r15["st_ok"], r15
+    assert r10["pm"] < bound and not r10["st_ok"] and not r10["pm_ok"], r10

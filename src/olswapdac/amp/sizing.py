@@ -22,6 +22,7 @@ output resistance is >> 1 MOhm, 1 MOhm is the pessimistic round figure).
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 
 K_B = 1.380649e-23
@@ -138,15 +139,25 @@ def _degen(name, kind, d, g, rail, w, l, m, i_dev, ng=1):
 
 
 # planted faults of the amplifier (bench.Cond.fault): comp_half halves both Miller capacitors (brief);
-# comp_open removes both Miller branches (CC1/RZ1, CC2/RZ2), as an opened compensation via would
+# comp_open removes both Miller branches (CC1/RZ1, CC2/RZ2), as an opened compensation via would.
+# comp_x<k> (not a CLI choice) scales both Miller capacitors by k: the sweep that shows where the
+# settling row starts to catch a shrunk Miller capacitor (amp/compsweep.py).
 FAULTS = ("none", "comp_half", "comp_open")
+
+
+def comp_scale(fault: str) -> float:
+    """Factor on the Miller capacitors for a fault name."""
+    if fault in FAULTS:
+        return 0.5 if fault == "comp_half" else 1.0
+    m = re.fullmatch(r"comp_x(\d*\.?\d+)", fault)
+    if not m or not 0 < float(m.group(1)) <= 4:
+        raise ValueError(f"unknown amplifier fault {fault!r}; one of {FAULTS} or comp_x<k>, 0 < k <= 4")
+    return float(m.group(1))
 
 
 def devices(fault: str = "none") -> list[Dev]:
     """Every device of the amplifier subcircuit, in template order."""
-    if fault not in FAULTS:
-        raise ValueError(f"unknown amplifier fault {fault!r}; one of {FAULTS}")
-    cc = C_C / 2 * (0.5 if fault == "comp_half" else 1.0)
+    cc = C_C / 2 * comp_scale(fault)
     side_cc, m_cc = cmim_array(cc)
     side_cf, m_cf = cmim_array(C_F)
     u = 10e-6
