@@ -338,6 +338,11 @@ class Cell:
             out.append(f"box values {fmt(d.x)} {fmt(d.y)} {fmt(d.x)} {fmt(d.y)}")
             out.append(f"magic::gencell sg13g2::{d.geom.kind} {d.name} {_param_str(d.geom.params)}")
         out.append(f"load {self.name}")
+        if self.instances:
+            # write this session's own device cells now: a later `writeall` would also rewrite the
+            # subcells read from disk, and Magic writes them back at magscale 1 (lambda grid), which
+            # moves odd half-lambda edges by 5 nm and opened contacts in the extraction (issue 7)
+            out.append("writeall force")
         for cell, inst, dx, dy in self.instances:
             # subcells written before into the same folder; child origin at (dx, dy)
             out.append(f"getcell {cell} child 0 0 parent {fmt(dx)} {fmt(dy)}")
@@ -356,7 +361,8 @@ class Cell:
                 out.append(f"port make {i + 1}")
         out.append("select clear")
         out.append(f"save {self.name}")
-        out.append("writeall force")
+        if not self.instances:
+            out.append("writeall force")
         out.append(f"gds write {gds}")
         if drc_report is not None:
             out += ["drc style drc(full)", "select top cell", "expand", "drc check", "drc catchup",
