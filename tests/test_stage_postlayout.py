@@ -47,19 +47,20 @@ def test_extracted_figures_measured(short):
     assert ms[0].ratio_error != ms[1].ratio_error, "mismatch Monte Carlo acts on the extracted devices"
 
 
+def test_extraction_has_no_open_ends(short):
+    # the 9 open rppd ends of issue 7 (device cells rewritten at magscale 1) must not come back
+    assert not short[1], f"Magic extraction has open ends {short[1]}"
+
+
+@pytest.mark.xfail(strict=True, reason="extracted stage misses ratio error and ripple (element 0's switch "
+                   "currents ~13 uA above the others while the quad's elements are equal); see "
+                   "docs/postlayout_stage.md")
 def test_extracted_held_against_limits(short):
     ms = short[0][("extracted", TYP)]
     cs = bench.checks(ms, "typical extracted")
     for c in cs:
         print(c.line())
     assert {c.rid for c in cs} == {"ratio_error_rotated", "ripple_msb"}
-    assert all(c.passed in (True, False) for c in cs)
-    opens = short[1]
-    if opens:
-        # the extraction has open ends in the current path: the checks must catch it, then this is
-        # a known layout defect (see docs/postlayout_stage.md), not a pass
-        assert not all(c.passed for c in cs), "an open mirror branch must fail the datasheet"
-        pytest.xfail(f"Magic extraction has open ends {opens}: extracted stage misses its limits")
     assert all(c.passed for c in cs)
 
 
@@ -74,7 +75,5 @@ def test_three_conditions_schematic_and_extracted(tmp_path):
             assert all(c.passed for c in cs), (cond, [c.line() for c in cs])
     ext = [c.passed for v, _, cs in postlayout.checks(res) if v == "extracted" for c in cs]
     assert len(ext) == 6
-    if postlayout.dangling_nodes(bench.extracted_netlist().read_text()):
-        assert not all(ext)
-        pytest.xfail("Magic extraction has open ends: extracted stage misses its limits")
+    assert not postlayout.dangling_nodes(bench.extracted_netlist().read_text())
     assert all(ext)

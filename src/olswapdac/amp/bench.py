@@ -33,7 +33,7 @@ class Cond:
     temp: float = 27.0
     vdd: float = 3.3
     fault: str = "none"
-    model: str = "transistor"      # transistor | va (Verilog-A model) | ideal (bench floor only)
+    model: str = "transistor"      # transistor | va (Verilog-A model) | ideal (bench floor only) | extracted (layout R+C)
 
     @property
     def tag(self) -> str:
@@ -62,6 +62,9 @@ def dut_lines(c: Cond) -> str:
     """The amplifier between the bench nets inn fb inp out vdd 0 iref."""
     if c.model == "transistor":
         return subckt(c.fault) + "XAMP inn fb inp out vdd 0 iref amp_classab\n"
+    if c.model == "extracted":
+        from ..layout.pex import amp_extracted_lines
+        return amp_extracted_lines(c.fault) + "XAMP inn fb inp out vdd 0 iref amp_classab\n"
     if c.model == "va":
         from .vamodel import va_lines
         return va_lines(c)

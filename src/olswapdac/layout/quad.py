@@ -47,6 +47,10 @@ class Element:
     res2: dict | None = None   # the second rppd half if it differs (lengths that do not halve on the grid)
 
 
+def snap_up(v: float) -> float:
+    return math.ceil(round(v / 0.005, 6)) * 0.005
+
+
 def unit_params(sizes: dict) -> tuple[dict, dict]:
     mos = dict(w=round(sizes["mirror_w"] / 2, 3), l=sizes["mirror_l"], nf=1, m=1, guard=0, botc=0)
     res = dict(w=sizes["rdeg_w"], l=round(sizes["rdeg_l"] / 2, 3), guard=0)
@@ -64,8 +68,11 @@ def build(name: str = "olswap_quad", fault: str = "none", sizes: dict | None = N
 
 
 def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vss: str, pins: list[str],
-              fault: str = "none", pitch_gap: float = 3.0) -> Cell:
-    """A common-centroid row  DUM order... DUM  with a guard ring; see the module doc."""
+              fault: str = "none", pitch_gap: float = 3.0, rows: int = 1, res_width: float | None = None) -> Cell:
+    """Common-centroid rows  DUM order... DUM  (rows of MOS units stacked, each row a full
+    common-centroid set, nets of the rows joined by metal4 at the left end) above one row of the
+    resistor units, with a guard ring; see the module doc.  res_width: fold width of the resistor
+    units (default: the MOS unit width)."""
     by_key = {e.key: e for e in els}
     c = Cell(name)
     dummies = fault != "no_dummy"
@@ -74,46 +81,74 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     unit = {k: by_key[k] if k != "DUM" else dum for k in set(cols)}
     mos_w = max(c_ for c_ in (characterize_w("sg13_hv_nmos", unit[k].mos) for k in unit))
     res_w = max(c_ for c_ in (characterize_w("rppd", unit[k].res) for k in unit))
-    pitch = max(mos_w, res_w) + pitch_gap
+    fold_w = max(mos_w, res_w) if res_width is None else res_width
+    pitch = max(mos_w, res_w, fold_w) + pitch_gap
     xs = [i * pitch for i in range(len(cols))]
-
-    # --- mirror row, bottoms aligned at y = 0
-    mos = []
-    for i, (k, x) in enumerate(zip(cols, xs)):
-        probe = c.device_centered("PROBE", "sg13_hv_nmos", x, 0.0, **unit[k].mos)
-        c.devices.remove(probe)
-        dy = -probe.bbox.y1
-        mos.append(c.device_centered(f"M{i}", "sg13_hv_nmos", x, dy, **unit[k].mos))
-    sds = [[t for n, t in sorted(m.geom.terms.items()) if n.startswith("sd")] for m in mos]
-    sds = [sorted((m.term(n) for n in m.geom.terms if n.startswith("sd")), key=lambda r: r.x1) for m in mos]
-    gts = [[m.term(n) for n in m.geom.terms if n.startswith("g")] for m in mos]
-    s_bot = min(t.y1 for ts in sds for t in ts)
-    s_top = min(t.y2 for ts in sds for t in ts)
-    g_top = max(t.y2 for ts in gts for t in ts)
     active = [i for i, k in enumerate(cols) if k != "DUM"]
-    xa1 = mos[active[0]].bbox.x1 - 1.0
-    xa2 = mos[active[-1]].bbox.x2 + 1.0
-
-    drains = list(dict.fromkeys(by_key[k].drain for k in order))
-    out_y = {}
-    span = s_top - s_bot
-    for j, net in enumerate(drains):
-        out_y[net] = s_bot + span * (j + 1) / (len(drains) + 1)
-        c.rect("metal3", xa1, out_y[net] - TRACK_W / 2, xa2, out_y[net] + TRACK_W / 2)
-        c.tracks[net] = ("metal3", out_y[net], xa1, xa2)
-    gy = g_top + 1.0
-    c.rect("metal2", xa1, gy - 0.25, xa2, gy + 0.25)
     keys = list(dict.fromkeys(order))
-    # p+ substrate tap bar under the mirror row (latch-up: every n-diffusion within 20 um of a
-    # tap; the ring alone is too far from tall devices).  Kept apart from the ring.
+    drains = list(dict.fromkeys(by_key[k].drain for k in order))
+
+    # --- mirror rows: row 0 lowest (its bottoms at y = 0), the others stacked above it
+    bands = []          # per row: dict(mos, sds, gts, out_y, gy, s_y, tap_y)
+    base = 0.0
+    for r in range(rows):
+        mos = []
+        for i, (k, x) in enumerate(zip(cols, xs)):
+            probe = c.device_centered("PROBE", "sg13_hv_nmos", x, 0.0, **unit[k].mos)
+            c.devices.remove(probe)
+            mos.append(c.device_centered(f"M{i}" if r == 0 else f"M{i}_{r}", "sg13_hv_nmos", x,
+                                         base - probe.bbox.y1, **unit[k].mos))
+        sds = [sorted((m.term(n) for n in m.geom.terms if n.startswith("sd")), key=lambda t: t.x1) for m in mos]
+        gts = [[m.term(n) for n in m.geom.terms if n.startswith("g")] for m in mos]
+        s_bot = min(t.y1 for ts in sds for t in ts)
+        s_top = min(t.y2 for ts in sds for t in ts)
+        g_top = max(t.y2 for ts in gts for t in ts)
+        xa1 = mos[active[0]].bbox.x1 - 1.0
+        xa2 = mos[active[-1]].bbox.x2 + 1.0
+        out_y = {}
+        span = s_top - s_bot
+        for j, net in enumerate(drains):
+            out_y[net] = s_bot + span * (j + 1) / (len(drains) + 1)
+            c.rect("metal3", xa1, out_y[net] - TRACK_W / 2, xa2, out_y[net] + TRACK_W / 2)
+            if r == 0:
+                c.tracks[net] = ("metal3", out_y[net], xa1, xa2)
+        gy = g_top + 1.0
+        c.rect("metal2", xa1, gy - 0.25, xa2, gy + 0.25)
+        # p+ substrate tap bar under the mirror row (latch-up: every n-diffusion within 20 um of a
+        # tap; the ring alone is too far from tall devices).  Kept apart from the ring.
+        tap_y = min(m.bbox.y1 for m in mos) - 1.4
+        tx1, tx2 = min(m.bbox.x1 for m in mos), max(m.bbox.x2 for m in mos)
+        c.rect("psubdiff", tx1, tap_y - 0.4, tx2, tap_y + 0.4)
+        c.rect("psubdiffcont", tx1 + 0.2, tap_y - 0.2, tx2 - 0.2, tap_y + 0.2)
+        c.rect("metal1", tx1 + 0.1, tap_y - 0.3, tx2 - 0.1, tap_y + 0.3)
+        s_y = {k: tap_y - 1.5 - j * TRACK_P for j, k in enumerate(keys)}
+        for k in keys:
+            c.rect("metal3", xa1, s_y[k] - TRACK_W / 2, xa2, s_y[k] + TRACK_W / 2)
+        # a drain net that is also the gate net (the diode): tie its track to the gate bus
+        for net in drains:
+            if net == gate_net:
+                xl = xa1 + 0.3
+                c.rect("metal2", xl - STUB_W / 2, out_y[net], xl + STUB_W / 2, gy)
+                c.via("via2", xl, out_y[net])
+        bands.append(dict(mos=mos, sds=sds, gts=gts, out_y=out_y, gy=gy, s_y=s_y))
+        # the next row: its lowest source track 1.5 um above this row's gate bus
+        base += (gy + 0.25 + 1.5) - (min(s_y.values()) - TRACK_W / 2) + 0.0
+        base = snap_up(base)
+    b0 = bands[0]
+    mos, sds, gts, s_y, out_y, gy = b0["mos"], b0["sds"], b0["gts"], b0["s_y"], b0["out_y"], bands[-1]["gy"]
     tap_y = min(m.bbox.y1 for m in mos) - 1.4
-    tx1, tx2 = min(m.bbox.x1 for m in mos), max(m.bbox.x2 for m in mos)
-    c.rect("psubdiff", tx1, tap_y - 0.4, tx2, tap_y + 0.4)
-    c.rect("psubdiffcont", tx1 + 0.2, tap_y - 0.2, tx2 - 0.2, tap_y + 0.2)
-    c.rect("metal1", tx1 + 0.1, tap_y - 0.3, tx2 - 0.1, tap_y + 0.3)
-    s_y = {k: tap_y - 1.5 - j * TRACK_P for j, k in enumerate(keys)}
-    for k in keys:
-        c.rect("metal3", xa1, s_y[k] - TRACK_W / 2, xa2, s_y[k] + TRACK_W / 2)
+    if rows > 1:
+        # the rows' tracks of one net joined by a metal4 line at the left end (gate bus: via2 + via3)
+        nets = [("out", n) for n in drains] + [("s", k) for k in keys] + [("g", gate_net)]
+        for j, (kind, n) in enumerate(nets):
+            xl = xa1 + 2.0 + j * 1.4
+            ys = [b["out_y"][n] if kind == "out" else b["s_y"][n] if kind == "s" else b["gy"] for b in bands]
+            c.rect("metal4", xl - 0.3, min(ys) - 0.3, xl + 0.3, max(ys) + 0.3)
+            for y in ys:
+                if kind == "g":
+                    c.via("via2", xl, y)
+                    c.rect("metal3", xl - 0.25, y - 0.25, xl + 0.25, y + 0.25)   # M3.d: min area
+                c.via("via3", xl, y)
 
     # --- resistor row, tops aligned
     r_top = min(s_y.values()) - 1.0
@@ -122,49 +157,48 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     for i, (k, x) in enumerate(zip(cols, xs)):
         rp = unit[k].res if (k == "DUM" or k not in seen_r or unit[k].res2 is None) else unit[k].res2
         seen_r.add(k)
-        res.append(ResChain(c, f"R{i}", x, r_top, rp, max(mos_w, res_w), link=k != "DUM"))
+        res.append(ResChain(c, f"R{i}", x, r_top, rp, fold_w, link=k != "DUM"))
     rb_bot = min(r.bbox.y1 for r in res)
     m_y = {k: rb_bot - 1.0 - j * TRACK_P for j, k in enumerate(keys)}
     for k in keys:
         c.rect("metal3", xa1, m_y[k] - TRACK_W / 2, xa2, m_y[k] + TRACK_W / 2)
     vss_y = min(m_y.values()) - 1.2
 
-    # a drain net that is also the gate net (the diode): tie its track to the gate bus
-    for net in drains:
-        if net == gate_net:
-            xl = xa1 + 0.3
-            c.rect("metal2", xl - STUB_W / 2, out_y[net], xl + STUB_W / 2, gy)
-            c.via("via2", xl, out_y[net])
+    for b in bands:
+        for i, k in enumerate(cols):
+            sds_i, gts_i = b["sds"][i], b["gts"][i]
+            if k == "DUM":
+                # everything to VSS: a metal3 bar over the gate contacts, a metal3 strap down from
+                # every source/drain strip to the VSS bus
+                gyc = sum(t.cy for t in gts_i) / len(gts_i)
+                c.rect("metal3", min(t.x1 for t in sds_i) - 0.1, gyc - 0.2, max(t.x2 for t in sds_i) + 0.1, gyc + 0.2)
+                for t in gts_i:
+                    c.via("via2", t.cx, t.cy)
+                for t in sds_i:
+                    c.via("via2", t.cx, t.cy)
+                    c.rect("metal3", t.cx - 0.2, vss_y, t.cx + 0.2, gyc)
+                continue
+            e = by_key[k]
+            for j, t in enumerate(sds_i):
+                if j % 2 == 1:      # drain strips
+                    c.via("via2", t.cx, b["out_y"][e.drain])
+                else:               # source strips down to the S track
+                    c.rect("metal2", t.x1, b["s_y"][k] - 0.15, t.x2, t.y1 + 0.05)
+                    c.via("via2", t.cx, b["s_y"][k])
+            for t in gts_i:
+                c.rect("metal2", t.cx - STUB_W / 2, t.y1, t.cx + STUB_W / 2, b["gy"])
 
     seen: set[str] = set()
     for i, k in enumerate(cols):
-        m, r = mos[i], res[i]
+        r = res[i]
         rt, rb = r.term("t0"), r.term("t1")
         if k == "DUM":
-            # everything to VSS: a metal3 bar over the gate contacts, a metal3 strap down from
-            # every source/drain strip to the VSS bus, one more over the resistor's contacts
-            gyc = sum(t.cy for t in gts[i]) / len(gts[i])
-            c.rect("metal3", min(t.x1 for t in sds[i]) - 0.1, gyc - 0.2, max(t.x2 for t in sds[i]) + 0.1, gyc + 0.2)
-            for t in gts[i]:
-                c.via("via2", t.cx, t.cy)
-            for t in sds[i]:
-                c.via("via2", t.cx, t.cy)
-                c.rect("metal3", t.cx - 0.2, vss_y, t.cx + 0.2, gyc)
             for seg in r.segs:      # every resistor segment: both ends on VSS
                 st, sb = seg.term("t0"), seg.term("t1")
                 c.via("via2", st.cx, st.cy)
                 c.via("via2", sb.cx, sb.cy)
                 c.rect("metal3", st.cx - 0.2, vss_y, st.cx + 0.2, st.y2 + 0.05)
             continue
-        e = by_key[k]
-        for j, t in enumerate(sds[i]):
-            if j % 2 == 1:      # drain strips
-                c.via("via2", t.cx, out_y[e.drain])
-            else:               # source strips down to the S track
-                c.rect("metal2", t.x1, s_y[k] - 0.15, t.x2, t.y1 + 0.05)
-                c.via("via2", t.cx, s_y[k])
-        for t in gts[i]:
-            c.rect("metal2", t.cx - STUB_W / 2, t.y1, t.cx + STUB_W / 2, gy)
         if k not in seen:
             c.rect("metal2", rt.cx - STUB_W / 2, s_y[k], rt.cx + STUB_W / 2, rt.y2)
             c.via("via2", rt.cx, s_y[k])
@@ -180,8 +214,9 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
         seen.add(k)
 
     # --- guard ring (p+ substrate contacts with metal1) and the VSS bus
-    bx1 = min(m.bbox.x1 for m in mos + res) - RING_MARGIN
-    bx2 = max(m.bbox.x2 for m in mos + res) + RING_MARGIN
+    allm = [m for b in bands for m in b["mos"]]
+    bx1 = min(m.bbox.x1 for m in allm + res) - RING_MARGIN
+    bx2 = max(m.bbox.x2 for m in allm + res) + RING_MARGIN
     by1 = vss_y - 1.0 - RING_MARGIN
     by2 = gy + RING_MARGIN
     guard_ring(c, bx1, by1, bx2, by2, vss_y, full=fault != "no_guard")
@@ -292,9 +327,10 @@ def characterize_w(kind: str, params: dict) -> float:
 STAGE_ORDER = ["E0", "E1", "E2", "E3", "REF", "REF", "E3", "E2", "E1", "E0"]
 
 
-def stage_elements(p: dict) -> list[Element]:
+def stage_elements(p: dict, rows: int = 1) -> list[Element]:
     """The stage's mirror quad from stage.sizing.params(): elements E0..E3 and the 4I diode REF.
-    MOS halves: W/2 as ng fingers of W/ng (the generator keeps fingers < 29 um wide)."""
+    MOS units: W/(2 rows) as fingers of W/ng (the generator keeps fingers < 29 um wide); the
+    resistor: two series halves."""
     def mos_half(sz):
         ng = int(sz.get("ng", 1))
         wf = sz["w"] / ng
@@ -302,7 +338,9 @@ def stage_elements(p: dict) -> list[Element]:
         while wf > 20.0:           # keep the finger below the generator's tap-spacing limit
             wf /= 2
             nf *= 2
-        return dict(w=round(wf, 3), l=sz["l"], nf=nf // 2, m=1, guard=0, botc=0)
+        if nf % (2 * rows):
+            raise ValueError(f"{nf} fingers do not split into {2 * rows} units")
+        return dict(w=round(wf, 3), l=sz["l"], nf=nf // (2 * rows), m=1, guard=0, botc=0)
 
     def res_halves(sz):
         # halves on the 0.01 um grid that add up exactly to l (LVS adds series lengths, no tolerance)
@@ -316,14 +354,20 @@ def stage_elements(p: dict) -> list[Element]:
     return els
 
 
+STAGE_ROWS = 2          # MOS rows of the stage quad (each a full common-centroid set)
+STAGE_RES_FOLD = 206.5  # fold width of its resistor units: five 40 um segments
+
+
 def build_stage_quad(name: str = "stage_mirror_quad", fault: str = "none") -> QuadInfo:
     from ..stage import sizing
     p = sizing.params()
-    els = stage_elements(p)
-    cell = build_row(name, els, STAGE_ORDER, "iin", "vss", ["iin", "d0", "d1", "d2", "d3", "vss"], fault)
+    els = stage_elements(p, STAGE_ROWS)
+    cell = build_row(name, els, STAGE_ORDER, "iin", "vss", ["iin", "d0", "d1", "d2", "d3", "vss"], fault,
+                     rows=STAGE_ROWS, res_width=STAGE_RES_FOLD)
     return QuadInfo(cell, ["iin", "d0", "d1", "d2", "d3", "vss"], {"el": p["el"], "ref": p["ref"]},
-                    n_active=len(STAGE_ORDER),
-                    notes=[f"order DUM {' '.join(STAGE_ORDER)} DUM", "sizes from olswapdac.stage.sizing.params()"])
+                    n_active=STAGE_ROWS * len(STAGE_ORDER),
+                    notes=[f"{STAGE_ROWS} rows DUM {' '.join(STAGE_ORDER)} DUM above one row of resistor halves",
+                           "sizes from olswapdac.stage.sizing.params()"])
 
 
 def stage_quad_cdl() -> str:

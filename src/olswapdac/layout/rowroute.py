@@ -119,7 +119,7 @@ def _mos_params(c: Card) -> dict:
 
 
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
-          res_fold_w: float = RES_FOLD_W) -> Cell:
+          res_fold_w: float = RES_FOLD_W, cap_rows: int = 99) -> Cell:
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     x = 3.0
@@ -141,7 +141,7 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             if max(card.w, card.l) > CAP_MAX:
                 raise ValueError(f"{card.name}: cap_cmim {card.w}x{card.l} um is beyond the generator's "
                                  f"{CAP_MAX} um; write it as an array (w, l <= {CAP_MAX}, m > 1) in the template")
-            nx = next(k for k in range(math.isqrt(card.m), 0, -1) if card.m % k == 0)
+            nx = next(k for k in range(min(math.isqrt(card.m), cap_rows), 0, -1) if card.m % k == 0)
             p = dict(w=card.w, l=card.l, nx=card.m // nx, ny=nx)
             probe = c.device_centered("PROBE", "cap_cmim", 0, 0, **p)
             c.devices.remove(probe)

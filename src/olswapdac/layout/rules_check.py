@@ -6,11 +6,12 @@ prints one JSON object and exits 0 when every check passes, 1 otherwise.
 
 Checks on the flattened cell CELL:
   row      : the thick-oxide NMOS gates (GatPoly & Activ & ThickGateOx, outside NWell), grouped
-             into devices (fingers closer than UNIT_GAP), form one row at a constant pitch whose
-             device sizes are mirror-symmetric about the centre (common centroid);
-  dummies  : the first and last device of the row are dummies (all gates, sources and drains on
+             into devices (fingers closer than UNIT_GAP), form one or more rows (devices with one
+             bottom edge), each at a constant pitch, all rows alike, whose device sizes are
+             mirror-symmetric about the centre (common centroid);
+  dummies  : the first and last device of every row are dummies (all gates, sources and drains on
              one net, by connectivity through Cont/Metal1..Metal3), sized like their neighbours,
-             and exactly N_ACTIVE devices between them are not;
+             and exactly N_ACTIVE devices between them (all rows) are not;
   guard    : a p+ (Activ & pSD) ring with a hole encloses every gate and every PolyRes shape
              of the cell, carries contacts along all four sides and is covered by Metal1.
 """
@@ -61,7 +62,7 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
 
     # ---- the row of hv NMOS devices: gates grouped into devices (fingers closer than UNIT_GAP)
     gates = (R["GatPoly"] & R["Activ"] & R["ThickGateOx"]) - R["NWell"]
-    boxes = sorted((p.bbox() for p in gates.each()), key=lambda b: (b.center().x, b.center().y))
+    boxes = sorted((p.bbox() for p in gates.each()), key=lambda b: (b.bottom, b.center().x))
     units: list[list] = []
     for b in boxes:
         if units and b.left - units[-1][-1].right < UNIT_GAP / dbu and b.bottom == units[-1][-1].bottom:
@@ -82,16 +83,28 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
     # a device's signature: finger count and finger size (L across x, W along y)
     sig = [(len(u), u[0].width(), u[0].height()) for u in units]
     res["signatures_um"] = [(n, w * dbu, h * dbu) for n, w, h in sig]
-    if len({b.center().y for b in ubox}) != 1:
-        errors.append("row: devices not on one row")
-    pitches = {ubox[i + 1].center().x - ubox[i].center().x for i in range(len(ubox) - 1)}
+    ybots = sorted({b.bottom for b in ubox})
+    rows = [[i for i in range(len(units)) if ubox[i].bottom == y] for y in ybots]
+    rows = [sorted(r, key=lambda i: ubox[i].center().x) for r in rows]
+    res["rows"] = len(rows)
+    pitches = set()
+    for r in rows:
+        if len(r) < 3:
+            errors.append(f"row: a row of {len(r)} devices (at least 3)")
+            continue
+        pitches |= {ubox[r[i + 1]].center().x - ubox[r[i]].center().x for i in range(len(r) - 1)}
+        rs = [sig[i] for i in r]
+        if rs != rs[::-1]:
+            errors.append("row: device sizes not mirror-symmetric about the row centre")
+        if rs[0] != rs[1] or rs[-1] != rs[-2]:
+            errors.append("dummies: an end device differs in size from its neighbour")
     if len(pitches) != 1:
         errors.append(f"row: uneven pitch {sorted(p * dbu for p in pitches)} um")
+    if len({tuple(sig[i] for i in r) for r in rows}) != 1:
+        errors.append("row: the rows differ")
+    if len({(ubox[r[0]].center().x, ubox[r[-1]].center().x) for r in rows}) != 1:
+        errors.append("row: the rows are not aligned")
     res["pitch_um"] = sorted(p * dbu for p in pitches)
-    if sig != sig[::-1]:
-        errors.append("row: device sizes not mirror-symmetric about the row centre")
-    if sig[0] != sig[1] or sig[-1] != sig[-2]:
-        errors.append("dummies: an end device differs in size from its neighbour")
 
     # ---- connectivity for the dummies
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
@@ -114,21 +127,23 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
         n = l2n.probe_net(layer, kdb.DPoint(x * dbu, y * dbu))
         return None if n is None else n.cluster_id
 
-    dummy = []
-    for u in units:
+    dummy = {}
+    for i, u in enumerate(units):
         nets = set()
         for b in u:
             c = b.center()
             nets |= {net_at(poly, c.x, c.y), net_at(sd, b.left - 20, c.y), net_at(sd, b.right + 20, c.y)}
-        dummy.append(None not in nets and len(nets) == 1)
-    res["dummy_flags"] = dummy
-    if not (dummy[0] and dummy[-1]):
-        errors.append("dummies: the row does not end in a dummy at both ends")
-    inner = dummy[1:-1]
-    if any(inner):
-        errors.append("dummies: a device inside the row is a dummy")
-    if len(inner) != n_active:
-        errors.append(f"dummies: {len(inner)} devices between the ends, {n_active} expected")
+        dummy[i] = None not in nets and len(nets) == 1
+    res["dummy_flags"] = [[dummy[i] for i in r] for r in rows]
+    n_inner = 0
+    for r in rows:
+        if not (dummy[r[0]] and dummy[r[-1]]):
+            errors.append("dummies: a row does not end in a dummy at both ends")
+        if any(dummy[i] for i in r[1:-1]):
+            errors.append("dummies: a device inside the row is a dummy")
+        n_inner += len(r) - 2
+    if n_inner != n_active:
+        errors.append(f"dummies: {n_inner} devices between the ends, {n_active} expected")
 
     # ---- guard ring
     target = gates.bbox() + R["PolyRes"].bbox()

@@ -1,4 +1,5 @@
-"""The divider stage laid out whole: the common-centroid mirror quad (quad.py) above one row
+"""The divider stage laid out whole: the common-centroid mirror quad (quad.py: two rows of MOS units
+above one row of resistor halves) above one row
 with everything else of the stage template (switch matrix, ring counter, ripple filters, bias;
 rowroute.py), joined by metal4 straps on the interface nets d0..d3 and vss.
 
@@ -12,6 +13,7 @@ from .quad import build_stage_quad
 from .rowroute import build as rowbuild, flatten, parse_subckt
 
 GAP_Y = 6.0
+CAP_ROWS = 2      # cap_cmim arrays of the ripple filters at most two cells high (a low, long row)
 IFACE = ("d0", "d1", "d2", "d3", "vss")
 
 
@@ -31,7 +33,7 @@ def build(fault: str = "none"):
     lines = flat.splitlines()
     lines[0] = ".subckt stage_rest " + " ".join(rest_pins)
     lines = [(".ends stage_rest" if ln.startswith(".ends") else ln) for ln in lines]
-    rest = rowbuild("\n".join(lines) + "\n")
+    rest = rowbuild("\n".join(lines) + "\n", cap_rows=CAP_ROWS)
 
     top = Cell("stage")
     rb, qb = rest.bbox(), q.cell.bbox()

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import math
 import os
-import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -20,6 +19,7 @@ from ..common.measurement import N_EL, OUTPUTS, SHARE, StageMeasurement, ratio_e
 from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
 from ..common.pdk import ToolError, build_dir, check_corner
 from ..common.templates import render
+from ..layout.pex import EXTRACTED_OPTIONS, subckt_pins
 from . import sizing
 
 TPL = Path(__file__).parent / "templates"
@@ -35,7 +35,6 @@ METHOD = os.environ.get("OLSWAPDAC_STAGE_METHOD", "gear maxord=2")
 
 
 VIEWS = ("schematic", "extracted")
-EXTRACTED_OPTIONS = ".option rshunt=1e14\n"   # floating nodes of the extraction (rppd bodies, open ends): a 1e14 ohm leak to ground, <1e-8 of the output currents
 
 
 def stage_netlist(fault: str = "none", cdl: bool = False) -> str:
@@ -45,47 +44,16 @@ def stage_netlist(fault: str = "none", cdl: bool = False) -> str:
     return render(TPL, "stage_top.sp.j2", cdl=cdl, filters=filters, **p)
 
 
-def _subckt_pins(text: str, name: str = "stage") -> list[str]:
-    """Pin list of `.subckt name` in a SPICE text (continuation lines joined)."""
-    lines = text.splitlines()
-    for i, ln in enumerate(lines):
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
-            pins = tok[2:]
-            for nx in lines[i + 1:]:
-                if not nx.startswith("+"):
-                    break
-                pins += nx[1:].split()
-            return [p for p in pins if "=" not in p]
-    raise ToolError(f"no .subckt {name} in the netlist")
+_subckt_pins = subckt_pins     # the test and the agreement code use this name
 
 
 def extracted_netlist(force: bool = False) -> Path:
-    """The stage's Magic R+C extraction (kit devices as X-calls), built by the layout flow's own
-    functions into build/stage/pex/ (never committed).  Rebuilt when the stage template or the layout
-    code changed (their CDL and a hash are kept beside it) or when force is set."""
-    from ..layout import flow
-    from ..layout.magic import extract
-    import hashlib
-    d = build_dir("stage", "pex")
-    net, ref = d / "stage_pex_rc.spice", d / "stage.ref.cdl"
-    src = sorted(Path(flow.__file__).parent.glob("*.py"))
-    key = "* layout code " + hashlib.sha256(b"".join(f.read_bytes() for f in src)).hexdigest() + "\n"
-    cdl = key + stage_netlist(cdl=True)
-    if force or not net.is_file() or not ref.is_file() or ref.read_text() != cdl:
-        # built in a private folder and moved into place: concurrent benches never read a partial file
-        w = build_dir("stage", "pex", f"work_{os.getpid()}")
-        b = flow.BUILDERS["stage"]("none")
-        for k, sub in enumerate(b.subcells):
-            sub.write(w, magic_drc=False, clean=k == 0)
-        b.cell.write(w, magic_drc=False, clean=not b.subcells)
-        out = extract(b.cell.name, w)
-        if out["rc"].name != net.name:
-            raise ToolError(f"layout flow extracted to {out['rc']}, expected {net.name}")
-        os.replace(out["rc"], net)
-        (w / "stage.ref.cdl").write_text(cdl)
-        os.replace(w / "stage.ref.cdl", ref)
-        shutil.rmtree(w, ignore_errors=True)
+    """The stage's Magic R+C extraction (kit devices as X-calls), built by the layout flow into
+    build/stage/pex/ (never committed); see layout.pex.extracted_netlist."""
+    from ..layout.pex import extracted_netlist as pex_netlist
+    net = pex_netlist("stage", stage_netlist(cdl=True), force)
+    if net.name != "stage_pex_rc.spice":
+        raise ToolError(f"layout flow extracted to {net}, expected stage_pex_rc.spice")
     return net
 
 
