@@ -77,7 +77,8 @@ def extraction_info() -> str:
     t = amp_extracted_lines()
     n = {k: sum(1 for ln in t.splitlines() if ln[:1] == k) for k in "XRC"}
     return (f"Extracted view: Magic `extract all` + `extresist` of the amplifier layout (`olswapdac layout amp`), "
-            f"{n['X']} X-calls (kit devices with the kit models), {n['R']} R, {n['C']} C; "
+            f"{n['X']} X lines (the device cells and the kit devices in them, simulated with the kit models), "
+            f"{n['R']} R, {n['C']} C; "
             f"deck option `{t.splitlines()[0].strip()}` (floating rppd body nodes).")
 
 
