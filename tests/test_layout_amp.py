@@ -87,3 +87,18 @@ def test_open_rf_fails_lvs():
 def test_spacing_fails_drc():
     r = flow.run("amp", "spacing", lvs=False, png=False, pex=False)
     assert r.drc_count > 0 and "M3.b" in r.drc_rules, r.drc_rules
+
+
+def test_pexdiag_caps_and_strip():
+    """The parasitic diagnosis sums a cap on both nets, follows device cells through their ports and
+    folds R+C pieces (net.n3) into their net; strip removes only the chosen nets' top-level caps."""
+    from olswapdac.layout import pexdiag_amp as pd
+    text = "\n".join([
+        ".subckt dev a b sub", "C0 a sub 1f", "C1 a b 2f", ".ends",
+        ".subckt amp_classab inn out vss", "X1 inn out vss dev", "C5 inn.n3 out 10f", "C6 x vss 4f", ".ends", ""])
+    c = pd.caps_per_net(text)
+    assert c["inn"] == pytest.approx(13e-15) and c["out"] == pytest.approx(12e-15)
+    assert c["vss"] == pytest.approx(5e-15) and c["x"] == pytest.approx(4e-15)
+    s = pd.strip_caps(text, {"inn"})
+    assert "C5" not in s and "C6" in s and "C0" in s
+    assert "C0" not in pd.strip_caps(text, {"**"}) and "C0" in pd.strip_caps(text, {"*"})

@@ -29,6 +29,15 @@ def rf_card() -> tuple[str, float, float]:
     return line, w, l
 
 
+def label_nets(c) -> None:
+    """A plain (non-port) label on the track of every internal net, so that the extraction names the
+    nets as the template does (x, y, d1, tail, ...); LVS compares the pins only."""
+    pins = set(reference_cdl().split(".subckt amp_classab", 1)[1].splitlines()[0].split())
+    for n, (layer, y, x1, _) in c.tracks.items():
+        if n not in pins:
+            c.label(n, layer, Rect(layer, x1 + 0.2, y - 0.15, x1 + 0.5, y + 0.15), port=False)
+
+
 def build(fault: str = "none"):
     from .flow import BlockLayout
     if fault not in ("none", "open_rf", "spacing"):
@@ -39,5 +48,6 @@ def build(fault: str = "none"):
         _, y, x1, _ = c.tracks["out"]
         c.rect("metal3", x1 + 10.0, y + TRACK_W / 2 + 0.1, x1 + 11.0, y + TRACK_W / 2 + 0.5)
     assert c.name == CELL
+    label_nets(c)
     notes = ["amp_classab whole: one rowroute row from the template CDL (PMOS | NMOS | rppd | cap_cmim)"]
     return BlockLayout(c, text, None, 0, notes)
