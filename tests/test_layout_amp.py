@@ -1,7 +1,7 @@
-"""The amplifier laid out whole (every device of amp_classab in one rowroute row) against the
-amplifier template's CDL: full-deck KLayout DRC, LVS with device sizes, the planted open feedback
-resistor and spacing cut, and the bounding-box area against the 0.05 mm2 limit (reported; the
-one-row layout does not meet it, see docs/amp.md, Layout)."""
+"""The amplifier laid out whole (every device of amp_classab in four stacked rowroute rows, packed
+tracks, metal4 straps between rows) against the amplifier template's CDL: full-deck KLayout DRC, LVS
+with device sizes, the planted open feedback resistor and spacing cut, and the bounding-box area
+against the 0.05 mm2 limit."""
 import os
 import re
 import shutil
@@ -42,12 +42,50 @@ def test_template_drawable():
 
 
 def test_pair_side_by_side():
+    """M1 and M2 are neighbours in one row, same device, same height, same orientation."""
     c = amp.build().cell
     names = [d.name for d in c.devices]
     i = names.index("MM1")
     assert names[i + 1] == "MM2"
-    a, b = c.devices[i].bbox, c.devices[i + 1].bbox
-    assert 0 < b.x1 - a.x2 <= 3.0 and a.y1 == b.y1 and a.h == b.h
+    a, b = c.devices[i], c.devices[i + 1]
+    assert a.geom.params == b.geom.params
+    assert 0 < b.bbox.x1 - a.bbox.x2 <= 3.0 and a.bbox.y1 == b.bbox.y1 and a.bbox.h == b.bbox.h
+
+
+def test_floorplan_area_and_rows():
+    """Folded floorplan: every template device once, in rows that each hold a row of their own, and the
+    drawn bounding box within the datasheet's 0.05 mm2 (the one-row layout was 0.087 mm2)."""
+    from olswapdac.common import spec
+    rows = amp.row_cdls(amp.reference_cdl())
+    assert len(rows) >= 3
+    b = amp.build()
+    bb = b.cell.bbox()
+    lim = spec.row("amp", "area")
+    assert bb.w * bb.h * 1e-6 <= lim["max"], (bb.w, bb.h)
+    assert 0.5 < bb.w / bb.h < 2.0          # folded, not a long row
+    names = sorted(d.name for d in b.cell.devices)
+    assert len(names) == len(set(names))
+    # pins labelled once each, as ports, in the template's order (the extracted subcircuit keeps it)
+    ports = [lb.text for lb in b.cell.labels if lb.port]
+    assert ports == ["inn", "fb", "inp", "out", "vdd", "vss", "iref"]
+
+
+def test_packed_tracks_short_and_apart():
+    """A packed row's tracks only span their own vias, and two tracks on one level never overlap."""
+    from olswapdac.layout.rowroute import build as rowbuild
+    name, sub = amp.row_cdls(amp.reference_cdl())[1]
+    full = rowbuild(sub, pack=False).bbox().w
+    c = rowbuild(sub, pack=True)
+    spans = c.track_spans
+    assert max(b - a for n, _, a, b in spans if n != "vss") < 0.9 * full
+    by_y = {}
+    for n, y, a, b in spans:
+        by_y.setdefault(round(y, 3), []).append((a, b, n))
+    assert any(len(v) > 1 for v in by_y.values())      # levels are shared
+    for v in by_y.values():
+        v.sort()
+        for (a1, b1, n1), (a2, b2, n2) in zip(v, v[1:]):
+            assert b1 + 0.9 <= a2, (n1, n2)
 
 
 def test_quad_faults_rejected():
@@ -70,7 +108,7 @@ def test_amp_clean():
     caps = sorted(int(re.search(r"m=(\d+)", d).group(1)) for d in r.devices if "cap_cmim" in d)
     assert caps == sorted(d.m for d in sizing.devices() if d.kind == "cmim")
     print(f"amp bounding box {r.area_mm2:.4f} mm2 (limit 0.05 mm2)")
-    assert 0.01 < r.area_mm2 < 0.2
+    assert 0.01 < r.area_mm2 <= 0.05
 
 
 @pytest.mark.layout

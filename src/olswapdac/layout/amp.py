@@ -1,19 +1,42 @@
-"""The amplifier laid out whole: every device of amp_classab (template rendered as CDL) in one
-rowroute row, PMOS group at the left in its n-well, then NMOS (input pair M1/M2 side by side),
-rppd resistors (RF among them) and the cap_cmim arrays of CC1, CC2, CF; one metal3 track per net.
-LVS reference: the same template CDL.  Fault open_rf: the metal from RF's top end to the `out`
-track is left out.  Fault spacing: a metal3 sliver too close to a track.
+"""The amplifier laid out whole, folded into three stacked rows (one flat cell):
+
+    top     PMOS row (n-well): bias and class-AB PMOS, load mirror M3/M4, output MP, their source
+            resistors, and the feedback resistor RF
+    middle  NMOS row: bias mirrors, replica stacks, MAN, output MN, their source resistors, RZ1/RZ2
+    bottom  core row: the input pair M1/M2 side by side, then the cap_cmim arrays CF, CC1, CC2
+
+Each row is a rowroute row (its own guard ring, a metal3 track per net above and below the devices)
+built from a sub-CDL of the template's cards; the rows are translated into one cell, every net that
+two rows share gets a vertical metal4 strap (via3 on its track in each row it crosses that carries it),
+and every metal3 track is cut back to the span of its own vias and straps, so that the high-impedance
+nodes (x, y, d1, tail, inn, fb) carry only the metal they need.  Ports: one label per pin; internal
+nets get plain labels so that the extraction names them as the template does.
+LVS reference: the template CDL.  Fault open_rf: RF's top end is left off the `out` track.
+Fault spacing: a metal3 sliver too close to the `out` track.
 """
 from __future__ import annotations
 
 import re
+from dataclasses import dataclass, field
 
-from .magic import Rect
+from .magic import Cell, Placed, Rect, snap
 from .quad import TRACK_W
-from .rowroute import build as rowbuild
+from .rowroute import build as rowbuild, parse_subckt
 
 CELL = "amp_classab"
-RES_FOLD_W = 8.0    # resistors folded narrow and tall (up to ~32 um, within the cap arrays' height)
+ROW_GAP = 1.5        # between the guard rings of two rows
+STRAP_W = 0.8        # metal4 strap between rows (via3 nx=2 below it)
+STRAP_SPACE = 0.6    # metal4 clearance kept around a strap
+VIA_EXT = 0.6        # a cut-back track reaches this far past its outermost via
+
+# rows from bottom to top: (name, resistor fold width in um, template device names); every device in
+# exactly one row.  PMOS of a row sit at its left in one n-well.
+ROWS = (
+    ("caps", 8.0, ("CF", "RF", "CC1", "RZ1", "CC2", "RZ2")),
+    ("pair", 16.0, ("M1", "M2", "M5", "RSM5", "MB0", "RSMB0", "MRAN", "MRN")),
+    ("mixed", 16.0, ("MB2", "RSMB2", "MIP", "RSMIP", "MB1", "RSMB1", "MIN", "RSMIN", "MBN", "RSMBN")),
+    ("prow", 16.0, ("MBP", "RSMBP", "MRAP", "MRP", "M3", "RSM3", "M4", "RSM4", "MAP", "MP", "MAN", "MN")),
+)
 
 
 def reference_cdl() -> str:
@@ -29,13 +52,57 @@ def rf_card() -> tuple[str, float, float]:
     return line, w, l
 
 
-def label_nets(c) -> None:
-    """A plain (non-port) label on the track of every internal net, so that the extraction names the
-    nets as the template does (x, y, d1, tail, ...); LVS compares the pins only."""
-    pins = set(reference_cdl().split(".subckt amp_classab", 1)[1].splitlines()[0].split())
-    for n, (layer, y, x1, _) in c.tracks.items():
-        if n not in pins:
-            c.label(n, layer, Rect(layer, x1 + 0.2, y - 0.15, x1 + 0.5, y + 0.15), port=False)
+def _pins_of(text: str) -> list[str]:
+    return text.split(".subckt amp_classab", 1)[1].splitlines()[0].split()
+
+
+def row_cdls(text: str) -> list[tuple[str, str]]:
+    """(row name, CDL of that row as its own subcircuit) in ROWS order.  A row's pins: the nets of its
+    devices that are top pins or that another row also uses."""
+    pins = _pins_of(text)
+    lines = {}
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][:1] in "MRC" and not f[0].startswith("*"):
+            lines[f[0][1:]] = ln
+    assigned = [n for _, _, names in ROWS for n in names]
+    if sorted(assigned) != sorted(lines) or len(set(assigned)) != len(assigned):
+        raise ValueError(f"amp rows do not hold every device once: rows {sorted(assigned)} template {sorted(lines)}")
+    nterm = {"M": 4, "R": 3, "C": 2}
+    nets = {r: [n for d in names for n in lines[d].split()[1:1 + nterm[lines[d][0]]]] for r, _, names in ROWS}
+    out = []
+    for r, _, names in ROWS:
+        mine = list(dict.fromkeys(nets[r]))
+        shared = [n for n in mine if n in pins or any(n in nets[o] for o, _, _ in ROWS if o != r)]
+        if "vss" not in shared:
+            shared.append("vss")
+        body = [lines[d] for d in names]
+        out.append((r, "\n".join([f".subckt {r} " + " ".join(shared)] + body + [f".ends {r}", ""])))
+    return out
+
+
+@dataclass
+class Row:
+    name: str
+    cell: Cell
+    dy: float
+    tracks: dict = field(default_factory=dict)      # net -> (layer, y, x1, x2), placed
+    dx: float = 0.0
+
+
+def _merge(top: Cell, row: Cell, dx: float, dy: float) -> dict:
+    for d in row.devices:
+        top.devices.append(Placed(d.name, d.geom, snap(d.x + dx), snap(d.y + dy)))
+    for r in row.rects:
+        top.rects.append(r.moved(dx, dy))
+    for r in row.erased:
+        top.erased.append(r.moved(dx, dy))
+    return {n: (lay, y + dy, x1 + dx, x2 + dx) for n, (lay, y, x1, x2) in row.tracks.items()}
+
+
+def _free_x(blocked: list[tuple[float, float]], lo: float, hi: float, want: float) -> float:
+    from .rowroute import _clear_x
+    return _clear_x(blocked, lo, hi, want, STRAP_W / 2 + STRAP_SPACE)
 
 
 def build(fault: str = "none"):
@@ -43,11 +110,79 @@ def build(fault: str = "none"):
     if fault not in ("none", "open_rf", "spacing"):
         raise ValueError(f"fault {fault} does not apply to the amplifier layout")
     text = reference_cdl()
-    c = rowbuild(text, fault=fault, open_res="RRF", res_fold_w=RES_FOLD_W)
+    pins = _pins_of(text)
+    subs = row_cdls(text)
+    FOLD = {n: f for n, f, _ in ROWS}
+
+    def rows_at(extra: dict, keep: tuple) -> tuple[list[Row], Cell]:
+        top = Cell(CELL)
+        rows, y = [], 0.0
+        for name, sub in subs:
+            has_rf = any(ln.startswith("RRF ") for ln in sub.splitlines())
+            dx = extra.get("_dx", {}).get(name, 0.0)
+            rc = rowbuild(sub, fault=fault if (fault == "open_rf" and has_rf) else "none", open_res="RRF",
+                          res_fold_w=FOLD[name], pack=True,
+                          extra_x={n: [x - dx] for n, x in extra.items() if n != "_dx"},
+                          m4_keepout=tuple((a - dx, b - dx) for a, b in keep))
+            bb = rc.bbox()
+            dy = snap(y - bb.y1)
+            rows.append(Row(name, rc, dy, _merge(top, rc, -bb.x1, dy)))
+            rows[-1].dx = -bb.x1
+            y = bb.h + y + ROW_GAP
+        return rows, top
+
+    # pass 1: the rows alone, to see where each net sits; then one strap x per net two rows share
+    rows, top = rows_at({}, ())
+    m4 = [r for r in top.rects if r.layer == "metal4"] + [p for d in top.devices for p in d.paint("metal4")]
+    spans = {}
+    for r in rows:
+        for n, ty, a, b in r.cell.track_spans:
+            spans.setdefault(n, []).append((r.name, a + r.dx, b + r.dx))
+    straps: dict = {}
+    keep: list = []
+    for n, sp in spans.items():
+        on = {rn for rn, _, _ in sp}
+        if len(on) < 2:
+            continue
+        want = (min(a for _, a, _ in sp) + max(b for _, _, b in sp)) / 2
+        lo = 2.0
+        hi = min(r.cell.bbox().w for r in rows if r.name in on) - 4.0
+        x = _free_x([(q.x1, q.x2) for q in m4] + keep, lo, hi, want)
+        straps[n] = x
+        keep.append((x - STRAP_W / 2, x + STRAP_W / 2))
+    # pass 2: the rows with a landing for each strap and its column kept clear of their links
+    rows, top = rows_at(dict(straps, _dx={r.name: r.dx for r in rows}), tuple(keep))
+    for n, x in straps.items():
+        ys = []
+        for r in rows:
+            for m, ty, a, b in r.cell.track_spans:
+                if m == n and a + r.dx - 1e-6 <= x <= b + r.dx + 1e-6:
+                    ys.append(ty + r.dy)
+                    top.via("via3", x, ty + r.dy, nx=2)
+        assert len({round(v, 3) for v in ys}) >= 2, (n, ys)
+        top.rect("metal4", x - STRAP_W / 2, min(ys) - 0.4, x + STRAP_W / 2, max(ys) + 0.4)
+    for r in rows:
+        r.tracks = {n: (lay, ty + r.dy, a + r.dx, b + r.dx) for n, (lay, ty, a, b) in r.cell.tracks.items()}
+
+    # labels: one port per pin in the template's pin order (Magic numbers the ports in label order),
+    # on its track in the lowest row that carries it; plain labels on the internal nets
+    first = {}
+    for r in rows:
+        for n, t in r.tracks.items():
+            first.setdefault(n, t)
+    missing = [p for p in pins if p not in first]
+    if missing:
+        raise ValueError(f"pins without a track: {missing}")
+    for n in pins + [n for n in first if n not in pins]:
+        lay, ty, x1, x2 = first[n]
+        top.label(n, lay, Rect(lay, x1 + 0.1, ty - 0.15, x1 + 0.4, ty + 0.15), port=n in pins)
+        top.tracks[n] = first[n]
     if fault == "spacing":
-        _, y, x1, _ = c.tracks["out"]
-        c.rect("metal3", x1 + 10.0, y + TRACK_W / 2 + 0.1, x1 + 11.0, y + TRACK_W / 2 + 0.5)
-    assert c.name == CELL
-    label_nets(c)
-    notes = ["amp_classab whole: one rowroute row from the template CDL (PMOS | NMOS | rppd | cap_cmim)"]
-    return BlockLayout(c, text, None, 0, notes)
+        _, ty, x1, x2 = top.tracks["out"]
+        xm = (x1 + x2) / 2
+        top.rect("metal3", xm, ty + TRACK_W / 2 + 0.1, xm + 1.0, ty + TRACK_W / 2 + 0.3)
+    bb = top.bbox()
+    notes = [f"amp_classab whole in {len(rows)} rows (" + ", ".join(r.name for r in rows) +
+             f", bottom to top), {len(straps)} metal4 straps between rows, packed tracks; "
+             f"{bb.w:.1f} x {bb.h:.1f} um"]
+    return BlockLayout(top, text, None, 0, notes)

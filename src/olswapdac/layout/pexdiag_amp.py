@@ -123,6 +123,9 @@ def main(argv=None) -> int:
     ap.add_argument("--top", type=int, default=16, help="rows of the capacitance table")
     a = ap.parse_args(argv)
     v = extract_views()
+    from .pex import subckt_pins
+    if subckt_pins(v["c"], SUB) != ["inn", "fb", "inp", "out", "vdd", "vss", "iref"]:
+        raise SystemExit(f"extracted pin order {subckt_pins(v['c'], SUB)} is not the template's")
     cn = caps_per_net(v["c"])
     print("| net | extracted C (C-only view) |\n|---|---|")
     for n, c in sorted(cn.items(), key=lambda kv: -kv[1])[:a.top]:

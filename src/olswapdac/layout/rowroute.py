@@ -119,9 +119,17 @@ def _mos_params(c: Card) -> dict:
 
 
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
-          res_fold_w: float = RES_FOLD_W, cap_rows: int = 99) -> Cell:
+          res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool = False,
+          extra_x: dict | None = None, m4_keepout: tuple = ()) -> Cell:
+    """pack=False (default): one full-length track per net and side, links at the left end.
+    pack=True: each track only spans its own terminals (and the x of extra_x[net], where a caller
+    lands a metal4 strap), tracks share a channel level when their spans do not overlap (left-edge
+    packing), and a net on both sides gets its metal4 link near its leftmost terminal, clear of the
+    row's other metal4 and of the m4_keepout x intervals."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
+    if pack:
+        c.track_spans = []      # (net, y, x1, x2) of every packed track
     x = 3.0
     placed = []          # (card, device or chain)
     # PMOS first (one n-well group at the left), then NMOS and resistors
@@ -246,12 +254,18 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         row_top = max(row_top, ntap_y + 0.4 + NWELL_OVER)
     lo_nets = list(dict.fromkeys([n for n, _ in below] + [n for n, _, _ in drops_lo]))
     hi_nets = list(dict.fromkeys([n for n, _ in above] + [n for n, _ in taps] + [n for n, _, _ in drops_hi]))
-    lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
-    hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
-    for ys in (lo_y, hi_y):
-        for n, y in ys.items():
-            c.rect("metal3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
-            c.tracks.setdefault(n, ("metal3", y, x1, x2))
+    if pack:
+        lo_y, hi_y, links = _packed_channels(c, below, above, taps, drops_lo, drops_hi, lo_nets, hi_nets,
+                                             tap_y - 1.5, row_top + 1.0, x1, x2, vss, extra_x or {},
+                                             list(m4_keepout))
+    else:
+        lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
+        hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
+        for ys in (lo_y, hi_y):
+            for n, y in ys.items():
+                c.rect("metal3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
+                c.tracks.setdefault(n, ("metal3", y, x1, x2))
+        links = {n: x1 + 0.4 + j * 1.0 for j, n in enumerate(n for n in lo_nets if n in hi_y)}
     for n, t in below:
         c.rect("metal2", t.cx - 0.1, lo_y[n] - 0.15, t.cx + 0.1, t.y1 + 0.05)
         c.via("via2", t.cx, lo_y[n])
@@ -269,9 +283,8 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         ty = lo_y[n] if (n, xd, yd) in drops_lo else hi_y[n]
         c.rect("metal4", xd - 0.4, min(ty, yd) - 0.4, xd + 0.4, max(ty, yd) + 0.4)
         c.via("via3", xd, ty, nx=2, ny=1)
-    # nets on both sides: metal4 link at the left end
-    for j, n in enumerate(n for n in lo_nets if n in hi_y):
-        xl = x1 + 0.4 + j * 1.0
+    # nets on both sides: a metal4 link (at the left end, or near the net's terminals when packed)
+    for n, xl in links.items():
         c.rect("metal4", xl - 0.25, lo_y[n] - 0.25, xl + 0.25, hi_y[n] + 0.25)
         c.via("via3", xl, lo_y[n])
         c.via("via3", xl, hi_y[n])
@@ -294,8 +307,81 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             y = vss_y
         if y is None:
             raise ValueError(f"pin {p} has no device terminal")
-        c.label(p, "metal3", Rect("metal3", x2 - 2.4, y - 0.15, x2 - 2.1, y + 0.15))
+        xa = x2 - 2.4
+        if pack and p != vss:
+            xa = next(t[2] for t in c.track_spans if t[0] == p and abs(t[1] - y) < 1e-6) + 0.1
+        c.label(p, "metal3", Rect("metal3", xa, y - 0.15, xa + 0.3, y + 0.15))
     if fault == "short_outputs":
         a, b = [n for n in lo_nets if n in pins and n != vss][:2]
         c.rect("metal3", x1 + 5.0, min(lo_y[a], lo_y[b]), x1 + 5.4, max(lo_y[a], lo_y[b]))
     return c
+
+
+LINK_CLEAR = 0.6     # metal4 clearance around a packed row's link
+SPAN_EXT = 0.6       # a packed track reaches this far past its outermost via
+SPAN_GAP = 1.0       # between two packed tracks on one channel level
+
+
+def _clear_x(blocked: list[tuple[float, float]], lo: float, hi: float, want: float, half: float) -> float:
+    """The x in [lo, hi] nearest to want whose [x-half, x+half] clears every blocked interval."""
+    cands = sorted({min(max(want, lo), hi)} | {b for a0, a1 in blocked for b in (a0 - half, a1 + half)},
+                   key=lambda x: abs(x - want))
+    for x in cands:
+        x = round(x / 0.005) * 0.005
+        if lo <= x <= hi and all(x + half <= a0 or x - half >= a1 for a0, a1 in blocked):
+            return x
+    raise ValueError(f"no free metal4 column in {lo:.1f}..{hi:.1f}")
+
+
+def _pack(spans: dict[str, tuple[float, float]]) -> dict[str, int]:
+    """Left-edge channel packing: level of each net, spans on one level apart by SPAN_GAP."""
+    ends: list[float] = []
+    lvl = {}
+    for n, (a, b) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[0])):
+        k = next((k for k, e in enumerate(ends) if e + SPAN_GAP <= a), len(ends))
+        if k == len(ends):
+            ends.append(b)
+        else:
+            ends[k] = b
+        lvl[n] = k
+    return lvl
+
+
+def _packed_channels(c, below, above, taps, drops_lo, drops_hi, lo_nets, hi_nets, lo0, hi0, x1, x2, vss,
+                     extra_x, keepout):
+    """Track levels of a packed row (pack=True of build): draws the tracks, returns lo_y, hi_y and the
+    x of each net's lo-hi link."""
+    # metal4 already in the row (cap drops run between a track and the cap: block the full height)
+    blocked = list(keepout) + [(xd - 0.4, xd + 0.4) for _, xd, _ in drops_lo + drops_hi]
+    blocked.append((x2 - 0.8, x2 + 1.0))         # the vss strap at the right end
+    xs_lo: dict[str, list[float]] = {n: [] for n in lo_nets}
+    xs_hi: dict[str, list[float]] = {n: [] for n in hi_nets}
+    for n, t in below:
+        xs_lo[n].append(t.cx)
+    for n, xd, _ in drops_lo:
+        xs_lo[n].append(xd)
+    for n, t in above + taps:
+        xs_hi[n].append(t.cx)
+    for n, xd, _ in drops_hi:
+        xs_hi[n].append(xd)
+    links = {}
+    for n in sorted((n for n in lo_nets if n in xs_hi), key=lambda n: min(xs_lo[n] + xs_hi[n])):
+        xl = _clear_x(blocked, x1 + 0.4, x2 - 1.5, min(xs_lo[n] + xs_hi[n]), 0.25 + LINK_CLEAR)
+        blocked.append((xl - 0.25, xl + 0.25))
+        links[n] = xl
+    for xs in (xs_lo, xs_hi):
+        for n in xs:
+            xs[n] += list(extra_x.get(n, ())) + ([links[n]] if n in links else [])
+            if n == vss:
+                xs[n].append(x2 - 0.4)
+    ys = []
+    for xs, y0, sign in ((xs_lo, lo0, -1), (xs_hi, hi0, 1)):
+        spans = {n: (max(x1, min(v) - SPAN_EXT), min(x2, max(v) + SPAN_EXT)) for n, v in xs.items()}
+        lvl = _pack(spans)
+        y = {n: y0 + sign * k * TRACK_P for n, k in lvl.items()}
+        for n, (a, b) in spans.items():
+            c.rect("metal3", a, y[n] - TRACK_W / 2, b, y[n] + TRACK_W / 2)
+            c.tracks.setdefault(n, ("metal3", y[n], a, b))
+            c.track_spans.append((n, y[n], a, b))
+        ys.append(y)
+    return ys[0], ys[1], links
