@@ -140,3 +140,12 @@ def test_pexdiag_caps_and_strip():
     s = pd.strip_caps(text, {"inn"})
     assert "C5" not in s and "C6" in s and "C0" in s
     assert "C0" not in pd.strip_caps(text, {"**"}) and "C0" in pd.strip_caps(text, {"*"})
+
+
+def test_no_strap_over_the_pair():
+    """No metal4 over the input pair: straps between rows keep clear of M1/M2 on both."""
+    c = amp.build().cell
+    a, b = (next(d.bbox for d in c.devices if d.name == n) for n in ("MM1", "MM2"))
+    for r in c.rects:
+        if r.layer == "metal4" and r.x2 > a.x1 and r.x1 < b.x2:
+            assert r.y2 < a.y1 or r.y1 > a.y2, r

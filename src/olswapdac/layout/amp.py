@@ -139,7 +139,9 @@ def build(fault: str = "none"):
         for n, ty, a, b in r.cell.track_spans:
             spans.setdefault(n, []).append((r.name, a + r.dx, b + r.dx))
     straps: dict = {}
-    keep: list = []
+    # no strap over the input pair (metal4 over one side only would load M1 and M2 unequally)
+    pair = [d.bbox for d in top.devices if d.name in ("MM1", "MM2")]
+    keep: list = [(min(b.x1 for b in pair) - 1.0, max(b.x2 for b in pair) + 1.0)]
     for n, sp in spans.items():
         on = {rn for rn, _, _ in sp}
         if len(on) < 2:
@@ -151,7 +153,7 @@ def build(fault: str = "none"):
         straps[n] = x
         keep.append((x - STRAP_W / 2, x + STRAP_W / 2))
     # pass 2: the rows with a landing for each strap and its column kept clear of their links
-    rows, top = rows_at(dict(straps, _dx={r.name: r.dx for r in rows}), tuple(keep))
+    rows, top = rows_at(dict(straps, _dx={r.name: r.dx for r in rows}), tuple(keep[1:]))
     for n, x in straps.items():
         ys = []
         for r in rows:
@@ -186,3 +188,21 @@ def build(fault: str = "none"):
              f", bottom to top), {len(straps)} metal4 straps between rows, packed tracks; "
              f"{bb.w:.1f} x {bb.h:.1f} um"]
     return BlockLayout(top, text, None, 0, notes)
+
+
+def render_detail(gds, png, width: int = 900, height: int = 450):
+    """PNG of the input pair's corner of the layout (M1/M2 and the tail mirror beside them, with the
+    packed tracks and straps around), from a GDS of `olswapdac layout amp`."""
+    from .render import render
+    c = build().cell
+    bs = [d.bbox for d in c.devices if d.name in ("MM1", "MM2")]
+    x1, y1 = min(b.x1 for b in bs) - 6.0, min(b.y1 for b in bs) - 12.0
+    h = max(b.y2 for b in bs) + 12.0 - y1
+    return render(gds, png, width, height, (x1, y1, x1 + 2 * h, y1 + h))
+
+
+if __name__ == "__main__":
+    # python -m olswapdac.layout.amp: docs/layout_amp_detail.png from build/layout/amp_none (run
+    # `olswapdac layout amp` first)
+    from ..common.pdk import build_dir, repo_root
+    print(render_detail(build_dir("layout", "amp_none") / f"{CELL}.gds", repo_root() / "docs" / "layout_amp_detail.png"))
