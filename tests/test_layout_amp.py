@@ -149,3 +149,16 @@ def test_no_strap_over_the_pair():
     for r in c.rects:
         if r.layer == "metal4" and r.x2 > a.x1 and r.x1 < b.x2:
             assert r.y2 < a.y1 or r.y1 > a.y2, r
+
+
+def test_resistor_heads_within_two_percent():
+    """Folding adds two contact heads per extra segment: every drawn rppd stays within 2.5 % of its
+    template value, so the degenerated mirrors keep their ratios (fixed folding gave up to 20 %)."""
+    import collections
+    c = amp.build().cell
+    segs = collections.Counter(d.name.rsplit("_", 1)[0] for d in c.devices if d.geom.kind == "rppd")
+    for d in sizing.devices():
+        if d.kind == "rppd":
+            n = segs["R" + d.name]
+            assert n >= 1 and amp.head_error(d.name, n) <= 0.025, (d.name, n)
+    assert amp.head_error("RSM5", 5) > 0.15        # what the fixed fold drew

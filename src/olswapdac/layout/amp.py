@@ -29,13 +29,16 @@ STRAP_W = 0.8        # metal4 strap between rows (via3 nx=2 below it)
 STRAP_SPACE = 0.6    # metal4 clearance kept around a strap
 VIA_EXT = 0.6        # a cut-back track reaches this far past its outermost via
 
-# rows from bottom to top: (name, resistor fold width in um, template device names); every device in
-# exactly one row.  PMOS of a row sit at its left in one n-well.
+SEG_GAP = 1.5        # quad.ResChain's space between segments
+
+# rows from bottom to top: (name, longest resistor segment in um: about the height of the row's
+# devices, template device names); every device in exactly one row.  PMOS of a row sit at its left in
+# one n-well.
 ROWS = (
-    ("caps", 8.0, ("CF", "RF", "CC1", "RZ1", "CC2", "RZ2")),
-    ("pair", 16.0, ("M1", "M2", "M5", "RSM5", "MB0", "RSMB0", "MRAN", "MRN")),
-    ("mixed", 16.0, ("MB2", "RSMB2", "MIP", "RSMIP", "MB1", "RSMB1", "MIN", "RSMIN", "MBN", "RSMBN")),
-    ("prow", 16.0, ("MBP", "RSMBP", "MRAP", "MRP", "M3", "RSM3", "M4", "RSM4", "MAP", "MP", "MAN", "MN")),
+    ("caps", 50.0, ("CF", "RF", "CC1", "CC2")),
+    ("pair", 21.0, ("M1", "M2", "M5", "RSM5", "MB0", "RSMB0", "MRAN", "MRN")),
+    ("mixed", 21.0, ("MB2", "RSMB2", "MIP", "RSMIP", "MB1", "RSMB1", "MIN", "RSMIN", "MBN", "RSMBN", "RZ1", "RZ2")),
+    ("prow", 21.0, ("MBP", "RSMBP", "MRAP", "MRP", "M3", "RSM3", "M4", "RSM4", "MAP", "MP", "MAN", "MN")),
 )
 
 
@@ -50,6 +53,29 @@ def rf_card() -> tuple[str, float, float]:
     w = float(re.search(r"\bw=([0-9.]+)u", line).group(1))
     l = float(re.search(r"\bl=([0-9.]+)u", line).group(1))
     return line, w, l
+
+
+def res_folds(seg_max_l: float) -> dict[str, float]:
+    """Fold width per resistor card: the fewest (odd) segments of at most seg_max_l (um) each.  Every
+    segment adds two contact heads that the schematic's single rppd has not (LVS adds the lengths):
+    folded to a fixed width the short degeneration resistors gained up to 20 % (RSM5), which moved the
+    mirror ratios; with the fewest segments the added heads stay within ~2 % of any resistor."""
+    from ..amp import sizing
+    out = {}
+    for d in sizing.devices():
+        if d.kind == "rppd":
+            w, l = d.w * 1e6, d.l * 1e6
+            n = max(1, -(-int(round(l * 100)) // int(round(seg_max_l * 100))))
+            n += 1 - n % 2
+            out["R" + d.name] = n * (w + SEG_GAP) - 1.0
+    return out
+
+
+def head_error(name: str, n: int) -> float:
+    """Relative resistance the extra contact heads of n segments add to template resistor name."""
+    from ..amp import sizing
+    d = next(x for x in sizing.devices() if x.name == name)
+    return 2 * (n - 1) * sizing.RZ_RPPD / d.w / sizing.rppd_value(d.w, d.l)
 
 
 def _pins_of(text: str) -> list[str]:
@@ -112,7 +138,7 @@ def build(fault: str = "none"):
     text = reference_cdl()
     pins = _pins_of(text)
     subs = row_cdls(text)
-    FOLD = {n: f for n, f, _ in ROWS}
+    SEG_MAX = {n: f for n, f, _ in ROWS}
 
     def rows_at(extra: dict, keep: tuple) -> tuple[list[Row], Cell]:
         top = Cell(CELL)
@@ -121,7 +147,7 @@ def build(fault: str = "none"):
             has_rf = any(ln.startswith("RRF ") for ln in sub.splitlines())
             dx = extra.get("_dx", {}).get(name, 0.0)
             rc = rowbuild(sub, fault=fault if (fault == "open_rf" and has_rf) else "none", open_res="RRF",
-                          res_fold_w=FOLD[name], pack=True,
+                          res_fold_w=8.0, res_fold_for=res_folds(SEG_MAX[name]), pack=True,
                           extra_x={n: [x - dx] for n, x in extra.items() if n != "_dx"},
                           m4_keepout=tuple((a - dx, b - dx) for a, b in keep))
             bb = rc.bbox()

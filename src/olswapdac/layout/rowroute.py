@@ -120,12 +120,13 @@ def _mos_params(c: Card) -> dict:
 
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
           res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool = False,
-          extra_x: dict | None = None, m4_keepout: tuple = ()) -> Cell:
+          extra_x: dict | None = None, m4_keepout: tuple = (), res_fold_for: dict | None = None) -> Cell:
     """pack=False (default): one full-length track per net and side, links at the left end.
     pack=True: each track only spans its own terminals (and the x of extra_x[net], where a caller
     lands a metal4 strap), tracks share a channel level when their spans do not overlap (left-edge
     packing), and a net on both sides gets its metal4 link near its leftmost terminal, clear of the
-    row's other metal4 and of the m4_keepout x intervals."""
+    row's other metal4 and of the m4_keepout x intervals.  res_fold_for: fold width per resistor card
+    name (res_fold_w for the others)."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     if pack:
@@ -158,10 +159,11 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         else:
             # m parallel resistors: m chains side by side, each between the same two nets
             p = dict(w=card.w, l=card.l, guard=0)
-            dry = ResChain(Cell("dry"), card.name, 0.0, 0.0, p, res_fold_w).bbox   # measure first
+            fw = (res_fold_for or {}).get(card.name, res_fold_w)
+            dry = ResChain(Cell("dry"), card.name, 0.0, 0.0, p, fw).bbox   # measure first
             for k in range(card.m):
                 d = ResChain(c, f"{card.name}_{k}" if card.m > 1 else card.name, x + 0.6 - dry.x1, -dry.y1,
-                             p, res_fold_w)
+                             p, fw)
                 x = d.bbox.x2 + GAP
                 if k < card.m - 1:
                     placed.append((card, d))
