@@ -17,6 +17,12 @@ needs_tools = pytest.mark.skipif(
     reason="needs magic, klayout, PDK_ROOT and PYTHON_EXE")
 
 
+@pytest.fixture(scope="module")
+def built():
+    """The fault-free amplifier layout (built once for the tests of this module)."""
+    return amp.build()
+
+
 def test_reference_is_the_template():
     cdl = amp.reference_cdl()
     assert ".subckt amp_classab inn fb inp out vdd vss iref" in cdl
@@ -41,9 +47,9 @@ def test_template_drawable():
     assert c["CF"] == pytest.approx(sizing.C_F, rel=2e-3)
 
 
-def test_pair_side_by_side():
+def test_pair_side_by_side(built):
     """M1 and M2 are neighbours in one row, same device, same height, same orientation."""
-    c = amp.build().cell
+    c = built.cell
     names = [d.name for d in c.devices]
     i = names.index("MM1")
     assert names[i + 1] == "MM2"
@@ -52,13 +58,13 @@ def test_pair_side_by_side():
     assert 0 < b.bbox.x1 - a.bbox.x2 <= 3.0 and a.bbox.y1 == b.bbox.y1 and a.bbox.h == b.bbox.h
 
 
-def test_floorplan_area_and_rows():
+def test_floorplan_area_and_rows(built):
     """Folded floorplan: every template device once, in rows that each hold a row of their own, and the
     drawn bounding box within the datasheet's 0.05 mm2 (the one-row layout was 0.087 mm2)."""
     from olswapdac.common import spec
     rows = amp.row_cdls(amp.reference_cdl())
     assert len(rows) >= 3
-    b = amp.build()
+    b = built
     bb = b.cell.bbox()
     lim = spec.row("amp", "area")
     assert bb.w * bb.h * 1e-6 <= lim["max"], (bb.w, bb.h)
@@ -142,20 +148,20 @@ def test_pexdiag_caps_and_strip():
     assert "C0" not in pd.strip_caps(text, {"**"}) and "C0" in pd.strip_caps(text, {"*"})
 
 
-def test_no_strap_over_the_pair():
+def test_no_strap_over_the_pair(built):
     """No metal4 over the input pair: straps between rows keep clear of M1/M2 on both."""
-    c = amp.build().cell
+    c = built.cell
     a, b = (next(d.bbox for d in c.devices if d.name == n) for n in ("MM1", "MM2"))
     for r in c.rects:
         if r.layer == "metal4" and r.x2 > a.x1 and r.x1 < b.x2:
             assert r.y2 < a.y1 or r.y1 > a.y2, r
 
 
-def test_resistor_heads_within_two_percent():
+def test_resistor_heads_within_two_percent(built):
     """Folding adds two contact heads per extra segment: every drawn rppd stays within 2.5 % of its
     template value, so the degenerated mirrors keep their ratios (fixed folding gave up to 20 %)."""
     import collections
-    c = amp.build().cell
+    c = built.cell
     segs = collections.Counter(d.name.rsplit("_", 1)[0] for d in c.devices if d.geom.kind == "rppd")
     for d in sizing.devices():
         if d.kind == "rppd":

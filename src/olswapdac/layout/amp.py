@@ -1,18 +1,17 @@
-"""The amplifier laid out whole, folded into three stacked rows (one flat cell):
+"""The amplifier laid out whole, folded into four stacked rowroute rows merged into one flat cell
+(ROWS, bottom to top: caps with RF; input pair with tail and bias; mixed bias with RZ1/RZ2; PMOS with
+the output pair).
 
-    top     PMOS row (n-well): bias and class-AB PMOS, load mirror M3/M4, output MP, their source
-            resistors, and the feedback resistor RF
-    middle  NMOS row: bias mirrors, replica stacks, MAN, output MN, their source resistors, RZ1/RZ2
-    bottom  core row: the input pair M1/M2 side by side, then the cap_cmim arrays CF, CC1, CC2
-
-Each row is a rowroute row (its own guard ring, a metal3 track per net above and below the devices)
-built from a sub-CDL of the template's cards; the rows are translated into one cell, every net that
-two rows share gets a vertical metal4 strap (via3 on its track in each row it crosses that carries it),
-and every metal3 track is cut back to the span of its own vias and straps, so that the high-impedance
-nodes (x, y, d1, tail, inn, fb) carry only the metal they need.  Ports: one label per pin; internal
-nets get plain labels so that the extraction names them as the template does.
+Each row is built by rowroute from a sub-CDL of the template's cards, with its own guard ring and
+packed tracks (pack=True: a metal3 track spans only its own vias, tracks share channel levels); the
+rows are translated into one cell and every net that two rows share gets one vertical metal4 strap
+(two passes: the rows alone, then the rows with a landing for each strap and its column kept clear of
+their links; never over the input pair).  Resistors are folded into the fewest segments that fit the
+row (res_folds), as each extra segment adds two contact heads the schematic does not have.
+Ports: one label per pin in the template's order; internal nets get plain labels so that the
+extraction names them as the template does.
 LVS reference: the template CDL.  Fault open_rf: RF's top end is left off the `out` track.
-Fault spacing: a metal3 sliver too close to the `out` track.
+Fault spacing: a metal3 sliver 0.1 um from the `out` track.
 """
 from __future__ import annotations
 
@@ -21,7 +20,7 @@ from dataclasses import dataclass, field
 
 from .magic import Cell, Placed, Rect, snap
 from .quad import TRACK_W
-from .rowroute import build as rowbuild, parse_subckt
+from .rowroute import build as rowbuild
 
 CELL = "amp_classab"
 ROW_GAP = 1.5        # between the guard rings of two rows

@@ -187,12 +187,37 @@ No limit of the amplifier is revised: every row is met on paper with the sizes a
 
 ## Layout (`olswapdac layout amp`)
 
-The amplifier is laid out whole (`src/olswapdac/layout/amp.py`): every device of `amp_classab`, as the template writes it in CDL, in one `rowroute` row: the PMOS group at the left in its n-well, then the NMOS devices each followed by its degeneration rppd, the input pair M1/M2 side by side (same height, 2 um apart), the Miller branches, RF (rppd w=12u l=31.13u) and the cap_cmim arrays CC1, CC2 (4 x 23.27 um each) and CF (6 x 25.82 um). One metal3 track per net. The LVS reference is the template's CDL itself.
+The amplifier is laid out whole (`src/olswapdac/layout/amp.py`), every device of `amp_classab` as the template writes it in CDL, in four stacked `rowroute` rows merged into one flat cell (bottom to top):
 
-Sizing change for the layout: the kit's cap_cmim generator draws sides up to 30 um and only puts plate tabs on arrays of two or more rows, so `sizing.cmim_array` writes each capacitor as m (even, >= 4) equal square units with the total kept (3.25 pF per Miller half, 6 pF for CF; within 0.1 % after rounding the side to 10 nm); rppd lengths are rounded to 10 nm as well. The measured section above was rerun after this change.
+| row | devices | resistor segments at most |
+|---|---|---|
+| caps | CF (6 x 25.82 um cap_cmim), RF (rppd w=12u l=31.13u, one segment), CC1, CC2 (4 x 23.27 um each) | 50 um |
+| pair | input pair M1/M2 side by side (same generator cell, same height, 2 um apart), tail M5 and its reference MB0, the NMOS replica stack MRAN/MRN, their source rppds | 21 um |
+| mixed | PMOS bias MB2, MIP (n-well at the left), NMOS bias MB1, MIN, MBN, nulling resistors RZ1/RZ2, source rppds | 21 um |
+| prow | PMOS MBP, replica MRAP/MRP, load mirror M3/M4, MAP, output MP (one n-well), then MAN and output MN, source rppds | 21 um |
 
-Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "netlists match" (pins and W/L/m of every device); Magic's own drc(full) reports 90 boxes (MIM.e, the hierarchical artefact also seen on the stage, and LU.b, which the KLayout sign-off deck does not report; not investigated further). Planted faults: `--fault open_rf` (RF's top end not connected to `out`) fails LVS; `--fault spacing` (a metal3 sliver 0.1 um from the `out` track) fails DRC on M3.b.
+Each row has its own guard ring and two track channels. The rows are routed with `rowroute.build(..., pack=True)` (a new option, off by default, so the stage's rows are unchanged): a metal3 track spans only its own vias, tracks share a channel level when their spans do not overlap (left-edge packing), and a net on both sides of the row gets its metal4 link near its terminals. Every net that two rows share gets one vertical metal4 strap, placed in two passes (the rows alone, then the rows with a landing for each strap and its column kept clear of their links); no strap runs over the input pair. Pins are labelled once, as ports in the template's pin order (the extracted subcircuit keeps it); internal nets carry plain labels, so the extraction names x, y, d1, tail as the template does.
 
-**Area: the bounding box is 798 um x 109 um = 0.087 mm2, over the 0.05 mm2 limit** (the hand estimate, device area x 3, was 0.042 mm2). The resistors are folded narrow and tall (`amp.RES_FOLD_W` = 8 um, segments up to 32 um, within the height of the cap arrays); folded to 40 um wide as on the stage the same row measured 1110 x 109 um = 0.121 mm2. The one-row floorplan with a track channel above and below is what remains: split into two stacked rowroute cells (transistors 492 x 61 um; resistors and caps 313 x 88 um) it would come to about 0.08 mm2, still over. Meeting 0.05 mm2 needs a compact floorplan (resistors under or beside the cap arrays, output devices and pair as blocks, shorter track channels); not done.
+Resistor folding: every extra segment of a folded rppd adds two contact heads (35 ohm um / w each) that the template's single rppd has not; LVS adds the segment lengths and cannot see it. The one-row layout folded every resistor to 8 um (RSM5, 1.43 kOhm w=1u: 5 segments, +20 %; RSM3/RSM4 +12 %), which moved the degenerated mirrors' ratios (tail and class-AB currents; quiescent current 1.20 mA extracted against 1.28 mA). Now each resistor gets the fewest odd number of segments no longer than its row's device height (`amp.res_folds`): the added heads stay within 2.2 % of any resistor (RSMIN), RF, RZ1/RZ2 and the short source resistors are single segments (test_resistor_heads_within_two_percent).
+
+Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "netlists match" (pins and W/L/m of every device); Magic's own drc(full) reports 42 boxes, all MIM.e (MiM to unrelated metal6), which the KLayout sign-off deck does not report (the one-row layout had 90, MIM.e and LU.b; not investigated further). Planted faults: `--fault open_rf` (RF's top end not connected to `out`) fails LVS; `--fault spacing` (a metal3 sliver 0.1 um from the `out` track) fails DRC on M3.b.
+
+**Area: the bounding box is 215.5 um x 196.4 um = 0.042 mm2, within the 0.05 mm2 limit** (one row was 798 x 109 um = 0.087 mm2; the hand estimate, device area x 3, is 0.042 mm2).
+
+### Where the layout parasitics cost GBW
+
+`python -m olswapdac.layout.pexdiag_amp` extracts the layout afresh, runs the unchanged loop-gain bench (typical) on several views and prints the extracted capacitance per net. "without C on N" removes the top-level parasitic capacitors touching nets N from the C-only view; "*" all top-level ones, "**" every parasitic C, also those inside the device cells.
+
+| view (typical) | one row, fixed fold (before) | four rows, packed, fixed fold | four rows, packed, fewest segments (now) |
+|---|---|---|---|
+| schematic | 50.4 MHz, 70.3 deg | 50.4 MHz, 70.3 deg | 50.4 MHz, 70.3 deg |
+| C only | 34.1 MHz, 65.7 deg | 37.8 MHz, 73.6 deg | 44.1 MHz, 70.1 deg |
+| R+C | 33.4 MHz, 65.2 deg | 37.8 MHz, 73.5 deg | 44.1 MHz, 70.1 deg |
+| C only without C on x, y, d1, tail | 40.6 MHz, 69.0 deg | 38.9 MHz, 74.0 deg | 45.2 MHz, 70.7 deg |
+| C only without C on inn, fb, out | 36.0 MHz, 69.3 deg | 38.0 MHz, 73.6 deg | - |
+| C only without C on * | 41.1 MHz, 73.1 deg | 38.9 MHz, 74.1 deg | 45.1 MHz, 70.9 deg |
+| C only without C on ** | 44.2 MHz, 74.3 deg | 41.6 MHz, 75.5 deg | 48.7 MHz, 71.7 deg |
+
+What cost the third of the GBW in the one-row layout: (1) wiring capacitance, about 7 MHz: every net had a metal3 track the full 800 um of the row (about 400 fF per net; x 473 fF, y 474 fF, d1 424 fF, tail 231 fF, inn 220 fF, fb 205 fF), the first-stage nodes x, y, d1 and tail weighing most (the load-mirror doublet and the X-node pole move down); the summing node (inn, fb, with RF's substrate capacitance, 38 fF) cost less than 1 MHz, as C_DAC = 2 pF already dominates Cin there; (2) the resistor heads, about 6 MHz: the source resistors of the mirrors came out up to 20 % high and lowered the tail and output-stage currents (gm1 and the output pole); (3) the parasitic capacitance inside the device cells (poly and metal of the generated devices, rppd bodies), about 3.5 MHz now (45.1 against 48.7 MHz); (4) with no parasitic C at all 1.7 MHz remain (48.7 against 50.4 MHz): the residual heads (<= 2.2 %) and the devices as extracted (fingers as separate devices with their own junction figures). R adds nothing measurable. The fix was the floorplan and the folding, not a re-size: packed tracks bring y to 154 fF, x 106 fF, d1 62 fF, fb 59 fF (extracted, C only), and the schematic sizes are unchanged (no bench figure above moves). Post-layout figures at three conditions: docs/postlayout_amp.md.
 
 ![amp layout](layout_amp.png)
