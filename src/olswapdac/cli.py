@@ -65,6 +65,9 @@ def build_parser() -> argparse.ArgumentParser:
                     help="stage netlist: schematic, or the layout's Magic R+C extraction (built if missing)")
     st.add_argument("--fault", choices=("none", "stuck", "stretch_widen", "widen", "filter_cap"), default="none",
                     help="planted fault (tests only)")
+    st.add_argument("--stretch", type=float, default=None,
+                    help="phase 1 lasts this many clock periods (deliberate timing asymmetry; default 1, 1.3 with "
+                         "--fault stretch_widen)")
     st.set_defaults(target="olswapdac.stage.bench:main")
 
     ag = sub.add_parser("agree", help="compare the behavioural model with the transistor view, sample by sample")

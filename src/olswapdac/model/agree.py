@@ -1,20 +1,29 @@
 """olswapdac agree stage: the behavioural model against the transistor view, sample by sample.
 
 For each Monte Carlo sample the model is fed what the transient gave as *inputs* (read back from the
-bench's own waveform file inside its averaging window, model.transient): element currents per element and
-phase, and the phase and transition timings of the ring counter's gate outputs at mid-supply. It applies
-its own rules (timing x currents, its overlap/gap rule, the ripple ladder) and its averaged ratio errors
-and ripple are held against the ones the bench measured on the same window of the same transient.
+bench's own waveform file inside its averaging window, common.waves): element currents per element and
+phase (device currents mid-phase), the phase and transition timings of the ring counter's gate outputs at
+mid-supply, and the excess transition charge per transition and slot (what the switch currents put into a
+slot around an interchange beyond the steady levels and the overlap rule). The model is then the event
+arithmetic of these measured currents, timings and transition charges: timing x currents, the overlap
+rule, the charge impulses, and the 2-RC ladder for the ripple (the impulses become the interchange
+glitch). Its averaged ratio errors and ripple are held against the ones the bench measured at the outputs
+on the same window of the same transient.
 
-Two sets of samples run at each condition:
-  * nominal timing (fault "none");
-  * deliberate timing asymmetry: the bench's "stretch_widen" (phase 1 lasts 1.3 clock periods, one
-    mirror device 10 % wider), where the timing term dominates. It is the only asymmetry run_samples
-    takes; a swept stretch needs a knob in the bench (not there yet).
-A sample whose measured ratio error lies within ten resolutions (the bench's convergence figure) of zero is
-unresolved: it is reported, never counted as agreement. The measured transition charge is reported as a
-diagnostic ("+Q" column: model fed the measured excess charge too); it is never what passes or fails,
-since feeding it makes the averaged answer close to an identity of integrals.
+What that tests: that these three measured event quantities, combined by the model's arithmetic, account
+for the averaged output error and the filtered ripple (steady element currents, the gate-defined timing,
+local transition charges, the ladder; nothing else reaching the outputs). What it does not test: that
+the model can *predict* the transition charge; that charge is measured, not derived (see
+docs/agreement.md for the measured charge against a physical estimate). Where the timing term dominates
+(the stretched sets) the comparison is a test of the timing arithmetic proper.
+
+Sets at each condition: nominal timing, and a documented swept phase stretch (phase 1 lasts STRETCHES
+clock periods, the bench's stretch knob, mismatch only), plus the bench's stretch_widen fault (1.3 clock
+periods and one mirror device 10 % wider). A sample whose measured ratio error lies within ten
+resolutions (the bench's convergence figure) of zero is unresolved: it is reported, never counted as
+agreement. Reported beside each row, never counted: the model without its transition term, and the
+closure (switch-current charges against the outputs: what reaches the outputs that no device current
+carries).
 """
 from __future__ import annotations
 
@@ -32,6 +41,7 @@ RESOLVED = 10.0      # measured |error| must exceed this many resolutions to be 
 NOT_BUILT = 4        # as cli.NOT_BUILT: sign-off lists it as not built, not as a pass
 LIMIT = 0.20         # the brief's 20 %
 ASYM_FAULT = "stretch_widen"
+STRETCHES = (1.02, 1.1)   # the swept phase stretch of the agreement suite (phase 1, clock periods)
 
 
 def bench_runner():
@@ -50,11 +60,12 @@ def model_inputs(m: StageMeasurement) -> dict:
         return transient.inputs(m)
     n = len(m.phase_durations)
     return dict(T=np.array(m.phase_durations), tr=np.array(m.transition_durations or [0.0] * n),
-                I=np.array(m.element_currents), q_excess=None,
-                ripple_resolution=float(m.extra.get("ripple_resolution", 0.0)))
+                I=np.array(m.element_currents),
+                q_excess=np.array(m.transition_charge) if m.transition_charge else None,
+                closure=float("nan"), ripple_resolution=float(m.extra.get("ripple_resolution", 0.0)))
 
 
-def ripple_pp(div: Divider, filt: dict, first_order: bool = False) -> dict:
+def ripple_pp(div: Divider, filt: dict) -> dict:
     """p-p of each output after its filter: the 2-RC ladder when the bench reports one (order 2)."""
     d, u, q = div.segments()
     uo, qo = div.to_outputs(u), div.to_outputs(q)
@@ -62,11 +73,7 @@ def ripple_pp(div: Divider, filt: dict, first_order: bool = False) -> dict:
     for o in div.outputs:
         if int(filt.get("order", 1)) == 2:
             f = filt[o]
-            if first_order:   # the ladder's first-order equivalent: the s-term of its denominator
-                tau = f["c1"] * (f["r1"] + f["r2"]) + f["c2"] * f["r2"]
-                out[o] = float(first_order_steady(d, uo[o], qo[o], tau).pp)
-            else:
-                out[o] = float(ladder_steady(d, uo[o], qo[o], f["r1"], f["r2"], f["c1"], f["c2"]).pp)
+            out[o] = float(ladder_steady(d, uo[o], qo[o], f["r1"], f["r2"], f["c1"], f["c2"]).pp)
         else:
             tau = filt["tau"][o] if isinstance(filt["tau"], dict) else filt["tau"]
             out[o] = float(first_order_steady(d, uo[o], qo[o], tau).pp)
@@ -74,39 +81,31 @@ def ripple_pp(div: Divider, filt: dict, first_order: bool = False) -> dict:
 
 
 def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = None) -> list[dict]:
-    """Rows (q, out, meas, model, rel or None if unresolved, diagnostics) for one sample."""
+    """Rows (q, out, meas, model, rel or None if unresolved, diag = the model without its transition term,
+    closure) for one sample."""
     x = model_inputs(m) if x is None else x
-    div = Divider(x["I"], x["T"], x["tr"], None, "lost", OUTPUTS, bool(m.rotation))
+    div = Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, bool(m.rotation))
     if drop_timing:
         div = div.drop_timing()
-    model_err = div.ratio_errors()
-    with_q = None
-    if x.get("q_excess") is not None and not drop_timing:
-        dq = Divider(x["I"], x["T"], x["tr"], None, "lost", OUTPUTS, bool(m.rotation))
-        d, u, q = dq.segments()
-        # the excess charge of transition p as an impulse at its start
-        q[..., 1::2, :] += x["q_excess"]
-        charge = (d[..., None] * u).sum(-2) + q.sum(-2)
-        avg = dq.to_outputs(charge / d.sum(-1)[..., None])
-        tot = sum(avg.values())
-        with_q = {o: avg[o] / (len(OUTPUTS[o]) / 4 * tot) - 1 for o in avg}
+    bare = div.without_transition_term()
+    model_err, bare_err = div.ratio_errors(), bare.ratio_errors()
     res = m.resolution if m.resolution == m.resolution else 0.0
+    clo = x.get("closure_by_output", {})
     rows = []
     for o, meas in m.ratio_error.items():
         mod = float(model_err[o])
         ok = abs(meas) > RESOLVED * res and meas != 0
         rows.append(dict(q="ratio_error", out=o, meas=meas, model=mod, res=res,
                          rel=abs(mod - meas) / abs(meas) if ok else None,
-                         diag=None if with_q is None else float(with_q[o])))
+                         diag=float(bare_err[o]), closure=clo.get(o, float("nan"))))
     if m.ripple_pp:
-        mod_r = ripple_pp(div, m.filter)
-        fo = ripple_pp(div, m.filter, first_order=True) if int(m.filter.get("order", 1)) == 2 else None
+        mod_r, bare_r = ripple_pp(div, m.filter), ripple_pp(bare, m.filter)
         rres = float(x.get("ripple_resolution", 0.0))
         for o, meas in m.ripple_pp.items():
             ok = abs(meas) > RESOLVED * rres and meas != 0
             rows.append(dict(q="ripple_pp", out=o, meas=meas, model=mod_r[o], res=rres,
                              rel=abs(mod_r[o] - meas) / abs(meas) if ok else None,
-                             diag=None if fo is None else fo[o]))
+                             diag=bare_r[o], closure=float("nan")))
     return rows
 
 
@@ -131,11 +130,11 @@ def evaluate(sets: dict, drop_timing: bool) -> dict:
 
 def _fmt(r):
     if r["q"] == "ratio_error":
-        diag = "" if r["diag"] is None else f"  (+Q {r['diag']:+.3e})"
+        diag = f"  (no transition term {r['diag']:+.3e}, closure {r['closure']:+.1e})"
         return (f"{r['set']:>9s} {r['sample']:3d} {'ratio err':9s} {r['out']:4s} transistor {r['meas']:+.3e}  "
                 f"model {r['model']:+.3e}  resol {r['res']:.1e}  "
                 f"{'unresolved' if r['rel'] is None else format(r['rel'], '.1%'):>10s}{diag}")
-    diag = "" if r["diag"] is None else f"  (1st order {r['diag'] * 1e9:.1f})"
+    diag = f"  (no transition term {r['diag'] * 1e9:.1f})"
     return (f"{r['set']:>9s} {r['sample']:3d} {'ripple nA':9s} {r['out']:4s} transistor {r['meas'] * 1e9:10.1f}  "
             f"model {r['model'] * 1e9:10.1f}  resol {r['res'] * 1e9:.1e}  "
             f"{'unresolved' if r['rel'] is None else format(r['rel'], '.1%'):>10s}{diag}")
@@ -183,12 +182,17 @@ def run(args) -> tuple[dict, str] | int:
     except FileNotFoundError as e:   # no layout to extract from yet
         print(f"olswapdac agree stage: the {args.view} view is not built ({e})", file=sys.stderr)
         return NOT_BUILT
-    if "fault" in params and not getattr(args, "nominal_only", False):
+    asym = [(f"stretch {st:g}", dict(stretch=st)) for st in getattr(args, "stretches", STRETCHES)] \
+        if "stretch" in params else []
+    if "fault" in params and getattr(args, "stretch_widen", True):
+        asym.append((ASYM_FAULT, dict(fault=ASYM_FAULT)))
+    for label, akw in asym:
+        if getattr(args, "nominal_only", False):
+            break
         try:
-            sets["stretched"] = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed,
-                                            fault=ASYM_FAULT, **kw)
+            sets[label] = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **akw, **kw)
         except ValueError as e:      # e.g. the extracted view exists for the fault-free layout only
-            print(f"olswapdac agree stage: no stretched set in the {args.view} view ({e})")
+            print(f"olswapdac agree stage: no {label} set in the {args.view} view ({e})")
     n = sum(len(v) for v in sets.values())
     cond = (f"{args.view}, {args.corner} {args.vdd:g} V {args.temp:g} C, {n} sample(s) "
             f"({', '.join(f'{k} {len(v)}' for k, v in sets.items())}), seed {args.seed}")

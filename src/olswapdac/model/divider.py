@@ -13,12 +13,14 @@ In a transition after phase p:
   * non-overlap gap (duration > 0): gap_mode "lost" drops the element current (it goes nowhere useful),
     gap_mode "hold" stores it on the element's drain and dumps it into the new slot as the next
     phase starts (an impulse);
-  * a measured transition charge Q[p][s] (from the transistor bench) replaces both rules: it is spread
-    evenly over the transition, or is an impulse if the transition has zero length.
+  * the transition term: an excess charge Q[p][s] per transition and slot (measured on the transistor
+    bench: what the slot takes around the interchange beyond the steady levels and the two rules above;
+    switch handover and channel/drain-node charge redistribution) lands as an impulse at the
+    transition's start, on top of the rules. Through the ripple filter it is the interchange glitch.
 
 Every array may carry leading batch dimensions (Monte Carlo samples), so a whole population of stages is
 computed at once: I (..., n, n) element currents [element k, phase p]; T (..., n) phase durations;
-tr (..., n) transition durations; Q (..., n, n) transition charges [phase p, slot s] or None.
+tr (..., n) transition durations; Q (..., n, n) excess transition charges [phase p, slot s] or None.
 """
 from __future__ import annotations
 
@@ -43,7 +45,7 @@ class Divider:
     I: np.ndarray                 # (..., n, n) element current [k, p], A
     T: np.ndarray                 # (..., n) phase durations, s
     tr: np.ndarray | None = None  # (..., n) transition after phase p: >0 gap, <0 overlap, s
-    Q: np.ndarray | None = None   # (..., n, n) measured transition charge [p, s], C
+    Q: np.ndarray | None = None   # (..., n, n) excess transition charge [p, s], C (the transition term)
     gap_mode: str = "lost"
     outputs: dict | None = None   # name -> slots; default the 4-way (2I, I, I) map
     rotation: bool = True
@@ -65,17 +67,21 @@ class Divider:
     def drop_timing(self) -> "Divider":
         """The same divider with every phase (and every transition) of equal length: the faulty model.
 
-        Currents and transition charges stay as they are; only the timing term goes."""
+        Currents and the transition term stay as they are; only the timing term goes."""
         T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
         tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
         return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation)
 
     def static(self) -> "Divider":
-        """No rotation: phase 0 held for ever (the stuck ring counter)."""
+        """No rotation: phase 0 held for ever (the stuck ring counter; no interchange, no transition term)."""
         I0 = np.repeat(self.I[..., :, :1], self.n, axis=-1)
         return Divider(I0, self.T, np.zeros_like(self.tr), None, self.gap_mode, self.outputs, False)
 
     # -- the waveform as segments ------------------------------------------------------------------
+    def without_transition_term(self) -> "Divider":
+        """The same divider without its transition term (the event model before it had one)."""
+        return Divider(self.I, self.T, self.tr, None, self.gap_mode, self.outputs, self.rotation)
+
     def segments(self):
         """(d, u, q): durations (..., 2n), slot currents (..., 2n, n) and impulses at segment start (..., 2n, n)."""
         n, I = self.n, self.I
@@ -91,19 +97,13 @@ class Divider:
         alone = self.T - ov - np.roll(ov, 1, axis=-1)   # overlaps eat into both neighbouring phases
         if np.any(alone < 0):
             raise ValueError("an overlap is longer than the phase it lies in")
-        u_tr = np.zeros_like(steady)
         q_next = np.zeros_like(steady)         # impulse at the start of phase p+1 (indexed by p)
-        q_tr = np.zeros_like(steady)           # impulse at the start of transition p
-        if self.Q is not None:
-            spread = dtr > 0
-            safe = np.where(spread, dtr, 1.0)[..., None]
-            u_tr = np.where(spread[..., None], self.Q / safe, 0.0)
-            q_tr = np.where(spread[..., None], 0.0, self.Q)
-        else:
-            is_ov = (self.tr < 0)[..., None]
-            u_tr = np.where(is_ov, 0.5 * (steady + ntr), 0.0)
-            if self.gap_mode == "hold":
-                q_next = np.where(is_ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
+        is_ov = (self.tr < 0)[..., None]
+        u_tr = np.where(is_ov, 0.5 * (steady + ntr), 0.0)
+        if self.gap_mode == "hold":
+            q_next = np.where(is_ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
+        # the transition term: excess charge as an impulse at the start of transition p
+        q_tr = np.zeros_like(steady) if self.Q is None else np.broadcast_to(self.Q, steady.shape)
         shape = self.T.shape[:-1] + (2 * n,)
         d = np.empty(shape)
         d[..., 0::2], d[..., 1::2] = alone, dtr
@@ -150,7 +150,8 @@ class Divider:
 
 
 def from_measurement(m: StageMeasurement, gap_mode: str = "lost", use_charge: bool = True) -> Divider:
-    """The model fed with what the transistor bench measured on one sample (rotation as measured)."""
+    """The model fed with what the transistor bench measured on one sample (rotation as measured): element
+    currents, phase and transition timings and (use_charge) the excess transition charges."""
     n = len(m.phase_durations)
     tr = m.transition_durations or [0.0] * n
     Q = m.transition_charge if (use_charge and m.transition_charge) else None

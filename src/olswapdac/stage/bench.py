@@ -15,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..common import spec
-from ..common.measurement import N_EL, OUTPUTS, SHARE, StageMeasurement, ratio_errors, slot_of
+from ..common import spec, waves
+from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors
 from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
 from ..common.pdk import ToolError, build_dir, check_corner
 from ..common.templates import render
@@ -220,12 +220,23 @@ class Plan:
     t_avg1: float
     t_stop: float
     t_rot: float
+    stretch: float = 1.0     # phase 1 lasts stretch clock periods
 
 
-def plan(rotation: bool, fault: str, periods: int) -> Plan:
+def phase_stretch(fault: str, stretch: float | None = None) -> float:
+    """How many clock periods phase 1 lasts: the knob when given, else STRETCH for the stretch_widen fault
+    and 1 otherwise."""
+    if stretch is not None:
+        if not 0.5 <= stretch <= 2.0:
+            raise ValueError(f"phase stretch {stretch} outside 0.5..2 clock periods")
+        return float(stretch)
+    return STRETCH if fault == "stretch_widen" else 1.0
+
+
+def plan(rotation: bool, fault: str, periods: int, stretch: float | None = None) -> Plan:
     per4 = [T_CLK] * 4
-    if fault == "stretch_widen":
-        per4[1] = T_CLK * STRETCH          # phase 1 lasts 1.3 clock periods
+    st = phase_stretch(fault, stretch)
+    per4[1] = T_CLK * st                   # stretch_widen: phase 1 lasts 1.3 clock periods
     t_rot = sum(per4)
     t_first = (N_RESET_CLK + 0.5) * T_CLK
     t_avg0 = t_first + (SETTLE_CLK + 0.5) * T_CLK   # window ends fall mid-phase (quiet)
@@ -236,7 +247,7 @@ def plan(rotation: bool, fault: str, periods: int) -> Plan:
     while edges[-1] < t_stop:
         edges.append(edges[-1] + per4[j % 4])
         j += 1
-    return Plan(edges, t_first, t_avg0, t_avg1, t_stop, t_rot)
+    return Plan(edges, t_first, t_avg0, t_avg1, t_stop, t_rot, st)
 
 
 def clock_pwl(pl: Plan, vdd: float, run: bool) -> str:
@@ -266,17 +277,19 @@ def _saves() -> tuple[list[str], list[str]]:
     return names, vecs
 
 
-def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None):
+def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
+               stretch=None):
     """The schematic deck, the wrdata names and the plan."""
-    deck, names, pl, _ = build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol, datafile, tmax)
+    deck, names, pl, _ = build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol, datafile, tmax,
+                                         stretch=stretch)
     return deck, names, pl
 
 
 def build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
-                    view="schematic"):
+                    view="schematic", stretch=None):
     """The deck, the wrdata names and the plan; view 'extracted' puts the Magic R+C netlist of the
     layout in place of the stage subcircuit (info for combining its probes in extra)."""
-    pl = plan(rotation, fault, periods)
+    pl = plan(rotation, fault, periods, stretch)
     run = rotation
     info = None
     if view == "schematic":
@@ -295,77 +308,35 @@ def build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RE
     return deck, names, pl, info
 
 
-def _integ(t, y, a, b):
-    """Integral of y over [a, b] (trapezoid on the simulator's points, interpolated ends)."""
-    m = (t > a) & (t < b)
-    tt = np.concatenate([[a], t[m], [b]])
-    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
-    return float(np.trapz(yy, tt)) if hasattr(np, "trapz") else float(np.trapezoid(yy, tt))
-
-
-def _crossings(t, v, level, rising):
-    s = v - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] >= 0) & (s[1:] < 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
-
 def analyse(d: dict, pl: Plan, vdd: float, m: StageMeasurement) -> StageMeasurement:
     t = d["x"]
     a, b = pl.t_avg0, pl.t_avg1
     win = b - a
     iout = {o: -d[f"i_{o}"] for o in OUTPUTS}          # the stage sinks: current into its output pins
-    avg = {o: _integ(t, iout[o], a, b) / win for o in OUTPUTS}
+    avg = {o: waves.integ(t, iout[o], a, b) / win for o in OUTPUTS}
     m.avg_out = avg
     m.ratio_error = ratio_errors(avg)
     # convergence of the window: the same figure over the last rotation period alone
     if (b - a) >= 2 * pl.t_rot - 1e-12:
-        avg_last = {o: _integ(t, iout[o], b - pl.t_rot, b) / pl.t_rot for o in OUTPUTS}
+        avg_last = {o: waves.integ(t, iout[o], b - pl.t_rot, b) / pl.t_rot for o in OUTPUTS}
         e2 = ratio_errors(avg_last)
         m.resolution = max(abs(e2[o] - m.ratio_error[o]) for o in OUTPUTS)
     # ripple: steady state, the last whole rotation period
     mk = (t >= b - pl.t_rot) & (t <= b)
     m.ripple_pp = {o: float(np.ptp(iout[o][mk])) for o in OUTPUTS}
-    # phase timings from the ring counter's own outputs (driver outputs g0..g3), mid-supply crossings
-    rise = {p: _crossings(t, d[f"g{p}"], vdd / 2, True) for p in range(4)}
-    fall = {p: _crossings(t, d[f"g{p}"], vdd / 2, False) for p in range(4)}
-    durs, trans, tq = [], [], []
-    for p in range(4):
-        r = rise[p][(rise[p] >= max(a - pl.t_rot, pl.t_first - 0.1 * T_CLK)) & (rise[p] < b)]
-        ds, ts = [], []
-        for tr in r:
-            f = fall[p][fall[p] > tr]
-            if len(f):
-                ds.append(f[0] - tr)
-                nr = rise[(p + 1) % 4][rise[(p + 1) % 4] > tr]
-                if len(nr):
-                    ts.append(nr[0] - f[0])
-        durs.append(float(np.mean(ds)) if ds else float("nan"))
-        trans.append(float(np.mean(ts)) if ts else float("nan"))
-    m.phase_durations, m.transition_durations = durs, trans
+    # phase timings, element currents and the excess transition charges: common.waves (the agreement
+    # reads the same function back from this transient)
+    x = waves.event_inputs(d, a, b, vdd / 2, pl.t_rot)
+    m.phase_durations, m.transition_durations = x["T"].tolist(), x["tr"].tolist()
+    m.element_currents = x["I"].tolist()
+    m.transition_charge = x["q_excess"].tolist()
     # exactly one phase high in the middle of every clock period of the window (one-hot after reset)
     mids = [e + 0.5 * T_CLK for e in pl.edges if a <= e + 0.5 * T_CLK <= b]
     highs = [sum(float(np.interp(tm, t, d[f"g{p}"])) > vdd / 2 for p in range(4)) for tm in mids]
     m.extra["one_hot"] = bool(highs) and all(h == 1 for h in highs)
     m.t_clk = T_CLK
-    # element currents per phase (steady middle half of each phase) and transition charge per slot
-    cur = [[[] for _ in range(4)] for _ in range(N_EL)]
-    qtr = [[[] for _ in range(4)] for _ in range(4)]
-    slot_i = [sum(d[f"sw{k}{p}"] for k in range(N_EL) for p in range(4) if slot_of(k, p) == s) for s in range(4)]
-    for p in range(4):
-        r = rise[p][(rise[p] >= max(a - pl.t_rot, pl.t_first - 0.1 * T_CLK)) & (rise[p] < b)]
-        for tr in r:
-            f = fall[p][fall[p] > tr]
-            if not len(f):
-                continue
-            t0, t1 = tr + 0.25 * (f[0] - tr), tr + 0.75 * (f[0] - tr)
-            for k in range(N_EL):
-                cur[k][p].append(_integ(t, d[f"el{k}"], t0, t1) / (t1 - t0))
-            te = f[0] + (trans[p] if trans[p] == trans[p] else 0.0) / 2
-            for s in range(4):
-                qtr[p][s].append(_integ(t, slot_i[s], te - 20e-9, te + 80e-9))
-    m.element_currents = [[float(np.mean(c)) if c else float("nan") for c in row] for row in cur]
-    m.transition_charge = [[float(np.mean(q)) if q else float("nan") for q in row] for row in qtr]
-    m.extra.update(window=[a, b], t_rot=pl.t_rot, transition_window=[-20e-9, 80e-9],
+    m.extra.update(window=[a, b], t_rot=pl.t_rot, transition_window=[-waves.Q_PRE, waves.Q_POST],
+                   closure=x["closure"], ripple_resolution=x["ripple_resolution"], stretch=pl.stretch,
                    v_n2_mean=float(np.mean(d["n2"][mk])), v_d0_min=float(np.min(d["d0"][mk])),
                    v_d0_max=float(np.max(d["d0"][mk])))
     return m
@@ -392,7 +363,8 @@ def job_dir(job: dict) -> Path:
     view = job.get("view", "schematic")
     tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
            f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}"
-           + ("" if view == "schematic" else f"_{view}"))
+           + ("" if view == "schematic" else f"_{view}")
+           + ("" if job.get("stretch") is None else f"_st{job['stretch']:g}"))
     return build_dir("stage", tag)
 
 
@@ -406,7 +378,8 @@ def run_one(job: dict) -> StageMeasurement:
     retry = 0
     for tmax in (TMAX, TMAX / 10):
         deck, names, pl, info = build_view_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
-                                           reltol=job["reltol"], tmax=tmax, view=view)
+                                           reltol=job["reltol"], tmax=tmax, view=view,
+                                                stretch=job.get("stretch"))
         try:
             run_deck(deck, rundir, name="stage")
             break
@@ -433,10 +406,14 @@ def run_one(job: dict) -> StageMeasurement:
 
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
                 fault: str = "none", periods: int | None = None, jobs: int | None = None,
-                reltol: float = RELTOL, progress: bool = True, view: str = "schematic") -> list[StageMeasurement]:
+                reltol: float = RELTOL, progress: bool = True, view: str = "schematic",
+                stretch: float | None = None) -> list[StageMeasurement]:
     """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers.
-    view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing)."""
+    view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing).
+    stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default:
+    1.3 for the stretch_widen fault, 1 otherwise)."""
     check_corner(corner)
+    phase_stretch(fault, stretch)   # bad input fails here, not in every worker
     if view not in VIEWS:
         raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
     if view == "extracted":
@@ -444,9 +421,10 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
     periods = periods or DEFAULT_PERIODS
     n = max(mc, 1)
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
-                  fault=fault, periods=periods, reltol=reltol, view=view) for i in range(n)]
+                  fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch) for i in range(n)]
     return parallel_map(run_one, items, workers=jobs or None,
-                        progress=f"stage {corner} {vdd:g} V {temp:g} C {view}" if progress else None)
+                        progress=f"stage {corner} {vdd:g} V {temp:g} C {view}"
+                        + ("" if stretch is None else f" stretch {stretch:g}") if progress else None)
 
 
 def worst(m: StageMeasurement, what: str) -> float:
@@ -488,10 +466,12 @@ def main(args) -> int:
     t0 = time.time()
     view = getattr(args, "view", "schematic") or "schematic"
     ms = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, rotation=rotation,
-                     fault=args.fault, periods=args.periods or None, jobs=args.jobs or None, view=view)
+                     fault=args.fault, periods=args.periods or None, jobs=args.jobs or None, view=view,
+                     stretch=getattr(args, "stretch", None))
     cond = f"{args.corner} {args.vdd:g} V {args.temp:g} C mc {args.mc} seed {args.seed}" + \
         ("" if view == "schematic" else f" view {view}") + \
-        (f" fault {args.fault}" if args.fault != "none" else "") + ("" if rotation else " rotation off")
+        (f" fault {args.fault}" if args.fault != "none" else "") + ("" if rotation else " rotation off") + \
+        ("" if getattr(args, "stretch", None) is None else f" stretch {args.stretch:g}")
     print(f"olswapdac sim stage: {cond}  ({time.time() - t0:.1f} s, results in {build_dir('stage')})")
     print(summary(ms))
     cs = checks(ms, cond)

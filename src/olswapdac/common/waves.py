@@ -1,0 +1,127 @@
+"""The event-level quantities of one rotated-divider transient, read from its waveforms (one place for both
+the stage bench, which records them in its StageMeasurement, and the agreement, which reads them back).
+
+Everything is taken inside the averaging window [a, b] (whole rotation periods after settling):
+  * phases: a phase belongs to the window if its centre (mid-supply rise..fall of its gate) does, so each
+    phase counts once per period and nothing from before the window (e.g. the first phase after reset)
+    leaks in;
+  * T[p] = fall - rise of gate p; tr[p] = rise of gate p+1 - fall of gate p (< 0: overlap), averaged;
+  * I[k, p]: element k's current (device ids) averaged over the middle half of each phase p;
+  * q_excess[p, s]: the charge slot s takes around the transition after phase p *beyond* what the steady
+    levels and the overlap rule give (the model's event arithmetic), from the switch currents, averaged
+    over the window's transitions. Window around each transition: [lo - Q_PRE, hi + Q_POST] with lo, hi
+    the two gate crossings; the excess is local (a few ns): 100/200 ns and 400/400 ns windows and a
+    tiling of the whole period (mid-phase to mid-phase) agree within 1e-9 of the ratio error (checked on
+    mc 3 at tt, ss and ff, see docs/agreement.md);
+  * closure: the ratio error of the slot charges carried by the switch currents (device ids) minus the
+    ratio error at the outputs over the same window: what reaches the outputs that no device current
+    carries (the transistor view's own bookkeeping, reported beside the comparison).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from .measurement import N_EL, OUTPUTS, ratio_errors, slot_of
+
+Q_PRE, Q_POST = 100e-9, 200e-9
+
+
+def integ(t, y, a, b) -> float:
+    """Integral of y over [a, b] (trapezoid on the simulator's points, interpolated ends)."""
+    m = (t > a) & (t < b)
+    tt = np.concatenate([[a], t[m], [b]])
+    yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def crossings(t, v, level, rising) -> np.ndarray:
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] >= 0) & (s[1:] < 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def phases(d: dict, a: float, b: float, level: float) -> list[list[tuple]]:
+    """Per phase p, the (rise, fall, next rise) of gate p for each phase whose centre lies in [a, b)."""
+    t = d["x"]
+    rise = [crossings(t, d[f"g{p}"], level, True) for p in range(4)]
+    fall = [crossings(t, d[f"g{p}"], level, False) for p in range(4)]
+    out = [[] for _ in range(4)]
+    for p in range(4):
+        nxt = rise[(p + 1) % 4]
+        for r0 in rise[p]:
+            f = fall[p][fall[p] > r0]
+            if not len(f) or not (a <= 0.5 * (r0 + f[0]) < b):
+                continue
+            nr = nxt[nxt > r0]
+            out[p].append((r0, f[0], nr[0] if len(nr) else float("nan")))
+    return out
+
+
+def slot_currents(d: dict) -> list[np.ndarray]:
+    return [sum(d[f"sw{k}{p}"] for k in range(N_EL) for p in range(4) if slot_of(k, p) == s) for s in range(4)]
+
+
+def steady_slots(I: np.ndarray) -> np.ndarray:
+    """[p, s]: the steady current of slot s in phase p from the element currents I[k, p]."""
+    st = np.zeros((4, 4))
+    for p in range(4):
+        for k in range(N_EL):
+            st[p, slot_of(k, p)] += I[k, p]
+    return st
+
+
+def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST) -> np.ndarray:
+    """q[p, s]: mean charge into slot s around the transition after phase p beyond the steady levels and
+    the model's overlap rule (half and half while both gates are above mid-supply)."""
+    t = d["x"]
+    slot_i = slot_currents(d)
+    st = steady_slots(I)
+    q = np.zeros((4, 4))
+    cnt = np.zeros(4)
+    for p in range(4):
+        pn = (p + 1) % 4
+        for (_, f0, nr) in spans[p]:
+            if nr != nr:
+                continue
+            lo, hi = min(f0, nr), max(f0, nr)
+            w0, w1 = lo - pre, hi + post
+            if w1 > t[-1]:
+                continue
+            for s in range(4):
+                mq = st[p, s] * (lo - w0) + st[pn, s] * (w1 - hi)
+                mq += 0.5 * (st[p, s] + st[pn, s]) * (hi - lo) if nr < f0 else 0.0   # a gap carries nothing
+                q[p, s] += integ(t, slot_i[s], w0, w1) - mq
+            cnt[p] += 1
+    return q / np.maximum(cnt, 1)[:, None]
+
+
+def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dict:
+    """{T, tr, I, q_excess, closure, ripple_resolution, n_periods} of the window [a, b]; T etc. are NaN when
+    no phase turns in the window (ring counter stopped)."""
+    t = d["x"]
+    spans = phases(d, a, b, level)
+    n_per = [len(s) for s in spans]
+    nan4 = np.full(4, np.nan)
+    if min(n_per) < 1:
+        return dict(T=nan4, tr=nan4, I=np.full((N_EL, 4), np.nan), q_excess=np.full((4, 4), np.nan),
+                    closure=float("nan"), ripple_resolution=float("nan"), n_periods=0)
+    T = np.array([np.mean([f - r for r, f, _ in s]) for s in spans])
+    tr = np.array([np.nanmean([nr - f for _, f, nr in s]) for s in spans])
+    I = np.zeros((N_EL, 4))
+    for p in range(4):
+        for k in range(N_EL):
+            I[k, p] = np.mean([integ(t, d[f"el{k}"], r + 0.25 * (f - r), r + 0.75 * (f - r)) / (0.5 * (f - r))
+                               for r, f, _ in spans[p]])
+    q = transition_excess(d, spans, I)
+    slot_i = slot_currents(d)
+    sa = [integ(t, slot_i[s], a, b) for s in range(4)]
+    by_ids = ratio_errors({o: sum(sa[s] for s in sl) for o, sl in OUTPUTS.items()})
+    at_out = ratio_errors({o: -integ(t, d[f"i_{o}"], a, b) for o in OUTPUTS})
+    closure = max(abs(by_ids[o] - at_out[o]) for o in OUTPUTS)
+    # the ripple's own resolution: the p-p over the last period against the period before
+    last = (t >= b - t_rot) & (t <= b)
+    prev = (t >= b - 2 * t_rot) & (t <= b - t_rot)
+    rres = max(abs(float(np.ptp(d[f"i_{o}"][last]) - np.ptp(d[f"i_{o}"][prev]))) for o in OUTPUTS) \
+        if prev.any() else 0.0
+    return dict(T=T, tr=tr, I=I, q_excess=q, closure=closure, closure_by_output={o: by_ids[o] - at_out[o] for o in OUTPUTS},
+                ripple_resolution=rres, n_periods=min(n_per))
