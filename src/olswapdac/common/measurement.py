@@ -35,8 +35,11 @@ class StageMeasurement:
     transition_durations: list = field(default_factory=list)  # [4] s after phase p: >0 gap, <0 overlap
     # currents: element k's mean current while phase p is active (steady part) [4][4]
     element_currents: list = field(default_factory=list)
-    # charge delivered to each slot during the transition after phase p [4][4] (C)
+    # the transition term: excess charge into each slot around the transition after phase p, beyond the
+    # steady levels and the overlap rule [4][4] (C), and its first moment about the transition's start
+    # [4][4] (C s)
     transition_charge: list = field(default_factory=list)
+    transition_moment: list = field(default_factory=list)
     # the ripple filter of each output as the bench characterised it (free-form, e.g. {"order": 1, "tau": {...}})
     filter: dict = field(default_factory=dict)
     # what the transient itself gave (the transistor view's answer)

@@ -24,6 +24,7 @@ import numpy as np
 from .measurement import N_EL, OUTPUTS, ratio_errors, slot_of
 
 Q_PRE, Q_POST = 100e-9, 200e-9
+GLITCH_PRE, GLITCH_POST = 5e-9, 10e-9     # the fast part: gate edges and the handover
 
 
 def integ(t, y, a, b) -> float:
@@ -70,13 +71,31 @@ def steady_slots(I: np.ndarray) -> np.ndarray:
     return st
 
 
-def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST) -> np.ndarray:
-    """q[p, s]: mean charge into slot s around the transition after phase p beyond the steady levels and
-    the model's overlap rule (half and half while both gates are above mid-supply)."""
+def cgd(d: dict, k: int, p: int) -> np.ndarray:
+    """Gate-to-drain capacitance of switch (k, p) along the transient: the kit model's intrinsic
+    transcapacitance cdg plus its gate-drain overlap cgdol (both bias dependent)."""
+    return d[f"cdg{k}{p}"] + d.get(f"cov{k}{p}", 0.0)
+
+
+def _moment_window(lo, hi):
+    return lo - GLITCH_PRE, hi + GLITCH_POST
+
+
+def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST):
+    """(q, q1, qg, qg1), each [p, s], averaged over the window's transitions after phase p:
+    q: charge the switch currents (device ids) put into slot s around the transition beyond the steady
+    levels and the model's overlap rule (half and half while both gates are above mid-supply; a gap
+    carries nothing), over [lo - pre, hi + post]; q1: its first moment about lo (the transition's start)
+    over the glitch window [lo - GLITCH_PRE, hi + GLITCH_POST];
+    qg, qg1: charge and moment of the gate-to-drain coupling of the two switches that move on slot s,
+    -cgd(t) dVg/dt with the kit model's own bias-dependent capacitances along the gate waveforms
+    (zero when the transient has no cdg vectors)."""
     t = d["x"]
     slot_i = slot_currents(d)
     st = steady_slots(I)
-    q = np.zeros((4, 4))
+    has_cdg = "cdg00" in d
+    dg = {p: np.gradient(d[f"g{p}"], t) for p in range(4)} if has_cdg else {}
+    out = np.zeros((4, 4, 4))
     cnt = np.zeros(4)
     for p in range(4):
         pn = (p + 1) % 4
@@ -84,15 +103,30 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
             if nr != nr:
                 continue
             lo, hi = min(f0, nr), max(f0, nr)
+            ov = nr < f0
             w0, w1 = lo - pre, hi + post
             if w1 > t[-1]:
                 continue
+            m0, m1 = _moment_window(lo, hi)
             for s in range(4):
-                mq = st[p, s] * (lo - w0) + st[pn, s] * (w1 - hi)
-                mq += 0.5 * (st[p, s] + st[pn, s]) * (hi - lo) if nr < f0 else 0.0   # a gap carries nothing
-                q[p, s] += integ(t, slot_i[s], w0, w1) - mq
+                a, b = st[p, s], st[pn, s]
+                mid = 0.5 * (a + b) if ov else 0.0
+                mq = a * (lo - w0) + mid * (hi - lo) + b * (w1 - hi)
+                out[0, p, s] += integ(t, slot_i[s], w0, w1) - mq
+                # moment about lo over the glitch window, the model's piecewise levels subtracted exactly
+                mm = -a * (lo - m0) ** 2 / 2 + mid * (hi - lo) ** 2 / 2 + b * ((m1 - lo) ** 2 - (hi - lo) ** 2) / 2
+                out[1, p, s] += integ(t, (t - lo) * slot_i[s], m0, m1) - mm
+                if has_cdg:
+                    kl, ka = (s - p) % 4, (s - pn) % 4          # leaving (gate p), arriving (gate p+1)
+                    ig = -(cgd(d, kl, p) * dg[p] + cgd(d, ka, pn) * dg[pn])
+                    out[2, p, s] += integ(t, ig, m0, m1)
+                    out[3, p, s] += integ(t, (t - lo) * ig, m0, m1)
             cnt[p] += 1
-    return q / np.maximum(cnt, 1)[:, None]
+    out /= np.maximum(cnt, 1)[None, :, None]
+    # -cdg dVg/dt leaves out the other terminals' terms, so its net charge over a period need not vanish as
+    # the real (conserved) terminal charge does: hold it to zero per slot over the period
+    out[2] -= out[2].mean(0, keepdims=True)
+    return out[0], out[1], out[2], out[3]
 
 
 def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dict:
@@ -104,6 +138,7 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
     nan4 = np.full(4, np.nan)
     if min(n_per) < 1:
         return dict(T=nan4, tr=nan4, I=np.full((N_EL, 4), np.nan), q_excess=np.full((4, 4), np.nan),
+                    q_moment=np.full((4, 4), np.nan),
                     closure=float("nan"), ripple_resolution=float("nan"), n_periods=0)
     T = np.array([np.mean([f - r for r, f, _ in s]) for s in spans])
     tr = np.array([np.nanmean([nr - f for _, f, nr in s]) for s in spans])
@@ -112,7 +147,7 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
         for k in range(N_EL):
             I[k, p] = np.mean([integ(t, d[f"el{k}"], r + 0.25 * (f - r), r + 0.75 * (f - r)) / (0.5 * (f - r))
                                for r, f, _ in spans[p]])
-    q = transition_excess(d, spans, I)
+    q, q1, qg, qg1 = transition_excess(d, spans, I)
     slot_i = slot_currents(d)
     sa = [integ(t, slot_i[s], a, b) for s in range(4)]
     by_ids = ratio_errors({o: sum(sa[s] for s in sl) for o, sl in OUTPUTS.items()})
@@ -123,5 +158,5 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
     prev = (t >= b - 2 * t_rot) & (t <= b - t_rot)
     rres = max(abs(float(np.ptp(d[f"i_{o}"][last]) - np.ptp(d[f"i_{o}"][prev]))) for o in OUTPUTS) \
         if prev.any() else 0.0
-    return dict(T=T, tr=tr, I=I, q_excess=q, closure=closure, closure_by_output={o: by_ids[o] - at_out[o] for o in OUTPUTS},
+    return dict(T=T, tr=tr, I=I, q_excess=q + qg, q_moment=q1 + qg1, q_ids=q, q_gate=qg, closure=closure, closure_by_output={o: by_ids[o] - at_out[o] for o in OUTPUTS},
                 ripple_resolution=rres, n_periods=min(n_per))

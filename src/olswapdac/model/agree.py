@@ -62,6 +62,7 @@ def model_inputs(m: StageMeasurement) -> dict:
     return dict(T=np.array(m.phase_durations), tr=np.array(m.transition_durations or [0.0] * n),
                 I=np.array(m.element_currents),
                 q_excess=np.array(m.transition_charge) if m.transition_charge else None,
+                q_moment=np.array(m.transition_moment) if m.transition_moment else None,
                 closure=float("nan"), ripple_resolution=float(m.extra.get("ripple_resolution", 0.0)))
 
 
@@ -84,7 +85,7 @@ def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = Non
     """Rows (q, out, meas, model, rel or None if unresolved, diag = the model without its transition term,
     closure) for one sample."""
     x = model_inputs(m) if x is None else x
-    div = Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, bool(m.rotation))
+    div = Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, bool(m.rotation), x.get("q_moment"))
     if drop_timing:
         div = div.drop_timing()
     bare = div.without_transition_term()

@@ -15,8 +15,11 @@ In a transition after phase p:
     phase starts (an impulse);
   * the transition term: an excess charge Q[p][s] per transition and slot (measured on the transistor
     bench: what the slot takes around the interchange beyond the steady levels and the two rules above;
-    switch handover and channel/drain-node charge redistribution) lands as an impulse at the
-    transition's start, on top of the rules. Through the ripple filter it is the interchange glitch.
+    switch handover and channel/drain-node charge redistribution, gate-to-drain coupling), with its
+    first moment Q1[p][s] about the transition's start (C s), lands as two impulses, at the transition's
+    start and end, that keep both (Q - Q1/d and Q1/d for a transition of length d; all at the start if
+    d = 0), on top of the rules. A filter much slower than the glitch sees its charge and moment (a
+    dipole) only. Through the ripple filter it is the interchange glitch.
 
 Every array may carry leading batch dimensions (Monte Carlo samples), so a whole population of stages is
 computed at once: I (..., n, n) element currents [element k, phase p]; T (..., n) phase durations;
@@ -49,6 +52,7 @@ class Divider:
     gap_mode: str = "lost"
     outputs: dict | None = None   # name -> slots; default the 4-way (2I, I, I) map
     rotation: bool = True
+    Q1: np.ndarray | None = None  # (..., n, n) first moment of the transition term about its start [p, s], C s
 
     def __post_init__(self):
         self.I = np.asarray(self.I, float)
@@ -57,6 +61,8 @@ class Divider:
         self.tr = np.zeros_like(self.T) if self.tr is None else np.asarray(self.tr, float)
         if self.Q is not None:
             self.Q = np.asarray(self.Q, float)
+        if self.Q1 is not None:
+            self.Q1 = np.asarray(self.Q1, float)
         if self.outputs is None:
             self.outputs = OUTPUTS if self.n == 4 else OUTPUTS_2WAY if self.n == 2 else {
                 f"s{s}": (s,) for s in range(self.n)}
@@ -70,7 +76,7 @@ class Divider:
         Currents and the transition term stay as they are; only the timing term goes."""
         T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
         tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
-        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation)
+        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation, self.Q1)
 
     def static(self) -> "Divider":
         """No rotation: phase 0 held for ever (the stuck ring counter; no interchange, no transition term)."""
@@ -102,8 +108,12 @@ class Divider:
         u_tr = np.where(is_ov, 0.5 * (steady + ntr), 0.0)
         if self.gap_mode == "hold":
             q_next = np.where(is_ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
-        # the transition term: excess charge as an impulse at the start of transition p
+        # the transition term: excess charge as impulses at the start and the end of transition p
         q_tr = np.zeros_like(steady) if self.Q is None else np.broadcast_to(self.Q, steady.shape)
+        if self.Q1 is not None:
+            spread = (dtr > 0)[..., None]
+            q_end = np.where(spread, self.Q1 / np.where(spread, dtr[..., None], 1.0), 0.0)
+            q_tr, q_next = q_tr - q_end, q_next + q_end
         shape = self.T.shape[:-1] + (2 * n,)
         d = np.empty(shape)
         d[..., 0::2], d[..., 1::2] = alone, dtr
@@ -155,8 +165,10 @@ def from_measurement(m: StageMeasurement, gap_mode: str = "lost", use_charge: bo
     n = len(m.phase_durations)
     tr = m.transition_durations or [0.0] * n
     Q = m.transition_charge if (use_charge and m.transition_charge) else None
+    Q1 = m.transition_moment if (use_charge and m.transition_moment) else None
     return Divider(np.array(m.element_currents), np.array(m.phase_durations), np.array(tr),
-                   None if Q is None else np.array(Q), gap_mode, OUTPUTS, bool(m.rotation))
+                   None if Q is None else np.array(Q), gap_mode, OUTPUTS, bool(m.rotation),
+                   None if Q1 is None else np.array(Q1))
 
 
 def filter_taus(filt: dict) -> dict | float:

@@ -274,6 +274,11 @@ def _saves() -> tuple[list[str], list[str]]:
             names.append(f"sw{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[ids]")
     names.append("n2"); vecs.append("v(xstage.n2)")
     names.append("d0"); vecs.append("v(xstage.d0)")
+    # the switches' gate-to-drain transcapacitance (kit model, bias dependent): the interchange glitch
+    for k in range(N_EL):
+        for p in range(4):
+            names.append(f"cdg{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[cdg]")
+            names.append(f"cov{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[cgdol]")
     return names, vecs
 
 
@@ -330,6 +335,7 @@ def analyse(d: dict, pl: Plan, vdd: float, m: StageMeasurement) -> StageMeasurem
     m.phase_durations, m.transition_durations = x["T"].tolist(), x["tr"].tolist()
     m.element_currents = x["I"].tolist()
     m.transition_charge = x["q_excess"].tolist()
+    m.transition_moment = x["q_moment"].tolist()
     # exactly one phase high in the middle of every clock period of the window (one-hot after reset)
     mids = [e + 0.5 * T_CLK for e in pl.edges if a <= e + 0.5 * T_CLK <= b]
     highs = [sum(float(np.interp(tm, t, d[f"g{p}"])) > vdd / 2 for p in range(4)) for tm in mids]
