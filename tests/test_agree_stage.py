@@ -1,9 +1,10 @@
 """Agreement of the behavioural model with the transistor schematic, on real transients (ngspice + SG13G2).
 
-Short form: 3 Monte Carlo samples at typical and at the slow-hot extreme, each with nominal timing and with
-the bench's deliberate asymmetry (stretch_widen). The model's inputs are read back from each transient;
-its answers are held against the bench's figures of the same window. The full --mc 20 at three corners
-is @slow (and docs/agreement.md).
+Short form: 2 Monte Carlo samples at typical, each with nominal timing, one point of the swept phase
+stretch (phase 1 lasts 1.1 clock periods) and the brief's stretch_widen fault. The model's inputs
+(element currents, gate timings, transition charges) are read back from each transient; its answers are
+held against the bench's output figures of the same window. The full --mc 20 at three corners is @slow
+(and docs/agreement.md).
 """
 import argparse
 import os
@@ -18,8 +19,9 @@ pytestmark = [pytest.mark.spice,
               pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
                                  reason="needs ngspice and the SG13G2 kit")]
 
-CONDS = {"typ": ("mos_tt", 3.3, 27.0), "ss": ("mos_ss", 3.0, 85.0)}
+TYP = ("mos_tt", 3.3, 27.0)
 EXTREMES = [("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
+STRETCH = "stretch 1.1"
 
 
 def _ns(cond, mc, **kw):
@@ -29,10 +31,11 @@ def _ns(cond, mc, **kw):
     return argparse.Namespace(**a)
 
 
-@pytest.fixture(scope="module", params=list(CONDS))
-def sets(request):
-    got = agree.run(_ns(CONDS[request.param], 3))
+@pytest.fixture(scope="module")
+def sets():
+    got = agree.run(_ns(TYP, 2, stretches=(1.1,)))
     assert not isinstance(got, int)
+    assert set(got[0]) == {"nominal", STRETCH, agree.ASYM_FAULT}
     return got[0]
 
 
@@ -43,42 +46,68 @@ def _worst(ev, label, q):
 
 
 def test_inputs_come_from_the_transient(sets):
-    """The stretch shows up in the gate timings read from the waveforms (1.3 clock periods in phase 1),
-    and the mirror device widened by 10 % in the element currents."""
-    for m in sets["stretched"]:
-        x = transient.inputs(m)
-        assert x["T"][1] == pytest.approx(1.3e-6, rel=2e-3)
-        for p in (0, 2, 3):
-            assert x["T"][p] == pytest.approx(1.0e-6, rel=2e-3)
-        assert np.all(x["tr"] < 0) and np.all(x["tr"] > -5e-9)   # make-before-break overlaps, ns
-        assert x["I"][0].mean() / x["I"][1:].mean() - 1 > 0.01
-        assert x["n_periods"] >= 2
+    """The stretches show up in the gate timings read from the waveforms, the widened mirror device in the
+    element currents; the bench records exactly what the agreement reads back (one function)."""
+    for label, t1 in ((STRETCH, 1.1e-6), (agree.ASYM_FAULT, 1.3e-6), ("nominal", 1.0e-6)):
+        for m in sets[label]:
+            x = transient.inputs(m)
+            assert x["T"][1] == pytest.approx(t1, rel=2e-3)
+            for p in (0, 2, 3):
+                assert x["T"][p] == pytest.approx(1.0e-6, rel=2e-3)
+            assert np.all(x["tr"] < 0) and np.all(x["tr"] > -5e-9)   # make-before-break overlaps, ns
+            assert x["n_periods"] >= 2
+            np.testing.assert_array_equal(np.array(m.element_currents), x["I"])
+            np.testing.assert_array_equal(np.array(m.transition_charge), x["q_excess"])
+    x = transient.inputs(sets[agree.ASYM_FAULT][0])
+    assert x["I"][0].mean() / x["I"][1:].mean() - 1 > 0.01
 
 
-def test_stretched_samples_agree_and_are_resolved(sets):
-    ev = agree.evaluate({"stretched": sets["stretched"]}, False)
-    assert not ev["unresolved_samples"]
-    assert _worst(ev, "stretched", "ratio_error") <= agree.LIMIT
-    assert _worst(ev, "stretched", "ripple_pp") <= agree.LIMIT
+def test_element_currents_and_transition_charge_are_the_windows_own(sets):
+    """Bench defects of session 1, fixed: the phase-0 column holds the window's phases only (no phase right
+    after reset: every element's current is the same in all four phases to 1e-4, the cascode isolates it),
+    and transition_charge is the excess over the steady levels (fC), not the whole window charge (~37 pC)."""
+    for m in sets["nominal"]:
+        I = np.array(m.element_currents)
+        assert np.abs(I / I.mean(1, keepdims=True) - 1).max() < 1e-4
+        q = np.abs(np.array(m.transition_charge))
+        assert 1e-17 < q.max() < 2e-14
+        assert m.extra["transition_window"] == pytest.approx([-100e-9, 200e-9])
 
 
-def test_drop_timing_fault_fails_where_timing_matters(sets):
-    ev = agree.evaluate({"stretched": sets["stretched"]}, True)
-    assert _worst(ev, "stretched", "ratio_error") > agree.LIMIT
-    assert agree.report(ev, "short form, stretched", True) == 1
-
-
-@pytest.mark.xfail(strict=True, reason="known disagreement: at nominal timing the measured ratio error "
-                   "(~1e-6) is set by the transition charge (~1 fC per interchange) and the ripple by the "
-                   "interchange glitch, neither of which the model's overlap rule carries")
 def test_nominal_samples_agree(sets):
+    """At nominal timing the transition term carries the residual: ratio error and ripple within 20 %."""
     ev = agree.evaluate({"nominal": sets["nominal"]}, False)
+    assert not ev["unresolved_samples"]
     assert _worst(ev, "nominal", "ratio_error") <= agree.LIMIT
     assert _worst(ev, "nominal", "ripple_pp") <= agree.LIMIT
 
 
+def test_without_the_transition_term_nominal_fails(sets):
+    """The planted gap: the model without its transition term misses the nominal residual (ratio error
+    ~100x too small, ripple without the glitch), so the check can fail there."""
+    for m in sets["nominal"]:
+        for r in agree.compare(m):
+            if r["q"] == "ratio_error" and r["rel"] is not None:
+                assert abs(r["diag"] - r["meas"]) / abs(r["meas"]) > agree.LIMIT
+
+
+def test_stretched_samples_agree_and_are_resolved(sets):
+    for label in (STRETCH, agree.ASYM_FAULT):
+        ev = agree.evaluate({label: sets[label]}, False)
+        assert not ev["unresolved_samples"]
+        assert _worst(ev, label, "ratio_error") <= agree.LIMIT
+        assert _worst(ev, label, "ripple_pp") <= agree.LIMIT
+
+
+def test_drop_timing_fault_fails_where_timing_matters(sets):
+    for label in (STRETCH, agree.ASYM_FAULT):
+        ev = agree.evaluate({label: sets[label]}, True)
+        assert _worst(ev, label, "ratio_error") > agree.LIMIT
+        assert agree.report(ev, f"short form, {label}", True) == 1
+
+
 @pytest.mark.slow
-@pytest.mark.parametrize("cond", [CONDS["typ"]] + EXTREMES, ids=["typ", "ss", "ff"])
+@pytest.mark.parametrize("cond", [TYP] + EXTREMES, ids=["typ", "ss", "ff"])
 def test_full_mc_agrees(cond):
     """The issue's done criterion: --mc 20 --seed 7 passes; with --drop-timing it fails."""
     assert agree.main(_ns(cond, 20, drop_timing=True)) == 1

@@ -125,3 +125,74 @@ def test_overlap_is_half_a_phase_each_side():
     np.testing.assert_allclose(a, b, rtol=1e-12)
     with pytest.raises(ValueError, match="overlap"):
         Divider(el, T, np.full(4, -0.6e-6)).slot_average()
+
+
+# -- the transition term: excess charge per transition and slot, with its first moment ------------------
+
+def _el(d=(0.01, -0.004, 0.002, -0.008)):
+    return np.repeat((1e-4 * (1 + np.array(d)))[:, None], 4, axis=1)
+
+
+def test_transition_charge_adds_to_the_slot_it_lands_in():
+    """A charge q into slot 2 at every transition after phase 1: slot 2 gains q per period, exactly."""
+    el, T, tr = _el(), np.full(4, 1e-6), np.full(4, -0.5e-9)
+    base = Divider(el, T, tr).slot_average()
+    Q = np.zeros((4, 4))
+    Q[1, 2] = 2e-15
+    got = Divider(el, T, tr, Q).slot_average()
+    period = T.sum() + tr.sum()
+    np.testing.assert_allclose(got - base, [0, 0, 2e-15 / period, 0], rtol=1e-9, atol=1e-22)
+
+
+def test_a_dipole_moves_no_charge_but_makes_ripple():
+    """Zero net charge with a first moment (a dipole): averages unchanged, ripple larger; the two impulses
+    keep charge and moment (Q - Q1/d at the start, Q1/d at the end of a transition of length d)."""
+    el, T, tr = _el(), np.full(4, 1e-6), np.full(4, -0.6e-9)
+    Q1 = np.full((4, 4), 5e-24)                        # 5 fC x 1 ns, every transition, every slot
+    bare, dip = Divider(el, T, tr), Divider(el, T, tr, np.zeros((4, 4)), Q1=Q1)
+    np.testing.assert_allclose(dip.slot_average(), bare.slot_average(), rtol=1e-13)
+    d, u, q = dip.segments()
+    np.testing.assert_allclose(q[1::2], -Q1 / 0.6e-9)            # at each transition's start
+    np.testing.assert_allclose(np.roll(q[0::2], -1, axis=0), Q1 / 0.6e-9)   # at the next phase's start
+    starts = np.concatenate([[0.0], np.cumsum(d)])
+    for p in range(4):   # segment 2p+1 is transition p, 2p+2 the next phase; moment about the transition's start
+        nxt = (2 * p + 2) % 8
+        got = q[nxt] * (starts[2 * p + 2] - starts[2 * p + 1])
+        np.testing.assert_allclose(got, Q1[p], rtol=1e-9)
+        np.testing.assert_allclose(q[2 * p + 1] + q[nxt], 0.0, atol=1e-30)
+    from olswapdac.model.ripple import ladder_steady
+    r = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
+    def pp(div):
+        d, u, q = div.segments()
+        return ladder_steady(d, div.to_outputs(u)["o1a"], div.to_outputs(q)["o1a"], **r).pp
+    assert pp(dip) > pp(bare) + 1e-9
+
+
+def test_dipole_through_the_ladder_against_an_ode_solver():
+    """The impulse pair against a real short current dipole (+I for 0.5 ns, -I for 0.5 ns) integrated by
+    scipy: a ladder much slower than the glitch sees its charge and moment only."""
+    from scipy.integrate import solve_ivp
+    from olswapdac.model.ripple import ladder_matrices, ladder_steady
+    r1, r2, c1, c2 = 1600.0, 1600.0, 1.5e-11, 1.5e-11
+    P, w, i0 = 1e-6, 0.5e-9, 20e-6                     # one glitch per period
+    # charge i0 w then -i0 w, 0.5 ns apart: moment about the start = -i0 w^2
+    d = np.array([w, P - w])
+    st = ladder_steady(d, np.zeros(2), np.array([i0 * w, -i0 * w]), r1, r2, c1, c2)   # same charge, same moment
+    A, B, C = ladder_matrices(r1, r2, c1, c2)
+    x, ys = np.zeros(2), []
+    for n in range(8):                                   # piece by piece: constant input within each
+        for t0, t1, i in ((0, w, i0), (w, 2 * w, -i0), (2 * w, P, 0.0)):
+            sol = solve_ivp(lambda t, x: A @ x + B * i, (t0, t1), x, rtol=1e-10, atol=1e-16, dense_output=True)
+            x = sol.y[:, -1]
+            if n == 7:
+                ys.append(C @ sol.sol(np.linspace(t0, t1, 2001)))
+    y = np.concatenate(ys)
+    assert st.pp == pytest.approx(np.ptp(y), rel=0.05)
+
+
+def test_drop_timing_keeps_the_transition_term():
+    el, T, tr = _el(), 1e-6 * (1 + np.array([0.02, -0.01, 0.0, -0.01])), np.full(4, -0.5e-9)
+    Q, Q1 = np.full((4, 4), 1e-15), np.full((4, 4), 1e-24)
+    div = Divider(el, T, tr, Q, Q1=Q1).drop_timing()
+    assert div.Q is Q and div.Q1 is Q1 and np.ptp(div.T) == 0
+    assert div.without_transition_term().Q is None

@@ -1,7 +1,8 @@
 """docs/agreement.md and docs/agreement_scatter.png: `python -m olswapdac.model.agree_report --mc 20 --seed 7`.
 
-Runs the agreement at typical and the two extreme corners (nominal timing and the stretched set), with the
-model whole and with its timing term dropped, and writes the per-sample table (generated, not edited)."""
+Runs the agreement at typical and the two extreme corners (nominal timing, the swept phase stretch and the
+stretch_widen set), with the model whole and with its timing term dropped, and writes the per-sample table
+(generated, not edited)."""
 from __future__ import annotations
 
 import argparse
@@ -14,32 +15,64 @@ from . import agree
 
 CORNERS = [("mos_tt", 3.3, 27.0), ("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
 DOCS = Path(__file__).resolve().parents[3] / "docs"
+WIDE = (400e-9, 400e-9)   # the transition-charge window check
 
 
-def _table(ev):
-    lines = ["| set | sample | output | ratio err transistor | model | resolution | diff | +Q (diag.) | "
-             "ripple transistor nA | model nA | diff |", "|" + "---|" * 11]
+def _pct(x):
+    return "unres." if x is None else f"{x:.1%}"
+
+
+def _worst(ev, label, q, key="rel"):
+    rs = [r[key] for r in ev["rows"] if r["set"] == label and r["q"] == q and r[key] is not None]
+    return max(rs) if rs else None
+
+
+def _bare_worst(ev, label, q):
+    """Worst disagreement of the model without its transition term (resolved rows only)."""
+    rs = [abs(r["diag"] - r["meas"]) / abs(r["meas"]) for r in ev["rows"]
+          if r["set"] == label and r["q"] == q and r["rel"] is not None]
+    return max(rs) if rs else None
+
+
+def _sample_rows(ev):
     by = {}
     for r in ev["rows"]:
-        by.setdefault((r["set"], r["sample"], r["out"]), {})[r["q"]] = r
-    f = lambda x: "unresolved" if x is None else f"{x:.1%}"
-    for (s, n, o), d in by.items():
-        e, p = d["ratio_error"], d.get("ripple_pp")
-        lines.append(f"| {s} | {n} | {o} | {e['meas']:+.3e} | {e['model']:+.3e} | {e['res']:.1e} | {f(e['rel'])} | "
-                     + ("" if e["diag"] is None else f"{e['diag']:+.3e}") + " | "
-                     + (f"{p['meas'] * 1e9:.1f} | {p['model'] * 1e9:.1f} | {f(p['rel'])} |" if p else " | | |"))
-    return lines
+        by.setdefault((r["set"], r["sample"]), []).append(r)
+    out = ["| set | sample | ratio err transistor (o2 / o1a / o1b) | model | worst diff | closure | "
+           "ripple nA transistor (o2 / o1a / o1b) | model | worst diff |", "|" + "---|" * 9]
+    for (s, n), rs in by.items():
+        e = [r for r in rs if r["q"] == "ratio_error"]
+        p = [r for r in rs if r["q"] == "ripple_pp"]
+        we = [r["rel"] for r in e if r["rel"] is not None]
+        wp = [r["rel"] for r in p if r["rel"] is not None]
+        j = lambda rs, k, f: " / ".join(format(r[k] * (1e9 if f == ".1f" else 1), f) for r in rs)
+        un = len(e) - len(we)
+        out.append(f"| {s} | {n} | {j(e, 'meas', '+.2e')} | {j(e, 'model', '+.2e')} | "
+                   + (_pct(max(we)) if we else "unres.") + (f" ({un} unres.)" if un else "")
+                   + f" | {max(abs(r['closure']) for r in e):.1e} | {j(p, 'meas', '.1f')} | {j(p, 'model', '.1f')} | "
+                   + (_pct(max(wp)) if wp else "unres.") + " |")
+    return out
 
 
-def _worst(ev, label, q):
-    rs = [r["rel"] for r in ev["rows"] if r["set"] == label and r["q"] == q and r["rel"] is not None]
-    return f"{max(rs):.1%}" if rs else "n/a"
-
-
-def _glitch() -> str:
-    from ..stage import sizing
-    g = sizing.glitch_pp()
-    return f"o1 {g['o1'] * 1e9:.1f} nA, o2 {g['o2'] * 1e9:.1f} nA"
+def _window_check(sets) -> float:
+    """Largest change of the nominal model ratio error when the transition charge is taken over
+    [lo - 400 ns, hi + 400 ns] instead of the bench's window, relative to the measured error."""
+    from ..common import waves
+    from ..common.measurement import OUTPUTS
+    from . import transient
+    from .divider import Divider
+    worst = 0.0
+    for m in sets["nominal"]:
+        d = transient.load_waves(m)
+        x = transient.inputs(m, d)
+        spans = waves.phases(d, *m.extra["window"], m.vdd / 2)
+        q, _, qg, _ = waves.transition_excess(d, spans, x["I"], *WIDE)
+        a = Divider(x["I"], x["T"], x["tr"], x["q_excess"], "lost", OUTPUTS).ratio_errors()
+        b = Divider(x["I"], x["T"], x["tr"], q + qg, "lost", OUTPUTS).ratio_errors()
+        for o in OUTPUTS:
+            if abs(m.ratio_error[o]) > agree.RESOLVED * m.resolution:
+                worst = max(worst, abs(float(a[o] - b[o])) / abs(m.ratio_error[o]))
+    return worst
 
 
 def main(argv=None) -> int:
@@ -51,19 +84,37 @@ def main(argv=None) -> int:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from ..common import waves
+    labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES] + [agree.ASYM_FAULT]
     md = ["# Agreement: behavioural model vs transistor schematic (generated)", "",
-          f"`python -m olswapdac.model.agree_report --mc {a.mc} --seed {a.seed}`; "
-          "the same comparison as `olswapdac agree stage --view schematic`. Model inputs (element currents per "
-          "phase, gate timings at mid-supply incl. overlaps) are read from each sample's transient inside the "
-          "bench's averaging window; the compared figures are the bench's own on that window. Sets: *nominal* "
-          "timing, and *stretched* (the bench's `stretch_widen`: phase 1 is 1.3 clock periods, one mirror device "
-          "10 % wider; a fixed, not swept, stretch: the bench has no stretch knob). Ripple model: the 2-RC ladder "
-          "from the bench's filter values. `+Q`: diagnostic only, the model also fed the measured excess "
-          "transition charge (not counted). Limit: 20 % on any resolved comparison.", "",
-          "| condition | nominal ratio err worst | nominal ripple worst | stretched ratio err worst | "
-          "stretched ripple worst | unresolved samples | verdict | drop-timing: stretched ratio err worst | "
-          "drop-timing verdict |", "|" + "---|" * 9]
-    body, pts, rc_all, notes = [], [], 0, []
+          f"`python -m olswapdac.model.agree_report --mc {a.mc} --seed {a.seed}`; the same comparison as "
+          "`olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.", "",
+          "**What the model is.** The event arithmetic of quantities measured on each sample's own transient "
+          "inside the bench's averaging window (common.waves): element currents per phase (device currents, "
+          "middle half of each phase), phase and transition timings (the ring counter's gates at "
+          "mid-supply), and a transition term per transition and slot: its charge (what the switch currents "
+          "put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain "
+          "coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate "
+          "waveforms) and its first moment, placed as two impulses at the transition's ends. Ratio errors "
+          "follow from timing x currents + charges; the ripple from the 2-RC ladder driven by the staircase "
+          "and those impulses (the interchange glitch as a dipole).", "",
+          "**What the ratio-error comparison tests, and what not.** At nominal timing the transistor's "
+          "residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the "
+          "comparison checks that steady currents, gate timings and local transition charges account for the "
+          "averaged output (nothing else reaching the outputs, the charge local to the interchange); it does "
+          "not check a prediction of that charge. The stretched sets (phase 1 lasts 1.02 and 1.1 clock "
+          "periods, mismatch only; and the brief's stretch_widen fault, 1.3 periods with one mirror device "
+          "10 % wider) are where the timing term dominates and the comparison tests the timing arithmetic; "
+          "the drop-timing fault must fail there. The ripple comparison does test a physical part: the "
+          "gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.", "",
+          "Columns: *bare* = the model without its transition term (the model before this term existed); "
+          "*closure* = ratio error of the slot charges carried by the switch currents minus the one at the "
+          "outputs (what reaches the outputs that no device current carries; it bounds any model fed with "
+          "device currents; reported, never counted); unresolved = within 10 resolutions of zero "
+          "(ratio: the bench's convergence figure; ripple: p-p change from the previous period).", "",
+          "| condition | set | ratio err worst | bare | ripple worst | bare | unresolved comparisons | "
+          "closure max |", "|" + "---|" * 8]
+    body, pts, rc_all, verdicts, notes = [], [], 0, [], []
     for corner, vdd, temp in CORNERS:
         ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
                                 view="schematic", drop_timing=False)
@@ -75,47 +126,44 @@ def main(argv=None) -> int:
         ok = lambda e: e["n_res"] > 0 and max(w["rel"] for w in e["worst"].values()) <= agree.LIMIT
         rc_all |= not ok(ev)
         name = f"{corner} {vdd:g} V {temp:g} C"
-        md.append(f"| {name} | {_worst(ev, 'nominal', 'ratio_error')} | {_worst(ev, 'nominal', 'ripple_pp')} | "
-                  f"{_worst(ev, 'stretched', 'ratio_error')} | {_worst(ev, 'stretched', 'ripple_pp')} | "
-                  f"{len(ev['unresolved_samples'])} | {'PASS' if ok(ev) else 'FAIL'} | "
-                  f"{_worst(evd, 'stretched', 'ratio_error')} | {'PASS' if ok(evd) else 'FAIL'} |")
-        nq = [abs(r["diag"] - r["meas"]) / abs(r["meas"]) for r in ev["rows"]
-              if r["q"] == "ratio_error" and r["set"] == "nominal" and r["rel"] is not None and r["diag"] is not None]
-        fo = [abs(r["diag"] - r["model"]) / r["model"] for r in ev["rows"]
-              if r["q"] == "ripple_pp" and r["diag"] is not None and r["model"] > 0]
-        gap = {o: [r["meas"] - r["model"] for r in ev["rows"] if r["q"] == "ripple_pp" and r["set"] == "nominal"
-                   and r["out"] == o] for o in ("o2", "o1a", "o1b")}
-        notes.append(f"- {name}: nominal ratio error with the measured excess transition charge fed in (+Q) "
-                     f"within {max(nq):.1%} of the transistor figure (worst of {len(nq)}); ripple, transistor "
-                     "minus model, mean "
-                     + ", ".join(f"{o} {np.mean(v) * 1e9:.1f} nA" for o, v in gap.items() if v)
-                     + f"; ladder vs its first-order equivalent: worst {max(fo):.2%} apart" if nq and fo else
-                     f"- {name}: no resolved nominal comparison")
-        body += ["", f"## {name}", ""] + _table(ev)
+        for lab in labels:
+            n_un = sum(1 for r in ev["rows"] if r["set"] == lab and r["rel"] is None)
+            clo = max((abs(r["closure"]) for r in ev["rows"] if r["set"] == lab and r["q"] == "ratio_error"),
+                      default=float("nan"))
+            md.append(f"| {name} | {lab} | {_pct(_worst(ev, lab, 'ratio_error'))} | "
+                      f"{_pct(_bare_worst(ev, lab, 'ratio_error'))} | {_pct(_worst(ev, lab, 'ripple_pp'))} | "
+                      f"{_pct(_bare_worst(ev, lab, 'ripple_pp'))} | {n_un} | {clo:.1e} |")
+        dt = max((_worst(evd, lab, "ratio_error") or 0) for lab in labels[1:])
+        verdicts.append(f"| {name} | {'PASS' if ok(ev) else 'FAIL'} | {len(ev['unresolved_samples'])} | "
+                        f"{dt:.1%} | {'PASS (fault missed)' if ok(evd) else 'FAIL (fault caught)'} |")
+        notes.append(f"- {name}: transition charge over [lo - 400 ns, hi + 400 ns] instead of the bench's "
+                     f"[lo - {waves.Q_PRE * 1e9:.0f} ns, hi + {waves.Q_POST * 1e9:.0f} ns] moves the "
+                     f"nominal model ratio error by at most {_window_check(sets):.2%} of the measured one")
+        body += ["", f"## {name}", ""] + _sample_rows(ev)
         pts += [(corner, r["set"], r["meas"], r["model"]) for r in ev["rows"] if r["q"] == "ratio_error"]
-    md += ["", "A drop-timing verdict of FAIL is the planted fault being caught. An unresolved sample has a "
-           "comparison within 10 resolutions of zero (ratio error: the bench's convergence figure; ripple: "
-           "the p-p change from the previous rotation period).", "", "Diagnostics (computed, not counted):"] \
-        + notes + ["", f"Hand estimate of the interchange glitch at the output (stage.sizing.glitch_pp): "
-                   f"{_glitch()}."] + body
+    md += ["", "| condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | "
+           "drop-timing fault |", "|---|---|---|---|---|"] + verdicts
+    md += ["", "Window check (computed):"] + notes + body
     DOCS.mkdir(exist_ok=True)
     (DOCS / "agreement.md").write_text("\n".join(md) + "\n")
     fig, axs = plt.subplots(1, 2, figsize=(10, 4.5))
-    for ax, label in zip(axs, ("nominal", "stretched")):
+    for ax, group in zip(axs, (("nominal",), tuple(labels[1:]))):
         for corner, mk in zip([c[0] for c in CORNERS], "os^"):
-            xs = [p[2] for p in pts if p[0] == corner and p[1] == label]
-            ys = [p[3] for p in pts if p[0] == corner and p[1] == label]
+            xs = [p[2] for p in pts if p[0] == corner and p[1] in group]
+            ys = [p[3] for p in pts if p[0] == corner and p[1] in group]
             ax.scatter(xs, ys, marker=mk, s=14, label=corner)
-        lim = max([abs(p[2]) for p in pts if p[1] == label] + [abs(p[3]) for p in pts if p[1] == label] + [1e-12])
+        lim = max([abs(p[2]) for p in pts if p[1] in group] + [1e-12])
         ax.plot([-lim, lim], [-lim, lim], "k-", lw=0.6)
-        ax.set_title(f"{label} timing")
+        ax.set_xscale("symlog", linthresh=1e-7)
+        ax.set_yscale("symlog", linthresh=1e-7)
+        ax.set_title("nominal timing" if group == ("nominal",) else "stretched (1.02, 1.1, 1.3 + widened)")
         ax.set_xlabel("transistor ratio error")
         ax.set_ylabel("model ratio error")
         ax.legend(fontsize=7)
     fig.suptitle(f"model vs transistor ratio error, schematic view, mc {a.mc} seed {a.seed}")
     fig.tight_layout()
     fig.savefig(DOCS / "agreement_scatter.png", dpi=110)
-    print((DOCS / "agreement.md").read_text()[:3000])
+    print("\n".join(md[:40]))
     return rc_all
 
 

@@ -359,6 +359,57 @@ def _filter_info(fault: str) -> dict:
     return out
 
 
+FILTER_F = 1e6     # AC frequency of the filter characterisation
+
+
+def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
+    """The ladder of each output as the kit gives it at this condition (corner, temperature; no
+    mismatch): the stage's own filter subcircuits at their operating point (output at V_LOAD, the slot
+    sinking the output's DC current). R1, R2 from the DC drops; C1, C2 from the node equations of a 1 A AC
+    sink at FILTER_F. Cached per condition in build/stage/filter/ (a few kB, never committed)."""
+    import json
+    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}.json"
+    if f.is_file():
+        return json.loads(f.read_text())
+    lines = [f"* olswapdac stage filter characterisation {corner} {temp:g} C fault {fault}",
+             lib_lines(corner, mismatch=False), f".temp {temp}", stage_netlist(fault),
+             f"Vout out 0 {sizing.V_LOAD}"]
+    for o in OUTPUTS:
+        i = sizing.I_EL * len(OUTPUTS[o])
+        lines += [f"Xf{o} s{o} out 0 stage_filter_{o}", f"I{o} s{o} 0 DC {i} AC 1"]
+    probes = " ".join(f"v(s{o}) v(xf{o}.x)" for o in OUTPUTS)
+    acp = " ".join(f"real(v(s{o})) imag(v(s{o})) real(v(xf{o}.x)) imag(v(xf{o}.x))" for o in OUTPUTS)
+    lines += [".control", "op", f"print {probes}", f"ac lin 1 {FILTER_F} {FILTER_F}", f"print {acp}", ".endc",
+              ".end"]
+    rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{os.getpid()}")
+    log = run_deck("\n".join(lines) + "\n", rd, name="filter").log
+    val = {}
+    for ln in log.splitlines():
+        tok = ln.split("=")
+        if len(tok) == 2:
+            try:
+                val[tok[0].strip().lower()] = float(tok[1].split()[0].replace(",", ""))
+            except ValueError:
+                pass
+    out = {"order": 2, "source": f"kit at {corner} {temp:g} C (filter characterisation, no mismatch)",
+           "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info(fault)}
+    w = 2 * math.pi * FILTER_F
+    for o in OUTPUTS:
+        i = sizing.I_EL * len(OUTPUTS[o])
+        vs, vx = val[f"v(s{o})"], val[f"v(xf{o}.x)"]
+        r1, r2 = (vx - vs) / i, (sizing.V_LOAD - vx) / i
+        Vs = complex(val[f"real(v(s{o}))"], val[f"imag(v(s{o}))"])
+        Vx = complex(val[f"real(v(xf{o}.x))"], val[f"imag(v(xf{o}.x))"])
+        c1 = (-(1 + (Vs - Vx) / r1) / (1j * w * Vs)).real     # 1 A leaves the slot node
+        c2 = (((Vs - Vx) / r1 - Vx / r2) / (1j * w * Vx)).real
+        out[o] = {"r1": r1, "r2": r2, "c1": c1, "c2": c2, "tau1": r1 * c1, "tau2": r2 * c2}
+    tmp = f.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(out, indent=1))
+    os.replace(tmp, f)
+    shutil.rmtree(rd, ignore_errors=True)
+    return out
+
+
 def sample_seed(seed: int, sample: int) -> int:
     return seed * 1000 + sample + 1
 
@@ -400,7 +451,7 @@ def run_one(job: dict) -> StageMeasurement:
         d = _combine_extracted(d, info)
     m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
                          rotation=job["rotation"], fault=job["fault"])
-    m.filter = _filter_info(job["fault"])
+    m.filter = filter_values(corner, temp, job["fault"])
     analyse(d, pl, vdd, m)
     m.extra["view"] = view
     if info is not None:
@@ -424,6 +475,7 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
         raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
     if view == "extracted":
         extracted_stage(fault)      # build once here, not in every worker
+    filter_values(corner, temp, fault)   # characterise the ladder once here, not in every worker
     periods = periods or DEFAULT_PERIODS
     n = max(mc, 1)
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
