@@ -106,6 +106,16 @@ def test_drop_timing_fault_fails_where_timing_matters(sets):
         assert agree.report(ev, f"short form, {label}", True) == 1
 
 
+def test_closure_is_the_simulators_charge_error():
+    """The closure (outputs against switch currents) comes from the transient's charge conservation at
+    switching events: on one switch between ideal sources it shrinks with the maximum time step."""
+    from olswapdac.stage import chargecheck
+    coarse = chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 20e-9)
+    fine = chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 0.2e-9)
+    assert abs(coarse) > 1e-16
+    assert abs(fine) < abs(coarse) / 5
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("cond", [TYP] + EXTREMES, ids=["typ", "ss", "ff"])
 def test_full_mc_agrees(cond):

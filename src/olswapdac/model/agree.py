@@ -178,6 +178,8 @@ def run(args) -> tuple[dict, str] | int:
         kw["view"] = args.view
     if "jobs" in params and getattr(args, "jobs", 0):
         kw["jobs"] = args.jobs
+    if "reuse" in params and getattr(args, "reuse", False):
+        kw["reuse"] = True
     try:
         sets = {"nominal": run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **kw)}
     except FileNotFoundError as e:   # no layout to extract from yet

@@ -75,11 +75,17 @@ def _window_check(sets) -> float:
     return worst
 
 
+def bench_tmax() -> float:
+    from ..stage import bench
+    return bench.TMAX
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--mc", type=int, default=20)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--jobs", type=int, default=0)
+    ap.add_argument("--reuse", action="store_true", help="take each sample from its run folder when it is there")
     a = ap.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
@@ -114,10 +120,10 @@ def main(argv=None) -> int:
           "(ratio: the bench's convergence figure; ripple: p-p change from the previous period).", "",
           "| condition | set | ratio err worst | bare | ripple worst | bare | unresolved comparisons | "
           "closure max |", "|" + "---|" * 8]
-    body, pts, rc_all, verdicts, notes = [], [], 0, [], []
+    body, pts, rc_all, verdicts, notes, closure_notes = [], [], 0, [], [], []
     for corner, vdd, temp in CORNERS:
         ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
-                                view="schematic", drop_timing=False)
+                                view="schematic", drop_timing=False, reuse=a.reuse)
         got = agree.run(ns)
         if isinstance(got, int):
             return got
@@ -136,6 +142,13 @@ def main(argv=None) -> int:
         dt = max((_worst(evd, lab, "ratio_error") or 0) for lab in labels[1:])
         verdicts.append(f"| {name} | {'PASS' if ok(ev) else 'FAIL'} | {len(ev['unresolved_samples'])} | "
                         f"{dt:.1%} | {'PASS (fault missed)' if ok(evd) else 'FAIL (fault caught)'} |")
+        fails = [r for r in ev["rows"] if r["q"] == "ratio_error" and r["rel"] is not None and r["rel"] > agree.LIMIT]
+        in_clo = [r for r in fails if abs(r["meas"]) < agree.RESOLVED * abs(r["closure"])]
+        worst_out = max((r["rel"] for r in ev["rows"] if r["q"] == "ratio_error" and r["rel"] is not None
+                         and abs(r["meas"]) >= agree.RESOLVED * abs(r["closure"])), default=None)
+        closure_notes.append(f"- {name}: {len(fails)} ratio comparison(s) over 20 %, {len(in_clo)} of them within ten "
+                             f"closures of zero; the ratio comparisons outside ten closures agree within "
+                             f"{_pct(worst_out)}")
         notes.append(f"- {name}: transition charge over [lo - 400 ns, hi + 400 ns] instead of the bench's "
                      f"[lo - {waves.Q_PRE * 1e9:.0f} ns, hi + {waves.Q_POST * 1e9:.0f} ns] moves the "
                      f"nominal model ratio error by at most {_window_check(sets):.2%} of the measured one")
@@ -143,6 +156,19 @@ def main(argv=None) -> int:
         pts += [(corner, r["set"], r["meas"], r["model"]) for r in ev["rows"] if r["q"] == "ratio_error"]
     md += ["", "| condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | "
            "drop-timing fault |", "|---|---|---|---|---|"] + verdicts
+    from ..stage import chargecheck
+    gaps = [(tm, chargecheck.gap_per_period("mos_ff", 3.6, -40.0, tm)) for tm in (20e-9, 2e-9, 0.2e-9)]
+    md += ["", "**Findings.** (1) The measured excess transition charge is local to the interchange: the window "
+           "check below. The earlier \"+Q at ss/ff\" misses were not a window problem. (2) What the window "
+           "does not cover is the transient's own charge bookkeeping: over whole periods the outputs do not "
+           "receive exactly the charge the switch currents carry (column *closure*, up to ~1e-7 of ratio "
+           "error at ff). It is the simulator's charge-conservation error at switching events, not a "
+           "physical current: one stage switch between ideal sources, gate pulsed once per period "
+           "(stage.chargecheck, mos_ff 3.6 V -40 C, gear), delivers per period beyond its channel charge "
+           + ", ".join(f"{g * 1e15:+.2f} fC at max step {tm * 1e9:g} ns" for tm, g in gaps)
+           + f" (the bench runs at {bench_tmax() * 1e9:g} ns). A model fed with device currents cannot follow the outputs closer "
+           "than this. The verdict below keeps the issue's resolution (the bench's convergence figure); "
+           "counting the closure as a resolution too is shown beside it, not used:"] + closure_notes
     md += ["", "Window check (computed):"] + notes + body
     DOCS.mkdir(exist_ok=True)
     (DOCS / "agreement.md").write_text("\n".join(md) + "\n")

@@ -464,11 +464,13 @@ def run_one(job: dict) -> StageMeasurement:
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
                 fault: str = "none", periods: int | None = None, jobs: int | None = None,
                 reltol: float = RELTOL, progress: bool = True, view: str = "schematic",
-                stretch: float | None = None) -> list[StageMeasurement]:
+                stretch: float | None = None, reuse: bool = False) -> list[StageMeasurement]:
     """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers.
     view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing).
     stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default:
-    1.3 for the stretch_widen fault, 1 otherwise)."""
+    1.3 for the stretch_widen fault, 1 otherwise).
+    reuse: take a sample's measurement.json (and its waveform file) from its run folder when both are there
+    (regenerating a report from this checkout's own runs; the folder names every condition)."""
     check_corner(corner)
     phase_stretch(fault, stretch)   # bad input fails here, not in every worker
     if view not in VIEWS:
@@ -480,6 +482,10 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
     n = max(mc, 1)
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
                   fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch) for i in range(n)]
+    if reuse:
+        found = [job_dir(j) for j in items]
+        if all((f / "measurement.json").is_file() and (f / "out.dat").is_file() for f in found):
+            return [StageMeasurement.load(f / "measurement.json") for f in found]
     return parallel_map(run_one, items, workers=jobs or None,
                         progress=f"stage {corner} {vdd:g} V {temp:g} C {view}"
                         + ("" if stretch is None else f" stretch {stretch:g}") if progress else None)

@@ -18,9 +18,13 @@ The heart of the classic 14-bit dynamic-element-matching DAC (van de Plassche an
 currents are interchanged by a 4-phase ring counter, with per-bit on-chip RC ripple filters, and the
 rail-to-rail class-AB I-to-V amplifier that the original left off-chip. Two views of one system are kept
 in agreement: the transistor level (ngspice transients over whole rotation periods, corners, Monte Carlo,
-extracted layout) and an event-level numpy model fed with the element currents and phase timings measured
-on each Monte Carlo sample. A rotated divider's residual error is the product of timing asymmetry and
-element mismatch; a static-Gaussian model and a DC sweep both miss it.
+extracted layout) and an event-level numpy model fed with the element currents, phase timings and
+transition charges measured on each Monte Carlo sample. A rotated divider's residual error is the product
+of timing asymmetry and element mismatch; a static-Gaussian model and a DC sweep both miss it. At nominal
+timing the stage's residual is set by the charge moved at each interchange, which the model takes as
+measured (not predicted): the model is then the event arithmetic of measured currents, timings and
+transition charges, and the agreement at nominal timing tests that arithmetic, the stretched-timing sets
+test the timing term (docs/agreement.md says what each comparison does and does not test).
 
 ## Commands
 
@@ -28,7 +32,7 @@ element mismatch; a static-Gaussian model and a DC sweep both miss it.
 olswapdac spec                                          # the datasheets: limit in force beside the brief's figure
 olswapdac hand                                          # regenerate docs/hand_analysis.md from the sizing code
 olswapdac sim stage --corner mos_ss --mc 40 --seed 7    # one 4-way rotated divider stage, transient over whole rotation periods
-olswapdac agree stage --view schematic|extracted        # numpy model fed with each sample's measured currents and timings
+olswapdac agree stage --view schematic|extracted        # numpy model fed with each sample's measured currents, timings, transition charges
 olswapdac inl --stages 5 --passive 4 --dem off|on       # 14-bit INL/DNL in the behavioural loop
 olswapdac amp bench loopgain|settle|fft|psrr|noise|swing
 olswapdac layout stage|amp
