@@ -83,13 +83,18 @@ def ripple_pp(div: Divider, filt: dict) -> dict:
 
 def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = None) -> list[dict]:
     """Rows (q, out, meas, model, rel or None if unresolved, diag = the model without its transition term,
-    closure) for one sample."""
+    closure, phys = the ratio error with the physical handover estimate (model.transition) in place of the
+    measured switch-current charge, when the transient has its inputs) for one sample."""
     x = model_inputs(m) if x is None else x
     div = Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, bool(m.rotation), x.get("q_moment"))
     if drop_timing:
         div = div.drop_timing()
     bare = div.without_transition_term()
     model_err, bare_err = div.ratio_errors(), bare.ratio_errors()
+    phys_err = {}
+    if x.get("q_handover") is not None:   # the physical estimate in place of the measured switch-current part
+        ph = Divider(x["I"], x["T"], x["tr"], x["q_handover"] + x["q_gate"], "lost", OUTPUTS, bool(m.rotation))
+        phys_err = (ph.drop_timing() if drop_timing else ph).ratio_errors()
     res = m.resolution if m.resolution == m.resolution else 0.0
     clo = x.get("closure_by_output", {})
     rows = []
@@ -98,7 +103,8 @@ def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = Non
         ok = abs(meas) > RESOLVED * res and meas != 0
         rows.append(dict(q="ratio_error", out=o, meas=meas, model=mod, res=res,
                          rel=abs(mod - meas) / abs(meas) if ok else None,
-                         diag=float(bare_err[o]), closure=clo.get(o, float("nan"))))
+                         diag=float(bare_err[o]), closure=clo.get(o, float("nan")),
+                         phys=float(phys_err[o]) if phys_err else None))
     if m.ripple_pp:
         mod_r, bare_r = ripple_pp(div, m.filter), ripple_pp(bare, m.filter)
         rres = float(x.get("ripple_resolution", 0.0))
@@ -106,7 +112,7 @@ def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = Non
             ok = abs(meas) > RESOLVED * rres and meas != 0
             rows.append(dict(q="ripple_pp", out=o, meas=meas, model=mod_r[o], res=rres,
                              rel=abs(mod_r[o] - meas) / abs(meas) if ok else None,
-                             diag=bare_r[o], closure=float("nan")))
+                             diag=bare_r[o], closure=float("nan"), phys=None))
     return rows
 
 

@@ -54,14 +54,16 @@ def _sample_rows(ev):
     return out
 
 
-def _window_check(sets) -> float:
-    """Largest change of the nominal model ratio error when the transition charge is taken over
-    [lo - 400 ns, hi + 400 ns] instead of the bench's window, relative to the measured error."""
+def _nominal_checks(sets) -> dict:
+    """Over the nominal samples: (1) the largest change of the model ratio error when the transition charge
+    is taken over [lo - 400 ns, hi + 400 ns] instead of the bench's window, relative to the measured error;
+    (2) the physical handover estimate (model.transition) against the measured switch-current charge:
+    correlation and rms ratio per sample, and the worst disagreement of the ratio errors it gives."""
     from ..common import waves
     from ..common.measurement import OUTPUTS
     from . import transient
     from .divider import Divider
-    worst = 0.0
+    out = dict(window=0.0, corr=[], rms=[], phys=[])
     for m in sets["nominal"]:
         d = transient.load_waves(m)
         x = transient.inputs(m, d)
@@ -71,8 +73,14 @@ def _window_check(sets) -> float:
         b = Divider(x["I"], x["T"], x["tr"], q + qg, "lost", OUTPUTS).ratio_errors()
         for o in OUTPUTS:
             if abs(m.ratio_error[o]) > agree.RESOLVED * m.resolution:
-                worst = max(worst, abs(float(a[o] - b[o])) / abs(m.ratio_error[o]))
-    return worst
+                out["window"] = max(out["window"], abs(float(a[o] - b[o])) / abs(m.ratio_error[o]))
+        if x.get("q_handover") is not None:
+            qi, qh = x["q_ids"].ravel(), x["q_handover"].ravel()
+            out["corr"].append(float(np.corrcoef(qi, qh)[0, 1]))
+            out["rms"].append(float(np.sqrt((qh ** 2).mean() / (qi ** 2).mean())))
+            out["phys"] += [abs(r["phys"] - r["meas"]) / abs(r["meas"]) for r in agree.compare(m, x=x)
+                            if r["q"] == "ratio_error" and r["rel"] is not None]
+    return out
 
 
 def bench_tmax() -> float:
@@ -120,7 +128,7 @@ def main(argv=None) -> int:
           "(ratio: the bench's convergence figure; ripple: p-p change from the previous period).", "",
           "| condition | set | ratio err worst | bare | ripple worst | bare | unresolved comparisons | "
           "closure max |", "|" + "---|" * 8]
-    body, pts, rc_all, verdicts, notes, closure_notes = [], [], 0, [], [], []
+    body, pts, rc_all, verdicts, notes, closure_notes, phys_notes = [], [], 0, [], [], [], []
     for corner, vdd, temp in CORNERS:
         ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
                                 view="schematic", drop_timing=False, reuse=a.reuse)
@@ -149,9 +157,15 @@ def main(argv=None) -> int:
         closure_notes.append(f"- {name}: {len(fails)} ratio comparison(s) over 20 %, {len(in_clo)} of them within ten "
                              f"closures of zero; the ratio comparisons outside ten closures agree within "
                              f"{_pct(worst_out)}")
+        nc = _nominal_checks(sets)
+        if nc["corr"]:
+            phys_notes.append(f"- {name}: correlation with the measured switch-current charge {min(nc['corr']):.2f}.."
+                              f"{max(nc['corr']):.2f} over the samples, rms size {np.median(nc['rms']):.2f} of it "
+                              f"(median); nominal ratio errors from it in place of the measured charge: worst "
+                              f"{max(nc['phys']):.0%}, median {np.median(nc['phys']):.0%} off the transistor's")
         notes.append(f"- {name}: transition charge over [lo - 400 ns, hi + 400 ns] instead of the bench's "
                      f"[lo - {waves.Q_PRE * 1e9:.0f} ns, hi + {waves.Q_POST * 1e9:.0f} ns] moves the "
-                     f"nominal model ratio error by at most {_window_check(sets):.2%} of the measured one")
+                     f"nominal model ratio error by at most {nc['window']:.2%} of the measured one")
         body += ["", f"## {name}", ""] + _sample_rows(ev)
         pts += [(corner, r["set"], r["meas"], r["model"]) for r in ev["rows"] if r["q"] == "ratio_error"]
     md += ["", "| condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | "
@@ -169,6 +183,11 @@ def main(argv=None) -> int:
            + f" (the bench runs at {bench_tmax() * 1e9:g} ns). A model fed with device currents cannot follow the outputs closer "
            "than this. The verdict below keeps the issue's resolution (the bench's convergence figure); "
            "counting the closure as a resolution too is shown beside it, not used:"] + closure_notes
+    md += ["", "**Physical check of the transition charge** (model.transition, not used by the verdict): the "
+           "element current splits between the leaving and the arriving switch in proportion to their "
+           "overdrives (gate minus cascode node minus the kit's threshold of each switch, along the transient; "
+           "no switch current used). It gives the handover part of the measured switch-current charge, "
+           "nominal set:"] + phys_notes
     md += ["", "Window check (computed):"] + notes + body
     DOCS.mkdir(exist_ok=True)
     (DOCS / "agreement.md").write_text("\n".join(md) + "\n")

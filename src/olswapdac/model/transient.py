@@ -16,7 +16,7 @@ from ..common.measurement import StageMeasurement
 def load_waves(m: StageMeasurement) -> dict:
     from ..common.ngspice import read_wrdata
     from ..stage import bench  # the bench's own vector names, in its write order
-    names, _ = bench._saves()
+    names = m.extra.get("wrdata_names") or bench._saves()[0]
     try:
         return read_wrdata(Path(m.extra["rundir"]) / "out.dat", names)
     except ValueError as e:
@@ -27,9 +27,13 @@ def load_waves(m: StageMeasurement) -> dict:
 
 
 def inputs(m: StageMeasurement, d: dict | None = None) -> dict:
-    """{T, tr, I, q_excess, closure, ripple_resolution, n_periods} from the transient of sample m."""
+    """{T, tr, I, q_excess, q_moment, q_ids, q_gate, closure, ripple_resolution, n_periods} from the
+    transient of sample m, and q_handover (model.transition) when the transient has its inputs."""
     d = load_waves(m) if d is None else d
     x = waves.event_inputs(d, *m.extra["window"], m.vdd / 2, m.extra["t_rot"])
     if x["n_periods"] < 1:
         raise ValueError(f"sample {m.sample}: no whole phase in the window: no rotation to compare")
+    from . import transition
+    if transition.has_inputs(d):   # the physical estimate of the switch-current part of the transition term
+        x["q_handover"] = transition.handover_charge(d, waves.phases(d, *m.extra["window"], m.vdd / 2), x["I"])
     return x

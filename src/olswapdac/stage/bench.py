@@ -279,6 +279,12 @@ def _saves() -> tuple[list[str], list[str]]:
         for p in range(4):
             names.append(f"cdg{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[cdg]")
             names.append(f"cov{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[cgdol]")
+    # the switches' thresholds and the cascode nodes (their common source): the physical handover estimate
+    for k in range(N_EL):
+        for p in range(4):
+            names.append(f"vth{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[vth]")
+    for k in range(N_EL):
+        names.append(f"c{k}"); vecs.append(f"v(xstage.xs.c{k})")
     return names, vecs
 
 
@@ -457,6 +463,8 @@ def run_one(job: dict) -> StageMeasurement:
     if info is not None:
         m.extra.update(pex_netlist=str(build_dir("stage", "pex") / "stage_pex_rc.spice"), pex_probes=info["nets"])
     m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
+    if info is None:
+        m.extra["wrdata_names"] = names      # the columns of out.dat, read back by the agreement
     m.save(rundir / "measurement.json")
     return m
 
