@@ -14,16 +14,13 @@ from ..common.measurement import StageMeasurement
 
 
 def load_waves(m: StageMeasurement) -> dict:
-    from ..common.ngspice import read_wrdata
     from ..stage import bench  # the bench's own vector names, in its write order
     names = m.extra.get("wrdata_names") or bench._saves()[0]
     try:
-        return read_wrdata(Path(m.extra["rundir"]) / "out.dat", names)
+        return bench.read_waves(Path(m.extra["rundir"]), names, m.extra.get("pex_sign"))
     except ValueError as e:
-        # the extracted view writes other probes (combined in the bench); their names are not recorded
-        raise RuntimeError(f"sample {m.sample}: the transient's vectors are not the schematic's ({e}); the "
-                           "agreement needs the bench to record its wrdata names and probe combination "
-                           "per sample") from e
+        raise RuntimeError(f"sample {m.sample}: the transient's vectors are not the ones recorded ({e}); "
+                           "run the bench again") from e
 
 
 def inputs(m: StageMeasurement, d: dict | None = None) -> dict:

@@ -201,6 +201,12 @@ def extracted_probes(text: str) -> tuple[str, list[str], list[str], dict]:
     return "\n".join(out) + "\n", names, vecs, {"sign": sign, "holder": holder, "nets": probes, "cascode": ck}
 
 
+def read_waves(rundir: Path, names: list[str], sign: dict | None = None) -> dict:
+    """A run's out.dat by its column names; the extracted view's switch fingers combined (sign given)."""
+    d = read_wrdata(Path(rundir) / "out.dat", names)
+    return d if sign is None else _combine_extracted(d, {"sign": sign})
+
+
 def _combine_extracted(d: dict, info: dict) -> dict:
     """Signed finger sums -> sw<k><p>; el<k> = sum over phases of sw<k><p>."""
     for k in range(4):
@@ -452,9 +458,7 @@ def run_one(job: dict) -> StageMeasurement:
             if "timestep too small" not in str(e).lower() or retry:
                 raise
             retry += 1
-    d = read_wrdata(rundir / "out.dat", names)
-    if info is not None:
-        d = _combine_extracted(d, info)
+    d = read_waves(rundir, names, None if info is None else info["sign"])
     m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
                          rotation=job["rotation"], fault=job["fault"])
     m.filter = filter_values(corner, temp, job["fault"])
@@ -463,8 +467,9 @@ def run_one(job: dict) -> StageMeasurement:
     if info is not None:
         m.extra.update(pex_netlist=str(build_dir("stage", "pex") / "stage_pex_rc.spice"), pex_probes=info["nets"])
     m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
-    if info is None:
-        m.extra["wrdata_names"] = names      # the columns of out.dat, read back by the agreement
+    m.extra["wrdata_names"] = names          # the columns of out.dat, read back by the agreement
+    if info is not None:
+        m.extra["pex_sign"] = info["sign"]    # how the extracted view's switch fingers combine
     m.save(rundir / "measurement.json")
     return m
 
