@@ -196,3 +196,25 @@ def test_drop_timing_keeps_the_transition_term():
     div = Divider(el, T, tr, Q, Q1=Q1).drop_timing()
     assert div.Q is Q and div.Q1 is Q1 and np.ptp(div.T) == 0
     assert div.without_transition_term().Q is None
+
+
+def test_transition_tail_adds_its_charge_and_a_short_tail_acts_as_an_impulse():
+    from olswapdac.model.ripple import ladder_steady
+    el, T, tr = _el((1e-5, -1e-5, 0.0, 0.0)), np.full(4, 1e-6), np.full(4, -0.5e-9)
+    edges = np.array([10e-9, 10.1e-9])
+    tail = np.zeros((4, 4, 1))
+    tail[2, 1, 0] = 20e-6                               # 2 fC into slot 1 just after transition 2
+    Q = np.zeros((4, 4))
+    Q[2, 1] = 20e-6 * 0.1e-9
+    with_tail = Divider(el, T, tr, np.zeros((4, 4)), tail=tail, tail_edges=edges)
+    with_q = Divider(el, T, tr, Q)
+    np.testing.assert_allclose(with_tail.slot_average(), with_q.slot_average(), rtol=1e-12)
+    r = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
+
+    def pp(div):
+        d, u, q = div.segments()
+        return ladder_steady(d, div.to_outputs(u)["o2"], div.to_outputs(q)["o2"], **r).pp
+    assert pp(with_tail) == pytest.approx(pp(with_q), rel=0.02)
+    assert pp(with_tail) > 2 * pp(Divider(el, T, tr))
+    with pytest.raises(ValueError):
+        Divider(el, T, tr, tail=tail)

@@ -10,9 +10,9 @@ Everything is taken inside the averaging window [a, b] (whole rotation periods a
   * q_excess[p, s]: the charge slot s takes around the transition after phase p *beyond* what the steady
     levels and the overlap rule give (the model's event arithmetic), from the switch currents, averaged
     over the window's transitions. Window around each transition: [lo - Q_PRE, hi + Q_POST] with lo, hi
-    the two gate crossings; the excess is local (a few ns): 100/200 ns and 400/400 ns windows and a
-    tiling of the whole period (mid-phase to mid-phase) agree within 1e-9 of the ratio error (checked on
-    mc 3 at tt, ss and ff, see docs/agreement.md);
+    the two gate crossings; the excess is local to the interchange (docs/agreement.md holds this window
+    against [lo - 400 ns, hi + 400 ns] on every nominal sample); with it its first moment over the fast
+    part and its slow tail in bins (transition_excess);
   * closure: the ratio error of the slot charges carried by the switch currents (device ids) minus the
     ratio error at the outputs over the same window: what reaches the outputs that no device current
     carries (the transistor view's own bookkeeping, reported beside the comparison).
@@ -25,6 +25,8 @@ from .measurement import N_EL, OUTPUTS, ratio_errors, slot_of
 
 Q_PRE, Q_POST = 100e-9, 200e-9
 GLITCH_PRE, GLITCH_POST = 5e-9, 10e-9     # the fast part: gate edges and the handover
+# the slow part after it, resolved in bins (edges after the transition's end, up to Q_POST)
+TAIL_EDGES = np.array([10e-9, 20e-9, 35e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9])
 
 
 def integ(t, y, a, b) -> float:
@@ -81,7 +83,8 @@ def _moment_window(lo, hi):
     return lo - GLITCH_PRE, hi + GLITCH_POST
 
 
-def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST):
+def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST,
+                      tail_out: np.ndarray | None = None):
     """(q, q1, qg, qg1), each [p, s], averaged over the window's transitions after phase p:
     q: charge the switch currents (device ids) put into slot s around the transition beyond the steady
     levels and the model's overlap rule (half and half while both gates are above mid-supply; a gap
@@ -89,13 +92,16 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
     over the glitch window [lo - GLITCH_PRE, hi + GLITCH_POST];
     qg, qg1: charge and moment of the gate-to-drain coupling of the two switches that move on slot s,
     -cgd(t) dVg/dt with the kit model's own bias-dependent capacitances along the gate waveforms
-    (zero when the transient has no cdg vectors)."""
+    (zero when the transient has no cdg vectors).
+    tail_out (4, 4, len(TAIL_EDGES) - 1), when given, receives the slow part of q resolved in time: the
+    mean excess current in each bin [hi + TAIL_EDGES[j], hi + TAIL_EDGES[j + 1])."""
     t = d["x"]
     slot_i = slot_currents(d)
     st = steady_slots(I)
     has_cdg = "cdg00" in d
     dg = {p: np.gradient(d[f"g{p}"], t) for p in range(4)} if has_cdg else {}
     out = np.zeros((4, 4, 4))
+    tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
     cnt = np.zeros(4)
     for p in range(4):
         pn = (p + 1) % 4
@@ -116,6 +122,8 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
                 # moment about lo over the glitch window, the model's piecewise levels subtracted exactly
                 mm = -a * (lo - m0) ** 2 / 2 + mid * (hi - lo) ** 2 / 2 + b * ((m1 - lo) ** 2 - (hi - lo) ** 2) / 2
                 out[1, p, s] += integ(t, (t - lo) * slot_i[s], m0, m1) - mm
+                for j, (e0, e1) in enumerate(zip(TAIL_EDGES[:-1], TAIL_EDGES[1:])):
+                    tail[p, s, j] += integ(t, slot_i[s], hi + e0, hi + e1) / (e1 - e0) - b
                 if has_cdg:
                     kl, ka = (s - p) % 4, (s - pn) % 4          # leaving (gate p), arriving (gate p+1)
                     ig = -(cgd(d, kl, p) * dg[p] + cgd(d, ka, pn) * dg[pn])
@@ -123,9 +131,12 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
                     out[3, p, s] += integ(t, (t - lo) * ig, m0, m1)
             cnt[p] += 1
     out /= np.maximum(cnt, 1)[None, :, None]
+    tail /= np.maximum(cnt, 1)[:, None, None]
     # -cdg dVg/dt leaves out the other terminals' terms, so its net charge over a period need not vanish as
     # the real (conserved) terminal charge does: hold it to zero per slot over the period
     out[2] -= out[2].mean(0, keepdims=True)
+    if tail_out is not None:
+        tail_out[...] = tail
     return out[0], out[1], out[2], out[3]
 
 
@@ -147,7 +158,8 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
         for k in range(N_EL):
             I[k, p] = np.mean([integ(t, d[f"el{k}"], r + 0.25 * (f - r), r + 0.75 * (f - r)) / (0.5 * (f - r))
                                for r, f, _ in spans[p]])
-    q, q1, qg, qg1 = transition_excess(d, spans, I)
+    tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
+    q, q1, qg, qg1 = transition_excess(d, spans, I, tail_out=tail)
     slot_i = slot_currents(d)
     sa = [integ(t, slot_i[s], a, b) for s in range(4)]
     by_ids = ratio_errors({o: sum(sa[s] for s in sl) for o, sl in OUTPUTS.items()})
@@ -158,5 +170,7 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
     prev = (t >= b - 2 * t_rot) & (t <= b - t_rot)
     rres = max(abs(float(np.ptp(d[f"i_{o}"][last]) - np.ptp(d[f"i_{o}"][prev]))) for o in OUTPUTS) \
         if prev.any() else 0.0
-    return dict(T=T, tr=tr, I=I, q_excess=q + qg, q_moment=q1 + qg1, q_ids=q, q_gate=qg, closure=closure, closure_by_output={o: by_ids[o] - at_out[o] for o in OUTPUTS},
+    q_tail = (tail * np.diff(TAIL_EDGES)).sum(-1)
+    return dict(T=T, tr=tr, I=I, q_excess=q + qg, q_moment=q1 + qg1, q_ids=q, q_gate=qg,
+                q_fast=q + qg - q_tail, tail=tail, tail_edges=TAIL_EDGES, closure=closure, closure_by_output={o: by_ids[o] - at_out[o] for o in OUTPUTS},
                 ripple_resolution=rres, n_periods=min(n_per))

@@ -81,12 +81,21 @@ def ripple_pp(div: Divider, filt: dict) -> dict:
     return out
 
 
+def model_of(x: dict, rotation: bool = True) -> Divider:
+    """The event model of one sample's measured inputs: with the transition term's fast part (charge and
+    moment) and, when measured, its slow tail resolved in time."""
+    if x.get("tail") is not None:
+        return Divider(x["I"], x["T"], x["tr"], x["q_fast"], "lost", OUTPUTS, rotation, x["q_moment"],
+                       x["tail"], x["tail_edges"])
+    return Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, rotation, x.get("q_moment"))
+
+
 def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = None) -> list[dict]:
     """Rows (q, out, meas, model, rel or None if unresolved, diag = the model without its transition term,
     closure, phys = the ratio error with the physical handover estimate (model.transition) in place of the
     measured switch-current charge, when the transient has its inputs) for one sample."""
     x = model_inputs(m) if x is None else x
-    div = Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, bool(m.rotation), x.get("q_moment"))
+    div = model_of(x, bool(m.rotation))
     if drop_timing:
         div = div.drop_timing()
     bare = div.without_transition_term()

@@ -19,7 +19,9 @@ In a transition after phase p:
     first moment Q1[p][s] about the transition's start (C s), lands as two impulses, at the transition's
     start and end, that keep both (Q - Q1/d and Q1/d for a transition of length d; all at the start if
     d = 0), on top of the rules. A filter much slower than the glitch sees its charge and moment (a
-    dipole) only. Through the ripple filter it is the interchange glitch.
+    dipole) only. A slow part that follows the transition (tail, optional: excess current in bins after
+    the transition's end) is resolved in time instead. Through the ripple filter it is the interchange
+    glitch.
 
 Every array may carry leading batch dimensions (Monte Carlo samples), so a whole population of stages is
 computed at once: I (..., n, n) element currents [element k, phase p]; T (..., n) phase durations;
@@ -53,6 +55,8 @@ class Divider:
     outputs: dict | None = None   # name -> slots; default the 4-way (2I, I, I) map
     rotation: bool = True
     Q1: np.ndarray | None = None  # (..., n, n) first moment of the transition term about its start [p, s], C s
+    tail: np.ndarray | None = None  # (..., n, n, nb) its slow part: excess current in bins after transition p, A
+    tail_edges: np.ndarray | None = None  # (nb + 1,) bin edges after the transition's end, s
 
     def __post_init__(self):
         self.I = np.asarray(self.I, float)
@@ -63,6 +67,10 @@ class Divider:
             self.Q = np.asarray(self.Q, float)
         if self.Q1 is not None:
             self.Q1 = np.asarray(self.Q1, float)
+        if self.tail is not None:
+            self.tail = np.asarray(self.tail, float)
+            if self.tail_edges is None or len(self.tail_edges) != self.tail.shape[-1] + 1:
+                raise ValueError("a transition tail needs its bin edges (one more than its bins)")
         if self.outputs is None:
             self.outputs = OUTPUTS if self.n == 4 else OUTPUTS_2WAY if self.n == 2 else {
                 f"s{s}": (s,) for s in range(self.n)}
@@ -76,7 +84,8 @@ class Divider:
         Currents and the transition term stay as they are; only the timing term goes."""
         T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
         tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
-        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation, self.Q1)
+        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation, self.Q1, self.tail,
+                       self.tail_edges)
 
     def static(self) -> "Divider":
         """No rotation: phase 0 held for ever (the stuck ring counter; no interchange, no transition term)."""
@@ -122,7 +131,32 @@ class Divider:
         q = np.zeros(shape + (n,))
         q[..., 1::2, :] = q_tr
         q[..., 0::2, :] = np.roll(q_next, 1, axis=-2)  # the dump after transition p lands at phase p+1
-        return d, u, q
+        if self.tail is None:
+            return d, u, q
+        return self._with_tail(d, u, q, steady)
+
+    def _with_tail(self, d, u, q, steady):
+        """The slow part of the transition term resolved in time: after transition p, phase p+1 starts with
+        a lead of tail_edges[0] at its steady level, then bins [tail_edges[j], tail_edges[j+1]) carrying
+        steady + tail[p, :, j]; the rest of the phase follows. Segments per period: phase rest, transition,
+        lead, bins (the same period, the same averages plus the tail's charge)."""
+        n, e = self.n, np.asarray(self.tail_edges, float)
+        w = np.diff(e)
+        span = e[-1]
+        if np.any(d[..., 0::2] < span):
+            raise ValueError("a transition tail is longer than the phase it lies in")
+        st_next = np.roll(steady, -1, axis=-2)            # steady level of phase p+1, indexed by p
+        ds, us, qs = [], [], []
+        z = np.zeros_like(q[..., 0, :])
+        for p in range(n):
+            ds += [d[..., 2 * p] - span, d[..., 2 * p + 1], np.full(d.shape[:-1], e[0])]
+            us += [u[..., 2 * p, :], u[..., 2 * p + 1, :], st_next[..., p, :]]
+            qs += [z, q[..., 2 * p + 1, :], q[..., (2 * p + 2) % (2 * n), :]]
+            for j in range(len(w)):
+                ds.append(np.full(d.shape[:-1], w[j]))
+                us.append(st_next[..., p, :] + self.tail[..., p, :, j])
+                qs.append(z)
+        return np.stack(ds, -1), np.stack(us, -2), np.stack(qs, -2)
 
     def to_outputs(self, x: np.ndarray) -> dict:
         """Sum slot quantities (last axis) into the outputs."""
