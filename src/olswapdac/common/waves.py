@@ -60,6 +60,15 @@ def phases(d: dict, a: float, b: float, level: float) -> list[list[tuple]]:
     return out
 
 
+def transitions(spans: list):
+    """(p, p+1, lo, hi, overlap) of each whole transition after a window phase: lo, hi the two gates'
+    mid-supply crossings (falling gate p, rising gate p+1), overlap when the rising one comes first."""
+    for p in range(4):
+        for (_, f0, nr) in spans[p]:
+            if nr == nr:
+                yield p, (p + 1) % 4, min(f0, nr), max(f0, nr), nr < f0
+
+
 def slot_currents(d: dict) -> list[np.ndarray]:
     return [sum(d[f"sw{k}{p}"] for k in range(N_EL) for p in range(4) if slot_of(k, p) == s) for s in range(4)]
 
@@ -103,33 +112,27 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
     out = np.zeros((4, 4, 4))
     tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
     cnt = np.zeros(4)
-    for p in range(4):
-        pn = (p + 1) % 4
-        for (_, f0, nr) in spans[p]:
-            if nr != nr:
-                continue
-            lo, hi = min(f0, nr), max(f0, nr)
-            ov = nr < f0
-            w0, w1 = lo - pre, hi + post
-            if w1 > t[-1]:
-                continue
-            m0, m1 = _moment_window(lo, hi)
-            for s in range(4):
-                a, b = st[p, s], st[pn, s]
-                mid = 0.5 * (a + b) if ov else 0.0
-                mq = a * (lo - w0) + mid * (hi - lo) + b * (w1 - hi)
-                out[0, p, s] += integ(t, slot_i[s], w0, w1) - mq
-                # moment about lo over the glitch window, the model's piecewise levels subtracted exactly
-                mm = -a * (lo - m0) ** 2 / 2 + mid * (hi - lo) ** 2 / 2 + b * ((m1 - lo) ** 2 - (hi - lo) ** 2) / 2
-                out[1, p, s] += integ(t, (t - lo) * slot_i[s], m0, m1) - mm
-                for j, (e0, e1) in enumerate(zip(TAIL_EDGES[:-1], TAIL_EDGES[1:])):
-                    tail[p, s, j] += integ(t, slot_i[s], hi + e0, hi + e1) / (e1 - e0) - b
-                if has_cdg:
-                    kl, ka = (s - p) % 4, (s - pn) % 4          # leaving (gate p), arriving (gate p+1)
-                    ig = -(cgd(d, kl, p) * dg[p] + cgd(d, ka, pn) * dg[pn])
-                    out[2, p, s] += integ(t, ig, m0, m1)
-                    out[3, p, s] += integ(t, (t - lo) * ig, m0, m1)
-            cnt[p] += 1
+    for p, pn, lo, hi, ov in transitions(spans):
+        w0, w1 = lo - pre, hi + post
+        if w1 > t[-1]:
+            continue
+        m0, m1 = _moment_window(lo, hi)
+        for s in range(4):
+            a, b = st[p, s], st[pn, s]
+            mid = 0.5 * (a + b) if ov else 0.0
+            mq = a * (lo - w0) + mid * (hi - lo) + b * (w1 - hi)
+            out[0, p, s] += integ(t, slot_i[s], w0, w1) - mq
+            # moment about lo over the glitch window, the model's piecewise levels subtracted exactly
+            mm = -a * (lo - m0) ** 2 / 2 + mid * (hi - lo) ** 2 / 2 + b * ((m1 - lo) ** 2 - (hi - lo) ** 2) / 2
+            out[1, p, s] += integ(t, (t - lo) * slot_i[s], m0, m1) - mm
+            for j, (e0, e1) in enumerate(zip(TAIL_EDGES[:-1], TAIL_EDGES[1:])):
+                tail[p, s, j] += integ(t, slot_i[s], hi + e0, hi + e1) / (e1 - e0) - b
+            if has_cdg:
+                kl, ka = (s - p) % 4, (s - pn) % 4          # leaving (gate p), arriving (gate p+1)
+                ig = -(cgd(d, kl, p) * dg[p] + cgd(d, ka, pn) * dg[pn])
+                out[2, p, s] += integ(t, ig, m0, m1)
+                out[3, p, s] += integ(t, (t - lo) * ig, m0, m1)
+        cnt[p] += 1
     out /= np.maximum(cnt, 1)[None, :, None]
     tail /= np.maximum(cnt, 1)[:, None, None]
     # -cdg dVg/dt leaves out the other terminals' terms, so its net charge over a period need not vanish as

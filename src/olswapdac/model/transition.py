@@ -31,26 +31,21 @@ def handover_charge(d: dict, spans: list, I: np.ndarray, pre: float = waves.GLIT
     t = d["x"]
     q = np.zeros((4, 4))
     cnt = np.zeros(4)
-    for p in range(4):
-        pn = (p + 1) % 4
-        for (_, f0, nr) in spans[p]:
-            if nr != nr:
-                continue
-            lo, hi = min(f0, nr), max(f0, nr)
-            m0, m1 = lo - pre, hi + post
-            sel = (t >= m0) & (t <= m1)
-            tt = np.concatenate([[m0], t[sel], [m1]])
-            for k in range(N_EL):
-                def ov(name_g, sw):
-                    v = d[name_g] - d[f"c{k}"] - d[f"vth{sw}"]
-                    return np.interp(tt, t, np.clip(v, 0.0, None))
-                o_old, o_new = ov(f"g{p}", f"{k}{p}"), ov(f"g{pn}", f"{k}{pn}")
-                tot = o_old + o_new
-                x = np.where(tot > 0, o_old / np.where(tot > 0, tot, 1.0), 0.5)
-                kept = float(np.sum(0.5 * (x[1:] + x[:-1]) * np.diff(tt)))
-                rule = (lo - m0) + (0.5 * (hi - lo) if nr < f0 else 0.0)
-                dq = I[k, p] * (kept - rule)
-                q[p, slot_of(k, p)] += dq
-                q[p, slot_of(k, pn)] -= dq
-            cnt[p] += 1
+    for p, pn, lo, hi, overlap in waves.transitions(spans):
+        m0, m1 = lo - pre, hi + post
+        sel = (t >= m0) & (t <= m1)
+        tt = np.concatenate([[m0], t[sel], [m1]])
+        for k in range(N_EL):
+            def ov(name_g, sw):
+                v = d[name_g] - d[f"c{k}"] - d[f"vth{sw}"]
+                return np.interp(tt, t, np.clip(v, 0.0, None))
+            o_old, o_new = ov(f"g{p}", f"{k}{p}"), ov(f"g{pn}", f"{k}{pn}")
+            tot = o_old + o_new
+            x = np.where(tot > 0, o_old / np.where(tot > 0, tot, 1.0), 0.5)
+            kept = float(np.sum(0.5 * (x[1:] + x[:-1]) * np.diff(tt)))
+            rule = (lo - m0) + (0.5 * (hi - lo) if overlap else 0.0)
+            dq = I[k, p] * (kept - rule)
+            q[p, slot_of(k, p)] += dq
+            q[p, slot_of(k, pn)] -= dq
+        cnt[p] += 1
     return q / np.maximum(cnt, 1)[:, None]
