@@ -13,12 +13,19 @@ In a transition after phase p:
   * non-overlap gap (duration > 0): gap_mode "lost" drops the element current (it goes nowhere useful),
     gap_mode "hold" stores it on the element's drain and dumps it into the new slot as the next
     phase starts (an impulse);
-  * a measured transition charge Q[p][s] (from the transistor bench) replaces both rules: it is spread
-    evenly over the transition, or is an impulse if the transition has zero length.
+  * the transition term: an excess charge Q[p][s] per transition and slot (measured on the transistor
+    bench: what the slot takes around the interchange beyond the steady levels and the two rules above;
+    switch handover and channel/drain-node charge redistribution, gate-to-drain coupling), with its
+    first moment Q1[p][s] about the transition's start (C s), lands as two impulses, at the transition's
+    start and end, that keep both (Q - Q1/d and Q1/d for a transition of length d; all at the start if
+    d = 0), on top of the rules. A filter much slower than the glitch sees its charge and moment (a
+    dipole) only. A slow part that follows the transition (tail, optional: excess current in bins after
+    the transition's end) is resolved in time instead. Through the ripple filter it is the interchange
+    glitch.
 
 Every array may carry leading batch dimensions (Monte Carlo samples), so a whole population of stages is
 computed at once: I (..., n, n) element currents [element k, phase p]; T (..., n) phase durations;
-tr (..., n) transition durations; Q (..., n, n) transition charges [phase p, slot s] or None.
+tr (..., n) transition durations; Q (..., n, n) excess transition charges [phase p, slot s] or None.
 """
 from __future__ import annotations
 
@@ -43,10 +50,13 @@ class Divider:
     I: np.ndarray                 # (..., n, n) element current [k, p], A
     T: np.ndarray                 # (..., n) phase durations, s
     tr: np.ndarray | None = None  # (..., n) transition after phase p: >0 gap, <0 overlap, s
-    Q: np.ndarray | None = None   # (..., n, n) measured transition charge [p, s], C
+    Q: np.ndarray | None = None   # (..., n, n) excess transition charge [p, s], C (the transition term)
     gap_mode: str = "lost"
     outputs: dict | None = None   # name -> slots; default the 4-way (2I, I, I) map
     rotation: bool = True
+    Q1: np.ndarray | None = None  # (..., n, n) first moment of the transition term about its start [p, s], C s
+    tail: np.ndarray | None = None  # (..., n, n, nb) its slow part: excess current in bins after transition p, A
+    tail_edges: np.ndarray | None = None  # (nb + 1,) bin edges after the transition's end, s
 
     def __post_init__(self):
         self.I = np.asarray(self.I, float)
@@ -55,6 +65,12 @@ class Divider:
         self.tr = np.zeros_like(self.T) if self.tr is None else np.asarray(self.tr, float)
         if self.Q is not None:
             self.Q = np.asarray(self.Q, float)
+        if self.Q1 is not None:
+            self.Q1 = np.asarray(self.Q1, float)
+        if self.tail is not None:
+            self.tail = np.asarray(self.tail, float)
+            if self.tail_edges is None or len(self.tail_edges) != self.tail.shape[-1] + 1:
+                raise ValueError("a transition tail needs its bin edges (one more than its bins)")
         if self.outputs is None:
             self.outputs = OUTPUTS if self.n == 4 else OUTPUTS_2WAY if self.n == 2 else {
                 f"s{s}": (s,) for s in range(self.n)}
@@ -65,17 +81,22 @@ class Divider:
     def drop_timing(self) -> "Divider":
         """The same divider with every phase (and every transition) of equal length: the faulty model.
 
-        Currents and transition charges stay as they are; only the timing term goes."""
+        Currents and the transition term stay as they are; only the timing term goes."""
         T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
         tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
-        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation)
+        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation, self.Q1, self.tail,
+                       self.tail_edges)
 
     def static(self) -> "Divider":
-        """No rotation: phase 0 held for ever (the stuck ring counter)."""
+        """No rotation: phase 0 held for ever (the stuck ring counter; no interchange, no transition term)."""
         I0 = np.repeat(self.I[..., :, :1], self.n, axis=-1)
         return Divider(I0, self.T, np.zeros_like(self.tr), None, self.gap_mode, self.outputs, False)
 
     # -- the waveform as segments ------------------------------------------------------------------
+    def without_transition_term(self) -> "Divider":
+        """The same divider without its transition term (the event model before it had one)."""
+        return Divider(self.I, self.T, self.tr, None, self.gap_mode, self.outputs, self.rotation)
+
     def segments(self):
         """(d, u, q): durations (..., 2n), slot currents (..., 2n, n) and impulses at segment start (..., 2n, n)."""
         n, I = self.n, self.I
@@ -91,19 +112,17 @@ class Divider:
         alone = self.T - ov - np.roll(ov, 1, axis=-1)   # overlaps eat into both neighbouring phases
         if np.any(alone < 0):
             raise ValueError("an overlap is longer than the phase it lies in")
-        u_tr = np.zeros_like(steady)
         q_next = np.zeros_like(steady)         # impulse at the start of phase p+1 (indexed by p)
-        q_tr = np.zeros_like(steady)           # impulse at the start of transition p
-        if self.Q is not None:
-            spread = dtr > 0
-            safe = np.where(spread, dtr, 1.0)[..., None]
-            u_tr = np.where(spread[..., None], self.Q / safe, 0.0)
-            q_tr = np.where(spread[..., None], 0.0, self.Q)
-        else:
-            is_ov = (self.tr < 0)[..., None]
-            u_tr = np.where(is_ov, 0.5 * (steady + ntr), 0.0)
-            if self.gap_mode == "hold":
-                q_next = np.where(is_ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
+        is_ov = (self.tr < 0)[..., None]
+        u_tr = np.where(is_ov, 0.5 * (steady + ntr), 0.0)
+        if self.gap_mode == "hold":
+            q_next = np.where(is_ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
+        # the transition term: excess charge as impulses at the start and the end of transition p
+        q_tr = np.zeros_like(steady) if self.Q is None else np.broadcast_to(self.Q, steady.shape)
+        if self.Q1 is not None:
+            spread = (dtr > 0)[..., None]
+            q_end = np.where(spread, self.Q1 / np.where(spread, dtr[..., None], 1.0), 0.0)
+            q_tr, q_next = q_tr - q_end, q_next + q_end
         shape = self.T.shape[:-1] + (2 * n,)
         d = np.empty(shape)
         d[..., 0::2], d[..., 1::2] = alone, dtr
@@ -112,7 +131,32 @@ class Divider:
         q = np.zeros(shape + (n,))
         q[..., 1::2, :] = q_tr
         q[..., 0::2, :] = np.roll(q_next, 1, axis=-2)  # the dump after transition p lands at phase p+1
-        return d, u, q
+        if self.tail is None:
+            return d, u, q
+        return self._with_tail(d, u, q, steady)
+
+    def _with_tail(self, d, u, q, steady):
+        """The slow part of the transition term resolved in time: after transition p, phase p+1 starts with
+        a lead of tail_edges[0] at its steady level, then bins [tail_edges[j], tail_edges[j+1]) carrying
+        steady + tail[p, :, j]; the rest of the phase follows. Segments per period: phase rest, transition,
+        lead, bins (the same period, the same averages plus the tail's charge)."""
+        n, e = self.n, np.asarray(self.tail_edges, float)
+        w = np.diff(e)
+        span = e[-1]
+        if np.any(d[..., 0::2] < span):
+            raise ValueError("a transition tail is longer than the phase it lies in")
+        st_next = np.roll(steady, -1, axis=-2)            # steady level of phase p+1, indexed by p
+        ds, us, qs = [], [], []
+        z = np.zeros_like(q[..., 0, :])
+        for p in range(n):
+            ds += [d[..., 2 * p] - span, d[..., 2 * p + 1], np.full(d.shape[:-1], e[0])]
+            us += [u[..., 2 * p, :], u[..., 2 * p + 1, :], st_next[..., p, :]]
+            qs += [z, q[..., 2 * p + 1, :], q[..., (2 * p + 2) % (2 * n), :]]
+            for j in range(len(w)):
+                ds.append(np.full(d.shape[:-1], w[j]))
+                us.append(st_next[..., p, :] + self.tail[..., p, :, j])
+                qs.append(z)
+        return np.stack(ds, -1), np.stack(us, -2), np.stack(qs, -2)
 
     def to_outputs(self, x: np.ndarray) -> dict:
         """Sum slot quantities (last axis) into the outputs."""
@@ -150,12 +194,15 @@ class Divider:
 
 
 def from_measurement(m: StageMeasurement, gap_mode: str = "lost", use_charge: bool = True) -> Divider:
-    """The model fed with what the transistor bench measured on one sample (rotation as measured)."""
+    """The model fed with what the transistor bench measured on one sample (rotation as measured): element
+    currents, phase and transition timings and (use_charge) the excess transition charges."""
     n = len(m.phase_durations)
     tr = m.transition_durations or [0.0] * n
     Q = m.transition_charge if (use_charge and m.transition_charge) else None
+    Q1 = m.transition_moment if (use_charge and m.transition_moment) else None
     return Divider(np.array(m.element_currents), np.array(m.phase_durations), np.array(tr),
-                   None if Q is None else np.array(Q), gap_mode, OUTPUTS, bool(m.rotation))
+                   None if Q is None else np.array(Q), gap_mode, OUTPUTS, bool(m.rotation),
+                   None if Q1 is None else np.array(Q1))
 
 
 def filter_taus(filt: dict) -> dict | float:
