@@ -8,6 +8,7 @@ from __future__ import annotations
 import math
 import os
 import sys
+import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
