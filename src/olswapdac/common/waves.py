@@ -92,6 +92,13 @@ def _moment_window(lo, hi):
     return lo - GLITCH_PRE, hi + GLITCH_POST
 
 
+def ddt(t: np.ndarray, y: np.ndarray) -> np.ndarray:
+    """dy/dt on the transient's own points; repeated time points (ngspice writes some at breakpoints,
+    more with a tight trtol) are skipped, else np.gradient divides by zero."""
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return np.interp(t, t[keep], np.gradient(y[keep], t[keep]))
+
+
 def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST,
                       tail_out: np.ndarray | None = None):
     """(q, q1, qg, qg1), each [p, s], averaged over the window's transitions after phase p:
@@ -108,7 +115,7 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
     slot_i = slot_currents(d)
     st = steady_slots(I)
     has_cdg = "cdg00" in d
-    dg = {p: np.gradient(d[f"g{p}"], t) for p in range(4)} if has_cdg else {}
+    dg = {p: ddt(t, d[f"g{p}"]) for p in range(4)} if has_cdg else {}
     out = np.zeros((4, 4, 4))
     tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
     cnt = np.zeros(4)
