@@ -118,14 +118,81 @@ def _mos_params(c: Card) -> dict:
     return dict(w=round(wf, 3), l=c.l, nf=nf, m=1, guard=0, botc=0)
 
 
+def _left_edge(iv: dict, gap: float = 1.0) -> list[list[str]]:
+    """Pack intervals {net: (a, b)} into rows (left-edge algorithm): no two in a row closer than gap."""
+    rows: list[list[str]] = []
+    ends: list[float] = []
+    for n in sorted(iv, key=lambda k: (iv[k][0], iv[k][1], k)):
+        a, b = iv[n]
+        for r, e in enumerate(ends):
+            if e + gap <= a:
+                rows[r].append(n)
+                ends[r] = b
+                break
+        else:
+            rows.append([n])
+            ends.append(b)
+    return rows
+
+
+def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top):
+    """Track sharing: each net's metal3 track spans its own terminals only and tracks that do not
+    overlap share a row.  Nets in `noisy` (clocks, logic, switch gates) take the rows next to the
+    devices; a full-width vss track shields them from the quiet rows beyond (bias, element and slot
+    nets, filter nodes, outputs).  Returns lo_y, hi_y, spans {(side, net): (a, b)}, links {net: x}."""
+    both = [n for n in lo_x if n in hi_x]
+    used = sorted(m4_used)
+    links = {}
+    for n in sorted(both, key=lambda k: min(lo_x[k] + hi_x[k])):
+        xl = max(x1 + 0.4, min(lo_x[n] + hi_x[n]))
+        while any(abs(xl - o) < 1.4 for o in used):
+            xl += 0.5
+        if xl > x2 - 1.0:
+            raise ValueError(f"no room for the metal4 link of {n}")
+        links[n] = xl
+        used.append(xl)
+    ys, spans = ({}, {}), {}
+    for side, xs, y0, step in (("lo", lo_x, tap_y - 1.5, -TRACK_P), ("hi", hi_x, row_top + 1.0, TRACK_P)):
+        iv = {}
+        for n, v in xs.items():
+            v = v + ([links[n]] if n in links else [])
+            a, b = min(v) - 1.0, max(v) + 1.0
+            if n in reach:
+                a, b = min(a, reach[n] - 1.0), max(b, reach[n] + 1.0)
+            if n in pins and b - a < 4.0:
+                b = min(x2, a + 4.0)
+            iv[n] = (max(a, x1), min(b, x2))
+        loud = {n: iv[n] for n in iv if n in noisy}
+        calm = {n: iv[n] for n in iv if n not in noisy and n != vss}
+        rows = _left_edge(loud)
+        if vss in iv or (loud and calm):
+            rows.append([vss])
+            iv[vss] = (x1, x2)
+        rows += _left_edge(calm)
+        y = ys[0] if side == "lo" else ys[1]
+        for r, nets in enumerate(rows):
+            for n in nets:
+                y[n] = y0 + r * step
+                spans[(side, n)] = iv[n]
+    return ys[0], ys[1], spans, links
+
+
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
-          res_fold_w: float = RES_FOLD_W, cap_rows: int = 99) -> Cell:
+          res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool = False, noisy=(),
+          reach=None, m4_keepout=(), order=None) -> Cell:
+    """One row.  Defaults: a full-width track per net and the CDL's device order (the amplifier's
+    layout).  pack=True: shared tracks with noisy nets shielded (see _pack); reach {net: x}: the
+    net's tracks run over x (a parent's metal4 strap lands there; None: the row's right end);
+    m4_keepout: x of a parent's metal4 straps (no link of this row within 1.4 um); order: a sort
+    key of the cards (applied within the PMOS group and within the rest)."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     x = 3.0
     placed = []          # (card, device or chain)
     # PMOS first (one n-well group at the left), then NMOS and resistors
     cards = [k for k in cards if k.kind == "pmos"] + [k for k in cards if k.kind != "pmos"]
+    if order is not None:
+        cards = sorted(cards, key=lambda k: (k.kind != "pmos", order(k)))
     n_p = sum(k.kind == "pmos" for k in cards)
     for ci, card in enumerate(cards):
         if n_p and ci == n_p:
@@ -246,12 +313,34 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         row_top = max(row_top, ntap_y + 0.4 + NWELL_OVER)
     lo_nets = list(dict.fromkeys([n for n, _ in below] + [n for n, _, _ in drops_lo]))
     hi_nets = list(dict.fromkeys([n for n, _ in above] + [n for n, _ in taps] + [n for n, _, _ in drops_hi]))
-    lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
-    hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
-    for ys in (lo_y, hi_y):
+    if not pack:
+        lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
+        hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
+        spans = {(s, n): (x1, x2) for s, ys in (("lo", lo_y), ("hi", hi_y)) for n in ys}
+        links = {n: x1 + 0.4 + j * 1.0 for j, n in enumerate(n for n in lo_nets if n in hi_y)}
+    else:
+        lo_x: dict[str, list[float]] = {}
+        hi_x: dict[str, list[float]] = {}
+        for n, t in below:
+            lo_x.setdefault(n, []).append(t.cx)
+        for n, t in above + taps:
+            hi_x.setdefault(n, []).append(t.cx)
+        for n, xd, _ in drops_lo:
+            lo_x.setdefault(n, []).append(xd)
+        for n, xd, _ in drops_hi:
+            hi_x.setdefault(n, []).append(xd)
+        # metal4 already used: drops, the vss strap, a parent's straps at the right end, cap arrays
+        m4 = [xd for _, xd, _ in drops_lo + drops_hi] + [x2 - 0.4] + list(m4_keepout)
+        reach = {n: (x2 - 1.0 if x is None else x) for n, x in (reach or {}).items()}
+        for _, d in caps:
+            m4 += [x for x in range(int(d.bbox.x1) - 4, int(d.bbox.x2) + 2)]
+        lo_y, hi_y, spans, links = _pack(lo_x, hi_x, set(pins), vss, x1, x2, set(noisy), reach, m4,
+                                         tap_y, row_top)
+    for side, ys in (("lo", lo_y), ("hi", hi_y)):
         for n, y in ys.items():
-            c.rect("metal3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
-            c.tracks.setdefault(n, ("metal3", y, x1, x2))
+            a, b = spans[(side, n)]
+            c.rect("metal3", a, y - TRACK_W / 2, b, y + TRACK_W / 2)
+            c.tracks.setdefault(n, ("metal3", y, a, b))
     for n, t in below:
         c.rect("metal2", t.cx - 0.1, lo_y[n] - 0.15, t.cx + 0.1, t.y1 + 0.05)
         c.via("via2", t.cx, lo_y[n])
@@ -270,8 +359,7 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         c.rect("metal4", xd - 0.4, min(ty, yd) - 0.4, xd + 0.4, max(ty, yd) + 0.4)
         c.via("via3", xd, ty, nx=2, ny=1)
     # nets on both sides: metal4 link at the left end
-    for j, n in enumerate(n for n in lo_nets if n in hi_y):
-        xl = x1 + 0.4 + j * 1.0
+    for n, xl in links.items():
         c.rect("metal4", xl - 0.25, lo_y[n] - 0.25, xl + 0.25, hi_y[n] + 0.25)
         c.via("via3", xl, lo_y[n])
         c.via("via3", xl, hi_y[n])
@@ -294,8 +382,10 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             y = vss_y
         if y is None:
             raise ValueError(f"pin {p} has no device terminal")
-        c.label(p, "metal3", Rect("metal3", x2 - 2.4, y - 0.15, x2 - 2.1, y + 0.15))
+        xe = x2 if p == vss else c.tracks[p][3]
+        c.label(p, "metal3", Rect("metal3", xe - 2.4, y - 0.15, xe - 2.1, y + 0.15))
     if fault == "short_outputs":
         a, b = [n for n in lo_nets if n in pins and n != vss][:2]
-        c.rect("metal3", x1 + 5.0, min(lo_y[a], lo_y[b]), x1 + 5.4, max(lo_y[a], lo_y[b]))
+        xs = max(spans[("lo", a)][0], spans[("lo", b)][0]) + 5.0
+        c.rect("metal3", xs, min(lo_y[a], lo_y[b]), xs + 0.4, max(lo_y[a], lo_y[b]))
     return c

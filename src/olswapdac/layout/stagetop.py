@@ -15,6 +15,27 @@ from .rowroute import build as rowbuild, flatten, parse_subckt
 GAP_Y = 6.0
 CAP_ROWS = 2      # cap_cmim arrays of the ripple filters at most two cells high (a low, long row)
 IFACE = ("d0", "d1", "d2", "d3", "vss")
+STRAP_IN = 30.0   # first strap this far right of the left end of the quad's interface tracks
+STRAP_P = 3.0     # strap pitch
+
+
+def rest_order(card) -> tuple:
+    """Row order of the rest: ring counter (switch-gate drivers last), switches, cascodes, bias, then
+    each filter as C1, R1, C2, R2; the short nets that follow keep the clock-like switch gates off
+    the long quiet nets (vcas, slots, filter nodes)."""
+    n = card.name[1:]
+    if n.startswith("Xr_"):
+        return (1 if n.startswith("Xr_Xd") else 0,)
+    if n.startswith("Xs_MS"):
+        return (2,)
+    if n.startswith("Xs_MC"):
+        return (3,)
+    if n.startswith("Xb_"):
+        return (4, ("MBC", "MBD", "RB").index(n[3:]))
+    for j, f in enumerate(("Xf2_", "Xfa_", "Xfb_")):
+        if n.startswith(f):
+            return (5 + j, ("CF1", "RF1", "CF2", "RF2").index(n[4:]))
+    return (9,)
 
 
 def stage_cdl() -> str:
@@ -33,21 +54,33 @@ def build(fault: str = "none"):
     lines = flat.splitlines()
     lines[0] = ".subckt stage_rest " + " ".join(rest_pins)
     lines = [(".ends stage_rest" if ln.startswith(".ends") else ln) for ln in lines]
-    rest = rowbuild("\n".join(lines) + "\n", cap_rows=CAP_ROWS)
+    noisy = {n for n in used if n.startswith("Xr_")} | {"g0", "g1", "g2", "g3", "clk", "rst"}
+    sub = "\n".join(lines) + "\n"
+    qb = q.cell.bbox()
+    q_x1 = max(q.cell.tracks[n][2] for n in IFACE)
+    q_x2 = min(q.cell.tracks[n][3] for n in IFACE)
 
-    top = Cell("stage")
-    rb, qb = rest.bbox(), q.cell.bbox()
-    # align the right ends of the interface tracks; the straps go down just left of them
+    def rest_row(reach, keep):
+        return rowbuild(sub, cap_rows=CAP_ROWS, pack=True, noisy=noisy, reach=reach, m4_keepout=keep,
+                        order=rest_order)
+
+    # the quad's interface tracks end at the rest row's right end (as before); the straps go down
+    # near the LEFT end of the quad's tracks, just right of the cascodes, so that the element nets
+    # d0..d3 of the rest stay short (long parallel d tracks coupled the elements' glitches)
+    x2r = rest_row({}, ()).tracks["vss"][3]
     dxr = 0.0
-    dxq = min(rest.tracks[n][3] for n in IFACE) - min(q.cell.tracks[n][3] for n in IFACE)
+    dxq = x2r - q_x2
+    xs = {net: q_x1 + dxq + STRAP_IN + STRAP_P * k for k, net in enumerate(IFACE)}
+    rest = rest_row({n: x for n, x in xs.items() if n != "vss"}, list(xs.values()))
+    rb = rest.bbox()
+    assert abs(rest.tracks["vss"][3] - x2r) < 1e-6
+    top = Cell("stage")
     dyq = rb.y2 + GAP_Y - qb.y1
     top.instances = [("stage_rest", "Xrest", dxr, 0.0), ("stage_mirror_quad", "Xq", dxq, dyq)]
     top.sub_bboxes = [rb.moved(dxr, 0.0), qb.moved(dxq, dyq)]
-    xr = min(rest.tracks[n][3] for n in IFACE) + dxr - 4.0
-    for k, net in enumerate(IFACE):
+    for net, x in xs.items():
         _, yq, qx1, qx2 = q.cell.tracks[net]
         _, yr, rx1, rx2 = rest.tracks[net]
-        x = xr - 3.0 * k
         assert qx1 + dxq < x < qx2 + dxq and rx1 + dxr < x < rx2 + dxr, \
             f"no room for the {net} strap: x={x} quad {qx1 + dxq}..{qx2 + dxq} rest {rx1 + dxr}..{rx2 + dxr}"
         y1, y2 = yr, yq + dyq
