@@ -20,12 +20,15 @@ STRAP_P = 3.0     # strap pitch
 
 
 def rest_order(card) -> tuple:
-    """Row order of the rest: ring counter (switch-gate drivers last), switches, cascodes, bias, then
-    each filter as C1, R1, C2, R2; the short nets that follow keep the clock-like switch gates off
-    the long quiet nets (vcas, slots, filter nodes)."""
+    """Row order of the rest: ring counter, switches, cascodes, bias, then each filter as C1, R1, C2,
+    R2; the short nets that follow keep the clock-like switch gates off the long quiet nets (vcas,
+    slots, filter nodes).  The switch-gate drivers sit at the PMOS/NMOS boundary (driver PMOS last,
+    driver NMOS first): their inner node stays short, off the gate lines, so that each gate falls
+    as soon after the next one rises as in the schematic."""
     n = card.name[1:]
     if n.startswith("Xr_"):
-        return (1 if n.startswith("Xr_Xd") else 0,)
+        drv = n.startswith("Xr_Xd")
+        return ((1 if drv else 0) if card.kind == "pmos" else (-1 if drv else 0),)
     if n.startswith("Xs_MS"):
         return (2,)
     if n.startswith("Xs_MC"):
