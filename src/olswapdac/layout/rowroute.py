@@ -143,8 +143,10 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top):
     both = [n for n in lo_x if n in hi_x]
     used = sorted(m4_used)
     links = {}
-    for n in sorted(both, key=lambda k: min(lo_x[k] + hi_x[k])):
-        xl = max(x1 + 0.4, min(lo_x[n] + hi_x[n]))
+    # a link stands where both channels already have a terminal of the net (not at a far drop or
+    # stub): a quiet net's link must not cross the row among the logic
+    for n in sorted(both, key=lambda k: max(min(lo_x[k]), min(hi_x[k]))):
+        xl = max(x1 + 0.4, min(lo_x[n]), min(hi_x[n]))
         while any(abs(xl - o) < 1.4 for o in used):
             xl += 0.5
         if xl > x2 - 1.0:
@@ -179,16 +181,20 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top):
 
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
           res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool = False, noisy=(),
-          reach=None, m4_keepout=(), order=None) -> Cell:
+          reach=None, m4_keepout=(), order=None, caps_over=False, over_rows: int = 4,
+          over_from: str | None = None) -> Cell:
     """One row.  Defaults: a full-width track per net and the CDL's device order (the amplifier's
     layout).  pack=True: shared tracks with noisy nets shielded (see _pack); reach {net: x}: the
     net's tracks run over x (a parent's metal4 strap lands there; None: the row's right end);
     m4_keepout: x of a parent's metal4 straps (no link of this row within 1.4 um); order: a sort
-    key of the cards (applied within the PMOS group and within the rest)."""
+    key of the cards (applied within the PMOS group and within the rest); caps_over: True or a
+    predicate of the card: those cap_cmim arrays (over_rows cells high) go side by side over the
+    row instead of in it, from its left end or from the first card named over_from*."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     x = 3.0
     placed = []          # (card, device or chain)
+    over = []            # caps_over: (card, params, probe bbox), placed over the row after routing
     # PMOS first (one n-well group at the left), then NMOS and resistors
     cards = [k for k in cards if k.kind == "pmos"] + [k for k in cards if k.kind != "pmos"]
     if order is not None:
@@ -208,10 +214,19 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             if max(card.w, card.l) > CAP_MAX:
                 raise ValueError(f"{card.name}: cap_cmim {card.w}x{card.l} um is beyond the generator's "
                                  f"{CAP_MAX} um; write it as an array (w, l <= {CAP_MAX}, m > 1) in the template")
-            nx = next(k for k in range(min(math.isqrt(card.m), cap_rows), 0, -1) if card.m % k == 0)
+            is_over = caps_over is True or (callable(caps_over) and caps_over(card))
+            rows_max = over_rows if is_over else cap_rows
+            nx = next(k for k in range(min(math.isqrt(card.m), rows_max), 0, -1) if card.m % k == 0)
             p = dict(w=card.w, l=card.l, nx=card.m // nx, ny=nx)
             probe = c.device_centered("PROBE", "cap_cmim", 0, 0, **p)
             c.devices.remove(probe)
+            if is_over:
+                over.append((card, p, probe.bbox))
+                continue
+            if over and over_from:
+                # the caps over the row end before the first in-row cap (same layers)
+                x0 = min(d.bbox.x1 for k, d in placed if k.name.startswith(over_from)) + 3.5
+                x = max(x, x0 + sum(pb.w for _, _, pb in over) + 4.5 * (len(over) - 1) + 4.5)
             d = c.device_centered(card.name, "cap_cmim", x + 3.0 + probe.bbox.w / 2, -probe.bbox.y1 + 2.0, **p)
             x = d.bbox.x2 + GAP
         else:
@@ -254,12 +269,13 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             above.append((a, d.term("t0")))
             below.append((b, d.term("t1")))
 
-    for card, d in caps:
+    def draw_cap(card, d, xt=None):
+        """Bottom-plate bar (metal5) with a via4 pad at its left end, top-plate bar (TopMetal1) with a
+        TopVia1/via4 pad: returns the two metal4 drop points (bottom net, top net)."""
         top_net, bot_net = card.nodes
         bb = d.bbox
         m5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h < 2]
         m6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal6", []) if r.h < 2]
-        # bottom plates: a metal5 bar under the array joining the column tabs, via4/via3 at its left end
         plates5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h >= 2]
         plates6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("mimcapcontact", [])]
         yb = bb.y1 - 0.5
@@ -267,20 +283,75 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         c.rect("metal5", bb.x1 - 3.0, yb - 0.5, bb.x2, min(r.y1 for r in plates5) + 0.2)
         assert any(abs(r.y1 - bb.y1) < 1e-6 for r in m5), "no bottom-plate tabs at the array bottom"
         c.via("via4", bb.x1 - 2.0, yb, nx=2, ny=2)
-        drops_lo.append((bot_net, bb.x1 - 2.0, yb))
         # top plates: a TopMetal1 bar over the array top edge, up to a TopVia1 pad, via4 to metal4
         c.rect("metal6", bb.x1, max(r.y2 for r in plates6) - 0.2, bb.x2, bb.y2 + 1.7)
         assert any(abs(r.y2 - bb.y2) < 1e-6 for r in m6), "no top-plate tabs at the array top"
-        xt, yt = bb.x1 + 1.0, bb.y2 + 4.0
-        c.rect("metal6", bb.x1, bb.y2, xt + 1.7, yt + 0.85)
+        xt = bb.x1 + 1.0 if xt is None else xt
+        yt = bb.y2 + 4.0
+        c.rect("metal6", max(bb.x1, xt - 1.0), bb.y2, xt + 1.7, yt + 0.85)
         c.via("via5", xt, yt, size=0.62)
         c.via("via4", xt, yt, nx=2, ny=2)
-        drops_hi.append((top_net, xt, yt))
-    row_bot = min([t.y1 for _, t in below] + [y for _, _, y in drops_lo])
-    row_top = max([t.y2 for _, t in above] + [y + 1.0 for _, _, y in drops_hi])
+        return (bot_net, bb.x1 - 2.0, yb), (top_net, xt, yt)
+
+    for card, d in caps:
+        lo, hi = draw_cap(card, d)
+        drops_lo.append(lo)
+        drops_hi.append(hi)
+    cap_x, cap_pad = [], []
+    if over:
+        # caps over the row (MIM and its plates are on metal5/TopMetal1, above all row wiring),
+        # side by side, each as close as it can get to its top net's terminals (the slot node's C1
+        # must sit right at the switches: wire resistance between them lets the interchange charge
+        # past C1); the top-plate pad on the array's top edge nearest those terminals
+        term_x: dict[str, list[float]] = {}
+        for n, t in below + above:
+            term_x.setdefault(n, []).append(t.cx)
+        mos_nets = {n for k, _ in placed if k.kind in ("nmos", "pmos") for n in (k.nodes[0], k.nodes[2])}
+
+        def target(n):
+            # the middle of the widest gap between the net's terminals: between the switches and
+            # the ladder resistor of a slot node, so that the pad sits on the path between them
+            xs = sorted(term_x.get(n, [0.0]))
+            if len(xs) < 2:
+                return xs[0]
+            j = max(range(len(xs) - 1), key=lambda i: xs[i + 1] - xs[i])
+            return (xs[j] + xs[j + 1]) / 2
+
+        tgt = [target(card.nodes[0]) for card, _, _ in over]
+        # caps on a MOS-driven node (the slots: the filters' inputs, where coupled charge still
+        # meets both poles) go first, over the logic, the one nearest the switches last; the caps
+        # of the inner nodes (one pole to the output) follow over the quiet part, by their resistors
+        sgn = 1 if over_from else -1     # from the switches rightwards: nearest first
+        idx = sorted(range(len(over)), key=lambda k: (0, sgn * tgt[k]) if over[k][0].nodes[0] in mos_nets
+                     else (1, tgt[k]))
+        over, tgt = [over[k] for k in idx], [tgt[k] for k in idx]
+        gap = 4.5
+        left = [0.0] * len(over)
+        xc = min(d.bbox.x1 for k, d in placed if over_from is None or k.name.startswith(over_from)) + 3.5
+        for k, (_, _, pb) in enumerate(over):
+            left[k] = xc
+            xc += pb.w + gap
+        x_end = max(max(d.bbox.x2 for _, d in placed), xc - gap)
+        if caps:        # never over an in-row cap (same layers)
+            x_end = min(x_end, min(d.bbox.x1 for _, d in caps) - 4.0)
+        if xc - gap > x_end:
+            raise ValueError(f"the caps over the row need {xc - gap - x_end:.1f} um more row")
+        for k in range(len(over) - 1, -1, -1):
+            pb = over[k][2]
+            hi_lim = (left[k + 1] - gap if k + 1 < len(over) else x_end) - pb.w
+            want = tgt[k] - pb.w / 2
+            left[k] = max(left[k], min(hi_lim, want))
+        for k, (card, p, pb) in enumerate(over):
+            cap_x.append(left[k] - pb.x1)
+            xt = min(max(tgt[k], left[k] + 1.0), left[k] + pb.w - 2.7)
+            cap_pad.append(xt)
+            drops_lo.append((card.nodes[1], left[k] - 2.0, None))
+            drops_hi.append((card.nodes[0], xt, None))
+    row_bot = min([t.y1 for _, t in below] + [y for _, _, y in drops_lo if y is not None])
+    row_top = max([t.y2 for _, t in above] + [y + 1.0 for _, _, y in drops_hi if y is not None])
     dev_bot = min((d.bbox.y1 for _, d in placed))
     x1 = min(d.bbox.x1 for _, d in placed) - 3.0
-    x2 = max(d.bbox.x2 for _, d in placed) + 1.0
+    x2 = max([d.bbox.x2 for _, d in placed] + [cx + pb.x2 for cx, (_, _, pb) in zip(cap_x, over)]) + 1.0
     # p+ tap bar under the row (latch-up), then the lower channel
     tap_y = dev_bot - 1.4
     # p+ bar under the NMOS/resistor part; under the PMOS group an n+ bar in the n-well instead
@@ -354,8 +425,21 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             continue        # planted fault: the feedback resistor's top end is not connected
         c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", t.cx, hi_y[n])
+    if over:
+        y0 = min(lo_y.values()) - 1.2 + 1.0        # just above the vss bus
+        nlo, nhi = len(drops_lo) - len(over), len(drops_hi) - len(over)
+        for k, ((card, p, pb), cx) in enumerate(zip(over, cap_x)):
+            d = c.device_centered(card.name, "cap_cmim", cx, y0 - pb.y1 + 1.0, **p)
+            lo, hi = draw_cap(card, d, cap_pad[k])
+            assert abs(lo[1] - drops_lo[nlo + k][1]) < 1e-6 and abs(hi[1] - drops_hi[nhi + k][1]) < 1e-6
+            drops_lo[nlo + k], drops_hi[nhi + k] = lo, hi
+    # over-row caps: the bottom plates (vss) go down to the vss bus itself, not to the vss track of
+    # the channel, which carries the logic's switching current (its IR bounce reached the outputs)
+    quiet_vss = {(n, xd) for n, xd, _ in drops_lo[len(drops_lo) - len(over):]} if over else set()
     for n, xd, yd in drops_lo + drops_hi:
         ty = lo_y[n] if (n, xd, yd) in drops_lo else hi_y[n]
+        if (n, xd) in quiet_vss and n == vss:
+            ty = min(lo_y.values()) - 1.2
         c.rect("metal4", xd - 0.4, min(ty, yd) - 0.4, xd + 0.4, max(ty, yd) + 0.4)
         c.via("via3", xd, ty, nx=2, ny=1)
     # nets on both sides: metal4 link at the left end

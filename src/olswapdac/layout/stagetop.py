@@ -1,7 +1,8 @@
-"""The divider stage laid out whole: the common-centroid mirror quad (quad.py: two rows of MOS units
-above one row of resistor halves) above one row
-with everything else of the stage template (switch matrix, ring counter, ripple filters, bias;
-rowroute.py), joined by metal4 straps on the interface nets d0..d3 and vss.
+"""The divider stage laid out whole: one row with everything else of the stage template (switch
+matrix, ring counter, ripple filters, bias; rowroute.py with shared, shielded tracks and the filter
+caps laid over the row) beside the common-centroid mirror quad (quad.py: two rows of MOS units
+above one row of resistor halves), the interface nets d0..d3 and vss strapped across the gap
+(metal3/metal4 columns, metal5 into the quad).
 
 Hierarchy: stage -> stage_mirror_quad (compared as the template's subcircuit of that name)
 and stage_rest (no counterpart in the template: LVS flattens it).
@@ -12,16 +13,17 @@ from .magic import Cell, Rect
 from .quad import build_stage_quad
 from .rowroute import build as rowbuild, flatten, parse_subckt
 
-GAP_Y = 6.0
-CAP_ROWS = 2      # cap_cmim arrays of the ripple filters at most two cells high (a low, long row)
+GAP_X = 2.5       # between the rest's bounding box, the strap columns and the quad's
+CAP_ROWS = 2      # the filters' inner-node caps (C2) in the row, two cells high
+OVER_ROWS = 4     # the slot caps (C1) four cells high over the quiet part of the row (switches onwards)
 IFACE = ("d0", "d1", "d2", "d3", "vss")
-STRAP_IN = 30.0   # first strap this far right of the left end of the quad's interface tracks
-STRAP_P = 3.0     # strap pitch
+STRAP_IN = 30.0   # where the straps land on the quad's tracks, right of its left end
+STRAP_P = 1.5     # strap pitch
 
 
 def rest_order(card) -> tuple:
-    """Row order of the rest: ring counter, switches, cascodes, bias, then each filter as C1, R1, C2,
-    R2; the short nets that follow keep the clock-like switch gates off the long quiet nets (vcas,
+    """Row order of the rest: ring counter, switches, cascodes, bias, each filter's R1, R2, then
+    the C2 arrays; the short nets that follow keep the clock-like switch gates off the long quiet nets (vcas,
     slots, filter nodes).  The switch-gate drivers sit at the PMOS/NMOS boundary (driver PMOS last,
     driver NMOS first): their inner node stays short, off the gate lines, so that each gate falls
     as soon after the next one rises as in the schematic."""
@@ -37,7 +39,8 @@ def rest_order(card) -> tuple:
         return (4, ("MBC", "MBD", "RB").index(n[3:]))
     for j, f in enumerate(("Xf2_", "Xfa_", "Xfb_")):
         if n.startswith(f):
-            return (5 + j, ("CF1", "RF1", "CF2", "RF2").index(n[4:]))
+            # the in-row caps (C2) at the right end, the quiet stretch before them takes the C1s
+            return (8, j) if n.endswith("CF2") else (5 + j, ("CF1", "RF1", "RF2").index(n[4:]))
     return (9,)
 
 
@@ -57,39 +60,46 @@ def build(fault: str = "none"):
     lines = flat.splitlines()
     lines[0] = ".subckt stage_rest " + " ".join(rest_pins)
     lines = [(".ends stage_rest" if ln.startswith(".ends") else ln) for ln in lines]
-    noisy = {n for n in used if n.startswith("Xr_")} | {"g0", "g1", "g2", "g3", "clk", "rst"}
-    sub = "\n".join(lines) + "\n"
-    qb = q.cell.bbox()
-    q_x1 = max(q.cell.tracks[n][2] for n in IFACE)
-    q_x2 = min(q.cell.tracks[n][3] for n in IFACE)
-
-    def rest_row(reach, keep):
-        return rowbuild(sub, cap_rows=CAP_ROWS, pack=True, noisy=noisy, reach=reach, m4_keepout=keep,
-                        order=rest_order)
-
-    # the quad's interface tracks end at the rest row's right end (as before); the straps go down
-    # near the LEFT end of the quad's tracks, just right of the cascodes, so that the element nets
-    # d0..d3 of the rest stay short (long parallel d tracks coupled the elements' glitches)
-    x2r = rest_row({}, ()).tracks["vss"][3]
+    # noisy: the counter's nets, the switch gates, clock, reset and the logic supply (its IR bounce)
+    noisy = {n for n in used if n.startswith("Xr_")} | {"g0", "g1", "g2", "g3", "clk", "rst", "vdd"}
+    # the rest: one row; the slot caps C1 over its quiet part (MIM on metal5/TopMetal1, above the
+    # row's wiring; over the counter logic they picked up its edges), the C2 caps in the row;
+    # element nets d0..d3 run to its right end; the quad beside it on the right
+    rest = rowbuild("\n".join(lines) + "\n", cap_rows=CAP_ROWS, pack=True, noisy=noisy,
+                    reach={n: None for n in IFACE if n != "vss"}, order=rest_order,
+                    caps_over=lambda k: k.name.endswith("_CF1"), over_rows=OVER_ROWS, over_from="MXs_MS")
+    rb, qb = rest.bbox(), q.cell.bbox()
+    xg0 = rb.x2 + GAP_X                       # the strap columns (metal4) between the two
+    xg = {net: xg0 + STRAP_P * k for k, net in enumerate(IFACE)}
     dxr = 0.0
-    dxq = x2r - q_x2
-    xs = {net: q_x1 + dxq + STRAP_IN + STRAP_P * k for k, net in enumerate(IFACE)}
-    rest = rest_row({n: x for n, x in xs.items() if n != "vss"}, list(xs.values()))
-    rb = rest.bbox()
-    assert abs(rest.tracks["vss"][3] - x2r) < 1e-6
+    dxq = xg[IFACE[-1]] + GAP_X - qb.x1
+    dyq = rb.y1 - qb.y1
     top = Cell("stage")
-    dyq = rb.y2 + GAP_Y - qb.y1
     top.instances = [("stage_rest", "Xrest", dxr, 0.0), ("stage_mirror_quad", "Xq", dxq, dyq)]
     top.sub_bboxes = [rb.moved(dxr, 0.0), qb.moved(dxq, dyq)]
-    for net, x in xs.items():
+    for k, net in enumerate(IFACE):
         _, yq, qx1, qx2 = q.cell.tracks[net]
         _, yr, rx1, rx2 = rest.tracks[net]
-        assert qx1 + dxq < x < qx2 + dxq and rx1 + dxr < x < rx2 + dxr, \
-            f"no room for the {net} strap: x={x} quad {qx1 + dxq}..{qx2 + dxq} rest {rx1 + dxr}..{rx2 + dxr}"
-        y1, y2 = yr, yq + dyq
-        top.rect("metal4", x - 0.4, y1 - 0.4, x + 0.4, y2 + 0.4)
-        top.via("via3", x, y1, nx=2)
-        top.via("via3", x, y2, nx=2)
+        yq += dyq
+        x = xg[net]
+        # rest side: its track's right end -> metal3 -> the strap column
+        top.rect("metal3", rx2 - 1.0, yr - 0.2, x + 0.4, yr + 0.2)
+        top.via("via3", x, yr)
+        top.rect("metal4", x - 0.3, min(yr, yq) - 0.3, x + 0.3, max(yr, yq) + 0.3)
+        if net == "vss":
+            # the quad's vss bus ends at its ring: metal3 across the gap
+            top.via("via3", x, yq)
+            top.rect("metal3", x - 0.4, yq - 0.2, qx1 + dxq + 1.0, yq + 0.2)
+        else:
+            # quad side: metal5 over the quad's dummy column and ring, down by via4/via3 onto the
+            # element's track right of the quad's own metal4 links at the left end
+            xq = qx1 + dxq + STRAP_IN + STRAP_P * k
+            assert xq < qx2 + dxq - 1.0
+            top.via("via4", x, yq)
+            top.rect("metal5", x - 0.3, yq - 0.3, xq + 0.3, yq + 0.3)
+            top.via("via4", xq, yq)
+            top.via("via3", xq, yq)
+            top.rect("metal4", xq - 0.45, yq - 0.45, xq + 0.45, yq + 0.45)    # M4.d: min area
     # top-level pins: a patch of metal3 on the subcell's track under each label
     for p in pins:
         if p == "iin":
@@ -100,7 +110,7 @@ def build(fault: str = "none"):
             xe = x2 + dxr
         r = top.rect("metal3", xe - 1.2, y - 0.15, xe - 0.9, y + 0.15)
         top.label(p, "metal3", r)
-    notes = q.notes + ["stage = mirror quad above one row of the rest (rowroute), metal4 straps on d0..d3, vss"]
+    notes = q.notes + ["stage = one row of the rest (rowroute, shared tracks, filter caps over the row) beside the mirror quad; d0..d3, vss strapped across the gap"]
     b = BlockLayout(top, text, "stage_mirror_quad", q.n_active, notes)
     b.subcells = [q.cell, rest]
     return b
