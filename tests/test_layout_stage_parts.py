@@ -82,3 +82,48 @@ def test_part_clean(cell):
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     assert PARTS[cell](r.devices), r.devices
+
+
+# ---------------------------------------------------------------- planted faults on the whole stage
+# (placed in its mirror quad by the stage builder; the clean stage is test_whole_stage_clean)
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
+def test_stage_fault_short_outputs_fails_lvs():
+    r = flow.run("stage", "short_outputs", drc=False, rules=False, png=False, pex=False)
+    assert not r.lvs_match
+    assert r.lvs_summary == "netlists do not match"
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
+def test_stage_fault_spacing_fails_drc():
+    r = flow.run("stage", "spacing", lvs=False, rules=False, png=False, pex=False, drc_tables=("metaln",))
+    assert r.drc_rules.get("M3.b", 0) >= 1, r.drc_rules
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
+@pytest.mark.parametrize("fault,word", [("no_guard", "guard"), ("no_dummy", "dummies")])
+def test_stage_rule_script_catches_missing_guard_or_dummies(fault, word):
+    r = flow.run("stage", fault, drc=False, lvs=False, png=False, pex=False)
+    assert r.rules_ok is False
+    assert any(e.startswith(word) for e in r.rules["errors"]), r.rules
+
+
+def test_pack_shares_rows_and_shields_noisy_nets():
+    """Track sharing: intervals that do not overlap share a row; noisy nets take the rows next to
+    the devices and a full-width vss row separates them from the quiet ones."""
+    rows = rowroute._left_edge({"a": (0, 10), "b": (12, 20), "c": (5, 15)})
+    assert rows == [["a", "b"], ["c"]]
+    lo_x = {"clk": [10.0, 60.0], "q": [20.0, 30.0], "slot": [40.0, 90.0], "vss": [5.0]}
+    hi_x = {"g": [50.0, 70.0]}
+    lo_y, hi_y, spans, links = rowroute._pack(lo_x, hi_x, {"slot"}, "vss", 0.0, 100.0, {"clk", "q", "g"},
+                                              {}, [], -2.0, 10.0)
+    assert lo_y["q"] != lo_y["clk"]                                      # they overlap
+    assert max(lo_y["clk"], lo_y["q"]) > lo_y["vss"] > lo_y["slot"]      # noisy | vss | quiet
+    assert spans[("lo", "vss")] == (0.0, 100.0) and spans[("lo", "slot")] == (39.0, 91.0)
+    assert not links

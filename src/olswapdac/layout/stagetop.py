@@ -14,8 +14,8 @@ from .quad import build_stage_quad
 from .rowroute import build as rowbuild, flatten, parse_subckt
 
 GAP_X = 2.5       # between the rest's bounding box, the strap columns and the quad's
-CAP_ROWS = 2      # the filters' inner-node caps (C2) in the row, two cells high
-OVER_ROWS = 4     # the slot caps (C1) four cells high over the quiet part of the row (switches onwards)
+CAP_ROWS = 2      # cap arrays left in the row (none at present), two cells high
+OVER_ROWS = 4     # the filter caps four cells high over the quiet part of the row (switches onwards)
 IFACE = ("d0", "d1", "d2", "d3", "vss")
 STRAP_IN = 30.0   # where the straps land on the quad's tracks, right of its left end
 STRAP_P = 1.5     # strap pitch
@@ -23,7 +23,7 @@ STRAP_P = 1.5     # strap pitch
 
 def rest_order(card) -> tuple:
     """Row order of the rest: ring counter, switches, cascodes, bias, each filter's R1, R2, then
-    the C2 arrays; the short nets that follow keep the clock-like switch gates off the long quiet nets (vcas,
+    the C2 arrays (if left in the row); the short nets that follow keep the clock-like switch gates off the long quiet nets (vcas,
     slots, filter nodes).  The switch-gate drivers sit at the PMOS/NMOS boundary (driver PMOS last,
     driver NMOS first): their inner node stays short, off the gate lines, so that each gate falls
     as soon after the next one rises as in the schematic."""
@@ -62,12 +62,13 @@ def build(fault: str = "none"):
     lines = [(".ends stage_rest" if ln.startswith(".ends") else ln) for ln in lines]
     # noisy: the counter's nets, the switch gates, clock, reset and the logic supply (its IR bounce)
     noisy = {n for n in used if n.startswith("Xr_")} | {"g0", "g1", "g2", "g3", "clk", "rst", "vdd"}
-    # the rest: one row; the slot caps C1 over its quiet part (MIM on metal5/TopMetal1, above the
-    # row's wiring; over the counter logic they picked up its edges), the C2 caps in the row;
-    # element nets d0..d3 run to its right end; the quad beside it on the right
+    # the rest: one row; the filter caps over its quiet part from the switches on, slot caps C1
+    # first (MIM on metal5/TopMetal1, above the row's wiring; laid over the counter logic they
+    # picked up its edges), then the C2 caps past the row's last device; element nets d0..d3 run
+    # to its right end; the quad beside it on the right
     rest = rowbuild("\n".join(lines) + "\n", cap_rows=CAP_ROWS, pack=True, noisy=noisy,
                     reach={n: None for n in IFACE if n != "vss"}, order=rest_order,
-                    caps_over=lambda k: k.name.endswith("_CF1"), over_rows=OVER_ROWS, over_from="MXs_MS")
+                    caps_over=True, over_rows=OVER_ROWS, over_from="MXs_MS")
     rb, qb = rest.bbox(), q.cell.bbox()
     xg0 = rb.x2 + GAP_X                       # the strap columns (metal4) between the two
     xg = {net: xg0 + STRAP_P * k for k, net in enumerate(IFACE)}
