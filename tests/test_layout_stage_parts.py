@@ -87,31 +87,23 @@ def test_part_clean(cell):
 # ---------------------------------------------------------------- planted faults on the whole stage
 # (placed in its mirror quad by the stage builder; the clean stage is test_whole_stage_clean)
 
-@pytest.mark.layout
-@pytest.mark.slow
-@needs_tools
-def test_stage_fault_short_outputs_fails_lvs():
-    r = flow.run("stage", "short_outputs", drc=False, rules=False, png=False, pex=False)
-    assert not r.lvs_match
-    assert r.lvs_summary == "netlists do not match"
+CAUGHT = {   # planted fault -> what must catch it on the whole stage
+    "short_outputs": lambda r: not r.lvs_match and r.lvs_summary == "netlists do not match",
+    "spacing": lambda r: r.drc_rules.get("M3.b", 0) >= 1,
+    "no_guard": lambda r: r.rules_ok is False and any(e.startswith("guard") for e in r.rules["errors"]),
+    "no_dummy": lambda r: r.rules_ok is False and any(e.startswith("dummies") for e in r.rules["errors"]),
+}
 
 
 @pytest.mark.layout
 @pytest.mark.slow
 @needs_tools
-def test_stage_fault_spacing_fails_drc():
-    r = flow.run("stage", "spacing", lvs=False, rules=False, png=False, pex=False, drc_tables=("metaln",))
-    assert r.drc_rules.get("M3.b", 0) >= 1, r.drc_rules
-
-
-@pytest.mark.layout
-@pytest.mark.slow
-@needs_tools
-@pytest.mark.parametrize("fault,word", [("no_guard", "guard"), ("no_dummy", "dummies")])
-def test_stage_rule_script_catches_missing_guard_or_dummies(fault, word):
-    r = flow.run("stage", fault, drc=False, lvs=False, png=False, pex=False)
-    assert r.rules_ok is False
-    assert any(e.startswith(word) for e in r.rules["errors"]), r.rules
+@pytest.mark.parametrize("fault", CAUGHT)
+def test_stage_planted_fault_caught(fault):
+    r = flow.run("stage", fault, drc=fault == "spacing", lvs=fault == "short_outputs",
+                 rules=fault.startswith("no_"), png=False, pex=False,
+                 drc_tables=("metaln",) if fault == "spacing" else ())
+    assert CAUGHT[fault](r), (r.lvs_summary, r.drc_rules, r.rules)
 
 
 def test_pack_shares_rows_and_shields_noisy_nets():
