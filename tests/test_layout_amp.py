@@ -81,7 +81,7 @@ def test_packed_tracks_short_and_apart():
     from olswapdac.layout.rowroute import build as rowbuild
     name, sub = amp.row_cdls(amp.reference_cdl())[1]
     full = rowbuild(sub, pack=False).bbox().w
-    c = rowbuild(sub, pack=True)
+    c = rowbuild(sub, pack="levels")
     spans = c.track_spans
     assert max(b - a for n, _, a, b in spans if n != "vss") < 0.9 * full
     by_y = {}

@@ -82,3 +82,40 @@ def test_part_clean(cell):
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     assert PARTS[cell](r.devices), r.devices
+
+
+# ---------------------------------------------------------------- planted faults on the whole stage
+# (placed in its mirror quad by the stage builder; the clean stage is test_whole_stage_clean)
+
+CAUGHT = {   # planted fault -> what must catch it on the whole stage
+    "short_outputs": lambda r: not r.lvs_match and r.lvs_summary == "netlists do not match",
+    "spacing": lambda r: r.drc_rules.get("M3.b", 0) >= 1,
+    "no_guard": lambda r: r.rules_ok is False and any(e.startswith("guard") for e in r.rules["errors"]),
+    "no_dummy": lambda r: r.rules_ok is False and any(e.startswith("dummies") for e in r.rules["errors"]),
+}
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@needs_tools
+@pytest.mark.parametrize("fault", CAUGHT)
+def test_stage_planted_fault_caught(fault):
+    r = flow.run("stage", fault, drc=fault == "spacing", lvs=fault == "short_outputs",
+                 rules=fault.startswith("no_"), png=False, pex=False,
+                 drc_tables=("metaln",) if fault == "spacing" else ())
+    assert CAUGHT[fault](r), (r.lvs_summary, r.drc_rules, r.rules)
+
+
+def test_pack_shares_rows_and_shields_noisy_nets():
+    """Track sharing: intervals that do not overlap share a row; noisy nets take the rows next to
+    the devices and a full-width vss row separates them from the quiet ones."""
+    rows = rowroute._left_edge({"a": (0, 10), "b": (12, 20), "c": (5, 15)})
+    assert rows == [["a", "b"], ["c"]]
+    lo_x = {"clk": [10.0, 60.0], "q": [20.0, 30.0], "slot": [40.0, 90.0], "vss": [5.0]}
+    hi_x = {"g": [50.0, 70.0]}
+    lo_y, hi_y, spans, links = rowroute._pack(lo_x, hi_x, {"slot"}, "vss", 0.0, 100.0, {"clk", "q", "g"},
+                                              {}, [], -2.0, 10.0)
+    assert lo_y["q"] != lo_y["clk"]                                      # they overlap
+    assert max(lo_y["clk"], lo_y["q"]) > lo_y["vss"] > lo_y["slot"]      # noisy | vss | quiet
+    assert spans[("lo", "vss")] == (0.0, 100.0) and spans[("lo", "slot")] == (39.0, 91.0)
+    assert not links

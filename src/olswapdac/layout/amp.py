@@ -3,7 +3,7 @@
 the output pair).
 
 Each row is built by rowroute from a sub-CDL of the template's cards, with its own guard ring and
-packed tracks (pack=True: a metal3 track spans only its own vias, tracks share channel levels); the
+packed tracks (pack="levels": a metal3 track spans only its own vias, tracks share channel levels); the
 rows are translated into one cell and every net that two rows share gets one vertical metal4 strap
 (two passes: the rows alone, then the rows with a landing for each strap and its column kept clear of
 their links; never over the input pair).  Resistors are folded into the fewest segments that fit the
@@ -146,7 +146,7 @@ def build(fault: str = "none"):
             has_rf = any(ln.startswith("RRF ") for ln in sub.splitlines())
             dx = extra.get("_dx", {}).get(name, 0.0)
             rc = rowbuild(sub, fault=fault if (fault == "open_rf" and has_rf) else "none", open_res="RRF",
-                          res_fold_w=8.0, res_fold_for=res_folds(SEG_MAX[name]), pack=True,
+                          res_fold_w=8.0, res_fold_for=res_folds(SEG_MAX[name]), pack="levels",
                           extra_x={n: [x - dx] for n, x in extra.items() if n != "_dx"},
                           m4_keepout=tuple((a - dx, b - dx) for a, b in keep))
             bb = rc.bbox()

@@ -118,23 +118,94 @@ def _mos_params(c: Card) -> dict:
     return dict(w=round(wf, 3), l=c.l, nf=nf, m=1, guard=0, botc=0)
 
 
+def _left_edge(iv: dict, gap: float = 1.0) -> list[list[str]]:
+    """Pack intervals {net: (a, b)} into rows (left-edge algorithm): no two in a row closer than gap."""
+    rows: list[list[str]] = []
+    ends: list[float] = []
+    for n in sorted(iv, key=lambda k: (iv[k][0], iv[k][1], k)):
+        a, b = iv[n]
+        for r, e in enumerate(ends):
+            if e + gap <= a:
+                rows[r].append(n)
+                ends[r] = b
+                break
+        else:
+            rows.append([n])
+            ends.append(b)
+    return rows
+
+
+def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top):
+    """Track sharing: each net's metal3 track spans its own terminals only and tracks that do not
+    overlap share a row.  Nets in `noisy` (clocks, logic, switch gates) take the rows next to the
+    devices; a full-width vss track shields them from the quiet rows beyond (bias, element and slot
+    nets, filter nodes, outputs).  Returns lo_y, hi_y, spans {(side, net): (a, b)}, links {net: x}."""
+    both = [n for n in lo_x if n in hi_x]
+    used = sorted(m4_used)
+    links = {}
+    # a link stands where both channels already have a terminal of the net (not at a far drop or
+    # stub): a quiet net's link must not cross the row among the logic
+    for n in sorted(both, key=lambda k: max(min(lo_x[k]), min(hi_x[k]))):
+        xl = max(x1 + 0.4, min(lo_x[n]), min(hi_x[n]))
+        while any(abs(xl - o) < 1.4 for o in used):
+            xl += 0.5
+        if xl > x2 - 1.0:
+            raise ValueError(f"no room for the metal4 link of {n}")
+        links[n] = xl
+        used.append(xl)
+    ys, spans = ({}, {}), {}
+    for side, xs, y0, step in (("lo", lo_x, tap_y - 1.5, -TRACK_P), ("hi", hi_x, row_top + 1.0, TRACK_P)):
+        iv = {}
+        for n, v in xs.items():
+            v = v + ([links[n]] if n in links else [])
+            a, b = min(v) - 1.0, max(v) + 1.0
+            if n in reach:
+                a, b = min(a, reach[n] - 1.0), max(b, reach[n] + 1.0)
+            if n in pins and b - a < 4.0:
+                b = min(x2, a + 4.0)
+            iv[n] = (max(a, x1), min(b, x2))
+        loud = {n: iv[n] for n in iv if n in noisy}
+        calm = {n: iv[n] for n in iv if n not in noisy and n != vss}
+        rows = _left_edge(loud)
+        if vss in iv or (loud and calm):
+            rows.append([vss])
+            iv[vss] = (x1, x2)
+        rows += _left_edge(calm)
+        y = ys[0] if side == "lo" else ys[1]
+        for r, nets in enumerate(rows):
+            for n in nets:
+                y[n] = y0 + r * step
+                spans[(side, n)] = iv[n]
+    return ys[0], ys[1], spans, links
+
+
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
-          res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool = False,
-          extra_x: dict | None = None, m4_keepout: tuple = (), res_fold_for: dict | None = None) -> Cell:
-    """pack=False (default): one full-length track per net and side, links at the left end.
-    pack=True: each track only spans its own terminals (and the x of extra_x[net], where a caller
-    lands a metal4 strap), tracks share a channel level when their spans do not overlap (left-edge
-    packing), and a net on both sides gets its metal4 link near its leftmost terminal, clear of the
-    row's other metal4 and of the m4_keepout x intervals.  res_fold_for: fold width per resistor card
-    name (res_fold_w for the others)."""
+          res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool | str = False, noisy=(),
+          reach=None, m4_keepout=(), order=None, caps_over=False, over_rows: int = 4,
+          over_from: str | None = None, extra_x: dict | None = None, res_fold_for: dict | None = None) -> Cell:
+    """One row.  Defaults: a full-width track per net and the CDL's device order.
+    pack=True (the stage): shared tracks with noisy nets shielded (see _pack); reach {net: x}: the
+    net's tracks run over x (a parent's metal4 strap lands there; None: the row's right end);
+    m4_keepout: x of a parent's metal4 straps (no link of this row within 1.4 um); order: a sort
+    key of the cards (applied within the PMOS group and within the rest); caps_over: True or a
+    predicate of the card: those cap_cmim arrays (over_rows cells high) go side by side over the
+    row instead of in it, from its left end or from the first card named over_from*.
+    pack="levels" (the amplifier's rows, see _packed_channels): each track only spans its own
+    terminals (and the x of extra_x[net], where a caller lands a metal4 strap), tracks share a level
+    when their spans do not overlap, a net on both sides gets its metal4 link near its leftmost
+    terminal, clear of the row's metal4 and of the m4_keepout x INTERVALS (a, b).
+    res_fold_for: fold width per resistor card name (res_fold_w for the others)."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
-    if pack:
+    if pack == "levels":
         c.track_spans = []      # (net, y, x1, x2) of every packed track
     x = 3.0
     placed = []          # (card, device or chain)
+    over = []            # caps_over: (card, params, probe bbox), placed over the row after routing
     # PMOS first (one n-well group at the left), then NMOS and resistors
     cards = [k for k in cards if k.kind == "pmos"] + [k for k in cards if k.kind != "pmos"]
+    if order is not None:
+        cards = sorted(cards, key=lambda k: (k.kind != "pmos", order(k)))
     n_p = sum(k.kind == "pmos" for k in cards)
     for ci, card in enumerate(cards):
         if n_p and ci == n_p:
@@ -150,10 +221,19 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             if max(card.w, card.l) > CAP_MAX:
                 raise ValueError(f"{card.name}: cap_cmim {card.w}x{card.l} um is beyond the generator's "
                                  f"{CAP_MAX} um; write it as an array (w, l <= {CAP_MAX}, m > 1) in the template")
-            nx = next(k for k in range(min(math.isqrt(card.m), cap_rows), 0, -1) if card.m % k == 0)
+            is_over = caps_over is True or (callable(caps_over) and caps_over(card))
+            rows_max = over_rows if is_over else cap_rows
+            nx = next(k for k in range(min(math.isqrt(card.m), rows_max), 0, -1) if card.m % k == 0)
             p = dict(w=card.w, l=card.l, nx=card.m // nx, ny=nx)
             probe = c.device_centered("PROBE", "cap_cmim", 0, 0, **p)
             c.devices.remove(probe)
+            if is_over:
+                over.append((card, p, probe.bbox))
+                continue
+            if over and over_from:
+                # the caps over the row end before the first in-row cap (same layers)
+                x0 = min(d.bbox.x1 for k, d in placed if k.name.startswith(over_from)) + 3.5
+                x = max(x, x0 + sum(pb.w for _, _, pb in over) + 4.5 * (len(over) - 1) + 4.5)
             d = c.device_centered(card.name, "cap_cmim", x + 3.0 + probe.bbox.w / 2, -probe.bbox.y1 + 2.0, **p)
             x = d.bbox.x2 + GAP
         else:
@@ -197,12 +277,13 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             above.append((a, d.term("t0")))
             below.append((b, d.term("t1")))
 
-    for card, d in caps:
+    def draw_cap(card, d, xt=None):
+        """Bottom-plate bar (metal5) with a via4 pad at its left end, top-plate bar (TopMetal1) with a
+        TopVia1/via4 pad: returns the two metal4 drop points (bottom net, top net)."""
         top_net, bot_net = card.nodes
         bb = d.bbox
         m5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h < 2]
         m6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal6", []) if r.h < 2]
-        # bottom plates: a metal5 bar under the array joining the column tabs, via4/via3 at its left end
         plates5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h >= 2]
         plates6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("mimcapcontact", [])]
         yb = bb.y1 - 0.5
@@ -210,20 +291,75 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         c.rect("metal5", bb.x1 - 3.0, yb - 0.5, bb.x2, min(r.y1 for r in plates5) + 0.2)
         assert any(abs(r.y1 - bb.y1) < 1e-6 for r in m5), "no bottom-plate tabs at the array bottom"
         c.via("via4", bb.x1 - 2.0, yb, nx=2, ny=2)
-        drops_lo.append((bot_net, bb.x1 - 2.0, yb))
         # top plates: a TopMetal1 bar over the array top edge, up to a TopVia1 pad, via4 to metal4
         c.rect("metal6", bb.x1, max(r.y2 for r in plates6) - 0.2, bb.x2, bb.y2 + 1.7)
         assert any(abs(r.y2 - bb.y2) < 1e-6 for r in m6), "no top-plate tabs at the array top"
-        xt, yt = bb.x1 + 1.0, bb.y2 + 4.0
-        c.rect("metal6", bb.x1, bb.y2, xt + 1.7, yt + 0.85)
+        xt = bb.x1 + 1.0 if xt is None else xt
+        yt = bb.y2 + 4.0
+        c.rect("metal6", max(bb.x1, xt - 1.0), bb.y2, xt + 1.7, yt + 0.85)
         c.via("via5", xt, yt, size=0.62)
         c.via("via4", xt, yt, nx=2, ny=2)
-        drops_hi.append((top_net, xt, yt))
-    row_bot = min([t.y1 for _, t in below] + [y for _, _, y in drops_lo])
-    row_top = max([t.y2 for _, t in above] + [y + 1.0 for _, _, y in drops_hi])
+        return (bot_net, bb.x1 - 2.0, yb), (top_net, xt, yt)
+
+    for card, d in caps:
+        lo, hi = draw_cap(card, d)
+        drops_lo.append(lo)
+        drops_hi.append(hi)
+    cap_x, cap_pad = [], []
+    if over:
+        # caps over the row (MIM and its plates are on metal5/TopMetal1, above all row wiring),
+        # side by side, each as close as it can get to its top net's terminals (the slot node's C1
+        # must sit right at the switches: wire resistance between them lets the interchange charge
+        # past C1); the top-plate pad on the array's top edge nearest those terminals
+        term_x: dict[str, list[float]] = {}
+        for n, t in below + above:
+            term_x.setdefault(n, []).append(t.cx)
+        mos_nets = {n for k, _ in placed if k.kind in ("nmos", "pmos") for n in (k.nodes[0], k.nodes[2])}
+
+        def target(n):
+            # the middle of the widest gap between the net's terminals: between the switches and
+            # the ladder resistor of a slot node, so that the pad sits on the path between them
+            xs = sorted(term_x.get(n, [0.0]))
+            if len(xs) < 2:
+                return xs[0]
+            j = max(range(len(xs) - 1), key=lambda i: xs[i + 1] - xs[i])
+            return (xs[j] + xs[j + 1]) / 2
+
+        tgt = [target(card.nodes[0]) for card, _, _ in over]
+        # caps on a MOS-driven node (the slots: the filters' inputs, where coupled charge still
+        # meets both poles) go first, over the logic, the one nearest the switches last; the caps
+        # of the inner nodes (one pole to the output) follow over the quiet part, by their resistors
+        sgn = 1 if over_from else -1     # from the switches rightwards: nearest first
+        idx = sorted(range(len(over)), key=lambda k: (0, sgn * tgt[k]) if over[k][0].nodes[0] in mos_nets
+                     else (1, tgt[k]))
+        over, tgt = [over[k] for k in idx], [tgt[k] for k in idx]
+        gap = 4.5
+        left = [0.0] * len(over)
+        xc = min(d.bbox.x1 for k, d in placed if over_from is None or k.name.startswith(over_from)) + 3.5
+        for k, (_, _, pb) in enumerate(over):
+            left[k] = xc
+            xc += pb.w + gap
+        x_end = max(max(d.bbox.x2 for _, d in placed), xc - gap)
+        if caps:        # never over an in-row cap (same layers)
+            x_end = min(x_end, min(d.bbox.x1 for _, d in caps) - 4.0)
+        if xc - gap > x_end:
+            raise ValueError(f"the caps over the row need {xc - gap - x_end:.1f} um more row")
+        for k in range(len(over) - 1, -1, -1):
+            pb = over[k][2]
+            hi_lim = (left[k + 1] - gap if k + 1 < len(over) else x_end) - pb.w
+            want = tgt[k] - pb.w / 2
+            left[k] = max(left[k], min(hi_lim, want))
+        for k, (card, p, pb) in enumerate(over):
+            cap_x.append(left[k] - pb.x1)
+            xt = min(max(tgt[k], left[k] + 1.0), left[k] + pb.w - 2.7)
+            cap_pad.append(xt)
+            drops_lo.append((card.nodes[1], left[k] - 2.0, None))
+            drops_hi.append((card.nodes[0], xt, None))
+    row_bot = min([t.y1 for _, t in below] + [y for _, _, y in drops_lo if y is not None])
+    row_top = max([t.y2 for _, t in above] + [y + 1.0 for _, _, y in drops_hi if y is not None])
     dev_bot = min((d.bbox.y1 for _, d in placed))
     x1 = min(d.bbox.x1 for _, d in placed) - 3.0
-    x2 = max(d.bbox.x2 for _, d in placed) + 1.0
+    x2 = max([d.bbox.x2 for _, d in placed] + [cx + pb.x2 for cx, (_, _, pb) in zip(cap_x, over)]) + 1.0
     # p+ tap bar under the row (latch-up), then the lower channel
     tap_y = dev_bot - 1.4
     # p+ bar under the NMOS/resistor part; under the PMOS group an n+ bar in the n-well instead
@@ -256,18 +392,41 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         row_top = max(row_top, ntap_y + 0.4 + NWELL_OVER)
     lo_nets = list(dict.fromkeys([n for n, _ in below] + [n for n, _, _ in drops_lo]))
     hi_nets = list(dict.fromkeys([n for n, _ in above] + [n for n, _ in taps] + [n for n, _, _ in drops_hi]))
-    if pack:
+    if pack == "levels":
         lo_y, hi_y, links = _packed_channels(c, below, above, taps, drops_lo, drops_hi, lo_nets, hi_nets,
                                              tap_y - 1.5, row_top + 1.0, x1, x2, vss, extra_x or {},
                                              list(m4_keepout))
-    else:
+        spans = {(s, n): c.tracks[n][2:] for s, ys in (("lo", lo_y), ("hi", hi_y)) for n in ys}
+        spans.update({("lo" if abs(y - lo_y.get(n, 1e9)) < 1e-9 else "hi", n): (a, b)
+                      for n, y, a, b in c.track_spans})
+    elif not pack:
         lo_y = {n: tap_y - 1.5 - j * TRACK_P for j, n in enumerate(lo_nets)}
         hi_y = {n: row_top + 1.0 + j * TRACK_P for j, n in enumerate(hi_nets)}
-        for ys in (lo_y, hi_y):
-            for n, y in ys.items():
-                c.rect("metal3", x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
-                c.tracks.setdefault(n, ("metal3", y, x1, x2))
+        spans = {(s, n): (x1, x2) for s, ys in (("lo", lo_y), ("hi", hi_y)) for n in ys}
         links = {n: x1 + 0.4 + j * 1.0 for j, n in enumerate(n for n in lo_nets if n in hi_y)}
+    else:
+        lo_x: dict[str, list[float]] = {}
+        hi_x: dict[str, list[float]] = {}
+        for n, t in below:
+            lo_x.setdefault(n, []).append(t.cx)
+        for n, t in above + taps:
+            hi_x.setdefault(n, []).append(t.cx)
+        for n, xd, _ in drops_lo:
+            lo_x.setdefault(n, []).append(xd)
+        for n, xd, _ in drops_hi:
+            hi_x.setdefault(n, []).append(xd)
+        # metal4 already used: drops, the vss strap, a parent's straps at the right end, cap arrays
+        m4 = [xd for _, xd, _ in drops_lo + drops_hi] + [x2 - 0.4] + list(m4_keepout)
+        reach = {n: (x2 - 1.0 if x is None else x) for n, x in (reach or {}).items()}
+        for _, d in caps:
+            m4 += [x for x in range(int(d.bbox.x1) - 4, int(d.bbox.x2) + 2)]
+        lo_y, hi_y, spans, links = _pack(lo_x, hi_x, set(pins), vss, x1, x2, set(noisy), reach, m4,
+                                         tap_y, row_top)
+    for side, ys in (() if pack == "levels" else (("lo", lo_y), ("hi", hi_y))):
+        for n, y in ys.items():
+            a, b = spans[(side, n)]
+            c.rect("metal3", a, y - TRACK_W / 2, b, y + TRACK_W / 2)
+            c.tracks.setdefault(n, ("metal3", y, a, b))
     for n, t in below:
         c.rect("metal2", t.cx - 0.1, lo_y[n] - 0.15, t.cx + 0.1, t.y1 + 0.05)
         c.via("via2", t.cx, lo_y[n])
@@ -281,8 +440,21 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             continue        # planted fault: the feedback resistor's top end is not connected
         c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", t.cx, hi_y[n])
+    if over:
+        y0 = min(lo_y.values()) - 1.2 + 1.0        # just above the vss bus
+        nlo, nhi = len(drops_lo) - len(over), len(drops_hi) - len(over)
+        for k, ((card, p, pb), cx) in enumerate(zip(over, cap_x)):
+            d = c.device_centered(card.name, "cap_cmim", cx, y0 - pb.y1 + 1.0, **p)
+            lo, hi = draw_cap(card, d, cap_pad[k])
+            assert abs(lo[1] - drops_lo[nlo + k][1]) < 1e-6 and abs(hi[1] - drops_hi[nhi + k][1]) < 1e-6
+            drops_lo[nlo + k], drops_hi[nhi + k] = lo, hi
+    # over-row caps: the bottom plates (vss) go down to the vss bus itself, not to the vss track of
+    # the channel, which carries the logic's switching current (its IR bounce reached the outputs)
+    quiet_vss = {(n, xd) for n, xd, _ in drops_lo[len(drops_lo) - len(over):]} if over else set()
     for n, xd, yd in drops_lo + drops_hi:
         ty = lo_y[n] if (n, xd, yd) in drops_lo else hi_y[n]
+        if (n, xd) in quiet_vss and n == vss:
+            ty = min(lo_y.values()) - 1.2
         c.rect("metal4", xd - 0.4, min(ty, yd) - 0.4, xd + 0.4, max(ty, yd) + 0.4)
         c.via("via3", xd, ty, nx=2, ny=1)
     # nets on both sides: a metal4 link (at the left end, or near the net's terminals when packed)
@@ -309,13 +481,17 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             y = vss_y
         if y is None:
             raise ValueError(f"pin {p} has no device terminal")
-        xa = x2 - 2.4
-        if pack and p != vss:
-            xa = next(t[2] for t in c.track_spans if t[0] == p and abs(t[1] - y) < 1e-6) + 0.1
-        c.label(p, "metal3", Rect("metal3", xa, y - 0.15, xa + 0.3, y + 0.15))
+        if pack == "levels":
+            xa = x2 - 2.4 if p == vss else \
+                next(t[2] for t in c.track_spans if t[0] == p and abs(t[1] - y) < 1e-6) + 0.1
+            c.label(p, "metal3", Rect("metal3", xa, y - 0.15, xa + 0.3, y + 0.15))
+        else:
+            xe = x2 if p == vss else c.tracks[p][3]
+            c.label(p, "metal3", Rect("metal3", xe - 2.4, y - 0.15, xe - 2.1, y + 0.15))
     if fault == "short_outputs":
         a, b = [n for n in lo_nets if n in pins and n != vss][:2]
-        c.rect("metal3", x1 + 5.0, min(lo_y[a], lo_y[b]), x1 + 5.4, max(lo_y[a], lo_y[b]))
+        xs = max(spans[("lo", a)][0], spans[("lo", b)][0]) + 5.0
+        c.rect("metal3", xs, min(lo_y[a], lo_y[b]), xs + 0.4, max(lo_y[a], lo_y[b]))
     return c
 
 
@@ -335,7 +511,7 @@ def _clear_x(blocked: list[tuple[float, float]], lo: float, hi: float, want: flo
     raise ValueError(f"no free metal4 column in {lo:.1f}..{hi:.1f}")
 
 
-def _pack(spans: dict[str, tuple[float, float]]) -> dict[str, int]:
+def _pack_levels(spans: dict[str, tuple[float, float]]) -> dict[str, int]:
     """Left-edge channel packing: level of each net, spans on one level apart by SPAN_GAP."""
     ends: list[float] = []
     lvl = {}
@@ -351,7 +527,7 @@ def _pack(spans: dict[str, tuple[float, float]]) -> dict[str, int]:
 
 def _packed_channels(c, below, above, taps, drops_lo, drops_hi, lo_nets, hi_nets, lo0, hi0, x1, x2, vss,
                      extra_x, keepout):
-    """Track levels of a packed row (pack=True of build): draws the tracks, returns lo_y, hi_y and the
+    """Track levels of a packed row (pack="levels" of build): draws the tracks, returns lo_y, hi_y and the
     x of each net's lo-hi link."""
     # metal4 already in the row (cap drops run between a track and the cap: block the full height)
     blocked = list(keepout) + [(xd - 0.4, xd + 0.4) for _, xd, _ in drops_lo + drops_hi]
@@ -379,7 +555,7 @@ def _packed_channels(c, below, above, taps, drops_lo, drops_hi, lo_nets, hi_nets
     ys = []
     for xs, y0, sign in ((xs_lo, lo0, -1), (xs_hi, hi0, 1)):
         spans = {n: (max(x1, min(v) - SPAN_EXT), min(x2, max(v) + SPAN_EXT)) for n, v in xs.items()}
-        lvl = _pack(spans)
+        lvl = _pack_levels(spans)
         y = {n: y0 + sign * k * TRACK_P for n, k in lvl.items()}
         for n, (a, b) in spans.items():
             c.rect("metal3", a, y[n] - TRACK_W / 2, b, y[n] + TRACK_W / 2)
