@@ -119,3 +119,22 @@ def test_pack_shares_rows_and_shields_noisy_nets():
     assert max(lo_y["clk"], lo_y["q"]) > lo_y["vss"] > lo_y["slot"]      # noisy | vss | quiet
     assert spans[("lo", "vss")] == (0.0, 100.0) and spans[("lo", "slot")] == (39.0, 91.0)
     assert not links
+
+
+def test_pack_near_tiers_first_and_shielded():
+    """near: the listed nets take the rows next to the devices, tier by tier, before the other noisy
+    nets; near_shield: each in its own row with a full-width vss track between neighbours."""
+    lo_x = {"clk": [10.0, 60.0], "n0": [20.0, 30.0], "n1": [22.0, 32.0], "g0": [25.0, 80.0],
+            "slot": [40.0, 90.0], "vss": [5.0]}
+    args = ({}, {"slot"}, "vss", 0.0, 100.0, {"clk", "n0", "n1", "g0"}, {}, [], -2.0, 10.0)
+    lo_y, _, spans, _ = rowroute._pack(lo_x, *args, near=[{"n0", "n1"}, {"g0"}], near_shield=True)
+    top = max(lo_y.values())                       # the lower channel grows downwards
+    assert lo_y["n0"] == top                       # first tier, earliest start: next to the devices
+    shields = sorted((y for n, y in lo_y.items() if n.startswith("vss#s")), reverse=True)
+    assert len(shields) == 3 and all(spans[("lo", n)] == (0.0, 100.0) for n in lo_y if n.startswith("vss#s"))
+    # n0 | shield | n1 | shield | g0 | shield | clk ... : every near net between vss tracks
+    assert lo_y["n0"] > shields[0] > lo_y["n1"] > shields[1] > lo_y["g0"] > shields[2] > lo_y["clk"]
+    assert lo_y["clk"] > lo_y["vss"] > lo_y["slot"]
+    # without near the old order: noisy nets packed by left edge, no shields
+    lo_y0, _, _, _ = rowroute._pack(lo_x, *args)
+    assert not any(n.startswith("vss#s") for n in lo_y0) and lo_y0["clk"] == max(lo_y0.values())

@@ -135,11 +135,15 @@ def _left_edge(iv: dict, gap: float = 1.0) -> list[list[str]]:
     return rows
 
 
-def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top):
+def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top, near=(), near_shield=False):
     """Track sharing: each net's metal3 track spans its own terminals only and tracks that do not
     overlap share a row.  Nets in `noisy` (clocks, logic, switch gates) take the rows next to the
     devices; a full-width vss track shields them from the quiet rows beyond (bias, element and slot
-    nets, filter nodes, outputs).  Returns lo_y, hi_y, spans {(side, net): (a, b)}, links {net: x}."""
+    nets, filter nodes, outputs).  `near`: tiers (sets) of nets that take the rows nearest the
+    devices, tier by tier, before the other noisy nets (short internal nodes whose wiring
+    capacitance sets a delay: their metal2 stubs cross no other track); near_shield: each of them
+    in a row of its own with a full-width vss track after it (pseudo-net "<vss>#s<k>": no coupling
+    between neighbours whose edges run in opposite directions at the same instant).  Returns lo_y, hi_y, spans {(side, net): (a, b)}, links {net: x}."""
     both = [n for n in lo_x if n in hi_x]
     used = sorted(m4_used)
     links = {}
@@ -164,10 +168,21 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top):
             if n in pins and b - a < 4.0:
                 b = min(x2, a + 4.0)
             iv[n] = (max(a, x1), min(b, x2))
-        loud = {n: iv[n] for n in iv if n in noisy}
-        calm = {n: iv[n] for n in iv if n not in noisy and n != vss}
-        rows = _left_edge(loud)
-        if vss in iv or (loud and calm):
+        first = {n for tier in near for n in tier if n in iv and n != vss}
+        loud = {n: iv[n] for n in iv if n in noisy and n not in first}
+        calm = {n: iv[n] for n in iv if n not in noisy and n not in first and n != vss}
+        rows = []
+        for tier in near:
+            tv = {n: iv[n] for n in tier if n in iv and n != vss}
+            if not near_shield:
+                rows += _left_edge(tv)
+                continue
+            for n in sorted(tv, key=lambda k: (tv[k][0], tv[k][1], k)):
+                sh = f"{vss}#s{len(rows)}"
+                iv[sh] = (x1, x2)
+                rows += [[n], [sh]]
+        rows += _left_edge(loud)
+        if vss in iv or ((loud or first) and calm):
             rows.append([vss])
             iv[vss] = (x1, x2)
         rows += _left_edge(calm)
@@ -182,7 +197,8 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top):
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
           res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool | str = False, noisy=(),
           reach=None, m4_keepout=(), order=None, caps_over=False, over_rows: int = 4,
-          over_from: str | None = None, extra_x: dict | None = None, res_fold_for: dict | None = None) -> Cell:
+          over_from: str | None = None, extra_x: dict | None = None, res_fold_for: dict | None = None,
+          near=(), near_shield: bool = False) -> Cell:
     """One row.  Defaults: a full-width track per net and the CDL's device order.
     pack=True (the stage): shared tracks with noisy nets shielded (see _pack); reach {net: x}: the
     net's tracks run over x (a parent's metal4 strap lands there; None: the row's right end);
@@ -194,7 +210,10 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     terminals (and the x of extra_x[net], where a caller lands a metal4 strap), tracks share a level
     when their spans do not overlap, a net on both sides gets its metal4 link near its leftmost
     terminal, clear of the row's metal4 and of the m4_keepout x INTERVALS (a, b).
-    res_fold_for: fold width per resistor card name (res_fold_w for the others)."""
+    res_fold_for: fold width per resistor card name (res_fold_w for the others).
+    near (pack=True only): tiers (sets) of nets whose tracks take the rows next to the devices,
+    the first tier nearest; near_shield: each in a row of its own between full-width vss tracks
+    (see _pack)."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     if pack == "levels":
@@ -421,7 +440,8 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         for _, d in caps:
             m4 += [x for x in range(int(d.bbox.x1) - 4, int(d.bbox.x2) + 2)]
         lo_y, hi_y, spans, links = _pack(lo_x, hi_x, set(pins), vss, x1, x2, set(noisy), reach, m4,
-                                         tap_y, row_top)
+                                         tap_y, row_top, near=[set(t) for t in near],
+                                         near_shield=near_shield)
     for side, ys in (() if pack == "levels" else (("lo", lo_y), ("hi", hi_y))):
         for n, y in ys.items():
             a, b = spans[(side, n)]
@@ -466,10 +486,11 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     if vss in lo_y or vss in hi_y:
         # the vss track(s) join the VSS bus through a metal4 strap at the right end
         xr = x2 - 0.4
-        top = max(lo_y.get(vss, vss_y), hi_y.get(vss, vss_y))
+        shields = [y for ys in (lo_y, hi_y) for n, y in ys.items() if n.startswith(vss + "#s")]
+        top = max([lo_y.get(vss, vss_y), hi_y.get(vss, vss_y)] + shields)
         c.rect("metal4", xr - 0.25, vss_y - 0.25, xr + 0.25, top + 0.25)
         c.via("via3", xr, vss_y)
-        for y in (lo_y.get(vss), hi_y.get(vss)):
+        for y in [lo_y.get(vss), hi_y.get(vss)] + shields:
             if y is not None:
                 c.via("via3", xr, y)
     c.tracks[vss] = ("metal3", vss_y, x1, x2)

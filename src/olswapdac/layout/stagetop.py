@@ -44,6 +44,15 @@ def rest_order(card) -> tuple:
     return (9,)
 
 
+def driver_inner_nodes(nets) -> set:
+    """The switch-gate drivers' inner nodes (skewed inverter out, driven by its weak pull-up): their
+    wiring capacitance delays each gate's fall, so their tracks take the channel rows next to the
+    devices (no metal2 stub of theirs crosses another track); the gate lines take the rows after them.  Each in a row
+    of its own between vss tracks: at each interchange one phase's nodes rise while the next
+    one's fall, and coupling between neighbouring tracks slowed both edges."""
+    return {n for n in nets if n.startswith("Xr_Xd") and n.endswith("_n")}
+
+
 def stage_cdl() -> str:
     from ..stage.bench import stage_netlist
     return stage_netlist(cdl=True)
@@ -68,7 +77,9 @@ def build(fault: str = "none"):
     # to its right end; the quad beside it on the right
     rest = rowbuild("\n".join(lines) + "\n", cap_rows=CAP_ROWS, pack=True, noisy=noisy,
                     reach={n: None for n in IFACE if n != "vss"}, order=rest_order,
-                    caps_over=True, over_rows=OVER_ROWS, over_from="MXs_MS")
+                    caps_over=True, over_rows=OVER_ROWS, over_from="MXs_MS",
+                    near=[driver_inner_nodes(used), {"g0", "g1", "g2", "g3"}],
+                    near_shield=True)
     rb, qb = rest.bbox(), q.cell.bbox()
     xg0 = rb.x2 + GAP_X                       # the strap columns (metal4) between the two
     xg = {net: xg0 + STRAP_P * k for k, net in enumerate(IFACE)}
