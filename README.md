@@ -42,6 +42,17 @@ olswapdac signoff [--short]
 A command whose block is not built yet says so in one line and exits with code 4; a failed spec check
 exits 1; bad input 2; a missing tool or kit 3.
 
+Generated reports (each module's `--help` gives its options; output in docs/):
+
+```
+python -m olswapdac.model.agree_report --mc 20 --seed 7     # docs/agreement.md: model vs transistor, tt/ss/ff
+python -m olswapdac.stage.postlayout --mc 4 --seed 7        # docs/postlayout_stage.md: schematic beside extracted
+python -m olswapdac.layout.postlayout_amp                   # docs/postlayout_amp.md
+python -m olswapdac.layout.pexdiag_amp                      # which parasitics cost the amplifier's GBW
+python -m olswapdac.amp.compsweep                           # docs/amp_comp_sweep.md: Miller capacitor swept
+python -c "from olswapdac.stage import chargecheck as c; print(c.gap_per_period('mos_ff', 3.6, -40, 20e-9))"  # charge-conservation error per period, C
+```
+
 ## Tree
 
 | path | what |
