@@ -218,3 +218,36 @@ def test_transition_tail_adds_its_charge_and_a_short_tail_acts_as_an_impulse():
     assert pp(with_tail) > 2 * pp(Divider(el, T, tr))
     with pytest.raises(ValueError):
         Divider(el, T, tr, tail=tail)
+
+
+def test_resolved_glitch_keeps_the_charge_and_its_shape_reaches_the_ripple():
+    """The fast part resolved in time: the averages see only its charge; the ladder sees its shape. A
+    charge-in/charge-out pair 1.5 ns apart (net zero) against the same pair collapsed into one bin (zero)."""
+    from olswapdac.model.ripple import ladder_steady
+    el, T, tr = _el((1e-5, -1e-5, 0.0, 0.0)), np.full(4, 1e-6), np.full(4, -0.5e-9)
+    win, ng = (5e-9, 10e-9), 31                          # bins of 0.5 ns over [lo - 5 ns, hi + 10 ns]
+    g = np.zeros((4, 4, ng))
+    g[2, 1, 10], g[2, 1, 13] = 20e-15, -20e-15          # +20 fC at lo + 0.25 ns, -20 fC 1.5 ns later
+    Q = np.zeros((4, 4))
+    Q[2, 1] = 3e-15                                      # 3 fC of the fast part outside the bins
+    res = Divider(el, T, tr, Q, glitch=g, glitch_window=win)
+    flat = Divider(el, T, tr, Q)
+    np.testing.assert_allclose(res.slot_average(), flat.slot_average(), rtol=1e-12)
+    r = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
+
+    def pp(div):
+        d, u, q = div.segments()
+        return ladder_steady(d, div.to_outputs(u)["o2"], div.to_outputs(q)["o2"], **r).pp
+    # equal elements, no charge outside the bins: no staircase, so the p-p is the pair's alone; it moves the
+    # slot node by 20 fC / C1 for 1.5 ns: the output takes 20 fC x 1.5 ns / (R1 C1 C2 R2); collapsed, nothing
+    eq = _el((0.0, 0.0, 0.0, 0.0))
+    z = np.zeros((4, 4))
+    kick = 20e-15 * 1.5e-9 / (1600 * 1.5e-11 * 1.5e-11 * 1600)
+    assert pp(Divider(eq, T, tr, z, glitch=g, glitch_window=win)) == pytest.approx(kick, rel=0.1)
+    g1 = np.zeros_like(g)
+    g1[2, 1, 11] = g[2, 1].sum()
+    assert pp(Divider(eq, T, tr, z, glitch=g1, glitch_window=win)) < 1e-3 * kick
+    assert Divider(el, T, tr, Q, glitch=g, glitch_window=win).drop_timing().glitch is g
+    assert res.without_transition_term().glitch is None
+    with pytest.raises(ValueError):
+        Divider(el, T, tr, glitch=g, glitch_window=win)

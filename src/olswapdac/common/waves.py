@@ -27,6 +27,9 @@ Q_PRE, Q_POST = 100e-9, 200e-9
 GLITCH_PRE, GLITCH_POST = 5e-9, 10e-9     # the fast part: gate edges and the handover
 # the slow part after it, resolved in bins (edges after the transition's end, up to Q_POST)
 TAIL_EDGES = np.array([10e-9, 20e-9, 35e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9])
+# the fast part itself resolved in time: GLITCH_BINS equal bins over [lo - GLITCH_PRE, hi + GLITCH_POST] of each
+# transition (the slot node's fast charge-in/charge-out that the output sees through the ladder's R1)
+GLITCH_BINS = 150
 
 
 def integ(t, y, a, b) -> float:
@@ -35,6 +38,21 @@ def integ(t, y, a, b) -> float:
     tt = np.concatenate([[a], t[m], [b]])
     yy = np.concatenate([[np.interp(a, t, y)], y[m], [np.interp(b, t, y)]])
     return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def cum_integ(t, y, edges) -> np.ndarray:
+    """Integral of y from edges[0] to each of edges (trapezoid on the simulator's points and the edges,
+    linear interpolation between points): integ over consecutive edges, in one pass."""
+    lo, hi = edges[0], edges[-1]
+    m = (t > lo) & (t < hi)
+    tt = np.concatenate([edges, t[m]])
+    order = np.argsort(tt, kind="stable")
+    tt = tt[order]
+    yy = np.interp(tt, t, y)
+    c = np.concatenate([[0.0], np.cumsum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt))])
+    pos = np.empty(len(order), int)
+    pos[order] = np.arange(len(order))
+    return c[pos[:len(edges)]]
 
 
 def crossings(t, v, level, rising) -> np.ndarray:
@@ -100,7 +118,7 @@ def ddt(t: np.ndarray, y: np.ndarray) -> np.ndarray:
 
 
 def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST,
-                      tail_out: np.ndarray | None = None):
+                      tail_out: np.ndarray | None = None, glitch_out: np.ndarray | None = None):
     """(q, q1, qg, qg1), each [p, s], averaged over the window's transitions after phase p:
     q: charge the switch currents (device ids) put into slot s around the transition beyond the steady
     levels and the model's overlap rule (half and half while both gates are above mid-supply; a gap
@@ -110,7 +128,11 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
     -cgd(t) dVg/dt with the kit model's own bias-dependent capacitances along the gate waveforms
     (zero when the transient has no cdg vectors).
     tail_out (4, 4, len(TAIL_EDGES) - 1), when given, receives the slow part of q resolved in time: the
-    mean excess current in each bin [hi + TAIL_EDGES[j], hi + TAIL_EDGES[j + 1])."""
+    mean excess current in each bin [hi + TAIL_EDGES[j], hi + TAIL_EDGES[j + 1]).
+    glitch_out (4, 4, GLITCH_BINS), when given, receives the fast part resolved in time: the excess charge
+    (switch currents and gate-to-drain coupling beyond the model's piecewise levels) in each of GLITCH_BINS
+    equal bins over the glitch window [lo - GLITCH_PRE, hi + GLITCH_POST] (bin j of a transition of length
+    hi - lo is centred at lo - GLITCH_PRE + (j + 1/2) (hi - lo + GLITCH_PRE + GLITCH_POST) / GLITCH_BINS)."""
     t = d["x"]
     slot_i = slot_currents(d)
     st = steady_slots(I)
@@ -118,6 +140,7 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
     dg = {p: ddt(t, d[f"g{p}"]) for p in range(4)} if has_cdg else {}
     out = np.zeros((4, 4, 4))
     tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
+    glitch = np.zeros((4, 4, GLITCH_BINS))
     cnt = np.zeros(4)
     for p, pn, lo, hi, ov in transitions(spans):
         w0, w1 = lo - pre, hi + post
@@ -134,19 +157,30 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
             out[1, p, s] += integ(t, (t - lo) * slot_i[s], m0, m1) - mm
             for j, (e0, e1) in enumerate(zip(TAIL_EDGES[:-1], TAIL_EDGES[1:])):
                 tail[p, s, j] += integ(t, slot_i[s], hi + e0, hi + e1) / (e1 - e0) - b
+            ig = 0.0
             if has_cdg:
                 kl, ka = (s - p) % 4, (s - pn) % 4          # leaving (gate p), arriving (gate p+1)
                 ig = -(cgd(d, kl, p) * dg[p] + cgd(d, ka, pn) * dg[pn])
                 out[2, p, s] += integ(t, ig, m0, m1)
                 out[3, p, s] += integ(t, (t - lo) * ig, m0, m1)
+            if glitch_out is not None:
+                ge = np.linspace(m0, m1, GLITCH_BINS + 1)
+                # the model's level over each bin: a before lo, mid on [lo, hi], b after hi
+                lev = a * np.clip(np.minimum(ge[1:], lo) - ge[:-1], 0, None) \
+                    + mid * np.clip(np.minimum(ge[1:], hi) - np.maximum(ge[:-1], lo), 0, None) \
+                    + b * np.clip(ge[1:] - np.maximum(ge[:-1], hi), 0, None)
+                glitch[p, s] += np.diff(cum_integ(t, slot_i[s] + ig, ge)) - lev
         cnt[p] += 1
     out /= np.maximum(cnt, 1)[None, :, None]
     tail /= np.maximum(cnt, 1)[:, None, None]
+    glitch /= np.maximum(cnt, 1)[:, None, None]
     # -cdg dVg/dt leaves out the other terminals' terms, so its net charge over a period need not vanish as
     # the real (conserved) terminal charge does: hold it to zero per slot over the period
     out[2] -= out[2].mean(0, keepdims=True)
     if tail_out is not None:
         tail_out[...] = tail
+    if glitch_out is not None:
+        glitch_out[...] = glitch
     return out[0], out[1], out[2], out[3]
 
 
@@ -169,7 +203,8 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
             I[k, p] = np.mean([integ(t, d[f"el{k}"], r + 0.25 * (f - r), r + 0.75 * (f - r)) / (0.5 * (f - r))
                                for r, f, _ in spans[p]])
     tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
-    q, q1, qg, qg1 = transition_excess(d, spans, I, tail_out=tail)
+    glitch = np.zeros((4, 4, GLITCH_BINS))
+    q, q1, qg, qg1 = transition_excess(d, spans, I, tail_out=tail, glitch_out=glitch)
     slot_i = slot_currents(d)
     sa = [integ(t, slot_i[s], a, b) for s in range(4)]
     by_ids = ratio_errors({o: sum(sa[s] for s in sl) for o, sl in OUTPUTS.items()})
@@ -182,5 +217,6 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
         if prev.any() else 0.0
     q_tail = (tail * np.diff(TAIL_EDGES)).sum(-1)
     return dict(T=T, tr=tr, I=I, q_excess=q + qg, q_moment=q1 + qg1, q_ids=q, q_gate=qg,
-                q_fast=q + qg - q_tail, tail=tail, tail_edges=TAIL_EDGES, closure=closure, closure_by_output={o: by_ids[o] - at_out[o] for o in OUTPUTS},
+                q_fast=q + qg - q_tail, tail=tail, tail_edges=TAIL_EDGES, glitch=glitch,
+                glitch_window=(GLITCH_PRE, GLITCH_POST), closure=closure, closure_by_output={o: by_ids[o] - at_out[o] for o in OUTPUTS},
                 ripple_resolution=rres, n_periods=min(n_per))

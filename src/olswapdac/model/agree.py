@@ -86,7 +86,7 @@ def model_of(x: dict, rotation: bool = True) -> Divider:
     moment) and, when measured, its slow tail resolved in time."""
     if x.get("tail") is not None:
         return Divider(x["I"], x["T"], x["tr"], x["q_fast"], "lost", OUTPUTS, rotation, x["q_moment"],
-                       x["tail"], x["tail_edges"])
+                       x["tail"], x["tail_edges"], x.get("glitch"), x.get("glitch_window"))
     return Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, rotation, x.get("q_moment"))
 
 

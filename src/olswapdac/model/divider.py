@@ -57,6 +57,8 @@ class Divider:
     Q1: np.ndarray | None = None  # (..., n, n) first moment of the transition term about its start [p, s], C s
     tail: np.ndarray | None = None  # (..., n, n, nb) its slow part: excess current in bins after transition p, A
     tail_edges: np.ndarray | None = None  # (nb + 1,) bin edges after the transition's end, s
+    glitch: np.ndarray | None = None  # (n, n, ng) the fast part resolved in time: charge per bin [p, s, j], C
+    glitch_window: tuple | None = None  # (pre, post): the ng equal bins cover [start - pre, end + post], s
 
     def __post_init__(self):
         self.I = np.asarray(self.I, float)
@@ -71,6 +73,12 @@ class Divider:
             self.tail = np.asarray(self.tail, float)
             if self.tail_edges is None or len(self.tail_edges) != self.tail.shape[-1] + 1:
                 raise ValueError("a transition tail needs its bin edges (one more than its bins)")
+        if self.glitch is not None:
+            self.glitch = np.asarray(self.glitch, float)
+            if self.glitch_window is None:
+                raise ValueError("a resolved glitch needs its window (pre, post)")
+            if self.Q is None:
+                raise ValueError("a resolved glitch is part of the transition term: give Q too")
         if self.outputs is None:
             self.outputs = OUTPUTS if self.n == 4 else OUTPUTS_2WAY if self.n == 2 else {
                 f"s{s}": (s,) for s in range(self.n)}
@@ -85,7 +93,7 @@ class Divider:
         T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
         tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
         return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation, self.Q1, self.tail,
-                       self.tail_edges)
+                       self.tail_edges, self.glitch, self.glitch_window)
 
     def static(self) -> "Divider":
         """No rotation: phase 0 held for ever (the stuck ring counter; no interchange, no transition term)."""
@@ -119,7 +127,10 @@ class Divider:
             q_next = np.where(is_ov, 0.0, np.einsum("...kp,kps->...ps", I, Mn) * self.tr[..., None])
         # the transition term: excess charge as impulses at the start and the end of transition p
         q_tr = np.zeros_like(steady) if self.Q is None else np.broadcast_to(self.Q, steady.shape)
-        if self.Q1 is not None:
+        resolve = self.glitch is not None and self.T.ndim == 1
+        if resolve:      # the binned part of the fast charge lands in time below; the rest at the start
+            q_tr = q_tr - self.glitch.sum(-1)
+        elif self.Q1 is not None:
             spread = (dtr > 0)[..., None]
             q_end = np.where(spread, self.Q1 / np.where(spread, dtr[..., None], 1.0), 0.0)
             q_tr, q_next = q_tr - q_end, q_next + q_end
@@ -131,9 +142,39 @@ class Divider:
         q = np.zeros(shape + (n,))
         q[..., 1::2, :] = q_tr
         q[..., 0::2, :] = np.roll(q_next, 1, axis=-2)  # the dump after transition p lands at phase p+1
-        if self.tail is None:
+        tr_idx = 2 * np.arange(n) + 1                      # the transition segments
+        if self.tail is not None:
+            d, u, q = self._with_tail(d, u, q, steady)
+            tr_idx = (3 + self.tail.shape[-1]) * np.arange(n) + 1
+        if not resolve:
             return d, u, q
-        return self._with_tail(d, u, q, steady)
+        return self._with_glitch(d, u, q, tr_idx, dtr)
+
+    def _with_glitch(self, d, u, q, tr_idx, dtr):
+        """The fast part resolved in time (one sample): the ng bin charges of transition p as impulses at
+        their bin centres, over [start - pre, end + post] of the transition (segments split there)."""
+        pre, post = self.glitch_window
+        ng = self.glitch.shape[-1]
+        starts = np.concatenate([[0.0], np.cumsum(d)[:-1]])
+        period = d.sum()
+        times, charges = [], []
+        for p in range(self.n):
+            w = (dtr[p] + pre + post) / ng
+            times.append((starts[tr_idx[p]] - pre + (np.arange(ng) + 0.5) * w) % period)
+            charges.append(self.glitch[p].T)                # (ng, n)
+        times, charges = np.concatenate(times), np.concatenate(charges)
+        nd, nu, nq = [], [], []
+        for j in range(len(d)):
+            s0, s1 = starts[j], starts[j] + d[j]
+            at = (times >= s0) & (times < s1) if d[j] > 0 else np.zeros(len(times), bool)
+            cuts = np.unique(times[at])
+            q0 = q[j] + charges[at & (times == s0)].sum(0)
+            edges = np.concatenate([[s0], cuts[cuts > s0], [s1]])
+            for i in range(len(edges) - 1):
+                nd.append(edges[i + 1] - edges[i])
+                nu.append(u[j])
+                nq.append(q0 if i == 0 else charges[at & (times == edges[i])].sum(0))
+        return np.array(nd), np.array(nu), np.array(nq)
 
     def _with_tail(self, d, u, q, steady):
         """The slow part of the transition term resolved in time: after transition p, phase p+1 starts with
