@@ -109,10 +109,13 @@ def main(argv=None) -> int:
           "mid-supply), and a transition term per transition and slot: its charge (what the switch currents "
           "put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain "
           "coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate "
-          "waveforms) and its first moment, placed as two impulses at the transition's ends; the slower part that follows it (up to 200 ns) "
-          "is resolved in time (bins of measured excess current). Ratio errors "
-          "follow from timing x currents + charges; the ripple from the 2-RC ladder driven by the staircase "
-          "and those impulses (the interchange glitch as a dipole).", "",
+          "waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] "
+          "of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower "
+          "part that follows it (up to 200 ns) in bins of measured excess current. Ratio errors "
+          "follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder "
+          "driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the "
+          "earlier model, the ladder saw only its charge and first moment and missed the slot node's fast "
+          "charge-in/charge-out that reaches the output through R1: at ss the model ran up to 21.5 % low.)", "",
           "**What the ratio-error comparison tests, and what not.** At nominal timing the transistor's "
           "residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the "
           "comparison checks that steady currents, gate timings and local transition charges account for the "
