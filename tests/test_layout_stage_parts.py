@@ -138,3 +138,20 @@ def test_pack_near_tiers_first_and_shielded():
     # without near the old order: noisy nets packed by left edge, no shields
     lo_y0, _, _, _ = rowroute._pack(lo_x, *args)
     assert not any(n.startswith("vss#s") for n in lo_y0) and lo_y0["clk"] == max(lo_y0.values())
+
+
+def test_pack_quiet_shield_separates_filter_rows():
+    """quiet_shield: the listed quiet nets take the quiet rows next to the vss track, packed among
+    themselves, every one of their rows followed by a full-width vss track; the other quiet nets
+    come after.  Without it: no shield among the quiet rows."""
+    lo_x = {"clk": [10.0, 60.0], "n1a": [40.0, 90.0], "n1b": [42.0, 95.0], "x2": [120.0, 130.0],
+            "d2": [45.0, 150.0], "vss": [5.0]}
+    args = ({}, set(), "vss", 0.0, 200.0, {"clk"}, {}, [], -2.0, 10.0)
+    lo_y, _, spans, _ = rowroute._pack(lo_x, *args, quiet_shield={"n1a", "n1b", "x2"})
+    sh = sorted((y for n, y in lo_y.items() if n.startswith("vss#s")), reverse=True)
+    assert len(sh) == 2 and all(spans[("lo", n)] == (0.0, 200.0) for n in lo_y if n.startswith("vss#s"))
+    assert lo_y["clk"] > lo_y["vss"] > lo_y["n1a"] > sh[0] > lo_y["n1b"] > sh[1] > lo_y["d2"]
+    assert lo_y["x2"] == lo_y["n1a"]               # no overlap: shares the first filter row
+    lo_y0, _, _, _ = rowroute._pack(lo_x, *args)
+    assert not any(n.startswith("vss#s") for n in lo_y0)
+    assert abs(lo_y0["n1a"] - lo_y0["n1b"]) < 1.0 or abs(lo_y0["n1b"] - lo_y0["d2"]) < 1.0   # neighbours

@@ -135,7 +135,8 @@ def _left_edge(iv: dict, gap: float = 1.0) -> list[list[str]]:
     return rows
 
 
-def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top, near=(), near_shield=False):
+def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top, near=(), near_shield=False,
+          quiet_shield=()):
     """Track sharing: each net's metal3 track spans its own terminals only and tracks that do not
     overlap share a row.  Nets in `noisy` (clocks, logic, switch gates) take the rows next to the
     devices; a full-width vss track shields them from the quiet rows beyond (bias, element and slot
@@ -143,7 +144,10 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top, 
     devices, tier by tier, before the other noisy nets (short internal nodes whose wiring
     capacitance sets a delay: their metal2 stubs cross no other track); near_shield: each of them
     in a row of its own with a full-width vss track after it (pseudo-net "<vss>#s<k>": no coupling
-    between neighbours whose edges run in opposite directions at the same instant).  Returns lo_y, hi_y, spans {(side, net): (a, b)}, links {net: x}."""
+    between neighbours whose edges run in opposite directions at the same instant).  quiet_shield:
+    quiet nets (the ripple filters' nets) that take the quiet rows next to the vss track, packed
+    among themselves only, each of their rows followed by a full-width vss track (no parallel run
+    of one filter's node beside another's, nor beside an element or cascode net).  Returns lo_y, hi_y, spans {(side, net): (a, b)}, links {net: x}."""
     both = [n for n in lo_x if n in hi_x]
     used = sorted(m4_used)
     links = {}
@@ -185,7 +189,12 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top, 
         if vss in iv or ((loud or first) and calm):
             rows.append([vss])
             iv[vss] = (x1, x2)
-        rows += _left_edge(calm)
+        qs = {n: iv[n] for n in calm if n in quiet_shield}
+        for r in _left_edge(qs):
+            sh = f"{vss}#s{len(rows)}"
+            iv[sh] = (x1, x2)
+            rows += [r, [sh]]
+        rows += _left_edge({n: v for n, v in calm.items() if n not in qs})
         y = ys[0] if side == "lo" else ys[1]
         for r, nets in enumerate(rows):
             for n in nets:
@@ -198,7 +207,7 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
           res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool | str = False, noisy=(),
           reach=None, m4_keepout=(), order=None, caps_over=False, over_rows: int = 4,
           over_from: str | None = None, extra_x: dict | None = None, res_fold_for: dict | None = None,
-          near=(), near_shield: bool = False) -> Cell:
+          near=(), near_shield: bool = False, quiet_shield=()) -> Cell:
     """One row.  Defaults: a full-width track per net and the CDL's device order.
     pack=True (the stage): shared tracks with noisy nets shielded (see _pack); reach {net: x}: the
     net's tracks run over x (a parent's metal4 strap lands there; None: the row's right end);
@@ -212,7 +221,8 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     terminal, clear of the row's metal4 and of the m4_keepout x INTERVALS (a, b).
     res_fold_for: fold width per resistor card name (res_fold_w for the others).
     near (pack=True only): tiers (sets) of nets whose tracks take the rows next to the devices,
-    the first tier nearest; near_shield: each in a row of its own between full-width vss tracks
+    the first tier nearest; near_shield: each in a row of its own between full-width vss tracks;
+    quiet_shield (pack=True only): quiet nets whose rows each get a full-width vss track after them
     (see _pack)."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
@@ -441,7 +451,7 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             m4 += [x for x in range(int(d.bbox.x1) - 4, int(d.bbox.x2) + 2)]
         lo_y, hi_y, spans, links = _pack(lo_x, hi_x, set(pins), vss, x1, x2, set(noisy), reach, m4,
                                          tap_y, row_top, near=[set(t) for t in near],
-                                         near_shield=near_shield)
+                                         near_shield=near_shield, quiet_shield=set(quiet_shield))
     for side, ys in (() if pack == "levels" else (("lo", lo_y), ("hi", hi_y))):
         for n, y in ys.items():
             a, b = spans[(side, n)]

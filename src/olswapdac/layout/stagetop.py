@@ -53,6 +53,15 @@ def driver_inner_nodes(nets) -> set:
     return {n for n in nets if n.startswith("Xr_Xd") and n.endswith("_n")}
 
 
+def filter_nets(nets) -> set:
+    """The ripple filters' nets: the slot nodes (n2, n1a, n1b), the ladder nodes and the outputs.
+    Their tracks ran side by side in the quiet rows (extracted: 25 fF between n1a and n1b, 14-15 fF
+    between one filter's slot or x node and another's, 27 fF from n1b to the element net d2),
+    which let each interchange's glitch on one slot reach the other filters past their first
+    pole; each of their rows now has a vss track after it."""
+    return {n for n in nets if n in ("n2", "n1a", "n1b", "o2", "o1a", "o1b") or n.startswith(("Xf2_", "Xfa_", "Xfb_"))}
+
+
 def stage_cdl() -> str:
     from ..stage.bench import stage_netlist
     return stage_netlist(cdl=True)
@@ -79,7 +88,7 @@ def build(fault: str = "none"):
                     reach={n: None for n in IFACE if n != "vss"}, order=rest_order,
                     caps_over=True, over_rows=OVER_ROWS, over_from="MXs_MS",
                     near=[driver_inner_nodes(used), {"g0", "g1", "g2", "g3"}],
-                    near_shield=True)
+                    near_shield=True, quiet_shield=filter_nets(used))
     rb, qb = rest.bbox(), q.cell.bbox()
     xg0 = rb.x2 + GAP_X                       # the strap columns (metal4) between the two
     xg = {net: xg0 + STRAP_P * k for k, net in enumerate(IFACE)}
