@@ -160,12 +160,7 @@ def test_a_dipole_moves_no_charge_but_makes_ripple():
         got = q[nxt] * (starts[2 * p + 2] - starts[2 * p + 1])
         np.testing.assert_allclose(got, Q1[p], rtol=1e-9)
         np.testing.assert_allclose(q[2 * p + 1] + q[nxt], 0.0, atol=1e-30)
-    from olswapdac.model.ripple import ladder_steady
-    r = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
-    def pp(div):
-        d, u, q = div.segments()
-        return ladder_steady(d, div.to_outputs(u)["o1a"], div.to_outputs(q)["o1a"], **r).pp
-    assert pp(dip) > pp(bare) + 1e-9
+    assert pp(dip, "o1a") > pp(bare, "o1a") + 1e-9
 
 
 def test_dipole_through_the_ladder_against_an_ode_solver():
@@ -198,8 +193,17 @@ def test_drop_timing_keeps_the_transition_term():
     assert div.without_transition_term().Q is None
 
 
-def test_transition_tail_adds_its_charge_and_a_short_tail_acts_as_an_impulse():
+LADDER = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
+
+
+def pp(div, out="o2"):
+    """Steady-state p-p of one output after a 1.6 kOhm / 15 pF 2-RC ladder."""
     from olswapdac.model.ripple import ladder_steady
+    d, u, q = div.segments()
+    return ladder_steady(d, div.to_outputs(u)[out], div.to_outputs(q)[out], **LADDER).pp
+
+
+def test_transition_tail_adds_its_charge_and_a_short_tail_acts_as_an_impulse():
     el, T, tr = _el((1e-5, -1e-5, 0.0, 0.0)), np.full(4, 1e-6), np.full(4, -0.5e-9)
     edges = np.array([10e-9, 10.1e-9])
     tail = np.zeros((4, 4, 1))
@@ -209,11 +213,6 @@ def test_transition_tail_adds_its_charge_and_a_short_tail_acts_as_an_impulse():
     with_tail = Divider(el, T, tr, np.zeros((4, 4)), tail=tail, tail_edges=edges)
     with_q = Divider(el, T, tr, Q)
     np.testing.assert_allclose(with_tail.slot_average(), with_q.slot_average(), rtol=1e-12)
-    r = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
-
-    def pp(div):
-        d, u, q = div.segments()
-        return ladder_steady(d, div.to_outputs(u)["o2"], div.to_outputs(q)["o2"], **r).pp
     assert pp(with_tail) == pytest.approx(pp(with_q), rel=0.02)
     assert pp(with_tail) > 2 * pp(Divider(el, T, tr))
     with pytest.raises(ValueError):
@@ -223,7 +222,6 @@ def test_transition_tail_adds_its_charge_and_a_short_tail_acts_as_an_impulse():
 def test_resolved_glitch_keeps_the_charge_and_its_shape_reaches_the_ripple():
     """The fast part resolved in time: the averages see only its charge; the ladder sees its shape. A
     charge-in/charge-out pair 1.5 ns apart (net zero) against the same pair collapsed into one bin (zero)."""
-    from olswapdac.model.ripple import ladder_steady
     el, T, tr = _el((1e-5, -1e-5, 0.0, 0.0)), np.full(4, 1e-6), np.full(4, -0.5e-9)
     win, ng = (5e-9, 10e-9), 31                          # bins of 0.5 ns over [lo - 5 ns, hi + 10 ns]
     g = np.zeros((4, 4, ng))
@@ -233,11 +231,6 @@ def test_resolved_glitch_keeps_the_charge_and_its_shape_reaches_the_ripple():
     res = Divider(el, T, tr, Q, glitch=g, glitch_window=win)
     flat = Divider(el, T, tr, Q)
     np.testing.assert_allclose(res.slot_average(), flat.slot_average(), rtol=1e-12)
-    r = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
-
-    def pp(div):
-        d, u, q = div.segments()
-        return ladder_steady(d, div.to_outputs(u)["o2"], div.to_outputs(q)["o2"], **r).pp
     # equal elements, no charge outside the bins: no staircase, so the p-p is the pair's alone; it moves the
     # slot node by 20 fC / C1 for 1.5 ns: the output takes 20 fC x 1.5 ns / (R1 C1 C2 R2); collapsed, nothing
     eq = _el((0.0, 0.0, 0.0, 0.0))
