@@ -106,14 +106,36 @@ def test_drop_timing_fault_fails_where_timing_matters(sets):
         assert agree.report(ev, f"short form, {label}", True) == 1
 
 
-def test_closure_is_the_simulators_charge_error():
-    """The closure (outputs against switch currents) comes from the transient's charge conservation at
-    switching events: on one switch between ideal sources it shrinks with the maximum time step."""
-    from olswapdac.stage import chargecheck
-    coarse = chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 20e-9)
-    fine = chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 0.2e-9)
-    assert abs(coarse) > 1e-16
-    assert abs(fine) < abs(coarse) / 5
+def test_switch_currents_are_signed_and_close_the_charge(sets):
+    """The kit's PSP gives ids in its internal frame (magnitude when the switch conducts backwards,
+    sdint = -1); the bench signs it. Backward conduction happens at every interchange, and only signed
+    do the switch currents carry the outputs' charge (closure); unsigned they miss it by far more."""
+    from olswapdac.common import waves
+    from olswapdac.common.ngspice import read_wrdata
+    from olswapdac.stage import bench
+    m = sets["nominal"][0]
+    names = m.extra["wrdata_names"]
+    raw = read_wrdata(os.path.join(m.extra["rundir"], "out.dat"), names)
+    back = [(k, p) for k in range(4) for p in range(4) if np.any((raw[f"sd{k}{p}"] < 0) & (raw[f"sw{k}{p}"] > 1e-7))]
+    assert len(back) >= 4, "no switch conducts backwards at the interchanges"
+    a, b = m.extra["window"]
+    signed = bench.read_waves(m.extra["rundir"], names)
+    clo_signed = waves.event_inputs(signed, a, b, m.vdd / 2, m.extra["t_rot"])["closure"]
+    clo_raw = waves.event_inputs(raw, a, b, m.vdd / 2, m.extra["t_rot"])["closure"]
+    assert clo_signed == pytest.approx(m.extra["closure"])
+    assert clo_signed < 5e-9
+    assert clo_raw > 3 * clo_signed
+
+
+def test_trapezoid_bookkeeping_needs_the_trapezoidal_method():
+    """The bench integrates written currents by the trapezoid rule: on one switch between ideal sources
+    that matches the simulator's charge better under trap (the bench's method) than under gear-2."""
+    from olswapdac.stage import bench, chargecheck
+    assert bench.METHOD == "trap"
+    gear = chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method="gear maxord=2")
+    trap = chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method="trap")
+    assert abs(gear) > 1e-16
+    assert abs(trap) < abs(gear) / 2
 
 
 KNOWN_MISS = ("known miss (docs/agreement.md): {} -- the check stays as the issue defines it")

@@ -176,18 +176,28 @@ def main(argv=None) -> int:
     md += ["", "| condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | "
            "drop-timing fault |", "|---|---|---|---|---|"] + verdicts
     from ..stage import chargecheck
-    gaps = [(tm, chargecheck.gap_per_period("mos_ff", 3.6, -40.0, tm)) for tm in (20e-9, 2e-9, 0.2e-9)]
+    gaps = [(m_, chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method=m_)) for m_ in ("gear maxord=2", "trap")]
     md += ["", "**Findings.** (1) The measured excess transition charge is local to the interchange: the window "
-           "check below. The earlier \"+Q at ss/ff\" misses were not a window problem. (2) What the window "
-           "does not cover is the transient's own charge bookkeeping: over whole periods the outputs do not "
-           "receive exactly the charge the switch currents carry (column *closure*, up to ~1e-7 of ratio "
-           "error at ff). It is the simulator's charge-conservation error at switching events, not a "
-           "physical current: one stage switch between ideal sources, gate pulsed once per period "
-           "(stage.chargecheck, mos_ff 3.6 V -40 C, gear), delivers per period beyond its channel charge "
-           + ", ".join(f"{g * 1e15:+.2f} fC at max step {tm * 1e9:g} ns" for tm, g in gaps)
-           + f" (the bench runs at {bench_tmax() * 1e9:g} ns). A model fed with device currents cannot follow the outputs closer "
-           "than this. The verdict below keeps the issue's resolution (the bench's convergence figure); "
-           "counting the closure as a resolution too is shown beside it, not used:"] + closure_notes
+           "check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch "
+           "currents carry to within the figures shown. Two bench defects had hidden this, both found by "
+           "tracing the closure (up to ~1e-7 of ratio error at ff, ~3e-8 at ss) in time: it stood still "
+           "mid-phase and jumped at the interchanges, and it did not move with the max step (20, 2, 0.2 ns) "
+           "or reltol (1e-5). (a) The kit's PSP reports `ids` in its internal frame: when a switch conducts "
+           "backwards (Vds < 0, opvar sdint = -1; at each interchange the leaving switch carries a few uA "
+           "slot -> cascode node -> arriving switch for a few ns) `ids` is the magnitude, so that current "
+           "was counted the wrong way, ~1.6 fC per period per output at ff. The bench now saves sdint and "
+           "signs each switch current (stage.bench.signed_ids). (b) The bench integrates the written "
+           "currents by the trapezoid rule; that telescopes to the capacitor charges only under the "
+           "trapezoidal method, not gear-2: with gear the outputs and the switch currents still disagreed "
+           "by up to 7e-9 of ratio error at ss (and the transistor figure itself moved by that much with "
+           "the step), with trap 6e-10. The stage bench now runs trapezoidal. The same effect on one "
+           "switch between ideal sources, gate pulsed once per period (stage.chargecheck, mos_ff 3.6 V "
+           "-40 C, max step 20 ns; the pulse's breakpoints force first-order steps at the edges, so trap "
+           "is not exact there): "
+           + ", ".join(f"{g * 1e15:+.2f} fC per period with {m_.split()[0]}" for m_, g in gaps)
+           + f". The bench runs at max step {bench_tmax() * 1e9:g} ns. The verdict keeps the issue's "
+           "resolution (the bench's convergence figure); counting the closure as a resolution too is "
+           "shown beside it, not used:"] + closure_notes
     md += ["", "**Physical check of the transition charge** (model.transition, not used by the verdict): the "
            "element current splits between the leaving and the arriving switch in proportion to their "
            "overdrives (gate minus cascode node minus the kit's threshold of each switch, along the transient; "

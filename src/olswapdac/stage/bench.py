@@ -29,10 +29,13 @@ T_EDGE = 5e-9            # clock rise/fall
 N_RESET_CLK = 1          # clock edges while reset is held
 SETTLE_CLK = 2           # clock periods discarded before averaging (filters settle in ~0.1 us)
 DEFAULT_PERIODS = 2
-RELTOL = 2e-4           # gear; the convergence test holds it against 1e-4
+RELTOL = 2e-4           # the convergence test holds it against 1e-4
 STRETCH = 1.30           # fault: one clock period in four is 30 % longer
 TMAX = float(os.environ.get("OLSWAPDAC_STAGE_TMAX", "20e-9"))   # max step mid-phase; edges step themselves
-METHOD = os.environ.get("OLSWAPDAC_STAGE_METHOD", "gear maxord=2")
+# trapezoidal: the bench integrates the written currents by the trapezoid rule, which telescopes to
+# the capacitor charges exactly only under the trapezoidal method (gear-2 currents do not: with gear
+# the outputs and the switch currents disagreed by up to 7e-9 of ratio error at ss 85 C, 6e-10 with trap)
+METHOD = os.environ.get("OLSWAPDAC_STAGE_METHOD", "trap")
 
 
 VIEWS = ("schematic", "extracted")
@@ -163,6 +166,7 @@ def extracted_probes(text: str) -> tuple[str, list[str], list[str], dict]:
         for p in range(4):
             for j, (x, d, g, s) in enumerate(sw[(k, p)]):
                 names.append(f"sw{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[ids]")
+                names.append(f"sd{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[sdint]")
                 sign[f"sw{k}{p}_{j}"] = -1.0 if d == ck[k] else 1.0
     names.append("n2"); vecs.append(f"v({pre}.olsw_probe_n2)")
     if d0:
@@ -170,10 +174,28 @@ def extracted_probes(text: str) -> tuple[str, list[str], list[str], dict]:
     return "\n".join(out) + "\n", names, vecs, {"sign": sign, "holder": holder, "nets": probes, "cascode": ck}
 
 
+def signed_ids(d: dict, name: str, sd: str) -> np.ndarray:
+    """A switch's channel current from its drain (as instantiated) to its source.  The kit's PSP
+    reports ids in its internal frame, where drain and source are interchanged when Vds < 0
+    (opvar sdint = -1): ids is then the magnitude of a current that flows source -> drain.  At an
+    interchange the leaving switch conducts backwards for a few ns (slot -> cascode node -> the
+    arriving switch); unsigned, that was ~1.6 fC per period per output counted the wrong way
+    (the 'closure' of the agreement)."""
+    if sd not in d:          # a waveform file written before sdint was saved
+        raise ToolError(f"{name}: no {sd} column (sdint) in the waveform file; rerun the bench")
+    return d[name] * np.where(d[sd] < 0, -1.0, 1.0)
+
+
 def read_waves(rundir: Path, names: list[str], sign: dict | None = None) -> dict:
-    """A run's out.dat by its column names; the extracted view's switch fingers combined (sign given)."""
+    """A run's out.dat by its column names; switch currents signed by their sdint; the extracted
+    view's switch fingers combined (sign given)."""
     d = read_wrdata(Path(rundir) / "out.dat", names)
-    return d if sign is None else _combine_extracted(d, {"sign": sign})
+    if sign is not None:
+        return _combine_extracted(d, {"sign": sign})
+    for k in range(N_EL):
+        for p in range(4):
+            d[f"sw{k}{p}"] = signed_ids(d, f"sw{k}{p}", f"sd{k}{p}")
+    return d
 
 
 def _combine_extracted(d: dict, info: dict) -> dict:
@@ -181,7 +203,7 @@ def _combine_extracted(d: dict, info: dict) -> dict:
     for k in range(4):
         for p in range(4):
             fs = [n for n in info["sign"] if n.startswith(f"sw{k}{p}_")]
-            d[f"sw{k}{p}"] = sum(info["sign"][n] * d[n] for n in fs)
+            d[f"sw{k}{p}"] = sum(info["sign"][n] * signed_ids(d, n, "sd" + n[2:]) for n in fs)
         d[f"el{k}"] = sum(d[f"sw{k}{p}"] for p in range(4))
     d.setdefault("d0", np.full_like(d["x"], np.nan))
     return d
@@ -247,6 +269,7 @@ def _saves() -> tuple[list[str], list[str]]:
     for k in range(N_EL):
         for p in range(4):
             names.append(f"sw{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[ids]")
+            names.append(f"sd{k}{p}"); vecs.append(f"@n.xstage.xs.xms{k}{p}.nsg13_hv_nmos[sdint]")
     names.append("n2"); vecs.append("v(xstage.n2)")
     names.append("d0"); vecs.append("v(xstage.d0)")
     # the switches' gate-to-drain transcapacitance (kit model, bias dependent): the interchange glitch
@@ -422,7 +445,7 @@ def run_one(job: dict) -> StageMeasurement:
             run_deck(deck, rundir, name="stage")
             break
         except ToolError as e:
-            # gear occasionally stalls at start-up (all switches open under reset); a finer max step
+            # the integrator occasionally stalls at start-up (all switches open under reset); a finer max step
             # gets through. Deterministic: same seed, same path. Recorded in extra["retry"].
             if "timestep too small" not in str(e).lower() or retry:
                 raise

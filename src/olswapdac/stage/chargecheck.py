@@ -1,9 +1,10 @@
-"""How well the transient conserves charge at a switching event: one stage switch (sizing.SW) between two
-ideal DC sources (drain at the slot's, source at the cascode node's typical voltage), its gate pulsed
-0..VDD once per rotation period. Over a whole period every terminal charge returns, so the drain's
-source delivers exactly the channel current's charge; what it delivers beyond (per period) is the
-simulator's charge-conservation error at that maximum step. The stage agreement's closure (switch currents
-against outputs) is this error summed over the switches."""
+"""How well the bench's charge bookkeeping holds at a switching event: one stage switch (sizing.SW)
+between two ideal DC sources (drain at the slot's, source at the cascode node's typical voltage), its
+gate pulsed 0..VDD once per rotation period. Over a whole period every terminal charge returns, so the
+drain's source delivers exactly the channel current's charge; what the trapezoid integral of the
+written currents shows beyond that (per period) is the mismatch between that integral and the
+simulator's integration rule (gear-2 vs trapezoidal; first-order steps at the pulse's breakpoints).
+docs/agreement.md prints it for both methods."""
 from __future__ import annotations
 
 from ..common import waves

@@ -159,6 +159,8 @@ def report(res: dict, mc: int, seed: int, periods: int, seconds: float, missing=
               "layout-flow matter, not a simulator one: the bench does not patch the extracted netlist."]
     else:
         L += ["Connectivity of the extraction: no internal node reaches only one device terminal."]
+    L += ["", "Where the extracted ripple comes from (parasitic variants of the netlist, hand-written): "
+          "docs/postlayout_stage_diagnosis.md."]
     return "\n".join(L) + "\n"
 
 
