@@ -106,14 +106,15 @@ def test_drop_timing_fault_fails_where_timing_matters(sets):
         assert agree.report(ev, f"short form, {label}", True) == 1
 
 
-def test_switch_currents_are_signed_and_close_the_charge(sets):
+def test_switch_currents_are_signed_and_close_the_charge():
     """The kit's PSP gives ids in its internal frame (magnitude when the switch conducts backwards,
-    sdint = -1); the bench signs it. Backward conduction happens at every interchange, and only signed
-    do the switch currents carry the outputs' charge (closure); unsigned they miss it by far more."""
+    sdint = -1); the bench signs it. At ff -40 C the leaving switch conducts backwards (uA) at the
+    interchanges, and only signed do the switch currents carry the outputs' charge (closure); unsigned
+    they miss it by far more (at tt the backward current is sub-nA: no test there)."""
     from olswapdac.common import waves
     from olswapdac.common.ngspice import read_wrdata
     from olswapdac.stage import bench
-    m = sets["nominal"][0]
+    m = bench.run_samples(*EXTREMES[1], 1, 7, progress=False)[0]
     names = m.extra["wrdata_names"]
     raw = read_wrdata(os.path.join(m.extra["rundir"], "out.dat"), names)
     back = [(k, p) for k in range(4) for p in range(4) if np.any((raw[f"sd{k}{p}"] < 0) & (raw[f"sw{k}{p}"] > 1e-7))]
@@ -138,17 +139,8 @@ def test_trapezoid_bookkeeping_needs_the_trapezoidal_method():
     assert abs(trap) < abs(gear) / 2
 
 
-KNOWN_MISS = ("known miss (docs/agreement.md): {} -- the check stays as the issue defines it")
-SS_MISS = KNOWN_MISS.format("at ss the ripple model is ~7 % low on average, a few outputs 20-22 % off, and "
-                            "3 ratio comparisons lie within ten closures (the transient's own charge error)")
-FF_MISS = KNOWN_MISS.format("at ff 25 ratio comparisons with |error| < 10x the closure (~1e-7, the "
-                            "transient's charge-conservation error at 20 ns max step) disagree")
-
-
 @pytest.mark.slow
-@pytest.mark.parametrize("cond", [TYP, pytest.param(EXTREMES[0], marks=pytest.mark.xfail(strict=True, reason=SS_MISS)),
-                                  pytest.param(EXTREMES[1], marks=pytest.mark.xfail(strict=True, reason=FF_MISS))],
-                         ids=["typ", "ss", "ff"])
+@pytest.mark.parametrize("cond", [TYP] + EXTREMES, ids=["typ", "ss", "ff"])
 def test_full_mc_agrees(cond):
     """The issue's done criterion: --mc 20 --seed 7 passes; with --drop-timing it fails."""
     assert agree.main(_ns(cond, 20, drop_timing=True)) == 1

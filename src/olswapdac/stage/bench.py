@@ -27,7 +27,8 @@ TPL = Path(__file__).parent / "templates"
 T_CLK = 1.0 / sizing.F_CLK
 T_EDGE = 5e-9            # clock rise/fall
 N_RESET_CLK = 1          # clock edges while reset is held
-SETTLE_CLK = 2           # clock periods discarded before averaging (filters settle in ~0.1 us)
+SETTLE_CLK = 6           # clock periods discarded before averaging: the ladders settle in ~0.1 us, but at ss 85 C
+                         # an output's ripple p-p still moved by up to 5 nA (20 %) from the first rotation period to the next
 DEFAULT_PERIODS = 2
 RELTOL = 2e-4           # the convergence test holds it against 1e-4
 STRETCH = 1.30           # fault: one clock period in four is 30 % longer
