@@ -111,3 +111,27 @@ def test_ladder_with_fast_poles_passes_the_staircase():
     u = np.array([1.0, 1.2, 0.9, 1.0]) * 1e-4
     st = ladder_steady(np.full(4, 1e-6), u, np.zeros(4), 1600, 1600, 1.5e-11, 1.5e-11)
     assert abs(st.pp - np.ptp(u)) < 1e-6 * np.ptp(u)
+
+
+def test_slot_coupling_from_extracted_capacitors():
+    """The extracted wiring C between each output's slot net and the probed nets, summed per pair (both
+    card orders), vss left out, unprobed nets under _other."""
+    from olswapdac.stage.bench import slot_coupling
+    probes = {"n2": "a#", "n1a": "b#", "n1b": "c#", "c0": "k0#", "g1": "gg#", "d0": "d0"}
+    cards = [["C1", "a#", "k0#", "2f"], ["C2", "k0#", "a#", "1.5f"], ["C3", "b#", "vss", "90f"],
+             ["C4", "b#", "z#", "0.3f"], ["C5", "c#", "gg#", "1e-16"], ["R1", "a#", "k0#", "10"]]
+    cp = slot_coupling(cards, probes)
+    assert cp["o2"]["c0"] == pytest.approx(3.5e-15)
+    assert cp["o1a"] == {"_other": pytest.approx(0.3e-15)}
+    assert cp["o1b"]["g1"] == pytest.approx(1e-16)
+
+
+def test_wiring_coupling_is_c_times_the_aggressors_slope():
+    from olswapdac.common import waves
+    t = np.linspace(0, 1e-6, 1001)
+    d = {"x": t, "c0": 0.1 * t / 1e-6, "n1a": np.zeros_like(t),
+         "couple": {"o2": {"c0": 4e-15, "_other": 1e-15}, "o1a": {"n2": 2e-15}}}
+    ic = waves.wiring_coupling(d)
+    assert set(ic) == {0}                         # o1a's aggressor n2 is not in the waveforms
+    np.testing.assert_allclose(ic[0], 4e-15 * 0.1 / 1e-6)
+    assert waves.wiring_coupling({"x": t}) == {}  # schematic: no wiring

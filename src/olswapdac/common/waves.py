@@ -117,6 +117,24 @@ def ddt(t: np.ndarray, y: np.ndarray) -> np.ndarray:
     return np.interp(t, t[keep], np.gradient(y[keep], t[keep]))
 
 
+SLOT_NET_OF = {"o2": 0, "o1a": 2, "o1b": 3}   # the slot that stands for each output's slot net
+
+
+def wiring_coupling(d: dict) -> dict:
+    """{slot: current} the extracted wiring capacitance couples into each output's slot net, sum of
+    C dV/dt over the probed nets that move at an interchange (d["couple"]: {output: {probe: C}}, from
+    stage.bench.slot_coupling; the node's own swing, mV against the aggressors' tens of mV to volts, is
+    left out). Empty for the schematic, which has no wiring."""
+    cp = d.get("couple") or {}
+    t = d["x"]
+    out = {}
+    for o, cs in cp.items():
+        terms = [(c, n) for n, c in cs.items() if not n.startswith("_") and n in d and c > 0]
+        if terms:
+            out[SLOT_NET_OF[o]] = sum(c * ddt(t, d[n]) for c, n in terms)
+    return out
+
+
 def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, post: float = Q_POST,
                       tail_out: np.ndarray | None = None, glitch_out: np.ndarray | None = None):
     """(q, q1, qg, qg1), each [p, s], averaged over the window's transitions after phase p:
@@ -126,7 +144,8 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
     over the glitch window [lo - GLITCH_PRE, hi + GLITCH_POST];
     qg, qg1: charge and moment of the gate-to-drain coupling of the two switches that move on slot s,
     -cgd(t) dVg/dt with the kit model's own bias-dependent capacitances along the gate waveforms
-    (zero when the transient has no cdg vectors).
+    (zero when the transient has no cdg vectors), plus, in the extracted view, the wiring coupling of the
+    slot net to the probed nets that move (wiring_coupling: extracted C times the probed dV/dt).
     tail_out (4, 4, len(TAIL_EDGES) - 1), when given, receives the slow part of q resolved in time: the
     mean excess current in each bin [hi + TAIL_EDGES[j], hi + TAIL_EDGES[j + 1]).
     glitch_out (4, 4, GLITCH_BINS), when given, receives the fast part resolved in time: the excess charge
@@ -138,6 +157,7 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
     st = steady_slots(I)
     has_cdg = "cdg00" in d
     dg = {p: ddt(t, d[f"g{p}"]) for p in range(4)} if has_cdg else {}
+    ic = wiring_coupling(d)
     out = np.zeros((4, 4, 4))
     tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
     glitch = np.zeros((4, 4, GLITCH_BINS))
@@ -161,6 +181,9 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
             if has_cdg:
                 kl, ka = (s - p) % 4, (s - pn) % 4          # leaving (gate p), arriving (gate p+1)
                 ig = -(cgd(d, kl, p) * dg[p] + cgd(d, ka, pn) * dg[pn])
+            if s in ic:
+                ig = ig + ic[s]
+            if has_cdg or s in ic:
                 out[2, p, s] += integ(t, ig, m0, m1)
                 out[3, p, s] += integ(t, (t - lo) * ig, m0, m1)
             if glitch_out is not None:

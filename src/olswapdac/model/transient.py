@@ -17,7 +17,7 @@ def load_waves(m: StageMeasurement) -> dict:
     from ..stage import bench  # the bench's own vector names, in its write order
     names = m.extra.get("wrdata_names") or bench._saves()[0]
     try:
-        return bench.read_waves(Path(m.extra["rundir"]), names, m.extra.get("pex_sign"))
+        return bench.read_waves(Path(m.extra["rundir"]), names, m.extra.get("pex_sign"), m.extra.get("pex_couple"))
     except ValueError as e:
         raise RuntimeError(f"sample {m.sample}: the transient's vectors are not the ones recorded ({e}); "
                            "run the bench again") from e

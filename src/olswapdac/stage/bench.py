@@ -142,11 +142,15 @@ def extracted_probes(text: str) -> tuple[str, list[str], list[str], dict]:
     gates = {p: {f[2] for f in sw[(0, p)]} for p in range(4)}
     if any(len(g) != 1 for g in gates.values()):
         raise ToolError(f"extracted stage: switch gates not single nets {gates}")
-    slot0 = {f[1] if f[3] == ck[0] else f[3] for f in sw[(0, 0)]}
+    slots = [{f[1] if f[3] == ck[0] else f[3] for f in sw[(0, s)]} for s in range(4)]
+    if any(len(x) != 1 for x in slots) or len({next(iter(x)) for x in slots[:2]}) != 1:
+        raise ToolError(f"extracted stage: slot nets not as the schematic's (slots 0+1 one net) {slots}")
     d0 = "d0" if "d0" in subs[holder][0] else None
-    probes = {**{f"g{p}": gates[p].pop() for p in range(4)}, "n2": slot0.pop()}
+    probes = {**{f"g{p}": gates[p].pop() for p in range(4)}, "n2": slots[0].pop(), "n1a": slots[2].pop(),
+              "n1b": slots[3].pop(), **{f"c{k}": ck[k] for k in range(4)}}
     if d0:
         probes["d0"] = d0
+    couple = slot_coupling(subs[holder][1], probes)
     lines = [f"Vprobe_{n} olsw_probe_{n} {net} 0" for n, net in probes.items()]
     out, cur = [], None
     for ln in text.splitlines():
@@ -169,10 +173,48 @@ def extracted_probes(text: str) -> tuple[str, list[str], list[str], dict]:
                 names.append(f"sw{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[ids]")
                 names.append(f"sd{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[sdint]")
                 sign[f"sw{k}{p}_{j}"] = -1.0 if d == ck[k] else 1.0
-    names.append("n2"); vecs.append(f"v({pre}.olsw_probe_n2)")
-    if d0:
-        names.append("d0"); vecs.append(f"v({pre}.olsw_probe_d0)")
-    return "\n".join(out) + "\n", names, vecs, {"sign": sign, "holder": holder, "nets": probes, "cascode": ck}
+    for n in ("n2", "d0", "n1a", "n1b", "c0", "c1", "c2", "c3"):
+        if n in probes:
+            names.append(n); vecs.append(f"v({pre}.olsw_probe_{n})")
+    return "\n".join(out) + "\n", names, vecs, {"sign": sign, "holder": holder, "nets": probes, "cascode": ck,
+                                                 "couple": couple}
+
+
+SLOT_OF_OUTPUT = {"o2": "n2", "o1a": "n1a", "o1b": "n1b"}
+
+
+def slot_coupling(cards: list, probes: dict) -> dict:
+    """The extracted wiring capacitance between each output's slot net and the probed nets that move at
+    an interchange (switch gates, cascode nodes c0..c3, the other slots), F, from the C cards of the
+    subcircuit holding the switches: {output: {probe: C}}, plus under "_other" the slot net's coupling to
+    every other net but vss (not modelled: its voltage is not probed). The schematic has no such wiring."""
+    net_of = {v: k for k, v in probes.items() if k != "d0"}
+    out = {o: {} for o in SLOT_OF_OUTPUT}
+    other = {o: 0.0 for o in SLOT_OF_OUTPUT}
+    slot_net = {probes[n]: o for o, n in SLOT_OF_OUTPUT.items()}
+    for c in cards:
+        if c[0][:1].upper() != "C" or len(c) < 4:
+            continue
+        a, b, val = c[1], c[2], _spice_value(c[3])
+        for x, y in ((a, b), (b, a)):
+            if x in slot_net and y != x:
+                o = slot_net[x]
+                if y in net_of:
+                    out[o][net_of[y]] = out[o].get(net_of[y], 0.0) + val
+                elif y not in ("vss", "0"):
+                    other[o] += val
+    for o in out:
+        out[o]["_other"] = other[o]
+    return out
+
+
+def _spice_value(tok: str) -> float:
+    import re
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk]?)", tok.lower())
+    if not m:
+        raise ToolError(f"extracted stage: capacitor value {tok!r} not understood")
+    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+                                "": 1.0}[m.group(2)]
 
 
 def signed_ids(d: dict, name: str, sd: str) -> np.ndarray:
@@ -187,12 +229,14 @@ def signed_ids(d: dict, name: str, sd: str) -> np.ndarray:
     return d[name] * np.where(d[sd] < 0, -1.0, 1.0)
 
 
-def read_waves(rundir: Path, names: list[str], sign: dict | None = None) -> dict:
+def read_waves(rundir: Path, names: list[str], sign: dict | None = None, couple: dict | None = None) -> dict:
     """A run's out.dat by its column names; switch currents signed by their sdint; the extracted
-    view's switch fingers combined (sign given)."""
+    view's switch fingers combined (sign given) and its slot nets' wiring coupling attached (couple)."""
     d = read_wrdata(Path(rundir) / "out.dat", names)
     if sign is not None:
-        return _combine_extracted(d, {"sign": sign})
+        d = _combine_extracted(d, {"sign": sign})
+        d["couple"] = couple or {}
+        return d
     for k in range(N_EL):
         for p in range(4):
             d[f"sw{k}{p}"] = signed_ids(d, f"sw{k}{p}", f"sd{k}{p}")
@@ -451,7 +495,7 @@ def run_one(job: dict) -> StageMeasurement:
             if "timestep too small" not in str(e).lower() or retry:
                 raise
             retry += 1
-    d = read_waves(rundir, names, None if info is None else info["sign"])
+    d = read_waves(rundir, names, None if info is None else info["sign"], None if info is None else info["couple"])
     m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
                          rotation=job["rotation"], fault=job["fault"])
     m.filter = filter_values(corner, temp, job["fault"])
@@ -463,6 +507,7 @@ def run_one(job: dict) -> StageMeasurement:
     m.extra["wrdata_names"] = names          # the columns of out.dat, read back by the agreement
     if info is not None:
         m.extra["pex_sign"] = info["sign"]    # how the extracted view's switch fingers combine
+        m.extra["pex_couple"] = info["couple"]  # the slot nets' wiring coupling (F), read by the agreement
     m.save(rundir / "measurement.json")
     return m
 

@@ -88,6 +88,15 @@ def variant(text: str, which: str) -> str:
         return text
     if which == "base":
         return text
+    if which in ("vssr", "allr"):
+        # the extracted wiring resistance of vss (or of every net) shorted: is the filters' ground return the path?
+        out = []
+        for ln in text.splitlines():
+            f = ln.split()
+            if f and f[0][:1] in "Rr" and len(f) >= 4 and (which == "allr" or (f[1].startswith("vss") and f[2].startswith("vss"))):
+                ln = f"{f[0]} {f[1]} {f[2]} 1m"
+            out.append(ln)
+        return "\n".join(out) + "\n"
     fn = filter_nets(text)
     gates = gate_nets(text)
     casc = {n for n, r in fn.items() if "common source" in r}
