@@ -152,6 +152,9 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
 
     # --- resistor row, tops aligned
     r_top = min(s_y.values()) - 1.0
+    # an element in one column only (the stage's diode at the centre) has its whole resistor
+    # there, source to VSS: no mid-point track
+    single = {k for k in keys if order.count(k) == 1}
     res = []
     seen_r: set[str] = set()
     for i, (k, x) in enumerate(zip(cols, xs)):
@@ -159,8 +162,8 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
         seen_r.add(k)
         res.append(ResChain(c, f"R{i}", x, r_top, rp, fold_w, link=k != "DUM"))
     rb_bot = min(r.bbox.y1 for r in res)
-    m_y = {k: rb_bot - 1.0 - j * TRACK_P for j, k in enumerate(keys)}
-    for k in keys:
+    m_y = {k: rb_bot - 1.0 - j * TRACK_P for j, k in enumerate(k for k in keys if k not in single)}
+    for k in m_y:
         c.rect("metal3", xa1, m_y[k] - TRACK_W / 2, xa2, m_y[k] + TRACK_W / 2)
     vss_y = min(m_y.values()) - 1.2
 
@@ -202,8 +205,9 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
         if k not in seen:
             c.rect("metal2", rt.cx - STUB_W / 2, s_y[k], rt.cx + STUB_W / 2, rt.y2)
             c.via("via2", rt.cx, s_y[k])
-            c.rect("metal2", rb.cx - STUB_W / 2, m_y[k], rb.cx + STUB_W / 2, rb.y1)
-            c.via("via2", rb.cx, m_y[k])
+            yb = vss_y if k in single else m_y[k]
+            c.rect("metal2", rb.cx - STUB_W / 2, yb, rb.cx + STUB_W / 2, rb.y1)
+            c.via("via2", rb.cx, yb)
         else:
             xj = r.bbox.x1 - 0.6
             c.rect("metal2", xj - STUB_W / 2, rt.y1, rt.x1 + 0.1, rt.y2)
@@ -324,23 +328,25 @@ def characterize_w(kind: str, params: dict) -> float:
     return characterize(kind, p).bbox.w
 
 
-STAGE_ORDER = ["E0", "E1", "E2", "E3", "REF", "REF", "E3", "E2", "E1", "E0"]
+# the 4I diode REF in one column at the centre (W/L 400/10 fits one unit's width, and its whole
+# rppd one column's fold): a second REF column was mostly empty
+STAGE_ORDER = ["E0", "E1", "E2", "E3", "REF", "E3", "E2", "E1", "E0"]
 
 
 def stage_elements(p: dict, rows: int = 1) -> list[Element]:
     """The stage's mirror quad from stage.sizing.params(): elements E0..E3 and the 4I diode REF.
-    MOS units: W/(2 rows) as fingers of W/ng (the generator keeps fingers < 29 um wide); the
-    resistor: two series halves."""
-    def mos_half(sz):
+    MOS units: W/(columns x rows) as fingers of W/ng (the generator keeps fingers < 29 um wide);
+    the elements' resistors: two series halves; REF's (one column): whole."""
+    def mos_half(sz, cols=2):
         ng = int(sz.get("ng", 1))
         wf = sz["w"] / ng
         nf = ng
         while wf > 20.0:           # keep the finger below the generator's tap-spacing limit
             wf /= 2
             nf *= 2
-        if nf % (2 * rows):
-            raise ValueError(f"{nf} fingers do not split into {2 * rows} units")
-        return dict(w=round(wf, 3), l=sz["l"], nf=nf // (2 * rows), m=1, guard=0, botc=0)
+        if nf % (cols * rows):
+            raise ValueError(f"{nf} fingers do not split into {cols * rows} units")
+        return dict(w=round(wf, 3), l=sz["l"], nf=nf // (cols * rows), m=1, guard=0, botc=0)
 
     def res_halves(sz):
         # halves on the 0.01 um grid that add up exactly to l (LVS adds series lengths, no tolerance)
@@ -350,7 +356,8 @@ def stage_elements(p: dict, rows: int = 1) -> list[Element]:
 
     els = [Element(f"E{k}", mos_half(p["el"][k]), *res_halves(p["el_r"])[:1], f"d{k}", "iin",
                    res_halves(p["el_r"])[1]) for k in range(4)]
-    els.append(Element("REF", mos_half(p["ref"]), res_halves(p["ref_r"])[0], "iin", "iin", res_halves(p["ref_r"])[1]))
+    els.append(Element("REF", mos_half(p["ref"], STAGE_ORDER.count("REF")),
+                       dict(w=p["ref_r"]["w"], l=round(p["ref_r"]["l"], 2), guard=0), "iin", "iin"))
     return els
 
 
@@ -366,7 +373,7 @@ def build_stage_quad(name: str = "stage_mirror_quad", fault: str = "none") -> Qu
                      rows=STAGE_ROWS, res_width=STAGE_RES_FOLD)
     return QuadInfo(cell, ["iin", "d0", "d1", "d2", "d3", "vss"], {"el": p["el"], "ref": p["ref"]},
                     n_active=STAGE_ROWS * len(STAGE_ORDER),
-                    notes=[f"{STAGE_ROWS} rows DUM {' '.join(STAGE_ORDER)} DUM above one row of resistor halves",
+                    notes=[f"{STAGE_ROWS} rows DUM {' '.join(STAGE_ORDER)} DUM above one row of resistors (halves; REF whole)",
                            "sizes from olswapdac.stage.sizing.params()"])
 
 

@@ -14,7 +14,7 @@ import re
 from dataclasses import dataclass
 
 from .magic import Cell, Rect
-from .quad import RING_MARGIN, STUB_W, TRACK_P, TRACK_W, ResChain, guard_ring
+from .quad import RING_MARGIN, RING_W, STUB_W, TRACK_P, TRACK_W, ResChain, guard_ring
 
 GAP = 2.0           # between devices in the row
 MAX_FINGER_W = 20.0  # the generator refuses wider fingers (tap spacing)
@@ -207,7 +207,8 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
           res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool | str = False, noisy=(),
           reach=None, m4_keepout=(), order=None, caps_over=False, over_rows: int = 4,
           over_from: str | None = None, extra_x: dict | None = None, res_fold_for: dict | None = None,
-          near=(), near_shield: bool = False, quiet_shield=()) -> Cell:
+          near=(), near_shield: bool = False, quiet_shield=(), caps_out: bool = False,
+          mos_gap: float = GAP) -> Cell:
     """One row.  Defaults: a full-width track per net and the CDL's device order.
     pack=True (the stage): shared tracks with noisy nets shielded (see _pack); reach {net: x}: the
     net's tracks run over x (a parent's metal4 strap lands there; None: the row's right end);
@@ -223,7 +224,11 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     near (pack=True only): tiers (sets) of nets whose tracks take the rows next to the devices,
     the first tier nearest; near_shield: each in a row of its own between full-width vss tracks;
     quiet_shield (pack=True only): quiet nets whose rows each get a full-width vss track after them
-    (see _pack)."""
+    (see _pack).
+    caps_out: the cap_cmim arrays (over_rows cells high) are not laid here but by the caller; each
+    top-plate net gets a metal4 riser from its track up past the guard ring at the middle of its
+    widest terminal gap: c.cap_risers = [(card, array params, x, y of the riser's top)].
+    mos_gap: between two neighbouring MOS of one type (GAP elsewhere)."""
     name, pins, cards = parse_subckt(text)
     c = Cell(name)
     if pack == "levels":
@@ -231,6 +236,7 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     x = 3.0
     placed = []          # (card, device or chain)
     over = []            # caps_over: (card, params, probe bbox), placed over the row after routing
+    out = []             # caps_out: (card, params), laid by the caller
     # PMOS first (one n-well group at the left), then NMOS and resistors
     cards = [k for k in cards if k.kind == "pmos"] + [k for k in cards if k.kind != "pmos"]
     if order is not None:
@@ -244,6 +250,8 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             model = f"sg13_hv_{card.kind}"
             probe = c.device_centered("PROBE", model, 0, 0, **p)
             c.devices.remove(probe)
+            if placed and placed[-1][0].kind == card.kind:
+                x -= GAP - mos_gap
             d = c.device_centered(card.name, model, x + probe.bbox.w / 2, -probe.bbox.y1, **p)
             x = d.bbox.x2 + GAP
         elif card.kind == "cmim":
@@ -251,9 +259,12 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
                 raise ValueError(f"{card.name}: cap_cmim {card.w}x{card.l} um is beyond the generator's "
                                  f"{CAP_MAX} um; write it as an array (w, l <= {CAP_MAX}, m > 1) in the template")
             is_over = caps_over is True or (callable(caps_over) and caps_over(card))
-            rows_max = over_rows if is_over else cap_rows
+            rows_max = over_rows if is_over or caps_out else cap_rows
             nx = next(k for k in range(min(math.isqrt(card.m), rows_max), 0, -1) if card.m % k == 0)
             p = dict(w=card.w, l=card.l, nx=card.m // nx, ny=nx)
+            if caps_out:
+                out.append((card, p))
+                continue
             probe = c.device_centered("PROBE", "cap_cmim", 0, 0, **p)
             c.devices.remove(probe)
             if is_over:
@@ -306,54 +317,38 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             above.append((a, d.term("t0")))
             below.append((b, d.term("t1")))
 
-    def draw_cap(card, d, xt=None):
-        """Bottom-plate bar (metal5) with a via4 pad at its left end, top-plate bar (TopMetal1) with a
-        TopVia1/via4 pad: returns the two metal4 drop points (bottom net, top net)."""
-        top_net, bot_net = card.nodes
-        bb = d.bbox
-        m5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h < 2]
-        m6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal6", []) if r.h < 2]
-        plates5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h >= 2]
-        plates6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("mimcapcontact", [])]
-        yb = bb.y1 - 0.5
-        # the bar reaches onto the plates so that no narrow notch is left between the tabs
-        c.rect("metal5", bb.x1 - 3.0, yb - 0.5, bb.x2, min(r.y1 for r in plates5) + 0.2)
-        assert any(abs(r.y1 - bb.y1) < 1e-6 for r in m5), "no bottom-plate tabs at the array bottom"
-        c.via("via4", bb.x1 - 2.0, yb, nx=2, ny=2)
-        # top plates: a TopMetal1 bar over the array top edge, up to a TopVia1 pad, via4 to metal4
-        c.rect("metal6", bb.x1, max(r.y2 for r in plates6) - 0.2, bb.x2, bb.y2 + 1.7)
-        assert any(abs(r.y2 - bb.y2) < 1e-6 for r in m6), "no top-plate tabs at the array top"
-        xt = bb.x1 + 1.0 if xt is None else xt
-        yt = bb.y2 + 4.0
-        c.rect("metal6", max(bb.x1, xt - 1.0), bb.y2, xt + 1.7, yt + 0.85)
-        c.via("via5", xt, yt, size=0.62)
-        c.via("via4", xt, yt, nx=2, ny=2)
-        return (bot_net, bb.x1 - 2.0, yb), (top_net, xt, yt)
-
     for card, d in caps:
-        lo, hi = draw_cap(card, d)
+        lo, hi = draw_cap(c, card, d)
         drops_lo.append(lo)
         drops_hi.append(hi)
     cap_x, cap_pad = [], []
+    term_x: dict[str, list[float]] = {}
+    for n, t in below + above:
+        term_x.setdefault(n, []).append(t.cx)
+
+    def target(n):
+        # the middle of the widest gap between the net's terminals: between the switches and
+        # the ladder resistor of a slot node, so that the pad sits on the path between them
+        xs = sorted(term_x.get(n, [0.0]))
+        if len(xs) < 2:
+            return xs[0]
+        j = max(range(len(xs) - 1), key=lambda i: xs[i + 1] - xs[i])
+        return (xs[j] + xs[j + 1]) / 2
+
+    risers = []
+    for card, p in sorted(out, key=lambda cp: target(cp[0].nodes[0])):
+        # metal4 risers 2.5 um apart at least
+        xr = target(card.nodes[0])
+        if risers:
+            xr = max(xr, risers[-1][2] + 2.5)
+        risers.append([card, p, xr, None])
+        drops_hi.append((card.nodes[0], xr, None))
     if over:
         # caps over the row (MIM and its plates are on metal5/TopMetal1, above all row wiring),
         # side by side, each as close as it can get to its top net's terminals (the slot node's C1
         # must sit right at the switches: wire resistance between them lets the interchange charge
         # past C1); the top-plate pad on the array's top edge nearest those terminals
-        term_x: dict[str, list[float]] = {}
-        for n, t in below + above:
-            term_x.setdefault(n, []).append(t.cx)
         mos_nets = {n for k, _ in placed if k.kind in ("nmos", "pmos") for n in (k.nodes[0], k.nodes[2])}
-
-        def target(n):
-            # the middle of the widest gap between the net's terminals: between the switches and
-            # the ladder resistor of a slot node, so that the pad sits on the path between them
-            xs = sorted(term_x.get(n, [0.0]))
-            if len(xs) < 2:
-                return xs[0]
-            j = max(range(len(xs) - 1), key=lambda i: xs[i + 1] - xs[i])
-            return (xs[j] + xs[j + 1]) / 2
-
         tgt = [target(card.nodes[0]) for card, _, _ in over]
         # caps on a MOS-driven node (the slots: the filters' inputs, where coupled charge still
         # meets both poles) go first, over the logic, the one nearest the switches last; the caps
@@ -475,12 +470,18 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         nlo, nhi = len(drops_lo) - len(over), len(drops_hi) - len(over)
         for k, ((card, p, pb), cx) in enumerate(zip(over, cap_x)):
             d = c.device_centered(card.name, "cap_cmim", cx, y0 - pb.y1 + 1.0, **p)
-            lo, hi = draw_cap(card, d, cap_pad[k])
+            lo, hi = draw_cap(c, card, d, cap_pad[k])
             assert abs(lo[1] - drops_lo[nlo + k][1]) < 1e-6 and abs(hi[1] - drops_hi[nhi + k][1]) < 1e-6
             drops_lo[nlo + k], drops_hi[nhi + k] = lo, hi
     # over-row caps: the bottom plates (vss) go down to the vss bus itself, not to the vss track of
     # the channel, which carries the logic's switching current (its IR bounce reached the outputs)
     quiet_vss = {(n, xd) for n, xd, _ in drops_lo[len(drops_lo) - len(over):]} if over else set()
+    # the risers of caps_out: up past the guard ring (see its by2 below)
+    y_riser = (max(hi_y.values()) if hi_y else row_top) + RING_MARGIN + RING_W + 1.0
+    drops_hi = [(n, xd, y_riser if yd is None else yd) for n, xd, yd in drops_hi]
+    for r in risers:
+        r[3] = y_riser
+    c.cap_risers = [tuple(r) for r in risers]
     for n, xd, yd in drops_lo + drops_hi:
         ty = lo_y[n] if (n, xd, yd) in drops_lo else hi_y[n]
         if (n, xd) in quiet_vss and n == vss:
@@ -524,6 +525,34 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         xs = max(spans[("lo", a)][0], spans[("lo", b)][0]) + 5.0
         c.rect("metal3", xs, min(lo_y[a], lo_y[b]), xs + 0.4, max(lo_y[a], lo_y[b]))
     return c
+
+
+def draw_cap(c: Cell, card: Card, d, xt: float | None = None, pad: bool = True):
+    """Bottom-plate bar (metal5) with a via4 pad at its left end, top-plate bar (TopMetal1) with a
+    TopVia1/via4 pad: returns the two metal4 drop points (bottom net, top net).  pad=False: no
+    top-plate pad (the caller lands TopMetal1 on the bar)."""
+    top_net, bot_net = card.nodes
+    bb = d.bbox
+    m5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h < 2]
+    m6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal6", []) if r.h < 2]
+    plates5 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("metal5", []) if r.h >= 2]
+    plates6 = [r.moved(d.ox, d.oy) for r in d.geom.layers.get("mimcapcontact", [])]
+    yb = bb.y1 - 0.5
+    # the bar reaches onto the plates so that no narrow notch is left between the tabs
+    c.rect("metal5", bb.x1 - 3.0, yb - 0.5, bb.x2, min(r.y1 for r in plates5) + 0.2)
+    assert any(abs(r.y1 - bb.y1) < 1e-6 for r in m5), "no bottom-plate tabs at the array bottom"
+    c.via("via4", bb.x1 - 2.0, yb, nx=2, ny=2)
+    # top plates: a TopMetal1 bar over the array top edge, up to a TopVia1 pad, via4 to metal4
+    c.rect("metal6", bb.x1, max(r.y2 for r in plates6) - 0.2, bb.x2, bb.y2 + 1.7)
+    assert any(abs(r.y2 - bb.y2) < 1e-6 for r in m6), "no top-plate tabs at the array top"
+    xt = bb.x1 + 1.0 if xt is None else xt
+    yt = bb.y2 + 4.0
+    if not pad:
+        return (bot_net, bb.x1 - 2.0, yb), (top_net, None, bb.y2 + 1.7)
+    c.rect("metal6", max(bb.x1, xt - 1.0), bb.y2, xt + 1.7, yt + 0.85)
+    c.via("via5", xt, yt, size=0.62)
+    c.via("via4", xt, yt, nx=2, ny=2)
+    return (bot_net, bb.x1 - 2.0, yb), (top_net, xt, yt)
 
 
 LINK_CLEAR = 0.6     # metal4 clearance around a packed row's link

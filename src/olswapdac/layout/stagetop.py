@@ -1,29 +1,37 @@
 """The divider stage laid out whole: one row with everything else of the stage template (switch
-matrix, ring counter, ripple filters, bias; rowroute.py with shared, shielded tracks and the filter
-caps laid over the row) beside the common-centroid mirror quad (quad.py: two rows of MOS units
-above one row of resistor halves), the interface nets d0..d3 and vss strapped across the gap
-(metal3/metal4 columns, metal5 into the quad).
+matrix, ring counter, ripple filters, bias; rowroute.py with shared, shielded tracks) beside the
+common-centroid mirror quad (quad.py: two rows of MOS units above one row of resistors), the
+interface nets d0..d3 and vss strapped across the gap (metal3/metal4 columns, metal5 into the
+quad); the filter caps (MIM) over the quad, tied to the row by TopMetal1 lines.
 
 Hierarchy: stage -> stage_mirror_quad (compared as the template's subcircuit of that name)
 and stage_rest (no counterpart in the template: LVS flattens it).
 """
 from __future__ import annotations
 
+import math
+
 from .magic import Cell, Rect
 from .quad import build_stage_quad
-from .rowroute import build as rowbuild, flatten, parse_subckt
+from .rowroute import build as rowbuild, draw_cap, flatten, parse_subckt
 
 GAP_X = 2.5       # between the rest's bounding box, the strap columns and the quad's
-CAP_ROWS = 2      # cap arrays left in the row (none at present), two cells high
-OVER_ROWS = 4     # the filter caps four cells high over the quiet part of the row (switches onwards)
+CAP_ROWS = 2      # the filter cap arrays over the quad: two cells high, leaving a band above them
+CAP_GAP = 4.5     # between the cap arrays
+CAP_IN = 8.0      # the first array's bottom-plate bar this far right of the last strap landing
+MOS_GAP = 1.0     # between neighbouring MOS of the rest (their generator boxes end at the diffusion)
+SHEET_H = 25.0    # strips of the metal5 vss sheet under the lines
+SHEET_GAP = 1.0
+TM_W = 3.0        # TopMetal1 lines from the rest's risers to the cap arrays' top plates
+TM_P = 5.0        # their pitch (TM1 space 1.64)
 IFACE = ("d0", "d1", "d2", "d3", "vss")
 STRAP_IN = 30.0   # where the straps land on the quad's tracks, right of its left end
 STRAP_P = 1.5     # strap pitch
 
 
 def rest_order(card) -> tuple:
-    """Row order of the rest: ring counter, switches, cascodes, bias, each filter's R1, R2, then
-    the C2 arrays (if left in the row); the short nets that follow keep the clock-like switch gates off the long quiet nets (vcas,
+    """Row order of the rest: ring counter, switches, cascodes, bias, each filter's R1, R2 (the
+    cap arrays, keyed too, are laid over the quad); the short nets that follow keep the clock-like switch gates off the long quiet nets (vcas,
     slots, filter nodes).  The switch-gate drivers sit at the PMOS/NMOS boundary (driver PMOS last,
     driver NMOS first): their inner node stays short, off the gate lines, so that each gate falls
     as soon after the next one rises as in the schematic."""
@@ -80,13 +88,11 @@ def build(fault: str = "none"):
     lines = [(".ends stage_rest" if ln.startswith(".ends") else ln) for ln in lines]
     # noisy: the counter's nets, the switch gates, clock, reset and the logic supply (its IR bounce)
     noisy = {n for n in used if n.startswith("Xr_")} | {"g0", "g1", "g2", "g3", "clk", "rst", "vdd"}
-    # the rest: one row; the filter caps over its quiet part from the switches on, slot caps C1
-    # first (MIM on metal5/TopMetal1, above the row's wiring; laid over the counter logic they
-    # picked up its edges), then the C2 caps past the row's last device; element nets d0..d3 run
-    # to its right end; the quad beside it on the right
-    rest = rowbuild("\n".join(lines) + "\n", cap_rows=CAP_ROWS, pack=True, noisy=noisy,
+    # the rest: one row, ending at its last device; element nets d0..d3 run to its right end; the
+    # quad beside it on the right; the filter caps over the quad (below)
+    rest = rowbuild("\n".join(lines) + "\n", pack=True, noisy=noisy,
                     reach={n: None for n in IFACE if n != "vss"}, order=rest_order,
-                    caps_over=True, over_rows=OVER_ROWS, over_from="MXs_MS",
+                    caps_out=True, over_rows=CAP_ROWS, mos_gap=MOS_GAP,
                     near=[driver_inner_nodes(used), {"g0", "g1", "g2", "g3"}],
                     near_shield=True, quiet_shield=filter_nets(used))
     rb, qb = rest.bbox(), q.cell.bbox()
@@ -121,6 +127,47 @@ def build(fault: str = "none"):
             top.via("via4", xq, yq)
             top.via("via3", xq, yq)
             top.rect("metal4", xq - 0.45, yq - 0.45, xq + 0.45, yq + 0.45)    # M4.d: min area
+    # the filter caps over the quad (MIM between metal5 and TopMetal1, the quad's own wiring ends at
+    # metal4): the bottom plates (metal5, vss) shield the quad and drop by metal4 onto its vss bus;
+    # the top plates by TopMetal1 lines in the band above the arrays, over to the rest's risers
+    # (left of them only the quiet part of the row: the switches' cascodes, bias, filters), over a
+    # metal5 vss sheet (the lines stay off the quad's element and gate nets).  The caps in riser
+    # order from the left, the line of a farther one higher: no line crosses another's drop.
+    _, yv, _, _ = q.cell.tracks["vss"]
+    yv += dyq
+    xc = q.cell.tracks["d0"][2] + dxq + STRAP_IN + STRAP_P * (len(IFACE) - 2) + CAP_IN
+    caps = []
+    for card, p, xr, yr in rest.cap_risers:
+        probe = top.device_centered("PROBE", "cap_cmim", 0, 0, **p)
+        top.devices.remove(probe)
+        pb = probe.bbox
+        d = top.device_centered(card.name, "cap_cmim", xc + pb.w / 2, yv + 2.0 + pb.h / 2, **p)
+        xc += pb.w + CAP_GAP
+        (_, xb, yb), (_, _, ybar) = draw_cap(top, card, d, pad=False)
+        top.rect("metal4", xb - 0.4, yv - 0.4, xb + 0.4, yb + 0.4)
+        top.via("via3", xb, yv, nx=2, ny=1)
+        caps.append((d, xb, yb, ybar, xr, yr))
+    y_top = qb.y2 + dyq - TM_W / 2            # the highest line within the quad's height
+    ys = [y_top - (len(caps) - 1 - k) * TM_P for k in range(len(caps))]
+    y_sheet = max(d.bbox.y2 for d, *_ in caps) + 1.0
+    if ys[0] - TM_W / 2 < max(ybar for *_, ybar, _, _ in caps) + 1.64:
+        raise ValueError("no room for the cap lines above the cap arrays")
+    # the sheet as strips below the kit's 30 um metal width without slits (Slt.c), each tied to
+    # every array's bar by the vertical strips below
+    y_end = ys[-1] + TM_W / 2
+    n = math.ceil((y_end - y_sheet) / SHEET_H)
+    hs = (y_end - y_sheet - (n - 1) * SHEET_GAP) / n
+    for j in range(n):
+        y1 = y_sheet + j * (hs + SHEET_GAP)
+        top.rect("metal5", caps[0][1] - 1.0, y1, caps[-1][0].bbox.x2, y1 + hs)
+    for (d, xb, yb, ybar, xr, yr), y in zip(caps, ys):
+        top.rect("metal5", xb - 1.0, yb, xb - 0.2, y_end)      # the sheet to the bar
+        xt = d.bbox.x1 + 1.0 + TM_W / 2
+        top.rect("metal4", xr - 0.4, yr - 0.4, xr + 0.4, y + 0.4)
+        top.via("via4", xr, y, nx=2, ny=2)
+        top.via("via5", xr, y, size=0.62)
+        top.rect("metal6", xr - TM_W / 2, y - TM_W / 2, xt + TM_W / 2, y + TM_W / 2)
+        top.rect("metal6", xt - TM_W / 2, ybar - 0.5, xt + TM_W / 2, y + TM_W / 2)
     # top-level pins: a patch of metal3 on the subcell's track under each label
     for p in pins:
         if p == "iin":
@@ -131,7 +178,7 @@ def build(fault: str = "none"):
             xe = x2 + dxr
         r = top.rect("metal3", xe - 1.2, y - 0.15, xe - 0.9, y + 0.15)
         top.label(p, "metal3", r)
-    notes = q.notes + ["stage = one row of the rest (rowroute, shared tracks, filter caps over the row) beside the mirror quad; d0..d3, vss strapped across the gap"]
+    notes = q.notes + ["stage = one row of the rest (rowroute, shared tracks) beside the mirror quad; d0..d3, vss strapped across the gap; filter caps over the quad"]
     b = BlockLayout(top, text, "stage_mirror_quad", q.n_active, notes)
     b.subcells = [q.cell, rest]
     return b
