@@ -205,17 +205,15 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top, 
 
 def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
           res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool | str = False, noisy=(),
-          reach=None, m4_keepout=(), order=None, caps_over=False, over_rows: int = 4,
-          over_from: str | None = None, extra_x: dict | None = None, res_fold_for: dict | None = None,
+          reach=None, m4_keepout=(), order=None, extra_x: dict | None = None, res_fold_for: dict | None = None,
           near=(), near_shield: bool = False, quiet_shield=(), caps_out: bool = False,
           mos_gap: float = GAP) -> Cell:
     """One row.  Defaults: a full-width track per net and the CDL's device order.
     pack=True (the stage): shared tracks with noisy nets shielded (see _pack); reach {net: x}: the
     net's tracks run over x (a parent's metal4 strap lands there; None: the row's right end);
     m4_keepout: x of a parent's metal4 straps (no link of this row within 1.4 um); order: a sort
-    key of the cards (applied within the PMOS group and within the rest); caps_over: True or a
-    predicate of the card: those cap_cmim arrays (over_rows cells high) go side by side over the
-    row instead of in it, from its left end or from the first card named over_from*.
+    key of the cards (applied within the PMOS group and within the rest); cap_rows: the highest
+    cap_cmim array, in cells.
     pack="levels" (the amplifier's rows, see _packed_channels): each track only spans its own
     terminals (and the x of extra_x[net], where a caller lands a metal4 strap), tracks share a level
     when their spans do not overlap, a net on both sides gets its metal4 link near its leftmost
@@ -225,7 +223,7 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     the first tier nearest; near_shield: each in a row of its own between full-width vss tracks;
     quiet_shield (pack=True only): quiet nets whose rows each get a full-width vss track after them
     (see _pack).
-    caps_out: the cap_cmim arrays (over_rows cells high) are not laid here but by the caller; each
+    caps_out: the cap_cmim arrays are not laid here but by the caller; each
     top-plate net gets a metal4 riser from its track up past the guard ring at the middle of its
     widest terminal gap: c.cap_risers = [(card, array params, x, y of the riser's top)].
     mos_gap: between two neighbouring MOS of one type (GAP elsewhere)."""
@@ -235,7 +233,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         c.track_spans = []      # (net, y, x1, x2) of every packed track
     x = 3.0
     placed = []          # (card, device or chain)
-    over = []            # caps_over: (card, params, probe bbox), placed over the row after routing
     out = []             # caps_out: (card, params), laid by the caller
     # PMOS first (one n-well group at the left), then NMOS and resistors
     cards = [k for k in cards if k.kind == "pmos"] + [k for k in cards if k.kind != "pmos"]
@@ -258,22 +255,13 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             if max(card.w, card.l) > CAP_MAX:
                 raise ValueError(f"{card.name}: cap_cmim {card.w}x{card.l} um is beyond the generator's "
                                  f"{CAP_MAX} um; write it as an array (w, l <= {CAP_MAX}, m > 1) in the template")
-            is_over = caps_over is True or (callable(caps_over) and caps_over(card))
-            rows_max = over_rows if is_over or caps_out else cap_rows
-            nx = next(k for k in range(min(math.isqrt(card.m), rows_max), 0, -1) if card.m % k == 0)
+            nx = next(k for k in range(min(math.isqrt(card.m), cap_rows), 0, -1) if card.m % k == 0)
             p = dict(w=card.w, l=card.l, nx=card.m // nx, ny=nx)
             if caps_out:
                 out.append((card, p))
                 continue
             probe = c.device_centered("PROBE", "cap_cmim", 0, 0, **p)
             c.devices.remove(probe)
-            if is_over:
-                over.append((card, p, probe.bbox))
-                continue
-            if over and over_from:
-                # the caps over the row end before the first in-row cap (same layers)
-                x0 = min(d.bbox.x1 for k, d in placed if k.name.startswith(over_from)) + 3.5
-                x = max(x, x0 + sum(pb.w for _, _, pb in over) + 4.5 * (len(over) - 1) + 4.5)
             d = c.device_centered(card.name, "cap_cmim", x + 3.0 + probe.bbox.w / 2, -probe.bbox.y1 + 2.0, **p)
             x = d.bbox.x2 + GAP
         else:
@@ -321,7 +309,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         lo, hi = draw_cap(c, card, d)
         drops_lo.append(lo)
         drops_hi.append(hi)
-    cap_x, cap_pad = [], []
     term_x: dict[str, list[float]] = {}
     for n, t in below + above:
         term_x.setdefault(n, []).append(t.cx)
@@ -343,47 +330,11 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             xr = max(xr, risers[-1][2] + 2.5)
         risers.append([card, p, xr, None])
         drops_hi.append((card.nodes[0], xr, None))
-    if over:
-        # caps over the row (MIM and its plates are on metal5/TopMetal1, above all row wiring),
-        # side by side, each as close as it can get to its top net's terminals (the slot node's C1
-        # must sit right at the switches: wire resistance between them lets the interchange charge
-        # past C1); the top-plate pad on the array's top edge nearest those terminals
-        mos_nets = {n for k, _ in placed if k.kind in ("nmos", "pmos") for n in (k.nodes[0], k.nodes[2])}
-        tgt = [target(card.nodes[0]) for card, _, _ in over]
-        # caps on a MOS-driven node (the slots: the filters' inputs, where coupled charge still
-        # meets both poles) go first, over the logic, the one nearest the switches last; the caps
-        # of the inner nodes (one pole to the output) follow over the quiet part, by their resistors
-        sgn = 1 if over_from else -1     # from the switches rightwards: nearest first
-        idx = sorted(range(len(over)), key=lambda k: (0, sgn * tgt[k]) if over[k][0].nodes[0] in mos_nets
-                     else (1, tgt[k]))
-        over, tgt = [over[k] for k in idx], [tgt[k] for k in idx]
-        gap = 4.5
-        left = [0.0] * len(over)
-        xc = min(d.bbox.x1 for k, d in placed if over_from is None or k.name.startswith(over_from)) + 3.5
-        for k, (_, _, pb) in enumerate(over):
-            left[k] = xc
-            xc += pb.w + gap
-        x_end = max(max(d.bbox.x2 for _, d in placed), xc - gap)
-        if caps:        # never over an in-row cap (same layers)
-            x_end = min(x_end, min(d.bbox.x1 for _, d in caps) - 4.0)
-        if xc - gap > x_end:
-            raise ValueError(f"the caps over the row need {xc - gap - x_end:.1f} um more row")
-        for k in range(len(over) - 1, -1, -1):
-            pb = over[k][2]
-            hi_lim = (left[k + 1] - gap if k + 1 < len(over) else x_end) - pb.w
-            want = tgt[k] - pb.w / 2
-            left[k] = max(left[k], min(hi_lim, want))
-        for k, (card, p, pb) in enumerate(over):
-            cap_x.append(left[k] - pb.x1)
-            xt = min(max(tgt[k], left[k] + 1.0), left[k] + pb.w - 2.7)
-            cap_pad.append(xt)
-            drops_lo.append((card.nodes[1], left[k] - 2.0, None))
-            drops_hi.append((card.nodes[0], xt, None))
     row_bot = min([t.y1 for _, t in below] + [y for _, _, y in drops_lo if y is not None])
     row_top = max([t.y2 for _, t in above] + [y + 1.0 for _, _, y in drops_hi if y is not None])
     dev_bot = min((d.bbox.y1 for _, d in placed))
     x1 = min(d.bbox.x1 for _, d in placed) - 3.0
-    x2 = max([d.bbox.x2 for _, d in placed] + [cx + pb.x2 for cx, (_, _, pb) in zip(cap_x, over)]) + 1.0
+    x2 = max(d.bbox.x2 for _, d in placed) + 1.0
     # p+ tap bar under the row (latch-up), then the lower channel
     tap_y = dev_bot - 1.4
     # p+ bar under the NMOS/resistor part; under the PMOS group an n+ bar in the n-well instead
@@ -465,17 +416,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             continue        # planted fault: the feedback resistor's top end is not connected
         c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", t.cx, hi_y[n])
-    if over:
-        y0 = min(lo_y.values()) - 1.2 + 1.0        # just above the vss bus
-        nlo, nhi = len(drops_lo) - len(over), len(drops_hi) - len(over)
-        for k, ((card, p, pb), cx) in enumerate(zip(over, cap_x)):
-            d = c.device_centered(card.name, "cap_cmim", cx, y0 - pb.y1 + 1.0, **p)
-            lo, hi = draw_cap(c, card, d, cap_pad[k])
-            assert abs(lo[1] - drops_lo[nlo + k][1]) < 1e-6 and abs(hi[1] - drops_hi[nhi + k][1]) < 1e-6
-            drops_lo[nlo + k], drops_hi[nhi + k] = lo, hi
-    # over-row caps: the bottom plates (vss) go down to the vss bus itself, not to the vss track of
-    # the channel, which carries the logic's switching current (its IR bounce reached the outputs)
-    quiet_vss = {(n, xd) for n, xd, _ in drops_lo[len(drops_lo) - len(over):]} if over else set()
     # the risers of caps_out: up past the guard ring (see its by2 below)
     y_riser = (max(hi_y.values()) if hi_y else row_top) + RING_MARGIN + RING_W + 1.0
     drops_hi = [(n, xd, y_riser if yd is None else yd) for n, xd, yd in drops_hi]
@@ -484,8 +424,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     c.cap_risers = [tuple(r) for r in risers]
     for n, xd, yd in drops_lo + drops_hi:
         ty = lo_y[n] if (n, xd, yd) in drops_lo else hi_y[n]
-        if (n, xd) in quiet_vss and n == vss:
-            ty = min(lo_y.values()) - 1.2
         c.rect("metal4", xd - 0.4, min(ty, yd) - 0.4, xd + 0.4, max(ty, yd) + 0.4)
         c.via("via3", xd, ty, nx=2, ny=1)
     # nets on both sides: a metal4 link (at the left end, or near the net's terminals when packed)
@@ -527,7 +465,7 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     return c
 
 
-def draw_cap(c: Cell, card: Card, d, xt: float | None = None, pad: bool = True):
+def draw_cap(c: Cell, card: Card, d, pad: bool = True):
     """Bottom-plate bar (metal5) with a via4 pad at its left end, top-plate bar (TopMetal1) with a
     TopVia1/via4 pad: returns the two metal4 drop points (bottom net, top net).  pad=False: no
     top-plate pad (the caller lands TopMetal1 on the bar)."""
@@ -545,7 +483,7 @@ def draw_cap(c: Cell, card: Card, d, xt: float | None = None, pad: bool = True):
     # top plates: a TopMetal1 bar over the array top edge, up to a TopVia1 pad, via4 to metal4
     c.rect("metal6", bb.x1, max(r.y2 for r in plates6) - 0.2, bb.x2, bb.y2 + 1.7)
     assert any(abs(r.y2 - bb.y2) < 1e-6 for r in m6), "no top-plate tabs at the array top"
-    xt = bb.x1 + 1.0 if xt is None else xt
+    xt = bb.x1 + 1.0
     yt = bb.y2 + 4.0
     if not pad:
         return (bot_net, bb.x1 - 2.0, yb), (top_net, None, bb.y2 + 1.7)

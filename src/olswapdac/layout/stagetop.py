@@ -92,7 +92,7 @@ def build(fault: str = "none"):
     # quad beside it on the right; the filter caps over the quad (below)
     rest = rowbuild("\n".join(lines) + "\n", pack=True, noisy=noisy,
                     reach={n: None for n in IFACE if n != "vss"}, order=rest_order,
-                    caps_out=True, over_rows=CAP_ROWS, mos_gap=MOS_GAP,
+                    caps_out=True, cap_rows=CAP_ROWS, mos_gap=MOS_GAP,
                     near=[driver_inner_nodes(used), {"g0", "g1", "g2", "g3"}],
                     near_shield=True, quiet_shield=filter_nets(used))
     rb, qb = rest.bbox(), q.cell.bbox()
