@@ -60,6 +60,8 @@ def test_whole_stage_clean():
     assert r.rules_ok, r.rules
     assert r.pex["rc_res"] > 0 and r.pex["rc_caps"] > 0
     assert any("cap_cmim" in d for d in r.devices) and any("sg13_hv_pmos" in d for d in r.devices)
+    assert r.area_limit is not None and r.area_ok, (r.area_mm2, r.area_limit)
+    assert r.ok
 
 
 # Each part alone (slow): the cell, and what its extracted devices must show beside DRC 0 and LVS match.

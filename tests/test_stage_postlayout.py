@@ -62,8 +62,6 @@ def test_extracted_held_against_limits(short):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="extracted ripple misses 130 nA at ff (mc 4 seed 7: ff 143.5 nA; tt 87.7 nA, "
-                   "ss 96.5 nA and every ratio error pass); see docs/postlayout_stage.md")
 def test_three_conditions_schematic_and_extracted(tmp_path):
     res = postlayout.measure(mc=4, seed=SEED, periods=1, label="_citest")
     txt = postlayout.report(res, 4, SEED, 1, 0.0)

@@ -107,8 +107,22 @@ class FlowResult:
     area_mm2: float = 0.0                               # bounding box of the drawn cell
 
     @property
+    def area_limit(self) -> dict | None:
+        """The datasheet's area row of a whole block (stage, amp); parts have none."""
+        from ..common import spec
+        try:
+            return spec.row(self.block, "area")
+        except (KeyError, ValueError, FileNotFoundError):
+            return None
+
+    @property
+    def area_ok(self) -> bool | None:
+        lim = self.area_limit
+        return None if lim is None else self.area_mm2 <= lim["max"]
+
+    @property
     def ok(self) -> bool:
-        return self.drc_count == 0 and self.lvs_match and self.rules_ok is not False
+        return self.drc_count == 0 and self.lvs_match and self.rules_ok is not False and self.area_ok is not False
 
 
 def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
@@ -198,7 +212,9 @@ def table(r: FlowResult) -> str:
          ("pass" if r.rules_ok else "FAIL: " + "; ".join(r.rules.get("errors", [])))),
         ("Magic extraction (R+C)", "not run" if not r.pex else
          f"{r.pex['rc_devices']} X-calls, {r.pex['rc_res']} R, {r.pex['rc_caps']} C -> {r.pex['rc'].name}"),
-        ("area (bounding box)", f"{r.area_mm2:.3f} mm2"),
+        ("area (bounding box)", f"{r.area_mm2:.3f} mm2" + ("" if r.area_limit is None else
+         f" (limit <= {r.area_limit['max']:g} mm2, brief {r.area_limit['brief']}): "
+         + ("pass" if r.area_ok else "FAIL"))),
         ("runtime", ", ".join(f"{k} {v:.0f} s" for k, v in r.seconds.items())),
         ("outputs", str(r.run_dir)),
         ("result", "PASS" if r.ok else "FAIL"),
