@@ -9,7 +9,6 @@ and stage_rest (no counterpart in the template: LVS flattens it).
 """
 from __future__ import annotations
 
-import math
 
 from .magic import Cell, Rect
 from .quad import build_stage_quad
@@ -20,10 +19,12 @@ CAP_ROWS = 2      # the filter cap arrays over the quad: two cells high, leaving
 CAP_GAP = 4.5     # between the cap arrays
 CAP_IN = 8.0      # the first array's bottom-plate bar this far right of the last strap landing
 MOS_GAP = 1.0     # between neighbouring MOS of the rest (their generator boxes end at the diffusion)
-SHEET_H = 25.0    # strips of the metal5 vss sheet under the lines
 SHEET_GAP = 1.0
 TM_W = 3.0        # TopMetal1 lines from the rest's risers to the cap arrays' top plates
-TM_P = 5.0        # their pitch (TM1 space 1.64)
+TM_SH = 1.7       # a vss TopMetal1 shield between neighbouring lines (min width 1.64): unshielded, at 5 um
+                  # pitch, lines of different filters coupled 40-80 fF over their run (extracted)
+TM_P = 8.2        # line pitch: line, shield and two TM1 spaces (1.64) with margin
+SHIELD_VIA_P = 40.0   # TopVia1 from each shield down to the metal5 vss sheet, this far apart
 IFACE = ("d0", "d1", "d2", "d3", "vss")
 STRAP_IN = 30.0   # where the straps land on the quad's tracks, right of its left end
 STRAP_P = 1.5     # strap pitch
@@ -153,13 +154,38 @@ def build(fault: str = "none"):
     if ys[0] - TM_W / 2 < max(ybar for *_, ybar, _, _ in caps) + 1.64:
         raise ValueError("no room for the cap lines above the cap arrays")
     # the sheet as strips below the kit's 30 um metal width without slits (Slt.c), each tied to
-    # every array's bar by the vertical strips below
+    # every array's bar by the vertical strips below; the slits lie under every third line, so that
+    # the shields between the lines land on metal5 for their vias
     y_end = ys[-1] + TM_W / 2
-    n = math.ceil((y_end - y_sheet) / SHEET_H)
-    hs = (y_end - y_sheet - (n - 1) * SHEET_GAP) / n
-    for j in range(n):
-        y1 = y_sheet + j * (hs + SHEET_GAP)
-        top.rect("metal5", caps[0][1] - 1.0, y1, caps[-1][0].bbox.x2, y1 + hs)
+    cuts = [ys[k] for k in range(0, len(ys), 3)]
+    while cuts[0] - 3 * TM_P > y_sheet + 2.0:
+        cuts.insert(0, cuts[0] - 3 * TM_P)
+    edges = [y_sheet] + [c for c in cuts if y_sheet + 2.0 < c < y_end - 2.0] + [y_end]
+    strips = [(a + (SHEET_GAP / 2 if j else 0.0), b - (SHEET_GAP / 2 if j < len(edges) - 2 else 0.0))
+              for j, (a, b) in enumerate(zip(edges[:-1], edges[1:]))]
+    for y1, y2 in strips:
+        assert y2 - y1 < 30.0
+        top.rect("metal5", caps[0][1] - 1.0, y1, caps[-1][0].bbox.x2, y2)
+    # vss shields between neighbouring lines, where both run (from the upper one's riser to the lower
+    # one's drop), tied down to the sheet strips
+    sx1, sx2 = caps[0][1] - 1.0, caps[-1][0].bbox.x2
+    for k in range(len(caps) - 1):
+        ysh = 0.5 * (ys[k] + ys[k + 1])
+        x1 = caps[k + 1][4] + TM_W / 2 + 2.0
+        x2 = caps[k][0].bbox.x1 + 1.0 + TM_W / 2 + TM_W / 2
+        if x2 <= x1:
+            continue
+        top.rect("metal6", x1, ysh - TM_SH / 2, x2, ysh + TM_SH / 2)
+        if not any(a + 1.0 <= ysh <= b - 1.0 for a, b in strips):
+            raise ValueError(f"shield at y={ysh:.2f} falls on a slit of the metal5 sheet")
+        xv = max(x1, sx1) + 2.0
+        nv = 0
+        while xv <= min(x2, sx2) - 2.0:
+            top.via("via5", xv, ysh, size=0.62)
+            xv += SHIELD_VIA_P
+            nv += 1
+        if not nv:
+            raise ValueError(f"shield at y={ysh:.2f} has no stretch over the metal5 sheet")
     for (d, xb, yb, ybar, xr, yr), y in zip(caps, ys):
         top.rect("metal5", xb - 1.0, yb, xb - 0.2, y_end)      # the sheet to the bar
         xt = d.bbox.x1 + 1.0 + TM_W / 2

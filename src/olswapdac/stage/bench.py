@@ -173,6 +173,11 @@ def extracted_probes(text: str) -> tuple[str, list[str], list[str], dict]:
                 names.append(f"sw{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[ids]")
                 names.append(f"sd{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[sdint]")
                 sign[f"sw{k}{p}_{j}"] = -1.0 if d == ck[k] else 1.0
+                # the finger's gate capacitance to its slot-side terminal (its source when Magic put the drain
+                # on the cascode node): the transition term's gate-to-drain coupling, as in the schematic
+                side = "s" if d == ck[k] else "d"
+                names.append(f"cdg{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[c{side}g]")
+                names.append(f"cov{k}{p}_{j}"); vecs.append(f"@n.{pre}.xmxs_ms{k}{p}.{x.lower()}.nsg13_hv_nmos[cg{side}ol]")
     for n in ("n2", "d0", "n1a", "n1b", "c0", "c1", "c2", "c3"):
         if n in probes:
             names.append(n); vecs.append(f"v({pre}.olsw_probe_{n})")
@@ -249,6 +254,9 @@ def _combine_extracted(d: dict, info: dict) -> dict:
         for p in range(4):
             fs = [n for n in info["sign"] if n.startswith(f"sw{k}{p}_")]
             d[f"sw{k}{p}"] = sum(info["sign"][n] * signed_ids(d, n, "sd" + n[2:]) for n in fs)
+            if all(f"cdg{n[2:]}" in d for n in fs):    # runs before the fingers' capacitances were saved lack them
+                d[f"cdg{k}{p}"] = sum(d[f"cdg{n[2:]}"] for n in fs)
+                d[f"cov{k}{p}"] = sum(d[f"cov{n[2:]}"] for n in fs)
         d[f"el{k}"] = sum(d[f"sw{k}{p}"] for p in range(4))
     d.setdefault("d0", np.full_like(d["x"], np.nan))
     return d

@@ -1,6 +1,6 @@
 # Post-layout stage: diagnosis of the ff ripple excess (hand-written)
 
-Written by hand from `python -m olswapdac.stage.pexdiag` runs (session 2, stage bench then on gear-2 integration; the bench now runs trapezoidal, see docs/agreement.md, which moves the ripple figures by about 1 %). The generated table is docs/postlayout_stage.md.
+Written by hand from `python -m olswapdac.stage.pexdiag` runs in session 2, on the floorplans before the current one (the filter caps then lay over the rest row; they now lie over the mirror quad, stage 0.398 mm2) and with the stage bench then on gear-2 integration (it now runs trapezoidal, see docs/agreement.md). The current extracted figures are in the generated docs/postlayout_stage.md (ff worst ripple 124.3 nA, mc 4 seed 7, against 143.5 nA on the last floorplan below). Added in session 3 (old floorplan, tt sample 0): shorting every extracted resistor (`pexdiag --variants allr`, or those of vss only, `vssr`) leaves the ripple unchanged (68.8 / 64.0 / 48.8 nA), so the excess is capacitive, not the ground return.
 
 Method: mos_ff 3.6 V -40 C, seed 7 sample 3 (the worst), extracted view with chosen parasitic capacitors changed in the
 netlist (`stage/pexdiag.py`: coupling moved to ground on both sides, or removed), each run through the unchanged bench.
