@@ -71,7 +71,7 @@ def test_element_currents_and_transition_charge_are_the_windows_own(sets):
         assert np.abs(I / I.mean(1, keepdims=True) - 1).max() < 1e-4
         q = np.abs(np.array(m.transition_charge))
         assert 1e-17 < q.max() < 2e-14
-        assert m.extra["transition_window"] == pytest.approx([-100e-9, 200e-9])
+        assert m.extra["transition_window"] == pytest.approx([-100e-9, 600e-9])
 
 
 def test_nominal_samples_agree(sets):

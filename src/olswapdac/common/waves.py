@@ -11,7 +11,7 @@ Everything is taken inside the averaging window [a, b] (whole rotation periods a
     levels and the overlap rule give (the model's event arithmetic), from the switch currents, averaged
     over the window's transitions. Window around each transition: [lo - Q_PRE, hi + Q_POST] with lo, hi
     the two gate crossings; the excess is local to the interchange (docs/agreement.md holds this window
-    against [lo - 400 ns, hi + 400 ns] on every nominal sample); with it its first moment over the fast
+    against a wider window on every nominal sample); with it its first moment over the fast
     part and its slow tail in bins (transition_excess);
   * closure: the ratio error of the slot charges carried by the switch currents (device ids) minus the
     ratio error at the outputs over the same window: what reaches the outputs that no device current
@@ -23,10 +23,12 @@ import numpy as np
 
 from .measurement import N_EL, OUTPUTS, ratio_errors, slot_of
 
-Q_PRE, Q_POST = 100e-9, 200e-9
+# at ff -40 C the element currents still settle 200..600 ns after an interchange: with the window ending at
+# hi + 200 ns the model missed ~2e-9 of ratio error (21 % on a sample whose error is 1e-8)
+Q_PRE, Q_POST = 100e-9, 600e-9
 GLITCH_PRE, GLITCH_POST = 5e-9, 10e-9     # the fast part: gate edges and the handover
 # the slow part after it, resolved in bins (edges after the transition's end, up to Q_POST)
-TAIL_EDGES = np.array([10e-9, 20e-9, 35e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9])
+TAIL_EDGES = np.array([10e-9, 20e-9, 35e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9, 300e-9, 450e-9, 600e-9])
 # the fast part itself resolved in time: GLITCH_BINS equal bins over [lo - GLITCH_PRE, hi + GLITCH_POST] of each
 # transition (the slot node's fast charge-in/charge-out that the output sees through the ladder's R1)
 GLITCH_BINS = 150

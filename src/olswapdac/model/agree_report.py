@@ -1,4 +1,5 @@
-"""docs/agreement.md and docs/agreement_scatter.png: `python -m olswapdac.model.agree_report --mc 20 --seed 7`.
+"""docs/agreement.md and docs/agreement_scatter.png: `python -m olswapdac.model.agree_report --mc 20 --seed 7`;
+docs/agreement_extracted.md with `--view extracted` (the stage layout's extracted netlist).
 
 Runs the agreement at typical and the two extreme corners (nominal timing, the swept phase stretch and the
 stretch_widen set), with the model whole and with its timing term dropped, and writes the per-sample table
@@ -15,7 +16,7 @@ from . import agree
 
 CORNERS = [("mos_tt", 3.3, 27.0), ("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
 DOCS = Path(__file__).resolve().parents[3] / "docs"
-WIDE = (400e-9, 400e-9)   # the transition-charge window check
+WIDE = (300e-9, 800e-9)   # the transition-charge window check
 
 
 def _pct(x):
@@ -56,7 +57,7 @@ def _sample_rows(ev):
 
 def _nominal_checks(sets) -> dict:
     """Over the nominal samples: (1) the largest change of the model ratio error when the transition charge
-    is taken over [lo - 400 ns, hi + 400 ns] instead of the bench's window, relative to the measured error;
+    is taken over the wider WIDE window instead of the bench's window, relative to the measured error;
     (2) the physical handover estimate (model.transition) against the measured switch-current charge:
     correlation and rms ratio per sample, and the worst disagreement of the ratio errors it gives."""
     from ..common import waves
@@ -88,13 +89,56 @@ def bench_tmax() -> float:
     return bench.TMAX
 
 
+def extracted_report(a) -> int:
+    """docs/agreement_extracted.md: the same comparison on the netlist extracted from the stage layout."""
+    labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES]
+    md = ["# Agreement: behavioural model vs the extracted stage layout (generated)", "",
+          f"`python -m olswapdac.model.agree_report --view extracted --mc {a.mc} --seed {a.seed}`; the same "
+          "comparison as `olswapdac agree stage --view extracted` (Magic R+C extraction of the stage layout in "
+          "place of the schematic, docs/postlayout_stage.md). The model takes the same measured inputs as in "
+          "docs/agreement.md; in the extracted view the switch currents and gate capacitances are summed over "
+          "each switch's extracted fingers (signed by side and by PSP's sdint) and the slot nets' wiring "
+          "coupling to the probed nets that move (extracted C times their measured dV/dt) joins the transition "
+          "term. The stretch_widen fault exists for the schematic only. Limit: 20 % on every resolved comparison.",
+          "", "| condition | set | ratio err worst | ripple worst | unresolved comparisons |", "|---|---|---|---|---|"]
+    verdicts, body, rc = [], [], 0
+    for corner, vdd, temp in CORNERS:
+        ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
+                                view="extracted", drop_timing=False, reuse=a.reuse)
+        got = agree.run(ns)
+        if isinstance(got, int):
+            return got
+        sets, _ = got
+        ev, evd = agree.evaluate(sets, False), agree.evaluate(sets, True)
+        ok = ev["n_res"] > 0 and max(w["rel"] for w in ev["worst"].values()) <= agree.LIMIT
+        rc |= not ok
+        name = f"{corner} {vdd:g} V {temp:g} C"
+        for lab in labels:
+            if lab not in sets:
+                continue
+            n_un = sum(1 for r in ev["rows"] if r["set"] == lab and r["rel"] is None)
+            md.append(f"| {name} | {lab} | {_pct(_worst(ev, lab, 'ratio_error'))} | "
+                      f"{_pct(_worst(ev, lab, 'ripple_pp'))} | {n_un} |")
+        dt = max((_worst(evd, lab, "ratio_error") or 0) for lab in labels[1:] if lab in sets)
+        verdicts.append(f"| {name} | {'PASS' if ok else 'FAIL'} | {dt:.1%} |")
+        body += ["", f"## {name}", ""] + _sample_rows(ev)
+    md += ["", "| condition | verdict (all sets) | drop-timing fault: worst stretched ratio err |", "|---|---|---|"]
+    md += verdicts + body
+    (DOCS / "agreement_extracted.md").write_text("\n".join(md) + "\n")
+    print("\n".join(md[:20]))
+    return rc
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--mc", type=int, default=20)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--jobs", type=int, default=0)
     ap.add_argument("--reuse", action="store_true", help="take each sample from its run folder when it is there")
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
     a = ap.parse_args(argv)
+    if a.view == "extracted":
+        return extracted_report(a)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -111,7 +155,7 @@ def main(argv=None) -> int:
           "coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate "
           "waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] "
           "of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower "
-          "part that follows it (up to 200 ns) in bins of measured excess current. Ratio errors "
+          "part that follows it (up to 600 ns) in bins of measured excess current. Ratio errors "
           "follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder "
           "driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the "
           "earlier model, the ladder saw only its charge and first moment and missed the slot node's fast "
@@ -168,7 +212,7 @@ def main(argv=None) -> int:
                               f"{max(nc['corr']):.2f} over the samples, rms size {np.median(nc['rms']):.2f} of it "
                               f"(median); nominal ratio errors from it in place of the measured charge: worst "
                               f"{max(nc['phys']):.0%}, median {np.median(nc['phys']):.0%} off the transistor's")
-        notes.append(f"- {name}: transition charge over [lo - 400 ns, hi + 400 ns] instead of the bench's "
+        notes.append(f"- {name}: transition charge over [lo - {WIDE[0] * 1e9:.0f} ns, hi + {WIDE[1] * 1e9:.0f} ns] instead of the bench's "
                      f"[lo - {waves.Q_PRE * 1e9:.0f} ns, hi + {waves.Q_POST * 1e9:.0f} ns] moves the "
                      f"nominal model ratio error by at most {nc['window']:.2%} of the measured one")
         body += ["", f"## {name}", ""] + _sample_rows(ev)

@@ -46,11 +46,12 @@ Generated reports (each module's `--help` gives its options; output in docs/):
 
 ```
 python -m olswapdac.model.agree_report --mc 20 --seed 7     # docs/agreement.md: model vs transistor, tt/ss/ff
+python -m olswapdac.model.agree_report --view extracted --mc 2 --seed 7   # docs/agreement_extracted.md: the same on the layout
 python -m olswapdac.stage.postlayout --mc 4 --seed 7        # docs/postlayout_stage.md: schematic beside extracted
 python -m olswapdac.layout.postlayout_amp                   # docs/postlayout_amp.md
 python -m olswapdac.layout.pexdiag_amp                      # which parasitics cost the amplifier's GBW
 python -m olswapdac.amp.compsweep                           # docs/amp_comp_sweep.md: Miller capacitor swept
-python -c "from olswapdac.stage import chargecheck as c; print(c.gap_per_period('mos_ff', 3.6, -40, 20e-9))"  # charge-conservation error per period, C
+python -c "from olswapdac.stage import chargecheck as c; print(c.gap_per_period('mos_ff', 3.6, -40, 20e-9, 'trap'))"  # trapezoid bookkeeping error per period, C
 ```
 
 ## Tree
