@@ -133,5 +133,5 @@ def test_wiring_coupling_is_c_times_the_aggressors_slope():
          "couple": {"o2": {"c0": 4e-15, "_other": 1e-15}, "o1a": {"n2": 2e-15}}}
     ic = waves.wiring_coupling(d)
     assert set(ic) == {0}                         # o1a's aggressor n2 is not in the waveforms
-    np.testing.assert_allclose(ic[0], 4e-15 * 0.1 / 1e-6)
+    np.testing.assert_allclose(ic[0], -4e-15 * 0.1 / 1e-6)   # charge pushed in: the slot sinks less
     assert waves.wiring_coupling({"x": t}) == {}  # schematic: no wiring

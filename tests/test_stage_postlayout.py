@@ -74,3 +74,16 @@ def test_three_conditions_schematic_and_extracted(tmp_path):
     assert len(ext) == 6
     assert not postlayout.dangling_nodes(bench.extracted_netlist().read_text())
     assert all(ext)
+
+
+def test_extracted_agrees_with_the_model(short):
+    """Issue 6 on the layout, short form: each extracted sample's ratio errors and ripple against the
+    model fed with that transient's inputs (finger currents and gate capacitances summed per switch, the
+    slot nets' wiring coupling from the extracted C) within the brief's 20 %."""
+    from olswapdac.model import agree
+    for m in short[0][("extracted", TYP)]:
+        assert m.extra["pex_couple"]["o2"]["c0"] > 0      # the wiring coupling was read from the netlist
+        rows = agree.compare(m)
+        rel = [r["rel"] for r in rows if r["rel"] is not None]
+        assert len(rel) == 6
+        assert max(rel) <= agree.LIMIT, [(r["q"], r["out"], r["meas"], r["model"]) for r in rows]

@@ -123,8 +123,8 @@ SLOT_NET_OF = {"o2": 0, "o1a": 2, "o1b": 3}   # the slot that stands for each ou
 
 
 def wiring_coupling(d: dict) -> dict:
-    """{slot: current} the extracted wiring capacitance couples into each output's slot net, sum of
-    C dV/dt over the probed nets that move at an interchange (d["couple"]: {output: {probe: C}}, from
+    """{slot: current} the extracted wiring capacitance couples into each output's slot net, minus the sum
+    of C dV/dt over the probed nets that move at an interchange (d["couple"]: {output: {probe: C}}, from
     stage.bench.slot_coupling; the node's own swing, mV against the aggressors' tens of mV to volts, is
     left out). Empty for the schematic, which has no wiring."""
     cp = d.get("couple") or {}
@@ -133,7 +133,9 @@ def wiring_coupling(d: dict) -> dict:
     for o, cs in cp.items():
         terms = [(c, n) for n, c in cs.items() if not n.startswith("_") and n in d and c > 0]
         if terms:
-            out[SLOT_NET_OF[o]] = sum(c * ddt(t, d[n]) for c, n in terms)
+            # an aggressor rising pushes charge into the slot net: the slot then draws that much less
+            # (slot currents count what the slot sinks, as -cgd dVg/dt does for the gates)
+            out[SLOT_NET_OF[o]] = -sum(c * ddt(t, d[n]) for c, n in terms)
     return out
 
 
