@@ -89,6 +89,19 @@ def bench_tmax() -> float:
     return bench.TMAX
 
 
+def _condition(a, corner: str, vdd: float, temp: float, view: str):
+    """The agreement sets of one condition and their evaluation (whole model, timing term dropped), and
+    whether every resolved comparison of the whole model is within the limit; an int when not built."""
+    ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
+                            view=view, drop_timing=False, reuse=a.reuse)
+    got = agree.run(ns)
+    if isinstance(got, int):
+        return got
+    sets = got[0]
+    ev, evd = agree.evaluate(sets, False), agree.evaluate(sets, True)
+    return sets, ev, evd, ev["n_res"] > 0 and max(w["rel"] for w in ev["worst"].values()) <= agree.LIMIT
+
+
 def extracted_report(a) -> int:
     """docs/agreement_extracted.md: the same comparison on the netlist extracted from the stage layout."""
     labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES]
@@ -103,14 +116,10 @@ def extracted_report(a) -> int:
           "", "| condition | set | ratio err worst | ripple worst | unresolved comparisons |", "|---|---|---|---|---|"]
     verdicts, body, rc = [], [], 0
     for corner, vdd, temp in CORNERS:
-        ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
-                                view="extracted", drop_timing=False, reuse=a.reuse)
-        got = agree.run(ns)
+        got = _condition(a, corner, vdd, temp, "extracted")
         if isinstance(got, int):
             return got
-        sets, _ = got
-        ev, evd = agree.evaluate(sets, False), agree.evaluate(sets, True)
-        ok = ev["n_res"] > 0 and max(w["rel"] for w in ev["worst"].values()) <= agree.LIMIT
+        sets, ev, evd, ok = got
         rc |= not ok
         name = f"{corner} {vdd:g} V {temp:g} C"
         for lab in labels:
@@ -179,15 +188,12 @@ def main(argv=None) -> int:
           "closure max |", "|" + "---|" * 8]
     body, pts, rc_all, verdicts, notes, closure_notes, phys_notes = [], [], 0, [], [], [], []
     for corner, vdd, temp in CORNERS:
-        ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
-                                view="schematic", drop_timing=False, reuse=a.reuse)
-        got = agree.run(ns)
+        got = _condition(a, corner, vdd, temp, "schematic")
         if isinstance(got, int):
             return got
-        sets, cond = got
-        ev, evd = agree.evaluate(sets, False), agree.evaluate(sets, True)
+        sets, ev, evd, ok_ev = got
         ok = lambda e: e["n_res"] > 0 and max(w["rel"] for w in e["worst"].values()) <= agree.LIMIT
-        rc_all |= not ok(ev)
+        rc_all |= not ok_ev
         name = f"{corner} {vdd:g} V {temp:g} C"
         for lab in labels:
             n_un = sum(1 for r in ev["rows"] if r["set"] == lab and r["rel"] is None)
