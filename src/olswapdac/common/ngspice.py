@@ -6,6 +6,7 @@ thread oversubscription slow a run a hundredfold.
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -112,3 +113,14 @@ def _progress(label, done, total):
         end = "\n" if done == total else "\r"
         sys.stderr.write(f"{label}: {done}/{total}{end}")
         sys.stderr.flush()
+
+
+_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_value(tok: str) -> float:
+    """A SPICE number with its scale suffix (as Magic writes element values: 0.7281f, 269.341)."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk]?)", tok.lower())
+    if not m:
+        raise ValueError(f"SPICE value {tok!r} not understood")
+    return float(m.group(1)) * _SCALE[m.group(2)]

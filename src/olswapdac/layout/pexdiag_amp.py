@@ -14,14 +14,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from ..common.ngspice import spice_value
 from ..common.pdk import build_dir
 
 SUB = "amp_classab"
 
-
-def _unit(v: str) -> float:
-    m = re.fullmatch(r"([0-9.eE+-]+)([fpnu]?)", v)
-    return float(m.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m.group(2)]
 
 
 def _subckts(text: str) -> dict:
@@ -57,7 +54,7 @@ def caps_per_net(text: str) -> dict:
         for f in body:
             if f[0][:1] in "Cc":
                 a, b = (netmap.get(n, None) for n in f[1:3])
-                v = _unit(f[3])
+                v = spice_value(f[3])
                 for n in (a, b):
                     if n is not None:
                         tot[n] += v

@@ -17,7 +17,7 @@ import numpy as np
 
 from ..common import spec, waves
 from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors
-from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
+from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck, spice_value
 from ..common.pdk import ToolError, build_dir, check_corner
 from ..common.templates import render
 from ..layout.pex import EXTRACTED_OPTIONS, subckt_pins
@@ -200,7 +200,7 @@ def slot_coupling(cards: list, probes: dict) -> dict:
     for c in cards:
         if c[0][:1].upper() != "C" or len(c) < 4:
             continue
-        a, b, val = c[1], c[2], _spice_value(c[3])
+        a, b, val = c[1], c[2], spice_value(c[3])
         for x, y in ((a, b), (b, a)):
             if x in slot_net and y != x:
                 o = slot_net[x]
@@ -211,15 +211,6 @@ def slot_coupling(cards: list, probes: dict) -> dict:
     for o in out:
         out[o]["_other"] = other[o]
     return out
-
-
-def _spice_value(tok: str) -> float:
-    import re
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk]?)", tok.lower())
-    if not m:
-        raise ToolError(f"extracted stage: capacitor value {tok!r} not understood")
-    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-                                "": 1.0}[m.group(2)]
 
 
 def signed_ids(d: dict, name: str, sd: str) -> np.ndarray:

@@ -22,16 +22,12 @@ import re
 import sys
 from collections import defaultdict
 
-from ..common.ngspice import parallel_map
+from ..common.ngspice import parallel_map, spice_value
 from . import bench
 
 HOLDER = "stage_rest"
 SUPPLY = {"vss", "vdd", "0"}
 
-
-def _unit(v: str) -> float:
-    m = re.fullmatch(r"([0-9.eE+-]+)([afpnu]?)", v)
-    return float(m.group(1)) * {"": 1, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m.group(2)]
 
 
 def filter_nets(text: str) -> dict:
@@ -63,7 +59,7 @@ def coupling(text: str) -> list:
     acc = defaultdict(float)
     for c in subs[HOLDER][1]:
         if c[0][:1] in "Cc" and c[1] not in SUPPLY and c[2] not in SUPPLY:
-            acc[tuple(sorted(c[1:3]))] += _unit(c[3])
+            acc[tuple(sorted(c[1:3]))] += spice_value(c[3])
     return sorted(((v, a, b) for (a, b), v in acc.items()), key=lambda z: -z[0])
 
 
