@@ -8,16 +8,13 @@ held against the bench's output figures of the same window. The full --mc 20 at 
 """
 import argparse
 import os
-import shutil
 
 import numpy as np
 import pytest
 
 from olswapdac.model import agree, transient
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-                                 reason="needs ngspice and the SG13G2 kit")]
+pytestmark = [pytest.mark.spice]
 
 TYP = ("mos_tt", 3.3, 27.0)
 EXTREMES = [("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]

@@ -2,8 +2,6 @@
 from __future__ import annotations
 
 import math
-import os
-import shutil
 
 import pytest
 
@@ -11,9 +9,7 @@ from olswapdac.amp import bench
 from olswapdac.common import spec
 from olswapdac.common.ngspice import parallel_map
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-                                 reason="needs ngspice and the SG13G2 kit")]
+pytestmark = [pytest.mark.spice]
 
 CONDS = (bench.TYPICAL,) + bench.EXTREMES
 ROWS = ("swing_low", "swing_high", "gbw", "phase_margin", "settling", "thd", "noise", "psrr", "iq")

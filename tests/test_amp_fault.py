@@ -2,8 +2,6 @@
 Miller branches removed (comp_open, bench-level: Cond(fault="comp_open"); not yet a CLI choice)."""
 from __future__ import annotations
 
-import os
-import shutil
 
 import numpy as np
 import pytest
@@ -12,9 +10,7 @@ from olswapdac.amp import bench
 from olswapdac.common import spec
 from olswapdac.cli import main as cli
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-                                 reason="needs ngspice and the SG13G2 kit")]
+pytestmark = [pytest.mark.spice]
 
 HALF = bench.Cond(fault="comp_half")
 OPEN = bench.Cond(fault="comp_open")

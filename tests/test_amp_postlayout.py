@@ -1,17 +1,13 @@
 """Post-layout amplifier (short form, typical only): the amp benches on the Magic R+C extraction of the
 amplifier layout, held against the datasheet.  Three conditions beside the schematic:
 python -m olswapdac.layout.postlayout_amp (docs/postlayout_amp.md)."""
-import os
-import shutil
 
 import pytest
 
 from olswapdac.amp import bench
 from olswapdac.layout import pex, postlayout_amp
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("magic") and os.environ.get("PDK_ROOT")),
-                                 reason="needs ngspice, magic and the SG13G2 kit")]
+pytestmark = [pytest.mark.spice, pytest.mark.layout]
 
 
 def test_extracted_view_is_the_layout_and_refuses_faults():

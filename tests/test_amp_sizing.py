@@ -1,9 +1,7 @@
 """Amplifier hand sizing: the report, the kit constants behind it, and the template it sizes."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 
 import pytest
 
@@ -56,7 +54,6 @@ def test_comp_half_halves_only_the_miller_capacitors():
 
 
 @pytest.mark.spice
-@pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"), reason="needs ngspice and the kit")
 def test_hand_constants_match_the_kit():
     m = sizing.characterise()
     assert m["KP_N"] == pytest.approx(sizing.KP_N, rel=0.1)

@@ -1,16 +1,12 @@
 """System bench: the divider stage's 2I output into the amplifier (olswapdac.stage + olswapdac.amp)."""
 from __future__ import annotations
 
-import os
-import shutil
 
 import pytest
 
 from olswapdac.amp import bench, sizing
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-                                 reason="needs ngspice and the SG13G2 kit")]
+pytestmark = [pytest.mark.spice]
 
 # hand analysis (docs/amp.md, feedback resistor row): RF <= 773 Ohm keeps 1 mA inside 150 mV of a 3.0 V rail
 RF_MAX = 773.0

@@ -1,17 +1,13 @@
 """The Verilog-A model compiles with OpenVAF, loads in ngspice and agrees with the transistor circuit."""
 from __future__ import annotations
 
-import os
-import shutil
 from dataclasses import replace
 
 import pytest
 
 from olswapdac.amp import bench, vamodel
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("openvaf"))
-                                 or not os.environ.get("PDK_ROOT"), reason="needs ngspice, openvaf and the kit")]
+pytestmark = [pytest.mark.spice, pytest.mark.needs("openvaf")]
 
 # Stated tolerances of the macromodel against the transistor circuit at typical and both extremes:
 # GBW within 20 %, full-scale settling within 25 %, phase margin within 16 deg (the model is

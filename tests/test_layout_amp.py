@@ -2,19 +2,14 @@
 tracks, metal4 straps between rows) against the amplifier template's CDL: full-deck KLayout DRC, LVS
 with device sizes, the planted open feedback resistor and spacing cut, and the bounding-box area
 against the 0.05 mm2 limit."""
-import os
 import re
-import shutil
 
 import pytest
 
 from olswapdac.amp import sizing
 from olswapdac.layout import amp, flow
 
-needs_tools = pytest.mark.skipif(
-    not (shutil.which("magic") and shutil.which("klayout") and os.environ.get("PDK_ROOT")
-         and os.environ.get("PYTHON_EXE")),
-    reason="needs magic, klayout, PDK_ROOT and PYTHON_EXE")
+needs_tools = pytest.mark.layout   # fails (never skips) where a tool is missing: tests/conftest.py
 
 
 @pytest.fixture(scope="module")

@@ -1,7 +1,5 @@
 """Layout flow on the mirror quad test cell: Magic Tcl, KLayout DRC/LVS, the guard/dummy rule
 script and planted layout faults.  Tool-free tests first; the rest need Magic + KLayout + kit."""
-import os
-import shutil
 
 import pytest
 
@@ -11,12 +9,7 @@ from olswapdac.layout.sizes import PROVISIONAL
 SIZES = dict(PROVISIONAL, source="test")
 
 
-def _tools() -> bool:
-    return bool(shutil.which("magic") and shutil.which("klayout") and os.environ.get("PDK_ROOT")
-                and os.environ.get("PYTHON_EXE"))
-
-
-needs_tools = pytest.mark.skipif(not _tools(), reason="needs magic, klayout, PDK_ROOT and PYTHON_EXE")
+needs_tools = pytest.mark.layout   # fails (never skips) where a tool is missing: tests/conftest.py
 
 
 # ---------------------------------------------------------------- without tools

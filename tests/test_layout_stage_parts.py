@@ -1,15 +1,10 @@
 """The whole stage (mirror quad + rowroute row) and its parts, from the stage template's CDL."""
-import os
-import shutil
 
 import pytest
 
 from olswapdac.layout import flow, rowroute
 
-needs_tools = pytest.mark.skipif(
-    not (shutil.which("magic") and shutil.which("klayout") and os.environ.get("PDK_ROOT")
-         and os.environ.get("PYTHON_EXE")),
-    reason="needs magic, klayout, PDK_ROOT and PYTHON_EXE")
+needs_tools = pytest.mark.layout   # fails (never skips) where a tool is missing: tests/conftest.py
 
 CDL = """* test
 .subckt blk a b g vss

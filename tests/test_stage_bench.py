@@ -3,8 +3,6 @@ trust, reproducibility and the planted faults. Short forms here; the full Monte 
 
 All short runs go through one process pool so that 2 CI cores stay busy (~15 runs of ~20 s).
 """
-import os
-import shutil
 
 import pytest
 
@@ -12,9 +10,7 @@ from olswapdac.common import spec
 from olswapdac.common.ngspice import parallel_map
 from olswapdac.stage import bench
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-                                 reason="needs ngspice and the SG13G2 kit")]
+pytestmark = [pytest.mark.spice]
 
 TYP = ("mos_tt", 3.3, 27.0)
 EXTREMES = [("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]

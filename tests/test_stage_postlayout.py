@@ -3,17 +3,13 @@
 Short form (CI): typical, mc 2, one rotation period, extracted view, held against the datasheet.
 The three conditions beside the schematic view are @slow (python -m olswapdac.stage.postlayout).
 """
-import os
-import shutil
 
 import pytest
 
 from olswapdac.common.pdk import ToolError
 from olswapdac.stage import bench, postlayout
 
-pytestmark = [pytest.mark.spice,
-              pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("magic") and os.environ.get("PDK_ROOT")),
-                                 reason="needs ngspice, magic and the SG13G2 kit")]
+pytestmark = [pytest.mark.spice, pytest.mark.layout]
 
 TYP = ("mos_tt", 3.3, 27.0)
 SEED = 7

@@ -71,7 +71,7 @@ def test_faults_change_the_netlist_as_named():
 
 
 def test_outputs_held_at_the_amplifier_summing_node():
-    amp = pytest.importorskip("olswapdac.amp.sizing")
+    from olswapdac.amp import sizing as amp
     assert sizing.V_LOAD == pytest.approx(amp.VREF)
     assert dict(sizing.headroom())["margin"] >= 0
 

@@ -1,7 +1,7 @@
 """Datasheets as data: load a block's spec.yaml, hold measured figures against it, print the table."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
@@ -58,26 +58,76 @@ class Check:
     value: float
     passed: bool | None  # None: report-only row
     condition: str = ""
+    # the condition as data (corner, vdd, temp, view, mc, seed, fault, ...): what the open list matches
+    cond: dict = field(default_factory=dict)
+
+    @property
+    def status(self) -> str:
+        """pass | open (a miss on docs/open_figures.yaml) | fail (an unlisted miss) | stale (a listed
+        figure that passes: take it off the list) | report."""
+        from . import open_figures
+        return open_figures.status(self)
 
     def line(self) -> str:
         r = row(self.block, self.rid)
-        verdict = {True: "PASS", False: "FAIL", None: "report"}[self.passed]
+        st = self.status
+        verdict = {"pass": "PASS", "fail": "FAIL", "report": "report", "open": "OPEN",
+                   "stale": "STALE"}[st]
+        note = ""
+        if st == "open":
+            note = "  [miss on the open list, issue " + ", ".join(str(e.issue) for e in self.open_entries()) + "]"
+        elif st == "stale":
+            note = "  [passes but is on the open list: take it off docs/open_figures.yaml]"
         return (f"{verdict:6s} {r['parameter'][:55]:55s} {eng(self.value, r.get('unit', '')):>14s}"
-                f"  limit {limit_text(r):>18s}  (brief {r['brief']})  {self.condition}")
+                f"  limit {limit_text(r):>18s}  (brief {r['brief']})  {self.condition}{note}")
+
+    def open_entries(self) -> list:
+        from . import open_figures
+        return open_figures.entries_for(self)
 
 
-def check(block: str, rid: str, value: float, condition: str = "") -> Check:
-    """Hold one measured figure against its limit in force; a NaN never passes."""
-    r = row(block, rid)
+# every check made in this process, in order: the sign-off reads what each command held
+LOG: list[Check] = []
+
+
+def cond_text(cond: dict) -> str:
+    """A condition dict as one line: 'mos_tt 3.3 V 27 C mc 8 seed 7 ...'."""
+    parts = []
+    for k, v in cond.items():
+        if k == "corner":
+            parts.append(str(v))
+        elif k == "vdd":
+            parts.append(f"{v:g} V")
+        elif k == "temp":
+            parts.append(f"{v:g} C")
+        elif not (k == "fault" and v == "none") and not (k == "view" and v == "schematic"):
+            parts.append(f"{k} {v:g}" if isinstance(v, float) else f"{k} {v}")
+    return " ".join(parts)
+
+
+def limit_passes(r: dict, value: float) -> bool | None:
+    """The limit in force of row r applied to value (None for a report-only row); a NaN never passes."""
     if r.get("report_only"):
-        return Check(block, rid, value, None, condition)
+        return None
     v = abs(value) if r.get("abs") else value
     ok = v == v  # NaN fails
     if r.get("min") is not None:
         ok = ok and v >= r["min"]
     if r.get("max") is not None:
         ok = ok and v <= r["max"]
-    return Check(block, rid, value, bool(ok), condition)
+    return bool(ok)
+
+
+def check(block: str, rid: str, value: float, condition: str = "", cond: dict | None = None) -> Check:
+    """Hold one measured figure against its limit in force; a NaN never passes. cond: the condition
+    as data (what docs/open_figures.yaml entries match); condition: free text printed beside it."""
+    r = row(block, rid)
+    cond = dict(cond or {})
+    if not condition and cond:
+        condition = cond_text(cond)
+    c = Check(block, rid, value, limit_passes(r, value), condition, cond)
+    LOG.append(c)
+    return c
 
 
 def table(blocks=BLOCKS) -> str:
