@@ -80,3 +80,29 @@ def test_tau_filter_is_the_ladder_first_order_equivalent():
     t1, t2 = sizing.ladder_taus()
     assert sizing.tau_filter("o2") == pytest.approx(2 * t1 + t2)
     assert sizing.tau_filter("o1") == sizing.tau_filter("o2")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("key", ["tt", "ss85", "ff-40"])
+def test_mirror_constants_match_the_kit(key):
+    """The hand constants of the transfer estimate, re-measured on the kit at their condition."""
+    m = sizing.characterise_mirror(key)
+    print(key, m)
+    assert m["di_l"] == pytest.approx(sizing.KIT_DI_L[key], rel=0.03)
+    assert m["di_vds"] == pytest.approx(sizing.KIT_DI_VDS[key], rel=0.03)
+    assert m["vgs_deg"] == pytest.approx(sizing.KIT_VGS_DEG[key], abs=0.005)
+    assert m["r_rel"] == pytest.approx(sizing.KIT_R_REL[key], rel=0.005)
+
+
+def test_transfer_estimate_closed_form():
+    """The rppd end term by hand: 2 x 35 ohm*um / 40 um = 1.75 ohm on 981 ohm (R/4 at tt) against 3925 ohm,
+    times gmR/(1+gmR); the random part is the reference (a quarter of the element's area: 2x its sigma)
+    against the mean of four elements (half an element's sigma)."""
+    t = sizing.transfer_error("tt")
+    gmr = 4.02 * 125e-6 * 4000 * 0.981
+    assert t["gmr"] == pytest.approx(gmr, rel=1e-3)
+    assert t["r"] == pytest.approx(1.75 * (1 / 981.0 - 1 / 3924.0) * gmr / (1 + gmr), rel=0.01)
+    assert t["sigma_ref"] == pytest.approx(2 * t["sigma_el"], rel=0.01)
+    assert t["sigma"] == pytest.approx(t["sigma_el"] * (4 + 0.25) ** 0.5, rel=0.01)
+    assert t["systematic"] == pytest.approx(t["l"] + t["vds"] + t["r"])
+    assert 1e-3 < t["systematic"] < 3e-3            # measured on the bench: +1.9..2.0e-3 mean at tt

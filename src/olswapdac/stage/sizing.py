@@ -27,6 +27,7 @@ T_ROT = N_EL / F_CLK          # one rotation = 4 phases = 4 us -> ripple fundame
 VDD_MIN, VDD_NOM, VDD_MAX = 3.0, 3.3, 3.6
 RATIO_LIMIT = 3.0e-5
 RIPPLE_BRIEF = 61e-9
+LIMIT_MOVE_MAX = 2.0          # a limit of the brief moves once, by a factor of 2 at most
 AREA_LIMIT_MM2 = 0.4
 # The voltage the amplifier's summing node holds the outputs at (amp.sizing.VREF; the interface test
 # in tests/test_stage_sizing.py keeps the two equal).
@@ -40,10 +41,33 @@ KIT_VT_N_BODY = 1.05         # V, hv nmos threshold with ~1.2 V source-bulk (swi
 KIT_COX = 2.3e-15            # F/um^2 (hv gate oxide); with overlap ~0.35 fF/um per edge
 KIT_COV = 0.35e-15           # F/um gate-drain overlap
 RSH_RPPD = 265.0             # ohm/sq, measured 5 sq -> 1327 ohm (tt)
+# The mirror at its own bias (source at V_DEG, bulk at vss, 0.5 mA through 400/10, drains driven), one
+# DC characterisation per condition (characterise_mirror() re-measures them; a test holds the two):
+KIT_DI_L = {"tt": 4.32e-3, "ss85": 3.75e-3, "ff-40": 4.21e-3}    # 4 x 400/40 over 400/10 at equal Vgs, Vds, - 1
+KIT_VGS_DEG = {"tt": 1.236, "ss85": 1.304, "ff-40": 1.173}        # V, 400/10 at 0.5 mA, source at V_DEG (body effect)
+KIT_DI_VDS = {"tt": -1.04e-3, "ss85": -1.72e-3, "ff-40": -0.87e-3}  # 4 x 400/40 at V_D_EL against at the diode's Vds, - 1
+KIT_R_REL = {"tt": 0.981, "ss85": 1.091, "ff-40": 0.874}          # rppd body resistance over its design value (RSH_RPPD)
+V_D_EL = {"tt": 1.25, "ss85": 1.17, "ff-40": 1.29}   # V, element drains as the cascode bias holds them (bench v_d0)
 CMIM = 1.506e-15             # F/um^2, measured 64 x 25u x 25u -> 60.3 pF
 
 _FALLBACK_MM = {"nmos_delvto": 0.007, "nmos_factuo": 0.005, "pmos_delvto": 0.0045, "pmos_factuo": 0.004,
                 "rppd_smm_rsh": 1.5}
+RPPD_RZSPEC = 35.0           # ohm*um: each rppd end adds rzspec/w (kit resistors_mod.lib; rppd_rzspec() reads it)
+
+
+def rppd_rzspec() -> float:
+    """The rppd end resistance coefficient (ohm*um, per end: rz = rzspec / w) from the kit's model."""
+    root = os.environ.get("PDK_ROOT")
+    if root:
+        try:
+            txt = (Path(root) / "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib").read_text()
+            blk = txt[txt.index(".subckt rppd"):]
+            mm = re.search(r"rzspec\s*=\s*([0-9.eE+-]+)", blk)
+            if mm:
+                return float(mm.group(1)) * 1e6
+        except (OSError, ValueError):
+            pass
+    return RPPD_RZSPEC
 
 
 def kit_mismatch() -> dict:
@@ -119,11 +143,12 @@ def params(fault: str = "none") -> dict:
 
 
 # ---- analysis ---------------------------------------------------------------------------------
-def _mm_terms(corner: str = "tt") -> dict:
-    """Relative sigma of one element current, by source (Pelgrom on the kit coefficients)."""
+def _mm_terms(corner: str = "tt", mos: dict = EL, res: dict = EL_R, i: float = I_EL) -> dict:
+    """Relative sigma of one degenerated device's current, by source (Pelgrom on the kit coefficients):
+    the element by default; the reference diode with mos=REF, res=REF_R, i=I_IN (same density, same I*R)."""
     k = kit_mismatch()
-    a_mos = EL["w"] * EL["l"]
-    a_r = EL_R["w"] * EL_R["l"]
+    a_mos = mos["w"] * mos["l"]
+    a_r = res["w"] * res["l"]
     gm_i = KIT_GM_OVER_I[corner]
     gmr = gm_i * I_EL * R_DEG
     s_vt = k["nmos_delvto"] / math.sqrt(a_mos)
@@ -137,6 +162,77 @@ def element_sigma(corner: str = "tt") -> float:
     """Relative sigma of one element current (local mismatch), for the behavioural model."""
     t = _mm_terms(corner)
     return math.sqrt(t["vt"] ** 2 + t["beta"] ** 2 + t["r"] ** 2)
+
+
+def transfer_error(corner: str = "tt") -> dict:
+    """The stage's current transfer, sum of the outputs over the input - 1 (what rotation does not touch):
+    the mirror's gain, reference diode 400/10 + R/4 against four elements 400/40 + R.
+
+    Systematic, each term divided by (1 + gmR) where it acts on the device and times gmR/(1 + gmR)
+    where it acts on the degeneration:
+      L:   at equal Vgs and Vds four 400/40 carry KIT_DI_L more than one 400/10 (short/narrow-channel
+           terms and the ratio of their effective lengths: W/L alone does not ratio them)
+      Vds: the elements sit at V_D_EL - V_DEG, the diode at its Vgs (KIT_DI_VDS, characterised between the two)
+      R:   each rppd end adds rzspec/w; R/4 has the same ends as R, so the reference's R is relatively
+           larger by 2 rz (1/R_ref - 1/R_el): it takes less current, the elements more
+    Random: the reference against the sum of the four elements, sqrt(sigma_ref^2 + sigma_el^2 / 4)."""
+    r_deg = R_DEG * KIT_R_REL[corner]
+    gmr = KIT_GM_OVER_I[corner] * I_EL * r_deg
+    f_dev, f_res = 1 / (1 + gmr), gmr / (1 + gmr)
+    t_l = KIT_DI_L[corner] * f_dev
+    t_vds = KIT_DI_VDS[corner] * f_dev
+    rz = 2 * rppd_rzspec() / EL_R["w"]            # both ends, ohm (REF_R has the same width)
+    t_r = rz * (1 / (r_deg / N_EL) - 1 / r_deg) * f_res
+    s_el = element_sigma(corner)
+    r = _mm_terms(corner, REF, REF_R, I_IN)
+    s_ref = math.sqrt(r["vt"] ** 2 + r["beta"] ** 2 + r["r"] ** 2)
+    return dict(l=t_l, vds=t_vds, r=t_r, systematic=t_l + t_vds + t_r, sigma=math.hypot(s_ref, s_el / 2),
+                sigma_ref=s_ref, sigma_el=s_el, gmr=gmr)
+
+
+COND_OF = {"tt": ("mos_tt", 27.0), "ss85": ("mos_ss", 85.0), "ff-40": ("mos_ff", -40.0)}
+
+
+def characterise_mirror(key: str = "tt") -> dict:
+    """Re-measure KIT_DI_L, KIT_DI_VDS, KIT_VGS_DEG and KIT_R_REL on the kit at one condition (COND_OF):
+    the 400/10 diode at I_IN with its source held at V_DEG (bulk at vss); four 400/40 at its gate voltage
+    with their drains driven at the diode's voltage and at V_D_EL; one degeneration rppd R/4 at I_IN (ideal
+    sources: a characterisation bench, not the stage)."""
+    from ..common.ngspice import lib_lines, run_deck
+    from ..common.pdk import build_dir
+    corner, temp = COND_OF[key]
+    deck = f"""* olswapdac stage sizing: the mirror's systematic terms
+{lib_lines(corner)}.temp {temp:g}
+Vs s 0 {V_DEG:g}
+Iin 0 g DC {I_IN:g}
+XMREF g g s 0 sg13_hv_nmos w={REF['w']}u l={REF['l']}u ng={REF['ng']}
+Ed d 0 g 0 1
+Vd dd d 0
+XME dd g s 0 sg13_hv_nmos w={EL['w']}u l={EL['l']}u ng={EL['ng']} m={N_EL}
+Vd2 d2 0 {V_D_EL[key]:g}
+XME2 d2 g s 0 sg13_hv_nmos w={EL['w']}u l={EL['l']}u ng={EL['ng']} m={N_EL}
+Ir 0 r DC {I_IN:g}
+XRREF r 0 0 rppd w={REF_R['w']}u l={REF_R['l']}u b=0
+.control
+set num_threads=1
+op
+print v(g) v(r) i(vd) i(vd2)
+.endc
+.end
+"""
+    log = run_deck(deck, build_dir("stage", "mirrorchar", key), "mirror").log
+    val = {}
+    for ln in log.splitlines():
+        tok = ln.split("=")
+        if len(tok) == 2:
+            try:
+                val[tok[0].strip().lower()] = float(tok[1].split()[0])
+            except ValueError:
+                pass
+    i1, i2 = -val["i(vd)"], -val["i(vd2)"]          # into the drains of the four elements
+    r_body = val["v(r)"] / I_IN - 2 * rppd_rzspec() / REF_R["w"]
+    return dict(di_l=i1 / I_IN - 1, di_vds=i2 / i1 - 1, vgs_deg=val["v(g)"] - V_DEG,
+                r_rel=r_body / (R_DEG / N_EL))
 
 
 T_SKEW = 0.6e-9       # driver design: a gate rises ~0.6 ns before the other falls (make before break)
@@ -181,13 +277,19 @@ def glitch_pp() -> dict:
     return dict(q=q, t1=t1, t2=t2, o1=2 * pk, o2=4 * pk)
 
 
-def ripple_limit_revised() -> float:
+def ripple_3sigma() -> float:
     """The ripple this design holds at the 3-sigma point (99.87 %) of element mismatch, plus the glitch,
-    rounded up to 10 nA. Computed once at milestone 1 (spec.yaml carries the result)."""
+    rounded up to 10 nA."""
     rd = ripple_distribution()
     g = glitch_pp()
     v = max(float(np.quantile(rd["o1"], 0.9987)) + g["o1"], float(np.quantile(rd["o2"], 0.9987)) + g["o2"])
     return math.ceil(v / 10e-9) * 10e-9
+
+
+def ripple_limit_revised() -> float:
+    """The limit in force: the design's 3-sigma ripple, but a limit moves by LIMIT_MOVE_MAX at most
+    (spec.yaml carries the result; what misses it is on the open list)."""
+    return min(ripple_3sigma(), LIMIT_MOVE_MAX * RIPPLE_BRIEF)
 
 
 def area_mm2() -> dict:
@@ -270,6 +372,12 @@ def timing_residual() -> dict:
     dt = 0.3e-9 + 0.3e-9
     s = element_sigma()
     return dict(dt=dt, dt_rel=dt * F_CLK, el=4 * s, err=dt * F_CLK * 4 * s * 0.75)
+
+
+def spec_limit(rid: str) -> float:
+    """A limit in force, from the block's spec.yaml (one place for limits)."""
+    from ..common import spec
+    return spec.row("stage", rid)["max"]
 
 
 def report() -> str:
@@ -356,13 +464,27 @@ def report() -> str:
         % (need, tau_n * 1e6, c_n * 1e12, 4 * c_n * 1e12, 4 * c_n / CMIM * 1e-6, 1.6e-3 / (2 * math.pi * 25e3) * 1e9,
            1 / need, need ** 2, need ** 2 * am["mirror quad (4 elements: MOS + rppd)"]),
         "revised to the ladder of row 8 because neither fits 0.4 mm2 with the rest of the stage")
-    lim = ripple_limit_revised()
-    row(10, "MSB ripple limit", "3-sigma (99.87 %%) mismatch p-p + glitch p-p, rounded up to 10 nA = %.0f nA"
-        % (lim * 1e9), "revised to %.0f nA because a 250 kHz ripple cannot be filtered on chip in 0.4 mm2 "
-        "(rows 7-9); see spec.yaml" % (lim * 1e9))
+    lim, r3 = ripple_limit_revised(), ripple_3sigma()
+    row(10, "MSB ripple limit", "3-sigma (99.87 %%) mismatch p-p + glitch p-p, rounded up to 10 nA = %.0f nA; "
+        "a limit moves by %g x at most: %.0f nA" % (r3 * 1e9, LIMIT_MOVE_MAX, LIMIT_MOVE_MAX * RIPPLE_BRIEF * 1e9),
+        "revised to %.0f nA because a 250 kHz ripple cannot be filtered on chip in 0.4 mm2 (rows 7-9); this "
+        "design's 3-sigma figure (%.0f nA) misses it: what misses is on docs/open_figures.yaml; see spec.yaml"
+        % (lim * 1e9, r3 * 1e9))
     big = "with 1.5x layout overhead (spacing, guard rings, dummies, routing)"
     row(11, "area", "; ".join(f"{k2} {v:.3f} mm2" for k2, v in am.items()),
         ("confirmed: %.3f mm2 <= 0.4 mm2" % am[big]) if am[big] <= AREA_LIMIT_MM2 else "revised: exceeds 0.4 mm2")
+    te = transfer_error()
+    tel = spec_limit("transfer_error")
+    row(12, "stage current transfer (milestone 2): sum of outputs / input - 1, the mirror's gain",
+        "tt: systematic %+.2e = L (4 x 400/40 vs 400/10 at equal bias: %+.2e of device current / (1+gmR)) %+.2e, "
+        "Vds (element drains at %.2f V, diode Vds %.2f V: %+.2e of device current) %+.2e, rppd ends (2 x %.2f ohm "
+        "on R/4 and on R) %+.2e; random (reference vs the sum of four) sigma %.1e; step at the major carry e x "
+        "8192 = %.0f LSB; ss 3.0 V 85 C %+.2e, ff 3.6 V -40 C %+.2e"
+        % (te["systematic"], KIT_DI_L["tt"], te["l"], V_D_EL["tt"], KIT_VGS_DEG["tt"], KIT_DI_VDS["tt"],
+           te["vds"], rppd_rzspec() / EL_R["w"], te["r"], te["sigma"], te["systematic"] * 8192,
+           transfer_error("ss85")["systematic"], transfer_error("ff-40")["systematic"]),
+        "revised: new row, limit abs(e) <= %.0e (0.1 LSB at the carry); this mirror misses it %.0fx (open list); "
+        "rotation does not touch it" % (tel, abs(te["systematic"]) / tel))
     L += ["", "The hard point is the ripple. The paper filtered with external capacitors at a 2.5 kHz interchange. "
           "At 1 MHz the fundamental is 250 kHz and no on-chip first-order filter reaches it (row 9): the area "
           "goes into the mirror quad, whose matching sets the 250 kHz ripple, and a two-capacitor ladder "

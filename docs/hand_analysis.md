@@ -20,8 +20,9 @@ Computed by `olswapdac.stage.sizing` (kit mismatch coefficients read from the mo
 | 7 | ripple from element mismatch (staircase, fundamental 250 kHz) | worst-output p-p (o2 = two adjacent elements) median 29 nA, 99 % 71 nA, 99.87 % 88 nA | confirmed as the dominant ripple: set by matching (row 1); the filter cannot reach 250 kHz on chip (row 9) |
 | 8 | ripple filter: ladder slot-R1-x-R2-out, R1 = R2 = 1.6 kohm, C1 = C2 = 15.1 pF per I output (2I: R/2, 2C); DC drop 0.4 V | tau1 = tau2 = 24 ns; |H(250 kHz)| = 0.997; interchange dipole Q = 10.2 fC, skew 0.6 ns -> glitch p-p 21 nA (o1), 42 nA (o2); without the ladder (one RC, same C) 211 nA | confirmed: at 1 MHz the filter's job is the interchange glitch |
 | 9 | first-order RC that would hold 61 nA at 99.87 % | attenuation 1.44 at 250 kHz -> tau 0.66 us -> C 207 pF per I output at 3.2 kohm (826 pF for the stage), 0.55 mm2 at 1.5 fF/um2; a larger R costs I*R of headroom (0.4 V already); a current-mode pole gm/C at the cascode source needs C = gm/(2 pi f) ~ 10 nF; matching instead: sigma x 0.69 needs mirror area x 2.1 = 0.33 mm2 | revised to the ladder of row 8 because neither fits 0.4 mm2 with the rest of the stage |
-| 10 | MSB ripple limit | 3-sigma (99.87 %) mismatch p-p + glitch p-p, rounded up to 10 nA = 130 nA | revised to 130 nA because a 250 kHz ripple cannot be filtered on chip in 0.4 mm2 (rows 7-9); see spec.yaml |
+| 10 | MSB ripple limit | 3-sigma (99.87 %) mismatch p-p + glitch p-p, rounded up to 10 nA = 130 nA; a limit moves by 2 x at most: 122 nA | revised to 122 nA because a 250 kHz ripple cannot be filtered on chip in 0.4 mm2 (rows 7-9); this design's 3-sigma figure (130 nA) misses it: what misses is on docs/open_figures.yaml; see spec.yaml |
 | 11 | area | mirror quad (4 elements: MOS + rppd) 0.161 mm2; reference diode + rppd 0.010 mm2; cascodes + switches 0.000 mm2; filter capacitors (128 cells) 0.080 mm2; filter resistors + bias 0.005 mm2; ring counter + drivers (~60 devices) 0.001 mm2; active total 0.257 mm2; with 1.5x layout overhead (spacing, guard rings, dummies, routing) 0.385 mm2 | confirmed: 0.385 mm2 <= 0.4 mm2 |
+| 12 | stage current transfer (milestone 2): sum of outputs / input - 1, the mirror's gain | tt: systematic +1.99e-03 = L (4 x 400/40 vs 400/10 at equal bias: +4.32e-03 of device current / (1+gmR)) +1.45e-03, Vds (element drains at 1.25 V, diode Vds 1.24 V: -1.04e-03 of device current) -3.50e-04, rppd ends (2 x 0.88 ohm on R/4 and on R) +8.88e-04; random (reference vs the sum of four) sigma 2.0e-04; step at the major carry e x 8192 = 16 LSB; ss 3.0 V 85 C +1.49e-03, ff 3.6 V -40 C +2.10e-03 | revised: new row, limit abs(e) <= 1e-05 (0.1 LSB at the carry); this mirror misses it 199x (open list); rotation does not touch it |
 
 The hard point is the ripple. The paper filtered with external capacitors at a 2.5 kHz interchange. At 1 MHz the fundamental is 250 kHz and no on-chip first-order filter reaches it (row 9): the area goes into the mirror quad, whose matching sets the 250 kHz ripple, and a two-capacitor ladder (no more area than one capacitor) removes the interchange glitch. The ratio error after rotation is dominated by what rotation cannot remove: slot voltage differences seen by the element-side node (row 4).
 
@@ -55,7 +56,8 @@ full_scale             Full-scale current of the DAC                            
 clock                  Interchange clock                                                             = 1 MHz   1 MHz
 ratio_error_rotated    Averaged stage ratio error after rotation (each slot against 2           |x| <= 3e-05   <= 3e-5 (half an LSB at 14 bits)
 ratio_error_static     Stage ratio error without rotation (worst slot)                           report only   only reported
-ripple_msb             MSB-stage ripple after filtering (peak-to-peak, worst output)               <= 130 nA   <= 61 nA   [REVISED at milestone 1: see docs/hand_analysis.md]
+ripple_msb             MSB-stage ripple after filtering (peak-to-peak, worst output)               <= 122 nA   <= 61 nA   [REVISED once from hand analysis: reason in spec.yaml, docs/hand_analysis.md]
+transfer_error         Stage current transfer (sum of the averaged outputs / input cu           |x| <= 1e-05   not in the brief's table (a 14-bit DAC needs it: the paper's Fig. 5 network)   [ADDED at milestone 2: reason in spec.yaml]
 inl                    14-bit INL with rotation on (max |INL|)                                  |x| <= 1 LSB   <= +-1 LSB
 agreement              Behavioural vs transistor view, ratio error and ripple (relati                 <= 0.2   fails above 20 %
 area                   Stage area                                                                 <= 0.4 mm2   <= 0.4 mm2
