@@ -47,6 +47,9 @@ class StageMeasurement:
     ratio_error: dict = field(default_factory=dict)   # output -> I_out/(share*sum) - 1
     ripple_pp: dict = field(default_factory=dict)     # output -> A peak-to-peak after the filter, steady state
     resolution: float = float("nan")                  # convergence figure of the averaged ratio error
+    # the stage's current transfer: input current (the bench's source) and sum(avg_out) / i_in - 1
+    i_in: float = float("nan")
+    transfer_error: float = float("nan")
     extra: dict = field(default_factory=dict)
 
     def save(self, path: Path) -> None:
@@ -56,6 +59,11 @@ class StageMeasurement:
     @classmethod
     def load(cls, path: Path) -> "StageMeasurement":
         return cls(**json.loads(Path(path).read_text()))
+
+
+def transfer_error(avg_out: dict, i_in: float) -> float:
+    """Sum of the averaged outputs over the input current, - 1: the mirror's gain, which rotation does not touch."""
+    return sum(avg_out.values()) / i_in - 1.0
 
 
 def ratio_errors(avg_out: dict) -> dict:

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from ..common import spec, waves
-from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors
+from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors, transfer_error
 from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck, spice_value
 from ..common.pdk import ToolError, build_dir, check_corner
 from ..common.templates import render
@@ -369,6 +369,8 @@ def analyse(d: dict, pl: Plan, vdd: float, m: StageMeasurement) -> StageMeasurem
     avg = {o: waves.integ(t, iout[o], a, b) / win for o in OUTPUTS}
     m.avg_out = avg
     m.ratio_error = ratio_errors(avg)
+    m.i_in = sizing.I_IN             # the bench's input source (ideal, DC over the window)
+    m.transfer_error = transfer_error(avg, m.i_in)
     # convergence of the window: the same figure over the last rotation period alone
     if (b - a) >= 2 * pl.t_rot - 1e-12:
         avg_last = {o: waves.integ(t, iout[o], b - pl.t_rot, b) / pl.t_rot for o in OUTPUTS}
@@ -543,35 +545,67 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
 
 def worst(m: StageMeasurement, what: str) -> float:
     v = getattr(m, what)
-    return max(abs(x) for x in v.values())
+    if isinstance(v, dict):
+        return max(abs(x) for x in v.values())
+    return abs(v)
 
 
-def checks(ms: list[StageMeasurement], cond: str) -> list:
+def worst_signed(ms: list[StageMeasurement], what: str) -> float:
+    """The sample value of largest magnitude, with its sign (transfer error: + means the outputs carry more)."""
+    vals = [getattr(m, what) for m in ms]
+    return max(vals, key=abs)
+
+
+def cond_of(ms: list[StageMeasurement]) -> dict:
+    """The condition of a set of samples as data (what the open list matches)."""
+    m = ms[0]
+    c = dict(corner=m.corner, vdd=m.vdd, temp=m.temp, view=m.extra.get("view", "schematic"), fault=m.fault,
+             mc=len(ms) if m.sample >= 0 else 0, seed=m.seed)
+    if m.extra.get("stretch", 1.0) != 1.0:
+        c["stretch"] = m.extra["stretch"]
+    if not m.rotation:
+        c["rotation"] = "off"
+    return c
+
+
+def checks(ms: list[StageMeasurement], cond: str = "") -> list:
+    """The datasheet rows this bench measures, each the worst over the samples: ratio error (rotated, or
+    static reported), ripple and current transfer (rotated; static reported)."""
     rot = ms[0].rotation
+    cd = cond_of(ms)
+    cond = cond or spec.cond_text(cd)
     er = max(worst(m, "ratio_error") for m in ms)
     rp = max(worst(m, "ripple_pp") for m in ms)
-    out = [spec.check("stage", "ratio_error_rotated" if rot else "ratio_error_static", er, cond)]
+    te = worst_signed(ms, "transfer_error")
+    out = [spec.check("stage", "ratio_error_rotated" if rot else "ratio_error_static", er, cond, cd)]
     if rot:
-        out.append(spec.check("stage", "ripple_msb", rp, cond))
+        out.append(spec.check("stage", "ripple_msb", rp, cond, cd))
+        out.append(spec.check("stage", "transfer_error", te, cond, cd))
+    else:
+        out.append(spec.Check("stage", "transfer_error", te, None, cond + " (rotation off: reported)", cd))
     return out
 
 
 def summary(ms: list[StageMeasurement]) -> str:
     rows = [f"{'sample':>6s} {'err o2':>10s} {'err o1a':>10s} {'err o1b':>10s} {'|err| max':>10s} "
+            f"{'transfer':>10s} "
             f"{'rip o2 nA':>9s} {'rip o1a':>8s} {'rip o1b':>8s} {'phase us (0..3)':>30s} {'trans ns':>24s} {'resol':>8s}"]
     for m in ms:
         e, r = m.ratio_error, m.ripple_pp
         rows.append(f"{m.sample:>6d} {e['o2']:>10.2e} {e['o1a']:>10.2e} {e['o1b']:>10.2e} {worst(m, 'ratio_error'):>10.2e} "
+                    f"{m.transfer_error:>+10.3e} "
                     f"{r['o2']*1e9:>9.1f} {r['o1a']*1e9:>8.1f} {r['o1b']*1e9:>8.1f} "
                     f"{' '.join(f'{x*1e6:.4f}' for x in m.phase_durations):>30s} "
                     f"{' '.join(f'{x*1e9:.1f}' for x in m.transition_durations):>24s} {m.resolution:>8.1e}")
     we = np.array([worst(m, "ratio_error") for m in ms])
     wr = np.array([worst(m, "ripple_pp") for m in ms])
+    tf = np.array([m.transfer_error for m in ms])
     sd = lambda x: float(np.std(x, ddof=1)) if len(x) > 1 else 0.0
-    rows.append(f"{'mean':>6s} {'':>32s} {we.mean():>10.2e} {wr.mean()*1e9:>9.1f}")
-    rows.append(f"{'sigma':>6s} {'':>32s} {sd(we):>10.2e} {sd(wr)*1e9:>9.1f}")
-    iw = int(np.argmax(we)); ir = int(np.argmax(wr))
-    rows.append(f"{'worst':>6s} {'':>32s} {we[iw]:>10.2e} {wr[ir]*1e9:>9.1f}   (error: sample {ms[iw].sample}, ripple: sample {ms[ir].sample})")
+    rows.append(f"{'mean':>6s} {'':>32s} {we.mean():>10.2e} {tf.mean():>+10.3e} {wr.mean()*1e9:>9.1f}")
+    rows.append(f"{'sigma':>6s} {'':>32s} {sd(we):>10.2e} {sd(tf):>10.3e} {sd(wr)*1e9:>9.1f}")
+    iw = int(np.argmax(we)); ir = int(np.argmax(wr)); it = int(np.argmax(np.abs(tf)))
+    rows.append(f"{'worst':>6s} {'':>32s} {we[iw]:>10.2e} {tf[it]:>+10.3e} {wr[ir]*1e9:>9.1f}   (error: sample "
+                f"{ms[iw].sample}, transfer: sample {ms[it].sample}, ripple: sample {ms[ir].sample})")
     return "\n".join(rows)
 
 
@@ -591,4 +625,6 @@ def main(args) -> int:
     cs = checks(ms, cond)
     for c in cs:
         print(c.line())
-    return 0 if all(c.passed is not False for c in cs) else 1
+    # a listed miss (docs/open_figures.yaml) is not a failure of the command; an unlisted miss or a
+    # listed figure that now passes is
+    return 0 if all(c.status in ("pass", "open", "report") for c in cs) else 1
