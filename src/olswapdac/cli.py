@@ -84,7 +84,13 @@ def build_parser() -> argparse.ArgumentParser:
     inl.add_argument("--dem", choices=("on", "off"), default="on")
     inl.add_argument("--mc", type=_nonneg_int, default=0)
     inl.add_argument("--seed", type=_nonneg_int, default=1)
-    inl.add_argument("--weights", choices=("model", "schematic", "extracted"), default="model")
+    inl.add_argument("--weights", choices=("model", "schematic", "extracted"), default="model",
+                     help="model: every stage from the sizing code; schematic|extracted: stage 1 from the stage "
+                          "bench's samples in build/stage (element currents, timing, transfer), lower stages scaled")
+    inl.add_argument("--corner", default="mos_tt", choices=MOS_CORNERS,
+                     help="condition of the measured stage samples (schematic|extracted weights)")
+    inl.add_argument("--vdd", type=_vdd, default=3.3)
+    inl.add_argument("--temp", type=_temp, default=27.0)
     inl.set_defaults(target="olswapdac.model.inl:main")
 
     amp = sub.add_parser("amp", help="amplifier benches")

@@ -77,23 +77,50 @@ def inl_at_instants(W_inst: np.ndarray) -> np.ndarray:
     return lin.inl_max.reshape(M, K).max(-1)
 
 
-def measured_draws(view: str, M: int, stages: int):
-    """Stage draws from the transistor bench's StageMeasurement files (stage 1), others by the area law."""
+def stage_measurements(view: str, cond: tuple | None = None) -> list:
+    """The rotated, fault-free stage bench samples of one view (and condition: corner, vdd, temp) that
+    this checkout's build/stage holds, one per Monte Carlo draw (the same spice seed run twice, e.g. with
+    another number of periods, counts once), in a fixed order."""
     from ..common.measurement import StageMeasurement
-    from .divider import from_measurement
-    # the stage bench writes build/stage/<run>/measurement.json; a run tagged extra["view"] = "extracted"
-    # comes from the extracted netlist, any other from the schematic
     root = build_dir("stage")
     ms = [StageMeasurement.load(f) for f in sorted(root.glob("**/measurement.json"))]
     ms = [m for m in ms if m.rotation and m.fault == "none" and m.element_currents
-          and m.extra.get("view", "schematic") == view]
-    if not ms:
-        raise ValueError(f"no stage bench results for the {view} view under {root}: run olswapdac sim stage first")
-    notes = [f"stage 1 from {len(ms)} measured {view} sample(s) in {root}"
+          and m.extra.get("view", "schematic") == view and m.extra.get("stretch", 1.0) == 1.0
+          and (cond is None or (m.corner, m.vdd, m.temp) == tuple(cond))]
+    seen, out = set(), []
+    for m in sorted(ms, key=lambda m: (m.corner, m.vdd, m.temp, m.seed, m.sample)):
+        key = (m.corner, m.vdd, m.temp, m.extra.get("spice_seed"))
+        if key not in seen:
+            seen.add(key)
+            out.append(m)
+    if not out:
+        where = "" if cond is None else f" at {cond[0]} {cond[1]:g} V {cond[2]:g} C"
+        raise ValueError(f"no stage bench results for the {view} view{where} under {root}: "
+                         "run olswapdac sim stage first")
+    return out
+
+
+def _measured_transfer(m) -> float:
+    e = getattr(m, "transfer_error", float("nan"))
+    if e != e:
+        raise ValueError(f"stage sample {m.corner} seed {m.seed} sample {m.sample} carries no transfer_error "
+                         "(written before the bench measured it): rerun olswapdac sim stage")
+    return float(e)
+
+
+def measured_draws(view: str, M: int, stages: int, cond: tuple | None = None, measurements: list | None = None):
+    """Stage 1 from the transistor bench's StageMeasurements (element currents, timing, transition charges
+    and the current transfer, each sample as measured); stages 2..stages scaled from them: element errors
+    and the random part of the transfer by the area law (x2 per stage), the systematic part of the
+    transfer (the samples' mean) kept, timing and transitions reused."""
+    from .divider import from_measurement
+    ms = measurements if measurements is not None else stage_measurements(view, cond)
+    src = "given" if measurements is not None else str(build_dir("stage"))
+    notes = [f"stage 1 measured: {len(ms)} {view} sample(s) ({src})"
              + (f", cycled over {M} Monte Carlo samples" if M > len(ms) else "")]
     pick = [ms[i % len(ms)] for i in range(M)]
     divs = [from_measurement(m) for m in pick]
-    total = np.array([d.I[:, 0].sum() for d in divs])   # stage input as measured
+    total = np.array([d.I[:, 0].sum() for d in divs])   # the stage's output total: the ratios only
     I = np.stack([d.I for d in divs]) / total[:, None, None]
     T = np.stack([d.T for d in divs])
     T = T / T.mean(-1, keepdims=True) * net.T_CLK
@@ -101,14 +128,21 @@ def measured_draws(view: str, M: int, stages: int):
     Q = None
     if all(d.Q is not None for d in divs):
         Q = np.stack([d.Q for d in divs]) / total[:, None, None]
-    draws = [net.StageDraw(I, tr, Q, T)]
+    e = np.array([_measured_transfer(m) for m in pick])          # the transfer, as each sample measured it
+    e_all = np.array([_measured_transfer(m) for m in ms])
+    e_sys = float(e_all.mean())
+    notes.append(f"stage 1 transfer measured: mean {e_sys:+.3e}, spread {e_all.min():+.3e}..{e_all.max():+.3e} "
+                 f"over {len(ms)} sample(s)")
+    draws = [net.StageDraw(I, tr, Q, T, transfer=e)]
     dev = I * 4 - 1
     for j in range(1, stages):
         scale = 2.0 ** j  # sqrt of the 4x smaller area per stage
-        draws.append(net.StageDraw((1 + dev * scale) / 4, tr, None if Q is None else Q, T))
+        draws.append(net.StageDraw((1 + dev * scale) / 4, tr, None if Q is None else Q, T,
+                                   transfer=e_sys + (e - e_sys) * scale))
     if stages > 1:
-        notes.append(f"stages 2..{stages} not simulated at transistor level: stage 1's element errors scaled by "
-                     "the area law (x2 per stage), its timing and transitions reused")
+        notes.append(f"stages 2..{stages} scaled, not simulated at transistor level: stage 1's element errors and "
+                     "its transfer's random part scaled by the area law (x2 per stage), the transfer's systematic "
+                     "part (stage 1's mean) kept, timing and transitions reused")
     return draws, notes
 
 
@@ -136,18 +170,36 @@ def plot(curves, lin_all: Linearity | None, title: str, path: Path) -> None:
     plt.close(fig)
 
 
-def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timing=False):
+def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timing=False, cond=None,
+        measurements=None):
+    """The network over mc samples. weights 'model': every stage from the sizing code (element sigma,
+    transfer estimate); 'schematic'/'extracted': stage 1 from measured samples (`measurements`, or the
+    bench's results in build/stage at `cond` = (corner, vdd, temp)), the lower stages scaled."""
     M = max(mc, 1)
     rng = np.random.default_rng(seed)
-    draws, notes = (None, []) if weights == "model" else measured_draws(weights, M, stages)
+    if weights == "model":
+        e_sys, e_sig = net.transfer_estimate()
+        draws, notes = None, [f"stages 1..{stages} from the sizing code (none measured): elements by the area law, "
+                              f"transfer {e_sys:+.3e} systematic, sigma {e_sig:.2e} at stage 1 (x2 per stage)"]
+    else:
+        draws, notes = measured_draws(weights, M, stages, cond, measurements)
     nw = net.build(rng, M, stages, passive, dem, draws, drop_timing)
     nw.notes[:0] = notes
     return nw
 
 
+def checks(lin: "Linearity", cond: dict) -> "spec.Check":
+    """The datasheet's INL row: the worst sample's endpoint max |INL| (DEM on; DEM off is reported)."""
+    c = spec.check("stage", "inl", float(lin.inl_max.max()), cond=cond)
+    if cond.get("dem") == "off":
+        return spec.Check(c.block, c.rid, c.value, None, c.condition + " (DEM off: static INL, reported only)", cond)
+    return c
+
+
 def main(args) -> int:
     dem = args.dem == "on"
-    nw = run(args.stages, args.passive, dem, args.mc, args.seed, args.weights)
+    cond_m = None if args.weights == "model" else (args.corner, float(args.vdd), float(args.temp))
+    nw = run(args.stages, args.passive, dem, args.mc, args.seed, args.weights, cond=cond_m)
     M = nw.W.shape[0]
     lin, _ = linearity(nw.W)
     worst = int(lin.inl_max.argmax())
@@ -178,15 +230,14 @@ def main(args) -> int:
     plot(curves, lin, f"{net.N_BITS}-bit INL/DNL, DEM {args.dem}, {args.weights} weights, worst of {M} "
          f"(seed {args.seed})", out)
     print(f"  plot: {out}")
-    c = spec.check("stage", "inl", float(lin.inl_max.max()), f"DEM {args.dem}, worst of {M}, {args.weights}")
-    if not dem:
-        print("  DEM off: static INL, reported only (the datasheet row holds DEM on)")
-        print("  " + spec.Check(c.block, c.rid, c.value, None, c.condition).line())
-        return 0
+    cond = dict(weights=args.weights, dem=args.dem, mc=M, seed=args.seed)
+    if cond_m is not None:
+        cond.update(corner=cond_m[0], vdd=cond_m[1], temp=cond_m[2])
+    c = checks(lin, cond)
     print("  " + c.line())
     if args.weights == "model":
         print("  note: 'model' weights hold no transistor data; the datasheet row is met only with measured weights")
-    return 0 if c.passed else 1
+    return 0 if c.status in ("pass", "open", "report") else 1
 
 
 def copy_to_docs(src: Path, name: str) -> Path:

@@ -18,6 +18,12 @@ area ~ current at a fixed current density). The ripple filters' tau likewise fro
 stages, so all stages share one set of phase durations per sample (switch skew between stages ignored).
 A stage's input is taken as its average: the ripple it receives from the stage above times its own
 rotation is a product of two small terms (~1e-6 of the stage current, < 1/50 LSB) and is left out.
+
+Current transfer: each stage's outputs sum to (1 + e) times its input (e: the mirror's gain error, which
+rotation does not touch), and the next stage's input is the stage above's averaged pass-on output, so e
+of stage 1 scales every lower bit against the MSB. 'model' weights draw e from the sizing code's
+estimate (stage.sizing.transfer_error: systematic plus random, random scaled by the area law like the
+elements); measured weights take each sample's measured transfer.
 """
 from __future__ import annotations
 
@@ -93,6 +99,7 @@ class StageDraw:
     tr: np.ndarray | None = None   # (M, 4)
     Q: np.ndarray | None = None    # (M, 4, 4) per 1 A of input
     T: np.ndarray | None = None    # (M, 4) own timing (measured), else the shared ring counter
+    transfer: np.ndarray | None = None  # (M,) sum of the outputs / input - 1 (the mirror's gain error)
 
 
 @dataclass
@@ -109,32 +116,47 @@ def ideal_weights() -> np.ndarray:
     return LSB * 2.0 ** np.arange(N_BITS - 1, -1, -1)
 
 
+def transfer_estimate() -> tuple[float, float]:
+    """(systematic, sigma) of the MSB stage's current transfer from the sizing code, (0, 0) without it."""
+    f = sizing_hook("transfer_error")
+    if not callable(f):
+        return 0.0, 0.0
+    t = f()
+    return float(t["systematic"]), float(t["sigma"])
+
+
 def model_stage_draws(rng, M: int, stages: int) -> list[StageDraw]:
-    """Element errors drawn from sigma(I): static over phases (the mismatch of a sized device)."""
+    """Element errors drawn from sigma(I): static over phases (the mismatch of a sized device); the
+    transfer from the sizing code's estimate, its random part scaled by the area law like the elements."""
     out = []
     i_in = FULL_SCALE / 2
-    for _ in range(stages):
+    e_sys, e_sig = transfer_estimate()
+    for j in range(stages):
         d = 1 + sigma_el(i_in / 4) * rng.standard_normal((M, 4))
-        d /= d.mean(-1, keepdims=True)          # the four share the stage input exactly
-        out.append(StageDraw(np.repeat(d[:, :, None] / 4, 4, axis=2)))
+        d /= d.mean(-1, keepdims=True)          # the four share the stage's output exactly
+        e = e_sys + e_sig * 2.0 ** j * rng.standard_normal(M)
+        out.append(StageDraw(np.repeat(d[:, :, None] / 4, 4, axis=2), transfer=e))
         i_in /= 4
     return out
 
 
 def build(rng, M: int, stages: int, passive: int, dem: bool, draws: list[StageDraw] | None = None,
-          drop_timing: bool = False) -> Network:
-    """Weights of the whole network for M samples; `draws` replaces the model's stage mismatch."""
+          drop_timing: bool = False, mismatch: bool = True) -> Network:
+    """Weights of the whole network for M samples; `draws` replaces the model's stage mismatch.
+    mismatch=False: no random draw outside `draws` (reference mirror, passive divider and phase timing
+    exact): the hand cases of the tests."""
     if bit_count(stages, passive) != N_BITS:
         raise ValueError(f"--stages {stages} --passive {passive} gives {bit_count(stages, passive)} bits: "
                          f"the network is 1 (MSB) + 2 per stage + (passive - 1) = {N_BITS}")
     notes = []
     if draws is None:
         draws = model_stage_draws(rng, M, stages)
-    T = T_CLK * (1 + DEFAULT_SIGMA_PHASE * rng.standard_normal((M, 4)))
+    k = 1.0 if mismatch else 0.0
+    T = T_CLK * (1 + k * DEFAULT_SIGMA_PHASE * rng.standard_normal((M, 4)))
     tau = filter_tau()
     i_ref = FULL_SCALE / 2
     # reference mirror: 2-way divider at 2 x I_ref; half a servoed to I_ref, half b feeds stage 1
-    d2 = 1 + sigma_el(i_ref) * rng.standard_normal((M, 2))
+    d2 = 1 + k * sigma_el(i_ref) * rng.standard_normal((M, 2))
     d2 /= d2.mean(-1, keepdims=True)
     mirror = Divider(np.repeat(d2[:, :, None], 2, axis=2), np.stack([T[:, :2].sum(-1), T[:, 2:].sum(-1)], -1))
     if not dem:
@@ -144,8 +166,10 @@ def build(rng, M: int, stages: int, passive: int, dem: bool, draws: list[StageDr
     cols, inst, rip, labels = [np.full(M, i_ref)], [np.full((M, 4), i_ref)], [], ["MSB (I_ref)"]
     for j, dr in enumerate(draws):
         Ts = dr.T if dr.T is not None else T
-        div = Divider(dr.I * i_in[:, None, None], Ts, dr.tr,
-                      None if dr.Q is None else dr.Q * i_in[:, None, None])
+        # the stage's outputs carry (1 + e) of its input: the mirror's gain (rotation does not touch it)
+        gain = i_in * (1.0 + (0.0 if dr.transfer is None else dr.transfer))
+        div = Divider(dr.I * gain[:, None, None], Ts, dr.tr,
+                      None if dr.Q is None else dr.Q * gain[:, None, None])
         if drop_timing:
             div = div.drop_timing()
         if not dem:
@@ -161,7 +185,7 @@ def build(rng, M: int, stages: int, passive: int, dem: bool, draws: list[StageDr
         i_in = avg["o1b"]
     sizes = passive_sizes(passive)
     base = sigma_el(i_in.mean() / sizes.sum())
-    dp = sizes * (1 + base / np.sqrt(sizes) * rng.standard_normal((M, passive)))
+    dp = sizes * (1 + k * base / np.sqrt(sizes) * rng.standard_normal((M, passive)))
     dp /= dp.sum(-1, keepdims=True)
     for i in range(passive - 1):
         cols.append(i_in * dp[:, i])
