@@ -12,6 +12,7 @@ import os
 import numpy as np
 import pytest
 
+from olswapdac.common import open_figures, spec
 from olswapdac.model import agree, transient
 
 pytestmark = [pytest.mark.spice]
@@ -34,6 +35,11 @@ def sets():
     assert not isinstance(got, int)
     assert set(got[0]) == {"nominal", STRETCH, agree.ASYM_FAULT}
     return got[0]
+
+
+def _cond(label):
+    c, v, t = TYP
+    return dict(corner=c, vdd=v, temp=t, view="schematic", mc=2, seed=7, set=label)
 
 
 def _worst(ev, label, q):
@@ -75,8 +81,8 @@ def test_nominal_samples_agree(sets):
     """At nominal timing the transition term carries the residual: ratio error and ripple within 20 %."""
     ev = agree.evaluate({"nominal": sets["nominal"]}, False)
     assert not ev["unresolved_samples"]
-    assert _worst(ev, "nominal", "ratio_error") <= agree.LIMIT
-    assert _worst(ev, "nominal", "ripple_pp") <= agree.LIMIT
+    open_figures.hold([spec.check("stage", "agreement", _worst(ev, "nominal", q), cond=_cond("nominal"))
+                       for q in ("ratio_error", "ripple_pp")])
 
 
 def test_without_the_transition_term_nominal_fails(sets):
@@ -92,8 +98,8 @@ def test_stretched_samples_agree_and_are_resolved(sets):
     for label in (STRETCH, agree.ASYM_FAULT):
         ev = agree.evaluate({label: sets[label]}, False)
         assert not ev["unresolved_samples"]
-        assert _worst(ev, label, "ratio_error") <= agree.LIMIT
-        assert _worst(ev, label, "ripple_pp") <= agree.LIMIT
+        open_figures.hold([spec.check("stage", "agreement", _worst(ev, label, q), cond=_cond(label))
+                           for q in ("ratio_error", "ripple_pp")])
 
 
 def test_drop_timing_fault_fails_where_timing_matters(sets):

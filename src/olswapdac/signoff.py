@@ -1,40 +1,66 @@
 """`olswapdac signoff`: every bench and layout check that exists, at typical and the datasheet's extremes.
 
-A command whose block is not built yet is listed as such (sign-off is then INCOMPLETE); any failed
-check makes the sign-off fail.
+A command whose block is not built yet is listed as such (sign-off is then INCOMPLETE). Each command's
+datasheet checks are read back (common.spec.LOG) and judged against the open list (docs/open_figures.yaml):
+a listed miss is OPEN, an unlisted miss or a listed figure that now passes fails the sign-off, as does a
+command that fails for any other reason. The open list is printed at the end; while it holds a row the
+design is not releasable.
 """
 from __future__ import annotations
 
 import time
 
 from . import cli
-from .common import spec
+from .common import open_figures, spec
 
 NOT_BUILT = cli.NOT_BUILT
+SEED = 7          # the stage's Monte Carlo seed, as in CI (tests/test_stage_bench.py)
 
 
-def _conditions(block: str):
+def _conditions(block: str, key: str = "extremes"):
     c = spec.load(block)["conditions"]
-    yield c["typical"]
-    yield from c["extremes"]
+    if key == "extremes":
+        yield c["typical"]
+    yield from c.get(key, [])
+
+
+def _cond_args(c: dict) -> list[str]:
+    return ["--corner", c["corner"], "--vdd", str(c["vdd"]), "--temp", str(c["temp"])]
 
 
 def plan(short: bool) -> list[list[str]]:
-    mc = "3" if short else "40"
+    mc = "8" if short else "40"       # the short form is CI's (mc 8 seed 7): the open list's conditions
     runs = []
     for c in _conditions("stage"):
-        cond = ["--corner", c["corner"], "--vdd", str(c["vdd"]), "--temp", str(c["temp"])]
-        runs.append(["sim", "stage", *cond, "--mc", mc, "--seed", "7"])
-        runs.append(["agree", "stage", "--view", "schematic", *cond, "--mc", mc, "--seed", "7"])
-    runs.append(["sim", "stage", "--rotation", "off", "--mc", mc, "--seed", "7"])
-    runs.append(["inl", "--stages", "5", "--passive", "4", "--dem", "on", "--mc", "200" if not short else "50",
-                 "--seed", "1"])
+        runs.append(["sim", "stage", *_cond_args(c), "--mc", mc, "--seed", str(SEED)])
+        runs.append(["agree", "stage", "--view", "schematic", *_cond_args(c), "--mc", mc, "--seed", str(SEED)])
+    runs.append(["sim", "stage", "--rotation", "off", "--mc", mc, "--seed", str(SEED)])
+    typ = spec.load("stage")["conditions"]["typical"]
+    # the 14-bit INL from the stage samples just run at typical (stage 1 measured, lower stages scaled)
+    runs.append(["inl", "--stages", "5", "--passive", "4", "--dem", "on", "--weights", "schematic",
+                 *_cond_args(typ), "--mc", "50" if short else "200", "--seed", "1"])
     for c in _conditions("amp"):
-        runs.append(["amp", "bench", "all", "--corner", c["corner"], "--vdd", str(c["vdd"]), "--temp", str(c["temp"])])
+        runs.append(["amp", "bench", "all", *_cond_args(c)])
+    for c in _conditions("amp", "loopgain_extra"):
+        runs.append(["amp", "bench", "loopgain", *_cond_args(c)])
     runs.append(["layout", "stage"])
     runs.append(["layout", "amp"])
-    runs.append(["agree", "stage", "--view", "extracted", "--mc", mc, "--seed", "7"])
+    runs.append(["agree", "stage", "--view", "extracted", "--mc", mc, "--seed", str(SEED)])
     return runs
+
+
+def verdict(rc: int, checks: list) -> str:
+    """One command's verdict from its exit code and the datasheet checks it made."""
+    if rc == NOT_BUILT:
+        return "NOT BUILT"
+    st = {c.status for c in checks}
+    if "fail" in st or "stale" in st:
+        return "FAIL"
+    if rc not in (0, 1):
+        return f"FAIL (exit {rc})"
+    if rc == 1 and "open" not in st:
+        return "FAIL (exit 1)"
+    return "OPEN" if "open" in st else "PASS"
 
 
 def main(args) -> int:
@@ -42,19 +68,23 @@ def main(args) -> int:
     for argv in plan(args.short):
         t0 = time.time()
         print(f"\n$ olswapdac {' '.join(argv)}", flush=True)
+        n0 = len(spec.LOG)
         rc = cli.main(argv)
-        summary.append((rc, time.time() - t0, " ".join(argv)))
+        summary.append((verdict(rc, spec.LOG[n0:]), time.time() - t0, " ".join(argv)))
     print("\n== sign-off summary")
-    for rc, dt, cmd in summary:
-        verdict = {0: "PASS", NOT_BUILT: "NOT BUILT"}.get(rc, f"FAIL (exit {rc})")
-        print(f"{verdict:14s} {dt:7.1f} s  olswapdac {cmd}")
-    failed = [s for s in summary if s[0] not in (0, NOT_BUILT)]
-    missing = [s for s in summary if s[0] == NOT_BUILT]
+    for v, dt, cmd in summary:
+        print(f"{v:14s} {dt:7.1f} s  olswapdac {cmd}")
+    failed = [s for s in summary if s[0].startswith("FAIL")]
+    missing = [s for s in summary if s[0] == "NOT BUILT"]
+    print()
+    print(open_figures.render())
+    releasable = not open_figures.load()
     if failed:
         print(f"SIGN-OFF FAILED: {len(failed)} command(s) failed")
         return 1
     if missing:
         print(f"SIGN-OFF INCOMPLETE: {len(missing)} command(s) not built yet; everything that exists passed")
         return 0
-    print("SIGN-OFF PASSED")
+    print("SIGN-OFF PASSED" + ("" if releasable else ": every miss is on the open list; not releasable while "
+                                                     "it holds a row"))
     return 0

@@ -139,7 +139,9 @@ def table(blocks=BLOCKS) -> str:
         for r in d["rows"]:
             line = f"{r['id']:22s} {r['parameter'][:62]:62s} {limit_text(r):>22s}   {r['brief']}"
             if r.get("revised"):
-                line += "   [REVISED at milestone 1: see docs/hand_analysis.md]"
+                line += "   [REVISED once from hand analysis: reason in spec.yaml, docs/hand_analysis.md]"
+            elif r.get("reason"):
+                line += "   [ADDED at milestone 2: reason in spec.yaml]"
             out.append(line)
         out.append("")
     return "\n".join(out)

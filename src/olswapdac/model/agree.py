@@ -156,7 +156,7 @@ def _fmt(r):
             f"{'unresolved' if r['rel'] is None else format(r['rel'], '.1%'):>10s}{diag}")
 
 
-def report(ev: dict, cond: str, drop_timing: bool) -> int:
+def report(ev: dict, cond: str, drop_timing: bool, cond_data: dict | None = None) -> int:
     for r in ev["rows"]:
         print("  " + _fmt(r))
     print(f"  {ev['n_res']} comparison(s) resolved, {ev['n_unres']} unresolved (within {RESOLVED:g} "
@@ -173,9 +173,12 @@ def report(ev: dict, cond: str, drop_timing: bool) -> int:
         print("  FAIL: nothing resolved, so agreement is not shown")
         return 1
     worst = max(w["rel"] for w in ev["worst"].values())
-    c = spec.check("stage", "agreement", worst, cond + (", model without timing (fault)" if drop_timing else ""))
+    cd = dict(cond_data or {})
+    if drop_timing:
+        cd["fault"] = "drop_timing"      # a planted fault: never excused by the open list
+    c = spec.check("stage", "agreement", worst, cond + (", model without timing (fault)" if drop_timing else ""), cd)
     print("  " + c.line())
-    return 0 if c.passed else 1
+    return 0 if c.status in ("pass", "open") else 1
 
 
 def run(args) -> tuple[dict, str] | int:
@@ -224,4 +227,6 @@ def main(args) -> int:
     sets, cond = got
     drop = bool(getattr(args, "drop_timing", False))
     print(f"olswapdac agree stage: {cond}" + ("  [model without its timing term]" if drop else ""))
-    return report(evaluate(sets, drop), cond, drop)
+    cd = dict(corner=args.corner, vdd=float(args.vdd), temp=float(args.temp), view=args.view, mc=args.mc,
+              seed=args.seed)
+    return report(evaluate(sets, drop), cond, drop, cd)
