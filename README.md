@@ -33,7 +33,8 @@ olswapdac spec                                          # the datasheets: limit 
 olswapdac hand                                          # regenerate docs/hand_analysis.md from the sizing code
 olswapdac sim stage --corner mos_ss --mc 40 --seed 7    # one 4-way rotated divider stage, transient over whole rotation periods
 olswapdac agree stage --view schematic|extracted        # numpy model fed with each sample's measured currents, timings, transition charges
-olswapdac inl --stages 5 --passive 4 --dem off|on       # 14-bit INL/DNL in the behavioural loop
+olswapdac inl --stages 5 --passive 4 --dem off|on [--weights model|schematic|extracted]
+                                                        # 14-bit INL/DNL; each stage's transfer included
 olswapdac amp bench loopgain|settle|fft|psrr|noise|swing
 olswapdac layout stage|amp
 olswapdac signoff [--short]
@@ -41,6 +42,16 @@ olswapdac signoff [--short]
 
 A command whose block is not built yet says so in one line and exits with code 4; a failed spec check
 exits 1; bad input 2; a missing tool or kit 3.
+
+## What is not met: the open list
+
+`docs/open_figures.yaml` is the one list of datasheet figures not yet met: block, row, condition, measured
+figure, limit in force, the brief's figure, why, and the issue it waits on (`python -m
+olswapdac.common.open_figures` prints it; `.ci/run` prints it at the end of every run, `olswapdac signoff` too).
+Every bench and test judges its checks against it: a listed miss is OPEN, an unlisted miss FAILS, and a listed
+figure that passes under the condition its entry records fails (STALE) until the entry is taken off. No
+release (tag, version bump) while the list holds a row. Nothing in tests/ is skipped or expected to fail: a
+test that needs a tool or the kit fails and names what is missing (tests/conftest.py).
 
 Generated reports (each module's `--help` gives its options; output in docs/):
 
