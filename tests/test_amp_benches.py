@@ -5,42 +5,63 @@ import math
 
 import pytest
 
-from olswapdac.amp import bench
-from olswapdac.common import spec
-from olswapdac.common.ngspice import parallel_map
+from olswapdac.amp import bench, sizing
+from olswapdac.common import open_figures, spec
 
 pytestmark = [pytest.mark.spice]
 
-CONDS = (bench.TYPICAL,) + bench.EXTREMES
+CONDS = (bench.TYPICAL,) + bench.EXTREMES          # amp/spec.yaml conditions.typical, .extremes
+LOOP_CONDS = bench.LOOPGAIN_CONDS                    # amp/spec.yaml conditions.loopgain_conditions
+LOOP_ROWS = ("gbw", "phase_margin")
 ROWS = ("swing_low", "swing_high", "gbw", "phase_margin", "settling", "thd", "noise", "psrr", "iq")
-
-
-def _one(job):
-    c, b = job
-    return [(ch.rid, ch.value, ch.passed, ch.line()) for ch in bench.measure(c, b, plot=(c == bench.TYPICAL))]
+CASES = [(c, rid) for c in LOOP_CONDS for rid in LOOP_ROWS] + \
+        [(c, rid) for c in CONDS for rid in ROWS if rid not in LOOP_ROWS]
 
 
 @pytest.fixture(scope="module")
 def all_checks():
-    jobs = [(c, b) for c in CONDS for b in bench.BENCHES]
-    res = parallel_map(_one, jobs)
-    return {(c.tag, rid): (v, ok, line) for (c, _), rows in zip(jobs, res) for rid, v, ok, line in rows}
+    """Every bench once: the loop gain at the 7 loop-gain conditions x 3 points of the output range,
+    the other benches at typical and the extremes; one parallel map (OLSWAPDAC_JOBS processes)."""
+    items = [(c, "loopgain") for c in LOOP_CONDS] + [(c, b) for c in CONDS for b in bench.BENCHES if b != "loopgain"]
+    res = bench.measure_many(items, plot=lambda c: c == bench.TYPICAL, progress="amp benches")
+    return {(c.tag, ch.rid): ch for (c, _), checks in zip(items, res) for ch in checks}
 
 
-# Known misses, measured and printed as FAIL by the bench; strict, so a fix shows up as XPASS and fails.
-KNOWN_MISSES: dict = {}
+@pytest.mark.parametrize("cond,rid", CASES, ids=[f"{r}-{c.tag}" for c, r in CASES])
+def test_row_meets_limit_or_is_listed(all_checks, cond, rid):
+    """Each figure passes, or misses and is on docs/open_figures.yaml under this condition; a listed
+    figure that passes fails here (take it off the list)."""
+    ch = all_checks[(cond.tag, rid)]
+    assert math.isfinite(ch.value), ch.line()
+    assert ch.cond == cond.cond(), ch.cond
+    open_figures.hold([ch])
 
 
-@pytest.mark.parametrize("cond", CONDS, ids=lambda c: c.tag)
-@pytest.mark.parametrize("rid", ROWS)
-def test_row_meets_limit(all_checks, cond, rid, request):
-    miss = KNOWN_MISSES.get((cond.tag, rid))
-    if miss:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="known miss: " + miss))
-    v, ok, line = all_checks[(cond.tag, rid)]
-    print(line)
-    assert math.isfinite(v), line
-    assert ok is True, line
+def test_every_check_carries_its_condition_as_data(all_checks):
+    for ch in all_checks.values():
+        assert set(ch.cond) == {"corner", "vdd", "temp", "view", "fault"}, ch.cond
+        assert ch.cond["view"] == "schematic" and ch.cond["fault"] == "none", ch.cond
+
+
+def test_loopgain_conditions_cover_typical_extremes_and_cross_corners():
+    """amp/spec.yaml's loop-gain conditions: typical, the two extremes, and mos_sf and mos_fs at both
+    extremes' supply and temperature."""
+    have = {(c.corner, c.vdd, c.temp) for c in LOOP_CONDS}
+    assert len(have) == len(LOOP_CONDS)
+    assert {(c.corner, c.vdd, c.temp) for c in CONDS} <= have
+    for corner in ("mos_sf", "mos_fs"):
+        for e in bench.EXTREMES:
+            assert (corner, e.vdd, e.temp) in have, (corner, e)
+
+
+def test_loop_rows_are_the_worst_over_the_output_range(all_checks):
+    """The loop rows name the DAC current of their worst point and list the others (0, 0.5, 1 mA)."""
+    assert bench.LOOP_CURRENTS == (0.0, 0.5 * sizing.I_FS, sizing.I_FS)
+    for c in LOOP_CONDS:
+        for rid in LOOP_ROWS:
+            ch = all_checks[(c.tag, rid)]
+            assert "lowest at " in ch.condition and all(bench.ma(i) in ch.condition for i in bench.LOOP_CURRENTS), \
+                ch.line()
 
 
 def test_every_measured_row_is_in_the_datasheet(all_checks):
@@ -49,8 +70,12 @@ def test_every_measured_row_is_in_the_datasheet(all_checks):
     assert ids - set(ROWS) == {"area"}   # area comes from the layout flow (olswapdac layout amp)
 
 
-def test_loopgain_tian_agrees_with_open_loop_ac():
-    r = bench.loopgain(bench.TYPICAL, plot=False)
+@pytest.mark.parametrize("idac", (0.0, sizing.I_FS), ids=("0mA", "full_scale"))
+def test_loopgain_tian_agrees_with_open_loop_ac(idac):
+    """Tian's double injection against the open-loop AC (gate load put back) at typical, at code 0 and
+    at full scale (where the phase margin is lowest): seen 50.4 / 50.4 MHz, 70.3 / 69.3 deg at 0 mA."""
+    r = bench.loopgain(bench.TYPICAL, plot=False, idac=idac)
+    print(f"{bench.ma(idac)}: GBW {r['gbw']/1e6:.2f} / {r['gbw_ol']/1e6:.2f} MHz, PM {r['pm']:.2f} / {r['pm_ol']:.2f} deg")
     assert abs(r["gbw_ol"] / r["gbw"] - 1) < 0.05, (r["gbw"], r["gbw_ol"])
     assert abs(r["pm_ol"] - r["pm"]) < 3.0, (r["pm"], r["pm_ol"])
 

@@ -49,9 +49,35 @@ class Cond:
         return s + (f" fault={self.fault}" if self.fault != "none" else "") + \
             (f" [{self.model}]" if self.model != "transistor" else "")
 
+    @property
+    def view(self) -> str:
+        """The datasheet view of this model: schematic (transistor), extracted (layout R+C); the
+        Verilog-A model and the bench's ideal stand-in are no datasheet view ("va", "ideal")."""
+        return {"transistor": "schematic", "extracted": "extracted"}.get(self.model, self.model)
 
-TYPICAL = Cond()
-EXTREMES = (Cond("mos_ss", 85.0, 3.0), Cond("mos_ff", -40.0, 3.6))
+    def cond(self) -> dict:
+        """The condition as data, as every Check carries it (what docs/open_figures.yaml matches)."""
+        return dict(corner=self.corner, vdd=self.vdd, temp=self.temp, view=self.view, fault=self.fault)
+
+
+def _spec_cond(d: dict) -> Cond:
+    return Cond(str(d["corner"]), float(d["temp"]), float(d["vdd"]))
+
+
+def _spec_conditions() -> dict:
+    return spec.load("amp")["conditions"]
+
+
+# the datasheet's conditions (amp/spec.yaml): typical, the two extremes, the loop-gain conditions
+TYPICAL = _spec_cond(_spec_conditions()["typical"])
+EXTREMES = tuple(_spec_cond(d) for d in _spec_conditions()["extremes"])
+LOOPGAIN_CONDS = tuple(_spec_cond(d) for d in _spec_conditions()["loopgain_conditions"])
+# points of the output range for the loop gain: DAC current sunk from the summing node (A)
+LOOP_CURRENTS = tuple(float(k) * sizing.I_FS for k in _spec_conditions()["loopgain_fs_fractions"])
+
+
+def ma(i: float) -> str:
+    return f"{i * 1e3:g} mA"
 
 
 def subckt(fault: str = "none", cdl: bool = False) -> str:
@@ -150,11 +176,13 @@ def double_injection(vx1, ix1, vx2, ix2):
     return a * zg / (zg + zy)
 
 
-def loopgain(c: Cond, plot: bool = True) -> dict:
-    """Loop broken at the summing node between the input gate (inn) and the feedback/DAC node (fb).
+def loopgain(c: Cond, plot: bool = True, idac: float = 0.0) -> dict:
+    """Loop broken at the summing node between the input gate (inn) and the feedback/DAC node (fb),
+    with the DAC sinking idac from fb (out = VREF + idac RF: a point of the output range).
     Tian's method (two AC runs, voltage and current injection; DC point untouched) gives T; the
     open-loop AC (1 GH from fb to inn keeps the DC point, 1 F injects AC at the gate) cross-checks it."""
-    tian = header(c, link=False) + f"""VI fb inn DC 0 AC 1
+    at = "" if idac == 0 else f"_{idac * 1e3:g}mA"
+    tian = header(c, idac=f"DC {idac:g}", link=False) + f"""VI fb inn DC 0 AC 1
 II 0 inn DC 0 AC 0
 .control
 ac dec 40 100 2g
@@ -166,7 +194,7 @@ wrdata tian2.txt real(v(inn)) imag(v(inn)) real(i(vi)) imag(i(vi))
 .endc
 .end
 """
-    d = _run(tian, c, "loopgain")
+    d = _run(tian, c, "loopgain" + at)
     r1 = read_wrdata(d / "tian1.txt", ["vr", "vi", "ir", "ii"])
     r2 = read_wrdata(d / "tian2.txt", ["vr", "vi", "ir", "ii"])
     f = r1["x"]
@@ -177,7 +205,7 @@ wrdata tian2.txt real(v(inn)) imag(v(inn)) real(i(vi)) imag(i(vi))
     # feedback side of the open-loop break, so that both methods load the feedback network alike
     k1 = int(np.argmin(np.abs(f - 1e6)))
     cg = float(np.imag(ix1[k1] / vx1[k1]) / (2 * np.pi * f[k1]))
-    ol = header(c, link=False) + f"""LBRK fb inn 1G
+    ol = header(c, idac=f"DC {idac:g}", link=False) + f"""LBRK fb inn 1G
 CGATE fb 0 {max(cg, 0.0):g}
 CINJ inn src 1
 VSRC src 0 DC 0 AC 1
@@ -187,18 +215,48 @@ wrdata ol.txt real(v(fb)) imag(v(fb)) real(v(inn)) imag(v(inn))
 .endc
 .end
 """
-    d2 = _run(ol, c, "openloop")
+    d2 = _run(ol, c, "openloop" + at)
     o = read_wrdata(d2 / "ol.txt", ["fr", "fi", "nr", "ni"])
     Tol = -(o["fr"] + 1j * o["fi"]) / (o["nr"] + 1j * o["ni"])
     res = loop_figures(f, T)
     olf = loop_figures(o["x"], Tol)
-    res.update({"gbw_ol": olf["gbw"], "pm_ol": olf["pm"], "c_gate": cg, "f": f, "T": T, "Tol": Tol})
+    res.update({"gbw_ol": olf["gbw"], "pm_ol": olf["pm"], "c_gate": cg, "idac": idac, "f": f, "T": T, "Tol": Tol})
     if plot:
-        _plot_bode(c, f, T, o["x"], Tol, res)
+        _plot_bode(c, f, T, o["x"], Tol, res, at)
     return res
 
 
-def _plot_bode(c, f, T, fo, Tol, r):
+def loop_worst(points: dict) -> dict:
+    """The loop figures over the output range: {DAC current: loopgain result} -> the lowest GBW and
+    the lowest phase margin, each with the current where it occurs (a NaN counts as the worst)."""
+    def worst(key):
+        return min(points, key=lambda i: (points[i][key] == points[i][key], points[i][key]))
+    ig, ip = worst("gbw"), worst("pm")
+    return {"gbw": points[ig]["gbw"], "gbw_at": ig, "pm": points[ip]["pm"], "pm_at": ip, "points": points}
+
+
+def loopgain_range(c: Cond, plot: bool = False, currents=None) -> dict:
+    """loopgain() at every point of the output range (LOOP_CURRENTS), and the worst of each figure."""
+    return loop_worst({i: loopgain(c, plot, i) for i in (currents or LOOP_CURRENTS)})
+
+
+def loop_checks(c: Cond, points: dict) -> list[spec.Check]:
+    """The gbw and phase_margin rows from the loop gain at the points of the output range: each row
+    is the worst point, printed with the current where it occurs and the other points beside it."""
+    w = loop_worst(points)
+
+    def others(key, scale, at):
+        return ", ".join(f"{ma(i)}: {points[i][key] * scale:.1f}" for i in points if i != at)
+    pg, pp = points[w["gbw_at"]], points[w["pm_at"]]
+    gbw_txt = (f"{c.text()}: lowest at {ma(w['gbw_at'])} ({others('gbw', 1e-6, w['gbw_at'])} MHz;"
+               f" open-loop AC there {pg['gbw_ol'] / 1e6:.1f} MHz)")
+    pm_txt = (f"{c.text()}: lowest at {ma(w['pm_at'])} ({others('pm', 1, w['pm_at'])} deg;"
+              f" open-loop AC there {pp['pm_ol']:.1f} deg; GM {pp['gm']:.1f} dB)")
+    return [spec.check("amp", "gbw", w["gbw"], gbw_txt, cond=c.cond()),
+            spec.check("amp", "phase_margin", w["pm"], pm_txt, cond=c.cond())]
+
+
+def _plot_bode(c, f, T, fo, Tol, r, at=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -208,7 +266,7 @@ def _plot_bode(c, f, T, fo, Tol, r):
     a1.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("|T| / dB")
     a1.legend()
-    a1.set_title(f"loop gain {c.text()}: GBW {r['gbw']/1e6:.1f} MHz, PM {r['pm']:.1f} deg")
+    a1.set_title(f"loop gain {c.text()} {ma(r['idac'])}: GBW {r['gbw']/1e6:.1f} MHz, PM {r['pm']:.1f} deg")
     ph = np.degrees(np.unwrap(np.angle(T)))
     ph -= 360 * round(ph[0] / 360)
     pho = np.degrees(np.unwrap(np.angle(Tol)))
@@ -219,7 +277,7 @@ def _plot_bode(c, f, T, fo, Tol, r):
     a2.set_ylabel("phase / deg")
     a2.set_xlabel("f / Hz")
     fig.tight_layout()
-    fig.savefig(build_dir("amp") / f"bode_{c.tag}.png", dpi=80)
+    fig.savefig(build_dir("amp") / f"bode_{c.tag}{at}.png", dpi=80)
     plt.close(fig)
 
 
@@ -545,42 +603,85 @@ def offset_mc(c: Cond, n: int = 8, seed: int = 1, jobs: int | None = None) -> di
 
 
 # ------------------------------------------------------------------------------------------ checks
-def measure(c: Cond, which: str, plot: bool = True) -> list[spec.Check]:
-    """Run one bench at one condition and hold its figures against the datasheet."""
+def measure(c: Cond, which: str, plot: bool = True, notes: list | None = None) -> list[spec.Check]:
+    """Run one bench at one condition and hold its figures against the datasheet; every Check carries
+    c.cond(). notes, if given, collects the bench's report-only lines."""
     cond = c.text()
+    k = c.cond()
     if which == "loopgain":
-        r = loopgain(c, plot)
-        extra = f"(open-loop AC: {r['gbw_ol']/1e6:.1f} MHz, {r['pm_ol']:.1f} deg; GM {r['gm']:.1f} dB)"
-        return [spec.check("amp", "gbw", r["gbw"], cond + " " + extra),
-                spec.check("amp", "phase_margin", r["pm"], cond)]
+        return loop_checks(c, {i: loopgain(c, plot, i) for i in LOOP_CURRENTS})
     if which == "settle":
         r = settle(c, plot)
         x = settle_tail_fit(r)
         return [spec.check("amp", "settling", r["settling"],
                            cond + f" (rise {r['t_rise']*1e9:.0f} ns, fall {r['t_fall']*1e9:.0f} ns;"
-                           f" tail-fit reading {x['rise']*1e9:.0f} / {x['fall']*1e9:.0f} ns)")]
+                           f" tail-fit reading {x['rise']*1e9:.0f} / {x['fall']*1e9:.0f} ns)", cond=k)]
     if which == "fft":
         r = fft(c, plot)
         return [spec.check("amp", "thd", r["thd"], cond + f" (least-squares harmonic fit, no window:"
-                           f" {thd_lsq(r['v'], r['cycles']):.1f} dB)")]
+                           f" {thd_lsq(r['v'], r['cycles']):.1f} dB)", cond=k)]
     if which == "psrr":
         return [spec.check("amp", "psrr", psrr(c)["psrr"], cond + f" at 1 kHz (DC sweep of the supply:"
-                           f" {psrr_dc(c)['psrr_dc']:.2f} dB)")]
+                           f" {psrr_dc(c)['psrr_dc']:.2f} dB)", cond=k)]
     if which == "noise":
         r = noise(c, plot=plot)
-        return [spec.check("amp", "noise", r["noise"], cond + f" (output {r['out_noise']*1e9:.1f} nV/rtHz)")]
+        return [spec.check("amp", "noise", r["noise"], cond + f" (output {r['out_noise']*1e9:.1f} nV/rtHz)",
+                           cond=k)]
     if which == "swing":
         r = swing(c)
         # the high end is held 150 mV from the rail at every supply: referred to the 3.3 V rail
         hi33 = r["swing_high"] + (3.3 - c.vdd)
-        return [spec.check("amp", "swing_low", r["swing_low"], cond),
+        return [spec.check("amp", "swing_low", r["swing_low"], cond, cond=k),
                 spec.check("amp", "swing_high", hi33, cond + f" (measured {r['swing_high']:.3f} V at {c.vdd:g} V,"
-                           f" referred to 3.3 V)"),
-                spec.check("amp", "iq", r["iq"], cond + " (incl. 10 uA reference current)")]
+                           f" referred to 3.3 V)", cond=k),
+                spec.check("amp", "iq", r["iq"], cond + " (incl. 10 uA reference current)", cond=k)]
     raise ValueError(which)
 
 
+def _job(job):
+    """One worker job of measure_many: a loop-gain point (figures only) or a whole bench (its Checks)."""
+    c, which, idac, plot = job
+    if which == "loopgain":
+        r = loopgain(c, plot, idac)
+        return {key: r[key] for key in ("gbw", "pm", "gm", "gbw_ol", "pm_ol", "dc_db", "idac")}
+    return measure(c, which, plot)
+
+
+def loop_points(conds, jobs: int | None = None) -> dict:
+    """The loop gain at every point of the output range of every condition, in parallel processes:
+    {(Cond, DAC current): figures (gbw, pm, gm, gbw_ol, pm_ol, dc_db)}."""
+    sub = [(c, "loopgain", i, False) for c in conds for i in LOOP_CURRENTS]
+    res = parallel_map(_job, sub, workers=jobs)
+    return {(c, i): r for (c, _, i, _), r in zip(sub, res)}
+
+
+def measure_many(items, jobs: int | None = None, plot=None, progress: str | None = None) -> list[list[spec.Check]]:
+    """measure() over (Cond, bench) items in parallel processes (at most `jobs`), the loop-gain bench
+    split into its points of the output range; the loop rows are held in this process from the
+    points. plot: a predicate on the Cond (default: no plots)."""
+    items = list(items)
+    sub = []
+    for c, w in items:
+        p = bool(plot and plot(c))
+        if w == "loopgain":
+            sub += [(c, w, i, p) for i in LOOP_CURRENTS]
+        else:
+            sub.append((c, w, None, p))
+    res = parallel_map(_job, sub, workers=jobs, progress=progress)
+    out, k = [], 0
+    for c, w in items:
+        if w == "loopgain":
+            out.append(loop_checks(c, dict(zip(LOOP_CURRENTS, res[k:k + len(LOOP_CURRENTS)]))))
+            k += len(LOOP_CURRENTS)
+        else:
+            out.append(res[k])
+            k += 1
+    return out
+
+
 def main(args) -> int:
+    """One condition, one bench or all; every check's line (PASS/OPEN/FAIL/STALE against the open
+    list); exit 1 if a miss is not on docs/open_figures.yaml or a listed figure passes."""
     c = Cond(args.corner, float(args.temp), float(args.vdd), getattr(args, "fault", "none"))
     which = BENCHES if args.bench == "all" else (args.bench,)
     checks = []
@@ -592,14 +693,17 @@ def main(args) -> int:
         if b == "fft":
             fl = fft(replace(c, model="ideal", fault="none"), plot=False)
             print(f"fft bench floor (ideal op-amp stand-in in the bench): THD {fl['thd']:.1f} dB")
-        for ch in measure(c, b):
+        notes: list[str] = []
+        for ch in measure(c, b, notes=notes):
             checks.append(ch)
             print(ch.line(), flush=True)
+        for n in notes:
+            print(n, flush=True)
     if getattr(args, "mc", 0):
         r = offset_mc(c, args.mc, args.seed, args.jobs or None)
         print(f"report offset MC ({args.mc} samples, seed {args.seed}, {c.text()}): mean {r['mean']*1e3:.3f} mV,"
               f" sigma {r['sigma']*1e3:.3f} mV")
-    return 0 if all(ch.passed is not False for ch in checks) else 1
+    return 1 if any(ch.status in ("fail", "stale") for ch in checks) else 0
 
 
 # ------------------------------------------------------------------------------ system (stage -> amp)

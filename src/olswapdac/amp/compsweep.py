@@ -39,11 +39,13 @@ def sweep(c: bench.Cond, scales=SCALES) -> list[dict]:
     rows = []
     for k in scales:
         ck = bench.replace(c, fault="none" if k == 1.0 else ("comp_half" if k == 0.5 else f"comp_x{k:g}"))
-        lg = bench.loopgain(ck, plot=False)
+        lg = bench.loopgain_range(ck)
         st = bench.settle(ck, plot=False)
-        rows.append(dict(k=k, fault=ck.fault, gbw=lg["gbw"], pm=lg["pm"], settling=st["settling"],
-                         pm_ok=spec.check("amp", "phase_margin", lg["pm"], ck.text()).passed,
-                         st_ok=spec.check("amp", "settling", st["settling"], ck.text()).passed))
+        pm = spec.check("amp", "phase_margin", lg["pm"], cond=ck.cond())
+        sc = spec.check("amp", "settling", st["settling"], cond=ck.cond())
+        rows.append(dict(k=k, fault=ck.fault, gbw=lg["gbw"], pm=lg["pm"], pm_at=lg["pm_at"],
+                         pm_points={i: p["pm"] for i, p in lg["points"].items()}, settling=st["settling"],
+                         pm_ok=pm.passed, st_ok=sc.passed, pm_status=pm.status, st_status=sc.status))
     return rows
 
 
@@ -53,19 +55,25 @@ def report(c: bench.Cond, rows: list[dict]) -> str:
         "# Amplifier: the Miller capacitor swept (generated)",
         "",
         f"`python -m olswapdac.amp.compsweep`, {c.text()}; both Miller capacitors scaled by k (k = 0.5 is the "
-        "brief's planted fault comp_half). Same loop-gain (Tian) and full-scale settling benches as the datasheet.",
+        "brief's planted fault comp_half). Same loop-gain (Tian) and full-scale settling benches as the datasheet: "
+        "GBW and PM are the lowest over the output range (DAC current "
+        + ", ".join(bench.ma(i) for i in bench.LOOP_CURRENTS) + "), the PM's point named. Check: PASS, FAIL, or "
+        "OPEN (a miss on docs/open_figures.yaml; a planted fault is never on it).",
         "",
-        "| k | fault | GBW MHz | PM deg | PM check | settling ns | settling check |",
-        "|---|---|---|---|---|---|---|",
+        "| k | fault | GBW MHz | PM deg (at) | PM at each point | PM check | settling ns | settling check |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for r in rows:
         st = "never (oscillates)" if not math.isfinite(r["settling"]) else f"{r['settling'] * 1e9:.0f}"
-        out.append(f"| {r['k']:g} | {r['fault']} | {r['gbw'] / 1e6:.1f} | {r['pm']:.1f} | "
-                   f"{'PASS' if r['pm_ok'] else 'FAIL'} | {st} | {'PASS' if r['st_ok'] else 'FAIL'} |")
+        pts = " / ".join(f"{v:.1f}" for v in r["pm_points"].values())
+        out.append(f"| {r['k']:g} | {r['fault']} | {r['gbw'] / 1e6:.1f} | {r['pm']:.1f} ({bench.ma(r['pm_at'])}) | "
+                   f"{pts} | {r['pm_status'].upper()} | {st} | {r['st_status'].upper()} |")
     out += [
         "",
         "Reading: GBW hardly moves with k (the crossover is set by the feedback network's high-frequency factor "
         "CF/(CF+Cin) and the output pole), so shrinking the Miller capacitor spends phase margin, not speed. "
+        "Unfaulted, the phase margin is lowest at full scale (the output stage's gm, and with it the crossover, "
+        "rises with the sourced current); with Cc shrunk the code-0 point falls fastest and becomes the worst. "
         f"Hand bound: to take longer than 1 us to 0.024 %, a ringing pole pair near the crossover needs a damping "
         f"below {zmax:.3f}, i.e. a phase margin below {pm_of_zeta(zmax):.1f} deg. Halving the capacitor leaves "
         "tens of degrees, so the settling row cannot catch the brief's comp_half fault in a loop that meets "
