@@ -64,6 +64,16 @@ def test_loop_rows_are_the_worst_over_the_output_range(all_checks):
                 ch.line()
 
 
+def test_swing_rows_are_the_dac_range(all_checks):
+    """swing_low / swing_high are the outputs at code 0 and full scale (0..1 mA sunk from the summing
+    node): code 0 sits at VREF, full scale at VREF + 1 mA RF (rppd at this corner: 0.85..1.15 x RF)."""
+    for c in CONDS:
+        lo = all_checks[(c.tag, "swing_low")].value
+        hi = all_checks[(c.tag, "swing_high")].value - max(0.0, 3.3 - c.vdd)
+        assert lo == pytest.approx(sizing.VREF, abs=5e-3), (c.tag, lo)
+        assert 0.85 * sizing.R_F < (hi - lo) / sizing.I_FS < 1.15 * sizing.R_F, (c.tag, lo, hi)
+
+
 def test_every_measured_row_is_in_the_datasheet(all_checks):
     ids = {r["id"] for r in spec.load("amp")["rows"]}
     assert set(ROWS) <= ids

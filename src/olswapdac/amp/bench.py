@@ -541,14 +541,19 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 
 # -------------------------------------------------------------------------------------------- swing
 def swing(c: Cond) -> dict:
-    """DC sweep of the input current over +-5 mA (either sign of full scale) into 2 kOhm to mid-supply
-    || 20 pF: the output range where the incremental transimpedance stays within 1 % of its value at
-    zero current; and the quiescent supply current (no input current, no load current)."""
-    deck = header(c) + """
+    """Output range with the DAC's own current: DC sweep of the DAC current sunk from the summing node
+    over 0..I_FS (code 0 to full scale, the direction the divider sinks; out = VREF + I RF rises) into
+    2 kOhm to mid-supply || 20 pF; the swing rows are the outputs at code 0 and at full scale.
+    Besides (report only, the output stage's capability, not the rows): a bipolar sweep over +-5 mA,
+    the output range where the incremental transimpedance stays within 1 % of its value at zero
+    current. And the quiescent supply current (no DAC current)."""
+    deck = header(c) + f"""
 .control
 op
 print i(VDD)
 wrdata iq.txt i(VDD)
+dc IDAC 0 {sizing.I_FS:g} {sizing.I_FS / 100:g}
+wrdata dacrange.txt v(out)
 dc IDAC -5m 5m 10u
 wrdata swing.txt v(out) v(out)-v(inn)
 .endc
@@ -556,6 +561,9 @@ wrdata swing.txt v(out) v(out)-v(inn)
 """
     d = _run(deck, c, "swing")
     iq = -float(np.loadtxt(d / "iq.txt", ndmin=2)[0, 1])
+    dr = read_wrdata(d / "dacrange.txt", ["out"])
+    v_code0 = float(np.interp(0.0, dr["x"], dr["out"]))
+    v_fs = float(np.interp(sizing.I_FS, dr["x"], dr["out"]))
     r = read_wrdata(d / "swing.txt", ["out", "vrf"])
     i, v = r["x"], r["out"]
     g = np.gradient(v, i)
@@ -567,9 +575,22 @@ wrdata swing.txt v(out) v(out)-v(inn)
         lo -= 1
     while hi < len(i) - 1 and ok[hi + 1]:
         hi += 1
-    return {"swing_low": float(min(v[lo], v[hi])), "swing_high": float(max(v[lo], v[hi])), "iq": iq,
-            "rt": g0, "v_at_fs": float(np.interp(sizing.I_FS, i, v)), "v_at_mfs": float(np.interp(-sizing.I_FS, i, v)),
+    return {"swing_low": min(v_code0, v_fs), "swing_high": max(v_code0, v_fs), "v_code0": v_code0, "v_fs": v_fs,
+            "iq": iq, "rt": g0, "cap_low": float(min(v[lo], v[hi])), "cap_high": float(max(v[lo], v[hi])),
+            "cap_i": (float(i[lo]), float(i[hi])), "i_dac": dr["x"], "v_dac": dr["out"],
             "i": i, "v": v, "vrf": r["vrf"]}
+
+
+def swing_high_referred(v: float, vdd: float) -> float:
+    """The swing_high row's reading (amp/spec.yaml): the output itself at 3.3 V and above; below
+    3.3 V referred to 3.3 V (+ 3.3 V - VDD), so that 3.15 V stands for 150 mV from the rail."""
+    return v + max(0.0, 3.3 - vdd)
+
+
+def swing_capability_line(c: Cond, r: dict) -> str:
+    return (f"report output-stage capability (bipolar +-5 mA sweep, not a datasheet row; {c.text()}): "
+            f"incremental transimpedance within 1 % of {r['rt']:.1f} Ohm from {r['cap_low']:.3f} V to "
+            f"{r['cap_high']:.3f} V (input {r['cap_i'][0] * 1e3:+.2f} .. {r['cap_i'][1] * 1e3:+.2f} mA)")
 
 
 # ------------------------------------------------------------------------------------ offset (MC)
@@ -629,12 +650,16 @@ def measure(c: Cond, which: str, plot: bool = True, notes: list | None = None) -
                            cond=k)]
     if which == "swing":
         r = swing(c)
-        # the high end is held 150 mV from the rail at every supply: referred to the 3.3 V rail
-        hi33 = r["swing_high"] + (3.3 - c.vdd)
-        return [spec.check("amp", "swing_low", r["swing_low"], cond, cond=k),
-                spec.check("amp", "swing_high", hi33, cond + f" (measured {r['swing_high']:.3f} V at {c.vdd:g} V,"
-                           f" referred to 3.3 V)", cond=k),
-                spec.check("amp", "iq", r["iq"], cond + " (incl. 10 uA reference current)", cond=k)]
+        if notes is not None:
+            notes.append(swing_capability_line(c, r))
+        ends = f"code 0 {r['v_code0']:.3f} V, full scale {ma(sizing.I_FS)} {r['v_fs']:.3f} V"
+        hi = swing_high_referred(r["swing_high"], c.vdd)
+        hi_txt = f", referred to 3.3 V: + {3.3 - c.vdd:.1f} V" if hi != r["swing_high"] else ""
+        return [spec.check("amp", "swing_low", r["swing_low"], f"{cond} (DAC current 0..{ma(sizing.I_FS)}: {ends})",
+                           cond=k),
+                spec.check("amp", "swing_high", hi, f"{cond} (DAC current 0..{ma(sizing.I_FS)}: {ends}{hi_txt})",
+                           cond=k),
+                spec.check("amp", "iq", r["iq"], cond + " (no DAC current; incl. 10 uA reference current)", cond=k)]
     raise ValueError(which)
 
 
