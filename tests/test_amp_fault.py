@@ -1,67 +1,115 @@
-"""Planted faults: Miller compensation capacitors halved (--fault comp_half, the brief's fault) and
-Miller branches removed (comp_open, bench-level: Cond(fault="comp_open"); not yet a CLI choice)."""
+"""Planted faults of the amplifier, as decided in amp/spec.yaml `faults:` (fault -> the check that must
+catch it, its conditions, the reason): comp_half (both Miller capacitors halved, the brief's fault) is
+caught by the phase margin, the worst over the output range, at every loop-gain condition; comp_open
+(both Miller branches removed) is the settling row's fault. Both are CLI choices
+(olswapdac amp bench <bench> --fault comp_half|comp_open)."""
 from __future__ import annotations
-
 
 import numpy as np
 import pytest
 
-from olswapdac.amp import bench
-from olswapdac.common import spec
+from olswapdac.amp import bench, sizing
+from olswapdac.cli import build_parser
 from olswapdac.cli import main as cli
+from olswapdac.common import open_figures, spec
 
 pytestmark = [pytest.mark.spice]
 
-HALF = bench.Cond(fault="comp_half")
+FAULTS = spec.load("amp")["faults"]
 OPEN = bench.Cond(fault="comp_open")
 
 
-def _by_rid(checks):
-    return {ch.rid: ch for ch in checks}
+def _bench_of(rid: str) -> str:
+    """The bench that measures a datasheet row ('olswapdac amp bench settle' -> 'settle')."""
+    return spec.row("amp", rid)["bench"].split()[-1]
+
+
+def _cond(d: dict, fault: str = "none") -> bench.Cond:
+    return bench.Cond(d["corner"], float(d["temp"]), float(d["vdd"]), fault=fault)
+
+
+CASES = [(name, f["check"], _cond(d, name)) for name, f in FAULTS.items() for d in f["conditions"]]
+
+
+@pytest.fixture(scope="module")
+def fault_checks():
+    """Every (fault, condition) of spec.yaml's faults, the bench of its named check, one parallel map."""
+    items = list(dict.fromkeys((c, _bench_of(rid)) for _, rid, c in CASES))
+    res = bench.measure_many(items, progress="amp faults")
+    return {(c, ch.rid): ch for (c, _), checks in zip(items, res) for ch in checks}
+
+
+def test_faults_are_decided_in_the_datasheet():
+    """spec.yaml names, for every planted fault of the amplifier, a datasheet row, its conditions and a
+    reason; comp_half is held by the phase margin at every loop-gain condition, comp_open by settling;
+    every fault is a CLI choice."""
+    assert set(FAULTS) == set(sizing.FAULTS) - {"none"}
+    ids = {r["id"] for r in spec.load("amp")["rows"]}
+    for name, f in FAULTS.items():
+        assert f["check"] in ids, (name, f["check"])
+        assert f["conditions"], name
+        assert len(" ".join(f["reason"].split())) > 200, name
+    assert FAULTS["comp_half"]["check"] == "phase_margin"
+    assert [_cond(d) for d in FAULTS["comp_half"]["conditions"]] == list(bench.LOOPGAIN_CONDS)
+    assert FAULTS["comp_open"]["check"] == "settling"
+    for name in FAULTS:
+        assert build_parser().parse_args(["amp", "bench", "all", "--fault", name]).fault == name
+
+
+@pytest.mark.parametrize("fault,rid,cond", CASES, ids=[f"{n}-{r}-{c.tag}" for n, r, c in CASES])
+def test_planted_fault_fails_its_check(fault_checks, fault, rid, cond):
+    """Each listed fault fails its named check at each listed condition; the open list never excuses
+    a planted fault (status 'fail', not 'open')."""
+    ch = fault_checks[(cond, rid)]
+    print(ch.line())
+    assert ch.cond["fault"] == fault, ch.cond
+    assert ch.passed is False, ch.line()
+    assert ch.status == "fail", ch.line()
+
+
+def test_comp_half_lowers_the_phase_margin_at_every_loopgain_condition():
+    """The fault moves the figure, not only the verdict: without it, the phase margin misses at some
+    conditions too (listed, issue 18), so compare the two. At code 0, where the unfaulted loop has
+    its most margin, halving Cc costs 15.8..23.7 deg (seen); at every point it costs something."""
+    res = bench.loop_points(list(bench.LOOPGAIN_CONDS) +
+                            [bench.replace(c, fault="comp_half") for c in bench.LOOPGAIN_CONDS])
+    for c in bench.LOOPGAIN_CONDS:
+        h = bench.replace(c, fault="comp_half")
+        drops = {i: res[(c, i)]["pm"] - res[(h, i)]["pm"] for i in bench.LOOP_CURRENTS}
+        print(c.tag, ", ".join(f"{bench.ma(i)}: -{d:.1f} deg" for i, d in drops.items()))
+        assert drops[0.0] > 10.0, (c.tag, drops)
+        assert all(d > 0.5 for d in drops.values()), (c.tag, drops)
 
 
 def test_unfaulted_settles_and_its_phase_margin_is_held():
-    """Without a fault: settling passes at typical; the phase margin (worst over the output range)
-    passes or is a listed miss (docs/open_figures.yaml)."""
-    from olswapdac.common import open_figures
-    lg = _by_rid(bench.measure(bench.TYPICAL, "loopgain", plot=False))
-    st = _by_rid(bench.measure(bench.TYPICAL, "settle", plot=False))
+    """Without a fault: settling passes at typical; the phase margin passes or is a listed miss."""
+    lg = {ch.rid: ch for ch in bench.measure(bench.TYPICAL, "loopgain", plot=False)}
+    st = {ch.rid: ch for ch in bench.measure(bench.TYPICAL, "settle", plot=False)}
     assert st["settling"].status == "pass", st["settling"].line()
     open_figures.hold([lg["phase_margin"], st["settling"]])
 
 
-def test_comp_half_fails_phase_margin():
-    lg = _by_rid(bench.measure(HALF, "loopgain", plot=False))
-    assert lg["phase_margin"].passed is False, lg["phase_margin"].line()
-
-
 def test_cli_exit_code_follows_the_fault():
+    """Unfaulted: every miss listed, exit 0; a planted fault fails its check, exit 1."""
     assert cli(["amp", "bench", "loopgain"]) == 0
     assert cli(["amp", "bench", "loopgain", "--fault", "comp_half"]) == 1
-
-
-@pytest.mark.xfail(strict=True, reason="known gap (docs/amp_comp_sweep.md): with the Miller capacitance halved "
-                   "the loop keeps ~50 deg of phase margin and settles in ~70 ns, far inside the 1 us limit; "
-                   "the settling row does not catch this fault (phase margin does)")
-def test_comp_half_fails_settling():
-    st = _by_rid(bench.measure(HALF, "settle", plot=False))
-    assert st["settling"].passed is False, st["settling"].line()
+    assert cli(["amp", "bench", "settle", "--fault", "comp_open"]) == 1
 
 
 def test_comp_open_fails_settling():
-    """Second planted fault, the one that shows the settling row can fail: without the Miller
-    branches the loop has negative phase margin and oscillates; the output never enters the
-    0.024 % band (seen: rail-to-rail-scale ringing, 1.6 V peak-to-peak, at 1.6..2.2 us)."""
+    """The settling row's own planted fault: without the Miller branches the loop has negative phase
+    margin and oscillates; the output never enters the 0.024 % band (seen: rail-to-rail-scale
+    ringing, 1.6 V peak-to-peak, at 1.6..2.2 us at typical)."""
     r = bench.settle(OPEN, plot=False)
-    st = spec.check("amp", "settling", r["settling"], OPEN.text())
-    assert st.passed is False, st.line()
+    st = spec.check("amp", "settling", r["settling"], cond=OPEN.cond())
+    assert st.passed is False and st.status == "fail", st.line()
     t, v = r["t"], r["v"]
     late = (t > 1.6e-6) & (t < 2.19e-6)
     assert np.ptp(v[late]) > 0.1, np.ptp(v[late])      # still oscillating 1.4 us after the step
 
 
 def test_comp_open_fails_phase_margin():
-    lg = _by_rid(bench.measure(OPEN, "loopgain", plot=False))
+    lg = {ch.rid: ch for ch in bench.measure(OPEN, "loopgain", plot=False)}
     assert lg["phase_margin"].passed is False, lg["phase_margin"].line()
     assert lg["phase_margin"].value < 0, lg["phase_margin"].line()
 
@@ -88,4 +136,4 @@ def test_settling_row_catches_the_miller_capacitor_only_near_the_stability_edge(
     bound = compsweep.pm_of_zeta(compsweep.zeta_max(r15["gbw"]))
     assert bound < r15["pm"] < 15, r15
     assert 2 * 131e-9 < r15["settling"] < 1e-6 and r15["st_ok"], r15
-    assert r10["pm"] < bound and not r10["st_ok"] and not r10["pm_ok"], r10
+    assert r10["pm"] < bound and not r10["pm_ok"] and not r10["st_ok"], r10
