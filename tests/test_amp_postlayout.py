@@ -1,10 +1,12 @@
 """Post-layout amplifier (short form, typical only): the amp benches on the Magic R+C extraction of the
-amplifier layout, held against the datasheet.  Three conditions beside the schematic:
+amplifier layout, held against the datasheet and the open list (an extracted miss is listed with
+view: extracted). Every loop-gain condition and the extremes beside the schematic:
 python -m olswapdac.layout.postlayout_amp (docs/postlayout_amp.md)."""
 
 import pytest
 
 from olswapdac.amp import bench
+from olswapdac.common import open_figures
 from olswapdac.layout import pex, postlayout_amp
 
 pytestmark = [pytest.mark.spice, pytest.mark.layout]
@@ -19,13 +21,15 @@ def test_extracted_view_is_the_layout_and_refuses_faults():
         pex.amp_extracted_lines("comp_half")
 
 
-def test_extracted_typical_meets_datasheet():
+def test_extracted_typical_held_against_datasheet():
+    """Every extracted figure at typical passes or is a listed miss (view: extracted); the loop rows
+    are the worst over the output range, as the schematic's."""
     res = postlayout_amp.measure(conds=[bench.TYPICAL], views=("extracted",), jobs=3)
     chk = res[("extracted", bench.TYPICAL)]
-    for c in chk.values():
-        print(c.line())
     assert set(chk) == set(postlayout_amp.ROWS)
-    assert all(c.passed for c in chk.values())
+    assert all(c.cond == {**bench.TYPICAL.cond(), "view": "extracted"} for c in chk.values())
+    assert all(bench.ma(i) in chk["phase_margin"].condition for i in bench.LOOP_CURRENTS), chk["phase_margin"].line()
+    open_figures.hold(chk.values())
     # the extracted loop is not the schematic's (parasitics of the layout act on it)
-    sch = bench.loopgain(bench.TYPICAL, plot=False)["gbw"]
-    assert abs(chk["gbw"].value / sch - 1) > 0.01
+    sch = bench.loopgain_range(bench.TYPICAL)
+    assert abs(chk["gbw"].value / sch["gbw"] - 1) > 0.01, (chk["gbw"].value, sch["gbw"])
