@@ -4,49 +4,104 @@ Transistor circuit `src/olswapdac/amp/amp_classab.sp.j2` (sizes from `sizing.py`
 
 Pins: `inn` (input gate) and `fb` (lower end of RF/CF) tie to the DAC output in use; the loop-gain bench breaks the loop between them (Tian's double injection, solved explicitly; cross-checked by an open-loop AC with the gate load put back). `inp` takes VREF = 2.02 V (bandgap-derived, fixed over supply): the divider outputs need >= 2.0 V at ss/3.0 V/85 C (stage hand analysis), so the summing node sits there and 1 mA through RF = 680 Ohm spans 2.02..2.70 V. `iref` takes 10 uA from the reference block. No ideal element inside the subcircuit. DAC at the summing node in every bench: 2 pF and 1 MOhm (estimate, see sizing.py).
 
-## Measured (olswapdac amp bench all --mc 16 --seed 7, typical and two extremes)
+What the rows mean (issue 12, items 5 and 6): the loop rows (GBW, phase margin) are the worst over the output
+range, the loop gain measured with the DAC sinking 0, 0.5 and 1 mA from the summing node (out = VREF + I RF at
+2.02, 2.36, 2.70 V at typical), at the seven loop-gain conditions of amp/spec.yaml (typical, the two extremes,
+mos_sf and mos_fs at 3.6 V -40 C and at 3.0 V 85 C). The swing rows are the outputs with the DAC's own unipolar
+current, at code 0 and at full scale (the lower and the higher), into 2 kOhm || 20 pF to mid-supply; the high end
+is referred to 3.3 V below 3.3 V only (amp/spec.yaml says why). The bipolar +-5 mA sweep the swing rows used to
+be is now a report line (the output stage's capability). Misses are on docs/open_figures.yaml (issue 18, the
+amplifier redesigned as the DAC's output stage); every bench prints PASS, OPEN (a listed miss), FAIL or STALE,
+and exits 1 only on FAIL or STALE.
+
+## Measured (olswapdac amp bench all --mc 16 --seed 7 --jobs 3, typical and two extremes; loopgain at the cross corners)
 
 ```
-PASS   Unity-loop-gain frequency (GBW)                              50.43 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C (open-loop AC: 50.4 MHz, 69.3 deg; GM 10.7 dB)
-PASS   Phase margin                                                 70.32 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C
+PASS   Unity-loop-gain frequency (GBW)                              50.43 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C: lowest at 0 mA (0.5 mA: 66.2, 1 mA: 79.5 MHz; open-loop AC there 50.4 MHz)
+OPEN   Phase margin                                                 51.12 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C: lowest at 1 mA (0 mA: 70.3, 0.5 mA: 59.6 deg; open-loop AC there 50.5 deg; GM 8.5 dB)  [miss on the open list, issue 18]
 PASS   Full-scale settling to 0.024 %                                  131 ns  limit            <= 1 us  (brief <= 1 us)  mos_tt 3.3 V 27 C (rise 131 ns, fall 90 ns; tail-fit reading 131 / 91 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
 PASS   THD at 20 kHz                                                -99.74 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_tt 3.3 V 27 C (least-squares harmonic fit, no window: -100.3 dB)
 PASS   PSRR at 1 kHz                                                 71.39 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_tt 3.3 V 27 C at 1 kHz (DC sweep of the supply: 71.39 dB)
 noise bench check: ideal 10 kOhm 12.875 nV/rtHz, 4kTR 12.875 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           14.35 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_tt 3.3 V 27 C (output 14.4 nV/rtHz)
-PASS   Output swing, low end into 2 kOhm || 20 pF                    31.94 mV  limit          <= 150 mV  (brief 0.15 V)  mos_tt 3.3 V 27 C
-PASS   Output swing, high end into 2 kOhm || 20 pF                    3.169 V  limit          >= 3.15 V  (brief 3.15 V)  mos_tt 3.3 V 27 C (measured 3.169 V at 3.3 V, referred to 3.3 V)
-PASS   Quiescent current                                             1.281 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_tt 3.3 V 27 C (incl. 10 uA reference current)
+OPEN   Output swing, low end into 2 kOhm || 20 pF                     2.022 V  limit          <= 150 mV  (brief 0.15 V)  mos_tt 3.3 V 27 C (DAC current 0..1 mA: code 0 2.022 V, full scale 1 mA 2.701 V)  [miss on the open list, issue 18]
+OPEN   Output swing, high end into 2 kOhm || 20 pF                    2.701 V  limit          >= 3.15 V  (brief 3.15 V)  mos_tt 3.3 V 27 C (DAC current 0..1 mA: code 0 2.022 V, full scale 1 mA 2.701 V)  [miss on the open list, issue 18]
+PASS   Quiescent current                                             1.281 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_tt 3.3 V 27 C (no DAC current; incl. 10 uA reference current)
+report output-stage capability (bipolar +-5 mA sweep, not a datasheet row; mos_tt 3.3 V 27 C): incremental transimpedance within 1 % of 679.0 Ohm from 0.032 V to 3.169 V (input -2.93 .. +1.69 mA)
 report offset MC (16 samples, seed 7, mos_tt 3.3 V 27 C): mean 0.753 mV, sigma 0.618 mV
 exit 0
-PASS   Unity-loop-gain frequency (GBW)                              45.74 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C (open-loop AC: 45.7 MHz, 72.5 deg; GM 11.3 dB)
-PASS   Phase margin                                                 73.39 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C
+PASS   Unity-loop-gain frequency (GBW)                              45.74 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ss 3 V 85 C: lowest at 0 mA (0.5 mA: 61.1, 1 mA: 46.5 MHz; open-loop AC there 45.7 MHz)
+PASS   Phase margin                                                 60.82 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C: lowest at 0.5 mA (0 mA: 73.4, 1 mA: 80.0 deg; open-loop AC there 60.1 deg; GM 10.0 dB)
 PASS   Full-scale settling to 0.024 %                                161.5 ns  limit            <= 1 us  (brief <= 1 us)  mos_ss 3 V 85 C (rise 162 ns, fall 83 ns; tail-fit reading 160 / 92 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
 PASS   THD at 20 kHz                                                -82.74 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ss 3 V 85 C (least-squares harmonic fit, no window: -82.8 dB)
 PASS   PSRR at 1 kHz                                                  68.7 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ss 3 V 85 C at 1 kHz (DC sweep of the supply: 68.71 dB)
 noise bench check: ideal 10 kOhm 14.064 nV/rtHz, 4kTR 14.064 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           16.62 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ss 3 V 85 C (output 16.6 nV/rtHz)
-PASS   Output swing, low end into 2 kOhm || 20 pF                    38.14 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ss 3 V 85 C
-PASS   Output swing, high end into 2 kOhm || 20 pF                    3.167 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ss 3 V 85 C (measured 2.867 V at 3 V, referred to 3.3 V)
-PASS   Quiescent current                                             1.286 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ss 3 V 85 C (incl. 10 uA reference current)
+OPEN   Output swing, low end into 2 kOhm || 20 pF                     2.023 V  limit          <= 150 mV  (brief 0.15 V)  mos_ss 3 V 85 C (DAC current 0..1 mA: code 0 2.023 V, full scale 1 mA 2.777 V)  [miss on the open list, issue 18]
+OPEN   Output swing, high end into 2 kOhm || 20 pF                    3.077 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ss 3 V 85 C (DAC current 0..1 mA: code 0 2.023 V, full scale 1 mA 2.777 V, referred to 3.3 V: + 0.3 V)  [miss on the open list, issue 18]
+PASS   Quiescent current                                             1.286 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ss 3 V 85 C (no DAC current; incl. 10 uA reference current)
+report output-stage capability (bipolar +-5 mA sweep, not a datasheet row; mos_ss 3 V 85 C): incremental transimpedance within 1 % of 754.1 Ohm from 0.038 V to 2.867 V (input -2.63 .. +1.12 mA)
 report offset MC (16 samples, seed 7, mos_ss 3 V 85 C): mean 0.871 mV, sigma 0.678 mV
 exit 0
-PASS   Unity-loop-gain frequency (GBW)                              56.35 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C (open-loop AC: 56.4 MHz, 65.0 deg; GM 10.0 dB)
-PASS   Phase margin                                                 66.16 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C
+PASS   Unity-loop-gain frequency (GBW)                              56.35 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_ff 3.6 V -40 C: lowest at 0 mA (0.5 mA: 71.5, 1 mA: 86.3 MHz; open-loop AC there 56.4 MHz)
+OPEN   Phase margin                                                 49.74 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C: lowest at 1 mA (0 mA: 66.2, 0.5 mA: 57.8 deg; open-loop AC there 48.9 deg; GM 7.8 dB)  [miss on the open list, issue 18]
 PASS   Full-scale settling to 0.024 %                                  100 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C (rise 100 ns, fall 77 ns; tail-fit reading 98 / 78 ns)
 fft bench floor (ideal op-amp stand-in in the bench): THD -156.0 dB
 PASS   THD at 20 kHz                                                -103.6 dB  limit          <= -80 dB  (brief <= -80 dB)  mos_ff 3.6 V -40 C (least-squares harmonic fit, no window: -104.1 dB)
 PASS   PSRR at 1 kHz                                                 73.46 dB  limit           >= 60 dB  (brief >= 60 dB)  mos_ff 3.6 V -40 C at 1 kHz (DC sweep of the supply: 73.47 dB)
 noise bench check: ideal 10 kOhm 11.347 nV/rtHz, 4kTR 11.347 nV/rtHz (-0.000 %)
 PASS   Input-referred noise at 10 kHz                           11.94 nV/rtHz  limit      <= 20 nV/rtHz  (brief <= 20 nV/rtHz)  mos_ff 3.6 V -40 C (output 11.9 nV/rtHz)
-PASS   Output swing, low end into 2 kOhm || 20 pF                    26.51 mV  limit          <= 150 mV  (brief 0.15 V)  mos_ff 3.6 V -40 C
-PASS   Output swing, high end into 2 kOhm || 20 pF                    3.171 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ff 3.6 V -40 C (measured 3.471 V at 3.6 V, referred to 3.3 V)
-PASS   Quiescent current                                              1.29 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ff 3.6 V -40 C (incl. 10 uA reference current)
+OPEN   Output swing, low end into 2 kOhm || 20 pF                     2.022 V  limit          <= 150 mV  (brief 0.15 V)  mos_ff 3.6 V -40 C (DAC current 0..1 mA: code 0 2.022 V, full scale 1 mA 2.628 V)  [miss on the open list, issue 18]
+OPEN   Output swing, high end into 2 kOhm || 20 pF                    2.628 V  limit          >= 3.15 V  (brief 3.15 V)  mos_ff 3.6 V -40 C (DAC current 0..1 mA: code 0 2.022 V, full scale 1 mA 2.628 V)  [miss on the open list, issue 18]
+PASS   Quiescent current                                              1.29 mA  limit          <= 1.5 mA  (brief <= 1.5 mA)  mos_ff 3.6 V -40 C (no DAC current; incl. 10 uA reference current)
+report output-stage capability (bipolar +-5 mA sweep, not a datasheet row; mos_ff 3.6 V -40 C): incremental transimpedance within 1 % of 606.3 Ohm from 0.027 V to 3.471 V (input -3.29 .. +2.39 mA)
 report offset MC (16 samples, seed 7, mos_ff 3.6 V -40 C): mean 0.688 mV, sigma 0.568 mV
 exit 0
 ```
+
+The loop gain at the four further loop-gain conditions (`olswapdac amp bench loopgain --corner ... --vdd ... --temp ...`):
+
+```
+PASS   Unity-loop-gain frequency (GBW)                              61.68 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_sf 3.6 V -40 C: lowest at 0 mA (0.5 mA: 78.2, 1 mA: 92.8 MHz; open-loop AC there 61.5 MHz)
+OPEN   Phase margin                                                 41.34 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_sf 3.6 V -40 C: lowest at 1 mA (0 mA: 63.3, 0.5 mA: 50.9 deg; open-loop AC there 40.7 deg; GM 7.1 dB)  [miss on the open list, issue 18]
+exit 0
+PASS   Unity-loop-gain frequency (GBW)                              41.83 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_sf 3 V 85 C: lowest at 0 mA (0.5 mA: 55.4, 1 mA: 56.0 MHz; open-loop AC there 41.9 MHz)
+PASS   Phase margin                                                 66.68 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_sf 3 V 85 C: lowest at 0.5 mA (0 mA: 74.5, 1 mA: 70.1 deg; open-loop AC there 65.8 deg; GM 10.6 dB)
+exit 0
+PASS   Unity-loop-gain frequency (GBW)                              62.32 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_fs 3.6 V -40 C: lowest at 0 mA (0.5 mA: 78.8, 1 mA: 93.3 MHz; open-loop AC there 62.1 MHz)
+OPEN   Phase margin                                                 41.65 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_fs 3.6 V -40 C: lowest at 1 mA (0 mA: 63.2, 0.5 mA: 51.0 deg; open-loop AC there 41.0 deg; GM 7.2 dB)  [miss on the open list, issue 18]
+exit 0
+PASS   Unity-loop-gain frequency (GBW)                              42.41 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_fs 3 V 85 C: lowest at 0 mA (0.5 mA: 55.9, 1 mA: 55.7 MHz; open-loop AC there 42.5 MHz)
+PASS   Phase margin                                                 66.52 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_fs 3 V 85 C: lowest at 0.5 mA (0 mA: 74.3, 1 mA: 70.6 deg; open-loop AC there 65.5 deg; GM 10.6 dB)
+exit 0
+```
+
+Loop gain at each point of the output range (Tian; GBW MHz / PM deg; the rows take the lowest of each):
+
+| condition | 0 mA (out 2.02 V) | 0.5 mA | 1 mA (full scale) | GBW row | PM row |
+|---|---|---|---|---|---|
+| mos_tt 3.3 V 27 C | 50.4 / 70.3 | 66.2 / 59.6 | 79.5 / 51.1 | 50.4 (0 mA) PASS | 51.1 (1 mA) OPEN |
+| mos_ss 3.0 V 85 C | 45.7 / 73.4 | 61.1 / 60.8 | 46.5 / 80.0 | 45.7 (0 mA) PASS | 60.8 (0.5 mA) PASS |
+| mos_ff 3.6 V -40 C | 56.3 / 66.2 | 71.5 / 57.8 | 86.3 / 49.7 | 56.3 (0 mA) PASS | 49.7 (1 mA) OPEN |
+| mos_sf 3.6 V -40 C | 61.7 / 63.3 | 78.2 / 50.9 | 92.8 / 41.3 | 61.7 (0 mA) PASS | 41.3 (1 mA) OPEN |
+| mos_sf 3.0 V 85 C | 41.8 / 74.5 | 55.4 / 66.7 | 56.0 / 70.1 | 41.8 (0 mA) PASS | 66.7 (0.5 mA) PASS |
+| mos_fs 3.6 V -40 C | 62.3 / 63.2 | 78.8 / 51.0 | 93.3 / 41.6 | 62.3 (0 mA) PASS | 41.6 (1 mA) OPEN |
+| mos_fs 3.0 V 85 C | 42.4 / 74.3 | 55.9 / 66.5 | 55.7 / 70.6 | 42.4 (0 mA) PASS | 66.5 (0.5 mA) PASS |
+
+Why the phase margin falls toward full scale (operating points, `op` at the three currents): the output sources
+the DAC's current through RF plus the load current, so MP goes from 0.92 to 2.03 mA at typical (gm 8.5 -> 13.4
+mS) while MN stays on at 0.50 mA (0.73 mA at code 0); the crossover lies above the Miller branches' nulling zero
+(~21 MHz), where the loop gain scales with the output device's gm, and rises with it (50 -> 80 MHz, the same
+ratio) toward the first stage's non-dominant poles. At 3.0 V 85 C full scale puts the output 0.22 V from the
+rail (ss: MP gds 2.5 mS, in triode), the gain falls, and the crossover with it: there the 0.5 mA point is the
+worst (mos_ss 60.8 deg, 0.8 deg above the limit).
+
+The swing rows with the DAC's own current (0..1 mA): code 0 at 2.022 V, full scale 2.701 V (tt), 2.777 V (ss
+3.0 V 85 C, rppd 754 Ohm), 2.628 V (ff 3.6 V -40 C, 606 Ohm): 0.61..0.75 V of the 3.0 V the brief asks for; both
+ends are listed at all three conditions. The output stage itself still reaches 0.03..3.17 V (tt) with a bipolar
+current (report line above).
 
 ## Second methods (cross-checks, follow-up 3)
 
@@ -55,6 +110,7 @@ Every bench now has a second reading; the settle, fft and psrr lines above carry
 | bench | second method | mos_tt 3.3 V 27 C | mos_ss 3.0 V 85 C | mos_ff 3.6 V -40 C |
 |---|---|---|---|---|
 | loop gain (Tian) | open-loop AC, gate load put back | 50.4 / 50.4 MHz, 70.3 / 69.2 deg | 45.7 / 45.7 MHz, 73.3 / 72.4 deg | 56.3 / 56.4 MHz, 66.1 / 64.9 deg |
+| loop gain (Tian) at the phase-margin row's point | open-loop AC, gate load put back | 1 mA: 79.45 / 78.75 MHz, 51.12 / 50.51 deg | 0.5 mA: 60.8 / 60.1 deg | 1 mA: 49.7 / 48.9 deg |
 | noise | 4kTR of an ideal 10 kOhm through the same readback | -0.000 % | -0.000 % | -0.000 % |
 | settling (last exit from the band), rise / fall | exponential fit of the error envelope's tail, read at the band (`settle_tail_fit`), same waveform | 131 / 90.5 vs 130.4 / 90.5 ns | 161 / 83.5 vs 159.9 / 91.3 ns | 100 / 77 vs 98.2 / 78.0 ns |
 | settling | hand: measured slew (steepest slope: rise 62, fall 37..38 V/us) + single pole tau = RF CF + 1/(2 pi GBW) = 6.9..7.6 ns over ln(1/2.4e-4) = 8.3 tau (`slew_single_pole`) | 71 ns | 76 ns | 66 ns |
@@ -69,8 +125,39 @@ faster direction at mos_ss. The hand single-pole + slew estimate does NOT reprod
 the last 0.1 % of the step. It costs nothing against the 1 us limit (6x margin at the worst corner), but the
 milestone-1 row "slew and settling ... -> 80 ns" is optimistic by this factor. The test holds the hand figure
 as a lower bound and the two readings within 5 % (rise) and 15 % (fall) at typical.
+The Tian / open-loop agreement is tested at typical at code 0 and at full scale (GBW within 5 %, PM within
+3 deg); at the worst points of the other conditions the open-loop AC reading sits 0.6..1 deg below Tian (bench
+lines above).
 
-## Planted fault: Miller capacitors halved (--fault comp_half)
+## Planted faults: decided in amp/spec.yaml `faults:` (issue 12, item 7)
+
+The brief's "compensation capacitor halved: phase margin and settling must fail" cannot hold for a loop that
+meets the GBW and PM rows (below, and docs/amp_comp_sweep.md): halving Cc spends phase margin and settles faster.
+Decision, recorded in amp/spec.yaml `faults:` (fault -> the check that must catch it, the conditions, the reason)
+and read by tests/test_amp_fault.py: **comp_half** (`--fault comp_half`) is caught by the phase margin, the worst
+over the output range, at all seven loop-gain conditions; **comp_open** (`--fault comp_open`, the compensation
+opened) is the settling row's fault, at typical and the two extremes. A planted fault is never excused by the open
+list. The strict xfail on comp_half settling is gone.
+
+comp_half, phase margin over the output range (the GBW rows pass: 46..61 MHz):
+
+```
+FAIL   Phase margin                                                 44.54 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_tt 3.3 V 27 C fault=comp_half: lowest at 1 mA (0 mA: 49.7, 0.5 mA: 47.3 deg; open-loop AC there 43.6 deg; GM 8.5 dB)
+FAIL   Phase margin                                                 50.86 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ss 3 V 85 C fault=comp_half: lowest at 0.5 mA (0 mA: 54.5, 1 mA: 64.0 deg; open-loop AC there 50.0 deg; GM 10.0 dB)
+FAIL   Phase margin                                                 40.59 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C fault=comp_half: lowest at 1 mA (0 mA: 43.9, 0.5 mA: 42.7 deg; open-loop AC there 39.5 deg; GM 7.8 dB)
+FAIL   Phase margin                                                 38.71 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_sf 3.6 V -40 C fault=comp_half: lowest at 1 mA (0 mA: 47.5, 0.5 mA: 43.4 deg; open-loop AC there 37.9 deg; GM 7.3 dB)
+FAIL   Phase margin                                                 49.71 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_sf 3 V 85 C fault=comp_half: lowest at 0.5 mA (0 mA: 50.8, 1 mA: 54.0 deg; open-loop AC there 48.7 deg; GM 10.4 dB)
+FAIL   Phase margin                                                 38.94 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_fs 3.6 V -40 C fault=comp_half: lowest at 1 mA (0 mA: 47.4, 0.5 mA: 43.4 deg; open-loop AC there 38.0 deg; GM 7.3 dB)
+FAIL   Phase margin                                                  49.6 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_fs 3 V 85 C fault=comp_half: lowest at 0.5 mA (0 mA: 50.6, 1 mA: 54.2 deg; open-loop AC there 48.5 deg; GM 10.4 dB)
+```
+
+Since the unfaulted phase margin also misses at four conditions (listed, issue 18), the test also holds that the
+fault moves the figure: halving Cc costs 15.8..23.7 deg at code 0 at every loop-gain condition, but only 2.6 and
+2.7 deg at the worst (1 mA) point of mos_sf and mos_fs at 3.6 V -40 C, where the unfaulted loop is already at
+41 deg. There the fault is told apart by the rule (faults are never on the list), not by a margin.
+
+Earlier figures at zero DAC current (before the loop rows became the worst over the range), kept for the
+settling investigation below:
 
 ```
 PASS   Unity-loop-gain frequency (GBW)                              51.99 MHz  limit          >= 30 MHz  (brief >= 30 MHz)  mos_tt 3.3 V 27 C fault=comp_half (open-loop AC: 51.9 MHz, 48.5 deg; GM 10.5 dB)
@@ -83,8 +170,6 @@ PASS   Unity-loop-gain frequency (GBW)                              58.81 MHz  l
 FAIL   Phase margin                                                 43.67 deg  limit          >= 60 deg  (brief >= 60 deg)  mos_ff 3.6 V -40 C fault=comp_half
 PASS   Full-scale settling to 0.024 %                                 52.5 ns  limit            <= 1 us  (brief <= 1 us)  mos_ff 3.6 V -40 C fault=comp_half (rise 52 ns, fall 52 ns)
 ```
-
-Phase margin fails at all three conditions. Settling does NOT fail: the loop keeps 44..54 deg and settles in 52..84 ns against the 1 us limit. tests/test_amp_fault.py asserts the unfaulted pass and the faulted phase-margin fail, and marks the settling fail strict-xfail (known gap).
 
 ### Is settling with halved Cc really clean? (investigation, follow-up 1a)
 
@@ -104,7 +189,7 @@ conditions. Settling to 0.024 % of the step (rise / fall) and peak overshoot (ri
 settling time by more than 4 ns. The finding is genuine: halving Cc doubles the slew rate (I_tail/Cc) and the
 bandwidth, and at 44..54 deg the ringing (up to 20 % overshoot on the falling step) dies out within ~60 ns, so the
 faulted amplifier settles about twice as FAST as the unfaulted one. Settling to 0.024 % in 1 us cannot catch a
-halved Cc here; phase margin (and the overshoot, not a datasheet row) does. The strict xfail stays.
+halved Cc here; phase margin (and the overshoot, not a datasheet row) does (the decision above).
 
 Where the settling row does start to catch a shrunk Miller capacitor: docs/amp_comp_sweep.md (generated by
 `python -m olswapdac.amp.compsweep`, k = 1 .. 0.1 at typical). GBW hardly moves (50 -> 64 MHz), PM falls
@@ -114,7 +199,7 @@ fails at k = 0.1 (oscillation). Hand bound: a ringing pair near a >= 50 MHz cros
 fail the 1 us settling row; the brief's expectation holds for PM only (tests: `test_settling_row_catches_the_
 miller_capacitor_only_near_the_stability_edge`, `test_hand_bound_of_the_settling_row`).
 
-### Second planted fault: Miller branches removed (comp_open, bench level)
+### The settling row's fault: Miller branches removed (comp_open)
 
 `sizing.devices("comp_open")` drops CC1/RZ1 and CC2/RZ2 (an opened compensation via); reached as
 `bench.Cond(fault="comp_open")` or `olswapdac amp bench settle --fault comp_open`.
@@ -126,13 +211,14 @@ Measured (default bench settings):
 | mos_ss 3.0 V 85 C | -30.7 / -31.7 deg FAIL | -18.7 dB | never (inf) FAIL | oscillating, 0.27 V p-p |
 | mos_ff 3.6 V -40 C | -37.6 / -38.9 deg FAIL | -21.0 dB | never (inf) FAIL | oscillating, 2.58 V p-p |
 
-tests/test_amp_fault.py: unfaulted settling passes, comp_open fails settling (and still oscillates > 0.1 V p-p
-1.4 us after the step) and phase margin (< 0 deg); an unknown fault name is refused (it used to build the
+tests/test_amp_fault.py: every fault of amp/spec.yaml `faults:` fails its named check at its conditions;
+unfaulted settling passes; comp_open also still oscillates > 0.1 V p-p 1.4 us after the step and has a phase
+margin < 0 deg; the CLI exits 1 with either fault; an unknown fault name is refused (it used to build the
 unfaulted circuit silently).
 
 ## Verilog-A model against the transistor circuit
 
-Parameters from the transistor circuit's own operating point at each condition (`vamodel.fit`); transistor / model:
+Parameters from the transistor circuit's own operating point at each condition (`vamodel.fit`); loop gain at zero DAC current (the model is fitted there); transistor / model:
 
 | condition | GBW | phase margin | settling 0.024 % |
 |---|---|---|---|
@@ -184,6 +270,11 @@ Sizes: `src/olswapdac/amp/sizing.py` (the template and the layout read the same 
 
 No limit of the amplifier is revised: every row is met on paper with the sizes above.
 
+(Note, issue 12: the milestone-1 swing rows above hold the output stage's own capability with a bipolar test
+current, and its loop figures the zero-current point. The datasheet rows now mean the DAC's own 0..1 mA range and
+the worst loop over the output range, which this hand analysis did not cover; see the measured section and
+docs/open_figures.yaml. The generated docs/hand_analysis.md is left as it was.)
+
 
 ## Layout (`olswapdac layout amp`)
 
@@ -206,7 +297,7 @@ Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "
 
 ### Where the layout parasitics cost GBW
 
-`python -m olswapdac.layout.pexdiag_amp` extracts the layout afresh, runs the unchanged loop-gain bench (typical) on several views and prints the extracted capacitance per net. "without C on N" removes the top-level parasitic capacitors touching nets N from the C-only view; "*" all top-level ones, "**" every parasitic C, also those inside the device cells.
+`python -m olswapdac.layout.pexdiag_amp` extracts the layout afresh, runs the unchanged loop-gain bench (typical, zero DAC current) on several views and prints the extracted capacitance per net. "without C on N" removes the top-level parasitic capacitors touching nets N from the C-only view; "*" all top-level ones, "**" every parasitic C, also those inside the device cells.
 
 | view (typical) | one row, fixed fold (before) | four rows, packed, fixed fold | four rows, packed, fewest segments (now) |
 |---|---|---|---|
@@ -218,6 +309,6 @@ Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "
 | C only without C on * | 41.1 MHz, 73.1 deg | 38.9 MHz, 74.1 deg | 45.1 MHz, 70.9 deg |
 | C only without C on ** | 44.2 MHz, 74.3 deg | 41.6 MHz, 75.5 deg | 48.7 MHz, 71.7 deg |
 
-What cost the third of the GBW in the one-row layout: (1) wiring capacitance, about 7 MHz: every net had a metal3 track the full 800 um of the row (about 400 fF per net; x 473 fF, y 474 fF, d1 424 fF, tail 231 fF, inn 220 fF, fb 205 fF), the first-stage nodes x, y, d1 and tail weighing most (the load-mirror doublet and the X-node pole move down); the summing node (inn, fb, with RF's substrate capacitance, 38 fF) cost less than 1 MHz, as C_DAC = 2 pF already dominates Cin there; (2) the resistor heads, about 6 MHz: the source resistors of the mirrors came out up to 20 % high and lowered the tail and output-stage currents (gm1 and the output pole); (3) the parasitic capacitance inside the device cells (poly and metal of the generated devices, rppd bodies), about 3.5 MHz now (45.1 against 48.7 MHz); (4) with no parasitic C at all 1.7 MHz remain (48.7 against 50.4 MHz): the residual heads (<= 2.2 %) and the devices as extracted (fingers as separate devices with their own junction figures). R adds nothing measurable. The fix was the floorplan and the folding, not a re-size: packed tracks bring y to 154 fF, x 106 fF, d1 62 fF, fb 59 fF (extracted, C only), and the schematic sizes are unchanged (no bench figure above moves). Post-layout figures at three conditions: docs/postlayout_amp.md.
+What cost the third of the GBW in the one-row layout: (1) wiring capacitance, about 7 MHz: every net had a metal3 track the full 800 um of the row (about 400 fF per net; x 473 fF, y 474 fF, d1 424 fF, tail 231 fF, inn 220 fF, fb 205 fF), the first-stage nodes x, y, d1 and tail weighing most (the load-mirror doublet and the X-node pole move down); the summing node (inn, fb, with RF's substrate capacitance, 38 fF) cost less than 1 MHz, as C_DAC = 2 pF already dominates Cin there; (2) the resistor heads, about 6 MHz: the source resistors of the mirrors came out up to 20 % high and lowered the tail and output-stage currents (gm1 and the output pole); (3) the parasitic capacitance inside the device cells (poly and metal of the generated devices, rppd bodies), about 3.5 MHz now (45.1 against 48.7 MHz); (4) with no parasitic C at all 1.7 MHz remain (48.7 against 50.4 MHz): the residual heads (<= 2.2 %) and the devices as extracted (fingers as separate devices with their own junction figures). R adds nothing measurable. The fix was the floorplan and the folding, not a re-size: packed tracks bring y to 154 fF, x 106 fF, d1 62 fF, fb 59 fF (extracted, C only), and the schematic sizes are unchanged (no bench figure above moves). Post-layout figures (loop gain over the output range at the seven loop-gain conditions, settling and THD at typical and the extremes; extracted phase-margin misses listed with view: extracted): docs/postlayout_amp.md.
 
 ![amp layout](layout_amp.png)
