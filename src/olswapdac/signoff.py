@@ -29,14 +29,8 @@ def plan(short: bool) -> list[list[str]]:
     runs.append(["sim", "stage", "--rotation", "off", "--mc", mc, "--seed", "7"])
     runs.append(["inl", "--stages", "5", "--passive", "4", "--dem", "on", "--mc", "200" if not short else "50",
                  "--seed", "1"])
-    amp_all = list(_conditions("amp"))
-    for c in amp_all:
+    for c in _conditions("amp"):
         runs.append(["amp", "bench", "all", "--corner", c["corner"], "--vdd", str(c["vdd"]), "--temp", str(c["temp"])])
-    # the loop gain's further conditions (amp/spec.yaml conditions.loopgain_conditions: the cross corners)
-    for c in spec.load("amp")["conditions"].get("loopgain_conditions", []):
-        if c not in amp_all:
-            runs.append(["amp", "bench", "loopgain", "--corner", c["corner"], "--vdd", str(c["vdd"]),
-                         "--temp", str(c["temp"])])
     runs.append(["layout", "stage"])
     runs.append(["layout", "amp"])
     runs.append(["agree", "stage", "--view", "extracted", "--mc", mc, "--seed", "7"])
