@@ -52,6 +52,10 @@ def test_loopgain_conditions_cover_typical_extremes_and_cross_corners():
     for corner in ("mos_sf", "mos_fs"):
         for e in bench.EXTREMES:
             assert (corner, e.vdd, e.temp) in have, (corner, e)
+    # the sign-off's extra loop-gain runs are exactly the ones `amp bench all` at typical/extremes leaves out
+    extra = spec.load("amp")["conditions"]["loopgain_extra"]
+    assert {(d["corner"], float(d["vdd"]), float(d["temp"])) for d in extra} == \
+        have - {(c.corner, c.vdd, c.temp) for c in CONDS}
 
 
 def test_loop_rows_are_the_worst_over_the_output_range(all_checks):
