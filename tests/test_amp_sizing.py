@@ -18,7 +18,9 @@ def test_report_has_every_row_with_a_verdict():
         assert n in names, n
     for r in rows:
         verdict = r.rstrip(" |").split("|")[-1].strip()
-        assert verdict.startswith(("confirmed", "revised to")), r
+        assert verdict.startswith(("confirmed", "revised to", "misses")), r
+        if verdict.startswith("misses"):
+            assert "open list" in verdict, r
 
 
 def test_hand_figures_meet_the_limits_they_confirm():

@@ -442,14 +442,17 @@ def report() -> str:
              f"RF = {R_F:.0f} Ohm rppd, VREF = {VREF} V (bandgap-derived, fixed): 0..1 mA gives "
              f"{h['out_range'][0]:.2f}..{h['out_range'][1]:.2f} V, {h['out_range'][2]:.2f} V with rppd +10 %. "
              "The amplifier's own swing (rows below) still covers 0.15..3.15 V for a bipolar test current",
-             "design figure", "confirmed (the DAC's 1 mA uses 0.68 V of the swing, not 3 V)"),
+             "design figure", "misses the swing rows: the DAC's own 0..1 mA uses 0.68 V of the 3.0 V swing "
+             "(open list, issue 18)"),
         _row("swing low end",
              f"out 0.15 V sinks {h['i_lo']*1e3:.2f} mA (load to mid-supply + RF); MN W/L {M_OUT*WN_O/LN_O:.0f} at "
              f"Vgs 1.8 V: R_on = 1/(KP_N W/L (Vgs-Vt)) -> {h['swing_low']*1e3:.0f} mV drop",
-             f"{lim['swing_low']} (0.15 V)", "confirmed"),
+             f"{lim['swing_low']} (0.15 V)", "misses: the output stage reaches it with a bipolar test current, but "
+             "the row holds the DAC's own 0..1 mA, whose output starts at VREF (open list, issue 18)"),
         _row("swing high end",
              f"out 3.15 V sources {h['i_hi']*1e3:.2f} mA; MP W/L {M_OUT*WP_O/LP_O:.0f} at Vsg 2.0 V -> "
-             f"{h['swing_high']:.3f} V", f"{lim['swing_high']} (3.15 V)", "confirmed"),
+             f"{h['swing_high']:.3f} V", f"{lim['swing_high']} (3.15 V)", "misses: the output stage reaches it, "
+             "but the DAC's full scale through RF ends near 2.70 V (open list, issue 18)"),
         _row("GBW (unity loop gain)",
              f"gm1 = {GM_ID_PAIR} /V x {I_TAIL/2*1e6:.1f} uA = {h['gm1']*1e3:.2f} mS, Cc = {C_C*1e12:.1f} pF; "
              f"feedback factor (1+sRF CF)/(1+sRF(CF+Cin)), Cin = C_DAC + Cgs1 = {h['c_in']*1e12:.2f} pF, "
@@ -458,7 +461,9 @@ def report() -> str:
              f"|T| = 1 at {h['gbw']/1e6:.1f} MHz", f"{lim['gbw']} (>= 30 MHz)", "confirmed"),
         _row("phase margin",
              f"same loop: 180 + arg T(f_u) = {h['pm']:.1f} deg (feedback network alone costs {h['beta_lag']:.1f} deg)",
-             f"{lim['phase_margin']} (>= 60 deg)", "confirmed"),
+             f"{lim['phase_margin']} (>= 60 deg)", "misses over the output range: this is the loop at zero DAC "
+             "current; at full scale the output device's gm rises and the bench measures 51 deg at tt (open list, "
+             "issue 18)"),
         _row("Miller capacitor",
              f"Cc = {C_C*1e12:.1f} pF as two {C_C/2*1e12:.1f} pF cap_cmim halves on X and Y, each with "
              f"RZ = {R_Z:.0f} Ohm rppd (LHP zero near the output pole)", "design figure", "confirmed"),

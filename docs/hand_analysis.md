@@ -32,11 +32,11 @@ Sizes: `src/olswapdac/amp/sizing.py` (the template and the layout read the same 
 
 | row | hand figure (arithmetic) | limit (brief) | verdict |
 |---|---|---|---|
-| feedback resistor | 1 mA over 0.15..3.15 V would need RF = 3.0 V / 1 mA = 3.0 kOhm with the summing node (VREF) at 0.15 V. The divider sinks its current and its outputs need >= 2.0 V (stage hand analysis, ss 3.0 V 85 C), so out = VREF + I RF can only rise from VREF >= 2.0 V to 2.85 V (150 mV from a 3.0 V rail): RF <= 0.85 V / (1 mA x 1.1, rppd +10 %) = 773 Ohm. Chosen RF = 680 Ohm rppd, VREF = 2.02 V (bandgap-derived, fixed): 0..1 mA gives 2.02..2.70 V, 2.77 V with rppd +10 %. The amplifier's own swing (rows below) still covers 0.15..3.15 V for a bipolar test current | design figure | confirmed (the DAC's 1 mA uses 0.68 V of the swing, not 3 V) |
-| swing low end | out 0.15 V sinks 3.50 mA (load to mid-supply + RF); MN W/L 711 at Vgs 1.8 V: R_on = 1/(KP_N W/L (Vgs-Vt)) -> 37 mV drop | <= 150 mV (0.15 V) | confirmed |
-| swing high end | out 3.15 V sources 2.41 mA; MP W/L 1600 at Vsg 2.0 V -> 3.257 V | >= 3.15 V (3.15 V) | confirmed |
+| feedback resistor | 1 mA over 0.15..3.15 V would need RF = 3.0 V / 1 mA = 3.0 kOhm with the summing node (VREF) at 0.15 V. The divider sinks its current and its outputs need >= 2.0 V (stage hand analysis, ss 3.0 V 85 C), so out = VREF + I RF can only rise from VREF >= 2.0 V to 2.85 V (150 mV from a 3.0 V rail): RF <= 0.85 V / (1 mA x 1.1, rppd +10 %) = 773 Ohm. Chosen RF = 680 Ohm rppd, VREF = 2.02 V (bandgap-derived, fixed): 0..1 mA gives 2.02..2.70 V, 2.77 V with rppd +10 %. The amplifier's own swing (rows below) still covers 0.15..3.15 V for a bipolar test current | design figure | misses the swing rows: the DAC's own 0..1 mA uses 0.68 V of the 3.0 V swing (open list, issue 18) |
+| swing low end | out 0.15 V sinks 3.50 mA (load to mid-supply + RF); MN W/L 711 at Vgs 1.8 V: R_on = 1/(KP_N W/L (Vgs-Vt)) -> 37 mV drop | <= 150 mV (0.15 V) | misses: the output stage reaches it with a bipolar test current, but the row holds the DAC's own 0..1 mA, whose output starts at VREF (open list, issue 18) |
+| swing high end | out 3.15 V sources 2.41 mA; MP W/L 1600 at Vsg 2.0 V -> 3.257 V | >= 3.15 V (3.15 V) | misses: the output stage reaches it, but the DAC's full scale through RF ends near 2.70 V (open list, issue 18) |
 | GBW (unity loop gain) | gm1 = 17.0 /V x 87.5 uA = 1.49 mS, Cc = 6.5 pF; feedback factor (1+sRF CF)/(1+sRF(CF+Cin)), Cin = C_DAC + Cgs1 = 3.20 pF, beta_hf = 0.65; output pole gm_out/CL = 76 MHz, zero 21 MHz, mirror doublet 108 MHz, X node 166 MHz: |T| = 1 at 53.5 MHz | >= 30 MHz (>= 30 MHz) | confirmed |
-| phase margin | same loop: 180 + arg T(f_u) = 91.0 deg (feedback network alone costs 10.7 deg) | >= 60 deg (>= 60 deg) | confirmed |
+| phase margin | same loop: 180 + arg T(f_u) = 91.0 deg (feedback network alone costs 10.7 deg) | >= 60 deg (>= 60 deg) | misses over the output range: this is the loop at zero DAC current; at full scale the output device's gm rises and the bench measures 51 deg at tt (open list, issue 18) |
 | Miller capacitor | Cc = 6.5 pF as two 3.2 pF cap_cmim halves on X and Y, each with RZ = 2500 Ohm rppd (LHP zero near the output pole) | design figure | confirmed |
 | slew and settling | SR = I_tail/Cc = 27 V/us; slewing part of the 0.75 V step (rppd +10 %) 21 ns; linear tau = RF CF + 1/(2 pi f_u) = 7.1 ns, ln(1/2.4e-4) = 8.3 tau -> 80 ns | <= 1 us (<= 1 us) | confirmed |
 | noise at 10 kHz (input-referred) | sum of squares of (input pair thermal 3.9, input pair 1/f 13.4, load mirror 7.8, MIN+MIP sources 1.5, RF thermal 3.4, RF 1/f (estimate) 4.0) nV/rtHz = 16.9 nV/rtHz (1/f: KF/(W L f)) | <= 20 nV/rtHz (<= 20 nV/rtHz) | confirmed |
