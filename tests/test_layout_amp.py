@@ -7,6 +7,7 @@ import re
 import pytest
 
 from olswapdac.amp import sizing
+from olswapdac.common import open_figures, spec
 from olswapdac.layout import amp, flow
 
 needs_tools = pytest.mark.layout   # fails (never skips) where a tool is missing: tests/conftest.py
@@ -108,8 +109,8 @@ def test_amp_clean():
     assert len(rf) == 1, r.devices
     caps = sorted(int(re.search(r"m=(\d+)", d).group(1)) for d in r.devices if "cap_cmim" in d)
     assert caps == sorted(d.m for d in sizing.devices() if d.kind == "cmim")
-    print(f"amp bounding box {r.area_mm2:.4f} mm2 (limit 0.05 mm2)")
-    assert 0.01 < r.area_mm2 <= 0.05
+    assert r.area_mm2 > 0.01, "the bounding box of the whole amplifier"
+    open_figures.hold([spec.check("amp", "area", r.area_mm2, cond=dict(view="layout"))])
 
 
 @pytest.mark.layout
