@@ -152,6 +152,8 @@ def test_measured_weights(tmp_path, monkeypatch, capsys):
         inl.main(_args(weights="extracted"))
     with pytest.raises(ValueError, match="no stage bench results"):
         inl.main(_args(weights="schematic", corner="mos_ss"))    # the samples are at tt 3.3 V 27 C
+    with pytest.raises(ValueError, match="seed 7"):
+        inl.main(_args(weights="schematic", stage_seed=7, stage_mc=8))   # the hand-made sample has seed 0
     inl.main(_args(weights="schematic", mc=3))
     out = capsys.readouterr().out
     assert "area law" in out and "cycled" in out and "stage 1 measured" in out and "stages 2..5 scaled" in out

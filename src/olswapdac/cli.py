@@ -91,6 +91,10 @@ def build_parser() -> argparse.ArgumentParser:
                      help="condition of the measured stage samples (schematic|extracted weights)")
     inl.add_argument("--vdd", type=_vdd, default=3.3)
     inl.add_argument("--temp", type=_temp, default=27.0)
+    inl.add_argument("--stage-seed", type=_nonneg_int, default=None,
+                     help="only the measured stage samples of this Monte Carlo seed")
+    inl.add_argument("--stage-mc", type=_nonneg_int, default=None,
+                     help="only the measured stage samples 0..N-1 (with --stage-seed: the samples one run made)")
     inl.set_defaults(target="olswapdac.model.inl:main")
 
     amp = sub.add_parser("amp", help="amplifier benches")

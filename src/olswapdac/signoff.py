@@ -38,7 +38,8 @@ def plan(short: bool) -> list[list[str]]:
     typ = spec.load("stage")["conditions"]["typical"]
     # the 14-bit INL from the stage samples just run at typical (stage 1 measured, lower stages scaled)
     runs.append(["inl", "--stages", "5", "--passive", "4", "--dem", "on", "--weights", "schematic",
-                 *_cond_args(typ), "--mc", "50" if short else "200", "--seed", "1"])
+                 *_cond_args(typ), "--stage-seed", str(SEED), "--stage-mc", mc, "--mc", "50" if short else "200",
+                 "--seed", "1"])
     for c in _conditions("amp"):
         runs.append(["amp", "bench", "all", *_cond_args(c)])
     for c in _conditions("amp", "loopgain_extra"):

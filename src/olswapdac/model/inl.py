@@ -77,16 +77,18 @@ def inl_at_instants(W_inst: np.ndarray) -> np.ndarray:
     return lin.inl_max.reshape(M, K).max(-1)
 
 
-def stage_measurements(view: str, cond: tuple | None = None) -> list:
-    """The rotated, fault-free stage bench samples of one view (and condition: corner, vdd, temp) that
-    this checkout's build/stage holds, one per Monte Carlo draw (the same spice seed run twice, e.g. with
-    another number of periods, counts once), in a fixed order."""
+def stage_measurements(view: str, cond: tuple | None = None, seed: int | None = None, mc: int | None = None) -> list:
+    """The rotated, fault-free stage bench samples of one view (and condition: corner, vdd, temp; and Monte
+    Carlo seed and count: samples 0..mc-1 of that seed) that this checkout's build/stage holds, one per
+    Monte Carlo draw (the same spice seed run twice, e.g. with another number of periods, counts once), in
+    a fixed order."""
     from ..common.measurement import StageMeasurement
     root = build_dir("stage")
     ms = [StageMeasurement.load(f) for f in sorted(root.glob("**/measurement.json"))]
     ms = [m for m in ms if m.rotation and m.fault == "none" and m.element_currents
           and m.extra.get("view", "schematic") == view and m.extra.get("stretch", 1.0) == 1.0
-          and (cond is None or (m.corner, m.vdd, m.temp) == tuple(cond))]
+          and (cond is None or (m.corner, m.vdd, m.temp) == tuple(cond))
+          and (seed is None or m.seed == seed) and (mc is None or 0 <= m.sample < mc)]
     seen, out = set(), []
     for m in sorted(ms, key=lambda m: (m.corner, m.vdd, m.temp, m.seed, m.sample)):
         key = (m.corner, m.vdd, m.temp, m.extra.get("spice_seed"))
@@ -94,7 +96,8 @@ def stage_measurements(view: str, cond: tuple | None = None) -> list:
             seen.add(key)
             out.append(m)
     if not out:
-        where = "" if cond is None else f" at {cond[0]} {cond[1]:g} V {cond[2]:g} C"
+        where = ("" if cond is None else f" at {cond[0]} {cond[1]:g} V {cond[2]:g} C") + \
+            ("" if seed is None else f" seed {seed}") + ("" if mc is None else f" samples 0..{mc - 1}")
         raise ValueError(f"no stage bench results for the {view} view{where} under {root}: "
                          "run olswapdac sim stage first")
     return out
@@ -108,13 +111,14 @@ def _measured_transfer(m) -> float:
     return float(e)
 
 
-def measured_draws(view: str, M: int, stages: int, cond: tuple | None = None, measurements: list | None = None):
+def measured_draws(view: str, M: int, stages: int, cond: tuple | None = None, measurements: list | None = None,
+                   stage_seed: int | None = None, stage_mc: int | None = None):
     """Stage 1 from the transistor bench's StageMeasurements (element currents, timing, transition charges
     and the current transfer, each sample as measured); stages 2..stages scaled from them: element errors
     and the random part of the transfer by the area law (x2 per stage), the systematic part of the
     transfer (the samples' mean) kept, timing and transitions reused."""
     from .divider import from_measurement
-    ms = measurements if measurements is not None else stage_measurements(view, cond)
+    ms = measurements if measurements is not None else stage_measurements(view, cond, stage_seed, stage_mc)
     src = "given" if measurements is not None else str(build_dir("stage"))
     notes = [f"stage 1 measured: {len(ms)} {view} sample(s) ({src})"
              + (f", cycled over {M} Monte Carlo samples" if M > len(ms) else "")]
@@ -171,7 +175,7 @@ def plot(curves, lin_all: Linearity | None, title: str, path: Path) -> None:
 
 
 def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timing=False, cond=None,
-        measurements=None):
+        measurements=None, stage_seed=None, stage_mc=None):
     """The network over mc samples. weights 'model': every stage from the sizing code (element sigma,
     transfer estimate); 'schematic'/'extracted': stage 1 from measured samples (`measurements`, or the
     bench's results in build/stage at `cond` = (corner, vdd, temp)), the lower stages scaled."""
@@ -182,7 +186,7 @@ def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timin
         draws, notes = None, [f"stages 1..{stages} from the sizing code (none measured): elements by the area law, "
                               f"transfer {e_sys:+.3e} systematic, sigma {e_sig:.2e} at stage 1 (x2 per stage)"]
     else:
-        draws, notes = measured_draws(weights, M, stages, cond, measurements)
+        draws, notes = measured_draws(weights, M, stages, cond, measurements, stage_seed, stage_mc)
     nw = net.build(rng, M, stages, passive, dem, draws, drop_timing)
     nw.notes[:0] = notes
     return nw
@@ -199,7 +203,9 @@ def checks(lin: "Linearity", cond: dict) -> "spec.Check":
 def main(args) -> int:
     dem = args.dem == "on"
     cond_m = None if args.weights == "model" else (args.corner, float(args.vdd), float(args.temp))
-    nw = run(args.stages, args.passive, dem, args.mc, args.seed, args.weights, cond=cond_m)
+    st_seed, st_mc = getattr(args, "stage_seed", None), getattr(args, "stage_mc", None)
+    nw = run(args.stages, args.passive, dem, args.mc, args.seed, args.weights, cond=cond_m, stage_seed=st_seed,
+             stage_mc=st_mc)
     M = nw.W.shape[0]
     lin, _ = linearity(nw.W)
     worst = int(lin.inl_max.argmax())
@@ -233,6 +239,7 @@ def main(args) -> int:
     cond = dict(weights=args.weights, dem=args.dem, mc=M, seed=args.seed)
     if cond_m is not None:
         cond.update(corner=cond_m[0], vdd=cond_m[1], temp=cond_m[2])
+        cond.update({k: v for k, v in (("stage_seed", st_seed), ("stage_mc", st_mc)) if v is not None})
     c = checks(lin, cond)
     print("  " + c.line())
     if args.weights == "model":
