@@ -128,3 +128,17 @@ def test_sizing_figures_against_independent_closed_forms():
     v = np.linalg.solve(Y, np.array([1.0, 0.0]))
     h_nodal = (v[1] / r)
     assert abs(h_nodal) == pytest.approx(abs(h_poly), rel=1e-9)
+
+
+@pytest.mark.parametrize("rid,ok,bad", [
+    ("transfer_error", [1.0e-5, -1.0e-5, 0.0], [1.01e-5, -1.01e-5, float("nan"), float("inf")]),
+    ("ripple_msb", [122e-9, 0.0], [122.1e-9, float("nan")]),
+])
+def test_new_and_revised_stage_limits_just_past_their_edges(rid, ok, bad):
+    """Issue 12's rows: the transfer's |x| <= 1e-5 on both signs and the ripple's 122 nA (2 x 61 nA)."""
+    for v in ok:
+        assert spec.check("stage", rid, v).passed is True, v
+    for v in bad:
+        assert spec.check("stage", rid, v).passed is False, v
+    r = spec.row("stage", "ripple_msb")
+    assert r["max"] == pytest.approx(2 * 61e-9) and r["brief"] == "<= 61 nA"
