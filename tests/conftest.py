@@ -7,31 +7,11 @@
 """
 from __future__ import annotations
 
-import os
-import shutil
-
 import pytest
 
-from olswapdac.common.pdk import ToolError, pdk_root
+from olswapdac.common.toolcheck import missing
 
 NEEDS = {"spice": ("ngspice", "kit"), "layout": ("magic", "netgen", "klayout", "kit", "PYTHON_EXE")}
-
-
-def missing(needs) -> list[str]:
-    out = []
-    for n in sorted(set(needs)):
-        if n == "kit":
-            try:
-                pdk_root()
-            except ToolError as e:
-                out.append(str(e))
-        elif n == "PYTHON_EXE":
-            py = os.environ.get("PYTHON_EXE")
-            if not py or not os.access(py, os.X_OK):
-                out.append("PYTHON_EXE (KLayout's Python for the kit's run_drc.py/run_lvs.py) is not set or not executable")
-        elif not shutil.which(n):
-            out.append(f"the tool '{n}' is not on PATH")
-    return out
 
 
 def pytest_configure(config):

@@ -142,13 +142,9 @@ def test_a_missing_tool_fails_the_test_and_names_it(tmp_path):
 
 
 def test_a_missing_kit_is_named(monkeypatch, tmp_path):
-    sys.path.insert(0, str(TESTS))
-    try:
-        import conftest
-    finally:
-        sys.path.pop(0)
+    from olswapdac.common.toolcheck import missing
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    gone = conftest.missing(["kit"])
+    gone = missing(["kit"])
     assert gone and "ihp-sg13g2" in gone[0]
 
 

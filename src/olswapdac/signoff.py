@@ -54,9 +54,9 @@ def verdict(rc: int, checks: list) -> str:
     """One command's verdict from its exit code and the datasheet checks it made."""
     if rc == NOT_BUILT:
         return "NOT BUILT"
-    st = {c.status for c in checks}
-    if "fail" in st or "stale" in st:
+    if open_figures.failing(checks):
         return "FAIL"
+    st = {c.status for c in checks}
     if rc not in (0, 1):
         return f"FAIL (exit {rc})"
     if rc == 1 and "open" not in st:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..common import spec
+from ..common import open_figures, spec
 from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
 from ..common.pdk import build_dir
 from ..common.templates import render
@@ -728,7 +728,7 @@ def main(args) -> int:
         r = offset_mc(c, args.mc, args.seed, args.jobs or None)
         print(f"report offset MC ({args.mc} samples, seed {args.seed}, {c.text()}): mean {r['mean']*1e3:.3f} mV,"
               f" sigma {r['sigma']*1e3:.3f} mV")
-    return 1 if any(ch.status in ("fail", "stale") for ch in checks) else 0
+    return 1 if open_figures.failing(checks) else 0
 
 
 # ------------------------------------------------------------------------------ system (stage -> amp)

@@ -115,16 +115,24 @@ def status(check, entries: list[Entry] | None = None) -> str:
     return "open" if listed else "fail"
 
 
+FAILING = ("fail", "stale")
+
+
+def _status(c, entries):
+    """A check's status against the given list, or its own (the committed list) when none is given."""
+    return c.status if entries is None else status(c, entries)
+
+
+def failing(checks, entries: list[Entry] | None = None) -> list:
+    """The checks that fail a run (a command's exit code, a test): unlisted misses and listed figures
+    that now pass."""
+    return [c for c in checks if _status(c, entries) in FAILING]
+
+
 def problems(checks, entries: list[Entry] | None = None) -> list[str]:
-    """The lines that fail a run: unlisted misses and listed figures that now pass."""
-    out = []
-    for c in checks:
-        st = status(c, entries)
-        if st == "fail":
-            out.append("FAIL (not on the open list): " + c.line())
-        elif st == "stale":
-            out.append("STALE (passes; take it off docs/open_figures.yaml): " + c.line())
-    return out
+    """failing() as lines."""
+    word = {"fail": "FAIL (not on the open list): ", "stale": "STALE (passes; take it off docs/open_figures.yaml): "}
+    return [word[_status(c, entries)] + c.line() for c in failing(checks, entries)]
 
 
 def hold(checks, entries: list[Entry] | None = None) -> None:

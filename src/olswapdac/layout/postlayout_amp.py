@@ -17,7 +17,7 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from ..common import spec
+from ..common import open_figures, spec
 from ..common.pdk import repo_root
 
 VIEWS = {"schematic": "transistor", "extracted": "extracted"}
@@ -70,7 +70,7 @@ def measure(conds=None, views=tuple(VIEWS), jobs: int | None = None, loop_conds=
 
 def failures(res: dict) -> list:
     """Checks of either view that fail the run: a miss not on the open list, or a listed figure that passes."""
-    return [ch for chk in res.values() for ch in chk.values() if ch.status in ("fail", "stale")]
+    return open_figures.failing(ch for chk in res.values() for ch in chk.values())
 
 
 def report(res: dict, seconds: float, info: str = "", points: dict | None = None) -> str:
@@ -108,7 +108,7 @@ def report(res: dict, seconds: float, info: str = "", points: dict | None = None
     bad = failures(res)
     ext = [ch for (v, _), chk in res.items() if v == "extracted" for ch in chk.values()]
     n_open = sum(ch.status == "open" for ch in ext)
-    verdict = ("FAIL" if any(ch.status in ("fail", "stale") for ch in ext) else
+    verdict = ("FAIL" if open_figures.failing(ext) else
                f"PASS with {n_open} listed miss{'es' if n_open != 1 else ''} (OPEN)" if n_open else "PASS")
     L += ["", "Brief's figures: " + "; ".join(f"{h['parameter']} {h['brief']}" for h in heads) + ".", "",
           f"Extracted view against the datasheet and the open list: **{verdict}**. "

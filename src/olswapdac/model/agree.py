@@ -32,7 +32,7 @@ import sys
 
 import numpy as np
 
-from ..common import spec
+from ..common import open_figures, spec
 from ..common.measurement import OUTPUTS, StageMeasurement
 from .divider import Divider
 from .ripple import first_order_steady, ladder_steady
@@ -178,7 +178,7 @@ def report(ev: dict, cond: str, drop_timing: bool, cond_data: dict | None = None
         cd["fault"] = "drop_timing"      # a planted fault: never excused by the open list
     c = spec.check("stage", "agreement", worst, cond + (", model without timing (fault)" if drop_timing else ""), cd)
     print("  " + c.line())
-    return 0 if c.status in ("pass", "open") else 1
+    return 1 if open_figures.failing([c]) else 0
 
 
 def run(args) -> tuple[dict, str] | int:

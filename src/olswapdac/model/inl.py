@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..common import spec
+from ..common import open_figures, spec
 from ..common.pdk import build_dir
 from . import network as net
 
@@ -244,7 +244,7 @@ def main(args) -> int:
     print("  " + c.line())
     if args.weights == "model":
         print("  note: 'model' weights hold no transistor data; the datasheet row is met only with measured weights")
-    return 0 if c.status in ("pass", "open", "report") else 1
+    return 1 if open_figures.failing([c]) else 0
 
 
 def copy_to_docs(src: Path, name: str) -> Path:

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..common import spec, waves
+from ..common import open_figures, spec, waves
 from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors, transfer_error
 from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck, spice_value
 from ..common.pdk import ToolError, build_dir, check_corner
@@ -627,4 +627,4 @@ def main(args) -> int:
         print(c.line())
     # a listed miss (docs/open_figures.yaml) is not a failure of the command; an unlisted miss or a
     # listed figure that now passes is
-    return 0 if all(c.status in ("pass", "open", "report") for c in cs) else 1
+    return 1 if open_figures.failing(cs) else 0

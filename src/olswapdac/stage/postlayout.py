@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..common import spec
+from ..common import open_figures, spec
 from ..common.ngspice import parallel_map
 from ..common.pdk import repo_root
 from . import bench
@@ -102,7 +102,7 @@ def figures(ms: list) -> dict:
 
 def extracted_ok(res: dict) -> bool:
     """Every extracted figure passes or is a listed miss, and no listed figure passes."""
-    return all(c.status in ("pass", "open", "report") for v, _, cs in checks(res) if v == "extracted" for c in cs)
+    return not open_figures.failing(c for v, _, cs in checks(res) if v == "extracted" for c in cs)
 
 
 def checks(res: dict) -> list:
