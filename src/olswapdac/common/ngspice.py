@@ -115,6 +115,19 @@ def _progress(label, done, total):
         sys.stderr.flush()
 
 
+def print_values(log: str) -> dict[str, float]:
+    """The 'name = value' lines that ngspice's `print` writes to its log, names lower-case."""
+    val = {}
+    for ln in log.splitlines():
+        tok = ln.split("=")
+        if len(tok) == 2:
+            try:
+                val[tok[0].strip().lower()] = float(tok[1].split()[0].replace(",", ""))
+            except (ValueError, IndexError):
+                pass
+    return val
+
+
 _SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 

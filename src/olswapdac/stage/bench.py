@@ -17,7 +17,7 @@ import numpy as np
 
 from ..common import open_figures, spec, waves
 from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors, transfer_error
-from ..common.ngspice import lib_lines, parallel_map, read_wrdata, run_deck, spice_value
+from ..common.ngspice import lib_lines, parallel_map, print_values, read_wrdata, run_deck, spice_value
 from ..common.pdk import ToolError, build_dir, check_corner
 from ..common.templates import render
 from ..layout.pex import EXTRACTED_OPTIONS, subckt_pins
@@ -432,15 +432,7 @@ def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
     lines += [".control", "op", f"print {probes}", f"ac lin 1 {FILTER_F} {FILTER_F}", f"print {acp}", ".endc",
               ".end"]
     rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{os.getpid()}")
-    log = run_deck("\n".join(lines) + "\n", rd, name="filter").log
-    val = {}
-    for ln in log.splitlines():
-        tok = ln.split("=")
-        if len(tok) == 2:
-            try:
-                val[tok[0].strip().lower()] = float(tok[1].split()[0].replace(",", ""))
-            except ValueError:
-                pass
+    val = print_values(run_deck("\n".join(lines) + "\n", rd, name="filter").log)
     out = {"order": 2, "source": f"kit at {corner} {temp:g} C (filter characterisation, no mismatch)",
            "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info(fault)}
     w = 2 * math.pi * FILTER_F

@@ -55,42 +55,37 @@ _FALLBACK_MM = {"nmos_delvto": 0.007, "nmos_factuo": 0.005, "pmos_delvto": 0.004
 RPPD_RZSPEC = 35.0           # ohm*um: each rppd end adds rzspec/w (kit resistors_mod.lib; rppd_rzspec() reads it)
 
 
+def _kit_param(lib: str, block: str, name: str) -> float | None:
+    """A parameter `name = value` of the kit's model library `lib`, searched from the text `block` on;
+    None without PDK_ROOT or when not found (the fallbacks above hold the same numbers)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        return None
+    try:
+        txt = (Path(root) / "ihp-sg13g2/libs.tech/ngspice/models" / lib).read_text()
+        mm = re.search(rf"{name}\s*=\s*([0-9.eE+-]+)", txt[txt.index(block):])
+        return float(mm.group(1)) if mm else None
+    except (OSError, ValueError):
+        return None
+
+
 def rppd_rzspec() -> float:
     """The rppd end resistance coefficient (ohm*um, per end: rz = rzspec / w) from the kit's model."""
-    root = os.environ.get("PDK_ROOT")
-    if root:
-        try:
-            txt = (Path(root) / "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib").read_text()
-            blk = txt[txt.index(".subckt rppd"):]
-            mm = re.search(r"rzspec\s*=\s*([0-9.eE+-]+)", blk)
-            if mm:
-                return float(mm.group(1)) * 1e6
-        except (OSError, ValueError):
-            pass
-    return RPPD_RZSPEC
+    v = _kit_param("resistors_mod.lib", ".subckt rppd", "rzspec")
+    return RPPD_RZSPEC if v is None else v * 1e6
 
 
 def kit_mismatch() -> dict:
     """delvto/factuo (V*um, 1*um) of the hv MOS and rppd smm_rsh (% * um), read from the kit."""
     out = dict(_FALLBACK_MM)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        return out
-    m = Path(root) / "ihp-sg13g2/libs.tech/ngspice/models"
-    try:
-        txt = (m / "sg13g2_moshv_mismatch.lib").read_text()
-        for dev in ("nmos", "pmos"):
-            for p in ("delvto", "factuo"):
-                mm = re.search(rf"sg13g2_hv_{dev}_{p}_mm\s*=\s*([0-9.eE+-]+)", txt)
-                if mm:
-                    out[f"{dev}_{p}"] = float(mm.group(1))
-        rtxt = (m / "resistors_mod_mismatch.lib").read_text()
-        blk = rtxt[rtxt.index(".subckt rppd"):]
-        mm = re.search(r"smm_rsh\s*=\s*([0-9.eE+-]+)", blk)
-        if mm:
-            out["rppd_smm_rsh"] = float(mm.group(1))
-    except (OSError, ValueError):
-        pass
+    for dev in ("nmos", "pmos"):
+        for p in ("delvto", "factuo"):
+            v = _kit_param("sg13g2_moshv_mismatch.lib", "", f"sg13g2_hv_{dev}_{p}_mm")
+            if v is not None:
+                out[f"{dev}_{p}"] = v
+    v = _kit_param("resistors_mod_mismatch.lib", ".subckt rppd", "smm_rsh")
+    if v is not None:
+        out["rppd_smm_rsh"] = v
     return out
 
 
@@ -143,9 +138,10 @@ def params(fault: str = "none") -> dict:
 
 
 # ---- analysis ---------------------------------------------------------------------------------
-def _mm_terms(corner: str = "tt", mos: dict = EL, res: dict = EL_R, i: float = I_EL) -> dict:
+def _mm_terms(corner: str = "tt", mos: dict = EL, res: dict = EL_R) -> dict:
     """Relative sigma of one degenerated device's current, by source (Pelgrom on the kit coefficients):
-    the element by default; the reference diode with mos=REF, res=REF_R, i=I_IN (same density, same I*R)."""
+    the element by default; the reference diode with mos=REF, res=REF_R (same current density and the
+    same I*R, so the same gm/I and gmR)."""
     k = kit_mismatch()
     a_mos = mos["w"] * mos["l"]
     a_r = res["w"] * res["l"]
@@ -158,10 +154,13 @@ def _mm_terms(corner: str = "tt", mos: dict = EL, res: dict = EL_R, i: float = I
                 vt=gm_i * s_vt / (1 + gmr), beta=s_beta / (1 + gmr), r=s_r * gmr / (1 + gmr))
 
 
+def _sigma(t: dict) -> float:
+    return math.sqrt(t["vt"] ** 2 + t["beta"] ** 2 + t["r"] ** 2)
+
+
 def element_sigma(corner: str = "tt") -> float:
     """Relative sigma of one element current (local mismatch), for the behavioural model."""
-    t = _mm_terms(corner)
-    return math.sqrt(t["vt"] ** 2 + t["beta"] ** 2 + t["r"] ** 2)
+    return _sigma(_mm_terms(corner))
 
 
 def transfer_error(corner: str = "tt") -> dict:
@@ -184,8 +183,7 @@ def transfer_error(corner: str = "tt") -> dict:
     rz = 2 * rppd_rzspec() / EL_R["w"]            # both ends, ohm (REF_R has the same width)
     t_r = rz * (1 / (r_deg / N_EL) - 1 / r_deg) * f_res
     s_el = element_sigma(corner)
-    r = _mm_terms(corner, REF, REF_R, I_IN)
-    s_ref = math.sqrt(r["vt"] ** 2 + r["beta"] ** 2 + r["r"] ** 2)
+    s_ref = _sigma(_mm_terms(corner, REF, REF_R))
     return dict(l=t_l, vds=t_vds, r=t_r, systematic=t_l + t_vds + t_r, sigma=math.hypot(s_ref, s_el / 2),
                 sigma_ref=s_ref, sigma_el=s_el, gmr=gmr)
 
@@ -198,7 +196,7 @@ def characterise_mirror(key: str = "tt") -> dict:
     the 400/10 diode at I_IN with its source held at V_DEG (bulk at vss); four 400/40 at its gate voltage
     with their drains driven at the diode's voltage and at V_D_EL; one degeneration rppd R/4 at I_IN (ideal
     sources: a characterisation bench, not the stage)."""
-    from ..common.ngspice import lib_lines, run_deck
+    from ..common.ngspice import lib_lines, print_values, run_deck
     from ..common.pdk import build_dir
     corner, temp = COND_OF[key]
     deck = f"""* olswapdac stage sizing: the mirror's systematic terms
@@ -220,15 +218,7 @@ print v(g) v(r) i(vd) i(vd2)
 .endc
 .end
 """
-    log = run_deck(deck, build_dir("stage", "mirrorchar", key), "mirror").log
-    val = {}
-    for ln in log.splitlines():
-        tok = ln.split("=")
-        if len(tok) == 2:
-            try:
-                val[tok[0].strip().lower()] = float(tok[1].split()[0])
-            except ValueError:
-                pass
+    val = print_values(run_deck(deck, build_dir("stage", "mirrorchar", key), "mirror").log)
     i1, i2 = -val["i(vd)"], -val["i(vd2)"]          # into the drains of the four elements
     r_body = val["v(r)"] / I_IN - 2 * rppd_rzspec() / REF_R["w"]
     return dict(di_l=i1 / I_IN - 1, di_vds=i2 / i1 - 1, vgs_deg=val["v(g)"] - V_DEG,
