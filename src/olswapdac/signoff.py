@@ -17,11 +17,10 @@ NOT_BUILT = cli.NOT_BUILT
 SEED = 7          # the stage's Monte Carlo seed, as in CI (tests/test_stage_bench.py)
 
 
-def _conditions(block: str, key: str = "extremes"):
+def _conditions(block: str):
+    """Typical and the datasheet's extremes."""
     c = spec.load(block)["conditions"]
-    if key == "extremes":
-        yield c["typical"]
-    yield from c.get(key, [])
+    return [c["typical"], *c["extremes"]]
 
 
 def _cond_args(c: dict) -> list[str]:
@@ -42,7 +41,7 @@ def plan(short: bool) -> list[list[str]]:
                  "--seed", "1"])
     for c in _conditions("amp"):
         runs.append(["amp", "bench", "all", *_cond_args(c)])
-    for c in _conditions("amp", "loopgain_extra"):
+    for c in spec.load("amp")["conditions"]["loopgain_extra"]:   # the loop gain's further conditions
         runs.append(["amp", "bench", "loopgain", *_cond_args(c)])
     runs.append(["layout", "stage"])
     runs.append(["layout", "amp"])
