@@ -11,18 +11,21 @@ from olswapdac.common import open_figures, spec
 pytestmark = [pytest.mark.spice]
 
 CONDS = (bench.TYPICAL,) + bench.EXTREMES          # amp/spec.yaml conditions.typical, .extremes
+ALL_CONDS = CONDS + bench.SKEWED                     # every bench also at the skewed corners (.skewed)
 LOOP_CONDS = bench.LOOPGAIN_CONDS                    # amp/spec.yaml conditions.loopgain_conditions
+LOOP_ALL = LOOP_CONDS + bench.LOOPGAIN_CROSS         # and the loop's cross pairs (.loopgain_cross)
 LOOP_ROWS = ("gbw", "phase_margin")
 ROWS = ("swing_low", "swing_high", "gbw", "phase_margin", "settling", "thd", "noise", "psrr", "iq")
-CASES = [(c, rid) for c in LOOP_CONDS for rid in LOOP_ROWS] + \
-        [(c, rid) for c in CONDS for rid in ROWS if rid not in LOOP_ROWS]
+CASES = [(c, rid) for c in LOOP_ALL for rid in LOOP_ROWS] + \
+        [(c, rid) for c in ALL_CONDS for rid in ROWS if rid not in LOOP_ROWS]
 
 
 @pytest.fixture(scope="module")
 def all_checks():
-    """Every bench once: the loop gain at the 7 loop-gain conditions x 3 points of the output range,
-    the other benches at typical and the extremes; one parallel map (OLSWAPDAC_JOBS processes)."""
-    items = [(c, "loopgain") for c in LOOP_CONDS] + [(c, b) for c in CONDS for b in bench.BENCHES if b != "loopgain"]
+    """Every bench once: the loop gain at the 7 loop-gain conditions and the 4 cross pairs x 3 points
+    of the output range, the other benches at typical, the extremes and the skewed corners; one
+    parallel map (OLSWAPDAC_JOBS processes)."""
+    items = [(c, "loopgain") for c in LOOP_ALL] + [(c, b) for c in ALL_CONDS for b in bench.BENCHES if b != "loopgain"]
     res = bench.measure_many(items, plot=lambda c: c == bench.TYPICAL, progress="amp benches")
     return {(c.tag, ch.rid): ch for (c, _), checks in zip(items, res) for ch in checks}
 
@@ -39,7 +42,7 @@ def test_row_meets_limit_or_is_listed(all_checks, cond, rid):
 
 def test_every_check_carries_its_condition_as_data(all_checks):
     for ch in all_checks.values():
-        assert set(ch.cond) == {"corner", "vdd", "temp", "view", "fault"}, ch.cond
+        assert set(ch.cond) == {"corner", "vdd", "temp", "view", "fault", "rc"}, ch.cond
         assert ch.cond["view"] == "schematic" and ch.cond["fault"] == "none", ch.cond
 
 
@@ -52,10 +55,9 @@ def test_loopgain_conditions_cover_typical_extremes_and_cross_corners():
     for corner in ("mos_sf", "mos_fs"):
         for e in bench.EXTREMES:
             assert (corner, e.vdd, e.temp) in have, (corner, e)
-    # the sign-off's extra loop-gain runs are exactly the ones `amp bench all` at typical/extremes leaves out
-    extra = spec.load("amp")["conditions"]["loopgain_extra"]
-    assert {(d["corner"], float(d["vdd"]), float(d["temp"])) for d in extra} == \
-        have - {(c.corner, c.vdd, c.temp) for c in CONDS}
+    # the skewed corners (where sign-off runs `amp bench all` beside typical and the extremes) are
+    # exactly the loop-gain conditions beyond typical and the extremes
+    assert {(c.corner, c.vdd, c.temp) for c in bench.SKEWED} == have - {(c.corner, c.vdd, c.temp) for c in CONDS}
 
 
 def test_loop_rows_are_the_worst_over_the_output_range(all_checks):

@@ -135,5 +135,5 @@ def test_settling_row_catches_the_miller_capacitor_only_near_the_stability_edge(
     r15, r10 = compsweep.sweep(bench.TYPICAL, (0.15, 0.1))
     bound = compsweep.pm_of_zeta(compsweep.zeta_max(r15["gbw"]))
     assert bound < r15["pm"] < 15, r15
-    assert 2 * 131e-9 < r15["settling"] < 1e-6 and r15["st_ok"], r15
+    assert 2 * 131e-9 < r15["settling"] < spec.limit("amp", "settling") and r15["st_ok"], r15
     assert r10["pm"] < bound and not r10["pm_ok"] and not r10["st_ok"], r10

@@ -6,6 +6,7 @@ import re
 import pytest
 
 from olswapdac.amp import bench, sizing
+from olswapdac.common import spec
 
 
 def test_report_has_every_row_with_a_verdict():
@@ -24,12 +25,13 @@ def test_report_has_every_row_with_a_verdict():
 
 
 def test_hand_figures_meet_the_limits_they_confirm():
+    """The hand figures whose rows the report confirms meet the limit in force (spec.yaml)."""
     h = sizing.hand()
-    assert h["gbw"] >= 30e6 and h["pm"] >= 60
-    assert h["settling"] <= 1e-6 and h["noise"] <= 20e-9 and h["thd"] <= -80
-    assert h["iq"] <= 1.5e-3 and h["area"] <= 0.05
-    assert h["swing_low"] <= 0.15 and h["swing_high"] >= 3.15
-    assert h["out_range"][2] <= 3.0 - 0.15        # DAC full scale fits a 3.0 V supply at rppd +10 %
+    for rid in ("gbw", "phase_margin", "settling", "noise", "thd", "iq", "area", "swing_low", "swing_high"):
+        v = h["pm" if rid == "phase_margin" else rid]
+        assert spec.limit_passes(spec.row("amp", rid), v), (rid, v)
+    # DAC full scale fits the lowest supply at rppd +10 %, the swing row's distance from the rail below it
+    assert h["out_range"][2] <= min(spec.conditions("amp")["supply_V"]) - spec.limit("amp", "swing_low")
 
 
 def test_template_has_only_kit_devices_and_cdl_primitives():
@@ -71,4 +73,5 @@ def test_summing_node_meets_the_divider_compliance():
     from olswapdac.stage import sizing as stage_sizing
     out_min = dict(stage_sizing.headroom())["output minimum"]
     assert sizing.VREF >= out_min - 1e-9, (sizing.VREF, out_min)
-    assert sizing.VREF + sizing.I_FS * sizing.R_F * 1.1 <= 3.0 - 0.15
+    assert sizing.VREF + sizing.I_FS * sizing.R_F * 1.1 <= min(spec.conditions("amp")["supply_V"]) - \
+        spec.limit("amp", "swing_low")

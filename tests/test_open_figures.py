@@ -162,8 +162,22 @@ def test_signoff_verdict(rc, sts, want):
     assert signoff.verdict(rc, [_C(s) for s in sts]) == want
 
 
+def _opt(argv, k, default=None):
+    return argv[argv.index(k) + 1] if k in argv else default
+
+
 def test_signoff_short_form_is_cis_monte_carlo():
+    """The short form's stage sims are CI's (mc 8 at typical and the extremes, mc 4 at the skewed corners
+    and the ripple's cross pairs, seed 7); the long form runs mc 40 everywhere."""
     runs = signoff.plan(short=True)
-    sims = [r for r in runs if r[:2] == ["sim", "stage"]]
-    assert sims and all(r[r.index("--mc") + 1] == "8" and r[r.index("--seed") + 1] == "7" for r in sims)
+    sims = {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),
+             _opt(r, "--cap"), _opt(r, "--rotation", "on")): (_opt(r, "--mc"), _opt(r, "--seed"))
+            for r in runs if r[:2] == ["sim", "stage"]}
+    c = spec.conditions("stage")
+    key = lambda d: (d["corner"], float(d["vdd"]), float(d["temp"]), d.get("res"), d.get("cap"), "on")
+    for d in [c["typical"], *c["extremes"]]:
+        assert sims[key(d)] == ("8", "7"), d
+    for d in c["skewed"] + c["ripple_cross"]:
+        assert sims[key(d)] == ("4", "7"), d
+    assert all(r[r.index("--mc") + 1] == "40" for r in signoff.plan(short=False) if r[:2] == ["sim", "stage"])
     assert any(r[0] == "inl" and "schematic" in r for r in runs)

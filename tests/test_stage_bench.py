@@ -8,23 +8,30 @@ All short runs go through one process pool so that 2 CI cores stay busy (~34 run
 
 import pytest
 
+from olswapdac import signoff
 from olswapdac.common import open_figures, spec
 from olswapdac.common.ngspice import parallel_map
 from olswapdac.stage import bench, sizing
 
 pytestmark = [pytest.mark.spice]
 
-TYP = ("mos_tt", 3.3, 27.0)
-EXTREMES = [("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
-SEED = 7
-MC = 8             # Monte Carlo samples per condition in the short form
+_C = spec.conditions("stage")
+_cond = lambda d: (d["corner"], float(d["vdd"]), float(d["temp"]))
+TYP = _cond(_C["typical"])
+EXTREMES = [_cond(d) for d in _C["extremes"]]
+SEED = signoff.SEED
+MC = signoff.SHORT_MC              # Monte Carlo samples per condition in the short form (the sign-off's short form)
+MC_MORE = signoff.SHORT_MC_MORE    # at the skewed corners and the ripple's cross pairs
 SHORT = 1          # rotation periods averaged in the short form
+# the skewed corners at both extreme supply/temperature pairs and the ripple's cross pairs (stage/spec.yaml)
+MORE = {f"{d['corner']}_{d['vdd']:g}V_{d['temp']:g}C" + (f"_{d['res']}_{d['cap']}" if d.get("res") else ""): d
+        for d in _C["skewed"] + _C["ripple_cross"]}
 
 
-def _job(cond, mc, sample, fault="none", reltol=bench.RELTOL, label="", rotation=True):
+def _job(cond, mc, sample, fault="none", reltol=bench.RELTOL, label="", rotation=True, res=None, cap=None):
     c, v, t = cond
     return dict(corner=c, vdd=v, temp=t, seed=SEED, sample=sample, mc=mc, rotation=rotation, fault=fault,
-                periods=SHORT, reltol=reltol, label=label)
+                periods=SHORT, reltol=reltol, label=label, res=res, cap=cap)
 
 
 PLAN = {
@@ -39,6 +46,8 @@ PLAN = {
     "stretch_widen": [_job(TYP, 0, 0, fault="stretch_widen")],
     "widen": [_job(TYP, 0, 0, fault="widen")],
     "filter_cap": [_job(TYP, 0, 0, fault="filter_cap")],
+    **{k: [_job(_cond(d), MC_MORE, i, res=d.get("res"), cap=d.get("cap")) for i in range(MC_MORE)]
+       for k, d in MORE.items()},
 }
 
 
@@ -70,7 +79,7 @@ def test_spec_checks_typical_and_extremes(runs, which):
     cs = bench.checks(ms)
     assert {c.rid for c in cs} == {"ratio_error_rotated", "ripple_msb", "transfer_error"}
     assert cs[0].cond == dict(corner=ms[0].corner, vdd=ms[0].vdd, temp=ms[0].temp, view="schematic", fault="none",
-                              mc=MC, seed=SEED)
+                              mc=MC, seed=SEED, rc="paired")
     open_figures.hold(cs)         # a miss must be on the open list; a listed figure must not pass
     for m in ms:
         assert m.extra["one_hot"], "exactly one phase active in every clock period"
@@ -79,6 +88,24 @@ def test_spec_checks_typical_and_extremes(runs, which):
         assert len(m.element_currents) == 4 and all(len(r) == 4 for r in m.element_currents)
         assert m.i_in == sizing.I_IN
         assert m.transfer_error == pytest.approx(sum(m.avg_out.values()) / sizing.I_IN - 1, abs=1e-12)
+
+
+@pytest.mark.parametrize("which", list(MORE))
+def test_spec_checks_skewed_corners_and_ripple_cross_pairs(runs, which):
+    """The skewed corners (sf, fs) at both extreme supply/temperature pairs and the ripple's cross pairs
+    (low-R, low-C sections with the other MOS corners), mc 4 seed 7: held through the open list like
+    typical and the extremes; a cross pair's checks carry its R/C sections."""
+    ms, d = runs[which], MORE[which]
+    cs = bench.checks(ms)
+    assert {c.rid for c in cs} == {"ratio_error_rotated", "ripple_msb", "transfer_error"}
+    rc = f"{d['res']}/{d['cap']}" if d.get("res") else "paired"
+    assert cs[0].cond == dict(corner=d["corner"], vdd=float(d["vdd"]), temp=float(d["temp"]), view="schematic",
+                              fault="none", mc=MC_MORE, seed=SEED, rc=rc)
+    open_figures.hold(cs)
+    for m in ms:
+        assert m.extra["one_hot"], "exactly one phase active in every clock period"
+        assert m.extra["rc"] == rc
+        assert str(m.filter["source"]).split(" (")[0].endswith(rc), m.filter["source"]
 
 
 @pytest.mark.parametrize("which,hand", [("typ", "tt"), ("ss", "ss85"), ("ff", "ff-40")])

@@ -25,7 +25,7 @@ def test_element_sigma_from_kit_coefficients():
 
 def test_rotated_budget_below_limit_and_ripple_revision_matches_spec():
     ro, tr, se = sizing.rout_error(), sizing.timing_residual(), sizing.switch_errors()
-    assert ro["err"] + ro["err_c"] + tr["err"] + se["residual"] < sizing.RATIO_LIMIT
+    assert ro["err"] + ro["err_c"] + tr["err"] + se["residual"] < spec.limit("stage", "ratio_error_rotated")
     r = spec.row("stage", "ripple_msb")
     assert r["brief"] == "<= 61 nA" and r.get("revised")
     assert r["max"] == pytest.approx(sizing.ripple_limit_revised())
@@ -34,7 +34,7 @@ def test_rotated_budget_below_limit_and_ripple_revision_matches_spec():
 
 def test_area_fits():
     a = sizing.area_mm2()
-    assert max(a.values()) <= sizing.AREA_LIMIT_MM2
+    assert max(a.values()) <= spec.limit("stage", "area")
 
 
 def test_stage_subcircuit_has_no_ideal_element():

@@ -9,7 +9,7 @@ import argparse
 import importlib
 import sys
 
-from .common.pdk import MOS_CORNERS, ToolError
+from .common.pdk import CAP_CORNERS, MOS_CORNERS, RES_CORNERS, ToolError
 
 NOT_BUILT = 4
 
@@ -36,7 +36,10 @@ def _temp(s: str) -> float:
 
 
 def _conditions(p: argparse.ArgumentParser, mc: bool = True) -> None:
-    p.add_argument("--corner", default="mos_tt", choices=MOS_CORNERS, help="MOS corner (R/C corner follows it)")
+    p.add_argument("--corner", default="mos_tt", choices=MOS_CORNERS,
+                   help="MOS corner (the R/C sections follow it as the datasheet pairs them)")
+    p.add_argument("--res", default=None, choices=RES_CORNERS, help="resistor section of a cross pair")
+    p.add_argument("--cap", default=None, choices=CAP_CORNERS, help="capacitor section of a cross pair")
     p.add_argument("--temp", type=_temp, default=27.0, help="temperature in C")
     p.add_argument("--vdd", type=_vdd, default=3.3, help="supply in V")
     if mc:

@@ -15,33 +15,44 @@ from .common import open_figures, spec
 
 NOT_BUILT = cli.NOT_BUILT
 SEED = 7          # the stage's Monte Carlo seed, as in CI (tests/test_stage_bench.py)
+# Monte Carlo samples of the stage sims: the short form is CI's (tests/test_stage_bench.py reads these),
+# so the open list's conditions are the same in both; the long form is `make signoff`'s
+SHORT_MC = 8      # typical and the extremes
+SHORT_MC_MORE = 4  # the skewed corners and the ripple's cross pairs (CI's 60 minutes on 2 cores)
+LONG_MC = 40
 
 
 def _conditions(block: str):
     """Typical and the datasheet's extremes."""
-    c = spec.load(block)["conditions"]
+    c = spec.conditions(block)
     return [c["typical"], *c["extremes"]]
 
 
 def _cond_args(c: dict) -> list[str]:
-    return ["--corner", c["corner"], "--vdd", str(c["vdd"]), "--temp", str(c["temp"])]
+    """A datasheet condition as command-line options (a cross pair's R/C sections too)."""
+    return ["--corner", c["corner"], "--vdd", str(c["vdd"]), "--temp", str(c["temp"])] + \
+        [a for k in ("res", "cap") if c.get(k) for a in (f"--{k}", c[k])]
 
 
 def plan(short: bool) -> list[list[str]]:
-    mc = "8" if short else "40"       # the short form is CI's (mc 8 seed 7): the open list's conditions
+    mc = str(SHORT_MC if short else LONG_MC)
+    mc_more = str(SHORT_MC_MORE if short else LONG_MC)
     runs = []
     for c in _conditions("stage"):
         runs.append(["sim", "stage", *_cond_args(c), "--mc", mc, "--seed", str(SEED)])
         runs.append(["agree", "stage", "--view", "schematic", *_cond_args(c), "--mc", mc, "--seed", str(SEED)])
-    runs.append(["sim", "stage", "--rotation", "off", "--mc", mc, "--seed", str(SEED)])
-    typ = spec.load("stage")["conditions"]["typical"]
+    # the skewed corners at both extreme supply/temperature pairs, and the ripple's cross pairs
+    for c in spec.conditions("stage")["skewed"] + spec.conditions("stage")["ripple_cross"]:
+        runs.append(["sim", "stage", *_cond_args(c), "--mc", mc_more, "--seed", str(SEED)])
+    typ = spec.conditions("stage")["typical"]
+    runs.append(["sim", "stage", "--rotation", "off", *_cond_args(typ), "--mc", mc, "--seed", str(SEED)])
     # the 14-bit INL from the stage samples just run at typical (stage 1 measured, lower stages scaled)
     runs.append(["inl", "--stages", "5", "--passive", "4", "--dem", "on", "--weights", "schematic",
                  *_cond_args(typ), "--stage-seed", str(SEED), "--stage-mc", mc, "--mc", "50" if short else "200",
                  "--seed", "1"])
-    for c in _conditions("amp"):
+    for c in _conditions("amp") + spec.conditions("amp")["skewed"]:
         runs.append(["amp", "bench", "all", *_cond_args(c)])
-    for c in spec.load("amp")["conditions"]["loopgain_extra"]:   # the loop gain's further conditions
+    for c in spec.conditions("amp")["loopgain_cross"]:   # the loop's cross pairs
         runs.append(["amp", "bench", "loopgain", *_cond_args(c)])
     runs.append(["layout", "stage"])
     runs.append(["layout", "amp"])

@@ -23,8 +23,11 @@ from . import sizing
 HERE = Path(__file__).resolve().parent
 BENCHES = ("loopgain", "settle", "fft", "psrr", "noise", "swing")
 K_B = 1.380649e-23
-SETTLE_TOL = 0.024e-2       # of the full-scale output step
-F_SIG = 20e3                # fft bench tone
+_READ = spec.conditions("amp")["bench"]        # where the benches read their figures: the datasheet's
+SETTLE_TOL = float(_READ["settle_band"])       # of the full-scale output step
+F_SIG = float(_READ["thd_f_Hz"])               # fft bench tone
+F_PSRR = float(_READ["psrr_f_Hz"])
+F_NOISE = float(_READ["noise_f_Hz"])
 
 
 @dataclass(frozen=True)
@@ -34,10 +37,19 @@ class Cond:
     vdd: float = 3.3
     fault: str = "none"
     model: str = "transistor"      # transistor | va (Verilog-A model) | ideal (bench floor only) | extracted (layout R+C)
+    res: str | None = None         # a cross pair's R/C sections (None: the datasheet's pairing with the corner)
+    cap: str | None = None
+
+    @property
+    def rc(self) -> str:
+        """'paired', or a cross pair's 'res_x/cap_y'."""
+        return spec.rc_tag("amp", self.corner, self.res, self.cap)
 
     @property
     def tag(self) -> str:
         t = f"{self.corner}_{self.vdd:g}V_{self.temp:g}C"
+        if self.rc != "paired":
+            t += "_" + self.rc.replace("/", "_")
         if self.fault != "none":
             t += f"_{self.fault}"
         if self.model != "transistor":
@@ -45,7 +57,7 @@ class Cond:
         return t
 
     def text(self) -> str:
-        s = f"{self.corner} {self.vdd:g} V {self.temp:g} C"
+        s = f"{self.corner} {self.vdd:g} V {self.temp:g} C" + (f" {self.rc}" if self.rc != "paired" else "")
         return s + (f" fault={self.fault}" if self.fault != "none" else "") + \
             (f" [{self.model}]" if self.model != "transistor" else "")
 
@@ -57,11 +69,12 @@ class Cond:
 
     def cond(self) -> dict:
         """The condition as data, as every Check carries it (what docs/open_figures.yaml matches)."""
-        return dict(corner=self.corner, vdd=self.vdd, temp=self.temp, view=self.view, fault=self.fault)
+        return dict(corner=self.corner, vdd=self.vdd, temp=self.temp, view=self.view, fault=self.fault,
+                    rc=self.rc)
 
 
 def _spec_cond(d: dict) -> Cond:
-    return Cond(str(d["corner"]), float(d["temp"]), float(d["vdd"]))
+    return Cond(str(d["corner"]), float(d["temp"]), float(d["vdd"]), res=d.get("res"), cap=d.get("cap"))
 
 
 def _spec_conditions() -> dict:
@@ -72,6 +85,8 @@ def _spec_conditions() -> dict:
 TYPICAL = _spec_cond(_spec_conditions()["typical"])
 EXTREMES = tuple(_spec_cond(d) for d in _spec_conditions()["extremes"])
 LOOPGAIN_CONDS = tuple(_spec_cond(d) for d in _spec_conditions()["loopgain_conditions"])
+SKEWED = tuple(_spec_cond(d) for d in _spec_conditions()["skewed"])
+LOOPGAIN_CROSS = tuple(_spec_cond(d) for d in _spec_conditions()["loopgain_cross"])
 # points of the output range for the loop gain: DAC current sunk from the summing node (A)
 LOOP_CURRENTS = tuple(float(k) * sizing.I_FS for k in _spec_conditions()["loopgain_fs_fractions"])
 
@@ -104,7 +119,7 @@ def dut_lines(c: Cond) -> str:
 def header(c: Cond, idac: str = "DC 0", vdd_ac: str = "", link: bool = True, reltol: float = 1e-4) -> str:
     """Supply, reference (mid-supply), DAC (current sink with its output C and R), load to mid-supply."""
     vmid = c.vdd / 2
-    lib = lib_lines(c.corner) if c.model != "ideal" else ""
+    lib = lib_lines(c.corner, *spec.rc("amp", c.corner, c.res, c.cap)) if c.model != "ideal" else ""
     noisy = " noisy=0" if c.model == "ideal" else ""
     return f"""* olswapdac amp bench {c.text()}
 {lib}.temp {c.temp:g}
@@ -182,7 +197,31 @@ def loopgain(c: Cond, plot: bool = True, idac: float = 0.0) -> dict:
     Tian's method (two AC runs, voltage and current injection; DC point untouched) gives T; the
     open-loop AC (1 GH from fb to inn keeps the DC point, 1 F injects AC at the gate) cross-checks it."""
     at = "" if idac == 0 else f"_{idac * 1e3:g}mA"
-    tian = header(c, idac=f"DC {idac:g}", link=False) + f"""VI fb inn DC 0 AC 1
+    d = _run(deck_tian(c, idac), c, "loopgain" + at)
+    r1 = read_wrdata(d / "tian1.txt", ["vr", "vi", "ir", "ii"])
+    r2 = read_wrdata(d / "tian2.txt", ["vr", "vi", "ir", "ii"])
+    f = r1["x"]
+    vx1, ix1 = r1["vr"] + 1j * r1["vi"], r1["ir"] + 1j * r1["ii"]
+    vx2, ix2 = r2["vr"] + 1j * r2["vi"], r2["ir"] + 1j * r2["ii"]
+    T = double_injection(vx1, ix1, vx2, ix2)
+    # the gate's own admittance (from run 1: Yg = ix1/vx1) at 1 MHz, as a capacitance put back on the
+    # feedback side of the open-loop break, so that both methods load the feedback network alike
+    k1 = int(np.argmin(np.abs(f - 1e6)))
+    cg = float(np.imag(ix1[k1] / vx1[k1]) / (2 * np.pi * f[k1]))
+    d2 = _run(deck_openloop(c, idac, cg), c, "openloop" + at)
+    o = read_wrdata(d2 / "ol.txt", ["fr", "fi", "nr", "ni"])
+    Tol = -(o["fr"] + 1j * o["fi"]) / (o["nr"] + 1j * o["ni"])
+    res = loop_figures(f, T)
+    olf = loop_figures(o["x"], Tol)
+    res.update({"gbw_ol": olf["gbw"], "pm_ol": olf["pm"], "c_gate": cg, "idac": idac, "f": f, "T": T, "Tol": Tol})
+    if plot:
+        _plot_bode(c, f, T, o["x"], Tol, res, at)
+    return res
+
+
+def deck_tian(c: Cond, idac: float) -> str:
+    """Tian's two AC runs (voltage, then current injection at the break), the DAC sinking idac."""
+    return header(c, idac=f"DC {idac:g}", link=False) + f"""VI fb inn DC 0 AC 1
 II 0 inn DC 0 AC 0
 .control
 ac dec 40 100 2g
@@ -194,18 +233,12 @@ wrdata tian2.txt real(v(inn)) imag(v(inn)) real(i(vi)) imag(i(vi))
 .endc
 .end
 """
-    d = _run(tian, c, "loopgain" + at)
-    r1 = read_wrdata(d / "tian1.txt", ["vr", "vi", "ir", "ii"])
-    r2 = read_wrdata(d / "tian2.txt", ["vr", "vi", "ir", "ii"])
-    f = r1["x"]
-    vx1, ix1 = r1["vr"] + 1j * r1["vi"], r1["ir"] + 1j * r1["ii"]
-    vx2, ix2 = r2["vr"] + 1j * r2["vi"], r2["ir"] + 1j * r2["ii"]
-    T = double_injection(vx1, ix1, vx2, ix2)
-    # the gate's own admittance (from run 1: Yg = ix1/vx1) at 1 MHz, as a capacitance put back on the
-    # feedback side of the open-loop break, so that both methods load the feedback network alike
-    k1 = int(np.argmin(np.abs(f - 1e6)))
-    cg = float(np.imag(ix1[k1] / vx1[k1]) / (2 * np.pi * f[k1]))
-    ol = header(c, idac=f"DC {idac:g}", link=False) + f"""LBRK fb inn 1G
+
+
+def deck_openloop(c: Cond, idac: float, cg: float) -> str:
+    """Open-loop AC: 1 GH from fb to inn keeps the DC point, 1 F injects at the gate; cg, the gate's
+    capacitance from Tian's run 1, loads the feedback side."""
+    return header(c, idac=f"DC {idac:g}", link=False) + f"""LBRK fb inn 1G
 CGATE fb 0 {max(cg, 0.0):g}
 CINJ inn src 1
 VSRC src 0 DC 0 AC 1
@@ -215,15 +248,6 @@ wrdata ol.txt real(v(fb)) imag(v(fb)) real(v(inn)) imag(v(inn))
 .endc
 .end
 """
-    d2 = _run(ol, c, "openloop" + at)
-    o = read_wrdata(d2 / "ol.txt", ["fr", "fi", "nr", "ni"])
-    Tol = -(o["fr"] + 1j * o["fi"]) / (o["nr"] + 1j * o["ni"])
-    res = loop_figures(f, T)
-    olf = loop_figures(o["x"], Tol)
-    res.update({"gbw_ol": olf["gbw"], "pm_ol": olf["pm"], "c_gate": cg, "idac": idac, "f": f, "T": T, "Tol": Tol})
-    if plot:
-        _plot_bode(c, f, T, o["x"], Tol, res, at)
-    return res
 
 
 def loop_worst(points: dict) -> dict:
@@ -282,13 +306,13 @@ def _plot_bode(c, f, T, fo, Tol, r, at=""):
 
 
 # ------------------------------------------------------------------------------------------- settle
-def settle(c: Cond, plot: bool = True, tstep: float = 0.5e-9, reltol: float = 1e-4) -> dict:
-    """Full-scale current step 0 -> 1 mA at 0.2 us and back at 2.2 us (1 ns edges); settling time =
-    last time the output is outside +-0.024 % of the full-scale output step around its final value.
-    tstep (also the maximum internal step) and reltol are the defaults of the bench; the fault
-    investigation reruns it finer and tighter (docs/amp.md)."""
-    t1, t2, tend = 0.2e-6, 2.2e-6, 4.2e-6
-    deck = header(c, idac=f"PULSE(0 {sizing.I_FS:g} {t1:g} 1n 1n {t2 - t1 - 1e-9:g} 1)", reltol=reltol) + f"""
+SETTLE_T = (0.2e-6, 2.2e-6, 4.2e-6)     # step up, step down, end of the settling bench
+
+
+def deck_settle(c: Cond, tstep: float = 0.5e-9, reltol: float = 1e-4) -> str:
+    """Full-scale current step 0 -> I_FS at SETTLE_T[0] and back at SETTLE_T[1] (1 ns edges)."""
+    t1, t2, tend = SETTLE_T
+    return header(c, idac=f"PULSE(0 {sizing.I_FS:g} {t1:g} 1n 1n {t2 - t1 - 1e-9:g} 1)", reltol=reltol) + f"""
 .control
 tran {tstep:g} {tend:g} 0 {tstep:g}
 linearize v(out)
@@ -296,8 +320,16 @@ wrdata settle.txt v(out)
 .endc
 .end
 """
+
+
+def settle(c: Cond, plot: bool = True, tstep: float = 0.5e-9, reltol: float = 1e-4) -> dict:
+    """Full-scale current step 0 -> 1 mA at 0.2 us and back at 2.2 us (1 ns edges); settling time =
+    last time the output is outside +-0.024 % of the full-scale output step around its final value.
+    tstep (also the maximum internal step) and reltol are the defaults of the bench; the fault
+    investigation reruns it finer and tighter (docs/amp.md)."""
+    t1, t2, tend = SETTLE_T
     name = "settle" if (tstep, reltol) == (0.5e-9, 1e-4) else f"settle_{tstep:g}_{reltol:g}"
-    d = _run(deck, c, name)
+    d = _run(deck_settle(c, tstep, reltol), c, name)
     r = read_wrdata(d / "settle.txt", ["out"])
     t, v = r["x"], r["out"]
     v0 = float(np.mean(v[(t > t1 - 0.1e-6) & (t < t1 - 0.01e-6)]))
@@ -336,15 +368,14 @@ wrdata settle.txt v(out)
 
 
 # ---------------------------------------------------------------------------------------------- fft
-def fft(c: Cond, plot: bool = True, cycles: int = 11, npts: int = 2048) -> dict:
-    """Full-scale 20 kHz sine current (0..1 mA); one settling period, then `cycles` periods sampled
-    coherently with npts points (cycles and npts coprime), Blackman-Harris window; THD from
-    harmonics 2..6."""
+def deck_fft(c: Cond, cycles: int = 11, npts: int = 2048) -> str:
+    """Full-scale sine current (0..I_FS) at F_SIG: one settling period, then `cycles` periods sampled
+    with npts points."""
     per = 1 / F_SIG
     tstart = per
     tend = tstart + cycles * per
     fs = npts / (cycles * per)
-    deck = header(c, idac=f"DC {sizing.I_FS/2:g} SIN({sizing.I_FS/2:g} {sizing.I_FS/2:g} {F_SIG:g})") + f"""
+    return header(c, idac=f"DC {sizing.I_FS/2:g} SIN({sizing.I_FS/2:g} {sizing.I_FS/2:g} {F_SIG:g})") + f"""
 .control
 tran {1/fs:g} {tend:g} {tstart:g} {per/2000:g}
 linearize v(out)
@@ -352,7 +383,14 @@ wrdata fft.txt v(out)
 .endc
 .end
 """
-    d = _run(deck, c, "fft")
+
+
+def fft(c: Cond, plot: bool = True, cycles: int = 11, npts: int = 2048) -> dict:
+    """Full-scale 20 kHz sine current (0..1 mA); one settling period, then `cycles` periods sampled
+    coherently with npts points (cycles and npts coprime), Blackman-Harris window; THD from
+    harmonics 2..6."""
+    fs = npts / (cycles / F_SIG)
+    d = _run(deck_fft(c, cycles, npts), c, "fft")
     r = read_wrdata(d / "fft.txt", ["out"])
     v = r["out"][:npts]
     if len(v) < npts:
@@ -396,33 +434,41 @@ def _blackman_harris(n):
 
 
 # --------------------------------------------------------------------------------------------- psrr
-def psrr(c: Cond, f0: float = 1e3) -> dict:
-    """Supply to output at mid-scale input current (0.5 mA): PSRR = -20 log |v(out)/v(vdd)|."""
-    deck = header(c, idac=f"DC {sizing.I_FS/2:g}", vdd_ac="AC 1") + f"""
+def deck_psrr(c: Cond) -> str:
+    """AC on the supply at mid-scale input current, 10 Hz .. 100 MHz."""
+    return header(c, idac=f"DC {sizing.I_FS/2:g}", vdd_ac="AC 1") + """
 .control
 ac dec 20 10 100meg
 wrdata psrr.txt real(v(out)) imag(v(out))
 .endc
 .end
 """
-    d = _run(deck, c, "psrr")
+
+
+def psrr(c: Cond, f0: float = F_PSRR) -> dict:
+    """Supply to output at mid-scale input current (0.5 mA): PSRR = -20 log |v(out)/v(vdd)| at f0."""
+    d = _run(deck_psrr(c), c, "psrr")
     r = read_wrdata(d / "psrr.txt", ["re", "im"])
     h = np.abs(r["re"] + 1j * r["im"])
     g = float(np.interp(math.log10(f0), np.log10(r["x"]), h))
     return {"psrr": -20 * math.log10(g), "f": r["x"], "h": h}
 
 
-def psrr_dc(c: Cond, dv: float = 0.05) -> dict:
-    """Second method for PSRR: DC sweep of the supply by +-dv around its value at mid-scale current;
-    the chord slope d(out)/d(vdd) is the low-frequency supply gain (AC is flat to 1 kHz)."""
-    deck = header(c, idac=f"DC {sizing.I_FS/2:g}") + f"""
+def deck_psrr_dc(c: Cond, dv: float = 0.05) -> str:
+    """DC sweep of the supply by +-dv around its value at mid-scale current."""
+    return header(c, idac=f"DC {sizing.I_FS/2:g}") + f"""
 .control
 dc VDD {c.vdd - dv:g} {c.vdd + dv:g} {dv / 10:g}
 wrdata psrrdc.txt v(out)
 .endc
 .end
 """
-    d = _run(deck, c, "psrr_dc")
+
+
+def psrr_dc(c: Cond, dv: float = 0.05) -> dict:
+    """Second method for PSRR: DC sweep of the supply by +-dv around its value at mid-scale current;
+    the chord slope d(out)/d(vdd) is the low-frequency supply gain (AC is flat to 1 kHz)."""
+    d = _run(deck_psrr_dc(c, dv), c, "psrr_dc")
     r = read_wrdata(d / "psrrdc.txt", ["out"])
     g = float((r["out"][-1] - r["out"][0]) / (r["x"][-1] - r["x"][0]))
     return {"psrr_dc": -20 * math.log10(abs(g)), "slope": g}
@@ -482,10 +528,9 @@ def slew_single_pole(res: dict, gbw: float) -> dict:
 
 
 # -------------------------------------------------------------------------------------------- noise
-def noise(c: Cond, f0: float = 10e3, plot: bool = True) -> dict:
-    """Output noise at `out` and input-referred noise (referred to the reference input inp, i.e. the
-    amplifier's equivalent input voltage noise including RF and the DAC's R), mid-scale current."""
-    deck = header(c, idac=f"DC {sizing.I_FS/2:g}") + """
+def deck_noise(c: Cond) -> str:
+    """Noise analysis at mid-scale current, output v(out), input VREF, 10 Hz .. 100 MHz."""
+    return header(c, idac=f"DC {sizing.I_FS/2:g}") + """
 .control
 noise v(out) VREF dec 20 10 100meg
 setplot noise1
@@ -493,7 +538,12 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc
 .end
 """
-    d = _run(deck, c, "noise")
+
+
+def noise(c: Cond, f0: float = F_NOISE, plot: bool = True) -> dict:
+    """Output noise at `out` and input-referred noise (referred to the reference input inp, i.e. the
+    amplifier's equivalent input voltage noise including RF and the DAC's R) at f0, mid-scale current."""
+    d = _run(deck_noise(c), c, "noise")
     r = read_wrdata(d / "noise.txt", ["on", "inn"])
     lf = np.log10(r["x"])
     vin = float(10 ** np.interp(math.log10(f0), lf, np.log10(r["inn"])))
@@ -540,14 +590,9 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 
 
 # -------------------------------------------------------------------------------------------- swing
-def swing(c: Cond) -> dict:
-    """Output range with the DAC's own current: DC sweep of the DAC current sunk from the summing node
-    over 0..I_FS (code 0 to full scale, the direction the divider sinks; out = VREF + I RF rises) into
-    2 kOhm to mid-supply || 20 pF; the swing rows are the outputs at code 0 and at full scale.
-    Besides (report only, the output stage's capability, not the rows): a bipolar sweep over +-5 mA,
-    the output range where the incremental transimpedance stays within 1 % of its value at zero
-    current. And the quiescent supply current (no DAC current)."""
-    deck = header(c) + f"""
+def deck_swing(c: Cond) -> str:
+    """Operating point (Iq), DC sweep of the DAC current 0..I_FS, bipolar sweep +-5 mA."""
+    return header(c) + f"""
 .control
 op
 print i(VDD)
@@ -559,7 +604,16 @@ wrdata swing.txt v(out) v(out)-v(inn)
 .endc
 .end
 """
-    d = _run(deck, c, "swing")
+
+
+def swing(c: Cond) -> dict:
+    """Output range with the DAC's own current: DC sweep of the DAC current sunk from the summing node
+    over 0..I_FS (code 0 to full scale, the direction the divider sinks; out = VREF + I RF rises) into
+    2 kOhm to mid-supply || 20 pF; the swing rows are the outputs at code 0 and at full scale.
+    Besides (report only, the output stage's capability, not the rows): a bipolar sweep over +-5 mA,
+    the output range where the incremental transimpedance stays within 1 % of its value at zero
+    current. And the quiescent supply current (no DAC current)."""
+    d = _run(deck_swing(c), c, "swing")
     iq = -float(np.loadtxt(d / "iq.txt", ndmin=2)[0, 1])
     dr = read_wrdata(d / "dacrange.txt", ["out"])
     v_code0 = float(np.interp(0.0, dr["x"], dr["out"]))
@@ -597,7 +651,7 @@ def swing_capability_line(c: Cond, r: dict) -> str:
 def _offset_one(args) -> float:
     seed, c = args
     deck = subckt(c.fault) + f"""* offset sample seed {seed}
-{lib_lines(c.corner, mismatch=True)}.temp {c.temp:g}
+{lib_lines(c.corner, *spec.rc("amp", c.corner, c.res, c.cap), mismatch=True)}.temp {c.temp:g}
 .option seed={seed}
 VDD vdd 0 DC {c.vdd:g}
 IREF vdd iref DC {sizing.I_REF:g}
@@ -624,6 +678,19 @@ def offset_mc(c: Cond, n: int = 8, seed: int = 1, jobs: int | None = None) -> di
 
 
 # ------------------------------------------------------------------------------------------ checks
+def decks(c: Cond, which: str) -> dict[str, str]:
+    """The decks measure(c, which) runs, by name (what tests/test_conformance.py holds against the
+    datasheet); the open-loop deck's gate capacitance, measured by the Tian run, stands at 0 here."""
+    if which == "all":
+        return {k: v for b in BENCHES for k, v in decks(c, b).items()}
+    if which == "loopgain":
+        return {f"{n}_{i * 1e3:g}mA": f(c, i) for i in LOOP_CURRENTS
+                for n, f in (("tian", deck_tian), ("openloop", lambda c_, i_: deck_openloop(c_, i_, 0.0)))}
+    return {"settle": lambda: {"settle": deck_settle(c)}, "fft": lambda: {"fft": deck_fft(c)},
+            "psrr": lambda: {"psrr": deck_psrr(c), "psrr_dc": deck_psrr_dc(c)},
+            "noise": lambda: {"noise": deck_noise(c)}, "swing": lambda: {"swing": deck_swing(c)}}[which]()
+
+
 def measure(c: Cond, which: str, plot: bool = True, notes: list | None = None) -> list[spec.Check]:
     """Run one bench at one condition and hold its figures against the datasheet; every Check carries
     c.cond(). notes, if given, collects the bench's report-only lines."""
@@ -642,7 +709,7 @@ def measure(c: Cond, which: str, plot: bool = True, notes: list | None = None) -
         return [spec.check("amp", "thd", r["thd"], cond + f" (least-squares harmonic fit, no window:"
                            f" {thd_lsq(r['v'], r['cycles']):.1f} dB)", cond=k)]
     if which == "psrr":
-        return [spec.check("amp", "psrr", psrr(c)["psrr"], cond + f" at 1 kHz (DC sweep of the supply:"
+        return [spec.check("amp", "psrr", psrr(c)["psrr"], cond + f" at {F_PSRR:g} Hz (DC sweep of the supply:"
                            f" {psrr_dc(c)['psrr_dc']:.2f} dB)", cond=k)]
     if which == "noise":
         r = noise(c, plot=plot)
@@ -707,7 +774,9 @@ def measure_many(items, jobs: int | None = None, plot=None, progress: str | None
 def main(args) -> int:
     """One condition, one bench or all; every check's line (PASS/OPEN/FAIL/STALE against the open
     list); exit 1 if a miss is not on docs/open_figures.yaml or a listed figure passes."""
-    c = Cond(args.corner, float(args.temp), float(args.vdd), getattr(args, "fault", "none"))
+    c = Cond(args.corner, float(args.temp), float(args.vdd), getattr(args, "fault", "none"),
+             res=getattr(args, "res", None), cap=getattr(args, "cap", None))
+    spec.rc("amp", c.corner, c.res, c.cap)      # unknown R/C sections fail here
     which = BENCHES if args.bench == "all" else (args.bench,)
     checks = []
     for b in which:

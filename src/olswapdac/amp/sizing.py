@@ -25,16 +25,18 @@ import math
 import re
 from dataclasses import dataclass
 
+from ..common import spec
+
 K_B = 1.380649e-23
 T0 = 300.15
 
 # --- system figures ------------------------------------------------------------------------------
 VDD = 3.3
-I_FS = 1e-3            # DAC full scale, sunk from inn
-V_LO, V_HI = 0.15, 3.15
+I_FS = spec.typ("stage", "full_scale")   # DAC full scale, sunk from inn
+V_LO, V_HI = spec.limit("amp", "swing_low", "max"), spec.limit("amp", "swing_high", "min")   # the swing rows
 C_DAC = 2e-12          # DAC output capacitance at inn (estimate, see module doc)
 R_DAC = 1e6            # DAC output resistance at inn (estimate)
-C_L, R_L = 20e-12, 2e3
+C_L, R_L = (float(spec.conditions("amp")[k]) for k in ("load_F", "load_ohm"))   # the benches' load
 VREF = 2.02            # reference at inp (bandgap-derived, fixed over supply) = summing-node voltage = output
                        # at zero current; the divider outputs need >= 2.0 V at ss/3.0 V/85 C (stage.sizing.headroom)
 I_REF = 10e-6          # reference current into pin iref
@@ -248,7 +250,7 @@ def characterise(corner: str = "mos_tt") -> dict:
     from ..common.ngspice import lib_lines, run_deck
     from ..common.pdk import build_dir
     deck = f"""* olswapdac amp sizing: single-device figures
-{lib_lines(corner)}VDD vdd 0 3.3
+{lib_lines(corner, *spec.rc('amp', corner))}VDD vdd 0 3.3
 VDH dd 0 1.65
 RDN dn dd 1k noisy=0
 XMN dn gn 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
@@ -419,8 +421,7 @@ def _row(name, value, limit, verdict):
 def report() -> str:
     """Markdown section of docs/hand_analysis.md for the amplifier (figures computed here)."""
     h = hand()
-    from ..common import spec as _spec
-    lim = {r["id"]: _spec.limit_text(r) for r in _spec.load("amp")["rows"]}
+    lim = {r["id"]: spec.limit_text(r) for r in spec.load("amp")["rows"]}
     nz = ", ".join(f"{k} {v*1e9:.1f}" for k, v in h["noise_parts"].items())
     out = [
         "## Amplifier (class-AB I-to-V): hand analysis, milestone 1",
@@ -486,7 +487,7 @@ def report() -> str:
              f"{h['psrr']:.0f} dB. Second-order path (found on the bench, not in this estimate): the two pair "
              "drains move with the supply, so a gds difference between M1 and M2 (unequal Vds) turns supply "
              "ripple into input offset; the wide, short PMOS load keeps d1 close to y",
-             f"{lim['psrr']} (>= 60 dB)", "confirmed" if h["psrr_bound"] >= 60 else
+             f"{lim['psrr']} (>= 60 dB)", "confirmed" if h["psrr_bound"] >= spec.limit("amp", "psrr", "min") else
              f"confirmed only through the Y tracking (bound {h['psrr_bound']:.1f} dB)"),
         _row("quiescent current",
              " + ".join(f"{k} {v*1e6:.0f} uA" for k, v in iq_budget().items()) + f" = {h['iq']*1e3:.3f} mA",

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .pdk import PAIRED, ToolError, check_corner, models_dir, osdi_dir, require_tool
+from .pdk import CAP_CORNERS, RES_CORNERS, ToolError, check_corner, models_dir, osdi_dir, require_tool
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -28,18 +28,18 @@ def spiceinit_text(extra_osdi: tuple[str, ...] = ()) -> str:
     return "\n".join(lines) + "\n"
 
 
-def lib_lines(corner: str = "mos_tt", mismatch: bool = False, res: str | None = None,
-              cap: str | None = None) -> str:
-    """The .lib lines of a deck for one process condition; mismatch adds the local *_mismatch sections."""
+def lib_lines(corner: str, res: str, cap: str, mismatch: bool = False) -> str:
+    """The .lib lines of a deck for one process condition (the MOS corner and the resistor and capacitor
+    sections a block's datasheet pairs with it: common.spec.rc); mismatch adds the *_mismatch sections."""
     check_corner(corner)
-    r, c = PAIRED[corner]
-    r, c = res or r, cap or c
+    if res not in RES_CORNERS or cap not in CAP_CORNERS:
+        raise ValueError(f"unknown R/C sections {res}/{cap}: choose from {RES_CORNERS} and {CAP_CORNERS}")
     sfx = "_mismatch" if mismatch else ""
     m = models_dir()
     return "\n".join([
         f".lib '{m / 'cornerMOShv.lib'}' {corner}{sfx}",
-        f".lib '{m / 'cornerRES.lib'}' {r}{sfx}",
-        f".lib '{m / 'cornerCAP.lib'}' {c}{sfx}",
+        f".lib '{m / 'cornerRES.lib'}' {res}{sfx}",
+        f".lib '{m / 'cornerCAP.lib'}' {cap}{sfx}",
     ]) + "\n"
 
 

@@ -4,7 +4,7 @@ Each entry names a datasheet row and the condition under which it misses (a mapp
 temp, view, mc, seed, ... as far as the miss depends on them), with the measured figure, the limit in
 force, the brief's figure, why it misses and the issue it waits on. A check made by a bench or a test
 matches an entry when block and row agree and every key of the entry's condition has the check's
-value; "fault" and "view" count as given ("none", "schematic") when an entry leaves them out, so a
+value; "fault", "view" and "rc" count as given ("none", "schematic", "paired") when an entry leaves them out, so a
 planted fault is never excused by the list.
 
   pass   the figure meets its limit and no entry matches
@@ -26,7 +26,9 @@ import yaml
 from .pdk import repo_root
 
 FIELDS = ("block", "row", "condition", "measured", "limit", "brief", "why", "issue")
-IMPLICIT = {"fault": "none", "view": "schematic"}     # what a condition means when it does not say
+# what a condition means when it does not say: no planted fault, the schematic, the R/C sections the
+# datasheet pairs with the MOS corner (a cross pair's checks carry rc "res_x/cap_y")
+IMPLICIT = {"fault": "none", "view": "schematic", "rc": "paired"}
 
 
 def path() -> Path:

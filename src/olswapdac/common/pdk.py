@@ -9,15 +9,6 @@ KIT = "ihp-sg13g2"
 MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 RES_CORNERS = ("res_typ", "res_bcs", "res_wcs")
 CAP_CORNERS = ("cap_typ", "cap_bcs", "cap_wcs")
-# MOS corner -> the resistor/capacitor corner that goes with it in an "extreme" run.
-# Slow MOS goes with high-R/high-C (worst case), fast with low (best case).
-PAIRED = {
-    "mos_tt": ("res_typ", "cap_typ"),
-    "mos_ss": ("res_wcs", "cap_wcs"),
-    "mos_ff": ("res_bcs", "cap_bcs"),
-    "mos_sf": ("res_typ", "cap_typ"),
-    "mos_fs": ("res_typ", "cap_typ"),
-}
 
 
 class ToolError(RuntimeError):

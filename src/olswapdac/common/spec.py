@@ -100,7 +100,8 @@ def cond_text(cond: dict) -> str:
             parts.append(f"{v:g} V")
         elif k == "temp":
             parts.append(f"{v:g} C")
-        elif not (k == "fault" and v == "none") and not (k == "view" and v == "schematic"):
+        elif not (k == "fault" and v == "none") and not (k == "view" and v == "schematic") and \
+                not (k == "rc" and v == "paired"):
             parts.append(f"{k} {v:g}" if isinstance(v, float) else f"{k} {v}")
     return " ".join(parts)
 
@@ -145,3 +146,47 @@ def table(blocks=BLOCKS) -> str:
             out.append(line)
         out.append("")
     return "\n".join(out)
+
+
+def conditions(block: str) -> dict:
+    """The conditions section of a block's datasheet (supplies, temperatures, corners and their R/C
+    pairing, the benches' drive and load, the frequencies the benches read at)."""
+    return load(block)["conditions"]
+
+
+def rc(block: str, corner: str, res: str | None = None, cap: str | None = None) -> tuple[str, str]:
+    """The res_*/cap_* sections a deck of `block` runs with at MOS corner `corner`: the datasheet's
+    pairing (conditions.rc_pairing), or the named sections of a cross pair."""
+    from .pdk import CAP_CORNERS, RES_CORNERS, check_corner
+    pair = conditions(block)["rc_pairing"]
+    if check_corner(corner) not in pair:
+        raise ValueError(f"{block} datasheet pairs no R/C sections with corner '{corner}'")
+    r, c = res or pair[corner]["res"], cap or pair[corner]["cap"]
+    if r not in RES_CORNERS:
+        raise ValueError(f"unknown resistor corner '{r}': choose one of {', '.join(RES_CORNERS)}")
+    if c not in CAP_CORNERS:
+        raise ValueError(f"unknown capacitor corner '{c}': choose one of {', '.join(CAP_CORNERS)}")
+    return r, c
+
+
+def rc_tag(block: str, corner: str, res: str | None = None, cap: str | None = None) -> str:
+    """'paired' when the sections are the datasheet's pairing for the corner, else 'res_x/cap_y' (the
+    key a cross pair's checks carry in their condition)."""
+    r, c = rc(block, corner, res, cap)
+    return "paired" if (r, c) == rc(block, corner) else f"{r}/{c}"
+
+
+def limit(block: str, rid: str, side: str = "max") -> float:
+    """A row's limit in force (side 'min' or 'max'): every module that holds a figure reads it here."""
+    r = row(block, rid)
+    if r.get(side) is None:
+        raise KeyError(f"{block}.{rid} has no {side} limit")
+    return float(r[side])
+
+
+def typ(block: str, rid: str) -> float:
+    """A design-parameter row's value (full scale, clock)."""
+    r = row(block, rid)
+    if r.get("typ") is None:
+        raise KeyError(f"{block}.{rid} has no typ value")
+    return float(r["typ"])

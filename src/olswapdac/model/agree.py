@@ -198,6 +198,9 @@ def run(args) -> tuple[dict, str] | int:
         kw["jobs"] = args.jobs
     if "reuse" in params and getattr(args, "reuse", False):
         kw["reuse"] = True
+    for k in ("res", "cap"):         # a cross pair's R/C sections
+        if getattr(args, k, None):
+            kw[k] = getattr(args, k)
     try:
         sets = {"nominal": run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **kw)}
     except FileNotFoundError as e:   # no layout to extract from yet
@@ -228,5 +231,6 @@ def main(args) -> int:
     drop = bool(getattr(args, "drop_timing", False))
     print(f"olswapdac agree stage: {cond}" + ("  [model without its timing term]" if drop else ""))
     cd = dict(corner=args.corner, vdd=float(args.vdd), temp=float(args.temp), view=args.view, mc=args.mc,
-              seed=args.seed)
+              seed=args.seed, rc=spec.rc_tag("stage", args.corner, getattr(args, "res", None),
+                                             getattr(args, "cap", None)))
     return report(evaluate(sets, drop), cond, drop, cd)

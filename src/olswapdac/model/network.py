@@ -31,11 +31,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..common import spec
 from .divider import Divider
 
 N_BITS = 14
-FULL_SCALE = 1e-3             # A, the brief's full scale; the MSB is half of it
-T_CLK = 1e-6                  # s, one phase per clock (1 MHz interchange clock)
+FULL_SCALE = spec.typ("stage", "full_scale")   # A, the datasheet's full scale; the MSB is half of it
+T_CLK = 1 / spec.typ("stage", "clock")          # s, one phase per clock (the interchange clock)
 I_EL_MSB = FULL_SCALE / 2 / 4  # A, one element of the MSB stage (4I = 0.5 mA)
 # sigma(I)/I of one MSB-stage element when the sizing code offers none: the stated default (0.1 %)
 DEFAULT_SIGMA_EL = 1e-3

@@ -24,8 +24,10 @@ from ..layout.pex import EXTRACTED_OPTIONS, subckt_pins
 from . import sizing
 
 TPL = Path(__file__).parent / "templates"
+_BENCH = spec.conditions("stage")["bench"]
 T_CLK = 1.0 / sizing.F_CLK
-T_EDGE = 5e-9            # clock rise/fall
+T_EDGE = float(_BENCH["clock_edge_s"])          # clock rise/fall
+T_HIGH = float(_BENCH["clock_high_fraction"]) * T_CLK
 N_RESET_CLK = 1          # clock edges while reset is held
 SETTLE_CLK = 6           # clock periods discarded before averaging: the ladders settle in ~0.1 us, but at ss 85 C
                          # an output's ripple p-p still moved by up to 5 nA (20 %) from the first rotation period to the next
@@ -297,7 +299,7 @@ def clock_pwl(pl: Plan, vdd: float, run: bool) -> str:
     for e in pl.edges:
         if not run and e > pl.t_first + 1e-9:
             break
-        pts += [(e, 0.0), (e + T_EDGE, vdd), (e + T_CLK / 2, vdd), (e + T_CLK / 2 + T_EDGE, 0.0)]
+        pts += [(e, 0.0), (e + T_EDGE, vdd), (e + T_HIGH, vdd), (e + T_HIGH + T_EDGE, 0.0)]
     pts.append((pl.t_stop + 1e-6, 0.0))
     return " ".join(f"{a:.12g} {b:.6g}" for a, b in pts)
 
@@ -331,17 +333,18 @@ def _saves() -> tuple[list[str], list[str]]:
 
 
 def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
-               stretch=None):
+               stretch=None, res=None, cap=None):
     """The schematic deck, the wrdata names and the plan."""
     deck, names, pl, _ = build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol, datafile, tmax,
-                                         stretch=stretch)
+                                         stretch=stretch, res=res, cap=cap)
     return deck, names, pl
 
 
 def build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
-                    view="schematic", stretch=None):
+                    view="schematic", stretch=None, res=None, cap=None):
     """The deck, the wrdata names and the plan; view 'extracted' puts the Magic R+C netlist of the
-    layout in place of the stage subcircuit (info for combining its probes in extra)."""
+    layout in place of the stage subcircuit (info for combining its probes in extra). res, cap: the
+    R/C sections of a cross pair (default: the datasheet's pairing with the corner)."""
     pl = plan(rotation, fault, periods, stretch)
     run = rotation
     info = None
@@ -354,7 +357,7 @@ def build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RE
     else:
         raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
     deck = render(TPL, "bench.sp.j2", title=f"{corner} {vdd} V {temp} C seed {seed} rot {rotation} fault {fault}",
-                  libs=lib_lines(corner, mismatch=seed is not None), temp=temp, seed=seed, reltol=reltol,
+                  libs=lib_lines(corner, *spec.rc("stage", corner, res, cap), mismatch=seed is not None), temp=temp, seed=seed, reltol=reltol,
                   stage=stage, vdd=vdd, iin=sizing.I_IN, clk_pwl=clock_pwl(pl, vdd, run),
                   t_rst=N_RESET_CLK * T_CLK + 0.25 * T_CLK, t_ramp=0.2 * T_CLK, v_load=sizing.V_LOAD, saves=vecs, method=METHOD,
                   tstep=1e-9, tstop=pl.t_stop, tmax=tmax or TMAX, datafile=datafile)
@@ -412,17 +415,12 @@ def _filter_info(fault: str) -> dict:
 FILTER_F = 1e6     # AC frequency of the filter characterisation
 
 
-def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
-    """The ladder of each output as the kit gives it at this condition (corner, temperature; no
-    mismatch): the stage's own filter subcircuits at their operating point (output at V_LOAD, the slot
-    sinking the output's DC current). R1, R2 from the DC drops; C1, C2 from the node equations of a 1 A AC
-    sink at FILTER_F. Cached per condition in build/stage/filter/ (a few kB, never committed)."""
-    import json
-    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}.json"
-    if f.is_file():
-        return json.loads(f.read_text())
+def filter_deck(corner: str, temp: float, fault: str = "none", res: str | None = None,
+                cap: str | None = None) -> str:
+    """The filter characterisation's deck: the stage's own filter subcircuits at their operating point
+    (output at V_LOAD, the slot sinking the output's DC current, a 1 A AC sink at FILTER_F)."""
     lines = [f"* olswapdac stage filter characterisation {corner} {temp:g} C fault {fault}",
-             lib_lines(corner, mismatch=False), f".temp {temp}", stage_netlist(fault),
+             lib_lines(corner, *spec.rc("stage", corner, res, cap)), f".temp {temp}", stage_netlist(fault),
              f"Vout out 0 {sizing.V_LOAD}"]
     for o in OUTPUTS:
         i = sizing.I_EL * len(OUTPUTS[o])
@@ -431,9 +429,22 @@ def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
     acp = " ".join(f"real(v(s{o})) imag(v(s{o})) real(v(xf{o}.x)) imag(v(xf{o}.x))" for o in OUTPUTS)
     lines += [".control", "op", f"print {probes}", f"ac lin 1 {FILTER_F} {FILTER_F}", f"print {acp}", ".endc",
               ".end"]
-    rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{os.getpid()}")
-    val = print_values(run_deck("\n".join(lines) + "\n", rd, name="filter").log)
-    out = {"order": 2, "source": f"kit at {corner} {temp:g} C (filter characterisation, no mismatch)",
+    return "\n".join(lines) + "\n"
+
+
+def filter_values(corner: str, temp: float, fault: str = "none", res: str | None = None,
+                  cap: str | None = None) -> dict:
+    """The ladder of each output as the kit gives it at this condition (corner, its R/C sections,
+    temperature; no mismatch), from filter_deck: R1, R2 from the DC drops; C1, C2 from the node
+    equations of the AC sink. Cached per condition in build/stage/filter/ (a few kB, never committed)."""
+    import json
+    rc = spec.rc_tag("stage", corner, res, cap).replace("/", "_")
+    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}{'' if rc == 'paired' else '_' + rc}.json"
+    if f.is_file():
+        return json.loads(f.read_text())
+    rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{rc}_{os.getpid()}")
+    val = print_values(run_deck(filter_deck(corner, temp, fault, res, cap), rd, name="filter").log)
+    out = {"order": 2, "source": f"kit at {corner} {temp:g} C {rc} (filter characterisation, no mismatch)",
            "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info(fault)}
     w = 2 * math.pi * FILTER_F
     for o in OUTPUTS:
@@ -463,8 +474,14 @@ def job_dir(job: dict) -> Path:
     tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
            f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}"
            + ("" if view == "schematic" else f"_{view}")
-           + ("" if job.get("stretch") is None else f"_st{job['stretch']:g}"))
+           + ("" if job.get("stretch") is None else f"_st{job['stretch']:g}")
+           + ("" if _rc(job) == "paired" else "_" + _rc(job).replace("/", "_")))
     return build_dir("stage", tag)
+
+
+def _rc(job: dict) -> str:
+    """'paired', or the cross pair's 'res_x/cap_y' of a job."""
+    return spec.rc_tag("stage", job["corner"], job.get("res"), job.get("cap"))
 
 
 def run_one(job: dict) -> StageMeasurement:
@@ -477,8 +494,8 @@ def run_one(job: dict) -> StageMeasurement:
     retry = 0
     for tmax in (TMAX, TMAX / 10):
         deck, names, pl, info = build_view_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
-                                           reltol=job["reltol"], tmax=tmax, view=view,
-                                                stretch=job.get("stretch"))
+                                                reltol=job["reltol"], tmax=tmax, view=view,
+                                                stretch=job.get("stretch"), res=job.get("res"), cap=job.get("cap"))
         try:
             run_deck(deck, rundir, name="stage")
             break
@@ -491,9 +508,10 @@ def run_one(job: dict) -> StageMeasurement:
     d = read_waves(rundir, names, None if info is None else info["sign"], None if info is None else info["couple"])
     m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
                          rotation=job["rotation"], fault=job["fault"])
-    m.filter = filter_values(corner, temp, job["fault"])
+    m.filter = filter_values(corner, temp, job["fault"], job.get("res"), job.get("cap"))
     analyse(d, pl, vdd, m)
     m.extra["view"] = view
+    m.extra["rc"] = _rc(job)
     if info is not None:
         m.extra.update(pex_netlist=str(build_dir("stage", "pex") / "stage_pex_rc.spice"), pex_probes=info["nets"])
     m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
@@ -508,11 +526,13 @@ def run_one(job: dict) -> StageMeasurement:
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
                 fault: str = "none", periods: int | None = None, jobs: int | None = None,
                 reltol: float = RELTOL, progress: bool = True, view: str = "schematic",
-                stretch: float | None = None, reuse: bool = False) -> list[StageMeasurement]:
+                stretch: float | None = None, reuse: bool = False, res: str | None = None,
+                cap: str | None = None) -> list[StageMeasurement]:
     """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers.
     view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing).
     stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default:
     1.3 for the stretch_widen fault, 1 otherwise).
+    res, cap: the R/C sections of a cross pair (default: the datasheet's pairing with the corner).
     reuse: take a sample's measurement.json (and its waveform file) from its run folder when both are there
     (regenerating a report from this checkout's own runs; the folder names every condition)."""
     check_corner(corner)
@@ -521,18 +541,21 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
         raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
     if view == "extracted":
         extracted_stage(fault)      # build once here, not in every worker
-    filter_values(corner, temp, fault)   # characterise the ladder once here, not in every worker
+    spec.rc("stage", corner, res, cap)    # likewise for unknown R/C sections
+    filter_values(corner, temp, fault, res, cap)   # characterise the ladder once here, not in every worker
     periods = periods or DEFAULT_PERIODS
     n = max(mc, 1)
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
-                  fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch) for i in range(n)]
+                  fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch, res=res, cap=cap)
+             for i in range(n)]
     if reuse:
         found = [job_dir(j) for j in items]
         if all((f / "measurement.json").is_file() and (f / "out.dat").is_file() for f in found):
             return [StageMeasurement.load(f / "measurement.json") for f in found]
     return parallel_map(run_one, items, workers=jobs or None,
                         progress=f"stage {corner} {vdd:g} V {temp:g} C {view}"
-                        + ("" if stretch is None else f" stretch {stretch:g}") if progress else None)
+                        + ("" if stretch is None else f" stretch {stretch:g}")
+                        + ("" if _rc(items[0]) == "paired" else f" {_rc(items[0])}") if progress else None)
 
 
 def worst(m: StageMeasurement, what: str) -> float:
@@ -552,7 +575,7 @@ def cond_of(ms: list[StageMeasurement]) -> dict:
     """The condition of a set of samples as data (what the open list matches)."""
     m = ms[0]
     c = dict(corner=m.corner, vdd=m.vdd, temp=m.temp, view=m.extra.get("view", "schematic"), fault=m.fault,
-             mc=len(ms) if m.sample >= 0 else 0, seed=m.seed)
+             mc=len(ms) if m.sample >= 0 else 0, seed=m.seed, rc=m.extra.get("rc", "paired"))
     if m.extra.get("stretch", 1.0) != 1.0:
         c["stretch"] = m.extra["stretch"]
     if not m.rotation:
@@ -607,8 +630,11 @@ def main(args) -> int:
     view = getattr(args, "view", "schematic") or "schematic"
     ms = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, rotation=rotation,
                      fault=args.fault, periods=args.periods or None, jobs=args.jobs or None, view=view,
-                     stretch=getattr(args, "stretch", None))
+                     stretch=getattr(args, "stretch", None), res=getattr(args, "res", None),
+                     cap=getattr(args, "cap", None))
+    rc = spec.rc_tag("stage", args.corner, getattr(args, "res", None), getattr(args, "cap", None))
     cond = f"{args.corner} {args.vdd:g} V {args.temp:g} C mc {args.mc} seed {args.seed}" + \
+        ("" if rc == "paired" else f" rc {rc}") + \
         ("" if view == "schematic" else f" view {view}") + \
         (f" fault {args.fault}" if args.fault != "none" else "") + ("" if rotation else " rotation off") + \
         ("" if getattr(args, "stretch", None) is None else f" stretch {args.stretch:g}")

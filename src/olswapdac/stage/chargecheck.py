@@ -7,7 +7,7 @@ simulator's integration rule (gear-2 vs trapezoidal; first-order steps at the pu
 docs/agreement.md prints it for both methods."""
 from __future__ import annotations
 
-from ..common import waves
+from ..common import spec, waves
 from ..common.ngspice import lib_lines, read_wrdata, run_deck
 from ..common.pdk import build_dir
 from . import sizing
@@ -23,7 +23,7 @@ def gap_per_period(corner: str, vdd: float, temp: float, tmax: float, method: st
     t_stop = (periods + 1) * T_ROT + 0.1e-6
     deck = "\n".join([
         f"* olswapdac switch charge check {corner} {vdd:g} V {temp:g} C tmax {tmax:g} {method}",
-        lib_lines(corner), f".temp {temp}",
+        lib_lines(corner, *spec.rc("stage", corner)), f".temp {temp}",
         f".option reltol=2e-4 abstol=1e-13 chgtol=1e-17 method={method}",
         f"Vd d 0 {V_D}", f"Vs s 0 {V_S}",
         f"Vg g 0 PULSE(0 {vdd} 100n 0.3n 0.3n 1u {T_ROT})",

@@ -17,21 +17,21 @@ from pathlib import Path
 
 import numpy as np
 
-# ---- the block's targets (brief) --------------------------------------------------------------
-I_FS = 1.0e-3                 # DAC full scale
-I_IN = 0.5e-3                 # MSB stage input 4I
+from ..common import spec
+
+# ---- the block's targets: the datasheet (stage/spec.yaml) is the one place they are written --------
+I_FS = spec.typ("stage", "full_scale")          # DAC full scale
+I_IN = I_FS / 2               # MSB stage input 4I (the reference current = the MSB, paper's Fig. 5)
 N_EL = 4
 I_EL = I_IN / N_EL            # 125 uA per element
-F_CLK = 1.0e6                 # interchange clock: one phase per clock period
+F_CLK = spec.typ("stage", "clock")               # interchange clock: one phase per clock period
 T_ROT = N_EL / F_CLK          # one rotation = 4 phases = 4 us -> ripple fundamental 250 kHz
-VDD_MIN, VDD_NOM, VDD_MAX = 3.0, 3.3, 3.6
-RATIO_LIMIT = 3.0e-5
-RIPPLE_BRIEF = 61e-9
+VDD_MIN, VDD_NOM, VDD_MAX = (float(v) for v in spec.conditions("stage")["supply_V"])
+RIPPLE_BRIEF = 61e-9          # the brief's figure (not the limit in force: spec.limit("stage", "ripple_msb"))
 LIMIT_MOVE_MAX = 2.0          # a limit of the brief moves once, by a factor of 2 at most
-AREA_LIMIT_MM2 = 0.4
-# The voltage the amplifier's summing node holds the outputs at (amp.sizing.VREF; the interface test
-# in tests/test_stage_sizing.py keeps the two equal).
-V_LOAD = 2.02
+# The voltage the amplifier's summing node holds the outputs at (the bench's load; amp.sizing.VREF, the
+# interface test in tests/test_stage_sizing.py keeps the two equal).
+V_LOAD = float(spec.conditions("stage")["bench"]["load_V"])
 
 # ---- kit characterisation (tt 27 C unless noted) ----------------------------------------------
 KIT_GM_OVER_I = {"tt": 4.02, "ss85": 3.46, "ff-40": 4.71}   # 1/V at 125 uA, 400/40
@@ -200,7 +200,7 @@ def characterise_mirror(key: str = "tt") -> dict:
     from ..common.pdk import build_dir
     corner, temp = COND_OF[key]
     deck = f"""* olswapdac stage sizing: the mirror's systematic terms
-{lib_lines(corner)}.temp {temp:g}
+{lib_lines(corner, *spec.rc('stage', corner))}.temp {temp:g}
 Vs s 0 {V_DEG:g}
 Iin 0 g DC {I_IN:g}
 XMREF g g s 0 sg13_hv_nmos w={REF['w']}u l={REF['l']}u ng={REF['ng']}
@@ -364,12 +364,6 @@ def timing_residual() -> dict:
     return dict(dt=dt, dt_rel=dt * F_CLK, el=4 * s, err=dt * F_CLK * 4 * s * 0.75)
 
 
-def spec_limit(rid: str) -> float:
-    """A limit in force, from the block's spec.yaml (one place for limits)."""
-    from ..common import spec
-    return spec.row("stage", rid)["max"]
-
-
 def report() -> str:
     k = kit_mismatch()
     t = _mm_terms()
@@ -425,7 +419,8 @@ def report() -> str:
         "confirmed: %.1e << 3e-5 (the paper: 0.1 %% x 1 %% = 1e-5)" % tr["err"])
     budget = se["residual"] + ro["err"] + ro["err_c"] + tr["err"]
     row(6, "rotated ratio error, sum of 3..5 (worst case, linear)", "%.1e" % budget,
-        "confirmed: limit 3e-5 kept" if budget < RATIO_LIMIT else "revised: budget exceeded")
+        "confirmed: limit %g kept" % spec.limit("stage", "ratio_error_rotated") if budget < spec.limit(
+            "stage", "ratio_error_rotated") else "revised: budget exceeded")
     rd = ripple_distribution()
     g = glitch_pp()
     t1, t2 = ladder_taus()
@@ -462,9 +457,10 @@ def report() -> str:
         % (lim * 1e9, r3 * 1e9))
     big = "with 1.5x layout overhead (spacing, guard rings, dummies, routing)"
     row(11, "area", "; ".join(f"{k2} {v:.3f} mm2" for k2, v in am.items()),
-        ("confirmed: %.3f mm2 <= 0.4 mm2" % am[big]) if am[big] <= AREA_LIMIT_MM2 else "revised: exceeds 0.4 mm2")
+        ("confirmed: %.3f mm2 <= %g mm2" % (am[big], spec.limit("stage", "area"))) if am[big] <= spec.limit(
+            "stage", "area") else "revised: exceeds %g mm2" % spec.limit("stage", "area"))
     te = transfer_error()
-    tel = spec_limit("transfer_error")
+    tel = spec.limit("stage", "transfer_error")
     row(12, "stage current transfer (milestone 2): sum of outputs / input - 1, the mirror's gain",
         "tt: systematic %+.2e = L (4 x 400/40 vs 400/10 at equal bias: %+.2e of device current / (1+gmR)) %+.2e, "
         "Vds (element drains at %.2f V, diode Vds %.2f V: %+.2e of device current) %+.2e, rppd ends (2 x %.2f ohm "

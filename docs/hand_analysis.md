@@ -16,7 +16,7 @@ Computed by `olswapdac.stage.sizing` (kit mismatch coefficients read from the mo
 | 3 | switch 5u/0.45u NMOS under the per-element cascode, make-before-break | R_on 1421 ohm (ss, 3.0 V), drop 178 mV, outside the element current; Q_ch 4.9 fC, Q_ft 5.8 fC vs 125 pC per phase: 3.9e-05 if nothing cancelled; turn-on/turn-off cancel, residual (10 % split x 5 % switch mismatch) 2.0e-07; feedthrough is capacitive (zero average) | confirmed: 2.0e-07 << 3e-5 |
 | 4 | slot-voltage dependence (rotation does NOT remove it) | slot voltages differ by dV = 4.40 mV (3 sigma: R_F mismatch 0.73 mV, switch R_on mismatch 4.34 mV); (a) R_out of element + cascode 1.1e+08 ohm -> dV/(R_out I) = 3.2e-07; (b) element-side node 150 fF recharged at each arrival: C dV f / I = 5.3e-06 | confirmed: 5.6e-06 < 3e-5; the 2I output gets R_F/2 so all slots sit at the same nominal voltage; (b) dominates the rotated error |
 | 5 | ring-counter timing asymmetry x element mismatch | dt 0.60 ns of 1 us (6.0e-04) x (4 sigma element 4.0e-04) x 3/4 = 1.8e-07 | confirmed: 1.8e-07 << 3e-5 (the paper: 0.1 % x 1 % = 1e-5) |
-| 6 | rotated ratio error, sum of 3..5 (worst case, linear) | 6.0e-06 | confirmed: limit 3e-5 kept |
+| 6 | rotated ratio error, sum of 3..5 (worst case, linear) | 6.0e-06 | confirmed: limit 3e-05 kept |
 | 7 | ripple from element mismatch (staircase, fundamental 250 kHz) | worst-output p-p (o2 = two adjacent elements) median 29 nA, 99 % 71 nA, 99.87 % 88 nA | confirmed as the dominant ripple: set by matching (row 1); the filter cannot reach 250 kHz on chip (row 9) |
 | 8 | ripple filter: ladder slot-R1-x-R2-out, R1 = R2 = 1.6 kohm, C1 = C2 = 15.1 pF per I output (2I: R/2, 2C); DC drop 0.4 V | tau1 = tau2 = 24 ns; |H(250 kHz)| = 0.997; interchange dipole Q = 10.2 fC, skew 0.6 ns -> glitch p-p 21 nA (o1), 42 nA (o2); without the ladder (one RC, same C) 211 nA | confirmed: at 1 MHz the filter's job is the interchange glitch |
 | 9 | first-order RC that would hold 61 nA at 99.87 % | attenuation 1.44 at 250 kHz -> tau 0.66 us -> C 207 pF per I output at 3.2 kohm (826 pF for the stage), 0.55 mm2 at 1.5 fF/um2; a larger R costs I*R of headroom (0.4 V already); a current-mode pole gm/C at the cascode source needs C = gm/(2 pi f) ~ 10 nF; matching instead: sigma x 0.69 needs mirror area x 2.1 = 0.33 mm2 | revised to the ladder of row 8 because neither fits 0.4 mm2 with the rest of the stage |
