@@ -69,8 +69,24 @@ def _run(*argv, env=None):
 
 
 def test_unknown_corner_is_refused(tmp_path):
-    p = _run("sim", "stage", "--corner", "mos_xx")
+    p = _run("sim", "stage", "--corner", "mos_nokit")
     assert p.returncode == 2 and "invalid choice" in p.stderr and p.stdout == ""
+    for opt in ("--res", "--cap"):
+        p = _run("sim", "stage", opt, "res_nokit")
+        assert p.returncode == 2 and "invalid choice" in p.stderr and p.stdout == ""
+
+
+def test_unknown_corner_or_sections_refused_in_code():
+    from olswapdac.common import ngspice
+    with pytest.raises(ValueError, match="mos_nokit"):
+        spec.rc("stage", "mos_nokit")
+    with pytest.raises(ValueError, match="res_nokit"):
+        spec.rc("amp", "mos_tt", res="res_nokit")
+    with pytest.raises(ValueError, match="cap_nokit"):
+        ngspice.lib_lines("mos_tt", "res_typ", "cap_nokit")
+    assert spec.rc("stage", "mos_ss") == ("res_wcs", "cap_wcs")
+    assert spec.rc_tag("stage", "mos_ss", "res_bcs", "cap_bcs") == "res_bcs/cap_bcs"
+    assert spec.rc_tag("stage", "mos_ff", "res_bcs") == "paired"
 
 
 def test_negative_mc_is_refused():
@@ -142,3 +158,17 @@ def test_new_and_revised_stage_limits_just_past_their_edges(rid, ok, bad):
         assert spec.check("stage", rid, v).passed is False, v
     r = spec.row("stage", "ripple_msb")
     assert r["max"] == pytest.approx(2 * 61e-9) and r["brief"] == "<= 61 nA"
+
+
+def test_readme_tree_matches_the_folders():
+    """Every path the README's tree names exists (a folder it lists is there)."""
+    import re
+    from olswapdac.common.pdk import repo_root
+    text = (repo_root() / "README.md").read_text()
+    tree = text[text.index("## Tree"):]
+    tree = tree[:tree.index("\n## ", 1)] if "\n## " in tree[1:] else tree
+    rows = "\n".join(ln for ln in tree.splitlines() if ln.startswith("| `"))
+    paths = re.findall(r"`([\w./-]+/?)`", rows)
+    assert len(paths) >= 6, paths
+    missing = [p for p in paths if not (repo_root() / p).exists()]
+    assert not missing, f"README's tree names what is not there: {missing}"

@@ -10,6 +10,15 @@ install the package with numpy, scipy, jinja2, pyyaml, matplotlib and pytest fro
 (ngspice 45, Magic 8.3, Netgen, KLayout 0.30 with `$PYTHON_EXE`, OpenVAF) and the IHP SG13G2 kit at
 `$PDK_ROOT/ihp-sg13g2` must be on the machine; `make tools` checks them and names what is missing.
 `make help` lists every target.
+CI (`.ci/run`) runs `make test` as a new machine would: it installs the Debian packages the project
+calls (`make`, with apt after `apt-get update`), lets `make` build the venv, checks the tools and the kit
+before any test, needs nothing in HOME (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone) and
+prints the open list at the end.
+
+What the benches run is the datasheets' conditions: `stage/spec.yaml` and `amp/spec.yaml` state the
+supplies, temperatures, the R/C sections each MOS corner runs with, the skewed corners and cross pairs the
+sign-off adds, the clock, drive and load of the benches and the frequencies they read at, and every limit;
+`tests/test_conformance.py` reads back every deck the sign-off runs and holds it against them.
 
 ## What it is
 
@@ -32,6 +41,8 @@ test the timing term (docs/agreement.md says what each comparison does and does 
 olswapdac spec                                          # the datasheets: limit in force beside the brief's figure
 olswapdac hand                                          # regenerate docs/hand_analysis.md from the sizing code
 olswapdac sim stage --corner mos_ss --mc 40 --seed 7    # one 4-way rotated divider stage, transient over whole rotation periods
+olswapdac sim stage --corner mos_ss --res res_bcs --cap cap_bcs --mc 4 --seed 7   # a cross pair: other R/C sections than
+                                                        # the datasheet pairs with the corner (spec.yaml rc_pairing)
 olswapdac agree stage --view schematic|extracted        # numpy model fed with each sample's measured currents, timings, transition charges
 olswapdac inl --stages 5 --passive 4 --dem off|on [--weights model|schematic|extracted]
                                                         # 14-bit INL/DNL; each stage's transfer included
@@ -75,7 +86,7 @@ python -c "from olswapdac.stage import chargecheck as c; print(c.gap_per_period(
 | `src/olswapdac/amp/` | the I-to-V amplifier: spec.yaml, sizing.py, SPICE template, Verilog-A model, benches |
 | `src/olswapdac/model/` | the behavioural view: event-level divider model, ripple filter, 14-bit INL/DNL, agreement |
 | `src/olswapdac/layout/` | Python that writes Magic Tcl; KLayout DRC/LVS of the kit; rule script; render |
-| `tests/` | pytest; `tests/cases/` inputs the project wrote, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | pytest; `tests/cases/` inputs the project wrote (no test file is taken from elsewhere yet, so there is no fixtures folder) |
 | `docs/` | generated reports (hand analysis, agreement), small plots |
 
 Built output (GDS, waveforms, extraction, run logs) goes to `build/` and is never committed.
