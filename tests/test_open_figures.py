@@ -90,7 +90,7 @@ def test_malformed_lists_are_refused(bad, word):
 def test_committed_list_agrees_with_the_datasheets():
     """Every entry names a real row; its limit and brief are the datasheet's as `olswapdac spec` prints
     them; its condition uses the keys the benches give their checks."""
-    keys = {"corner", "vdd", "temp", "view", "fault", "mc", "seed", "weights", "dem", "stage_mc", "stage_seed"}
+    keys = {"corner", "vdd", "temp", "view", "fault", "mc", "seed", "weights", "dem", "stage_mc", "stage_seed", "rc"}
     es = of.load()
     for e in es:
         r = spec.row(e.block, e.row)
