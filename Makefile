@@ -18,16 +18,16 @@ $(VENV)/.stamp: pyproject.toml
 
 venv: $(VENV)/.stamp   ## create .venv and install the package with numpy, scipy, jinja2, pytest, matplotlib
 
-tools: venv      ## check that the EDA tools and the SG13G2 kit are there (names what is missing)
-	$(PY) -m olswapdac.common.toolcheck
+tools:           ## check that the EDA tools and the SG13G2 kit are there (names what is missing; needs no venv)
+	PYTHONPATH=src $(PYTHON) -m olswapdac.common.toolcheck
 
-test: tools      ## the CI test suite: short forms of every bench, spec checks, planted faults
+test: tools venv ## the CI test suite: short forms of every bench, spec checks, planted faults
 	OLSWAPDAC_JOBS=$(JOBS) $(PY) -m pytest -q -m "not slow" tests
 
-test-all: tools  ## every test, with the full Monte Carlo benches
+test-all: tools venv ## every test, with the full Monte Carlo benches
 	OLSWAPDAC_JOBS=$(JOBS) $(PY) -m pytest -q tests
 
-signoff: tools   ## the main job: sign-off of what exists (benches at typical and extremes, layout checks)
+signoff: tools venv ## the main job: sign-off of what exists (benches at typical and extremes, layout checks)
 	OLSWAPDAC_JOBS=$(JOBS) $(CLI) signoff
 
 spec: venv       ## print the specification tables
@@ -36,7 +36,7 @@ spec: venv       ## print the specification tables
 hand: venv       ## regenerate docs/hand_analysis.md from the sizing code
 	$(CLI) hand
 
-bench: tools     ## speed benchmarks (not timed tests)
+bench: tools venv ## speed benchmarks (not timed tests)
 	$(PY) benchmarks/bench_inl.py
 	$(PY) benchmarks/bench_stage.py
 

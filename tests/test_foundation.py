@@ -172,3 +172,17 @@ def test_readme_tree_matches_the_folders():
     assert len(paths) >= 6, paths
     missing = [p for p in paths if not (repo_root() / p).exists()]
     assert not missing, f"README's tree names what is not there: {missing}"
+
+
+def test_toolcheck_runs_before_the_venv_and_names_what_is_missing(tmp_path):
+    """`make tools` (CI's first step) runs the check with the plain interpreter and src on the path: on a
+    machine without the EDA tools it exits 3 naming each one, and a missing kit by its name."""
+    import os
+    from olswapdac.common.pdk import repo_root
+    env = dict(os.environ, PATH=str(tmp_path), PYTHONPATH=str(repo_root() / "src"), PDK_ROOT=str(tmp_path / "nokit"))
+    p = subprocess.run([sys.executable, "-S", "-m", "olswapdac.common.toolcheck"], capture_output=True, text=True,
+                       env=env, cwd=tmp_path)
+    assert p.returncode == 3, p.stderr
+    for tool in ("ngspice", "magic", "klayout", "openvaf", "ihp-sg13g2"):
+        assert tool in p.stderr, (tool, p.stderr)
+    assert "PYTHONPATH=src" in (repo_root() / "Makefile").read_text().split("\ntools:")[1].split("\n\n")[0]
