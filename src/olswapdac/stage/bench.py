@@ -357,7 +357,8 @@ def build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RE
     else:
         raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
     deck = render(TPL, "bench.sp.j2", title=f"{corner} {vdd} V {temp} C seed {seed} rot {rotation} fault {fault}",
-                  libs=lib_lines(corner, *spec.rc("stage", corner, res, cap), mismatch=seed is not None), temp=temp, seed=seed, reltol=reltol,
+                  libs=lib_lines(corner, *spec.rc("stage", corner, res, cap), mismatch=seed is not None),
+                  temp=temp, seed=seed, reltol=reltol,
                   stage=stage, vdd=vdd, iin=sizing.I_IN, clk_pwl=clock_pwl(pl, vdd, run),
                   t_rst=N_RESET_CLK * T_CLK + 0.25 * T_CLK, t_ramp=0.2 * T_CLK, v_load=sizing.V_LOAD, saves=vecs, method=METHOD,
                   tstep=1e-9, tstop=pl.t_stop, tmax=tmax or TMAX, datafile=datafile)
@@ -438,11 +439,12 @@ def filter_values(corner: str, temp: float, fault: str = "none", res: str | None
     temperature; no mismatch), from filter_deck: R1, R2 from the DC drops; C1, C2 from the node
     equations of the AC sink. Cached per condition in build/stage/filter/ (a few kB, never committed)."""
     import json
-    rc = spec.rc_tag("stage", corner, res, cap).replace("/", "_")
-    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}{'' if rc == 'paired' else '_' + rc}.json"
+    rc = spec.rc_tag("stage", corner, res, cap)
+    rcf = rc.replace("/", "_")
+    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}{'' if rc == 'paired' else '_' + rcf}.json"
     if f.is_file():
         return json.loads(f.read_text())
-    rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{rc}_{os.getpid()}")
+    rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{rcf}_{os.getpid()}")
     val = print_values(run_deck(filter_deck(corner, temp, fault, res, cap), rd, name="filter").log)
     out = {"order": 2, "source": f"kit at {corner} {temp:g} C {rc} (filter characterisation, no mismatch)",
            "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info(fault)}
