@@ -60,7 +60,8 @@ def test_check_passes_and_fails_on_limits():
     assert not spec.check("stage", "ratio_error_rotated", -3.1e-5).passed  # |x| counts
     assert not spec.check("amp", "gbw", 29e6).passed
     assert spec.check("amp", "gbw", 31e6).passed
-    assert not spec.check("amp", "gbw", float("nan")).passed
+    with pytest.raises(spec.InvalidFigure, match="amp.gbw"):     # no reading: refused, never a verdict
+        spec.check("amp", "gbw", float("nan"))
     assert spec.check("stage", "ratio_error_static", 1e-3).passed is None
 
 
@@ -131,14 +132,18 @@ def test_sizing_figures_against_independent_closed_forms():
 
 
 @pytest.mark.parametrize("rid,ok,bad", [
-    ("transfer_error", [1.0e-5, -1.0e-5, 0.0], [1.01e-5, -1.01e-5, float("nan"), float("inf")]),
-    ("ripple_msb", [122e-9, 0.0], [122.1e-9, float("nan")]),
+    ("transfer_error", [1.0e-5, -1.0e-5, 0.0], [1.01e-5, -1.01e-5]),
+    ("ripple_msb", [122e-9, 0.0], [122.1e-9]),
 ])
 def test_new_and_revised_stage_limits_just_past_their_edges(rid, ok, bad):
-    """Issue 12's rows: the transfer's |x| <= 1e-5 on both signs and the ripple's 122 nA (2 x 61 nA)."""
+    """Issue 12's rows: the transfer's |x| <= 1e-5 on both signs and the ripple's 122 nA (2 x 61 nA);
+    NaN and infinity are no readings (tests/test_gates.py holds every row)."""
     for v in ok:
         assert spec.check("stage", rid, v).passed is True, v
     for v in bad:
         assert spec.check("stage", rid, v).passed is False, v
+    for v in (float("nan"), float("inf")):
+        with pytest.raises(spec.InvalidFigure, match=f"stage.{rid}"):
+            spec.check("stage", rid, v)
     r = spec.row("stage", "ripple_msb")
     assert r["max"] == pytest.approx(2 * 61e-9) and r["brief"] == "<= 61 nA"

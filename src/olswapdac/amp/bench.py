@@ -154,6 +154,10 @@ def loop_figures(f, T) -> dict:
     ph -= 360 * round(ph[0] / 360)
     fu = _cross(f, mag, 0.0)
     pm = float(np.interp(math.log10(fu), np.log10(f), ph)) + 180 if fu == fu else float("nan")
+    if fu != fu and np.all(np.isfinite(mag)):
+        # no unity crossing in the sweep: GBW is the sweep's end as a bound (|T| < 1 throughout: at most
+        # f[0], which fails its row; > 1 throughout: at least f[-1]); PM stays NaN, which the check refuses
+        fu = float(f[0] if mag[0] < 0 else f[-1])
     f180 = _cross(f, ph, -180.0)
     gm = -float(np.interp(math.log10(f180), np.log10(f), mag)) if f180 == f180 else float("inf")
     return {"gbw": fu, "pm": pm, "gm": gm, "f180": f180, "dc_db": float(mag[0])}

@@ -194,10 +194,10 @@ def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timin
 
 def checks(lin: "Linearity", cond: dict) -> "spec.Check":
     """The datasheet's INL row: the worst sample's endpoint max |INL| (DEM on; DEM off is reported)."""
-    c = spec.check("stage", "inl", float(lin.inl_max.max()), cond=cond)
+    v = float(lin.inl_max.max())
     if cond.get("dem") == "off":
-        return spec.Check(c.block, c.rid, c.value, None, c.condition + " (DEM off: static INL, reported only)", cond)
-    return c
+        return spec.report("stage", "inl", v, spec.cond_text(cond) + " (DEM off: static INL, reported only)", cond)
+    return spec.check("stage", "inl", v, cond=cond)
 
 
 def main(args) -> int:

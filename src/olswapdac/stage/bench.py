@@ -535,17 +535,21 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
                         + ("" if stretch is None else f" stretch {stretch:g}") if progress else None)
 
 
+def _largest(vals, key=abs) -> float:
+    """max by key, NaN if any value is NaN (max() would keep or drop a NaN by its place in the list;
+    the datasheet check then refuses it, naming the row)."""
+    vals = [float(v) for v in vals]
+    return float("nan") if any(v != v for v in vals) else max(vals, key=key)
+
+
 def worst(m: StageMeasurement, what: str) -> float:
     v = getattr(m, what)
-    if isinstance(v, dict):
-        return max(abs(x) for x in v.values())
-    return abs(v)
+    return abs(_largest(v.values() if isinstance(v, dict) else [v]))
 
 
 def worst_signed(ms: list[StageMeasurement], what: str) -> float:
     """The sample value of largest magnitude, with its sign (transfer error: + means the outputs carry more)."""
-    vals = [getattr(m, what) for m in ms]
-    return max(vals, key=abs)
+    return _largest(getattr(m, what) for m in ms)
 
 
 def cond_of(ms: list[StageMeasurement]) -> dict:
@@ -566,15 +570,15 @@ def checks(ms: list[StageMeasurement], cond: str = "") -> list:
     rot = ms[0].rotation
     cd = cond_of(ms)
     cond = cond or spec.cond_text(cd)
-    er = max(worst(m, "ratio_error") for m in ms)
-    rp = max(worst(m, "ripple_pp") for m in ms)
+    er = _largest(worst(m, "ratio_error") for m in ms)
+    rp = _largest(worst(m, "ripple_pp") for m in ms)
     te = worst_signed(ms, "transfer_error")
     out = [spec.check("stage", "ratio_error_rotated" if rot else "ratio_error_static", er, cond, cd)]
     if rot:
         out.append(spec.check("stage", "ripple_msb", rp, cond, cd))
         out.append(spec.check("stage", "transfer_error", te, cond, cd))
     else:
-        out.append(spec.Check("stage", "transfer_error", te, None, cond + " (rotation off: reported)", cd))
+        out.append(spec.report("stage", "transfer_error", te, cond + " (rotation off: reported)", cd))
     return out
 
 
