@@ -91,7 +91,7 @@ def test_without_the_transition_term_nominal_fails(sets):
     for m in sets["nominal"]:
         for r in agree.compare(m):
             if r["q"] == "ratio_error" and r["rel"] is not None:
-                assert abs(r["diag"] - r["meas"]) / abs(r["meas"]) > agree.LIMIT
+                assert not agree.within_limit(abs(r["diag"] - r["meas"]) / abs(r["meas"]))
 
 
 def test_stretched_samples_agree_and_are_resolved(sets):
@@ -105,7 +105,7 @@ def test_stretched_samples_agree_and_are_resolved(sets):
 def test_drop_timing_fault_fails_where_timing_matters(sets):
     for label in (STRETCH, agree.ASYM_FAULT):
         ev = agree.evaluate({label: sets[label]}, True)
-        assert _worst(ev, label, "ratio_error") > agree.LIMIT
+        assert not agree.within_limit(_worst(ev, label, "ratio_error"))
         assert agree.report(ev, f"short form, {label}", True) == 1
 
 

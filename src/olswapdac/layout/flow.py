@@ -117,8 +117,8 @@ class FlowResult:
 
     @property
     def area_ok(self) -> bool | None:
-        lim = self.area_limit
-        return None if lim is None else self.area_mm2 <= lim["max"]
+        from ..common import spec
+        return None if self.area_limit is None else spec.passes(self.block, "area", self.area_mm2)
 
     @property
     def ok(self) -> bool:

@@ -39,9 +39,19 @@ from .ripple import first_order_steady, ladder_steady
 
 RESOLVED = 10.0      # measured |error| must exceed this many resolutions to be compared
 NOT_BUILT = 4        # as cli.NOT_BUILT: sign-off lists it as not built, not as a pass
-LIMIT = 0.20         # the brief's 20 %
+LIMIT = spec.row("stage", "agreement")["max"]   # the brief's 20 %, read from spec.yaml
 ASYM_FAULT = "stretch_widen"
 STRETCHES = (1.02, 1.1)   # the swept phase stretch of the agreement suite (phase 1, clock periods)
+
+
+def within_limit(rel: float) -> bool:
+    """A relative difference held against the agreement row: the one judge of agree and agree_report."""
+    return bool(spec.passes("stage", "agreement", rel))
+
+
+def agrees(ev: dict) -> bool:
+    """An evaluation agrees when something was resolved and its worst comparison is within the limit."""
+    return ev["n_res"] > 0 and within_limit(max(w["rel"] for w in ev["worst"].values()))
 
 
 def bench_runner():

@@ -99,7 +99,7 @@ def _condition(a, corner: str, vdd: float, temp: float, view: str):
         return got
     sets = got[0]
     ev, evd = agree.evaluate(sets, False), agree.evaluate(sets, True)
-    return sets, ev, evd, ev["n_res"] > 0 and max(w["rel"] for w in ev["worst"].values()) <= agree.LIMIT
+    return sets, ev, evd, agree.agrees(ev)
 
 
 def extracted_report(a) -> int:
@@ -192,7 +192,6 @@ def main(argv=None) -> int:
         if isinstance(got, int):
             return got
         sets, ev, evd, ok_ev = got
-        ok = lambda e: e["n_res"] > 0 and max(w["rel"] for w in e["worst"].values()) <= agree.LIMIT
         rc_all |= not ok_ev
         name = f"{corner} {vdd:g} V {temp:g} C"
         for lab in labels:
@@ -203,9 +202,9 @@ def main(argv=None) -> int:
                       f"{_pct(_bare_worst(ev, lab, 'ratio_error'))} | {_pct(_worst(ev, lab, 'ripple_pp'))} | "
                       f"{_pct(_bare_worst(ev, lab, 'ripple_pp'))} | {n_un} | {clo:.1e} |")
         dt = max((_worst(evd, lab, "ratio_error") or 0) for lab in labels[1:])
-        verdicts.append(f"| {name} | {'PASS' if ok(ev) else 'FAIL'} | {len(ev['unresolved_samples'])} | "
-                        f"{dt:.1%} | {'PASS (fault missed)' if ok(evd) else 'FAIL (fault caught)'} |")
-        fails = [r for r in ev["rows"] if r["q"] == "ratio_error" and r["rel"] is not None and r["rel"] > agree.LIMIT]
+        verdicts.append(f"| {name} | {'PASS' if ok_ev else 'FAIL'} | {len(ev['unresolved_samples'])} | "
+                        f"{dt:.1%} | {'PASS (fault missed)' if agree.agrees(evd) else 'FAIL (fault caught)'} |")
+        fails = [r for r in ev["rows"] if r["q"] == "ratio_error" and r["rel"] is not None and not agree.within_limit(r["rel"])]
         in_clo = [r for r in fails if abs(r["meas"]) < agree.RESOLVED * abs(r["closure"])]
         worst_out = max((r["rel"] for r in ev["rows"] if r["q"] == "ratio_error" and r["rel"] is not None
                          and abs(r["meas"]) >= agree.RESOLVED * abs(r["closure"])), default=None)
