@@ -21,6 +21,9 @@ import json
 import sys
 
 UNIT_GAP = 2.0  # um: fingers of one device are closer than this, devices are further apart
+MIN_ROW_DEVICES = 3        # a row: two end dummies and at least one device between them
+MIN_GUARD_CONTACTS = 2     # ring contacts on each side (one alone leaves a side on a single contact)
+PITCH_TOL_DBU = 0          # device pitches of a row may differ by this much (database units)
 
 L = {  # SG13G2 GDS layer numbers
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
@@ -71,8 +74,8 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
             units.append([b])
     res["gates"] = len(boxes)
     res["devices"] = len(units)
-    if len(units) < 3:
-        errors.append(f"row: {len(units)} hv nmos devices found, at least 3 needed")
+    if len(units) < MIN_ROW_DEVICES:
+        errors.append(f"row: {len(units)} hv nmos devices found, at least {MIN_ROW_DEVICES} needed")
         return {**res, "ok": False, "errors": errors}
     ubox = []
     for u in units:
@@ -89,8 +92,8 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
     res["rows"] = len(rows)
     pitches = set()
     for r in rows:
-        if len(r) < 3:
-            errors.append(f"row: a row of {len(r)} devices (at least 3)")
+        if len(r) < MIN_ROW_DEVICES:
+            errors.append(f"row: a row of {len(r)} devices (at least {MIN_ROW_DEVICES})")
             continue
         pitches |= {ubox[r[i + 1]].center().x - ubox[r[i]].center().x for i in range(len(r) - 1)}
         rs = [sig[i] for i in r]
@@ -98,7 +101,7 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
             errors.append("row: device sizes not mirror-symmetric about the row centre")
         if rs[0] != rs[1] or rs[-1] != rs[-2]:
             errors.append("dummies: an end device differs in size from its neighbour")
-    if len(pitches) != 1:
+    if pitches and max(pitches) - min(pitches) > PITCH_TOL_DBU:
         errors.append(f"row: uneven pitch {sorted(p * dbu for p in pitches)} um")
     if len({tuple(sig[i] for i in r) for r in rows}) != 1:
         errors.append("row: the rows differ")
@@ -165,7 +168,7 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
         per_side = {k: conts.interacting(kdb.Region(v)).count() for k, v in sides.items()}
         res["guard_contacts"] = per_side
         for k, v in per_side.items():
-            if v < 2:
+            if v < MIN_GUARD_CONTACTS:
                 errors.append(f"guard: {v} contacts on the {k} side")
         if not (conts - R["Metal1"]).is_empty():
             errors.append("guard: ring contacts not covered by Metal1")
