@@ -294,6 +294,15 @@ def test_the_benches_read_where_the_datasheet_says():
     assert amp_bench.noise.__defaults__[0] == amp_bench.F_NOISE
     assert network.T_CLK == pytest.approx(1 / typ("stage", "clock"))
     assert network.FULL_SCALE == typ("stage", "full_scale")
+    # the limits modules hold figures with: the agreement's, the swing the amplifier's sizing designs for
+    from olswapdac.amp import sizing as amp_sizing
+    from olswapdac.model import agree
+    rows = {(b, r["id"]): r for b in ("stage", "amp") for r in datasheet(b)["rows"]}
+    assert agree.LIMIT == float(rows[("stage", "agreement")]["max"])
+    assert (amp_sizing.V_LO, amp_sizing.V_HI) == (float(rows[("amp", "swing_low")]["max"]),
+                                                  float(rows[("amp", "swing_high")]["min"]))
+    assert (amp_sizing.R_L, amp_sizing.C_L) == (float(datasheet("amp")["conditions"]["load_ohm"]),
+                                                float(datasheet("amp")["conditions"]["load_F"]))
 
 
 # ------------------------------------------------------------------------------ the test can fail
