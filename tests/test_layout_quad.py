@@ -33,6 +33,8 @@ def test_lvs_log_parse():
     ok, summ, _ = kdecks.parse_lvs_log("ERROR : Netlists don't match\n")
     assert not ok and "not" in summ
     assert kdecks.parse_lvs_log("crashed\n")[0] is False
+    # both lines in one log (a mismatch and a later match): the mismatch decides
+    assert kdecks.parse_lvs_log("ERROR : Netlists don't match\nCongratulations! Netlists match.\n")[0] is False
 
 
 def test_lyrdb_parse(tmp_path):

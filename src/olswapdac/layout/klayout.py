@@ -129,10 +129,11 @@ def parse_lvs_log(text: str) -> tuple[bool, str, list[str]]:
     issues = [ln.strip() for ln in text.splitlines()
               if re.search(r"(?i)error|mismatch|not match|black ?box|property", ln)
               and "Congratulations" not in ln]
-    if "Congratulations! Netlists match." in text:
-        return True, "netlists match", issues
+    # a mismatch anywhere in the run (a sub-circuit, a second comparison) outweighs a match line
     if "Netlists don't match" in text:
         return False, "netlists do not match", issues
+    if "Congratulations! Netlists match." in text:
+        return True, "netlists match", issues
     return False, "no comparison result in the log", issues
 
 
