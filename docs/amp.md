@@ -103,6 +103,28 @@ The swing rows with the DAC's own current (0..1 mA): code 0 at 2.022 V, full sca
 ends are listed at all three conditions. The output stage itself still reaches 0.03..3.17 V (tt) with a bipolar
 current (report line above).
 
+## R/C cross pairs of the loop (issue 13)
+
+`amp/spec.yaml` pairs each MOS corner with res_*/cap_* sections (`rc_pairing`: ss with res_wcs/cap_wcs, ff with
+res_bcs/cap_bcs, tt/sf/fs with typ). The loop was then run with other sections (`olswapdac amp bench loopgain
+--corner C --vdd V --temp T --res R --cap C`), phase margin the worst over the output range (0, 0.5, 1 mA; worst
+at 1 mA everywhere but ss), schematic:
+
+| MOS corner, supply, temperature | res_bcs/cap_bcs | res_typ/cap_typ | res_wcs/cap_wcs | res_bcs/cap_wcs | res_wcs/cap_bcs |
+|---|---|---|---|---|---|
+| tt 3.3 V 27 C | 59.8 | 51.1 (paired) | 42.4 | | |
+| ss 3.0 V 85 C | 70.1 | | 60.8 (paired) | | |
+| ff 3.6 V -40 C | 49.7 (paired) | 40.1 | 31.9 | | |
+| sf 3.6 V -40 C | 50.8 | 41.3 (paired) | 33.1 | 49.1 | 35.6 |
+| fs 3.6 V -40 C | 51.2 | 41.6 (paired) | 33.3 | | |
+
+The resistor section moves the phase margin more than any MOS corner (res_wcs with cap_bcs costs 13.5 deg more
+than res_bcs with cap_wcs): RF and the Miller branches' nulling resistors are rppd, and high R moves the nulling
+zero and the feedback network's pole while the MIM capacitors move less. The pairing's ff with res_bcs/cap_bcs is
+therefore not the loop's worst case; ff 3.6 V -40 C with res_wcs/cap_wcs is (31.9 deg). The sign-off and CI run
+the loop at the high-R cross pairs (`loopgain_cross`); their misses are on docs/open_figures.yaml (issue 18).
+GBW stays >= 37.7 MHz at every pair (lowest: ss 3.0 V 85 C with res_bcs/cap_bcs).
+
 ## Second methods (cross-checks, follow-up 3)
 
 Every bench now has a second reading; the settle, fft and psrr lines above carry it in brackets.
