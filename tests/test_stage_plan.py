@@ -38,3 +38,23 @@ def test_stretch_names_its_own_run_folder_and_rejects_nonsense():
     assert bench.job_dir(dict(job, stretch=1.1)) != bench.job_dir(dict(job, stretch=1.02))
     with pytest.raises(ValueError):
         bench.phase_stretch("none", 3.0)
+
+
+def _pwl_times(pwl: str) -> np.ndarray:
+    v = np.array([float(x) for x in pwl.split()])
+    return v[0::2]
+
+
+CLOCK_CASES = ([("none", None, True, p) for p in (1, 2, 3, 4)]
+               + [("none", float(s), True, p) for s in np.round(np.arange(0.5, 2.0001, 0.05), 2) for p in (1, 2)]
+               + [("stretch_widen", None, True, 2), ("stuck", None, False, 2), ("none", 2.0, False, 2)])
+
+
+@pytest.mark.parametrize("fault,stretch,run,periods", CLOCK_CASES)
+def test_every_planned_clock_pwl_strictly_increases(fault, stretch, run, periods):
+    """ngspice warns of (and reorders nothing in) a PWL whose time points do not increase: each planned
+    clock, stretched, stuck or nominal, runs strictly forward and past the end of the transient."""
+    pl = bench.plan(run, fault, periods, stretch)
+    t = _pwl_times(bench.clock_pwl(pl, 3.3, run))
+    assert np.all(np.diff(t) > 0), f"non-increasing at {t[1:][np.diff(t) <= 0]}"
+    assert t[-1] > pl.t_stop

@@ -292,13 +292,18 @@ def plan(rotation: bool, fault: str, periods: int, stretch: float | None = None)
 
 
 def clock_pwl(pl: Plan, vdd: float, run: bool) -> str:
-    """Rising edge at each planned edge, high for half a clock; stops (low) after t_first if not run."""
+    """Rising edge at each planned edge, high for half a clock (half the period when a phase is shortened
+    below one clock, so that the fall comes before the next rise); stops (low) after t_first if not run."""
     pts = [(0.0, 0.0)]
-    for e in pl.edges:
+    for k, e in enumerate(pl.edges):
         if not run and e > pl.t_first + 1e-9:
             break
-        pts += [(e, 0.0), (e + T_EDGE, vdd), (e + T_CLK / 2, vdd), (e + T_CLK / 2 + T_EDGE, 0.0)]
-    pts.append((pl.t_stop + 1e-6, 0.0))
+        high = min(T_CLK, pl.edges[k + 1] - e if k + 1 < len(pl.edges) else T_CLK) / 2
+        pts += [(e, 0.0), (e + T_EDGE, vdd), (e + high, vdd), (e + high + T_EDGE, 0.0)]
+    # the closing point after the last edge's fall: with phase 1 stretched the last planned edge can fall
+    # later than t_stop + 1 us (ngspice then warned of non-increasing PWL time points)
+    end = pl.t_stop + 1e-6
+    pts.append((end if end > pts[-1][0] else pts[-1][0] + 1e-6, 0.0))
     return " ".join(f"{a:.12g} {b:.6g}" for a, b in pts)
 
 
