@@ -101,6 +101,14 @@ def dut_lines(c: Cond) -> str:
     raise ValueError(c.model)
 
 
+# The amplifier's operating point starts in gmin stepping (noopiter): the plain Newton solve from all
+# nodes at 0 V never converges on this circuit (it ran out of its itl1 iterations at every condition
+# tried) and on its way drove the bias mirrors' source nodes past the rppd model's vmax (9.9e9 V: the
+# r3_cmc default, the kit's card sets none), 78 OSDI warnings at mos_ff 3.6 V -40 C. ngspice's gmin
+# stepping restarts from 0 V whatever the plain solve left, so the operating point is the same.
+OP_OPTIONS = ".option noopiter\n"
+
+
 def header(c: Cond, idac: str = "DC 0", vdd_ac: str = "", link: bool = True, reltol: float = 1e-4) -> str:
     """Supply, reference (mid-supply), DAC (current sink with its output C and R), load to mid-supply."""
     vmid = c.vdd / 2
@@ -109,7 +117,7 @@ def header(c: Cond, idac: str = "DC 0", vdd_ac: str = "", link: bool = True, rel
     return f"""* olswapdac amp bench {c.text()}
 {lib}.temp {c.temp:g}
 .option reltol={reltol:g} abstol=1e-13 vntol=1e-7
-VDD vdd 0 DC {c.vdd:g} {vdd_ac}
+{OP_OPTIONS}VDD vdd 0 DC {c.vdd:g} {vdd_ac}
 IREF vdd iref DC {sizing.I_REF:g}
 VREF inp 0 DC {sizing.VREF:g} AC 0
 VMID mid 0 DC {vmid:g}
@@ -599,7 +607,7 @@ def _offset_one(args) -> float:
     deck = subckt(c.fault) + f"""* offset sample seed {seed}
 {lib_lines(c.corner, mismatch=True)}.temp {c.temp:g}
 .option seed={seed}
-VDD vdd 0 DC {c.vdd:g}
+{OP_OPTIONS}VDD vdd 0 DC {c.vdd:g}
 IREF vdd iref DC {sizing.I_REF:g}
 VREF inp 0 DC {sizing.VREF:g}
 VMID mid 0 DC {c.vdd/2:g}

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .pdk import PAIRED, ToolError, check_corner, models_dir, osdi_dir, require_tool
+from .pdk import HUNG_TOOL_TIMEOUT, PAIRED, ToolError, check_corner, content_key, models_dir, osdi_dir, require_tool
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -43,6 +43,67 @@ def lib_lines(corner: str = "mos_tt", mismatch: bool = False, res: str | None = 
     ]) + "\n"
 
 
+# Every run is bounded by counts that ngspice 45 enforces itself, written into each deck by run_deck
+# (a deck may not set them: this is the one place). Wall-clock time decides no run (HUNG_TOOL_TIMEOUT).
+#   itl1  Newton iterations of the plain operating-point solve (ngspice's default, made explicit)
+#   itl2  Newton iterations per DC-sweep point and per step of gmin or source stepping in an op. The
+#         stepping is ngspice's dynamic one (gminsteps = srcsteps = 1, its default): it ends at its target
+#         gmin or when its step factor falls below 1.00005, a finite count that no option sets; a fixed
+#         ladder (gminsteps = n) would cap it at n steps but take another path to the amplifier's op
+#   itl4  Newton iterations per transient time point; on a miss the step is cut by 8, and the step may not
+#         fall below delmin = 1e-11 tmax (ngspice sets delmin from tmax; `.option delmin` is accepted and
+#         ignored, measured on ngspice 45), so a time point costs at most 13 cuts, <= 14 * itl4 iterations
+#   MAX_POINTS  output points of any one analysis (transient time points from tstart on, AC and noise
+#         frequencies, DC steps): a `stop after` breakpoint; a run that reaches it is interrupted and fails.
+#         The largest planned run is a stage transient, ~6.4k points per 2 rotation periods at tmax 20 ns
+#         (tt 27 C); the bound leaves room for 40 periods at the 2 ns retry step. Time points before a
+#         transient's tstart are not output and so not counted: only the amp fft bench has a tstart (its
+#         settling period, 50 us at tmax 25 ns), bounded there by delmin and itl4 alone.
+BOUND_OPTIONS = {"itl1": 100, "itl2": 50, "itl4": 10}
+MAX_POINTS = 2_000_000
+
+# Every warning ngspice (or a kit model through OSDI) prints in this project's runs, with why it is
+# harmless. Any other line with "warning" fails the run that printed it. (regex, reason, a line it names)
+ALLOWED_WARNINGS: tuple[tuple[str, str, str], ...] = (
+)
+
+
+def bound_options() -> str:
+    """The .option line of the iteration bounds (see BOUND_OPTIONS)."""
+    return ".option " + " ".join(f"{k}={v}" for k, v in BOUND_OPTIONS.items()) + "\n"
+
+
+_OWN_OPTION = re.compile(r"^\s*\.options?\b.*\b(" + "|".join(BOUND_OPTIONS) + r"|gminsteps|srcsteps|itl[3-6])\s*=",
+                         re.I | re.M)
+
+
+def bounded_deck(deck: str) -> str:
+    """The deck with the count bounds: the .option line after the title, `stop after MAX_POINTS` first in
+    its .control block. A deck without a .control block, or one setting a bound itself, is refused."""
+    if _OWN_OPTION.search(deck):
+        raise ValueError("a deck sets an iteration bound itself; the bounds live in common.ngspice.BOUND_OPTIONS")
+    lines = deck.splitlines(keepends=True)
+    ctl = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".control"]
+    if not ctl:
+        raise ValueError("a deck without a .control block: its analyses would run without the point bound")
+    if ctl[0] == 0:
+        raise ValueError("a deck starts with .control: the first line of a deck is its title")
+    lines.insert(ctl[0] + 1, f"stop after {MAX_POINTS}\n")
+    lines.insert(1, bound_options())
+    return "".join(lines)
+
+
+def deck_key(*decks: str, extra: str = "") -> str:
+    """A cache key of decks as they run (bounds included), of further inputs (extra) and of the kit version."""
+    return content_key(*(bounded_deck(d) for d in decks), extra)
+
+
+def unknown_warnings(log: str) -> list[str]:
+    """The log's warning lines that ALLOWED_WARNINGS does not name."""
+    return [ln for ln in log.splitlines()
+            if "warning" in ln.lower() and not any(re.search(p, ln) for p, _, _ in ALLOWED_WARNINGS)]
+
+
 @dataclass
 class RunResult:
     rundir: Path
@@ -50,26 +111,39 @@ class RunResult:
     returncode: int
 
 
-def run_deck(deck: str, rundir: Path, name: str = "deck", timeout: float = 1800,
+def run_deck(deck: str, rundir: Path, name: str = "deck", timeout: float = HUNG_TOOL_TIMEOUT,
              extra_osdi: tuple[str, ...] = ()) -> RunResult:
-    """Run one deck in batch mode in rundir. Raises on a simulator error, with the log's tail."""
+    """Run one deck in batch mode in rundir, bounded by count (bounded_deck). Raises ToolError on a
+    simulator error, on reaching a bound, and on any warning ALLOWED_WARNINGS does not name."""
     require_tool("ngspice")
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(spiceinit_text(extra_osdi))
     cir = rundir / f"{name}.cir"
-    cir.write_text(deck)
+    cir.write_text(bounded_deck(deck))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, capture_output=True, text=True,
                        timeout=timeout, env=env)
     log = p.stdout + p.stderr
     (rundir / f"{name}.log").write_text(log)
+    check_log(log, p.returncode, rundir)
+    return RunResult(rundir, log, p.returncode)
+
+
+def check_log(log: str, returncode: int, rundir: Path) -> None:
+    """Raise ToolError if a run failed, reached a count bound or printed an unknown warning."""
+    low = log.lower()
+    if "condition met: stop" in low:
+        raise ToolError(f"ngspice reached the bound of {MAX_POINTS} output points of one analysis in {rundir}")
     bad = [ln for ln in log.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation interrupted" in ln.lower()
            or "timestep too small" in ln.lower()]
-    if p.returncode != 0 or bad:
+    if returncode != 0 or bad:
         tail = "\n".join(log.splitlines()[-25:])
-        raise ToolError(f"ngspice failed in {rundir} (rc={p.returncode}):\n{tail}")
-    return RunResult(rundir, log, p.returncode)
+        raise ToolError(f"ngspice failed in {rundir} (rc={returncode}):\n{tail}")
+    unknown = unknown_warnings(log)
+    if unknown:
+        raise ToolError(f"ngspice printed a warning that common.ngspice.ALLOWED_WARNINGS does not name, in {rundir}:\n"
+                        + "\n".join(unknown[:5]))
 
 
 def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:

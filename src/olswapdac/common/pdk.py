@@ -1,6 +1,8 @@
 """Where the kit and the EDA tools are, and a clear error when one is missing."""
 from __future__ import annotations
 
+import functools
+import hashlib
 import os
 import shutil
 from pathlib import Path
@@ -18,6 +20,12 @@ PAIRED = {
     "mos_sf": ("res_typ", "cap_typ"),
     "mos_fs": ("res_typ", "cap_typ"),
 }
+
+
+# Wall-clock limit of any tool process: only a guard against a hung tool (a process waiting on input, a
+# stalled file system), set far above any run's length; runs end by their own bounds (ngspice: counts,
+# common.ngspice), and a figure never depends on this limit.
+HUNG_TOOL_TIMEOUT = 4 * 3600.0
 
 
 class ToolError(RuntimeError):
@@ -44,6 +52,32 @@ def models_dir() -> Path:
 
 def osdi_dir() -> Path:
     return kit_path("libs.tech", "ngspice", "osdi")
+
+
+# the kit's parts whose content decides a simulation or a layout: its versions.txt names no kit release,
+# so the version is the content itself
+KIT_VERSION_PARTS = (("libs.tech", "ngspice", "models"), ("libs.tech", "ngspice", "osdi"), ("libs.tech", "magic"))
+
+
+@functools.lru_cache(maxsize=None)
+def kit_version() -> str:
+    """The kit as cache keys see it: its name and a hash of its ngspice models, OSDI models and Magic
+    tech (file names and contents). Any edit of the kit gives a new version, so no cached result made
+    with another kit is reused."""
+    h = hashlib.sha256()
+    for part in KIT_VERSION_PARTS:
+        d = kit_path(*part)
+        for f in sorted(x for x in d.rglob("*") if x.is_file()):
+            h.update(str(f.relative_to(d)).encode() + b"\0" + f.read_bytes() + b"\0")
+    return f"{KIT}-{h.hexdigest()[:16]}"
+
+
+def content_key(*parts: str) -> str:
+    """A cache key of the exact text that produced a result, with the kit version: 16 hex digits."""
+    h = hashlib.sha256(kit_version().encode())
+    for t in parts:
+        h.update(b"\0" + t.encode())
+    return h.hexdigest()[:16]
 
 
 def require_tool(name: str) -> str:

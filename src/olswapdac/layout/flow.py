@@ -16,7 +16,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..common.pdk import build_dir, repo_root
+from ..common.pdk import HUNG_TOOL_TIMEOUT, build_dir, repo_root
 from . import klayout as kdecks
 from . import quad
 from .magic import extract
@@ -129,7 +129,7 @@ def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
     script = Path(__file__).with_name("rules_check.py")
     # -P: do not put this folder on sys.path (klayout.py here would shadow the klayout module)
     p = subprocess.run([kdecks.kit_python(), "-P", str(script), str(gds), cell, str(n_active)],
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT)
     try:
         r = json.loads(p.stdout.strip().splitlines()[-1])
     except (IndexError, json.JSONDecodeError):

@@ -16,7 +16,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..common.pdk import ToolError, kit_path, require_tool
+from ..common.pdk import HUNG_TOOL_TIMEOUT, ToolError, kit_path, require_tool
 
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
@@ -62,7 +62,7 @@ def parse_lyrdb(path: Path) -> dict[str, int]:
 
 
 def run_drc(gds: Path, topcell: str, run_dir: Path, mp: int = 2, density: bool = False,
-            tables: tuple[str, ...] = (), timeout: float = 1800) -> DrcResult:
+            tables: tuple[str, ...] = (), timeout: float = HUNG_TOOL_TIMEOUT) -> DrcResult:
     """The kit's DRC.  Sign-off = no ``tables`` (the full, maximal deck).  ``tables`` runs only
     the named rule tables (used by fault tests that need one rule family to fire)."""
     deck = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
@@ -119,7 +119,7 @@ def add_extblock(gds: Path, out: Path) -> Path:
     script.write_text(_KLAYOUT_EXTBLOCK.format(pr0=POLYRES[0], pr1=POLYRES[1], eb0=EXTBLOCK[0], eb1=EXTBLOCK[1]))
     kl = require_tool("klayout")
     p = subprocess.run([kl, "-zz", "-rd", f"src={gds}", "-rd", f"dst={out}", "-r", str(script)],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT)
     if p.returncode != 0 or not out.is_file():
         raise ToolError(f"klayout EXTBlock step failed: {p.stderr[-500:]}")
     return out
@@ -148,7 +148,7 @@ def lvsdb_summary(path: Path) -> list[str]:
     return out
 
 
-def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, timeout: float = 1800) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> LvsResult:
     deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), _clean(Path(run_dir).resolve())
     fixed = add_extblock(gds, run_dir / f"{topcell}_lvs.gds")

@@ -15,7 +15,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..common.pdk import ToolError, build_dir, kit_path, require_tool
+from ..common.pdk import HUNG_TOOL_TIMEOUT, ToolError, build_dir, kit_path, kit_version, require_tool
 
 UNIT = 0.005  # micron per Magic internal unit with the kit's magscale 1 2
 GRID = 0.005
@@ -63,7 +63,7 @@ def rcfile() -> Path:
     return kit_path("libs.tech", "magic", "ihp-sg13g2.magicrc")
 
 
-def run_magic(script: Path, cwd: Path, timeout: float = 600) -> str:
+def run_magic(script: Path, cwd: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> str:
     exe = require_tool("magic")
     rc = rcfile()
     if not rc.is_file():
@@ -160,7 +160,7 @@ def characterize(kind: str, params: dict) -> DeviceGeom:
             "load chartop", "box values 0um 0um 0um 0um",
             f"magic::gencell sg13g2::{kind} DUT {_param_str(params)}",
             "select top cell", "writeall force", "quit -noprompt", ""]))
-        run_magic(tcl, d, timeout=120)
+        run_magic(tcl, d)
         top, uses = parse_mag((d / "chartop.mag").read_text())
         if len(uses) != 1:
             raise ToolError(f"characterisation of {kind} {params} gave {len(uses)} instances")

@@ -4,7 +4,7 @@ from __future__ import annotations
 import subprocess
 from pathlib import Path
 
-from ..common.pdk import ToolError, kit_path, require_tool
+from ..common.pdk import HUNG_TOOL_TIMEOUT, ToolError, kit_path, require_tool
 
 _SCRIPT = """
 import pya
@@ -38,7 +38,7 @@ def render(gds: Path, png: Path, width: int = 1000, height: int = 700,
     p = subprocess.run([kl, "-zz", "-rd", f"gds={Path(gds).resolve()}", "-rd", f"lyp={lyp}", "-rd", f"png={png}",
                         "-rd", f"width={width}", "-rd", f"height={height}",
                         "-rd", "box=" + (",".join(str(v) for v in box) if box else ""), "-r", str(script)],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT)
     if p.returncode != 0 or not png.is_file():
         raise ToolError(f"klayout render failed: {p.stderr[-500:]}")
     return png
