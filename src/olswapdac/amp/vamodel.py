@@ -17,14 +17,16 @@ Design values (sizing): cc (halved by the comp_half fault), rz, cf.
 """
 from __future__ import annotations
 
+import hashlib
 import json
+import os
 import subprocess
 from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
 
-from ..common.ngspice import run_deck
+from ..common.ngspice import deck_key, run_deck
 from ..common.pdk import ToolError, build_dir, require_tool
 from . import sizing
 
@@ -33,43 +35,62 @@ VA = HERE / "amp.va"
 
 
 def compile_model() -> Path:
-    """openvaf amp.va -o build/amp/va/amp.osdi (again only when the source is newer)."""
-    out = build_dir("amp", "va") / "amp.osdi"
-    if out.is_file() and out.stat().st_mtime >= VA.stat().st_mtime:
-        return out
+    """openvaf amp.va -o build/amp/va/amp_<key>.osdi, keyed by the source text and the compiler's version
+    (a file's time stamp says nothing after a checkout or a copy); compiled once per key."""
     require_tool("openvaf")
-    p = subprocess.run(["openvaf", str(VA), "-o", str(out)], capture_output=True, text=True)
-    if p.returncode != 0 or not out.is_file():
+    ver = subprocess.run(["openvaf", "--version"], capture_output=True, text=True).stdout.strip()
+    key = hashlib.sha256(f"{ver}\0{VA.read_text()}".encode()).hexdigest()[:16]
+    out = build_dir("amp", "va") / f"amp_{key}.osdi"
+    if out.is_file():
+        return out
+    tmp = out.with_suffix(f".{os.getpid()}.tmp")
+    p = subprocess.run(["openvaf", str(VA), "-o", str(tmp)], capture_output=True, text=True)
+    if p.returncode != 0 or not tmp.is_file():
         raise ToolError(f"openvaf failed on {VA}:\n{p.stdout}\n{p.stderr}")
+    os.replace(tmp, out)       # parallel benches never load a half-written model
     return out
 
 
-def _op_figures(c) -> dict:
-    from .bench import header
-    names = {"gm1": ("xm1", "nmos", "gm"), "itail": ("xm5", "nmos", "ids"), "gmn": ("xmn", "nmos", "gm"),
+OP_NAMES = {"gm1": ("xm1", "nmos", "gm"), "itail": ("xm5", "nmos", "ids"), "gmn": ("xmn", "nmos", "gm"),
              "gmp": ("xmp", "pmos", "gm"), "gdsn": ("xmn", "nmos", "gds"), "gdsp": ("xmp", "pmos", "gds"),
              "cggn": ("xmn", "nmos", "cgg"), "cggp": ("xmp", "pmos", "cgg"), "cin": ("xm1", "nmos", "cgg"),
              "gman": ("xman", "nmos", "gm"), "gmap": ("xmap", "pmos", "gm"), "gm3": ("xm3", "pmos", "gm"),
              "cgg3": ("xm3", "pmos", "cgg"), "cdg1": ("xm1", "nmos", "cdg"), "cdgn": ("xmn", "nmos", "cdg"),
              "cdgp": ("xmp", "pmos", "cdg"), "cgs1": ("xm1", "nmos", "cgs"), "csb1": ("xm1", "nmos", "csb"),
              "cjd5": ("xm5", "nmos", "cjd"), "iab": ("xmip", "pmos", "ids")}
-    vecs = [f"@n.xamp.{d}.nsg13_hv_{k}[{p}]" for d, k, p in names.values()]
-    deck = header(replace(c, model="transistor")) + ".control\nop\nwrdata op.txt " + " ".join(vecs) + "\n.endc\n.end\n"
+
+
+def _op_deck(c) -> str:
+    from .bench import header, one_thread
+    vecs = [f"@n.xamp.{d}.nsg13_hv_{k}[{p}]" for d, k, p in OP_NAMES.values()]
+    return one_thread(header(replace(c, model="transistor")) + ".control\nop\nwrdata op.txt " + " ".join(vecs)
+                      + "\n.endc\n.end\n")
+
+
+def _op_figures(c) -> dict:
     d = build_dir("amp", "vafit", c.tag)
-    from .bench import one_thread
-    run_deck(one_thread(deck), d, "op")
+    run_deck(_op_deck(c), d, "op")
     row = np.loadtxt(d / "op.txt", ndmin=2)[0]
-    vals = [abs(float(row[2 * i + 1])) for i in range(len(names))]
-    return dict(zip(names, vals))
+    vals = [abs(float(row[2 * i + 1])) for i in range(len(OP_NAMES))]
+    return dict(zip(OP_NAMES, vals))
+
+
+def fit_key(c) -> str:
+    """The fit's cache key: its operating-point deck as it runs (every device size and bench value), the
+    design values the fit takes from sizing, and the kit version."""
+    tc = replace(c, model="transistor")
+    design = repr((sizing.C_C, sizing.R_Z, sizing.C_F, sizing.R_L, sizing.R_DAC, sizing.V_DEG["M3"], sizing.I_TAIL))
+    return deck_key(_op_deck(tc), extra=design)
 
 
 def fit(c) -> dict:
-    """Model parameters for condition c from the transistor circuit (cached per condition in build/)."""
+    """Model parameters for condition c from the transistor circuit (cached in build/ under fit_key: a
+    changed size, bench value or kit is fitted again)."""
     from .bench import loopgain, swing
     if c.fault not in ("none", "comp_half"):
         raise ValueError(f"the Verilog-A model does not represent fault {c.fault!r}")
     tc = replace(c, model="transistor")
-    cache = build_dir("amp", "vafit", tc.tag) / "params.json"
+    cache = build_dir("amp", "vafit", tc.tag) / f"params_{fit_key(tc)}.json"
     if cache.is_file():
         return json.loads(cache.read_text())
     op = _op_figures(tc)
@@ -88,7 +109,9 @@ def fit(c) -> dict:
          "gm3": op["gm3"] / (1 + op["gm3"] * sizing.V_DEG["M3"] / (sizing.I_TAIL / 2)),
          "cm": 2 * op["cgg3"] + op["cdg1"],
          "cin": max(op["cin"] - op["cgs1"], 0.0), "cgs": op["cgs1"], "ct": 2 * op["csb1"] + op["cjd5"], "rf": rt, "cf": sizing.C_F, "imax": 3e-3, "iq": 1e-3}
-    cache.write_text(json.dumps({"cond": asdict(tc), **p}, indent=1))
+    tmp = cache.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps({"cond": asdict(tc), **p}, indent=1))
+    os.replace(tmp, cache)
     return {"cond": asdict(tc), **p}
 
 

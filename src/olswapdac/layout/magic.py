@@ -148,8 +148,8 @@ def _param_str(params: dict) -> str:
 
 
 def characterize(kind: str, params: dict) -> DeviceGeom:
-    """Run the kit generator once and learn its geometry (cached)."""
-    key = hashlib.sha1(f"{kind} {_param_str(params)}".encode()).hexdigest()[:12]
+    """Run the kit generator once and learn its geometry (cached per device, parameters and kit version)."""
+    key = hashlib.sha1(f"{kind} {_param_str(params)} {kit_version()}".encode()).hexdigest()[:12]
     d = build_dir("layout", "devcache", f"{kind}_{key}")
     js = d / "geom.json"
     if not js.is_file():

@@ -1,6 +1,7 @@
 """A block's Magic R+C extraction for the post-layout benches, built by the layout flow's own builder
-and extract() into build/<block>/pex/ (never committed), rebuilt when the layout code or the block's
-reference CDL changed (kept beside it with a hash of the code), or when force is set."""
+and extract() into build/<block>/pex/ (never committed), rebuilt when the layout code, the block's
+reference CDL or the kit changed (kept beside it with a hash of the code and the kit version), or when
+force is set."""
 from __future__ import annotations
 
 import hashlib
@@ -8,7 +9,7 @@ import os
 import shutil
 from pathlib import Path
 
-from ..common.pdk import ToolError, build_dir
+from ..common.pdk import ToolError, build_dir, kit_version
 
 # floating nodes of an extraction (rppd bodies): a 1e14 ohm leak to ground, <1e-8 of any bench current
 EXTRACTED_OPTIONS = ".option rshunt=1e14\n"
@@ -36,7 +37,8 @@ def extracted_netlist(block: str, ref_cdl: str, force: bool = False) -> Path:
     d = build_dir(block, "pex")
     ref = d / f"{block}.ref.cdl"
     src = sorted(Path(flow.__file__).parent.glob("*.py"))
-    key = "* layout code " + hashlib.sha256(b"".join(f.read_bytes() for f in src)).hexdigest() + "\n"
+    key = ("* layout code " + hashlib.sha256(b"".join(f.read_bytes() for f in src)).hexdigest()
+           + " kit " + kit_version() + "\n")
     cdl = key + ref_cdl
     stamp = d / f"{block}.netlist_name"
     net = d / stamp.read_text().strip() if stamp.is_file() else None

@@ -17,8 +17,8 @@ import numpy as np
 
 from ..common import open_figures, spec, waves
 from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors, transfer_error
-from ..common.ngspice import lib_lines, parallel_map, print_values, read_wrdata, run_deck, spice_value
-from ..common.pdk import ToolError, build_dir, check_corner
+from ..common.ngspice import bounded_deck, deck_key, lib_lines, parallel_map, print_values, read_wrdata, run_deck, spice_value
+from ..common.pdk import ToolError, build_dir, check_corner, kit_version
 from ..common.templates import render
 from ..layout.pex import EXTRACTED_OPTIONS, subckt_pins
 from . import sizing
@@ -417,15 +417,9 @@ def _filter_info(fault: str) -> dict:
 FILTER_F = 1e6     # AC frequency of the filter characterisation
 
 
-def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
-    """The ladder of each output as the kit gives it at this condition (corner, temperature; no
-    mismatch): the stage's own filter subcircuits at their operating point (output at V_LOAD, the slot
-    sinking the output's DC current). R1, R2 from the DC drops; C1, C2 from the node equations of a 1 A AC
-    sink at FILTER_F. Cached per condition in build/stage/filter/ (a few kB, never committed)."""
-    import json
-    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}.json"
-    if f.is_file():
-        return json.loads(f.read_text())
+def filter_deck(corner: str, temp: float, fault: str = "none") -> str:
+    """The filter characterisation's deck: the stage's filter subcircuits, the output at V_LOAD, each slot
+    sinking its output's DC current and 1 A AC; op and one AC point printed."""
     lines = [f"* olswapdac stage filter characterisation {corner} {temp:g} C fault {fault}",
              lib_lines(corner, mismatch=False), f".temp {temp}", stage_netlist(fault),
              f"Vout out 0 {sizing.V_LOAD}"]
@@ -436,8 +430,22 @@ def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
     acp = " ".join(f"real(v(s{o})) imag(v(s{o})) real(v(xf{o}.x)) imag(v(xf{o}.x))" for o in OUTPUTS)
     lines += [".control", "op", f"print {probes}", f"ac lin 1 {FILTER_F} {FILTER_F}", f"print {acp}", ".endc",
               ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
+    """The ladder of each output as the kit gives it at this condition (corner, temperature; no
+    mismatch): the stage's own filter subcircuits at their operating point (output at V_LOAD, the slot
+    sinking the output's DC current). R1, R2 from the DC drops; C1, C2 from the node equations of a 1 A AC
+    sink at FILTER_F. Cached in build/stage/filter/ (a few kB, never committed) under the hash of the exact
+    deck and the kit version, so a changed filter or kit is characterised again."""
+    import json
+    deck = filter_deck(corner, temp, fault)
+    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}_{deck_key(deck)}.json"
+    if f.is_file():
+        return json.loads(f.read_text())
     rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{os.getpid()}")
-    val = print_values(run_deck("\n".join(lines) + "\n", rd, name="filter").log)
+    val = print_values(run_deck(deck, rd, name="filter").log)
     out = {"order": 2, "source": f"kit at {corner} {temp:g} C (filter characterisation, no mismatch)",
            "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info(fault)}
     w = 2 * math.pi * FILTER_F
@@ -453,6 +461,7 @@ def filter_values(corner: str, temp: float, fault: str = "none") -> dict:
     tmp = f.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(out, indent=1))
     os.replace(tmp, f)
+    os.replace(rd / "filter.log", f.with_suffix(".log"))     # the run's log stays beside its result
     shutil.rmtree(rd, ignore_errors=True)
     return out
 
@@ -501,13 +510,30 @@ def run_one(job: dict) -> StageMeasurement:
     m.extra["view"] = view
     if info is not None:
         m.extra.update(pex_netlist=str(build_dir("stage", "pex") / "stage_pex_rc.spice"), pex_probes=info["nets"])
-    m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
+    m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir),
+                   kit=kit_version())
     m.extra["wrdata_names"] = names          # the columns of out.dat, read back by the agreement
     if info is not None:
         m.extra["pex_sign"] = info["sign"]    # how the extracted view's switch fingers combine
         m.extra["pex_couple"] = info["couple"]  # the slot nets' wiring coupling (F), read by the agreement
     m.save(rundir / "measurement.json")
     return m
+
+
+def reusable(job: dict) -> StageMeasurement | None:
+    """The measurement a job's run folder holds, if its waveform file is there and the run's deck is
+    the deck this checkout would run now (sizes, bench, bounds) with the kit it would run with; else None."""
+    d = job_dir(job)
+    if not ((d / "measurement.json").is_file() and (d / "out.dat").is_file() and (d / "stage.cir").is_file()):
+        return None
+    m = StageMeasurement.load(d / "measurement.json")
+    if m.extra.get("kit") != kit_version():
+        return None
+    sp_seed = sample_seed(job["seed"], job["sample"]) if job["mc"] > 0 else None
+    deck = build_view_deck(job["corner"], job["vdd"], job["temp"], sp_seed, job["rotation"], job["fault"],
+                           job["periods"], reltol=job["reltol"], tmax=TMAX / 10 if m.extra.get("retry") else TMAX,
+                           view=job.get("view", "schematic"), stretch=job.get("stretch"))[0]
+    return m if (d / "stage.cir").read_text() == bounded_deck(deck) else None
 
 
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
@@ -518,8 +544,8 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
     view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing).
     stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default:
     1.3 for the stretch_widen fault, 1 otherwise).
-    reuse: take a sample's measurement.json (and its waveform file) from its run folder when both are there
-    (regenerating a report from this checkout's own runs; the folder names every condition)."""
+    reuse: take a sample's measurement from its run folder when the run there used the deck this checkout
+    would run (reusable), to regenerate a report from this checkout's own runs."""
     check_corner(corner)
     phase_stretch(fault, stretch)   # bad input fails here, not in every worker
     if view not in VIEWS:
@@ -532,9 +558,9 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
                   fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch) for i in range(n)]
     if reuse:
-        found = [job_dir(j) for j in items]
-        if all((f / "measurement.json").is_file() and (f / "out.dat").is_file() for f in found):
-            return [StageMeasurement.load(f / "measurement.json") for f in found]
+        kept = [reusable(j) for j in items]
+        if all(m is not None for m in kept):
+            return kept
     return parallel_map(run_one, items, workers=jobs or None,
                         progress=f"stage {corner} {vdd:g} V {temp:g} C {view}"
                         + ("" if stretch is None else f" stretch {stretch:g}") if progress else None)

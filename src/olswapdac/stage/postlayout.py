@@ -76,12 +76,13 @@ def plan(mc: int, seed: int, periods: int, conds=None, views=VIEWS, label: str =
 
 
 def collect(mc: int, seed: int, periods: int) -> tuple[dict, list]:
-    """The measurements a previous run left in the jobs' folders (measurement.json); missing jobs listed."""
+    """The measurements a previous run left in the jobs' folders, where that run's deck is the one this
+    checkout would run (bench.reusable); the other jobs listed as missing."""
     out, missing = {}, []
     for job, k in zip(*plan(mc, seed, periods)):
-        f = bench.job_dir(job) / "measurement.json"
-        if f.is_file():
-            out.setdefault(k, []).append(bench.StageMeasurement.load(f))
+        m = bench.reusable(job)
+        if m is not None:
+            out.setdefault(k, []).append(m)
         else:
             missing.append(f"{k[0]} {k[1][0]} {k[1][1]:g} V {k[1][2]:g} C sample {job['sample']}")
     return out, missing

@@ -1,0 +1,159 @@
+"""Caches are keyed by the content that produced them (deck text as it runs, sizes, kit version): a changed
+netlist, size or kit is computed again, the same input is reused. The simulator is replaced by counting
+stand-ins; the decks are the real ones (the kit's .lib paths: spice-marked for the kit)."""
+from __future__ import annotations
+
+import os
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from olswapdac.amp import bench as ab
+from olswapdac.amp import sizing as asz
+from olswapdac.amp import vamodel
+from olswapdac.common import ngspice as ng
+from olswapdac.common import pdk
+from olswapdac.common.measurement import OUTPUTS, StageMeasurement
+from olswapdac.stage import bench as sb
+from olswapdac.stage import sizing as ssz
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("OLSWAPDAC_BUILD", str(tmp_path))
+    return tmp_path
+
+
+def test_content_key_follows_text_and_kit(monkeypatch):
+    monkeypatch.setattr(pdk, "kit_version", lambda: "kit-a")
+    a = pdk.content_key("deck 1")
+    assert a == pdk.content_key("deck 1") and a != pdk.content_key("deck 2")
+    monkeypatch.setattr(pdk, "kit_version", lambda: "kit-b")
+    assert pdk.content_key("deck 1") != a
+
+
+@pytest.mark.spice
+def test_kit_version_reads_the_kit():
+    v = pdk.kit_version()
+    assert v.startswith(pdk.KIT + "-") and len(v) == len(pdk.KIT) + 17
+
+
+def _fake_filter_run(calls):
+    def run(deck, rundir, name="deck", **kw):
+        calls.append(deck)
+        rundir.mkdir(parents=True, exist_ok=True)
+        (rundir / f"{name}.log").write_text("")
+        vals = []
+        for o in OUTPUTS:
+            vals += [f"v(s{o}) = 1.0", f"v(xf{o}.x) = 1.1", f"real(v(s{o})) = 1.0", f"imag(v(s{o})) = 0.1",
+                     f"real(v(xf{o}.x)) = 0.5", f"imag(v(xf{o}.x)) = 0.05"]
+        return ng.RunResult(rundir, "\n".join(vals), 0)
+    return run
+
+
+@pytest.mark.spice
+def test_filter_cache_reused_for_the_same_deck_and_redone_after_a_sizing_change(build, monkeypatch):
+    calls = []
+    monkeypatch.setattr(sb, "run_deck", _fake_filter_run(calls))
+    first = sb.filter_values("mos_tt", 27.0)
+    assert sb.filter_values("mos_tt", 27.0) == first and len(calls) == 1
+    monkeypatch.setattr(ssz, "RF", dict(ssz.RF, l=round(ssz.RF["l"] * 1.1, 2)))   # a resized ladder resistor
+    sb.filter_values("mos_tt", 27.0)
+    assert len(calls) == 2 and calls[1] != calls[0]
+    monkeypatch.setattr(pdk, "kit_version", lambda: "another-kit")
+    sb.filter_values("mos_tt", 27.0)
+    assert len(calls) == 3
+
+
+@pytest.mark.spice
+def test_va_fit_cache_reused_for_the_same_circuit_and_redone_after_a_size_change(build, monkeypatch):
+    calls = []
+    names = list(vamodel.OP_NAMES)
+
+    def op(c):
+        calls.append(c)
+        return dict.fromkeys(names, 1e-4)
+    monkeypatch.setattr(vamodel, "_op_figures", op)
+    monkeypatch.setattr(ab, "swing", lambda c: {"rt": 10e3})
+    monkeypatch.setattr(ab, "loopgain", lambda c, plot=False: {"dc_db": 80.0})
+    c = ab.TYPICAL
+    first = vamodel.fit(c)
+    assert vamodel.fit(c) == first and len(calls) == 1
+    devs = asz.devices()
+    bigger = [d if k else replace(d, w=d.w * 1.5) for k, d in enumerate(devs)]      # one device resized
+    monkeypatch.setattr(asz, "devices", lambda fault="none": bigger if fault == "none" else devs)
+    vamodel.fit(c)
+    assert len(calls) == 2
+    monkeypatch.setattr(asz, "C_C", asz.C_C * 0.9)               # a design value the fit reads from sizing
+    vamodel.fit(c)
+    assert len(calls) == 3
+
+
+@pytest.mark.spice
+@pytest.mark.needs("openvaf")
+def test_osdi_compiled_once_per_source_text(build, tmp_path, monkeypatch):
+    va = tmp_path / "amp.va"
+    va.write_text(vamodel.VA.read_text())
+    monkeypatch.setattr(vamodel, "VA", va)
+    a = vamodel.compile_model()
+    t = a.stat().st_mtime_ns
+    assert vamodel.compile_model() == a and a.stat().st_mtime_ns == t
+    va.write_text(va.read_text() + "\n// a changed model\n")
+    os.utime(va, (0, 0))              # older than the compiled file: a time stamp would have kept it
+    b = vamodel.compile_model()
+    assert b != a and b.is_file()
+
+
+@pytest.mark.spice
+def test_stage_measurement_reused_only_from_the_deck_this_checkout_runs(build, monkeypatch):
+    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=1, sample=0, mc=0, rotation=True, fault="none",
+               periods=2, reltol=sb.RELTOL)
+    d = sb.job_dir(job)
+    deck = sb.build_view_deck("mos_tt", 3.3, 27.0, None, True, "none", 2, reltol=sb.RELTOL)[0]
+    (d / "stage.cir").write_text(ng.bounded_deck(deck))
+    (d / "out.dat").write_text("0 0\n")
+    m = StageMeasurement(corner="mos_tt", vdd=3.3, temp=27.0, seed=1, sample=-1, rotation=True)
+    m.extra.update(kit=pdk.kit_version(), retry=0)
+    m.save(d / "measurement.json")
+    assert sb.reusable(job).extra == m.extra
+    monkeypatch.setattr(ssz, "RF", dict(ssz.RF, l=round(ssz.RF["l"] * 1.1, 2)))
+    assert sb.reusable(job) is None
+    monkeypatch.undo()
+    monkeypatch.setenv("OLSWAPDAC_BUILD", str(build))
+    assert sb.reusable(job).extra == m.extra
+    monkeypatch.setattr(pdk, "kit_version", lambda: "another-kit")
+    monkeypatch.setattr(sb, "kit_version", lambda: "another-kit")
+    assert sb.reusable(job) is None
+
+
+def test_extraction_rebuilt_for_another_kit_and_kept_for_the_same(build, monkeypatch):
+    from olswapdac.layout import flow, magic, pex
+    built = []
+
+    class Cell:
+        name = "blk"
+
+        def write(self, w, magic_drc=False, clean=True):
+            Path(w).mkdir(parents=True, exist_ok=True)
+
+    class Builder:
+        subcells = []
+        cell = Cell()
+
+    def extract(cell, w):
+        built.append(cell)
+        f = Path(w) / "blk_pex_rc.spice"
+        f.write_text(".subckt blk a\n.ends\n")
+        return {"rc": f}
+    monkeypatch.setattr(flow, "BUILDERS", {"blk": lambda fault: Builder()})
+    monkeypatch.setattr(magic, "extract", extract)
+    monkeypatch.setattr(pex, "kit_version", lambda: "kit-a")
+    pex.extracted_netlist("blk", "* ref\n")
+    pex.extracted_netlist("blk", "* ref\n")
+    assert len(built) == 1
+    pex.extracted_netlist("blk", "* ref changed\n")
+    assert len(built) == 2
+    monkeypatch.setattr(pex, "kit_version", lambda: "kit-b")
+    pex.extracted_netlist("blk", "* ref changed\n")
+    assert len(built) == 3
