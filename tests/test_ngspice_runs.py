@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 
+import numpy as np
 import pytest
 
 from olswapdac.amp import bench as ab
@@ -89,3 +90,17 @@ def test_amp_operating_point_at_ff_cold_prints_no_warning(tmp_path):
     v = {k: x for k, x in ng.print_values(log).items() if re.fullmatch(r"(v\()?[a-z0-9_.]+\)?", k)
          and "#" not in k}
     assert len(v) > 20 and max(abs(x) for x in v.values()) <= c.vdd + 1e-6
+
+
+@pytest.mark.spice
+def test_dc_sweep_at_ff_cold_ends_inside_the_supply_whatever_its_first_solve_printed(tmp_path, monkeypatch):
+    """The one allowed warning: a DC sweep's first point starts with a plain Newton solve (no noopiter
+    there) whose iterates pass the rppd vmax; the sweep itself, every point, stays within the supply."""
+    monkeypatch.setenv("OLSWAPDAC_BUILD", str(tmp_path))
+    c = ab.Cond("mos_ff", -40.0, 3.6)
+    r = ab.psrr_dc(c)
+    log = (tmp_path / "amp" / "psrr_dc" / c.tag / "psrr_dc.log").read_text()
+    warn = [ln for ln in log.splitlines() if "warning" in ln.lower()]
+    assert warn and all(re.search(ng.ALLOWED_WARNINGS[0][0], ln) for ln in warn)
+    v = np.loadtxt(tmp_path / "amp" / "psrr_dc" / c.tag / "psrrdc.txt", ndmin=2)[:, 1]
+    assert len(v) == 21 and np.all((v > 0) & (v < c.vdd + 0.05)) and r["psrr_dc"] > 0

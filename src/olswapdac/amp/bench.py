@@ -105,7 +105,9 @@ def dut_lines(c: Cond) -> str:
 # nodes at 0 V never converges on this circuit (it ran out of its itl1 iterations at every condition
 # tried) and on its way drove the bias mirrors' source nodes past the rppd model's vmax (9.9e9 V: the
 # r3_cmc default, the kit's card sets none), 78 OSDI warnings at mos_ff 3.6 V -40 C. ngspice's gmin
-# stepping restarts from 0 V whatever the plain solve left, so the operating point is the same.
+# stepping restarts from 0 V whatever the plain solve left, so the operating point is the same. A DC
+# sweep's first point still starts with a plain solve (noopiter does not reach it): common.ngspice's
+# allow-list names that warning.
 OP_OPTIONS = ".option noopiter\n"
 
 

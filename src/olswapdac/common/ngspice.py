@@ -65,6 +65,13 @@ MAX_POINTS = 2_000_000
 # Every warning ngspice (or a kit model through OSDI) prints in this project's runs, with why it is
 # harmless. Any other line with "warning" fails the run that printed it. (regex, reason, a line it names)
 ALLOWED_WARNINGS: tuple[tuple[str, str, str], ...] = (
+    (r"^OSDI\(debug\) n\.[\w.]+\.nr1: WARNING: V\(i[12],c\) voltage is greater than specified by vmax$",
+     "kit rppd (r3_cmc) during the first point of an amplifier DC sweep (swing, psrr_dc) at 3.6 V -40 C "
+     "(mos_ff, mos_sf, mos_fs): ngspice solves a sweep's first point by a plain Newton solve from 0 V before "
+     "any gmin stepping (the op's noopiter does not reach it), whose iterates pass vmax = 9.9e9 V (the r3_cmc "
+     "default; the kit's card sets none) at the bias mirrors' source resistors; the solve then converges by "
+     "gmin stepping and every swept point lies within the supply (tests/test_ngspice_runs.py)",
+     "OSDI(debug) n.xamp.xrsmb0.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax"),
 )
 
 
