@@ -17,8 +17,9 @@ import numpy as np
 
 from ..common import open_figures, spec, waves
 from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors, transfer_error
-from ..common.ngspice import lib_lines, parallel_map, print_values, read_wrdata, run_deck, spice_value
-from ..common.pdk import ToolError, build_dir, check_corner
+from ..common.ngspice import (bounded_deck, deck_key, lib_lines, parallel_map, print_values, read_wrdata, run_deck,
+                              spice_value)
+from ..common.pdk import ToolError, build_dir, check_corner, kit_version
 from ..common.templates import render
 from ..layout.pex import EXTRACTED_OPTIONS, subckt_pins
 from . import sizing
@@ -27,7 +28,7 @@ TPL = Path(__file__).parent / "templates"
 _BENCH = spec.conditions("stage")["bench"]
 T_CLK = 1.0 / sizing.F_CLK
 T_EDGE = float(_BENCH["clock_edge_s"])          # clock rise/fall
-T_HIGH = float(_BENCH["clock_high_fraction"]) * T_CLK
+HIGH_FRACTION = float(_BENCH["clock_high_fraction"])   # of the clock period
 N_RESET_CLK = 1          # clock edges while reset is held
 SETTLE_CLK = 6           # clock periods discarded before averaging: the ladders settle in ~0.1 us, but at ss 85 C
                          # an output's ripple p-p still moved by up to 5 nA (20 %) from the first rotation period to the next
@@ -294,13 +295,19 @@ def plan(rotation: bool, fault: str, periods: int, stretch: float | None = None)
 
 
 def clock_pwl(pl: Plan, vdd: float, run: bool) -> str:
-    """Rising edge at each planned edge, high for half a clock; stops (low) after t_first if not run."""
+    """Rising edge at each planned edge, high for half a clock (half the period when a phase is shortened
+    below one clock, so that the fall comes before the next rise); stops (low) after t_first if not run."""
     pts = [(0.0, 0.0)]
-    for e in pl.edges:
+    for k, e in enumerate(pl.edges):
         if not run and e > pl.t_first + 1e-9:
             break
-        pts += [(e, 0.0), (e + T_EDGE, vdd), (e + T_HIGH, vdd), (e + T_HIGH + T_EDGE, 0.0)]
-    pts.append((pl.t_stop + 1e-6, 0.0))
+        # high for the clock's high fraction of its period, or of a phase shortened below one clock
+        high = HIGH_FRACTION * min(T_CLK, pl.edges[k + 1] - e if k + 1 < len(pl.edges) else T_CLK)
+        pts += [(e, 0.0), (e + T_EDGE, vdd), (e + high, vdd), (e + high + T_EDGE, 0.0)]
+    # the closing point after the last edge's fall: with phase 1 stretched the last planned edge can fall
+    # later than t_stop + 1 us (ngspice then warned of non-increasing PWL time points)
+    end = pl.t_stop + 1e-6
+    pts.append((end if end > pts[-1][0] else pts[-1][0] + 1e-6, 0.0))
     return " ".join(f"{a:.12g} {b:.6g}" for a, b in pts)
 
 
@@ -418,8 +425,9 @@ FILTER_F = 1e6     # AC frequency of the filter characterisation
 
 def filter_deck(corner: str, temp: float, fault: str = "none", res: str | None = None,
                 cap: str | None = None) -> str:
-    """The filter characterisation's deck: the stage's own filter subcircuits at their operating point
-    (output at V_LOAD, the slot sinking the output's DC current, a 1 A AC sink at FILTER_F)."""
+    """The filter characterisation's deck: the stage's filter subcircuits, the output at V_LOAD, each slot
+    sinking its output's DC current and 1 A AC; op and one AC point printed. res, cap: a cross pair's
+    R/C sections (default: the datasheet's pairing)."""
     lines = [f"* olswapdac stage filter characterisation {corner} {temp:g} C fault {fault}",
              lib_lines(corner, *spec.rc("stage", corner, res, cap)), f".temp {temp}", stage_netlist(fault),
              f"Vout out 0 {sizing.V_LOAD}"]
@@ -437,15 +445,17 @@ def filter_values(corner: str, temp: float, fault: str = "none", res: str | None
                   cap: str | None = None) -> dict:
     """The ladder of each output as the kit gives it at this condition (corner, its R/C sections,
     temperature; no mismatch), from filter_deck: R1, R2 from the DC drops; C1, C2 from the node
-    equations of the AC sink. Cached per condition in build/stage/filter/ (a few kB, never committed)."""
+    equations of the AC sink. Cached in build/stage/filter/ (a few kB, never committed) under the hash of
+    the exact deck and the kit version, so a changed filter or kit is characterised again."""
     import json
     rc = spec.rc_tag("stage", corner, res, cap)
     rcf = rc.replace("/", "_")
-    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}{'' if rc == 'paired' else '_' + rcf}.json"
+    deck = filter_deck(corner, temp, fault, res, cap)
+    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}_{rcf}_{deck_key(deck)}.json"
     if f.is_file():
         return json.loads(f.read_text())
     rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{rcf}_{os.getpid()}")
-    val = print_values(run_deck(filter_deck(corner, temp, fault, res, cap), rd, name="filter").log)
+    val = print_values(run_deck(deck, rd, name="filter").log)
     out = {"order": 2, "source": f"kit at {corner} {temp:g} C {rc} (filter characterisation, no mismatch)",
            "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info(fault)}
     w = 2 * math.pi * FILTER_F
@@ -461,6 +471,7 @@ def filter_values(corner: str, temp: float, fault: str = "none", res: str | None
     tmp = f.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(json.dumps(out, indent=1))
     os.replace(tmp, f)
+    os.replace(rd / "filter.log", f.with_suffix(".log"))     # the run's log stays beside its result
     shutil.rmtree(rd, ignore_errors=True)
     return out
 
@@ -516,13 +527,31 @@ def run_one(job: dict) -> StageMeasurement:
     m.extra["rc"] = _rc(job)
     if info is not None:
         m.extra.update(pex_netlist=str(build_dir("stage", "pex") / "stage_pex_rc.spice"), pex_probes=info["nets"])
-    m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir))
+    m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir),
+                   kit=kit_version())
     m.extra["wrdata_names"] = names          # the columns of out.dat, read back by the agreement
     if info is not None:
         m.extra["pex_sign"] = info["sign"]    # how the extracted view's switch fingers combine
         m.extra["pex_couple"] = info["couple"]  # the slot nets' wiring coupling (F), read by the agreement
     m.save(rundir / "measurement.json")
     return m
+
+
+def reusable(job: dict) -> StageMeasurement | None:
+    """The measurement a job's run folder holds, if its waveform file is there and the run's deck is
+    the deck this checkout would run now (sizes, bench, bounds) with the kit it would run with; else None."""
+    d = job_dir(job)
+    if not ((d / "measurement.json").is_file() and (d / "out.dat").is_file() and (d / "stage.cir").is_file()):
+        return None
+    m = StageMeasurement.load(d / "measurement.json")
+    if m.extra.get("kit") != kit_version():
+        return None
+    sp_seed = sample_seed(job["seed"], job["sample"]) if job["mc"] > 0 else None
+    deck = build_view_deck(job["corner"], job["vdd"], job["temp"], sp_seed, job["rotation"], job["fault"],
+                           job["periods"], reltol=job["reltol"], tmax=TMAX / 10 if m.extra.get("retry") else TMAX,
+                           view=job.get("view", "schematic"), stretch=job.get("stretch"), res=job.get("res"),
+                           cap=job.get("cap"))[0]
+    return m if (d / "stage.cir").read_text() == bounded_deck(deck) else None
 
 
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
@@ -535,8 +564,8 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
     stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default:
     1.3 for the stretch_widen fault, 1 otherwise).
     res, cap: the R/C sections of a cross pair (default: the datasheet's pairing with the corner).
-    reuse: take a sample's measurement.json (and its waveform file) from its run folder when both are there
-    (regenerating a report from this checkout's own runs; the folder names every condition)."""
+    reuse: take a sample's measurement from its run folder when the run there used the deck this checkout
+    would run (reusable), to regenerate a report from this checkout's own runs."""
     check_corner(corner)
     phase_stretch(fault, stretch)   # bad input fails here, not in every worker
     if view not in VIEWS:
@@ -551,9 +580,9 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
                   fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch, res=res, cap=cap)
              for i in range(n)]
     if reuse:
-        found = [job_dir(j) for j in items]
-        if all((f / "measurement.json").is_file() and (f / "out.dat").is_file() for f in found):
-            return [StageMeasurement.load(f / "measurement.json") for f in found]
+        kept = [reusable(j) for j in items]
+        if all(m is not None for m in kept):
+            return kept
     return parallel_map(run_one, items, workers=jobs or None,
                         progress=f"stage {corner} {vdd:g} V {temp:g} C {view}"
                         + ("" if stretch is None else f" stretch {stretch:g}")
