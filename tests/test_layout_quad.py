@@ -122,3 +122,19 @@ def test_stage_mirror_quad_matches_stage_template():
     assert cdl.startswith(".subckt stage_mirror_quad") and "sg13_hv_nmos W=" in cdl
     mos = [d for d in r.devices if "sg13_hv_nmos" in d]
     assert len(mos) == 5          # four elements and the 4I diode, halves combined
+
+
+@pytest.mark.layout
+def test_magic_runs_print_no_warning_and_a_warning_fails(tmp_path):
+    """Magic's logs are read in full: a clean run prints no warning (the Tcl 8 open-file limit warning is
+    fixed at its cause), and a run that prints one fails naming it."""
+    from olswapdac.common.pdk import ToolError
+    from olswapdac.layout.magic import run_magic, warnings_in
+    ok = tmp_path / "ok.tcl"
+    ok.write_text('puts "hello"\nquit -noprompt\n')
+    log = run_magic(ok, tmp_path)
+    assert "hello" in log and not warnings_in(log)
+    bad = tmp_path / "bad.tcl"
+    bad.write_text('puts "WARNING: planted"\nquit -noprompt\n')
+    with pytest.raises(ToolError, match="planted"):
+        run_magic(bad, tmp_path)

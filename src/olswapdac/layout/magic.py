@@ -70,12 +70,31 @@ def run_magic(script: Path, cwd: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> st
         raise ToolError(f"the kit's Magic rcfile is missing: {rc}")
     env = dict(os.environ, PDK="ihp-sg13g2")
     p = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=cwd,
-                       capture_output=True, text=True, timeout=timeout, env=env, stdin=subprocess.DEVNULL)
+                       capture_output=True, text=True, timeout=timeout, env=env, stdin=subprocess.DEVNULL,
+                       preexec_fn=_tcl8_file_limit)
     log = p.stdout + p.stderr
     (cwd / (script.stem + ".log")).write_text(log)
     if p.returncode != 0:
         raise ToolError(f"magic failed on {script} (exit {p.returncode}); see {cwd / (script.stem + '.log')}")
+    warn = warnings_in(log)
+    if warn:
+        raise ToolError(f"magic printed a warning on {script} (see {cwd / (script.stem + '.log')}):\n" + "\n".join(warn))
     return log
+
+
+def warnings_in(log: str) -> list[str]:
+    """Magic's warning lines: none is expected, so each fails the run that printed it."""
+    return [ln for ln in log.splitlines() if "warning" in ln.lower()]
+
+
+def _tcl8_file_limit() -> None:
+    """Magic (Tcl 8) warns when the open-file soft limit is above 1024 ('RLIMIT_NOFILE is above 1024 and
+    Tcl_Version<9 this may cause runtime issues': Tcl 8's select() cannot watch descriptors past 1024);
+    its runs open a few dozen files, so the soft limit is lowered to 1024 for the Magic process only."""
+    import resource
+    soft, hard = resource.getrlimit(resource.RLIMIT_NOFILE)
+    if soft == resource.RLIM_INFINITY or soft > 1024:
+        resource.setrlimit(resource.RLIMIT_NOFILE, (1024, hard))
 
 
 def mag_scale(text: str) -> float:
