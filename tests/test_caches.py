@@ -148,12 +148,12 @@ def test_extraction_rebuilt_for_another_kit_and_kept_for_the_same(build, monkeyp
         return {"rc": f}
     monkeypatch.setattr(flow, "BUILDERS", {"blk": lambda fault: Builder()})
     monkeypatch.setattr(magic, "extract", extract)
-    monkeypatch.setattr(pex, "kit_version", lambda: "kit-a")
+    monkeypatch.setattr(pdk, "kit_version", lambda: "kit-a")
     pex.extracted_netlist("blk", "* ref\n")
     pex.extracted_netlist("blk", "* ref\n")
     assert len(built) == 1
     pex.extracted_netlist("blk", "* ref changed\n")
     assert len(built) == 2
-    monkeypatch.setattr(pex, "kit_version", lambda: "kit-b")
+    monkeypatch.setattr(pdk, "kit_version", lambda: "kit-b")
     pex.extracted_netlist("blk", "* ref changed\n")
     assert len(built) == 3

@@ -396,9 +396,15 @@ def test_drc_without_a_report_is_not_clean(monkeypatch, tmp_path):
     ("ERROR : Netlists don't match\n", False),
     ("INFO | Errors | 0\n", False),
     ("", False),
+    ("crashed\n", False),
+    # both lines in one log (a mismatch and a later match): the mismatch decides
+    ("ERROR : Netlists don't match\nCongratulations! Netlists match.\n", False),
 ])
 def test_lvs_log_verdict(text, ok):
-    assert kdecks.parse_lvs_log(text)[0] is ok
+    verdict, summary, _ = kdecks.parse_lvs_log(text)
+    assert verdict is ok
+    if "don't match" in text:
+        assert "not" in summary
 
 
 @pytest.fixture(scope="module")

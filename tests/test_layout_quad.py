@@ -28,15 +28,6 @@ def test_reference_cdl_splits_elements_into_halves():
         assert any(f" MID{e} VSS VSS rppd" in ln for ln in rs)
 
 
-def test_lvs_log_parse():
-    assert kdecks.parse_lvs_log("x\nCongratulations! Netlists match.\n")[0] is True
-    ok, summ, _ = kdecks.parse_lvs_log("ERROR : Netlists don't match\n")
-    assert not ok and "not" in summ
-    assert kdecks.parse_lvs_log("crashed\n")[0] is False
-    # both lines in one log (a mismatch and a later match): the mismatch decides
-    assert kdecks.parse_lvs_log("ERROR : Netlists don't match\nCongratulations! Netlists match.\n")[0] is False
-
-
 def test_lyrdb_parse(tmp_path):
     p = tmp_path / "r.lyrdb"
     p.write_text("<report-database><items>"

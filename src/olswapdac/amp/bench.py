@@ -700,9 +700,10 @@ def decks(c: Cond, which: str) -> dict[str, str]:
     if which == "loopgain":
         return {f"{n}_{i * 1e3:g}mA": f(c, i) for i in LOOP_CURRENTS
                 for n, f in (("tian", deck_tian), ("openloop", lambda c_, i_: deck_openloop(c_, i_, 0.0)))}
-    return {"settle": lambda: {"settle": deck_settle(c)}, "fft": lambda: {"fft": deck_fft(c)},
-            "psrr": lambda: {"psrr": deck_psrr(c), "psrr_dc": deck_psrr_dc(c)},
-            "noise": lambda: {"noise": deck_noise(c)}, "swing": lambda: {"swing": deck_swing(c)}}[which]()
+    if which == "psrr":
+        return {"psrr": deck_psrr(c), "psrr_dc": deck_psrr_dc(c)}
+    one = {"settle": deck_settle, "fft": deck_fft, "noise": deck_noise, "swing": deck_swing}
+    return {which: one[which](c)}
 
 
 def measure(c: Cond, which: str, plot: bool = True, notes: list | None = None) -> list[spec.Check]:

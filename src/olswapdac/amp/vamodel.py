@@ -17,7 +17,6 @@ Design values (sizing): cc (halved by the comp_half fault), rz, cf.
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import os
 import subprocess
@@ -27,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from ..common.ngspice import deck_key, run_deck
-from ..common.pdk import ToolError, build_dir, require_tool
+from ..common.pdk import ToolError, build_dir, content_key, require_tool, write_atomic
 from . import sizing
 
 HERE = Path(__file__).resolve().parent
@@ -39,7 +38,7 @@ def compile_model() -> Path:
     (a file's time stamp says nothing after a checkout or a copy); compiled once per key."""
     require_tool("openvaf")
     ver = subprocess.run(["openvaf", "--version"], capture_output=True, text=True).stdout.strip()
-    key = hashlib.sha256(f"{ver}\0{VA.read_text()}".encode()).hexdigest()[:16]
+    key = content_key(ver, VA.read_text())
     out = build_dir("amp", "va") / f"amp_{key}.osdi"
     if out.is_file():
         return out
@@ -109,9 +108,7 @@ def fit(c) -> dict:
          "gm3": op["gm3"] / (1 + op["gm3"] * sizing.V_DEG["M3"] / (sizing.I_TAIL / 2)),
          "cm": 2 * op["cgg3"] + op["cdg1"],
          "cin": max(op["cin"] - op["cgs1"], 0.0), "cgs": op["cgs1"], "ct": 2 * op["csb1"] + op["cjd5"], "rf": rt, "cf": sizing.C_F, "imax": 3e-3, "iq": 1e-3}
-    tmp = cache.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps({"cond": asdict(tc), **p}, indent=1))
-    os.replace(tmp, cache)
+    write_atomic(cache, json.dumps({"cond": asdict(tc), **p}, indent=1))
     return {"cond": asdict(tc), **p}
 
 

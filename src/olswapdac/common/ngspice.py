@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .pdk import (CAP_CORNERS, HUNG_TOOL_TIMEOUT, RES_CORNERS, ToolError, check_corner, content_key, models_dir,
-                  osdi_dir, require_tool)
+from .pdk import (HUNG_TOOL_TIMEOUT, ToolError, check_corner, check_rc, content_key, models_dir, osdi_dir,
+                  require_tool)
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -33,8 +33,7 @@ def lib_lines(corner: str, res: str, cap: str, mismatch: bool = False) -> str:
     """The .lib lines of a deck for one process condition (the MOS corner and the resistor and capacitor
     sections a block's datasheet pairs with it: common.spec.rc); mismatch adds the *_mismatch sections."""
     check_corner(corner)
-    if res not in RES_CORNERS or cap not in CAP_CORNERS:
-        raise ValueError(f"unknown R/C sections {res}/{cap}: choose from {RES_CORNERS} and {CAP_CORNERS}")
+    check_rc(res, cap)
     sfx = "_mismatch" if mismatch else ""
     m = models_dir()
     return "\n".join([

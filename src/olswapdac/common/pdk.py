@@ -84,6 +84,23 @@ def check_corner(corner: str) -> str:
     return corner
 
 
+def check_rc(res: str, cap: str) -> tuple[str, str]:
+    """The resistor and capacitor sections of cornerRES.lib/cornerCAP.lib, refused by name if unknown."""
+    if res not in RES_CORNERS:
+        raise ValueError(f"unknown resistor corner '{res}': choose one of {', '.join(RES_CORNERS)}")
+    if cap not in CAP_CORNERS:
+        raise ValueError(f"unknown capacitor corner '{cap}': choose one of {', '.join(CAP_CORNERS)}")
+    return res, cap
+
+
+def write_atomic(path: Path, text: str) -> Path:
+    """Write a cache file so that a parallel worker never reads it half-written."""
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path
+
+
 def repo_root() -> Path:
     return Path(__file__).resolve().parents[3]
 

@@ -281,16 +281,11 @@ def conditions(block: str) -> dict:
 def rc(block: str, corner: str, res: str | None = None, cap: str | None = None) -> tuple[str, str]:
     """The res_*/cap_* sections a deck of `block` runs with at MOS corner `corner`: the datasheet's
     pairing (conditions.rc_pairing), or the named sections of a cross pair."""
-    from .pdk import CAP_CORNERS, RES_CORNERS, check_corner
+    from .pdk import check_corner, check_rc
     pair = conditions(block)["rc_pairing"]
     if check_corner(corner) not in pair:
         raise ValueError(f"{block} datasheet pairs no R/C sections with corner '{corner}'")
-    r, c = res or pair[corner]["res"], cap or pair[corner]["cap"]
-    if r not in RES_CORNERS:
-        raise ValueError(f"unknown resistor corner '{r}': choose one of {', '.join(RES_CORNERS)}")
-    if c not in CAP_CORNERS:
-        raise ValueError(f"unknown capacitor corner '{c}': choose one of {', '.join(CAP_CORNERS)}")
-    return r, c
+    return check_rc(res or pair[corner]["res"], cap or pair[corner]["cap"])
 
 
 def rc_tag(block: str, corner: str, res: str | None = None, cap: str | None = None) -> str:

@@ -7,7 +7,6 @@ build/layout/devcache, so that routing can be computed in Python.
 """
 from __future__ import annotations
 
-import hashlib
 import json
 import os
 import re
@@ -15,7 +14,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..common.pdk import HUNG_TOOL_TIMEOUT, ToolError, build_dir, kit_path, kit_version, require_tool
+from ..common.pdk import HUNG_TOOL_TIMEOUT, ToolError, build_dir, content_key, kit_path, require_tool
 
 UNIT = 0.005  # micron per Magic internal unit with the kit's magscale 1 2
 GRID = 0.005
@@ -168,7 +167,7 @@ def _param_str(params: dict) -> str:
 
 def characterize(kind: str, params: dict) -> DeviceGeom:
     """Run the kit generator once and learn its geometry (cached per device, parameters and kit version)."""
-    key = hashlib.sha1(f"{kind} {_param_str(params)} {kit_version()}".encode()).hexdigest()[:12]
+    key = content_key(kind, _param_str(params))
     d = build_dir("layout", "devcache", f"{kind}_{key}")
     js = d / "geom.json"
     if not js.is_file():

@@ -4,12 +4,11 @@ reference CDL or the kit changed (kept beside it with a hash of the code and the
 force is set."""
 from __future__ import annotations
 
-import hashlib
 import os
 import shutil
 from pathlib import Path
 
-from ..common.pdk import ToolError, build_dir, kit_version
+from ..common.pdk import ToolError, build_dir, content_key
 
 # floating nodes of an extraction (rppd bodies): a 1e14 ohm leak to ground, <1e-8 of any bench current
 EXTRACTED_OPTIONS = ".option rshunt=1e14\n"
@@ -37,8 +36,7 @@ def extracted_netlist(block: str, ref_cdl: str, force: bool = False) -> Path:
     d = build_dir(block, "pex")
     ref = d / f"{block}.ref.cdl"
     src = sorted(Path(flow.__file__).parent.glob("*.py"))
-    key = ("* layout code " + hashlib.sha256(b"".join(f.read_bytes() for f in src)).hexdigest()
-           + " kit " + kit_version() + "\n")
+    key = "* layout code and kit " + content_key(*(f.read_text() for f in src)) + "\n"
     cdl = key + ref_cdl
     stamp = d / f"{block}.netlist_name"
     net = d / stamp.read_text().strip() if stamp.is_file() else None

@@ -39,7 +39,7 @@ from .ripple import first_order_steady, ladder_steady
 
 RESOLVED = 10.0      # measured |error| must exceed this many resolutions to be compared
 NOT_BUILT = 4        # as cli.NOT_BUILT: sign-off lists it as not built, not as a pass
-LIMIT = spec.row("stage", "agreement")["max"]   # the brief's 20 %, read from spec.yaml
+LIMIT = spec.limit("stage", "agreement")   # the brief's 20 %, read from spec.yaml
 ASYM_FAULT = "stretch_widen"
 STRETCHES = (1.02, 1.1)   # the swept phase stretch of the agreement suite (phase 1, clock periods)
 

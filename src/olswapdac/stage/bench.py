@@ -19,7 +19,7 @@ from ..common import open_figures, spec, waves
 from ..common.measurement import N_EL, OUTPUTS, StageMeasurement, ratio_errors, transfer_error
 from ..common.ngspice import (bounded_deck, deck_key, lib_lines, parallel_map, print_values, read_wrdata, run_deck,
                               spice_value)
-from ..common.pdk import ToolError, build_dir, check_corner, kit_version
+from ..common.pdk import ToolError, build_dir, check_corner, kit_version, write_atomic
 from ..common.templates import render
 from ..layout.pex import EXTRACTED_OPTIONS, subckt_pins
 from . import sizing
@@ -468,9 +468,7 @@ def filter_values(corner: str, temp: float, fault: str = "none", res: str | None
         c1 = (-(1 + (Vs - Vx) / r1) / (1j * w * Vs)).real     # 1 A leaves the slot node
         c2 = (((Vs - Vx) / r1 - Vx / r2) / (1j * w * Vx)).real
         out[o] = {"r1": r1, "r2": r2, "c1": c1, "c2": c2, "tau1": r1 * c1, "tau2": r2 * c2}
-    tmp = f.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(out, indent=1))
-    os.replace(tmp, f)
+    write_atomic(f, json.dumps(out, indent=1))
     os.replace(rd / "filter.log", f.with_suffix(".log"))     # the run's log stays beside its result
     shutil.rmtree(rd, ignore_errors=True)
     return out
