@@ -77,18 +77,14 @@ def _spec_cond(d: dict) -> Cond:
     return Cond(str(d["corner"]), float(d["temp"]), float(d["vdd"]), res=d.get("res"), cap=d.get("cap"))
 
 
-def _spec_conditions() -> dict:
-    return spec.load("amp")["conditions"]
-
-
 # the datasheet's conditions (amp/spec.yaml): typical, the two extremes, the loop-gain conditions
-TYPICAL = _spec_cond(_spec_conditions()["typical"])
-EXTREMES = tuple(_spec_cond(d) for d in _spec_conditions()["extremes"])
-LOOPGAIN_CONDS = tuple(_spec_cond(d) for d in _spec_conditions()["loopgain_conditions"])
-SKEWED = tuple(_spec_cond(d) for d in _spec_conditions()["skewed"])
-LOOPGAIN_CROSS = tuple(_spec_cond(d) for d in _spec_conditions()["loopgain_cross"])
+TYPICAL = _spec_cond(spec.conditions("amp")["typical"])
+EXTREMES = tuple(_spec_cond(d) for d in spec.conditions("amp")["extremes"])
+LOOPGAIN_CONDS = tuple(_spec_cond(d) for d in spec.conditions("amp")["loopgain_conditions"])
+SKEWED = tuple(_spec_cond(d) for d in spec.conditions("amp")["skewed"])
+LOOPGAIN_CROSS = tuple(_spec_cond(d) for d in spec.conditions("amp")["loopgain_cross"])
 # points of the output range for the loop gain: DAC current sunk from the summing node (A)
-LOOP_CURRENTS = tuple(float(k) * sizing.I_FS for k in _spec_conditions()["loopgain_fs_fractions"])
+LOOP_CURRENTS = tuple(float(k) * sizing.I_FS for k in spec.conditions("amp")["loopgain_fs_fractions"])
 
 
 def ma(i: float) -> str:

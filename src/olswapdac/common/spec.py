@@ -150,7 +150,7 @@ def valid_range(block: str, r: dict) -> dict:
     rng.update(own)
     for k in _CMP:
         if rng.get(k) == "rails":
-            rng[k] = float(max(load(block)["conditions"]["supply_V"]))
+            rng[k] = float(max(conditions(block)["supply_V"]))
     return rng
 
 

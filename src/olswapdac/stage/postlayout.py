@@ -24,7 +24,7 @@ VIEWS = ("schematic", "extracted")
 
 
 def conditions() -> list[tuple[str, float, float]]:
-    c = spec.load("stage")["conditions"]
+    c = spec.conditions("stage")
     out = [(c["typical"]["corner"], float(c["typical"]["vdd"]), float(c["typical"]["temp"]))]
     out += [(e["corner"], float(e["vdd"]), float(e["temp"])) for e in c["extremes"]]
     return out
