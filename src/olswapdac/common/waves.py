@@ -6,7 +6,13 @@ Everything is taken inside the averaging window [a, b] (whole rotation periods a
     phase counts once per period and nothing from before the window (e.g. the first phase after reset)
     leaks in;
   * T[p] = fall - rise of gate p; tr[p] = rise of gate p+1 - fall of gate p (< 0: overlap), averaged;
-  * I[k, p]: element k's current (device ids) averaged over the middle half of each phase p;
+  * I[k, p]: element k's current (device ids) averaged over the quiet interior of each phase p, between
+    the end of the transition window before it and the start of the one after it (quiet_interior). Not
+    the phase's middle: the clock's falling edge lies there (0.5 us after the rise), and in the extracted
+    view it reaches element 0 through the layout's wiring (a dip of 6e-5 for ~50 ns, absent in the
+    schematic). Taken into a steady level, that once-per-phase charge was scaled with the phase's length
+    by the timing term: the model missed 2.5e-8 of ratio error per 0.1 clock of stretch, the same on every
+    sample (issue 23). In the transition window's tail the event is counted once, where it happens;
   * q_excess[p, s]: the charge slot s takes around the transition after phase p *beyond* what the steady
     levels and the overlap rule give (the model's event arithmetic), from the switch currents, averaged
     over the window's transitions. Window around each transition: [lo - Q_PRE, hi + Q_POST] with lo, hi
@@ -77,6 +83,31 @@ def phases(d: dict, a: float, b: float, level: float) -> list[list[tuple]]:
                 continue
             nr = nxt[nxt > r0]
             out[p].append((r0, f[0], nr[0] if len(nr) else float("nan")))
+    return out
+
+
+MIN_QUIET = 100e-9     # the shortest quiet interior a phase may have (the nominal phase has ~300 ns)
+
+
+def quiet_interior(d: dict, spans: list, level: float) -> list[list[tuple]]:
+    """Per phase p, for each of its spans, (u0, u1): from the end of the transition window into the phase
+    (hi + Q_POST, hi the later of gate p-1's fall and gate p's rise) to the start of the one after it
+    (lo - Q_PRE, lo the earlier of gate p's fall and gate p+1's rise). Everything outside lies in some
+    transition window, whose excess charge and tail the model carries once per transition."""
+    t = d["x"]
+    fall = [crossings(t, d[f"g{p}"], level, False) for p in range(4)]
+    out = [[] for _ in range(4)]
+    for p in range(4):
+        prev = fall[(p - 1) % 4]
+        for r, f, nr in spans[p]:
+            pf = prev[np.abs(prev - r) < 0.5 * (f - r)]    # gate p-1's fall at this phase's start
+            hi = max(r, float(pf[0])) if len(pf) else r
+            lo = min(f, nr) if nr == nr else f
+            u0, u1 = hi + Q_POST, lo - Q_PRE
+            if u1 - u0 < MIN_QUIET:
+                raise ValueError(f"phase {p} at {r:.4g} s has {max(u1 - u0, 0) * 1e9:.0f} ns between its "
+                                 f"transition windows, less than {MIN_QUIET * 1e9:.0f} ns: no steady level")
+            out[p].append((u0, u1))
     return out
 
 
@@ -224,11 +255,11 @@ def event_inputs(d: dict, a: float, b: float, level: float, t_rot: float) -> dic
                     closure=float("nan"), ripple_resolution=float("nan"), n_periods=0)
     T = np.array([np.mean([f - r for r, f, _ in s]) for s in spans])
     tr = np.array([np.nanmean([nr - f for _, f, nr in s]) for s in spans])
+    quiet = quiet_interior(d, spans, level)
     I = np.zeros((N_EL, 4))
     for p in range(4):
         for k in range(N_EL):
-            I[k, p] = np.mean([integ(t, d[f"el{k}"], r + 0.25 * (f - r), r + 0.75 * (f - r)) / (0.5 * (f - r))
-                               for r, f, _ in spans[p]])
+            I[k, p] = np.mean([integ(t, d[f"el{k}"], u0, u1) / (u1 - u0) for u0, u1 in quiet[p]])
     tail = np.zeros((4, 4, len(TAIL_EDGES) - 1))
     glitch = np.zeros((4, 4, GLITCH_BINS))
     q, q1, qg, qg1 = transition_excess(d, spans, I, tail_out=tail, glitch_out=glitch)

@@ -93,7 +93,8 @@ def _condition(a, corner: str, vdd: float, temp: float, view: str):
     """The agreement sets of one condition and their evaluation (whole model, timing term dropped), and
     whether every resolved comparison of the whole model is within the limit; an int when not built."""
     ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
-                            view=view, drop_timing=False, reuse=a.reuse)
+                            view=view, drop_timing=False, fresh=a.fresh,
+                            stretched_mc=a.stretched_mc)
     got = agree.run(ns)
     if isinstance(got, int):
         return got
@@ -143,7 +144,9 @@ def main(argv=None) -> int:
     ap.add_argument("--mc", type=int, default=20)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--jobs", type=int, default=0)
-    ap.add_argument("--reuse", action="store_true", help="take each sample from its run folder when it is there")
+    ap.add_argument("--stretched-mc", type=int, default=None, help="samples of each stretched set (default --mc)")
+    ap.add_argument("--fresh", action="store_true",
+                    help="simulate every sample again (default: a run folder holding the same deck and kit is reused)")
     ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
     a = ap.parse_args(argv)
     if a.view == "extracted":
@@ -158,7 +161,7 @@ def main(argv=None) -> int:
           "`olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.", "",
           "**What the model is.** The event arithmetic of quantities measured on each sample's own transient "
           "inside the bench's averaging window (common.waves): element currents per phase (device currents, "
-          "middle half of each phase), phase and transition timings (the ring counter's gates at "
+          "quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at "
           "mid-supply), and a transition term per transition and slot: its charge (what the switch currents "
           "put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain "
           "coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate "
