@@ -66,6 +66,8 @@ def build_parser() -> argparse.ArgumentParser:
     st.add_argument("--periods", type=_nonneg_int, default=0, help="rotation periods to average (0: default)")
     st.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
                     help="stage netlist: schematic, or the layout's Magic R+C extraction (built if missing)")
+    st.add_argument("--fresh", action="store_true",
+                    help="simulate every sample again (default: a run folder holding the same deck and kit is reused)")
     st.add_argument("--fault", choices=("none", "stuck", "stretch_widen", "widen", "filter_cap"), default="none",
                     help="planted fault (tests only)")
     st.add_argument("--stretch", type=float, default=None,
@@ -79,6 +81,10 @@ def build_parser() -> argparse.ArgumentParser:
     _conditions(a)
     a.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
     a.add_argument("--drop-timing", action="store_true", help="planted fault: the model ignores phase timing")
+    a.add_argument("--stretched-mc", type=_nonneg_int, default=None,
+                   help="Monte Carlo samples of each stretched set (default: --mc; the nominal set takes --mc)")
+    a.add_argument("--fresh", action="store_true",
+                   help="simulate every sample again (default: a run folder holding the same deck and kit is reused)")
     a.set_defaults(target="olswapdac.model.agree:main")
 
     inl = sub.add_parser("inl", help="14-bit INL/DNL from stage weights in the behavioural loop")

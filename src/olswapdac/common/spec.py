@@ -182,7 +182,7 @@ def validate(block: str, r: dict, value) -> float:
 # the limit kinds a row may have, and every key a row may carry
 LIMIT_KINDS = ("max", "min", "min_max", "abs_max", "report_only", "typ")
 ROW_KEYS = {"id", "parameter", "unit", "brief", "conditions", "bench", "revised", "reason", "valid",
-            "typ", "min", "max", "abs", "report_only"}
+            "typ", "min", "max", "abs", "report_only", "compare"}
 
 
 def limit_kind(r: dict) -> str:

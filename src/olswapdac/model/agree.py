@@ -19,9 +19,9 @@ docs/agreement.md for the measured charge against a physical estimate). Where th
 
 Sets at each condition: nominal timing, and a documented swept phase stretch (phase 1 lasts STRETCHES
 clock periods, the bench's stretch knob, mismatch only), plus the bench's stretch_widen fault (1.3 clock
-periods and one mirror device 10 % wider). A sample whose measured ratio error lies within ten
-resolutions (the bench's convergence figure) of zero is unresolved: it is reported, never counted as
-agreement. Reported beside each row, never counted: the model without its transition term, and the
+periods and one mirror device 10 % wider). A comparison whose measured figure lies within ten floors of
+zero (spec.yaml agreement.compare: the larger of the figure's resolution and the closure) is unresolved:
+it is reported, never counted as agreement. Reported beside each row, never counted: the model without its transition term, and the
 closure (switch-current charges against the outputs: what reaches the outputs that no device current
 carries).
 """
@@ -37,7 +37,8 @@ from ..common.measurement import OUTPUTS, StageMeasurement
 from .divider import Divider
 from .ripple import first_order_steady, ladder_steady
 
-RESOLVED = 10.0      # measured |error| must exceed this many resolutions to be compared
+_COMPARE = spec.row("stage", "agreement")["compare"]   # what is compared and its floor (spec.yaml, with the reason)
+RESOLVED = float(_COMPARE["floor_factor"])   # a held figure exceeds this many times its floor
 NOT_BUILT = 4        # as cli.NOT_BUILT: sign-off lists it as not built, not as a pass
 LIMIT = spec.limit("stage", "agreement")   # the brief's 20 %, read from spec.yaml
 ASYM_FAULT = "stretch_widen"
@@ -100,6 +101,16 @@ def model_of(x: dict, rotation: bool = True) -> Divider:
     return Divider(x["I"], x["T"], x["tr"], x.get("q_excess"), "lost", OUTPUTS, rotation, x.get("q_moment"))
 
 
+def floor(m: StageMeasurement, x: dict, q: str) -> float:
+    """The floor of quantity q on one sample (spec.yaml agreement.compare): the largest of its named floors,
+    the ratio error's resolution (the bench's convergence figure) and closure (the sample's worst output),
+    the ripple's resolution; a floor not measured (NaN: no transient behind the sample) counts as 0."""
+    have = {"resolution": m.resolution, "closure": abs(float(x.get("closure", float("nan")))),
+            "ripple_resolution": float(x.get("ripple_resolution", float("nan")))}
+    vals = [float(have[k]) for k in _COMPARE[f"{q}_floor"]]
+    return max([v for v in vals if v == v] + [0.0])
+
+
 def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = None) -> list[dict]:
     """Rows (q, out, meas, model, rel or None if unresolved, diag = the model without its transition term,
     closure, phys = the ratio error with the physical handover estimate (model.transition) in place of the
@@ -114,7 +125,7 @@ def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = Non
     if x.get("q_handover") is not None:   # the physical estimate in place of the measured switch-current part
         ph = Divider(x["I"], x["T"], x["tr"], x["q_handover"] + x["q_gate"], "lost", OUTPUTS, bool(m.rotation))
         phys_err = (ph.drop_timing() if drop_timing else ph).ratio_errors()
-    res = m.resolution if m.resolution == m.resolution else 0.0
+    res = floor(m, x, "ratio_error")
     clo = x.get("closure_by_output", {})
     rows = []
     for o, meas in m.ratio_error.items():
@@ -126,7 +137,7 @@ def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = Non
                          phys=float(phys_err[o]) if phys_err else None))
     if m.ripple_pp:
         mod_r, bare_r = ripple_pp(div, m.filter), ripple_pp(bare, m.filter)
-        rres = float(x.get("ripple_resolution", 0.0))
+        rres = floor(m, x, "ripple_pp")
         for o, meas in m.ripple_pp.items():
             ok = abs(meas) > RESOLVED * rres and meas != 0
             rows.append(dict(q="ripple_pp", out=o, meas=meas, model=mod_r[o], res=rres,
@@ -158,11 +169,11 @@ def _fmt(r):
     if r["q"] == "ratio_error":
         diag = f"  (no transition term {r['diag']:+.3e}, closure {r['closure']:+.1e})"
         return (f"{r['set']:>9s} {r['sample']:3d} {'ratio err':9s} {r['out']:4s} transistor {r['meas']:+.3e}  "
-                f"model {r['model']:+.3e}  resol {r['res']:.1e}  "
+                f"model {r['model']:+.3e}  floor {r['res']:.1e}  "
                 f"{'unresolved' if r['rel'] is None else format(r['rel'], '.1%'):>10s}{diag}")
     diag = f"  (no transition term {r['diag'] * 1e9:.1f})"
     return (f"{r['set']:>9s} {r['sample']:3d} {'ripple nA':9s} {r['out']:4s} transistor {r['meas'] * 1e9:10.1f}  "
-            f"model {r['model'] * 1e9:10.1f}  resol {r['res'] * 1e9:.1e}  "
+            f"model {r['model'] * 1e9:10.1f}  floor {r['res'] * 1e9:.1e}  "
             f"{'unresolved' if r['rel'] is None else format(r['rel'], '.1%'):>10s}{diag}")
 
 
@@ -170,7 +181,7 @@ def report(ev: dict, cond: str, drop_timing: bool, cond_data: dict | None = None
     for r in ev["rows"]:
         print("  " + _fmt(r))
     print(f"  {ev['n_res']} comparison(s) resolved, {ev['n_unres']} unresolved (within {RESOLVED:g} "
-          f"resolutions of zero), unresolved samples: {len(ev['unresolved_samples'])}")
+          f"floors of zero: resolution, closure), unresolved samples: {len(ev['unresolved_samples'])}")
     for q, w in ev["worst"].items():
         print(f"  worst {q}: {w['rel']:.1%} ({w['set']} sample {w['sample']} {w['out']}: "
               f"transistor {w['meas']:+.4e}, model {w['model']:+.4e})")
@@ -206,8 +217,8 @@ def run(args) -> tuple[dict, str] | int:
         kw["view"] = args.view
     if "jobs" in params and getattr(args, "jobs", 0):
         kw["jobs"] = args.jobs
-    if "reuse" in params and getattr(args, "reuse", False):
-        kw["reuse"] = True
+    if "reuse" in params and getattr(args, "fresh", False):
+        kw["reuse"] = False       # simulate every sample again, even where its run folder holds the same deck
     for k in ("res", "cap"):         # a cross pair's R/C sections
         if getattr(args, k, None):
             kw[k] = getattr(args, k)
@@ -220,11 +231,13 @@ def run(args) -> tuple[dict, str] | int:
         if "stretch" in params else []
     if "fault" in params and getattr(args, "stretch_widen", True):
         asym.append((ASYM_FAULT, dict(fault=ASYM_FAULT)))
+    # the stretched sets test the timing arithmetic: their own sample count (signoff.LONG_MC_STRETCHED)
+    mc_st = args.mc if getattr(args, "stretched_mc", None) is None else args.stretched_mc
     for label, akw in asym:
-        if getattr(args, "nominal_only", False):
+        if getattr(args, "nominal_only", False) or (args.mc > 0 and mc_st == 0):
             break
         try:
-            sets[label] = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **akw, **kw)
+            sets[label] = run_samples(args.corner, args.vdd, args.temp, mc_st, args.seed, **akw, **kw)
         except ValueError as e:      # e.g. the extracted view exists for the fault-free layout only
             print(f"olswapdac agree stage: no {label} set in the {args.view} view ({e})")
     n = sum(len(v) for v in sets.values())
