@@ -157,3 +157,52 @@ def test_extraction_rebuilt_for_another_kit_and_kept_for_the_same(build, monkeyp
     monkeypatch.setattr(pdk, "kit_version", lambda: "kit-b")
     pex.extracted_netlist("blk", "* ref changed\n")
     assert len(built) == 3
+
+
+@pytest.mark.spice
+def test_stage_run_reused_by_content_and_analysed_again(build, monkeypatch):
+    """A sample whose run folder holds a finished run of the same deck with the same kit is not simulated
+    again (sim stage and agree share their nominal samples so), but analysed again by this checkout; a
+    changed size, another kit, an interrupted run or reuse=False simulate it again."""
+    runs, analysed = [], []
+
+    def run_deck(deck, rundir, name="deck", **kw):
+        runs.append(rundir)
+        rundir.mkdir(parents=True, exist_ok=True)
+        (rundir / f"{name}.cir").write_text(ng.bounded_deck(deck))
+        (rundir / "out.dat").write_text("0 0\n")
+        return ng.RunResult(rundir, "", 0)
+
+    def analyse(d, pl, vdd, m):
+        analysed.append(m.sample)
+        return m
+    monkeypatch.setattr(sb, "run_deck", run_deck)
+    monkeypatch.setattr(sb, "read_waves", lambda *a, **k: {})
+    monkeypatch.setattr(sb, "analyse", analyse)
+    monkeypatch.setattr(sb, "filter_values", lambda *a, **k: {})
+    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=3, mc=40, rotation=True, fault="none",
+               periods=2, reltol=sb.RELTOL)
+    a = sb.run_one(job)
+    assert len(runs) == 1 and not a.extra["reused"]
+    b = sb.run_one(job)
+    assert len(runs) == 1 and b.extra["reused"] and len(analysed) == 2
+    assert b.extra["wall_s"] == a.extra["wall_s"]          # the simulation's own time is kept
+    sb.run_one(dict(job, reuse=False))
+    assert len(runs) == 2
+    (sb.job_dir(job) / "measurement.json").unlink()          # as after an interrupted run
+    sb.run_one(job)
+    assert len(runs) == 3
+    monkeypatch.setattr(ssz, "RF", dict(ssz.RF, l=round(ssz.RF["l"] * 1.1, 2)))
+    sb.run_one(job)
+    assert len(runs) == 4
+    monkeypatch.undo()
+    for k, v in (("run_deck", run_deck), ("read_waves", lambda *a, **k: {}), ("analyse", analyse),
+                 ("filter_values", lambda *a, **k: {})):
+        monkeypatch.setattr(sb, k, v)
+    monkeypatch.setenv("OLSWAPDAC_BUILD", str(build))
+    sb.run_one(job)
+    sb.run_one(job)
+    assert len(runs) == 5        # the size back: simulated once more, then reused
+    monkeypatch.setattr(sb, "kit_version", lambda: "another-kit")
+    sb.run_one(job)
+    assert len(runs) == 6

@@ -502,12 +502,18 @@ def run_one(job: dict) -> StageMeasurement:
     sp_seed = sample_seed(seed, sample) if mc > 0 else None
     rundir = job_dir(job)
     t0 = time.time()
-    retry = 0
-    for tmax in (TMAX, TMAX / 10):
-        deck, names, pl, info = build_view_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
-                                                reltol=job["reltol"], tmax=tmax, view=view,
-                                                stretch=job.get("stretch"), res=job.get("res"), cap=job.get("cap"))
+    decks = [build_view_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
+                             reltol=job["reltol"], tmax=tmax, view=view, stretch=job.get("stretch"),
+                             res=job.get("res"), cap=job.get("cap")) for tmax in (TMAX, TMAX / 10)]
+    # the same deck (netlist, condition, seed, sample, bench; the retry's finer step too) with the same kit
+    done = [k for k, dk in enumerate(decks) if job.get("reuse", True) and ran_before(rundir, dk[0])]
+    reused = bool(done)
+    retry = done[0] if done else 0
+    for deck, names, pl, info in decks[retry:]:
+        if reused:
+            break
         try:
+            (rundir / "measurement.json").unlink(missing_ok=True)   # an interrupted run is never taken as finished
             run_deck(deck, rundir, name="stage")
             break
         except ToolError as e:
@@ -525,8 +531,11 @@ def run_one(job: dict) -> StageMeasurement:
     m.extra["rc"] = _rc(job)
     if info is not None:
         m.extra.update(pex_netlist=str(build_dir("stage", "pex") / "stage_pex_rc.spice"), pex_probes=info["nets"])
-    m.extra.update(wall_s=time.time() - t0, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir),
-                   kit=kit_version())
+    wall = time.time() - t0
+    if reused:       # keep the simulation's own time; this call only analysed its waveforms again
+        wall = StageMeasurement.load(rundir / "measurement.json").extra.get("wall_s", wall)
+    m.extra.update(wall_s=wall, retry=retry, spice_seed=sp_seed, reltol=job["reltol"], rundir=str(rundir),
+                   kit=kit_version(), reused=reused)
     m.extra["wrdata_names"] = names          # the columns of out.dat, read back by the agreement
     if info is not None:
         m.extra["pex_sign"] = info["sign"]    # how the extracted view's switch fingers combine
@@ -535,35 +544,50 @@ def run_one(job: dict) -> StageMeasurement:
     return m
 
 
+def ran_before(rundir: Path, deck: str) -> bool:
+    """Whether rundir holds a finished run of exactly this deck (bounds included) with this kit: its deck,
+    its waveform file and the measurement written after them, of the kit version this checkout runs.
+    Such a run is not simulated again; its waveforms are analysed again by this checkout's code."""
+    cir, meas = rundir / "stage.cir", rundir / "measurement.json"
+    if not (cir.is_file() and meas.is_file() and (rundir / "out.dat").is_file()):
+        return False
+    if cir.read_text() != bounded_deck(deck):
+        return False
+    try:
+        return StageMeasurement.load(meas).extra.get("kit") == kit_version()
+    except (ValueError, TypeError, KeyError):
+        return False
+
+
 def reusable(job: dict) -> StageMeasurement | None:
-    """The measurement a job's run folder holds, if its waveform file is there and the run's deck is
-    the deck this checkout would run now (sizes, bench, bounds) with the kit it would run with; else None."""
+    """The measurement a job's run folder holds, if the run there is of the deck this checkout would run
+    now (sizes, bench, bounds) with the kit it would run with (ran_before); else None. As stored: the
+    figures of the code that analysed it then (run_one analyses a reused run again)."""
     d = job_dir(job)
-    if not ((d / "measurement.json").is_file() and (d / "out.dat").is_file() and (d / "stage.cir").is_file()):
+    if not (d / "measurement.json").is_file():
         return None
     m = StageMeasurement.load(d / "measurement.json")
-    if m.extra.get("kit") != kit_version():
-        return None
     sp_seed = sample_seed(job["seed"], job["sample"]) if job["mc"] > 0 else None
     deck = build_view_deck(job["corner"], job["vdd"], job["temp"], sp_seed, job["rotation"], job["fault"],
                            job["periods"], reltol=job["reltol"], tmax=TMAX / 10 if m.extra.get("retry") else TMAX,
                            view=job.get("view", "schematic"), stretch=job.get("stretch"), res=job.get("res"),
                            cap=job.get("cap"))[0]
-    return m if (d / "stage.cir").read_text() == bounded_deck(deck) else None
+    return m if ran_before(d, deck) else None
 
 
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
                 fault: str = "none", periods: int | None = None, jobs: int | None = None,
                 reltol: float = RELTOL, progress: bool = True, view: str = "schematic",
-                stretch: float | None = None, reuse: bool = False, res: str | None = None,
+                stretch: float | None = None, reuse: bool = True, res: str | None = None,
                 cap: str | None = None) -> list[StageMeasurement]:
     """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers.
     view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing).
     stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default:
     1.3 for the stretch_widen fault, 1 otherwise).
     res, cap: the R/C sections of a cross pair (default: the datasheet's pairing with the corner).
-    reuse: take a sample's measurement from its run folder when the run there used the deck this checkout
-    would run (reusable), to regenerate a report from this checkout's own runs."""
+    reuse: a sample whose run folder holds a finished run of the same deck with the same kit (ran_before:
+    the netlist, condition, seed and sample are all in the deck) is not simulated again, only analysed
+    again (sim stage and agree share the nominal samples this way); False simulates every sample."""
     check_corner(corner)
     phase_stretch(fault, stretch)   # bad input fails here, not in every worker
     if view not in VIEWS:
@@ -575,12 +599,9 @@ def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotati
     periods = periods or DEFAULT_PERIODS
     n = max(mc, 1)
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
-                  fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch, res=res, cap=cap)
+                  fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch, res=res, cap=cap,
+                  reuse=reuse)
              for i in range(n)]
-    if reuse:
-        kept = [reusable(j) for j in items]
-        if all(m is not None for m in kept):
-            return kept
     return parallel_map(run_one, items, workers=jobs or None,
                         progress=f"stage {corner} {vdd:g} V {temp:g} C {view}"
                         + ("" if stretch is None else f" stretch {stretch:g}")
@@ -664,7 +685,7 @@ def main(args) -> int:
     ms = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, rotation=rotation,
                      fault=args.fault, periods=args.periods or None, jobs=args.jobs or None, view=view,
                      stretch=getattr(args, "stretch", None), res=getattr(args, "res", None),
-                     cap=getattr(args, "cap", None))
+                     cap=getattr(args, "cap", None), reuse=not getattr(args, "fresh", False))
     rc = spec.rc_tag("stage", args.corner, getattr(args, "res", None), getattr(args, "cap", None))
     cond = f"{args.corner} {args.vdd:g} V {args.temp:g} C mc {args.mc} seed {args.seed}" + \
         ("" if rc == "paired" else f" rc {rc}") + \
