@@ -168,7 +168,8 @@ def _opt(argv, k, default=None):
 
 def test_signoff_short_form_is_cis_monte_carlo():
     """The short form's stage sims are CI's (mc 8 at typical and the extremes, mc 4 at the skewed corners
-    and the ripple's cross pairs, seed 7); the long form runs mc 40 everywhere."""
+    and the ripple's cross pairs, seed 7); the long form runs the brief's mc 40 at typical and the extremes,
+    8 at the skewed corners and the cross pairs, and the agreement's nominal sets are the sims' samples."""
     runs = signoff.plan(short=True)
     sims = {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),
              _opt(r, "--cap"), _opt(r, "--rotation", "on")): (_opt(r, "--mc"), _opt(r, "--seed"))
@@ -179,5 +180,17 @@ def test_signoff_short_form_is_cis_monte_carlo():
         assert sims[key(d)] == ("8", "7"), d
     for d in c["skewed"] + c["ripple_cross"]:
         assert sims[key(d)] == ("4", "7"), d
-    assert all(r[r.index("--mc") + 1] == "40" for r in signoff.plan(short=False) if r[:2] == ["sim", "stage"])
+    long = signoff.plan(short=False)
+    lsims = {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),
+              _opt(r, "--cap"), _opt(r, "--rotation", "on")): _opt(r, "--mc") for r in long if r[:2] == ["sim", "stage"]}
+    for d in [c["typical"], *c["extremes"]]:
+        assert lsims[key(d)] == "40", d
+    for d in c["skewed"] + c["ripple_cross"]:
+        assert lsims[key(d)] == str(signoff.LONG_MC_MORE), d
+    for form in (runs, long):
+        sims_at = {(_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp")): _opt(r, "--mc")
+                   for r in form if r[:2] == ["sim", "stage"] and "--rotation" not in r and "--res" not in r}
+        for r in form:
+            if r[:2] == ["agree", "stage"] and _opt(r, "--view") == "schematic":   # the same nominal samples
+                assert _opt(r, "--mc") == sims_at[(_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp"))]
     assert any(r[0] == "inl" and "schematic" in r for r in runs)
