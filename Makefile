@@ -39,6 +39,7 @@ hand: venv       ## regenerate docs/hand_analysis.md from the sizing code
 bench: tools venv ## speed benchmarks (not timed tests)
 	$(PY) benchmarks/bench_inl.py
 	$(PY) benchmarks/bench_stage.py
+	$(PY) benchmarks/bench_signoff_plan.py
 
 clean:           ## remove build output (not the venv)
 	rm -rf build

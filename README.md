@@ -44,12 +44,27 @@ olswapdac sim stage --corner mos_ss --mc 40 --seed 7    # one 4-way rotated divi
 olswapdac sim stage --corner mos_ss --res res_bcs --cap cap_bcs --mc 4 --seed 7   # a cross pair: other R/C sections than
                                                         # the datasheet pairs with the corner (spec.yaml rc_pairing)
 olswapdac agree stage --view schematic|extracted        # numpy model fed with each sample's measured currents, timings, transition charges
+                                                        # (--stretched-mc N: samples of each stretched set; --fresh: simulate again)
 olswapdac inl --stages 5 --passive 4 --dem off|on [--weights model|schematic|extracted]
                                                         # 14-bit INL/DNL; each stage's transfer included
 olswapdac amp bench loopgain|settle|fft|psrr|noise|swing
 olswapdac layout stage|amp
 olswapdac signoff [--short]
 ```
+
+A stage sample whose run folder (build/stage/<condition, seed, sample>) holds a finished run of the same
+deck (netlist, condition, seed, sample, bench, bounds) with the same kit is not simulated again, only
+analysed again by the checkout's code: `agree` compares the very samples `sim` has just run (`--fresh`
+simulates every sample again).
+
+What `make signoff` runs (signoff.py, each count with its reason): `sim stage` at mc 40 at typical and
+the two extremes (the brief's figure; the schematic agreement's nominal set is those 40 samples), mc 8 at
+the four skewed corners and the four ripple cross pairs, 8 samples per stretched agreement set (schematic:
+stretch 1.02, 1.1 and the stretch_widen fault at each condition) and per extracted set (nominal, stretch 1.02,
+1.1 at typical), the INL, the amplifier at seven conditions and four loop cross pairs, both layouts.
+The summary prints each command's verdict, wall seconds and core-seconds; `benchmarks/bench_signoff_plan.py`
+prices the plan per command against the plan before issue 23 (the extracted agreement's mc 40 is
+docs/agreement_extracted.md's).
 
 A command whose block is not built yet says so in one line and exits with code 4; a failed spec check
 exits 1; bad input 2; a missing tool or kit 3.
@@ -68,7 +83,7 @@ Generated reports (each module's `--help` gives its options; output in docs/):
 
 ```
 python -m olswapdac.model.agree_report --mc 20 --seed 7     # docs/agreement.md: model vs transistor, tt/ss/ff
-python -m olswapdac.model.agree_report --view extracted --mc 2 --seed 7   # docs/agreement_extracted.md: the same on the layout
+python -m olswapdac.model.agree_report --view extracted --mc 40 --seed 7 --corners mos_tt   # docs/agreement_extracted.md: the same on the layout
 python -m olswapdac.stage.postlayout --mc 4 --seed 7        # docs/postlayout_stage.md: schematic beside extracted
 python -m olswapdac.layout.postlayout_amp                   # docs/postlayout_amp.md
 python -m olswapdac.layout.pexdiag_amp                      # which parasitics cost the amplifier's GBW
