@@ -110,6 +110,9 @@ def test_amp_clean():
     caps = sorted(int(re.search(r"m=(\d+)", d).group(1)) for d in r.devices if "cap_cmim" in d)
     assert caps == sorted(d.m for d in sizing.devices() if d.kind == "cmim")
     assert r.area_mm2 > 0.01, "the bounding box of the whole amplifier"
+    # one DRC verdict: MIM.e with nets holds on CC1/CC2/CF, and every Magic box is explained
+    assert r.mim["mims"] > 0 and r.mim["other_net_near"] == 0, r.mim
+    assert r.magic_drc is not None and r.magic_unexplained == 0, (r.magic_rules, r.mim["unexplained_at"])
     open_figures.hold([spec.check("amp", "area", r.area_mm2, cond=dict(view="layout"))])
 
 

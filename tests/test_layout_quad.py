@@ -85,6 +85,8 @@ def test_fault_spacing_fails_drc():
     r = flow.run("quad", "spacing", lvs=False, rules=False, png=False, drc_tables=("metaln",))
     assert r.drc_count > 0
     assert r.drc_rules.get("M3.b", 0) >= 1, r.drc_rules
+    # Magic sees the cut too, and a box of a rule other than MIM.e is never explained away
+    assert r.magic_rules.get("M3.b", 0) >= 1 and r.magic_unexplained == r.magic_drc, r.magic_rules
 
 
 @pytest.mark.layout

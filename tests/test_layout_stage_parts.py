@@ -49,13 +49,17 @@ def test_flatten_expands_calls():
 @needs_tools
 def test_whole_stage_clean():
     """The central block laid out whole: full-deck DRC, LVS against the stage template (pins and
-    sizes), the guard/dummy rule script on its mirror quad, Magic R+C extraction."""
+    sizes), the guard/dummy rule script on its mirror quad, Magic R+C extraction, MIM.e with nets and
+    Magic's DRC boxes explained (tests/test_layout_mim.py)."""
     r = flow.run("stage", png=False)
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     assert r.rules_ok, r.rules
     assert r.pex["rc_res"] > 0 and r.pex["rc_caps"] > 0
     assert any("cap_cmim" in d for d in r.devices) and any("sg13_hv_pmos" in d for d in r.devices)
+    # one DRC verdict: MIM.e with nets holds on the filter caps, and every Magic box is explained
+    assert r.mim["mims"] > 0 and r.mim["other_net_near"] == 0, r.mim
+    assert r.magic_drc is not None and r.magic_unexplained == 0, (r.magic_rules, r.mim["unexplained_at"])
     assert r.area_limit is not None
     open_figures.hold([spec.check("stage", "area", r.area_mm2, cond=dict(view="layout"))])
 

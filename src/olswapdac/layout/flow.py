@@ -1,9 +1,11 @@
-"""`olswapdac layout stage|amp [--fault ...]`: Magic layout, KLayout DRC (full deck), Magic DRC
-beside it, KLayout LVS against the CDL reference, the guard/dummy rule script, Magic R+C
+"""`olswapdac layout stage|amp [--fault ...]`: Magic layout, KLayout DRC (the kit's full deck: the
+sign-off), Magic DRC beside it with each of its boxes explained by a measurement with nets
+(mim_spacing.py), KLayout LVS against the CDL reference, the guard/dummy rule script, Magic R+C
 extraction and a PNG (the last two on fault-free runs).
 
-Returns 0 when, for every cell of the block, the KLayout DRC is clean, LVS matches and the rule
-script passes, and the block is complete (MISSING); 1 otherwise.
+Returns 0 when, for every cell of the block, the KLayout DRC is clean, no TopMetal1 of another net
+lies within MIM.e of a MIM, every Magic DRC box is explained, LVS matches and the rule script passes,
+and the block is complete (MISSING); 1 otherwise.
 Everything is written under build/layout/<cell>[_<fault>]/; the PNG of a fault-free run is
 copied to docs/layout_<block>.png.
 """
@@ -19,7 +21,8 @@ from pathlib import Path
 from ..common.pdk import HUNG_TOOL_TIMEOUT, build_dir, repo_root
 from . import klayout as kdecks
 from . import quad
-from .magic import extract
+from .magic import extract, rule_of
+from .mim_spacing import MIM_E
 from .render import render
 
 FAULTS = ("none", "open_rf", "short_outputs", "spacing", "no_guard", "no_dummy")
@@ -105,6 +108,19 @@ class FlowResult:
     devices: list[str] = field(default_factory=list)   # device lines of the LVS-extracted netlist
     pex: dict = field(default_factory=dict)             # Magic R+C extraction (netlists and counts)
     area_mm2: float = 0.0                               # bounding box of the drawn cell
+    magic_rules: dict = field(default_factory=dict)     # Magic DRC boxes per rule name
+    mim: dict = field(default_factory=dict)             # mim_spacing.py (MIM.e with nets), if run
+
+    @property
+    def mim_ok(self) -> bool | None:
+        """No TopMetal1 of another net within MIM.e of a MIM (None: not measured)."""
+        return None if not self.mim else self.mim.get("other_net_near") == 0
+
+    @property
+    def magic_unexplained(self) -> int:
+        """Magic DRC boxes the measurement does not explain: those of any rule but MIM.e, and MIM.e
+        boxes not on a connected strap (Magic's count is a gate only through this)."""
+        return (self.magic_drc or 0) - int(self.mim.get("explained", 0))
 
     @property
     def area_limit(self) -> dict | None:
@@ -122,21 +138,35 @@ class FlowResult:
 
     @property
     def ok(self) -> bool:
-        return self.drc_count == 0 and self.lvs_match and self.rules_ok is not False and self.area_ok is not False
+        return (self.drc_count == 0 and self.mim_ok is not False and self.magic_unexplained == 0 and self.lvs_match
+                and self.rules_ok is not False and self.area_ok is not False)
 
 
-def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
-    script = Path(__file__).with_name("rules_check.py")
+def _kit_script(name: str, *args: str) -> dict:
+    """Run a KLayout Python script of this folder under $PYTHON_EXE; its one JSON line."""
+    script = Path(__file__).with_name(name)
     # -P: do not put this folder on sys.path (klayout.py here would shadow the klayout module)
-    p = subprocess.run([kdecks.kit_python(), "-P", str(script), str(gds), cell, str(n_active)],
+    p = subprocess.run([kdecks.kit_python(), "-P", str(script), *args],
                        capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT)
     try:
         r = json.loads(p.stdout.strip().splitlines()[-1])
     except (IndexError, json.JSONDecodeError):
-        r = {"ok": False, "errors": [f"rule script failed: {p.stderr[-400:]}"]}
+        r = {"ok": False, "errors": [f"{name} failed: {p.stderr[-400:]}"]}
     if bool(r.get("ok")) != (p.returncode == 0):
-        r = {"ok": False, "errors": [f"rule script exit {p.returncode} disagrees with its report"]}
+        r = {"ok": False, "errors": [f"{name} exit {p.returncode} disagrees with its report"]}
     return r
+
+
+def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
+    return _kit_script("rules_check.py", str(gds), cell, str(n_active))
+
+
+def run_mim_spacing(gds: Path, cell: str, boxes: list, run_dir: Path) -> dict:
+    """MIM.e with nets, and which of Magic's MIM.e boxes (msg, x1, y1, x2, y2 in um) lie on a
+    connected strap."""
+    f = run_dir / f"{cell}.magic_mim_e_boxes.json"
+    f.write_text(json.dumps([list(b[1:]) for b in boxes if rule_of(b[0]) == "MIM.e"]))
+    return _kit_script("mim_spacing.py", str(gds), cell, str(f))
 
 
 def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rules: bool = True,
@@ -157,12 +187,15 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
     cdl = run_dir / f"{name}.cdl"
     cdl.write_text(b.cdl)
 
-    drc_count, drc_rules = -1, {}
+    drc_count, drc_rules, mim = -1, {}, {}
     if drc:
         t1 = time.time()
         d = kdecks.run_drc(gds, name, run_dir / "drc", mp=mp, tables=drc_tables)
         drc_count, drc_rules = d.count, d.by_rule
         t["drc"] = time.time() - t1
+        t1 = time.time()
+        mim = run_mim_spacing(gds, name, w["magic_drc_boxes"], run_dir)
+        t["mim"] = time.time() - t1
     lvs_match, lvs_summary, devices = False, "not run", []
     if lvs:
         t1 = time.time()
@@ -197,16 +230,46 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
                 shutil.copy(outs[1], repo_root() / "docs" / f"layout_{block}_detail.png")
     return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
                       rules_ok, rules_rep, t, b.notes, devices, pex_rep,
-                      b.cell.bbox().w * b.cell.bbox().h * 1e-6)
+                      b.cell.bbox().w * b.cell.bbox().h * 1e-6, _by_rule(w["magic_drc_rules"]), mim)
+
+
+def _by_rule(msgs: dict) -> dict:
+    out: dict = {}
+    for msg, n in msgs.items():
+        out[rule_of(msg)] = out.get(rule_of(msg), 0) + n
+    return out
+
+
+def magic_verdict(r: FlowResult) -> str:
+    """Magic's DRC count explained by the measurement (Magic is not the sign-off: its MIM.e is an
+    edge rule without nets, which takes a cap's own top-plate strap for unrelated metal6)."""
+    if r.magic_drc is None:
+        return "not run"
+    n, u = r.magic_drc, r.magic_unexplained
+    rules = ", ".join(f"{k} {v}" for k, v in sorted(r.magic_rules.items()))
+    if n == 0:
+        return "0 boxes"
+    if not r.mim:
+        return f"{n} boxes ({rules}), not measured (runs with the KLayout DRC)"
+    if u == 0:
+        return (f"{n} boxes, all MIM.e on the caps' own top-plate straps ({r.mim['explained']} of {n} measured "
+                f"on connected TopMetal1); not sign-off (edge rule without nets)")
+    where = "; ".join(f"{b[:4]} {b[4]}" for b in r.mim.get("unexplained_at", [])[:3])
+    return (f"{n} boxes ({rules}), {u} NOT explained (only MIM.e boxes on a connected strap are): FAIL"
+            + (f"; e.g. {where}" if where else ""))
 
 
 def table(r: FlowResult) -> str:
     rows = [
         ("cell", r.cell),
         ("fault", r.fault),
-        ("KLayout DRC (full deck, no density)", "clean" if r.drc_count == 0 else
+        ("KLayout DRC (kit deck, sign-off; full, no density)", "clean" if r.drc_count == 0 else
          ("not run" if r.drc_count < 0 else f"{r.drc_count} errors {r.drc_rules}")),
-        ("Magic DRC drc(full)", "not run" if r.magic_drc is None else f"{r.magic_drc} errors"),
+        (f"TopMetal1 of other nets within {MIM_E:g} um of MIM", "not run" if not r.mim else
+         ("FAIL: " + "; ".join(r.mim["errors"]) if "other_net_near" not in r.mim else
+          f"{r.mim['other_net_near']} ({r.mim['mims']} MIMs, {r.mim['top_plate_nets']} top-plate nets)"
+          + ("" if r.mim_ok else f": FAIL (MIM.e; at {r.mim['other_net_near_at'][:3]})"))),
+        ("Magic DRC drc(full)", magic_verdict(r)),
         ("KLayout LVS", r.lvs_summary),
         ("guard ring / dummies", "not applicable" if r.rules_ok is None else
          ("pass" if r.rules_ok else "FAIL: " + "; ".join(r.rules.get("errors", [])))),

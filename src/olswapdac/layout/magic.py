@@ -384,11 +384,15 @@ class Cell:
         out.append(f"gds write {gds}")
         if drc_report is not None:
             out += ["drc style drc(full)", "select top cell", "expand", "drc check", "drc catchup",
+                    # boxes (and the numbers in messages) in microns whatever the rcfile's units
+                    "units microns",
                     "set n 0", "set why [drc listall why]",
                     "foreach {msg boxes} $why { incr n [llength $boxes] }",
                     f"set fh [open {drc_report} w]",
                     "puts $fh \"count $n\"",
                     "foreach {msg boxes} $why { puts $fh \"[llength $boxes] $msg\" }",
+                    # each error box too, to be measured against the GDS (mim_spacing.py)
+                    "foreach {msg boxes} $why { foreach b $boxes { puts $fh \"box [join $b] $msg\" } }",
                     "close $fh"]
         out.append("quit -noprompt")
         return "\n".join(out) + "\n"
@@ -409,12 +413,37 @@ class Cell:
         run_magic(tcl, run_dir)
         if not gds.is_file():
             raise ToolError(f"magic wrote no GDS for {self.name}; see {run_dir}")
-        res = {"gds": gds, "tcl": tcl, "magic_drc": None, "magic_drc_rules": []}
+        res = {"gds": gds, "tcl": tcl, "magic_drc": None, "magic_drc_rules": {}, "magic_drc_boxes": []}
         if magic_drc and rep.is_file():
-            lines = rep.read_text().splitlines()
-            res["magic_drc"] = int(lines[0].split()[1])
-            res["magic_drc_rules"] = lines[1:]
+            d = parse_drc_report(rep.read_text())
+            res["magic_drc"], res["magic_drc_rules"], res["magic_drc_boxes"] = d["count"], d["rules"], d["boxes"]
         return res
+
+
+def parse_drc_report(text: str) -> dict:
+    """The DRC report Cell.tcl writes: 'count N', then 'K message' per rule, then
+    'box x1 y1 x2 y2 message' per error box (um)."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("count "):
+        raise ToolError("Magic DRC report without its count line")
+    out = {"count": int(lines[0].split()[1]), "rules": {}, "boxes": []}
+    for ln in lines[1:]:
+        f = ln.split(maxsplit=5)
+        if f[0] == "box":
+            out["boxes"].append((f[5], *(float(v) for v in f[1:5])))
+        else:
+            k, msg = ln.split(maxsplit=1)
+            out["rules"][msg] = out["rules"].get(msg, 0) + int(k)
+    if len(out["boxes"]) != out["count"] or sum(out["rules"].values()) != out["count"]:
+        raise ToolError(f"Magic DRC report: count {out['count']}, {sum(out['rules'].values())} by rule, "
+                        f"{len(out['boxes'])} boxes")
+    return out
+
+
+def rule_of(msg: str) -> str:
+    """The rule name in a Magic DRC message: '... < 0.6um (MIM.e)' -> 'MIM.e'."""
+    m = re.search(r"\(([^()]+)\)\s*$", msg)
+    return m.group(1) if m else msg
 
 
 def extract(cell: str, run_dir: Path) -> dict:

@@ -313,7 +313,7 @@ Each row has its own guard ring and two track channels. The rows are routed with
 
 Resistor folding: every extra segment of a folded rppd adds two contact heads (35 ohm um / w each) that the template's single rppd has not; LVS adds the segment lengths and cannot see it. The one-row layout folded every resistor to 8 um (RSM5, 1.43 kOhm w=1u: 5 segments, +20 %; RSM3/RSM4 +12 %), which moved the degenerated mirrors' ratios (tail and class-AB currents; quiescent current 1.20 mA extracted against 1.28 mA). Now each resistor gets the fewest odd number of segments no longer than its row's device height (`amp.res_folds`): the added heads stay within 2.2 % of any resistor (RSMIN), RF, RZ1/RZ2 and the short source resistors are single segments (test_resistor_heads_within_two_percent).
 
-Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "netlists match" (pins and W/L/m of every device); Magic's own drc(full) reports 42 boxes, all MIM.e (MiM to unrelated metal6), which the KLayout sign-off deck does not report (the one-row layout had 90, MIM.e and LU.b; not investigated further). Planted faults: `--fault open_rf` (RF's top end not connected to `out`) fails LVS; `--fault spacing` (a metal3 sliver 0.1 um from the `out` track) fails DRC on M3.b.
+Result (fault-free run): KLayout DRC full deck (no density) clean; KLayout LVS "netlists match" (pins and W/L/m of every device); Magic's own drc(full) reports 42 boxes, all MIM.e (MiM to unrelated metal6), which the KLayout sign-off deck does not report: Magic's rule has no nets and takes the caps' own top-plate straps for unrelated metal6; measured with nets (layout/mim_spacing.py), 42 of 42 lie on TopMetal1 tied to their MIM through Vmim, and no TopMetal1 of another net is within 0.6 um of any of the 14 MIMs. The flow fails on a Magic box it cannot explain so (the one-row layout had 90, MIM.e and LU.b). Planted faults: `--fault open_rf` (RF's top end not connected to `out`) fails LVS; `--fault spacing` (a metal3 sliver 0.1 um from the `out` track) fails DRC on M3.b.
 
 **Area: the bounding box is 215.5 um x 196.4 um = 0.042 mm2, within the 0.05 mm2 limit** (one row was 798 x 109 um = 0.087 mm2; the hand estimate, device area x 3, is 0.042 mm2).
 
