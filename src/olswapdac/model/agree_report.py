@@ -118,6 +118,7 @@ def extracted_report(a) -> int:
     labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES]
     md = ["# Agreement: behavioural model vs the extracted stage layout (generated)", "",
           f"`python -m olswapdac.model.agree_report --view extracted --mc {a.mc} --seed {a.seed}"
+          + ("" if a.stretched_mc is None else f" --stretched-mc {a.stretched_mc}")
           + (f" --corners {a.corners}" if a.corners else "") + "`; the same "
           "comparison as `olswapdac agree stage --view extracted` (Magic R+C extraction of the stage layout in "
           "place of the schematic, docs/postlayout_stage.md). The model takes the same measured inputs as in "
@@ -173,7 +174,8 @@ def main(argv=None) -> int:
     from ..common import waves
     labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES] + [agree.ASYM_FAULT]
     md = ["# Agreement: behavioural model vs transistor schematic (generated)", "",
-          f"`python -m olswapdac.model.agree_report --mc {a.mc} --seed {a.seed}`; the same comparison as "
+          f"`python -m olswapdac.model.agree_report --mc {a.mc} --seed {a.seed}"
+          + ("" if a.stretched_mc is None else f" --stretched-mc {a.stretched_mc}") + "`; the same comparison as "
           "`olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.", "",
           "**What the model is.** The event arithmetic of quantities measured on each sample's own transient "
           "inside the bench's averaging window (common.waves): element currents per phase (device currents, "
