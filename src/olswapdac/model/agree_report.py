@@ -1,4 +1,4 @@
-"""docs/agreement.md and docs/agreement_scatter.png: `python -m olswapdac.model.agree_report --mc 20 --seed 7`;
+"""docs/agreement.md and docs/agreement_scatter.png: `python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7`;
 docs/agreement_extracted.md with `--view extracted` (the stage layout's extracted netlist).
 
 Runs the agreement at typical and the two extreme corners (nominal timing, the swept phase stretch and the

@@ -82,7 +82,7 @@ test that needs a tool or the kit fails and names what is missing (tests/conftes
 Generated reports (each module's `--help` gives its options; output in docs/):
 
 ```
-python -m olswapdac.model.agree_report --mc 20 --seed 7     # docs/agreement.md: model vs transistor, tt/ss/ff
+python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7   # docs/agreement.md: model vs transistor, tt/ss/ff (the sign-off's samples)
 python -m olswapdac.model.agree_report --view extracted --mc 40 --seed 7 --corners mos_tt   # docs/agreement_extracted.md: the same on the layout
 python -m olswapdac.stage.postlayout --mc 4 --seed 7        # docs/postlayout_stage.md: schematic beside extracted
 python -m olswapdac.layout.postlayout_amp                   # docs/postlayout_amp.md

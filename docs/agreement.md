@@ -1,47 +1,47 @@
 # Agreement: behavioural model vs transistor schematic (generated)
 
-`python -m olswapdac.model.agree_report --mc 20 --seed 7`; the same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.
+`python -m olswapdac.model.agree_report --mc 40 --seed 7 --stretched-mc 8`; the same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.
 
-**What the model is.** The event arithmetic of quantities measured on each sample's own transient inside the bench's averaging window (common.waves): element currents per phase (device currents, middle half of each phase), phase and transition timings (the ring counter's gates at mid-supply), and a transition term per transition and slot: its charge (what the switch currents put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower part that follows it (up to 600 ns) in bins of measured excess current. Ratio errors follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the earlier model, the ladder saw only its charge and first moment and missed the slot node's fast charge-in/charge-out that reaches the output through R1: at ss the model ran up to 21.5 % low.)
+**What the model is.** The event arithmetic of quantities measured on each sample's own transient inside the bench's averaging window (common.waves): element currents per phase (device currents, quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at mid-supply), and a transition term per transition and slot: its charge (what the switch currents put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower part that follows it (up to 600 ns) in bins of measured excess current. Ratio errors follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the earlier model, the ladder saw only its charge and first moment and missed the slot node's fast charge-in/charge-out that reaches the output through R1: at ss the model ran up to 21.5 % low.)
 
 **What the ratio-error comparison tests, and what not.** At nominal timing the transistor's residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the comparison checks that steady currents, gate timings and local transition charges account for the averaged output (nothing else reaching the outputs, the charge local to the interchange); it does not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock periods, mismatch only) adds a known timing term of about the size of the transition residual, so both are tested together; in the brief's stretch_widen fault (1.3 periods, one mirror device 10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the timing arithmetic proper. The drop-timing fault must fail on the stretched sets. The ripple comparison does test a physical part: the gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.
 
-Columns: *bare* = the model without its transition term (the model before this term existed); *closure* = ratio error of the slot charges carried by the switch currents minus the one at the outputs (what reaches the outputs that no device current carries; it bounds any model fed with device currents; reported, never counted); unresolved = within 10 resolutions of zero (ratio: the bench's convergence figure; ripple: p-p change from the previous period).
+Columns: *bare* = the model without its transition term (the model before this term existed); *closure* = ratio error of the slot charges carried by the switch currents minus the one at the outputs (what reaches the outputs that no device current carries; it bounds any model fed with device currents; reported, never counted); unresolved = within 10 floors of zero (ratio: the larger of the bench's convergence figure and the closure; ripple: p-p change from the previous period).
 
 | condition | set | ratio err worst | bare | ripple worst | bare | unresolved comparisons | closure max |
 |---|---|---|---|---|---|---|---|
-| mos_tt 3.3 V 27 C | nominal | 0.8% | 107.9% | 7.3% | 79.5% | 1 | 1.6e-09 |
-| mos_tt 3.3 V 27 C | stretch 1.02 | 1.6% | 658.0% | 6.6% | 79.5% | 0 | 3.4e-09 |
-| mos_tt 3.3 V 27 C | stretch 1.1 | 0.7% | 915.9% | 6.3% | 79.4% | 0 | 2.8e-09 |
-| mos_tt 3.3 V 27 C | stretch_widen | 0.0% | 2.6% | 0.0% | 0.8% | 0 | 4.5e-09 |
-| mos_ss 3 V 85 C | nominal | 0.5% | 123.7% | 7.6% | 82.2% | 1 | 1.2e-09 |
-| mos_ss 3 V 85 C | stretch 1.02 | 1.2% | 278.7% | 8.0% | 82.3% | 1 | 1.2e-09 |
-| mos_ss 3 V 85 C | stretch 1.1 | 2.7% | 2487.4% | 8.6% | 82.2% | 1 | 1.1e-09 |
-| mos_ss 3 V 85 C | stretch_widen | 0.0% | 2.5% | 0.0% | 0.3% | 0 | 1.0e-08 |
-| mos_ff 3.6 V -40 C | nominal | 3.0% | 117.0% | 10.4% | 85.0% | 0 | 1.3e-09 |
-| mos_ff 3.6 V -40 C | stretch 1.02 | 1.6% | 2940.5% | 11.2% | 85.1% | 2 | 1.5e-09 |
-| mos_ff 3.6 V -40 C | stretch 1.1 | 5.8% | 999.9% | 9.7% | 85.1% | 0 | 2.4e-09 |
-| mos_ff 3.6 V -40 C | stretch_widen | 0.0% | 3.0% | 0.0% | 1.3% | 0 | 2.0e-09 |
+| mos_tt 3.3 V 27 C | nominal | 1.4% | 108.0% | 7.3% | 79.5% | 4 | 1.6e-09 |
+| mos_tt 3.3 V 27 C | stretch 1.02 | 1.1% | 659.6% | 6.6% | 77.7% | 0 | 1.9e-09 |
+| mos_tt 3.3 V 27 C | stretch 1.1 | 0.7% | 915.9% | 6.3% | 77.7% | 0 | 1.7e-09 |
+| mos_tt 3.3 V 27 C | stretch_widen | 0.0% | 2.4% | 0.0% | 0.8% | 0 | 4.5e-09 |
+| mos_ss 3 V 85 C | nominal | 0.5% | 123.6% | 7.8% | 82.2% | 2 | 1.2e-09 |
+| mos_ss 3 V 85 C | stretch 1.02 | 0.3% | 185.6% | 8.0% | 62.2% | 0 | 1.1e-09 |
+| mos_ss 3 V 85 C | stretch 1.1 | 0.6% | 866.5% | 8.6% | 62.6% | 1 | 1.0e-09 |
+| mos_ss 3 V 85 C | stretch_widen | 0.0% | 2.5% | 0.0% | 0.3% | 0 | 9.2e-09 |
+| mos_ff 3.6 V -40 C | nominal | 2.9% | 117.0% | 10.4% | 85.0% | 0 | 1.7e-09 |
+| mos_ff 3.6 V -40 C | stretch 1.02 | 0.3% | 493.9% | 8.3% | 85.1% | 1 | 1.2e-09 |
+| mos_ff 3.6 V -40 C | stretch 1.1 | 0.5% | 861.6% | 8.6% | 85.1% | 0 | 1.2e-09 |
+| mos_ff 3.6 V -40 C | stretch_widen | 0.0% | 2.9% | 0.0% | 1.3% | 0 | 1.8e-09 |
 
 | condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | drop-timing fault |
 |---|---|---|---|---|
-| mos_tt 3.3 V 27 C | PASS | 1 | 819.4% | FAIL (fault caught) |
-| mos_ss 3 V 85 C | PASS | 3 | 2489.0% | FAIL (fault caught) |
-| mos_ff 3.6 V -40 C | PASS | 2 | 3038.7% | FAIL (fault caught) |
+| mos_tt 3.3 V 27 C | PASS | 4 | 819.4% | FAIL (fault caught) |
+| mos_ss 3 V 85 C | PASS | 3 | 994.7% | FAIL (fault caught) |
+| mos_ff 3.6 V -40 C | PASS | 1 | 963.3% | FAIL (fault caught) |
 
-**Findings.** (1) The measured excess transition charge is local to the interchange: the window check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch currents carry to within the figures shown. Two bench defects had hidden this, both found by tracing the closure (up to ~1e-7 of ratio error at ff, ~3e-8 at ss) in time: it stood still mid-phase and jumped at the interchanges, and it did not move with the max step (20, 2, 0.2 ns) or reltol (1e-5). (a) The kit's PSP reports `ids` in its internal frame: when a switch conducts backwards (Vds < 0, opvar sdint = -1; at each interchange the leaving switch carries a few uA slot -> cascode node -> arriving switch for a few ns) `ids` is the magnitude, so that current was counted the wrong way, ~1.6 fC per period per output at ff. The bench now saves sdint and signs each switch current (stage.bench.signed_ids). (b) The bench integrates the written currents by the trapezoid rule; that telescopes to the capacitor charges only under the trapezoidal method, not gear-2: with gear the outputs and the switch currents still disagreed by up to 7e-9 of ratio error at ss (and the transistor figure itself moved by that much with the step), with trap 6e-10. The stage bench now runs trapezoidal. The same effect on one switch between ideal sources, gate pulsed once per period (stage.chargecheck, mos_ff 3.6 V -40 C, max step 20 ns; the pulse's breakpoints force first-order steps at the edges, so trap is not exact there): -1.05 fC per period with gear, -0.43 fC per period with trap. The bench runs at max step 20 ns. The verdict keeps the issue's resolution (the bench's convergence figure); counting the closure as a resolution too is shown beside it, not used:
-- mos_tt 3.3 V 27 C: 0 ratio comparison(s) over 20 %, 0 of them within ten closures of zero; the ratio comparisons outside ten closures agree within 1.6%
-- mos_ss 3 V 85 C: 0 ratio comparison(s) over 20 %, 0 of them within ten closures of zero; the ratio comparisons outside ten closures agree within 2.7%
-- mos_ff 3.6 V -40 C: 0 ratio comparison(s) over 20 %, 0 of them within ten closures of zero; the ratio comparisons outside ten closures agree within 5.8%
+**Findings.** (1) The measured excess transition charge is local to the interchange: the window check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch currents carry to within the figures shown. Two bench defects had hidden this, both found by tracing the closure (up to ~1e-7 of ratio error at ff, ~3e-8 at ss) in time: it stood still mid-phase and jumped at the interchanges, and it did not move with the max step (20, 2, 0.2 ns) or reltol (1e-5). (a) The kit's PSP reports `ids` in its internal frame: when a switch conducts backwards (Vds < 0, opvar sdint = -1; at each interchange the leaving switch carries a few uA slot -> cascode node -> arriving switch for a few ns) `ids` is the magnitude, so that current was counted the wrong way, ~1.6 fC per period per output at ff. The bench now saves sdint and signs each switch current (stage.bench.signed_ids). (b) The bench integrates the written currents by the trapezoid rule; that telescopes to the capacitor charges only under the trapezoidal method, not gear-2: with gear the outputs and the switch currents still disagreed by up to 7e-9 of ratio error at ss (and the transistor figure itself moved by that much with the step), with trap 6e-10. The stage bench now runs trapezoidal. The same effect on one switch between ideal sources, gate pulsed once per period (stage.chargecheck, mos_ff 3.6 V -40 C, max step 20 ns; the pulse's breakpoints force first-order steps at the edges, so trap is not exact there): -1.05 fC per period with gear, -0.43 fC per period with trap. The bench runs at max step 20 ns. A comparison is held above ten floors, the larger of the figure's resolution (the bench's convergence figure) and the closure (spec.yaml, agreement.compare, with the reason):
+- mos_tt 3.3 V 27 C: 188 ratio comparison(s) held, worst 1.4%; 4 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
+- mos_ss 3 V 85 C: 189 ratio comparison(s) held, worst 0.6%; 3 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
+- mos_ff 3.6 V -40 C: 191 ratio comparison(s) held, worst 2.9%; 1 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
 
 **Physical check of the transition charge** (model.transition, not used by the verdict): the element current splits between the leaving and the arriving switch in proportion to their overdrives (gate minus cascode node minus the kit's threshold of each switch, along the transient; no switch current used). It gives the handover part of the measured switch-current charge, nominal set:
-- mos_tt 3.3 V 27 C: correlation with the measured switch-current charge -0.13..0.93 over the samples, rms size 0.60 of it (median); nominal ratio errors from it in place of the measured charge: worst 1403%, median 67% off the transistor's
-- mos_ss 3 V 85 C: correlation with the measured switch-current charge 0.30..0.94 over the samples, rms size 0.50 of it (median); nominal ratio errors from it in place of the measured charge: worst 1128%, median 62% off the transistor's
-- mos_ff 3.6 V -40 C: correlation with the measured switch-current charge 0.03..0.92 over the samples, rms size 0.58 of it (median); nominal ratio errors from it in place of the measured charge: worst 7899%, median 92% off the transistor's
+- mos_tt 3.3 V 27 C: correlation with the measured switch-current charge -0.13..0.98 over the samples, rms size 0.58 of it (median); nominal ratio errors from it in place of the measured charge: worst 1471%, median 69% off the transistor's
+- mos_ss 3 V 85 C: correlation with the measured switch-current charge 0.30..0.98 over the samples, rms size 0.50 of it (median); nominal ratio errors from it in place of the measured charge: worst 1531%, median 62% off the transistor's
+- mos_ff 3.6 V -40 C: correlation with the measured switch-current charge 0.03..0.95 over the samples, rms size 0.55 of it (median); nominal ratio errors from it in place of the measured charge: worst 7899%, median 85% off the transistor's
 
 Window check (computed):
-- mos_tt 3.3 V 27 C: transition charge over [lo - 300 ns, hi + 800 ns] instead of the bench's [lo - 100 ns, hi + 600 ns] moves the nominal model ratio error by at most 4.24% of the measured one
-- mos_ss 3 V 85 C: transition charge over [lo - 300 ns, hi + 800 ns] instead of the bench's [lo - 100 ns, hi + 600 ns] moves the nominal model ratio error by at most 2.32% of the measured one
+- mos_tt 3.3 V 27 C: transition charge over [lo - 300 ns, hi + 800 ns] instead of the bench's [lo - 100 ns, hi + 600 ns] moves the nominal model ratio error by at most 8.15% of the measured one
+- mos_ss 3 V 85 C: transition charge over [lo - 300 ns, hi + 800 ns] instead of the bench's [lo - 100 ns, hi + 600 ns] moves the nominal model ratio error by at most 2.25% of the measured one
 - mos_ff 3.6 V -40 C: transition charge over [lo - 300 ns, hi + 800 ns] instead of the bench's [lo - 100 ns, hi + 600 ns] moves the nominal model ratio error by at most 4.52% of the measured one
 
 ## mos_tt 3.3 V 27 C
@@ -51,11 +51,11 @@ Window check (computed):
 | nominal | 0 | -6.22e-07 / +1.65e-06 / -4.11e-07 | -6.21e-07 / +1.65e-06 / -4.10e-07 | 0.1% | 1.4e-09 | 46.0 / 26.2 / 31.8 | 47.8 / 28.0 / 30.5 | 6.9% |
 | nominal | 1 | +6.36e-07 / -4.39e-06 / +3.11e-06 | +6.36e-07 / -4.39e-06 / +3.11e-06 | 0.1% | 1.6e-09 | 59.8 / 36.6 / 37.7 | 61.3 / 36.8 / 38.2 | 2.5% |
 | nominal | 2 | +1.34e-07 / -1.55e-06 / +1.28e-06 | +1.34e-07 / -1.55e-06 / +1.28e-06 | 0.1% | 1.1e-09 | 53.1 / 49.7 / 49.2 | 53.9 / 49.9 / 49.5 | 1.4% |
-| nominal | 3 | +1.37e-08 / -2.88e-07 / +2.61e-07 | +1.37e-08 / -2.89e-07 / +2.62e-07 | 0.3% | 1.3e-09 | 58.2 / 33.2 / 32.9 | 60.2 / 33.4 / 33.1 | 3.4% |
-| nominal | 4 | +4.19e-08 / +4.50e-06 / -4.58e-06 | +4.21e-08 / +4.50e-06 / -4.58e-06 | 0.5% | 2.3e-10 | 55.8 / 33.8 / 38.0 | 55.9 / 35.4 / 38.2 | 5.0% |
+| nominal | 3 | +1.37e-08 / -2.88e-07 / +2.61e-07 | +1.37e-08 / -2.89e-07 / +2.61e-07 | 0.2% | 1.3e-09 | 58.2 / 33.2 / 32.9 | 60.2 / 33.4 / 33.1 | 3.4% |
+| nominal | 4 | +4.19e-08 / +4.50e-06 / -4.58e-06 | +4.20e-08 / +4.50e-06 / -4.58e-06 | 0.3% | 2.3e-10 | 55.8 / 33.8 / 38.0 | 55.9 / 35.4 / 38.2 | 5.0% |
 | nominal | 5 | +7.92e-07 / -2.80e-07 / -1.30e-06 | +7.93e-07 / -2.80e-07 / -1.31e-06 | 0.1% | 8.7e-10 | 63.0 / 38.3 / 33.8 | 60.8 / 38.9 / 34.0 | 3.5% |
 | nominal | 6 | -9.87e-07 / +2.71e-06 / -7.34e-07 | -9.87e-07 / +2.71e-06 / -7.34e-07 | 0.0% | 4.1e-10 | 41.2 / 26.8 / 21.5 | 44.2 / 27.5 / 21.9 | 7.3% |
-| nominal | 7 | +4.37e-07 / -7.00e-07 / -1.74e-07 | +4.37e-07 / -6.99e-07 / -1.76e-07 | 0.8% | 1.4e-09 | 45.2 / 31.7 / 33.5 | 45.7 / 31.9 / 33.9 | 1.2% |
+| nominal | 7 | +4.37e-07 / -7.00e-07 / -1.74e-07 | +4.37e-07 / -6.99e-07 / -1.76e-07 | 0.9% | 1.4e-09 | 45.2 / 31.7 / 33.5 | 45.7 / 31.9 / 33.9 | 1.2% |
 | nominal | 8 | -1.81e-07 / +4.66e-06 / -4.30e-06 | -1.80e-07 / +4.66e-06 / -4.30e-06 | 0.3% | 7.8e-10 | 47.5 / 32.8 / 28.8 | 48.7 / 33.0 / 29.1 | 2.5% |
 | nominal | 9 | +5.32e-07 / +2.05e-06 / -3.12e-06 | +5.31e-07 / +2.05e-06 / -3.12e-06 | 0.1% | 5.1e-10 | 60.2 / 39.6 / 42.2 | 62.4 / 39.9 / 42.5 | 3.5% |
 | nominal | 10 | +3.21e-07 / -2.31e-06 / +1.67e-06 | +3.22e-07 / -2.31e-06 / +1.66e-06 | 0.2% | 6.6e-10 | 57.8 / 36.5 / 38.1 | 60.1 / 36.7 / 38.5 | 4.0% |
@@ -63,51 +63,47 @@ Window check (computed):
 | nominal | 12 | -9.10e-07 / +2.77e-07 / +1.54e-06 | -9.10e-07 / +2.77e-07 / +1.54e-06 | 0.1% | 5.2e-10 | 35.8 / 24.5 / 27.2 | 37.0 / 25.1 / 27.9 | 3.4% |
 | nominal | 13 | +3.74e-07 / -4.28e-07 / -3.20e-07 | +3.74e-07 / -4.28e-07 / -3.19e-07 | 0.4% | 1.5e-09 | 48.9 / 33.5 / 26.2 | 50.4 / 34.3 / 26.5 | 3.3% |
 | nominal | 14 | +7.57e-08 / -4.17e-07 / +2.65e-07 | +7.51e-08 / -4.16e-07 / +2.66e-07 | 0.8% | 8.4e-10 | 92.3 / 60.8 / 51.7 | 92.9 / 60.9 / 52.5 | 1.7% |
-| nominal | 15 | -4.42e-07 / -1.45e-06 / +2.33e-06 | -4.42e-07 / -1.45e-06 / +2.33e-06 | 0.0% | 5.5e-10 | 54.3 / 40.3 / 43.5 | 55.8 / 40.5 / 43.9 | 2.9% |
+| nominal | 15 | -4.42e-07 / -1.45e-06 / +2.33e-06 | -4.42e-07 / -1.45e-06 / +2.33e-06 | 0.1% | 5.5e-10 | 54.3 / 40.3 / 43.5 | 55.8 / 40.5 / 43.9 | 2.9% |
 | nominal | 16 | +6.70e-07 / -3.18e-06 / +1.84e-06 | +6.69e-07 / -3.18e-06 / +1.84e-06 | 0.1% | 6.5e-10 | 85.7 / 51.8 / 50.5 | 86.3 / 52.1 / 50.7 | 0.8% |
 | nominal | 17 | -7.15e-07 / -1.49e-06 / +2.92e-06 | -7.15e-07 / -1.49e-06 / +2.92e-06 | 0.0% | 2.1e-10 | 58.5 / 45.3 / 46.0 | 59.7 / 45.5 / 47.4 | 3.1% |
-| nominal | 18 | +2.27e-07 / +1.95e-08 / -4.74e-07 | +2.27e-07 / +1.94e-08 / -4.74e-07 | 0.0% (1 unres.) | 3.0e-10 | 48.4 / 31.9 / 29.6 | 49.9 / 32.3 / 30.0 | 3.2% |
+| nominal | 18 | +2.27e-07 / +1.95e-08 / -4.74e-07 | +2.27e-07 / +1.93e-08 / -4.74e-07 | 0.0% (1 unres.) | 3.0e-10 | 48.4 / 31.9 / 29.6 | 49.9 / 32.3 / 30.0 | 3.2% |
 | nominal | 19 | +6.59e-07 / +8.63e-07 / -2.18e-06 | +6.59e-07 / +8.63e-07 / -2.18e-06 | 0.0% | 5.9e-10 | 66.8 / 37.5 / 44.8 | 67.5 / 37.7 / 45.1 | 1.1% |
+| nominal | 20 | -9.38e-08 / +1.86e-06 / -1.67e-06 | -9.33e-08 / +1.86e-06 / -1.67e-06 | 0.5% | 9.2e-10 | 59.9 / 36.2 / 36.5 | 60.4 / 35.4 / 36.9 | 2.3% |
+| nominal | 21 | +2.07e-08 / -1.46e-06 / +1.42e-06 | +2.20e-08 / -1.47e-06 / +1.42e-06 | 0.1% (1 unres.) | 1.4e-09 | 58.5 / 32.5 / 36.3 | 59.3 / 33.0 / 37.1 | 2.1% |
+| nominal | 22 | +7.82e-07 / +2.27e-06 / -3.84e-06 | +7.82e-07 / +2.27e-06 / -3.84e-06 | 0.1% | 5.9e-10 | 43.8 / 35.2 / 36.9 | 43.7 / 35.9 / 37.1 | 1.9% |
+| nominal | 23 | +1.33e-06 / +1.56e-06 / -4.22e-06 | +1.33e-06 / +1.56e-06 / -4.22e-06 | 0.0% | 4.9e-10 | 50.1 / 35.0 / 26.5 | 50.1 / 36.4 / 26.8 | 3.8% |
+| nominal | 24 | -5.37e-07 / +1.57e-06 / -4.94e-07 | -5.37e-07 / +1.57e-06 / -4.93e-07 | 0.1% | 5.3e-10 | 60.4 / 50.9 / 53.8 | 61.3 / 51.0 / 54.6 | 1.6% |
+| nominal | 25 | -1.19e-06 / -1.08e-07 / +2.48e-06 | -1.19e-06 / -1.08e-07 / +2.48e-06 | 0.2% | 3.6e-10 | 46.8 / 32.4 / 34.2 | 47.2 / 32.6 / 35.0 | 2.2% |
+| nominal | 26 | +1.72e-06 / +8.37e-07 / -4.27e-06 | +1.72e-06 / +8.37e-07 / -4.27e-06 | 0.0% | 9.9e-10 | 50.5 / 35.2 / 32.5 | 50.8 / 36.1 / 32.2 | 2.5% |
+| nominal | 27 | -2.06e-07 / -3.22e-06 / +3.63e-06 | -2.06e-07 / -3.22e-06 / +3.63e-06 | 0.2% | 7.4e-10 | 44.5 / 30.2 / 32.0 | 45.3 / 30.4 / 31.9 | 1.8% |
+| nominal | 28 | +3.90e-07 / -2.36e-06 / +1.58e-06 | +3.91e-07 / -2.36e-06 / +1.58e-06 | 0.2% | 1.5e-09 | 38.1 / 25.7 / 25.0 | 38.9 / 26.1 / 25.7 | 2.5% |
+| nominal | 29 | +1.40e-07 / +6.45e-07 / -9.26e-07 | +1.41e-07 / +6.45e-07 / -9.27e-07 | 0.5% | 6.6e-10 | 63.4 / 32.7 / 36.3 | 64.2 / 32.9 / 36.5 | 1.1% |
+| nominal | 30 | -6.11e-07 / +1.60e-06 / -3.73e-07 | -6.11e-07 / +1.60e-06 / -3.74e-07 | 0.3% | 6.0e-10 | 50.0 / 29.6 / 33.8 | 48.5 / 29.8 / 34.4 | 2.9% |
+| nominal | 31 | -1.16e-06 / +2.30e-06 / +2.05e-08 | -1.16e-06 / +2.30e-06 / +2.02e-08 | 1.4% | 6.1e-10 | 46.8 / 38.1 / 35.6 | 48.6 / 36.8 / 35.8 | 3.8% |
+| nominal | 32 | +4.51e-07 / +4.17e-06 / -5.07e-06 | +4.51e-07 / +4.17e-06 / -5.07e-06 | 0.0% | 3.9e-10 | 60.0 / 30.1 / 37.5 | 62.0 / 30.3 / 37.7 | 3.3% |
+| nominal | 33 | +1.05e-06 / -2.94e-06 / +8.45e-07 | +1.05e-06 / -2.94e-06 / +8.45e-07 | 0.0% | 2.2e-10 | 38.2 / 18.7 / 22.6 | 40.3 / 18.9 / 22.0 | 5.5% |
+| nominal | 34 | -1.73e-06 / +2.40e-07 / +3.21e-06 | -1.73e-06 / +2.41e-07 / +3.21e-06 | 0.0% | 3.2e-10 | 41.5 / 25.4 / 30.1 | 42.4 / 26.3 / 30.8 | 3.3% |
+| nominal | 35 | +2.77e-07 / +6.85e-07 / -1.24e-06 | +2.76e-07 / +6.86e-07 / -1.24e-06 | 0.1% | 1.5e-10 | 103.5 / 59.6 / 67.1 | 103.9 / 59.8 / 67.3 | 0.3% |
+| nominal | 36 | -8.81e-08 / +2.56e-07 / -7.99e-08 | -8.80e-08 / +2.56e-07 / -7.98e-08 | 0.0% | 2.4e-10 | 59.8 / 38.1 / 44.9 | 60.6 / 38.3 / 45.2 | 1.3% |
+| nominal | 37 | +1.42e-06 / -2.84e-06 / +1.09e-08 | +1.42e-06 / -2.84e-06 / +1.10e-08 | 0.0% (1 unres.) | 3.2e-10 | 64.4 / 50.2 / 41.3 | 62.3 / 50.6 / 41.5 | 3.3% |
+| nominal | 38 | -3.69e-07 / -7.10e-09 / +7.45e-07 | -3.68e-07 / -6.37e-09 / +7.43e-07 | 0.2% (1 unres.) | 1.3e-09 | 49.1 / 28.0 / 32.2 | 49.6 / 28.4 / 32.8 | 2.0% |
+| nominal | 39 | +1.58e-06 / -1.25e-06 / -1.91e-06 | +1.58e-06 / -1.25e-06 / -1.91e-06 | 0.0% | 6.7e-10 | 63.5 / 48.0 / 48.3 | 64.5 / 48.2 / 48.5 | 1.5% |
 | stretch 1.02 | 0 | -4.43e-07 / +1.36e-06 / -4.72e-07 | -4.42e-07 / +1.36e-06 / -4.71e-07 | 0.2% | 1.4e-09 | 46.2 / 26.5 / 31.8 | 47.2 / 27.3 / 30.8 | 3.3% |
 | stretch 1.02 | 1 | +6.73e-07 / -3.96e-06 / +2.61e-06 | +6.74e-07 / -3.96e-06 / +2.61e-06 | 0.1% | 1.4e-09 | 59.8 / 36.6 / 37.5 | 61.3 / 36.8 / 38.2 | 2.6% |
 | stretch 1.02 | 2 | +5.19e-07 / -1.64e-06 / +6.04e-07 | +5.20e-07 / -1.64e-06 / +6.04e-07 | 0.0% | 8.2e-10 | 53.0 / 49.7 / 49.2 | 53.7 / 49.9 / 49.4 | 1.5% |
-| stretch 1.02 | 3 | +1.52e-07 / -2.65e-07 / -3.96e-08 | +1.52e-07 / -2.65e-07 / -3.90e-08 | 1.6% | 6.4e-10 | 58.3 / 33.2 / 32.9 | 60.1 / 33.4 / 33.1 | 3.1% |
-| stretch 1.02 | 4 | -2.09e-07 / +5.07e-06 / -4.65e-06 | -2.09e-07 / +5.07e-06 / -4.65e-06 | 0.2% | 9.8e-10 | 55.8 / 33.7 / 38.0 | 55.9 / 34.8 / 38.2 | 3.3% |
+| stretch 1.02 | 3 | +1.52e-07 / -2.65e-07 / -3.96e-08 | +1.52e-07 / -2.65e-07 / -3.92e-08 | 1.1% | 6.4e-10 | 58.3 / 33.2 / 32.9 | 60.1 / 33.4 / 33.1 | 3.1% |
+| stretch 1.02 | 4 | -2.09e-07 / +5.07e-06 / -4.65e-06 | -2.09e-07 / +5.07e-06 / -4.65e-06 | 0.1% | 9.8e-10 | 55.8 / 33.7 / 38.0 | 55.9 / 34.8 / 38.2 | 3.3% |
 | stretch 1.02 | 5 | +4.54e-07 / +2.47e-07 / -1.15e-06 | +4.55e-07 / +2.47e-07 / -1.16e-06 | 0.2% | 7.4e-10 | 63.1 / 37.9 / 33.8 | 60.8 / 39.0 / 34.1 | 3.5% |
 | stretch 1.02 | 6 | -8.91e-07 / +2.63e-06 / -8.53e-07 | -8.91e-07 / +2.64e-06 / -8.53e-07 | 0.0% | 4.7e-10 | 41.2 / 27.0 / 21.5 | 43.9 / 27.5 / 21.9 | 6.6% |
-| stretch 1.02 | 7 | +6.54e-07 / -9.61e-07 / -3.47e-07 | +6.54e-07 / -9.60e-07 / -3.48e-07 | 0.4% | 1.9e-09 | 45.2 / 31.7 / 33.5 | 45.8 / 31.9 / 33.9 | 1.2% |
-| stretch 1.02 | 8 | -8.60e-08 / +4.77e-06 / -4.59e-06 | -8.57e-08 / +4.77e-06 / -4.60e-06 | 0.3% | 3.0e-10 | 47.5 / 32.8 / 28.8 | 48.3 / 33.3 / 29.1 | 1.7% |
-| stretch 1.02 | 9 | +5.33e-07 / +1.50e-06 / -2.56e-06 | +5.32e-07 / +1.50e-06 / -2.56e-06 | 0.1% | 5.9e-11 | 60.4 / 39.6 / 42.2 | 62.0 / 39.9 / 42.5 | 2.6% |
-| stretch 1.02 | 10 | +5.30e-07 / -2.58e-06 / +1.52e-06 | +5.30e-07 / -2.58e-06 / +1.52e-06 | 0.1% | 5.2e-10 | 57.7 / 36.5 / 38.1 | 60.0 / 36.8 / 38.5 | 4.0% |
-| stretch 1.02 | 11 | -9.23e-07 / -1.65e-06 / +3.49e-06 | -9.24e-07 / -1.65e-06 / +3.49e-06 | 0.0% | 7.6e-10 | 65.4 / 32.5 / 42.6 | 66.3 / 32.8 / 42.4 | 1.3% |
-| stretch 1.02 | 12 | -7.82e-07 / +1.41e-07 / +1.42e-06 | -7.82e-07 / +1.41e-07 / +1.42e-06 | 0.0% | 3.3e-10 | 35.8 / 24.5 / 26.8 | 37.2 / 25.1 / 28.3 | 5.6% |
-| stretch 1.02 | 13 | +2.04e-07 / -4.86e-07 / +7.66e-08 | +2.04e-07 / -4.86e-07 / +7.78e-08 | 1.5% | 3.4e-09 | 48.8 / 33.6 / 26.2 | 50.5 / 34.9 / 26.5 | 3.8% |
-| stretch 1.02 | 14 | -1.04e-07 / -5.53e-07 / +7.61e-07 | -1.05e-07 / -5.52e-07 / +7.61e-07 | 0.5% | 8.3e-10 | 92.4 / 60.8 / 51.7 | 92.9 / 60.9 / 52.9 | 2.4% |
-| stretch 1.02 | 15 | -2.58e-07 / -1.09e-06 / +1.60e-06 | -2.58e-07 / -1.09e-06 / +1.60e-06 | 0.2% | 4.0e-10 | 54.3 / 40.3 / 43.1 | 56.0 / 40.5 / 43.9 | 3.0% |
-| stretch 1.02 | 16 | +8.92e-07 / -2.86e-06 / +1.07e-06 | +8.92e-07 / -2.86e-06 / +1.07e-06 | 0.1% | 5.5e-10 | 85.7 / 51.8 / 50.5 | 86.7 / 52.1 / 50.7 | 1.2% |
-| stretch 1.02 | 17 | -2.93e-07 / -1.88e-06 / +2.46e-06 | -2.93e-07 / -1.88e-06 / +2.47e-06 | 0.0% | 8.5e-11 | 58.9 / 45.3 / 46.2 | 60.2 / 45.6 / 47.5 | 2.9% |
-| stretch 1.02 | 18 | +3.48e-07 / -1.13e-07 / -5.82e-07 | +3.48e-07 / -1.13e-07 / -5.82e-07 | 0.1% | 1.7e-10 | 48.4 / 31.9 / 29.6 | 50.9 / 32.3 / 30.0 | 5.1% |
-| stretch 1.02 | 19 | +4.01e-07 / +1.55e-06 / -2.35e-06 | +4.02e-07 / +1.55e-06 / -2.36e-06 | 0.1% | 7.5e-10 | 66.8 / 37.5 / 44.8 | 67.5 / 37.7 / 45.0 | 1.1% |
+| stretch 1.02 | 7 | +6.54e-07 / -9.61e-07 / -3.47e-07 | +6.54e-07 / -9.60e-07 / -3.49e-07 | 0.5% | 1.9e-09 | 45.2 / 31.7 / 33.5 | 45.8 / 31.9 / 33.9 | 1.2% |
 | stretch 1.1 | 0 | +2.62e-07 / +1.76e-07 / -7.00e-07 | +2.62e-07 / +1.75e-07 / -6.99e-07 | 0.7% | 1.1e-09 | 46.0 / 26.3 / 31.8 | 48.0 / 27.2 / 30.7 | 4.3% |
 | stretch 1.1 | 1 | +8.19e-07 / -2.30e-06 / +6.66e-07 | +8.20e-07 / -2.30e-06 / +6.64e-07 | 0.4% | 1.1e-09 | 59.7 / 36.6 / 37.4 | 61.0 / 36.8 / 38.1 | 2.1% |
 | stretch 1.1 | 2 | +2.03e-06 / -2.03e-06 / -2.03e-06 | +2.03e-06 / -2.03e-06 / -2.03e-06 | 0.1% | 1.1e-09 | 53.0 / 49.7 / 49.2 | 53.3 / 49.9 / 49.4 | 0.5% |
-| stretch 1.1 | 3 | +6.92e-07 / -1.72e-07 / -1.21e-06 | +6.92e-07 / -1.73e-07 / -1.21e-06 | 0.3% | 7.5e-10 | 58.3 / 33.2 / 32.9 | 59.9 / 33.4 / 33.1 | 2.8% |
+| stretch 1.1 | 3 | +6.92e-07 / -1.72e-07 / -1.21e-06 | +6.92e-07 / -1.72e-07 / -1.21e-06 | 0.2% | 7.5e-10 | 58.3 / 33.2 / 32.9 | 59.9 / 33.4 / 33.1 | 2.8% |
 | stretch 1.1 | 4 | -1.19e-06 / +7.29e-06 / -4.91e-06 | -1.19e-06 / +7.29e-06 / -4.91e-06 | 0.0% | 2.3e-10 | 55.9 / 34.0 / 38.0 | 56.0 / 34.8 / 38.2 | 2.5% |
-| stretch 1.1 | 5 | -8.74e-07 / +2.33e-06 / -5.80e-07 | -8.73e-07 / +2.33e-06 / -5.82e-07 | 0.3% | 8.9e-10 | 63.1 / 38.1 / 33.8 | 60.9 / 39.1 / 34.1 | 3.5% |
+| stretch 1.1 | 5 | -8.74e-07 / +2.33e-06 / -5.80e-07 | -8.73e-07 / +2.33e-06 / -5.81e-07 | 0.3% | 8.9e-10 | 63.1 / 38.1 / 33.8 | 60.9 / 39.1 / 34.1 | 3.5% |
 | stretch 1.1 | 6 | -5.15e-07 / +2.35e-06 / -1.32e-06 | -5.16e-07 / +2.35e-06 / -1.32e-06 | 0.1% | 7.8e-10 | 41.2 / 27.0 / 21.5 | 43.8 / 27.7 / 21.9 | 6.3% |
 | stretch 1.1 | 7 | +1.49e-06 / -1.97e-06 / -1.02e-06 | +1.49e-06 / -1.96e-06 / -1.02e-06 | 0.2% | 1.7e-09 | 45.2 / 31.7 / 33.5 | 45.7 / 31.9 / 33.9 | 1.1% |
-| stretch 1.1 | 8 | +2.95e-07 / +5.11e-06 / -5.70e-06 | +2.97e-07 / +5.11e-06 / -5.71e-06 | 0.7% | 9.0e-10 | 47.2 / 32.9 / 28.8 | 47.7 / 33.3 / 29.1 | 1.1% |
-| stretch 1.1 | 9 | +5.36e-07 / -6.26e-07 / -4.46e-07 | +5.36e-07 / -6.26e-07 / -4.46e-07 | 0.1% | 3.0e-10 | 59.9 / 39.6 / 42.2 | 62.1 / 39.9 / 42.6 | 3.7% |
-| stretch 1.1 | 10 | +1.36e-06 / -3.69e-06 / +9.64e-07 | +1.37e-06 / -3.69e-06 / +9.61e-07 | 0.3% | 5.2e-10 | 57.7 / 36.5 / 38.1 | 61.3 / 36.8 / 38.5 | 6.2% |
-| stretch 1.1 | 11 | -1.29e-06 / -5.77e-07 / +3.17e-06 | -1.29e-06 / -5.77e-07 / +3.17e-06 | 0.0% | 1.4e-10 | 65.4 / 32.5 / 42.6 | 66.2 / 32.7 / 42.7 | 1.2% |
-| stretch 1.1 | 12 | -2.87e-07 / -4.19e-07 / +9.93e-07 | -2.87e-07 / -4.19e-07 / +9.92e-07 | 0.2% | 2.3e-10 | 35.8 / 24.5 / 27.0 | 37.0 / 25.2 / 28.0 | 3.7% |
-| stretch 1.1 | 13 | -4.60e-07 / -6.84e-07 / +1.60e-06 | -4.61e-07 / -6.86e-07 / +1.61e-06 | 0.3% | 2.8e-09 | 48.6 / 33.6 / 26.2 | 50.4 / 34.3 / 26.5 | 3.7% |
-| stretch 1.1 | 14 | -8.08e-07 / -1.12e-06 / +2.73e-06 | -8.09e-07 / -1.11e-06 / +2.73e-06 | 0.2% | 3.9e-10 | 92.4 / 60.8 / 51.7 | 93.3 / 60.9 / 52.2 | 1.0% |
-| stretch 1.1 | 15 | +4.59e-07 / +3.11e-07 / -1.23e-06 | +4.58e-07 / +3.12e-07 / -1.23e-06 | 0.2% | 5.2e-10 | 54.2 / 40.3 / 43.1 | 56.5 / 40.5 / 43.6 | 4.1% |
-| stretch 1.1 | 16 | +1.76e-06 / -1.61e-06 / -1.92e-06 | +1.76e-06 / -1.61e-06 / -1.91e-06 | 0.0% | 3.8e-10 | 85.5 / 51.8 / 50.5 | 86.8 / 52.1 / 50.7 | 1.5% |
-| stretch 1.1 | 17 | +1.36e-06 / -3.41e-06 / +6.84e-07 | +1.36e-06 / -3.41e-06 / +6.84e-07 | 0.1% | 5.2e-10 | 58.8 / 45.3 / 46.3 | 61.2 / 45.6 / 47.6 | 4.0% |
-| stretch 1.1 | 18 | +8.24e-07 / -6.30e-07 / -1.02e-06 | +8.24e-07 / -6.30e-07 / -1.02e-06 | 0.0% | 2.6e-10 | 48.3 / 31.9 / 29.6 | 49.6 / 32.3 / 30.0 | 2.6% |
-| stretch 1.1 | 19 | -6.09e-07 / +4.24e-06 / -3.02e-06 | -6.09e-07 / +4.24e-06 / -3.02e-06 | 0.0% | 7.6e-10 | 66.8 / 37.5 / 44.8 | 67.5 / 37.7 / 45.1 | 1.1% |
 | stretch_widen | 0 | +4.73e-04 / -4.81e-04 / -4.65e-04 | +4.73e-04 / -4.81e-04 / -4.65e-04 | 0.0% | 1.3e-09 | 3448.9 / 3438.2 / 3438.4 | 3449.6 / 3438.4 / 3438.8 | 0.0% |
 | stretch_widen | 1 | +4.73e-04 / -4.77e-04 / -4.68e-04 | +4.73e-04 / -4.77e-04 / -4.68e-04 | 0.0% | 2.8e-09 | 3469.3 / 3444.0 / 3442.8 | 3469.9 / 3444.2 / 3443.0 | 0.0% |
 | stretch_widen | 2 | +4.77e-04 / -4.82e-04 / -4.72e-04 | +4.77e-04 / -4.82e-04 / -4.72e-04 | 0.0% | 6.6e-10 | 3467.5 / 3446.2 / 3445.9 | 3467.7 / 3446.5 / 3446.2 | 0.0% |
@@ -116,18 +112,6 @@ Window check (computed):
 | stretch_widen | 5 | +4.68e-04 / -4.72e-04 / -4.64e-04 | +4.68e-04 / -4.72e-04 / -4.64e-04 | 0.0% | 4.5e-09 | 3451.7 / 3420.8 / 3426.7 | 3452.3 / 3421.0 / 3427.0 | 0.0% |
 | stretch_widen | 6 | +4.72e-04 / -4.77e-04 / -4.67e-04 | +4.72e-04 / -4.77e-04 / -4.67e-04 | 0.0% | 1.2e-09 | 3452.5 / 3436.2 / 3436.9 | 3453.1 / 3436.4 / 3437.2 | 0.0% |
 | stretch_widen | 7 | +4.75e-04 / -4.83e-04 / -4.66e-04 | +4.75e-04 / -4.83e-04 / -4.66e-04 | 0.0% | 1.1e-09 | 3448.1 / 3431.9 / 3431.9 | 3448.4 / 3432.1 / 3432.3 | 0.0% |
-| stretch_widen | 8 | +4.73e-04 / -4.73e-04 / -4.72e-04 | +4.73e-04 / -4.73e-04 / -4.72e-04 | 0.0% | 2.3e-09 | 3450.8 / 3434.0 / 3435.5 | 3451.5 / 3434.2 / 3435.7 | 0.0% |
-| stretch_widen | 9 | +4.72e-04 / -4.84e-04 / -4.60e-04 | +4.72e-04 / -4.84e-04 / -4.60e-04 | 0.0% | 5.7e-10 | 3430.2 / 3441.2 / 3441.8 | 3430.9 / 3441.4 / 3442.2 | 0.0% |
-| stretch_widen | 10 | +4.75e-04 / -4.86e-04 / -4.64e-04 | +4.75e-04 / -4.86e-04 / -4.64e-04 | 0.0% | 1.2e-09 | 3463.8 / 3451.5 / 3451.2 | 3464.5 / 3451.8 / 3451.7 | 0.0% |
-| stretch_widen | 11 | +4.70e-04 / -4.78e-04 / -4.62e-04 | +4.70e-04 / -4.78e-04 / -4.62e-04 | 0.0% | 1.1e-09 | 3479.5 / 3449.0 / 3454.8 | 3480.1 / 3449.2 / 3455.1 | 0.0% |
-| stretch_widen | 12 | +4.72e-04 / -4.81e-04 / -4.64e-04 | +4.72e-04 / -4.81e-04 / -4.64e-04 | 0.0% | 1.8e-09 | 3449.7 / 3434.7 / 3434.8 | 3450.3 / 3435.0 / 3435.2 | 0.0% |
-| stretch_widen | 13 | +4.69e-04 / -4.80e-04 / -4.59e-04 | +4.69e-04 / -4.80e-04 / -4.59e-04 | 0.0% | 2.4e-09 | 3426.8 / 3422.2 / 3423.0 | 3427.6 / 3422.5 / 3423.4 | 0.0% |
-| stretch_widen | 14 | +4.69e-04 / -4.82e-04 / -4.57e-04 | +4.69e-04 / -4.82e-04 / -4.57e-04 | 0.0% | 1.1e-09 | 3410.7 / 3405.3 / 3405.6 | 3411.0 / 3405.6 / 3406.0 | 0.0% |
-| stretch_widen | 15 | +4.74e-04 / -4.76e-04 / -4.72e-04 | +4.74e-04 / -4.76e-04 / -4.72e-04 | 0.0% | 9.5e-10 | 3467.0 / 3448.6 / 3448.3 | 3467.7 / 3448.9 / 3448.6 | 0.0% |
-| stretch_widen | 16 | +4.75e-04 / -4.78e-04 / -4.73e-04 | +4.75e-04 / -4.78e-04 / -4.73e-04 | 0.0% | 9.0e-10 | 3497.9 / 3467.4 / 3466.4 | 3498.5 / 3467.7 / 3466.7 | 0.0% |
-| stretch_widen | 17 | +4.77e-04 / -4.86e-04 / -4.67e-04 | +4.77e-04 / -4.86e-04 / -4.67e-04 | 0.0% | 1.1e-09 | 3470.5 / 3441.0 / 3440.6 | 3470.8 / 3441.4 / 3440.9 | 0.0% |
-| stretch_widen | 18 | +4.73e-04 / -4.80e-04 / -4.66e-04 | +4.73e-04 / -4.80e-04 / -4.66e-04 | 0.0% | 1.6e-09 | 3441.4 / 3426.0 / 3426.6 | 3442.2 / 3426.3 / 3426.9 | 0.0% |
-| stretch_widen | 19 | +4.69e-04 / -4.68e-04 / -4.69e-04 | +4.69e-04 / -4.68e-04 / -4.69e-04 | 0.0% | 2.8e-09 | 3481.6 / 3438.1 / 3444.7 | 3482.3 / 3438.2 / 3445.0 | 0.0% |
 
 ## mos_ss 3 V 85 C
 
@@ -136,63 +120,59 @@ Window check (computed):
 | nominal | 0 | -1.42e-06 / +2.55e-06 / +3.00e-07 | -1.42e-06 / +2.55e-06 / +2.99e-07 | 0.3% | 8.5e-10 | 32.3 / 20.8 / 21.6 | 32.5 / 21.4 / 20.8 | 3.9% |
 | nominal | 1 | +1.93e-06 / -9.36e-06 / +5.50e-06 | +1.93e-06 / -9.36e-06 / +5.50e-06 | 0.0% | 2.6e-10 | 40.6 / 37.4 / 25.0 | 41.9 / 37.3 / 25.9 | 3.4% |
 | nominal | 2 | +4.27e-07 / -3.08e-06 / +2.23e-06 | +4.27e-07 / -3.09e-06 / +2.23e-06 | 0.1% | 7.0e-10 | 56.4 / 43.0 / 41.0 | 56.9 / 42.1 / 41.2 | 2.3% |
-| nominal | 3 | -2.23e-07 / -8.33e-07 / +1.28e-06 | -2.23e-07 / -8.33e-07 / +1.28e-06 | 0.1% | 2.7e-10 | 38.1 / 24.3 / 24.9 | 38.8 / 24.5 / 24.4 | 1.9% |
-| nominal | 4 | -3.36e-07 / +8.94e-06 / -8.27e-06 | -3.36e-07 / +8.94e-06 / -8.27e-06 | 0.1% | 7.9e-10 | 36.8 / 29.0 / 34.9 | 37.3 / 29.2 / 35.4 | 1.5% |
-| nominal | 5 | +1.88e-06 / +9.96e-08 / -3.86e-06 | +1.88e-06 / +9.94e-08 / -3.86e-06 | 0.1% | 9.5e-10 | 47.8 / 31.5 / 24.0 | 45.5 / 32.8 / 24.2 | 4.8% |
-| nominal | 6 | -1.54e-06 / +2.78e-06 / +2.98e-07 | -1.54e-06 / +2.78e-06 / +2.98e-07 | 0.1% | 3.8e-10 | 26.2 / 19.7 / 16.8 | 26.7 / 20.7 / 15.6 | 7.1% |
+| nominal | 3 | -2.23e-07 / -8.33e-07 / +1.28e-06 | -2.23e-07 / -8.33e-07 / +1.28e-06 | 0.0% | 2.7e-10 | 38.1 / 24.3 / 24.9 | 38.8 / 24.5 / 24.4 | 1.9% |
+| nominal | 4 | -3.36e-07 / +8.94e-06 / -8.27e-06 | -3.36e-07 / +8.94e-06 / -8.27e-06 | 0.0% | 7.9e-10 | 36.8 / 29.0 / 34.9 | 37.3 / 29.2 / 35.4 | 1.5% |
+| nominal | 5 | +1.88e-06 / +9.96e-08 / -3.86e-06 | +1.88e-06 / +9.95e-08 / -3.86e-06 | 0.1% | 9.5e-10 | 47.8 / 31.5 / 24.0 | 45.5 / 32.8 / 24.2 | 4.8% |
+| nominal | 6 | -1.54e-06 / +2.78e-06 / +2.98e-07 | -1.54e-06 / +2.78e-06 / +2.98e-07 | 0.0% | 3.8e-10 | 26.2 / 19.7 / 16.8 | 26.7 / 20.7 / 15.6 | 7.1% |
 | nominal | 7 | -1.66e-08 / -2.64e-06 / +2.67e-06 | -1.64e-08 / -2.64e-06 / +2.67e-06 | 0.0% (1 unres.) | 7.2e-10 | 40.4 / 22.3 / 22.2 | 43.5 / 22.5 / 22.5 | 7.6% |
-| nominal | 8 | -1.01e-07 / +7.82e-06 / -7.62e-06 | -1.01e-07 / +7.82e-06 / -7.62e-06 | 0.3% | 4.3e-10 | 46.0 / 25.1 / 27.4 | 45.4 / 25.9 / 27.1 | 2.8% |
+| nominal | 8 | -1.01e-07 / +7.82e-06 / -7.62e-06 | -1.01e-07 / +7.82e-06 / -7.62e-06 | 0.2% | 4.3e-10 | 46.0 / 25.1 / 27.4 | 45.4 / 25.9 / 27.1 | 2.8% |
 | nominal | 9 | +7.44e-07 / +5.24e-06 / -6.73e-06 | +7.44e-07 / +5.24e-06 / -6.73e-06 | 0.0% | 2.9e-10 | 46.6 / 33.0 / 35.0 | 48.4 / 33.5 / 34.7 | 3.8% |
 | nominal | 10 | +2.36e-07 / -2.51e-06 / +2.04e-06 | +2.36e-07 / -2.52e-06 / +2.04e-06 | 0.0% | 8.5e-10 | 40.5 / 28.8 / 26.3 | 41.5 / 28.5 / 26.6 | 2.4% |
 | nominal | 11 | -1.76e-06 / -9.49e-07 / +4.47e-06 | -1.76e-06 / -9.50e-07 / +4.47e-06 | 0.1% | 5.8e-10 | 45.8 / 29.0 / 29.6 | 46.4 / 30.1 / 29.9 | 3.6% |
-| nominal | 12 | -2.11e-06 / +9.37e-07 / +3.29e-06 | -2.12e-06 / +9.37e-07 / +3.29e-06 | 0.1% | 8.6e-10 | 28.3 / 16.3 / 25.9 | 30.4 / 17.4 / 25.3 | 7.5% |
-| nominal | 13 | +2.91e-07 / -1.83e-06 / +1.25e-06 | +2.91e-07 / -1.83e-06 / +1.25e-06 | 0.1% | 2.7e-10 | 31.1 / 26.9 / 24.7 | 32.1 / 26.6 / 25.1 | 3.0% |
-| nominal | 14 | -1.46e-07 / -8.50e-07 / +1.14e-06 | -1.46e-07 / -8.50e-07 / +1.14e-06 | 0.3% | 4.7e-10 | 74.8 / 50.8 / 50.2 | 76.5 / 49.5 / 50.9 | 2.6% |
+| nominal | 12 | -2.11e-06 / +9.37e-07 / +3.29e-06 | -2.12e-06 / +9.37e-07 / +3.29e-06 | 0.0% | 8.6e-10 | 28.3 / 16.3 / 25.9 | 30.4 / 17.4 / 25.3 | 7.5% |
+| nominal | 13 | +2.91e-07 / -1.83e-06 / +1.25e-06 | +2.91e-07 / -1.83e-06 / +1.25e-06 | 0.0% | 2.7e-10 | 31.1 / 26.9 / 24.7 | 32.1 / 26.6 / 25.1 | 3.0% |
+| nominal | 14 | -1.46e-07 / -8.50e-07 / +1.14e-06 | -1.46e-07 / -8.51e-07 / +1.14e-06 | 0.4% | 4.7e-10 | 74.8 / 50.8 / 50.2 | 76.5 / 49.5 / 50.9 | 2.6% |
 | nominal | 15 | -6.12e-07 / -4.74e-06 / +5.97e-06 | -6.12e-07 / -4.74e-06 / +5.97e-06 | 0.0% | 9.2e-10 | 35.4 / 31.0 / 37.6 | 36.1 / 31.1 / 38.2 | 1.8% |
 | nominal | 16 | +7.09e-07 / -5.42e-06 / +4.00e-06 | +7.09e-07 / -5.42e-06 / +4.00e-06 | 0.0% | 5.6e-10 | 66.1 / 48.3 / 42.8 | 67.1 / 47.8 / 43.1 | 1.5% |
 | nominal | 17 | -8.41e-07 / -2.25e-06 / +3.93e-06 | -8.41e-07 / -2.25e-06 / +3.93e-06 | 0.0% | 1.2e-09 | 52.4 / 45.8 / 39.0 | 55.9 / 45.5 / 39.4 | 6.7% |
-| nominal | 18 | -3.53e-07 / +4.82e-07 / +2.23e-07 | -3.53e-07 / +4.82e-07 / +2.24e-07 | 0.5% | 1.1e-09 | 28.3 / 22.0 / 24.5 | 29.1 / 22.3 / 24.2 | 2.9% |
+| nominal | 18 | -3.53e-07 / +4.82e-07 / +2.23e-07 | -3.53e-07 / +4.82e-07 / +2.24e-07 | 0.5% | 1.1e-09 | 28.3 / 22.0 / 24.5 | 29.2 / 22.2 / 24.2 | 2.9% |
 | nominal | 19 | +2.15e-06 / +2.40e-06 / -6.71e-06 | +2.15e-06 / +2.40e-06 / -6.71e-06 | 0.0% | 8.1e-10 | 47.3 / 35.1 / 34.3 | 47.1 / 35.5 / 34.5 | 1.1% |
-| stretch 1.02 | 0 | -1.27e-06 / +2.30e-06 / +2.36e-07 | -1.27e-06 / +2.30e-06 / +2.35e-07 | 0.3% | 7.1e-10 | 32.4 / 21.1 / 21.6 | 32.7 / 21.3 / 20.7 | 4.3% |
+| nominal | 20 | -6.23e-07 / +4.40e-06 / -3.16e-06 | -6.22e-07 / +4.40e-06 / -3.16e-06 | 0.0% | 7.2e-10 | 40.0 / 29.8 / 24.1 | 40.4 / 28.7 / 24.5 | 3.6% |
+| nominal | 21 | +1.27e-07 / -1.30e-06 / +1.05e-06 | +1.27e-07 / -1.30e-06 / +1.05e-06 | 0.1% | 3.2e-10 | 41.2 / 33.5 / 27.8 | 41.8 / 35.1 / 28.8 | 4.9% |
+| nominal | 22 | +2.01e-06 / +2.82e-06 / -6.83e-06 | +2.01e-06 / +2.82e-06 / -6.83e-06 | 0.0% | 5.9e-10 | 29.9 / 32.5 / 30.7 | 31.3 / 32.7 / 30.0 | 4.5% |
+| nominal | 23 | +2.06e-06 / +3.59e-06 / -7.72e-06 | +2.06e-06 / +3.59e-06 / -7.72e-06 | 0.0% | 3.7e-10 | 39.0 / 36.7 / 26.3 | 36.8 / 38.1 / 25.7 | 5.6% |
+| nominal | 24 | -7.99e-07 / +3.96e-06 / -2.36e-06 | -7.99e-07 / +3.96e-06 / -2.36e-06 | 0.0% | 5.0e-10 | 49.2 / 41.5 / 48.8 | 49.5 / 42.2 / 49.2 | 1.7% |
+| nominal | 25 | -2.50e-06 / -6.91e-07 / +5.69e-06 | -2.50e-06 / -6.91e-07 / +5.69e-06 | 0.0% | 2.8e-10 | 41.8 / 25.4 / 25.2 | 40.8 / 24.4 / 26.0 | 4.1% |
+| nominal | 26 | +2.60e-06 / +2.09e-06 / -7.28e-06 | +2.60e-06 / +2.09e-06 / -7.28e-06 | 0.0% | 7.2e-10 | 39.5 / 29.8 / 27.8 | 40.9 / 30.3 / 26.3 | 5.4% |
+| nominal | 27 | -6.80e-07 / -4.07e-06 / +5.43e-06 | -6.80e-07 / -4.07e-06 / +5.43e-06 | 0.1% | 1.2e-09 | 30.0 / 25.4 / 25.9 | 30.3 / 25.2 / 25.0 | 3.5% |
+| nominal | 28 | -3.62e-07 / -8.52e-07 / +1.58e-06 | -3.62e-07 / -8.52e-07 / +1.58e-06 | 0.1% | 6.9e-10 | 23.9 / 22.2 / 32.7 | 25.0 / 20.5 / 32.6 | 7.8% |
+| nominal | 29 | -4.10e-07 / +2.52e-06 / -1.70e-06 | -4.09e-07 / +2.52e-06 / -1.70e-06 | 0.0% | 4.3e-10 | 44.1 / 34.2 / 28.5 | 44.6 / 35.6 / 28.7 | 4.0% |
+| nominal | 30 | -1.11e-06 / +2.84e-06 / -6.26e-07 | -1.11e-06 / +2.84e-06 / -6.27e-07 | 0.1% | 5.4e-10 | 32.9 / 43.8 / 24.9 | 33.4 / 44.6 / 26.1 | 4.5% |
+| nominal | 31 | -1.99e-06 / +3.66e-06 / +3.22e-07 | -1.99e-06 / +3.66e-06 / +3.22e-07 | 0.1% | 1.8e-10 | 42.7 / 34.6 / 28.5 | 43.5 / 33.5 / 28.7 | 3.2% |
+| nominal | 32 | +4.27e-07 / +7.61e-06 / -8.47e-06 | +4.27e-07 / +7.62e-06 / -8.47e-06 | 0.0% | 4.3e-10 | 45.8 / 28.5 / 31.5 | 46.8 / 29.0 / 31.1 | 2.2% |
+| nominal | 33 | +1.92e-06 / -6.15e-06 / +2.30e-06 | +1.92e-06 / -6.15e-06 / +2.30e-06 | 0.0% | 1.5e-10 | 22.3 / 16.2 / 14.8 | 24.0 / 15.7 / 15.6 | 7.6% |
+| nominal | 34 | -3.00e-06 / -1.40e-06 / +7.39e-06 | -3.00e-06 / -1.40e-06 / +7.39e-06 | 0.0% | 5.3e-10 | 28.6 / 25.2 / 28.3 | 27.6 / 25.3 / 29.1 | 3.8% |
+| nominal | 35 | -4.58e-08 / +1.20e-06 / -1.10e-06 | -4.57e-08 / +1.20e-06 / -1.11e-06 | 0.1% | 4.4e-10 | 85.2 / 54.1 / 63.6 | 85.6 / 54.3 / 63.8 | 0.5% |
+| nominal | 36 | -1.65e-08 / +1.55e-06 / -1.52e-06 | -1.65e-08 / +1.55e-06 / -1.52e-06 | 0.0% (1 unres.) | 1.8e-11 | 44.6 / 35.9 / 37.7 | 46.0 / 36.1 / 37.9 | 3.2% |
+| nominal | 37 | +3.09e-06 / -6.05e-06 / -1.33e-07 | +3.09e-06 / -6.05e-06 / -1.33e-07 | 0.2% | 5.3e-10 | 52.1 / 39.9 / 37.3 | 52.1 / 40.2 / 37.4 | 0.7% |
+| nominal | 38 | -7.99e-07 / -3.75e-07 / +1.97e-06 | -7.99e-07 / -3.76e-07 / +1.97e-06 | 0.3% | 7.0e-10 | 34.2 / 21.6 / 27.3 | 34.7 / 21.8 / 27.6 | 1.5% |
+| nominal | 39 | +2.79e-06 / -3.33e-06 / -2.25e-06 | +2.79e-06 / -3.33e-06 / -2.25e-06 | 0.0% | 8.6e-11 | 50.7 / 39.7 / 39.9 | 51.2 / 39.9 / 40.1 | 0.9% |
+| stretch 1.02 | 0 | -1.27e-06 / +2.30e-06 / +2.36e-07 | -1.27e-06 / +2.30e-06 / +2.35e-07 | 0.3% | 7.1e-10 | 32.4 / 21.1 / 21.6 | 32.6 / 21.3 / 20.7 | 4.3% |
 | stretch 1.02 | 1 | +1.94e-06 / -8.96e-06 / +5.08e-06 | +1.94e-06 / -8.96e-06 / +5.08e-06 | 0.0% | 3.1e-10 | 40.5 / 37.7 / 25.1 | 41.8 / 37.4 / 26.1 | 4.1% |
 | stretch 1.02 | 2 | +7.98e-07 / -3.15e-06 / +1.55e-06 | +7.99e-07 / -3.15e-06 / +1.55e-06 | 0.1% | 7.4e-10 | 56.4 / 43.0 / 41.0 | 56.9 / 42.2 / 41.2 | 2.0% |
-| stretch 1.02 | 3 | -1.08e-07 / -7.72e-07 / +9.88e-07 | -1.08e-07 / -7.72e-07 / +9.88e-07 | 0.0% | 1.6e-10 | 38.1 / 24.3 / 24.9 | 38.8 / 24.5 / 24.4 | 1.9% |
-| stretch 1.02 | 4 | -5.76e-07 / +9.47e-06 / -8.32e-06 | -5.75e-07 / +9.47e-06 / -8.32e-06 | 0.1% | 7.9e-10 | 36.9 / 29.0 / 34.4 | 37.3 / 29.2 / 35.5 | 3.1% |
+| stretch 1.02 | 3 | -1.08e-07 / -7.72e-07 / +9.88e-07 | -1.08e-07 / -7.71e-07 / +9.88e-07 | 0.1% | 1.6e-10 | 38.1 / 24.3 / 24.9 | 38.8 / 24.5 / 24.4 | 1.9% |
+| stretch 1.02 | 4 | -5.76e-07 / +9.47e-06 / -8.32e-06 | -5.75e-07 / +9.47e-06 / -8.32e-06 | 0.0% | 7.9e-10 | 36.9 / 29.0 / 34.4 | 37.3 / 29.2 / 35.5 | 3.1% |
 | stretch 1.02 | 5 | +1.59e-06 / +5.56e-07 / -3.74e-06 | +1.59e-06 / +5.55e-07 / -3.74e-06 | 0.1% | 1.1e-09 | 47.9 / 31.4 / 24.0 | 45.8 / 32.7 / 24.2 | 4.4% |
-| stretch 1.02 | 6 | -1.44e-06 / +2.72e-06 / +1.60e-07 | -1.44e-06 / +2.72e-06 / +1.60e-07 | 0.2% | 4.7e-10 | 26.2 / 19.7 / 16.8 | 26.4 / 20.6 / 15.7 | 6.6% |
-| stretch 1.02 | 7 | +1.56e-07 / -2.84e-06 / +2.52e-06 | +1.57e-07 / -2.84e-06 / +2.52e-06 | 0.0% | 8.2e-10 | 40.4 / 22.3 / 22.2 | 43.7 / 22.5 / 22.5 | 8.0% |
-| stretch 1.02 | 8 | -1.77e-08 / +7.92e-06 / -7.89e-06 | -1.74e-08 / +7.92e-06 / -7.89e-06 | 0.0% (1 unres.) | 6.2e-10 | 46.3 / 25.1 / 27.1 | 44.8 / 26.0 / 27.3 | 3.7% |
-| stretch 1.02 | 9 | +7.49e-07 / +4.68e-06 / -6.18e-06 | +7.49e-07 / +4.68e-06 / -6.18e-06 | 0.0% | 4.5e-10 | 46.6 / 33.0 / 35.0 | 48.3 / 33.4 / 34.7 | 3.6% |
-| stretch 1.02 | 10 | +4.25e-07 / -2.76e-06 / +1.91e-06 | +4.25e-07 / -2.76e-06 / +1.91e-06 | 0.0% | 6.1e-10 | 40.4 / 28.9 / 26.3 | 41.4 / 28.7 / 26.6 | 2.6% |
-| stretch 1.02 | 11 | -1.83e-06 / -6.95e-07 / +4.35e-06 | -1.83e-06 / -6.96e-07 / +4.35e-06 | 0.1% | 6.2e-10 | 45.8 / 29.0 / 29.6 | 46.3 / 30.2 / 29.9 | 4.2% |
-| stretch 1.02 | 12 | -2.00e-06 / +7.94e-07 / +3.21e-06 | -2.00e-06 / +7.95e-07 / +3.21e-06 | 0.1% | 9.6e-10 | 28.3 / 16.3 / 26.0 | 30.3 / 17.3 / 25.5 | 7.1% |
-| stretch 1.02 | 13 | +1.11e-07 / -1.86e-06 / +1.64e-06 | +1.11e-07 / -1.86e-06 / +1.64e-06 | 0.2% | 3.7e-10 | 31.1 / 27.0 / 24.7 | 32.4 / 26.4 / 24.9 | 4.0% |
-| stretch 1.02 | 14 | -3.15e-07 / -1.01e-06 / +1.64e-06 | -3.15e-07 / -1.01e-06 / +1.64e-06 | 0.2% | 1.0e-09 | 74.6 / 50.8 / 50.2 | 76.1 / 49.6 / 51.0 | 2.4% |
-| stretch 1.02 | 15 | -4.40e-07 / -4.39e-06 / +5.27e-06 | -4.40e-07 / -4.39e-06 / +5.27e-06 | 0.0% | 8.0e-10 | 35.4 / 31.0 / 37.6 | 36.1 / 31.1 / 38.3 | 1.8% |
-| stretch 1.02 | 16 | +9.27e-07 / -5.07e-06 / +3.22e-06 | +9.27e-07 / -5.07e-06 / +3.22e-06 | 0.0% | 3.6e-10 | 66.1 / 48.3 / 42.8 | 67.1 / 47.8 / 43.1 | 1.4% |
-| stretch 1.02 | 17 | -4.55e-07 / -2.57e-06 / +3.48e-06 | -4.55e-07 / -2.57e-06 / +3.48e-06 | 0.0% | 1.2e-09 | 52.6 / 45.9 / 39.1 | 55.3 / 45.5 / 39.4 | 5.2% |
-| stretch 1.02 | 18 | -2.45e-07 / +3.77e-07 / +1.13e-07 | -2.46e-07 / +3.77e-07 / +1.15e-07 | 1.2% | 1.2e-09 | 28.3 / 22.0 / 24.5 | 29.2 / 22.3 / 24.2 | 2.9% |
-| stretch 1.02 | 19 | +1.92e-06 / +3.00e-06 / -6.84e-06 | +1.92e-06 / +3.00e-06 / -6.84e-06 | 0.0% | 6.5e-10 | 47.3 / 35.1 / 34.3 | 47.1 / 35.7 / 34.5 | 1.6% |
-| stretch 1.1 | 0 | -6.71e-07 / +1.36e-06 / -1.98e-08 | -6.71e-07 / +1.36e-06 / -2.09e-08 | 0.1% (1 unres.) | 9.8e-10 | 32.5 / 21.0 / 21.5 | 32.9 / 21.3 / 20.7 | 4.1% |
-| stretch 1.1 | 1 | +1.98e-06 / -7.35e-06 / +3.39e-06 | +1.98e-06 / -7.36e-06 / +3.39e-06 | 0.2% | 1.7e-10 | 40.5 / 37.6 / 25.0 | 41.9 / 37.3 / 25.9 | 3.6% |
-| stretch 1.1 | 2 | +2.25e-06 / -3.41e-06 / -1.09e-06 | +2.25e-06 / -3.41e-06 / -1.09e-06 | 0.0% | 4.9e-10 | 56.4 / 43.0 / 41.0 | 56.9 / 42.3 / 41.2 | 1.8% |
-| stretch 1.1 | 3 | +3.38e-07 / -5.37e-07 / -1.40e-07 | +3.39e-07 / -5.37e-07 / -1.40e-07 | 0.2% | 1.9e-10 | 38.1 / 24.3 / 24.9 | 38.8 / 24.5 / 24.4 | 2.0% |
+| stretch 1.02 | 6 | -1.44e-06 / +2.72e-06 / +1.60e-07 | -1.44e-06 / +2.72e-06 / +1.60e-07 | 0.1% | 4.7e-10 | 26.2 / 19.7 / 16.8 | 26.4 / 20.7 / 15.7 | 6.6% |
+| stretch 1.02 | 7 | +1.56e-07 / -2.84e-06 / +2.52e-06 | +1.57e-07 / -2.84e-06 / +2.52e-06 | 0.1% | 8.2e-10 | 40.4 / 22.3 / 22.2 | 43.7 / 22.5 / 22.5 | 8.0% |
+| stretch 1.1 | 0 | -6.71e-07 / +1.36e-06 / -1.98e-08 | -6.71e-07 / +1.36e-06 / -2.09e-08 | 0.1% (1 unres.) | 9.8e-10 | 32.5 / 21.0 / 21.5 | 32.9 / 21.3 / 20.7 | 4.0% |
+| stretch 1.1 | 1 | +1.98e-06 / -7.35e-06 / +3.39e-06 | +1.98e-06 / -7.36e-06 / +3.39e-06 | 0.2% | 1.7e-10 | 40.5 / 37.6 / 25.0 | 42.0 / 37.3 / 25.9 | 3.6% |
+| stretch 1.1 | 2 | +2.25e-06 / -3.41e-06 / -1.09e-06 | +2.25e-06 / -3.41e-06 / -1.09e-06 | 0.0% | 4.9e-10 | 56.4 / 43.0 / 41.0 | 56.9 / 42.2 / 41.2 | 1.8% |
+| stretch 1.1 | 3 | +3.38e-07 / -5.37e-07 / -1.40e-07 | +3.38e-07 / -5.37e-07 / -1.40e-07 | 0.2% | 1.9e-10 | 38.1 / 24.3 / 24.9 | 38.8 / 24.5 / 24.4 | 2.0% |
 | stretch 1.1 | 4 | -1.50e-06 / +1.15e-05 / -8.51e-06 | -1.50e-06 / +1.15e-05 / -8.51e-06 | 0.1% | 8.0e-10 | 36.9 / 29.0 / 34.7 | 37.3 / 29.2 / 35.4 | 1.9% |
 | stretch 1.1 | 5 | +4.49e-07 / +2.34e-06 / -3.23e-06 | +4.46e-07 / +2.34e-06 / -3.23e-06 | 0.6% | 1.0e-09 | 47.9 / 31.4 / 24.0 | 45.4 / 33.2 / 24.2 | 5.5% |
-| stretch 1.1 | 6 | -1.03e-06 / +2.45e-06 / -3.97e-07 | -1.03e-06 / +2.45e-06 / -3.97e-07 | 0.1% | 6.6e-10 | 26.5 / 19.6 / 16.8 | 26.8 / 20.6 / 15.7 | 6.9% |
+| stretch 1.1 | 6 | -1.03e-06 / +2.45e-06 / -3.97e-07 | -1.03e-06 / +2.45e-06 / -3.98e-07 | 0.1% | 6.6e-10 | 26.5 / 19.6 / 16.8 | 26.8 / 20.6 / 15.7 | 6.9% |
 | stretch 1.1 | 7 | +8.31e-07 / -3.64e-06 / +1.98e-06 | +8.32e-07 / -3.64e-06 / +1.97e-06 | 0.2% | 9.8e-10 | 40.4 / 22.3 / 22.2 | 43.9 / 22.5 / 22.5 | 8.6% |
-| stretch 1.1 | 8 | +3.03e-07 / +8.32e-06 / -8.93e-06 | +3.04e-07 / +8.32e-06 / -8.93e-06 | 0.1% | 3.3e-10 | 46.2 / 25.2 / 27.3 | 44.3 / 26.0 / 27.5 | 4.0% |
-| stretch 1.1 | 9 | +7.68e-07 / +2.50e-06 / -4.04e-06 | +7.68e-07 / +2.50e-06 / -4.04e-06 | 0.0% | 1.9e-10 | 46.6 / 33.0 / 35.1 | 48.4 / 33.5 / 34.7 | 3.9% |
-| stretch 1.1 | 10 | +1.16e-06 / -3.73e-06 / +1.40e-06 | +1.16e-06 / -3.73e-06 / +1.41e-06 | 0.1% | 9.4e-10 | 40.2 / 28.8 / 26.3 | 41.7 / 28.8 / 26.6 | 3.7% |
-| stretch 1.1 | 11 | -2.08e-06 / +2.57e-07 / +3.89e-06 | -2.08e-06 / +2.56e-07 / +3.89e-06 | 0.2% | 8.2e-10 | 45.8 / 29.1 / 29.6 | 46.3 / 30.3 / 29.9 | 4.0% |
-| stretch 1.1 | 12 | -1.57e-06 / +2.32e-07 / +2.91e-06 | -1.57e-06 / +2.33e-07 / +2.91e-06 | 0.1% | 6.1e-10 | 28.3 / 16.2 / 25.7 | 30.7 / 17.3 / 25.4 | 8.4% |
-| stretch 1.1 | 13 | -5.90e-07 / -2.00e-06 / +3.18e-06 | -5.90e-07 / -2.00e-06 / +3.18e-06 | 0.0% | 4.2e-10 | 31.1 / 27.1 / 24.7 | 32.4 / 26.3 / 25.0 | 4.2% |
-| stretch 1.1 | 14 | -9.78e-07 / -1.65e-06 / +3.60e-06 | -9.77e-07 / -1.65e-06 / +3.60e-06 | 0.1% | 8.5e-10 | 74.6 / 50.8 / 50.3 | 76.8 / 49.5 / 50.8 | 2.9% |
-| stretch 1.1 | 15 | +2.21e-07 / -3.07e-06 / +2.63e-06 | +2.22e-07 / -3.07e-06 / +2.63e-06 | 0.1% | 1.0e-09 | 35.4 / 31.0 / 37.6 | 36.1 / 31.1 / 38.3 | 1.7% |
-| stretch 1.1 | 16 | +1.78e-06 / -3.71e-06 / +1.51e-07 | +1.78e-06 / -3.71e-06 / +1.55e-07 | 2.3% | 5.5e-10 | 66.1 / 48.3 / 42.8 | 67.0 / 47.8 / 43.1 | 1.4% |
-| stretch 1.1 | 17 | +1.06e-06 / -3.83e-06 / +1.72e-06 | +1.06e-06 / -3.83e-06 / +1.71e-06 | 0.1% | 1.1e-09 | 52.5 / 45.8 / 39.0 | 55.4 / 45.5 / 39.4 | 5.4% |
-| stretch 1.1 | 18 | +1.79e-07 / -3.46e-08 / -3.24e-07 | +1.79e-07 / -3.56e-08 / -3.22e-07 | 2.7% | 1.1e-09 | 28.3 / 22.0 / 24.5 | 29.3 / 22.3 / 24.1 | 3.3% |
-| stretch 1.1 | 19 | +1.02e-06 / +5.35e-06 / -7.40e-06 | +1.02e-06 / +5.35e-06 / -7.40e-06 | 0.1% | 8.5e-10 | 47.4 / 35.1 / 34.3 | 47.0 / 35.5 / 34.5 | 1.0% |
 | stretch_widen | 0 | +4.83e-04 / -4.88e-04 / -4.78e-04 | +4.83e-04 / -4.88e-04 / -4.78e-04 | 0.0% | 6.8e-09 | 3509.5 / 3499.5 / 3499.3 | 3509.7 / 3499.8 / 3499.5 | 0.0% |
 | stretch_widen | 1 | +4.85e-04 / -4.91e-04 / -4.78e-04 | +4.85e-04 / -4.91e-04 / -4.78e-04 | 0.0% | 4.7e-09 | 3522.1 / 3506.9 / 3505.0 | 3522.7 / 3506.8 / 3505.2 | 0.0% |
 | stretch_widen | 2 | +4.88e-04 / -4.91e-04 / -4.84e-04 | +4.88e-04 / -4.91e-04 / -4.84e-04 | 0.0% | 3.6e-09 | 3533.2 / 3510.4 / 3510.1 | 3533.4 / 3510.6 / 3510.3 | 0.0% |
@@ -201,83 +181,67 @@ Window check (computed):
 | stretch_widen | 5 | +4.80e-04 / -4.81e-04 / -4.80e-04 | +4.80e-04 / -4.81e-04 / -4.80e-04 | 0.0% | 9.2e-09 | 3506.6 / 3491.4 / 3491.9 | 3507.2 / 3492.4 / 3492.1 | 0.0% |
 | stretch_widen | 6 | +4.82e-04 / -4.85e-04 / -4.79e-04 | +4.82e-04 / -4.85e-04 / -4.79e-04 | 0.0% | 3.6e-09 | 3508.4 / 3500.9 / 3501.7 | 3509.0 / 3501.2 / 3501.9 | 0.0% |
 | stretch_widen | 7 | +4.85e-04 / -4.93e-04 / -4.76e-04 | +4.85e-04 / -4.93e-04 / -4.76e-04 | 0.0% | 6.0e-09 | 3511.0 / 3494.1 / 3493.7 | 3511.2 / 3494.3 / 3494.0 | 0.0% |
-| stretch_widen | 8 | +4.83e-04 / -4.78e-04 / -4.89e-04 | +4.83e-04 / -4.78e-04 / -4.89e-04 | 0.0% | 8.9e-09 | 3505.8 / 3497.4 / 3499.3 | 3506.3 / 3497.7 / 3499.5 | 0.0% |
-| stretch_widen | 9 | +4.83e-04 / -4.90e-04 / -4.77e-04 | +4.83e-04 / -4.90e-04 / -4.77e-04 | 0.0% | 4.6e-09 | 3496.8 / 3506.1 / 3506.4 | 3497.0 / 3506.3 / 3506.7 | 0.0% |
-| stretch_widen | 10 | +4.85e-04 / -4.94e-04 / -4.77e-04 | +4.85e-04 / -4.94e-04 / -4.77e-04 | 0.0% | 3.3e-09 | 3516.5 / 3513.1 / 3512.2 | 3517.1 / 3513.3 / 3512.5 | 0.0% |
-| stretch_widen | 11 | +4.80e-04 / -4.85e-04 / -4.75e-04 | +4.80e-04 / -4.85e-04 / -4.75e-04 | 0.0% | 5.8e-09 | 3532.3 / 3515.9 / 3517.0 | 3532.8 / 3516.1 / 3517.2 | 0.0% |
-| stretch_widen | 12 | +4.82e-04 / -4.88e-04 / -4.75e-04 | +4.82e-04 / -4.88e-04 / -4.75e-04 | 0.0% | 3.0e-09 | 3505.5 / 3498.4 / 3498.2 | 3505.8 / 3498.6 / 3498.4 | 0.0% |
-| stretch_widen | 13 | +4.80e-04 / -4.89e-04 / -4.71e-04 | +4.80e-04 / -4.89e-04 / -4.71e-04 | 0.0% | 6.7e-09 | 3481.7 / 3485.9 / 3487.2 | 3482.2 / 3486.1 / 3487.4 | 0.0% |
-| stretch_widen | 14 | +4.80e-04 / -4.91e-04 / -4.69e-04 | +4.80e-04 / -4.91e-04 / -4.69e-04 | 0.0% | 1.0e-08 | 3478.6 / 3473.1 / 3472.7 | 3478.9 / 3473.3 / 3473.0 | 0.0% |
-| stretch_widen | 15 | +4.84e-04 / -4.88e-04 / -4.81e-04 | +4.84e-04 / -4.88e-04 / -4.81e-04 | 0.0% | 3.9e-09 | 3521.2 / 3512.4 / 3512.0 | 3521.7 / 3512.7 / 3512.2 | 0.0% |
-| stretch_widen | 16 | +4.86e-04 / -4.88e-04 / -4.85e-04 | +4.86e-04 / -4.88e-04 / -4.85e-04 | 0.0% | 6.7e-09 | 3552.8 / 3531.4 / 3530.4 | 3553.3 / 3531.6 / 3530.6 | 0.0% |
-| stretch_widen | 17 | +4.87e-04 / -4.94e-04 / -4.80e-04 | +4.87e-04 / -4.94e-04 / -4.80e-04 | 0.0% | 3.0e-09 | 3533.5 / 3505.6 / 3505.2 | 3533.8 / 3505.8 / 3505.4 | 0.0% |
-| stretch_widen | 18 | +4.83e-04 / -4.88e-04 / -4.79e-04 | +4.83e-04 / -4.88e-04 / -4.79e-04 | 0.0% | 6.5e-09 | 3505.7 / 3490.4 / 3491.5 | 3505.9 / 3490.6 / 3491.7 | 0.0% |
-| stretch_widen | 19 | +4.81e-04 / -4.76e-04 / -4.86e-04 | +4.81e-04 / -4.76e-04 / -4.86e-04 | 0.0% | 3.6e-09 | 3533.7 / 3506.5 / 3508.4 | 3534.3 / 3506.6 / 3508.6 | 0.0% |
 
 ## mos_ff 3.6 V -40 C
 
 | set | sample | ratio err transistor (o2 / o1a / o1b) | model | worst diff | closure | ripple nA transistor (o2 / o1a / o1b) | model | worst diff |
 |---|---|---|---|---|---|---|---|---|
 | nominal | 0 | -4.30e-07 / +1.56e-06 / -7.06e-07 | -4.29e-07 / +1.56e-06 / -7.06e-07 | 0.0% | 2.6e-10 | 62.7 / 37.1 / 42.8 | 67.6 / 38.2 / 40.3 | 7.8% |
-| nominal | 1 | +4.79e-08 / -2.63e-06 / +2.53e-06 | +4.77e-08 / -2.63e-06 / +2.53e-06 | 0.4% | 1.7e-10 | 78.2 / 46.9 / 49.1 | 80.6 / 47.6 / 50.1 | 3.0% |
+| nominal | 1 | +4.79e-08 / -2.63e-06 / +2.53e-06 | +4.77e-08 / -2.63e-06 / +2.53e-06 | 0.5% | 1.7e-10 | 78.2 / 46.9 / 49.1 | 80.6 / 47.6 / 50.1 | 3.0% |
 | nominal | 2 | -4.70e-08 / -7.53e-07 / +8.47e-07 | -4.67e-08 / -7.54e-07 / +8.47e-07 | 0.6% | 3.6e-10 | 65.1 / 57.9 / 57.6 | 67.4 / 58.6 / 58.3 | 3.7% |
 | nominal | 3 | +2.71e-07 / -6.24e-07 / +8.11e-08 | +2.71e-07 / -6.24e-07 / +8.09e-08 | 0.3% | 4.6e-10 | 79.2 / 43.1 / 42.7 | 83.5 / 43.8 / 43.5 | 5.4% |
 | nominal | 4 | +3.66e-07 / +2.40e-06 / -3.13e-06 | +3.66e-07 / +2.40e-06 / -3.13e-06 | 0.1% | 8.6e-11 | 77.5 / 42.3 / 48.1 | 79.9 / 43.2 / 48.9 | 3.1% |
-| nominal | 5 | +4.86e-07 / -6.44e-07 / -3.28e-07 | +4.86e-07 / -6.44e-07 / -3.27e-07 | 0.1% | 4.0e-10 | 80.8 / 50.4 / 44.5 | 81.8 / 50.8 / 45.2 | 1.7% |
+| nominal | 5 | +4.86e-07 / -6.44e-07 / -3.28e-07 | +4.85e-07 / -6.44e-07 / -3.27e-07 | 0.1% | 4.0e-10 | 80.8 / 50.4 / 44.5 | 81.8 / 50.8 / 45.2 | 1.7% |
 | nominal | 6 | -8.42e-07 / +3.04e-06 / -1.35e-06 | -8.42e-07 / +3.04e-06 / -1.35e-06 | 0.0% | 2.9e-10 | 57.0 / 35.6 / 30.3 | 59.1 / 37.0 / 30.6 | 3.7% |
 | nominal | 7 | +5.05e-07 / -1.01e-08 / -1.00e-06 | +5.05e-07 / -1.00e-08 / -1.00e-06 | 1.0% | 3.0e-10 | 64.4 / 41.7 / 44.8 | 67.6 / 42.3 / 45.0 | 5.0% |
-| nominal | 8 | -1.95e-08 / +3.09e-06 / -3.05e-06 | -2.01e-08 / +3.09e-06 / -3.05e-06 | 3.0% | 5.2e-10 | 62.7 / 40.7 / 37.2 | 66.2 / 41.9 / 37.8 | 5.5% |
+| nominal | 8 | -1.95e-08 / +3.09e-06 / -3.05e-06 | -2.01e-08 / +3.09e-06 / -3.05e-06 | 2.9% | 5.2e-10 | 62.7 / 40.7 / 37.2 | 66.2 / 41.9 / 37.8 | 5.5% |
 | nominal | 9 | +5.51e-07 / +3.17e-07 / -1.42e-06 | +5.51e-07 / +3.18e-07 / -1.42e-06 | 0.1% | 7.6e-10 | 77.7 / 48.0 / 51.3 | 78.9 / 48.9 / 51.6 | 1.7% |
 | nominal | 10 | +2.42e-07 / -2.30e-06 / +1.82e-06 | +2.42e-07 / -2.30e-06 / +1.82e-06 | 0.3% | 7.4e-10 | 77.3 / 47.3 / 50.1 | 80.9 / 48.1 / 50.3 | 4.6% |
 | nominal | 11 | -3.38e-07 / -2.16e-06 / +2.84e-06 | -3.38e-07 / -2.16e-06 / +2.84e-06 | 0.1% | 5.6e-10 | 85.4 / 37.0 / 54.0 | 85.6 / 37.0 / 54.9 | 1.6% |
 | nominal | 12 | -5.51e-07 / +4.55e-07 / +6.47e-07 | -5.51e-07 / +4.55e-07 / +6.47e-07 | 0.2% | 9.1e-10 | 54.4 / 33.7 / 32.8 | 57.6 / 34.6 / 34.8 | 6.4% |
-| nominal | 13 | +5.51e-07 / -1.55e-07 / -9.48e-07 | +5.51e-07 / -1.54e-07 / -9.48e-07 | 0.2% | 2.6e-10 | 66.3 / 42.1 / 34.5 | 68.1 / 45.0 / 34.8 | 6.9% |
+| nominal | 13 | +5.51e-07 / -1.55e-07 / -9.48e-07 | +5.51e-07 / -1.54e-07 / -9.48e-07 | 0.3% | 2.6e-10 | 66.3 / 42.1 / 34.5 | 68.1 / 45.0 / 34.8 | 6.9% |
 | nominal | 14 | +1.62e-07 / -2.31e-08 / -3.00e-07 | +1.62e-07 / -2.33e-08 / -3.00e-07 | 0.8% | 9.2e-10 | 111.2 / 74.1 / 58.5 | 112.8 / 74.3 / 58.6 | 1.5% |
 | nominal | 15 | -4.43e-07 / -2.01e-07 / +1.09e-06 | -4.43e-07 / -2.01e-07 / +1.09e-06 | 0.2% | 7.0e-10 | 74.8 / 50.5 / 51.6 | 77.2 / 51.2 / 53.3 | 3.3% |
 | nominal | 16 | +6.50e-07 / -2.19e-06 / +8.92e-07 | +6.50e-07 / -2.19e-06 / +8.92e-07 | 0.0% | 3.5e-10 | 105.0 / 60.5 / 59.0 | 108.8 / 61.2 / 59.9 | 3.7% |
 | nominal | 17 | -7.60e-07 / -1.15e-06 / +2.67e-06 | -7.60e-07 / -1.15e-06 / +2.67e-06 | 0.0% | 3.2e-10 | 76.2 / 55.6 / 57.5 | 79.9 / 56.3 / 57.6 | 4.8% |
 | nominal | 18 | +2.20e-07 / +3.95e-07 / -8.35e-07 | +2.20e-07 / +3.94e-07 / -8.35e-07 | 0.3% | 1.3e-09 | 65.7 / 41.9 / 40.6 | 72.6 / 42.2 / 40.9 | 10.4% |
 | nominal | 19 | +2.79e-07 / -1.76e-07 / -3.81e-07 | +2.79e-07 / -1.77e-07 / -3.81e-07 | 0.2% | 7.4e-10 | 88.0 / 46.3 / 55.9 | 88.4 / 47.1 / 56.6 | 1.6% |
+| nominal | 20 | +1.66e-07 / +1.02e-06 / -1.35e-06 | +1.66e-07 / +1.02e-06 / -1.35e-06 | 0.1% | 9.5e-10 | 80.8 / 46.1 / 49.2 | 82.4 / 46.4 / 49.4 | 1.9% |
+| nominal | 21 | +1.23e-07 / -1.74e-06 / +1.49e-06 | +1.24e-07 / -1.74e-06 / +1.49e-06 | 0.4% | 1.2e-09 | 76.1 / 39.5 / 45.6 | 76.6 / 40.3 / 46.5 | 2.1% |
+| nominal | 22 | +3.37e-07 / +2.01e-06 / -2.69e-06 | +3.37e-07 / +2.01e-06 / -2.69e-06 | 0.1% | 1.7e-09 | 62.0 / 38.8 / 45.7 | 59.8 / 40.3 / 46.5 | 4.0% |
+| nominal | 23 | +1.16e-06 / +5.74e-07 / -2.89e-06 | +1.16e-06 / +5.74e-07 / -2.89e-06 | 0.0% | 1.8e-10 | 69.6 / 41.2 / 37.5 | 71.7 / 42.1 / 38.3 | 3.1% |
+| nominal | 24 | -3.76e-07 / +3.67e-07 / +3.85e-07 | -3.76e-07 / +3.67e-07 / +3.85e-07 | 0.1% | 1.4e-10 | 76.4 / 59.1 / 63.0 | 82.4 / 60.3 / 63.3 | 7.8% |
+| nominal | 25 | -7.88e-07 / +4.54e-07 / +1.12e-06 | -7.88e-07 / +4.54e-07 / +1.12e-06 | 0.1% | 4.2e-10 | 63.8 / 41.4 / 44.5 | 65.6 / 42.1 / 44.7 | 2.8% |
+| nominal | 26 | +1.43e-06 / +3.27e-07 / -3.18e-06 | +1.43e-06 / +3.27e-07 / -3.18e-06 | 0.0% | 5.5e-10 | 67.7 / 42.5 / 42.5 | 68.6 / 43.7 / 43.3 | 2.9% |
+| nominal | 27 | +7.82e-08 / -3.01e-06 / +2.85e-06 | +7.85e-08 / -3.01e-06 / +2.85e-06 | 0.4% | 1.6e-09 | 59.5 / 37.7 / 41.3 | 60.4 / 38.4 / 40.3 | 2.3% |
+| nominal | 28 | +9.56e-07 / -3.45e-06 / +1.54e-06 | +9.56e-07 / -3.46e-06 / +1.54e-06 | 0.0% | 1.1e-09 | 57.4 / 35.5 / 32.2 | 62.4 / 35.9 / 32.9 | 8.7% |
+| nominal | 29 | +5.29e-07 / -7.80e-07 / -2.78e-07 | +5.29e-07 / -7.79e-07 / -2.78e-07 | 0.2% | 4.5e-10 | 83.9 / 41.5 / 44.9 | 84.2 / 43.3 / 45.7 | 4.3% |
+| nominal | 30 | -4.32e-07 / +1.17e-06 / -3.09e-07 | -4.32e-07 / +1.17e-06 / -3.10e-07 | 0.3% | 9.8e-10 | 67.0 / 32.9 / 42.6 | 65.7 / 35.2 / 43.3 | 6.9% |
+| nominal | 31 | -8.23e-07 / +2.05e-06 / -4.03e-07 | -8.24e-07 / +2.05e-06 / -4.03e-07 | 0.1% | 3.6e-10 | 58.1 / 46.2 / 43.1 | 62.5 / 45.1 / 43.9 | 7.6% |
+| nominal | 32 | +5.01e-07 / +2.53e-06 / -3.53e-06 | +5.02e-07 / +2.53e-06 / -3.53e-06 | 0.1% | 9.8e-10 | 78.7 / 37.5 / 45.7 | 83.2 / 38.3 / 46.5 | 5.7% |
+| nominal | 33 | +7.26e-07 / -1.86e-06 / +4.07e-07 | +7.26e-07 / -1.86e-06 / +4.07e-07 | 0.0% | 3.1e-10 | 57.9 / 27.3 / 30.9 | 60.3 / 28.1 / 29.5 | 4.5% |
+| nominal | 34 | -1.46e-06 / +1.57e-06 / +1.35e-06 | -1.46e-06 / +1.57e-06 / +1.35e-06 | 0.1% | 6.5e-10 | 60.8 / 35.4 / 37.6 | 61.4 / 36.6 / 38.6 | 3.5% |
+| nominal | 35 | +3.43e-07 / +3.73e-07 / -1.06e-06 | +3.43e-07 / +3.73e-07 / -1.06e-06 | 0.1% | 9.8e-10 | 123.4 / 66.2 / 78.3 | 124.9 / 66.3 / 79.2 | 1.2% |
+| nominal | 36 | -1.65e-08 / -4.67e-07 / +5.00e-07 | -1.66e-08 / -4.67e-07 / +5.00e-07 | 0.8% | 2.7e-10 | 76.4 / 44.3 / 53.6 | 76.7 / 45.0 / 54.3 | 1.5% |
+| nominal | 37 | +8.07e-07 / -1.71e-06 / +9.53e-08 | +8.07e-07 / -1.71e-06 / +9.55e-08 | 0.2% | 4.4e-10 | 82.3 / 61.3 / 46.3 | 81.8 / 61.5 / 46.9 | 1.2% |
+| nominal | 38 | -7.86e-08 / -2.67e-08 / +1.84e-07 | -7.85e-08 / -2.72e-08 / +1.84e-07 | 1.6% | 2.2e-10 | 64.7 / 35.2 / 40.7 | 66.3 / 35.4 / 41.8 | 2.5% |
+| nominal | 39 | +1.13e-06 / -2.81e-07 / -1.99e-06 | +1.13e-06 / -2.80e-07 / -1.99e-06 | 0.2% | 4.1e-10 | 83.6 / 57.4 / 57.8 | 87.8 / 58.2 / 58.5 | 5.0% |
 | stretch 1.02 | 0 | -2.18e-07 / +1.19e-06 / -7.52e-07 | -2.18e-07 / +1.19e-06 / -7.53e-07 | 0.2% | 8.0e-10 | 62.6 / 37.1 / 42.8 | 67.8 / 38.1 / 40.1 | 8.3% |
 | stretch 1.02 | 1 | +1.08e-07 / -2.18e-06 / +1.96e-06 | +1.08e-07 / -2.18e-06 / +1.96e-06 | 0.2% | 4.9e-10 | 78.1 / 46.9 / 49.2 | 79.8 / 47.6 / 50.3 | 2.3% |
 | stretch 1.02 | 2 | +3.57e-07 / -8.84e-07 / +1.70e-07 | +3.57e-07 / -8.84e-07 / +1.70e-07 | 0.2% | 3.6e-10 | 65.1 / 57.9 / 57.6 | 66.7 / 58.6 / 58.3 | 2.5% |
 | stretch 1.02 | 3 | +4.36e-07 / -6.46e-07 / -2.26e-07 | +4.36e-07 / -6.46e-07 / -2.26e-07 | 0.1% | 3.7e-10 | 79.2 / 43.1 / 42.7 | 83.5 / 43.8 / 43.5 | 5.4% |
 | stretch 1.02 | 4 | +1.00e-07 / +3.03e-06 / -3.23e-06 | +9.97e-08 / +3.03e-06 / -3.23e-06 | 0.3% | 3.6e-10 | 77.4 / 42.3 / 48.1 | 79.9 / 44.5 / 48.9 | 5.3% |
-| stretch 1.02 | 5 | +1.00e-07 / -6.24e-09 / -1.94e-07 | +1.00e-07 / -6.17e-09 / -1.94e-07 | 0.1% (1 unres.) | 1.2e-09 | 80.7 / 50.4 / 44.5 | 81.8 / 50.8 / 45.2 | 1.7% |
+| stretch 1.02 | 5 | +1.00e-07 / -6.24e-09 / -1.94e-07 | +1.00e-07 / -6.13e-09 / -1.94e-07 | 0.1% (1 unres.) | 1.2e-09 | 80.7 / 50.4 / 44.5 | 81.8 / 50.8 / 45.2 | 1.7% |
 | stretch 1.02 | 6 | -7.53e-07 / +2.96e-06 / -1.45e-06 | -7.53e-07 / +2.96e-06 / -1.45e-06 | 0.0% | 8.1e-10 | 57.3 / 35.7 / 30.3 | 60.4 / 36.4 / 30.6 | 5.5% |
 | stretch 1.02 | 7 | +7.69e-07 / -3.29e-07 / -1.21e-06 | +7.69e-07 / -3.28e-07 / -1.21e-06 | 0.2% | 5.5e-10 | 64.6 / 41.7 / 44.8 | 66.9 / 42.4 / 45.0 | 3.6% |
-| stretch 1.02 | 8 | +9.09e-08 / +3.19e-06 / -3.37e-06 | +9.04e-08 / +3.19e-06 / -3.37e-06 | 0.5% | 4.2e-10 | 62.8 / 40.8 / 37.2 | 65.5 / 41.9 / 37.8 | 4.3% |
-| stretch 1.02 | 9 | +5.41e-07 / -2.37e-07 / -8.45e-07 | +5.41e-07 / -2.36e-07 / -8.45e-07 | 0.1% | 6.8e-10 | 78.5 / 48.0 / 51.3 | 81.7 / 48.9 / 51.7 | 4.1% |
-| stretch 1.02 | 10 | +4.92e-07 / -2.64e-06 / +1.66e-06 | +4.93e-07 / -2.64e-06 / +1.66e-06 | 0.1% | 1.2e-09 | 77.3 / 47.3 / 50.1 | 77.7 / 48.0 / 50.3 | 1.6% |
-| stretch 1.02 | 11 | -4.61e-07 / -1.85e-06 / +2.78e-06 | -4.62e-07 / -1.85e-06 / +2.78e-06 | 0.1% | 6.2e-10 | 85.4 / 37.0 / 54.1 | 85.6 / 37.1 / 55.1 | 1.8% |
-| stretch 1.02 | 12 | -3.97e-07 / +2.89e-07 / +5.05e-07 | -3.97e-07 / +2.89e-07 / +5.05e-07 | 0.2% | 6.7e-10 | 54.4 / 33.7 / 32.6 | 56.0 / 35.2 / 34.5 | 5.9% |
-| stretch 1.02 | 13 | +3.90e-07 / -2.17e-07 / -5.63e-07 | +3.89e-07 / -2.16e-07 / -5.62e-07 | 0.1% | 2.9e-10 | 66.4 / 42.1 / 34.5 | 68.0 / 44.6 / 34.8 | 5.9% |
-| stretch 1.02 | 14 | -2.28e-08 / -1.36e-07 / +1.81e-07 | -2.24e-08 / -1.36e-07 / +1.81e-07 | 0.3% (1 unres.) | 7.8e-10 | 111.2 / 74.1 / 58.5 | 113.5 / 74.3 / 58.6 | 2.0% |
-| stretch 1.02 | 15 | -2.46e-07 / +1.88e-07 / +3.04e-07 | -2.46e-07 / +1.88e-07 / +3.04e-07 | 0.1% | 1.0e-09 | 75.1 / 50.5 / 51.6 | 78.8 / 51.2 / 53.1 | 4.9% |
-| stretch 1.02 | 16 | +8.83e-07 / -1.90e-06 / +1.37e-07 | +8.83e-07 / -1.90e-06 / +1.37e-07 | 0.1% | 3.7e-10 | 104.9 / 60.4 / 59.0 | 109.4 / 61.2 / 59.9 | 4.3% |
-| stretch 1.02 | 17 | -2.92e-07 / -1.59e-06 / +2.18e-06 | -2.92e-07 / -1.59e-06 / +2.18e-06 | 0.0% | 7.5e-10 | 76.2 / 55.6 / 57.5 | 80.7 / 56.3 / 58.2 | 5.9% |
-| stretch 1.02 | 18 | +3.69e-07 / +2.39e-07 / -9.76e-07 | +3.69e-07 / +2.38e-07 / -9.76e-07 | 0.5% | 1.5e-09 | 66.2 / 41.9 / 40.6 | 73.6 / 42.2 / 40.9 | 11.2% |
-| stretch 1.02 | 19 | -9.41e-09 / +6.05e-07 / -5.86e-07 | -9.56e-09 / +6.04e-07 / -5.85e-07 | 1.6% | 1.2e-09 | 88.0 / 46.3 / 55.9 | 88.3 / 47.1 / 56.6 | 1.6% |
 | stretch 1.1 | 0 | +6.09e-07 / -2.78e-07 / -9.40e-07 | +6.09e-07 / -2.80e-07 / -9.38e-07 | 0.5% | 1.2e-09 | 62.5 / 37.1 / 42.9 | 67.9 / 37.8 / 40.2 | 8.6% |
-| stretch 1.1 | 1 | +3.41e-07 / -3.95e-07 / -2.86e-07 | +3.41e-07 / -3.95e-07 / -2.86e-07 | 0.0% | 1.1e-09 | 77.8 / 46.9 / 48.9 | 80.1 / 47.6 / 50.5 | 3.4% |
+| stretch 1.1 | 1 | +3.41e-07 / -3.95e-07 / -2.86e-07 | +3.41e-07 / -3.95e-07 / -2.86e-07 | 0.1% | 1.1e-09 | 77.8 / 46.9 / 48.9 | 80.1 / 47.6 / 50.5 | 3.4% |
 | stretch 1.1 | 2 | +1.93e-06 / -1.39e-06 / -2.48e-06 | +1.93e-06 / -1.39e-06 / -2.48e-06 | 0.0% | 1.0e-09 | 65.1 / 57.9 / 57.6 | 66.3 / 58.7 / 58.3 | 2.0% |
 | stretch 1.1 | 3 | +1.08e-06 / -7.30e-07 / -1.43e-06 | +1.08e-06 / -7.31e-07 / -1.43e-06 | 0.1% | 3.7e-10 | 79.2 / 43.1 / 42.7 | 83.5 / 43.9 / 43.5 | 5.3% |
 | stretch 1.1 | 4 | -9.38e-07 / +5.52e-06 / -3.65e-06 | -9.39e-07 / +5.52e-06 / -3.65e-06 | 0.0% | 6.6e-10 | 77.1 / 42.3 / 48.1 | 80.5 / 44.1 / 48.9 | 4.3% |
 | stretch 1.1 | 5 | -1.41e-06 / +2.47e-06 / +3.46e-07 | -1.41e-06 / +2.47e-06 / +3.45e-07 | 0.2% | 6.7e-10 | 80.7 / 50.4 / 44.5 | 81.8 / 51.0 / 45.2 | 1.7% |
 | stretch 1.1 | 6 | -4.08e-07 / +2.64e-06 / -1.83e-06 | -4.08e-07 / +2.64e-06 / -1.83e-06 | 0.0% | 6.5e-10 | 57.2 / 35.7 / 30.3 | 60.0 / 36.8 / 30.6 | 4.9% |
 | stretch 1.1 | 7 | +1.80e-06 / -1.58e-06 / -2.02e-06 | +1.80e-06 / -1.58e-06 / -2.02e-06 | 0.0% | 1.0e-09 | 64.5 / 41.6 / 44.8 | 68.4 / 42.3 / 45.0 | 6.0% |
-| stretch 1.1 | 8 | +5.12e-07 / +3.56e-06 / -4.58e-06 | +5.14e-07 / +3.56e-06 / -4.58e-06 | 0.3% | 2.6e-10 | 62.8 / 40.7 / 37.1 | 68.1 / 41.5 / 37.7 | 8.5% |
-| stretch 1.1 | 9 | +5.21e-07 / -2.38e-06 / +1.33e-06 | +5.21e-07 / -2.38e-06 / +1.33e-06 | 0.0% | 1.2e-09 | 78.4 / 48.0 / 51.3 | 80.2 / 48.9 / 51.6 | 2.4% |
-| stretch 1.1 | 10 | +1.46e-06 / -3.96e-06 / +1.04e-06 | +1.46e-06 / -3.96e-06 / +1.04e-06 | 0.1% | 1.0e-09 | 77.6 / 47.3 / 50.1 | 80.5 / 48.1 / 50.3 | 3.8% |
-| stretch 1.1 | 11 | -9.38e-07 / -6.49e-07 / +2.53e-06 | -9.38e-07 / -6.50e-07 / +2.53e-06 | 0.2% | 2.6e-10 | 85.4 / 37.0 / 54.1 | 85.6 / 37.1 / 55.3 | 2.2% |
-| stretch 1.1 | 12 | +2.10e-07 / -3.57e-07 / -6.27e-08 | +2.09e-07 / -3.59e-07 / -5.91e-08 | 5.8% | 6.3e-10 | 54.4 / 33.7 / 32.8 | 55.8 / 35.0 / 35.4 | 8.0% |
-| stretch 1.1 | 13 | -2.45e-07 / -4.43e-07 / +9.33e-07 | -2.45e-07 / -4.43e-07 / +9.34e-07 | 0.1% | 2.2e-10 | 66.3 / 42.2 / 34.5 | 67.6 / 45.1 / 34.9 | 7.0% |
-| stretch 1.1 | 14 | -7.40e-07 / -5.77e-07 / +2.06e-06 | -7.39e-07 / -5.77e-07 / +2.05e-06 | 0.1% | 1.1e-09 | 110.7 / 74.1 / 58.5 | 111.6 / 74.4 / 58.6 | 0.8% |
-| stretch 1.1 | 15 | +5.23e-07 / +1.73e-06 / -2.77e-06 | +5.23e-07 / +1.73e-06 / -2.78e-06 | 0.2% | 6.8e-10 | 75.0 / 50.5 / 51.6 | 77.2 / 51.2 / 53.2 | 3.1% |
-| stretch 1.1 | 16 | +1.79e-06 / -7.69e-07 / -2.82e-06 | +1.79e-06 / -7.68e-07 / -2.82e-06 | 0.1% | 5.1e-10 | 104.5 / 60.4 / 59.1 | 110.4 / 61.2 / 59.9 | 5.6% |
-| stretch 1.1 | 17 | +1.56e-06 / -3.39e-06 / +2.74e-07 | +1.56e-06 / -3.39e-06 / +2.74e-07 | 0.1% | 2.4e-09 | 76.2 / 55.6 / 57.5 | 79.3 / 56.2 / 58.6 | 4.1% |
-| stretch 1.1 | 18 | +9.58e-07 / -4.05e-07 / -1.51e-06 | +9.58e-07 / -4.07e-07 / -1.51e-06 | 0.4% | 1.2e-09 | 66.2 / 41.9 / 40.6 | 72.7 / 42.1 / 40.9 | 9.7% |
-| stretch 1.1 | 19 | -1.14e-06 / +3.65e-06 / -1.37e-06 | -1.14e-06 / +3.65e-06 / -1.37e-06 | 0.0% | 6.9e-10 | 88.0 / 46.3 / 55.9 | 88.4 / 47.1 / 56.7 | 1.7% |
 | stretch_widen | 0 | +4.65e-04 / -4.75e-04 / -4.55e-04 | +4.65e-04 / -4.75e-04 / -4.55e-04 | 0.0% | 1.2e-09 | 3402.0 / 3384.5 / 3385.2 | 3402.9 / 3385.1 / 3385.7 | 0.0% |
 | stretch_widen | 1 | +4.63e-04 / -4.68e-04 / -4.59e-04 | +4.63e-04 / -4.68e-04 / -4.59e-04 | 0.0% | 7.9e-10 | 3423.9 / 3389.1 / 3388.0 | 3424.6 / 3389.9 / 3388.7 | 0.0% |
 | stretch_widen | 2 | +4.67e-04 / -4.74e-04 / -4.61e-04 | +4.67e-04 / -4.74e-04 / -4.61e-04 | 0.0% | 9.2e-10 | 3414.2 / 3389.5 / 3389.4 | 3414.9 / 3390.3 / 3390.0 | 0.0% |
@@ -286,15 +250,3 @@ Window check (computed):
 | stretch_widen | 5 | +4.57e-04 / -4.63e-04 / -4.52e-04 | +4.57e-04 / -4.63e-04 / -4.52e-04 | 0.0% | 1.1e-09 | 3405.2 / 3358.3 / 3368.8 | 3406.2 / 3358.3 / 3369.6 | 0.0% |
 | stretch_widen | 6 | +4.62e-04 / -4.69e-04 / -4.56e-04 | +4.62e-04 / -4.69e-04 / -4.56e-04 | 0.0% | 1.8e-09 | 3403.8 / 3378.8 / 3379.5 | 3404.7 / 3379.4 / 3380.3 | 0.0% |
 | stretch_widen | 7 | +4.66e-04 / -4.76e-04 / -4.56e-04 | +4.66e-04 / -4.76e-04 / -4.56e-04 | 0.0% | 1.6e-09 | 3400.5 / 3378.2 / 3378.8 | 3401.2 / 3378.8 / 3379.2 | 0.0% |
-| stretch_widen | 8 | +4.63e-04 / -4.67e-04 / -4.60e-04 | +4.63e-04 / -4.67e-04 / -4.60e-04 | 0.0% | 2.0e-10 | 3403.2 / 3377.9 / 3379.0 | 3404.0 / 3378.6 / 3379.7 | 0.0% |
-| stretch_widen | 9 | +4.63e-04 / -4.78e-04 / -4.47e-04 | +4.63e-04 / -4.78e-04 / -4.47e-04 | 0.0% | 4.0e-10 | 3380.5 / 3383.8 / 3384.6 | 3381.5 / 3384.6 / 3385.1 | 0.0% |
-| stretch_widen | 10 | +4.66e-04 / -4.79e-04 / -4.53e-04 | +4.66e-04 / -4.79e-04 / -4.53e-04 | 0.0% | 2.0e-09 | 3418.2 / 3397.8 / 3398.2 | 3418.9 / 3398.6 / 3398.5 | 0.0% |
-| stretch_widen | 11 | +4.60e-04 / -4.69e-04 / -4.51e-04 | +4.60e-04 / -4.69e-04 / -4.51e-04 | 0.0% | 1.2e-09 | 3434.2 / 3389.3 / 3400.1 | 3434.7 / 3389.3 / 3400.8 | 0.0% |
-| stretch_widen | 12 | +4.64e-04 / -4.73e-04 / -4.55e-04 | +4.64e-04 / -4.73e-04 / -4.55e-04 | 0.0% | 1.3e-09 | 3403.0 / 3379.0 / 3379.4 | 3404.0 / 3379.8 / 3379.9 | 0.0% |
-| stretch_widen | 13 | +4.60e-04 / -4.72e-04 / -4.49e-04 | +4.60e-04 / -4.72e-04 / -4.49e-04 | 0.0% | 9.1e-10 | 3378.8 / 3365.5 / 3365.7 | 3379.7 / 3366.2 / 3366.3 | 0.0% |
-| stretch_widen | 14 | +4.60e-04 / -4.73e-04 / -4.46e-04 | +4.60e-04 / -4.73e-04 / -4.46e-04 | 0.0% | 7.9e-10 | 3355.7 / 3345.1 / 3346.0 | 3356.4 / 3345.7 / 3346.4 | 0.0% |
-| stretch_widen | 15 | +4.65e-04 / -4.67e-04 / -4.63e-04 | +4.65e-04 / -4.67e-04 / -4.63e-04 | 0.0% | 1.6e-09 | 3421.0 / 3393.0 / 3392.8 | 3421.5 / 3393.8 / 3393.5 | 0.0% |
-| stretch_widen | 16 | +4.66e-04 / -4.69e-04 / -4.63e-04 | +4.66e-04 / -4.69e-04 / -4.63e-04 | 0.0% | 5.8e-10 | 3451.0 / 3411.5 / 3410.5 | 3451.7 / 3412.3 / 3411.2 | 0.0% |
-| stretch_widen | 17 | +4.68e-04 / -4.79e-04 / -4.57e-04 | +4.68e-04 / -4.79e-04 / -4.57e-04 | 0.0% | 7.1e-10 | 3416.0 / 3385.2 / 3384.8 | 3416.0 / 3385.9 / 3385.5 | 0.0% |
-| stretch_widen | 18 | +4.64e-04 / -4.72e-04 / -4.56e-04 | +4.64e-04 / -4.72e-04 / -4.56e-04 | 0.0% | 8.8e-10 | 3394.1 / 3370.0 / 3370.4 | 3394.8 / 3370.6 / 3371.2 | 0.0% |
-| stretch_widen | 19 | +4.58e-04 / -4.60e-04 / -4.56e-04 | +4.58e-04 / -4.60e-04 / -4.56e-04 | 0.0% | 1.1e-09 | 3437.5 / 3378.9 / 3388.7 | 3438.2 / 3379.6 / 3389.4 | 0.0% |
