@@ -39,4 +39,5 @@ def test_old_plan_simulated_every_set_again():
     tn = sum(c for _, c in _by(signoff.plan(short=False)).values())
     to = sum(c for _, c in old.values())
     assert to == pytest.approx(3 * 40 + 3 * 160 + 9 * 40 + 1200)
-    assert tn == pytest.approx(3 * 40 + 3 * 24 + 9 * 8 + 240)
+    assert tn == pytest.approx(3 * 40 + 3 * 3 * signoff.LONG_MC_STRETCHED + 8 * signoff.LONG_MC_MORE
+                               + signoff.LONG_MC_MORE + 3 * 10 * signoff.LONG_MC_EXTRACTED)

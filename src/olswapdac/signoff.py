@@ -36,10 +36,11 @@ LONG_MC_MORE = 8
 # sample), and it shows wherever a slot's figure is small enough; 8 samples x 3 outputs x 3 conditions per
 # set, beside the 120 nominal samples, at about 16 core-s each
 LONG_MC_STRETCHED = 8
-# the extracted agreement (typical): 8 samples per set (nominal, stretch 1.02, stretch 1.1) at about 100
-# core-s each; the layout adds deterministic coupling (the same on every sample), not mismatch, and 24
-# samples took 2400 core-s, a third of the hour. The mc 40 run is docs/agreement_extracted.md's.
-LONG_MC_EXTRACTED = 8
+# the extracted agreement (typical): 6 samples per set (nominal, stretch 1.02, stretch 1.1) at about 100
+# core-s each (24 took 2490 core-s, 35 % of the whole sign-off, in its first run); what the layout adds is
+# coupling, the same on every sample (issue 23's clock-edge term moved every stretched sample alike), not
+# mismatch. The mc 40 run (120 samples, all passed) is docs/agreement_extracted.md's.
+LONG_MC_EXTRACTED = 6
 
 
 def _conditions(block: str):

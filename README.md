@@ -60,7 +60,7 @@ simulates every sample again).
 What `make signoff` runs (signoff.py, each count with its reason): `sim stage` at mc 40 at typical and
 the two extremes (the brief's figure; the schematic agreement's nominal set is those 40 samples), mc 8 at
 the four skewed corners and the four ripple cross pairs, 8 samples per stretched agreement set (schematic:
-stretch 1.02, 1.1 and the stretch_widen fault at each condition) and per extracted set (nominal, stretch 1.02,
+stretch 1.02, 1.1 and the stretch_widen fault at each condition), 6 per extracted set (nominal, stretch 1.02,
 1.1 at typical), the INL, the amplifier at seven conditions and four loop cross pairs, both layouts.
 The summary prints each command's verdict, wall seconds and core-seconds; `benchmarks/bench_signoff_plan.py`
 prices the plan per command against the plan before issue 23 (the extracted agreement's mc 40 is
