@@ -21,12 +21,12 @@ def main() -> int:
     a = ap.parse_args()
     print(f"machine: {os.cpu_count()} cores; ngspice one thread per sample")
     t0 = time.time()
-    one = bench.run_samples(a.corner, 3.3, 27.0, 1, a.seed, jobs=1, progress=False)
+    one = bench.run_samples(a.corner, 3.3, 27.0, 1, a.seed, jobs=1, progress=False, reuse=False)
     t_one = time.time() - t0
     print(f"one sample ({a.corner}, default periods {bench.DEFAULT_PERIODS}): {t_one:.1f} s "
           f"(ngspice {one[0].extra['wall_s']:.1f} s)")
     t0 = time.time()
-    ms = bench.run_samples(a.corner, 3.3, 27.0, a.mc, a.seed, jobs=a.jobs)
+    ms = bench.run_samples(a.corner, 3.3, 27.0, a.mc, a.seed, jobs=a.jobs, reuse=False)   # timed: simulate every sample
     t_mc = time.time() - t0
     per = [m.extra["wall_s"] for m in ms]
     print(f"--mc {a.mc} on {a.jobs} processes: {t_mc:.1f} s ({t_mc / 60:.2f} min); per sample "
