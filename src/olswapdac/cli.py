@@ -82,7 +82,7 @@ def build_parser() -> argparse.ArgumentParser:
     a.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
     a.add_argument("--drop-timing", action="store_true", help="planted fault: the model ignores phase timing")
     a.add_argument("--stretched-mc", type=_nonneg_int, default=None,
-                   help="Monte Carlo samples of each stretched set (default: --mc; the nominal set takes --mc)")
+                   help="Monte Carlo samples of each stretched set (default: --mc; 0 as --mc 0: one run without mismatch)")
     a.add_argument("--fresh", action="store_true",
                    help="simulate every sample again (default: a run folder holding the same deck and kit is reused)")
     a.set_defaults(target="olswapdac.model.agree:main")

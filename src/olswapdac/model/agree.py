@@ -234,7 +234,7 @@ def run(args) -> tuple[dict, str] | int:
     # the stretched sets test the timing arithmetic: their own sample count (signoff.LONG_MC_STRETCHED)
     mc_st = args.mc if getattr(args, "stretched_mc", None) is None else args.stretched_mc
     for label, akw in asym:
-        if getattr(args, "nominal_only", False) or (args.mc > 0 and mc_st == 0):
+        if getattr(args, "nominal_only", False):
             break
         try:
             sets[label] = run_samples(args.corner, args.vdd, args.temp, mc_st, args.seed, **akw, **kw)
