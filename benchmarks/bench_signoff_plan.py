@@ -12,10 +12,9 @@ again). Not a timed test: the figures are this machine's, the ratio is what to r
 from __future__ import annotations
 
 import argparse
-import resource
+import os
 import shutil
 import tempfile
-import os
 
 from olswapdac import cli, signoff
 from olswapdac.common import spec
@@ -42,14 +41,10 @@ def _opt(argv, k, default=None):
     return argv[argv.index(k) + 1] if k in argv else default
 
 
-def core_s() -> float:
-    return signoff.core_seconds()
-
-
 def measure(argv: list[str]) -> float:
-    c0 = core_s()
+    c0 = signoff.core_seconds()
     cli.main(argv)
-    return core_s() - c0
+    return signoff.core_seconds() - c0
 
 
 def unit_costs() -> dict:
@@ -66,9 +61,9 @@ def unit_costs() -> dict:
     from olswapdac.stage import bench
     bench.extracted_stage()             # the extraction is built here, not priced as a sample
     bench.filter_values("mos_tt", 27.0)
-    c0 = core_s()
+    c0 = signoff.core_seconds()
     bench.run_samples("mos_tt", 3.3, 27.0, 1, 99, view="extracted", jobs=1, reuse=False, progress=False)
-    u[("stage", "extracted")] = core_s() - c0
+    u[("stage", "extracted")] = signoff.core_seconds() - c0
     u[("amp", "all")] = measure(["amp", "bench", "all", "--jobs", "1"])
     u[("amp", "loopgain")] = measure(["amp", "bench", "loopgain", "--jobs", "1"])
     return u

@@ -192,14 +192,11 @@ def test_stage_run_reused_by_content_and_analysed_again(build, monkeypatch):
     (sb.job_dir(job) / "measurement.json").unlink()          # as after an interrupted run
     sb.run_one(job)
     assert len(runs) == 3
-    monkeypatch.setattr(ssz, "RF", dict(ssz.RF, l=round(ssz.RF["l"] * 1.1, 2)))
+    rf = ssz.RF
+    monkeypatch.setattr(ssz, "RF", dict(rf, l=round(rf["l"] * 1.1, 2)))
     sb.run_one(job)
     assert len(runs) == 4
-    monkeypatch.undo()
-    for k, v in (("run_deck", run_deck), ("read_waves", lambda *a, **k: {}), ("analyse", analyse),
-                 ("filter_values", lambda *a, **k: {})):
-        monkeypatch.setattr(sb, k, v)
-    monkeypatch.setenv("OLSWAPDAC_BUILD", str(build))
+    monkeypatch.setattr(ssz, "RF", rf)
     sb.run_one(job)
     sb.run_one(job)
     assert len(runs) == 5        # the size back: simulated once more, then reused
