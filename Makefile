@@ -19,7 +19,7 @@ $(VENV)/.stamp: pyproject.toml
 venv: $(VENV)/.stamp   ## create .venv and install the package with numpy, scipy, jinja2, pytest, matplotlib
 
 tools:           ## check that the EDA tools and the SG13G2 kit are there (names what is missing; needs no venv)
-	PYTHONPATH=src $(PYTHON) -m olswapdac.common.toolcheck
+	PYTHONPATH=src $(PYTHON) -m olswapdac.tools.toolcheck
 
 test: tools venv ## the CI test suite: short forms of every bench, spec checks, planted faults
 	OLSWAPDAC_JOBS=$(JOBS) $(PY) -m pytest -q -m "not slow" tests

@@ -16,8 +16,8 @@ import os
 import shutil
 import tempfile
 
-from olswapdac import cli, signoff
-from olswapdac.common import spec
+from olswapdac import cli
+from olswapdac.flow import cli_args, signoff, spec
 
 
 def old_plan() -> list[list[str]]:
@@ -25,13 +25,13 @@ def old_plan() -> list[list[str]]:
     1.02 and 1.1, stretch_widen; extracted: the first three) again."""
     seed = ["--seed", "7"]
     runs = []
-    for c in signoff._conditions("stage"):
-        runs.append(["sim", "stage", *signoff._cond_args(c), "--mc", "40", *seed])
-        runs.append(["agree", "stage", "--view", "schematic", *signoff._cond_args(c), "--mc", "40", "--fresh", *seed])
+    for c in [spec.conditions("stage")["typical"], *spec.conditions("stage")["extremes"]]:
+        runs.append(["sim", "stage", *cli_args.cond_args(c), "--mc", "40", *seed])
+        runs.append(["agree", "stage", "--view", "schematic", *cli_args.cond_args(c), "--mc", "40", "--fresh", *seed])
     for c in spec.conditions("stage")["skewed"] + spec.conditions("stage")["ripple_cross"]:
-        runs.append(["sim", "stage", *signoff._cond_args(c), "--mc", "40", *seed])
+        runs.append(["sim", "stage", *cli_args.cond_args(c), "--mc", "40", *seed])
     typ = spec.conditions("stage")["typical"]
-    runs.append(["sim", "stage", "--rotation", "off", *signoff._cond_args(typ), "--mc", "40", *seed])
+    runs.append(["sim", "stage", "--rotation", "off", *cli_args.cond_args(typ), "--mc", "40", *seed])
     runs += [r for r in signoff.plan(short=False) if r[0] in ("inl", "amp", "layout")]
     runs.append(["agree", "stage", "--view", "extracted", "--mc", "40", "--fresh", *seed])
     return runs
@@ -51,14 +51,14 @@ def unit_costs() -> dict:
     """CPU seconds of one of each kind of work, measured here (fresh runs in a scratch build folder)."""
     u = {}
     for c in [spec.conditions("stage")["typical"], *spec.conditions("stage")["extremes"]]:
-        u[("stage", c["corner"])] = measure(["sim", "stage", *signoff._cond_args(c), "--mc", "1", "--seed", "99",
+        u[("stage", c["corner"])] = measure(["sim", "stage", *cli_args.cond_args(c), "--mc", "1", "--seed", "99",
                                              "--fresh", "--jobs", "1"])
     typ = spec.conditions("stage")["typical"]
-    u[("stage", "off")] = measure(["sim", "stage", "--rotation", "off", *signoff._cond_args(typ), "--mc", "1",
+    u[("stage", "off")] = measure(["sim", "stage", "--rotation", "off", *cli_args.cond_args(typ), "--mc", "1",
                                    "--seed", "99", "--fresh", "--jobs", "1"])
     u[("layout", "stage")] = measure(["layout", "stage"])
     u[("layout", "amp")] = measure(["layout", "amp"])
-    from olswapdac.stage import bench
+    from olswapdac.blocks.stage import bench
     bench.extracted_stage()             # the extraction is built here, not priced as a sample
     bench.filter_values("mos_tt", 27.0)
     c0 = signoff.core_seconds()

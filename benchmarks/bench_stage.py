@@ -9,7 +9,7 @@ import argparse
 import os
 import time
 
-from olswapdac.stage import bench
+from olswapdac.blocks.stage import bench
 
 
 def main() -> int:

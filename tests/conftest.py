@@ -4,12 +4,16 @@
     @pytest.mark.spice            ngspice and the SG13G2 kit
     @pytest.mark.layout           magic, netgen, klayout, the kit and $PYTHON_EXE (the kit's run_drc/run_lvs)
     @pytest.mark.needs("openvaf") any further tool by name
+
+and the built layouts the tests share: `built_layout(cell, fault)` builds a registered layout cell once
+per session (a test that takes it needs the layout tools, as if marked so).
 """
 from __future__ import annotations
 
 import pytest
 
-from olswapdac.common.toolcheck import missing
+from olswapdac.flow import registry
+from olswapdac.tools.toolcheck import missing
 
 NEEDS = {"spice": ("ngspice", "kit"), "layout": ("magic", "netgen", "klayout", "kit", "PYTHON_EXE")}
 
@@ -23,8 +27,23 @@ def pytest_runtest_setup(item):
     for mark, tools in NEEDS.items():
         if item.get_closest_marker(mark):
             needs += tools
+    if "built_layout" in getattr(item, "fixturenames", ()):
+        needs += NEEDS["layout"]
     for m in item.iter_markers("needs"):
         needs += list(m.args)
     gone = missing(needs)
     if gone:
         pytest.fail(f"{item.nodeid} needs what this machine lacks: " + "; ".join(gone), pytrace=False)
+
+
+@pytest.fixture(scope="session")
+def built_layout():
+    """built_layout(cell, fault="none") -> layoutlib.cell.BlockLayout of a registered layout cell, built
+    once per session (Python and Magic's device characterisation; no DRC, LVS or extraction)."""
+    cache: dict = {}
+
+    def get(cell: str, fault: str = "none"):
+        if (cell, fault) not in cache:
+            cache[(cell, fault)] = registry.layout_builder(cell)(fault)
+        return cache[(cell, fault)]
+    return get

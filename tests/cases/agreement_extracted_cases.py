@@ -2,7 +2,7 @@
 missed the agreement at mc 40 (issue 23), from their run folders in build/stage (the extracted view at
 tt 3.3 V 27 C, seed 7), each with its element currents taken two ways: over the quiet interior of each
 phase (the model as mended) and over the middle half of each phase (as before), with the transition term
-taken against each. tests/test_agree_cases.py holds the verdicts on them.
+taken against each. tests/model/test_agree_cases.py holds the verdicts on them.
 
     .venv/bin/olswapdac agree stage --view extracted --mc 40 --seed 7     # or run those three samples
     .venv/bin/python tests/cases/agreement_extracted_cases.py
@@ -14,10 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from olswapdac.common import waves
-from olswapdac.common.measurement import StageMeasurement
-from olswapdac.model import transient
-from olswapdac.stage import bench
+from olswapdac.blocks.stage import bench
+from olswapdac.model import transient, waves
+from olswapdac.model.measurement import StageMeasurement
 
 CASES = [("stretch 1.02", 1.02, 11), ("stretch 1.1", 1.1, 22), ("stretch 1.1", 1.1, 36)]
 KEYS = ("T", "tr", "I", "q_fast", "q_moment", "tail", "tail_edges")

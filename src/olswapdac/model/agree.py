@@ -1,7 +1,7 @@
 """olswapdac agree stage: the behavioural model against the transistor view, sample by sample.
 
 For each Monte Carlo sample the model is fed what the transient gave as *inputs* (read back from the
-bench's own waveform file inside its averaging window, common.waves): element currents per element and
+bench's own waveform file inside its averaging window, model.waves): element currents per element and
 phase (device currents mid-phase), the phase and transition timings of the ring counter's gate outputs at
 mid-supply, and the excess transition charge per transition and slot (what the switch currents put into a
 slot around an interchange beyond the steady levels and the overlap rule). The model is then the event
@@ -27,19 +27,18 @@ carries).
 """
 from __future__ import annotations
 
-import inspect
-import sys
 
 import numpy as np
 
-from ..common import open_figures, spec
-from ..common.measurement import OUTPUTS, StageMeasurement
-from .divider import Divider
-from .ripple import first_order_steady, ladder_steady
+from olswapdac.blocks.stage import bench
+from olswapdac.flow import open_figures, spec
+from olswapdac.model import transient
+from olswapdac.model.divider import Divider
+from olswapdac.model.measurement import OUTPUTS, StageMeasurement
+from olswapdac.model.ripple import first_order_steady, ladder_steady
 
 _COMPARE = spec.row("stage", "agreement")["compare"]   # what is compared and its floor (spec.yaml, with the reason)
 RESOLVED = float(_COMPARE["floor_factor"])   # a held figure exceeds this many times its floor
-NOT_BUILT = 4        # as cli.NOT_BUILT: sign-off lists it as not built, not as a pass
 LIMIT = spec.limit("stage", "agreement")   # the brief's 20 %, read from spec.yaml
 ASYM_FAULT = "stretch_widen"
 STRETCHES = (1.02, 1.1)   # the swept phase stretch of the agreement suite (phase 1, clock periods)
@@ -55,19 +54,10 @@ def agrees(ev: dict) -> bool:
     return ev["n_res"] > 0 and within_limit(max(w["rel"] for w in ev["worst"].values()))
 
 
-def bench_runner():
-    try:
-        from ..stage import bench  # noqa: PLC0415 - built by the stage teammate
-    except ImportError:
-        return None
-    return getattr(bench, "run_samples", None)
-
-
 def model_inputs(m: StageMeasurement) -> dict:
     """From the transient when the sample has its waveform file; else the measurement's own fields
     (closed-form unit tests, which have no transient)."""
     if "rundir" in m.extra:
-        from . import transient
         return transient.inputs(m)
     n = len(m.phase_durations)
     return dict(T=np.array(m.phase_durations), tr=np.array(m.transition_durations or [0.0] * n),
@@ -202,44 +192,21 @@ def report(ev: dict, cond: str, drop_timing: bool, cond_data: dict | None = None
     return 1 if open_figures.failing([c]) else 0
 
 
-def run(args) -> tuple[dict, str] | int:
-    run_samples = bench_runner()
-    if run_samples is None:
-        print("olswapdac agree stage: needs the stage bench (olswapdac.stage.bench.run_samples)", file=sys.stderr)
-        return NOT_BUILT
-    params = inspect.signature(run_samples).parameters
-    kw = {}
-    if args.view != "schematic" or "view" in params:
-        if "view" not in params:
-            print(f"olswapdac agree stage: the {args.view} view is not built (no netlist extracted from the "
-                  "stage layout; the stage bench takes no view)", file=sys.stderr)
-            return NOT_BUILT
-        kw["view"] = args.view
-    if "jobs" in params and getattr(args, "jobs", 0):
-        kw["jobs"] = args.jobs
-    if "reuse" in params and getattr(args, "fresh", False):
-        kw["reuse"] = False       # simulate every sample again, even where its run folder holds the same deck
-    for k in ("res", "cap"):         # a cross pair's R/C sections
-        if getattr(args, k, None):
-            kw[k] = getattr(args, k)
-    try:
-        sets = {"nominal": run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **kw)}
-    except FileNotFoundError as e:   # no layout to extract from yet
-        print(f"olswapdac agree stage: the {args.view} view is not built ({e})", file=sys.stderr)
-        return NOT_BUILT
-    asym = [(f"stretch {st:g}", dict(stretch=st)) for st in getattr(args, "stretches", STRETCHES)] \
-        if "stretch" in params else []
-    if "fault" in params and getattr(args, "stretch_widen", True):
+def run(args, stretches: tuple[float, ...] = STRETCHES, stretch_widen: bool = True) -> tuple[dict, str]:
+    """The agreement sets of one condition: the nominal samples, each stretch of stretches and (in the
+    schematic view) the stretch_widen fault; args as `olswapdac agree stage` parses them."""
+    kw = dict(view=args.view, jobs=getattr(args, "jobs", 0) or None,
+              # --fresh: simulate every sample again, even where its run folder holds the same deck
+              reuse=not getattr(args, "fresh", False),
+              res=getattr(args, "res", None), cap=getattr(args, "cap", None))     # a cross pair's R/C sections
+    sets = {"nominal": bench.run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **kw)}
+    asym = [(f"stretch {st:g}", dict(stretch=st)) for st in stretches]
+    if stretch_widen and args.view == "schematic":      # the fault exists for the schematic only
         asym.append((ASYM_FAULT, dict(fault=ASYM_FAULT)))
-    # the stretched sets test the timing arithmetic: their own sample count (signoff.LONG_MC_STRETCHED)
+    # the stretched sets test the timing arithmetic: their own sample count (the stage's LONG_MC_STRETCHED)
     mc_st = args.mc if getattr(args, "stretched_mc", None) is None else args.stretched_mc
     for label, akw in asym:
-        if getattr(args, "nominal_only", False):
-            break
-        try:
-            sets[label] = run_samples(args.corner, args.vdd, args.temp, mc_st, args.seed, **akw, **kw)
-        except ValueError as e:      # e.g. the extracted view exists for the fault-free layout only
-            print(f"olswapdac agree stage: no {label} set in the {args.view} view ({e})")
+        sets[label] = bench.run_samples(args.corner, args.vdd, args.temp, mc_st, args.seed, **akw, **kw)
     n = sum(len(v) for v in sets.values())
     cond = (f"{args.view}, {args.corner} {args.vdd:g} V {args.temp:g} C, {n} sample(s) "
             f"({', '.join(f'{k} {len(v)}' for k, v in sets.items())}), seed {args.seed}")
@@ -247,10 +214,7 @@ def run(args) -> tuple[dict, str] | int:
 
 
 def main(args) -> int:
-    got = run(args)
-    if isinstance(got, int):
-        return got
-    sets, cond = got
+    sets, cond = run(args)
     drop = bool(getattr(args, "drop_timing", False))
     print(f"olswapdac agree stage: {cond}" + ("  [model without its timing term]" if drop else ""))
     cd = dict(corner=args.corner, vdd=float(args.vdd), temp=float(args.temp), view=args.view, mc=args.mc,

@@ -12,9 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agree
+from olswapdac.blocks.stage import bench
+from olswapdac.blocks.stage.diagnostics import charge_bookkeeping
+from olswapdac.flow import spec
+from olswapdac.model import agree, transient, waves
+from olswapdac.model.divider import Divider
+from olswapdac.model.measurement import OUTPUTS
 
-CORNERS = [("mos_tt", 3.3, 27.0), ("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
+CORNERS = spec.typical_and_extremes("stage")
 DOCS = Path(__file__).resolve().parents[3] / "docs"
 WIDE = (300e-9, 800e-9)   # the transition-charge window check
 
@@ -60,10 +65,6 @@ def _nominal_checks(sets) -> dict:
     is taken over the wider WIDE window instead of the bench's window, relative to the measured error;
     (2) the physical handover estimate (model.transition) against the measured switch-current charge:
     correlation and rms ratio per sample, and the worst disagreement of the ratio errors it gives."""
-    from ..common import waves
-    from ..common.measurement import OUTPUTS
-    from . import transient
-    from .divider import Divider
     out = dict(window=0.0, corr=[], rms=[], phys=[])
     for m in sets["nominal"]:
         d = transient.load_waves(m)
@@ -85,7 +86,6 @@ def _nominal_checks(sets) -> dict:
 
 
 def bench_tmax() -> float:
-    from ..stage import bench
     return bench.TMAX
 
 
@@ -101,14 +101,11 @@ def _corners(a):
 
 def _condition(a, corner: str, vdd: float, temp: float, view: str):
     """The agreement sets of one condition and their evaluation (whole model, timing term dropped), and
-    whether every resolved comparison of the whole model is within the limit; an int when not built."""
+    whether every resolved comparison of the whole model is within the limit."""
     ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
                             view=view, drop_timing=False, fresh=a.fresh,
                             stretched_mc=a.stretched_mc)
-    got = agree.run(ns)
-    if isinstance(got, int):
-        return got
-    sets = got[0]
+    sets = agree.run(ns)[0]
     ev, evd = agree.evaluate(sets, False), agree.evaluate(sets, True)
     return sets, ev, evd, agree.agrees(ev)
 
@@ -128,15 +125,12 @@ def extracted_report(a) -> int:
           "term. The stretch_widen fault exists for the schematic only. Limit: 20 % on every comparison held, "
           "i.e. whose transistor figure exceeds ten floors (the larger of its resolution and the closure; "
           "spec.yaml agreement.compare). The element currents are averaged over each phase's quiet interior "
-          "(common.waves.quiet_interior): here the clock's falling edge, mid-phase, reaches element 0 through the "
+          "(model.waves.quiet_interior): here the clock's falling edge, mid-phase, reaches element 0 through the "
           "layout's wiring, and the transition window's tail carries that charge once per phase.",
           "", "| condition | set | ratio err worst | ripple worst | unresolved comparisons |", "|---|---|---|---|---|"]
     verdicts, body, rc = [], [], 0
     for corner, vdd, temp in _corners(a):
-        got = _condition(a, corner, vdd, temp, "extracted")
-        if isinstance(got, int):
-            return got
-        sets, ev, evd, ok = got
+        sets, ev, evd, ok = _condition(a, corner, vdd, temp, "extracted")
         rc |= not ok
         name = f"{corner} {vdd:g} V {temp:g} C"
         for lab in labels:
@@ -171,14 +165,13 @@ def main(argv=None) -> int:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from ..common import waves
     labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES] + [agree.ASYM_FAULT]
     md = ["# Agreement: behavioural model vs transistor schematic (generated)", "",
           f"`python -m olswapdac.model.agree_report --mc {a.mc} --seed {a.seed}"
           + ("" if a.stretched_mc is None else f" --stretched-mc {a.stretched_mc}") + "`; the same comparison as "
           "`olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.", "",
           "**What the model is.** The event arithmetic of quantities measured on each sample's own transient "
-          "inside the bench's averaging window (common.waves): element currents per phase (device currents, "
+          "inside the bench's averaging window (model.waves): element currents per phase (device currents, "
           "quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at "
           "mid-supply), and a transition term per transition and slot: its charge (what the switch currents "
           "put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain "
@@ -210,10 +203,7 @@ def main(argv=None) -> int:
           "closure max |", "|" + "---|" * 8]
     body, pts, rc_all, verdicts, notes, closure_notes, phys_notes = [], [], 0, [], [], [], []
     for corner, vdd, temp in CORNERS:
-        got = _condition(a, corner, vdd, temp, "schematic")
-        if isinstance(got, int):
-            return got
-        sets, ev, evd, ok_ev = got
+        sets, ev, evd, ok_ev = _condition(a, corner, vdd, temp, "schematic")
         rc_all |= not ok_ev
         name = f"{corner} {vdd:g} V {temp:g} C"
         for lab in labels:
@@ -245,8 +235,7 @@ def main(argv=None) -> int:
         pts += [(corner, r["set"], r["meas"], r["model"]) for r in ev["rows"] if r["q"] == "ratio_error"]
     md += ["", "| condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | "
            "drop-timing fault |", "|---|---|---|---|---|"] + verdicts
-    from ..stage import chargecheck
-    gaps = [(m_, chargecheck.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method=m_)) for m_ in ("gear maxord=2", "trap")]
+    gaps = [(m_, charge_bookkeeping.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method=m_)) for m_ in ("gear maxord=2", "trap")]
     md += ["", "**Findings.** (1) The measured excess transition charge is local to the interchange: the window "
            "check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch "
            "currents carry to within the figures shown. Two bench defects had hidden this, both found by "
@@ -261,7 +250,7 @@ def main(argv=None) -> int:
            "trapezoidal method, not gear-2: with gear the outputs and the switch currents still disagreed "
            "by up to 7e-9 of ratio error at ss (and the transistor figure itself moved by that much with "
            "the step), with trap 6e-10. The stage bench now runs trapezoidal. The same effect on one "
-           "switch between ideal sources, gate pulsed once per period (stage.chargecheck, mos_ff 3.6 V "
+           "switch between ideal sources, gate pulsed once per period (stage.diagnostics.charge_bookkeeping, mos_ff 3.6 V "
            "-40 C, max step 20 ns; the pulse's breakpoints force first-order steps at the edges, so trap "
            "is not exact there): "
            + ", ".join(f"{g * 1e15:+.2f} fC per period with {m_.split()[0]}" for m_, g in gaps)

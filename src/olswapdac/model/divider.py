@@ -2,7 +2,7 @@
 
 Closed form per phase, never time-stepping. One rotation period is the sequence of segments
     phase 0, transition 0, phase 1, transition 1, ..., phase n-1, transition n-1
-where element k feeds slot (k + p) mod n during phase p (common.measurement.slot_of). Timings follow the
+where element k feeds slot (k + p) mod n during phase p (model.measurement.slot_of). Timings follow the
 StageMeasurement convention: a phase duration T_p is its gate's time active (mid-supply crossings), so an
 overlap lies inside both neighbouring phases: phase p alone conducts for T_p - ov_(p-1) - ov_p, and the
 period is sum(T) + sum(tr) with tr signed (gap > 0, overlap < 0).
@@ -33,7 +33,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..common.measurement import OUTPUTS, StageMeasurement
+from olswapdac.model.measurement import OUTPUTS, StageMeasurement
+from olswapdac.model.ripple import first_order_steady
 
 # the 2-way divider of the paper's Fig. 2: two slots, one output each
 OUTPUTS_2WAY = {"a": (0,), "b": (1,)}
@@ -227,7 +228,6 @@ class Divider:
     # -- after the ripple filters --------------------------------------------------------------------
     def filtered(self, tau) -> dict:
         """{output: ripple.Steady} after each output's first-order filter (tau: scalar or {output: tau})."""
-        from .ripple import first_order_steady
         d, u, q = self.segments()
         uo, qo = self.to_outputs(u), self.to_outputs(q)
         return {o: first_order_steady(d, uo[o], qo[o], tau[o] if isinstance(tau, dict) else tau)

@@ -7,15 +7,16 @@ rotation (the filtered ripple included) is printed beside it.
 """
 from __future__ import annotations
 
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ..common import open_figures, spec
-from ..common.pdk import build_dir
-from . import network as net
+from olswapdac.flow import open_figures, spec
+from olswapdac.model import network as net
+from olswapdac.model.divider import from_measurement
+from olswapdac.model.measurement import StageMeasurement
+from olswapdac.tools.files import build_dir
 
 CODES = np.arange(2 ** net.N_BITS)
 CHUNK = 64  # samples per block: 16384 x 64 doubles = 8 MB per array
@@ -82,7 +83,6 @@ def stage_measurements(view: str, cond: tuple | None = None, seed: int | None = 
     Carlo seed and count: samples 0..mc-1 of that seed) that this checkout's build/stage holds, one per
     Monte Carlo draw (the same spice seed run twice, e.g. with another number of periods, counts once), in
     a fixed order."""
-    from ..common.measurement import StageMeasurement
     root = build_dir("stage")
     ms = [StageMeasurement.load(f) for f in sorted(root.glob("**/measurement.json"))]
     ms = [m for m in ms if m.rotation and m.fault == "none" and m.element_currents
@@ -117,7 +117,6 @@ def measured_draws(view: str, M: int, stages: int, cond: tuple | None = None, me
     and the current transfer, each sample as measured); stages 2..stages scaled from them: element errors
     and the random part of the transfer by the area law (x2 per stage), the systematic part of the
     transfer (the samples' mean) kept, timing and transitions reused."""
-    from .divider import from_measurement
     ms = measurements if measurements is not None else stage_measurements(view, cond, stage_seed, stage_mc)
     src = "given" if measurements is not None else str(build_dir("stage"))
     notes = [f"stage 1 measured: {len(ms)} {view} sample(s) ({src})"
@@ -196,7 +195,7 @@ def checks(lin: "Linearity", cond: dict) -> "spec.Check":
     """The datasheet's INL row: the worst sample's endpoint max |INL| (DEM on; DEM off is reported)."""
     v = float(lin.inl_max.max())
     if cond.get("dem") == "off":
-        return spec.report("stage", "inl", v, spec.cond_text(cond) + " (DEM off: static INL, reported only)", cond)
+        return spec.report("stage", "inl", v, open_figures.cond_text(cond) + " (DEM off: static INL, reported only)", cond)
     return spec.check("stage", "inl", v, cond=cond)
 
 
@@ -215,7 +214,7 @@ def main(args) -> int:
     print(f"olswapdac inl: {net.N_BITS} bits = MSB + {args.stages} stages x 2 + {args.passive - 1} passive "
           f"({args.passive} elements, one terminates); DEM {args.dem}; weights {args.weights}; "
           f"{'one mismatch draw' if args.mc == 0 else f'{M} Monte Carlo samples'}, seed {args.seed}")
-    print(f"  element sigma: {net.sigma_source()}; phase sigma {net.DEFAULT_SIGMA_PHASE:.2%}; "
+    print(f"  element sigma: {net.sigma_source()}; phase sigma {net.SIGMA_PHASE:.2%}; "
           f"filter tau {net.filter_source()}")
     for n in nw.notes:
         print("  note:", n)
@@ -245,12 +244,3 @@ def main(args) -> int:
     if args.weights == "model":
         print("  note: 'model' weights hold no transistor data; the datasheet row is met only with measured weights")
     return 1 if open_figures.failing([c]) else 0
-
-
-def copy_to_docs(src: Path, name: str) -> Path:
-    """One small plot for the docs (run by hand, not by every CLI call)."""
-    from ..common.pdk import repo_root
-    dst = repo_root() / "docs" / name
-    dst.parent.mkdir(exist_ok=True)
-    shutil.copyfile(src, dst)
-    return dst

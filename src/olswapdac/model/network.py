@@ -12,8 +12,8 @@ How the bits add up to 14 (--stages 5 --passive 4):
     LSBs, the last 1 is the termination (dumped). '--passive B' means B elements, B-1 bits.
   1 + 2*5 + (4 - 1) = 14. Other counts are refused: the converter is 14 bits.
 
-Mismatch ('model' weights): sigma/I of an MSB-stage element comes from stage.sizing.element_sigma() when
-that module exists, else DEFAULT_SIGMA_EL; smaller elements scale by the area law (sigma ~ 1/sqrt(area),
+Mismatch ('model' weights): sigma/I of an MSB-stage element comes from stage.sizing.element_sigma();
+smaller elements scale by the area law (sigma ~ 1/sqrt(area),
 area ~ current at a fixed current density). The ripple filters' tau likewise from stage.sizing.tau_filter. One ring counter clocks all
 stages, so all stages share one set of phase durations per sample (switch skew between stages ignored).
 A stage's input is taken as its average: the ripple it receives from the stage above times its own
@@ -31,57 +31,36 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..common import spec
-from .divider import Divider
+from olswapdac.blocks.stage import sizing
+from olswapdac.flow import spec
+from olswapdac.model.divider import Divider
 
 N_BITS = 14
-FULL_SCALE = spec.typ("stage", "full_scale")   # A, the datasheet's full scale; the MSB is half of it
+FULL_SCALE = sizing.I_FS     # A, the datasheet's full scale; the MSB is half of it
 T_CLK = 1 / spec.typ("stage", "clock")          # s, one phase per clock (the interchange clock)
 I_EL_MSB = FULL_SCALE / 2 / 4  # A, one element of the MSB stage (4I = 0.5 mA)
-# sigma(I)/I of one MSB-stage element when the sizing code offers none: the issue's stated default (0.1 %)
-DEFAULT_SIGMA_EL = 1e-3
 # relative sigma of one phase duration of the ring counter: the paper's dt/t ~ 0.1 %
-DEFAULT_SIGMA_PHASE = 1e-3
-# first-order ripple filter time constant when the sizing code offers none (keeps the MSB ripple < 61 nA
-# for 0.1 % elements: a 1 us step of ~250 nA is cut ~tenfold)
-DEFAULT_TAU = 10e-6
+SIGMA_PHASE = 1e-3
 LSB = FULL_SCALE / 2 ** N_BITS
-
-
-def sizing_hook(name: str):
-    """A function or value of the stage sizing module if it exists and offers it, else None."""
-    try:
-        from ..stage import sizing  # noqa: PLC0415 - optional: built by the stage teammate
-    except ImportError:
-        return None
-    return getattr(sizing, name, None)
 
 
 def sigma_el(current: float) -> float:
     """sigma(I)/I of one element carrying `current`: the MSB-stage figure scaled by the area law."""
-    f = sizing_hook("element_sigma")   # stage.sizing: sigma of one MSB-stage element (typical corner)
-    s0 = float(f()) if callable(f) else DEFAULT_SIGMA_EL
-    return s0 * np.sqrt(I_EL_MSB / current)
+    return sizing.element_sigma() * np.sqrt(I_EL_MSB / current)
 
 
 def sigma_source() -> str:
-    f = sizing_hook("element_sigma")
-    return (f"stage.sizing.element_sigma() = {sigma_el(I_EL_MSB):.3g}" if callable(f) else
-            f"default {DEFAULT_SIGMA_EL:.2%}") + f" at {I_EL_MSB * 1e6:.0f} uA, area law below"
+    return f"stage.sizing.element_sigma() = {sigma_el(I_EL_MSB):.3g} at {I_EL_MSB * 1e6:.0f} uA, area law below"
 
 
 def filter_tau() -> dict:
-    """Ripple filter time constant per output: stage.sizing.tau_filter when it exists, else DEFAULT_TAU."""
-    f = sizing_hook("tau_filter")
-    if callable(f):
-        return {"o2": float(f("o2")), "o1a": float(f("o1")), "o1b": float(f("o1"))}
-    return {o: DEFAULT_TAU for o in ("o2", "o1a", "o1b")}
+    """Ripple filter time constant per output (stage.sizing.tau_filter)."""
+    return {"o2": float(sizing.tau_filter("o2")), "o1a": float(sizing.tau_filter("o1")),
+            "o1b": float(sizing.tau_filter("o1"))}
 
 
 def filter_source() -> str:
-    t = filter_tau()
-    src = "stage.sizing.tau_filter" if callable(sizing_hook("tau_filter")) else "default"
-    return f"{src}: " + ", ".join(f"{o} {v * 1e6:.3g} us" for o, v in t.items())
+    return "stage.sizing.tau_filter: " + ", ".join(f"{o} {v * 1e6:.3g} us" for o, v in filter_tau().items())
 
 
 def bit_count(stages: int, passive: int) -> int:
@@ -118,11 +97,8 @@ def ideal_weights() -> np.ndarray:
 
 
 def transfer_estimate() -> tuple[float, float]:
-    """(systematic, sigma) of the MSB stage's current transfer from the sizing code, (0, 0) without it."""
-    f = sizing_hook("transfer_error")
-    if not callable(f):
-        return 0.0, 0.0
-    t = f()
+    """(systematic, sigma) of the MSB stage's current transfer from the sizing code."""
+    t = sizing.transfer_error()
     return float(t["systematic"]), float(t["sigma"])
 
 
@@ -153,7 +129,7 @@ def build(rng, M: int, stages: int, passive: int, dem: bool, draws: list[StageDr
     if draws is None:
         draws = model_stage_draws(rng, M, stages)
     k = 1.0 if mismatch else 0.0
-    T = T_CLK * (1 + k * DEFAULT_SIGMA_PHASE * rng.standard_normal((M, 4)))
+    T = T_CLK * (1 + k * SIGMA_PHASE * rng.standard_normal((M, 4)))
     tau = filter_tau()
     i_ref = FULL_SCALE / 2
     # reference mirror: 2-way divider at 2 x I_ref; half a servoed to I_ref, half b feeds stage 1

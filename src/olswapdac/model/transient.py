@@ -2,20 +2,20 @@
 
 The quantities (phase timings at mid-supply of the ring counter's gates, element currents per phase,
 excess transition charge per transition and slot, the device-current closure, the ripple's resolution) are
-computed by common.waves.event_inputs, the same function the bench records them with, inside the bench's
+computed by model.waves.event_inputs, the same function the bench records them with, inside the bench's
 averaging window, so inputs and compared answers come from the same stretch of the same transient.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
-from ..common import waves
-from ..common.measurement import StageMeasurement
+from olswapdac.blocks.stage import bench
+from olswapdac.model import transition, waves
+from olswapdac.model.measurement import StageMeasurement
 
 
 def load_waves(m: StageMeasurement) -> dict:
-    from ..stage import bench  # the bench's own vector names, in its write order
-    names = m.extra.get("wrdata_names") or bench._saves()[0]
+    names = m.extra.get("wrdata_names") or bench.schematic_saves()[0]
     try:
         return bench.read_waves(Path(m.extra["rundir"]), names, m.extra.get("pex_sign"), m.extra.get("pex_couple"))
     except ValueError as e:
@@ -30,7 +30,6 @@ def inputs(m: StageMeasurement, d: dict | None = None) -> dict:
     x = waves.event_inputs(d, *m.extra["window"], m.vdd / 2, m.extra["t_rot"])
     if x["n_periods"] < 1:
         raise ValueError(f"sample {m.sample}: no whole phase in the window: no rotation to compare")
-    from . import transition
     if transition.has_inputs(d):   # the physical estimate of the switch-current part of the transition term
         x["q_handover"] = transition.handover_charge(d, waves.phases(d, *m.extra["window"], m.vdd / 2), x["I"])
     return x

@@ -1,4 +1,4 @@
-"""A physical estimate of the transition charge, to hold against the measured one (common.waves).
+"""A physical estimate of the transition charge, to hold against the measured one (model.waves).
 
 At the interchange after phase p element k's current leaves switch (k, p) (gate g_p falling) for switch
 (k, p+1) (gate g_p+1 rising). Both switches share their source (the cascode node c_k) and sit in triode
@@ -17,8 +17,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from ..common import waves
-from ..common.measurement import N_EL, slot_of
+from olswapdac.model import waves
+from olswapdac.model.measurement import N_EL, slot_of
 
 
 def has_inputs(d: dict) -> bool:

@@ -1,0 +1,102 @@
+"""Where the settling row starts to catch a shrunk Miller capacitor.
+
+The brief's planted fault halves the compensation capacitor and expects phase margin AND settling to
+fail. Phase margin does; settling does not (the loop gets faster, and its ringing dies in tens of ns).
+This sweep scales both Miller capacitors by k (fault comp_x<k>) at one condition and measures loop gain
+(GBW, PM) and full-scale settling with the same benches as the datasheet, so the report shows the
+mechanism and the factor at which the settling row does fail, beside a hand bound: a pole pair that
+rings for longer than 1 us to 0.024 % needs zeta*omega_n < ln(1/2.4e-4)/1 us = 8.3e6 /s, i.e. at the
+measured crossover (>= 50 MHz) a damping below ~0.03, a phase margin of a few degrees.
+
+`python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep` writes docs/amp_comp_sweep.md (generated, small).
+"""
+from __future__ import annotations
+
+import argparse
+import math
+
+from olswapdac.blocks.amp import bench
+from olswapdac.flow import spec
+from olswapdac.tools.files import repo_root
+
+SCALES = (1.0, 0.5, 0.35, 0.25, 0.15, 0.1)
+EPS = 0.024e-2
+
+
+def zeta_max(f_u: float, t_limit: float = 1e-6) -> float:
+    """Largest damping of a complex pole pair near the crossover f_u whose envelope still takes longer
+    than t_limit to fall to EPS (exp(-zeta omega_n t) = EPS, omega_n ~ 2 pi f_u)."""
+    return math.log(1 / EPS) / (t_limit * 2 * math.pi * f_u)
+
+
+def pm_of_zeta(z: float) -> float:
+    """Phase margin of the standard two-pole loop with closed-loop damping z (degrees)."""
+    r = math.sqrt(math.sqrt(1 + 4 * z ** 4) - 2 * z ** 2)
+    return math.degrees(math.atan2(2 * z, r))
+
+
+def sweep(c: bench.Cond, scales=SCALES) -> list[dict]:
+    rows = []
+    for k in scales:
+        ck = bench.replace(c, fault="none" if k == 1.0 else ("comp_half" if k == 0.5 else f"comp_x{k:g}"))
+        lg = bench.loopgain_range(ck)
+        st = bench.settle(ck, plot=False)
+        pm = spec.check("amp", "phase_margin", lg["pm"], cond=ck.cond())
+        sc = spec.check("amp", "settling", st["settling"], cond=ck.cond())
+        rows.append(dict(k=k, fault=ck.fault, gbw=lg["gbw"], pm=lg["pm"], pm_at=lg["pm_at"],
+                         pm_points={i: p["pm"] for i, p in lg["points"].items()}, settling=st["settling"],
+                         pm_ok=pm.passed, st_ok=sc.passed, pm_status=pm.status, st_status=sc.status))
+    return rows
+
+
+def report(c: bench.Cond, rows: list[dict]) -> str:
+    zmax = zeta_max(min(r["gbw"] for r in rows))
+    out = [
+        "# Amplifier: the Miller capacitor swept (generated)",
+        "",
+        f"`python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep`, {c.text()}; both Miller capacitors scaled by k (k = 0.5 is the "
+        "brief's planted fault comp_half). Same loop-gain (Tian) and full-scale settling benches as the datasheet: "
+        "GBW and PM are the lowest over the output range (DAC current "
+        + ", ".join(bench.ma(i) for i in bench.LOOP_CURRENTS) + "), the PM's point named. Check: PASS, FAIL, or "
+        "OPEN (a miss on docs/open_figures.yaml; a planted fault is never on it).",
+        "",
+        "| k | fault | GBW MHz | PM deg (at) | PM at each point | PM check | settling ns | settling check |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for r in rows:
+        st = "never (oscillates)" if not math.isfinite(r["settling"]) else f"{r['settling'] * 1e9:.0f}"
+        pts = " / ".join(f"{v:.1f}" for v in r["pm_points"].values())
+        out.append(f"| {r['k']:g} | {r['fault']} | {r['gbw'] / 1e6:.1f} | {r['pm']:.1f} ({bench.ma(r['pm_at'])}) | "
+                   f"{pts} | {r['pm_status'].upper()} | {st} | {r['st_status'].upper()} |")
+    out += [
+        "",
+        "Reading: GBW hardly moves with k (the crossover is set by the feedback network's high-frequency factor "
+        "CF/(CF+Cin) and the output pole), so shrinking the Miller capacitor spends phase margin, not speed. "
+        "Unfaulted, the phase margin is lowest at full scale (the output stage's gm, and with it the crossover, "
+        "rises with the sourced current); with Cc shrunk the code-0 point falls fastest and becomes the worst. "
+        f"Hand bound: to take longer than 1 us to 0.024 %, a ringing pole pair near the crossover needs a damping "
+        f"below {zmax:.3f}, i.e. a phase margin below {pm_of_zeta(zmax):.1f} deg. Halving the capacitor leaves "
+        "tens of degrees, so the settling row cannot catch the brief's comp_half fault in a loop that meets "
+        "the phase-margin and GBW rows; it catches the capacitor shrunk to near the stability edge, and the "
+        "opened compensation (comp_open). The phase-margin row catches comp_half.",
+        "",
+    ]
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="mos_tt")
+    ap.add_argument("--vdd", type=float, default=3.3)
+    ap.add_argument("--temp", type=float, default=27.0)
+    a = ap.parse_args(argv)
+    c = bench.Cond(a.corner, a.temp, a.vdd)
+    text = report(c, sweep(c))
+    out = repo_root() / "docs" / "amp_comp_sweep.md"
+    out.write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

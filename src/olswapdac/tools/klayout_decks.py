@@ -1,0 +1,217 @@
+"""The kit's KLayout sign-off decks run from Python: DRC (full deck, lyrdb parsed) and LVS
+(log and lvsdb parsed: run_lvs.py exits 0 even when the netlists differ).
+
+Also the EXTBlock fix: Magic writes no EXTBlock (111/0) over rppd, and the kit's LVS needs
+PolyRes (128/0) AND EXTBlock to recognise the resistor.  ``add_extblock`` copies the
+PolyRes shapes onto 111/0 in a copy of the GDS (a pre-LVS step on build output only).
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from olswapdac.pdk import kit_path
+from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool
+from olswapdac.tools.magic import rule_of
+
+POLYRES = (128, 0)
+EXTBLOCK = (111, 0)
+
+
+def kit_python() -> str:
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe or not Path(exe).is_file():
+        raise ToolError("PYTHON_EXE (the python with the klayout module, for the kit's run_drc.py/run_lvs.py) is not set")
+    return exe
+
+
+def _clean(d: Path) -> Path:
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+# ---------------------------------------------------------------- DRC
+
+@dataclass
+class DrcResult:
+    count: int
+    by_rule: dict[str, int]
+    report: Path | None
+    exit_code: int
+    log: Path
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0 and self.report is not None
+
+
+def parse_lyrdb(path: Path) -> dict[str, int]:
+    """Number of items per category in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    cnt: Counter[str] = Counter()
+    for item in root.iter("item"):
+        cat = item.findtext("category") or "?"
+        cnt[cat.strip().strip("'")] += 1
+    return dict(cnt)
+
+
+def run_drc(gds: Path, topcell: str, run_dir: Path, mp: int = 2, density: bool = False,
+            tables: tuple[str, ...] = (), timeout: float = HUNG_TOOL_TIMEOUT) -> DrcResult:
+    """The kit's DRC.  Sign-off = no ``tables`` (the full, maximal deck).  ``tables`` runs only
+    the named rule tables (used by fault tests that need one rule family to fire)."""
+    deck = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    gds, run_dir = Path(gds).resolve(), _clean(Path(run_dir).resolve())
+    cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
+           f"--mp={mp}"]
+    if not density:
+        cmd.append("--no_density")
+    cmd += [f"--table={t}" for t in tables]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
+    log = run_dir / "olswapdac_drc.log"
+    log.write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+    reps = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not reps:
+        return DrcResult(-1, {}, None, p.returncode, log)
+    by_rule: Counter[str] = Counter()
+    for r in reps:
+        by_rule.update(parse_lyrdb(r))
+    count = sum(by_rule.values())
+    if (count == 0) != (p.returncode == 0):
+        raise ToolError(f"DRC exit code {p.returncode} disagrees with {count} items in {reps}; see {log}")
+    return DrcResult(count, dict(by_rule), reps[0], p.returncode, log)
+
+
+# ---------------------------------------------------------------- LVS
+
+@dataclass
+class LvsResult:
+    match: bool
+    summary: str
+    log: Path
+    issues: list[str] = field(default_factory=list)
+
+
+_KLAYOUT_EXTBLOCK = """
+import pya
+ly = pya.Layout()
+ly.read(src)
+pr = ly.layer({pr0}, {pr1})
+eb = ly.layer({eb0}, {eb1})
+for ci in range(ly.cells()):
+    c = ly.cell(ci)
+    if c is None:
+        continue
+    for sh in c.shapes(pr).each():
+        c.shapes(eb).insert(sh)
+ly.write(dst)
+"""
+
+
+def add_extblock(gds: Path, out: Path) -> Path:
+    """A copy of gds with EXTBlock over every PolyRes shape (the Magic rppd gap)."""
+    script = out.with_suffix(".extblock.py")
+    script.write_text(_KLAYOUT_EXTBLOCK.format(pr0=POLYRES[0], pr1=POLYRES[1], eb0=EXTBLOCK[0], eb1=EXTBLOCK[1]))
+    kl = require_tool("klayout")
+    p = subprocess.run([kl, "-zz", "-rd", f"src={gds}", "-rd", f"dst={out}", "-r", str(script)],
+                       capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT)
+    if p.returncode != 0 or not out.is_file():
+        raise ToolError(f"klayout EXTBlock step failed: {p.stderr[-500:]}")
+    return out
+
+
+def parse_lvs_log(text: str) -> tuple[bool, str, list[str]]:
+    issues = [ln.strip() for ln in text.splitlines()
+              if re.search(r"(?i)error|mismatch|not match|black ?box|property", ln)
+              and "Congratulations" not in ln]
+    # a mismatch anywhere in the run (a sub-circuit, a second comparison) outweighs a match line
+    if "Netlists don't match" in text:
+        return False, "netlists do not match", issues
+    if "Congratulations! Netlists match." in text:
+        return True, "netlists match", issues
+    return False, "no comparison result in the log", issues
+
+
+def lvsdb_summary(path: Path) -> list[str]:
+    """Mismatch lines from the lvsdb cross-reference (nets/devices/pins not matched)."""
+    out = []
+    if not path.is_file():
+        return out
+    for ln in path.read_text(errors="replace").splitlines():
+        s = ln.strip()
+        if re.match(r"^(net|pin|device|circuit)\(", s) and re.search(r"\b(nomatch|mismatch|warning)\b", s):
+            out.append(s[:200])
+    return out
+
+
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> LvsResult:
+    deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), _clean(Path(run_dir).resolve())
+    fixed = add_extblock(gds, run_dir / f"{topcell}_lvs.gds")
+    cmd = [kit_python(), str(deck), f"--layout={fixed}", f"--netlist={cdl}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}"]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
+    text = p.stdout + p.stderr
+    for f in run_dir.glob("*.log"):
+        text += "\n" + f.read_text(errors="replace")
+    log = run_dir / "olswapdac_lvs.log"
+    log.write_text(" ".join(cmd) + "\n" + text)
+    match, summary, issues = parse_lvs_log(text)
+    for db in run_dir.glob("*.lvsdb"):
+        issues += lvsdb_summary(db)
+    return LvsResult(match, summary, log, issues)
+
+
+def extracted_devices(run_dir: Path) -> list[str]:
+    """Device lines of the layout netlist KLayout extracted (for reporting sizes)."""
+    out = []
+    for f in sorted(run_dir.glob("*_extracted.cir")) + sorted(run_dir.glob("*.cir")):
+        for ln in f.read_text(errors="replace").splitlines():
+            if re.match(r"^[MRCmrc]", ln):
+                out.append(ln.strip())
+        if out:
+            break
+    return out
+
+
+SRC = Path(__file__).resolve().parents[2]     # the folder holding the olswapdac package
+
+
+def kit_script_cmd(module: str, *args: str) -> tuple[list[str], dict]:
+    """Command and environment of a kit script (a module of this package run by $PYTHON_EXE, which has
+    the klayout module): src on PYTHONPATH, -P so that nothing else joins sys.path."""
+    env = dict(os.environ, PYTHONPATH=str(SRC))
+    return [kit_python(), "-P", "-m", f"olswapdac.tools.{module}", *args], env
+
+
+def _kit_script(name: str, *args: str) -> dict:
+    """Run a kit script of this folder under $PYTHON_EXE; its one JSON line."""
+    cmd, env = kit_script_cmd(name.removesuffix(".py"), *args)
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT, env=env)
+    try:
+        r = json.loads(p.stdout.strip().splitlines()[-1])
+    except (IndexError, json.JSONDecodeError):
+        r = {"ok": False, "errors": [f"{name} failed: {p.stderr[-400:]}"]}
+    if bool(r.get("ok")) != (p.returncode == 0):
+        r = {"ok": False, "errors": [f"{name} exit {p.returncode} disagrees with its report"]}
+    return r
+
+
+def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
+    return _kit_script("rules_check.py", str(gds), cell, str(n_active))
+
+
+def run_mim_spacing(gds: Path, cell: str, boxes: list, run_dir: Path) -> dict:
+    """MIM.e with nets, and which of Magic's MIM.e boxes (msg, x1, y1, x2, y2 in um) lie on a
+    connected strap."""
+    f = run_dir / f"{cell}.magic_mim_e_boxes.json"
+    f.write_text(json.dumps([list(b[1:]) for b in boxes if rule_of(b[0]) == "MIM.e"]))
+    return _kit_script("mim_spacing.py", str(gds), cell, str(f))

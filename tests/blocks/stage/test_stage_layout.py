@@ -1,0 +1,65 @@
+"""The whole stage (mirror quad + rowroute row) and its parts, from the stage template's CDL, and the
+brief's planted layout faults on it (shorted divider outputs, spacing cut, guard ring, dummies)."""
+
+import pytest
+
+from olswapdac.flow import layout as flow, open_figures, spec
+
+@pytest.mark.layout
+def test_whole_stage_clean():
+    """The central block laid out whole: full-deck DRC, LVS against the stage template (pins and
+    sizes), the guard/dummy rule script on its mirror quad, Magic R+C extraction, MIM.e with nets and
+    Magic's DRC boxes explained (tests/tools/test_mim_spacing.py)."""
+    r = flow.run("stage", png=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.lvs_match, r.lvs_summary
+    assert r.rules_ok, r.rules
+    assert r.pex["rc_res"] > 0 and r.pex["rc_caps"] > 0
+    assert any("cap_cmim" in d for d in r.devices) and any("sg13_hv_pmos" in d for d in r.devices)
+    # one DRC verdict: MIM.e with nets holds on the filter caps, and every Magic box is explained
+    assert r.mim["mims"] > 0 and r.mim["other_net_near"] == 0, r.mim
+    assert r.magic_drc is not None and r.magic_unexplained == 0, (r.magic_rules, r.mim["unexplained_at"])
+    assert r.area_limit is not None
+    open_figures.hold([spec.check("stage", "area", r.area_mm2, cond=dict(view="layout"))])
+
+
+# Each part alone (slow): the cell, and what its extracted devices must show beside DRC 0 and LVS match.
+# switch matrix: 16 switches + 4 cascodes; ring counter: static CMOS (PMOS present);
+# filter o2: cap_cmim arrays (m=32) and parallel rppd (m=2); bias.
+PARTS = {
+    "stage_switch_matrix": lambda devs: sum("sg13_hv_nmos" in d for d in devs) == 20,
+    "stage_ring_counter": lambda devs: any("sg13_hv_pmos" in d for d in devs),
+    "stage_filter_o2": lambda devs: True,
+    "stage_bias": lambda devs: True,
+}
+
+
+@pytest.mark.layout
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", PARTS)
+def test_part_clean(cell):
+    r = flow.run(cell, png=False, pex=False)
+    assert r.drc_count == 0, r.drc_rules
+    assert r.lvs_match, r.lvs_summary
+    assert PARTS[cell](r.devices), r.devices
+
+
+# ---------------------------------------------------------------- planted faults on the whole stage
+# (placed in its mirror quad by the stage builder; the clean stage is test_whole_stage_clean)
+
+CAUGHT = {   # planted fault -> what must catch it on the whole stage
+    "short_outputs": lambda r: not r.lvs_match and r.lvs_summary == "netlists do not match",
+    "spacing": lambda r: r.drc_rules.get("M3.b", 0) >= 1,
+    "no_guard": lambda r: r.rules_ok is False and any(e.startswith("guard") for e in r.rules["errors"]),
+    "no_dummy": lambda r: r.rules_ok is False and any(e.startswith("dummies") for e in r.rules["errors"]),
+}
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("fault", CAUGHT)
+def test_stage_planted_fault_caught(fault):
+    """CI's short form of each planted layout fault on the real stage: only the check meant for it."""
+    r = flow.run("stage", fault, drc=fault == "spacing", lvs=fault == "short_outputs",
+                 rules=fault.startswith("no_"), png=False, pex=False,
+                 drc_tables=("metaln",) if fault == "spacing" else ())
+    assert CAUGHT[fault](r), (r.lvs_summary, r.drc_rules, r.rules)

@@ -1,0 +1,44 @@
+"""The sign-off plan's pricing (benchmarks/bench_signoff_plan.py) on made-up unit costs: what each command
+simulates, the nominal agreement sets reused from the sims, and the old plan's count."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from olswapdac.blocks.stage import block as stage_block
+from olswapdac.flow import signoff
+
+_spec = importlib.util.spec_from_file_location("bench_signoff_plan",
+                                               Path(__file__).resolve().parents[2] / "benchmarks" / "bench_signoff_plan.py")
+bp = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bp)
+
+U = {("stage", "mos_tt"): 1.0, ("stage", "mos_ss"): 1.0, ("stage", "mos_ff"): 1.0, ("stage", "off"): 1.0,
+     ("stage", "extracted"): 10.0, ("layout", "stage"): 0.0, ("layout", "amp"): 0.0, ("amp", "all"): 0.0,
+     ("amp", "loopgain"): 0.0}
+
+
+def _by(plan):
+    return {cmd: (n, c) for cmd, n, c in bp.price(plan, U)}
+
+
+def test_new_plan_reuses_the_nominal_samples_and_counts_its_sets():
+    new = _by(signoff.plan(short=False))
+    ag = [(cmd, n) for cmd, (n, _) in new.items() if cmd.startswith("agree stage --view schematic")]
+    assert len(ag) == 3 and all(n == 3 * stage_block.LONG_MC_STRETCHED for _, n in ag)
+    ext = [(n, c) for cmd, (n, c) in new.items() if "--view extracted" in cmd]
+    assert ext == [(3 * stage_block.LONG_MC_EXTRACTED, 30.0 * stage_block.LONG_MC_EXTRACTED)]
+    sims = [n for cmd, (n, _) in new.items() if cmd.startswith("sim stage")]
+    assert sorted(sims) == sorted([40] * 3 + [stage_block.LONG_MC_MORE] * 9)
+
+
+def test_old_plan_simulated_every_set_again():
+    old = _by(bp.old_plan())
+    ag = [n for cmd, (n, _) in old.items() if cmd.startswith("agree stage --view schematic")]
+    assert ag == [160, 160, 160]
+    assert [n for cmd, (n, _) in old.items() if "--view extracted" in cmd] == [120]
+    tn = sum(c for _, c in _by(signoff.plan(short=False)).values())
+    to = sum(c for _, c in old.values())
+    assert to == pytest.approx(3 * 40 + 3 * 160 + 9 * 40 + 1200)
+    assert tn == pytest.approx(3 * 40 + 3 * 3 * stage_block.LONG_MC_STRETCHED + 8 * stage_block.LONG_MC_MORE
+                               + stage_block.LONG_MC_MORE + 3 * 10 * stage_block.LONG_MC_EXTRACTED)

@@ -1,0 +1,151 @@
+"""Agreement of the behavioural model with the transistor schematic, on real transients (ngspice + SG13G2).
+
+Short form: 2 Monte Carlo samples at typical, each with nominal timing, one point of the swept phase
+stretch (phase 1 lasts 1.1 clock periods) and the brief's stretch_widen fault. The model's inputs
+(element currents, gate timings, transition charges) are read back from each transient; its answers are
+held against the bench's output figures of the same window. The full --mc 20 at three corners is @slow
+(and docs/agreement.md).
+"""
+import argparse
+import os
+
+import numpy as np
+import pytest
+
+from olswapdac.flow import open_figures, spec
+from olswapdac.model import agree, transient
+
+pytestmark = [pytest.mark.spice]
+
+TYP = ("mos_tt", 3.3, 27.0)
+EXTREMES = [("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
+STRETCH = "stretch 1.1"
+
+
+def _ns(cond, mc, **kw):
+    c, v, t = cond
+    a = dict(corner=c, vdd=v, temp=t, mc=mc, seed=7, jobs=0, view="schematic", drop_timing=False)
+    a.update(kw)
+    return argparse.Namespace(**a)
+
+
+@pytest.fixture(scope="module")
+def sets():
+    got = agree.run(_ns(TYP, 2, stretches=(1.1,)))
+    assert not isinstance(got, int)
+    assert set(got[0]) == {"nominal", STRETCH, agree.ASYM_FAULT}
+    return got[0]
+
+
+def _cond(label):
+    c, v, t = TYP
+    return dict(corner=c, vdd=v, temp=t, view="schematic", mc=2, seed=7, set=label)
+
+
+def _worst(ev, label, q):
+    rs = [r["rel"] for r in ev["rows"] if r["set"] == label and r["q"] == q and r["rel"] is not None]
+    assert rs, f"nothing resolved in {label} {q}"
+    return max(rs)
+
+
+def test_inputs_come_from_the_transient(sets):
+    """The stretches show up in the gate timings read from the waveforms, the widened mirror device in the
+    element currents; the bench records exactly what the agreement reads back (one function)."""
+    for label, t1 in ((STRETCH, 1.1e-6), (agree.ASYM_FAULT, 1.3e-6), ("nominal", 1.0e-6)):
+        for m in sets[label]:
+            x = transient.inputs(m)
+            assert x["T"][1] == pytest.approx(t1, rel=2e-3)
+            for p in (0, 2, 3):
+                assert x["T"][p] == pytest.approx(1.0e-6, rel=2e-3)
+            assert np.all(x["tr"] < 0) and np.all(x["tr"] > -5e-9)   # make-before-break overlaps, ns
+            assert x["n_periods"] >= 2
+            np.testing.assert_array_equal(np.array(m.element_currents), x["I"])
+            np.testing.assert_array_equal(np.array(m.transition_charge), x["q_excess"])
+    x = transient.inputs(sets[agree.ASYM_FAULT][0])
+    assert x["I"][0].mean() / x["I"][1:].mean() - 1 > 0.01
+
+
+def test_element_currents_and_transition_charge_are_the_windows_own(sets):
+    """Bench defects of session 1, fixed: the phase-0 column holds the window's phases only (no phase right
+    after reset: every element's current is the same in all four phases to 1e-4, the cascode isolates it),
+    and transition_charge is the excess over the steady levels (fC), not the whole window charge (~37 pC)."""
+    for m in sets["nominal"]:
+        I = np.array(m.element_currents)
+        assert np.abs(I / I.mean(1, keepdims=True) - 1).max() < 1e-4
+        q = np.abs(np.array(m.transition_charge))
+        assert 1e-17 < q.max() < 2e-14
+        assert m.extra["transition_window"] == pytest.approx([-100e-9, 600e-9])
+
+
+def test_nominal_samples_agree(sets):
+    """At nominal timing the transition term carries the residual: ratio error and ripple within 20 %."""
+    ev = agree.evaluate({"nominal": sets["nominal"]}, False)
+    assert not ev["unresolved_samples"]
+    open_figures.hold([spec.check("stage", "agreement", _worst(ev, "nominal", q), cond=_cond("nominal"))
+                       for q in ("ratio_error", "ripple_pp")])
+
+
+def test_without_the_transition_term_nominal_fails(sets):
+    """The planted gap: the model without its transition term misses the nominal residual (ratio error
+    ~100x too small, ripple without the glitch), so the check can fail there."""
+    for m in sets["nominal"]:
+        for r in agree.compare(m):
+            if r["q"] == "ratio_error" and r["rel"] is not None:
+                assert not agree.within_limit(abs(r["diag"] - r["meas"]) / abs(r["meas"]))
+
+
+def test_stretched_samples_agree_and_are_resolved(sets):
+    for label in (STRETCH, agree.ASYM_FAULT):
+        ev = agree.evaluate({label: sets[label]}, False)
+        assert not ev["unresolved_samples"]
+        open_figures.hold([spec.check("stage", "agreement", _worst(ev, label, q), cond=_cond(label))
+                           for q in ("ratio_error", "ripple_pp")])
+
+
+def test_drop_timing_fault_fails_where_timing_matters(sets):
+    for label in (STRETCH, agree.ASYM_FAULT):
+        ev = agree.evaluate({label: sets[label]}, True)
+        assert not agree.within_limit(_worst(ev, label, "ratio_error"))
+        assert agree.report(ev, f"short form, {label}", True) == 1
+
+
+def test_switch_currents_are_signed_and_close_the_charge():
+    """The kit's PSP gives ids in its internal frame (magnitude when the switch conducts backwards,
+    sdint = -1); the bench signs it. At ff -40 C the leaving switch conducts backwards (uA) at the
+    interchanges, and only signed do the switch currents carry the outputs' charge (closure); unsigned
+    they miss it by far more (at tt the backward current is sub-nA: no test there)."""
+    from olswapdac.model import waves
+    from olswapdac.tools.ngspice import read_wrdata
+    from olswapdac.blocks.stage import bench
+    m = bench.run_samples(*EXTREMES[1], 1, 7, progress=False)[0]
+    names = m.extra["wrdata_names"]
+    raw = read_wrdata(os.path.join(m.extra["rundir"], "out.dat"), names)
+    back = [(k, p) for k in range(4) for p in range(4) if np.any((raw[f"sd{k}{p}"] < 0) & (raw[f"sw{k}{p}"] > 1e-7))]
+    assert len(back) >= 4, "no switch conducts backwards at the interchanges"
+    a, b = m.extra["window"]
+    signed = bench.read_waves(m.extra["rundir"], names)
+    clo_signed = waves.event_inputs(signed, a, b, m.vdd / 2, m.extra["t_rot"])["closure"]
+    clo_raw = waves.event_inputs(raw, a, b, m.vdd / 2, m.extra["t_rot"])["closure"]
+    assert clo_signed == pytest.approx(m.extra["closure"])
+    assert clo_signed < 5e-9
+    assert clo_raw > 3 * clo_signed
+
+
+def test_trapezoid_bookkeeping_needs_the_trapezoidal_method():
+    """The bench integrates written currents by the trapezoid rule: on one switch between ideal sources
+    that matches the simulator's charge better under trap (the bench's method) than under gear-2."""
+    from olswapdac.blocks.stage import bench
+    from olswapdac.blocks.stage.diagnostics import charge_bookkeeping
+    assert bench.METHOD == "trap"
+    gear = charge_bookkeeping.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method="gear maxord=2")
+    trap = charge_bookkeeping.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method="trap")
+    assert abs(gear) > 1e-16
+    assert abs(trap) < abs(gear) / 2
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cond", [TYP] + EXTREMES, ids=["typ", "ss", "ff"])
+def test_full_mc_agrees(cond):
+    """The issue's done criterion: --mc 20 --seed 7 passes; with --drop-timing it fails."""
+    assert agree.main(_ns(cond, 20, drop_timing=True)) == 1
+    assert agree.main(_ns(cond, 20)) == 0

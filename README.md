@@ -66,14 +66,13 @@ The summary prints each command's verdict, wall seconds and core-seconds; `bench
 prices the plan per command against the plan before issue 23 (the extracted agreement's mc 40 is
 docs/agreement_extracted.md's).
 
-A command whose block is not built yet says so in one line and exits with code 4; a failed spec check
-exits 1; bad input 2; a missing tool or kit 3.
+Exit codes: a failed spec check 1; bad input 2; a missing tool or kit 3.
 
 ## What is not met: the open list
 
 `docs/open_figures.yaml` is the one list of datasheet figures not yet met: block, row, condition, measured
 figure, limit in force, the brief's figure, why, and the issue it waits on (`python -m
-olswapdac.common.open_figures` prints it; `.ci/run` prints it at the end of every run, `olswapdac signoff` too).
+olswapdac.flow.open_figures` prints it; `.ci/run` prints it at the end of every run, `olswapdac signoff` too).
 Every bench and test judges its checks against it: a listed miss is OPEN, an unlisted miss FAILS, and a listed
 figure that passes under the condition its entry records fails (STALE) until the entry is taken off. No
 release (tag, version bump) while the list holds a row. Nothing in tests/ is skipped or expected to fail: a
@@ -84,25 +83,37 @@ Generated reports (each module's `--help` gives its options; output in docs/):
 ```
 python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7   # docs/agreement.md: model vs transistor, tt/ss/ff (the sign-off's samples)
 python -m olswapdac.model.agree_report --view extracted --mc 40 --seed 7 --corners mos_tt   # docs/agreement_extracted.md: the same on the layout
-python -m olswapdac.stage.postlayout --mc 4 --seed 7        # docs/postlayout_stage.md: schematic beside extracted
-python -m olswapdac.layout.postlayout_amp                   # docs/postlayout_amp.md
-python -m olswapdac.layout.pexdiag_amp                      # which parasitics cost the amplifier's GBW
-python -m olswapdac.amp.compsweep                           # docs/amp_comp_sweep.md: Miller capacitor swept
-python -c "from olswapdac.stage import chargecheck as c; print(c.gap_per_period('mos_ff', 3.6, -40, 20e-9, 'trap'))"  # trapezoid bookkeeping error per period, C
+python -m olswapdac.blocks.stage.postlayout --mc 4 --seed 7   # docs/postlayout_stage.md: schematic beside extracted
+python -m olswapdac.blocks.amp.postlayout                       # docs/postlayout_amp.md
+python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep     # docs/amp_comp_sweep.md: Miller capacitor swept
+python -m olswapdac.blocks.amp.diagnostics.parasitic_loop_gain  # which parasitics cost the amplifier's GBW
+python -m olswapdac.blocks.stage.diagnostics.ripple_coupling    # which couplings carry the extracted stage's ripple
+python -c "from olswapdac.blocks.stage.diagnostics import charge_bookkeeping as c; print(c.gap_per_period('mos_ff', 3.6, -40, 20e-9, 'trap'))"  # trapezoid bookkeeping error per period, C
 ```
 
 ## Tree
 
+One folder per block; the layers below it name no block.
+
 | path | what |
 |---|---|
-| `src/olswapdac/cli.py` | the one command-line entry |
-| `src/olswapdac/common/` | shared helpers: kit paths and tool checks, batch ngspice, Jinja2, datasheet checks, the measurement schema both views share |
-| `src/olswapdac/stage/` | the divider stage: spec.yaml, sizing.py, SPICE templates, benches |
-| `src/olswapdac/amp/` | the I-to-V amplifier: spec.yaml, sizing.py, SPICE template, Verilog-A model, benches |
-| `src/olswapdac/model/` | the behavioural view: event-level divider model, ripple filter, 14-bit INL/DNL, agreement |
-| `src/olswapdac/layout/` | Python that writes Magic Tcl; KLayout DRC/LVS of the kit; rule script; render |
-| `tests/` | pytest; `tests/cases/` inputs the project wrote (no test file is taken from elsewhere yet, so there is no fixtures folder) |
+| `src/olswapdac/cli.py` | the one command-line entry: the project's commands and every block's |
+| `src/olswapdac/pdk/` | the kit: paths, corners, version (cache keys); devices.py its device facts, each once, read back from the kit by a test |
+| `src/olswapdac/tools/` | tool wrappers that name no block: ngspice, Magic (runs, DRC report, extraction), the kit's KLayout DRC/LVS decks and rule scripts (rules_check.py, mim_spacing.py), render, Jinja2, the one SPICE reader (spice.py), run folders and cache keys |
+| `src/olswapdac/layoutlib/` | layout cells as Python that writes Magic Tcl (cell.py), common-centroid rows with dummies and guard rings (centroid.py), one-row routing of a CDL subcircuit (rowroute.py) |
+| `src/olswapdac/blocks/` | one folder per block, found by the registry; each holds spec.yaml (its datasheet) and block.py (what it registers) |
+| `src/olswapdac/blocks/stage/` | the divider stage: spec.yaml, sizing.py, templates/, netlist.py, bench.py, layout.py, postlayout.py, diagnostics/ |
+| `src/olswapdac/blocks/amp/` | the I-to-V amplifier: spec.yaml, sizing.py, templates/, netlist.py, bench.py, the Verilog-A model, layout.py, postlayout.py, diagnostics/ |
+| `src/olswapdac/flow/` | the block registry, datasheets and the open list, the layout run (DRC, LVS, rule script, extraction), sign-off, the hand-analysis report |
+| `src/olswapdac/model/` | the behavioural view: the measurement schema both views share, waveform analysis, event-level divider model, ripple filter, 14-bit INL/DNL, agreement |
+| `tests/` | pytest, mirrored per layer and block (tests/flow/, tests/tools/, tests/blocks/stage/ ...); tests/conftest.py the tool and kit check; tests/cases/ inputs the project wrote, among them a dummy block (no test file is taken from elsewhere yet, so there is no fixtures folder) |
 | `docs/` | generated reports (hand analysis, agreement), small plots |
+
+A block is one folder: `blocks/<name>/spec.yaml` and `blocks/<name>/block.py`, whose `BLOCK` names the
+commands it adds, its layout cells and planted layout faults, its part of the sign-off plan and its
+hand-analysis section (`src/olswapdac/flow/registry.py`). The CLI, the sign-off, the layout flow, the
+datasheet table and the hand analysis are built from the registry; nothing outside the folder is edited
+(`tests/flow/test_registry.py` adds a dummy block from `tests/cases/blocks/` and finds it everywhere).
 
 Built output (GDS, waveforms, extraction, run logs) goes to `build/` and is never committed.
 
