@@ -31,8 +31,7 @@ def _ns(cond, mc, **kw):
 
 @pytest.fixture(scope="module")
 def sets():
-    got = agree.run(_ns(TYP, 2, stretches=(1.1,)))
-    assert not isinstance(got, int)
+    got = agree.run(_ns(TYP, 2), stretches=(1.1,))
     assert set(got[0]) == {"nominal", STRETCH, agree.ASYM_FAULT}
     return got[0]
 

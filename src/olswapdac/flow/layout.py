@@ -1,13 +1,13 @@
-"""`olswapdac layout stage|amp [--fault ...]`: Magic layout, KLayout DRC (the kit's full deck: the
-sign-off), Magic DRC beside it with each of its boxes explained by a measurement with nets
-(mim_spacing.py), KLayout LVS against the CDL reference, the guard/dummy rule script, Magic R+C
-extraction and a PNG (the last two on fault-free runs).
+"""`olswapdac layout <block> [--fault ...]`: a registered layout cell (flow/registry.py) built by its
+block's generator, then KLayout DRC (the kit's full deck: the sign-off), Magic DRC beside it with each
+of its boxes explained by a measurement with nets (tools/mim_spacing.py), KLayout LVS against the
+block's CDL reference, the guard/dummy rule script on its common-centroid cell, Magic R+C extraction
+and a PNG (the last two on fault-free runs).
 
-Returns 0 when, for every cell of the block, the KLayout DRC is clean, no TopMetal1 of another net
-lies within MIM.e of a MIM, every Magic DRC box is explained, LVS matches and the rule script passes,
-1 otherwise.
-Everything is written under build/layout/<cell>[_<fault>]/; the PNG of a fault-free run is
-copied to docs/layout_<block>.png.
+Returns 0 when the KLayout DRC is clean, no TopMetal1 of another net lies within MIM.e of a MIM, every
+Magic DRC box is explained, LVS matches, the rule script passes and the area is within the block's
+datasheet row; 1 otherwise. Everything is written under build/layout/<cell>_<fault>/; the PNG of a
+fault-free run is copied to docs/layout_<cell>.png.
 """
 from __future__ import annotations
 

@@ -1,13 +1,13 @@
-"""The degenerated mirror quad: 4 matched sg13_hv_nmos elements, each with an rppd
-source-degeneration resistor, in a 1-D common-centroid row  Dm A B C D D C B A Dm,
-dummies at both ends and a p+ guard ring around it.
+"""Common-centroid rows of matched, source-degenerated sg13_hv_nmos elements (each with an rppd to
+vss), dummies at both ends and a p+ guard ring around them: a row order such as  Dm A B C D D C B A Dm
+puts every element's centroid at the row centre (the stage's mirror quad: blocks/stage/layout.py).
 
-Each element is split into two unit columns (the two letters above).  Unit column:
-one sg13_hv_nmos of W/2 (parallel halves: LVS adds the widths) and below it one rppd of
-l/2; the element's two resistor halves are in series (LVS adds the lengths):
-  source s_k -> R(col i) -> m_k -> R(col j) -> VSS.
-Routing: drains on metal3 tracks OUT*, sources and the resistor mid-points on metal3
-tracks, the gate bus on metal2, VSS on metal3 tied to the guard ring.
+An element that appears in two columns is split into two units: the MOS in parallel halves (LVS adds
+the widths) and, below them, its rppd in two series halves (LVS adds the lengths):
+  source s_k -> R(col i) -> m_k -> R(col j) -> vss.
+Routing: drains, sources and the resistor mid-points on metal3 tracks, the gate bus on metal2, vss on
+metal3 tied to the guard ring. Planted layout faults (tests only): short_outputs, spacing, no_guard,
+no_dummy.
 """
 from __future__ import annotations
 

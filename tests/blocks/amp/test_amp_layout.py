@@ -119,9 +119,9 @@ def test_open_rf_fails_lvs():
 
 
 @pytest.mark.layout
-@pytest.mark.slow
 def test_spacing_fails_drc():
-    r = flow.run("amp", "spacing", lvs=False, png=False, pex=False)
+    """CI's short form: the metal rule tables see the cut (the clean amplifier runs the full deck)."""
+    r = flow.run("amp", "spacing", lvs=False, png=False, pex=False, drc_tables=("metaln",))
     assert r.drc_count > 0 and "M3.b" in r.drc_rules, r.drc_rules
 
 

@@ -1,9 +1,9 @@
 # Post-layout stage: diagnosis of the ff ripple excess (hand-written)
 
-Written by hand from `python -m olswapdac.stage.pexdiag` runs in session 2, on the floorplans before the current one (the filter caps then lay over the rest row; they now lie over the mirror quad, stage 0.398 mm2) and with the stage bench then on gear-2 integration (it now runs trapezoidal, see docs/agreement.md). The current extracted figures are in the generated docs/postlayout_stage.md (ff worst ripple 124.3 nA, mc 4 seed 7, against 143.5 nA on the last floorplan below). Added in session 3 (old floorplan, tt sample 0): shorting every extracted resistor (`pexdiag --variants allr`, or those of vss only, `vssr`) leaves the ripple unchanged (68.8 / 64.0 / 48.8 nA), so the excess is capacitive, not the ground return.
+Written by hand from `python -m olswapdac.blocks.stage.diagnostics.ripple_coupling` runs in session 2, on the floorplans before the current one (the filter caps then lay over the rest row; they now lie over the mirror quad, stage 0.398 mm2) and with the stage bench then on gear-2 integration (it now runs trapezoidal, see docs/agreement.md). The current extracted figures are in the generated docs/postlayout_stage.md (ff worst ripple 124.3 nA, mc 4 seed 7, against 143.5 nA on the last floorplan below). Added in session 3 (old floorplan, tt sample 0): shorting every extracted resistor (`pexdiag --variants allr`, or those of vss only, `vssr`) leaves the ripple unchanged (68.8 / 64.0 / 48.8 nA), so the excess is capacitive, not the ground return.
 
 Method: mos_ff 3.6 V -40 C, seed 7 sample 3 (the worst), extracted view with chosen parasitic capacitors changed in the
-netlist (`stage/pexdiag.py`: coupling moved to ground on both sides, or removed), each run through the unchanged bench.
+netlist (`blocks/stage/diagnostics/ripple_coupling.py`: coupling moved to ground on both sides, or removed), each run through the unchanged bench.
 The ripple is the p-p of the filtered o2 current over the last rotation period: in both views a negative glitch at each
 interchange on top of the per-phase level steps of the element mismatch. Extracted, the o2 glitch was -113 nA against
 -48 nA in the schematic; after the fix below -82..-91 nA against -42..-48 nA.
