@@ -1,6 +1,6 @@
 # Amplifier: the Miller capacitor swept (generated)
 
-`python -m olswapdac.amp.compsweep`, mos_tt 3.3 V 27 C; both Miller capacitors scaled by k (k = 0.5 is the brief's planted fault comp_half). Same loop-gain (Tian) and full-scale settling benches as the datasheet: GBW and PM are the lowest over the output range (DAC current 0 mA, 0.5 mA, 1 mA), the PM's point named. Check: PASS, FAIL, or OPEN (a miss on docs/open_figures.yaml; a planted fault is never on it).
+`python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep`, mos_tt 3.3 V 27 C; both Miller capacitors scaled by k (k = 0.5 is the brief's planted fault comp_half). Same loop-gain (Tian) and full-scale settling benches as the datasheet: GBW and PM are the lowest over the output range (DAC current 0 mA, 0.5 mA, 1 mA), the PM's point named. Check: PASS, FAIL, or OPEN (a miss on docs/open_figures.yaml; a planted fault is never on it).
 
 | k | fault | GBW MHz | PM deg (at) | PM at each point | PM check | settling ns | settling check |
 |---|---|---|---|---|---|---|---|
