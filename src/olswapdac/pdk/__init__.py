@@ -17,7 +17,7 @@ CAP_CORNERS = ("cap_typ", "cap_bcs", "cap_wcs")
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ToolError("PDK_ROOT is not set: it must point at the folder holding ihp-sg13g2")
+        raise ToolError(f"PDK_ROOT is not set: it must point at the folder holding {KIT}")
     kit = Path(root) / KIT
     if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib").is_file():
         raise ToolError(f"the kit {KIT} is missing under PDK_ROOT={root}")

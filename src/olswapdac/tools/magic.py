@@ -8,14 +8,14 @@ import resource
 import subprocess
 from pathlib import Path
 
-from olswapdac.pdk import kit_path
+from olswapdac.pdk import KIT, kit_path
 from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool
 
 
 # ---------------------------------------------------------------- Magic runs
 
 def rcfile() -> Path:
-    return kit_path("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    return kit_path("libs.tech", "magic", f"{KIT}.magicrc")
 
 
 def run_magic(script: Path, cwd: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> str:
@@ -23,7 +23,7 @@ def run_magic(script: Path, cwd: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> st
     rc = rcfile()
     if not rc.is_file():
         raise ToolError(f"the kit's Magic rcfile is missing: {rc}")
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK=KIT)
     p = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=cwd,
                        capture_output=True, text=True, timeout=timeout, env=env, stdin=subprocess.DEVNULL,
                        preexec_fn=_tcl8_file_limit)

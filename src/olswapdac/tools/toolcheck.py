@@ -5,7 +5,7 @@ import os
 import shutil
 import sys
 
-from olswapdac.pdk import kit_path
+from olswapdac.pdk import KIT, kit_path
 from olswapdac.tools.errors import ToolError
 
 TOOLS = ("ngspice", "magic", "netgen", "klayout", "openvaf")
@@ -36,7 +36,7 @@ def main() -> int:
     if m:
         print("olswapdac: missing on this machine:\n  " + "\n  ".join(m), file=sys.stderr)
         return 3
-    print("olswapdac: tools and kit found: " + ", ".join(TOOLS) + ", ihp-sg13g2")
+    print("olswapdac: tools and kit found: " + ", ".join(TOOLS) + f", {KIT}")
     return 0
 
 
