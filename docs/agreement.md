@@ -2,7 +2,7 @@
 
 `python -m olswapdac.model.agree_report --mc 40 --seed 7 --stretched-mc 8`; the same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.
 
-**What the model is.** The event arithmetic of quantities measured on each sample's own transient inside the bench's averaging window (common.waves): element currents per phase (device currents, quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at mid-supply), and a transition term per transition and slot: its charge (what the switch currents put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower part that follows it (up to 600 ns) in bins of measured excess current. Ratio errors follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the earlier model, the ladder saw only its charge and first moment and missed the slot node's fast charge-in/charge-out that reaches the output through R1: at ss the model ran up to 21.5 % low.)
+**What the model is.** The event arithmetic of quantities measured on each sample's own transient inside the bench's averaging window (model.waves): element currents per phase (device currents, quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at mid-supply), and a transition term per transition and slot: its charge (what the switch currents put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower part that follows it (up to 600 ns) in bins of measured excess current. Ratio errors follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the earlier model, the ladder saw only its charge and first moment and missed the slot node's fast charge-in/charge-out that reaches the output through R1: at ss the model ran up to 21.5 % low.)
 
 **What the ratio-error comparison tests, and what not.** At nominal timing the transistor's residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the comparison checks that steady currents, gate timings and local transition charges account for the averaged output (nothing else reaching the outputs, the charge local to the interchange); it does not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock periods, mismatch only) adds a known timing term of about the size of the transition residual, so both are tested together; in the brief's stretch_widen fault (1.3 periods, one mirror device 10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the timing arithmetic proper. The drop-timing fault must fail on the stretched sets. The ripple comparison does test a physical part: the gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.
 
@@ -29,7 +29,7 @@ Columns: *bare* = the model without its transition term (the model before this t
 | mos_ss 3 V 85 C | PASS | 3 | 994.7% | FAIL (fault caught) |
 | mos_ff 3.6 V -40 C | PASS | 1 | 963.3% | FAIL (fault caught) |
 
-**Findings.** (1) The measured excess transition charge is local to the interchange: the window check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch currents carry to within the figures shown. Two bench defects had hidden this, both found by tracing the closure (up to ~1e-7 of ratio error at ff, ~3e-8 at ss) in time: it stood still mid-phase and jumped at the interchanges, and it did not move with the max step (20, 2, 0.2 ns) or reltol (1e-5). (a) The kit's PSP reports `ids` in its internal frame: when a switch conducts backwards (Vds < 0, opvar sdint = -1; at each interchange the leaving switch carries a few uA slot -> cascode node -> arriving switch for a few ns) `ids` is the magnitude, so that current was counted the wrong way, ~1.6 fC per period per output at ff. The bench now saves sdint and signs each switch current (stage.bench.signed_ids). (b) The bench integrates the written currents by the trapezoid rule; that telescopes to the capacitor charges only under the trapezoidal method, not gear-2: with gear the outputs and the switch currents still disagreed by up to 7e-9 of ratio error at ss (and the transistor figure itself moved by that much with the step), with trap 6e-10. The stage bench now runs trapezoidal. The same effect on one switch between ideal sources, gate pulsed once per period (stage.chargecheck, mos_ff 3.6 V -40 C, max step 20 ns; the pulse's breakpoints force first-order steps at the edges, so trap is not exact there): -1.05 fC per period with gear, -0.43 fC per period with trap. The bench runs at max step 20 ns. A comparison is held above ten floors, the larger of the figure's resolution (the bench's convergence figure) and the closure (spec.yaml, agreement.compare, with the reason):
+**Findings.** (1) The measured excess transition charge is local to the interchange: the window check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch currents carry to within the figures shown. Two bench defects had hidden this, both found by tracing the closure (up to ~1e-7 of ratio error at ff, ~3e-8 at ss) in time: it stood still mid-phase and jumped at the interchanges, and it did not move with the max step (20, 2, 0.2 ns) or reltol (1e-5). (a) The kit's PSP reports `ids` in its internal frame: when a switch conducts backwards (Vds < 0, opvar sdint = -1; at each interchange the leaving switch carries a few uA slot -> cascode node -> arriving switch for a few ns) `ids` is the magnitude, so that current was counted the wrong way, ~1.6 fC per period per output at ff. The bench now saves sdint and signs each switch current (stage.bench.signed_ids). (b) The bench integrates the written currents by the trapezoid rule; that telescopes to the capacitor charges only under the trapezoidal method, not gear-2: with gear the outputs and the switch currents still disagreed by up to 7e-9 of ratio error at ss (and the transistor figure itself moved by that much with the step), with trap 6e-10. The stage bench now runs trapezoidal. The same effect on one switch between ideal sources, gate pulsed once per period (stage.diagnostics.charge_bookkeeping, mos_ff 3.6 V -40 C, max step 20 ns; the pulse's breakpoints force first-order steps at the edges, so trap is not exact there): -1.05 fC per period with gear, -0.43 fC per period with trap. The bench runs at max step 20 ns. A comparison is held above ten floors, the larger of the figure's resolution (the bench's convergence figure) and the closure (spec.yaml, agreement.compare, with the reason):
 - mos_tt 3.3 V 27 C: 188 ratio comparison(s) held, worst 1.4%; 4 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
 - mos_ss 3 V 85 C: 189 ratio comparison(s) held, worst 0.6%; 3 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
 - mos_ff 3.6 V -40 C: 191 ratio comparison(s) held, worst 2.9%; 1 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
