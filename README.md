@@ -15,10 +15,10 @@ calls (`make`, with apt after `apt-get update`), lets `make` build the venv, che
 before any test, needs nothing in HOME (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone) and
 prints the open list at the end.
 
-What the benches run is the datasheets' conditions: `stage/spec.yaml` and `amp/spec.yaml` state the
+What the benches run is the datasheets' conditions: `blocks/stage/spec.yaml` and `blocks/amp/spec.yaml` state the
 supplies, temperatures, the R/C sections each MOS corner runs with, the skewed corners and cross pairs the
 sign-off adds, the clock, drive and load of the benches and the frequencies they read at, and every limit;
-`tests/test_conformance.py` reads back every deck the sign-off runs and holds it against them.
+`tests/flow/test_conformance.py` reads back every deck the sign-off runs and holds it against them.
 
 ## What it is
 
@@ -57,7 +57,7 @@ deck (netlist, condition, seed, sample, bench, bounds) with the same kit is not 
 analysed again by the checkout's code: `agree` compares the very samples `sim` has just run (`--fresh`
 simulates every sample again).
 
-What `make signoff` runs (signoff.py, each count with its reason): `sim stage` at mc 40 at typical and
+What `make signoff` runs (each block's plan in its `block.py`, each count with its reason): `sim stage` at mc 40 at typical and
 the two extremes (the brief's figure; the schematic agreement's nominal set is those 40 samples), mc 8 at
 the four skewed corners and the four ripple cross pairs, 8 samples per stretched agreement set (schematic:
 stretch 1.02, 1.1 and the stretch_widen fault at each condition), 6 per extracted set (nominal, stretch 1.02,
