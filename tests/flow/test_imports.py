@@ -1,8 +1,10 @@
-"""The package's import graph: no cycle, no private name imported from another module, and every
-module imports alone in a fresh interpreter (no module relies on another having been imported first)."""
+"""The package's import graph: no cycle, no private name imported from another module, every module
+imports alone in a fresh interpreter (no module relies on another having been imported first), and
+every `module.name` a module reads exists."""
 from __future__ import annotations
 
 import ast
+import importlib
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -121,3 +123,29 @@ def test_each_module_imports_alone():
     with ThreadPoolExecutor(2) as ex:
         bad = [r for r in ex.map(one, mods) if r[1] != 0]
     assert bad == []
+
+
+def missing_attributes(path: Path) -> list[str]:
+    """`module.name` reads in a file whose module (imported from the package) has no such name: a
+    reference a move left behind, which only fails when that line runs."""
+    tree = ast.parse(path.read_text())
+    mods = {}
+    for n in ast.walk(tree):
+        if isinstance(n, ast.ImportFrom) and (n.module or "").startswith("olswapdac"):
+            for a in n.names:
+                full = f"{n.module}.{a.name}"
+                if full in modules():
+                    mods[a.asname or a.name] = importlib.import_module(full)
+    return [f"{path.name}:{n.lineno}: {n.value.id}.{n.attr}" for n in ast.walk(tree)
+            if isinstance(n, ast.Attribute) and isinstance(n.ctx, ast.Load) and isinstance(n.value, ast.Name)
+            and n.value.id in mods and not hasattr(mods[n.value.id], n.attr)]
+
+
+def test_every_module_attribute_read_exists():
+    assert [m for p in modules().values() for m in missing_attributes(p)] == []
+
+
+def test_a_stale_attribute_is_found(tmp_path):
+    p = tmp_path / "stale.py"
+    p.write_text("from olswapdac.flow import layout as flow\n\ndef f():\n    return flow.BUILDERS['amp']\n")
+    assert missing_attributes(p) == ["stale.py:4: flow.BUILDERS"]

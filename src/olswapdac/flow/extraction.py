@@ -28,6 +28,15 @@ def layout_key(b: BlockLayout) -> str:
     return content_key(*(c.tcl(Path(f"{c.name}.gds")) for c in cells), magic.extract_script(b.cell.name), b.cdl)
 
 
+def extract_layout(b: BlockLayout, run_dir: Path) -> dict:
+    """Write a built layout's subcells and cell into run_dir (no Magic DRC) and extract it there
+    (tools.magic.extract: C only and R+C netlists)."""
+    for k, sub in enumerate(b.subcells):
+        sub.write(run_dir, magic_drc=False, clean=k == 0)
+    b.cell.write(run_dir, magic_drc=False, clean=not b.subcells)
+    return magic.extract(b.cell.name, run_dir)
+
+
 def extracted_netlist(name: str, build: Callable[[str], BlockLayout], force: bool = False) -> Path:
     """build/<name>/pex/<cell>_pex_rc.spice of build('none'), rebuilt when its key changed or force."""
     d = build_dir(name, "pex")
@@ -39,10 +48,7 @@ def extracted_netlist(name: str, build: Callable[[str], BlockLayout], force: boo
     if force or net is None or not net.is_file() or st.get("key") != key:
         # built in a private folder and moved into place: concurrent benches never read a partial file
         w = build_dir(name, "pex", f"work_{os.getpid()}")
-        for k, sub in enumerate(b.subcells):
-            sub.write(w, magic_drc=False, clean=k == 0)
-        b.cell.write(w, magic_drc=False, clean=not b.subcells)
-        out = magic.extract(b.cell.name, w)
+        out = extract_layout(b, w)
         net = d / out["rc"].name
         os.replace(out["rc"], net)
         (w / "key.json").write_text(json.dumps({"key": key, "netlist": net.name}))

@@ -185,28 +185,24 @@ def extracted_devices(run_dir: Path) -> list[str]:
 SRC = Path(__file__).resolve().parents[2]     # the folder holding the olswapdac package
 
 
-def kit_script_cmd(module: str, *args: str) -> tuple[list[str], dict]:
-    """Command and environment of a kit script (a module of this package run by $PYTHON_EXE, which has
-    the klayout module): src on PYTHONPATH, -P so that nothing else joins sys.path."""
+def run_kit_script(module: str, *args: str) -> dict:
+    """Run a kit script (olswapdac.tools.<module>) under $PYTHON_EXE, which has the klayout module:
+    src on PYTHONPATH, -P so that nothing else joins sys.path; its one JSON line, which must agree
+    with its exit code."""
     env = dict(os.environ, PYTHONPATH=str(SRC))
-    return [kit_python(), "-P", "-m", f"olswapdac.tools.{module}", *args], env
-
-
-def _kit_script(name: str, *args: str) -> dict:
-    """Run a kit script of this folder under $PYTHON_EXE; its one JSON line."""
-    cmd, env = kit_script_cmd(name.removesuffix(".py"), *args)
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT, env=env)
+    p = subprocess.run([kit_python(), "-P", "-m", f"olswapdac.tools.{module}", *args], capture_output=True,
+                       text=True, timeout=HUNG_TOOL_TIMEOUT, env=env)
     try:
         r = json.loads(p.stdout.strip().splitlines()[-1])
     except (IndexError, json.JSONDecodeError):
-        r = {"ok": False, "errors": [f"{name} failed: {p.stderr[-400:]}"]}
+        r = {"ok": False, "errors": [f"{module} failed: {p.stderr[-400:]}"]}
     if bool(r.get("ok")) != (p.returncode == 0):
-        r = {"ok": False, "errors": [f"{name} exit {p.returncode} disagrees with its report"]}
+        r = {"ok": False, "errors": [f"{module} exit {p.returncode} disagrees with its report"]}
     return r
 
 
 def run_rules_check(gds: Path, cell: str, n_active: int) -> dict:
-    return _kit_script("rules_check.py", str(gds), cell, str(n_active))
+    return run_kit_script("rules_check", str(gds), cell, str(n_active))
 
 
 def run_mim_spacing(gds: Path, cell: str, boxes: list, run_dir: Path) -> dict:
@@ -214,4 +210,4 @@ def run_mim_spacing(gds: Path, cell: str, boxes: list, run_dir: Path) -> dict:
     connected strap."""
     f = run_dir / f"{cell}.magic_mim_e_boxes.json"
     f.write_text(json.dumps([list(b[1:]) for b in boxes if rule_of(b[0]) == "MIM.e"]))
-    return _kit_script("mim_spacing.py", str(gds), cell, str(f))
+    return run_kit_script("mim_spacing", str(gds), cell, str(f))

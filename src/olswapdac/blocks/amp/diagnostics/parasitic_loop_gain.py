@@ -9,17 +9,14 @@ Diagnostic only (build/amp/parasitic_loop_gain/, never committed); prints markdo
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from dataclasses import replace
 
-from olswapdac.blocks.amp import bench
-from olswapdac.flow import layout as flow
-from olswapdac.flow.extraction import EXTRACTED_OPTIONS
+from olswapdac.blocks.amp import bench, layout
+from olswapdac.flow.extraction import EXTRACTED_OPTIONS, extract_layout
 from olswapdac.tools import spice
 from olswapdac.tools.files import build_dir
-from olswapdac.tools.magic import extract
 from olswapdac.tools.spice import net_of
 
 SUB = "amp_classab"
@@ -69,12 +66,7 @@ def strip_caps(text: str, nets: set[str]) -> str:
 
 def extract_views() -> dict:
     """{'c': text, 'rc': text} of a fresh extraction of the fault-free amp layout."""
-    w = build_dir("amp", "parasitic_loop_gain")
-    b = flow.BUILDERS["amp"]("none")
-    for k, sub in enumerate(b.subcells):
-        sub.write(w, magic_drc=False, clean=k == 0)
-    b.cell.write(w, magic_drc=False, clean=not b.subcells)
-    out = extract(b.cell.name, w)
+    out = extract_layout(layout.build("none"), build_dir("amp", "parasitic_loop_gain"))
     return {"c": out["c"].read_text(), "rc": out["rc"].read_text()}
 
 
