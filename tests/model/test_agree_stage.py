@@ -1,7 +1,7 @@
 """Agreement of the behavioural model with the transistor schematic, on real transients (ngspice + SG13G2).
 
 Short form: 2 Monte Carlo samples at typical, each with nominal timing, one point of the swept phase
-stretch (phase 1 lasts 1.1 clock periods) and the brief's stretch_widen fault. The model's inputs
+stretch (phase 1 lasts 1.1 clock periods) and the specification's stretch_widen fault. The model's inputs
 (element currents, gate timings, transition charges) are read back from each transient; its answers are
 held against the bench's output figures of the same window. The full --mc 20 at three corners is @slow
 (and docs/agreement.md).

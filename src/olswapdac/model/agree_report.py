@@ -3,7 +3,9 @@ docs/agreement_extracted.md with `--view extracted` (the stage layout's extracte
 
 Runs the agreement at typical and the two extreme corners (nominal timing, the swept phase stretch and the
 stretch_widen set), with the model whole and with its timing term dropped, and writes the per-sample table
-(generated, not edited)."""
+(generated, not edited). Each report opens with the stamp of its run (tools.provenance: the command with its
+options and the commit it ran on); the scatter plot's link names the same command.
+"""
 from __future__ import annotations
 
 import argparse
@@ -18,10 +20,27 @@ from olswapdac.flow import spec
 from olswapdac.model import agree, transient, waves
 from olswapdac.model.divider import Divider
 from olswapdac.model.measurement import OUTPUTS
+from olswapdac.tools import provenance
 
 CORNERS = spec.typical_and_extremes("stage")
 DOCS = Path(__file__).resolve().parents[3] / "docs"
 WIDE = (300e-9, 800e-9)   # the transition-charge window check
+
+
+MODULE = "python -m olswapdac.model.agree_report"
+
+
+def command(a) -> str:
+    """The command that makes the report with a's options (every option that moves a figure; not --jobs)."""
+    parts = [MODULE] + (["--view", a.view] if a.view != "schematic" else []) + ["--mc", str(a.mc)]
+    if a.stretched_mc is not None:
+        parts += ["--stretched-mc", str(a.stretched_mc)]
+    parts += ["--seed", str(a.seed)]
+    if a.view == "extracted" and a.corners:
+        parts += ["--corners", a.corners]
+    if a.fresh:
+        parts.append("--fresh")
+    return " ".join(parts)
 
 
 def _pct(x):
@@ -110,14 +129,12 @@ def _condition(a, corner: str, vdd: float, temp: float, view: str):
     return sets, ev, evd, agree.agrees(ev)
 
 
-def extracted_report(a) -> int:
-    """docs/agreement_extracted.md: the same comparison on the netlist extracted from the stage layout."""
+def extracted_report(a, stamp: str) -> int:
+    """docs/agreement_extracted.md: the same comparison on the netlist extracted from the stage layout;
+    stamp: the run's provenance line, taken before it ran."""
     labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES]
     md = ["# Agreement: behavioural model vs the extracted stage layout (generated)", "",
-          f"`python -m olswapdac.model.agree_report --view extracted --mc {a.mc} --seed {a.seed}"
-          + ("" if a.stretched_mc is None else f" --stretched-mc {a.stretched_mc}")
-          + (f" --corners {a.corners}" if a.corners else "") + "`; the same "
-          "comparison as `olswapdac agree stage --view extracted` (Magic R+C extraction of the stage layout in "
+          stamp, "", "The same comparison as `olswapdac agree stage --view extracted` (Magic R+C extraction of the stage layout in "
           "place of the schematic, docs/postlayout_stage.md). The model takes the same measured inputs as in "
           "docs/agreement.md; in the extracted view the switch currents and gate capacitances are summed over "
           "each switch's extracted fingers (signed by side and by PSP's sdint) and the slot nets' wiring "
@@ -160,16 +177,22 @@ def main(argv=None) -> int:
                     help="simulate every sample again (default: a run folder holding the same deck and kit is reused)")
     ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic")
     a = ap.parse_args(argv)
+    # the run's stamp is taken before it runs: the code that runs is the tree's now, and a tree git cannot
+    # name stops here, before any simulation
+    stamp = provenance.stamp(command(a))
     if a.view == "extracted":
-        return extracted_report(a)
+        return extracted_report(a, stamp)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES] + [agree.ASYM_FAULT]
     md = ["# Agreement: behavioural model vs transistor schematic (generated)", "",
-          f"`python -m olswapdac.model.agree_report --mc {a.mc} --seed {a.seed}"
-          + ("" if a.stretched_mc is None else f" --stretched-mc {a.stretched_mc}") + "`; the same comparison as "
-          "`olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.", "",
+          stamp, "",
+          "The same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved "
+          "comparison.", "",
+          f"![model vs transistor ratio error, every sample](agreement_scatter.png) Made by `{command(a)}` with "
+          "this report (each sample's ratio errors, transistor against model; nominal timing left, stretched "
+          "sets right).", "",
           "**What the model is.** The event arithmetic of quantities measured on each sample's own transient "
           "inside the bench's averaging window (model.waves): element currents per phase (device currents, "
           "quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at "
@@ -189,8 +212,8 @@ def main(argv=None) -> int:
           "averaged output (nothing else reaching the outputs, the charge local to the interchange); it does "
           "not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock "
           "periods, mismatch only) adds a known timing term of about the size of the transition residual, "
-          "so both are tested together; in the brief's stretch_widen fault (1.3 periods, one mirror device "
-          "10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the "
+          "so both are tested together; in the specification's stretch_widen fault (1.3 periods, one mirror "
+          "device 10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the "
           "timing arithmetic proper. The drop-timing fault must fail on the stretched sets. The ripple comparison does test a physical part: the "
           "gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.", "",
           "Columns: *bare* = the model without its transition term (the model before this term existed); "

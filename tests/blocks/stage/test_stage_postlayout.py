@@ -72,7 +72,7 @@ def test_three_conditions_schematic_and_extracted(tmp_path):
 def test_extracted_agrees_with_the_model(short):
     """Issue 6 on the layout, short form: each extracted sample's ratio errors and ripple against the
     model fed with that transient's inputs (finger currents and gate capacitances summed per switch, the
-    slot nets' wiring coupling from the extracted C) within the brief's 20 %."""
+    slot nets' wiring coupling from the extracted C) within the specification's 20 %."""
     from olswapdac.model import agree
     for m in short[0][("extracted", TYP)]:
         assert m.extra["pex_couple"]["o2"]["c0"] > 0      # the wiring coupling was read from the netlist

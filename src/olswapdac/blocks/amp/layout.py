@@ -222,5 +222,7 @@ def render_detail(gds, png, width: int = 900, height: int = 450):
 
 if __name__ == "__main__":
     # python -m olswapdac.blocks.amp.layout: docs/layout_amp_detail.png from build/layout/amp_none (run
-    # `olswapdac layout amp` first)
+    # `olswapdac layout amp` first); the stamp of the run first (docs/layout.md names the command)
+    from olswapdac.tools import provenance
+    print(provenance.stamp("python -m olswapdac.blocks.amp.layout"), flush=True)
     print(render_detail(build_dir("layout", "amp_none") / f"{CELL}.gds", repo_root() / "docs" / "layout_amp_detail.png"))

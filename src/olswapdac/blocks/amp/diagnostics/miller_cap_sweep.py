@@ -1,14 +1,15 @@
 """Where the settling row starts to catch a shrunk Miller capacitor.
 
-The brief's planted fault halves the compensation capacitor and expects phase margin AND settling to
-fail. Phase margin does; settling does not (the loop gets faster, and its ringing dies in tens of ns).
+The specification's planted fault halves the compensation capacitor and expects phase margin AND
+settling to fail. Phase margin does; settling does not (the loop gets faster, and its ringing dies in tens of ns).
 This sweep scales both Miller capacitors by k (fault comp_x<k>) at one condition and measures loop gain
 (GBW, PM) and full-scale settling with the same benches as the datasheet, so the report shows the
 mechanism and the factor at which the settling row does fail, beside a hand bound: a pole pair that
 rings for longer than 1 us to 0.024 % needs zeta*omega_n < ln(1/2.4e-4)/1 us = 8.3e6 /s, i.e. at the
 measured crossover (>= 50 MHz) a damping below ~0.03, a phase margin of a few degrees.
 
-`python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep` writes docs/amp_comp_sweep.md (generated, small).
+`python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep` writes docs/amp_comp_sweep.md (generated, small),
+opened by the stamp of its run (the command with its options and the commit, tools.provenance).
 """
 from __future__ import annotations
 
@@ -17,10 +18,17 @@ import math
 
 from olswapdac.blocks.amp import bench
 from olswapdac.flow import spec
+from olswapdac.tools import provenance
 from olswapdac.tools.files import repo_root
 
 SCALES = (1.0, 0.5, 0.35, 0.25, 0.15, 0.1)
 EPS = 0.024e-2
+MODULE = "python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep"
+
+
+def command(c: bench.Cond) -> str:
+    """The command that writes the report at condition c."""
+    return f"{MODULE} --corner {c.corner} --vdd {c.vdd:g} --temp {c.temp:g}"
 
 
 def zeta_max(f_u: float, t_limit: float = 1e-6) -> float:
@@ -49,13 +57,16 @@ def sweep(c: bench.Cond, scales=SCALES) -> list[dict]:
     return rows
 
 
-def report(c: bench.Cond, rows: list[dict]) -> str:
+def report(c: bench.Cond, rows: list[dict], stamp: str | None = None) -> str:
+    """The report; stamp: the run's provenance line (default: taken now, for c's command)."""
     zmax = zeta_max(min(r["gbw"] for r in rows))
     out = [
         "# Amplifier: the Miller capacitor swept (generated)",
         "",
-        f"`python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep`, {c.text()}; both Miller capacitors scaled by k (k = 0.5 is the "
-        "brief's planted fault comp_half). Same loop-gain (Tian) and full-scale settling benches as the datasheet: "
+        stamp or provenance.stamp(command(c)),
+        "",
+        f"{c.text()}; both Miller capacitors scaled by k (k = 0.5 is the specification's planted fault "
+        "comp_half). Same loop-gain (Tian) and full-scale settling benches as the datasheet: "
         "GBW and PM are the lowest over the output range (DAC current "
         + ", ".join(bench.ma(i) for i in bench.LOOP_CURRENTS) + "), the PM's point named. Check: PASS, FAIL, or "
         "OPEN (a miss on docs/open_figures.yaml; a planted fault is never on it).",
@@ -76,7 +87,7 @@ def report(c: bench.Cond, rows: list[dict]) -> str:
         "rises with the sourced current); with Cc shrunk the code-0 point falls fastest and becomes the worst. "
         f"Hand bound: to take longer than 1 us to 0.024 %, a ringing pole pair near the crossover needs a damping "
         f"below {zmax:.3f}, i.e. a phase margin below {pm_of_zeta(zmax):.1f} deg. Halving the capacitor leaves "
-        "tens of degrees, so the settling row cannot catch the brief's comp_half fault in a loop that meets "
+        "tens of degrees, so the settling row cannot catch the specification's comp_half fault in a loop that meets "
         "the phase-margin and GBW rows; it catches the capacitor shrunk to near the stability edge, and the "
         "opened compensation (comp_open). The phase-margin row catches comp_half.",
         "",
@@ -91,7 +102,9 @@ def main(argv=None) -> int:
     ap.add_argument("--temp", type=float, default=27.0)
     a = ap.parse_args(argv)
     c = bench.Cond(a.corner, a.temp, a.vdd)
-    text = report(c, sweep(c))
+    # taken before the run: the code that runs is the tree's now; a tree git cannot name stops here
+    stamp = provenance.stamp(command(c))
+    text = report(c, sweep(c), stamp)
     out = repo_root() / "docs" / "amp_comp_sweep.md"
     out.write_text(text)
     print(text)

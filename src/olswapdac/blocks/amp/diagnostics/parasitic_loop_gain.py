@@ -4,7 +4,8 @@ the unchanged loop-gain bench at typical, and a table of the extracted capacitan
 
     .venv/bin/python -m olswapdac.blocks.amp.diagnostics.parasitic_loop_gain [--strip inn,fb x,y ...]
 
-Diagnostic only (build/amp/parasitic_loop_gain/, never committed); prints markdown.
+Diagnostic only (build/amp/parasitic_loop_gain/, never committed); prints markdown, opened by the stamp of
+its run (the command with its options and the commit, tools.provenance) for a hand-written doc to quote.
 """
 from __future__ import annotations
 
@@ -15,7 +16,7 @@ from dataclasses import replace
 
 from olswapdac.blocks.amp import bench, layout
 from olswapdac.flow.extraction import EXTRACTED_OPTIONS, extract_layout
-from olswapdac.tools import spice
+from olswapdac.tools import provenance, spice
 from olswapdac.tools.files import build_dir
 from olswapdac.tools.spice import net_of
 
@@ -89,6 +90,8 @@ def main(argv=None) -> int:
                     help="comma-separated net groups whose top-level C lines are removed, one view each")
     ap.add_argument("--top", type=int, default=16, help="rows of the capacitance table")
     a = ap.parse_args(argv)
+    print(provenance.stamp("python -m olswapdac.blocks.amp.diagnostics.parasitic_loop_gain --strip "
+                           + " ".join(a.strip) + f" --top {a.top}"), end="\n\n", flush=True)
     v = extract_views()
     if spice.subckt_pins(v["c"], SUB) != ["inn", "fb", "inp", "out", "vdd", "vss", "iref"]:
         raise SystemExit(f"extracted pin order {spice.subckt_pins(v['c'], SUB)} is not the template's")

@@ -13,7 +13,8 @@ grounded), noc (every parasitic capacitor of the holder removed), nocfilt (every
 on a filter or common-source net removed), nocgate (every parasitic capacitor on a switch gate
 line or gate-driver inner node removed); a+b applies both.  Filter nets: the slot nodes (n2, n1a, n1b), the
 ladder nodes (the rppd segments of R1 and R2, x) and the outputs.  Diagnostic only (build/stage/,
-never committed); prints markdown.
+never committed); prints markdown, opened by the stamp of its run (the command with its options and the
+commit, tools.provenance) for a hand-written doc to quote.
 """
 from __future__ import annotations
 
@@ -23,7 +24,7 @@ import sys
 from collections import defaultdict
 
 from olswapdac.blocks.stage import bench
-from olswapdac.tools import spice
+from olswapdac.tools import provenance, spice
 from olswapdac.tools.ngspice import parallel_map
 
 HOLDER = "stage_rest"
@@ -158,6 +159,9 @@ def main(argv=None) -> int:
     ap.add_argument("--variants", default="base,filt,filtall")
     ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args(argv)
+    print(provenance.stamp(f"python -m olswapdac.blocks.stage.diagnostics.ripple_coupling --corner {a.corner} "
+                           f"--vdd {a.vdd:g} --temp {a.temp:g} --seed {a.seed} --sample {a.sample} "
+                           f"--variants {a.variants}"), end="\n\n", flush=True)
     text = _orig_stage()
     fn = filter_nets(text)
     print("| coupling C | net | role | net | role |\n|---|---|---|---|---|")
