@@ -19,7 +19,7 @@ GROUPS = {"sim": "transistor-level simulation",
 
 
 def _project_commands(sub) -> None:
-    sp = sub.add_parser("spec", help="print the specification tables (limit in force beside the brief's figure)")
+    sp = sub.add_parser("spec", help="print the datasheets: each row's limit, the specification's figure")
     sp.set_defaults(target="olswapdac.flow.spec_cmd:main")
 
     hp = sub.add_parser("hand", help="write docs/hand_analysis.md from the sizing code")

@@ -414,7 +414,9 @@ def test_no_module_or_test_keeps_its_own_copy_of_a_limit():
     assert not copied_limits("    assert d.w <= 30e-6\n", lim)
     found = {}
     for p in sorted(SRC.rglob("*.py")) + sorted(Path(__file__).resolve().parents[1].rglob("test_*.py")):
-        if p.name not in ("test_gates.py", "test_conformance.py"):    # the just-past-the-limit tests name edges
+        # the just-past-the-limit tests name edges; test_foundation holds each limit against the
+        # specification's own text
+        if p.name not in ("test_gates.py", "test_conformance.py", "test_foundation.py"):
             found[p.name] = copied_limits(p.read_text(), lim)
     found = {k: v for k, v in found.items() if v}
     assert not found, f"limits copied outside spec.yaml: {found}"

@@ -1,4 +1,5 @@
-"""The foundation: every brief row is in the datasheets, the CLI refuses bad input cleanly."""
+"""The foundation: every row of the specification's table is in the datasheets with the
+specification's figure as its limit, the CLI refuses bad input cleanly."""
 import subprocess
 import sys
 
@@ -6,38 +7,59 @@ import pytest
 
 from olswapdac import cli
 from olswapdac.flow import registry, spec
+from olswapdac.tools.files import repo_root
 
-# Every row of the brief's specification table (brief.md), mapped to the datasheet row that carries it.
-BRIEF_ROWS = {
-    ("stage", "full_scale"): "1 mA",
-    ("stage", "clock"): "1 MHz",
-    ("stage", "ratio_error_rotated"): "3e-5",
-    ("stage", "ratio_error_static"): "reported",
-    ("stage", "ripple_msb"): "61 nA",
-    ("stage", "inl"): "1 LSB",
-    ("stage", "area"): "0.4 mm2",
-    ("amp", "swing_low"): "0.15 V",
-    ("amp", "swing_high"): "3.15 V",
-    ("amp", "gbw"): "30 MHz",
-    ("amp", "phase_margin"): "60",
-    ("amp", "settling"): "1 us",
-    ("amp", "thd"): "-80 dB",
-    ("amp", "noise"): "20 nV",
-    ("amp", "psrr"): "60 dB",
-    ("amp", "iq"): "1.5 mA",
-    ("amp", "area"): "0.05 mm2",
+SPECIFICATION = repo_root().parent / "shared" / "specification.md"
+
+# Every row of the specification's table: the words of the specification that state it (held against
+# the specification's own text below), the datasheet row that carries it and its limit as a number (a
+# limit never changes: it is the specification's figure).
+SPEC_ROWS = {
+    ("stage", "full_scale"): ("Full scale: 1 mA", "typ", 1e-3),
+    ("stage", "clock"): ("Interchange clock: 1 MHz", "typ", 1e6),
+    ("stage", "ratio_error_rotated"): ("Averaged stage ratio error after rotation: ≤ 3e-5", "max", 3e-5),
+    ("stage", "ratio_error_static"): ("Without rotation the error is only reported", "report_only", True),
+    ("stage", "ripple_msb"): ("MSB-stage ripple after filtering: ≤ 61 nA", "max", 61e-9),
+    ("stage", "inl"): ("14-bit INL: ≤ ±1 LSB with rotation on", "max", 1.0),
+    ("stage", "agreement"): ("differ by more than 20% on ratio error or ripple", "max", 0.20),
+    ("stage", "area"): ("Area: stage ≤ 0.4 mm²", "max", 0.4),
+    ("amp", "swing_low"): ("Amplifier output swing: 0.15 to 3.15 V", "max", 0.15),
+    ("amp", "swing_high"): ("Amplifier output swing: 0.15 to 3.15 V", "min", 3.15),
+    ("amp", "gbw"): ("GBW: ≥ 30 MHz", "min", 30e6),
+    ("amp", "phase_margin"): ("Phase margin: ≥ 60°", "min", 60.0),
+    ("amp", "settling"): ("Full-scale settling to 0.024%: ≤ 1 µs", "max", 1e-6),
+    ("amp", "thd"): ("THD at 20 kHz: ≤ -80 dB", "max", -80.0),
+    ("amp", "noise"): ("Noise: ≤ 20 nV/√Hz at 10 kHz", "max", 20e-9),
+    ("amp", "psrr"): ("PSRR at 1 kHz: ≥ 60 dB", "min", 60.0),
+    ("amp", "iq"): ("Quiescent current: ≤ 1.5 mA", "max", 1.5e-3),
+    ("amp", "area"): ("amplifier ≤ 0.05 mm²", "max", 0.05),
 }
 
 
-@pytest.mark.parametrize("key,brief", BRIEF_ROWS.items(), ids=[f"{b}.{r}" for b, r in BRIEF_ROWS])
-def test_every_brief_row_present_with_its_figure(key, brief):
+def test_the_specification_states_each_figure():
+    """Each row's words are the specification's own (read from it, not retyped into a test only)."""
+    text = " ".join(SPECIFICATION.read_text().split())
+    for key, (words, _, _) in SPEC_ROWS.items():
+        assert words in text, (key, words)
+
+
+@pytest.mark.parametrize("key,want", SPEC_ROWS.items(), ids=[f"{b}.{r}" for b, r in SPEC_ROWS])
+def test_every_specification_row_present_with_its_figure(key, want):
+    _, side, value = want
     r = spec.row(*key)
-    assert brief in r["brief"]
     assert r.get("bench"), "each row names the bench that measures it"
-    if not r.get("report_only") and r.get("typ") is None:
-        assert r.get("min") is not None or r.get("max") is not None
-    if r.get("revised"):
-        assert len(r["revised"]) > 80, "a revised limit carries its engineering reason"
+    assert r.get(side) == pytest.approx(value, rel=1e-12), (key, side, r.get(side))
+    other = {"min", "max", "typ", "report_only"} - {side}
+    assert all(r.get(k) is None for k in other), (key, "one limit, the specification's")
+    assert "revised" not in r and "brief" not in r, key
+
+
+def test_only_the_derived_rows_are_not_in_the_specification():
+    """Every datasheet row is a row of the specification's table, or says that the project derived it."""
+    for b in registry.names():
+        for r in spec.load(b)["rows"]:
+            if (b, r["id"]) not in SPEC_ROWS:
+                assert r.get("reason", "").startswith("Derived by the project from"), (b, r["id"])
 
 
 def test_conditions_cover_typical_and_two_extremes():
@@ -47,12 +69,18 @@ def test_conditions_cover_typical_and_two_extremes():
         assert len(c["extremes"]) >= 2
 
 
-def test_spec_table_prints_limit_beside_brief(capsys):
+def test_spec_table_prints_each_limit(capsys):
     assert cli.main(["spec"]) == 0
     out = capsys.readouterr().out
-    for (b, rid), brief in BRIEF_ROWS.items():
-        line = next(ln for ln in out.splitlines() if ln.startswith(rid) and brief in ln)
-        assert spec.limit_text(spec.row(b, rid)) in line
+    for (b, rid) in SPEC_ROWS:
+        section = out[out.index(f"== {b}:"):]
+        line = next(ln for ln in section.splitlines() if ln.startswith(rid + " "))
+        assert spec.limit_text(spec.row(b, rid)) in line, (b, rid, line)
+    assert "61 nA" in next(ln for ln in out.splitlines() if ln.startswith("ripple_msb "))
+    assert ">= 3.15 V" in next(ln for ln in out.splitlines() if ln.startswith("swing_high "))
+    assert "revised" not in out.lower()
+    tf = next(ln for ln in out.splitlines() if ln.startswith("transfer_error "))
+    assert "derived by the project" in tf
 
 
 def test_check_passes_and_fails_on_limits():
@@ -114,11 +142,22 @@ def test_unset_pdk_root_names_it(monkeypatch):
 
 
 def test_hand_analysis_is_generated_by_the_sizing_code():
-    """docs/hand_analysis.md holds the figures the sizing code computes now (none typed by hand)."""
+    """docs/hand_analysis.md holds the figures the sizing code computes now (none typed by hand), and
+    names its run: the command and a commit of this history."""
     from olswapdac.flow import hand
-    from olswapdac.tools.files import repo_root
     committed = (repo_root() / "docs" / "hand_analysis.md").read_text()
-    assert committed == hand.build(), "run `olswapdac hand` and commit docs/hand_analysis.md"
+    body, stamp = hand.without_stamp(committed)
+    assert body == hand.build(), "run `olswapdac hand` and commit docs/hand_analysis.md"
+    sha = stamp.split("at commit ")[1].split()[0].rstrip(".")
+    assert subprocess.run(["git", "-C", str(repo_root()), "cat-file", "-e", sha + "^{commit}"]).returncode == 0, sha
+
+
+def test_hand_analysis_without_its_stamp_is_refused():
+    from olswapdac.flow import hand
+    text = hand.with_stamp("# Hand analysis\n\nbody\n")
+    assert hand.without_stamp(text)[0] == "# Hand analysis\n\nbody\n"
+    with pytest.raises(ValueError, match="stamp"):
+        hand.without_stamp("# Hand analysis\n\nbody\n")
 
 
 def test_sizing_figures_against_independent_closed_forms():
@@ -149,11 +188,11 @@ def test_sizing_figures_against_independent_closed_forms():
 
 @pytest.mark.parametrize("rid,ok,bad", [
     ("transfer_error", [1.0e-5, -1.0e-5, 0.0], [1.01e-5, -1.01e-5]),
-    ("ripple_msb", [122e-9, 0.0], [122.1e-9]),
+    ("ripple_msb", [61e-9, 0.0], [61.01e-9]),
 ])
-def test_new_and_revised_stage_limits_just_past_their_edges(rid, ok, bad):
-    """Issue 12's rows: the transfer's |x| <= 1e-5 on both signs and the ripple's 122 nA (2 x 61 nA);
-    NaN and infinity are no readings (tests/flow/test_gates.py holds every row)."""
+def test_stage_limits_just_past_their_edges(rid, ok, bad):
+    """The transfer's |x| <= 1e-5 on both signs and the ripple's 61 nA, the specification's figure; NaN
+    and infinity are no readings (tests/flow/test_gates.py holds every row)."""
     for v in ok:
         assert spec.check("stage", rid, v).passed is True, v
     for v in bad:
@@ -161,8 +200,16 @@ def test_new_and_revised_stage_limits_just_past_their_edges(rid, ok, bad):
     for v in (float("nan"), float("inf")):
         with pytest.raises(spec.InvalidFigure, match=f"stage.{rid}"):
             spec.check("stage", rid, v)
-    r = spec.row("stage", "ripple_msb")
-    assert r["max"] == pytest.approx(2 * 61e-9) and r["brief"] == "<= 61 nA"
+
+
+def test_swing_high_is_the_output_itself_at_every_supply():
+    """3.15 V is held against the output as read, at 3.0 V too (where it lies above the rail): no
+    reading is referred to another supply."""
+    from olswapdac.blocks.amp import bench
+    assert not hasattr(bench, "swing_high_referred")
+    assert spec.check("amp", "swing_high", 3.15).passed is True
+    assert spec.check("amp", "swing_high", 3.1499).passed is False
+    assert spec.check("amp", "swing_high", 2.99, cond={"vdd": 3.0}).passed is False
 
 
 def test_readme_tree_matches_the_folders():

@@ -116,10 +116,10 @@ def test_the_edge_test_knows_exactly_the_limit_kinds_of_spec():
 
 
 @pytest.mark.parametrize("bad,word", [
-    ({"id": "x", "unit": "", "brief": "", "max": 1.0, "tolerance": 0.1}, "unknown key"),
-    ({"id": "x", "unit": "", "brief": ""}, "no limit"),
-    ({"id": "x", "unit": "", "brief": "", "min": 1.0, "abs": True}, "abs needs"),
-    ({"id": "x", "unit": "", "brief": "", "max": 1.0, "report_only": True}, "report_only with a limit"),
+    ({"id": "x", "unit": "", "max": 1.0, "tolerance": 0.1}, "unknown key"),
+    ({"id": "x", "unit": ""}, "no limit"),
+    ({"id": "x", "unit": "", "min": 1.0, "abs": True}, "abs needs"),
+    ({"id": "x", "unit": "", "max": 1.0, "report_only": True}, "report_only with a limit"),
 ])
 def test_a_row_of_unknown_kind_fails_the_edge_test(bad, word):
     with pytest.raises(ValueError, match=word):
@@ -281,7 +281,8 @@ def _miss_and_edge(r) -> tuple[float, float]:
 def test_open_list_rule_just_past_the_limit(b, r):
     listed = dict(corner="mos_ss", vdd=3.0, temp=85.0)
     entry = of.parse(yaml.safe_dump([dict(block=b, row=r["id"], condition=listed, measured="x",
-                                          limit=spec.limit_text(r), brief=r["brief"], why="made up for this test",
+                                          run=dict(command="olswapdac sim stage", commit="945cd1e"),
+                                          limit=spec.limit_text(r), why="made up for this test, forty characters long",
                                           issue=13)]))
     other = dict(corner="mos_ff", vdd=3.6, temp=-40.0)
     miss, edge = _miss_and_edge(r)

@@ -23,18 +23,47 @@ ENTRY = """
   row: ripple_msb
   condition: {corner: mos_ff, vdd: 3.6, temp: -40, mc: 40, seed: 7}
   measured: "130 nA"
-  limit: "<= 122 nA"
-  brief: "<= 61 nA"
-  why: a made-up entry for this test
+  run: {command: "olswapdac sim stage --corner mos_ff --vdd 3.6 --temp -40 --mc 40 --seed 7", commit: "945cd1e"}
+  limit: "<= 61 nA"
+  why: a made-up entry for this test, long enough to say why
   issue: 17
 - block: stage
   row: transfer_error
   condition: {corner: mos_tt, vdd: 3.3, temp: 27}
   measured: "+2e-3"
+  run:
+    - {command: "olswapdac sim stage --mc 8", commit: "945cd1e + local changes"}
+    - {command: "make signoff", commit: "0123456789abcdef0123456789abcdef01234567"}
   limit: "|x| <= 1e-05"
-  brief: "x"
-  why: a made-up entry for this test
-  issue: 15
+  why: a made-up entry for this test, long enough to say why
+  issue: 30
+"""
+FAULT = """
+- block: amp
+  row: settling
+  condition: {corner: mos_tt, vdd: 3.3, temp: 27, fault: comp_half}
+  measured: "67 ns: passes, the fault is not caught"
+  run: {command: "olswapdac amp bench settle --fault comp_half", commit: "945cd1e"}
+  limit: "<= 1 us"
+  why: a made-up entry for this test, long enough to say why
+  issue: 29
+"""
+NOT_BUILT = """
+- not_built: "a glitch-and-kickback bench"
+  block: dac
+  why: a made-up entry for this test, long enough to say why
+  issue: unfiled
+"""
+REACH = """
+- block: amp
+  row: swing_high
+  condition: {corner: mos_ss, vdd: 3.0, temp: 85}
+  measured: "2.78 V"
+  run: {command: "olswapdac amp bench swing --corner mos_ss --vdd 3 --temp 85", commit: "945cd1e"}
+  limit: ">= 3.15 V"
+  out_of_reach: 3.15 V lies 0.15 V above the 3.0 V rail
+  why: a made-up entry for this test, long enough to say why
+  issue: 30
 """
 
 
@@ -45,10 +74,10 @@ def _chk(rid, value, **cond):
 def test_status_of_a_check_against_the_list():
     es = of.parse(ENTRY)
     ff = dict(corner="mos_ff", vdd=3.6, temp=-40.0, view="schematic", fault="none", seed=7)
-    assert of.status(_chk("ripple_msb", 130e-9, mc=40, **ff), es) == "open"     # listed miss
-    assert of.status(_chk("ripple_msb", 110e-9, mc=40, **ff), es) == "stale"    # listed, now passes
-    assert of.status(_chk("ripple_msb", 130e-9, mc=8, **ff), es) == "fail"      # other mc: not listed
-    assert of.status(_chk("ripple_msb", 110e-9, mc=8, **ff), es) == "pass"
+    assert of.status(_chk("ripple_msb", 61.01e-9, mc=40, **ff), es) == "open"     # listed miss
+    assert of.status(_chk("ripple_msb", 60e-9, mc=40, **ff), es) == "stale"    # listed, now passes
+    assert of.status(_chk("ripple_msb", 61.01e-9, mc=8, **ff), es) == "fail"      # other mc: not listed
+    assert of.status(_chk("ripple_msb", 60e-9, mc=8, **ff), es) == "pass"
     assert of.status(_chk("ratio_error_static", 1e-3, mc=8, **ff), es) == "report"
     tt = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7)
     # an entry without mc/seed holds for every sample count and seed at its condition
@@ -69,7 +98,7 @@ def test_hold_fails_on_unlisted_misses_and_on_listed_passes():
     with pytest.raises(AssertionError, match="STALE"):
         of.hold([_chk("transfer_error", 5e-6, **tt)], es)
     with pytest.raises(AssertionError, match="not on the open list"):
-        of.hold([_chk("ripple_msb", 122.1e-9, **tt)], es)
+        of.hold([_chk("ripple_msb", 61.01e-9, **tt)], es)
     with pytest.raises(AssertionError, match="nothing was held"):
         of.hold([], es)
 
@@ -78,42 +107,114 @@ def test_hold_fails_on_unlisted_misses_and_on_listed_passes():
     ("- {block: stage, row: inl}", "missing"),
     (ENTRY.replace("  issue: 17", "  issue: 17\n  owner: me"), "unknown"),
     (ENTRY.replace("condition: {corner: mos_tt, vdd: 3.3, temp: 27}", "condition: {}"), "condition"),
-    (ENTRY.replace("issue: 15", "issue: soon"), "issue number"),
+    (ENTRY.replace("issue: 30", "issue: soon"), "issue number"),
+    (ENTRY.replace("issue: 30", "issue: unfiled"), "issue number"),       # a measured miss waits on an issue
+    (ENTRY.replace("issue: 30", "issue: 0"), "issue number"),
+    (ENTRY.replace("issue: 30", "issue: true"), "issue number"),
     ("block: stage", "list"),
+    ("- plain text", "not a mapping"),
+    (ENTRY.replace('  run: {command: "olswapdac sim stage --corner mos_ff --vdd 3.6 --temp -40 --mc 40 --seed 7", '
+                   'commit: "945cd1e"}\n', ""), "missing run"),
+    (ENTRY.replace('commit: "945cd1e"}', 'commit: 945cd1}'), "commit"),          # six digits: no hash
+    (ENTRY.replace('commit: "945cd1e"}', 'commit: 9451234}'), "quoted"),        # read as a number
+    (ENTRY.replace('commit: "945cd1e"}', 'commit: "945cd1e (dirty)"}'), "commit"),
+    (ENTRY.replace('commit: "945cd1e"}', 'commit: "945cd1e", date: today}'), "command and commit"),
+    (ENTRY.replace('"olswapdac sim stage --corner mos_ff', '"ngspice -b --corner mos_ff'), "project's"),
+    (ENTRY.replace("why: a made-up entry for this test, long enough to say why\n  issue: 17", "why: short\n  issue: 17"),
+     "too little"),
+    (NOT_BUILT.replace("  issue: unfiled", ""), "missing issue"),
+    (NOT_BUILT.replace("  block: dac\n", ""), "missing block"),
+    (NOT_BUILT.replace("  block: dac\n", "  block: dac\n  measured: x\n"), "unknown measured"),
+    (REACH.replace("  out_of_reach: 3.15 V lies 0.15 V above the 3.0 V rail\n", "  out_of_reach: ''\n  beyond: x\n"),
+     "unknown beyond"),
 ])
 def test_malformed_lists_are_refused(bad, word):
     with pytest.raises(ValueError, match=word):
         of.parse(bad)
 
 
+def test_well_formed_entries_of_every_kind_are_read():
+    es = of.parse(ENTRY + FAULT + NOT_BUILT + REACH)
+    assert [e.tag() for e in es] == ["OPEN", "OPEN", "FAULT NOT CAUGHT", "NOT BUILT", "OUT OF REACH"]
+    assert es[1].runs[0].commit == "945cd1e + local changes" and len(es[1].runs) == 2
+    assert of.misses(es) == [es[0], es[1], es[2], es[4]]
+    assert of.parse("") == [] and of.parse("# nothing listed\n") == []
+
+
+def test_a_missing_list_is_an_error_not_an_empty_one(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        of.load(tmp_path / "open_figures.yaml")
+
+
+def test_an_item_not_built_matches_no_check():
+    es = of.parse(NOT_BUILT)
+    c = spec.check("stage", "ripple_msb", 1e-6, cond=dict(corner="mos_tt", vdd=3.3, temp=27.0))
+    assert of.status(c, es) == "fail"
+
+
+def _amp(rid, value, **cond):
+    return spec.check("amp", rid, value, cond=cond)
+
+
+def test_a_listed_uncaught_fault():
+    """An entry naming a planted fault records a check that the fault does not fail: the check passing is
+    the listed miss (open); the check failing means the fault is caught now (stale); the same fault at
+    another condition or on another row is not excused, and nothing without the fault is."""
+    es = of.parse(FAULT)
+    tt = dict(corner="mos_tt", vdd=3.3, temp=27.0)
+    ok, bad = 67e-9, 1.01e-6
+    assert of.status(_amp("settling", ok, fault="comp_half", **tt), es) == "open"
+    assert of.status(_amp("settling", bad, fault="comp_half", **tt), es) == "stale"
+    assert of.fault_caught(_amp("settling", ok, fault="comp_half", **tt), es) is False
+    with pytest.raises(AssertionError, match="now caught"):
+        of.fault_caught(_amp("settling", bad, fault="comp_half", **tt), es)
+    # unlisted: caught is the only good outcome
+    ss = dict(corner="mos_ss", vdd=3.0, temp=85.0)
+    assert of.fault_caught(_amp("settling", bad, fault="comp_half", **ss), es) is True
+    with pytest.raises(AssertionError, match="does not say so"):
+        of.fault_caught(_amp("settling", ok, fault="comp_half", **ss), es)
+    with pytest.raises(AssertionError, match="does not say so"):
+        of.fault_caught(_amp("settling", ok, fault="comp_open", **tt), es)
+    assert of.fault_caught(_amp("phase_margin", 40.0, fault="comp_half", **tt), es) is True
+    with pytest.raises(AssertionError, match="not a planted fault"):
+        of.fault_caught(_amp("settling", ok, **tt), es)
+    # without the fault the entry excuses nothing
+    assert of.status(_amp("settling", bad, **tt), es) == "fail"
+    assert of.status(_amp("settling", ok, **tt), es) == "pass"
+
+
+def test_render_names_each_kind():
+    txt = of.render(of.parse(ENTRY + FAULT + NOT_BUILT + REACH))
+    assert "5: 4 figures not met, 1 items not built" in txt and "not releasable" in txt
+    for word in ("[OPEN]", "[FAULT NOT CAUGHT]", "[NOT BUILT]", "[OUT OF REACH]", "out of reach: 3.15 V lies",
+                 "at 945cd1e + local changes", "issue unfiled"):
+        assert word in txt, word
+    assert "empty" in of.render([])
+
+
 def test_committed_list_agrees_with_the_datasheets():
-    """Every entry names a real row; its limit and brief are the datasheet's as `olswapdac spec` prints
-    them; its condition uses the keys the benches give their checks."""
+    """Every miss names a real row; its limit is the datasheet's as `olswapdac spec` prints it; its
+    condition uses the keys the benches give their checks; each run names a commit of this history."""
     keys = {"corner", "vdd", "temp", "view", "fault", "mc", "seed", "weights", "dem", "stage_mc", "stage_seed", "rc"}
     es = of.load()
-    for e in es:
+    shas = set()
+    for e in of.misses(es):
         r = spec.row(e.block, e.row)
         assert e.limit == spec.limit_text(r), (e.row, e.limit)
-        assert e.brief == r["brief"], (e.row, e.brief)
         assert set(e.condition) <= keys, e.condition
-        assert e.issue > 0 and len(e.why) > 40
-    assert len(set((e.block, e.row, tuple(sorted(e.cond().items()))) for e in es)) == len(es), "duplicate entries"
-
-
-def test_the_list_names_what_the_issue_asked_for():
-    """Issue 12: the transfer error, the network INL with measured weights, the ripple against 122 nA,
-    the PM over the output range and the swing with the DAC's own current stay visible until met."""
-    rows = {(e.block, e.row) for e in of.load()}
-    for need in [("stage", "transfer_error"), ("stage", "inl"), ("amp", "phase_margin"), ("amp", "swing_low"),
-                 ("amp", "swing_high")]:
-        assert need in rows, need
+        assert e.issue > 0
+        shas |= {r.commit.split()[0] for r in e.runs}
+    for s in sorted(shas):
+        p = subprocess.run(["git", "-C", str(repo_root()), "cat-file", "-e", s + "^{commit}"], capture_output=True)
+        assert p.returncode == 0, f"run commit {s} is not in this history"
+    assert len(set((e.block, e.row, tuple(sorted(e.cond().items()))) for e in of.misses(es))) == len(of.misses(es)), \
+        "duplicate entries"
 
 
 def test_render_prints_every_entry():
     es = of.parse(ENTRY)
     txt = of.render(es)
     assert "not releasable" in txt and txt.count("  - ") == 2 and "issue 17" in txt
-    assert "none" in of.render([])
 
 
 def test_no_skipped_or_expected_failure_in_tests():
@@ -167,7 +268,7 @@ def _opt(argv, k, default=None):
 
 def test_signoff_short_form_is_cis_monte_carlo():
     """The short form's stage sims are CI's (mc 8 at typical and the extremes, mc 4 at the skewed corners
-    and the ripple's cross pairs, seed 7); the long form runs the brief's mc 40 at typical and the extremes,
+    and the ripple's cross pairs, seed 7); the long form runs the specification's mc 40 at typical and the extremes,
     8 at the skewed corners and the cross pairs, and the agreement's nominal sets are the sims' samples."""
     runs = signoff.plan(short=True)
     sims = {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),

@@ -44,7 +44,7 @@ def test_four_way_product_form(c):
 def test_mis_sized_element_alone_is_corrected(c):
     r = _four(c).ratio_errors()
     assert max(abs(v) for v in r.values()) < 1e-14
-    # ... but not once one phase is stretched (the brief's planted fault), nor by the no-timing model
+    # ... but not once one phase is stretched (the specification's planted fault), nor by the no-timing model
     stretched = _four(c, [0.3, -0.1, -0.1, -0.1])
     assert max(abs(v) for v in stretched.ratio_errors().values()) > 1e-4
     assert max(abs(v) for v in stretched.drop_timing().ratio_errors().values()) < 1e-14

@@ -186,7 +186,7 @@ def table(r: FlowResult) -> str:
         ("Magic extraction (R+C)", "not run" if not r.pex else
          f"{r.pex['rc_devices']} X-calls, {r.pex['rc_res']} R, {r.pex['rc_caps']} C -> {r.pex['rc'].name}"),
         ("area (bounding box)", f"{r.area_mm2:.3f} mm2" + ("" if r.area_limit is None else
-         f" (limit <= {r.area_limit['max']:g} mm2, brief {r.area_limit['brief']}): "
+         f" (limit <= {r.area_limit['max']:g} mm2): "
          + ("pass" if r.area_ok else "FAIL"))),
         ("runtime", ", ".join(f"{k} {v:.0f} s" for k, v in r.seconds.items())),
         ("outputs", str(r.run_dir)),

@@ -80,7 +80,7 @@ class Check:
         elif st == "stale":
             note = "  [passes but is on the open list: take it off docs/open_figures.yaml]"
         return (f"{verdict:6s} {r['parameter'][:55]:55s} {eng(self.value, r.get('unit', '')):>14s}"
-                f"  limit {limit_text(r):>18s}  (brief {r['brief']})  {self.condition}{note}")
+                f"  limit {limit_text(r):>18s}  {self.condition}{note}")
 
     def open_entries(self) -> list:
         return open_figures.entries_for(self)
@@ -163,7 +163,7 @@ def validate(block: str, r: dict, value) -> float:
 
 # the limit kinds a row may have, and every key a row may carry
 LIMIT_KINDS = ("max", "min", "min_max", "abs_max", "report_only", "typ")
-ROW_KEYS = {"id", "parameter", "unit", "brief", "conditions", "bench", "revised", "reason", "valid",
+ROW_KEYS = {"id", "parameter", "unit", "conditions", "bench", "reason", "valid",
             "typ", "min", "max", "abs", "report_only", "compare"}
 
 
@@ -238,18 +238,17 @@ def _logged(block, rid, value, condition, cond, held: bool) -> Check:
 
 
 def table(blocks=None) -> str:
-    """The datasheets of the given blocks (default: every registered block, in the registry's order)."""
+    """The datasheets of the given blocks (default: every registered block, in the registry's order):
+    each row's limit, which is the specification's figure; a row the project derived says so."""
     out = []
     for b in blocks or registry.names():
         d = load(b)
         out.append(f"== {b}: {d['title']}")
-        out.append(f"{'row':22s} {'parameter':62s} {'limit in force':>22s}   brief")
+        out.append(f"{'row':22s} {'parameter':62s} {'limit':>22s}")
         for r in d["rows"]:
-            line = f"{r['id']:22s} {r['parameter'][:62]:62s} {limit_text(r):>22s}   {r['brief']}"
-            if r.get("revised"):
-                line += "   [REVISED once from hand analysis: reason in spec.yaml, docs/hand_analysis.md]"
-            elif r.get("reason"):
-                line += "   [ADDED at milestone 2: reason in spec.yaml]"
+            line = f"{r['id']:22s} {r['parameter'][:62]:62s} {limit_text(r):>22s}"
+            if r.get("reason"):
+                line += "   [derived by the project: reason in spec.yaml]"
             out.append(line)
         out.append("")
     return "\n".join(out)

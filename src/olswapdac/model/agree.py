@@ -39,7 +39,7 @@ from olswapdac.model.ripple import first_order_steady, ladder_steady
 
 _COMPARE = spec.row("stage", "agreement")["compare"]   # what is compared and its floor (spec.yaml, with the reason)
 RESOLVED = float(_COMPARE["floor_factor"])   # a held figure exceeds this many times its floor
-LIMIT = spec.limit("stage", "agreement")   # the brief's 20 %, read from spec.yaml
+LIMIT = spec.limit("stage", "agreement")   # the specification's 20 %, read from spec.yaml
 ASYM_FAULT = "stretch_widen"
 STRETCHES = (1.02, 1.1)   # the swept phase stretch of the agreement suite (phase 1, clock periods)
 

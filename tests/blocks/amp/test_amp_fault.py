@@ -1,8 +1,9 @@
-"""Planted faults of the amplifier, as decided in amp/spec.yaml `faults:` (fault -> the check that must
-catch it, its conditions, the reason): comp_half (both Miller capacitors halved, the brief's fault) is
-caught by the phase margin, the worst over the output range, at every loop-gain condition; comp_open
-(both Miller branches removed) is the settling row's fault. Both are CLI choices
-(olswapdac amp bench <bench> --fault comp_half|comp_open)."""
+"""Planted faults of the amplifier, as decided in amp/spec.yaml `faults:` (fault -> the checks that must
+catch it, its conditions, the reason): comp_half (both Miller capacitors halved, the specification's fault)
+must fail the phase margin (the worst over the output range) and settling at every loop-gain condition:
+the phase margin catches it, settling does not, and each settling case stays in as a listed miss on the
+open list; comp_open (both Miller branches removed) is a further case that settling catches. Both are CLI
+choices (olswapdac amp bench <bench> --fault comp_half|comp_open)."""
 from __future__ import annotations
 
 import numpy as np
@@ -27,7 +28,7 @@ def _cond(d: dict, fault: str = "none") -> bench.Cond:
     return bench.Cond(d["corner"], float(d["temp"]), float(d["vdd"]), fault=fault)
 
 
-CASES = [(name, f["check"], _cond(d, name)) for name, f in FAULTS.items() for d in f["conditions"]]
+CASES = [(name, rid, _cond(d, name)) for name, f in FAULTS.items() for rid in f["checks"] for d in f["conditions"]]
 
 
 @pytest.fixture(scope="module")
@@ -39,31 +40,43 @@ def fault_checks():
 
 
 def test_faults_are_decided_in_the_datasheet():
-    """spec.yaml names, for every planted fault of the amplifier, a datasheet row, its conditions and a
-    reason; comp_half is held by the phase margin at every loop-gain condition, comp_open by settling;
-    every fault is a CLI choice."""
+    """spec.yaml names, for every planted fault of the amplifier, its datasheet rows, its conditions and a
+    reason; comp_half is held by the phase margin and settling at every loop-gain condition (the
+    specification's fault), comp_open by settling; every fault is a CLI choice."""
     assert set(FAULTS) == set(sizing.FAULTS) - {"none"}
     ids = {r["id"] for r in spec.load("amp")["rows"]}
     for name, f in FAULTS.items():
-        assert f["check"] in ids, (name, f["check"])
+        assert f["checks"] and set(f["checks"]) <= ids, (name, f["checks"])
         assert f["conditions"], name
         assert len(" ".join(f["reason"].split())) > 200, name
-    assert FAULTS["comp_half"]["check"] == "phase_margin"
+    assert FAULTS["comp_half"]["checks"] == ["phase_margin", "settling"]
     assert [_cond(d) for d in FAULTS["comp_half"]["conditions"]] == list(bench.LOOPGAIN_CONDS)
-    assert FAULTS["comp_open"]["check"] == "settling"
+    assert FAULTS["comp_open"]["checks"] == ["settling"]
     for name in FAULTS:
         assert build_parser().parse_args(["amp", "bench", "all", "--fault", name]).fault == name
 
 
 @pytest.mark.parametrize("fault,rid,cond", CASES, ids=[f"{n}-{r}-{c.tag}" for n, r, c in CASES])
 def test_planted_fault_fails_its_check(fault_checks, fault, rid, cond):
-    """Each listed fault fails its named check at each listed condition; the open list never excuses
-    a planted fault (status 'fail', not 'open')."""
+    """Each listed fault fails each of its checks at each listed condition, and the open list never
+    excuses a caught fault; a check that the fault does not fail must be a listed miss (an entry that
+    names the fault, with its figure), which does not fail CI: comp_half's settling."""
     ch = fault_checks[(cond, rid)]
     print(ch.line())
     assert ch.cond["fault"] == fault, ch.cond
-    assert ch.passed is False, ch.line()
-    assert ch.status == "fail", ch.line()
+    if open_figures.fault_caught(ch):
+        assert ch.passed is False and ch.status == "fail", ch.line()
+    else:
+        print(f"listed miss: {fault} is not caught by {rid} at {cond.tag}: "
+              + "; ".join(e.measured for e in ch.open_entries()))
+        assert ch.status == "open", ch.line()
+
+
+def test_only_comp_half_settling_escapes():
+    """The one listed escape is the specification's comp_half on settling; the phase margin and
+    comp_open are caught (a listed escape on them would hide a broken check)."""
+    esc = {(e.fault, e.row) for e in open_figures.misses() if e.fault != "none"}
+    assert esc == {("comp_half", "settling")}, esc
 
 
 def test_comp_half_lowers_the_phase_margin_at_every_loopgain_condition():

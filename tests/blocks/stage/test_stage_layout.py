@@ -1,5 +1,5 @@
 """The whole stage (mirror quad + rowroute row) and its parts, from the stage template's CDL, and the
-brief's planted layout faults on it (shorted divider outputs, spacing cut, guard ring, dummies)."""
+specification's planted layout faults on it (shorted divider outputs, spacing cut, guard ring, dummies)."""
 
 import pytest
 

@@ -12,7 +12,7 @@ def test_report_rows_end_in_a_verdict():
     rows = [ln for ln in rep.splitlines() if re.match(r"\| \d+ \|", ln)]
     assert len(rows) >= 10
     for ln in rows:
-        assert re.search(r"\| (confirmed|revised)[^|]*\|$", ln), ln
+        assert re.search(r"\| (confirmed|misses)[^|]*\|$", ln), ln
 
 
 def test_element_sigma_from_kit_coefficients():
@@ -23,12 +23,17 @@ def test_element_sigma_from_kit_coefficients():
     assert 5e-5 < s < 2e-4
 
 
-def test_rotated_budget_below_limit_and_ripple_revision_matches_spec():
+def test_rotated_budget_below_limit_and_the_ripple_row_states_its_miss():
+    """The ripple limit is the specification's 61 nA; the hand analysis states what this design reaches
+    against it (its 3-sigma ripple) and by how much it misses, with no verdict that moves the limit."""
     ro, tr, se = sizing.rout_error(), sizing.timing_residual(), sizing.switch_errors()
     assert ro["err"] + ro["err_c"] + tr["err"] + se["residual"] < spec.limit("stage", "ratio_error_rotated")
-    r = spec.row("stage", "ripple_msb")
-    assert r["brief"] == "<= 61 nA" and r.get("revised")
-    assert r["max"] == pytest.approx(sizing.ripple_limit_revised())
+    assert spec.limit("stage", "ripple_msb") == 61e-9
+    assert not hasattr(sizing, "ripple_limit_revised") and not hasattr(sizing, "LIMIT_MOVE_MAX")
+    r3 = sizing.ripple_3sigma()
+    row10 = next(ln for ln in sizing.report().splitlines() if ln.startswith("| 10 |"))
+    assert "limit of 61 nA" in row10 and f"{r3 * 1e9:.0f} nA" in row10, row10
+    assert f"misses by {(r3 - 61e-9) * 1e9:.0f} nA" in row10, row10
     assert spec.row("stage", "ratio_error_rotated")["max"] == 3e-5
 
 

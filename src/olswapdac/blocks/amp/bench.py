@@ -4,7 +4,7 @@ Ideal elements (supply, reference, reference current, DAC current, load return, 
 ideal stand-in of the fft/noise floors) live only here in the bench decks, never inside the
 amplifier subcircuit. The DAC is represented at the summing node by its current sink with the
 estimated output capacitance and resistance (sizing.C_DAC, sizing.R_DAC).
-Every figure is printed against its datasheet row (limit in force, brief's figure beside it).
+Every figure is printed against its datasheet row (its limit, the specification's figure).
 """
 from __future__ import annotations
 
@@ -663,12 +663,6 @@ def swing(c: Cond) -> dict:
             "i": i, "v": v, "vrf": r["vrf"]}
 
 
-def swing_high_referred(v: float, vdd: float) -> float:
-    """The swing_high row's reading (amp/spec.yaml): the output itself at 3.3 V and above; below
-    3.3 V referred to 3.3 V (+ 3.3 V - VDD), so that 3.15 V stands for 150 mV from the rail."""
-    return v + max(0.0, 3.3 - vdd)
-
-
 def swing_capability_line(c: Cond, r: dict) -> str:
     return (f"report output-stage capability (bipolar +-5 mA sweep, not a datasheet row; {c.text()}): "
             f"incremental transimpedance within 1 % of {r['rt']:.1f} Ohm from {r['cap_low']:.3f} V to "
@@ -749,11 +743,9 @@ def measure(c: Cond, which: str, plot: bool = True, notes: list | None = None) -
         if notes is not None:
             notes.append(swing_capability_line(c, r))
         ends = f"code 0 {r['v_code0']:.3f} V, full scale {ma(sizing.I_FS)} {r['v_fs']:.3f} V"
-        hi = swing_high_referred(r["swing_high"], c.vdd)
-        hi_txt = f", referred to 3.3 V: + {3.3 - c.vdd:.1f} V" if hi != r["swing_high"] else ""
         return [spec.check("amp", "swing_low", r["swing_low"], f"{cond} (DAC current 0..{ma(sizing.I_FS)}: {ends})",
                            cond=k),
-                spec.check("amp", "swing_high", hi, f"{cond} (DAC current 0..{ma(sizing.I_FS)}: {ends}{hi_txt})",
+                spec.check("amp", "swing_high", r["swing_high"], f"{cond} (DAC current 0..{ma(sizing.I_FS)}: {ends})",
                            cond=k),
                 spec.check("amp", "iq", r["iq"], cond + " (no DAC current; incl. 10 uA reference current)", cond=k)]
     raise ValueError(which)

@@ -141,7 +141,7 @@ def _degen(name, kind, d, g, rail, w, l, m, i_dev, ng=1):
                 W_DEG, rppd_length(r, W_DEG))]
 
 
-# planted faults of the amplifier (bench.Cond.fault): comp_half halves both Miller capacitors (brief);
+# planted faults of the amplifier (bench.Cond.fault): comp_half halves both Miller capacitors (the specification's fault);
 # comp_open removes both Miller branches (CC1/RZ1, CC2/RZ2), as an opened compensation via would.
 # comp_x<k> (not a CLI choice) scales both Miller capacitors by k: the sweep that shows where the
 # settling row starts to catch a shrunk Miller capacitor (blocks/amp/diagnostics/miller_cap_sweep.py).
@@ -432,38 +432,38 @@ def report() -> str:
         f"KP_N {KP_N*1e6:.0f} uA/V2, KP_P {KP_P*1e6:.0f} uA/V2, Cox {COX*1e15:.1f} fF/um2, "
         f"KF_N {KF_N:.2g} V2um2, KF_P {KF_P:.2g} V2um2.",
         "",
-        "| row | hand figure (arithmetic) | limit (brief) | verdict |",
+        "| row | hand figure (arithmetic) | limit | verdict |",
         "|---|---|---|---|",
         _row("feedback resistor",
              f"1 mA over 0.15..3.15 V would need RF = 3.0 V / 1 mA = {h['rf_for_full_range']/1e3:.1f} kOhm with the "
              f"summing node (VREF) at 0.15 V. The divider sinks its current and its outputs need >= 2.0 V "
              f"(stage hand analysis, ss 3.0 V 85 C), so out = VREF + I RF can only rise from VREF >= 2.0 V to "
-             f"2.85 V (150 mV from a 3.0 V rail): RF <= 0.85 V / (1 mA x 1.1, rppd +10 %) = 773 Ohm. Chosen "
+             f"2.85 V on a 3.0 V rail (the specification's 3.15 V lies above that rail): RF <= 0.85 V / (1 mA x 1.1, "
+             f"rppd +10 %) = 773 Ohm. Chosen "
              f"RF = {R_F:.0f} Ohm rppd, VREF = {VREF} V (bandgap-derived, fixed): 0..1 mA gives "
              f"{h['out_range'][0]:.2f}..{h['out_range'][1]:.2f} V, {h['out_range'][2]:.2f} V with rppd +10 %. "
              "The amplifier's own swing (rows below) still covers 0.15..3.15 V for a bipolar test current",
              "design figure", "misses the swing rows: the DAC's own 0..1 mA uses 0.68 V of the 3.0 V swing "
-             "(open list, issue 18)"),
+             "(open list)"),
         _row("swing low end",
              f"out 0.15 V sinks {h['i_lo']*1e3:.2f} mA (load to mid-supply + RF); MN W/L {M_OUT*WN_O/LN_O:.0f} at "
              f"Vgs 1.8 V: R_on = 1/(KP_N W/L (Vgs-Vt)) -> {h['swing_low']*1e3:.0f} mV drop",
-             f"{lim['swing_low']} (0.15 V)", "misses: the output stage reaches it with a bipolar test current, but "
-             "the row holds the DAC's own 0..1 mA, whose output starts at VREF (open list, issue 18)"),
+             f"{lim['swing_low']}", "misses: the output stage reaches it with a bipolar test current, but "
+             "the row holds the DAC's own 0..1 mA, whose output starts at VREF (open list)"),
         _row("swing high end",
              f"out 3.15 V sources {h['i_hi']*1e3:.2f} mA; MP W/L {M_OUT*WP_O/LP_O:.0f} at Vsg 2.0 V -> "
-             f"{h['swing_high']:.3f} V", f"{lim['swing_high']} (3.15 V)", "misses: the output stage reaches it, "
-             "but the DAC's full scale through RF ends near 2.70 V (open list, issue 18)"),
+             f"{h['swing_high']:.3f} V", f"{lim['swing_high']}", "misses: the output stage reaches it, "
+             "but the DAC's full scale through RF ends near 2.70 V (open list)"),
         _row("GBW (unity loop gain)",
              f"gm1 = {GM_ID_PAIR} /V x {I_TAIL/2*1e6:.1f} uA = {h['gm1']*1e3:.2f} mS, Cc = {C_C*1e12:.1f} pF; "
              f"feedback factor (1+sRF CF)/(1+sRF(CF+Cin)), Cin = C_DAC + Cgs1 = {h['c_in']*1e12:.2f} pF, "
              f"beta_hf = {h['beta_hf']:.2f}; output pole gm_out/CL = {h['f_p2']/1e6:.0f} MHz, zero "
              f"{h['f_z']/1e6:.0f} MHz, mirror doublet {h['f_m']/1e6:.0f} MHz, X node {h['f_y']/1e6:.0f} MHz: "
-             f"|T| = 1 at {h['gbw']/1e6:.1f} MHz", f"{lim['gbw']} (>= 30 MHz)", "confirmed"),
+             f"|T| = 1 at {h['gbw']/1e6:.1f} MHz", f"{lim['gbw']}", "confirmed"),
         _row("phase margin",
              f"same loop: 180 + arg T(f_u) = {h['pm']:.1f} deg (feedback network alone costs {h['beta_lag']:.1f} deg)",
-             f"{lim['phase_margin']} (>= 60 deg)", "misses over the output range: this is the loop at zero DAC "
-             "current; at full scale the output device's gm rises and the bench measures 51 deg at tt (open list, "
-             "issue 18)"),
+             f"{lim['phase_margin']}", "misses over the output range: this is the loop at zero DAC "
+             "current; at full scale the output device's gm rises and the bench measures 51 deg at tt (open list)"),
         _row("Miller capacitor",
              f"Cc = {C_C*1e12:.1f} pF as two {C_C/2*1e12:.1f} pF cap_cmim halves on X and Y, each with "
              f"RZ = {R_Z:.0f} Ohm rppd (LHP zero near the output pole)", "design figure", "confirmed"),
@@ -471,13 +471,13 @@ def report() -> str:
              f"SR = I_tail/Cc = {h['slew']/1e6:.0f} V/us; slewing part of the {h['step']:.2f} V step (rppd +10 %) "
              f"{h['t_slew']*1e9:.0f} ns; "
              f"linear tau = RF CF + 1/(2 pi f_u) = {h['tau_cl']*1e9:.1f} ns, ln(1/2.4e-4) = 8.3 tau -> "
-             f"{h['settling']*1e9:.0f} ns", f"{lim['settling']} (<= 1 us)", "confirmed"),
+             f"{h['settling']*1e9:.0f} ns", f"{lim['settling']}", "confirmed"),
         _row("noise at 10 kHz (input-referred)",
              f"sum of squares of ({nz}) nV/rtHz = {h['noise']*1e9:.1f} nV/rtHz (1/f: KF/(W L f))",
-             f"{lim['noise']} (<= 20 nV/rtHz)", "confirmed"),
+             f"{lim['noise']}", "confirmed"),
         _row("THD at 20 kHz",
              f"open-loop class-AB stage ~{h['hd_ol_db']:.0f} dB at full swing (class-B at the peaks), loop gain at "
-             f"20 kHz {h['t20_db']:.1f} dB -> {h['thd']:.1f} dB", f"{lim['thd']} (<= -80 dB)", "confirmed"),
+             f"20 kHz {h['t20_db']:.1f} dB -> {h['thd']:.1f} dB", f"{lim['thd']}", "confirmed"),
         _row("PSRR at 1 kHz",
              f"DC loop gain gm1 r1 gm_out R_out with r1 = ro2 || ro4(1+gm4 Rs) = {h['r1']/1e3:.0f} kOhm: "
              f"{h['t0_db']:.1f} dB, at 1 kHz {h['t1k_db']:.1f} dB. If Y stood still, MP's Vsg would take the whole "
@@ -486,16 +486,17 @@ def report() -> str:
              f"{h['psrr']:.0f} dB. Second-order path (found on the bench, not in this estimate): the two pair "
              "drains move with the supply, so a gds difference between M1 and M2 (unequal Vds) turns supply "
              "ripple into input offset; the wide, short PMOS load keeps d1 close to y",
-             f"{lim['psrr']} (>= 60 dB)", "confirmed" if h["psrr_bound"] >= spec.limit("amp", "psrr", "min") else
+             f"{lim['psrr']}", "confirmed" if h["psrr_bound"] >= spec.limit("amp", "psrr", "min") else
              f"confirmed only through the Y tracking (bound {h['psrr_bound']:.1f} dB)"),
         _row("quiescent current",
              " + ".join(f"{k} {v*1e6:.0f} uA" for k, v in iq_budget().items()) + f" = {h['iq']*1e3:.3f} mA",
-             f"{lim['iq']} (<= 1.5 mA)", "confirmed"),
+             f"{lim['iq']}", "confirmed"),
         _row("area",
              f"device area x 3 for routing, guard rings and spacing = {h['area']:.4f} mm2",
-             f"{lim['area']} (<= 0.05 mm2)", "confirmed"),
+             f"{lim['area']}", "confirmed"),
         "",
-        "No limit of the amplifier is revised: every row is met on paper with the sizes above.",
+        "The swing rows and the phase margin over the output range miss (above, on the open list); every other "
+        "row of the amplifier is met by these hand figures with the sizes above.",
         "",
     ]
     return "\n".join(out)

@@ -13,7 +13,7 @@ SHORT_MC = 8      # typical and the extremes
 SHORT_MC_MORE = 4  # the skewed corners and the ripple's cross pairs (CI's 60 minutes on 2 cores)
 SHORT_MC_STRETCHED = 2  # each stretched agreement set (CI's agreement test runs 2 as well)
 SHORT_MC_EXTRACTED = 2  # each set of the extracted agreement
-# the brief's mc 40 at typical and the extremes: the datasheet's Monte Carlo figures (ratio error, ripple,
+# the specification's mc 40 at typical and the extremes: the datasheet's Monte Carlo figures (ratio error, ripple,
 # transfer), the worst of 40 samples; the schematic agreement's nominal set is these same 40 samples (reused
 # from their run folders, not simulated again), so it compares every one of them
 LONG_MC = 40

@@ -22,14 +22,13 @@ from olswapdac.tools.ngspice import lib_lines, print_values, run_deck
 
 # ---- the block's targets: the datasheet (stage/spec.yaml) is the one place they are written --------
 I_FS = spec.typ("stage", "full_scale")          # DAC full scale
-I_IN = I_FS / 2               # MSB stage input 4I (the reference current = the MSB, paper's Fig. 5)
+I_IN = I_FS / 2               # MSB stage input 4I (the reference current = the MSB: A Monolithic 14-Bit
+                              # D/A Converter, section Binary Weighted Current Network, Fig. 5)
 N_EL = 4
 I_EL = I_IN / N_EL            # 125 uA per element
 F_CLK = spec.typ("stage", "clock")               # interchange clock: one phase per clock period
 T_ROT = N_EL / F_CLK          # one rotation = 4 phases = 4 us -> ripple fundamental 250 kHz
 VDD_MIN, VDD_NOM, VDD_MAX = (float(v) for v in spec.conditions("stage")["supply_V"])
-RIPPLE_BRIEF = 61e-9          # the brief's figure (not the limit in force: spec.limit("stage", "ripple_msb"))
-LIMIT_MOVE_MAX = 2.0          # a limit of the brief moves once, by a factor of 2 at most
 # The voltage the amplifier's summing node holds the outputs at (the bench's load; amp.sizing.VREF, the
 # interface test in tests/blocks/stage/test_stage_sizing.py keeps the two equal).
 V_LOAD = float(spec.conditions("stage")["bench"]["load_V"])
@@ -294,12 +293,6 @@ def ripple_3sigma() -> float:
     return math.ceil(v / 10e-9) * 10e-9
 
 
-def ripple_limit_revised() -> float:
-    """The limit in force: the design's 3-sigma ripple, but a limit moves by LIMIT_MOVE_MAX at most
-    (spec.yaml carries the result; what misses it is on the open list)."""
-    return min(ripple_3sigma(), LIMIT_MOVE_MAX * RIPPLE_BRIEF)
-
-
 def area_mm2() -> dict:
     a = {}
     a["mirror quad (4 elements: MOS + rppd)"] = N_EL * (EL["w"] * EL["l"] + EL_R["w"] * EL_R["l"])
@@ -410,7 +403,7 @@ def report() -> str:
     row(2, "headroom at 3.0 V, ss, 85 C, output held at %.2f V" % V_LOAD,
         "; ".join(f"{n} {v:.2f}" for n, v in hr),
         ("confirmed: margin %.2f V if the next stage/amplifier holds the outputs at >= %.2f V"
-         % (hd["margin"], hd["output minimum"])) if hd["margin"] > 0 else "revised: no margin")
+         % (hd["margin"], hd["output minimum"])) if hd["margin"] > 0 else "misses: no margin")
     ro = rout_error()
     se = switch_errors()
     row(3, "switch %gu/%gu NMOS under the per-element cascode, make-before-break"
@@ -434,11 +427,11 @@ def report() -> str:
     row(5, "ring-counter timing asymmetry x element mismatch",
         "dt %.2f ns of 1 us (%.1e) x (4 sigma element %.1e) x 3/4 = %.1e"
         % (tr["dt"] * 1e9, tr["dt_rel"], tr["el"], tr["err"]),
-        "confirmed: %.1e << 3e-5 (the paper: 0.1 %% x 1 %% = 1e-5)" % tr["err"])
+        "confirmed: %.1e << 3e-5 (the specification: 1 %% x 0.1 %% = 1e-5)" % tr["err"])
     budget = se["residual"] + ro["err"] + ro["err_c"] + tr["err"]
     row(6, "rotated ratio error, sum of 3..5 (worst case, linear)", "%.1e" % budget,
         "confirmed: limit %g kept" % spec.limit("stage", "ratio_error_rotated") if budget < spec.limit(
-            "stage", "ratio_error_rotated") else "revised: budget exceeded")
+            "stage", "ratio_error_rotated") else "misses: budget exceeded")
     rd = ripple_distribution()
     g = glitch_pp()
     t1, t2 = ladder_taus()
@@ -456,27 +449,30 @@ def report() -> str:
         % (t1 * 1e9, 1 / math.hypot(1, w * (t1 + t2)), g["q"] * 1e15, T_SKEW * 1e9, g["o1"] * 1e9,
            g["o2"] * 1e9, 2 * g["q"] / (R_F1 * 2 * cf_value()) * 1e9),
         "confirmed: at 1 MHz the filter's job is the interchange glitch")
-    need = float(np.quantile(np.maximum(rd["o1"], rd["o2"]), 0.9987)) / RIPPLE_BRIEF
+    rip_lim = spec.limit("stage", "ripple_msb")
+    need = float(np.quantile(np.maximum(rd["o1"], rd["o2"]), 0.9987)) / rip_lim
     tau_n = math.sqrt(max(need ** 2 - 1, 0)) / w
     c_n = tau_n / R_F1
-    row(9, "first-order RC that would hold 61 nA at 99.87 %",
+    row(9, "first-order RC that would hold %.0f nA at 99.87 %%" % (rip_lim * 1e9),
         "attenuation %.2f at 250 kHz -> tau %.2f us -> C %.0f pF per I output at 3.2 kohm (%.0f pF for the "
         "stage), %.2f mm2 at 1.5 fF/um2; a larger R costs I*R of headroom (0.4 V already); a current-mode pole "
         "gm/C at the cascode source needs C = gm/(2 pi f) ~ %.0f nF; matching instead: sigma x %.2f needs "
         "mirror area x %.1f = %.2f mm2"
         % (need, tau_n * 1e6, c_n * 1e12, 4 * c_n * 1e12, 4 * c_n / CMIM * 1e-6, 1.6e-3 / (2 * math.pi * 25e3) * 1e9,
            1 / need, need ** 2, need ** 2 * am["mirror quad (4 elements: MOS + rppd)"]),
-        "revised to the ladder of row 8 because neither fits 0.4 mm2 with the rest of the stage")
-    lim, r3 = ripple_limit_revised(), ripple_3sigma()
-    row(10, "MSB ripple limit", "3-sigma (99.87 %%) mismatch p-p + glitch p-p, rounded up to 10 nA = %.0f nA; "
-        "a limit moves by %g x at most: %.0f nA" % (r3 * 1e9, LIMIT_MOVE_MAX, LIMIT_MOVE_MAX * RIPPLE_BRIEF * 1e9),
-        "revised to %.0f nA because a 250 kHz ripple cannot be filtered on chip in 0.4 mm2 (rows 7-9); this "
-        "design's 3-sigma figure (%.0f nA) misses it: what misses is on docs/open_figures.yaml; see spec.yaml"
-        % (lim * 1e9, r3 * 1e9))
+        "misses: neither fits 0.4 mm2 with the rest of the stage, so this design has the ladder of row 8 only")
+    r3 = ripple_3sigma()
+    row(10, "MSB ripple against the limit of %.0f nA" % (rip_lim * 1e9),
+        "3-sigma (99.87 %%) mismatch p-p + glitch p-p, rounded up to 10 nA = %.0f nA: %.1f x the limit; the "
+        "filter would need %.2f of attenuation at 250 kHz, the ladder gives %.3f"
+        % (r3 * 1e9, r3 / rip_lim, rip_lim / r3, 1 / math.hypot(1, w * (t1 + t2))),
+        "misses by %.0f nA: a 250 kHz ripple is not filtered by this design's ladder (rows 7-9); every "
+        "measured miss is on docs/open_figures.yaml until a filter that filters the mismatch ripple is built"
+        % ((r3 - rip_lim) * 1e9))
     big = "with 1.5x layout overhead (spacing, guard rings, dummies, routing)"
     row(11, "area", "; ".join(f"{k2} {v:.3f} mm2" for k2, v in am.items()),
         ("confirmed: %.3f mm2 <= %g mm2" % (am[big], spec.limit("stage", "area"))) if am[big] <= spec.limit(
-            "stage", "area") else "revised: exceeds %g mm2" % spec.limit("stage", "area"))
+            "stage", "area") else "misses: exceeds %g mm2" % spec.limit("stage", "area"))
     te = transfer_error()
     tel = spec.limit("stage", "transfer_error")
     row(12, "stage current transfer (milestone 2): sum of outputs / input - 1, the mirror's gain",
@@ -487,9 +483,10 @@ def report() -> str:
         % (te["systematic"], KIT_DI_L["tt"], te["l"], V_D_EL["tt"], KIT_VGS_DEG["tt"], KIT_DI_VDS["tt"],
            te["vds"], rppd_rzspec() / EL_R["w"], te["r"], te["sigma"], te["systematic"] * 8192,
            transfer_error("ss85")["systematic"], transfer_error("ff-40")["systematic"]),
-        "revised: new row, limit abs(e) <= %.0e (0.1 LSB at the carry); this mirror misses it %.0fx (open list); "
-        "rotation does not touch it" % (tel, abs(te["systematic"]) / tel))
-    L += ["", "The hard point is the ripple. The paper filtered with external capacitors at a 2.5 kHz interchange. "
+        "misses: a row derived by the project from the INL row, limit abs(e) <= %.0e (0.1 LSB at the carry); "
+        "this mirror misses it %.0fx (open list); rotation does not touch it" % (tel, abs(te["systematic"]) / tel))
+    L += ["", "The hard point is the ripple. The original filtered with external capacitors at a 2.5 kHz interchange "
+          "(A Monolithic 14-Bit D/A Converter, section Filtering and Switching). "
           "At 1 MHz the fundamental is 250 kHz and no on-chip first-order filter reaches it (row 9): the area "
           "goes into the mirror quad, whose matching sets the 250 kHz ripple, and a two-capacitor ladder "
           "(no more area than one capacitor) removes the interchange glitch. The ratio error after rotation is "

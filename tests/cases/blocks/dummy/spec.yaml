@@ -11,7 +11,6 @@ rows:
   - id: ratio
     parameter: Divider ratio of two equal resistors
     unit: ""
-    brief: "0.5"
     min: 0.49
     max: 0.51
     conditions: closed form

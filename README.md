@@ -38,7 +38,7 @@ test the timing term (docs/agreement.md says what each comparison does and does 
 ## Commands
 
 ```
-olswapdac spec                                          # the datasheets: limit in force beside the brief's figure
+olswapdac spec                                          # the datasheets: each row's limit, the specification's figure
 olswapdac hand                                          # regenerate docs/hand_analysis.md from the sizing code
 olswapdac sim stage --corner mos_ss --mc 40 --seed 7    # one 4-way rotated divider stage, transient over whole rotation periods
 olswapdac sim stage --corner mos_ss --res res_bcs --cap cap_bcs --mc 4 --seed 7   # a cross pair: other R/C sections than
@@ -58,7 +58,7 @@ analysed again by the checkout's code: `agree` compares the very samples `sim` h
 simulates every sample again).
 
 What `make signoff` runs (each block's plan in its `block.py`, each count with its reason): `sim stage` at mc 40 at typical and
-the two extremes (the brief's figure; the schematic agreement's nominal set is those 40 samples), mc 8 at
+the two extremes (the specification's Monte Carlo; the schematic agreement's nominal set is those 40 samples), mc 8 at
 the four skewed corners and the four ripple cross pairs, 8 samples per stretched agreement set (schematic:
 stretch 1.02, 1.1 and the stretch_widen fault at each condition), 6 per extracted set (nominal, stretch 1.02,
 1.1 at typical), the INL, the amplifier at seven conditions and four loop cross pairs, both layouts.
@@ -119,5 +119,5 @@ Built output (GDS, waveforms, extraction, run logs) goes to `build/` and is neve
 
 ## Packages
 
-Every package the brief names is served by PyPI and used as named (numpy, scipy, jinja2, pytest,
+Every package the specification names is served by PyPI and used as named (numpy, scipy, jinja2, pytest,
 matplotlib, plus pyyaml for the datasheets).
