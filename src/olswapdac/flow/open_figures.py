@@ -42,7 +42,7 @@ MISS_FIELDS = ("block", "row", "condition", "measured", "run", "limit", "why", "
 MISS_OPTIONAL = ("out_of_reach",)
 NOT_BUILT_FIELDS = ("not_built", "block", "why", "issue")
 # the commands a run may name: the project's own
-RUN_COMMANDS = ("olswapdac ", "python -m olswapdac", "make ")
+RUN_COMMANDS = ("olswapdac ", "python -m olswapdac", "python -m pytest ", "make ")
 # what a condition means when it does not say: no planted fault, the schematic, the R/C sections the
 # datasheet pairs with the MOS corner (a cross pair's checks carry rc "res_x/cap_y")
 IMPLICIT = {"fault": "none", "view": "schematic", "rc": "paired"}

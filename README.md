@@ -22,8 +22,8 @@ sign-off adds, the clock, drive and load of the benches and the frequencies they
 
 ## What it is
 
-The heart of the classic 14-bit dynamic-element-matching DAC (van de Plassche and Goedhart, 1979;
-`../shared/reference/`) on SG13G2 3.3 V devices: a CMOS current divider whose four nearly equal element
+The heart of the classic 14-bit dynamic-element-matching DAC (R. J. van de Plassche, D. Goedhart, "A
+Monolithic 14-Bit D/A Converter", 1979) on SG13G2 3.3 V devices: a CMOS current divider whose four nearly equal element
 currents are interchanged by a 4-phase ring counter, with per-bit on-chip RC ripple filters, and the
 rail-to-rail class-AB I-to-V amplifier that the original left off-chip. Two views of one system are kept
 in agreement: the transistor level (ngspice transients over whole rotation periods, corners, Monte Carlo,
@@ -70,9 +70,13 @@ Exit codes: a failed spec check 1; bad input 2; a missing tool or kit 3.
 
 ## What is not met: the open list
 
-`docs/open_figures.yaml` is the one list of datasheet figures not yet met: block, row, condition, measured
-figure, limit in force, the brief's figure, why, and the issue it waits on (`python -m
-olswapdac.flow.open_figures` prints it; `.ci/run` prints it at the end of every run, `olswapdac signoff` too).
+`docs/open_figures.yaml` is the one list of what is not yet met or not yet built. A miss names block, row,
+condition, the measured figure with the run that made it (command and commit), the limit (the
+specification's figure), why, and the issue it waits on; a row that no design can meet under its condition
+(the 3.15 V swing on a 3.0 V rail) is marked out of reach with its arithmetic and stays listed; a planted
+fault that its check does not catch is listed with its figure (comp_half on settling). An item of the
+specification not built yet is listed with the specification's words and printed NOT BUILT (`python -m
+olswapdac.flow.open_figures` prints the list; `.ci/run` prints it at the end of every run, `olswapdac signoff` too).
 Every bench and test judges its checks against it: a listed miss is OPEN, an unlisted miss FAILS, and a listed
 figure that passes under the condition its entry records fails (STALE) until the entry is taken off. No
 release (tag, version bump) while the list holds a row. Nothing in tests/ is skipped or expected to fail: a
