@@ -7,7 +7,8 @@ and a PNG (the last two on fault-free runs).
 Returns 0 when the KLayout DRC is clean, no TopMetal1 of another net lies within MIM.e of a MIM, every
 Magic DRC box is explained, LVS matches, the rule script passes and the area is within the block's
 datasheet row; 1 otherwise. Everything is written under build/layout/<cell>_<fault>/; the PNG of a
-fault-free run is copied to docs/layout_<cell>.png.
+fault-free run of a whole block is copied to docs/layout_<block>.png (and _detail.png), its run's stamp
+printed.
 """
 from __future__ import annotations
 
@@ -17,7 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from olswapdac.flow import registry, spec
-from olswapdac.tools import klayout_decks as kdecks
+from olswapdac.tools import klayout_decks as kdecks, provenance
 from olswapdac.tools.files import build_dir, repo_root
 from olswapdac.tools.magic import extract, rule_of
 from olswapdac.tools.mim_spacing import MIM_E
@@ -134,10 +135,14 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
             d = 1.5 * bb.h
             outs.append(render(gds, run_dir / f"{name}_detail.png", 900, 450,
                                (bb.x1, bb.y1 - 0.25 * d, bb.x1 + 2 * d, bb.y2 + 0.25 * d)))
-        if fault == "none":
-            shutil.copy(outs[0], repo_root() / "docs" / f"layout_{block}.png")
-            if len(outs) > 1:
-                shutil.copy(outs[1], repo_root() / "docs" / f"layout_{block}_detail.png")
+        if fault == "none" and block in registry.names():
+            # a whole block's pictures (the command a block's layout runs by) go to docs/, where
+            # docs/layout.md links them naming this command; a part's stay in its run folder. The stamp
+            # first: a picture whose run git cannot name is not written into docs/.
+            stamp = provenance.stamp(f"olswapdac layout {block}")
+            for src, dst in zip(outs, (f"layout_{block}.png", f"layout_{block}_detail.png")):
+                shutil.copy(src, repo_root() / "docs" / dst)
+                print(f"docs/{dst}: {stamp}")
     return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
                       rules_ok, rules_rep, t, b.notes, devices, pex_rep,
                       b.cell.bbox().w * b.cell.bbox().h * 1e-6, _by_rule(w["magic_drc_rules"]), mim)
