@@ -51,7 +51,8 @@ def test_every_specification_row_present_with_its_figure(key, want):
     assert r.get(side) == pytest.approx(value, rel=1e-12), (key, side, r.get(side))
     other = {"min", "max", "typ", "report_only"} - {side}
     assert all(r.get(k) is None for k in other), (key, "one limit, the specification's")
-    assert "revised" not in r and "brief" not in r, key
+    spec.limit_kind(r)                      # a key that is no datasheet key (a revision, a second figure) fails
+    assert "revised" not in spec.ROW_KEYS
 
 
 def test_only_the_derived_rows_are_not_in_the_specification():

@@ -20,7 +20,7 @@ def _four(c, eps=None):
 
 @pytest.mark.parametrize("c", CASES["two_way"])
 def test_two_way_paper_result(c):
-    # Fig. 2: I1,2 = I +- dI, intervals differ by dt: (I3 - I4)/I = dt/t * dI/I exactly
+    # A Monolithic 14-Bit D/A Converter, section Basic Divider Scheme, Fig. 2: I1,2 = I +- dI, intervals differ by dt: (I3 - I4)/I = dt/t * dI/I exactly
     I, dI, t, dt = c["I"], c["dI_rel"] * c["I"], c["t"], c["dt_rel"] * c["t"]
     el = np.array([[I + dI] * 2, [I - dI] * 2])
     avg = Divider(el, [t + dt / 2, t - dt / 2]).average()

@@ -191,7 +191,7 @@ def limit_kind(r: dict) -> str:
 
 
 def limit_passes(r: dict, value: float) -> bool | None:
-    """The limit in force of row r applied to value (None for a report-only row); a NaN never passes.
+    """The limit of row r (the specification's figure) applied to value (None for a report-only row); a NaN never passes.
     A design value (typ only) has no limit: ValueError."""
     kind = limit_kind(r)
     if kind == "report_only":
@@ -214,7 +214,7 @@ def passes(block: str, rid: str, value: float) -> bool | None:
 
 
 def check(block: str, rid: str, value: float, condition: str = "", cond: dict | None = None) -> Check:
-    """Hold one measured figure against its limit in force; a value that is no reading (NaN, an
+    """Hold one measured figure against its limit; a value that is no reading (NaN, an
     undeclared infinity, outside its unit's physical range) raises InvalidFigure. cond: the condition
     as data (what docs/open_figures.yaml entries match); condition: free text printed beside it."""
     return _logged(block, rid, value, condition, cond, held=True)
@@ -283,7 +283,7 @@ def rc_tag(block: str, corner: str, res: str | None = None, cap: str | None = No
 
 
 def limit(block: str, rid: str, side: str = "max") -> float:
-    """A row's limit in force (side 'min' or 'max'): every module that holds a figure reads it here."""
+    """A row's limit (side 'min' or 'max'): every module that holds a figure reads it here."""
     r = row(block, rid)
     if r.get(side) is None:
         raise KeyError(f"{block}.{rid} has no {side} limit")

@@ -1,4 +1,5 @@
-"""Event-level model of one rotated n-way current divider (the paper's Fig. 2 for n=2, Fig. 3/4 for n=4).
+"""Event-level model of one rotated n-way current divider (A Monolithic 14-Bit D/A Converter, sections Basic Divider Scheme, Fig. 2
+for n=2, and Improved Divider Scheme, Figs. 3/4 for n=4).
 
 Closed form per phase, never time-stepping. One rotation period is the sequence of segments
     phase 0, transition 0, phase 1, transition 1, ..., phase n-1, transition n-1
@@ -36,7 +37,7 @@ import numpy as np
 from olswapdac.model.measurement import OUTPUTS, StageMeasurement
 from olswapdac.model.ripple import first_order_steady
 
-# the 2-way divider of the paper's Fig. 2: two slots, one output each
+# the 2-way divider of A Monolithic 14-Bit D/A Converter, section Basic Divider Scheme, Fig. 2: two slots, one output each
 OUTPUTS_2WAY = {"a": (0,), "b": (1,)}
 
 
@@ -247,7 +248,7 @@ def from_measurement(m: StageMeasurement, gap_mode: str = "lost", use_charge: bo
 
 
 def filter_taus(filt: dict) -> dict | float:
-    """The filter of a measurement as the model takes it: first order only (the paper's Fig. 6 RC)."""
+    """The filter of a measurement as the model takes it: first order only (A Monolithic 14-Bit D/A Converter, section Filtering and Switching, Fig. 6: one RC)."""
     order = int(filt.get("order", 1))
     if order != 1:
         raise ValueError(f"the model has first-order ripple filters only; the bench reports order {order}")

@@ -1,8 +1,9 @@
-"""olswapdac inl: 14-bit INL/DNL of the Fig. 5 network over all 16384 codes, over Monte Carlo.
+"""olswapdac inl: 14-bit INL/DNL of the binary weighted current network (A Monolithic 14-Bit D/A Converter,
+section Binary Weighted Current Network, Fig. 5) over all 16384 codes, over Monte Carlo.
 
 INL and DNL are in LSB of the measured transfer: endpoint (line through codes 0 and 16383) and best fit
 (least squares over all codes). The figure held against the datasheet is the averaged (DC) endpoint INL,
-as a static linearity measurement sees it (the paper's Fig. 8); the INL at the worst instant of the
+as a static linearity measurement sees it (A Monolithic 14-Bit D/A Converter, section Measurements, Fig. 8); the INL at the worst instant of the
 rotation (the filtered ripple included) is printed beside it.
 """
 from __future__ import annotations

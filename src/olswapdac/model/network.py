@@ -1,7 +1,8 @@
-"""The 14-bit binary-weighted current network of the paper's Fig. 5, as bit weights over Monte Carlo.
+"""The 14-bit binary-weighted current network (A Monolithic 14-Bit D/A Converter, section Binary Weighted Current Network, Fig. 5),
+as bit weights over Monte Carlo.
 
 How the bits add up to 14 (--stages 5 --passive 4):
-  * MSB: the reference current itself, I_ref = FS/2 = 0.5 mA (2^13 LSB; not filtered, as in the paper).
+  * MSB: the reference current itself, I_ref = FS/2 = 0.5 mA (2^13 LSB; not filtered, as in the original's network).
   * Stage 1 takes 4I = I_ref through the "accurate current mirror" (reference + current amplifier). We model
     that mirror as a 2-way rotated divider (Fig. 2) whose one half the amplifier servoes to I_ref and whose
     other half feeds stage 1: our reading of Fig. 5, whose drawing is not in the text copy we hold.
@@ -39,7 +40,8 @@ N_BITS = 14
 FULL_SCALE = sizing.I_FS     # A, the datasheet's full scale; the MSB is half of it
 T_CLK = 1 / spec.typ("stage", "clock")          # s, one phase per clock (the interchange clock)
 I_EL_MSB = FULL_SCALE / 2 / 4  # A, one element of the MSB stage (4I = 0.5 mA)
-# relative sigma of one phase duration of the ring counter: the paper's dt/t ~ 0.1 %
+# relative sigma of one phase duration of the ring counter: dt/t ~ 0.1 % (A Monolithic 14-Bit D/A
+# Converter, section Basic Divider Scheme)
 SIGMA_PHASE = 1e-3
 LSB = FULL_SCALE / 2 ** N_BITS
 

@@ -1,6 +1,6 @@
 """Periodic steady state of a first-order ripple filter driven by a piecewise-constant current with impulses.
 
-The paper's Fig. 6 filters each bit current once (R1C1, R2C2): tau dy/dt = u - y, unity gain at DC.
+A Monolithic 14-Bit D/A Converter, section Filtering and Switching, Fig. 6, filters each bit current once (R1C1, R2C2): tau dy/dt = u - y, unity gain at DC.
 Over a segment of constant input u and length d the exact solution is y(d) = u + (y(0) - u) exp(-d/tau);
 an impulse of charge q at a segment start steps y by q/tau. Composing the segments gives an affine map
 y_end = A y_0 + B over one period, whose fixed point is the steady state. A first-order response is

@@ -25,7 +25,7 @@ def test_report_has_every_row_with_a_verdict():
 
 
 def test_hand_figures_meet_the_limits_they_confirm():
-    """The hand figures whose rows the report confirms meet the limit in force (spec.yaml)."""
+    """The hand figures whose rows the report confirms meet their limits (spec.yaml)."""
     h = sizing.hand()
     for rid in ("gbw", "phase_margin", "settling", "noise", "thd", "iq", "area", "swing_low", "swing_high"):
         v = h["pm" if rid == "phase_margin" else rid]

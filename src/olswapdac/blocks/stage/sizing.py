@@ -427,7 +427,7 @@ def report() -> str:
     row(5, "ring-counter timing asymmetry x element mismatch",
         "dt %.2f ns of 1 us (%.1e) x (4 sigma element %.1e) x 3/4 = %.1e"
         % (tr["dt"] * 1e9, tr["dt_rel"], tr["el"], tr["err"]),
-        "confirmed: %.1e << 3e-5 (the specification: 1 %% x 0.1 %% = 1e-5)" % tr["err"])
+        "confirmed: %.1e << 3e-5 (A Monolithic 14-Bit D/A Converter, section Basic Divider Scheme: 1 %% x 0.1 %% = 1e-5)" % tr["err"])
     budget = se["residual"] + ro["err"] + ro["err_c"] + tr["err"]
     row(6, "rotated ratio error, sum of 3..5 (worst case, linear)", "%.1e" % budget,
         "confirmed: limit %g kept" % spec.limit("stage", "ratio_error_rotated") if budget < spec.limit(
