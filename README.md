@@ -95,6 +95,18 @@ python -m olswapdac.blocks.stage.diagnostics.ripple_coupling    # which coupling
 python -c "from olswapdac.blocks.stage.diagnostics import charge_bookkeeping as c; print(c.gap_per_period('mos_ff', 3.6, -40, 20e-9, 'trap'))"  # trapezoid bookkeeping error per period, C
 ```
 
+## What is not built
+
+Phase 2 of the specification: only the MSB stage exists at transistor level (stages 2..5 and the passive
+4-bit segment are weights of the behavioural network; nothing runs on corner codes), and there is no
+glitch-and-kickback bench and no datasheet with a deglitch-free step-response figure. Nor are the INL from
+extracted weights (`olswapdac inl --weights extracted` has never run), LVS shown failing on the real layouts
+for a device size one grid step off or two ports swapped, a check that LVS black-boxes none of the project's
+own cells, or a gate on CI's 60 minutes. Each is a NOT BUILT entry of the open list with the specification's
+words, why and the issue it waits on (`python -m olswapdac.flow.open_figures` prints them).
+`tests/cases/specification_map.yaml` maps every item of the specification to the tests that build it or to
+its entry on the list; `tests/flow/test_specification_map.py` fails on an item in neither place.
+
 ## Tree
 
 One folder per block; the layers below it name no block.
