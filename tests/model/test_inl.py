@@ -135,7 +135,7 @@ def test_cli_writes_plot_and_figures(tmp_path, monkeypatch, capsys):
     assert "max |INL| endpoint" in out and "yield |INL| <= 1 LSB" in out and "none measured" in out
     # the sizing code's transfer (~+2e-3) alone puts stage 1's carry ~8 LSB off: the row misses; the miss
     # is on the open list (weights model), so the command reports OPEN and does not fail
-    assert rc == 0 and "OPEN" in out and "issue 15" in out
+    assert rc == 0 and "OPEN" in out and "issue 30" in out
     assert (tmp_path / "inl" / "inl_dem_on_model.png").stat().st_size > 10_000
     assert inl.main(_args(dem="off")) == 0
     assert "static INL" in capsys.readouterr().out

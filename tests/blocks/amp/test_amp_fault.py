@@ -81,7 +81,7 @@ def test_only_comp_half_settling_escapes():
 
 def test_comp_half_lowers_the_phase_margin_at_every_loopgain_condition():
     """The fault moves the figure, not only the verdict: without it, the phase margin misses at some
-    conditions too (listed, issue 18), so compare the two. At code 0, where the unfaulted loop has
+    conditions too (listed), so compare the two. At code 0, where the unfaulted loop has
     its most margin, halving Cc costs 15.8..23.7 deg (seen); at every point it costs something."""
     res = bench.loop_points(list(bench.LOOPGAIN_CONDS) +
                             [bench.replace(c, fault="comp_half") for c in bench.LOOPGAIN_CONDS])
