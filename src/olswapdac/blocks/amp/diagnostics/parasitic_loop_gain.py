@@ -10,6 +10,7 @@ its run (the command with its options and the commit, tools.provenance) for a ha
 from __future__ import annotations
 
 import argparse
+import shlex
 import sys
 from collections import defaultdict
 from dataclasses import replace
@@ -91,7 +92,7 @@ def main(argv=None) -> int:
     ap.add_argument("--top", type=int, default=16, help="rows of the capacitance table")
     a = ap.parse_args(argv)
     print(provenance.stamp("python -m olswapdac.blocks.amp.diagnostics.parasitic_loop_gain --strip "
-                           + " ".join(a.strip) + f" --top {a.top}"), end="\n\n", flush=True)
+                           + shlex.join(a.strip) + f" --top {a.top}"), end="\n\n", flush=True)
     v = extract_views()
     if spice.subckt_pins(v["c"], SUB) != ["inn", "fb", "inp", "out", "vdd", "vss", "iref"]:
         raise SystemExit(f"extracted pin order {spice.subckt_pins(v['c'], SUB)} is not the template's")
