@@ -81,7 +81,7 @@ def test_spec_table_prints_each_limit(capsys):
     assert ">= 3.15 V" in next(ln for ln in out.splitlines() if ln.startswith("swing_high "))
     assert "revised" not in out.lower()
     tf = next(ln for ln in out.splitlines() if ln.startswith("transfer_error "))
-    assert "derived by the project" in tf
+    assert "[Derived by the project from the 14-bit INL row" in tf
 
 
 def test_check_passes_and_fails_on_limits():

@@ -247,8 +247,8 @@ def table(blocks=None) -> str:
         out.append(f"{'row':22s} {'parameter':62s} {'limit':>22s}")
         for r in d["rows"]:
             line = f"{r['id']:22s} {r['parameter'][:62]:62s} {limit_text(r):>22s}"
-            if r.get("reason"):
-                line += "   [derived by the project: reason in spec.yaml]"
+            if r.get("reason"):     # a derived row: the first sentence of its reason (the rest in spec.yaml)
+                line += "   [" + " ".join(r["reason"].split()).split(". ")[0].rstrip(".") + "]"
             out.append(line)
         out.append("")
     return "\n".join(out)
