@@ -19,7 +19,7 @@ def test_report_has_every_row_with_a_verdict():
         assert n in names, n
     for r in rows:
         verdict = r.rstrip(" |").split("|")[-1].strip()
-        assert verdict.startswith(("confirmed", "revised to", "misses")), r
+        assert verdict.startswith(("confirmed", "misses")), r
         if verdict.startswith("misses"):
             assert "open list" in verdict, r
 
