@@ -75,7 +75,7 @@ def test_swing_rows_are_the_dac_range(all_checks):
     node): code 0 sits at VREF, full scale at VREF + 1 mA RF (rppd at this corner: 0.85..1.15 x RF)."""
     for c in CONDS:
         lo = all_checks[(c.tag, "swing_low")].value
-        hi = all_checks[(c.tag, "swing_high")].value - max(0.0, 3.3 - c.vdd)
+        hi = all_checks[(c.tag, "swing_high")].value          # the output itself, at every supply
         assert lo == pytest.approx(sizing.VREF, abs=5e-3), (c.tag, lo)
         assert 0.85 * sizing.R_F < (hi - lo) / sizing.I_FS < 1.15 * sizing.R_F, (c.tag, lo, hi)
 
