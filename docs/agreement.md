@@ -1,10 +1,14 @@
 # Agreement: behavioural model vs transistor schematic (generated)
 
-`python -m olswapdac.model.agree_report --mc 40 --seed 7 --stretched-mc 8`; the same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.
+Made by `python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7` at commit 33ba001.
+
+The same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.
+
+![model vs transistor ratio error, every sample](agreement_scatter.png) Made by `python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7` with this report (each sample's ratio errors, transistor against model; nominal timing left, stretched sets right).
 
 **What the model is.** The event arithmetic of quantities measured on each sample's own transient inside the bench's averaging window (model.waves): element currents per phase (device currents, quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at mid-supply), and a transition term per transition and slot: its charge (what the switch currents put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower part that follows it (up to 600 ns) in bins of measured excess current. Ratio errors follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the earlier model, the ladder saw only its charge and first moment and missed the slot node's fast charge-in/charge-out that reaches the output through R1: at ss the model ran up to 21.5 % low.)
 
-**What the ratio-error comparison tests, and what not.** At nominal timing the transistor's residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the comparison checks that steady currents, gate timings and local transition charges account for the averaged output (nothing else reaching the outputs, the charge local to the interchange); it does not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock periods, mismatch only) adds a known timing term of about the size of the transition residual, so both are tested together; in the brief's stretch_widen fault (1.3 periods, one mirror device 10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the timing arithmetic proper. The drop-timing fault must fail on the stretched sets. The ripple comparison does test a physical part: the gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.
+**What the ratio-error comparison tests, and what not.** At nominal timing the transistor's residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the comparison checks that steady currents, gate timings and local transition charges account for the averaged output (nothing else reaching the outputs, the charge local to the interchange); it does not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock periods, mismatch only) adds a known timing term of about the size of the transition residual, so both are tested together; in the specification's stretch_widen fault (1.3 periods, one mirror device 10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the timing arithmetic proper. The drop-timing fault must fail on the stretched sets. The ripple comparison does test a physical part: the gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.
 
 Columns: *bare* = the model without its transition term (the model before this term existed); *closure* = ratio error of the slot charges carried by the switch currents minus the one at the outputs (what reaches the outputs that no device current carries; it bounds any model fed with device currents; reported, never counted); unresolved = within 10 floors of zero (ratio: the larger of the bench's convergence figure and the closure; ripple: p-p change from the previous period).
 

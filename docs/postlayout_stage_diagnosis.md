@@ -1,42 +1,85 @@
-# Post-layout stage: diagnosis of the ff ripple excess (hand-written)
+# Post-layout stage: where the extracted ripple comes from (hand-written)
 
-Written by hand from `python -m olswapdac.blocks.stage.diagnostics.ripple_coupling` runs in session 2, on the floorplans before the current one (the filter caps then lay over the rest row; they now lie over the mirror quad, stage 0.398 mm2) and with the stage bench then on gear-2 integration (it now runs trapezoidal, see docs/agreement.md). The current extracted figures are in the generated docs/postlayout_stage.md (ff worst ripple 124.3 nA, mc 4 seed 7, against 143.5 nA on the last floorplan below). Added in session 3 (old floorplan, tt sample 0): shorting every extracted resistor (`pexdiag --variants allr`, or those of vss only, `vssr`) leaves the ripple unchanged (68.8 / 64.0 / 48.8 nA), so the excess is capacitive, not the ground return.
+Hand-written from one run of `python -m olswapdac.blocks.stage.diagnostics.ripple_coupling --corner mos_ff --vdd 3.6 --temp -40 --seed 7 --sample 3 --variants base,filt,filtall,casc,allc,noc,nocfilt,nocgate,nocgate+filtall,vssr,allr` at commit 33ba001: mos_ff 3.6 V -40 C, Monte Carlo seed 7, sample 3, one rotation
+period, the extracted view with chosen parasitic capacitors or resistors changed in the netlist
+(`blocks/stage/diagnostics/ripple_coupling.py`: coupling moved to ground on both sides, so each net keeps its total
+capacitance; or capacitors removed; or wiring resistance shorted), each variant run through the unchanged stage
+bench. The extraction is the one docs/postlayout_stage.md ran on (build/stage/pex/, kept while the layout's key
+holds). The ripple is the peak-to-peak of the filtered output current over the last rotation period; the overlap
+is the make-before-break overlap of each of the four interchanges.
 
-Method: mos_ff 3.6 V -40 C, seed 7 sample 3 (the worst), extracted view with chosen parasitic capacitors changed in the
-netlist (`blocks/stage/diagnostics/ripple_coupling.py`: coupling moved to ground on both sides, or removed), each run through the unchanged bench.
-The ripple is the p-p of the filtered o2 current over the last rotation period: in both views a negative glitch at each
-interchange on top of the per-phase level steps of the element mismatch. Extracted, the o2 glitch was -113 nA against
--48 nA in the schematic; after the fix below -82..-91 nA against -42..-48 nA.
+The coupling capacitors of the extracted stage between non-supply nets, where one side is a ripple-filter net (slot
+node n2, the ladder nodes of R1 and R2, the outputs) or a switches' common-source node, of 2 fF or more, as the same
+run printed them (net names as Magic extracted them; role from the filter devices' and switches' connections):
 
-Layout before the fix (commit d14bba7), ripple o2 / o1a / o1b, overlap of the four interchanges:
-
-| variant | o2 | o1a | o1b | overlap ns |
+| coupling C | net | role | net | role |
 |---|---|---|---|---|
-| as extracted | 174.0 nA | 94.8 nA | 86.6 nA | 1.02 1.13 1.17 0.58 |
-| coupling between two filter nets grounded | 160.6 nA | 94.9 nA | 86.5 nA | same |
-| every coupling of a filter net grounded | 134.7 nA | 91.4 nA | 89.7 nA | same |
-| every parasitic C on filter nets removed | 136.2 nA | 80.7 nA | 82.9 nA | same |
-| coupling cascode common-source nodes to filter nets grounded | 172.7 nA | 94.4 nA | 85.0 nA | same |
-| every coupling capacitor grounded | 123.3 nA | 70.2 nA | 72.8 nA | 0.84 0.92 1.10 0.46 |
-| gate lines' and gate drivers' inner nodes' C removed | 227.0 nA | 90.3 nA | 83.6 nA | 0.84 0.86 0.89 0.30 |
-| the same and every coupling of a filter net grounded | 118.7 nA | 87.8 nA | 79.7 nA | 0.84 0.86 0.89 0.30 |
-| every parasitic C removed | 88.3 nA | 59.7 nA | 59.2 nA | 0.49 0.49 0.55 0.25 |
+| 14.0 fF | `d3` | - | `m2_66680_n9730#` | c3 common source |
+| 13.8 fF | `d2` | - | `m2_64976_n9570#` | c2 common source |
+| 13.6 fF | `d1` | - | `m2_63272_n9410#` | c1 common source |
+| 13.4 fF | `d0` | - | `m2_61568_n9250#` | c0 common source |
+| 11.8 fF | `m1_95082_4123#` | n2 slot | `m2_66680_n9730#` | c3 common source |
+| 9.8 fF | `m1_95082_4123#` | n2 slot | `m2_64976_n9570#` | c2 common source |
+| 9.8 fF | `m1_95082_4123#` | n2 slot | `m2_61568_n9250#` | c0 common source |
+| 7.9 fF | `m1_95082_4123#` | n2 slot | `m2_63272_n9410#` | c1 common source |
+| 7.5 fF | `m2_63012_n8930#` | o1b R1 | `m2_63272_n9410#` | c1 common source |
+| 5.7 fF | `m1_87242_3#` | - | `m1_95082_4123#` | n2 slot |
+| 5.4 fF | `d0` | - | `m2_66680_n9730#` | c3 common source |
+| 5.4 fF | `m2_63012_n8930#` | o1b R1 | `m2_64976_n9570#` | c2 common source |
+| 5.4 fF | `m2_63012_n8930#` | o1b R1 | `m2_66680_n9730#` | c3 common source |
+| 5.2 fF | `m2_62586_n8610#` | o1a R1 | `m2_64976_n9570#` | c2 common source |
+| 5.2 fF | `m2_62586_n8610#` | o1a R1 | `m2_63272_n9410#` | c1 common source |
+| 5.1 fF | `m2_61568_n9250#` | c0 common source | `m2_62586_n8610#` | o1a R1 |
+| 5.0 fF | `m2_64976_n9570#` | c2 common source | `m2_66680_n9730#` | c3 common source |
+| 4.6 fF | `m2_63272_n9410#` | c1 common source | `m2_64976_n9570#` | c2 common source |
+| 4.1 fF | `m2_61568_n9250#` | c0 common source | `m2_63272_n9410#` | c1 common source |
+| 3.2 fF | `m2_61568_n9250#` | c0 common source | `m2_63012_n8930#` | o1b R1 |
+| 3.2 fF | `m2_62586_n8610#` | o1a R1 | `m2_66680_n9730#` | c3 common source |
+| 2.2 fF | `d0` | - | `m2_62586_n8610#` | o1a R1 |
 
-Cause: capacitive coupling of the ripple-filter nets to each other and to the element nets. The slot and ladder tracks of
-the three filters ran side by side in the quiet rows (n1a-n1b 25 fF, n1b-d2 27.5 fF, x(o2)-x(o1a) 15.5 fF, n1a-x(o2)
-14.4 fF, n2-n1a 13 fF): an interchange's edge on one slot reached the other filters' ladders past their first pole.
-The make-before-break overlap is not what sets the ff ripple: faster gate edges (their wiring C removed) shorten the
-overlap but, with the coupling in place, raise the ripple (227 nA), since more charge is coupled per edge.
+Variants (base: the extraction as it is; filt: coupling between two filter nets grounded; filtall: every coupling
+of a filter net grounded; casc: coupling of the common-source nodes to filter nets grounded; allc: every coupling
+capacitor grounded; noc: every parasitic capacitor removed; nocfilt: every parasitic capacitor on a filter or
+common-source net removed; nocgate: every parasitic capacitor on a switch gate line or gate-driver inner node
+removed; vssr, allr: the wiring resistance of vss, or of every net, shorted), from the same run:
 
-Fix (commit 128560c): the filter nets packed among themselves, each of their rows followed by a full-width vss track;
-coupling between filter nets now <= 5.5 fF each, none to d0..d3 above 2 fF. Ripple (mc 4 seed 7, table above):
-tt 119 -> 87.7 nA, ss 126 -> 96.5 nA, ff 174 -> 143.5 nA (samples 113.5 / 124.3 / 118.2 / 143.5 nA): ff still fails.
+| variant | ripple o2 | o1a | o1b | overlap ns (4 edges) |
+|---|---|---|---|---|
+| base | 113.2 nA | 102.7 nA | 107.7 nA | 0.82 1.02 1.04 0.46 |
+| filt | 113.6 nA | 102.6 nA | 108.0 nA | 0.82 1.02 1.04 0.46 |
+| filtall | 112.2 nA | 98.5 nA | 119.1 nA | 0.82 1.02 1.04 0.46 |
+| casc | 111.5 nA | 101.5 nA | 108.3 nA | 0.82 1.02 1.04 0.46 |
+| allc | 105.8 nA | 47.8 nA | 51.6 nA | 0.77 0.88 1.00 0.40 |
+| noc | 73.5 nA | 36.0 nA | 37.9 nA | 0.48 0.50 0.55 0.25 |
+| nocfilt | 113.3 nA | 56.7 nA | 55.1 nA | 0.82 1.02 1.04 0.46 |
+| nocgate | 101.2 nA | 86.5 nA | 101.7 nA | 0.65 0.78 0.80 0.21 |
+| nocgate+filtall | 99.9 nA | 86.1 nA | 101.9 nA | 0.65 0.78 0.80 0.21 |
+| vssr | 113.3 nA | 102.7 nA | 107.5 nA | 0.82 1.02 1.04 0.46 |
+| allr | 113.6 nA | 101.3 nA | 108.4 nA | 0.82 1.02 1.04 0.46 |
 
-Remainder at ff, sample 3 on the fixed layout: every remaining coupling of a filter net grounded 133.8 nA; cascode nodes to
-filter nets grounded 141.7 nA; every coupling grounded 123.3 nA; so no single remaining coupling carries the 13.5 nA
-still to go. Tried and reverted: an empty row each side of the gate-line and driver-node shields (gate lines 73 -> 43-51 fF,
-inner nodes 18-24 -> 12-16 fF, overlap about 1.0 ns, area 0.503 -> 0.557 mm2): ff worst 141.5 nA but mean 130.4 nA
-against 124.9 nA (samples 124.7 / 122.0 / 133.3 / 141.5 nA), worse on three of four samples. Open: the per-edge glitch
-charge (extracted about twice the schematic's) rather than any one net's coupling; the next candidates are the switch
-gates' edge rate against the filter's first pole (a circuit matter: the drivers and C1) and the remaining wiring C of
-the logic, which the all-C-removed variant shows is worth about 35 nA more.
+Reading. (The same stage in docs/postlayout_stage.md, mc 4, seed 7, two periods, at commit 33ba001: the worst
+ripple at mos_ff 3.6 V -40 C is 121.2 nA extracted against 79.24 nA in the schematic; the limit is 61 nA.)
+
+1. o1a and o1b: grounding every coupling capacitor halves their ripple (102.7 to 47.8 nA, 107.7 to 51.6 nA), and
+   removing every capacitor on the filter and common-source nets does nearly the same (56.7 and 55.1 nA), while
+   grounding only the couplings between filter nets (filt), every coupling of a filter net (filtall) or the
+   common-source nodes' couplings to filter nets (casc) does not (o1a 98.5..102.6 nA, o1b 108.0..119.1 nA). The
+   couplings that carry it are in both of the first two variants and in none of the last three: they do not touch
+   a filter net, which points to the switches' common-source nodes' couplings to the element nets d0..d3 (13.4..14.0
+   fF each) and to each other (4.1..5.0 fF) in the table above; the run does not single one out.
+2. o2: no coupling carries its excess. Every coupling grounded leaves 105.8 nA, every capacitor on the filter and
+   common-source nets removed 113.3 nA; removing the capacitance of the gate lines and the gate drivers' inner nodes
+   gives 101.2 nA (faster gate edges: the overlaps shorten from 0.46..1.04 ns to 0.21..0.80 ns); only removing
+   every parasitic capacitor brings it to 73.5 nA. So o2's part sits in capacitance to ground of nets that are
+   neither filter, common-source nor gate nets (the element nets and the logic), which these variants do not
+   single out.
+3. Shorting the wiring resistance of vss (vssr) or of every net (allr) moves no output by more than 1.4 nA: the
+   excess is capacitive, not the ground return.
+4. The filter nets no longer couple to each other: grounding the couplings between filter nets (filt) moves no
+   output by more than 0.4 nA. (An earlier floorplan ran the three filters' slot and ladder tracks side by side in
+   the quiet rows; the layout of commit 128560c packs the filter nets among themselves with a full-width vss track
+   after each of their rows. The diagnosis of those earlier floorplans is in git history, before this page was
+   rewritten on the current layout.)
+
+Open: which nets' capacitance to ground carries o2's excess (113.2 nA as extracted against 73.5 nA with no
+parasitic capacitor at all, sample 3), and which of the common-source nodes' couplings carries o1a's and o1b's.
