@@ -29,7 +29,7 @@ LONG_MC_STRETCHED = 8
 # the extracted agreement (typical): 6 samples per set (nominal, stretch 1.02, stretch 1.1) at about 100
 # core-s each (24 took 2490 core-s, 35 % of the whole sign-off, in its first run); what the layout adds is
 # coupling, the same on every sample (issue 23's clock-edge term moved every stretched sample alike), not
-# mismatch. The mc 40 run (120 samples, all passed) is docs/agreement_extracted.md's.
+# mismatch. docs/agreement_extracted.md holds mc 40 nominal and 6 per stretched set (all passed).
 LONG_MC_EXTRACTED = 6
 
 VIEWS = ("schematic", "extracted")

@@ -63,8 +63,8 @@ the four skewed corners and the four ripple cross pairs, 8 samples per stretched
 stretch 1.02, 1.1 and the stretch_widen fault at each condition), 6 per extracted set (nominal, stretch 1.02,
 1.1 at typical), the INL, the amplifier at seven conditions and four loop cross pairs, both layouts.
 The summary prints each command's verdict, wall seconds and core-seconds; `benchmarks/bench_signoff_plan.py`
-prices the plan per command against the plan before issue 23 (the extracted agreement's mc 40 is
-docs/agreement_extracted.md's).
+prices the plan per command against the plan before issue 23 (docs/agreement_extracted.md holds the
+extracted agreement at mc 40 nominal and 6 per stretched set).
 
 Exit codes: a failed spec check 1; bad input 2; a missing tool or kit 3.
 
@@ -86,14 +86,21 @@ Generated reports (each module's `--help` gives its options; output in docs/):
 
 ```
 python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7   # docs/agreement.md: model vs transistor, tt/ss/ff (the sign-off's samples)
-python -m olswapdac.model.agree_report --view extracted --mc 40 --seed 7 --corners mos_tt   # docs/agreement_extracted.md: the same on the layout
-python -m olswapdac.blocks.stage.postlayout --mc 4 --seed 7   # docs/postlayout_stage.md: schematic beside extracted
+python -m olswapdac.model.agree_report --view extracted --mc 40 --stretched-mc 6 --seed 7 --corners mos_tt   # docs/agreement_extracted.md: the same on the layout
+python -m olswapdac.blocks.stage.postlayout --mc 4 --seed 7 --periods 2   # docs/postlayout_stage.md: schematic beside extracted
 python -m olswapdac.blocks.amp.postlayout                       # docs/postlayout_amp.md
 python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep     # docs/amp_comp_sweep.md: Miller capacitor swept
+python -m olswapdac.blocks.amp.diagnostics.plots                # docs/amp_bode.png, amp_step.png, amp_spectrum.png (docs/amp.md)
+python -m olswapdac.blocks.amp.diagnostics.cross_checks         # the amplifier's cross-checks that docs/amp.md quotes
 python -m olswapdac.blocks.amp.diagnostics.parasitic_loop_gain  # which parasitics cost the amplifier's GBW
 python -m olswapdac.blocks.stage.diagnostics.ripple_coupling    # which couplings carry the extracted stage's ripple
 python -c "from olswapdac.blocks.stage.diagnostics import charge_bookkeeping as c; print(c.gap_per_period('mos_ff', 3.6, -40, 20e-9, 'trap'))"  # trapezoid bookkeeping error per period, C
 ```
+
+Each generated doc opens with the stamp of its run (`Made by <command> at commit <hash>`, "+ local changes"
+when the tree was dirty; tools/provenance.py); docs/amp.md, docs/layout.md and docs/postlayout_stage_diagnosis.md
+are written by hand and name the command and commit of each table; every PNG is linked with the command
+that makes it (tests/flow/test_docs_provenance.py).
 
 ## What is not built
 
