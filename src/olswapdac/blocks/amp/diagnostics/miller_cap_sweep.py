@@ -13,22 +13,21 @@ opened by the stamp of its run (the command with its options and the commit, too
 """
 from __future__ import annotations
 
-import argparse
 import math
 
 from olswapdac.blocks.amp import bench
+from olswapdac.blocks.amp.diagnostics import command_at, read_condition
 from olswapdac.flow import spec
 from olswapdac.tools import provenance
 from olswapdac.tools.files import repo_root
 
 SCALES = (1.0, 0.5, 0.35, 0.25, 0.15, 0.1)
 EPS = 0.024e-2
-MODULE = "python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep"
 
 
 def command(c: bench.Cond) -> str:
-    """The command that writes the report at condition c."""
-    return f"{MODULE} --corner {c.corner} --vdd {c.vdd:g} --temp {c.temp:g}"
+    """The command that writes this output at condition c."""
+    return command_at("olswapdac.blocks.amp.diagnostics.miller_cap_sweep", c)
 
 
 def zeta_max(f_u: float, t_limit: float = 1e-6) -> float:
@@ -96,12 +95,7 @@ def report(c: bench.Cond, rows: list[dict], stamp: str | None = None) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="mos_tt")
-    ap.add_argument("--vdd", type=float, default=3.3)
-    ap.add_argument("--temp", type=float, default=27.0)
-    a = ap.parse_args(argv)
-    c = bench.Cond(a.corner, a.temp, a.vdd)
+    c = read_condition(__doc__.splitlines()[0], argv)
     # taken before the run: the code that runs is the tree's now; a tree git cannot name stops here
     stamp = provenance.stamp(command(c))
     text = report(c, sweep(c), stamp)

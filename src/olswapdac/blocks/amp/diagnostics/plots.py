@@ -10,20 +10,20 @@ each plot shows; docs/amp.md names this command where it links the plots.
 """
 from __future__ import annotations
 
-import argparse
 import shutil
 import sys
 
 from olswapdac.blocks.amp import bench
+from olswapdac.blocks.amp.diagnostics import command_at, read_condition
 from olswapdac.tools import provenance
 from olswapdac.tools.files import build_dir, repo_root
 
-MODULE = "python -m olswapdac.blocks.amp.diagnostics.plots"
 PLOTS = ("amp_bode.png", "amp_step.png", "amp_spectrum.png")
 
 
 def command(c: bench.Cond) -> str:
-    return f"{MODULE} --corner {c.corner} --vdd {c.vdd:g} --temp {c.temp:g}"
+    """The command that writes this output at condition c."""
+    return command_at("olswapdac.blocks.amp.diagnostics.plots", c)
 
 
 def make(c: bench.Cond) -> dict:
@@ -44,12 +44,7 @@ def make(c: bench.Cond) -> dict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="mos_tt")
-    ap.add_argument("--vdd", type=float, default=3.3)
-    ap.add_argument("--temp", type=float, default=27.0)
-    a = ap.parse_args(argv)
-    c = bench.Cond(a.corner, a.temp, a.vdd)
+    c = read_condition(__doc__.splitlines()[0], argv)
     # taken before the run: the code that runs is the tree's now; a tree git cannot name stops here
     print(provenance.stamp(command(c)), flush=True)
     for name, fig in make(c).items():
