@@ -69,8 +69,10 @@ def unit_costs() -> dict:
     return u
 
 
-def price(plan: list[list[str]], u: dict) -> list[tuple[str, int, float]]:
-    """(command, samples simulated, core-s) of each command of a plan."""
+def price(plan: list[list[str]], u: dict, schematic_sets: int = 2) -> list[tuple[str, int, float]]:
+    """(command, samples simulated, core-s) of each command of a plan; schematic_sets: the stretched sets of
+    a schematic agreement (stretch 1.02 and 1.1; the old plan's agreement also simulated the planted
+    stretch_widen set there, 3)."""
     ran, out = set(), []
     for r in plan:
         cmd = " ".join(r)
@@ -85,7 +87,7 @@ def price(plan: list[list[str]], u: dict) -> list[tuple[str, int, float]]:
             mc = max(int(_opt(r, "--mc", "0")), 1)
             st = int(_opt(r, "--stretched-mc", str(mc)))
             ext = _opt(r, "--view") == "extracted"
-            sets = 2 if ext else 3          # the stretched sets (and stretch_widen in the schematic view)
+            sets = 2 if ext else schematic_sets     # the stretched sets
             cond = (_opt(r, "--corner", "mos_tt"), _opt(r, "--vdd", "3.3"), _opt(r, "--temp", "27"), None, mc, False)
             nominal = 0 if (not ext and "--fresh" not in r and cond in ran) else mc
             n = nominal + sets * st
@@ -111,7 +113,7 @@ def main() -> int:
     finally:
         shutil.rmtree(build, ignore_errors=True)
     print("measured here (core-s): " + ", ".join(f"{' '.join(k)} {v:.1f}" for k, v in u.items()))
-    new, old = price(signoff.plan(short=False), u), price(old_plan(), u)
+    new, old = price(signoff.plan(short=False), u), price(old_plan(), u, schematic_sets=3)
     print(f"\n{'new samples':>11s} {'new core-s':>10s} {'old samples':>11s} {'old core-s':>10s}  command (new plan)")
     old_by = {}
     for cmd, n, c in old:

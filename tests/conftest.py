@@ -5,7 +5,7 @@
     @pytest.mark.layout           magic, netgen, klayout, the kit and $PYTHON_EXE (the kit's run_drc/run_lvs)
     @pytest.mark.needs("openvaf") any further tool by name
 
-and the built layouts the tests share: `built_layout(cell, fault)` builds a registered layout cell once
+and the built layouts the tests share: `built_layout(cell)` builds a registered layout cell once
 per session (a test that takes it needs the layout tools, as if marked so).
 """
 from __future__ import annotations
@@ -38,12 +38,12 @@ def pytest_runtest_setup(item):
 
 @pytest.fixture(scope="session")
 def built_layout():
-    """built_layout(cell, fault="none") -> layoutlib.cell.BlockLayout of a registered layout cell, built
-    once per session (Python and Magic's device characterisation; no DRC, LVS or extraction)."""
+    """built_layout(cell) -> layoutlib.cell.BlockLayout of a registered layout cell, built once per
+    session (Python and Magic's device characterisation; no DRC, LVS or extraction)."""
     cache: dict = {}
 
-    def get(cell: str, fault: str = "none"):
-        if (cell, fault) not in cache:
-            cache[(cell, fault)] = registry.layout_builder(cell)(fault)
-        return cache[(cell, fault)]
+    def get(cell: str):
+        if cell not in cache:
+            cache[cell] = registry.layout_builder(cell)()
+        return cache[cell]
     return get

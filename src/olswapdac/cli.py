@@ -45,11 +45,8 @@ def _project_commands(sub) -> None:
     inl.set_defaults(target="olswapdac.model.inl:main")
 
     cells = [b.name for b in registry.blocks() if b.name in b.layout]
-    faults = sorted({f for b in registry.blocks() for f in b.layout_faults})
     lay = sub.add_parser("layout", help="generate the layout (Magic Tcl), run DRC, LVS and extraction")
     lay.add_argument("block", choices=cells)
-    lay.add_argument("--fault", choices=("none", *faults), default="none",
-                     help="planted layout fault (tests only; each block takes its own)")
     lay.set_defaults(target="olswapdac.flow.layout:main")
 
     so = sub.add_parser("signoff", help="everything that exists: benches at typical and extremes, layout checks")
@@ -74,6 +71,9 @@ def _block_commands(sub) -> None:
 
 def build_parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="olswapdac", description=__doc__.splitlines()[0])
+    ap.add_argument("--checks", metavar="FILE", default=None,
+                    help="also write every datasheet check the command made (row, value, verdict, condition) "
+                         "to FILE as JSON")
     sub = ap.add_subparsers(dest="cmd", required=True)
     _project_commands(sub)
     _block_commands(sub)
@@ -85,13 +85,30 @@ def main(argv: list[str] | None = None) -> int:
     fn = registry.get(args.block).resolve(args.target) if args.target.startswith(".") else \
         registry.resolve(args.target)
     try:
-        return int(fn(args) or 0)
+        rc = int(fn(args) or 0)
     except ToolError as e:
         print(f"olswapdac: {e}", file=sys.stderr)
         return 3
     except ValueError as e:
         print(f"olswapdac: {e}", file=sys.stderr)
         return 2
+    if args.checks:
+        write_checks(args.checks, rc)
+    return rc
+
+
+def write_checks(path: str, rc: int) -> None:
+    """The checks this process made (flow/spec.py's LOG), each with its verdict as the command printed it
+    and its condition as data, with the command's exit code and the package that made them."""
+    import json
+    from pathlib import Path
+
+    import olswapdac
+    from olswapdac.flow import spec
+    rows = [dict(block=c.block, rid=c.rid, value=c.value, passed=c.passed, status=c.status,
+                 condition=c.condition, cond=c.cond) for c in spec.LOG]
+    Path(path).write_text(json.dumps(dict(exit=rc, package=str(Path(olswapdac.__file__).resolve().parent),
+                                          checks=rows), indent=1, default=str))
 
 
 if __name__ == "__main__":

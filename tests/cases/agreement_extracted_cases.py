@@ -28,7 +28,7 @@ def _mid_half(d, spans, level):
 
 
 def case(label: str, stretch: float, sample: int) -> dict:
-    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=sample, mc=40, rotation=True, fault="none",
+    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=sample, mc=40, rotation=True,
                periods=bench.DEFAULT_PERIODS, reltol=bench.RELTOL, view="extracted", stretch=stretch)
     m = StageMeasurement.load(bench.job_dir(job) / "measurement.json")
     d = transient.load_waves(m)

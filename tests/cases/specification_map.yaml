@@ -88,7 +88,8 @@
   kind: command
   built:
     - tests/blocks/amp/test_amp_benches.py::test_row_meets_limit_or_is_listed
-    - tests/blocks/amp/test_amp_fault.py::test_cli_exit_code_follows_the_fault
+    - tests/blocks/amp/test_amp_fault.py::test_cli_exit_code_of_the_design
+    - tests/blocks/amp/test_amp_fault.py::test_bench_offers_no_fault
     - tests/flow/test_conformance.py::test_every_signoff_deck_is_the_datasheets_condition
 - item: "olswapdac layout stage|amp"
   kind: command
@@ -124,7 +125,7 @@
 - item: "with per-bit on-chip RC ripple filters"
   kind: scope/other
   built:
-    - tests/blocks/stage/test_stage_bench.py::test_fault_filter_cap_fails_ripple
+    - tests/faults/test_stage_faults.py::test_filter_cap_fails_ripple
     - tests/blocks/stage/test_stage_sizing.py::test_tau_filter_is_the_ladder_first_order_equivalent
     - tests/model/test_agree.py::test_ladder_steady_against_an_ode_solver
     - tests/blocks/stage/test_stage_layout.py::test_whole_stage_clean
@@ -203,7 +204,7 @@
   built:
     - tests/blocks/stage/test_stage_bench.py::test_inl_from_the_measured_samples
     - tests/model/test_inl.py::test_cli_writes_plot_and_figures
-    - tests/model/test_inl.py::test_dem_beats_static_and_drop_timing_is_the_static_free_case
+    - tests/model/test_inl.py::test_dem_beats_static_and_equal_phases_are_the_static_free_case
   misses: [stage.inl]
   note: from stage 1's measured schematic samples with stages 2..5 scaled; from extracted weights it is not built
 - item: "Amplifier output swing: 0.15 to 3.15 V into 2 kΩ ∥ 20 pF"
@@ -232,7 +233,7 @@
   built:
     - tests/blocks/amp/test_amp_benches.py::test_row_meets_limit_or_is_listed
     - tests/blocks/amp/test_amp_benches.py::test_settle_second_reading_and_hand_estimate
-    - tests/blocks/amp/test_amp_fault.py::test_comp_open_fails_settling
+    - tests/faults/test_amp_faults.py::test_comp_open_fails_settling
 - item: "THD at 20 kHz: ≤ -80 dB"
   kind: table row
   built:
@@ -279,29 +280,30 @@
 - item: "Ring counter stuck, so there is no rotation: the ratio error must fail"
   kind: planted fault
   built:
-    - tests/blocks/stage/test_stage_bench.py::test_fault_stuck_fails_ratio_error
+    - tests/faults/test_stage_faults.py::test_stuck_fails_ratio_error
+    - tests/faults/test_patches.py::test_folder_is_the_fixed_list
 - item: "One phase stretched 30% together with one mirror device widened: the ratio error must fail"
   kind: planted fault
   built:
-    - tests/blocks/stage/test_stage_bench.py::test_fault_stretch_with_widen_fails_ratio_error_widen_alone_passes
-    - tests/blocks/stage/test_stage_plan.py::test_stretch_widen_fault_keeps_its_30_percent
+    - tests/faults/test_stage_faults.py::test_stretch_with_widen_fails_ratio_error_widen_alone_passes
+    - tests/blocks/stage/test_stage_plan.py::test_stretch_knob_lengthens_phase_1_only
 - item: "A mis-sized device alone is corrected by rotation and is not used as a fault"
   kind: planted fault
   built:
-    - tests/blocks/stage/test_stage_bench.py::test_fault_stretch_with_widen_fails_ratio_error_widen_alone_passes
+    - tests/faults/test_stage_faults.py::test_stretch_with_widen_fails_ratio_error_widen_alone_passes
     - tests/model/test_divider.py::test_mis_sized_element_alone_is_corrected
 - item: "A filter capacitor shrunk: the ripple check must fail"
   kind: planted fault
   built:
-    - tests/blocks/stage/test_stage_bench.py::test_fault_filter_cap_fails_ripple
-    - tests/blocks/stage/test_stage_sizing.py::test_faults_change_the_netlist_as_named
+    - tests/faults/test_stage_faults.py::test_filter_cap_fails_ripple
+    - tests/blocks/stage/test_stage_bench.py::test_nominal_passes_ratio_error_and_ripple
 - item: "The compensation capacitor halved: phase margin and settling must fail"
   kind: planted fault
   built:
-    - tests/blocks/amp/test_amp_fault.py::test_planted_fault_fails_its_check
-    - tests/blocks/amp/test_amp_fault.py::test_comp_half_lowers_the_phase_margin_at_every_loopgain_condition
-    - tests/blocks/amp/test_amp_fault.py::test_only_comp_half_settling_escapes
-    - tests/blocks/amp/test_amp_sizing.py::test_comp_half_halves_only_the_miller_capacitors
+    - tests/faults/test_amp_faults.py::test_comp_half_fails_the_phase_margin
+    - tests/faults/test_amp_faults.py::test_comp_half_settling_is_a_listed_escape
+    - tests/faults/test_amp_faults.py::test_only_comp_half_settling_escapes
+    - tests/blocks/amp/test_amp_sizing.py::test_miller_capacitance_sets_only_the_miller_capacitors
   misses: [amp.settling]
   note: >-
     the phase margin catches it at every loop-gain condition; settling does not, and each settling case
@@ -309,19 +311,18 @@
 - item: "The behavioural model made to drop its timing term: the agreement check must fail"
   kind: planted fault
   built:
-    - tests/model/test_agree_stage.py::test_drop_timing_fault_fails_where_timing_matters
-    - tests/model/test_agree.py::test_drop_timing_fault_fails
-    - tests/model/test_agree_cases.py::test_drop_timing_fails_on_the_cases
+    - tests/faults/test_model_faults.py::test_drop_timing_fails_the_short_agreement
+    - tests/faults/test_model_faults.py::test_drop_timing_fails_the_cases_and_closed_forms
+    - tests/model/test_agree_stage.py::test_the_short_command_agrees
 - item: "In layout, an opened feedback resistor, a shorted pair of divider outputs and a spacing cut must fail LVS and DRC"
   kind: planted fault
   built:
-    - tests/blocks/amp/test_amp_layout.py::test_open_rf_fails_lvs
-    - tests/blocks/stage/test_stage_layout.py::test_stage_planted_fault_caught
-    - tests/blocks/amp/test_amp_layout.py::test_spacing_fails_drc
+    - tests/faults/test_layout_faults.py::test_layout_fault_fails_only_its_check
+    - tests/faults/test_layout_faults.py::test_judge_one_bad_item
 - item: "A layout rule script checks the guard ring and dummies around the mirror quad"
   kind: planted fault
   built:
-    - tests/blocks/stage/test_stage_layout.py::test_stage_planted_fault_caught
+    - tests/faults/test_layout_faults.py::test_layout_fault_fails_only_its_check
     - tests/blocks/stage/test_stage_layout.py::test_whole_stage_clean
     - tests/flow/test_gates.py::test_rules_guard_contacts_per_side
     - tests/flow/test_gates.py::test_rules_active_count_exactly
@@ -408,6 +409,9 @@
 - item: "matches its schematic in LVS with pins and device sizes"
   kind: CI rule
   open: "matches its schematic in LVS with pins and device sizes"
+  note: >-
+    built for the stage (tests/faults/test_layout_faults.py: a W 5 nm off on one MOS, rppd and cap_cmim,
+    two ports of stage_inv swapped) and for the amplifier's W damage; the amplifier's port swap is open
 - item: "no property errors"
   kind: CI rule
   built:
@@ -436,26 +440,27 @@
 - item: "a key device mis-sized"
   kind: CI rule
   built:
-    - tests/blocks/amp/test_amp_fault.py::test_planted_fault_fails_its_check
-    - tests/blocks/stage/test_stage_bench.py::test_fault_filter_cap_fails_ripple
+    - tests/faults/test_amp_faults.py::test_comp_half_fails_the_phase_margin
+    - tests/faults/test_stage_faults.py::test_filter_cap_fails_ripple
+    - tests/faults/test_layout_faults.py::test_layout_fault_fails_only_its_check
+    - tests/faults/test_lvs_tolerance.py::test_default_comparer_tolerance_is_far_below_one_grid_step
   note: >-
     caught by the specification's checks (Miller capacitors halved: phase margin; filter capacitor
-    shrunk: ripple); a size moved one grid step in the layout and caught by LVS is the open LVS entry
+    shrunk: ripple) and by LVS (one MOS, one rppd and one cap_cmim of the stage and one MOS of the
+    amplifier drawn one 5 nm grid step off, each on a copy with the full DRC deck clean)
 - item: "a net shorted or opened in the layout, a spacing cut"
   kind: CI rule
   built:
-    - tests/blocks/stage/test_stage_layout.py::test_stage_planted_fault_caught
-    - tests/blocks/amp/test_amp_layout.py::test_open_rf_fails_lvs
-    - tests/blocks/amp/test_amp_layout.py::test_spacing_fails_drc
+    - tests/faults/test_layout_faults.py::test_layout_fault_fails_only_its_check
     - tests/flow/test_gates.py::test_lvs_one_device_or_net_off_fails
 - item: "fails unless the specification, LVS and DRC checks catch them"
   kind: CI rule
   built:
-    - tests/blocks/amp/test_amp_fault.py::test_cli_exit_code_follows_the_fault
-    - tests/blocks/stage/test_stage_bench.py::test_fault_stuck_fails_ratio_error
-    - tests/blocks/stage/test_stage_layout.py::test_stage_planted_fault_caught
-    - tests/blocks/amp/test_amp_layout.py::test_open_rf_fails_lvs
-    - tests/blocks/amp/test_amp_layout.py::test_spacing_fails_drc
+    - tests/faults/test_amp_faults.py::test_comp_open_fails_settling
+    - tests/faults/test_stage_faults.py::test_stuck_fails_ratio_error
+    - tests/faults/test_layout_faults.py::test_layout_fault_fails_only_its_check
+    - tests/faults/test_patches.py::test_folder_is_the_fixed_list
+    - tests/faults/test_patches.py::test_no_fault_switch_in_src
 - item: "ends within 60 minutes"
   kind: CI rule
   open: "ends within 60 minutes"

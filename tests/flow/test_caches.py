@@ -79,7 +79,7 @@ def test_va_fit_cache_reused_for_the_same_circuit_and_redone_after_a_size_change
     assert vamodel.fit(c) == first and len(calls) == 1
     devs = asz.devices()
     bigger = [d if k else replace(d, w=d.w * 1.5) for k, d in enumerate(devs)]      # one device resized
-    monkeypatch.setattr(asz, "devices", lambda fault="none": bigger if fault == "none" else devs)
+    monkeypatch.setattr(asz, "devices", lambda c_c=None: bigger if c_c is None else devs)
     vamodel.fit(c)
     assert len(calls) == 2
     monkeypatch.setattr(asz, "C_C", asz.C_C * 0.9)               # a design value the fit reads from sizing
@@ -104,10 +104,10 @@ def test_osdi_compiled_once_per_source_text(build, tmp_path, monkeypatch):
 
 @pytest.mark.spice
 def test_stage_measurement_reused_only_from_the_deck_this_checkout_runs(build, monkeypatch):
-    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=1, sample=0, mc=0, rotation=True, fault="none",
+    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=1, sample=0, mc=0, rotation=True,
                periods=2, reltol=sb.RELTOL)
     d = sb.job_dir(job)
-    deck = sb.build_view_deck("mos_tt", 3.3, 27.0, None, True, "none", 2, reltol=sb.RELTOL)[0]
+    deck = sb.build_view_deck("mos_tt", 3.3, 27.0, None, True, 2, reltol=sb.RELTOL)[0]
     (d / "stage.cir").write_text(ng.bounded_deck(deck))
     (d / "out.dat").write_text("0 0\n")
     m = StageMeasurement(corner="mos_tt", vdd=3.3, temp=27.0, seed=1, sample=-1, rotation=True)
@@ -151,7 +151,7 @@ def test_extraction_kept_while_its_layout_holds(build, monkeypatch):
     monkeypatch.setattr(pdk, "kit_version", lambda: "kit-a")
     layout = {"top": "metal1 0 0 1 1", "sub": "metal2 0 0 1 1", "cdl": "* ref\n"}
 
-    def build_blk(fault="none"):
+    def build_blk():
         return BlockLayout(Cell("blk", layout["top"]), layout["cdl"], subcells=[Cell("blk_sub", layout["sub"])])
 
     def n_after(**change):
@@ -190,7 +190,7 @@ def test_stage_run_reused_by_content_and_analysed_again(build, monkeypatch):
     monkeypatch.setattr(sb, "read_waves", lambda *a, **k: {})
     monkeypatch.setattr(sb, "analyse", analyse)
     monkeypatch.setattr(sb, "filter_values", lambda *a, **k: {})
-    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=3, mc=40, rotation=True, fault="none",
+    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=3, mc=40, rotation=True,
                periods=2, reltol=sb.RELTOL)
     a = sb.run_one(job)
     assert len(runs) == 1 and not a.extra["reused"]
@@ -213,3 +213,17 @@ def test_stage_run_reused_by_content_and_analysed_again(build, monkeypatch):
     monkeypatch.setattr(sb, "kit_version", lambda: "another-kit")
     sb.run_one(job)
     assert len(runs) == 6
+
+
+def test_a_measurement_of_an_older_checkout_is_refused(tmp_path):
+    """A stage sample written before the planted faults became patches (its "fault" field) is never read
+    as a sample of this design: load names the file and the field; the same file without it loads."""
+    import json
+    from pathlib import Path
+    src = Path(__file__).resolve().parents[1] / "cases" / "model_stage_measurement.json"
+    d = json.loads(src.read_text())
+    old = tmp_path / "old.json"
+    old.write_text(json.dumps(dict(d, fault="widen")))
+    with pytest.raises(ValueError, match=r"old\.json.*fault"):
+        StageMeasurement.load(old)
+    assert StageMeasurement.load(src).corner == d["corner"]

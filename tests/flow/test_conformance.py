@@ -225,7 +225,7 @@ _PARSER = cli.build_parser()
 def stub_extracted(monkeypatch):
     """The extracted view's deck without a layout: the bench's own path with a stand-in subcircuit (the
     lines compared here do not come from the stage netlist)."""
-    monkeypatch.setattr(stage_bench, "extracted_stage", lambda fault="none": ".subckt stage a\n.ends\n")
+    monkeypatch.setattr(stage_bench, "extracted_stage", lambda: ".subckt stage a\n.ends\n")
     names, vecs = stage_bench.schematic_saves()
     monkeypatch.setattr(stage_bench, "extracted_probes", lambda text: (text, names, vecs, {}))
 
@@ -238,10 +238,10 @@ def decks_of(argv: list[str]) -> list[tuple[str, str, object, bool]]:
         rot = getattr(a, "rotation", "on") == "on"
         a.rotation = "on" if rot else "off"
         seed = stage_bench.sample_seed(a.seed, 0) if mc else None
-        deck = stage_bench.build_view_deck(a.corner, a.vdd, a.temp, seed, rot, "none", 1, view=a.view,
+        deck = stage_bench.build_view_deck(a.corner, a.vdd, a.temp, seed, rot, 1, view=a.view,
                                            res=a.res, cap=a.cap)[0]
         return [("stage", deck, a, mc),
-                ("filter", stage_bench.filter_deck(a.corner, a.temp, "none", a.res, a.cap), a, False)]
+                ("filter", stage_bench.filter_deck(a.corner, a.temp, a.res, a.cap), a, False)]
     if a.cmd == "amp":
         c = amp_bench.Cond(a.corner, a.temp, a.vdd, res=a.res, cap=a.cap)
         return [("amp:" + n, d, a, False) for n, d in amp_bench.decks(c, a.bench).items()]

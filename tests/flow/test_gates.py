@@ -320,14 +320,14 @@ def test_agree_command_verdict_just_past_the_limit(rel, rc, capsys):
                closure=0.0, phys=None, set="nominal", sample=0)
     ev = {"rows": [row], "worst": {"ratio_error": row}, "n_res": 1, "n_unres": 0, "unresolved_samples": set()}
     cd = dict(corner="mos_tt", vdd=3.3, temp=27.0, view="schematic", mc=1, seed=99)
-    assert agree.report(ev, "test", False, cd) == rc
+    assert agree.report(ev, "test", cd) == rc
     assert ("FAIL" in capsys.readouterr().out) == bool(rc)
 
 
 # ---------------------------------------------------------------- area and the flow's gate
 
 def _flow(block: str, area: float, drc: int = 0, lvs: bool = True) -> flow.FlowResult:
-    return flow.FlowResult(block, "none", block, Path("build"), 0, drc, {"X.a": drc} if drc else {}, lvs,
+    return flow.FlowResult(block, block, Path("build"), 0, drc, {"X.a": drc} if drc else {}, lvs,
                            "netlists match" if lvs else "netlists do not match", None, {}, {}, [], area_mm2=area)
 
 

@@ -43,7 +43,7 @@ FAULT = """
   row: settling
   condition: {corner: mos_tt, vdd: 3.3, temp: 27, fault: comp_half}
   measured: "67 ns: passes, the fault is not caught"
-  run: {command: "olswapdac amp bench settle --fault comp_half", commit: "945cd1e"}
+  run: {command: "python -m pytest tests/faults/test_amp_faults.py", commit: "945cd1e"}
   limit: "<= 1 us"
   why: a made-up entry for this test, long enough to say why
   issue: 29

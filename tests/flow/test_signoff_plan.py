@@ -18,14 +18,14 @@ U = {("stage", "mos_tt"): 1.0, ("stage", "mos_ss"): 1.0, ("stage", "mos_ff"): 1.
      ("amp", "loopgain"): 0.0}
 
 
-def _by(plan):
-    return {cmd: (n, c) for cmd, n, c in bp.price(plan, U)}
+def _by(plan, **kw):
+    return {cmd: (n, c) for cmd, n, c in bp.price(plan, U, **kw)}
 
 
 def test_new_plan_reuses_the_nominal_samples_and_counts_its_sets():
     new = _by(signoff.plan(short=False))
     ag = [(cmd, n) for cmd, (n, _) in new.items() if cmd.startswith("agree stage --view schematic")]
-    assert len(ag) == 3 and all(n == 3 * stage_block.LONG_MC_STRETCHED for _, n in ag)
+    assert len(ag) == 3 and all(n == 2 * stage_block.LONG_MC_STRETCHED for _, n in ag)      # stretch 1.02, 1.1
     ext = [(n, c) for cmd, (n, c) in new.items() if "--view extracted" in cmd]
     assert ext == [(3 * stage_block.LONG_MC_EXTRACTED, 30.0 * stage_block.LONG_MC_EXTRACTED)]
     sims = [n for cmd, (n, _) in new.items() if cmd.startswith("sim stage")]
@@ -33,12 +33,12 @@ def test_new_plan_reuses_the_nominal_samples_and_counts_its_sets():
 
 
 def test_old_plan_simulated_every_set_again():
-    old = _by(bp.old_plan())
+    old = _by(bp.old_plan(), schematic_sets=3)     # stretch 1.02, 1.1 and the planted stretch_widen set
     ag = [n for cmd, (n, _) in old.items() if cmd.startswith("agree stage --view schematic")]
     assert ag == [160, 160, 160]
     assert [n for cmd, (n, _) in old.items() if "--view extracted" in cmd] == [120]
     tn = sum(c for _, c in _by(signoff.plan(short=False)).values())
     to = sum(c for _, c in old.values())
     assert to == pytest.approx(3 * 40 + 3 * 160 + 9 * 40 + 1200)
-    assert tn == pytest.approx(3 * 40 + 3 * 3 * stage_block.LONG_MC_STRETCHED + 8 * stage_block.LONG_MC_MORE
+    assert tn == pytest.approx(3 * 40 + 3 * 2 * stage_block.LONG_MC_STRETCHED + 8 * stage_block.LONG_MC_MORE
                                + stage_block.LONG_MC_MORE + 3 * 10 * stage_block.LONG_MC_EXTRACTED)

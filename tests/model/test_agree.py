@@ -35,15 +35,15 @@ SAMPLES = [closed_form_sample(0, 0.01, [0.02, -0.01, 0.0, -0.01]),
 
 
 def _args(**kw):
-    a = dict(corner="mos_tt", vdd=3.3, temp=27.0, mc=2, seed=7, jobs=0, view="schematic", drop_timing=False)
+    a = dict(corner="mos_tt", vdd=3.3, temp=27.0, mc=2, seed=7, jobs=0, view="schematic")
     a.update(kw)
     return argparse.Namespace(**a)
 
 
 def _fake(monkeypatch, samples):
     """The stage bench's samples replaced: these samples as the nominal set, no stretched sets."""
-    def run_samples(corner, vdd, temp, mc, seed, stretch=None, fault="none", **kw):
-        return samples if stretch is None and fault == "none" else []
+    def run_samples(corner, vdd, temp, mc, seed, stretch=None, **kw):
+        return samples if stretch is None else []
     monkeypatch.setattr(agree.bench, "run_samples", run_samples)
 
 
@@ -52,12 +52,6 @@ def test_agrees_with_closed_forms(monkeypatch, capsys):
     assert agree.main(_args()) == 0
     out = capsys.readouterr().out
     assert "PASS" in out and "7 comparison(s) resolved" in out
-
-
-def test_drop_timing_fault_fails(monkeypatch, capsys):
-    _fake(monkeypatch, SAMPLES)
-    assert agree.main(_args(drop_timing=True)) == 1
-    assert "FAIL" in capsys.readouterr().out
 
 
 def test_unresolved_is_not_agreement(monkeypatch, capsys):
@@ -77,21 +71,21 @@ def test_a_wrong_transistor_answer_fails(monkeypatch):
 
 
 def test_sets_asked_of_the_bench(monkeypatch):
-    """Nominal, each stretch and (schematic only) the stretch_widen fault, with the view, the R/C
-    sections and --fresh passed on to the bench."""
+    """Nominal and each stretch, in both views, with the view, the R/C sections and --fresh passed on to
+    the bench, and nothing else asked of it (the agreement simulates no planted fault)."""
     asked = []
 
     def run_samples(corner, vdd, temp, mc, seed, **kw):
-        asked.append((mc, kw.get("stretch"), kw.get("fault", "none"), kw["view"], kw["reuse"], kw["res"]))
+        asked.append((mc, kw.get("stretch"), kw["view"], kw["reuse"], kw["res"]))
+        assert set(kw) <= {"stretch", "view", "jobs", "reuse", "res", "cap"}, kw
         return []
     monkeypatch.setattr(agree.bench, "run_samples", run_samples)
     agree.run(_args(stretched_mc=1, fresh=True, res="res_bcs"))
-    assert asked == [(2, None, "none", "schematic", False, "res_bcs")] + \
-        [(1, s, "none", "schematic", False, "res_bcs") for s in agree.STRETCHES] + \
-        [(1, None, agree.ASYM_FAULT, "schematic", False, "res_bcs")]
+    assert asked == [(2, None, "schematic", False, "res_bcs")] + \
+        [(1, s, "schematic", False, "res_bcs") for s in agree.STRETCHES]
     asked.clear()
     agree.run(_args(view="extracted"))
-    assert [a[2] for a in asked] == ["none"] * (1 + len(agree.STRETCHES))      # no fault set extracted
+    assert asked == [(2, None, "extracted", True, None)] + [(2, s, "extracted", True, None) for s in agree.STRETCHES]
 
 
 def test_ladder_steady_against_an_ode_solver():

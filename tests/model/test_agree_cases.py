@@ -8,6 +8,9 @@ charge became part of a steady current, which the timing term scales with the ph
 missed 2.5e-8 of ratio error per 0.1 clock of stretch on every stretched sample, visible only where a slot's
 figure was a near-cancellation. Averaged over each phase's quiet interior (waves.quiet_interior) the charge
 stays in the transition window's tail, counted once, and the three agree (or lie below their floor).
+
+tests/faults/test_model_faults.py runs these tests on a copy of the project with the model's timing term
+dropped (tests/faults/model/drop_timing.patch): there the agreement ones must fail.
 """
 import json
 from pathlib import Path
@@ -34,8 +37,8 @@ def _x(c: dict, how: str) -> dict:
     return x
 
 
-def _rows(c: dict, how: str, drop_timing: bool = False) -> dict:
-    return {r["out"]: r for r in agree.compare(_measurement(c), drop_timing, x=_x(c, how))}
+def _rows(c: dict, how: str) -> dict:
+    return {r["out"]: r for r in agree.compare(_measurement(c), x=_x(c, how))}
 
 
 def _case(label, sample):
@@ -85,12 +88,6 @@ def test_the_old_miss_is_one_term_scaled_by_the_stretch():
     np.testing.assert_allclose(s22, s36, rtol=0.1)
     np.testing.assert_allclose(s11 * 5, s22, rtol=0.25)
     assert np.sign(s22[0]) == -1 and np.all(np.sign(s22[1:]) == 1)   # o2 down, o1a and o1b up
-
-
-@pytest.mark.parametrize("label,sample,out", MISSED[1:])
-def test_drop_timing_fails_on_the_cases(label, sample, out):
-    rows = _rows(_case(label, sample), "quiet_interior", drop_timing=True)
-    assert any(r["rel"] is not None and not agree.within_limit(r["rel"]) for r in rows.values())
 
 
 def test_floor_is_the_spec_rows():

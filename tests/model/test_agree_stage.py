@@ -1,10 +1,11 @@
 """Agreement of the behavioural model with the transistor schematic, on real transients (ngspice + SG13G2).
 
-Short form: 2 Monte Carlo samples at typical, each with nominal timing, one point of the swept phase
-stretch (phase 1 lasts 1.1 clock periods) and the specification's stretch_widen fault. The model's inputs
-(element currents, gate timings, transition charges) are read back from each transient; its answers are
-held against the bench's output figures of the same window. The full --mc 20 at three corners is @slow
-(and docs/agreement.md).
+Short form: 2 Monte Carlo samples at typical, each with nominal timing and each point of the swept phase
+stretch (phase 1 lasts 1.02 and 1.1 clock periods): the sets of `olswapdac agree stage --mc 2
+--stretched-mc 2 --seed 7`, the command tests/faults/test_model_faults.py runs on a copy with the model's
+timing term dropped. The model's inputs (element currents, gate timings, transition charges) are read back
+from each transient; its answers are held against the bench's output figures of the same window. The full
+--mc 20 at three corners is @slow (and docs/agreement.md).
 """
 import argparse
 import os
@@ -19,20 +20,21 @@ pytestmark = [pytest.mark.spice]
 
 TYP = ("mos_tt", 3.3, 27.0)
 EXTREMES = [("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
-STRETCH = "stretch 1.1"
+STRETCHES = [f"stretch {s:g}" for s in agree.STRETCHES]
+SHORT = ["agree", "stage", "--mc", "2", "--stretched-mc", "2", "--seed", "7"]   # the short form as a command
 
 
 def _ns(cond, mc, **kw):
     c, v, t = cond
-    a = dict(corner=c, vdd=v, temp=t, mc=mc, seed=7, jobs=0, view="schematic", drop_timing=False)
+    a = dict(corner=c, vdd=v, temp=t, mc=mc, seed=7, jobs=0, view="schematic")
     a.update(kw)
     return argparse.Namespace(**a)
 
 
 @pytest.fixture(scope="module")
 def sets():
-    got = agree.run(_ns(TYP, 2), stretches=(1.1,))
-    assert set(got[0]) == {"nominal", STRETCH, agree.ASYM_FAULT}
+    got = agree.run(_ns(TYP, 2))
+    assert list(got[0]) == ["nominal", *STRETCHES]
     return got[0]
 
 
@@ -48,9 +50,9 @@ def _worst(ev, label, q):
 
 
 def test_inputs_come_from_the_transient(sets):
-    """The stretches show up in the gate timings read from the waveforms, the widened mirror device in the
-    element currents; the bench records exactly what the agreement reads back (one function)."""
-    for label, t1 in ((STRETCH, 1.1e-6), (agree.ASYM_FAULT, 1.3e-6), ("nominal", 1.0e-6)):
+    """The stretches show up in the gate timings read from the waveforms; the bench records exactly what
+    the agreement reads back (one function)."""
+    for label, t1 in [(lab, st * 1e-6) for lab, st in zip(STRETCHES, agree.STRETCHES)] + [("nominal", 1.0e-6)]:
         for m in sets[label]:
             x = transient.inputs(m)
             assert x["T"][1] == pytest.approx(t1, rel=2e-3)
@@ -60,8 +62,6 @@ def test_inputs_come_from_the_transient(sets):
             assert x["n_periods"] >= 2
             np.testing.assert_array_equal(np.array(m.element_currents), x["I"])
             np.testing.assert_array_equal(np.array(m.transition_charge), x["q_excess"])
-    x = transient.inputs(sets[agree.ASYM_FAULT][0])
-    assert x["I"][0].mean() / x["I"][1:].mean() - 1 > 0.01
 
 
 def test_element_currents_and_transition_charge_are_the_windows_own(sets):
@@ -78,7 +78,7 @@ def test_element_currents_and_transition_charge_are_the_windows_own(sets):
 
 def test_nominal_samples_agree(sets):
     """At nominal timing the transition term carries the residual: ratio error and ripple within 20 %."""
-    ev = agree.evaluate({"nominal": sets["nominal"]}, False)
+    ev = agree.evaluate({"nominal": sets["nominal"]})
     assert not ev["unresolved_samples"]
     open_figures.hold([spec.check("stage", "agreement", _worst(ev, "nominal", q), cond=_cond("nominal"))
                        for q in ("ratio_error", "ripple_pp")])
@@ -94,18 +94,26 @@ def test_without_the_transition_term_nominal_fails(sets):
 
 
 def test_stretched_samples_agree_and_are_resolved(sets):
-    for label in (STRETCH, agree.ASYM_FAULT):
-        ev = agree.evaluate({label: sets[label]}, False)
+    for label in STRETCHES:
+        ev = agree.evaluate({label: sets[label]})
         assert not ev["unresolved_samples"]
         open_figures.hold([spec.check("stage", "agreement", _worst(ev, label, q), cond=_cond(label))
                            for q in ("ratio_error", "ripple_pp")])
 
 
-def test_drop_timing_fault_fails_where_timing_matters(sets):
-    for label in (STRETCH, agree.ASYM_FAULT):
-        ev = agree.evaluate({label: sets[label]}, True)
-        assert not agree.within_limit(_worst(ev, label, "ratio_error"))
-        assert agree.report(ev, f"short form, {label}", True) == 1
+def test_the_short_command_agrees(sets, capsys):
+    """`olswapdac agree stage --mc 2 --stretched-mc 2 --seed 7` on the unpatched design (the fixture's
+    samples, reused): the agreement check passes by its plain verdict. The same command on a copy with the
+    model's timing term dropped must fail (tests/faults/test_model_faults.py)."""
+    from olswapdac import cli
+    n = len(spec.LOG)
+    assert cli.main(SHORT) == 0
+    out = capsys.readouterr().out
+    got = [c for c in spec.LOG[n:] if (c.block, c.rid) == ("stage", "agreement")]
+    assert len(got) == 1 and got[0].passed is True, out[-3000:]
+    for line in out.splitlines():
+        if " worst " in line:
+            print(line)
 
 
 def test_switch_currents_are_signed_and_close_the_charge():
@@ -145,6 +153,6 @@ def test_trapezoid_bookkeeping_needs_the_trapezoidal_method():
 @pytest.mark.slow
 @pytest.mark.parametrize("cond", [TYP] + EXTREMES, ids=["typ", "ss", "ff"])
 def test_full_mc_agrees(cond):
-    """The issue's done criterion: --mc 20 --seed 7 passes; with --drop-timing it fails."""
-    assert agree.main(_ns(cond, 20, drop_timing=True)) == 1
+    """The issue's done criterion: --mc 20 --seed 7 passes (with the model's timing term dropped it fails:
+    tests/faults/test_model_faults.py::test_drop_timing_fails_the_full_mc)."""
     assert agree.main(_ns(cond, 20)) == 0

@@ -18,6 +18,15 @@ def _four(c, eps=None):
     return Divider(np.repeat(I[:, None], 4, axis=1), 1e-6 * (1 + e))
 
 
+def _equal_phases(div: Divider) -> Divider:
+    """The same divider with every phase (and every transition) at their mean length, currents and
+    transition term as they are: the model without its timing term, built by the test itself."""
+    T = np.broadcast_to(div.T.mean(-1, keepdims=True), div.T.shape).copy()
+    tr = np.broadcast_to(div.tr.mean(-1, keepdims=True), div.tr.shape).copy()
+    return Divider(div.I, T, tr, div.Q, div.gap_mode, div.outputs, div.rotation, div.Q1, div.tail,
+                   div.tail_edges, div.glitch, div.glitch_window)
+
+
 @pytest.mark.parametrize("c", CASES["two_way"])
 def test_two_way_paper_result(c):
     # A Monolithic 14-Bit D/A Converter, section Basic Divider Scheme, Fig. 2: I1,2 = I +- dI, intervals differ by dt: (I3 - I4)/I = dt/t * dI/I exactly
@@ -44,10 +53,11 @@ def test_four_way_product_form(c):
 def test_mis_sized_element_alone_is_corrected(c):
     r = _four(c).ratio_errors()
     assert max(abs(v) for v in r.values()) < 1e-14
-    # ... but not once one phase is stretched (the specification's planted fault), nor by the no-timing model
+    # ... but not once one phase is stretched (the specification's planted fault), which a model without
+    # its timing term (every phase of equal length) cannot see
     stretched = _four(c, [0.3, -0.1, -0.1, -0.1])
     assert max(abs(v) for v in stretched.ratio_errors().values()) > 1e-4
-    assert max(abs(v) for v in stretched.drop_timing().ratio_errors().values()) < 1e-14
+    assert max(abs(v) for v in _equal_phases(stretched).ratio_errors().values()) < 1e-14
 
 
 @pytest.mark.parametrize("c", CASES["four_way"])
@@ -185,14 +195,6 @@ def test_dipole_through_the_ladder_against_an_ode_solver():
     assert st.pp == pytest.approx(np.ptp(y), rel=0.05)
 
 
-def test_drop_timing_keeps_the_transition_term():
-    el, T, tr = _el(), 1e-6 * (1 + np.array([0.02, -0.01, 0.0, -0.01])), np.full(4, -0.5e-9)
-    Q, Q1 = np.full((4, 4), 1e-15), np.full((4, 4), 1e-24)
-    div = Divider(el, T, tr, Q, Q1=Q1).drop_timing()
-    assert div.Q is Q and div.Q1 is Q1 and np.ptp(div.T) == 0
-    assert div.without_transition_term().Q is None
-
-
 LADDER = dict(r1=1600.0, r2=1600.0, c1=1.5e-11, c2=1.5e-11)
 
 
@@ -240,7 +242,6 @@ def test_resolved_glitch_keeps_the_charge_and_its_shape_reaches_the_ripple():
     g1 = np.zeros_like(g)
     g1[2, 1, 11] = g[2, 1].sum()
     assert pp(Divider(eq, T, tr, z, glitch=g1, glitch_window=win)) < 1e-3 * kick
-    assert Divider(el, T, tr, Q, glitch=g, glitch_window=win).drop_timing().glitch is g
     assert res.without_transition_term().glitch is None
     with pytest.raises(ValueError):
         Divider(el, T, tr, glitch=g, glitch_window=win)

@@ -52,7 +52,7 @@ def _without_transfer(seed, M):
     return ds
 
 
-def test_dem_beats_static_and_drop_timing_is_the_static_free_case():
+def test_dem_beats_static_and_equal_phases_are_the_static_free_case():
     # element mismatch alone (every stage's transfer exact): rotation removes it
     on = net.build(np.random.default_rng(4), 20, 5, 4, True, _without_transfer(9, 20))
     off = net.build(np.random.default_rng(4), 20, 5, 4, False, _without_transfer(9, 20))
@@ -64,8 +64,12 @@ def test_dem_beats_static_and_drop_timing_is_the_static_free_case():
     ton, _ = inl.linearity(net.build(np.random.default_rng(4), 20, 5, 4, True).W)
     toff, _ = inl.linearity(net.build(np.random.default_rng(4), 20, 5, 4, False).W)
     assert np.median(ton.inl_max) > 8 and np.median(toff.inl_max) < 1.2 * np.median(ton.inl_max)
-    # without the timing term the rotated stages are exact: their bits are exact fractions of the input
-    nt = net.build(np.random.default_rng(4), 5, 5, 4, True, drop_timing=True)
+    # with every phase of equal length (no timing term) the rotated stages are exact: their bits are exact
+    # fractions of the input, mismatch and all
+    eq = net.model_stage_draws(np.random.default_rng(9), 5, 5)
+    for d in eq:
+        d.T = np.full((5, 4), net.T_CLK)
+    nt = net.build(np.random.default_rng(4), 5, 5, 4, True, eq)
     np.testing.assert_allclose(nt.W[:, 1] / nt.W[:, 2], 2.0, rtol=1e-12)
     assert np.abs(on.W[:, 1] / on.W[:, 2] - 2).max() > 1e-9
 

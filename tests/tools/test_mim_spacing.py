@@ -102,7 +102,7 @@ def test_connected_strap_is_explained_not_counted(tmp_path):
 # ---------------------------------------------------------------- the flow's verdict
 
 def _flow(magic_drc: int | None, magic_rules: dict, mim: dict) -> flow.FlowResult:
-    return flow.FlowResult("stage_quad", "none", "c", Path("build"), magic_drc, 0, {}, True, "netlists match",
+    return flow.FlowResult("stage_quad", "c", Path("build"), magic_drc, 0, {}, True, "netlists match",
                            None, {}, {}, [], magic_rules=magic_rules, mim=mim)
 
 

@@ -37,10 +37,10 @@ def extract_layout(b: BlockLayout, run_dir: Path) -> dict:
     return magic.extract(b.cell.name, run_dir)
 
 
-def extracted_netlist(name: str, build: Callable[[str], BlockLayout], force: bool = False) -> Path:
-    """build/<name>/pex/<cell>_pex_rc.spice of build('none'), rebuilt when its key changed or force."""
+def extracted_netlist(name: str, build: Callable[[], BlockLayout], force: bool = False) -> Path:
+    """build/<name>/pex/<cell>_pex_rc.spice of build(), rebuilt when its key changed or force."""
     d = build_dir(name, "pex")
-    b = build("none")
+    b = build()
     key = layout_key(b)
     stamp = d / f"{name}.key.json"
     st = json.loads(stamp.read_text()) if stamp.is_file() else {}

@@ -1,14 +1,14 @@
-"""`olswapdac layout <block> [--fault ...]`: a registered layout cell (flow/registry.py) built by its
-block's generator, then KLayout DRC (the kit's full deck: the sign-off), Magic DRC beside it with each
-of its boxes explained by a measurement with nets (tools/mim_spacing.py), KLayout LVS against the
-block's CDL reference, the guard/dummy rule script on its common-centroid cell, Magic R+C extraction
-and a PNG (the last two on fault-free runs).
+"""`olswapdac layout <cell>`: a registered layout cell (flow/registry.py) built by its block's
+generator, then every check: KLayout DRC (the kit's full deck: the sign-off), Magic DRC beside it with
+each of its boxes explained by a measurement with nets (tools/mim_spacing.py), KLayout LVS against the
+block's CDL reference, the guard/dummy rule script on its common-centroid cell and the area; then Magic
+R+C extraction (of a layout whose LVS matches) and a PNG.
 
 Returns 0 when the KLayout DRC is clean, no TopMetal1 of another net lies within MIM.e of a MIM, every
 Magic DRC box is explained, LVS matches, the rule script passes and the area is within the block's
-datasheet row; 1 otherwise. Everything is written under build/layout/<cell>_<fault>/; the PNG of a
-fault-free run of a whole block is copied to docs/layout_<block>.png (and _detail.png), its run's stamp
-printed.
+datasheet row; 1 otherwise. Everything is written under build/layout/<cell>/, with result.json (each
+check's verdict and figures); the PNG of a whole block is copied to docs/layout_<block>.png (and
+_detail.png), its run's stamp printed.
 """
 from __future__ import annotations
 
@@ -25,15 +25,9 @@ from olswapdac.tools.mim_spacing import MIM_E
 from olswapdac.tools.render import render
 
 
-def faults(cell: str) -> tuple[str, ...]:
-    """The planted layout faults a registered cell takes (its block's)."""
-    return ("none", *registry.layout_cells()[cell][0].layout_faults)
-
-
 @dataclass
 class FlowResult:
     block: str
-    fault: str
     cell: str
     run_dir: Path
     magic_drc: int | None
@@ -80,16 +74,21 @@ class FlowResult:
                 and self.rules_ok is not False and self.area_ok is not False)
 
 
-def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rules: bool = True,
-        png: bool | None = None, mp: int = 2, drc_tables: tuple[str, ...] = (),
-        pex: bool | None = None) -> FlowResult:
-    if fault not in faults(block):
-        raise ValueError(f"fault {fault} does not apply to the {block} layout: it takes {', '.join(faults(block))}")
+# The kit's run_drc.py with --mp=1 runs the whole deck in one KLayout process (its 'main' table and the
+# maximal checks); --mp=2 splits it into one process per rule table, each reading the layout again. On
+# the stage both report the same 862 rule categories; --mp=1 took 47 s of one core, --mp=2 89 s on two
+# (run_drc.py on build/layout/stage/stage.gds at 3946cf0, one run each).
+DRC_MP = 1
+
+
+def run(block: str, png: bool = True, pex: bool = True, mp: int = DRC_MP) -> FlowResult:
+    """Build a registered layout cell and run every check on it; png, pex: also the picture and the
+    Magic R+C extraction (outputs, not checks)."""
     t = {}
     t0 = time.time()
-    b = registry.layout_builder(block)(fault)
+    b = registry.layout_builder(block)()
     name = b.cell.name
-    run_dir = build_dir("layout", f"{block}_{fault}")
+    run_dir = build_dir("layout", block)
     for k, sub in enumerate(b.subcells):
         sub.write(run_dir, magic_drc=False, clean=k == 0)
     w = b.cell.write(run_dir, clean=not b.subcells)
@@ -98,34 +97,35 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
     cdl = run_dir / f"{name}.cdl"
     cdl.write_text(b.cdl)
 
-    drc_count, drc_rules, mim = -1, {}, {}
-    if drc:
-        t1 = time.time()
-        d = kdecks.run_drc(gds, name, run_dir / "drc", mp=mp, tables=drc_tables)
-        drc_count, drc_rules = d.count, d.by_rule
-        t["drc"] = time.time() - t1
-        t1 = time.time()
-        mim = kdecks.run_mim_spacing(gds, name, w["magic_drc_boxes"], run_dir)
-        t["mim"] = time.time() - t1
-    lvs_match, lvs_summary, devices = False, "not run", []
-    if lvs:
-        t1 = time.time()
-        lv = kdecks.run_lvs(gds, cdl, name, run_dir / "lvs")
-        lvs_match, lvs_summary = lv.match, lv.summary
-        devices = kdecks.extracted_devices(run_dir / "lvs")
-        t["lvs"] = time.time() - t1
+    t1 = time.time()
+    d = kdecks.run_drc(gds, name, run_dir / "drc", mp=mp)
+    drc_count, drc_rules = d.count, d.by_rule
+    t["drc"] = time.time() - t1
+    t1 = time.time()
+    mim = kdecks.run_mim_spacing(gds, name, w["magic_drc_boxes"], run_dir)
+    t["mim"] = time.time() - t1
+    t1 = time.time()
+    lv = kdecks.run_lvs(gds, cdl, name, run_dir / "lvs")
+    lvs_match, lvs_summary = lv.match, lv.summary
+    devices = kdecks.extracted_devices(run_dir / "lvs")
+    t["lvs"] = time.time() - t1
     rules_ok, rules_rep = None, {}
-    if rules and b.quad_cell:
+    if b.quad_cell:
         t1 = time.time()
         rules_rep = kdecks.run_rules_check(gds, b.quad_cell, b.quad_active)
         rules_ok = bool(rules_rep.get("ok"))
         t["rules"] = time.time() - t1
     pex_rep = {}
-    if pex if pex is not None else fault == "none":
+    notes = list(b.notes)
+    if pex and not lvs_match:
+        # a layout that does not match its schematic has no extracted view worth simulating (and Magic's
+        # extraction of two shorted ports crashed: exit -11, the short of tests/faults/stage/short_outputs)
+        notes.append("Magic R+C extraction not run: LVS does not match")
+    elif pex:
         t1 = time.time()
         pex_rep = extract(name, run_dir)
         t["pex"] = time.time() - t1
-    if png if png is not None else fault == "none":
+    if png:
         bb = b.cell.bbox()
         wpx = 1200
         hpx = int(min(900, max(160, wpx * bb.h / max(bb.w, 1e-9))))
@@ -135,7 +135,7 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
             d = 1.5 * bb.h
             outs.append(render(gds, run_dir / f"{name}_detail.png", 900, 450,
                                (bb.x1, bb.y1 - 0.25 * d, bb.x1 + 2 * d, bb.y2 + 0.25 * d)))
-        if fault == "none" and block in registry.names():
+        if block in registry.names():
             # a whole block's pictures (the command a block's layout runs by) go to docs/, where
             # docs/layout.md links them naming this command; a part's stay in its run folder. The stamp
             # first: a picture whose run git cannot name is not written into docs/.
@@ -143,9 +143,29 @@ def run(block: str, fault: str = "none", drc: bool = True, lvs: bool = True, rul
             for src, dst in zip(outs, (f"layout_{block}.png", f"layout_{block}_detail.png")):
                 shutil.copy(src, repo_root() / "docs" / dst)
                 print(f"docs/{dst}: {stamp}")
-    return FlowResult(block, fault, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
-                      rules_ok, rules_rep, t, b.notes, devices, pex_rep,
-                      b.cell.bbox().w * b.cell.bbox().h * 1e-6, _by_rule(w["magic_drc_rules"]), mim)
+    r = FlowResult(block, name, run_dir, w["magic_drc"], drc_count, drc_rules, lvs_match, lvs_summary,
+                      rules_ok, rules_rep, t, notes, devices, pex_rep,
+                   b.cell.bbox().w * b.cell.bbox().h * 1e-6, _by_rule(w["magic_drc_rules"]), mim)
+    write_result(r)
+    return r
+
+
+def verdicts(r: FlowResult) -> dict:
+    """Each check's verdict and figures, as data: drc (the kit's full deck), mim (TopMetal1 of other nets
+    within MIM.e), magic (every Magic box explained), lvs, rules (guard ring and dummies; None where the
+    cell has no common-centroid quad), area (None where the cell has no datasheet row), and ok."""
+    return dict(cell=r.cell, drc=r.drc_count == 0, drc_count=r.drc_count, drc_rules=r.drc_rules,
+                mim=r.mim_ok, magic=r.magic_unexplained == 0, magic_unexplained=r.magic_unexplained,
+                lvs=r.lvs_match, lvs_summary=r.lvs_summary, rules=r.rules_ok,
+                rules_errors=list(r.rules.get("errors", [])), area=r.area_ok, area_mm2=r.area_mm2,
+                devices=r.devices, ok=r.ok)
+
+
+def write_result(r: FlowResult) -> Path:
+    import json
+    p = r.run_dir / "result.json"
+    p.write_text(json.dumps(verdicts(r), indent=1))
+    return p
 
 
 def _by_rule(msgs: dict) -> dict:
@@ -177,7 +197,6 @@ def magic_verdict(r: FlowResult) -> str:
 def table(r: FlowResult) -> str:
     rows = [
         ("cell", r.cell),
-        ("fault", r.fault),
         ("KLayout DRC (kit deck, sign-off; full, no density)", "clean" if r.drc_count == 0 else
          ("not run" if r.drc_count < 0 else f"{r.drc_count} errors {r.drc_rules}")),
         (f"TopMetal1 of other nets within {MIM_E:g} um of MIM", "not run" if not r.mim else
@@ -204,8 +223,7 @@ def table(r: FlowResult) -> str:
 
 
 def main(args) -> int:
-    fault = getattr(args, "fault", "none") or "none"
-    r = run(args.block, fault)
+    r = run(args.block)
     print(table(r))
     print()
     return 0 if r.ok else 1

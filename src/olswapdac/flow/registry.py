@@ -2,7 +2,7 @@
 
 spec.yaml is the block's datasheet, found by the folder alone (read as data, nothing imported).
 block.py defines BLOCK = Block(...): the commands the block adds to `olswapdac`, its part of the
-sign-off plan, its layout cells and planted faults, and its section of the hand analysis. The CLI,
+sign-off plan, its layout cells, and its section of the hand analysis. The CLI,
 the sign-off, the layout flow, the datasheet table and the hand analysis are built from here, so a new
 block touches no file outside its folder (and its tests).
 
@@ -40,11 +40,10 @@ class Block:
     name: str
     order: int                                          # place in tables and in the sign-off plan
     commands: tuple[Command, ...] = ()
-    # layout cells: name -> "module:function" of a builder(fault, **args) -> layoutlib.cell.BlockLayout,
+    # layout cells: name -> "module:function" of a builder(**args) -> layoutlib.cell.BlockLayout,
     # or (target, args); the one named as the block is the block itself (`olswapdac layout <block>`),
     # the others are its parts, checked alone by the tests
     layout: dict[str, str | tuple[str, dict]] = field(default_factory=dict)
-    layout_faults: tuple[str, ...] = ()                 # planted layout faults the block's layout takes
     signoff: Callable[[bool], list[list[str]]] | None = None   # its commands in the sign-off (short form?)
     hand: str | None = None                             # "module:function" -> its hand-analysis section
     package: str = ""                                   # set by the registry
@@ -127,7 +126,7 @@ def layout_cells() -> dict[str, tuple[Block, str | tuple[str, dict]]]:
 
 
 def layout_builder(cell: str):
-    """builder(fault) -> BlockLayout of a registered layout cell."""
+    """builder() -> BlockLayout of a registered layout cell."""
     cells = layout_cells()
     if cell not in cells:
         raise ValueError(f"no layout cell '{cell}': choose one of {', '.join(cells)}")

@@ -60,7 +60,7 @@ class Check:
     value: float
     passed: bool | None  # None: report-only row
     condition: str = ""
-    # the condition as data (corner, vdd, temp, view, mc, seed, fault, ...): what the open list matches
+    # the condition as data (corner, vdd, temp, view, mc, seed, ...): what the open list matches
     cond: dict = field(default_factory=dict)
 
     @property

@@ -6,8 +6,7 @@ An element that appears in two columns is split into two units: the MOS in paral
 the widths) and, below them, its rppd in two series halves (LVS adds the lengths):
   source s_k -> R(col i) -> m_k -> R(col j) -> vss.
 Routing: drains, sources and the resistor mid-points on metal3 tracks, the gate bus on metal2, vss on
-metal3 tied to the guard ring. Planted layout faults (tests only): short_outputs, spacing, no_guard,
-no_dummy.
+metal3 tied to the guard ring.
 """
 from __future__ import annotations
 
@@ -48,16 +47,15 @@ def snap_up(v: float) -> float:
 
 
 def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vss: str, pins: list[str],
-              fault: str = "none", pitch_gap: float = 3.0, rows: int = 1, res_width: float | None = None) -> Cell:
+              pitch_gap: float = 3.0, rows: int = 1, res_width: float | None = None) -> Cell:
     """Common-centroid rows  DUM order... DUM  (rows of MOS units stacked, each row a full
     common-centroid set, nets of the rows joined by metal4 at the left end) above one row of the
     resistor units, with a guard ring; see the module doc.  res_width: fold width of the resistor
     units (default: the MOS unit width)."""
     by_key = {e.key: e for e in els}
     c = Cell(name)
-    dummies = fault != "no_dummy"
     dum = by_key[order[0]]
-    cols = (["DUM"] if dummies else []) + list(order) + (["DUM"] if dummies else [])
+    cols = ["DUM"] + list(order) + ["DUM"]
     unit = {k: by_key[k] if k != "DUM" else dum for k in set(cols)}
     mos_w = max(c_ for c_ in (characterize_w("sg13_hv_nmos", unit[k].mos) for k in unit))
     res_w = max(c_ for c_ in (characterize_w("rppd", unit[k].res) for k in unit))
@@ -203,7 +201,7 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     bx2 = max(m.bbox.x2 for m in allm + res) + RING_MARGIN
     by1 = vss_y - 1.0 - RING_MARGIN
     by2 = gy + RING_MARGIN
-    guard_ring(c, bx1, by1, bx2, by2, vss_y, full=fault != "no_guard")
+    guard_ring(c, bx1, by1, bx2, by2, vss_y)
     c.tracks[vss] = ("metal3", vss_y, bx1, bx2)
 
     # --- pins (labels at the right end of their tracks)
@@ -213,15 +211,6 @@ def build_row(name: str, els: list[Element], order: list[str], gate_net: str, vs
     c.label(gate_net, "metal2", Rect("metal2", xa2 - 0.4, gy - 0.15, xa2 - 0.1, gy + 0.15))
     c.label(vss, "metal3", Rect("metal3", xa2 - 0.4, vss_y - 0.15, xa2 - 0.1, vss_y + 0.15))
 
-    # --- planted faults
-    d0, d1 = [n for n in drains if n != gate_net][:2]
-    if fault == "short_outputs":
-        # a metal3 bridge between the first two output tracks at their left end
-        c.rect("metal3", xa1, out_y[d0], xa1 + 0.4, out_y[d1])
-    elif fault == "spacing":
-        # a metal3 stub on one output track reaching 0.1 um from the next (rule M3.b: 0.21 um)
-        lo, hi = sorted((out_y[d0], out_y[d1]))
-        c.rect("metal3", xa1 + 0.6, lo, xa1 + 1.0, hi - TRACK_W / 2 - 0.1)
     return c
 
 
@@ -273,32 +262,24 @@ class ResChain:
         return Rect("bbox", min(b.x1 for b in bs), min(b.y1 for b in bs), max(b.x2 for b in bs), max(b.y2 for b in bs))
 
 
-def guard_ring(c: Cell, bx1: float, by1: float, bx2: float, by2: float, vss_y: float, full: bool = True) -> None:
+def guard_ring(c: Cell, bx1: float, by1: float, bx2: float, by2: float, vss_y: float) -> None:
     """A p+ substrate ring (contacts, metal1 closed at the corners) outside the box, and a metal3
-    VSS bus at vss_y across it, tied to the ring on both sides.  full=False: one small tap only."""
+    VSS bus at vss_y across it, tied to the ring on both sides."""
     c.rect("metal3", bx1 - RING_W / 2, vss_y - 0.4, bx2 + RING_W / 2, vss_y + 0.4)
-    if full:
-        for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
-                                 (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
-                                 (bx1 - RING_W, by1, bx1, by2),
-                                 (bx2, by1, bx2 + RING_W, by2)):
-            c.rect("psubdiff", x1, y1, x2, y2)
-            c.rect("psubdiffcont", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
-        for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
-                                 (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
-                                 (bx1 - RING_W, by1 - RING_W, bx1, by2 + RING_W),
-                                 (bx2, by1 - RING_W, bx2 + RING_W, by2 + RING_W)):
-            c.rect("metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-        for x in (bx1 - RING_W / 2, bx2 + RING_W / 2):
-            c.via("via1", x, vss_y, ny=2)
-            c.via("via2", x, vss_y, ny=2)
-    else:
-        x1, y1 = bx1 - RING_W, vss_y - 0.4
-        c.rect("psubdiff", x1, y1, x1 + RING_W, y1 + RING_W)
-        c.rect("psubdiffcont", x1 + 0.2, y1 + 0.2, x1 + RING_W - 0.2, y1 + RING_W - 0.2)
-        c.rect("metal1", x1 + 0.1, y1 + 0.1, x1 + RING_W - 0.1, y1 + RING_W - 0.1)
-        c.via("via1", x1 + RING_W / 2, vss_y, ny=2)
-        c.via("via2", x1 + RING_W / 2, vss_y, ny=2)
+    for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
+                             (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
+                             (bx1 - RING_W, by1, bx1, by2),
+                             (bx2, by1, bx2 + RING_W, by2)):
+        c.rect("psubdiff", x1, y1, x2, y2)
+        c.rect("psubdiffcont", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+    for (x1, y1, x2, y2) in ((bx1 - RING_W, by1 - RING_W, bx2 + RING_W, by1),
+                             (bx1 - RING_W, by2, bx2 + RING_W, by2 + RING_W),
+                             (bx1 - RING_W, by1 - RING_W, bx1, by2 + RING_W),
+                             (bx2, by1 - RING_W, bx2 + RING_W, by2 + RING_W)):
+        c.rect("metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    for x in (bx1 - RING_W / 2, bx2 + RING_W / 2):
+        c.via("via1", x, vss_y, ny=2)
+        c.via("via2", x, vss_y, ny=2)
 
 
 def characterize_w(kind: str, params: dict) -> float:

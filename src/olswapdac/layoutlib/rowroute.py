@@ -152,7 +152,7 @@ def _pack(lo_x, hi_x, pins, vss, x1, x2, noisy, reach, m4_used, tap_y, row_top, 
     return ys[0], ys[1], spans, links
 
 
-def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF",
+def build(text: str, vss: str = "vss",
           res_fold_w: float = RES_FOLD_W, cap_rows: int = 99, pack: bool | str = False, noisy=(),
           reach=None, m4_keepout=(), order=None, extra_x: dict | None = None, res_fold_for: dict | None = None,
           near=(), near_shield: bool = False, quiet_shield=(), caps_out: bool = False,
@@ -234,7 +234,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
     caps: list = []
     drops_lo: list[tuple[str, float, float]] = []   # (net, x, y) metal4 drops to the lower channel
     drops_hi: list[tuple[str, float, float]] = []
-    open_terms: list[Rect] = []            # fault open_rf: terminals left unconnected
     for card, d in placed:
         if card.kind in ("nmos", "pmos"):
             dn, gn, sn, bn = card.nodes
@@ -249,8 +248,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
             caps.append((card, d))
         else:
             a, b, _ = card.nodes
-            if card.name == open_res:
-                open_terms.append(d.term("t0"))
             above.append((a, d.term("t0")))
             below.append((b, d.term("t1")))
 
@@ -361,8 +358,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         c.rect("metal2", xt - STUB_W / 2, yt, xt + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", xt, hi_y[n])
     for n, t in above:
-        if fault == "open_rf" and t in open_terms:
-            continue        # planted fault: the feedback resistor's top end is not connected
         c.rect("metal2", t.cx - STUB_W / 2, t.y2 - 0.05, t.cx + STUB_W / 2, hi_y[n] + 0.15)
         c.via("via2", t.cx, hi_y[n])
     # the risers of caps_out: up past the guard ring (see its by2 below)
@@ -407,10 +402,6 @@ def build(text: str, vss: str = "vss", fault: str = "none", open_res: str = "RRF
         else:
             xe = x2 if p == vss else c.tracks[p][3]
             c.label(p, "metal3", Rect("metal3", xe - 2.4, y - 0.15, xe - 2.1, y + 0.15))
-    if fault == "short_outputs":
-        a, b = [n for n in lo_nets if n in pins and n != vss][:2]
-        xs = max(spans[("lo", a)][0], spans[("lo", b)][0]) + 5.0
-        c.rect("metal3", xs, min(lo_y[a], lo_y[b]), xs + 0.4, max(lo_y[a], lo_y[b]))
     return c
 
 

@@ -18,15 +18,16 @@ docs/agreement.md for the measured charge against a physical estimate). Where th
 (the stretched sets) the comparison is a test of the timing arithmetic proper.
 
 Sets at each condition: nominal timing, and a documented swept phase stretch (phase 1 lasts STRETCHES
-clock periods, the bench's stretch knob, mismatch only), plus the bench's stretch_widen fault (1.3 clock
-periods and one mirror device 10 % wider). A comparison whose measured figure lies within ten floors of
-zero (spec.yaml agreement.compare: the larger of the figure's resolution and the closure) is unresolved:
-it is reported, never counted as agreement. Reported beside each row, never counted: the model without its transition term, and the
-closure (switch-current charges against the outputs: what reaches the outputs that no device current
-carries).
+clock periods, the bench's stretch knob, mismatch only). A comparison whose measured figure lies within
+ten floors of zero (spec.yaml agreement.compare: the larger of the figure's resolution and the closure)
+is unresolved: it is reported, never counted as agreement. Reported beside each row, never counted: the
+model without its transition term, and the closure (switch-current charges against the outputs: what
+reaches the outputs that no device current carries).
 """
 from __future__ import annotations
 
+# the planted model fault (its timing term dropped) is tests/faults/model/drop_timing.patch, applied to a
+# copy of the project: no switch for it here
 
 import numpy as np
 
@@ -40,7 +41,6 @@ from olswapdac.model.ripple import first_order_steady, ladder_steady
 _COMPARE = spec.row("stage", "agreement")["compare"]   # what is compared and its floor (spec.yaml, with the reason)
 RESOLVED = float(_COMPARE["floor_factor"])   # a held figure exceeds this many times its floor
 LIMIT = spec.limit("stage", "agreement")   # the specification's 20 %, read from spec.yaml
-ASYM_FAULT = "stretch_widen"
 STRETCHES = (1.02, 1.1)   # the swept phase stretch of the agreement suite (phase 1, clock periods)
 
 
@@ -101,20 +101,18 @@ def floor(m: StageMeasurement, x: dict, q: str) -> float:
     return max([v for v in vals if v == v] + [0.0])
 
 
-def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = None) -> list[dict]:
+def compare(m: StageMeasurement, x: dict | None = None) -> list[dict]:
     """Rows (q, out, meas, model, rel or None if unresolved, diag = the model without its transition term,
     closure, phys = the ratio error with the physical handover estimate (model.transition) in place of the
     measured switch-current charge, when the transient has its inputs) for one sample."""
     x = model_inputs(m) if x is None else x
     div = model_of(x, bool(m.rotation))
-    if drop_timing:
-        div = div.drop_timing()
     bare = div.without_transition_term()
     model_err, bare_err = div.ratio_errors(), bare.ratio_errors()
     phys_err = {}
     if x.get("q_handover") is not None:   # the physical estimate in place of the measured switch-current part
         ph = Divider(x["I"], x["T"], x["tr"], x["q_handover"] + x["q_gate"], "lost", OUTPUTS, bool(m.rotation))
-        phys_err = (ph.drop_timing() if drop_timing else ph).ratio_errors()
+        phys_err = ph.ratio_errors()
     res = floor(m, x, "ratio_error")
     clo = x.get("closure_by_output", {})
     rows = []
@@ -136,12 +134,12 @@ def compare(m: StageMeasurement, drop_timing: bool = False, x: dict | None = Non
     return rows
 
 
-def evaluate(sets: dict, drop_timing: bool) -> dict:
+def evaluate(sets: dict) -> dict:
     """sets: label -> measurements. Per-sample rows and the worst figures."""
     out = dict(rows=[], worst={}, n_res=0, n_unres=0, unresolved_samples=set())
     for label, ms in sets.items():
         for m in ms:
-            for r in compare(m, drop_timing):
+            for r in compare(m):
                 r.update(set=label, sample=m.sample)
                 out["rows"].append(r)
                 if r["rel"] is None:
@@ -167,7 +165,7 @@ def _fmt(r):
             f"{'unresolved' if r['rel'] is None else format(r['rel'], '.1%'):>10s}{diag}")
 
 
-def report(ev: dict, cond: str, drop_timing: bool, cond_data: dict | None = None) -> int:
+def report(ev: dict, cond: str, cond_data: dict | None = None) -> int:
     for r in ev["rows"]:
         print("  " + _fmt(r))
     print(f"  {ev['n_res']} comparison(s) resolved, {ev['n_unres']} unresolved (within {RESOLVED:g} "
@@ -184,25 +182,20 @@ def report(ev: dict, cond: str, drop_timing: bool, cond_data: dict | None = None
         print("  FAIL: nothing resolved, so agreement is not shown")
         return 1
     worst = max(w["rel"] for w in ev["worst"].values())
-    cd = dict(cond_data or {})
-    if drop_timing:
-        cd["fault"] = "drop_timing"      # a planted fault: never excused by the open list
-    c = spec.check("stage", "agreement", worst, cond + (", model without timing (fault)" if drop_timing else ""), cd)
+    c = spec.check("stage", "agreement", worst, cond, dict(cond_data or {}))
     print("  " + c.line())
     return 1 if open_figures.failing([c]) else 0
 
 
-def run(args, stretches: tuple[float, ...] = STRETCHES, stretch_widen: bool = True) -> tuple[dict, str]:
-    """The agreement sets of one condition: the nominal samples, each stretch of stretches and (in the
-    schematic view) the stretch_widen fault; args as `olswapdac agree stage` parses them."""
+def run(args, stretches: tuple[float, ...] = STRETCHES) -> tuple[dict, str]:
+    """The agreement sets of one condition: the nominal samples and each stretch of stretches (the design
+    as it is, nothing planted); args as `olswapdac agree stage` parses them."""
     kw = dict(view=args.view, jobs=getattr(args, "jobs", 0) or None,
               # --fresh: simulate every sample again, even where its run folder holds the same deck
               reuse=not getattr(args, "fresh", False),
               res=getattr(args, "res", None), cap=getattr(args, "cap", None))     # a cross pair's R/C sections
     sets = {"nominal": bench.run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, **kw)}
     asym = [(f"stretch {st:g}", dict(stretch=st)) for st in stretches]
-    if stretch_widen and args.view == "schematic":      # the fault exists for the schematic only
-        asym.append((ASYM_FAULT, dict(fault=ASYM_FAULT)))
     # the stretched sets test the timing arithmetic: their own sample count (the stage's LONG_MC_STRETCHED)
     mc_st = args.mc if getattr(args, "stretched_mc", None) is None else args.stretched_mc
     for label, akw in asym:
@@ -215,9 +208,8 @@ def run(args, stretches: tuple[float, ...] = STRETCHES, stretch_widen: bool = Tr
 
 def main(args) -> int:
     sets, cond = run(args)
-    drop = bool(getattr(args, "drop_timing", False))
-    print(f"olswapdac agree stage: {cond}" + ("  [model without its timing term]" if drop else ""))
+    print(f"olswapdac agree stage: {cond}")
     cd = dict(corner=args.corner, vdd=float(args.vdd), temp=float(args.temp), view=args.view, mc=args.mc,
               seed=args.seed, rc=spec.rc_tag("stage", args.corner, getattr(args, "res", None),
                                              getattr(args, "cap", None)))
-    return report(evaluate(sets, drop), cond, drop, cd)
+    return report(evaluate(sets), cond, cd)

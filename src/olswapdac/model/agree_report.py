@@ -1,10 +1,10 @@
 """docs/agreement.md and docs/agreement_scatter.png: `python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7`;
 docs/agreement_extracted.md with `--view extracted` (the stage layout's extracted netlist).
 
-Runs the agreement at typical and the two extreme corners (nominal timing, the swept phase stretch and the
-stretch_widen set), with the model whole and with its timing term dropped, and writes the per-sample table
-(generated, not edited). Each report opens with the stamp of its run (tools.provenance: the command with its
-options and the commit it ran on); the scatter plot's link names the same command.
+Runs the agreement at typical and the two extreme corners (nominal timing and the swept phase stretch)
+and writes the per-sample table (generated, not edited). Each report opens with the stamp of its run
+(tools.provenance: the command with its options and the commit it ran on); the scatter plot's link names
+the same command.
 """
 from __future__ import annotations
 
@@ -119,14 +119,13 @@ def _corners(a):
 
 
 def _condition(a, corner: str, vdd: float, temp: float, view: str):
-    """The agreement sets of one condition and their evaluation (whole model, timing term dropped), and
-    whether every resolved comparison of the whole model is within the limit."""
+    """The agreement sets of one condition, their evaluation, and whether every resolved comparison is
+    within the limit."""
     ns = argparse.Namespace(corner=corner, vdd=vdd, temp=temp, mc=a.mc, seed=a.seed, jobs=a.jobs,
-                            view=view, drop_timing=False, fresh=a.fresh,
-                            stretched_mc=a.stretched_mc)
+                            view=view, fresh=a.fresh, stretched_mc=a.stretched_mc)
     sets = agree.run(ns)[0]
-    ev, evd = agree.evaluate(sets, False), agree.evaluate(sets, True)
-    return sets, ev, evd, agree.agrees(ev)
+    ev = agree.evaluate(sets)
+    return sets, ev, agree.agrees(ev)
 
 
 def extracted_report(a, stamp: str) -> int:
@@ -139,15 +138,14 @@ def extracted_report(a, stamp: str) -> int:
           "docs/agreement.md; in the extracted view the switch currents and gate capacitances are summed over "
           "each switch's extracted fingers (signed by side and by PSP's sdint) and the slot nets' wiring "
           "coupling to the probed nets that move (extracted C times their measured dV/dt) joins the transition "
-          "term. The stretch_widen fault exists for the schematic only. Limit: 20 % on every comparison held, "
-          "i.e. whose transistor figure exceeds ten floors (the larger of its resolution and the closure; "
-          "spec.yaml agreement.compare). The element currents are averaged over each phase's quiet interior "
+          "term. Limit: 20 % on every comparison held, i.e. whose transistor figure exceeds ten floors (the "
+          "larger of its resolution and the closure; spec.yaml agreement.compare). The element currents are averaged over each phase's quiet interior "
           "(model.waves.quiet_interior): here the clock's falling edge, mid-phase, reaches element 0 through the "
           "layout's wiring, and the transition window's tail carries that charge once per phase.",
           "", "| condition | set | ratio err worst | ripple worst | unresolved comparisons |", "|---|---|---|---|---|"]
     verdicts, body, rc = [], [], 0
     for corner, vdd, temp in _corners(a):
-        sets, ev, evd, ok = _condition(a, corner, vdd, temp, "extracted")
+        sets, ev, ok = _condition(a, corner, vdd, temp, "extracted")
         rc |= not ok
         name = f"{corner} {vdd:g} V {temp:g} C"
         for lab in labels:
@@ -156,10 +154,9 @@ def extracted_report(a, stamp: str) -> int:
             n_un = sum(1 for r in ev["rows"] if r["set"] == lab and r["rel"] is None)
             md.append(f"| {name} | {lab} | {_pct(_worst(ev, lab, 'ratio_error'))} | "
                       f"{_pct(_worst(ev, lab, 'ripple_pp'))} | {n_un} |")
-        dt = max((_worst(evd, lab, "ratio_error") or 0) for lab in labels[1:] if lab in sets)
-        verdicts.append(f"| {name} | {'PASS' if ok else 'FAIL'} | {dt:.1%} |")
+        verdicts.append(f"| {name} | {'PASS' if ok else 'FAIL'} |")
         body += ["", f"## {name}", ""] + _sample_rows(ev)
-    md += ["", "| condition | verdict (all sets) | drop-timing fault: worst stretched ratio err |", "|---|---|---|"]
+    md += ["", "| condition | verdict (all sets) |", "|---|---|"]
     md += verdicts + body
     (DOCS / "agreement_extracted.md").write_text("\n".join(md) + "\n")
     print("\n".join(md[:20]))
@@ -185,7 +182,7 @@ def main(argv=None) -> int:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES] + [agree.ASYM_FAULT]
+    labels = ["nominal"] + [f"stretch {s:g}" for s in agree.STRETCHES]
     md = ["# Agreement: behavioural model vs transistor schematic (generated)", "",
           stamp, "",
           "The same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved "
@@ -212,10 +209,8 @@ def main(argv=None) -> int:
           "averaged output (nothing else reaching the outputs, the charge local to the interchange); it does "
           "not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock "
           "periods, mismatch only) adds a known timing term of about the size of the transition residual, "
-          "so both are tested together; in the specification's stretch_widen fault (1.3 periods, one mirror "
-          "device 10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the "
-          "timing arithmetic proper. The drop-timing fault must fail on the stretched sets. The ripple comparison does test a physical part: the "
-          "gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.", "",
+          "so both are tested together. The ripple comparison does test a physical part: the gate-to-drain "
+          "coupling is derived from the kit's capacitances, not fitted to the output.", "",
           "Columns: *bare* = the model without its transition term (the model before this term existed); "
           "*closure* = ratio error of the slot charges carried by the switch currents minus the one at the "
           "outputs (what reaches the outputs that no device current carries; it bounds any model fed with "
@@ -226,7 +221,7 @@ def main(argv=None) -> int:
           "closure max |", "|" + "---|" * 8]
     body, pts, rc_all, verdicts, notes, closure_notes, phys_notes = [], [], 0, [], [], [], []
     for corner, vdd, temp in CORNERS:
-        sets, ev, evd, ok_ev = _condition(a, corner, vdd, temp, "schematic")
+        sets, ev, ok_ev = _condition(a, corner, vdd, temp, "schematic")
         rc_all |= not ok_ev
         name = f"{corner} {vdd:g} V {temp:g} C"
         for lab in labels:
@@ -236,9 +231,7 @@ def main(argv=None) -> int:
             md.append(f"| {name} | {lab} | {_pct(_worst(ev, lab, 'ratio_error'))} | "
                       f"{_pct(_bare_worst(ev, lab, 'ratio_error'))} | {_pct(_worst(ev, lab, 'ripple_pp'))} | "
                       f"{_pct(_bare_worst(ev, lab, 'ripple_pp'))} | {n_un} | {clo:.1e} |")
-        dt = max((_worst(evd, lab, "ratio_error") or 0) for lab in labels[1:])
-        verdicts.append(f"| {name} | {'PASS' if ok_ev else 'FAIL'} | {len(ev['unresolved_samples'])} | "
-                        f"{dt:.1%} | {'PASS (fault missed)' if agree.agrees(evd) else 'FAIL (fault caught)'} |")
+        verdicts.append(f"| {name} | {'PASS' if ok_ev else 'FAIL'} | {len(ev['unresolved_samples'])} |")
         held = [r for r in ev["rows"] if r["q"] == "ratio_error" and r["rel"] is not None]
         below = [r for r in ev["rows"] if r["q"] == "ratio_error" and r["rel"] is None]
         by_clo = [r for r in below if abs(r["meas"]) > agree.RESOLVED * m_res(sets, r)]
@@ -256,8 +249,7 @@ def main(argv=None) -> int:
                      f"nominal model ratio error by at most {nc['window']:.2%} of the measured one")
         body += ["", f"## {name}", ""] + _sample_rows(ev)
         pts += [(corner, r["set"], r["meas"], r["model"]) for r in ev["rows"] if r["q"] == "ratio_error"]
-    md += ["", "| condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | "
-           "drop-timing fault |", "|---|---|---|---|---|"] + verdicts
+    md += ["", "| condition | verdict (all sets) | unresolved samples |", "|---|---|---|"] + verdicts
     gaps = [(m_, charge_bookkeeping.gap_per_period("mos_ff", 3.6, -40.0, 20e-9, method=m_)) for m_ in ("gear maxord=2", "trap")]
     md += ["", "**Findings.** (1) The measured excess transition charge is local to the interchange: the window "
            "check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch "
@@ -298,7 +290,8 @@ def main(argv=None) -> int:
         ax.plot([-lim, lim], [-lim, lim], "k-", lw=0.6)
         ax.set_xscale("symlog", linthresh=1e-7)
         ax.set_yscale("symlog", linthresh=1e-7)
-        ax.set_title("nominal timing" if group == ("nominal",) else "stretched (1.02, 1.1, 1.3 + widened)")
+        ax.set_title("nominal timing" if group == ("nominal",) else
+                     "stretched (" + ", ".join(f"{s:g}" for s in agree.STRETCHES) + ")")
         ax.set_xlabel("transistor ratio error")
         ax.set_ylabel("model ratio error")
         ax.legend(fontsize=7)

@@ -87,16 +87,6 @@ class Divider:
         if self.gap_mode not in ("lost", "hold"):
             raise ValueError(f"gap_mode must be 'lost' or 'hold', not '{self.gap_mode}'")
 
-    # -- the model's one switch for the planted fault --------------------------------------------
-    def drop_timing(self) -> "Divider":
-        """The same divider with every phase (and every transition) of equal length: the faulty model.
-
-        Currents and the transition term stay as they are; only the timing term goes."""
-        T = np.broadcast_to(self.T.mean(-1, keepdims=True), self.T.shape).copy()
-        tr = np.broadcast_to(self.tr.mean(-1, keepdims=True), self.tr.shape).copy()
-        return Divider(self.I, T, tr, self.Q, self.gap_mode, self.outputs, self.rotation, self.Q1, self.tail,
-                       self.tail_edges, self.glitch, self.glitch_window)
-
     def static(self) -> "Divider":
         """No rotation: phase 0 held for ever (the stuck ring counter; no interchange, no transition term)."""
         I0 = np.repeat(self.I[..., :, :1], self.n, axis=-1)

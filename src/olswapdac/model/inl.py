@@ -80,13 +80,13 @@ def inl_at_instants(W_inst: np.ndarray) -> np.ndarray:
 
 
 def stage_measurements(view: str, cond: tuple | None = None, seed: int | None = None, mc: int | None = None) -> list:
-    """The rotated, fault-free stage bench samples of one view (and condition: corner, vdd, temp; and Monte
+    """The rotated, unstretched stage bench samples of one view (and condition: corner, vdd, temp; and Monte
     Carlo seed and count: samples 0..mc-1 of that seed) that this checkout's build/stage holds, one per
     Monte Carlo draw (the same spice seed run twice, e.g. with another number of periods, counts once), in
     a fixed order."""
     root = build_dir("stage")
     ms = [StageMeasurement.load(f) for f in sorted(root.glob("**/measurement.json"))]
-    ms = [m for m in ms if m.rotation and m.fault == "none" and m.element_currents
+    ms = [m for m in ms if m.rotation and m.element_currents
           and m.extra.get("view", "schematic") == view and m.extra.get("stretch", 1.0) == 1.0
           and (cond is None or (m.corner, m.vdd, m.temp) == tuple(cond))
           and (seed is None or m.seed == seed) and (mc is None or 0 <= m.sample < mc)]
@@ -174,8 +174,8 @@ def plot(curves, lin_all: Linearity | None, title: str, path: Path) -> None:
     plt.close(fig)
 
 
-def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timing=False, cond=None,
-        measurements=None, stage_seed=None, stage_mc=None):
+def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", cond=None, measurements=None,
+        stage_seed=None, stage_mc=None):
     """The network over mc samples. weights 'model': every stage from the sizing code (element sigma,
     transfer estimate); 'schematic'/'extracted': stage 1 from measured samples (`measurements`, or the
     bench's results in build/stage at `cond` = (corner, vdd, temp)), the lower stages scaled."""
@@ -187,7 +187,7 @@ def run(stages=5, passive=4, dem=True, mc=0, seed=1, weights="model", drop_timin
                               f"transfer {e_sys:+.3e} systematic, sigma {e_sig:.2e} at stage 1 (x2 per stage)"]
     else:
         draws, notes = measured_draws(weights, M, stages, cond, measurements, stage_seed, stage_mc)
-    nw = net.build(rng, M, stages, passive, dem, draws, drop_timing)
+    nw = net.build(rng, M, stages, passive, dem, draws)
     nw.notes[:0] = notes
     return nw
 

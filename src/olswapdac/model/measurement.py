@@ -7,7 +7,7 @@ Currents are positive into the element (the divider sinks them from its outputs)
 from __future__ import annotations
 
 import json
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
 N_EL = 4
@@ -28,7 +28,6 @@ class StageMeasurement:
     seed: int
     sample: int
     rotation: bool
-    fault: str = "none"
     # timing, averaged over the whole periods of the averaging window (from the ring counter's own outputs)
     t_clk: float = 1e-6
     phase_durations: list = field(default_factory=list)      # [4] s, phase p active (mid-supply crossings)
@@ -58,7 +57,14 @@ class StageMeasurement:
 
     @classmethod
     def load(cls, path: Path) -> "StageMeasurement":
-        return cls(**json.loads(Path(path).read_text()))
+        d = json.loads(Path(path).read_text())
+        unknown = set(d) - {f.name for f in fields(cls)}
+        if unknown:
+            # e.g. a sample written before the planted faults became patches on a copy (its "fault" field):
+            # never read as a sample of this design
+            raise ValueError(f"{path}: not a measurement of this checkout (unknown field(s) "
+                             f"{', '.join(sorted(unknown))}); an older build folder: remove it (make clean)")
+        return cls(**d)
 
 
 def transfer_error(avg_out: dict, i_in: float) -> float:

@@ -120,7 +120,7 @@ def model_stage_draws(rng, M: int, stages: int) -> list[StageDraw]:
 
 
 def build(rng, M: int, stages: int, passive: int, dem: bool, draws: list[StageDraw] | None = None,
-          drop_timing: bool = False, mismatch: bool = True) -> Network:
+          mismatch: bool = True) -> Network:
     """Weights of the whole network for M samples; `draws` replaces the model's stage mismatch.
     mismatch=False: no random draw outside `draws` (reference mirror, passive divider and phase timing
     exact): the hand cases of the tests."""
@@ -149,8 +149,6 @@ def build(rng, M: int, stages: int, passive: int, dem: bool, draws: list[StageDr
         gain = i_in * (1.0 + (0.0 if dr.transfer is None else dr.transfer))
         div = Divider(dr.I * gain[:, None, None], Ts, dr.tr,
                       None if dr.Q is None else dr.Q * gain[:, None, None])
-        if drop_timing:
-            div = div.drop_timing()
         if not dem:
             div = div.static()
         avg = div.average()

@@ -64,17 +64,16 @@ def parse_lyrdb(path: Path) -> dict[str, int]:
     return dict(cnt)
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, mp: int = 2, density: bool = False,
-            tables: tuple[str, ...] = (), timeout: float = HUNG_TOOL_TIMEOUT) -> DrcResult:
-    """The kit's DRC.  Sign-off = no ``tables`` (the full, maximal deck).  ``tables`` runs only
-    the named rule tables (used by fault tests that need one rule family to fire)."""
+def run_drc(gds: Path, topcell: str, run_dir: Path, mp: int = 1, density: bool = False,
+            timeout: float = HUNG_TOOL_TIMEOUT) -> DrcResult:
+    """The kit's DRC, its full (maximal) deck: every rule table; mp: the deck split into that many
+    processes (flow/layout.py's DRC_MP says why one)."""
     deck = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     gds, run_dir = Path(gds).resolve(), _clean(Path(run_dir).resolve())
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
            f"--mp={mp}"]
     if not density:
         cmd.append("--no_density")
-    cmd += [f"--table={t}" for t in tables]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
     log = run_dir / "olswapdac_drc.log"
     log.write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)

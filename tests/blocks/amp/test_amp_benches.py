@@ -42,8 +42,8 @@ def test_row_meets_limit_or_is_listed(all_checks, cond, rid):
 
 def test_every_check_carries_its_condition_as_data(all_checks):
     for ch in all_checks.values():
-        assert set(ch.cond) == {"corner", "vdd", "temp", "view", "fault", "rc"}, ch.cond
-        assert ch.cond["view"] == "schematic" and ch.cond["fault"] == "none", ch.cond
+        assert set(ch.cond) == {"corner", "vdd", "temp", "view", "rc"}, ch.cond
+        assert ch.cond["view"] == "schematic", ch.cond
 
 
 def test_loopgain_conditions_cover_typical_extremes_and_cross_corners():

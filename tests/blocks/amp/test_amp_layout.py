@@ -1,7 +1,7 @@
 """The amplifier laid out whole (every device of amp_classab in four stacked rowroute rows, packed
 tracks, metal4 straps between rows) against the amplifier template's CDL: full-deck KLayout DRC, LVS
-with device sizes, the planted open feedback resistor and spacing cut, and the bounding-box area
-against the 0.05 mm2 limit."""
+with device sizes and the bounding-box area against the 0.05 mm2 limit (the planted open feedback
+resistor and spacing cut, each a patch on a copy: tests/faults/test_layout_faults.py)."""
 import re
 
 import pytest
@@ -86,14 +86,9 @@ def test_packed_tracks_short_and_apart():
             assert b1 + 0.9 <= a2, (n1, n2)
 
 
-def test_quad_faults_rejected():
-    with pytest.raises(ValueError):
-        amp.build("no_guard")
-
-
 @pytest.mark.layout
 def test_amp_clean():
-    r = flow.run("amp", "none", png=False, pex=False)
+    r = flow.run("amp", png=False, pex=False)
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     # device sizes as extracted: the input pair and RF as in the template
@@ -109,20 +104,6 @@ def test_amp_clean():
     assert r.mim["mims"] > 0 and r.mim["other_net_near"] == 0, r.mim
     assert r.magic_drc is not None and r.magic_unexplained == 0, (r.magic_rules, r.mim["unexplained_at"])
     open_figures.hold([spec.check("amp", "area", r.area_mm2, cond=dict(view="layout"))])
-
-
-@pytest.mark.layout
-def test_open_rf_fails_lvs():
-    r = flow.run("amp", "open_rf", drc=False, png=False, pex=False)
-    assert not r.lvs_match
-    assert r.lvs_summary == "netlists do not match"
-
-
-@pytest.mark.layout
-def test_spacing_fails_drc():
-    """CI's short form: the metal rule tables see the cut (the clean amplifier runs the full deck)."""
-    r = flow.run("amp", "spacing", lvs=False, png=False, pex=False, drc_tables=("metaln",))
-    assert r.drc_count > 0 and "M3.b" in r.drc_rules, r.drc_rules
 
 
 def test_parasitic_loop_gain_caps_and_strip():

@@ -11,13 +11,11 @@ from olswapdac.flow import open_figures
 pytestmark = [pytest.mark.spice, pytest.mark.layout]
 
 
-def test_extracted_view_is_the_layout_and_refuses_faults():
+def test_extracted_view_is_the_layout():
     text = bench.extracted_lines()
     assert ".subckt amp_classab" in text and "sg13_hv_nmos" in text and "rppd" in text
     # the extraction carries parasitics the schematic has not
     assert sum(1 for ln in text.splitlines() if ln[:1] == "C") > 100
-    with pytest.raises(ValueError):
-        bench.extracted_lines("comp_half")
 
 
 def test_extracted_typical_held_against_datasheet():

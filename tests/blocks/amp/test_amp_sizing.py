@@ -46,9 +46,12 @@ def test_template_has_only_kit_devices_and_cdl_primitives():
     assert all(" W=" in ln for ln in cbody if ln[0] == "M")
 
 
-def test_comp_half_halves_only_the_miller_capacitors():
+def test_miller_capacitance_sets_only_the_miller_capacitors():
+    """The design value the Miller-capacitance sweep sets: half of sizing.C_C (what
+    tests/faults/amp/comp_half.patch draws) halves CC1 and CC2 and moves no other device."""
     a = {d.name: d for d in sizing.devices()}
-    b = {d.name: d for d in sizing.devices("comp_half")}
+    assert a == {d.name: d for d in sizing.devices(sizing.C_C)}
+    b = {d.name: d for d in sizing.devices(sizing.C_C / 2)}
     for n in a:
         area_a, area_b = a[n].w * a[n].l, b[n].w * b[n].l
         if n in ("CC1", "CC2"):

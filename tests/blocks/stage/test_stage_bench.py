@@ -1,7 +1,7 @@
 """Transistor-level stage bench (ngspice + SG13G2): spec checks at typical and two extremes (mc 8 seed 7,
 held through the open list docs/open_figures.yaml), numerical trust, reproducibility, the current
-transfer against the hand analysis, the 14-bit INL from these measured samples, and the planted faults.
-Short forms here; the full Monte Carlo is @slow.
+transfer against the hand analysis and the 14-bit INL from these measured samples (the planted faults:
+tests/faults/test_stage_faults.py, each a patch on a copy). Short forms here; the full Monte Carlo is @slow.
 
 All short runs go through one process pool so that 2 CI cores stay busy (~34 runs of ~20 s).
 """
@@ -27,9 +27,9 @@ MORE = {f"{d['corner']}_{d['vdd']:g}V_{d['temp']:g}C" + (f"_{d['res']}_{d['cap']
         for d in _C["skewed"] + _C["ripple_cross"]}
 
 
-def _job(cond, mc, sample, fault="none", reltol=bench.RELTOL, label="", rotation=True, res=None, cap=None):
+def _job(cond, mc, sample, reltol=bench.RELTOL, label="", rotation=True, res=None, cap=None):
     c, v, t = cond
-    return dict(corner=c, vdd=v, temp=t, seed=SEED, sample=sample, mc=mc, rotation=rotation, fault=fault,
+    return dict(corner=c, vdd=v, temp=t, seed=SEED, sample=sample, mc=mc, rotation=rotation,
                 periods=SHORT, reltol=reltol, label=label, res=res, cap=cap)
 
 
@@ -40,11 +40,7 @@ PLAN = {
     "fine": [_job(TYP, MC, 1, reltol=1e-4)],
     "repeat": [_job(TYP, MC, 0, label="_repeat")],
     "static": [_job(TYP, MC, i, rotation=False) for i in range(2)],
-    "stuck": [_job(TYP, 2, i, fault="stuck") for i in range(2)],
     "nominal": [_job(TYP, 0, 0)],
-    "stretch_widen": [_job(TYP, 0, 0, fault="stretch_widen")],
-    "widen": [_job(TYP, 0, 0, fault="widen")],
-    "filter_cap": [_job(TYP, 0, 0, fault="filter_cap")],
     **{k: [_job(_cond(d), MC_MORE, i, res=d.get("res"), cap=d.get("cap")) for i in range(MC_MORE)]
        for k, d in MORE.items()},
 }
@@ -67,17 +63,12 @@ def _check(ms, rid):
     return c[0]
 
 
-def _passed(ms, rid):
-    """Plain pass/fail of one row (the planted faults: a fault must fail whatever the open list says)."""
-    return _check(ms, rid).passed
-
-
 @pytest.mark.parametrize("which", ["typ", "ss", "ff"])
 def test_spec_checks_typical_and_extremes(runs, which):
     ms = runs[which]
     cs = bench.checks(ms)
     assert {c.rid for c in cs} == {"ratio_error_rotated", "ripple_msb", "transfer_error"}
-    assert cs[0].cond == dict(corner=ms[0].corner, vdd=ms[0].vdd, temp=ms[0].temp, view="schematic", fault="none",
+    assert cs[0].cond == dict(corner=ms[0].corner, vdd=ms[0].vdd, temp=ms[0].temp, view="schematic",
                               mc=MC, seed=SEED, rc="paired")
     open_figures.hold(cs)         # a miss must be on the open list; a listed figure must not pass
     for m in ms:
@@ -99,7 +90,7 @@ def test_spec_checks_skewed_corners_and_ripple_cross_pairs(runs, which):
     assert {c.rid for c in cs} == {"ratio_error_rotated", "ripple_msb", "transfer_error"}
     rc = f"{d['res']}/{d['cap']}" if d.get("res") else "paired"
     assert cs[0].cond == dict(corner=d["corner"], vdd=float(d["vdd"]), temp=float(d["temp"]), view="schematic",
-                              fault="none", mc=MC_MORE, seed=SEED, rc=rc)
+                              mc=MC_MORE, seed=SEED, rc=rc)
     open_figures.hold(cs)
     for m in ms:
         assert m.extra["one_hot"], "exactly one phase active in every clock period"
@@ -166,27 +157,14 @@ def test_same_seed_same_numbers(runs):
     assert runs["typ"][0].ratio_error != runs["typ"][1].ratio_error
 
 
-def test_fault_stuck_fails_ratio_error(runs):
-    assert _passed(runs["typ"], "ratio_error_rotated") is True
-    assert _passed(runs["stuck"], "ratio_error_rotated") is False
-    for m in runs["stuck"]:
-        assert all(d != d for d in m.phase_durations), "the ring counter's outputs show no rotation"
-
-
-def test_fault_stretch_with_widen_fails_ratio_error_widen_alone_passes(runs):
-    assert _passed(runs["nominal"], "ratio_error_rotated") is True
-    sw = runs["stretch_widen"][0]
-    assert sw.phase_durations[1] == pytest.approx(1.3e-6, rel=0.01), "the ring counter's output shows the stretch"
-    assert _passed(runs["stretch_widen"], "ratio_error_rotated") is False
-    assert _passed(runs["widen"], "ratio_error_rotated") is True
-    w = runs["widen"][0]
-    el = [sum(r) / 4 for r in w.element_currents]
-    assert el[0] / (sum(el[1:]) / 3) - 1 > 0.01, "the widened element really carries more current"
-
-
-def test_fault_filter_cap_fails_ripple(runs):
-    assert _passed(runs["nominal"], "ripple_msb") is True
-    assert _passed(runs["filter_cap"], "ripple_msb") is False
+def test_nominal_passes_ratio_error_and_ripple(runs):
+    """The unpatched stage without mismatch at typical: the rows its planted faults must fail (ratio error,
+    ripple) pass here, by their plain verdicts (tests/faults/test_stage_faults.py runs the same bench on
+    the patched copies)."""
+    assert _check(runs["nominal"], "ratio_error_rotated").passed is True
+    assert _check(runs["nominal"], "ripple_msb").passed is True
+    m = runs["nominal"][0]
+    assert all(abs(d - 1e-6) < 5e-9 for d in m.phase_durations), m.phase_durations
 
 
 @pytest.mark.slow

@@ -1,5 +1,5 @@
-"""The whole stage (mirror quad + rowroute row) and its parts, from the stage template's CDL, and the
-specification's planted layout faults on it (shorted divider outputs, spacing cut, guard ring, dummies)."""
+"""The whole stage (mirror quad + rowroute row) and its parts, from the stage template's CDL (the
+specification's planted layout faults on it, each a patch on a copy: tests/faults/test_layout_faults.py)."""
 
 import pytest
 
@@ -42,24 +42,3 @@ def test_part_clean(cell):
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     assert PARTS[cell](r.devices), r.devices
-
-
-# ---------------------------------------------------------------- planted faults on the whole stage
-# (placed in its mirror quad by the stage builder; the clean stage is test_whole_stage_clean)
-
-CAUGHT = {   # planted fault -> what must catch it on the whole stage
-    "short_outputs": lambda r: not r.lvs_match and r.lvs_summary == "netlists do not match",
-    "spacing": lambda r: r.drc_rules.get("M3.b", 0) >= 1,
-    "no_guard": lambda r: r.rules_ok is False and any(e.startswith("guard") for e in r.rules["errors"]),
-    "no_dummy": lambda r: r.rules_ok is False and any(e.startswith("dummies") for e in r.rules["errors"]),
-}
-
-
-@pytest.mark.layout
-@pytest.mark.parametrize("fault", CAUGHT)
-def test_stage_planted_fault_caught(fault):
-    """CI's short form of each planted layout fault on the real stage: only the check meant for it."""
-    r = flow.run("stage", fault, drc=fault == "spacing", lvs=fault == "short_outputs",
-                 rules=fault.startswith("no_"), png=False, pex=False,
-                 drc_tables=("metaln",) if fault == "spacing" else ())
-    assert CAUGHT[fault](r), (r.lvs_summary, r.drc_rules, r.rules)

@@ -29,7 +29,7 @@ def test_quad_reference_is_the_template_subcircuit():
 @pytest.mark.slow
 def test_stage_mirror_quad_matches_stage_template():
     """The quad alone (inside the whole stage it is tested by test_stage_layout)."""
-    r = flow.run("stage_mirror_quad", "none", png=False, pex=False)
+    r = flow.run("stage_mirror_quad", png=False, pex=False)
     assert r.drc_count == 0, r.drc_rules
     assert r.magic_drc == 0
     assert r.lvs_match, r.lvs_summary

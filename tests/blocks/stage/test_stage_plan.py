@@ -11,14 +11,14 @@ def _phase_lengths(pl):
 
 
 def test_nominal_plan_has_equal_phases():
-    pl = bench.plan(True, "none", 2)
+    pl = bench.plan(True, 2)
     assert pl.stretch == 1.0
     np.testing.assert_allclose(_phase_lengths(pl), bench.T_CLK)
 
 
 @pytest.mark.parametrize("stretch", [1.02, 1.1, 1.3])
 def test_stretch_knob_lengthens_phase_1_only(stretch):
-    pl = bench.plan(True, "none", 2, stretch)
+    pl = bench.plan(True, 2, stretch)
     d = _phase_lengths(pl)
     np.testing.assert_allclose(d[1::4], stretch * bench.T_CLK)
     np.testing.assert_allclose(np.delete(d, np.s_[1::4]), bench.T_CLK)
@@ -26,18 +26,19 @@ def test_stretch_knob_lengthens_phase_1_only(stretch):
     assert pl.t_avg1 - pl.t_avg0 == pytest.approx(2 * pl.t_rot)
 
 
-def test_stretch_widen_fault_keeps_its_30_percent():
-    assert bench.plan(True, "stretch_widen", 2).stretch == bench.STRETCH == 1.3
-    assert bench.phase_stretch("widen") == 1.0
+def test_no_stretch_unless_given():
+    """Phase 1 lasts one clock period unless a stretch is given (the product stretches nothing itself)."""
+    assert bench.phase_stretch() == 1.0 and bench.phase_stretch(None) == 1.0
+    assert bench.phase_stretch(1.3) == 1.3
 
 
 def test_stretch_names_its_own_run_folder_and_rejects_nonsense():
-    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=0, mc=2, rotation=True, fault="none",
+    job = dict(corner="mos_tt", vdd=3.3, temp=27.0, seed=7, sample=0, mc=2, rotation=True,
                periods=2, reltol=bench.RELTOL)
     assert bench.job_dir(job) != bench.job_dir(dict(job, stretch=1.1))
     assert bench.job_dir(dict(job, stretch=1.1)) != bench.job_dir(dict(job, stretch=1.02))
     with pytest.raises(ValueError):
-        bench.phase_stretch("none", 3.0)
+        bench.phase_stretch(3.0)
 
 
 def _pwl_times(pwl: str) -> np.ndarray:
@@ -45,16 +46,17 @@ def _pwl_times(pwl: str) -> np.ndarray:
     return v[0::2]
 
 
-CLOCK_CASES = ([("none", None, True, p) for p in (1, 2, 3, 4)]
-               + [("none", float(s), True, p) for s in np.round(np.arange(0.5, 2.0001, 0.05), 2) for p in (1, 2)]
-               + [("stretch_widen", None, True, 2), ("stuck", None, False, 2), ("none", 2.0, False, 2)])
+CLOCK_CASES = ([(None, True, p) for p in (1, 2, 3, 4)]
+               + [(float(s), True, p) for s in np.round(np.arange(0.5, 2.0001, 0.05), 2) for p in (1, 2)]
+               + [(None, False, 2), (2.0, False, 2)])
 
 
-@pytest.mark.parametrize("fault,stretch,run,periods", CLOCK_CASES)
-def test_every_planned_clock_pwl_strictly_increases(fault, stretch, run, periods):
+@pytest.mark.parametrize("stretch,run,periods", CLOCK_CASES)
+def test_every_planned_clock_pwl_strictly_increases(stretch, run, periods):
     """ngspice warns of (and reorders nothing in) a PWL whose time points do not increase: each planned
-    clock, stretched, stuck or nominal, runs strictly forward and past the end of the transient."""
-    pl = bench.plan(run, fault, periods, stretch)
+    clock, stretched, held (rotation off) or nominal, runs strictly forward and past the end of the
+    transient."""
+    pl = bench.plan(run, periods, stretch)
     t = _pwl_times(bench.clock_pwl(pl, 3.3, run))
     assert np.all(np.diff(t) > 0), f"non-increasing at {t[1:][np.diff(t) <= 0]}"
     assert t[-1] > pl.t_stop

@@ -67,12 +67,13 @@ def test_switch_matrix_maps_element_k_to_slot_k_plus_p():
             assert re.search(rf"^XMS{k}{p} slot{(k + p) % 4} g{p} c{k} vss sg13_hv_nmos", net, re.M)
 
 
-def test_faults_change_the_netlist_as_named():
-    base = sizing.params()
-    assert sizing.params("widen")["el"][0]["w"] == pytest.approx(base["el"][0]["w"] * 1.1)
-    assert sizing.params("filter_cap")["cf_m"]["o2"][1] < base["cf_m"]["o2"][1]
-    pl = bench.plan(True, "stretch_widen", 1)
-    assert pl.t_rot == pytest.approx(4.3e-6)
+def test_every_element_and_filter_as_sized():
+    """The four elements alike and the filter capacitors as the size set gives them (the product has no
+    other sizes: a planted fault is a patch on a copy, tests/faults/)."""
+    p = sizing.params()
+    assert all(e == p["el"][0] for e in p["el"])
+    m1 = sizing.msb().cf_m1
+    assert p["cf_m"] == {"o2": (2 * m1, 2 * m1), "o1a": (m1, m1), "o1b": (m1, m1)}
 
 
 def test_outputs_held_at_the_amplifier_summing_node():

@@ -40,8 +40,9 @@ class Cond:
     corner: str = "mos_tt"
     temp: float = 27.0
     vdd: float = 3.3
-    fault: str = "none"
-    model: str = "transistor"      # transistor | va (Verilog-A model) | ideal (bench floor only) | extracted (layout R+C)
+    # transistor | va (Verilog-A model) | ideal (bench floor only) | extracted (layout R+C) | a view of
+    # EXTRA_VIEWS (va; the Miller-capacitance sweep's design variants)
+    model: str = "transistor"
     res: str | None = None         # a cross pair's R/C sections (None: the datasheet's pairing with the corner)
     cap: str | None = None
 
@@ -55,27 +56,24 @@ class Cond:
         t = f"{self.corner}_{self.vdd:g}V_{self.temp:g}C"
         if self.rc != "paired":
             t += "_" + self.rc.replace("/", "_")
-        if self.fault != "none":
-            t += f"_{self.fault}"
         if self.model != "transistor":
             t += f"_{self.model}"
         return t
 
     def text(self) -> str:
         s = f"{self.corner} {self.vdd:g} V {self.temp:g} C" + (f" {self.rc}" if self.rc != "paired" else "")
-        return s + (f" fault={self.fault}" if self.fault != "none" else "") + \
-            (f" [{self.model}]" if self.model != "transistor" else "")
+        return s + (f" [{self.model}]" if self.model != "transistor" else "")
 
     @property
     def view(self) -> str:
         """The datasheet view of this model: schematic (transistor), extracted (layout R+C); the
-        Verilog-A model and the bench's ideal stand-in are no datasheet view ("va", "ideal")."""
+        Verilog-A model, the bench's ideal stand-in and the views EXTRA_VIEWS adds are no datasheet
+        view ("va", "ideal", ...): no open-list entry names them."""
         return {"transistor": "schematic", "extracted": "extracted"}.get(self.model, self.model)
 
     def cond(self) -> dict:
         """The condition as data, as every Check carries it (what docs/open_figures.yaml matches)."""
-        return dict(corner=self.corner, vdd=self.vdd, temp=self.temp, view=self.view, fault=self.fault,
-                    rc=self.rc)
+        return dict(corner=self.corner, vdd=self.vdd, temp=self.temp, view=self.view, rc=self.rc)
 
 
 def _spec_cond(d: dict) -> Cond:
@@ -99,15 +97,14 @@ def ma(i: float) -> str:
 # Views of the amplifier beyond the bench's own (transistor, extracted, ideal): model name -> (the DUT
 # lines of a Cond, the OSDI files its deck loads). The Verilog-A model adds "va" when imported
 # (verilog_a_model.py): it fits its parameters with this bench's transistor view, so the bench does not
-# import it.
+# import it. The Miller-capacitance sweep (diagnostics/miller_cap_sweep.py) adds one view per design
+# variant it runs (the transistor circuit built with another Miller capacitance).
 EXTRA_VIEWS: dict[str, tuple[Callable[["Cond"], str], Callable[[], tuple]]] = {}
 
 
-def extracted_lines(fault: str = "none") -> str:
+def extracted_lines() -> str:
     """The amplifier's extracted subcircuit (amp_classab, pins checked against the schematic's) and the
     deck option it needs, for the benches' extracted view (Cond(model="extracted"))."""
-    if fault != "none":
-        raise ValueError("the extracted view exists for the fault-free layout only")
     sch = subckt(cdl=True)
     net = extraction.extracted_netlist("amp", layout.build)
     text = net.read_text()
@@ -119,9 +116,9 @@ def extracted_lines(fault: str = "none") -> str:
 def dut_lines(c: Cond) -> str:
     """The amplifier between the bench nets inn fb inp out vdd 0 iref."""
     if c.model == "transistor":
-        return subckt(c.fault) + "XAMP inn fb inp out vdd 0 iref amp_classab\n"
+        return subckt() + "XAMP inn fb inp out vdd 0 iref amp_classab\n"
     if c.model == "extracted":
-        return extracted_lines(c.fault) + "XAMP inn fb inp out vdd 0 iref amp_classab\n"
+        return extracted_lines() + "XAMP inn fb inp out vdd 0 iref amp_classab\n"
     if c.model in EXTRA_VIEWS:
         return EXTRA_VIEWS[c.model][0](c)
     if c.model == "ideal":
@@ -353,8 +350,8 @@ wrdata settle.txt v(out)
 def settle(c: Cond, plot: bool = True, tstep: float = 0.5e-9, reltol: float = 1e-4) -> dict:
     """Full-scale current step 0 -> 1 mA at 0.2 us and back at 2.2 us (1 ns edges); settling time =
     last time the output is outside +-0.024 % of the full-scale output step around its final value.
-    tstep (also the maximum internal step) and reltol are the defaults of the bench; the fault
-    investigation reruns it finer and tighter (docs/amp.md)."""
+    tstep (also the maximum internal step) and reltol are the defaults of the bench; the cross-checks
+    (diagnostics/cross_checks.py steps) rerun it finer and tighter (docs/amp.md)."""
     t1, t2, tend = SETTLE_T
     name = "settle" if (tstep, reltol) == (0.5e-9, 1e-4) else f"settle_{tstep:g}_{reltol:g}"
     d = _run(deck_settle(c, tstep, reltol), c, name)
@@ -672,7 +669,7 @@ def swing_capability_line(c: Cond, r: dict) -> str:
 # ------------------------------------------------------------------------------------ offset (MC)
 def _offset_one(args) -> float:
     seed, c = args
-    deck = subckt(c.fault) + f"""* offset sample seed {seed}
+    deck = subckt() + f"""* offset sample seed {seed}
 {lib_lines(c.corner, *spec.rc("amp", c.corner, c.res, c.cap), mismatch=True)}.temp {c.temp:g}
 .option seed={seed}
 {OP_OPTIONS}VDD vdd 0 DC {c.vdd:g}
@@ -795,7 +792,7 @@ def measure_many(items, jobs: int | None = None, plot=None, progress: str | None
 def main(args) -> int:
     """One condition, one bench or all; every check's line (PASS/OPEN/FAIL/STALE against the open
     list); exit 1 if a miss is not on docs/open_figures.yaml or a listed figure passes."""
-    c = Cond(args.corner, float(args.temp), float(args.vdd), getattr(args, "fault", "none"),
+    c = Cond(args.corner, float(args.temp), float(args.vdd),
              res=getattr(args, "res", None), cap=getattr(args, "cap", None))
     spec.rc("amp", c.corner, c.res, c.cap)      # unknown R/C sections fail here
     which = BENCHES if args.bench == "all" else (args.bench,)
@@ -806,7 +803,7 @@ def main(args) -> int:
             print(f"noise bench check: ideal 10 kOhm {sc['sim']*1e9:.3f} nV/rtHz, 4kTR {sc['analytic']*1e9:.3f}"
                   f" nV/rtHz ({sc['rel']*100:+.3f} %)")
         if b == "fft":
-            fl = fft(replace(c, model="ideal", fault="none"), plot=False)
+            fl = fft(replace(c, model="ideal"), plot=False)
             print(f"fft bench floor (ideal op-amp stand-in in the bench): THD {fl['thd']:.1f} dB")
         notes: list[str] = []
         for ch in measure(c, b, notes=notes):
@@ -829,7 +826,7 @@ def system(c: Cond, periods: int = 2) -> dict:
     averaged (out - inn)/RF of the amplifier, RF as the swing bench's chord at that current, and the
     output ripple.
     The stage itself is the DAC here: no C_DAC/R_DAC estimate at the summing node."""
-    deck, names, pl = sb.build_deck(c.corner, c.vdd, c.temp, None, True, "none", periods)
+    deck, names, pl = sb.build_deck(c.corner, c.vdd, c.temp, seed=None, rotation=True, periods=periods)
     t_ramp = 0.2 * sb.T_CLK
     deck = re.sub(r"^Vo2 o2 0 PWL\(.*\)$", "Vo2 o2 fb 0", deck, flags=re.M)
     deck = re.sub(r"^(Vo1[ab] o1[ab] 0 PWL\(0 0 \S+) \S+\)$", rf"\1 {sizing.VREF:g})", deck, flags=re.M)

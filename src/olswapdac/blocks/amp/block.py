@@ -1,19 +1,16 @@
-"""The rail-to-rail class-AB I-to-V amplifier, registered: its bench command, layout, planted layout
-faults, sign-off plan and hand-analysis section (flow/registry.py)."""
+"""The rail-to-rail class-AB I-to-V amplifier, registered: its bench command, layout, sign-off plan and
+hand-analysis section (flow/registry.py)."""
 from __future__ import annotations
 
-from olswapdac.blocks.amp.sizing import FAULTS     # planted circuit faults (tests only)
 from olswapdac.flow import cli_args, spec
 from olswapdac.flow.registry import Block, Command
 
 BENCHES = ("loopgain", "settle", "fft", "psrr", "noise", "swing")
-LAYOUT_FAULTS = ("open_rf", "spacing")
 
 
 def _bench(p) -> None:
     p.add_argument("bench", choices=(*BENCHES, "all"))
     cli_args.conditions(p)
-    p.add_argument("--fault", choices=FAULTS, default="none", help="planted fault (tests only)")
 
 
 def plan(short: bool) -> list[list[str]]:
@@ -32,7 +29,6 @@ BLOCK = Block(
     order=20,
     commands=(Command(("amp", "bench"), "the amplifier's benches at one condition", ".bench:main", _bench),),
     layout={"amp": ".layout:build"},
-    layout_faults=LAYOUT_FAULTS,
     signoff=plan,
     hand=".sizing:report",
 )

@@ -10,8 +10,7 @@ their links; never over the input pair).  Resistors are folded into the fewest s
 row (res_folds), as each extra segment adds two contact heads the schematic does not have.
 Ports: one label per pin in the template's order; internal nets get plain labels so that the
 extraction names them as the template does.
-LVS reference: the template CDL.  Fault open_rf: RF's top end is left off the `out` track.
-Fault spacing: a metal3 sliver 0.1 um from the `out` track.
+LVS reference: the template CDL.
 """
 from __future__ import annotations
 
@@ -126,9 +125,7 @@ def _free_x(blocked: list[tuple[float, float]], lo: float, hi: float, want: floa
     return clear_x(blocked, lo, hi, want, STRAP_W / 2 + STRAP_SPACE)
 
 
-def build(fault: str = "none"):
-    if fault not in ("none", "open_rf", "spacing"):
-        raise ValueError(f"fault {fault} does not apply to the amplifier layout")
+def build():
     text = reference_cdl()
     pins = spice.subckt_pins(text, CELL)
     subs = row_cdls(text)
@@ -138,10 +135,8 @@ def build(fault: str = "none"):
         top = Cell(CELL)
         rows, y = [], 0.0
         for name, sub in subs:
-            has_rf = any(ln.startswith("RRF ") for ln in sub.splitlines())
             dx = extra.get("_dx", {}).get(name, 0.0)
-            rc = rowbuild(sub, fault=fault if (fault == "open_rf" and has_rf) else "none", open_res="RRF",
-                          res_fold_w=8.0, res_fold_for=res_folds(SEG_MAX[name]), pack="levels",
+            rc = rowbuild(sub, res_fold_w=8.0, res_fold_for=res_folds(SEG_MAX[name]), pack="levels",
                           extra_x={n: [x - dx] for n, x in extra.items() if n != "_dx"},
                           m4_keepout=tuple((a - dx, b - dx) for a, b in keep))
             bb = rc.bbox()
@@ -199,10 +194,6 @@ def build(fault: str = "none"):
         lay, ty, x1, x2 = first[n]
         top.label(n, lay, Rect(lay, x1 + 0.1, ty - 0.15, x1 + 0.4, ty + 0.15), port=n in pins)
         top.tracks[n] = first[n]
-    if fault == "spacing":
-        _, ty, x1, x2 = top.tracks["out"]
-        xm = (x1 + x2) / 2
-        top.rect("metal3", xm, ty + TRACK_W / 2 + 0.1, xm + 1.0, ty + TRACK_W / 2 + 0.3)
     bb = top.bbox()
     notes = [f"amp_classab whole in {len(rows)} rows (" + ", ".join(r.name for r in rows) +
              f", bottom to top), {len(straps)} metal4 straps between rows, packed tracks; "
@@ -221,8 +212,8 @@ def render_detail(gds, png, width: int = 900, height: int = 450):
 
 
 if __name__ == "__main__":
-    # python -m olswapdac.blocks.amp.layout: docs/layout_amp_detail.png from build/layout/amp_none (run
+    # python -m olswapdac.blocks.amp.layout: docs/layout_amp_detail.png from build/layout/amp (run
     # `olswapdac layout amp` first); the stamp of the run first (docs/layout.md names the command)
     from olswapdac.tools import provenance
     print(provenance.stamp("python -m olswapdac.blocks.amp.layout"), flush=True)
-    print(render_detail(build_dir("layout", "amp_none") / f"{CELL}.gds", repo_root() / "docs" / "layout_amp_detail.png"))
+    print(render_detail(build_dir("layout", "amp") / f"{CELL}.gds", repo_root() / "docs" / "layout_amp_detail.png"))

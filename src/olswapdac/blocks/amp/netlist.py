@@ -9,5 +9,7 @@ from olswapdac.tools.templates import render
 TPL = Path(__file__).parent / "templates"
 
 
-def subckt(fault: str = "none", cdl: bool = False) -> str:
-    return render(TPL, "amp_classab.sp.j2", cdl=cdl, **sizing.template_params(fault))
+def subckt(cdl: bool = False, c_c: float | None = None) -> str:
+    """amp_classab as SPICE (cdl: as the LVS reference's CDL); c_c: the total Miller capacitance
+    (None: the design's, sizing.C_C; only the Miller-capacitance sweep sets another)."""
+    return render(TPL, "amp_classab.sp.j2", cdl=cdl, **sizing.template_params(c_c))

@@ -22,7 +22,6 @@ output resistance is >> 1 MOhm, 1 MOhm is the pessimistic round figure).
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass
 
 from olswapdac.blocks.stage import sizing as stage_sizing
@@ -141,27 +140,11 @@ def _degen(name, kind, d, g, rail, w, l, m, i_dev, ng=1):
                 W_DEG, rppd_length(r, W_DEG))]
 
 
-# planted faults of the amplifier (bench.Cond.fault): comp_half halves both Miller capacitors (the specification's fault);
-# comp_open removes both Miller branches (CC1/RZ1, CC2/RZ2), as an opened compensation via would.
-# comp_x<k> (not a CLI choice) scales both Miller capacitors by k: the sweep that shows where the
-# settling row starts to catch a shrunk Miller capacitor (blocks/amp/diagnostics/miller_cap_sweep.py).
-FAULTS = ("none", "comp_half", "comp_open")
-
-
-def comp_scale(fault: str) -> float:
-    """Factor on the Miller capacitors for a fault name."""
-    if fault in FAULTS:
-        return 0.5 if fault == "comp_half" else 1.0
-    m = re.fullmatch(r"comp_x(\d*\.?\d+)", fault)
-    if not m or not 0 < float(m.group(1)) <= 4:
-        raise ValueError(f"unknown amplifier fault {fault!r}; one of {FAULTS} or comp_x<k>, 0 < k <= 4")
-    return float(m.group(1))
-
-
-def devices(fault: str = "none") -> list[Dev]:
-    """Every device of the amplifier subcircuit, in template order."""
-    cc = C_C / 2 * comp_scale(fault)
-    side_cc, m_cc = cmim_array(cc)
+def devices(c_c: float | None = None) -> list[Dev]:
+    """Every device of the amplifier subcircuit, in template order. c_c: the total Miller capacitance,
+    split in two halves CC1 and CC2 (None: the design's C_C; the Miller-capacitance sweep of
+    blocks/amp/diagnostics/miller_cap_sweep.py sets others)."""
+    side_cc, m_cc = cmim_array((C_C if c_c is None else c_c) / 2)
     side_cf, m_cf = cmim_array(C_F)
     u = 10e-6
     mb = int(round(I_TAIL / u))
@@ -203,8 +186,6 @@ def devices(fault: str = "none") -> list[Dev]:
         Dev("RF", "rppd", ("out", "fb", "vss"), W_RF, rppd_length(R_F, W_RF)),
         Dev("CF", "cmim", ("out", "fb"), side_cf, side_cf, m_cf),
     ]
-    if fault == "comp_open":
-        d = [x for x in d if x.name not in ("RZ1", "CC1", "RZ2", "CC2")]
     return d
 
 
@@ -225,8 +206,8 @@ def iq_budget() -> dict:
             "replica stacks": 2 * M_REP * I_UNIT, "output pair": M_OUT * I_UNIT}
 
 
-def template_params(fault: str = "none") -> dict:
-    return {"devices": devices(fault)}
+def template_params(c_c: float | None = None) -> dict:
+    return {"devices": devices(c_c)}
 
 
 # --- single-device kit figures (SG13G2 hv, mos_tt, 27 C), measured by olswapdac's own ngspice sweeps

@@ -13,7 +13,7 @@ Parameters measured on the transistor circuit (same corner, supply, temperature)
   rf           incremental transimpedance of the swing bench (rppd corner included)
   r1           from the DC loop gain of the Tian bench: T0 = gm1 r1 gm2 (ro || RL || (rf + RDAC)) RDAC/(rf + RDAC),
                gm2 = gmp + gmn gmap/gman (y to out, x following y through the floating pair)
-Design values (sizing): cc (halved by the comp_half fault), rz, cf.
+Design values (sizing): cc, rz, cf.
 """
 from __future__ import annotations
 
@@ -86,8 +86,6 @@ def fit_key(c) -> str:
 def fit(c) -> dict:
     """Model parameters for condition c from the transistor circuit (cached in build/ under fit_key: a
     changed size, bench value or kit is fitted again)."""
-    if c.fault not in ("none", "comp_half"):
-        raise ValueError(f"the Verilog-A model does not represent fault {c.fault!r}")
     tc = replace(c, model="transistor")
     cache = build_dir("amp", "vafit", tc.tag) / f"params_{fit_key(tc)}.json"
     if cache.is_file():
@@ -100,10 +98,9 @@ def fit(c) -> dict:
     ro = 1 / (op["gdsn"] + op["gdsp"])
     rl = 1 / (1 / ro + 1 / sizing.R_L + 1 / (rt + sizing.R_DAC))
     beta0 = sizing.R_DAC / (rt + sizing.R_DAC)
-    cc = sizing.C_C * (0.5 if c.fault == "comp_half" else 1.0)
     p = {"gm1": op["gm1"], "itail": op["itail"], "r1": t0 / (op["gm1"] * gm2 * rl * beta0),
          "cx": op["cggn"], "cgdn": op["cdgn"], "cgdp": op["cdgp"], "cy": op["cggp"] + op["cdg1"],
-         "gman": op["gman"], "gmap": op["gmap"], "iab": op["iab"], "cc": cc, "rz": sizing.R_Z,
+         "gman": op["gman"], "gmap": op["gmap"], "iab": op["iab"], "cc": sizing.C_C, "rz": sizing.R_Z,
          "gmn": op["gmn"], "gmp": op["gmp"], "ro": ro,
          "gm3": op["gm3"] / (1 + op["gm3"] * sizing.V_DEG["M3"] / (sizing.I_TAIL / 2)),
          "cm": 2 * op["cgg3"] + op["cdg1"],

@@ -38,7 +38,6 @@ SETTLE_CLK = 6           # clock periods discarded before averaging: the ladders
                          # an output's ripple p-p still moved by up to 5 nA (20 %) from the first rotation period to the next
 DEFAULT_PERIODS = 2
 RELTOL = 2e-4           # the convergence test holds it against 1e-4
-STRETCH = 1.30           # fault: one clock period in four is 30 % longer
 TMAX = float(os.environ.get("OLSWAPDAC_STAGE_TMAX", "20e-9"))   # max step mid-phase; edges step themselves
 # trapezoidal: the bench integrates the written currents by the trapezoid rule, which telescopes to
 # the capacitor charges exactly only under the trapezoidal method (gear-2 currents do not: with gear
@@ -58,10 +57,8 @@ def extracted_netlist(force: bool = False) -> Path:
     return net
 
 
-def extracted_stage(fault: str = "none") -> str:
+def extracted_stage() -> str:
     """The extracted stage subcircuit text for the bench, pins checked against the schematic's."""
-    if fault != "none":
-        raise ValueError("the extracted view exists for the fault-free layout only")
     net = extracted_netlist()
     text = net.read_text()
     sch, ext = spice.subckt_pins(stage_netlist(), "stage"), spice.subckt_pins(text, "stage")
@@ -235,20 +232,19 @@ class Plan:
     stretch: float = 1.0     # phase 1 lasts stretch clock periods
 
 
-def phase_stretch(fault: str, stretch: float | None = None) -> float:
-    """How many clock periods phase 1 lasts: the knob when given, else STRETCH for the stretch_widen fault
-    and 1 otherwise."""
+def phase_stretch(stretch: float | None = None) -> float:
+    """How many clock periods phase 1 lasts: the knob when given, else 1."""
     if stretch is not None:
         if not 0.5 <= stretch <= 2.0:
             raise ValueError(f"phase stretch {stretch} outside 0.5..2 clock periods")
         return float(stretch)
-    return STRETCH if fault == "stretch_widen" else 1.0
+    return 1.0
 
 
-def plan(rotation: bool, fault: str, periods: int, stretch: float | None = None) -> Plan:
+def plan(rotation: bool, periods: int, stretch: float | None = None) -> Plan:
     per4 = [T_CLK] * 4
-    st = phase_stretch(fault, stretch)
-    per4[1] = T_CLK * st                   # stretch_widen: phase 1 lasts 1.3 clock periods
+    st = phase_stretch(stretch)
+    per4[1] = T_CLK * st                   # a stretched phase 1 (the agreement's stretched sets)
     t_rot = sum(per4)
     t_first = (N_RESET_CLK + 0.5) * T_CLK
     t_avg0 = t_first + (SETTLE_CLK + 0.5) * T_CLK   # window ends fall mid-phase (quiet)
@@ -308,31 +304,31 @@ def schematic_saves() -> tuple[list[str], list[str]]:
     return names, vecs
 
 
-def build_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
+def build_deck(corner, vdd, temp, seed, rotation, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
                stretch=None, res=None, cap=None):
     """The schematic deck, the wrdata names and the plan."""
-    deck, names, pl, _ = build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol, datafile, tmax,
+    deck, names, pl, _ = build_view_deck(corner, vdd, temp, seed, rotation, periods, reltol, datafile, tmax,
                                          stretch=stretch, res=res, cap=cap)
     return deck, names, pl
 
 
-def build_view_deck(corner, vdd, temp, seed, rotation, fault, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
+def build_view_deck(corner, vdd, temp, seed, rotation, periods, reltol=RELTOL, datafile="out.dat", tmax=None,
                     view="schematic", stretch=None, res=None, cap=None):
     """The deck, the wrdata names and the plan; view 'extracted' puts the Magic R+C netlist of the
     layout in place of the stage subcircuit (info for combining its probes in extra). res, cap: the
     R/C sections of a cross pair (default: the datasheet's pairing with the corner)."""
-    pl = plan(rotation, fault, periods, stretch)
+    pl = plan(rotation, periods, stretch)
     run = rotation
     info = None
     if view == "schematic":
         names, vecs = schematic_saves()
-        stage = stage_netlist(fault)
+        stage = stage_netlist()
     elif view == "extracted":
-        stage, names, vecs, info = extracted_probes(extracted_stage(fault))
+        stage, names, vecs, info = extracted_probes(extracted_stage())
         stage += EXTRACTED_OPTIONS
     else:
         raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
-    deck = render(TPL, "bench.sp.j2", title=f"{corner} {vdd} V {temp} C seed {seed} rot {rotation} fault {fault}",
+    deck = render(TPL, "bench.sp.j2", title=f"{corner} {vdd} V {temp} C seed {seed} rot {rotation}",
                   libs=lib_lines(corner, *spec.rc("stage", corner, res, cap), mismatch=seed is not None),
                   temp=temp, seed=seed, reltol=reltol,
                   stage=stage, vdd=vdd, iin=sizing.I_IN, clk_pwl=clock_pwl(pl, vdd, run),
@@ -378,9 +374,9 @@ def analyse(d: dict, pl: Plan, vdd: float, m: StageMeasurement) -> StageMeasurem
     return m
 
 
-def _filter_info(fault: str) -> dict:
+def _filter_info() -> dict:
     """Nominal ladder values of each output (slot -R1- x -R2- out, C1 at slot, C2 at x)."""
-    cm = sizing.params(fault)["cf_m"]
+    cm = sizing.params()["cf_m"]
     out = {"order": 2, "source": "sizing (nominal)", "topology": "slot-R1-x-R2-out, C1 slot, C2 x"}
     for o in ("o2", "o1a", "o1b"):
         r = sizing.R_F1 / 2 / (2 if o == "o2" else 1)
@@ -392,13 +388,13 @@ def _filter_info(fault: str) -> dict:
 FILTER_F = 1e6     # AC frequency of the filter characterisation
 
 
-def filter_deck(corner: str, temp: float, fault: str = "none", res: str | None = None,
+def filter_deck(corner: str, temp: float, res: str | None = None,
                 cap: str | None = None) -> str:
     """The filter characterisation's deck: the stage's filter subcircuits, the output at V_LOAD, each slot
     sinking its output's DC current and 1 A AC; op and one AC point printed. res, cap: a cross pair's
     R/C sections (default: the datasheet's pairing)."""
-    lines = [f"* olswapdac stage filter characterisation {corner} {temp:g} C fault {fault}",
-             lib_lines(corner, *spec.rc("stage", corner, res, cap)), f".temp {temp}", stage_netlist(fault),
+    lines = [f"* olswapdac stage filter characterisation {corner} {temp:g} C",
+             lib_lines(corner, *spec.rc("stage", corner, res, cap)), f".temp {temp}", stage_netlist(),
              f"Vout out 0 {sizing.V_LOAD}"]
     for o in OUTPUTS:
         i = sizing.I_EL * len(OUTPUTS[o])
@@ -410,7 +406,7 @@ def filter_deck(corner: str, temp: float, fault: str = "none", res: str | None =
     return "\n".join(lines) + "\n"
 
 
-def filter_values(corner: str, temp: float, fault: str = "none", res: str | None = None,
+def filter_values(corner: str, temp: float, res: str | None = None,
                   cap: str | None = None) -> dict:
     """The ladder of each output as the kit gives it at this condition (corner, its R/C sections,
     temperature; no mismatch), from filter_deck: R1, R2 from the DC drops; C1, C2 from the node
@@ -418,14 +414,14 @@ def filter_values(corner: str, temp: float, fault: str = "none", res: str | None
     the exact deck and the kit version, so a changed filter or kit is characterised again."""
     rc = spec.rc_tag("stage", corner, res, cap)
     rcf = rc.replace("/", "_")
-    deck = filter_deck(corner, temp, fault, res, cap)
-    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{fault}_{rcf}_{deck_key(deck)}.json"
+    deck = filter_deck(corner, temp, res, cap)
+    f = build_dir("stage", "filter") / f"{corner}_{temp:g}C_{rcf}_{deck_key(deck)}.json"
     if f.is_file():
         return json.loads(f.read_text())
-    rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{fault}_{rcf}_{os.getpid()}")
+    rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{rcf}_{os.getpid()}")
     val = print_values(run_deck(deck, rd, name="filter").log)
     out = {"order": 2, "source": f"kit at {corner} {temp:g} C {rc} (filter characterisation, no mismatch)",
-           "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info(fault)}
+           "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info()}
     w = 2 * math.pi * FILTER_F
     for o in OUTPUTS:
         i = sizing.I_EL * len(OUTPUTS[o])
@@ -450,7 +446,7 @@ def job_dir(job: dict) -> Path:
     """The run folder of one bench job (its measurement.json lands there)."""
     corner, vdd, temp, seed, sample, mc = (job[k] for k in ("corner", "vdd", "temp", "seed", "sample", "mc"))
     view = job.get("view", "schematic")
-    tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}_{job['fault']}"
+    tag = (f"{corner}_{vdd:g}V_{temp:g}C_rot{'on' if job['rotation'] else 'off'}"
            f"_s{seed}_{sample if mc > 0 else 'nom'}_p{job['periods']}_rt{job['reltol']:g}{job.get('label', '')}"
            + ("" if view == "schematic" else f"_{view}")
            + ("" if job.get("stretch") is None else f"_st{job['stretch']:g}")
@@ -470,7 +466,7 @@ def run_one(job: dict) -> StageMeasurement:
     sp_seed = sample_seed(seed, sample) if mc > 0 else None
     rundir = job_dir(job)
     t0 = time.time()
-    decks = [build_view_deck(corner, vdd, temp, sp_seed, job["rotation"], job["fault"], job["periods"],
+    decks = [build_view_deck(corner, vdd, temp, sp_seed, job["rotation"], job["periods"],
                              reltol=job["reltol"], tmax=tmax, view=view, stretch=job.get("stretch"),
                              res=job.get("res"), cap=job.get("cap")) for tmax in (TMAX, TMAX / 10)]
     # the same deck (netlist, condition, seed, sample, bench; the retry's finer step too) with the same kit
@@ -492,8 +488,8 @@ def run_one(job: dict) -> StageMeasurement:
             retry += 1
     d = read_waves(rundir, names, None if info is None else info["sign"], None if info is None else info["couple"])
     m = StageMeasurement(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=sample if mc > 0 else -1,
-                         rotation=job["rotation"], fault=job["fault"])
-    m.filter = filter_values(corner, temp, job["fault"], job.get("res"), job.get("cap"))
+                         rotation=job["rotation"])
+    m.filter = filter_values(corner, temp, job.get("res"), job.get("cap"))
     analyse(d, pl, vdd, m)
     m.extra["view"] = view
     m.extra["rc"] = _rc(job)
@@ -536,38 +532,36 @@ def reusable(job: dict) -> StageMeasurement | None:
         return None
     m = StageMeasurement.load(d / "measurement.json")
     sp_seed = sample_seed(job["seed"], job["sample"]) if job["mc"] > 0 else None
-    deck = build_view_deck(job["corner"], job["vdd"], job["temp"], sp_seed, job["rotation"], job["fault"],
-                           job["periods"], reltol=job["reltol"], tmax=TMAX / 10 if m.extra.get("retry") else TMAX,
+    deck = build_view_deck(job["corner"], job["vdd"], job["temp"], sp_seed, job["rotation"], job["periods"], reltol=job["reltol"], tmax=TMAX / 10 if m.extra.get("retry") else TMAX,
                            view=job.get("view", "schematic"), stretch=job.get("stretch"), res=job.get("res"),
                            cap=job.get("cap"))[0]
     return m if ran_before(d, deck) else None
 
 
 def run_samples(corner: str, vdd: float, temp: float, mc: int, seed: int, rotation: bool = True,
-                fault: str = "none", periods: int | None = None, jobs: int | None = None,
+                periods: int | None = None, jobs: int | None = None,
                 reltol: float = RELTOL, progress: bool = True, view: str = "schematic",
                 stretch: float | None = None, reuse: bool = True, res: str | None = None,
                 cap: str | None = None) -> list[StageMeasurement]:
     """Run the bench for mc samples (mc=0: one nominal run without mismatch); same seed, same numbers.
     view 'extracted': the layout's Magic R+C netlist in place of the stage (built here if missing).
-    stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default:
-    1.3 for the stretch_widen fault, 1 otherwise).
+    stretch: phase 1 lasts this many clock periods (a deliberate, documented timing asymmetry; default 1).
     res, cap: the R/C sections of a cross pair (default: the datasheet's pairing with the corner).
     reuse: a sample whose run folder holds a finished run of the same deck with the same kit (ran_before:
     the netlist, condition, seed and sample are all in the deck) is not simulated again, only analysed
     again (sim stage and agree share the nominal samples this way); False simulates every sample."""
     check_corner(corner)
-    phase_stretch(fault, stretch)   # bad input fails here, not in every worker
+    phase_stretch(stretch)   # bad input fails here, not in every worker
     if view not in VIEWS:
         raise ValueError(f"unknown view {view!r}: choose one of {', '.join(VIEWS)}")
     if view == "extracted":
-        extracted_stage(fault)      # build once here, not in every worker
+        extracted_stage()      # build once here, not in every worker
     spec.rc("stage", corner, res, cap)    # likewise for unknown R/C sections
-    filter_values(corner, temp, fault, res, cap)   # characterise the ladder once here, not in every worker
+    filter_values(corner, temp, res, cap)   # characterise the ladder once here, not in every worker
     periods = periods or DEFAULT_PERIODS
     n = max(mc, 1)
     items = [dict(corner=corner, vdd=vdd, temp=temp, seed=seed, sample=i, mc=mc, rotation=rotation,
-                  fault=fault, periods=periods, reltol=reltol, view=view, stretch=stretch, res=res, cap=cap,
+                  periods=periods, reltol=reltol, view=view, stretch=stretch, res=res, cap=cap,
                   reuse=reuse)
              for i in range(n)]
     return parallel_map(run_one, items, workers=jobs or None,
@@ -596,7 +590,7 @@ def worst_signed(ms: list[StageMeasurement], what: str) -> float:
 def cond_of(ms: list[StageMeasurement]) -> dict:
     """The condition of a set of samples as data (what the open list matches)."""
     m = ms[0]
-    c = dict(corner=m.corner, vdd=m.vdd, temp=m.temp, view=m.extra.get("view", "schematic"), fault=m.fault,
+    c = dict(corner=m.corner, vdd=m.vdd, temp=m.temp, view=m.extra.get("view", "schematic"),
              mc=len(ms) if m.sample >= 0 else 0, seed=m.seed, rc=m.extra.get("rc", "paired"))
     if m.extra.get("stretch", 1.0) != 1.0:
         c["stretch"] = m.extra["stretch"]
@@ -651,14 +645,14 @@ def main(args) -> int:
     t0 = time.time()
     view = getattr(args, "view", "schematic") or "schematic"
     ms = run_samples(args.corner, args.vdd, args.temp, args.mc, args.seed, rotation=rotation,
-                     fault=args.fault, periods=args.periods or None, jobs=args.jobs or None, view=view,
+                     periods=args.periods or None, jobs=args.jobs or None, view=view,
                      stretch=getattr(args, "stretch", None), res=getattr(args, "res", None),
                      cap=getattr(args, "cap", None), reuse=not getattr(args, "fresh", False))
     rc = spec.rc_tag("stage", args.corner, getattr(args, "res", None), getattr(args, "cap", None))
     cond = f"{args.corner} {args.vdd:g} V {args.temp:g} C mc {args.mc} seed {args.seed}" + \
         ("" if rc == "paired" else f" rc {rc}") + \
         ("" if view == "schematic" else f" view {view}") + \
-        (f" fault {args.fault}" if args.fault != "none" else "") + ("" if rotation else " rotation off") + \
+        ("" if rotation else " rotation off") + \
         ("" if getattr(args, "stretch", None) is None else f" stretch {args.stretch:g}")
     print(f"olswapdac sim stage: {cond}  ({time.time() - t0:.1f} s, results in {build_dir('stage')})")
     print(summary(ms))

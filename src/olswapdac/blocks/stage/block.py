@@ -1,4 +1,4 @@
-"""The 4-way rotated divider stage, registered: its commands, layout cells, planted layout faults,
+"""The 4-way rotated divider stage, registered: its commands, layout cells,
 sign-off plan and hand-analysis section (flow/registry.py)."""
 from __future__ import annotations
 
@@ -33,8 +33,6 @@ LONG_MC_STRETCHED = 8
 LONG_MC_EXTRACTED = 6
 
 VIEWS = ("schematic", "extracted")
-FAULTS = ("none", "stuck", "stretch_widen", "widen", "filter_cap")      # planted circuit faults (tests only)
-LAYOUT_FAULTS = ("short_outputs", "spacing", "no_guard", "no_dummy")   # placed in its mirror quad
 PARTS = ("switch_matrix", "bias", "ring_counter", "filter_o2", "filter_o1a", "filter_o1b")   # checked alone
 
 
@@ -46,16 +44,13 @@ def _sim(p) -> None:
                    help="stage netlist: schematic, or the layout's Magic R+C extraction (built if missing)")
     p.add_argument("--fresh", action="store_true",
                    help="simulate every sample again (default: a run folder holding the same deck and kit is reused)")
-    p.add_argument("--fault", choices=FAULTS, default="none", help="planted fault (tests only)")
     p.add_argument("--stretch", type=float, default=None,
-                   help="phase 1 lasts this many clock periods (deliberate timing asymmetry; default 1, 1.3 with "
-                        "--fault stretch_widen)")
+                   help="phase 1 lasts this many clock periods (a deliberate timing asymmetry; default 1)")
 
 
 def _agree(p) -> None:
     cli_args.conditions(p)
     p.add_argument("--view", choices=VIEWS, default="schematic")
-    p.add_argument("--drop-timing", action="store_true", help="planted fault: the model ignores phase timing")
     p.add_argument("--stretched-mc", type=cli_args.nonneg_int, default=None,
                    help="Monte Carlo samples of each stretched set (default: --mc; 0 as --mc 0: one run without mismatch)")
     p.add_argument("--fresh", action="store_true",
@@ -102,7 +97,6 @@ BLOCK = Block(
     ),
     layout={"stage": ".layout:build", "stage_mirror_quad": ".layout:build_mirror_quad",
             **{f"stage_{p}": (".layout:build_part", {"part": p}) for p in PARTS}},
-    layout_faults=LAYOUT_FAULTS,
     signoff=plan,
     hand=".sizing:report",
 )

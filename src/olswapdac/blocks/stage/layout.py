@@ -55,12 +55,12 @@ STAGE_ROWS = 2          # MOS rows of the stage quad (each a full common-centroi
 STAGE_RES_FOLD = 206.5  # fold width of its resistor units: five 40 um segments
 
 
-def build_stage_quad(fault: str = "none", sizes: sizing.SizeSet | None = None) -> QuadInfo:
+def build_stage_quad(sizes: sizing.SizeSet | None = None) -> QuadInfo:
     """The mirror quad of a size set (default: the MSB stage's), cell <name>_mirror_quad."""
     p = sizing.params(sizes=sizes)
     name = f"{p['cell']}_mirror_quad"
     els = stage_elements(p, STAGE_ROWS)
-    cell = build_row(name, els, STAGE_ORDER, "iin", "vss", ["iin", "d0", "d1", "d2", "d3", "vss"], fault,
+    cell = build_row(name, els, STAGE_ORDER, "iin", "vss", ["iin", "d0", "d1", "d2", "d3", "vss"],
                      rows=STAGE_ROWS, res_width=STAGE_RES_FOLD)
     return QuadInfo(cell, ["iin", "d0", "d1", "d2", "d3", "vss"], {"el": p["el"], "ref": p["ref"]},
                     n_active=STAGE_ROWS * len(STAGE_ORDER),
@@ -137,30 +137,28 @@ def stage_cdl(sizes: sizing.SizeSet | None = None) -> str:
     return stage_netlist(cdl=True, sizes=sizes)
 
 
-def build_mirror_quad(fault: str = "none", sizes: sizing.SizeSet | None = None) -> BlockLayout:
+def build_mirror_quad(sizes: sizing.SizeSet | None = None) -> BlockLayout:
     """The stage's mirror quad alone (it is also inside the whole stage)."""
-    q = build_stage_quad(fault, sizes)
+    q = build_stage_quad(sizes)
     notes = q.notes + [f"the stage's mirror quad ({q.cell.name} of the stage template)"]
     return BlockLayout(q.cell, stage_quad_cdl(sizes), q.cell.name, q.n_active, notes)
 
 
-def build_part(fault: str = "none", part: str = "switch_matrix", sizes: sizing.SizeSet | None = None) -> BlockLayout:
+def build_part(part: str = "switch_matrix", sizes: sizing.SizeSet | None = None) -> BlockLayout:
     """One subcircuit of the stage template (<name>_<part>) alone, in one row (rowroute); the LVS
     reference is the whole template CDL."""
     cell = f"{(sizes or sizing.msb()).name}_{part}"
-    if fault != "none":
-        raise ValueError(f"planted layout faults are placed in the mirror quad, not in {cell}")
     t = stage_cdl(sizes)
     return BlockLayout(rowbuild(flatten(t, cell)), t, None, 0,
                        [f"{cell}: one row, a metal3 track per net (rowroute), from the stage template"])
 
 
-def build(fault: str = "none", sizes: sizing.SizeSet | None = None) -> BlockLayout:
+def build(sizes: sizing.SizeSet | None = None) -> BlockLayout:
     """The whole stage of a size set (default: the MSB stage's), cell <name>: the rest (<name>_rest) in
     one row beside the mirror quad (<name>_mirror_quad), the filter caps over the quad."""
     cell = (sizes or sizing.msb()).name
     text = stage_cdl(sizes)
-    q = build_stage_quad(fault, sizes)
+    q = build_stage_quad(sizes)
     flat = flatten(text, cell, keep=(q.cell.name,))
     name, pins, cards = parse_subckt(flat)
     used = {n for c in cards for n in c.nodes}

@@ -70,7 +70,7 @@ def plan(mc: int, seed: int, periods: int, conds=None, views=VIEWS, label: str =
         for cond in conds or conditions():
             for i in range(max(mc, 1)):
                 items.append(dict(corner=cond[0], vdd=cond[1], temp=cond[2], seed=seed, sample=i, mc=mc,
-                                  rotation=True, fault="none", periods=periods, reltol=bench.RELTOL, view=v, label=label))
+                                  rotation=True, periods=periods, reltol=bench.RELTOL, view=v, label=label))
                 keys.append((v, cond))
     return items, keys
 

@@ -139,18 +139,13 @@ def msb() -> SizeSet:
                    LOGIC_N, LOGIC_P, DRV_N, DRV_P, SKEW_P, SKEW_N)
 
 
-def params(fault: str = "none", sizes: SizeSet | None = None) -> dict:
-    """Everything the templates need, from a size set (default: the MSB stage's). fault: planted
-    circuit faults (tests only)."""
+def params(sizes: SizeSet | None = None) -> dict:
+    """Everything the templates need, from a size set (default: the MSB stage's)."""
     s = sizes or msb()
     el = [dict(s.el) for _ in range(N_EL)]
-    if fault in ("widen", "stretch_widen"):
-        el[0]["w"] = round(s.el["w"] * 1.10, 3)       # one mirror device 10 % wider
     m1 = s.cf_m1
     cf_m = {"o2": (2 * m1, 2 * m1), "o1a": (m1, m1), "o1b": (m1, m1)}
-    if fault == "filter_cap":
-        cf_m["o2"] = (2 * m1, max(1, 2 * m1 // 16))   # the 2I output's C2 shrunk 16x
-    return dict(cell=s.name, stuck=fault == "stuck", el=el, el_r=s.el_r, ref=s.ref, ref_r=s.ref_r, cas=s.cas,
+    return dict(cell=s.name, el=el, el_r=s.el_r, ref=s.ref, ref_r=s.ref_r, cas=s.cas,
                 sw=s.sw, bias_cas=s.bias_cas, bias_dio=s.bias_dio, bias_r=s.bias_r, rf=s.rf, cf_unit=s.cf_unit,
                 cf_m=cf_m, logic_n=s.logic_n, logic_p=s.logic_p, drv_n=s.drv_n, drv_p=s.drv_p, skew_p=s.skew_p,
                 skew_n=s.skew_n)

@@ -4,7 +4,9 @@
   exponential fit of the error envelope's tail (bench.settle_tail_fit), and the hand estimate from
   measured slew and a single pole (bench.slew_single_pole, GBW at zero DAC current);
 - steps: the settling bench at its own step and tolerance and 10x finer and 100x tighter (0.05 ns,
-  reltol 1e-6), unfaulted and with comp_half, and the peak overshoot of each step;
+  reltol 1e-6), with the design's Miller capacitance and with it halved (the Miller-capacitance sweep's
+  design variant k = 0.5, miller_cap_sweep.variant: the circuit tests/faults/amp/comp_half.patch makes),
+  and the peak overshoot of each step;
 - vamodel: the Verilog-A model (amp.va, parameters from the transistor circuit's operating point)
   against the transistor circuit: loop gain at zero DAC current and settling;
 - system: the rotated divider stage's 2I output into the amplifier (bench.system).
@@ -23,6 +25,7 @@ from dataclasses import replace
 import numpy as np
 
 from olswapdac.blocks.amp import bench
+from olswapdac.blocks.amp.diagnostics.miller_cap_sweep import variant
 from olswapdac.tools import provenance
 
 WHAT = ("slew", "steps", "vamodel", "system")
@@ -58,15 +61,16 @@ def slew() -> list[str]:
 
 def steps() -> list[str]:
     conds = _three() + (bench.Cond("mos_sf"), bench.Cond("mos_fs"))
-    L = ["| condition | fault | settling rise / fall, 0.5 ns, reltol 1e-4 | 0.05 ns, reltol 1e-6 | "
-         "overshoot rise / fall |", "|---|---|---|---|---|"]
+    L = ["| condition | Miller capacitance | settling rise / fall, 0.5 ns, reltol 1e-4 | "
+         "0.05 ns, reltol 1e-6 | overshoot rise / fall |", "|---|---|---|---|---|"]
     for c in conds:
-        for f in ("none", "comp_half"):
-            cf = replace(c, fault=f)
-            a = bench.settle(cf, plot=False)
-            b = bench.settle(cf, plot=False, tstep=0.05e-9, reltol=1e-6)
+        for k in (1.0, 0.5):
+            ck = variant(c, k)
+            a = bench.settle(ck, plot=False)
+            b = bench.settle(ck, plot=False, tstep=0.05e-9, reltol=1e-6)
             o = overshoot(a)
-            L.append(f"| {c.text()} | {f} | {a['t_rise'] * 1e9:.1f} / {a['t_fall'] * 1e9:.1f} ns | "
+            cc = "C_C" if k == 1.0 else f"{k:g} C_C"
+            L.append(f"| {c.text()} | {cc} | {a['t_rise'] * 1e9:.1f} / {a['t_fall'] * 1e9:.1f} ns | "
                      f"{b['t_rise'] * 1e9:.1f} / {b['t_fall'] * 1e9:.1f} ns | {o[0]:.2f} / {o[1]:.1f} % |")
     return L
 

@@ -67,8 +67,8 @@ def strip_caps(text: str, nets: set[str]) -> str:
 
 
 def extract_views() -> dict:
-    """{'c': text, 'rc': text} of a fresh extraction of the fault-free amp layout."""
-    out = extract_layout(layout.build("none"), build_dir("amp", "parasitic_loop_gain"))
+    """{'c': text, 'rc': text} of a fresh extraction of the amp layout."""
+    out = extract_layout(layout.build(), build_dir("amp", "parasitic_loop_gain"))
     return {"c": out["c"].read_text(), "rc": out["rc"].read_text()}
 
 
@@ -78,7 +78,7 @@ def loop(text: str | None, cond=None) -> dict:
     if text is None:
         return bench.loopgain(c, plot=False)
     saved = bench.extracted_lines
-    bench.extracted_lines = lambda fault="none": EXTRACTED_OPTIONS + text
+    bench.extracted_lines = lambda: EXTRACTED_OPTIONS + text
     try:
         return bench.loopgain(replace(c, model="extracted"), plot=False)
     finally:

@@ -138,8 +138,8 @@ _VARIANT = "base"
 _orig_stage = bench.extracted_stage
 
 
-def _stage(fault: str = "none") -> str:
-    return variant(_orig_stage(fault), _VARIANT)
+def _stage() -> str:
+    return variant(_orig_stage(), _VARIANT)
 
 
 def _run(job: dict):
@@ -170,7 +170,7 @@ def main(argv=None) -> int:
             print(f"| {v * 1e15:.1f} fF | `{x}` | {fn.get(x, '-')} | `{y}` | {fn.get(y, '-')} |")
     vs = a.variants.split(",")
     jobs = [dict(corner=a.corner, vdd=a.vdd, temp=a.temp, seed=a.seed, sample=a.sample, mc=4, rotation=True,
-                 fault="none", periods=1, reltol=bench.RELTOL, view="extracted", label=f"_diag{v}", variant=v)
+                 periods=1, reltol=bench.RELTOL, view="extracted", label=f"_diag{v}", variant=v)
             for v in vs]
     res = parallel_map(_run, jobs, workers=a.jobs, progress="stage ripple_coupling")
     print(f"\n{a.corner} {a.vdd:g} V {a.temp:g} C sample {a.sample}, extracted view variants:\n")

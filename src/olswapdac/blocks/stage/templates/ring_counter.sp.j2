@@ -48,15 +48,10 @@ Xt4 sf qb ckb ck vdd vss {{ cell }}_tg
 .subckt {{ cell }}_ring_counter clk rst g0 g1 g2 g3 vdd vss
 Xc1 clk ckb vdd vss {{ cell }}_inv
 Xc2 ckb ck vdd vss {{ cell }}_inv
-{% if stuck %}
-* planted fault: the shift path is cut (each flip-flop holds), phase 0 stays on after reset
-Xn0 q1 q2 q3 rst d0 vdd vss {{ cell }}_nor4
-{% else %}
 Xn0 q0 q1 q2 rst d0 vdd vss {{ cell }}_nor4
-{% endif %}
 Xf0 d0 ck ckb q0 qb0 vdd vss {{ cell }}_dff
 {% for k in range(1, 4) %}
-Xn{{ k }} qb{{ k if stuck else k - 1 }} rst d{{ k }} vdd vss {{ cell }}_nor2
+Xn{{ k }} qb{{ k - 1 }} rst d{{ k }} vdd vss {{ cell }}_nor2
 Xf{{ k }} d{{ k }} ck ckb q{{ k }} qb{{ k }} vdd vss {{ cell }}_dff
 {% endfor %}
 {% for k in range(4) %}
