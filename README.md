@@ -60,7 +60,7 @@ simulates every sample again).
 What `make signoff` runs (each block's plan in its `block.py`, each count with its reason): `sim stage` at mc 40 at typical and
 the two extremes (the specification's Monte Carlo; the schematic agreement's nominal set is those 40 samples), mc 8 at
 the four skewed corners and the four ripple cross pairs, 8 samples per stretched agreement set (schematic:
-stretch 1.02, 1.1 and the stretch_widen fault at each condition), 6 per extracted set (nominal, stretch 1.02,
+stretch 1.02 and 1.1 at each condition), 6 per extracted set (nominal, stretch 1.02,
 1.1 at typical), the INL, the amplifier at seven conditions and four loop cross pairs, both layouts.
 The summary prints each command's verdict, wall seconds and core-seconds; `benchmarks/bench_signoff_plan.py`
 prices the plan per command against the plan before issue 23 (docs/agreement_extracted.md holds the
@@ -129,11 +129,11 @@ One folder per block; the layers below it name no block.
 | `src/olswapdac/blocks/amp/` | the I-to-V amplifier: spec.yaml, sizing.py, templates/, netlist.py, bench.py, the Verilog-A model, layout.py, postlayout.py, diagnostics/ |
 | `src/olswapdac/flow/` | the block registry, datasheets and the open list, the layout run (DRC, LVS, rule script, extraction), sign-off, the hand-analysis report |
 | `src/olswapdac/model/` | the behavioural view: the measurement schema both views share, waveform analysis, event-level divider model, ripple filter, 14-bit INL/DNL, agreement |
-| `tests/` | pytest, mirrored per layer and block (tests/flow/, tests/tools/, tests/blocks/stage/ ...); tests/conftest.py the tool and kit check; tests/cases/ inputs the project wrote, among them a dummy block (no test file is taken from elsewhere yet, so there is no fixtures folder) |
+| `tests/` | pytest, mirrored per layer and block (tests/flow/, tests/tools/, tests/blocks/stage/ ...); tests/conftest.py the tool and kit check; tests/faults/ the planted faults and LVS damages, each a patch (`<block>/<name>.patch`) that a test applies to a copy of the project before running the ordinary commands from it (faultcopy.py; the product holds no fault switch); tests/cases/ inputs the project wrote, among them a dummy block (no test file is taken from elsewhere yet, so there is no fixtures folder) |
 | `docs/` | generated reports (hand analysis, agreement), small plots |
 
 A block is one folder: `blocks/<name>/spec.yaml` and `blocks/<name>/block.py`, whose `BLOCK` names the
-commands it adds, its layout cells and planted layout faults, its part of the sign-off plan and its
+commands it adds, its layout cells, its part of the sign-off plan and its
 hand-analysis section (`src/olswapdac/flow/registry.py`). The CLI, the sign-off, the layout flow, the
 datasheet table and the hand analysis are built from the registry; nothing outside the folder is edited
 (`tests/flow/test_registry.py` adds a dummy block from `tests/cases/blocks/` and finds it everywhere).

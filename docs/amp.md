@@ -123,13 +123,17 @@ RZ/Cc zeros; not traced) sets the end of the step. It costs nothing against the 
 mos_ss). tests/blocks/amp/test_amp_benches.py holds the hand figure as a lower bound and the two readings within 5 %
 (rise) and 15 % (fall) at typical.
 
-## Planted faults (blocks/amp/spec.yaml `faults:`)
+## Planted faults (tests/faults/amp/)
 
-The specification's planted fault halves the compensation capacitor (`--fault comp_half`) and expects phase
-margin and settling to fail; `--fault comp_open` (both Miller branches removed) is the project's further case for
-the settling row. blocks/amp/spec.yaml `faults:` names each fault's checks and conditions with the reason;
-tests/blocks/amp/test_amp_fault.py reads it. A faulted figure is excused only by an open-list entry that names the
-fault.
+The specification's planted fault halves the compensation capacitor and expects phase margin and settling to
+fail; with both Miller branches removed (comp_open) is the project's further case for the settling row. Each is a
+patch (tests/faults/amp/comp_half.patch, comp_open.patch) that tests/faults/test_amp_faults.py applies to a copy of
+the project before it runs `olswapdac amp bench loopgain|settle` from the copy at the seven loop-gain conditions
+(comp_open: settling at typical and the two extremes); the product has no fault switch. A patched copy's check is
+judged by its plain verdict: an open-list entry never excuses a planted fault, except the entries that name it as
+not caught (comp_half on settling). The tables below were made at commit 33ba001 with the `--fault` option the
+amplifier's bench had then; the copies give the same figures (phase margin and settling at every condition, to
+the digits shown).
 
 comp_half, read from `olswapdac amp bench loopgain --corner C --vdd V --temp T --fault comp_half` at commit 33ba001 (the
 unfaulted points from the runs of the first section); phase margin in degrees:
@@ -145,11 +149,11 @@ unfaulted points from the runs of the first section); phase margin in degrees:
 | mos_fs 3 V 85 C | 49.60 deg FAIL (0.5 mA) | 50.6 / 49.6 / 54.2 | 74.3 / 66.5 / 70.6 | 23.7 deg | 16.9 deg (0.5 mA) | 45.9 MHz PASS |
 
 Halving Cc fails the phase margin at all seven conditions (38.7..50.9 deg) while GBW passes (45.4..60.8 MHz). Since
-the unfaulted phase margin also misses at four conditions (listed), tests/blocks/amp/test_amp_fault.py also holds
+the unfaulted phase margin also misses at four conditions (listed), tests/faults/test_amp_faults.py also holds
 that the fault moves the figure: halving Cc costs 15.8..23.7 deg at code 0 at every loop-gain condition, but only
 2.6 and 2.7 deg at the worst (1 mA) point of mos_sf and mos_fs at 3.6 V -40 C, where the unfaulted loop is already
-at 41.3 and 41.6 deg. There the fault is told apart by the rule (a faulted figure is excused only by an open-list
-entry naming the fault), not by a margin.
+at 41.3 and 41.6 deg. There the fault is told apart by the plain verdict of the patched copy's check (an
+open-list entry of the design does not excuse it), not by a margin.
 
 Settling with comp_half: the settling bench at its own step and tolerance (0.5 ns, reltol 1e-4) and 10x finer,
 100x tighter (0.05 ns, reltol 1e-6), both step directions, with the peak overshoot of each step; the `steps` table
@@ -257,9 +261,11 @@ to unrelated metal6), which the KLayout sign-off deck does not report: Magic's r
 own top-plate straps for unrelated metal6. Measured with nets (tools/mim_spacing.py), 42 of 42 lie on TopMetal1
 tied to their MIM through Vmim, and no TopMetal1 of another net lies within 0.6 um of any of the 14 MIMs; the flow
 fails on a Magic box it cannot explain so. Extraction: 273 X-calls, 235 R, 1849 C. **Area: the bounding box is
-215.5 um x 196.4 um = 0.042 mm2, within the 0.05 mm2 limit.** Planted layout faults
-(tests/blocks/amp/test_amp_layout.py): `olswapdac layout amp --fault open_rf` (RF's top end not connected to
-`out`) fails LVS; `olswapdac layout amp --fault spacing` (a metal3 sliver 0.1 um from the `out` track) fails DRC.
+215.5 um x 196.4 um = 0.042 mm2, within the 0.05 mm2 limit.** Planted layout faults and LVS damages, each a patch
+on a copy judged by the whole `olswapdac layout amp` (tests/faults/test_layout_faults.py): RF's top end not
+connected to `out` (amp/open_rf.patch) fails LVS alone; a metal3 sliver 0.1 um from the `out` track
+(amp/spacing.patch) fails the kit's DRC (M3.b) and Magic's DRC, LVS matching; the LVS reference's W of MB0 one
+5 nm grid step off (amp/lvs_mos_w.patch) fails LVS alone, DRC clean.
 
 Pictures: docs/layout.md.
 

@@ -9,7 +9,7 @@ described in docs/amp.md, the extracted views in docs/postlayout_stage.md and do
 
 ![stage layout](layout_stage.png)
 The whole stage (the mirror quad beside one row of the rest, the filter capacitors over the quad). Made by
-`olswapdac layout stage` at commit 33ba001 (the fault-free run copies it from build/layout/stage_none/). The same run: KLayout DRC clean, LVS match, area 0.398 mm2 (limit 0.4 mm2), result PASS.
+`olswapdac layout stage` at commit 33ba001. The same run: KLayout DRC clean, LVS match, area 0.398 mm2 (limit 0.4 mm2), result PASS.
 
 ![stage layout, left end](layout_stage_detail.png)
 The stage's left end at the height of the cell (the picture of a row more than four times as long as it is high
@@ -23,5 +23,5 @@ commit 33ba001. The same run: KLayout DRC clean, LVS match, 215.5 x 196.4 um, ar
 
 ![amplifier layout, input pair](layout_amp_detail.png)
 The input pair's corner (M1/M2 and the tail mirror beside them, with the packed tracks and straps around). Made by
-`python -m olswapdac.blocks.amp.layout` at commit 33ba001, from the GDS that `olswapdac layout amp` left in
-build/layout/amp_none/.
+`python -m olswapdac.blocks.amp.layout` at commit 33ba001, from the GDS that `olswapdac layout amp` left in its
+run folder.
