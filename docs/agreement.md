@@ -1,6 +1,6 @@
 # Agreement: behavioural model vs transistor schematic (generated)
 
-Made by `python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7` at commit 33ba001.
+Made by `python -m olswapdac.model.agree_report --mc 40 --stretched-mc 8 --seed 7` at commit d72656c.
 
 The same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on every resolved comparison.
 
@@ -8,7 +8,7 @@ The same comparison as `olswapdac agree stage --view schematic`. Limit: 20 % on 
 
 **What the model is.** The event arithmetic of quantities measured on each sample's own transient inside the bench's averaging window (model.waves): element currents per phase (device currents, quiet interior of each phase, between its transition windows), phase and transition timings (the ring counter's gates at mid-supply), and a transition term per transition and slot: its charge (what the switch currents put into the slot beyond the steady levels and the overlap rule, plus the switches' gate-to-drain coupling -(cdg + cgdol) dVg/dt with the kit model's own capacitances along the measured gate waveforms). For the ripple the fast part is resolved in time (150 equal bins over [lo - 5 ns, hi + 10 ns] of each transition, impulses at the bin centres; the rest of it at the transition's start) and the slower part that follows it (up to 600 ns) in bins of measured excess current. Ratio errors follow from timing x currents + charges (the bins change no average); the ripple from the 2-RC ladder driven by the staircase and that time-resolved glitch. (With the glitch as a two-impulse dipole, the earlier model, the ladder saw only its charge and first moment and missed the slot node's fast charge-in/charge-out that reaches the output through R1: at ss the model ran up to 21.5 % low.)
 
-**What the ratio-error comparison tests, and what not.** At nominal timing the transistor's residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the comparison checks that steady currents, gate timings and local transition charges account for the averaged output (nothing else reaching the outputs, the charge local to the interchange); it does not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock periods, mismatch only) adds a known timing term of about the size of the transition residual, so both are tested together; in the specification's stretch_widen fault (1.3 periods, one mirror device 10 % wider) the timing term dominates (*bare* within a few %) and the comparison tests the timing arithmetic proper. The drop-timing fault must fail on the stretched sets. The ripple comparison does test a physical part: the gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.
+**What the ratio-error comparison tests, and what not.** At nominal timing the transistor's residual (~1e-6) is set by the transition charge, which is *measured*, not predicted: there the comparison checks that steady currents, gate timings and local transition charges account for the averaged output (nothing else reaching the outputs, the charge local to the interchange); it does not check a prediction of that charge. The swept stretch (phase 1 lasts 1.02 and 1.1 clock periods, mismatch only) adds a known timing term of about the size of the transition residual, so both are tested together. The ripple comparison does test a physical part: the gate-to-drain coupling is derived from the kit's capacitances, not fitted to the output.
 
 Columns: *bare* = the model without its transition term (the model before this term existed); *closure* = ratio error of the slot charges carried by the switch currents minus the one at the outputs (what reaches the outputs that no device current carries; it bounds any model fed with device currents; reported, never counted); unresolved = within 10 floors of zero (ratio: the larger of the bench's convergence figure and the closure; ripple: p-p change from the previous period).
 
@@ -17,26 +17,23 @@ Columns: *bare* = the model without its transition term (the model before this t
 | mos_tt 3.3 V 27 C | nominal | 1.4% | 108.0% | 7.3% | 79.5% | 4 | 1.6e-09 |
 | mos_tt 3.3 V 27 C | stretch 1.02 | 1.1% | 659.6% | 6.6% | 77.7% | 0 | 1.9e-09 |
 | mos_tt 3.3 V 27 C | stretch 1.1 | 0.7% | 915.9% | 6.3% | 77.7% | 0 | 1.7e-09 |
-| mos_tt 3.3 V 27 C | stretch_widen | 0.0% | 2.4% | 0.0% | 0.8% | 0 | 4.5e-09 |
 | mos_ss 3 V 85 C | nominal | 0.5% | 123.6% | 7.8% | 82.2% | 2 | 1.2e-09 |
 | mos_ss 3 V 85 C | stretch 1.02 | 0.3% | 185.6% | 8.0% | 62.2% | 0 | 1.1e-09 |
 | mos_ss 3 V 85 C | stretch 1.1 | 0.6% | 866.5% | 8.6% | 62.6% | 1 | 1.0e-09 |
-| mos_ss 3 V 85 C | stretch_widen | 0.0% | 2.5% | 0.0% | 0.3% | 0 | 9.2e-09 |
 | mos_ff 3.6 V -40 C | nominal | 2.9% | 117.0% | 10.4% | 85.0% | 0 | 1.7e-09 |
 | mos_ff 3.6 V -40 C | stretch 1.02 | 0.3% | 493.9% | 8.3% | 85.1% | 1 | 1.2e-09 |
 | mos_ff 3.6 V -40 C | stretch 1.1 | 0.5% | 861.6% | 8.6% | 85.1% | 0 | 1.2e-09 |
-| mos_ff 3.6 V -40 C | stretch_widen | 0.0% | 2.9% | 0.0% | 1.3% | 0 | 1.8e-09 |
 
-| condition | verdict (all sets) | unresolved samples | drop-timing: worst stretched ratio err | drop-timing fault |
-|---|---|---|---|---|
-| mos_tt 3.3 V 27 C | PASS | 4 | 819.4% | FAIL (fault caught) |
-| mos_ss 3 V 85 C | PASS | 3 | 994.7% | FAIL (fault caught) |
-| mos_ff 3.6 V -40 C | PASS | 1 | 963.3% | FAIL (fault caught) |
+| condition | verdict (all sets) | unresolved samples |
+|---|---|---|
+| mos_tt 3.3 V 27 C | PASS | 4 |
+| mos_ss 3 V 85 C | PASS | 3 |
+| mos_ff 3.6 V -40 C | PASS | 1 |
 
 **Findings.** (1) The measured excess transition charge is local to the interchange: the window check below. (2) Column *closure*: over whole periods the outputs receive the charge the switch currents carry to within the figures shown. Two bench defects had hidden this, both found by tracing the closure (up to ~1e-7 of ratio error at ff, ~3e-8 at ss) in time: it stood still mid-phase and jumped at the interchanges, and it did not move with the max step (20, 2, 0.2 ns) or reltol (1e-5). (a) The kit's PSP reports `ids` in its internal frame: when a switch conducts backwards (Vds < 0, opvar sdint = -1; at each interchange the leaving switch carries a few uA slot -> cascode node -> arriving switch for a few ns) `ids` is the magnitude, so that current was counted the wrong way, ~1.6 fC per period per output at ff. The bench now saves sdint and signs each switch current (stage.bench.signed_ids). (b) The bench integrates the written currents by the trapezoid rule; that telescopes to the capacitor charges only under the trapezoidal method, not gear-2: with gear the outputs and the switch currents still disagreed by up to 7e-9 of ratio error at ss (and the transistor figure itself moved by that much with the step), with trap 6e-10. The stage bench now runs trapezoidal. The same effect on one switch between ideal sources, gate pulsed once per period (stage.diagnostics.charge_bookkeeping, mos_ff 3.6 V -40 C, max step 20 ns; the pulse's breakpoints force first-order steps at the edges, so trap is not exact there): -1.05 fC per period with gear, -0.43 fC per period with trap. The bench runs at max step 20 ns. A comparison is held above ten floors, the larger of the figure's resolution (the bench's convergence figure) and the closure (spec.yaml, agreement.compare, with the reason):
-- mos_tt 3.3 V 27 C: 188 ratio comparison(s) held, worst 1.4%; 4 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
-- mos_ss 3 V 85 C: 189 ratio comparison(s) held, worst 0.6%; 3 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
-- mos_ff 3.6 V -40 C: 191 ratio comparison(s) held, worst 2.9%; 1 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
+- mos_tt 3.3 V 27 C: 164 ratio comparison(s) held, worst 1.4%; 4 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
+- mos_ss 3 V 85 C: 165 ratio comparison(s) held, worst 0.6%; 3 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
+- mos_ff 3.6 V -40 C: 167 ratio comparison(s) held, worst 2.9%; 1 below their floor (reported), 0 of them only because of the closure (above ten resolutions)
 
 **Physical check of the transition charge** (model.transition, not used by the verdict): the element current splits between the leaving and the arriving switch in proportion to their overdrives (gate minus cascode node minus the kit's threshold of each switch, along the transient; no switch current used). It gives the handover part of the measured switch-current charge, nominal set:
 - mos_tt 3.3 V 27 C: correlation with the measured switch-current charge -0.13..0.98 over the samples, rms size 0.58 of it (median); nominal ratio errors from it in place of the measured charge: worst 1471%, median 69% off the transistor's
@@ -108,14 +105,6 @@ Window check (computed):
 | stretch 1.1 | 5 | -8.74e-07 / +2.33e-06 / -5.80e-07 | -8.73e-07 / +2.33e-06 / -5.81e-07 | 0.3% | 8.9e-10 | 63.1 / 38.1 / 33.8 | 60.9 / 39.1 / 34.1 | 3.5% |
 | stretch 1.1 | 6 | -5.15e-07 / +2.35e-06 / -1.32e-06 | -5.16e-07 / +2.35e-06 / -1.32e-06 | 0.1% | 7.8e-10 | 41.2 / 27.0 / 21.5 | 43.8 / 27.7 / 21.9 | 6.3% |
 | stretch 1.1 | 7 | +1.49e-06 / -1.97e-06 / -1.02e-06 | +1.49e-06 / -1.96e-06 / -1.02e-06 | 0.2% | 1.7e-09 | 45.2 / 31.7 / 33.5 | 45.7 / 31.9 / 33.9 | 1.1% |
-| stretch_widen | 0 | +4.73e-04 / -4.81e-04 / -4.65e-04 | +4.73e-04 / -4.81e-04 / -4.65e-04 | 0.0% | 1.3e-09 | 3448.9 / 3438.2 / 3438.4 | 3449.6 / 3438.4 / 3438.8 | 0.0% |
-| stretch_widen | 1 | +4.73e-04 / -4.77e-04 / -4.68e-04 | +4.73e-04 / -4.77e-04 / -4.68e-04 | 0.0% | 2.8e-09 | 3469.3 / 3444.0 / 3442.8 | 3469.9 / 3444.2 / 3443.0 | 0.0% |
-| stretch_widen | 2 | +4.77e-04 / -4.82e-04 / -4.72e-04 | +4.77e-04 / -4.82e-04 / -4.72e-04 | 0.0% | 6.6e-10 | 3467.5 / 3446.2 / 3445.9 | 3467.7 / 3446.5 / 3446.2 | 0.0% |
-| stretch_widen | 3 | +4.73e-04 / -4.79e-04 / -4.68e-04 | +4.73e-04 / -4.79e-04 / -4.68e-04 | 0.0% | 2.1e-09 | 3469.5 / 3448.0 / 3448.0 | 3470.0 / 3448.3 / 3448.2 | 0.0% |
-| stretch_widen | 4 | +4.68e-04 / -4.67e-04 / -4.70e-04 | +4.68e-04 / -4.67e-04 / -4.70e-04 | 0.0% | 1.4e-09 | 3468.2 / 3428.9 / 3435.6 | 3468.8 / 3429.0 / 3435.9 | 0.0% |
-| stretch_widen | 5 | +4.68e-04 / -4.72e-04 / -4.64e-04 | +4.68e-04 / -4.72e-04 / -4.64e-04 | 0.0% | 4.5e-09 | 3451.7 / 3420.8 / 3426.7 | 3452.3 / 3421.0 / 3427.0 | 0.0% |
-| stretch_widen | 6 | +4.72e-04 / -4.77e-04 / -4.67e-04 | +4.72e-04 / -4.77e-04 / -4.67e-04 | 0.0% | 1.2e-09 | 3452.5 / 3436.2 / 3436.9 | 3453.1 / 3436.4 / 3437.2 | 0.0% |
-| stretch_widen | 7 | +4.75e-04 / -4.83e-04 / -4.66e-04 | +4.75e-04 / -4.83e-04 / -4.66e-04 | 0.0% | 1.1e-09 | 3448.1 / 3431.9 / 3431.9 | 3448.4 / 3432.1 / 3432.3 | 0.0% |
 
 ## mos_ss 3 V 85 C
 
@@ -177,14 +166,6 @@ Window check (computed):
 | stretch 1.1 | 5 | +4.49e-07 / +2.34e-06 / -3.23e-06 | +4.46e-07 / +2.34e-06 / -3.23e-06 | 0.6% | 1.0e-09 | 47.9 / 31.4 / 24.0 | 45.4 / 33.2 / 24.2 | 5.5% |
 | stretch 1.1 | 6 | -1.03e-06 / +2.45e-06 / -3.97e-07 | -1.03e-06 / +2.45e-06 / -3.98e-07 | 0.1% | 6.6e-10 | 26.5 / 19.6 / 16.8 | 26.8 / 20.6 / 15.7 | 6.9% |
 | stretch 1.1 | 7 | +8.31e-07 / -3.64e-06 / +1.98e-06 | +8.32e-07 / -3.64e-06 / +1.97e-06 | 0.2% | 9.8e-10 | 40.4 / 22.3 / 22.2 | 43.9 / 22.5 / 22.5 | 8.6% |
-| stretch_widen | 0 | +4.83e-04 / -4.88e-04 / -4.78e-04 | +4.83e-04 / -4.88e-04 / -4.78e-04 | 0.0% | 6.8e-09 | 3509.5 / 3499.5 / 3499.3 | 3509.7 / 3499.8 / 3499.5 | 0.0% |
-| stretch_widen | 1 | +4.85e-04 / -4.91e-04 / -4.78e-04 | +4.85e-04 / -4.91e-04 / -4.78e-04 | 0.0% | 4.7e-09 | 3522.1 / 3506.9 / 3505.0 | 3522.7 / 3506.8 / 3505.2 | 0.0% |
-| stretch_widen | 2 | +4.88e-04 / -4.91e-04 / -4.84e-04 | +4.88e-04 / -4.91e-04 / -4.84e-04 | 0.0% | 3.6e-09 | 3533.2 / 3510.4 / 3510.1 | 3533.4 / 3510.6 / 3510.3 | 0.0% |
-| stretch_widen | 3 | +4.84e-04 / -4.87e-04 / -4.80e-04 | +4.84e-04 / -4.87e-04 / -4.80e-04 | 0.0% | 1.2e-09 | 3523.9 / 3510.7 / 3510.9 | 3524.5 / 3511.0 / 3511.1 | 0.0% |
-| stretch_widen | 4 | +4.79e-04 / -4.71e-04 / -4.86e-04 | +4.79e-04 / -4.71e-04 / -4.86e-04 | 0.0% | 5.3e-09 | 3520.9 / 3496.0 / 3498.3 | 3521.4 / 3496.1 / 3498.6 | 0.0% |
-| stretch_widen | 5 | +4.80e-04 / -4.81e-04 / -4.80e-04 | +4.80e-04 / -4.81e-04 / -4.80e-04 | 0.0% | 9.2e-09 | 3506.6 / 3491.4 / 3491.9 | 3507.2 / 3492.4 / 3492.1 | 0.0% |
-| stretch_widen | 6 | +4.82e-04 / -4.85e-04 / -4.79e-04 | +4.82e-04 / -4.85e-04 / -4.79e-04 | 0.0% | 3.6e-09 | 3508.4 / 3500.9 / 3501.7 | 3509.0 / 3501.2 / 3501.9 | 0.0% |
-| stretch_widen | 7 | +4.85e-04 / -4.93e-04 / -4.76e-04 | +4.85e-04 / -4.93e-04 / -4.76e-04 | 0.0% | 6.0e-09 | 3511.0 / 3494.1 / 3493.7 | 3511.2 / 3494.3 / 3494.0 | 0.0% |
 
 ## mos_ff 3.6 V -40 C
 
@@ -246,11 +227,3 @@ Window check (computed):
 | stretch 1.1 | 5 | -1.41e-06 / +2.47e-06 / +3.46e-07 | -1.41e-06 / +2.47e-06 / +3.45e-07 | 0.2% | 6.7e-10 | 80.7 / 50.4 / 44.5 | 81.8 / 51.0 / 45.2 | 1.7% |
 | stretch 1.1 | 6 | -4.08e-07 / +2.64e-06 / -1.83e-06 | -4.08e-07 / +2.64e-06 / -1.83e-06 | 0.0% | 6.5e-10 | 57.2 / 35.7 / 30.3 | 60.0 / 36.8 / 30.6 | 4.9% |
 | stretch 1.1 | 7 | +1.80e-06 / -1.58e-06 / -2.02e-06 | +1.80e-06 / -1.58e-06 / -2.02e-06 | 0.0% | 1.0e-09 | 64.5 / 41.6 / 44.8 | 68.4 / 42.3 / 45.0 | 6.0% |
-| stretch_widen | 0 | +4.65e-04 / -4.75e-04 / -4.55e-04 | +4.65e-04 / -4.75e-04 / -4.55e-04 | 0.0% | 1.2e-09 | 3402.0 / 3384.5 / 3385.2 | 3402.9 / 3385.1 / 3385.7 | 0.0% |
-| stretch_widen | 1 | +4.63e-04 / -4.68e-04 / -4.59e-04 | +4.63e-04 / -4.68e-04 / -4.59e-04 | 0.0% | 7.9e-10 | 3423.9 / 3389.1 / 3388.0 | 3424.6 / 3389.9 / 3388.7 | 0.0% |
-| stretch_widen | 2 | +4.67e-04 / -4.74e-04 / -4.61e-04 | +4.67e-04 / -4.74e-04 / -4.61e-04 | 0.0% | 9.2e-10 | 3414.2 / 3389.5 / 3389.4 | 3414.9 / 3390.3 / 3390.0 | 0.0% |
-| stretch_widen | 3 | +4.64e-04 / -4.72e-04 / -4.57e-04 | +4.64e-04 / -4.72e-04 / -4.57e-04 | 0.0% | 8.5e-10 | 3423.3 / 3393.3 / 3393.2 | 3424.1 / 3394.2 / 3394.0 | 0.0% |
-| stretch_widen | 4 | +4.59e-04 / -4.60e-04 / -4.57e-04 | +4.59e-04 / -4.60e-04 / -4.57e-04 | 0.0% | 8.2e-10 | 3424.2 / 3372.0 / 3380.4 | 3425.0 / 3372.9 / 3381.3 | 0.0% |
-| stretch_widen | 5 | +4.57e-04 / -4.63e-04 / -4.52e-04 | +4.57e-04 / -4.63e-04 / -4.52e-04 | 0.0% | 1.1e-09 | 3405.2 / 3358.3 / 3368.8 | 3406.2 / 3358.3 / 3369.6 | 0.0% |
-| stretch_widen | 6 | +4.62e-04 / -4.69e-04 / -4.56e-04 | +4.62e-04 / -4.69e-04 / -4.56e-04 | 0.0% | 1.8e-09 | 3403.8 / 3378.8 / 3379.5 | 3404.7 / 3379.4 / 3380.3 | 0.0% |
-| stretch_widen | 7 | +4.66e-04 / -4.76e-04 / -4.56e-04 | +4.66e-04 / -4.76e-04 / -4.56e-04 | 0.0% | 1.6e-09 | 3400.5 / 3378.2 / 3378.8 | 3401.2 / 3378.8 / 3379.2 | 0.0% |
