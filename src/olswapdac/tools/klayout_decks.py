@@ -70,8 +70,12 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, mp: int = 1, density: bool =
     processes (flow/layout.py's DRC_MP says why one)."""
     deck = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     gds, run_dir = Path(gds).resolve(), _clean(Path(run_dir).resolve())
+    # one KLayout thread: run_drc.py sets every deck's threads from --density_thr (default: every core).
+    # With 8 threads KLayout 0.30.8 once crashed (signal 11 in a worker thread of the maximal deck, the
+    # stage at 606f431 in a CI run); with one, the stage's full deck took 39 s against 47 s with 8 and
+    # reported the same 862 rule categories (run_drc.py --mp=1 on that GDS, one run each).
     cmd = [kit_python(), str(deck), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
-           f"--mp={mp}"]
+           f"--mp={mp}", "--density_thr=1"]
     if not density:
         cmd.append("--no_density")
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
