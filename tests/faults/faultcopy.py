@@ -153,6 +153,18 @@ class Copy:
             raise CopyRunFailed(f"{self.name}: exit code {p.returncode}, checks file says {got['exit']}")
         return Result(list(argv), p.returncode, text, got["checks"])
 
+    def python(self, code: str) -> dict:
+        """`python -c code` from the copy: the JSON of its last output line, which must name the package
+        it ran ("package": a module's __file__) inside the copy; anything else raises."""
+        p = subprocess.run([sys.executable, "-c", code], cwd=self.folder, env=self.env(), capture_output=True,
+                           text=True)
+        if p.returncode != 0:
+            raise CopyRunFailed(f"{self.name}: python gave no result (exit {p.returncode}):\n{p.stderr[-3000:]}")
+        got = json.loads(p.stdout.strip().splitlines()[-1])
+        if self.folder.resolve() not in Path(got["package"]).resolve().parents:
+            raise CopyRunFailed(f"{self.name}: the figures came from {got['package']}, not the copy")
+        return got
+
     def layout(self, cell: str) -> tuple[Result, dict]:
         """`olswapdac layout <cell>` from the copy and its flow's result.json (every check's verdict)."""
         r = self.run(["layout", cell])

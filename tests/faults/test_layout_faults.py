@@ -53,20 +53,13 @@ EXPECT = {
 PATCHES = tuple(EXPECT)
 
 
-def _flow(cell):
-    def go(c):
-        r, v = c.layout(cell)
-        return r, v
-    return go
-
-
 @pytest.fixture(scope="module")
 def copies(tmp_path_factory):
-    plans = {name: _flow(cell) for name, (cell, _, _) in EXPECT.items()}
+    plans = {name: (lambda c, cell=cell: c.layout(cell)) for name, (cell, _, _) in EXPECT.items()}
     return faultcopy.run_all(tmp_path_factory.mktemp("layout_faults"), plans)
 
 
-def verdict(v: dict, cell: str) -> dict:
+def verdict(v: dict) -> dict:
     """check -> True (passes) / False (fails) / None (does not apply) from a flow's result.json: the rule
     script applies to the stage (its mirror quad), the area row to both blocks."""
     missing = [k for k in CHECKS + ("ok", "drc_rules", "lvs_summary", "rules_errors") if k not in v]
@@ -78,7 +71,7 @@ def verdict(v: dict, cell: str) -> dict:
 def judge(v: dict, cell: str, fails: set) -> list[str]:
     """What is wrong with a damaged copy's flow: a check meant to fail that passes, or another check
     that does not pass (a check that did not run is never a pass)."""
-    got = verdict(v, cell)
+    got = verdict(v)
     bad = []
     for k in CHECKS:
         applies = not (k == "rules" and cell == "amp")

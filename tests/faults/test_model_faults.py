@@ -18,10 +18,7 @@ Caught by the stage agreement check (stage.agreement, 20 %) in both views:
 The full form (--mc 20 --seed 7 at typical and the two extremes) is @slow:
 test_drop_timing_fails_the_full_mc.
 """
-import json
 import re
-import subprocess
-import sys
 
 import pytest
 
@@ -66,20 +63,8 @@ print(json.dumps(out))
 '''
 
 
-def _figures(copy: faultcopy.Copy) -> dict:
-    """FIGURES run by the copy's own package."""
-    p = subprocess.run([sys.executable, "-c", FIGURES], cwd=copy.folder, env=copy.env(), capture_output=True,
-                       text=True)
-    if p.returncode != 0:
-        raise faultcopy.CopyRunFailed(f"{copy.name}: the case figures gave no result:\n{p.stderr[-3000:]}")
-    got = json.loads(p.stdout.strip().splitlines()[-1])
-    if copy.folder.resolve().as_posix() not in got["package"]:
-        raise faultcopy.CopyRunFailed(f"{copy.name}: the figures came from {got['package']}, not the copy")
-    return got
-
-
 def _cases(copy: faultcopy.Copy) -> dict:
-    return dict(tests=faultcopy.pytest_in(copy, CASE_FILES), figures=_figures(copy))
+    return dict(tests=faultcopy.pytest_in(copy, CASE_FILES), figures=copy.python(FIGURES))
 
 
 @pytest.fixture(scope="module")

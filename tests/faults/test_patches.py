@@ -89,14 +89,13 @@ def test_a_copy_that_gives_no_result_fails(tmp_path):
 
 # ---------------------------------------------------------------- no fault switch in the product
 
-# a fault by name or by its old switches' names; the names of the patches themselves may stand in a
-# string that cites one (tests/faults/<block>/<name>.patch), as in a comment
+# a fault by name or by its old switches' names, or a patch named in code or text the product prints
 _WORD = re.compile(r"(?<![Dd]e)fault|drop[_-]timing|stretch_widen|comp_(half|open|x)|\bstuck\b|filter_cap|"
-                   r"no_guard|no_dummy|short_outputs|open_rf", re.I)
+                   r"no_guard|no_dummy|short_outputs|open_rf|tests/faults/", re.I)
 
 
 def _switch(text: str) -> bool:
-    return bool(_WORD.search(re.sub(r"tests/faults/\w+/\w+\.patch", "", text)))
+    return bool(_WORD.search(text))
 
 
 def _code_tokens(path: Path):
@@ -142,8 +141,9 @@ def test_no_fault_switch_in_src():
 
 
 def test_the_reader_finds_a_planted_switch(tmp_path):
-    """The grep above on a planted tree: a fault option, parameter and template branch are found; a
-    comment and a docstring naming a patch, and the word 'default', are not."""
+    """The grep above on a planted tree: a fault option, parameter and template branch, and a patch named
+    in a string the product prints, are found; a comment and a docstring naming a patch, and the word
+    'default', are not."""
     pkg = tmp_path / "src" / "olswapdac"
     pkg.mkdir(parents=True)
     (pkg / "a.py").write_text('"""Names tests/faults/stage/stuck.patch."""\n# the stuck patch: a comment\n'
@@ -153,7 +153,8 @@ def test_the_reader_finds_a_planted_switch(tmp_path):
     (pkg / "t.sp.j2").write_text('* planted fault, a comment\n{% if stuck %}\nXn0 q1\n{% endif %}\n'
                                  'R1 a b {{ comp_half }}\n')
     got = offending_lines(tmp_path)
-    assert [g.split(":")[:2] for g in got] == [["src/olswapdac/b.py", "1"], ["src/olswapdac/b.py", "2"],
+    assert [g.split(":")[:2] for g in got] == [["src/olswapdac/a.py", "4"],
+                                               ["src/olswapdac/b.py", "1"], ["src/olswapdac/b.py", "2"],
                                                ["src/olswapdac/c.py", "1"], ["src/olswapdac/t.sp.j2", "2"],
                                                ["src/olswapdac/t.sp.j2", "5"]], got
 
@@ -165,3 +166,38 @@ def test_no_fault_option_in_the_commands(argv):
     assert p.returncode == 0, p.stderr
     assert "usage" in p.stdout
     assert not _switch(p.stdout), p.stdout
+
+
+def test_a_copys_figures_come_from_the_copy(tmp_path):
+    """Copy.python: a figure the copy's own package made is taken; one naming another package, a run
+    that fails and an output that is not JSON are refused."""
+    c = faultcopy.Copy(tmp_path / "copy", None)
+    ok = c.python("import json, olswapdac; print(json.dumps(dict(package=olswapdac.__file__, x=1)))")
+    assert ok["x"] == 1
+    with pytest.raises(faultcopy.CopyRunFailed, match="not the copy"):
+        c.python("import json, pytest; print(json.dumps(dict(package=pytest.__file__)))")
+    with pytest.raises(faultcopy.CopyRunFailed, match="no result"):
+        c.python("raise SystemExit(1)")
+    with pytest.raises(ValueError):
+        c.python("print('figures: none')")
+
+
+def test_checks_file_holds_each_verdict(tmp_path, monkeypatch):
+    """`olswapdac --checks FILE`: every check the command made, each with its own plain verdict, in the
+    order made (a passing and a failing check, both orders), with the exit code and the package."""
+    import json
+    from olswapdac import cli
+    from olswapdac.flow import spec
+    lim = spec.row("stage", "ratio_error_rotated")["max"]
+    good = spec.Check("stage", "ratio_error_rotated", lim * 0.99, True, "a", {"corner": "mos_tt"})
+    bad = spec.Check("stage", "ratio_error_rotated", lim * 1.01, False, "b", {"corner": "mos_tt"})
+    for order in ([good, bad], [bad, good]):
+        monkeypatch.setattr(spec, "LOG", list(order))
+        f = tmp_path / "checks.json"
+        cli.write_checks(str(f), 1)
+        got = json.loads(f.read_text())
+        assert got["exit"] == 1 and got["package"].endswith("olswapdac")
+        assert [(c["value"], c["passed"]) for c in got["checks"]] == [(c.value, c.passed) for c in order]
+    monkeypatch.setattr(spec, "LOG", [])
+    cli.write_checks(str(f), 0)
+    assert json.loads(f.read_text())["checks"] == []

@@ -335,6 +335,20 @@ def _result_line(r: flow.FlowResult) -> str:
     return next(ln for ln in flow.table(r).splitlines() if ln.startswith("result"))
 
 
+@pytest.mark.parametrize("bad", ["none", "drc", "lvs", "area"])
+def test_result_json_names_the_one_failing_check(bad, tmp_path):
+    """The flow's result.json (what a damaged copy is judged by): one check failing while the rest pass
+    shows as exactly that check False and the result not ok; all passing, ok."""
+    lim = spec.row("stage", "area")["max"]
+    r = _flow("stage", lim * (1.01 if bad == "area" else 0.99), drc=1 if bad == "drc" else 0, lvs=bad != "lvs")
+    r.run_dir = tmp_path
+    v = json.loads(flow.write_result(r).read_text())
+    checks = {k: v[k] for k in ("drc", "lvs", "area")}
+    assert checks == {k: k != bad for k in checks}
+    assert v["ok"] is (bad == "none")
+    assert v["rules"] is None and v["drc_count"] == (1 if bad == "drc" else 0)
+
+
 @pytest.mark.parametrize("block", ["stage", "amp"])
 def test_area_gate_just_past_the_limit(block):
     lim = spec.row(block, "area")["max"]

@@ -119,7 +119,7 @@ def run(block: str, png: bool = True, pex: bool = True, mp: int = DRC_MP) -> Flo
     notes = list(b.notes)
     if pex and not lvs_match:
         # a layout that does not match its schematic has no extracted view worth simulating (and Magic's
-        # extraction of two shorted ports crashed: exit -11, the short of tests/faults/stage/short_outputs)
+        # extraction of a layout with two ports shorted crashed, exit -11)
         notes.append("Magic R+C extraction not run: LVS does not match")
     elif pex:
         t1 = time.time()

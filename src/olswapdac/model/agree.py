@@ -26,9 +26,6 @@ reaches the outputs that no device current carries).
 """
 from __future__ import annotations
 
-# the planted model fault (its timing term dropped) is tests/faults/model/drop_timing.patch, applied to a
-# copy of the project: no switch for it here
-
 import numpy as np
 
 from olswapdac.blocks.stage import bench
@@ -188,8 +185,7 @@ def report(ev: dict, cond: str, cond_data: dict | None = None) -> int:
 
 
 def run(args, stretches: tuple[float, ...] = STRETCHES) -> tuple[dict, str]:
-    """The agreement sets of one condition: the nominal samples and each stretch of stretches (the design
-    as it is, nothing planted); args as `olswapdac agree stage` parses them."""
+    """The agreement sets of one condition: the nominal samples and each stretch of stretches ; args as `olswapdac agree stage` parses them."""
     kw = dict(view=args.view, jobs=getattr(args, "jobs", 0) or None,
               # --fresh: simulate every sample again, even where its run folder holds the same deck
               reuse=not getattr(args, "fresh", False),

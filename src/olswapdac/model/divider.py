@@ -88,7 +88,7 @@ class Divider:
             raise ValueError(f"gap_mode must be 'lost' or 'hold', not '{self.gap_mode}'")
 
     def static(self) -> "Divider":
-        """No rotation: phase 0 held for ever (the stuck ring counter; no interchange, no transition term)."""
+        """No rotation: phase 0 held for ever (no interchange, no transition term)."""
         I0 = np.repeat(self.I[..., :, :1], self.n, axis=-1)
         return Divider(I0, self.T, np.zeros_like(self.tr), None, self.gap_mode, self.outputs, False)
 

@@ -60,8 +60,8 @@ class StageMeasurement:
         d = json.loads(Path(path).read_text())
         unknown = set(d) - {f.name for f in fields(cls)}
         if unknown:
-            # e.g. a sample written before the planted faults became patches on a copy (its "fault" field):
-            # never read as a sample of this design
+            # a sample written by an older checkout (a field this one has not): never read as a sample of
+            # this design
             raise ValueError(f"{path}: not a measurement of this checkout (unknown field(s) "
                              f"{', '.join(sorted(unknown))}); an older build folder: remove it (make clean)")
         return cls(**d)

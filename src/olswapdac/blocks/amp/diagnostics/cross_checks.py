@@ -5,7 +5,7 @@
   measured slew and a single pole (bench.slew_single_pole, GBW at zero DAC current);
 - steps: the settling bench at its own step and tolerance and 10x finer and 100x tighter (0.05 ns,
   reltol 1e-6), with the design's Miller capacitance and with it halved (the Miller-capacitance sweep's
-  design variant k = 0.5, miller_cap_sweep.variant: the circuit tests/faults/amp/comp_half.patch makes),
+  design variant k = 0.5, miller_cap_sweep.variant),
   and the peak overshoot of each step;
 - vamodel: the Verilog-A model (amp.va, parameters from the transistor circuit's operating point)
   against the transistor circuit: loop gain at zero DAC current and settling;

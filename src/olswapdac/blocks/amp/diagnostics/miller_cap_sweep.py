@@ -1,10 +1,9 @@
 """Where the settling row starts to catch a shrunk Miller capacitor.
 
-The specification halves the compensation capacitor as a planted test bug and expects phase margin AND
-settling to fail (a patch the tests apply to a copy of the project: tests/faults/amp/comp_half.patch).
+With the compensation capacitor halved the specification expects phase margin AND settling to fail.
 Phase margin does; settling does not (the loop gets faster, and its ringing dies in tens of ns).
 This sweep builds the amplifier with its total Miller capacitance set to k sizing.C_C (a design value
-the sweep sets, sizing.devices(c_c); k = 0.5 is what the patch does), at one condition, and measures
+the sweep sets, sizing.devices(c_c); k = 0.5 halves it), at one condition, and measures
 loop gain (GBW, PM) and full-scale settling with the same benches as the datasheet, so the report shows
 the mechanism and the factor at which the settling row does fail, beside a hand bound: a pole pair that
 rings for longer than 1 us to 0.024 % needs zeta*omega_n < ln(1/2.4e-4)/1 us = 8.3e6 /s, i.e. at the
@@ -91,8 +90,8 @@ def report(c: bench.Cond, rows: list[dict], stamp: str | None = None) -> str:
         stamp or provenance.stamp(command(c)),
         "",
         f"{c.text()}; both Miller capacitors scaled by k: the total Miller capacitance set to k C_C "
-        f"(C_C = {sizing.C_C * 1e12:g} pF, the design; k = 0.5 is the specification's planted test bug, "
-        "tests/faults/amp/comp_half.patch). Same loop-gain (Tian) and full-scale settling benches as the "
+        f"(C_C = {sizing.C_C * 1e12:g} pF, the design; k = 0.5 halves it, as the specification's check "
+        "does). Same loop-gain (Tian) and full-scale settling benches as the "
         "datasheet: GBW and PM are the lowest over the output range (DAC current "
         + ", ".join(bench.ma(i) for i in bench.LOOP_CURRENTS) + "), the PM's point named. Check: the design "
         "(k = 1) PASS, FAIL, or OPEN (a miss on docs/open_figures.yaml); every other k is no design the "
@@ -117,9 +116,9 @@ def report(c: bench.Cond, rows: list[dict], stamp: str | None = None) -> str:
         "worst. "
         f"Hand bound: to take longer than 1 us to 0.024 %, a ringing pole pair near the crossover needs a damping "
         f"below {zmax:.3f}, i.e. a phase margin below {pm_of_zeta(zmax):.1f} deg. Halving the capacitor leaves "
-        "tens of degrees, so the settling row cannot catch the capacitor halved (the specification's planted test "
-        "bug) in a loop that meets the phase-margin and GBW rows; it catches the capacitor shrunk to near the stability "
-        "edge, and the opened compensation (tests/faults/amp/comp_open.patch). The phase-margin row catches the "
+        "tens of degrees, so the settling row cannot catch the capacitor halved "
+        "in a loop that meets the phase-margin and GBW rows; it catches the capacitor shrunk to near the stability "
+        "edge, and the opened compensation. The phase-margin row catches the "
         "halved capacitor.",
         "",
     ]

@@ -133,7 +133,7 @@ the project before it runs `olswapdac amp bench loopgain|settle` from the copy a
 judged by its plain verdict: an open-list entry never excuses a planted fault, except the entries that name it as
 not caught (comp_half on settling). The tables below were made at commit 33ba001 with the `--fault` option the
 amplifier's bench had then; the copies give the same figures (phase margin and settling at every condition, to
-the digits shown).
+the digits shown): `python -m pytest -s tests/faults/test_amp_faults.py` on a clean clone of d72656c.
 
 comp_half, read from `olswapdac amp bench loopgain --corner C --vdd V --temp T --fault comp_half` at commit 33ba001 (the
 unfaulted points from the runs of the first section); phase margin in degrees:
@@ -265,7 +265,8 @@ fails on a Magic box it cannot explain so. Extraction: 273 X-calls, 235 R, 1849 
 on a copy judged by the whole `olswapdac layout amp` (tests/faults/test_layout_faults.py): RF's top end not
 connected to `out` (amp/open_rf.patch) fails LVS alone; a metal3 sliver 0.1 um from the `out` track
 (amp/spacing.patch) fails the kit's DRC (M3.b) and Magic's DRC, LVS matching; the LVS reference's W of MB0 one
-5 nm grid step off (amp/lvs_mos_w.patch) fails LVS alone, DRC clean.
+5 nm grid step off (amp/lvs_mos_w.patch) fails LVS alone, DRC clean. These verdicts are what
+`python -m pytest tests/faults/test_layout_faults.py` asserts; it passed in `.ci/run` on a clean clone of d72656c.
 
 Pictures: docs/layout.md.
 
