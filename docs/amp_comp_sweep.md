@@ -1,8 +1,8 @@
 # Amplifier: the Miller capacitor swept (generated)
 
-Made by `python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep --corner mos_tt --vdd 3.3 --temp 27` at commit d72656c.
+Made by `python -m olswapdac.blocks.amp.diagnostics.miller_cap_sweep --corner mos_tt --vdd 3.3 --temp 27` at commit b412b16.
 
-mos_tt 3.3 V 27 C; both Miller capacitors scaled by k: the total Miller capacitance set to k C_C (C_C = 6.5 pF, the design; k = 0.5 is the specification's planted test bug, tests/faults/amp/comp_half.patch). Same loop-gain (Tian) and full-scale settling benches as the datasheet: GBW and PM are the lowest over the output range (DAC current 0 mA, 0.5 mA, 1 mA), the PM's point named. Check: the design (k = 1) PASS, FAIL, or OPEN (a miss on docs/open_figures.yaml); every other k is no design the datasheet holds: the plain verdict against the limit, PASS or FAIL.
+mos_tt 3.3 V 27 C; both Miller capacitors scaled by k: the total Miller capacitance set to k C_C (C_C = 6.5 pF, the design; k = 0.5 halves it, as the specification's check does). Same loop-gain (Tian) and full-scale settling benches as the datasheet: GBW and PM are the lowest over the output range (DAC current 0 mA, 0.5 mA, 1 mA), the PM's point named. Check: the design (k = 1) PASS, FAIL, or OPEN (a miss on docs/open_figures.yaml); every other k is no design the datasheet holds: the plain verdict against the limit, PASS or FAIL.
 
 | k | Miller capacitance pF | GBW MHz | PM deg (at) | PM at each point | PM check | settling ns | settling check |
 |---|---|---|---|---|---|---|---|
@@ -13,4 +13,4 @@ mos_tt 3.3 V 27 C; both Miller capacitors scaled by k: the total Miller capacita
 | 0.15 | 0.975 | 60.7 | 5.6 (0 mA) | 5.6 / 8.8 / 10.3 | FAIL | 387 | PASS |
 | 0.1 | 0.65 | 63.7 | -5.6 (0 mA) | -5.6 / -1.7 / 0.1 | FAIL | never (oscillates) | FAIL |
 
-Reading: GBW hardly moves with k (the crossover is set by the feedback network's high-frequency factor CF/(CF+Cin) and the output pole), so shrinking the Miller capacitor spends phase margin, not speed. In the design (k = 1) the phase margin is lowest at full scale (the output stage's gm, and with it the crossover, rises with the sourced current); with Cc shrunk the code-0 point falls fastest and becomes the worst. Hand bound: to take longer than 1 us to 0.024 %, a ringing pole pair near the crossover needs a damping below 0.026, i.e. a phase margin below 3.0 deg. Halving the capacitor leaves tens of degrees, so the settling row cannot catch the capacitor halved (the specification's planted test bug) in a loop that meets the phase-margin and GBW rows; it catches the capacitor shrunk to near the stability edge, and the opened compensation (tests/faults/amp/comp_open.patch). The phase-margin row catches the halved capacitor.
+Reading: GBW hardly moves with k (the crossover is set by the feedback network's high-frequency factor CF/(CF+Cin) and the output pole), so shrinking the Miller capacitor spends phase margin, not speed. In the design (k = 1) the phase margin is lowest at full scale (the output stage's gm, and with it the crossover, rises with the sourced current); with Cc shrunk the code-0 point falls fastest and becomes the worst. Hand bound: to take longer than 1 us to 0.024 %, a ringing pole pair near the crossover needs a damping below 0.026, i.e. a phase margin below 3.0 deg. Halving the capacitor leaves tens of degrees, so the settling row cannot catch the capacitor halved in a loop that meets the phase-margin and GBW rows; it catches the capacitor shrunk to near the stability edge, and the opened compensation. The phase-margin row catches the halved capacitor.
