@@ -6,7 +6,8 @@
     @pytest.mark.needs("openvaf") any further tool by name
 
 and the built layouts the tests share: `built_layout(cell)` builds a registered layout cell once
-per session (a test that takes it needs the layout tools, as if marked so).
+per session; `layout_flow(block)` runs the layout command's flow on a block once per session, into
+build/layout/<block>/ (a test that takes either needs the layout tools, as if marked so).
 """
 from __future__ import annotations
 
@@ -27,7 +28,7 @@ def pytest_runtest_setup(item):
     for mark, tools in NEEDS.items():
         if item.get_closest_marker(mark):
             needs += tools
-    if "built_layout" in getattr(item, "fixturenames", ()):
+    if {"built_layout", "layout_flow"} & set(getattr(item, "fixturenames", ())):
         needs += NEEDS["layout"]
     for m in item.iter_markers("needs"):
         needs += list(m.args)
@@ -46,4 +47,19 @@ def built_layout():
         if cell not in cache:
             cache[cell] = registry.layout_builder(cell)()
         return cache[cell]
+    return get
+
+
+@pytest.fixture(scope="session")
+def layout_flow():
+    """layout_flow(block) -> flow.layout.FlowResult of the flow `olswapdac layout <block>` runs (every
+    check and Magic's R+C extraction; no picture), run once per session into build/layout/<block>/, where
+    it leaves the GDS and CDL that the command writes."""
+    from olswapdac.flow import layout as flow
+    cache: dict = {}
+
+    def get(block: str):
+        if block not in cache:
+            cache[block] = flow.run(block, png=False)
+        return cache[block]
     return get

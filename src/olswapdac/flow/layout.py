@@ -2,7 +2,10 @@
 generator, then every check: KLayout DRC (the kit's full deck: the sign-off), Magic DRC beside it with
 each of its boxes explained by a measurement with nets (tools/mim_spacing.py), KLayout LVS against the
 block's CDL reference, the guard/dummy rule script on its common-centroid cell and the area; then Magic
-R+C extraction (of a layout whose LVS matches) and a PNG.
+R+C extraction (of a layout whose LVS matches) and a PNG. The GDS is written once (Magic's, with EXTBlock
+drawn over its poly resistors: layoutlib/cell.py) and is the file handed over: the KLayout DRC, MIM.e,
+LVS, rule script and picture read that very file, never a copy; Magic's DRC and extraction read Magic's
+own cells, from which it was written.
 
 Returns 0 when the KLayout DRC is clean, no TopMetal1 of another net lies within MIM.e of a MIM, every
 Magic DRC box is explained, LVS matches, the rule script passes and the area is within the block's
@@ -117,6 +120,9 @@ def run(block: str, png: bool = True, pex: bool = True, mp: int = DRC_MP) -> Flo
         t["rules"] = time.time() - t1
     pex_rep = {}
     notes = list(b.notes)
+    eb = w["extblock"]
+    notes.append(f"EXTBlock drawn into the written GDS over its {eb['polyres']} PolyRes shapes, none outside "
+                 f"(tools/extblock.py); every KLayout check read that file")
     if pex and not lvs_match:
         # a layout that does not match its schematic has no extracted view worth simulating (and Magic's
         # extraction of a layout with two ports shorted crashed, exit -11)

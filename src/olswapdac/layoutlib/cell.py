@@ -1,5 +1,8 @@
 """A layout cell as Python that writes Magic Tcl: kit device generators, paint, vias, labels/ports, GDS out.
 
+The GDS is Magic's with EXTBlock drawn over every poly resistor (tools/extblock.py, which says why):
+the one file that the layout commands hand over and that DRC, LVS and the rule script check.
+
 Coordinates are microns (snapped to the 5 nm grid).  Devices are placed with
 ``magic::gencell sg13g2::<kind>`` and ``doports 0``; their terminal geometry is
 learnt once per (kind, parameters) by a characterisation run of Magic, cached in
@@ -14,6 +17,7 @@ from pathlib import Path
 
 from olswapdac.tools.errors import ToolError
 from olswapdac.tools.files import build_dir, content_key
+from olswapdac.tools.klayout_decks import run_kit_script
 from olswapdac.tools.magic import mag_scale, parse_drc_report, parse_mag, run_magic
 
 GRID = 0.005
@@ -342,7 +346,11 @@ class Cell:
         run_magic(tcl, run_dir)
         if not gds.is_file():
             raise ToolError(f"magic wrote no GDS for {self.name}; see {run_dir}")
-        res = {"gds": gds, "tcl": tcl, "magic_drc": None, "magic_drc_rules": {}, "magic_drc_boxes": []}
+        eb = run_kit_script("extblock", str(gds), self.name)
+        if not eb.get("ok"):
+            raise ToolError(f"EXTBlock not drawn over every poly resistor of {gds}: " + "; ".join(eb.get("errors", [])))
+        res = {"gds": gds, "tcl": tcl, "magic_drc": None, "magic_drc_rules": {}, "magic_drc_boxes": [],
+               "extblock": eb}
         if magic_drc and rep.is_file():
             d = parse_drc_report(rep.read_text())
             res["magic_drc"], res["magic_drc_rules"], res["magic_drc_boxes"] = d["count"], d["rules"], d["boxes"]

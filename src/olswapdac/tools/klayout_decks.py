@@ -1,9 +1,6 @@
 """The kit's KLayout sign-off decks run from Python: DRC (full deck, lyrdb parsed) and LVS
-(log and lvsdb parsed: run_lvs.py exits 0 even when the netlists differ).
-
-Also the EXTBlock fix: Magic writes no EXTBlock (111/0) over rppd, and the kit's LVS needs
-PolyRes (128/0) AND EXTBlock to recognise the resistor.  ``add_extblock`` copies the
-PolyRes shapes onto 111/0 in a copy of the GDS (a pre-LVS step on build output only).
+(log and lvsdb parsed: run_lvs.py exits 0 even when the netlists differ), both on the GDS they are
+given, never on a copy; and the project's scripts that run under the kit's KLayout Python.
 """
 from __future__ import annotations
 
@@ -18,12 +15,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from olswapdac.pdk import kit_path
-from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool
+from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError
 from olswapdac.tools.magic import rule_of
-
-POLYRES = (128, 0)
-EXTBLOCK = (111, 0)
-
 
 def kit_python() -> str:
     exe = os.environ.get("PYTHON_EXE")
@@ -103,34 +96,6 @@ class LvsResult:
     issues: list[str] = field(default_factory=list)
 
 
-_KLAYOUT_EXTBLOCK = """
-import pya
-ly = pya.Layout()
-ly.read(src)
-pr = ly.layer({pr0}, {pr1})
-eb = ly.layer({eb0}, {eb1})
-for ci in range(ly.cells()):
-    c = ly.cell(ci)
-    if c is None:
-        continue
-    for sh in c.shapes(pr).each():
-        c.shapes(eb).insert(sh)
-ly.write(dst)
-"""
-
-
-def add_extblock(gds: Path, out: Path) -> Path:
-    """A copy of gds with EXTBlock over every PolyRes shape (the Magic rppd gap)."""
-    script = out.with_suffix(".extblock.py")
-    script.write_text(_KLAYOUT_EXTBLOCK.format(pr0=POLYRES[0], pr1=POLYRES[1], eb0=EXTBLOCK[0], eb1=EXTBLOCK[1]))
-    kl = require_tool("klayout")
-    p = subprocess.run([kl, "-zz", "-rd", f"src={gds}", "-rd", f"dst={out}", "-r", str(script)],
-                       capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT)
-    if p.returncode != 0 or not out.is_file():
-        raise ToolError(f"klayout EXTBlock step failed: {p.stderr[-500:]}")
-    return out
-
-
 def parse_lvs_log(text: str) -> tuple[bool, str, list[str]]:
     issues = [ln.strip() for ln in text.splitlines()
               if re.search(r"(?i)error|mismatch|not match|black ?box|property", ln)
@@ -158,8 +123,7 @@ def lvsdb_summary(path: Path) -> list[str]:
 def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> LvsResult:
     deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), _clean(Path(run_dir).resolve())
-    fixed = add_extblock(gds, run_dir / f"{topcell}_lvs.gds")
-    cmd = [kit_python(), str(deck), f"--layout={fixed}", f"--netlist={cdl}", f"--topcell={topcell}",
+    cmd = [kit_python(), str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
            f"--run_dir={run_dir}"]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
     text = p.stdout + p.stderr

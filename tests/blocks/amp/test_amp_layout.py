@@ -7,7 +7,7 @@ import re
 import pytest
 
 from olswapdac.blocks.amp import layout as amp, sizing
-from olswapdac.flow import layout as flow, open_figures, spec
+from olswapdac.flow import open_figures, spec
 
 @pytest.fixture
 def built(built_layout):
@@ -87,8 +87,8 @@ def test_packed_tracks_short_and_apart():
 
 
 @pytest.mark.layout
-def test_amp_clean():
-    r = flow.run("amp", png=False, pex=False)
+def test_amp_clean(layout_flow):
+    r = layout_flow("amp")
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     # device sizes as extracted: the input pair and RF as in the template

@@ -6,11 +6,12 @@ import pytest
 from olswapdac.flow import layout as flow, open_figures, spec
 
 @pytest.mark.layout
-def test_whole_stage_clean():
+def test_whole_stage_clean(layout_flow):
     """The central block laid out whole: full-deck DRC, LVS against the stage template (pins and
     sizes), the guard/dummy rule script on its mirror quad, Magic R+C extraction, MIM.e with nets and
-    Magic's DRC boxes explained (tests/tools/test_mim_spacing.py)."""
-    r = flow.run("stage", png=False)
+    Magic's DRC boxes explained (tests/tools/test_mim_spacing.py); each on the GDS the layout command
+    writes (tests/flow/test_delivered_gds.py)."""
+    r = layout_flow("stage")
     assert r.drc_count == 0, r.drc_rules
     assert r.lvs_match, r.lvs_summary
     assert r.rules_ok, r.rules
