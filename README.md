@@ -66,6 +66,16 @@ The summary prints each command's verdict, wall seconds and core-seconds; `bench
 prices the plan per command against the plan before issue 23 (docs/agreement_extracted.md holds the
 extracted agreement at mc 40 nominal and 6 per stretched set).
 
+`olswapdac layout stage|amp` writes the block's GDS, `build/layout/<block>/<cell>.gds`, with its reference CDL beside
+it: that GDS is what the block hands over, and every KLayout check (the kit's full DRC deck, LVS, MIM.e with nets,
+the guard/dummy rule script) reads that very file, never a copy. Magic draws the layout with the kit's device
+generators, but writes no EXTBlock (111/0) over the poly resistors: the kit's Magic technology has a rule for it,
+from which Magic 8.3.629 writes nothing (tools/extblock.py says what was run to see this). The kit's LVS recognises
+an rppd only under EXTBlock, and the kit's DRC rule Rppd.d asks EXTBlock to enclose the resistor's poly by 0.18 um,
+so the writer draws EXTBlock into the GDS by the kit's own rule, as its last step (tools/extblock.py, called by
+layoutlib/cell.py). `tests/flow/test_delivered_gds.py` runs case c-1 (`tests/fixtures/c-1/`) on the files the
+flow wrote: EXTBlock over every PolyRes, and the kit's LVS with its default options on that GDS matching.
+
 Exit codes: a failed spec check 1; bad input 2; a missing tool or kit 3.
 
 ## What is not met: the open list
@@ -122,14 +132,14 @@ One folder per block; the layers below it name no block.
 |---|---|
 | `src/olswapdac/cli.py` | the one command-line entry: the project's commands and every block's |
 | `src/olswapdac/pdk/` | the kit: paths, corners, version (cache keys); devices.py its device facts, each once, read back from the kit by a test |
-| `src/olswapdac/tools/` | tool wrappers that name no block: ngspice, Magic (runs, DRC report, extraction), the kit's KLayout DRC/LVS decks and rule scripts (rules_check.py, mim_spacing.py), render, Jinja2, the one SPICE reader (spice.py), run folders and cache keys |
+| `src/olswapdac/tools/` | tool wrappers that name no block: ngspice, Magic (runs, DRC report, extraction), the kit's KLayout DRC/LVS decks and the scripts that run under the kit's KLayout Python (rules_check.py, mim_spacing.py, extblock.py: EXTBlock drawn into a written GDS), render, Jinja2, the one SPICE reader (spice.py), run folders and cache keys |
 | `src/olswapdac/layoutlib/` | layout cells as Python that writes Magic Tcl (cell.py), common-centroid rows with dummies and guard rings (centroid.py), one-row routing of a CDL subcircuit (rowroute.py) |
 | `src/olswapdac/blocks/` | one folder per block, found by the registry; each holds spec.yaml (its datasheet) and block.py (what it registers) |
 | `src/olswapdac/blocks/stage/` | the divider stage: spec.yaml, sizing.py, templates/, netlist.py, bench.py, layout.py, postlayout.py, diagnostics/ |
 | `src/olswapdac/blocks/amp/` | the I-to-V amplifier: spec.yaml, sizing.py, templates/, netlist.py, bench.py, the Verilog-A model, layout.py, postlayout.py, diagnostics/ |
 | `src/olswapdac/flow/` | the block registry, datasheets and the open list, the layout run (DRC, LVS, rule script, extraction), sign-off, the hand-analysis report |
 | `src/olswapdac/model/` | the behavioural view: the measurement schema both views share, waveform analysis, event-level divider model, ripple filter, 14-bit INL/DNL, agreement |
-| `tests/` | pytest, mirrored per layer and block (tests/flow/, tests/tools/, tests/blocks/stage/ ...); tests/conftest.py the tool and kit check; tests/faults/ the planted faults and LVS damages, each a patch (`<block>/<name>.patch`) that a test applies to a copy of the project before running the ordinary commands from it (faultcopy.py; the product holds no fault switch); tests/cases/ inputs the project wrote, among them a dummy block (no test file is taken from elsewhere yet, so there is no fixtures folder) |
+| `tests/` | pytest, mirrored per layer and block (tests/flow/, tests/tools/, tests/blocks/stage/ ...); tests/conftest.py the tool and kit check; tests/faults/ the planted faults and LVS damages, each a patch (`<block>/<name>.patch`) that a test applies to a copy of the project before running the ordinary commands from it (faultcopy.py; the product holds no fault switch); tests/cases/ inputs the project wrote, among them a dummy block; tests/fixtures/ files taken from elsewhere, as they were given (c-1/delivered_gds.py, the case of issue 36) |
 | `docs/` | generated reports (hand analysis, agreement), small plots |
 
 A block is one folder: `blocks/<name>/spec.yaml` and `blocks/<name>/block.py`, whose `BLOCK` names the

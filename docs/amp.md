@@ -255,8 +255,9 @@ row's device height (`amp.res_folds`): every extra segment of a folded rppd adds
 template's single rppd has not, and LVS, which adds the segment lengths, cannot see them
 (tests/blocks/amp/test_amp_layout.py holds the added heads within 2.2 % of any resistor).
 
-Read from `olswapdac layout amp` at commit 33ba001 (the fault-free run): the KLayout DRC with the kit's full deck (no
-density) is clean and KLayout LVS reports "netlists match". Magic's own drc(full) reports 42 boxes, all MIM.e (MiM
+Read from `olswapdac layout amp` at commit 0cb5d3d (the fault-free run), every KLayout check on the GDS the command
+wrote (EXTBlock drawn over its 25 PolyRes shapes; README, `olswapdac layout`): the KLayout DRC with the kit's full
+deck (no density) is clean and KLayout LVS reports "netlists match". Magic's own drc(full) reports 42 boxes, all MIM.e (MiM
 to unrelated metal6), which the KLayout sign-off deck does not report: Magic's rule has no nets and takes the caps'
 own top-plate straps for unrelated metal6. Measured with nets (tools/mim_spacing.py), 42 of 42 lie on TopMetal1
 tied to their MIM through Vmim, and no TopMetal1 of another net lies within 0.6 um of any of the 14 MIMs; the flow
