@@ -267,7 +267,8 @@ on a copy judged by the whole `olswapdac layout amp` (tests/faults/test_layout_f
 connected to `out` (amp/open_rf.patch) fails LVS alone; a metal3 sliver 0.1 um from the `out` track
 (amp/spacing.patch) fails the kit's DRC (M3.b) and Magic's DRC, LVS matching; the LVS reference's W of MB0 one
 5 nm grid step off (amp/lvs_mos_w.patch) fails LVS alone, DRC clean. These verdicts are what
-`python -m pytest tests/faults/test_layout_faults.py` asserts; it passed in `.ci/run` on a clean clone of d72656c.
+`python -m pytest tests/faults/test_layout_faults.py` asserts; it passed in `.ci/run` on a clean clone of 0cb5d3d,
+where each copy's KLayout checks read the GDS its layout command wrote.
 
 Pictures: docs/layout.md.
 
