@@ -2,7 +2,8 @@
 it was given) on the GDS and CDL that the flow of `olswapdac layout stage` and `olswapdac layout amp` left
 in build/layout/<block>/: EXTBlock over every PolyRes, and the kit's LVS with its default options on that
 very file matching. The flow's own DRC and LVS logs name that file; and the same case, and the flow's LVS,
-fail on the amplifier's written GDS with its EXTBlock taken away."""
+fail on the amplifier's written GDS with its EXTBlock taken away, and on either block's with the EXTBlock of one
+resistor cell taken away while the other block's files are as written."""
 import re
 import shutil
 import subprocess
@@ -26,6 +27,19 @@ assert li is not None, "no EXTBlock to take away"
 for c in ly.each_cell():
     c.shapes(li).clear()
 ly.write(sys.argv[2])
+"""
+
+# EXTBlock taken away from one resistor cell only (the first rppd cell by name); prints that cell's name and
+# the PolyRes areas of the whole layout
+_STRIP_ONE = """
+import sys, klayout.db as kdb
+ly = kdb.Layout(); ly.read(sys.argv[1])
+li = ly.find_layer(111, 0)
+c = sorted((c for c in ly.each_cell() if c.name.startswith("rppd") and not c.shapes(li).is_empty()),
+           key=lambda c: c.name)[0]
+c.shapes(li).clear()
+ly.write(sys.argv[2])
+print(c.name, kdb.Region(ly.cell(sys.argv[3]).begin_shapes_rec(ly.find_layer(128, 0))).merged().count())
 """
 
 
@@ -71,5 +85,33 @@ def test_without_extblock_the_case_and_the_flows_lvs_fail(layout_flow, tmp_path)
     assert re.search(r"c-1 FAIL: amp: [1-9][0-9]* PolyRes area\(s\) without EXTBlock", p.stdout), p.stdout
     assert "does not match" in p.stdout and "c-1 FAIL: stage:" in p.stdout, p.stdout
     assert "c-1: amp:" not in p.stdout and "c-1: stage:" not in p.stdout
+    lv = kdecks.run_lvs(d / f"{cell}.gds", d / f"{cell}.cdl", cell, tmp_path / "lvs")
+    assert lv.match is False, lv.summary
+
+
+@pytest.mark.parametrize("block", list(BLOCKS))
+def test_one_resistor_cell_without_extblock_fails_its_block_alone(layout_flow, tmp_path, block):
+    """One block's written GDS with the EXTBlock of one resistor cell taken away, the other block's files as
+    written: the case fails for that block alone (some, not all, of its PolyRes uncovered; the kit's LVS
+    does not match) and passes the other; the flow's LVS on that file fails too."""
+    runs = {b: layout_flow(b) for b in BLOCKS}
+    other = next(b for b in BLOCKS if b != block)
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    (tmp_path / "build" / "layout" / other).symlink_to(runs[other].run_dir)
+    cell = BLOCKS[block]
+    d = tmp_path / "build" / "layout" / block
+    d.mkdir()
+    s = subprocess.run([kdecks.kit_python(), "-c", _STRIP_ONE, str(runs[block].run_dir / f"{cell}.gds"),
+                        str(d / f"{cell}.gds"), cell], capture_output=True, text=True, timeout=300)
+    assert s.returncode == 0, s.stderr
+    total = int(s.stdout.split()[-1])
+    shutil.copy(runs[block].run_dir / f"{cell}.cdl", d / f"{cell}.cdl")
+    p = _case(tmp_path)
+    assert p.returncode == 1, p.stdout + p.stderr
+    m = re.search(rf"c-1 FAIL: {block}: (\d+) PolyRes area\(s\) without EXTBlock", p.stdout)
+    assert m and 1 <= int(m.group(1)) < total, (total, p.stdout)
+    assert f"c-1 FAIL: {block}: kit LVS on" in p.stdout, p.stdout
+    assert f"c-1: {other}: EXTBlock over every PolyRes, kit LVS on the written GDS matches" in p.stdout, p.stdout
+    assert f"c-1 FAIL: {other}" not in p.stdout and f"c-1: {block}:" not in p.stdout
     lv = kdecks.run_lvs(d / f"{cell}.gds", d / f"{cell}.cdl", cell, tmp_path / "lvs")
     assert lv.match is False, lv.summary

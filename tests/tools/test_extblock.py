@@ -95,11 +95,14 @@ def test_no_resistor_no_extblock(tmp_path):
 
 @pytest.mark.layout
 def test_uncovered_counts_each_resistor_outside_extblock(tmp_path):
-    """The coverage count on planted inputs: EXTBlock over neither, one, or both of two resistors."""
+    """The coverage count on planted inputs: EXTBlock over neither, the first alone, the second alone, or
+    both of two resistors."""
     res = [[0, 0], [5, 0]]
-    for boxes, n in (([], 2), ([ALONE], 1), ([ALONE, [4.82, -0.68, 6.18, 4.68]], 0)):
-        g = _read(_synth(tmp_path, f"cov{n}", {"top_res": res, "top_eb": boxes}))
-        assert g["uncovered"] == n, (boxes, g)
+    second = [4.82, -0.68, 6.18, 4.68]
+    for name, boxes, n in (("none", [], 2), ("first", [ALONE], 1), ("second", [second], 1),
+                           ("both", [ALONE, second], 0)):
+        g = _read(_synth(tmp_path, f"cov_{name}", {"top_res": res, "top_eb": boxes}))
+        assert g["uncovered"] == n, (name, g)
     # a body covered but for a 5 nm strip still counts
     g = _read(_synth(tmp_path, "strip", {"top_res": [[0, 0]], "top_eb": [[-0.18, -0.68, 1.18, 3.995]]}))
     assert g["uncovered"] == 1
