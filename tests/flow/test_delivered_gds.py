@@ -19,28 +19,31 @@ BLOCKS = {"stage": "stage", "amp": "amp_classab"}
 
 pytestmark = [pytest.mark.layout]
 
+# EXTBlock taken away: from every cell ("all") or from one resistor cell only ("one": the first rppd cell by
+# name); prints the PolyRes areas of the whole layout
 _STRIP = """
 import sys, klayout.db as kdb
-ly = kdb.Layout(); ly.read(sys.argv[1])
+src, dst, top, which = sys.argv[1:5]
+ly = kdb.Layout(); ly.read(src)
 li = ly.find_layer(111, 0)
 assert li is not None, "no EXTBlock to take away"
-for c in ly.each_cell():
+cells = [c for c in ly.each_cell() if not c.shapes(li).is_empty()]
+if which == "one":
+    cells = sorted((c for c in cells if c.name.startswith("rppd")), key=lambda c: c.name)[:1]
+assert cells, "no cell holds EXTBlock"
+for c in cells:
     c.shapes(li).clear()
-ly.write(sys.argv[2])
+ly.write(dst)
+print(kdb.Region(ly.cell(top).begin_shapes_rec(ly.find_layer(128, 0))).merged().count())
 """
 
-# EXTBlock taken away from one resistor cell only (the first rppd cell by name); prints that cell's name and
-# the PolyRes areas of the whole layout
-_STRIP_ONE = """
-import sys, klayout.db as kdb
-ly = kdb.Layout(); ly.read(sys.argv[1])
-li = ly.find_layer(111, 0)
-c = sorted((c for c in ly.each_cell() if c.name.startswith("rppd") and not c.shapes(li).is_empty()),
-           key=lambda c: c.name)[0]
-c.shapes(li).clear()
-ly.write(sys.argv[2])
-print(c.name, kdb.Region(ly.cell(sys.argv[3]).begin_shapes_rec(ly.find_layer(128, 0))).merged().count())
-"""
+
+def _strip(src: Path, dst: Path, cell: str, which: str) -> int:
+    """Write src with its EXTBlock taken away (which: all, one) to dst; the PolyRes areas it holds."""
+    s = subprocess.run([kdecks.kit_python(), "-c", _STRIP, str(src), str(dst), cell, which],
+                       capture_output=True, text=True, timeout=300)
+    assert s.returncode == 0, s.stderr
+    return int(s.stdout.split()[-1])
 
 
 def _case(root: Path) -> subprocess.CompletedProcess:
@@ -76,9 +79,7 @@ def test_without_extblock_the_case_and_the_flows_lvs_fail(layout_flow, tmp_path)
     cell = BLOCKS["amp"]
     d = tmp_path / "build" / "layout" / "amp"
     d.mkdir(parents=True)
-    s = subprocess.run([kdecks.kit_python(), "-c", _STRIP, str(r.run_dir / f"{cell}.gds"), str(d / f"{cell}.gds")],
-                       capture_output=True, text=True, timeout=300)
-    assert s.returncode == 0, s.stderr
+    _strip(r.run_dir / f"{cell}.gds", d / f"{cell}.gds", cell, "all")
     shutil.copy(r.run_dir / f"{cell}.cdl", d / f"{cell}.cdl")
     p = _case(tmp_path)
     assert p.returncode == 1, p.stdout + p.stderr
@@ -101,10 +102,7 @@ def test_one_resistor_cell_without_extblock_fails_its_block_alone(layout_flow, t
     cell = BLOCKS[block]
     d = tmp_path / "build" / "layout" / block
     d.mkdir()
-    s = subprocess.run([kdecks.kit_python(), "-c", _STRIP_ONE, str(runs[block].run_dir / f"{cell}.gds"),
-                        str(d / f"{cell}.gds"), cell], capture_output=True, text=True, timeout=300)
-    assert s.returncode == 0, s.stderr
-    total = int(s.stdout.split()[-1])
+    total = _strip(runs[block].run_dir / f"{cell}.gds", d / f"{cell}.gds", cell, "one")
     shutil.copy(runs[block].run_dir / f"{cell}.cdl", d / f"{cell}.cdl")
     p = _case(tmp_path)
     assert p.returncode == 1, p.stdout + p.stderr
