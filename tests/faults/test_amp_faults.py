@@ -26,7 +26,7 @@ import pytest
 
 from olswapdac.blocks.amp import bench
 from olswapdac.flow import open_figures, spec
-from olswapdac.tools.ngspice import read_wrdata
+from olswapdac.tools.ngspice import read_run
 
 PATCHES = ("amp/comp_half", "amp/comp_open")
 HALF_CONDS = bench.LOOPGAIN_CONDS                      # comp_half: phase margin and settling at each
@@ -57,7 +57,7 @@ def copies(tmp_path_factory):
         plan = {(c, "settle"): _argv("settle", c) for c in OPEN_CONDS}
         plan[(bench.TYPICAL, "loopgain")] = _argv("loopgain", bench.TYPICAL)
         res = _runs(copy, plan, 1)
-        wave = read_wrdata(copy.build / "amp" / "settle" / bench.TYPICAL.tag / "settle.txt", ["out"])
+        wave = read_run(copy.build / "amp" / "settle" / bench.TYPICAL.tag, "settle", "settle.txt", ["out"])
         return res, wave
     return faultcopy.run_all(tmp_path_factory.mktemp("amp_faults"), {"amp/comp_half": half, "amp/comp_open": opened})
 

@@ -8,7 +8,6 @@ from each transient; its answers are held against the bench's output figures of 
 --mc 20 at three corners is @slow (and docs/agreement.md).
 """
 import argparse
-import os
 
 import numpy as np
 import pytest
@@ -122,11 +121,11 @@ def test_switch_currents_are_signed_and_close_the_charge():
     interchanges, and only signed do the switch currents carry the outputs' charge (closure); unsigned
     they miss it by far more (at tt the backward current is sub-nA: no test there)."""
     from olswapdac.model import waves
-    from olswapdac.tools.ngspice import read_wrdata
+    from olswapdac.tools.ngspice import read_run
     from olswapdac.blocks.stage import bench
     m = bench.run_samples(*EXTREMES[1], 1, 7, progress=False)[0]
     names = m.extra["wrdata_names"]
-    raw = read_wrdata(os.path.join(m.extra["rundir"], "out.dat"), names)
+    raw = read_run(m.extra["rundir"], "stage", "out.dat", names)
     back = [(k, p) for k in range(4) for p in range(4) if np.any((raw[f"sd{k}{p}"] < 0) & (raw[f"sw{k}{p}"] > 1e-7))]
     assert len(back) >= 4, "no switch conducts backwards at the interchanges"
     a, b = m.extra["window"]

@@ -102,5 +102,5 @@ def test_dc_sweep_at_ff_cold_ends_inside_the_supply_whatever_its_first_solve_pri
     log = (tmp_path / "amp" / "psrr_dc" / c.tag / "psrr_dc.log").read_text()
     warn = [ln for ln in log.splitlines() if "warning" in ln.lower()]
     assert warn and all(re.search(ng.ALLOWED_WARNINGS[0][0], ln) for ln in warn)
-    v = np.loadtxt(tmp_path / "amp" / "psrr_dc" / c.tag / "psrrdc.txt", ndmin=2)[:, 1]
+    v = ng.read_run(tmp_path / "amp" / "psrr_dc" / c.tag, "psrr_dc", "psrrdc.txt", ["out"])["out"]
     assert len(v) == 21 and np.all((v > 0) & (v < c.vdd + 0.05)) and r["psrr_dc"] > 0

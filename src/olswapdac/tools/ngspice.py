@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 from concurrent.futures import as_completed, ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -155,18 +156,140 @@ def check_log(log: str, returncode: int, rundir: Path) -> None:
                         + "\n".join(unknown[:5]))
 
 
-def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+class WaveformError(ValueError):
+    """Simulator output that does not hold the analysis it was written for: a file without rows or with
+    garbled columns, a value that is not a number, a sweep out of order, or data that does not cover the
+    analysis from its start to its stop. An error (exit 2), never a reading."""
+
+
+def read_wrdata(path: Path, names: list[str], *, span: tuple[float, float] | None, points: int | None = None,
+                max_step: float | None = None, log: bool = False) -> dict[str, np.ndarray]:
     """Read an ngspice `wrdata` file (pairs of x,y columns, one per vector) into a dict of arrays.
 
     names: the vector names in the order they were written; the first x column is returned as 'x'.
+    span: the analysis's sweep (transient start and stop time, AC or noise start and stop frequency, DC
+    sweep ends) as the deck states it; the data must run from the first to the last (to 1e-6 of the span),
+    or the file ends before the analysis did. None only for an operating point (one row, no sweep).
+    points: the number of rows the analysis writes when it is fixed (a linearized transient, a DC sweep,
+    an op). max_step: the largest step between rows the analysis takes (a transient's tmax, a DC sweep's
+    step; with log, the largest ratio of successive frequencies of an AC or noise sweep).
+    Raises WaveformError when the file does not hold the analysis: no rows, a column count that is not
+    two per vector, an x column of one vector that differs from the first, a value that is not a number,
+    a sweep that goes back, a row count other than `points`, a step past `max_step` (rows missing
+    inside), data short of either end of `span`.
     """
-    data = np.loadtxt(path, ndmin=2)
+    path = Path(path)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")          # numpy warns (and returns nothing) on an empty file
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as e:
+        raise WaveformError(f"{path}: not a wrdata file the analysis wrote ({e})") from e
+    if data.shape[0] == 0:
+        raise WaveformError(f"{path}: no rows")
     if data.shape[1] != 2 * len(names):
-        raise ValueError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
-    out = {"x": data[:, 0]}
+        raise WaveformError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    bad = int(np.count_nonzero(~np.isfinite(data)))
+    if bad:
+        raise WaveformError(f"{path}: {bad} values are not a number")
+    x = data[:, 0]
+    for i in range(1, len(names)):
+        if not np.array_equal(data[:, 2 * i], x):
+            raise WaveformError(f"{path}: the sweep column of {names[i]} differs from that of {names[0]}")
+    if points is not None and data.shape[0] != points:
+        raise WaveformError(f"{path}: {data.shape[0]} rows, the analysis writes {points}")
+    if span is None:
+        if data.shape[0] != 1:
+            raise WaveformError(f"{path}: {data.shape[0]} rows where an operating point writes one")
+    else:
+        a, b = float(span[0]), float(span[1])
+        sense = 1.0 if b >= a else -1.0              # a DC sweep may run down
+        back = np.diff(x) * sense < 0
+        if np.any(back):
+            raise WaveformError(f"{path}: the sweep goes back (row {int(np.argmax(back)) + 2})")
+        tol = 1e-6 * abs(b - a)
+        if not ((x[0] - a) * sense <= tol and (b - x[-1]) * sense <= tol):
+            raise WaveformError(f"{path}: the data runs from {x[0]:g} to {x[-1]:g}; the analysis from {a:g} to"
+                                f" {b:g} (the file ends before the analysis did, or starts after it)")
+        if max_step is not None and len(x) > 1:
+            steps = x[1:] / x[:-1] if log else np.abs(np.diff(x))
+            k = int(np.argmax(steps))
+            if steps[k] > max_step * (1 + 1e-4):      # wrdata writes 9 digits
+                raise WaveformError(f"{path}: from {x[k]:g} to {x[k + 1]:g} in one row, the analysis steps at most"
+                                    f" {'x' if log else ''}{max_step:g} (rows missing)")
+    out = {"x": x}
     for i, n in enumerate(names):
         out[n] = data[:, 2 * i + 1]
     return out
+
+
+_ANALYSIS = re.compile(r"^(op|tran|ac|dc|noise)\b(.*)$", re.I)
+_LOG = {"dec": 10.0, "oct": 2.0}
+
+
+def _freq_sweep(kind: str, n: float, f1: float, f2: float) -> dict:
+    if kind in _LOG:
+        return {"span": (f1, f2), "max_step": _LOG[kind] ** (1 / n), "log": True}
+    return {"span": (f1, f2), "max_step": abs(f2 - f1) / max(n - 1, 1)}
+
+
+def wrdata_analysis(deck: str, filename: str) -> dict:
+    """What read_wrdata holds the deck's `wrdata <filename>` against: the last analysis line before it in
+    the deck's .control block (read_wrdata's span, points, max_step, log).
+      op                                   -> one row, no sweep
+      tran tstep tstop [tstart [tmax]]     -> tstart (or 0) .. tstop; with a `linearize` after it, the
+                                              rows it writes (tstop - tstart) / tstep + 1; else tmax if given
+      ac dec|oct|lin n f1 f2               -> f1 .. f2, n points per decade | octave | in all
+      noise out src dec|oct|lin n f1 f2    -> the same
+      dc src v1 v2 step                    -> v1 .. v2, (v2 - v1) / step + 1 rows
+    Raises ValueError when the deck writes no such file, when no analysis precedes it in the .control
+    block, or when the analysis line is not one of these forms (a nested DC sweep, a missing value)."""
+    from olswapdac.tools.spice import value
+    lines = [ln.strip() for ln in deck.splitlines()]
+    try:
+        k = next(i for i, ln in enumerate(lines) if re.match(rf"wrdata\s+{re.escape(filename)}(\s|$)", ln, re.I))
+    except StopIteration:
+        raise ValueError(f"the deck writes no wrdata file {filename}") from None
+    linear = False
+    for ln in reversed(lines[:k]):
+        if ln.lower() == ".control":
+            break
+        if re.match(r"linearize\b", ln, re.I):
+            linear = True
+        m = _ANALYSIS.match(ln)
+        if not m:
+            continue
+        kind, tok = m.group(1).lower(), m.group(2).split()
+        try:
+            if kind == "op" and not tok:
+                return {"span": None, "points": 1}
+            if kind == "tran" and 2 <= len(tok) <= 4:
+                step, stop = value(tok[0]), value(tok[1])
+                start = value(tok[2]) if len(tok) > 2 else 0.0
+                if linear:
+                    return {"span": (start, stop), "points": round((stop - start) / step) + 1}
+                return {"span": (start, stop), "max_step": value(tok[3]) if len(tok) > 3 else None}
+            if kind == "ac" and len(tok) == 4 and tok[0].lower() in ("dec", "oct", "lin"):
+                return _freq_sweep(tok[0].lower(), value(tok[1]), value(tok[2]), value(tok[3]))
+            if kind == "noise" and len(tok) == 6 and tok[2].lower() in ("dec", "oct", "lin"):
+                return _freq_sweep(tok[2].lower(), value(tok[3]), value(tok[4]), value(tok[5]))
+            if kind == "dc" and len(tok) == 4:
+                v1, v2, dv = value(tok[1]), value(tok[2]), value(tok[3])
+                return {"span": (v1, v2), "points": round(abs(v2 - v1) / abs(dv)) + 1}
+        except (ValueError, ZeroDivisionError):
+            pass
+        raise ValueError(f"the analysis line {ln!r} before wrdata {filename}: not a form wrdata_analysis reads")
+    raise ValueError(f"no analysis before wrdata {filename} in the deck's .control block")
+
+
+def read_run(rundir: Path, name: str, filename: str, names: list[str]) -> dict[str, np.ndarray]:
+    """A wrdata file of a run_deck run, held against the deck the run folder holds (<name>.cir, as it ran):
+    read_wrdata with what that analysis writes (wrdata_analysis)."""
+    rundir = Path(rundir)
+    cir = rundir / f"{name}.cir"
+    if not cir.is_file():
+        raise WaveformError(f"{cir}: no deck in the run folder to hold {filename} against")
+    return read_wrdata(rundir / filename, names, **wrdata_analysis(cir.read_text(), filename))
 
 
 def parallel_map(fn, items, workers: int | None = None, progress: str | None = None):

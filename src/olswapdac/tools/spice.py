@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 # terminals of an element by its first letter (the rest of a card is its model and parameters)
 TERMINALS = {"m": 4, "r": 3, "c": 2}
-_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+_SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def cards(text: str) -> list[list[str]]:
@@ -99,7 +99,7 @@ def flatten(text: str, top: str, keep: tuple[str, ...] = ()) -> str:
 
 def value(tok: str) -> float:
     """A SPICE number with its scale suffix (as Magic writes element values: 0.7281f, 269.341)."""
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk]?)", tok.lower())
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumkgt]?)", tok.lower())
     if not m:
         raise ValueError(f"SPICE value {tok!r} not understood")
     return float(m.group(1)) * _SCALE[m.group(2)]

@@ -25,7 +25,7 @@ from olswapdac.flow.extraction import EXTRACTED_OPTIONS
 from olswapdac.tools import spice
 from olswapdac.tools.errors import ToolError
 from olswapdac.tools.files import build_dir
-from olswapdac.tools.ngspice import lib_lines, parallel_map, read_wrdata, run_deck
+from olswapdac.tools.ngspice import WaveformError, lib_lines, parallel_map, read_run, run_deck
 
 K_B = 1.380649e-23
 _READ = spec.conditions("amp")["bench"]        # where the benches read their figures: the datasheet's
@@ -223,8 +223,10 @@ def loopgain(c: Cond, plot: bool = True, idac: float = 0.0) -> dict:
     open-loop AC (1 GH from fb to inn keeps the DC point, 1 F injects AC at the gate) cross-checks it."""
     at = "" if idac == 0 else f"_{idac * 1e3:g}mA"
     d = _run(deck_tian(c, idac), c, "loopgain" + at)
-    r1 = read_wrdata(d / "tian1.txt", ["vr", "vi", "ir", "ii"])
-    r2 = read_wrdata(d / "tian2.txt", ["vr", "vi", "ir", "ii"])
+    r1 = read_run(d, "loopgain" + at, "tian1.txt", ["vr", "vi", "ir", "ii"])
+    r2 = read_run(d, "loopgain" + at, "tian2.txt", ["vr", "vi", "ir", "ii"])
+    if not np.array_equal(r1["x"], r2["x"]):
+        raise WaveformError(f"{d}: the two Tian runs have different frequencies")
     f = r1["x"]
     vx1, ix1 = r1["vr"] + 1j * r1["vi"], r1["ir"] + 1j * r1["ii"]
     vx2, ix2 = r2["vr"] + 1j * r2["vi"], r2["ir"] + 1j * r2["ii"]
@@ -234,7 +236,7 @@ def loopgain(c: Cond, plot: bool = True, idac: float = 0.0) -> dict:
     k1 = int(np.argmin(np.abs(f - 1e6)))
     cg = float(np.imag(ix1[k1] / vx1[k1]) / (2 * np.pi * f[k1]))
     d2 = _run(deck_openloop(c, idac, cg), c, "openloop" + at)
-    o = read_wrdata(d2 / "ol.txt", ["fr", "fi", "nr", "ni"])
+    o = read_run(d2, "openloop" + at, "ol.txt", ["fr", "fi", "nr", "ni"])
     Tol = -(o["fr"] + 1j * o["fi"]) / (o["nr"] + 1j * o["ni"])
     res = loop_figures(f, T)
     olf = loop_figures(o["x"], Tol)
@@ -347,6 +349,65 @@ wrdata settle.txt v(out)
 """
 
 
+def _window(t: np.ndarray, a: float, b: float, what: str, dt: float, closed: bool = True) -> np.ndarray:
+    """The samples of [a, b] (of (a, b) if not closed); a WaveformError unless they reach both ends to
+    within one sample step dt."""
+    m = (t >= a) & (t <= b) if closed else (t > a) & (t < b)
+    if not m.any():
+        raise WaveformError(f"settling bench: no samples in {what} ({a * 1e6:g} .. {b * 1e6:g} us)")
+    tw = t[m]
+    if tw[0] > a + dt * (1 + 1e-6) or tw[-1] < b - dt * (1 + 1e-6):
+        raise WaveformError(f"settling bench: {what} ({a * 1e6:g} .. {b * 1e6:g} us) holds samples only from"
+                            f" {tw[0] * 1e6:g} to {tw[-1] * 1e6:g} us")
+    return m
+
+
+def _level(t, v, a, b, what, dt) -> float:
+    x = float(np.mean(v[_window(t, a, b, what, dt, closed=False)]))
+    if not math.isfinite(x):
+        raise WaveformError(f"settling bench: {what} is not a number")
+    return x
+
+
+def settle_reading(t: np.ndarray, v: np.ndarray, dt: float) -> dict:
+    """The settling bench's reading of its waveform (t, v sampled every dt): the levels before the rise,
+    before the fall and at the end (means over 0.09 us windows), the band (SETTLE_TOL of the rising step),
+    and for each step the time from its edge to the last sample outside the band around its final
+    value (inf when that sample lies in the last 0.2 us of the step's window: never settled there).
+    A step is read only if the waveform holds it: a WaveformError when the samples are not every dt, when a
+    window has no samples or does not reach its ends, when a level, the band or a sample is not a number,
+    when the steps are of no size, or when a step's first sample is not at least half the step away from
+    its final value (no step seen)."""
+    t1, t2, tend = SETTLE_T
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (len(t) == len(v) and np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise WaveformError("settling bench: the waveform holds values that are not numbers")
+    if len(t) < 2 or np.max(np.abs(np.diff(t) - dt)) > 1e-4 * dt:
+        raise WaveformError(f"settling bench: the waveform is not sampled every {dt:g} s"
+                            " (rows missing or out of order)")
+    v0 = _level(t, v, t1 - 0.1e-6, t1 - 0.01e-6, "the level before the rising step", dt)
+    v1 = _level(t, v, t2 - 0.1e-6, t2 - 0.01e-6, "the level before the falling step", dt)
+    v2 = _level(t, v, tend - 0.1e-6, tend + dt, "the level at the end", dt)
+    step = abs(v1 - v0)
+    tol = SETTLE_TOL * step
+    if not (math.isfinite(tol) and step > 1e-9 * max(abs(v0), abs(v1), 1.0)):   # not above rounding
+        raise WaveformError(f"settling bench: band {tol!r} V from a step of {step!r} V: no step to read")
+    edges = ((t1, t2 - 0.1e-6, v1), (t2, tend - 0.1e-6, v2))
+    times = []
+    for (ts, te, vf), (what, vs) in zip(edges, (("the rising step", v0), ("the falling step", v1))):
+        m = _window(t, ts, te, what, dt)
+        tw, vw = t[m], v[m]
+        if abs(vw[0] - vf) < 0.5 * abs(vs - vf) or abs(vs - vf) < 0.5 * step:
+            raise WaveformError(f"settling bench: {what} is not in the waveform (from {vw[0]:.4f} V at its"
+                                f" edge to {vf:.4f} V, the step {step:.4f} V)")
+        out = np.nonzero(np.abs(vw - vf) > tol)[0]      # never empty: the first sample is outside the band
+        last = tw[out[-1]]
+        times.append(float("inf") if last > te - 0.2e-6 else float(last - ts))
+    return {"settling": max(times), "t_rise": times[0], "t_fall": times[1], "step": step, "tol": tol,
+            "t": t, "v": v, "edges": edges}
+
+
 def settle(c: Cond, plot: bool = True, tstep: float = 0.5e-9, reltol: float = 1e-4) -> dict:
     """Full-scale current step 0 -> 1 mA at 0.2 us and back at 2.2 us (1 ns edges); settling time =
     last time the output is outside +-0.024 % of the full-scale output step around its final value.
@@ -355,22 +416,9 @@ def settle(c: Cond, plot: bool = True, tstep: float = 0.5e-9, reltol: float = 1e
     t1, t2, tend = SETTLE_T
     name = "settle" if (tstep, reltol) == (0.5e-9, 1e-4) else f"settle_{tstep:g}_{reltol:g}"
     d = _run(deck_settle(c, tstep, reltol), c, name)
-    r = read_wrdata(d / "settle.txt", ["out"])
-    t, v = r["x"], r["out"]
-    v0 = float(np.mean(v[(t > t1 - 0.1e-6) & (t < t1 - 0.01e-6)]))
-    v1 = float(np.mean(v[(t > t2 - 0.1e-6) & (t < t2 - 0.01e-6)]))
-    v2 = float(np.mean(v[(t > tend - 0.1e-6)]))
-    step = abs(v1 - v0)
-    tol = SETTLE_TOL * step
-    times = []
-    for ts, te, vf in ((t1, t2 - 0.1e-6, v1), (t2, tend - 0.1e-6, v2)):
-        m = (t >= ts) & (t <= te)
-        out = np.nonzero(np.abs(v[m] - vf) > tol)[0]
-        times.append(float(t[m][out[-1]] - ts) if len(out) else 0.0)
-        if len(out) and t[m][out[-1]] > te - 0.2e-6:
-            times[-1] = float("inf")     # never settled inside the window
-    res = {"settling": max(times), "t_rise": times[0], "t_fall": times[1], "step": step, "tol": tol,
-           "t": t, "v": v, "edges": ((t1, t2 - 0.1e-6, v1), (t2, tend - 0.1e-6, v2))}
+    r = read_run(d, name, "settle.txt", ["out"])
+    res = settle_reading(r["x"], r["out"], tstep)
+    t, v, v1, step = res["t"], res["v"], res["edges"][0][2], res["step"]
     if plot:
         import matplotlib
         matplotlib.use("Agg")
@@ -416,7 +464,7 @@ def fft(c: Cond, plot: bool = True, cycles: int = 11, npts: int = 2048) -> dict:
     harmonics 2..6."""
     fs = npts / (cycles / F_SIG)
     d = _run(deck_fft(c, cycles, npts), c, "fft")
-    r = read_wrdata(d / "fft.txt", ["out"])
+    r = read_run(d, "fft", "fft.txt", ["out"])
     v = r["out"][:npts]
     if len(v) < npts:
         raise ValueError(f"fft bench: {len(v)} points, expected {npts}")
@@ -473,7 +521,7 @@ wrdata psrr.txt real(v(out)) imag(v(out))
 def psrr(c: Cond, f0: float = F_PSRR) -> dict:
     """Supply to output at mid-scale input current (0.5 mA): PSRR = -20 log |v(out)/v(vdd)| at f0."""
     d = _run(deck_psrr(c), c, "psrr")
-    r = read_wrdata(d / "psrr.txt", ["re", "im"])
+    r = read_run(d, "psrr", "psrr.txt", ["re", "im"])
     h = np.abs(r["re"] + 1j * r["im"])
     g = float(np.interp(math.log10(f0), np.log10(r["x"]), h))
     return {"psrr": -20 * math.log10(g), "f": r["x"], "h": h}
@@ -494,7 +542,7 @@ def psrr_dc(c: Cond, dv: float = 0.05) -> dict:
     """Second method for PSRR: DC sweep of the supply by +-dv around its value at mid-scale current;
     the chord slope d(out)/d(vdd) is the low-frequency supply gain (AC is flat to 1 kHz)."""
     d = _run(deck_psrr_dc(c, dv), c, "psrr_dc")
-    r = read_wrdata(d / "psrrdc.txt", ["out"])
+    r = read_run(d, "psrr_dc", "psrrdc.txt", ["out"])
     g = float((r["out"][-1] - r["out"][0]) / (r["x"][-1] - r["x"][0]))
     return {"psrr_dc": -20 * math.log10(abs(g)), "slope": g}
 
@@ -569,7 +617,7 @@ def noise(c: Cond, f0: float = F_NOISE, plot: bool = True) -> dict:
     """Output noise at `out` and input-referred noise (referred to the reference input inp, i.e. the
     amplifier's equivalent input voltage noise including RF and the DAC's R) at f0, mid-scale current."""
     d = _run(deck_noise(c), c, "noise")
-    r = read_wrdata(d / "noise.txt", ["on", "inn"])
+    r = read_run(d, "noise", "noise.txt", ["on", "inn"])
     lf = np.log10(r["x"])
     vin = float(10 ** np.interp(math.log10(f0), lf, np.log10(r["inn"])))
     von = float(10 ** np.interp(math.log10(f0), lf, np.log10(r["on"])))
@@ -608,7 +656,7 @@ wrdata noise.txt onoise_spectrum inoise_spectrum
 """
     d = build_dir("amp", "noise_check", f"{temp:g}C")
     run_deck(one_thread(deck), d, "noise")
-    x = read_wrdata(d / "noise.txt", ["on", "inn"])
+    x = read_run(d, "noise", "noise.txt", ["on", "inn"])
     sim = float(np.median(x["on"]))
     ana = math.sqrt(4 * K_B * (temp + 273.15) * r)
     return {"sim": sim, "analytic": ana, "rel": sim / ana - 1}
@@ -639,11 +687,11 @@ def swing(c: Cond) -> dict:
     the output range where the incremental transimpedance stays within 1 % of its value at zero
     current. And the quiescent supply current (no DAC current)."""
     d = _run(deck_swing(c), c, "swing")
-    iq = -float(np.loadtxt(d / "iq.txt", ndmin=2)[0, 1])
-    dr = read_wrdata(d / "dacrange.txt", ["out"])
+    iq = -float(read_run(d, "swing", "iq.txt", ["i"])["i"][0])
+    dr = read_run(d, "swing", "dacrange.txt", ["out"])
     v_code0 = float(np.interp(0.0, dr["x"], dr["out"]))
     v_fs = float(np.interp(sizing.I_FS, dr["x"], dr["out"]))
-    r = read_wrdata(d / "swing.txt", ["out", "vrf"])
+    r = read_run(d, "swing", "swing.txt", ["out", "vrf"])
     i, v = r["x"], r["out"]
     g = np.gradient(v, i)
     g0 = float(np.interp(0.0, i, g))
@@ -687,7 +735,7 @@ wrdata off.txt v(inn)-v(inp)
 """
     d = build_dir("amp", "offset", f"{c.tag}_s{seed}")
     run_deck(one_thread(deck), d, "offset")
-    return float(np.loadtxt(d / "off.txt", ndmin=2)[0, 1])
+    return float(read_run(d, "offset", "off.txt", ["off"])["off"][0])
 
 
 def offset_mc(c: Cond, n: int = 8, seed: int = 1, jobs: int | None = None) -> dict:
@@ -843,7 +891,7 @@ XAMP inn fb inp out vdd 0 iref amp_classab
     deck = re.sub(r"^((?:wrdata \S+|save) .*)$", r"\1 v(out) v(inn)", deck, flags=re.M)
     d = build_dir("amp", "system", c.tag)
     run_deck(deck, d, "system")
-    r = read_wrdata(d / "out.dat", names + ["out", "inn"])
+    r = read_run(d, "system", "out.dat", names + ["out", "inn"])
     t = r["x"]
     m = (t >= pl.t_avg0) & (t <= pl.t_avg1)
 

@@ -23,13 +23,11 @@ import subprocess
 from dataclasses import asdict, replace
 from pathlib import Path
 
-import numpy as np
-
 from olswapdac.blocks.amp import bench, sizing
 from olswapdac.blocks.amp.bench import header, loopgain, one_thread, swing
 from olswapdac.tools.errors import ToolError, require_tool
 from olswapdac.tools.files import build_dir, content_key, write_atomic
-from olswapdac.tools.ngspice import deck_key, run_deck
+from olswapdac.tools.ngspice import deck_key, read_run, run_deck
 
 HERE = Path(__file__).resolve().parent
 VA = HERE / "amp.va"
@@ -70,8 +68,8 @@ def _op_deck(c) -> str:
 def _op_figures(c) -> dict:
     d = build_dir("amp", "vafit", c.tag)
     run_deck(_op_deck(c), d, "op")
-    row = np.loadtxt(d / "op.txt", ndmin=2)[0]
-    vals = [abs(float(row[2 * i + 1])) for i in range(len(OP_NAMES))]
+    row = read_run(d, "op", "op.txt", list(OP_NAMES))
+    vals = [abs(float(row[k][0])) for k in OP_NAMES]
     return dict(zip(OP_NAMES, vals))
 
 

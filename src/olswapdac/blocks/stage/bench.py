@@ -25,7 +25,7 @@ from olswapdac.pdk import check_corner, kit_version
 from olswapdac.tools import spice
 from olswapdac.tools.errors import ToolError
 from olswapdac.tools.files import build_dir, write_atomic
-from olswapdac.tools.ngspice import (bounded_deck, deck_key, lib_lines, parallel_map, print_values, read_wrdata,
+from olswapdac.tools.ngspice import (bounded_deck, deck_key, lib_lines, parallel_map, print_values, read_run,
                                       run_deck)
 from olswapdac.tools.templates import render
 
@@ -196,7 +196,7 @@ def signed_ids(d: dict, name: str, sd: str) -> np.ndarray:
 def read_waves(rundir: Path, names: list[str], sign: dict | None = None, couple: dict | None = None) -> dict:
     """A run's out.dat by its column names; switch currents signed by their sdint; the extracted
     view's switch fingers combined (sign given) and its slot nets' wiring coupling attached (couple)."""
-    d = read_wrdata(Path(rundir) / "out.dat", names)
+    d = read_run(Path(rundir), "stage", "out.dat", names)
     if sign is not None:
         d = _combine_extracted(d, {"sign": sign})
         d["couple"] = couple or {}

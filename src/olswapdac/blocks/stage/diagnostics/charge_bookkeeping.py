@@ -11,7 +11,7 @@ from olswapdac.blocks.stage import sizing
 from olswapdac.flow import spec
 from olswapdac.model import waves
 from olswapdac.tools.files import build_dir
-from olswapdac.tools.ngspice import lib_lines, read_wrdata, run_deck
+from olswapdac.tools.ngspice import lib_lines, read_run, run_deck
 
 V_D, V_S = 1.62, 1.54       # slot and cascode node of the stage at typical (V)
 T_ROT = 4e-6
@@ -33,6 +33,6 @@ def gap_per_period(corner: str, vdd: float, temp: float, tmax: float, method: st
         f"tran 1n {t_stop:g} 0 {tmax:g}", "wrdata sw.dat i(vd) @n.xm1.nsg13_hv_nmos[ids]", ".endc", ".end"]) + "\n"
     rd = build_dir("stage", "charge_bookkeeping", f"{corner}_{temp:g}C_{tmax:g}_{method.split()[0]}")
     run_deck(deck, rd, name="sw")
-    d = read_wrdata(rd / "sw.dat", ["id", "ids"])
+    d = read_run(rd, "sw", "sw.dat", ["id", "ids"])
     a, b = T_ROT + 0.05e-6, (periods + 1) * T_ROT + 0.05e-6
     return (-waves.integ(d["x"], d["id"], a, b) - waves.integ(d["x"], d["ids"], a, b)) / periods

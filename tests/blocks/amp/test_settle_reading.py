@@ -1,0 +1,102 @@
+"""The settling bench's reading (bench.settle_reading) on waveforms written here: two exponential steps whose
+settling times follow in closed form; the slower direction is the row, in both orders; a waveform that does
+not hold a step (cut short, rows missing, a sample that is not a number, no falling step, no step at all)
+is refused, never read as settled."""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from olswapdac.blocks.amp import bench
+from olswapdac.tools.ngspice import WaveformError
+
+DT = 0.5e-9
+T1, T2, TEND = bench.SETTLE_T
+V0, V1 = 1.65, 2.35
+
+
+def wave(tau_r: float, tau_f: float, fall: bool = True, v1: float = V1):
+    """0 -> step at T1 (time constant tau_r) -> back at T2 (tau_f), sampled every DT from 0 to TEND."""
+    t = np.arange(round(TEND / DT) + 1) * DT
+    v = np.full_like(t, V0)
+    up = t >= T1
+    v[up] = v1 - (v1 - V0) * np.exp(-(t[up] - T1) / tau_r)
+    if fall:
+        dn = t >= T2
+        vt2 = v1 - (v1 - V0) * math.exp(-(T2 - T1) / tau_r)
+        v[dn] = V0 + (vt2 - V0) * np.exp(-(t[dn] - T2) / tau_f)
+    return t, v
+
+
+def closed_form(tau: float) -> float:
+    """The last sample after the edge at which |error| = step exp(-t/tau) is above the band
+    SETTLE_TOL x step: the sample before tau ln(1/SETTLE_TOL)."""
+    return math.floor(tau * math.log(1 / bench.SETTLE_TOL) / DT) * DT
+
+
+@pytest.mark.parametrize("tau_r,tau_f", [(15e-9, 10e-9), (10e-9, 15e-9)])
+def test_each_step_reads_its_closed_form_and_the_row_is_the_slower(tau_r, tau_f):
+    r = bench.settle_reading(*wave(tau_r, tau_f), DT)
+    assert r["t_rise"] == pytest.approx(closed_form(tau_r), abs=1.01 * DT)
+    assert r["t_fall"] == pytest.approx(closed_form(tau_f), abs=1.01 * DT)
+    assert r["settling"] == pytest.approx(closed_form(max(tau_r, tau_f)), abs=1.01 * DT)
+    assert r["settling"] == max(r["t_rise"], r["t_fall"]) > min(r["t_rise"], r["t_fall"]) + 30e-9
+    assert r["step"] == pytest.approx(V1 - V0, rel=1e-6)
+    assert r["tol"] == pytest.approx(bench.SETTLE_TOL * (V1 - V0), rel=1e-6)
+
+
+def test_a_step_that_never_settles_in_its_window_reads_infinite():
+    """A falling step ringing to the end of its window: inf, the row fails."""
+    t, v = wave(15e-9, 10e-9)
+    ring = (t >= T2) & (t <= TEND - 0.1e-6)
+    v[ring] += 0.01 * np.sin(2 * np.pi * 5e6 * t[ring])
+    r = bench.settle_reading(t, v, DT)
+    assert math.isinf(r["t_fall"]) and math.isinf(r["settling"]) and math.isfinite(r["t_rise"])
+
+
+@pytest.mark.parametrize("keep", [0.6, 0.9, 0.99, 0.9999])
+def test_a_waveform_cut_short_is_refused(keep):
+    """The data cut to a fraction of its rows (as case c-2's stand-in does at 0.6): before the falling
+    step, inside it, inside the final level's window, one row short of the end."""
+    t, v = wave(15e-9, 10e-9)
+    n = int(len(t) * keep)
+    assert n < len(t)
+    with pytest.raises(WaveformError):
+        bench.settle_reading(t[:n], v[:n], DT)
+
+
+@pytest.mark.parametrize("where", [T1 + 5e-9, T2 + 5e-9, T2 + 0.5e-6, TEND - 0.05e-6, T1 - 0.05e-6])
+def test_a_row_missing_inside_is_refused(where):
+    t, v = wave(15e-9, 10e-9)
+    k = int(round(where / DT))
+    with pytest.raises(WaveformError, match="not sampled every"):
+        bench.settle_reading(np.delete(t, k), np.delete(v, k), DT)
+
+
+@pytest.mark.parametrize("where", [T1 - 0.05e-6, T1 + 20e-9, T2 - 0.05e-6, T2 + 20e-9, TEND])
+def test_a_sample_that_is_not_a_number_is_refused(where):
+    """A NaN in a level's window (the final value would be NaN) or in a step's window."""
+    t, v = wave(15e-9, 10e-9)
+    v[int(round(where / DT))] = np.nan
+    with pytest.raises(WaveformError, match="not numbers"):
+        bench.settle_reading(t, v, DT)
+
+
+def test_a_waveform_without_its_falling_step_is_refused():
+    t, v = wave(15e-9, 10e-9, fall=False)
+    with pytest.raises(WaveformError, match="falling step is not in the waveform"):
+        bench.settle_reading(t, v, DT)
+
+
+def test_a_waveform_without_any_step_is_refused():
+    t, v = wave(15e-9, 10e-9, v1=V0)
+    with pytest.raises(WaveformError, match="no step to read"):
+        bench.settle_reading(t, v, DT)
+
+
+def test_a_waveform_sampled_otherwise_than_the_bench_says_is_refused():
+    t, v = wave(15e-9, 10e-9)
+    with pytest.raises(WaveformError, match="not sampled every"):
+        bench.settle_reading(t[::2], v[::2], DT)

@@ -76,7 +76,18 @@ so the writer draws EXTBlock into the GDS by the kit's own rule, as its last ste
 layoutlib/cell.py). `tests/flow/test_delivered_gds.py` runs case c-1 (`tests/fixtures/c-1/`) on the files the
 flow wrote: EXTBlock over every PolyRes, and the kit's LVS with its default options on that GDS matching.
 
-Exit codes: a failed spec check 1; bad input 2; a missing tool or kit 3.
+Every waveform file (ngspice `wrdata`) a command reads is held against the analysis its deck ran
+(tools/ngspice.py `read_run`): the data must run from the analysis's start to its stop, hold the rows a
+linearized transient, a DC sweep or an operating point writes, take no step past the deck's largest (a
+transient's tmax, an AC sweep's points per decade) and hold only numbers. The settling bench reads a step
+only if the waveform holds it: every window sampled to its ends, and the sample at the step's edge at least
+half the step away from its final value. Otherwise the command stops with exit 2 and no verdict.
+`tests/blocks/amp/test_cut_waveforms.py` runs case c-2 (`tests/fixtures/c-2/`: a stand-in ngspice that keeps
+60 % of each data file) on the settling bench, and the same stand-in under every other amplifier bench and
+under the stage's transient.
+
+Exit codes: a failed spec check 1; bad input (a waveform file that does not hold its analysis among it) 2;
+a missing tool or kit 3.
 
 ## What is not met: the open list
 
@@ -139,7 +150,7 @@ One folder per block; the layers below it name no block.
 | `src/olswapdac/blocks/amp/` | the I-to-V amplifier: spec.yaml, sizing.py, templates/, netlist.py, bench.py, the Verilog-A model, layout.py, postlayout.py, diagnostics/ |
 | `src/olswapdac/flow/` | the block registry, datasheets and the open list, the layout run (DRC, LVS, rule script, extraction), sign-off, the hand-analysis report |
 | `src/olswapdac/model/` | the behavioural view: the measurement schema both views share, waveform analysis, event-level divider model, ripple filter, 14-bit INL/DNL, agreement |
-| `tests/` | pytest, mirrored per layer and block (tests/flow/, tests/tools/, tests/blocks/stage/ ...); tests/conftest.py the tool and kit check; tests/faults/ the planted faults and LVS damages, each a patch (`<block>/<name>.patch`) that a test applies to a copy of the project before running the ordinary commands from it (faultcopy.py; the product holds no fault switch); tests/cases/ inputs the project wrote, among them a dummy block; tests/fixtures/ files taken from elsewhere, as they were given (c-1/delivered_gds.py, the case of issue 36) |
+| `tests/` | pytest, mirrored per layer and block (tests/flow/, tests/tools/, tests/blocks/stage/ ...); tests/conftest.py the tool and kit check; tests/faults/ the planted faults and LVS damages, each a patch (`<block>/<name>.patch`) that a test applies to a copy of the project before running the ordinary commands from it (faultcopy.py; the product holds no fault switch); tests/cases/ inputs the project wrote, among them a dummy block; tests/fixtures/ files taken from elsewhere, as they were given (c-1/delivered_gds.py, the case of issue 36; c-2/, the case of issue 37) |
 | `docs/` | generated reports (hand analysis, agreement), small plots |
 
 A block is one folder: `blocks/<name>/spec.yaml` and `blocks/<name>/block.py`, whose `BLOCK` names the
