@@ -90,6 +90,24 @@ def test_a_waveform_without_its_falling_step_is_refused():
         bench.settle_reading(t, v, DT)
 
 
+def test_a_rising_step_already_done_at_its_edge_is_refused():
+    """The output at its final level from the rising step's first sample on (the step before its edge): no
+    sample of the window lies outside the band, which the bench once read as settled at once (0 ns)."""
+    t, v = wave(15e-9, 10e-9)
+    v[(t >= T1) & (t <= T2 - 0.1e-6)] = V1
+    with pytest.raises(WaveformError, match="rising step is not in the waveform"):
+        bench.settle_reading(t, v, DT)
+
+
+def test_an_output_ringing_through_both_windows_reads_infinite_not_refused():
+    """An oscillating amplifier (the comp_open fault): levels are means of the ringing, samples lie outside
+    the band to the end of each window; the reading is inf (the row fails), not an error."""
+    t, v = wave(15e-9, 10e-9)
+    v = v + 0.8 * np.sin(2 * np.pi * 23e6 * t)
+    r = bench.settle_reading(t, v, DT)
+    assert math.isinf(r["t_rise"]) and math.isinf(r["t_fall"]) and math.isinf(r["settling"])
+
+
 def test_a_waveform_without_any_step_is_refused():
     t, v = wave(15e-9, 10e-9, v1=V0)
     with pytest.raises(WaveformError, match="no step to read"):

@@ -376,8 +376,8 @@ def settle_reading(t: np.ndarray, v: np.ndarray, dt: float) -> dict:
     value (inf when that sample lies in the last 0.2 us of the step's window: never settled there).
     A step is read only if the waveform holds it: a WaveformError when the samples are not every dt, when a
     window has no samples or does not reach its ends, when a level, the band or a sample is not a number,
-    when the steps are of no size, or when a step's first sample is not at least half the step away from
-    its final value (no step seen)."""
+    when the step is of no size, or when no sample of a step's window lies outside its band (no step seen;
+    an output that rings through the window reads inf, as it should)."""
     t1, t2, tend = SETTLE_T
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -395,13 +395,13 @@ def settle_reading(t: np.ndarray, v: np.ndarray, dt: float) -> dict:
         raise WaveformError(f"settling bench: band {tol!r} V from a step of {step!r} V: no step to read")
     edges = ((t1, t2 - 0.1e-6, v1), (t2, tend - 0.1e-6, v2))
     times = []
-    for (ts, te, vf), (what, vs) in zip(edges, (("the rising step", v0), ("the falling step", v1))):
+    for (ts, te, vf), what in zip(edges, ("the rising step", "the falling step")):
         m = _window(t, ts, te, what, dt)
         tw, vw = t[m], v[m]
-        if abs(vw[0] - vf) < 0.5 * abs(vs - vf) or abs(vs - vf) < 0.5 * step:
-            raise WaveformError(f"settling bench: {what} is not in the waveform (from {vw[0]:.4f} V at its"
-                                f" edge to {vf:.4f} V, the step {step:.4f} V)")
-        out = np.nonzero(np.abs(vw - vf) > tol)[0]      # never empty: the first sample is outside the band
+        out = np.nonzero(np.abs(vw - vf) > tol)[0]
+        if not len(out):        # a step starts outside its band: a window wholly inside it holds no step
+            raise WaveformError(f"settling bench: {what} is not in the waveform (every sample of its window"
+                                f" within {tol * 1e3:.3g} mV of {vf:.4f} V)")
         last = tw[out[-1]]
         times.append(float("inf") if last > te - 0.2e-6 else float(last - ts))
     return {"settling": max(times), "t_rise": times[0], "t_fall": times[1], "step": step, "tol": tol,

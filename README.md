@@ -80,8 +80,8 @@ Every waveform file (ngspice `wrdata`) a command reads is held against the analy
 (tools/ngspice.py `read_run`): the data must run from the analysis's start to its stop, hold the rows a
 linearized transient, a DC sweep or an operating point writes, take no step past the deck's largest (a
 transient's tmax, an AC sweep's points per decade) and hold only numbers. The settling bench reads a step
-only if the waveform holds it: every window sampled to its ends, and the sample at the step's edge at least
-half the step away from its final value. Otherwise the command stops with exit 2 and no verdict.
+only if the waveform holds it: every window sampled to its ends, and some sample of each step's window
+outside its band (a window wholly inside the band read as settled at once was the fault). Otherwise the command stops with exit 2 and no verdict.
 `tests/blocks/amp/test_cut_waveforms.py` runs case c-2 (`tests/fixtures/c-2/`: a stand-in ngspice that keeps
 60 % of each data file) on the settling bench, and the same stand-in under every other amplifier bench and
 under the stage's transient.
