@@ -26,11 +26,9 @@ import json
 import os
 import sys
 
-from olswapdac.tools.kit_gds import read_cell
+from olswapdac.tools.kit_gds import LAYERS, read_cell
 
-POLYRES = (128, 0)
-GATPOLY = (5, 0)
-EXTBLOCK = (111, 0)
+POLYRES, GATPOLY, EXTBLOCK = LAYERS["PolyRes"], LAYERS["GatPoly"], LAYERS["EXTBlock"]
 GROW_UM = 0.18          # Rppd.d: min. EXTBlock enclosure of the resistor's GatPoly
 EXTB_SPACE_UM = 0.31    # EXTB.b: min. EXTBlock space or notch
 

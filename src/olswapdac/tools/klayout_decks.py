@@ -18,6 +18,7 @@ from olswapdac.pdk import kit_path
 from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError
 from olswapdac.tools.magic import rule_of
 
+
 def kit_python() -> str:
     exe = os.environ.get("PYTHON_EXE")
     if not exe or not Path(exe).is_file():

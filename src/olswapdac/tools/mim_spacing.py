@@ -18,13 +18,13 @@ from __future__ import annotations
 import json
 import sys
 
-from olswapdac.tools.kit_gds import read_cell
+from olswapdac.tools.kit_gds import LAYERS, read_cell
 
 # MIM.e, min. TopMetal1 space to MIM: TopMetal1.ext_separation(MIM, 0.6.um) in the kit's
 # libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc (output "MIM.e")
 MIM_E = 0.6  # um
 
-L = {"MIM": (36, 0), "Vmim": (129, 0), "TopMetal1": (126, 0)}  # SG13G2 GDS layers (the deck's source.polygons)
+L = LAYERS  # SG13G2 GDS layers (tools/kit_gds.py)
 MAX_LISTED = 10  # locations listed per finding (the counts are complete)
 
 

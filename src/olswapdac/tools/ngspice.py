@@ -19,6 +19,7 @@ import numpy as np
 from olswapdac.pdk import check_corner, check_rc, models_dir, osdi_dir
 from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool
 from olswapdac.tools.files import content_key
+from olswapdac.tools.spice import value
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -244,7 +245,6 @@ def wrdata_analysis(deck: str, filename: str) -> dict:
       dc src v1 v2 step                    -> v1 .. v2, (v2 - v1) / step + 1 rows
     Raises ValueError when the deck writes no such file, when no analysis precedes it in the .control
     block, or when the analysis line is not one of these forms (a nested DC sweep, a missing value)."""
-    from olswapdac.tools.spice import value
     lines = [ln.strip() for ln in deck.splitlines()]
     try:
         k = next(i for i, ln in enumerate(lines) if re.match(rf"wrdata\s+{re.escape(filename)}(\s|$)", ln, re.I))

@@ -20,18 +20,14 @@ from __future__ import annotations
 import json
 import sys
 
-from olswapdac.tools.kit_gds import read_cell
+from olswapdac.tools.kit_gds import LAYERS, read_cell
 
 UNIT_GAP = 2.0  # um: fingers of one device are closer than this, devices are further apart
 MIN_ROW_DEVICES = 3        # a row: two end dummies and at least one device between them
 MIN_GUARD_CONTACTS = 2     # ring contacts on each side (one alone leaves a side on a single contact)
 PITCH_TOL_DBU = 0          # device pitches of a row may differ by this much (database units)
 
-L = {  # SG13G2 GDS layer numbers
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0), "PolyRes": (128, 0),
-}
+L = LAYERS  # SG13G2 GDS layer numbers (tools/kit_gds.py)
 
 
 def _ring_around(region, target):

@@ -57,7 +57,7 @@ def test_every_bench_refuses_a_cut_waveform(tmp_path, argv, says):
     assert says in out, out
 
 
-def test_the_same_benches_pass_without_the_stand_in(tmp_path):
+def test_the_settling_bench_passes_without_the_stand_in(tmp_path):
     """The contrast: the settling bench through the real ngspice (same environment, same run folders) reads
     both steps (exit 0; a finite rise and fall)."""
     p = subprocess.run([str(_cli()), "amp", "bench", "settle"], cwd=tmp_path, env=_env(tmp_path, False),

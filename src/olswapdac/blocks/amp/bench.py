@@ -465,9 +465,7 @@ def fft(c: Cond, plot: bool = True, cycles: int = 11, npts: int = 2048) -> dict:
     fs = npts / (cycles / F_SIG)
     d = _run(deck_fft(c, cycles, npts), c, "fft")
     r = read_run(d, "fft", "fft.txt", ["out"])
-    v = r["out"][:npts]
-    if len(v) < npts:
-        raise ValueError(f"fft bench: {len(v)} points, expected {npts}")
+    v = r["out"][:npts]          # the reader holds the file to the npts + 1 rows of the linearized deck
     w = _blackman_harris(npts)
     s = np.fft.rfft((v - v.mean()) * w)
     p = np.abs(s) ** 2
