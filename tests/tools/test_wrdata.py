@@ -39,17 +39,22 @@ def test_a_file_short_of_either_end_fails(tmp_path, drop):
         read_wrdata(p, ["a"], span=(0.0, 1e-6))
 
 
-def test_the_span_edge_is_held_to_one_part_in_a_million(tmp_path):
-    """Data ending 0.5e-6 of the span short passes (the digits wrdata writes), 2e-6 short fails."""
+@pytest.mark.parametrize("end", ["stop", "start"])
+def test_the_span_edge_is_held_to_one_part_in_a_million(tmp_path, end):
+    """Data ending (or starting) 0.5e-6 of the span inside passes (the digits wrdata writes); 2e-6 inside
+    fails."""
     x, a, _ = _tran()
     for short, ok in ((0.5e-6, True), (2e-6, False)):
         y = x.copy()
-        y[-1] = 1e-6 * (1 - short)
+        if end == "stop":
+            y[-1] = 1e-6 * (1 - short)
+        else:
+            y[0] = 1e-6 * short
         p = _write(tmp_path / f"w{short}.txt", y, a)
         if ok:
             read_wrdata(p, ["a"], span=(0.0, 1e-6))
         else:
-            with pytest.raises(WaveformError):
+            with pytest.raises(WaveformError, match="the data runs from"):
                 read_wrdata(p, ["a"], span=(0.0, 1e-6))
 
 
@@ -97,6 +102,15 @@ def test_a_row_missing_inside_fails_on_the_largest_step(tmp_path):
     q2 = _write(tmp_path / "ac2.txt", np.delete(f, 40), np.delete(1 / f, 40))
     with pytest.raises(WaveformError, match="rows missing"):
         read_wrdata(q2, ["h"], span=(100.0, 1e4), max_step=r, log=True)
+    for k, ok in ((1 + 0.5e-4, True), (1 + 2e-4, False)):   # one ratio k times the sweep's, the rest as it is
+        g = f.copy()
+        g[41:] *= k
+        q3 = _write(tmp_path / f"r{k}.txt", g, 1 / g)
+        if ok:
+            read_wrdata(q3, ["h"], span=(100.0, 1e4), max_step=r, log=True)
+        else:
+            with pytest.raises(WaveformError, match="rows missing"):
+                read_wrdata(q3, ["h"], span=(100.0, 1e4), max_step=r, log=True)
     for k, ok in ((1 + 0.5e-4, True), (1 + 2e-4, False)):
         y = x.copy()
         y[101:] += 5e-9 * (k - 1)       # one step k times tmax, the rest tmax (the end moves by 1 ps)

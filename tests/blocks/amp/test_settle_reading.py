@@ -118,3 +118,62 @@ def test_a_waveform_sampled_otherwise_than_the_bench_says_is_refused():
     t, v = wave(15e-9, 10e-9)
     with pytest.raises(WaveformError, match="not sampled every"):
         bench.settle_reading(t[::2], v[::2], DT)
+
+
+def _spiked(at: float, k: float):
+    """The slow-rise waveform with one sample at time `at` put k bands off the rise's final level."""
+    t, v = wave(15e-9, 10e-9)
+    r = bench.settle_reading(t, v, DT)
+    i = int(round(at / DT))
+    v[i] = r["edges"][0][2] + k * r["tol"]
+    return t, v, r
+
+
+@pytest.mark.parametrize("k,counts", [(1.001, True), (0.999, False), (-1.001, True), (-0.999, False)])
+def test_the_band_edge_each_side(k, counts):
+    """One sample 0.999 or 1.001 bands off the final level, above or below it, at 1 us: only past the band
+    does it become the rise's last exit."""
+    t, v, r0 = _spiked(T1 + 0.8e-6, k)
+    r = bench.settle_reading(t, v, DT)
+    assert r["t_rise"] == (pytest.approx(0.8e-6, abs=DT / 10) if counts else r0["t_rise"])
+
+
+@pytest.mark.parametrize("dt_off,inf", [(-1, False), (+1, True)])
+def test_the_never_settled_edge_each_side(dt_off, inf):
+    """A last exit one sample before the last 0.2 us of the rise's window reads its time; one sample
+    inside it reads inf (never settled in the window)."""
+    edge = T2 - 0.1e-6 - 0.2e-6
+    t, v, _ = _spiked(edge + dt_off * DT, 2.0)
+    r = bench.settle_reading(t, v, DT)
+    if inf:
+        assert math.isinf(r["t_rise"]) and math.isinf(r["settling"])
+    else:
+        assert r["t_rise"] == pytest.approx(edge - DT - T1, abs=DT / 10) and r["settling"] == r["t_rise"]
+
+
+@pytest.mark.parametrize("k,read", [(1.001, True), (0.999, False)])
+def test_a_step_whose_only_exit_is_its_first_sample_each_side(k, read):
+    """The rise done at its first sample, which lies 1.001 bands off (read: 0 ns) or 0.999 (refused: no
+    sample outside the band, no step seen)."""
+    t, v = wave(15e-9, 10e-9)
+    v[(t >= T1) & (t <= T2)] = V1
+    tol = bench.SETTLE_TOL * (V1 - V0)
+    v[int(round(T1 / DT))] = V1 - k * tol
+    if read:
+        assert bench.settle_reading(t, v, DT)["t_rise"] == pytest.approx(0.0, abs=DT / 10)
+    else:
+        with pytest.raises(WaveformError, match="rising step is not in the waveform"):
+            bench.settle_reading(t, v, DT)
+
+
+@pytest.mark.parametrize("rel,read", [(2e-9, True), (0.5e-9, False)])
+def test_the_smallest_step_each_side(rel, read):
+    """A step of 2e-9 of the level is read (its closed form holds); 0.5e-9 of it lies within rounding and
+    is refused."""
+    t, v = wave(15e-9, 10e-9, v1=V0 * (1 + rel))
+    if read:
+        r = bench.settle_reading(t, v, DT)
+        assert r["t_rise"] == pytest.approx(closed_form(15e-9), abs=1.01 * DT)
+    else:
+        with pytest.raises(WaveformError, match="no step to read"):
+            bench.settle_reading(t, v, DT)
