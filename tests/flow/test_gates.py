@@ -378,7 +378,7 @@ def _fake_drc(monkeypatch, tmp_path, items: int, rc: int):
         return subprocess.CompletedProcess(cmd, rc, "", "")
     monkeypatch.setattr(kdecks, "kit_path", lambda *a: tmp_path / "run_drc.py")
     monkeypatch.setattr(kdecks, "kit_python", lambda: sys.executable)
-    monkeypatch.setattr(kdecks.subprocess, "run", fake_run)
+    monkeypatch.setattr(subprocess, "run", fake_run)
     return kdecks.run_drc(tmp_path / "x.gds", "x", tmp_path / "drc")
 
 
@@ -397,7 +397,7 @@ def test_drc_exit_code_disagreeing_with_the_count_raises(monkeypatch, tmp_path, 
 def test_drc_without_a_report_is_not_clean(monkeypatch, tmp_path):
     monkeypatch.setattr(kdecks, "kit_path", lambda *a: tmp_path / "run_drc.py")
     monkeypatch.setattr(kdecks, "kit_python", lambda: sys.executable)
-    monkeypatch.setattr(kdecks.subprocess, "run", lambda cmd, **kw: subprocess.CompletedProcess(cmd, 0, "", ""))
+    monkeypatch.setattr(subprocess, "run", lambda cmd, **kw: subprocess.CompletedProcess(cmd, 0, "", ""))
     d = kdecks.run_drc(tmp_path / "x.gds", "x", tmp_path / "drc")
     assert d.count == -1 and not d.clean
 
@@ -519,3 +519,100 @@ def test_rules_minimum_devices_per_row(tmp_path):
     assert _rules(tmp_path, "two_rows_at", 2 * (n - 2), rows=[n, n])["ok"]
     _fails_with(_rules(tmp_path, "two_rows_short", 2 * n - 5, rows=[n, n - 1]),
                 f"row: a row of {n - 1} devices (at least {n})")
+
+
+ORDER_ERR = "row: the devices' nets are not in mirror-symmetric order"
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("order,ok", [
+    ("ABBA", True), ("ABAB", False), ("BAAB", True), ("AABB", False),
+    ("ABCBA", True), ("ACBBA", False), ("ABCAB", False),
+    ("ABCDDCBA", True), ("ABCDCDBA", False), ("BACDDCBA", False), ("ABCDDCAB", False),
+])
+def test_rules_common_centroid_order_of_one_row(tmp_path, order, ok):
+    """The devices between the dummies, known by their nets (each element's drains and sources on a track
+    of its own, all gates on one bus), must read the same from either end: a row in mirror-symmetric
+    order passes, the same row with one unit out of place by one position (two neighbours swapped, at the
+    centre, at an end, in between) fails with that error alone."""
+    r = _rules(tmp_path, order, len(order), rows=[len(order) + 2], order=[list(order)])
+    if ok:
+        assert r["ok"], r["errors"]
+        first: dict = {}
+        assert r["net_order"] == [[first.setdefault(k, len(first)) for k in order]]
+    else:
+        _fails_with(r, ORDER_ERR)
+        assert len(r["errors"]) == 1, r["errors"]
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("bad_row", [0, 1])
+def test_rules_common_centroid_order_each_row(tmp_path, bad_row):
+    """Two rows: both in order pass; one row out of order by one unit while the other is in order fails
+    (each row in turn)."""
+    good, bad = list("ABCCBA"), list("ABCBCA")
+    assert _rules(tmp_path, "both", 12, rows=[8, 8], order=[good, good])["ok"]
+    order = [bad if r == bad_row else good for r in (0, 1)]
+    _fails_with(_rules(tmp_path, f"bad{bad_row}", 12, rows=[8, 8], order=order), ORDER_ERR)
+
+
+@pytest.mark.layout
+def test_rules_rows_in_different_orders_fail(tmp_path):
+    """Two rows, each mirror-symmetric on its own but in orders of another pattern (A B C B A under
+    A A B A A): the rows' orders differ."""
+    r = _rules(tmp_path, "differ", 10, rows=[7, 7], order=[list("ABCBA"), list("AABAA")])
+    _fails_with(r, "row: the rows' orders of elements differ")
+    assert len(r["errors"]) == 1, r["errors"]
+
+
+SIZES_ERR = "row: device sizes not mirror-symmetric about the row centre"
+END_ERR = "dummies: an end device differs in size from its neighbour"
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("longer,errors", [([2, 3], []), ([2], [SIZES_ERR]), ([3], [SIZES_ERR]),
+                                           ([1, 4], [END_ERR]), ([1], [SIZES_ERR, END_ERR]),
+                                           ([4], [SIZES_ERR, END_ERR])])
+def test_rules_device_sizes_mirror_symmetric(tmp_path, longer, errors):
+    """Device sizes about the row centre (devices 1..4 between the dummies 0 and 5): the two middle
+    devices both drawn longer pass, one of them alone fails; the two devices next to the dummies both
+    longer are symmetric but differ from their dummies; one of them alone fails both checks."""
+    r = _rules(tmp_path, "long" + "_".join(map(str, longer)), 4, long=[[0, i] for i in longer])
+    assert r["ok"] is (not errors) and r["errors"] == errors, r["errors"]
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("row,end", [(0, 0), (0, -1), (1, 0), (1, -1)])
+def test_rules_dummy_missing_at_one_end(tmp_path, row, end):
+    """Two rows, every end a dummy: passes. One end device (each end of each row in turn) drawn as an
+    unwired device in place of its dummy while the other three ends stay dummies: fails with that error
+    alone."""
+    assert _rules(tmp_path, "all", 8, rows=[6, 6])["ok"]
+    r = _rules(tmp_path, f"u{row}{end}", 8, rows=[6, 6], untied=[[row, end]])
+    _fails_with(r, "dummies: a row does not end in a dummy at both ends")
+    assert len(r["errors"]) == 1, r["errors"]
+    assert r["dummy_flags"][row][end] is False and sum(f.count(True) for f in r["dummy_flags"]) == 3
+
+
+@pytest.mark.layout
+def test_rules_dummy_inside_a_row(tmp_path):
+    """A B C B A between the dummies with the centre device C drawn as a dummy (the order stays
+    mirror-symmetric): fails with that error alone."""
+    assert _rules(tmp_path, "abcba", 5, rows=[7])["ok"]
+    r = _rules(tmp_path, "tied", 5, rows=[7], tied=[[0, 3]])
+    _fails_with(r, "dummies: a device inside the row is a dummy")
+    assert len(r["errors"]) == 1, r["errors"]
+    assert r["dummy_flags"] == [[True, False, False, True, False, False, True]]
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_rules_guard_ring_metal1_open_on_one_side(tmp_path, side):
+    """The ring's Metal1 cut through on one side (away from the contacts) while its diffusion stays
+    whole fails with that error alone; the diffusion cut while the Metal1 stays whole fails as no ring."""
+    r = _rules(tmp_path, f"m1{side}", 4, m1_gap=side)
+    _fails_with(r, "guard: no closed Metal1 ring over the p+ ring")
+    assert len(r["errors"]) == 1, r["errors"]
+    r = _rules(tmp_path, f"diff{side}", 4, diff_gap=side)
+    _fails_with(r, "guard: no p+ ring encloses the quad's devices")
+    assert len(r["errors"]) == 1, r["errors"]

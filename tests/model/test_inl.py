@@ -45,6 +45,39 @@ def test_msb_error_closed_form():
     assert lin.inl_bf_max[0] < lin.inl_max[0] + 1e-12
 
 
+def _dnl_by_hand(w):
+    """|DNL| of one weight set, straight from its definition: the step of each code over the endpoint LSB."""
+    out = np.array([sum(w[b] for b in range(14) if (c >> (13 - b)) & 1) for c in range(2 ** 14)])
+    return np.abs(np.diff(out) / ((out[-1] - out[0]) / (2 ** 14 - 1)) - 1)
+
+
+@pytest.mark.parametrize("order", ["msb first", "bit 4 first"])
+def test_max_dnl_is_the_largest_of_each_sample_in_either_order(order):
+    """Two samples whose largest and smallest |DNL| differ: one with the MSB 0.5 LSB high (largest |DNL|
+    ~0.5 at code 8192), one with bit 4 (weight 512) 0.2 LSB low (|DNL| ~0.2 at each carry through it);
+    in either order each sample's max |DNL| is the largest step of its own curve, at its code,
+    and not its smallest; the best-fit max |INL| likewise."""
+    a, b = net.ideal_weights().copy(), net.ideal_weights().copy()
+    a[0] += 0.5 * net.LSB
+    b[4] -= 0.2 * net.LSB
+    W = np.stack([a, b] if order == "msb first" else [b, a])
+    lin, _ = inl.linearity(W)
+    for k in range(2):
+        d = _dnl_by_hand(W[k])
+        assert d.max() > 10 * np.median(d)                     # the curves have unequal extremes
+        assert lin.dnl_max[k] == pytest.approx(d.max(), rel=1e-9)
+        assert lin.worst_dnl_code[k] == d.argmax() + 1
+        # best-fit INL by hand: the least-squares line through the transfer, in its own LSB
+        out = W[k] @ inl.code_bits().T
+        slope, icpt = np.polyfit(inl.CODES, out, 1)
+        bf = np.abs((out - (icpt + slope * inl.CODES)) / slope)
+        assert lin.inl_bf_max[k] == pytest.approx(bf.max(), rel=1e-6) and bf.max() > 1.1 * bf.min()
+    big = 0 if order == "msb first" else 1
+    assert lin.worst_dnl_code[big] == 8192
+    assert lin.dnl_max[1 - big] == pytest.approx(0.2, rel=1e-3)
+    assert lin.dnl_max[big] == pytest.approx(0.5 * (2 ** 14 - 2) / (2 ** 14 - 1 + 0.5), rel=1e-9)
+
+
 def _without_transfer(seed, M):
     ds = net.model_stage_draws(np.random.default_rng(seed), M, 5)
     for d in ds:

@@ -18,7 +18,7 @@ from pathlib import Path
 from olswapdac.tools.errors import ToolError
 from olswapdac.tools.files import build_dir, content_key
 from olswapdac.tools.klayout_decks import run_kit_script
-from olswapdac.tools.magic import mag_scale, parse_drc_report, parse_mag, run_magic
+from olswapdac.tools.magic import mag_scale, parse_drc_report, parse_mag, run_magic, script_end
 
 GRID = 0.005
 
@@ -110,7 +110,7 @@ def characterize(kind: str, params: dict) -> DeviceGeom:
         tcl.write_text("\n".join([
             "load chartop", "box values 0um 0um 0um 0um",
             f"magic::gencell sg13g2::{kind} DUT {_param_str(params)}",
-            "select top cell", "writeall force", "quit -noprompt", ""]))
+            "select top cell", "writeall force", *script_end(), ""]))
         run_magic(tcl, d)
         top, uses = parse_mag((d / "chartop.mag").read_text())
         if len(uses) != 1:
@@ -327,7 +327,7 @@ class Cell:
                     # each error box too, to be measured against the GDS (mim_spacing.py)
                     "foreach {msg boxes} $why { foreach b $boxes { puts $fh \"box [join $b] $msg\" } }",
                     "close $fh"]
-        out.append("quit -noprompt")
+        out += script_end()
         return "\n".join(out) + "\n"
 
     def write(self, run_dir: Path, magic_drc: bool = True, clean: bool = True) -> dict:
@@ -351,7 +351,9 @@ class Cell:
             raise ToolError(f"EXTBlock not drawn over every poly resistor of {gds}: " + "; ".join(eb.get("errors", [])))
         res = {"gds": gds, "tcl": tcl, "magic_drc": None, "magic_drc_rules": {}, "magic_drc_boxes": [],
                "extblock": eb}
-        if magic_drc and rep.is_file():
+        if magic_drc:
+            if not rep.is_file():
+                raise ToolError(f"magic wrote no DRC report for {self.name}; see {run_dir}")
             d = parse_drc_report(rep.read_text())
             res["magic_drc"], res["magic_drc_rules"], res["magic_drc_boxes"] = d["count"], d["rules"], d["boxes"]
         return res

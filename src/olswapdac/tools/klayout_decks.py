@@ -8,14 +8,13 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from olswapdac.pdk import kit_path
-from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError
+from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, run_tool
 from olswapdac.tools.magic import rule_of
 
 
@@ -72,7 +71,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, mp: int = 1, density: bool =
            f"--mp={mp}", "--density_thr=1"]
     if not density:
         cmd.append("--no_density")
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
+    p = run_tool(cmd, timeout, cwd=run_dir)
     log = run_dir / "olswapdac_drc.log"
     log.write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
     reps = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
@@ -126,7 +125,7 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, timeout: float = 
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), _clean(Path(run_dir).resolve())
     cmd = [kit_python(), str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={topcell}",
            f"--run_dir={run_dir}"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
+    p = run_tool(cmd, timeout, cwd=run_dir)
     text = p.stdout + p.stderr
     for f in run_dir.glob("*.log"):
         text += "\n" + f.read_text(errors="replace")
@@ -158,8 +157,7 @@ def run_kit_script(module: str, *args: str) -> dict:
     src on PYTHONPATH, -P so that nothing else joins sys.path; its one JSON line, which must agree
     with its exit code."""
     env = dict(os.environ, PYTHONPATH=str(SRC))
-    p = subprocess.run([kit_python(), "-P", "-m", f"olswapdac.tools.{module}", *args], capture_output=True,
-                       text=True, timeout=HUNG_TOOL_TIMEOUT, env=env)
+    p = run_tool([kit_python(), "-P", "-m", f"olswapdac.tools.{module}", *args], env=env)
     try:
         r = json.loads(p.stdout.strip().splitlines()[-1])
     except (IndexError, json.JSONDecodeError):

@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 from olswapdac.pdk import KIT, kit_path
-from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool
+from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool, run_tool
 
 
 # ---------------------------------------------------------------- Magic runs
@@ -18,28 +18,58 @@ def rcfile() -> Path:
     return kit_path("libs.tech", "magic", f"{KIT}.magicrc")
 
 
+# The last lines of every script run_magic runs (script_end): Magic stops a script at its first Tcl error
+# ("Error parsing ...") and still exits 0, so a run counts only if its log holds the mark the script prints
+# just before it quits.
+END_MARK = "olswapdac: the script ran to its end"
+
+# Magic's own commands report a bad argument on a line and go on (exit 0): a line starting with one of
+# these fails the run, like a Tcl error and a warning.
+FAILED_STARTS = ("error", "unrecognized layer", "unknown layer", "cannot open")
+
+
+def script_end() -> list[str]:
+    """The last lines of a script for run_magic: print END_MARK, then quit."""
+    return [f'puts "{END_MARK}"', "quit -noprompt"]
+
+
 def run_magic(script: Path, cwd: Path, timeout: float = HUNG_TOOL_TIMEOUT) -> str:
+    """Run a Tcl script (ending in script_end()) in headless Magic with the kit's rcfile. Raises ToolError
+    on a non-zero exit, a hung run, a log without END_MARK (the script stopped early), a failure line
+    (FAILED_STARTS) or any warning."""
     exe = require_tool("magic")
     rc = rcfile()
     if not rc.is_file():
         raise ToolError(f"the kit's Magic rcfile is missing: {rc}")
+    if Path(script).read_text().rstrip().splitlines()[-2:] != script_end():
+        raise ValueError(f"{script} does not end in tools.magic.script_end(): its run could not be judged")
     env = dict(os.environ, PDK=KIT)
-    p = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=cwd,
-                       capture_output=True, text=True, timeout=timeout, env=env, stdin=subprocess.DEVNULL,
-                       preexec_fn=_tcl8_file_limit)
+    logf = cwd / (script.stem + ".log")
+    p = run_tool([exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], timeout, cwd=cwd, env=env,
+                 stdin=subprocess.DEVNULL, preexec_fn=_tcl8_file_limit)
     log = p.stdout + p.stderr
-    (cwd / (script.stem + ".log")).write_text(log)
+    logf.write_text(log)
     if p.returncode != 0:
-        raise ToolError(f"magic failed on {script} (exit {p.returncode}); see {cwd / (script.stem + '.log')}")
+        raise ToolError(f"magic failed on {script} (exit {p.returncode}); see {logf}")
+    bad = failed_lines(log)
+    if bad:
+        raise ToolError(f"magic reported a failure on {script} (see {logf}):\n" + "\n".join(bad[:5]))
     warn = warnings_in(log)
     if warn:
-        raise ToolError(f"magic printed a warning on {script} (see {cwd / (script.stem + '.log')}):\n" + "\n".join(warn))
+        raise ToolError(f"magic printed a warning on {script} (see {logf}):\n" + "\n".join(warn[:5]))
+    if END_MARK not in (ln.strip() for ln in log.splitlines()):
+        raise ToolError(f"magic stopped before the end of {script} (no '{END_MARK}' in {logf})")
     return log
 
 
 def warnings_in(log: str) -> list[str]:
     """Magic's warning lines: none is expected, so each fails the run that printed it."""
     return [ln for ln in log.splitlines() if "warning" in ln.lower()]
+
+
+def failed_lines(log: str) -> list[str]:
+    """Magic's lines that report a failed command (FAILED_STARTS)."""
+    return [ln for ln in log.splitlines() if ln.strip().lower().startswith(FAILED_STARTS)]
 
 
 def _tcl8_file_limit() -> None:
@@ -114,7 +144,7 @@ def extract_script(cell: str) -> str:
         "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {cell}_pex_c.spice",
         "extresist tolerance 10", "extresist all",
         "ext2spice lvs", "ext2spice cthresh 0", "ext2spice extresist on", f"ext2spice -o {cell}_pex_rc.spice",
-        "quit -noprompt", ""])
+        *script_end(), ""])
 
 
 def extract(cell: str, run_dir: Path) -> dict:

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 import warnings
 from concurrent.futures import as_completed, ProcessPoolExecutor
@@ -17,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from olswapdac.pdk import check_corner, check_rc, models_dir, osdi_dir
-from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool
+from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool, run_tool
 from olswapdac.tools.files import content_key
 from olswapdac.tools.spice import value
 
@@ -132,25 +131,38 @@ def run_deck(deck: str, rundir: Path, name: str = "deck", timeout: float = HUNG_
     cir = rundir / f"{name}.cir"
     cir.write_text(bounded_deck(deck))
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, capture_output=True, text=True,
-                       timeout=timeout, env=env)
+    p = run_tool(["ngspice", "-b", cir.name], timeout, cwd=rundir, env=env)
     log = p.stdout + p.stderr
     (rundir / f"{name}.log").write_text(log)
     check_log(log, p.returncode, rundir)
     return RunResult(rundir, log, p.returncode)
 
 
+# Lines of an ngspice log that say a run failed, whatever its exit code: ngspice 45 in batch mode exits 0
+# after an analysis of its .control block failed (a transient that gave up prints "Timestep too small"
+# and "tran simulation(s) aborted" and goes on to the next command). A line starting with one of
+# FAILED_STARTS, or holding one of FAILED_TEXT (lower case), fails the run.
+FAILED_STARTS = ("error", "fatal")
+FAILED_TEXT = ("timestep too small", "simulation interrupted", "simulation(s) aborted")
+
+
+def failed_lines(log: str) -> list[str]:
+    """The log's lines that say the run failed (FAILED_STARTS, FAILED_TEXT)."""
+    return [ln for ln in log.splitlines()
+            if ln.strip().lower().startswith(FAILED_STARTS) or any(t in ln.lower() for t in FAILED_TEXT)]
+
+
 def check_log(log: str, returncode: int, rundir: Path) -> None:
-    """Raise ToolError if a run failed, reached a count bound or printed an unknown warning."""
+    """Raise ToolError if a run failed (a non-zero exit code, clean log or not; a failure line), reached a
+    count bound or printed an unknown warning."""
     low = log.lower()
     if "condition met: stop" in low:
         raise ToolError(f"ngspice reached the bound of {MAX_POINTS} output points of one analysis in {rundir}")
-    bad = [ln for ln in log.splitlines()
-           if ln.lower().startswith(("error", "fatal")) or "simulation interrupted" in ln.lower()
-           or "timestep too small" in ln.lower()]
+    bad = failed_lines(log)
     if returncode != 0 or bad:
         tail = "\n".join(log.splitlines()[-25:])
-        raise ToolError(f"ngspice failed in {rundir} (rc={returncode}):\n{tail}")
+        raise ToolError(f"ngspice failed in {rundir} (exit {returncode}"
+                        + (f"; {bad[0].strip()}" if bad else "") + f"):\n{tail}")
     unknown = unknown_warnings(log)
     if unknown:
         raise ToolError(f"ngspice printed a warning that tools.ngspice.ALLOWED_WARNINGS does not name, in {rundir}:\n"
@@ -319,14 +331,25 @@ def _progress(label, done, total):
         sys.stderr.flush()
 
 
-def print_values(log: str) -> dict[str, float]:
-    """The 'name = value' lines that ngspice's `print` writes to its log, names lower-case."""
-    val = {}
+def print_values(log: str, names: list[str]) -> dict[str, float]:
+    """The values that ngspice's `print` wrote to its log as 'name = value' lines, for exactly the names
+    asked (lower case). Raises WaveformError when a name is not printed, printed twice, or its value is
+    not a finite number: a figure is never read from a partial or garbled log."""
+    want = [n.lower() for n in names]
+    found: dict[str, list[str]] = {n: [] for n in want}
     for ln in log.splitlines():
         tok = ln.split("=")
-        if len(tok) == 2:
-            try:
-                val[tok[0].strip().lower()] = float(tok[1].split()[0].replace(",", ""))
-            except (ValueError, IndexError):
-                pass
+        if len(tok) == 2 and tok[0].strip().lower() in found:
+            found[tok[0].strip().lower()].append(tok[1].strip())
+    val = {}
+    for n, texts in found.items():
+        if len(texts) != 1:
+            raise WaveformError(f"ngspice's log prints {n} {len(texts)} times, once expected")
+        try:
+            v = float(texts[0].split()[0].replace(",", ""))
+        except (ValueError, IndexError) as e:
+            raise WaveformError(f"ngspice's log prints {n} = {texts[0]!r}: not a number") from e
+        if not np.isfinite(v):
+            raise WaveformError(f"ngspice's log prints {n} = {texts[0]!r}: not a finite number")
+        val[n] = v
     return val

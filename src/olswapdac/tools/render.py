@@ -1,11 +1,10 @@
 """PNG of a layout with the kit's layer colours (sg13g2.lyp), through KLayout in batch."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 from olswapdac.pdk import kit_path
-from olswapdac.tools.errors import HUNG_TOOL_TIMEOUT, ToolError, require_tool
+from olswapdac.tools.errors import ToolError, require_tool, run_tool
 
 _SCRIPT = """
 import pya
@@ -36,10 +35,9 @@ def render(gds: Path, png: Path, width: int = 1000, height: int = 700,
     script = Path(gds).resolve().with_suffix(".render.py")
     script.write_text(_SCRIPT)
     kl = require_tool("klayout")
-    p = subprocess.run([kl, "-zz", "-rd", f"gds={Path(gds).resolve()}", "-rd", f"lyp={lyp}", "-rd", f"png={png}",
-                        "-rd", f"width={width}", "-rd", f"height={height}",
-                        "-rd", "box=" + (",".join(str(v) for v in box) if box else ""), "-r", str(script)],
-                       capture_output=True, text=True, timeout=HUNG_TOOL_TIMEOUT)
+    p = run_tool([kl, "-zz", "-rd", f"gds={Path(gds).resolve()}", "-rd", f"lyp={lyp}", "-rd", f"png={png}",
+                  "-rd", f"width={width}", "-rd", f"height={height}",
+                  "-rd", "box=" + (",".join(str(v) for v in box) if box else ""), "-r", str(script)])
     if p.returncode != 0 or not png.is_file():
         raise ToolError(f"klayout render failed: {p.stderr[-500:]}")
     return png

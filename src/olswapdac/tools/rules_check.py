@@ -8,7 +8,9 @@ Checks on the flattened cell CELL:
   row      : the thick-oxide NMOS gates (GatPoly & Activ & ThickGateOx, outside NWell), grouped
              into devices (fingers closer than UNIT_GAP), form one or more rows (devices with one
              bottom edge), each at a constant pitch, all rows alike, whose device sizes are
-             mirror-symmetric about the centre (common centroid);
+             mirror-symmetric about the centre, and whose devices between the dummies, each known by
+             the nets of its terminals (connectivity through Cont/Metal1..Metal3), are in
+             mirror-symmetric order (common centroid), the same order in every row;
   dummies  : the first and last device of every row are dummies (all gates, sources and drains on
              one net, by connectivity through Cont/Metal1..Metal3), sized like their neighbours,
              and exactly N_ACTIVE devices between them (all rows) are not;
@@ -126,13 +128,14 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
         n = l2n.probe_net(layer, kdb.DPoint(x * dbu, y * dbu))
         return None if n is None else n.cluster_id
 
-    dummy = {}
+    dummy, nets_of = {}, {}
     for i, u in enumerate(units):
         nets = set()
         for b in u:
             c = b.center()
             nets |= {net_at(poly, c.x, c.y), net_at(sd, b.left - 20, c.y), net_at(sd, b.right + 20, c.y)}
         dummy[i] = None not in nets and len(nets) == 1
+        nets_of[i] = frozenset(nets)
     res["dummy_flags"] = [[dummy[i] for i in r] for r in rows]
     n_inner = 0
     for r in rows:
@@ -143,6 +146,21 @@ def check(gds: str, cellname: str, n_active: int) -> dict:
         n_inner += len(r) - 2
     if n_inner != n_active:
         errors.append(f"dummies: {n_inner} devices between the ends, {n_active} expected")
+
+    # ---- the common-centroid order: the devices between a row's dummies, each known by the nets of its
+    # gate, sources and drains, read the same from either end (every element's centroid at the row
+    # centre); each row in the same order (elements numbered as they first appear from the left)
+    orders = []
+    for r in rows:
+        seq = [nets_of[i] for i in r[1:-1]]
+        if seq != seq[::-1]:
+            errors.append("row: the devices' nets are not in mirror-symmetric order about the row centre "
+                          "(common centroid)")
+        first: dict = {}
+        orders.append(tuple(first.setdefault(k, len(first)) for k in seq))
+    res["net_order"] = [list(o) for o in orders]
+    if len(set(orders)) > 1:
+        errors.append("row: the rows' orders of elements differ")
 
     # ---- guard ring
     target = gates.bbox() + R["PolyRes"].bbox()

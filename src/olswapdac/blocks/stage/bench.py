@@ -419,7 +419,9 @@ def filter_values(corner: str, temp: float, res: str | None = None,
     if f.is_file():
         return json.loads(f.read_text())
     rd = build_dir("stage", "filter", f"run_{corner}_{temp:g}C_{rcf}_{os.getpid()}")
-    val = print_values(run_deck(deck, rd, name="filter").log)
+    probes = [f"v({n})" for o in OUTPUTS for n in (f"s{o}", f"xf{o}.x")]
+    val = print_values(run_deck(deck, rd, name="filter").log,
+                       probes + [f"{part}({p})" for p in probes for part in ("real", "imag")])
     out = {"order": 2, "source": f"kit at {corner} {temp:g} C {rc} (filter characterisation, no mismatch)",
            "topology": "slot-R1-x-R2-out, C1 slot, C2 x", "nominal": _filter_info()}
     w = 2 * math.pi * FILTER_F

@@ -230,7 +230,8 @@ print v(g) v(r) i(vd) i(vd2)
 .endc
 .end
 """
-    val = print_values(run_deck(deck, build_dir("stage", "mirrorchar", key), "mirror").log)
+    val = print_values(run_deck(deck, build_dir("stage", "mirrorchar", key), "mirror").log,
+                       ["v(g)", "v(r)", "i(vd)", "i(vd2)"])
     i1, i2 = -val["i(vd)"], -val["i(vd2)"]          # into the drains of the four elements
     r_body = val["v(r)"] / I_IN - 2 * rppd_rzspec() / REF_R["w"]
     return dict(di_l=i1 / I_IN - 1, di_vds=i2 / i1 - 1, vgs_deg=val["v(g)"] - V_DEG,

@@ -86,8 +86,23 @@ outside its band (a window wholly inside the band read as settled at once was th
 60 % of each data file) on the settling bench, and the same stand-in under every other amplifier bench and
 under the stage's transient.
 
-Exit codes: a failed spec check 1; bad input (a waveform file that does not hold its analysis among it) 2;
-a missing tool or kit 3.
+A tool run counts only if its whole log says it ran. An ngspice run fails on a non-zero exit (a clean log
+does not excuse it), on a line that says an analysis failed ("Timestep too small", "simulation(s) aborted",
+a line starting Error or Fatal: ngspice 45 exits 0 after a failed analysis in a .control block), on the
+point bound and on any warning not on the allow-list; a value read from its printed lines must be printed
+once and be a finite number (tools/ngspice.py `check_log`, `print_values`). A Magic run fails on a
+non-zero exit, on any warning, on a line reporting a failed command (Error, Unrecognized layer, Unknown
+layer, Cannot open), and when its log lacks the mark every script prints just before it quits: Magic stops
+a script at a Tcl error and still exits 0 (tools/magic.py `run_magic`). A Magic run asked for its DRC
+report and not writing it fails too. A tool that does not end within the hung-tool guard fails. The
+guard/dummy rule script (tools/rules_check.py) also holds the mirror quad's common-centroid order: the
+devices between a row's dummies, each known by the nets of its terminals, read the same from either end,
+in the same order in every row. `tests/tools/test_ngspice_runs.py`, `tests/tools/test_magic_runs.py` (stand-in
+tools on PATH and the real ones) and the rule script's cases in `tests/flow/test_gates.py` (synthetic rows
+from `tests/tools/synth_quad_gds.py`) hold each of these with a case that must fail.
+
+Exit codes: a failed spec check 1; bad input (a waveform file that does not hold its analysis among it, a
+value ngspice did not print once as a number) 2; a missing tool or kit, or a tool run that failed or hung 3.
 
 ## What is not met: the open list
 
