@@ -616,3 +616,38 @@ def test_rules_guard_ring_metal1_open_on_one_side(tmp_path, side):
     r = _rules(tmp_path, f"diff{side}", 4, diff_gap=side)
     _fails_with(r, "guard: no p+ ring encloses the quad's devices")
     assert len(r["errors"]) == 1, r["errors"]
+
+
+@pytest.mark.layout
+def test_rules_rows_alike_and_aligned(tmp_path):
+    """Two rows: every device of the upper row drawn longer (each row symmetric on its own) fails as rows
+    that differ; the upper row moved sideways by one database unit fails as rows not aligned; each alone."""
+    r = _rules(tmp_path, "longrow", 8, rows=[6, 6], long=[[1, i] for i in range(6)])
+    assert r["errors"] == ["row: the rows differ"], r["errors"]
+    for dbu in (1, -1):
+        r = _rules(tmp_path, f"shift{dbu}", 8, rows=[6, 6], row_shift=[1, dbu])
+        assert r["errors"] == ["row: the rows are not aligned"], r["errors"]
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_rules_guard_contact_without_metal1(tmp_path, side):
+    """One ring contact (each side in turn) without Metal1 over it, the ring's Metal1 closed around it:
+    fails with that error alone."""
+    r = _rules(tmp_path, f"hole{side}", 4, m1_hole=side)
+    assert r["errors"] == ["guard: ring contacts not covered by Metal1"], r["errors"]
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("case", ["missing file", "not a GDS", "no such cell"])
+def test_rules_unreadable_input_fails(tmp_path, case):
+    """The rule script on a file that is not there, is not a GDS, or lacks the cell: a failure, never
+    a pass."""
+    gds = tmp_path / "x.gds"
+    if case == "not a GDS":
+        gds.write_text("this is not a layout\n")
+    elif case == "no such cell":
+        gds = tmp_path / "base.gds"
+        assert _rules(tmp_path, "base", 4)["ok"]
+    r = kdecks.run_rules_check(gds, "nocell" if case == "no such cell" else CELL, 4)
+    assert r["ok"] is False and r["errors"], r

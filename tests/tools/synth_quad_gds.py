@@ -10,7 +10,8 @@ PARAMS (JSON): "rows": devices per row, dummies included ([6]); "contacts": ring
 dummies (default mirror-symmetric: A B B A, A B C B A); "untied": [[row, 0 or -1]] draws that end device
 as an element of its own with no wiring (three nets) in place of a dummy; "long": [[row, device]] draws
 those devices' gates 0.6 um long in place of 0.5 um; "tied": [[row, device]] draws a device between the
-ends as a dummy; "m1_gap" / "diff_gap": a side
+ends as a dummy; "row_shift": [row, dbu] moves a whole row sideways; "m1_hole": a side one of whose ring
+contacts has no Metal1 over it (the ring's Metal1 stays closed around the hole); "m1_gap" / "diff_gap": a side
 whose ring Metal1 / ring diffusion (Activ and pSD) is cut through near its lower or left corner, away from
 the contacts.
 """
@@ -92,6 +93,7 @@ def build(out: str, cellname: str, p: dict) -> None:
         xs = {}
         for i in range(n):
             dx = shift[2] * DBU if shift and shift[0] == r and shift[1] == i else 0.0
+            dx += p["row_shift"][1] * DBU if p.get("row_shift") and p["row_shift"][0] == r else 0.0
             x0 = i * PITCH + dx
             if (r, i) in untied:
                 kind, key = "free", None
@@ -124,6 +126,7 @@ def build(out: str, cellname: str, p: dict) -> None:
     for layer in ("Activ", "pSD", "Metal1"):
         gap = p.get("m1_gap") if layer == "Metal1" else p.get("diff_gap")
         top.shapes(li[layer]).insert(ring - kdb.Region(_b(*cut[gap])) if gap else ring)
+    holes = kdb.Region()
     # contacts in the middle of each side (away from the corners, where two sides meet)
     cx, cy = (hole[0] + hole[2]) / 2, (hole[1] + hole[3]) / 2
     for side, n in p["contacts"].items():
@@ -132,6 +135,12 @@ def build(out: str, cellname: str, p: dict) -> None:
             x, y = {"left": (outer[0] + 0.42, cy + o), "right": (hole[2] + 0.42, cy + o),
                     "bottom": (cx + o, outer[1] + 0.42), "top": (cx + o, hole[3] + 0.42)}[side]
             top.shapes(li["Cont"]).insert(_b(x, y, x + CONT, y + CONT))
+            if side == p.get("m1_hole") and k == 0:
+                holes.insert(_b(x - 0.07, y - 0.07, x + CONT + 0.07, y + CONT + 0.07))
+    if not holes.is_empty():
+        m1 = kdb.Region(top.begin_shapes_rec(li["Metal1"])) - holes
+        top.shapes(li["Metal1"]).clear()
+        top.shapes(li["Metal1"]).insert(m1)
     ly.write(out)
 
 
