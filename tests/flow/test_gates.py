@@ -370,16 +370,24 @@ def test_flow_gate_on_drc_count_and_lvs(block):
 
 # ---------------------------------------------------------------- DRC count
 
-def _fake_drc(monkeypatch, tmp_path, items: int, rc: int):
-    """run_drc around a stand-in deck that writes a report of `items` items and exits rc."""
+def _drc(monkeypatch, tmp_path, reports: dict, rc: int):
+    """run_drc around a stand-in deck that writes these report files (name -> [category, ...], or raw
+    text) and exits rc."""
     def fake_run(cmd, cwd, **kw):
-        rep = "".join(f"<item><category>'M1.b'</category></item>" for _ in range(items))
-        (Path(cwd) / "x_full.lyrdb").write_text(f"<report-database><items>{rep}</items></report-database>")
+        for name, items in reports.items():
+            text = items if isinstance(items, str) else "<report-database><items>" + "".join(
+                f"<item><category>'{c}'</category></item>" for c in items) + "</items></report-database>"
+            (Path(cwd) / name).write_text(text)
         return subprocess.CompletedProcess(cmd, rc, "", "")
     monkeypatch.setattr(kdecks, "kit_path", lambda *a: tmp_path / "run_drc.py")
     monkeypatch.setattr(kdecks, "kit_python", lambda: sys.executable)
     monkeypatch.setattr(subprocess, "run", fake_run)
     return kdecks.run_drc(tmp_path / "x.gds", "x", tmp_path / "drc")
+
+
+def _fake_drc(monkeypatch, tmp_path, items: int, rc: int):
+    """run_drc around a stand-in deck that writes a report of `items` items and exits rc."""
+    return _drc(monkeypatch, tmp_path, {"x_full.lyrdb": ["M1.b"] * items}, rc)
 
 
 def test_drc_count_one_fails_zero_passes(monkeypatch, tmp_path):
@@ -392,6 +400,24 @@ def test_drc_count_one_fails_zero_passes(monkeypatch, tmp_path):
 def test_drc_exit_code_disagreeing_with_the_count_raises(monkeypatch, tmp_path, items, rc):
     with pytest.raises(ToolError, match="disagrees"):
         _fake_drc(monkeypatch, tmp_path, items, rc)
+
+
+def test_drc_counts_every_item_of_every_report(monkeypatch, tmp_path):
+    d = _drc(monkeypatch, tmp_path, {"x_full.lyrdb": ["M1.b", "M1.b", "V1.a"]}, 1)
+    assert d.count == 3 and d.by_rule == {"M1.b": 2, "V1.a": 1}
+    # the deck split into one report per table (--mp 2): a clean first report, the items in the second
+    d = _drc(monkeypatch, tmp_path, {"a_full.lyrdb": [], "b_full.lyrdb": ["Act.a"]}, 1)
+    assert d.count == 1 and d.by_rule == {"Act.a": 1} and not d.clean
+    # no *_full report: any report is read
+    d = _drc(monkeypatch, tmp_path, {"x_main.lyrdb": ["Gat.a"]}, 1)
+    assert d.count == 1 and d.report.name == "x_main.lyrdb"
+
+
+@pytest.mark.parametrize("rc", [0, 1])
+def test_a_garbled_drc_report_raises_whatever_the_exit_code(monkeypatch, tmp_path, rc):
+    """A report cut short is a failed run (ToolError, exit 3), never a count."""
+    with pytest.raises(ToolError, match="is not a report database"):
+        _drc(monkeypatch, tmp_path, {"x_full.lyrdb": "<report-database><items><item><categ"}, rc)
 
 
 def test_drc_without_a_report_is_not_clean(monkeypatch, tmp_path):

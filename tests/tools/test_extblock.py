@@ -3,6 +3,7 @@
 by 0.18 um (Rppd.d), gaps under 0.31 um (EXTB.b) closed, in the cell that holds the resistor; each edge
 on both sides; and what it does with an input it cannot read. The written blocks: tests/flow/test_delivered_gds.py."""
 import json
+import os
 import subprocess
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from olswapdac.tools import klayout_decks as kdecks
 from olswapdac.tools.errors import ToolError
 
 SYNTH = Path(__file__).resolve().parent / "synth_res_gds.py"
+SRC = Path(__file__).resolve().parents[2] / "src"
 ALONE = [-0.18, -0.68, 1.18, 4.68]          # one resistor at (0, 0): body and heads grown by 0.18 um
 ALONE_AREA = 1.36 * 5.36
 
@@ -136,3 +138,59 @@ def test_writer_refuses_a_gds_whose_extblock_step_failed(tmp_path, monkeypatch):
     monkeypatch.setattr(cellmod, "run_kit_script", lambda *a: calls.append(a) or {"ok": True, "polyres": 0})
     assert c.write(tmp_path, magic_drc=False)["extblock"]["ok"]
     assert calls == [("extblock", str(tmp_path / "c.gds"), "c")]
+
+
+# ---------------------------------------------------------------- KLayout: the EXTBlock script
+
+def _extblock(*args: str) -> tuple[int, dict]:
+    """The script run as the flow runs it, its exit code and its one JSON line."""
+    p = subprocess.run([kdecks.kit_python(), "-P", "-m", "olswapdac.tools.extblock", *args], capture_output=True,
+                       text=True, timeout=120, env=dict(os.environ, PYTHONPATH=str(SRC)))
+    return p.returncode, json.loads(p.stdout.strip().splitlines()[-1])
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("case", ["missing file", "not a GDS", "no such cell", "one argument", "three arguments"])
+def test_extblock_names_what_it_cannot_read_and_exits_1(tmp_path, case):
+    gds = _synth(tmp_path, "x", {"sub": [[0, 0]]})
+    args, word = {"missing file": ([str(tmp_path / "none.gds"), "top"], f"no GDS at {tmp_path / 'none.gds'}"),
+                  "not a GDS": ([str(tmp_path / "t.gds"), "top"], "unreadable"),
+                  "no such cell": ([str(gds), "nocell"], f"cell nocell not in {gds}"),
+                  "one argument": ([str(gds)], "usage: extblock GDS CELL"),
+                  "three arguments": ([str(gds), "top", "more"], "usage: extblock GDS CELL")}[case]
+    (tmp_path / "t.gds").write_text("this is not a layout\n")
+    rc, r = _extblock(*args)
+    assert rc == 1 and r["ok"] is False and any(word in e for e in r["errors"]), (rc, r)
+    assert _extblock(str(gds), "top")[0] == 0
+
+
+UNCOVERED = """
+import sys
+from olswapdac.tools import extblock
+# the drawing step replaced by one that draws nothing: the script's own coverage check must fail
+extblock.draw = lambda ly, top: {"cells": [], "top_fill": 0, "polyres": 1, "uncovered": extblock.uncovered(ly, top)}
+sys.exit(extblock.main(["extblock", sys.argv[1], "top"]))
+"""
+
+
+@pytest.mark.layout
+def test_extblock_fails_when_polyres_is_left_uncovered(tmp_path):
+    gds = _synth(tmp_path, "bare", {"top_res": [[0, 0], [5, 0]]})
+    p = subprocess.run([kdecks.kit_python(), "-P", "-c", UNCOVERED, str(gds)], capture_output=True, text=True,
+                       timeout=120, env=dict(os.environ, PYTHONPATH=str(SRC)))
+    r = json.loads(p.stdout.strip().splitlines()[-1])
+    assert p.returncode == 1 and r["ok"] is False and r["errors"] == ["2 PolyRes area(s) outside EXTBlock"], (p, r)
+
+
+@pytest.mark.layout
+@pytest.mark.parametrize("gap,closed", [(0.309, True), (0.311, False)])
+@pytest.mark.parametrize("where", ["top_res", "sub"])
+def test_extblock_closes_gaps_under_extb_b_only(tmp_path, gap, closed, where):
+    """Two resistors whose grown EXTBlocks stand `gap` apart, drawn flat in one cell (that cell closes
+    the gap) or as two instances of a resistor cell (the top cell fills it): 0.309 um, one grid step
+    under EXTB.b's 0.31, is closed into one EXTBlock; 0.311 um is left open."""
+    gds = _synth(tmp_path, f"g{gap}{where}", {where: [[0, 0], [1.36 + gap, 0]]})
+    r = kdecks.run_kit_script("extblock", str(gds), "top")
+    g = _read(gds)
+    assert r["ok"] and g["flat"] == (1 if closed else 2), (r, g)
+    assert r["top_fill"] == (1 if closed and where == "sub" else 0), r

@@ -54,10 +54,12 @@ class FlowResult:
         return None if not self.mim else self.mim.get("other_net_near") == 0
 
     @property
-    def magic_unexplained(self) -> int:
+    def magic_unexplained(self) -> int | None:
         """Magic DRC boxes the measurement does not explain: those of any rule but MIM.e, and MIM.e
         boxes not on a connected strap (Magic's count is a gate only through this)."""
-        return (self.magic_drc or 0) - int(self.mim.get("explained", 0))
+        if self.magic_drc is None:
+            return None         # Magic's DRC did not run: nothing is explained, never a pass
+        return self.magic_drc - int(self.mim.get("explained", 0))
 
     @property
     def area_limit(self) -> dict | None:
@@ -185,7 +187,7 @@ def magic_verdict(r: FlowResult) -> str:
     """Magic's DRC count explained by the measurement (Magic is not the sign-off: its MIM.e is an
     edge rule without nets, which takes a cap's own top-plate strap for unrelated metal6)."""
     if r.magic_drc is None:
-        return "not run"
+        return "not run: FAIL"
     n, u = r.magic_drc, r.magic_unexplained
     rules = ", ".join(f"{k} {v}" for k, v in sorted(r.magic_rules.items()))
     if n == 0:

@@ -143,6 +143,8 @@ def _range_text(rng: dict) -> str:
 def validate(block: str, r: dict, value) -> float:
     """value as a float if it is a reading of row r; InvalidFigure naming the row otherwise."""
     where = f"{block}.{r['id']} ({r.get('parameter', '')})"
+    if isinstance(value, bool):     # float(True) is 1.0: a verdict handed over as a figure is no reading
+        raise InvalidFigure(f"{where}: {value!r} is not a number")
     try:
         v = float(value)
     except (TypeError, ValueError):

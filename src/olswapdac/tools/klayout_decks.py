@@ -48,8 +48,12 @@ class DrcResult:
 
 
 def parse_lyrdb(path: Path) -> dict[str, int]:
-    """Number of items per category in a KLayout report database."""
-    root = ET.parse(path).getroot()
+    """Number of items per category in a KLayout report database; a file that is not one is a ToolError
+    (the DRC did not report), never a count."""
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise ToolError(f"DRC report {path} is not a report database ({e})") from e
     cnt: Counter[str] = Counter()
     for item in root.iter("item"):
         cat = item.findtext("category") or "?"
@@ -132,6 +136,10 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, timeout: float = 
     log = run_dir / "olswapdac_lvs.log"
     log.write_text(" ".join(cmd) + "\n" + text)
     match, summary, issues = parse_lvs_log(text)
+    if p.returncode != 0:
+        # the kit's run_lvs.py exits 0 on a comparison that does not match; any other exit is a run that
+        # failed, whatever its log holds
+        match, summary = False, f"run_lvs.py exit {p.returncode}: no verdict ({summary} in its log)"
     for db in run_dir.glob("*.lvsdb"):
         issues += lvsdb_summary(db)
     return LvsResult(match, summary, log, issues)
