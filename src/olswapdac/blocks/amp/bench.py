@@ -616,6 +616,10 @@ def noise(c: Cond, f0: float = F_NOISE, plot: bool = True) -> dict:
     amplifier's equivalent input voltage noise including RF and the DAC's R) at f0, mid-scale current."""
     d = _run(deck_noise(c), c, "noise")
     r = read_run(d, "noise", "noise.txt", ["on", "inn"])
+    for k in ("on", "inn"):
+        if not np.all(r[k] > 0):
+            raise WaveformError(f"{d / 'noise.txt'}: {k} holds a density that is not positive "
+                                f"(least {r[k].min():.3g} V/rtHz): no noise reading")
     lf = np.log10(r["x"])
     vin = float(10 ** np.interp(math.log10(f0), lf, np.log10(r["inn"])))
     von = float(10 ** np.interp(math.log10(f0), lf, np.log10(r["on"])))
