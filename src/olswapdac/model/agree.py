@@ -26,6 +26,8 @@ reaches the outputs that no device current carries).
 """
 from __future__ import annotations
 
+import math
+
 import numpy as np
 
 from olswapdac.blocks.stage import bench
@@ -112,6 +114,14 @@ def compare(m: StageMeasurement, x: dict | None = None) -> list[dict]:
         phys_err = ph.ratio_errors()
     res = floor(m, x, "ratio_error")
     clo = x.get("closure_by_output", {})
+    for q, meas_of, mod_of in (("ratio error", m.ratio_error, model_err), ("ripple", m.ripple_pp or {}, None)):
+        for o, meas in meas_of.items():
+            bad = [f"transistor {meas!r}"] if not math.isfinite(meas) else []
+            if mod_of is not None and not math.isfinite(float(mod_of[o])):
+                bad.append(f"model {float(mod_of[o])!r}")
+            if bad:
+                raise ValueError(f"{m.corner} {m.vdd:g} V {m.temp:g} C seed {m.seed} sample {m.sample}: {q} of "
+                                 f"{o}: {', '.join(bad)} is not a number; nothing is compared")
     rows = []
     for o, meas in m.ratio_error.items():
         mod = float(model_err[o])
@@ -124,6 +134,9 @@ def compare(m: StageMeasurement, x: dict | None = None) -> list[dict]:
         mod_r, bare_r = ripple_pp(div, m.filter), ripple_pp(bare, m.filter)
         rres = floor(m, x, "ripple_pp")
         for o, meas in m.ripple_pp.items():
+            if not math.isfinite(float(mod_r[o])):
+                raise ValueError(f"{m.corner} seed {m.seed} sample {m.sample}: the model's ripple of {o} "
+                                 f"{float(mod_r[o])!r} is not a number; nothing is compared")
             ok = abs(meas) > RESOLVED * rres and meas != 0
             rows.append(dict(q="ripple_pp", out=o, meas=meas, model=mod_r[o], res=rres,
                              rel=abs(mod_r[o] - meas) / abs(meas) if ok else None,

@@ -229,9 +229,13 @@ def transition_excess(d: dict, spans: list, I: np.ndarray, pre: float = Q_PRE, p
                     + b * np.clip(ge[1:] - np.maximum(ge[:-1], hi), 0, None)
                 glitch[p, s] += np.diff(cum_integ(t, slot_i[s] + ig, ge)) - lev
         cnt[p] += 1
-    out /= np.maximum(cnt, 1)[None, :, None]
-    tail /= np.maximum(cnt, 1)[:, None, None]
-    glitch /= np.maximum(cnt, 1)[:, None, None]
+    if not np.all(cnt > 0):
+        # a phase whose handover the window never holds whole has no measured charge (not a charge of 0)
+        raise ValueError(f"transitions after phase(s) {[int(p) for p in np.flatnonzero(cnt == 0)]} lie "
+                         f"outside the window ({t[0]:.4g}..{t[-1]:.4g} s): their charge is not measured")
+    out /= cnt[None, :, None]
+    tail /= cnt[:, None, None]
+    glitch /= cnt[:, None, None]
     # -cdg dVg/dt leaves out the other terminals' terms, so its net charge over a period need not vanish as
     # the real (conserved) terminal charge does: hold it to zero per slot over the period
     out[2] -= out[2].mean(0, keepdims=True)
