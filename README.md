@@ -99,7 +99,12 @@ guard/dummy rule script (tools/rules_check.py) also holds the mirror quad's comm
 devices between a row's dummies, each known by the nets of its terminals, read the same from either end,
 in the same order in every row. `tests/tools/test_ngspice_runs.py`, `tests/tools/test_magic_runs.py` (stand-in
 tools on PATH and the real ones) and the rule script's cases in `tests/flow/test_gates.py` (synthetic rows
-from `tests/tools/synth_quad_gds.py`) hold each of these with a case that must fail.
+from `tests/tools/synth_quad_gds.py`) hold each of these with a case that must fail. The edge tests of
+the other gates and reported extremes (`tests/flow/test_gate_edges.py`, `tests/tools/test_reader_edges.py`,
+`tests/blocks/amp/test_amp_bench_edges.py`, `tests/blocks/stage/test_stage_bench_edges.py`,
+`tests/model/test_extremes.py`) were written against single changes made by hand to each gate of flow/,
+tools/, model/ and the block benches (a limit moved past its edge, min for max, a check dropped, an exit
+code ignored), one at a time on a copy: each such change they were written for fails one of them.
 
 Exit codes: a failed spec check 1; bad input (a waveform file that does not hold its analysis among it, a
 value ngspice did not print once as a number) 2; a missing tool or kit, or a tool run that failed or hung 3.
