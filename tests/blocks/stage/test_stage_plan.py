@@ -60,3 +60,24 @@ def test_every_planned_clock_pwl_strictly_increases(stretch, run, periods):
     t = _pwl_times(bench.clock_pwl(pl, 3.3, run))
     assert np.all(np.diff(t) > 0), f"non-increasing at {t[1:][np.diff(t) <= 0]}"
     assert t[-1] > pl.t_stop
+
+
+@pytest.mark.parametrize("stretch,run,periods", [c for c in CLOCK_CASES if c[1]])
+def test_every_window_handover_lies_whole_inside_the_transient(stretch, run, periods):
+    """Each phase whose centre lies in the averaging window (model.waves.phases) hands over at its end
+    edge; the model reads that handover's charge over [edge, edge + Q_POST] (model.waves.transition_excess
+    skips one the data do not hold, and refuses a phase with none). The transient runs at least 50 ns past
+    every such window, stretched or not; unstretched (and wherever that already held) it stops 0.2 clock
+    after the averaging window, as before."""
+    pl = bench.plan(run, periods, stretch)
+    e = np.array([x for x in pl.edges if x >= pl.t_first - 1e-12])
+    centre = 0.5 * (e[:-1] + e[1:])
+    # a clock centre on a window end counts as the gates' centre does (they follow the clock with a delay)
+    ends = e[1:][(centre >= pl.t_avg0 - 1e-12) & (centre < pl.t_avg1 - 1e-12)]
+    assert len(ends) == 4 * periods
+    assert ends.max() + bench.waves.Q_POST + 50e-9 <= pl.t_stop + 1e-12
+    late = ends.max() + bench.waves.Q_POST + 50e-9 > pl.t_avg1 + 0.2 * bench.T_CLK
+    assert pl.t_stop == (pytest.approx(ends.max() + bench.waves.Q_POST + 50e-9) if late
+                         else pl.t_avg1 + 0.2 * bench.T_CLK)
+    if stretch in (None, 1.02, 2.0):
+        assert pl.t_stop == pl.t_avg1 + 0.2 * bench.T_CLK

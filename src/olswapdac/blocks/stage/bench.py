@@ -250,6 +250,20 @@ def plan(rotation: bool, periods: int, stretch: float | None = None) -> Plan:
     t_avg0 = t_first + (SETTLE_CLK + 0.5) * T_CLK   # window ends fall mid-phase (quiet)
     t_avg1 = t_avg0 + periods * t_rot
     t_stop = t_avg1 + 0.2 * T_CLK
+    # the data run past the handover after the window's last phase by its whole charge window
+    # (model.waves.Q_POST) and 50 ns (the handover itself lasts a few ns), as they do unstretched, where
+    # that phase ends half a clock before t_avg1. A phase belongs to the window by its centre, so with
+    # phase 1 stretched the last one can end later (0.1 clock later at stretch 1.1, 0.4 at 1.3); the
+    # handover after it was then cut off and its charge left unmeasured.
+    # the end of the last phase whose centre lies before t_avg1 (a centre on t_avg1 lies after it: the
+    # gates follow the clock edges with a delay)
+    last_end, j = t_first, 0
+    while last_end + 0.5 * per4[j % 4] < t_avg1 - 1e-12:
+        last_end += per4[j % 4]
+        j += 1
+    need = last_end + waves.Q_POST + 50e-9
+    if need > t_stop + 1e-12:
+        t_stop = need
     edges = [(j + 0.5) * T_CLK for j in range(N_RESET_CLK + 1)]
     j = 0
     while edges[-1] < t_stop:
