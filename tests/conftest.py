@@ -5,11 +5,14 @@
     @pytest.mark.layout           magic, netgen, klayout, the kit and $PYTHON_EXE (the kit's run_drc/run_lvs)
     @pytest.mark.needs("openvaf") any further tool by name
 
-and the built layouts the tests share: `built_layout(cell)` builds a registered layout cell once
+a stand-in for a tool: `tool_on_path(name, body)` puts a shell script of that name first on PATH; and
+the built layouts the tests share: `built_layout(cell)` builds a registered layout cell once
 per session; `layout_flow(block)` runs the layout command's flow on a block once per session, into
 build/layout/<block>/ (a test that takes either needs the layout tools, as if marked so).
 """
 from __future__ import annotations
+
+import os
 
 import pytest
 
@@ -63,3 +66,18 @@ def layout_flow():
             cache[block] = flow.run(block, png=False)
         return cache[block]
     return get
+
+
+@pytest.fixture
+def tool_on_path(tmp_path, monkeypatch):
+    """tool_on_path(name, body): a stand-in for the tool `name`, a shell script running `body`, first on
+    PATH for this test (a second call for the same name replaces it)."""
+    b = tmp_path / "bin"
+    b.mkdir(exist_ok=True)
+    monkeypatch.setenv("PATH", f"{b}:{os.environ['PATH']}")
+
+    def put(name: str, body: str) -> None:
+        f = b / name
+        f.write_text("#!/bin/sh\n" + body + "\n")
+        f.chmod(0o755)
+    return put

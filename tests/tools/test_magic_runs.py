@@ -4,8 +4,8 @@ failed command, any warning and a hung run each fail the run; a clean log passes
 for Magic on PATH and, marked layout, to the real Magic with the kit's rcfile."""
 from __future__ import annotations
 
-import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -32,21 +32,19 @@ def test_failed_lines_finds_each_failure_line(line):
     assert magic.failed_lines(CLEAN + line + "\n") == [line]
 
 
-def _script(tmp_path, body: str = "puts hello") -> "os.PathLike":
+def _script(tmp_path, body: str = "puts hello") -> Path:
     s = tmp_path / "s.tcl"
     s.write_text("\n".join([body, *magic.script_end(), ""]))
     return s
 
 
-def _fake_magic(tmp_path, monkeypatch, body: str) -> None:
-    b = tmp_path / "bin"
-    b.mkdir(exist_ok=True)
-    (b / "magic").write_text("#!/bin/sh\n" + body + "\n")
-    (b / "magic").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{b}:{os.environ['PATH']}")
+@pytest.fixture
+def fake_magic(tmp_path, monkeypatch, tool_on_path):
+    """fake_magic(body): a stand-in Magic on PATH, with an empty rcfile in place of the kit's."""
     rc = tmp_path / "magicrc"
     rc.write_text("")
     monkeypatch.setattr(magic, "rcfile", lambda: rc)
+    return lambda body: tool_on_path("magic", body)
 
 
 def _printf(text: str) -> str:
@@ -61,18 +59,18 @@ def _printf(text: str) -> str:
     (CLEAN + "Unrecognized layer: nosuchlayer\n", 0, "Unrecognized layer"),
     ("", 0, "stopped before the end"),
 ])
-def test_run_magic_fails_a_failing_run(tmp_path, monkeypatch, log, rc, match):
+def test_run_magic_fails_a_failing_run(tmp_path, fake_magic, log, rc, match):
     """A stand-in Magic that prints the clean log and exits 0 passes; the same with exit 1, without the
     end mark, with a warning, with a Tcl error or a failed command, or printing nothing fails."""
-    _fake_magic(tmp_path, monkeypatch, _printf(CLEAN) + "\nexit 0")
+    fake_magic(_printf(CLEAN) + "\nexit 0")
     assert magic.run_magic(_script(tmp_path), tmp_path) == CLEAN
-    _fake_magic(tmp_path, monkeypatch, _printf(log) + f"\nexit {rc}")
+    fake_magic(_printf(log) + f"\nexit {rc}")
     with pytest.raises(ToolError, match=match):
         magic.run_magic(_script(tmp_path), tmp_path)
 
 
-def test_run_magic_fails_a_hung_run_and_refuses_a_script_without_its_end(tmp_path, monkeypatch):
-    _fake_magic(tmp_path, monkeypatch, "exec sleep 30")
+def test_run_magic_fails_a_hung_run_and_refuses_a_script_without_its_end(tmp_path, fake_magic):
+    fake_magic("exec sleep 30")
     with pytest.raises(ToolError, match="did not end within 1 s"):
         magic.run_magic(_script(tmp_path), tmp_path, timeout=1.0)
     s = tmp_path / "noend.tcl"

@@ -2,7 +2,6 @@
 from one place, a bound reached fails the run, and so does any warning the allow-list does not name."""
 from __future__ import annotations
 
-import os
 import re
 
 import numpy as np
@@ -84,37 +83,27 @@ def test_check_log_fails_each_failure_line_with_exit_zero(line):
     assert ng.failed_lines(CLEAN) == []
 
 
-def _fake_tool(tmp_path, monkeypatch, name: str, body: str) -> None:
-    """A stand-in for a tool on PATH: a shell script of that name."""
-    b = tmp_path / "bin"
-    b.mkdir(exist_ok=True)
-    f = b / name
-    f.write_text("#!/bin/sh\n" + body + "\n")
-    f.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{b}:{os.environ['PATH']}")
-
-
 @pytest.mark.parametrize("body,match", [
     (f"printf '{CLEAN}'\nexit 1", "exit 1"),
     ("printf 'tran simulation(s) aborted\\n'\nexit 0", "aborted"),
     ("printf 'doAnalyses: TRAN:  Timestep too small; time = 1e-9\\n'\nexit 0", "Timestep too small"),
     ("kill -9 $$", "exit -9"),
 ])
-def test_run_deck_fails_a_failing_simulator(tmp_path, monkeypatch, body, match):
+def test_run_deck_fails_a_failing_simulator(tmp_path, tool_on_path, body, match):
     """run_deck through a stand-in ngspice that exits non-zero with a clean log, prints a failure line
     with exit 0, or is killed: each is a ToolError, never a result; the stand-in printing the clean log
     with exit 0 passes (the same path)."""
-    _fake_tool(tmp_path, monkeypatch, "ngspice", f"printf '{CLEAN}'\nexit 0")
+    tool_on_path("ngspice", f"printf '{CLEAN}'\nexit 0")
     assert ng.run_deck(DECK, tmp_path / "ok", "d").log == CLEAN
-    _fake_tool(tmp_path, monkeypatch, "ngspice", body)
+    tool_on_path("ngspice", body)
     with pytest.raises(ToolError, match=re.escape(match)):
         ng.run_deck(DECK, tmp_path / "bad", "d")
 
 
-def test_run_deck_fails_a_hung_simulator(tmp_path, monkeypatch):
+def test_run_deck_fails_a_hung_simulator(tmp_path, tool_on_path):
     """A simulator that does not end within the guard is a ToolError naming the hang (the guard set to
     1 s here against a stand-in that sleeps 30 s), not a Python traceback."""
-    _fake_tool(tmp_path, monkeypatch, "ngspice", "exec sleep 30")
+    tool_on_path("ngspice", "exec sleep 30")
     with pytest.raises(ToolError, match="did not end within 1 s"):
         ng.run_deck(DECK, tmp_path / "hung", "d", timeout=1.0)
 

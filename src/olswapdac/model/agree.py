@@ -100,6 +100,15 @@ def floor(m: StageMeasurement, x: dict, q: str) -> float:
     return max([v for v in vals if v == v] + [0.0])
 
 
+def _numbers(m: StageMeasurement, q: str, o: str, meas, mod) -> None:
+    """Refuse a comparison whose transistor or model figure is not a number (a NaN would pass or fail the
+    worst pick by its place in the list)."""
+    bad = [f"{k} {float(v)!r}" for k, v in (("transistor", meas), ("model", mod)) if not math.isfinite(float(v))]
+    if bad:
+        raise ValueError(f"{m.corner} {m.vdd:g} V {m.temp:g} C seed {m.seed} sample {m.sample}: {q} of {o}: "
+                         f"{', '.join(bad)} is not a number; nothing is compared")
+
+
 def compare(m: StageMeasurement, x: dict | None = None) -> list[dict]:
     """Rows (q, out, meas, model, rel or None if unresolved, diag = the model without its transition term,
     closure, phys = the ratio error with the physical handover estimate (model.transition) in place of the
@@ -114,17 +123,10 @@ def compare(m: StageMeasurement, x: dict | None = None) -> list[dict]:
         phys_err = ph.ratio_errors()
     res = floor(m, x, "ratio_error")
     clo = x.get("closure_by_output", {})
-    for q, meas_of, mod_of in (("ratio error", m.ratio_error, model_err), ("ripple", m.ripple_pp or {}, None)):
-        for o, meas in meas_of.items():
-            bad = [f"transistor {meas!r}"] if not math.isfinite(meas) else []
-            if mod_of is not None and not math.isfinite(float(mod_of[o])):
-                bad.append(f"model {float(mod_of[o])!r}")
-            if bad:
-                raise ValueError(f"{m.corner} {m.vdd:g} V {m.temp:g} C seed {m.seed} sample {m.sample}: {q} of "
-                                 f"{o}: {', '.join(bad)} is not a number; nothing is compared")
     rows = []
     for o, meas in m.ratio_error.items():
         mod = float(model_err[o])
+        _numbers(m, "ratio error", o, meas, mod)
         ok = abs(meas) > RESOLVED * res and meas != 0
         rows.append(dict(q="ratio_error", out=o, meas=meas, model=mod, res=res,
                          rel=abs(mod - meas) / abs(meas) if ok else None,
@@ -134,9 +136,7 @@ def compare(m: StageMeasurement, x: dict | None = None) -> list[dict]:
         mod_r, bare_r = ripple_pp(div, m.filter), ripple_pp(bare, m.filter)
         rres = floor(m, x, "ripple_pp")
         for o, meas in m.ripple_pp.items():
-            if not math.isfinite(float(mod_r[o])):
-                raise ValueError(f"{m.corner} seed {m.seed} sample {m.sample}: the model's ripple of {o} "
-                                 f"{float(mod_r[o])!r} is not a number; nothing is compared")
+            _numbers(m, "ripple", o, meas, mod_r[o])
             ok = abs(meas) > RESOLVED * rres and meas != 0
             rows.append(dict(q="ripple_pp", out=o, meas=meas, model=mod_r[o], res=rres,
                              rel=abs(mod_r[o] - meas) / abs(meas) if ok else None,
