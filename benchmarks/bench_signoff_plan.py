@@ -4,8 +4,8 @@ One run measures what each kind of work costs here (CPU seconds of the process a
 one stage sample in the schematic view at typical and at each extreme, one extracted sample, one amplifier
 `bench all` and `bench loopgain`, `layout stage` and `layout amp`, the INL. Each plan's commands are then
 priced by what they simulate: a sim's samples; an agreement's sets, less the nominal samples a sim of the
-same condition has just run (the plan now reuses them from their run folders; the old plan simulated them
-again). Not a timed test: the figures are this machine's, the ratio is what to read.
+same condition and view has just run (the plan now reuses them from their run folders; the old plan
+simulated them again). Not a timed test: the figures are this machine's, the ratio is what to read.
 
     .venv/bin/python benchmarks/bench_signoff_plan.py [--cores 2]
 """
@@ -78,18 +78,21 @@ def price(plan: list[list[str]], u: dict, schematic_sets: int = 2) -> list[tuple
         cmd = " ".join(r)
         if r[:2] == ["sim", "stage"]:
             n = max(int(_opt(r, "--mc", "0")), 1)
-            key = ("stage", "off") if "--rotation" in r else ("stage", _opt(r, "--corner"))
+            ext = _opt(r, "--view") == "extracted"
+            key = ("stage", "extracted") if ext else ("stage", "off") if "--rotation" in r else ("stage", _opt(r, "--corner"))
             cost = u.get(key, u[("stage", "mos_tt")])
-            ran.add((_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp"), _opt(r, "--res"), n,
-                     "--rotation" in r))
+            ran.add((_opt(r, "--corner", "mos_tt"), _opt(r, "--vdd", "3.3"), _opt(r, "--temp", "27"), _opt(r, "--res"),
+                     n, "--rotation" in r, _opt(r, "--view", "schematic")))
             out.append((cmd, n, n * cost))
         elif r[:2] == ["agree", "stage"]:
             mc = max(int(_opt(r, "--mc", "0")), 1)
             st = int(_opt(r, "--stretched-mc", str(mc)))
             ext = _opt(r, "--view") == "extracted"
             sets = 2 if ext else schematic_sets     # the stretched sets
-            cond = (_opt(r, "--corner", "mos_tt"), _opt(r, "--vdd", "3.3"), _opt(r, "--temp", "27"), None, mc, False)
-            nominal = 0 if (not ext and "--fresh" not in r and cond in ran) else mc
+            cond = (_opt(r, "--corner", "mos_tt"), _opt(r, "--vdd", "3.3"), _opt(r, "--temp", "27"), None, mc, False,
+                    _opt(r, "--view", "schematic"))
+            # the nominal set is the samples a sim of the same condition and view has just run (reused)
+            nominal = 0 if ("--fresh" not in r and cond in ran) else mc
             n = nominal + sets * st
             cost = u[("stage", "extracted")] if ext else u.get(("stage", cond[0]), u[("stage", "mos_tt")])
             out.append((cmd, n, n * cost))

@@ -363,7 +363,7 @@
     - tests/blocks/amp/test_amp_benches.py::test_row_meets_limit_or_is_listed
     - tests/model/test_agree_stage.py::test_nominal_samples_agree
     - tests/blocks/stage/test_stage_postlayout.py::test_extracted_held_against_limits
-    - tests/blocks/amp/test_amp_postlayout.py::test_extracted_typical_held_against_datasheet
+    - tests/blocks/amp/test_amp_postlayout.py::test_extracted_held_against_datasheet
     - tests/blocks/amp/test_amp_system.py::test_stage_output_into_amplifier_extremes_short
     - tests/flow/test_open_figures.py::test_ci_prints_the_list_whatever_the_outcome
 - item: "a script holds each measured figure against the specification table at typical and at least two extreme corners"
@@ -375,6 +375,15 @@
     - tests/flow/test_gates.py::test_every_row_passes_at_its_limit_and_fails_just_past
     - tests/blocks/stage/test_stage_bench.py::test_spec_checks_typical_and_extremes
     - tests/blocks/amp/test_amp_benches.py::test_row_meets_limit_or_is_listed
+    - tests/blocks/stage/test_stage_postlayout.py::test_extracted_held_against_limits
+    - tests/blocks/stage/test_stage_postlayout.py::test_extracted_agrees_with_the_model
+    - tests/blocks/amp/test_amp_postlayout.py::test_extracted_held_against_datasheet
+    - tests/model/test_agree_stage.py::test_nominal_samples_agree
+    - tests/model/test_agree_stage.py::test_stretched_samples_agree_and_are_resolved
+  note: >-
+    at typical and the two extremes: the stage bench (mc 8), the extracted stage (mc 2, one period, with
+    one sample of each stretched set for the agreement) and amplifier, and the model's agreement with the
+    schematic (mc 2 per set) and with the extraction
 - item: "plus a short fixed-seed Monte Carlo where matching matters"
   kind: CI rule
   built:
@@ -427,7 +436,7 @@
   built:
     - tests/blocks/stage/test_stage_postlayout.py::test_extracted_held_against_limits
     - tests/blocks/stage/test_stage_postlayout.py::test_three_conditions_schematic_and_extracted
-    - tests/blocks/amp/test_amp_postlayout.py::test_extracted_typical_held_against_datasheet
+    - tests/blocks/amp/test_amp_postlayout.py::test_extracted_held_against_datasheet
   misses: [stage.transfer_error, stage.ripple_msb, amp.phase_margin]
 - item: "memories also pass a transistor-level write-and-read pattern test on an array of at most 16x16 or a trimmed one"
   kind: CI rule

@@ -268,29 +268,42 @@ def _opt(argv, k, default=None):
 
 def test_signoff_short_form_is_cis_monte_carlo():
     """The short form's stage sims are CI's (mc 8 at typical and the extremes, mc 4 at the skewed corners
-    and the ripple's cross pairs, seed 7); the long form runs the specification's mc 40 at typical and the extremes,
-    8 at the skewed corners and the cross pairs, and the agreement's nominal sets are the sims' samples."""
+    and the ripple's cross pairs, seed 7; extracted: mc 2 at typical and the extremes); the long form runs the
+    specification's mc 40 at typical and the extremes, 8 at the skewed corners and the cross pairs, the
+    extracted view at 6 (typical) and 2 (extremes), and each agreement's nominal set is the samples of the
+    sim of its condition and view."""
+    def table(form, value):
+        return {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),
+                 _opt(r, "--cap"), _opt(r, "--rotation", "on"), _opt(r, "--view", "schematic")): value(r)
+                for r in form if r[:2] == ["sim", "stage"]}
     runs = signoff.plan(short=True)
-    sims = {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),
-             _opt(r, "--cap"), _opt(r, "--rotation", "on")): (_opt(r, "--mc"), _opt(r, "--seed"))
-            for r in runs if r[:2] == ["sim", "stage"]}
+    sims = table(runs, lambda r: (_opt(r, "--mc"), _opt(r, "--seed")))
     c = spec.conditions("stage")
-    key = lambda d: (d["corner"], float(d["vdd"]), float(d["temp"]), d.get("res"), d.get("cap"), "on")
+    key = lambda d, view="schematic": (d["corner"], float(d["vdd"]), float(d["temp"]), d.get("res"), d.get("cap"),
+                                       "on", view)
     for d in [c["typical"], *c["extremes"]]:
         assert sims[key(d)] == ("8", "7"), d
+        assert sims[key(d, "extracted")] == (str(stage_block.SHORT_MC_EXTRACTED), "7"), d
     for d in c["skewed"] + c["ripple_cross"]:
         assert sims[key(d)] == ("4", "7"), d
+    assert len(sims) == 3 + 3 + len(c["skewed"] + c["ripple_cross"]) + 1      # and the rotation-off sim
     long = signoff.plan(short=False)
-    lsims = {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),
-              _opt(r, "--cap"), _opt(r, "--rotation", "on")): _opt(r, "--mc") for r in long if r[:2] == ["sim", "stage"]}
+    lsims = table(long, lambda r: _opt(r, "--mc"))
     for d in [c["typical"], *c["extremes"]]:
         assert lsims[key(d)] == "40", d
+    assert lsims[key(c["typical"], "extracted")] == str(stage_block.LONG_MC_EXTRACTED)
+    for d in c["extremes"]:
+        assert lsims[key(d, "extracted")] == str(stage_block.LONG_MC_EXTRACTED_EXTREMES), d
     for d in c["skewed"] + c["ripple_cross"]:
         assert lsims[key(d)] == str(stage_block.LONG_MC_MORE), d
     for form in (runs, long):
-        sims_at = {(_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp")): _opt(r, "--mc")
-                   for r in form if r[:2] == ["sim", "stage"] and "--rotation" not in r and "--res" not in r}
-        for r in form:
-            if r[:2] == ["agree", "stage"] and _opt(r, "--view") == "schematic":   # the same nominal samples
-                assert _opt(r, "--mc") == sims_at[(_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp"))]
+        sims_at = {(_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp"), _opt(r, "--view", "schematic")):
+                   _opt(r, "--mc") for r in form
+                   if r[:2] == ["sim", "stage"] and "--rotation" not in r and "--res" not in r}
+        agrees = [r for r in form if r[:2] == ["agree", "stage"]]
+        assert sorted((_opt(r, "--view"), _opt(r, "--corner")) for r in agrees) == sorted(
+            (v, d["corner"]) for v in ("schematic", "extracted") for d in [c["typical"], *c["extremes"]])
+        for r in agrees:             # the same nominal samples
+            assert _opt(r, "--mc") == sims_at[(_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp"),
+                                               _opt(r, "--view"))]
     assert any(r[0] == "inl" and "schematic" in r for r in runs)

@@ -1,11 +1,12 @@
 """Agreement of the behavioural model with the transistor schematic, on real transients (ngspice + SG13G2).
 
-Short form: 2 Monte Carlo samples at typical, each with nominal timing and each point of the swept phase
-stretch (phase 1 lasts 1.02 and 1.1 clock periods): the sets of `olswapdac agree stage --mc 2
---stretched-mc 2 --seed 7`, the command tests/faults/test_model_faults.py runs on a copy with the model's
-timing term dropped. The model's inputs (element currents, gate timings, transition charges) are read back
-from each transient; its answers are held against the bench's output figures of the same window. The full
---mc 20 at three corners is @slow (and docs/agreement.md).
+Short form, at typical and at the two extremes of the stage datasheet (ss 3.0 V 85 C, ff 3.6 V -40 C):
+2 Monte Carlo samples, each with nominal timing and each point of the swept phase stretch (phase 1 lasts
+1.02 and 1.1 clock periods): the sets of `olswapdac agree stage --mc 2 --stretched-mc 2 --seed 7` at each
+condition, the command tests/faults/test_model_faults.py runs on a copy with the model's timing term
+dropped. The model's inputs (element currents, gate timings, transition charges) are read back from each
+transient; its answers are held against the bench's output figures of the same window. The full --mc 20
+at the three conditions is @slow (and docs/agreement.md).
 """
 import argparse
 
@@ -17,8 +18,9 @@ from olswapdac.model import agree, transient
 
 pytestmark = [pytest.mark.spice]
 
-TYP = ("mos_tt", 3.3, 27.0)
-EXTREMES = [("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
+CONDS = spec.typical_and_extremes("stage")      # typical, then the extremes
+TYP, EXTREMES = CONDS[0], CONDS[1:]
+IDS = [c[0].replace("mos_", "") for c in CONDS]
 STRETCHES = [f"stretch {s:g}" for s in agree.STRETCHES]
 SHORT = ["agree", "stage", "--mc", "2", "--stretched-mc", "2", "--seed", "7"]   # the short form as a command
 
@@ -30,16 +32,40 @@ def _ns(cond, mc, **kw):
     return argparse.Namespace(**a)
 
 
-@pytest.fixture(scope="module")
-def sets():
-    got = agree.run(_ns(TYP, 2))
+def test_conditions_are_the_datasheets_typical_and_extremes():
+    assert CONDS == [("mos_tt", 3.3, 27.0), ("mos_ss", 3.0, 85.0), ("mos_ff", 3.6, -40.0)]
+
+
+@pytest.fixture(scope="module", params=CONDS, ids=IDS)
+def sets(request):
+    got = agree.run(_ns(request.param, 2))
     assert list(got[0]) == ["nominal", *STRETCHES]
+    assert all((m.corner, m.vdd, m.temp) == request.param for ms in got[0].values() for m in ms)
     return got[0]
 
 
-def _cond(label):
-    c, v, t = TYP
+def _cond_of(sets):
+    m = sets["nominal"][0]
+    return m.corner, m.vdd, m.temp
+
+
+def _cond(sets, label):
+    c, v, t = _cond_of(sets)
     return dict(corner=c, vdd=v, temp=t, view="schematic", mc=2, seed=7, set=label)
+
+
+def _resolved_enough(sets, ev, label):
+    """At typical every comparison of the set is resolved. At an extreme a figure that lands within ten
+    floors of zero is reported, not held (the agreement row; seen: ss 3.0 V 85 C stretch 1.1 sample 0 o1b
+    at 9.4 floors); there every sample of the set still has a resolved ratio-error and ripple comparison."""
+    rows = [r for r in ev["rows"] if r["set"] == label]
+    if _cond_of(sets) == TYP:
+        assert all(r["rel"] is not None for r in rows), [(r["sample"], r["q"], r["out"]) for r in rows
+                                                         if r["rel"] is None]
+    for m in sets[label]:
+        for q in ("ratio_error", "ripple_pp"):
+            assert any(r["rel"] is not None for r in rows if r["sample"] == m.sample and r["q"] == q), \
+                f"{label} sample {m.sample}: no {q} comparison resolved"
 
 
 def _worst(ev, label, q):
@@ -78,8 +104,8 @@ def test_element_currents_and_transition_charge_are_the_windows_own(sets):
 def test_nominal_samples_agree(sets):
     """At nominal timing the transition term carries the residual: ratio error and ripple within 20 %."""
     ev = agree.evaluate({"nominal": sets["nominal"]})
-    assert not ev["unresolved_samples"]
-    open_figures.hold([spec.check("stage", "agreement", _worst(ev, "nominal", q), cond=_cond("nominal"))
+    _resolved_enough(sets, ev, "nominal")
+    open_figures.hold([spec.check("stage", "agreement", _worst(ev, "nominal", q), cond=_cond(sets, "nominal"))
                        for q in ("ratio_error", "ripple_pp")])
 
 
@@ -95,21 +121,23 @@ def test_without_the_transition_term_nominal_fails(sets):
 def test_stretched_samples_agree_and_are_resolved(sets):
     for label in STRETCHES:
         ev = agree.evaluate({label: sets[label]})
-        assert not ev["unresolved_samples"]
-        open_figures.hold([spec.check("stage", "agreement", _worst(ev, label, q), cond=_cond(label))
+        _resolved_enough(sets, ev, label)
+        open_figures.hold([spec.check("stage", "agreement", _worst(ev, label, q), cond=_cond(sets, label))
                            for q in ("ratio_error", "ripple_pp")])
 
 
 def test_the_short_command_agrees(sets, capsys):
-    """`olswapdac agree stage --mc 2 --stretched-mc 2 --seed 7` on the unpatched design (the fixture's
-    samples, reused): the agreement check passes by its plain verdict. The same command on a copy with the
-    model's timing term dropped must fail (tests/faults/test_model_faults.py)."""
+    """`olswapdac agree stage --mc 2 --stretched-mc 2 --seed 7` at the fixture's condition on the unpatched
+    design (the fixture's samples, reused): the agreement check passes by its plain verdict. The same command
+    on a copy with the model's timing term dropped must fail (tests/faults/test_model_faults.py, typical)."""
     from olswapdac import cli
+    c, v, t = _cond_of(sets)
     n = len(spec.LOG)
-    assert cli.main(SHORT) == 0
+    assert cli.main(SHORT + ["--corner", c, "--vdd", f"{v:g}", "--temp", f"{t:g}"]) == 0
     out = capsys.readouterr().out
     got = [c for c in spec.LOG[n:] if (c.block, c.rid) == ("stage", "agreement")]
     assert len(got) == 1 and got[0].passed is True, out[-3000:]
+    assert (got[0].cond["corner"], got[0].cond["vdd"], got[0].cond["temp"]) == (c, v, t)
     for line in out.splitlines():
         if " worst " in line:
             print(line)
@@ -150,7 +178,7 @@ def test_trapezoid_bookkeeping_needs_the_trapezoidal_method():
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("cond", [TYP] + EXTREMES, ids=["typ", "ss", "ff"])
+@pytest.mark.parametrize("cond", CONDS, ids=IDS)
 def test_full_mc_agrees(cond):
     """The issue's done criterion: --mc 20 --seed 7 passes (with the model's timing term dropped it fails:
     tests/faults/test_model_faults.py::test_drop_timing_fails_the_full_mc)."""

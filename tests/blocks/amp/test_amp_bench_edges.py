@@ -410,6 +410,55 @@ def test_postlayout_report_verdicts_follow_either_views_checks(sch, ext, verdict
     assert f"Run {run} ({n} figure(s) of either view failing or stale)" in txt
 
 
+# CI's extracted short form over three conditions (tests/blocks/amp/test_amp_postlayout.py): moved off
+# the open list's conditions by 1 C (every figure held against its limit alone), and the datasheet's own
+UNLISTED3 = [UNLISTED, bench.Cond("mos_ss", 84.0, 3.0), bench.Cond("mos_ff", -39.0, 3.6)]
+LISTED3 = list(postlayout.conditions())
+PASSING = {"gbw": 45e6, "phase_margin": 65.0, "settling": 200e-9, "thd": -95.0}
+AMP_LIMITS = {r: spec.limit("amp", r, "min" if r in ("gbw", "phase_margin") else "max") for r in PASSING}
+
+
+def _three_views(conds, bad=None, row=None, value=None, base=None):
+    """{("extracted", cond): {row: Check}} at each condition; condition `bad` has `value` in `row`."""
+    res = {}
+    for k, c in enumerate(conds):
+        vals = dict(base or PASSING)
+        if k == bad:
+            vals[row] = value
+        cd = {**c.cond(), "view": "extracted"}
+        res[("extracted", c)] = {r: spec.check("amp", r, v, cond=cd) for r, v in vals.items()}
+    return res
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2], ids=["typ", "ss", "ff"])
+@pytest.mark.parametrize("row", list(PASSING))
+def test_postlayout_fails_on_one_condition_just_past_a_limit(bad, row):
+    """One condition's one figure just past its limit (below a min, above a max) fails while the two
+    other conditions pass; at the limit it passes."""
+    lim = AMP_LIMITS[row]
+    step = abs(lim) * 1e-6
+    past = lim - step if row in ("gbw", "phase_margin") else lim + step
+    assert not postlayout.failures(_three_views(UNLISTED3, bad, row, lim))
+    bad_checks = postlayout.failures(_three_views(UNLISTED3, bad, row, past))
+    assert [(c.rid, c.cond["corner"], c.cond["temp"]) for c in bad_checks] == \
+        [(row, UNLISTED3[bad].corner, UNLISTED3[bad].temp)]
+
+
+@pytest.mark.parametrize("bad", [0, 2], ids=["typ", "ff"])
+def test_postlayout_fails_on_one_listed_condition_that_now_passes(bad):
+    """The other term: the extracted phase margin is a listed miss at typical and ff 3.6 V -40 C; one of
+    them now passing (at its limit) is stale and fails, the rest as listed."""
+    pm = AMP_LIMITS["phase_margin"]
+    base = {**PASSING, "phase_margin": pm - 5.0}
+    res = _three_views(LISTED3, base=base)
+    res[("extracted", LISTED3[1])]["phase_margin"] = spec.check(
+        "amp", "phase_margin", pm + 5.0, cond={**LISTED3[1].cond(), "view": "extracted"})   # ss: not listed
+    assert not postlayout.failures(res)
+    res[("extracted", LISTED3[bad])]["phase_margin"] = spec.check(
+        "amp", "phase_margin", pm, cond={**LISTED3[bad].cond(), "view": "extracted"})
+    assert [(c.rid, c.cond["corner"]) for c in postlayout.failures(res)] == [("phase_margin", LISTED3[bad].corner)]
+
+
 @pytest.mark.parametrize("sch,ext,code", [(GBW_LIM, GBW_LIM, 0), (GBW_LIM, BELOW, 1), (BELOW, GBW_LIM, 1)],
                          ids=["both_pass", "extracted_misses", "schematic_misses"])
 def test_postlayout_command_exit_code(monkeypatch, tmp_path, capsys, sch, ext, code):

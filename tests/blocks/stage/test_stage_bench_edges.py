@@ -29,7 +29,7 @@ import numpy as np
 import pytest
 
 from olswapdac.blocks.stage import bench, block, postlayout, sizing
-from olswapdac.flow import spec
+from olswapdac.flow import open_figures, spec
 from olswapdac.model.measurement import OUTPUTS, StageMeasurement, ratio_errors
 from olswapdac.tools.errors import ToolError
 from olswapdac.tools.ngspice import bounded_deck
@@ -449,6 +449,57 @@ def test_postlayout_verdict_and_exit_code_follow_the_extracted_view(monkeypatch,
     out = tmp_path / "postlayout_stage.md"
     assert postlayout.main(["--mc", "2", "--out", str(out)]) == (0 if ok else 1)
     assert f"Extracted view against the datasheet: **{'PASS' if ok else 'FAIL'}**" in out.read_text()
+
+
+# the three conditions of CI's extracted short form, moved off the open list's conditions by 1 C (so every
+# figure is held against its limit alone), and the datasheet's own three (where the open list acts)
+UNLISTED3 = [(CORNER, VDD, TEMP), ("mos_ss", 3.0, 84.0), ("mos_ff", 3.6, -39.0)]
+LISTED3 = postlayout.conditions()
+ROW_PLANTS = [("ratio_error", ERR_LIM), ("ratio_error", -ERR_LIM), ("ripple", RIP_LIM), ("transfer", TF_LIM),
+              ("transfer", -TF_LIM)]
+
+
+def _three(conds, err=1e-6, rip=10e-9, tf=1e-6, bad=None, row=None, value=None, both=False):
+    """{("extracted", cond): two samples} at each condition; condition `bad` carries `value` in `row`
+    of its sample 1 (both: of both samples; the other figures as given)."""
+    out = {}
+    for k, (c, v, t) in enumerate(conds):
+        e, r, f = err, rip, tf
+        if k == bad:
+            e, r, f = (value if row == "ratio_error" else e, value if row == "ripple" else r,
+                       value if row == "transfer" else f)
+        first = (e, r, f) if both else (err, rip, tf)
+        ms = [_m(0, (first[0], 0, 0), (first[1], 0, 0), first[2], temp=t), _m(1, (e, 0, 0), (r, 0, 0), f, temp=t)]
+        for m in ms:
+            m.corner, m.vdd = c, v
+            m.extra["view"] = "extracted"
+        out[("extracted", (c, v, t))] = ms
+    return out
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2], ids=["typ", "ss", "ff"])
+@pytest.mark.parametrize("row,lim", ROW_PLANTS, ids=["err_pos", "err_neg", "ripple", "transfer_pos", "transfer_neg"])
+def test_extracted_verdict_fails_on_one_condition_just_past_a_limit(bad, row, lim):
+    """CI's extracted short form over three conditions (tests/blocks/stage/test_stage_postlayout.py): one
+    condition's one figure just past its limit, on either side, fails the verdict while the other two
+    conditions pass; at the limit it passes."""
+    assert postlayout.extracted_ok(_three(UNLISTED3, bad=bad, row=row, value=lim))
+    res = _three(UNLISTED3, bad=bad, row=row, value=lim * UP)
+    assert not postlayout.extracted_ok(res)
+    failing = open_figures.failing(c for _, _, cs in postlayout.checks(res) for c in cs)
+    assert [(c.cond["corner"], c.cond["temp"]) for c in failing] == [(UNLISTED3[bad][0], UNLISTED3[bad][2])]
+
+
+@pytest.mark.parametrize("bad", [0, 1, 2], ids=["typ", "ss", "ff"])
+def test_extracted_verdict_fails_on_one_listed_condition_that_now_passes(bad):
+    """The other term: at the datasheet's conditions the extracted ripple and transfer misses are on the
+    open list; one condition whose ripple now passes (at its limit) is stale and fails the verdict."""
+    base = dict(rip=RIP_LIM * 1.5, tf=TF_LIM * 200)
+    assert postlayout.extracted_ok(_three(LISTED3, **base))
+    res = _three(LISTED3, **base, bad=bad, row="ripple", value=RIP_LIM, both=True)
+    assert not postlayout.extracted_ok(res)
+    stale = open_figures.failing(c for _, _, cs in postlayout.checks(res) for c in cs)
+    assert [(c.rid, c.cond["corner"]) for c in stale] == [("ripple_msb", LISTED3[bad][0])]
 
 
 def test_collect_lists_what_a_previous_run_did_not_leave(monkeypatch):

@@ -26,11 +26,15 @@ LONG_MC_MORE = 8
 # sample), and it shows wherever a slot's figure is small enough; 8 samples x 3 outputs x 3 conditions per
 # set, beside the 120 nominal samples, at about 16 core-s each
 LONG_MC_STRETCHED = 8
-# the extracted agreement (typical): 6 samples per set (nominal, stretch 1.02, stretch 1.1) at about 100
-# core-s each (24 took 2490 core-s, 35 % of the whole sign-off, in its first run); what the layout adds is
-# coupling, the same on every sample (issue 23's clock-edge term moved every stretched sample alike), not
-# mismatch. docs/agreement_extracted.md holds mc 40 nominal and 6 per stretched set (all passed).
+# the extracted view (sim, then the agreement on the same nominal samples and its stretched sets): at
+# typical 6 samples per set (nominal, stretch 1.02, stretch 1.1) at about 100 core-s each (24 took 2490
+# core-s, 35 % of the whole sign-off, in its first run); what the layout adds is coupling, the same on
+# every sample (issue 23's clock-edge term moved every stretched sample alike), not mismatch.
+# docs/agreement_extracted.md holds mc 40 nominal and 6 per stretched set at typical (all passed).
 LONG_MC_EXTRACTED = 6
+# at the two extremes 2 per set (12 samples, about 1130 core-s: the plan then prices at 56 min on 2 cores,
+# benchmarks/bench_signoff_plan.py), the same coupling at the extremes' device and R/C sections
+LONG_MC_EXTRACTED_EXTREMES = 2
 
 VIEWS = ("schematic", "extracted")
 PARTS = ("switch_matrix", "bias", "ring_counter", "filter_o2", "filter_o1a", "filter_o1b")   # checked alone
@@ -63,6 +67,7 @@ def plan(short: bool) -> list[list[str]]:
     mc_more = str(SHORT_MC_MORE if short else LONG_MC_MORE)
     mc_st = str(SHORT_MC_STRETCHED if short else LONG_MC_STRETCHED)
     mc_ext = str(SHORT_MC_EXTRACTED if short else LONG_MC_EXTRACTED)
+    mc_ext_x = str(SHORT_MC_EXTRACTED if short else LONG_MC_EXTRACTED_EXTREMES)
     seed = ["--seed", str(SEED)]
     cond = spec.conditions("stage")
     runs = []
@@ -82,7 +87,12 @@ def plan(short: bool) -> list[list[str]]:
                  *cli_args.cond_args(typ), "--stage-seed", str(SEED), "--stage-mc", mc, "--mc", "50" if short else "200",
                  "--seed", "1"])
     runs.append(["layout", "stage"])
-    runs.append(["agree", "stage", "--view", "extracted", "--mc", mc_ext, "--stretched-mc", mc_ext, *seed])
+    # the layout's extraction at typical and the extremes: its datasheet figures, then the agreement on
+    # the same nominal samples (reused) and its stretched sets
+    for c, n in [(cond["typical"], mc_ext)] + [(x, mc_ext_x) for x in cond["extremes"]]:
+        runs.append(["sim", "stage", "--view", "extracted", *cli_args.cond_args(c), "--mc", n, *seed])
+        runs.append(["agree", "stage", "--view", "extracted", *cli_args.cond_args(c), "--mc", n,
+                     "--stretched-mc", n, *seed])
     return runs
 
 

@@ -13,7 +13,12 @@ install the package with numpy, scipy, jinja2, pyyaml, matplotlib and pytest fro
 CI (`.ci/run`) runs `make test` as a new machine would: it installs the Debian packages the project
 calls (`make`, with apt after `apt-get update`), lets `make` build the venv, checks the tools and the kit
 before any test, needs nothing in HOME (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone) and
-prints the open list at the end.
+prints the open list at the end. Its short forms hold the figures at typical and the two extremes of each
+datasheet (ss 3.0 V 85 C, ff 3.6 V -40 C), seed 7: the stage bench (mc 8, one rotation period), the
+extracted stage (mc 2, one period; `tests/blocks/stage/test_stage_postlayout.py`), the extracted amplifier
+(loop gain over the output range, settling, THD; `tests/blocks/amp/test_amp_postlayout.py`) and the model's
+agreement with the schematic (mc 2 nominal and per stretched set; `tests/model/test_agree_stage.py`) and with
+the extraction (the 2 extracted samples and one of each stretched set), each judged as its command judges it.
 
 What the benches run is the datasheets' conditions: `blocks/stage/spec.yaml` and `blocks/amp/spec.yaml` state the
 supplies, temperatures, the R/C sections each MOS corner runs with, the skewed corners and cross pairs the
@@ -60,8 +65,11 @@ simulates every sample again).
 What `make signoff` runs (each block's plan in its `block.py`, each count with its reason): `sim stage` at mc 40 at typical and
 the two extremes (the specification's Monte Carlo; the schematic agreement's nominal set is those 40 samples), mc 8 at
 the four skewed corners and the four ripple cross pairs, 8 samples per stretched agreement set (schematic:
-stretch 1.02 and 1.1 at each condition), 6 per extracted set (nominal, stretch 1.02,
-1.1 at typical), the INL, the amplifier at seven conditions and four loop cross pairs, both layouts.
+stretch 1.02 and 1.1 at each condition), the INL, the amplifier at seven conditions and four loop cross pairs,
+both layouts, and the stage's extraction at typical and the two extremes: `sim stage --view extracted` (its
+datasheet figures) and then its agreement on those nominal samples and the stretched sets, 6 samples per set
+at typical and 2 at each extreme. The amplifier's extracted figures are not in the sign-off (`amp bench` has
+no extracted view); `python -m olswapdac.blocks.amp.postlayout` and CI hold them.
 The summary prints each command's verdict, wall seconds and core-seconds; `benchmarks/bench_signoff_plan.py`
 prices the plan per command against the plan before issue 23 (docs/agreement_extracted.md holds the
 extracted agreement at mc 40 nominal and 6 per stretched set).
