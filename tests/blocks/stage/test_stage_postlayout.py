@@ -158,5 +158,5 @@ def test_extracted_agrees_with_the_model(short, cond):
             f"{PERIODS} period")
     assert agree.report(agree.evaluate(sets), text, cd) == 0
     got = [x for x in spec.LOG[n:] if (x.block, x.rid) == ("stage", "agreement")]
-    assert len(got) == 1 and got[0].cond["view"] == "extracted" and got[0].cond["corner"] == c
-    open_figures.hold(got)
+    assert len(got) == 1 and got[0].passed is True
+    assert (got[0].cond["view"], got[0].cond["corner"], got[0].cond["vdd"], got[0].cond["temp"]) == ("extracted", c, v, t)
