@@ -270,8 +270,8 @@ def test_signoff_short_form_is_cis_monte_carlo():
     """The short form's stage sims are CI's (mc 8 at typical and the extremes, mc 4 at the skewed corners
     and the ripple's cross pairs, seed 7; extracted: mc 2 at typical and the extremes); the long form runs the
     specification's mc 40 at typical and the extremes, 8 at the skewed corners and the cross pairs, the
-    extracted view at 6 (typical) and 2 (extremes), and each agreement's nominal set is the samples of the
-    sim of its condition and view."""
+    extracted view at 6 (typical) and 2 (extremes, 1 per stretched set), and each agreement's nominal set is
+    the samples of the sim of its condition and view."""
     def table(form, value):
         return {(_opt(r, "--corner"), float(_opt(r, "--vdd")), float(_opt(r, "--temp")), _opt(r, "--res"),
                  _opt(r, "--cap"), _opt(r, "--rotation", "on"), _opt(r, "--view", "schematic")): value(r)
@@ -306,4 +306,6 @@ def test_signoff_short_form_is_cis_monte_carlo():
         for r in agrees:             # the same nominal samples
             assert _opt(r, "--mc") == sims_at[(_opt(r, "--corner"), _opt(r, "--vdd"), _opt(r, "--temp"),
                                                _opt(r, "--view"))]
+            if form is long and _opt(r, "--view") == "extracted" and _opt(r, "--corner") != c["typical"]["corner"]:
+                assert _opt(r, "--stretched-mc") == str(stage_block.LONG_MC_EXTRACTED_EXTREMES_STRETCHED)
     assert any(r[0] == "inl" and "schematic" in r for r in runs)

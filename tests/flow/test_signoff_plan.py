@@ -29,12 +29,13 @@ def test_new_plan_reuses_the_nominal_samples_and_counts_its_sets():
     # the extracted view at typical and both extremes: the sim's samples, then the agreement's stretched
     # sets only (its nominal set is the sim's, reused)
     x, xx = stage_block.LONG_MC_EXTRACTED, stage_block.LONG_MC_EXTRACTED_EXTREMES
+    xs = stage_block.LONG_MC_EXTRACTED_EXTREMES_STRETCHED
     ext_sim = [(cmd.split("--corner ")[1].split()[0], n, c) for cmd, (n, c) in new.items()
                if cmd.startswith("sim stage --view extracted")]
     assert ext_sim == [("mos_tt", x, 10.0 * x), ("mos_ss", xx, 10.0 * xx), ("mos_ff", xx, 10.0 * xx)]
     ext_ag = [(cmd.split("--corner ")[1].split()[0], n, c) for cmd, (n, c) in new.items()
               if cmd.startswith("agree stage --view extracted")]
-    assert ext_ag == [("mos_tt", 2 * x, 20.0 * x), ("mos_ss", 2 * xx, 20.0 * xx), ("mos_ff", 2 * xx, 20.0 * xx)]
+    assert ext_ag == [("mos_tt", 2 * x, 20.0 * x), ("mos_ss", 2 * xs, 20.0 * xs), ("mos_ff", 2 * xs, 20.0 * xs)]
     sims = [n for cmd, (n, _) in new.items() if cmd.startswith("sim stage") and "--view extracted" not in cmd]
     assert sorted(sims) == sorted([40] * 3 + [stage_block.LONG_MC_MORE] * 9)
 
@@ -61,4 +62,5 @@ def test_old_plan_simulated_every_set_again():
     assert to == pytest.approx(3 * 40 + 3 * 160 + 9 * 40 + 1200)
     assert tn == pytest.approx(3 * 40 + 3 * 2 * stage_block.LONG_MC_STRETCHED + 8 * stage_block.LONG_MC_MORE
                                + stage_block.LONG_MC_MORE + 3 * 10 * stage_block.LONG_MC_EXTRACTED
-                               + 2 * 3 * 10 * stage_block.LONG_MC_EXTRACTED_EXTREMES)
+                               + 2 * 10 * (stage_block.LONG_MC_EXTRACTED_EXTREMES
+                                           + 2 * stage_block.LONG_MC_EXTRACTED_EXTREMES_STRETCHED))

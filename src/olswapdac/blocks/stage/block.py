@@ -32,9 +32,12 @@ LONG_MC_STRETCHED = 8
 # every sample (issue 23's clock-edge term moved every stretched sample alike), not mismatch.
 # docs/agreement_extracted.md holds mc 40 nominal and 6 per stretched set at typical (all passed).
 LONG_MC_EXTRACTED = 6
-# at the two extremes 2 per set (12 samples, about 1130 core-s: the plan then prices at 56 min on 2 cores,
-# benchmarks/bench_signoff_plan.py), the same coupling at the extremes' device and R/C sections
+# at the two extremes: 2 nominal samples (the datasheet figures, worst of 2, and their agreement) and 1 of
+# each stretched set (the timing term, the same on every sample), 8 samples in all at about 95 core-s each;
+# with them the plan prices at 55 min on 2 cores (benchmarks/bench_signoff_plan.py's unit costs measured
+# at c7935c9), 2 per stretched set would price at 58
 LONG_MC_EXTRACTED_EXTREMES = 2
+LONG_MC_EXTRACTED_EXTREMES_STRETCHED = 1
 
 VIEWS = ("schematic", "extracted")
 PARTS = ("switch_matrix", "bias", "ring_counter", "filter_o2", "filter_o1a", "filter_o1b")   # checked alone
@@ -68,6 +71,7 @@ def plan(short: bool) -> list[list[str]]:
     mc_st = str(SHORT_MC_STRETCHED if short else LONG_MC_STRETCHED)
     mc_ext = str(SHORT_MC_EXTRACTED if short else LONG_MC_EXTRACTED)
     mc_ext_x = str(SHORT_MC_EXTRACTED if short else LONG_MC_EXTRACTED_EXTREMES)
+    mc_ext_xs = str(SHORT_MC_EXTRACTED if short else LONG_MC_EXTRACTED_EXTREMES_STRETCHED)
     seed = ["--seed", str(SEED)]
     cond = spec.conditions("stage")
     runs = []
@@ -89,10 +93,10 @@ def plan(short: bool) -> list[list[str]]:
     runs.append(["layout", "stage"])
     # the layout's extraction at typical and the extremes: its datasheet figures, then the agreement on
     # the same nominal samples (reused) and its stretched sets
-    for c, n in [(cond["typical"], mc_ext)] + [(x, mc_ext_x) for x in cond["extremes"]]:
+    for c, n, ns in [(cond["typical"], mc_ext, mc_ext)] + [(x, mc_ext_x, mc_ext_xs) for x in cond["extremes"]]:
         runs.append(["sim", "stage", "--view", "extracted", *cli_args.cond_args(c), "--mc", n, *seed])
         runs.append(["agree", "stage", "--view", "extracted", *cli_args.cond_args(c), "--mc", n,
-                     "--stretched-mc", n, *seed])
+                     "--stretched-mc", ns, *seed])
     return runs
 
 

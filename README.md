@@ -68,7 +68,7 @@ the four skewed corners and the four ripple cross pairs, 8 samples per stretched
 stretch 1.02 and 1.1 at each condition), the INL, the amplifier at seven conditions and four loop cross pairs,
 both layouts, and the stage's extraction at typical and the two extremes: `sim stage --view extracted` (its
 datasheet figures) and then its agreement on those nominal samples and the stretched sets, 6 samples per set
-at typical and 2 at each extreme. The amplifier's extracted figures are not in the sign-off (`amp bench` has
+at typical, 2 nominal samples and 1 per stretched set at each extreme. The amplifier's extracted figures are not in the sign-off (`amp bench` has
 no extracted view); `python -m olswapdac.blocks.amp.postlayout` and CI hold them.
 The summary prints each command's verdict, wall seconds and core-seconds; `benchmarks/bench_signoff_plan.py`
 prices the plan per command against the plan before issue 23 (docs/agreement_extracted.md holds the
