@@ -33,9 +33,10 @@ LONG_MC_STRETCHED = 8
 # docs/agreement_extracted.md holds mc 40 nominal and 6 per stretched set at typical (all passed).
 LONG_MC_EXTRACTED = 6
 # at the two extremes: 2 nominal samples (the datasheet figures, worst of 2, and their agreement) and 1 of
-# each stretched set (the timing term, the same on every sample), 8 samples in all at about 95 core-s each;
-# with them the plan prices at 55 min on 2 cores (benchmarks/bench_signoff_plan.py's unit costs measured
-# at c7935c9), 2 per stretched set would price at 58
+# each stretched set (the timing term, the same on every sample), 8 samples. An extracted sample took about
+# 100 core-s at ss 3.0 V 85 C and 145..185 at ff 3.6 V -40 C (2 periods, at ca1f621), about 1060 core-s for
+# the 8: with benchmarks/bench_signoff_plan.py's measure of the rest (5803 core-s at c7935c9) the plan
+# comes to about 57 min on 2 cores; 2 per stretched set would pass 60
 LONG_MC_EXTRACTED_EXTREMES = 2
 LONG_MC_EXTRACTED_EXTREMES_STRETCHED = 1
 
