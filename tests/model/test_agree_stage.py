@@ -131,13 +131,13 @@ def test_the_short_command_agrees(sets, capsys):
     design (the fixture's samples, reused): the agreement check passes by its plain verdict. The same command
     on a copy with the model's timing term dropped must fail (tests/faults/test_model_faults.py, typical)."""
     from olswapdac import cli
-    c, v, t = _cond_of(sets)
+    corner, vdd, temp = _cond_of(sets)
     n = len(spec.LOG)
-    assert cli.main(SHORT + ["--corner", c, "--vdd", f"{v:g}", "--temp", f"{t:g}"]) == 0
+    assert cli.main(SHORT + ["--corner", corner, "--vdd", f"{vdd:g}", "--temp", f"{temp:g}"]) == 0
     out = capsys.readouterr().out
     got = [c for c in spec.LOG[n:] if (c.block, c.rid) == ("stage", "agreement")]
     assert len(got) == 1 and got[0].passed is True, out[-3000:]
-    assert (got[0].cond["corner"], got[0].cond["vdd"], got[0].cond["temp"]) == (c, v, t)
+    assert (got[0].cond["corner"], got[0].cond["vdd"], got[0].cond["temp"]) == (corner, vdd, temp)
     for line in out.splitlines():
         if " worst " in line:
             print(line)
