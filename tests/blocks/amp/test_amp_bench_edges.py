@@ -439,9 +439,26 @@ def test_postlayout_fails_on_one_condition_just_past_a_limit(bad, row):
     step = abs(lim) * 1e-6
     past = lim - step if row in ("gbw", "phase_margin") else lim + step
     assert not postlayout.failures(_three_views(UNLISTED3, bad, row, lim))
+    assert postlayout.extracted_ok(_three_views(UNLISTED3, bad, row, lim))
+    assert not postlayout.extracted_ok(_three_views(UNLISTED3, bad, row, past))
     bad_checks = postlayout.failures(_three_views(UNLISTED3, bad, row, past))
     assert [(c.rid, c.cond["corner"], c.cond["temp"]) for c in bad_checks] == \
         [(row, UNLISTED3[bad].corner, UNLISTED3[bad].temp)]
+
+
+def test_postlayout_fails_without_the_extracted_view(monkeypatch, tmp_path):
+    """A removed input: no run, or the schematic view alone (all passing), fails the verdict, the report
+    and the command's exit code."""
+    sch = {k: v for k, v in _views().items() if k[0] == "schematic"}
+    assert not postlayout.failures(sch)
+    for res in ({}, sch):
+        assert not postlayout.extracted_ok(res)
+        assert "**FAIL (no extracted figure measured)**" in postlayout.report(res, 1.0, stamp="Made by a test.")
+    monkeypatch.setattr(postlayout, "measure", lambda jobs=None, points=None: sch)
+    monkeypatch.setattr(postlayout, "extraction_info", lambda: "")
+    monkeypatch.setattr(postlayout.provenance, "stamp", lambda command: "Made by a test.")
+    assert postlayout.main(["--out", str(tmp_path / "postlayout_amp.md")]) == 1
+    assert postlayout.extracted_ok(_views())
 
 
 @pytest.mark.parametrize("bad", [0, 2], ids=["typ", "ff"])

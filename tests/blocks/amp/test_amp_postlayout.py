@@ -50,8 +50,8 @@ def test_extracted_held_against_datasheet(extracted, cond):
 
 
 def test_extracted_verdict_over_the_three_conditions(extracted):
-    """The post-layout report's verdict (postlayout.failures) on the three conditions at once, as each
+    """The post-layout report's verdict (postlayout.extracted_ok) on the three conditions at once, as each
     condition's hold above (its cases with one condition past a limit:
     tests/blocks/amp/test_amp_bench_edges.py)."""
     assert set(extracted) == {("extracted", c) for c in CONDS}
-    assert not postlayout_amp.failures(extracted)
+    assert postlayout_amp.extracted_ok(extracted)

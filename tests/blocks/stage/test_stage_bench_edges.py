@@ -490,6 +490,17 @@ def test_extracted_verdict_fails_on_one_condition_just_past_a_limit(bad, row, li
     assert [(c.cond["corner"], c.cond["temp"]) for c in failing] == [(UNLISTED3[bad][0], UNLISTED3[bad][2])]
 
 
+def test_extracted_verdict_fails_without_the_extracted_view():
+    """A removed input: no run at all, or the schematic view alone (all passing), is not a pass."""
+    assert not postlayout.extracted_ok({})
+    sch = {("schematic", c): ms for (_, c), ms in _three(UNLISTED3).items()}
+    for ms in sch.values():
+        for m in ms:
+            m.extra["view"] = "schematic"
+    assert not postlayout.extracted_ok(sch)
+    assert postlayout.extracted_ok({**sch, **_three(UNLISTED3)})
+
+
 @pytest.mark.parametrize("bad", [0, 1, 2], ids=["typ", "ss", "ff"])
 def test_extracted_verdict_fails_on_one_listed_condition_that_now_passes(bad):
     """The other term: at the datasheet's conditions the extracted ripple and transfer misses are on the

@@ -74,6 +74,13 @@ def failures(res: dict) -> list:
     return open_figures.failing(ch for chk in res.values() for ch in chk.values())
 
 
+def extracted_ok(res: dict) -> bool:
+    """Some extracted figure was measured, each passes or is a listed miss, and no listed one passes (a
+    run without the extracted view proves nothing: it fails)."""
+    ext = [ch for (v, _), chk in res.items() if v == "extracted" for ch in chk.values()]
+    return bool(ext) and not open_figures.failing(ext)
+
+
 def report(res: dict, seconds: float, info: str = "", points: dict | None = None, stamp: str | None = None) -> str:
     """The report; stamp: the run's provenance line (default: taken now)."""
     L = ["# Post-layout amplifier: schematic beside extracted", "",
@@ -109,7 +116,7 @@ def report(res: dict, seconds: float, info: str = "", points: dict | None = None
     bad = failures(res)
     ext = [ch for (v, _), chk in res.items() if v == "extracted" for ch in chk.values()]
     n_open = sum(ch.status == "open" for ch in ext)
-    verdict = ("FAIL" if open_figures.failing(ext) else
+    verdict = ("FAIL (no extracted figure measured)" if not ext else "FAIL" if not extracted_ok(res) else
                f"PASS with {n_open} listed miss{'es' if n_open != 1 else ''} (OPEN)" if n_open else "PASS")
     L += ["", f"Extracted view against the datasheet and the open list: **{verdict}**. "
           f"Run {'fails' if bad else 'passes'} ({len(bad)} figure(s) of either view failing or stale). "
@@ -142,7 +149,7 @@ def main(argv=None) -> int:
     for chk in res.values():
         for ch in chk.values():
             print(ch.line())
-    return 1 if failures(res) else 0
+    return 1 if failures(res) or not extracted_ok(res) else 0
 
 
 if __name__ == "__main__":

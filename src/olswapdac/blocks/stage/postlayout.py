@@ -111,8 +111,10 @@ def figures(ms: list) -> dict:
 
 
 def extracted_ok(res: dict) -> bool:
-    """Every extracted figure passes or is a listed miss, and no listed figure passes."""
-    return not open_figures.failing(c for v, _, cs in checks(res) if v == "extracted" for c in cs)
+    """Some extracted figure was measured, every extracted figure passes or is a listed miss, and no listed
+    figure passes (a run without the extracted view proves nothing: it fails)."""
+    ext = [c for v, _, cs in checks(res) if v == "extracted" for c in cs]
+    return bool(ext) and not open_figures.failing(ext)
 
 
 def checks(res: dict) -> list:
