@@ -69,6 +69,12 @@ def unit_costs() -> dict:
     return u
 
 
+def _samples_of(r: list[str], n: int) -> tuple:
+    """What a stage command's n nominal samples are: condition, R/C section, count, rotation and view."""
+    return (_opt(r, "--corner", "mos_tt"), _opt(r, "--vdd", "3.3"), _opt(r, "--temp", "27"), _opt(r, "--res"), n,
+            "--rotation" in r, _opt(r, "--view", "schematic"))
+
+
 def price(plan: list[list[str]], u: dict, schematic_sets: int = 2) -> list[tuple[str, int, float]]:
     """(command, samples simulated, core-s) of each command of a plan; schematic_sets: the stretched sets of
     a schematic agreement (stretch 1.02 and 1.1; the old plan's agreement also simulated the planted
@@ -81,20 +87,18 @@ def price(plan: list[list[str]], u: dict, schematic_sets: int = 2) -> list[tuple
             ext = _opt(r, "--view") == "extracted"
             key = ("stage", "extracted") if ext else ("stage", "off") if "--rotation" in r else ("stage", _opt(r, "--corner"))
             cost = u.get(key, u[("stage", "mos_tt")])
-            ran.add((_opt(r, "--corner", "mos_tt"), _opt(r, "--vdd", "3.3"), _opt(r, "--temp", "27"), _opt(r, "--res"),
-                     n, "--rotation" in r, _opt(r, "--view", "schematic")))
+            ran.add(_samples_of(r, n))
             out.append((cmd, n, n * cost))
         elif r[:2] == ["agree", "stage"]:
             mc = max(int(_opt(r, "--mc", "0")), 1)
             st = int(_opt(r, "--stretched-mc", str(mc)))
             ext = _opt(r, "--view") == "extracted"
             sets = 2 if ext else schematic_sets     # the stretched sets
-            cond = (_opt(r, "--corner", "mos_tt"), _opt(r, "--vdd", "3.3"), _opt(r, "--temp", "27"), None, mc, False,
-                    _opt(r, "--view", "schematic"))
             # the nominal set is the samples a sim of the same condition and view has just run (reused)
-            nominal = 0 if ("--fresh" not in r and cond in ran) else mc
+            nominal = 0 if ("--fresh" not in r and _samples_of(r, mc) in ran) else mc
             n = nominal + sets * st
-            cost = u[("stage", "extracted")] if ext else u.get(("stage", cond[0]), u[("stage", "mos_tt")])
+            cost = u[("stage", "extracted")] if ext else u.get(("stage", _opt(r, "--corner", "mos_tt")),
+                                                                 u[("stage", "mos_tt")])
             out.append((cmd, n, n * cost))
         elif r[:2] == ["amp", "bench"]:
             out.append((cmd, 0, u[("amp", r[2])]))

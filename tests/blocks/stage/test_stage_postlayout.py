@@ -145,18 +145,20 @@ def test_extracted_agrees_with_the_model(short, cond):
     extracted` (agree.report: the worst resolved comparison of all sets, held against the row)."""
     sets = short[0][cond]
     assert list(sets) == ["nominal", *STRETCHES]
+    ev = agree.evaluate(sets)
     for m in sets["nominal"]:
         assert m.extra["pex_couple"]["o2"]["c0"] > 0      # the wiring coupling was read from the netlist
-        rel = [r["rel"] for r in agree.compare(m) if r["rel"] is not None]
+        rel = [r["rel"] for r in ev["rows"] if r["set"] == "nominal" and r["sample"] == m.sample
+               and r["rel"] is not None]
         assert len(rel) == 6, "every nominal comparison is resolved"
     for label in STRETCHES:
-        assert any(r["rel"] is not None for m in sets[label] for r in agree.compare(m)), f"nothing resolved in {label}"
+        assert any(r["rel"] is not None for r in ev["rows"] if r["set"] == label), f"nothing resolved in {label}"
     c, v, t = cond
     cd = dict(corner=c, vdd=v, temp=t, view="extracted", mc=MC, seed=SEED, rc=spec.rc_tag("stage", c))
     n = len(spec.LOG)
     text = (f"extracted, {c} {v:g} V {t:g} C, nominal {MC} and {MC_STRETCHED} per stretched set, seed {SEED}, "
             f"{PERIODS} period")
-    assert agree.report(agree.evaluate(sets), text, cd) == 0
+    assert agree.report(ev, text, cd) == 0
     got = [x for x in spec.LOG[n:] if (x.block, x.rid) == ("stage", "agreement")]
     assert len(got) == 1 and got[0].passed is True
     assert (got[0].cond["view"], got[0].cond["corner"], got[0].cond["vdd"], got[0].cond["temp"]) == ("extracted", c, v, t)
