@@ -419,8 +419,8 @@
   kind: CI rule
   open: "matches its schematic in LVS with pins and device sizes"
   note: >-
-    built for the stage (tests/faults/test_layout_faults.py: a W 5 nm off on one MOS, rppd and cap_cmim,
-    two ports of stage_inv swapped) and for the amplifier's W damage; the amplifier's port swap is open
+    partly built: the open list's entry names what of it is not built (missing) and the tests that build
+    the rest (built)
 - item: "no property errors"
   kind: CI rule
   built:

@@ -5,6 +5,7 @@ and the sign-off's verdicts."""
 from __future__ import annotations
 
 import re
+from dataclasses import replace
 import shutil
 import subprocess
 import sys
@@ -51,6 +52,17 @@ FAULT = """
 NOT_BUILT = """
 - not_built: "a glitch-and-kickback bench"
   block: dac
+  missing: all of it. No bench measures the glitch.
+  why: a made-up entry for this test, long enough to say why
+  issue: unfiled
+"""
+PART_BUILT = """
+- not_built: "ends within 60 minutes"
+  block: flow
+  missing: a made-up part that is not built.
+  built:
+    - tests/flow/test_open_figures.py::test_render_names_each_kind
+    - tests/flow/test_open_figures.py::test_signoff_verdict[0-sts0-PASS]
   why: a made-up entry for this test, long enough to say why
   issue: unfiled
 """
@@ -125,6 +137,16 @@ def test_hold_fails_on_unlisted_misses_and_on_listed_passes():
     (NOT_BUILT.replace("  issue: unfiled", ""), "missing issue"),
     (NOT_BUILT.replace("  block: dac\n", ""), "missing block"),
     (NOT_BUILT.replace("  block: dac\n", "  block: dac\n  measured: x\n"), "unknown measured"),
+    (NOT_BUILT.replace("  missing: all of it. No bench measures the glitch.\n", ""), "missing missing"),
+    (NOT_BUILT.replace("  missing: all of it. No bench measures the glitch.\n", "  missing: ''\n"), "missing missing"),
+    (PART_BUILT.replace("  built:\n    - tests/flow/test_open_figures.py::test_render_names_each_kind\n"
+                        "    - tests/flow/test_open_figures.py::test_signoff_verdict[0-sts0-PASS]\n",
+                        "  built: tests/flow/test_open_figures.py::test_render_names_each_kind\n"), "non-empty list"),
+    (PART_BUILT.replace("  built:\n    - tests/flow/test_open_figures.py::test_render_names_each_kind\n"
+                        "    - tests/flow/test_open_figures.py::test_signoff_verdict[0-sts0-PASS]\n",
+                        "  built: []\n"), "non-empty list"),
+    (PART_BUILT.replace("tests/flow/test_open_figures.py::test_render_names_each_kind",
+                        "the render test"), "not a pytest node id"),
     (REACH.replace("  out_of_reach: 3.15 V lies 0.15 V above the 3.0 V rail\n", "  out_of_reach: ''\n  beyond: x\n"),
      "unknown beyond"),
 ])
@@ -136,6 +158,11 @@ def test_malformed_lists_are_refused(bad, word):
 def test_well_formed_entries_of_every_kind_are_read():
     es = of.parse(ENTRY + FAULT + NOT_BUILT + REACH)
     assert [e.tag() for e in es] == ["OPEN", "OPEN", "FAULT NOT CAUGHT", "NOT BUILT", "OUT OF REACH"]
+    assert es[3].missing == "all of it. No bench measures the glitch." and es[3].built == ()
+    part = of.parse(PART_BUILT)[0]
+    assert part.tag() == "NOT BUILT" and part.missing == "a made-up part that is not built."
+    assert part.built == ("tests/flow/test_open_figures.py::test_render_names_each_kind",
+                          "tests/flow/test_open_figures.py::test_signoff_verdict[0-sts0-PASS]")
     assert es[1].runs[0].commit == "945cd1e + local changes" and len(es[1].runs) == 2
     assert of.misses(es) == [es[0], es[1], es[2], es[4]]
     assert of.parse("") == [] and of.parse("# nothing listed\n") == []
@@ -187,8 +214,11 @@ def test_render_names_each_kind():
     txt = of.render(of.parse(ENTRY + FAULT + NOT_BUILT + REACH))
     assert "5: 4 figures not met, 1 items not built" in txt and "not releasable" in txt
     for word in ("[OPEN]", "[FAULT NOT CAUGHT]", "[NOT BUILT]", "[OUT OF REACH]", "out of reach: 3.15 V lies",
-                 "at 945cd1e + local changes", "issue unfiled"):
+                 "at 945cd1e + local changes", "issue unfiled", "missing: all of it. No bench measures the glitch."):
         assert word in txt, word
+    assert "built (the rest)" not in txt
+    assert "built (the rest): tests/flow/test_open_figures.py::test_render_names_each_kind, " \
+           "tests/flow/test_open_figures.py::test_signoff_verdict[0-sts0-PASS]" in of.render(of.parse(PART_BUILT))
     assert "empty" in of.render([])
 
 
@@ -309,3 +339,138 @@ def test_signoff_short_form_is_cis_monte_carlo():
             if form is long and _opt(r, "--view") == "extracted" and _opt(r, "--corner") != c["typical"]["corner"]:
                 assert _opt(r, "--stretched-mc") == str(stage_block.LONG_MC_EXTRACTED_EXTREMES_STRETCHED)
     assert any(r[0] == "inl" and "schematic" in r for r in runs)
+
+
+# ---------------------------------------------------------------- README's "What is not built"
+README = repo_root() / "README.md"
+
+
+def _nb(entries):
+    return [e for e in entries if not e.is_miss]
+
+
+def test_readme_says_what_the_open_list_says():
+    """README's "What is not built" is the list's NOT BUILT entries, each the specification's words and
+    exactly what of it is not built (`missing`), with the tests that build the rest where part is built;
+    nothing more or less (regenerate: python -m olswapdac.flow.open_figures --readme)."""
+    text = README.read_text()
+    es = of.load()
+    assert _nb(es), "the open list holds no NOT BUILT entry: read as not loaded"
+    assert of.readme_problems(text, es) == []
+    section = of.readme_section(text)
+    assert section.count("\n- **") == len(_nb(es))
+    for e in _nb(es):
+        assert " ".join(e.missing.split()) in " ".join(section.split()), e.not_built
+    # the section sits under its heading and nowhere else
+    assert text.index("## What is not built") < text.index(of.README_BEGIN) < text.index("\n## Tree")
+
+
+def test_readme_check_fails_when_list_and_readme_drift():
+    """The README check on the committed README against a changed list, and on a changed README against
+    the committed list: one NOT BUILT entry dropped, one added, one's missing reworded, a built part added
+    or taken off, two entries swapped, a line added to the README's section each fail it; a miss entry
+    (not a NOT BUILT one) dropped, or a word changed outside the section, does not."""
+    text = README.read_text()
+    es = of.load()
+    nb = _nb(es)
+    i = es.index(nb[0])
+    j = es.index(nb[-1])
+    lvs = next(e for e in nb if e.built)
+    k = es.index(lvs)
+    changed = {
+        "dropped": es[:i] + es[i + 1:],
+        "added": es + of.parse(PART_BUILT),
+        "missing reworded": es[:i] + [replace(nb[0], missing=nb[0].missing + " And one more part.")] + es[i + 1:],
+        "built added": es[:i] + [replace(nb[0], built=("tests/flow/test_open_figures.py::test_render_names_each_kind",))]
+        + es[i + 1:],
+        "built taken off": es[:k] + [replace(lvs, built=lvs.built[:-1])] + es[k + 1:],
+        "built emptied": es[:k] + [replace(lvs, built=())] + es[k + 1:],
+        "swapped": es[:i] + [es[j]] + es[i + 1:j] + [es[i]] + es[j + 1:],
+    }
+    for name, other in changed.items():
+        assert of.readme_problems(text, other), name
+    assert of.readme_problems(text, changed["swapped"]) == ["README's not-built lines are the list's in another order"]
+    added = of.readme_problems(text, changed["added"])
+    assert any(x.startswith("the list says, README does not") and "a made-up part" in x for x in added), added
+    dropped = of.readme_problems(text, changed["dropped"])
+    assert any(x.startswith("README says, the list does not") for x in dropped), dropped
+    # a README with one line more in its section, or a claim taken out of it
+    extra = text.replace(of.README_END, "- **a bench that is built** (dac; issue 1). Not built: none.\n" + of.README_END)
+    assert of.readme_problems(extra, es)
+    first = next(x for x in of.readme_section(text).splitlines() if x.startswith("- **"))
+    assert of.readme_problems(text.replace(first + "\n", ""), es)
+    # neither a miss entry nor the prose around the section is the section's business
+    m = next(e for e in es if e.is_miss)
+    assert of.readme_problems(text, [e for e in es if e is not m]) == []
+    assert of.readme_problems(text.replace("## Tree", "## The tree"), es) == []
+
+
+@pytest.mark.parametrize("damage,word", [
+    (lambda t: t.replace(of.README_BEGIN, ""), "0 and 1 times"),
+    (lambda t: t.replace(of.README_END, ""), "1 and 0 times"),
+    (lambda t: t.replace(of.README_BEGIN, "").replace(of.README_END, ""), "0 and 0 times"),
+    (lambda t: t + "\n" + of.README_BEGIN + "\n", "2 and 1 times"),
+    (lambda t: t.replace(of.README_BEGIN, "@@").replace(of.README_END, of.README_BEGIN).replace("@@", of.README_END),
+     "before its begin"),
+])
+def test_readme_without_its_markers_cannot_be_checked(damage, word):
+    """A README whose section cannot be found is no pass: the check raises."""
+    with pytest.raises(ValueError, match=word):
+        of.readme_problems(damage(README.read_text()), of.load())
+
+
+def test_write_readme_writes_only_the_section(tmp_path):
+    """--readme rewrites the section from the list and leaves the rest of the README as it was; a README
+    that is missing is an error."""
+    p = tmp_path / "README.md"
+    text = README.read_text()
+    head, tail = text.split(of.README_BEGIN)[0], text.split(of.README_END)[1]
+    p.write_text(head + of.README_BEGIN + "\nstale words\n" + of.README_END + tail)
+    es = of.load()
+    assert of.readme_problems(p.read_text(), es)
+    assert of.write_readme(p, es) is True
+    assert p.read_text() == text and of.readme_problems(p.read_text(), es) == []
+    assert of.write_readme(p, es) is False
+    one = [e for e in es if e.is_miss] + of.parse(NOT_BUILT)
+    assert of.write_readme(p, one) is True
+    section = of.readme_section(p.read_text())
+    assert "1 item of the specification is not built" in section and "a glitch-and-kickback bench" in section
+    assert "Nothing: the open list holds no NOT BUILT entry." in of.readme_block([e for e in es if e.is_miss])
+    with pytest.raises(FileNotFoundError):
+        of.write_readme(tmp_path / "none.md", es)
+
+
+def test_grouped_node_ids():
+    """Node ids of one test function are written once with their parameters; others as they are."""
+    g = of._grouped(["tests/a/test_x.py::test_f[a]", "tests/a/test_x.py::test_g", "tests/a/test_x.py::test_f[b]",
+                     "tests/a/test_x.py::test_f"])
+    assert g == "`tests/a/test_x.py::test_f` [a, b] and unparametrised; `tests/a/test_x.py::test_g`"
+
+
+def _uncollected(nodes) -> list[str]:
+    """The node ids that pytest does not collect from their files (a collection that fails raises)."""
+    files = sorted({n.split("::")[0] for n in nodes})
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider", *files],
+                       cwd=repo_root(), capture_output=True, text=True)
+    assert p.returncode == 0, f"collecting {files} failed (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}"
+    got = set(p.stdout.split())
+    assert got, "the collection listed nothing"
+    return [n for n in nodes if n not in got]
+
+
+def test_built_parts_of_not_built_items_are_tests_that_exist():
+    """Where part of an item is built, the entry names the tests that build it; each is collected by
+    pytest under that exact id (a parametrised id with its parameter)."""
+    nodes = [t for e in of.load() if not e.is_miss for t in e.built]
+    assert nodes, "no NOT BUILT entry names a built part: the LVS entry's damages should"
+    assert _uncollected(nodes) == []
+    assert _uncollected(list(of.parse(PART_BUILT)[0].built)) == []
+
+
+def test_a_built_part_that_is_not_collected_fails():
+    """A parameter that no test has, a function the file lacks and a file that is gone each fail."""
+    bad = ["tests/flow/test_open_figures.py::test_signoff_verdict[0-sts0-True]",
+           "tests/flow/test_open_figures.py::test_no_such_test"]
+    assert _uncollected(bad + ["tests/flow/test_open_figures.py::test_grouped_node_ids"]) == bad
+    with pytest.raises(AssertionError, match="collecting"):
+        _uncollected(["tests/flow/test_no_such_file.py::test_x"])

@@ -428,6 +428,7 @@ def test_a_miss_row_is_a_valid_open_and_an_orphan_not_built_fails(items, entries
                                         "open": f"{miss.block}.{miss.row}"}]
     assert not open_problems(copy, entries)
     extra = open_figures.parse('- not_built: "a bench the map does not know"\n  block: dac\n'
+                               '  missing: all of it\n'
                                '  why: a made-up entry for this test, long enough to say why\n  issue: unfiled\n')
     p = orphan_problems(items, list(entries) + extra, spec)
     assert len(p) == 2 and all("a bench the map does not know" in x for x in p), p

@@ -10,8 +10,10 @@ Two kinds of entry:
               An entry whose condition names a planted fault records a fault that its check does not
               catch: the check passing under that fault is the listed miss.
   not built   an item of the specification (a row, cell, bench, command, planted fault or rule) that is
-              not built yet: not_built (the specification's words), block, why, issue. It has no
-              figure and is printed NOT BUILT.
+              not built yet, or not all of it: not_built (the specification's words), block, missing
+              (exactly what of the item is not built), why, issue; built (optional, only where part of
+              the item is built: the pytest node ids that build that part). It has no figure and is
+              printed NOT BUILT.
 
 A check made by a bench or a test matches a miss entry when block and row agree and every key of the
 entry's condition has the check's value; "fault", "view" and "rc" count as given ("none", "schematic",
@@ -24,12 +26,17 @@ name it.
   fail   it misses and no entry matches
   stale  it passes but an entry matches, or a listed uncaught fault is now caught: take the entry off
 
-    python -m olswapdac.flow.open_figures        # print the list (CI does so at the end of every run)
+    python -m olswapdac.flow.open_figures            # print the list (CI does so at the end of every run)
+    python -m olswapdac.flow.open_figures --readme   # write README's "What is not built" from the list
+
+README's "What is not built" is written from the NOT BUILT entries (readme_block) between two markers
+and is not edited by hand; tests/flow/test_open_figures.py holds it equal to the list.
 """
 from __future__ import annotations
 
 import math
 import sys
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -40,7 +47,8 @@ from olswapdac.tools.provenance import is_commit_text
 
 MISS_FIELDS = ("block", "row", "condition", "measured", "run", "limit", "why", "issue")
 MISS_OPTIONAL = ("out_of_reach",)
-NOT_BUILT_FIELDS = ("not_built", "block", "why", "issue")
+NOT_BUILT_FIELDS = ("not_built", "block", "missing", "why", "issue")
+NOT_BUILT_OPTIONAL = ("built",)
 # the commands a run may name: the project's own
 RUN_COMMANDS = ("olswapdac ", "python -m olswapdac", "python -m pytest ", "make ")
 # what a condition means when it does not say: no planted fault, the schematic, the R/C sections the
@@ -90,6 +98,8 @@ class Entry:
     limit: str = ""
     out_of_reach: str = ""
     not_built: str = ""
+    missing: str = ""
+    built: tuple = ()
 
     @property
     def is_miss(self) -> bool:
@@ -148,6 +158,21 @@ def _runs(i: int, e: dict) -> tuple:
     return tuple(out)
 
 
+def _built(i: int, e: dict) -> tuple:
+    """The node ids that build part of an item not all built: a non-empty list of
+    'tests/.../test_x.py::test_f[...]' (each must collect: tests/flow/test_open_figures.py)."""
+    if "built" not in e:
+        return ()
+    raw = e["built"]
+    if not (isinstance(raw, list) and raw and all(isinstance(t, str) and t.strip() for t in raw)):
+        raise ValueError(f"open list entry {i}: built is a non-empty list of pytest node ids")
+    for t in raw:
+        if not (t.startswith("tests/") and ".py::test" in t):
+            raise ValueError(f"open list entry {i}: built {t!r} is not a pytest node id "
+                             f"(tests/.../test_x.py::test_name)")
+    return tuple(t.strip() for t in raw)
+
+
 def _need(i: int, e: dict, fields, optional=()) -> None:
     miss = [f for f in fields if f not in e or e[f] in (None, "")]
     extra = set(e) - set(fields) - set(optional)
@@ -172,9 +197,10 @@ def parse(text: str) -> list[Entry]:
         if not isinstance(e, dict):
             raise ValueError(f"open list entry {i} is not a mapping")
         if "not_built" in e:
-            _need(i, e, NOT_BUILT_FIELDS)
+            _need(i, e, NOT_BUILT_FIELDS, NOT_BUILT_OPTIONAL)
             out.append(Entry(block=str(e["block"]), why=str(e["why"]), issue=_issue(i, e),
-                             not_built=str(e["not_built"])))
+                             not_built=str(e["not_built"]), missing=" ".join(str(e["missing"]).split()),
+                             built=_built(i, e)))
             continue
         _need(i, e, MISS_FIELDS, MISS_OPTIONAL)
         if not isinstance(e["condition"], dict) or not e["condition"]:
@@ -297,11 +323,109 @@ def render(entries: list[Entry] | None = None) -> str:
         L.append("  - " + e.line())
         if e.out_of_reach:
             L.append("      out of reach: " + " ".join(e.out_of_reach.split()))
+        if e.not_built:
+            L.append("      missing: " + e.missing)
+            if e.built:
+                L.append("      built (the rest): " + ", ".join(e.built))
         L.append("      why: " + " ".join(str(e.why).split()))
     return "\n".join(L)
 
 
-def main() -> int:
+# ---------------------------------------------------------------- README's "What is not built"
+README_BEGIN = ("<!-- written from the open list's NOT BUILT entries by `python -m olswapdac.flow.open_figures "
+                "--readme`; edit docs/open_figures.yaml, not this -->")
+README_END = "<!-- end of the open list's NOT BUILT entries -->"
+WIDTH = 110
+
+
+def _grouped(nodes) -> str:
+    """Node ids with one file and function written once: `f.py::test_x` [a, b]."""
+    groups: dict[str, list[str]] = {}
+    for t in nodes:
+        base, _, param = t.partition("[")
+        groups.setdefault(base, []).append(param[:-1] if param else "")
+    out = []
+    for base, params in groups.items():
+        ps = [x for x in params if x]
+        out.append(f"`{base}`" + (f" [{', '.join(ps)}]" if ps else "")
+                   + (" and unparametrised" if ps and "" in params else ""))
+    return "; ".join(out)
+
+
+def readme_block(entries: list[Entry] | None = None) -> str:
+    """README's list of what is not built: one item per NOT BUILT entry, the specification's words and
+    exactly what of the item is not built (its `missing`), and where part is built, the tests that build
+    it. Nothing else is said there, so the README says what the list says."""
+    es = [e for e in (load() if entries is None else entries) if not e.is_miss]
+    L = [README_BEGIN]
+    if not es:
+        L.append("Nothing: the open list holds no NOT BUILT entry.")
+    else:
+        L += textwrap.wrap(
+            f"{len(es)} item{'s' if len(es) != 1 else ''} of the specification {'are' if len(es) != 1 else 'is'} "
+            f"not built, or not all built. Each item below is a NOT BUILT entry of the open list: the "
+            f"specification's words, then what of it is not built and, where part is built, the tests that "
+            f"build that part (`python -m olswapdac.flow.open_figures` prints each with why).", WIDTH)
+        L.append("")
+        for e in es:
+            line = f"- **{' '.join(e.not_built.split())}** ({e.block}; issue {e.issue}). Not built: {e.missing}"
+            if e.built:
+                line += " Built: " + _grouped(e.built) + "."
+            L += textwrap.wrap(line, WIDTH, subsequent_indent="  ", break_on_hyphens=False)
+    L.append(README_END)
+    return "\n".join(L)
+
+
+def readme_section(text: str) -> str:
+    """The text from README_BEGIN to README_END (both included); a README without them, with either
+    twice or with the end first cannot be checked and raises ValueError."""
+    nb, ne = text.count(README_BEGIN), text.count(README_END)
+    if nb != 1 or ne != 1:
+        raise ValueError(f"README holds the not-built markers {nb} and {ne} times (once each wanted)")
+    i, j = text.index(README_BEGIN), text.index(README_END)
+    if j < i:
+        raise ValueError("README's not-built end marker comes before its begin marker")
+    return text[i:j + len(README_END)]
+
+
+def readme_problems(text: str, entries: list[Entry] | None = None) -> list[str]:
+    """How README's not-built section differs from the open list (empty when it says what the list
+    says): each line that only one of them holds."""
+    have = readme_section(text).splitlines()
+    want = readme_block(entries).splitlines()
+    if have == want:
+        return []
+    out = [f"README says, the list does not: {x}" for x in have if x not in want]
+    out += [f"the list says, README does not: {x}" for x in want if x not in have]
+    return out or ["README's not-built lines are the list's in another order"]
+
+
+def readme_path() -> Path:
+    return repo_root() / "README.md"
+
+
+def write_readme(p: Path | None = None, entries: list[Entry] | None = None) -> bool:
+    """Write README's not-built section from the list; True when it changed."""
+    p = Path(p or readme_path())
+    text = p.read_text()
+    old = readme_section(text)
+    new = readme_block(entries)
+    if old == new:
+        return False
+    p.write_text(text.replace(old, new))
+    return True
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m olswapdac.flow.open_figures",
+                                 description="Print the open list; --readme writes README's not-built "
+                                             "section from it.")
+    ap.add_argument("--readme", action="store_true", help="write README's \"What is not built\" from the list")
+    a = ap.parse_args(argv)
+    if a.readme:
+        print("README.md: " + ("written" if write_readme() else "already says what the list says"))
+        return 0
     print(render())
     return 0
 

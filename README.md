@@ -124,7 +124,8 @@ condition, the measured figure with the run that made it (command and commit), t
 specification's figure), why, and the issue it waits on; a row that no design can meet under its condition
 (the 3.15 V swing on a 3.0 V rail) is marked out of reach with its arithmetic and stays listed; a planted
 fault that its check does not catch is listed with its figure (comp_half on settling). An item of the
-specification not built yet is listed with the specification's words and printed NOT BUILT (`python -m
+specification not built yet, or not all of it, is listed with the specification's words, exactly what of it
+is not built and, where part is built, the tests that build that part; it is printed NOT BUILT (`python -m
 olswapdac.flow.open_figures` prints the list; `.ci/run` prints it at the end of every run, `olswapdac signoff` too).
 Every bench and test judges its checks against it: a listed miss is OPEN, an unlisted miss FAILS, and a listed
 figure that passes under the condition its entry records fails (STALE) until the entry is taken off. No
@@ -153,13 +154,35 @@ that makes it (tests/flow/test_docs_provenance.py).
 
 ## What is not built
 
-Phase 2 of the specification: only the MSB stage exists at transistor level (stages 2..5 and the passive
-4-bit segment are weights of the behavioural network; nothing runs on corner codes), and there is no
-glitch-and-kickback bench and no datasheet with a deglitch-free step-response figure. Nor are the INL from
-extracted weights (`olswapdac inl --weights extracted` has never run), LVS shown failing on the real layouts
-for a device size one grid step off or two ports swapped, a check that LVS black-boxes none of the project's
-own cells, or a gate on CI's 60 minutes. Each is a NOT BUILT entry of the open list with the specification's
-words, why and the issue it waits on (`python -m olswapdac.flow.open_figures` prints them).
+<!-- written from the open list's NOT BUILT entries by `python -m olswapdac.flow.open_figures --readme`; edit docs/open_figures.yaml, not this -->
+8 items of the specification are not built, or not all built. Each item below is a NOT BUILT entry of the open
+list: the specification's words, then what of it is not built and, where part is built, the tests that build
+that part (`python -m olswapdac.flow.open_figures` prints each with why).
+
+- **Phase 2 simulates all five switched stages** (dac; issue 16). Not built: all of it. No bench runs two or
+  more switched stages in cascade, stages 2..5 have no transistor-level bench, and nothing drives five stages
+  with corner codes; stage 1 (the MSB stage) alone is simulated at transistor level.
+- **the passive 4-bit segment at transistor level on corner codes** (dac; issue unfiled). Not built: all of
+  it. The segment has no cell, netlist, layout or bench; it is weights of the behavioural network only.
+- **a glitch-and-kickback bench** (dac; issue unfiled). Not built: all of it. No bench measures the glitch at
+  the DAC's output on a code change or the kickback onto the input current and the output line.
+- **a datasheet with a deglitch-free step-response figure** (dac; issue unfiled). Not built: all of it. No
+  datasheet document is generated and no bench steps the DAC's code through the divider into the amplifier.
+- **14-bit INL/DNL from extracted weights in the behavioural loop** (dac; issue 16). Not built: all of it.
+  `olswapdac inl --weights extracted` has never run and no test runs it.
+- **matches its schematic in LVS with pins and device sizes** (flow; issue unfiled). Not built: a port swap
+  for the amplifier (two ports swapped in a .SUBCKT line of its reference, shown failing LVS with DRC clean).
+  Built: `tests/blocks/stage/test_stage_layout.py::test_whole_stage_clean`;
+  `tests/blocks/amp/test_amp_layout.py::test_amp_clean`;
+  `tests/faults/test_lvs_tolerance.py::test_default_comparer_tolerance_is_far_below_one_grid_step`;
+  `tests/faults/test_layout_faults.py::test_layout_fault_fails_only_its_check` [stage/lvs_mos_w,
+  stage/lvs_rppd_w, stage/lvs_cmim_w, stage/lvs_port_swap, amp/lvs_mos_w].
+- **no black box of own cells** (flow; issue unfiled). Not built: all of it. No test reads the LVS result for
+  circuits compared as black boxes.
+- **ends within 60 minutes** (flow; issue unfiled). Not built: all of it. Nothing holds CI's wall time to 60
+  minutes.
+<!-- end of the open list's NOT BUILT entries -->
+
 `tests/cases/specification_map.yaml` maps every item of the specification to the tests that build it or to
 its entry on the list; `tests/flow/test_specification_map.py` fails on an item in neither place.
 
