@@ -389,7 +389,8 @@ def test_readme_check_fails_when_list_and_readme_drift():
     }
     for name, other in changed.items():
         assert of.readme_problems(text, other), name
-    assert of.readme_problems(text, changed["swapped"]) == ["README's not-built lines are the list's in another order"]
+    assert of.readme_problems(text, changed["swapped"]) == [
+        "README's not-built lines differ from the list's in order or in repeats"]
     added = of.readme_problems(text, changed["added"])
     assert any(x.startswith("the list says, README does not") and "a made-up part" in x for x in added), added
     dropped = of.readme_problems(text, changed["dropped"])
@@ -399,6 +400,8 @@ def test_readme_check_fails_when_list_and_readme_drift():
     assert of.readme_problems(extra, es)
     first = next(x for x in of.readme_section(text).splitlines() if x.startswith("- **"))
     assert of.readme_problems(text.replace(first + "\n", ""), es)
+    assert of.readme_problems(text.replace(first + "\n", first + "\n" + first + "\n"), es) == [
+        "README's not-built lines differ from the list's in order or in repeats"]
     # neither a miss entry nor the prose around the section is the section's business
     m = next(e for e in es if e.is_miss)
     assert of.readme_problems(text, [e for e in es if e is not m]) == []

@@ -397,7 +397,7 @@ def readme_problems(text: str, entries: list[Entry] | None = None) -> list[str]:
         return []
     out = [f"README says, the list does not: {x}" for x in have if x not in want]
     out += [f"the list says, README does not: {x}" for x in want if x not in have]
-    return out or ["README's not-built lines are the list's in another order"]
+    return out or ["README's not-built lines differ from the list's in order or in repeats"]
 
 
 def readme_path() -> Path:
