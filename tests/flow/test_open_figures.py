@@ -5,10 +5,10 @@ and the sign-off's verdicts."""
 from __future__ import annotations
 
 import re
-from dataclasses import replace
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -342,7 +342,7 @@ def test_signoff_short_form_is_cis_monte_carlo():
 
 
 # ---------------------------------------------------------------- README's "What is not built"
-README = repo_root() / "README.md"
+README = of.readme_path()
 
 
 def _nb(entries):
@@ -477,3 +477,17 @@ def test_a_built_part_that_is_not_collected_fails():
     assert _uncollected(bad + ["tests/flow/test_open_figures.py::test_grouped_node_ids"]) == bad
     with pytest.raises(AssertionError, match="collecting"):
         _uncollected(["tests/flow/test_no_such_file.py::test_x"])
+
+
+def test_held_is_holds_verdict():
+    """held(): no check is no pass; one unlisted miss among passes fails; a listed figure that passes
+    fails; listed misses beside passes hold (the post-layout verdicts of both blocks use it)."""
+    es = of.parse(ENTRY)
+    ff = dict(corner="mos_ff", vdd=3.6, temp=-40.0, mc=40, seed=7)
+    tt = dict(corner="mos_tt", vdd=3.3, temp=27.0)
+    ok, miss_tt = _chk("ripple_msb", 60e-9, **tt), _chk("ripple_msb", 61.01e-9, **tt)
+    assert of.held([], es) is False and of.held(iter(()), es) is False
+    assert of.held([ok, _chk("ripple_msb", 61.01e-9, **ff)], es) is True
+    assert of.held([ok, miss_tt, ok], es) is False and of.held([miss_tt, ok], es) is False
+    assert of.held([ok, _chk("ripple_msb", 60e-9, **ff)], es) is False
+    assert of.held((c for c in [ok]), es) is True          # a generator is read once, whole

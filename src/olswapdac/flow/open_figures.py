@@ -34,6 +34,7 @@ and is not edited by hand; tests/flow/test_open_figures.py holds it equal to the
 """
 from __future__ import annotations
 
+import argparse
 import math
 import sys
 import textwrap
@@ -166,11 +167,12 @@ def _built(i: int, e: dict) -> tuple:
     raw = e["built"]
     if not (isinstance(raw, list) and raw and all(isinstance(t, str) and t.strip() for t in raw)):
         raise ValueError(f"open list entry {i}: built is a non-empty list of pytest node ids")
-    for t in raw:
+    ids = tuple(t.strip() for t in raw)
+    for t in ids:
         if not (t.startswith("tests/") and ".py::test" in t):
             raise ValueError(f"open list entry {i}: built {t!r} is not a pytest node id "
                              f"(tests/.../test_x.py::test_name)")
-    return tuple(t.strip() for t in raw)
+    return ids
 
 
 def _need(i: int, e: dict, fields, optional=()) -> None:
@@ -281,6 +283,13 @@ def problems(checks, entries: list[Entry] | None = None) -> list[str]:
     """failing() as lines."""
     word = {"fail": "FAIL (not on the open list): ", "stale": "STALE (take it off docs/open_figures.yaml): "}
     return [word[_status(c, entries)] + c.line() for c in failing(checks, entries)]
+
+
+def held(checks, entries: list[Entry] | None = None) -> bool:
+    """hold() as a verdict: some check was made, each passes or is a listed miss, and no listed figure
+    passes (no check at all proves nothing: False)."""
+    checks = list(checks)
+    return bool(checks) and not failing(checks, entries)
 
 
 def hold(checks, entries: list[Entry] | None = None) -> None:
@@ -417,7 +426,6 @@ def write_readme(p: Path | None = None, entries: list[Entry] | None = None) -> b
 
 
 def main(argv: list[str] | None = None) -> int:
-    import argparse
     ap = argparse.ArgumentParser(prog="python -m olswapdac.flow.open_figures",
                                  description="Print the open list; --readme writes README's not-built "
                                              "section from it.")

@@ -77,8 +77,7 @@ def failures(res: dict) -> list:
 def extracted_ok(res: dict) -> bool:
     """Some extracted figure was measured, each passes or is a listed miss, and no listed one passes (a
     run without the extracted view proves nothing: it fails)."""
-    ext = [ch for (v, _), chk in res.items() if v == "extracted" for ch in chk.values()]
-    return bool(ext) and not open_figures.failing(ext)
+    return open_figures.held(ch for (v, _), chk in res.items() if v == "extracted" for ch in chk.values())
 
 
 def report(res: dict, seconds: float, info: str = "", points: dict | None = None, stamp: str | None = None) -> str:

@@ -113,8 +113,7 @@ def figures(ms: list) -> dict:
 def extracted_ok(res: dict) -> bool:
     """Some extracted figure was measured, every extracted figure passes or is a listed miss, and no listed
     figure passes (a run without the extracted view proves nothing: it fails)."""
-    ext = [c for v, _, cs in checks(res) if v == "extracted" for c in cs]
-    return bool(ext) and not open_figures.failing(ext)
+    return open_figures.held(c for v, _, cs in checks(res) if v == "extracted" for c in cs)
 
 
 def checks(res: dict) -> list:
