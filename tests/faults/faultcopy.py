@@ -153,6 +153,21 @@ class Copy:
             raise CopyRunFailed(f"{self.name}: exit code {p.returncode}, checks file says {got['exit']}")
         return Result(list(argv), p.returncode, text, got["checks"])
 
+    def refused(self, argv: list[str], says: str, jobs: int = 1) -> Result:
+        """`python -m olswapdac <argv>` from the copy, which must refuse its reading: exit 2 (bad input), no
+        checks file, no traceback and `says` in its output. Anything else raises (a pass, a verdict, a crash
+        or another refusal is not this one)."""
+        self.runs += 1
+        out = self.folder / f"checks_{self.runs}.json"
+        cmd = [sys.executable, "-m", "olswapdac", "--checks", str(out), *argv]
+        p = subprocess.run(cmd, cwd=self.folder, env=self.env(jobs), capture_output=True, text=True)
+        text = p.stdout + p.stderr
+        if p.returncode != 2 or out.is_file() or "Traceback" in text or says not in text:
+            raise CopyRunFailed(f"{self.name}: `olswapdac {' '.join(argv)}` did not refuse with '{says}' (exit "
+                                f"{p.returncode}, checks file {'written' if out.is_file() else 'absent'}):\n"
+                                f"{text[-3000:]}")
+        return Result(list(argv), p.returncode, text)
+
     def python(self, code: str) -> dict:
         """`python -c code` from the copy: the JSON of its last output line, which must name the package
         it ran ("package": a module's __file__) inside the copy; anything else raises."""

@@ -2,7 +2,8 @@
 (tests/faults/stage/*.patch; faultcopy.py), run through the ordinary command `olswapdac sim stage` from
 the copy at typical (mos_tt 3.3 V 27 C), one rotation period averaged (CI's short form):
 
-    stuck          mc 2 seed 7   the ring counter stuck: the ratio error must fail
+    stuck          mc 2 seed 7   the ring counter stuck: the ratio error must fail (the command refuses the
+                                 rows after rotation: its window shows no interchange)
     stretch_widen  nominal       phase 1 stretched 30 % with one mirror device widened: the ratio error
                                  must fail; the widened device alone (--stretch 1) passes
     filter_cap     nominal       the 2I output's second filter capacitor shrunk 16x: the ripple must fail
@@ -30,8 +31,11 @@ def _measurements(copy) -> dict:
     return {p.parent.name: json.loads(p.read_text()) for p in (copy.build / "stage").glob("*/measurement.json")}
 
 
+REFUSED = "no reading after rotation, the elements were not interchanged as the clock plans"
+
+
 def _stuck(c):
-    r = c.run(["sim", "stage", *TYP, "--mc", "2", "--seed", "7", *SHORT], jobs=2)
+    r = c.refused(["sim", "stage", *TYP, "--mc", "2", "--seed", "7", *SHORT], REFUSED, jobs=2)
     return dict(run=r, ms=_measurements(c))
 
 
@@ -63,14 +67,23 @@ def _show(name, r, rid):
 
 
 def test_stuck_fails_ratio_error(copies):
+    """The ratio error of a stage that does not rotate fails as a check that cannot be made: the command
+    refuses the rows after rotation (exit 2, no verdict), naming the ratio error and both samples, whatever
+    the open list holds; each sample's window shows phase 0 on throughout."""
     got = faultcopy.result(copies, "stage/stuck")
-    c = _show("stuck", got["run"], "ratio_error_rotated")
-    assert c["passed"] is False
-    assert got["run"].exit == 1 or c["status"] == "open", "a failing check must fail the command (or be listed)"
+    r = got["run"]
+    print(f"stuck: exit {r.exit}: {r.out.strip().splitlines()[-1][:400]}")
+    assert r.exit == 2 and not r.checks
+    assert not [ln for ln in r.out.splitlines() if ln.startswith(("PASS", "FAIL", "OPEN"))], r.out
+    refusal = r.out.strip().splitlines()[-1]
+    assert "ratio_error_rotated" in refusal and "sample 0:" in refusal and "sample 1:" in refusal, refusal
     ms = got["ms"]
     assert len(ms) == 2, list(ms)
     for m in ms.values():
         assert all(math.isnan(d) for d in m["phase_durations"]), "the ring counter's outputs show no rotation"
+        seen = m["extra"]["interchange"]
+        assert any("gates g0 high, not g1 alone" in x for x in seen), seen
+        assert any(x.startswith("gate g1: no rise within 250 ns of 10.500 us") for x in seen), seen
 
 
 def test_stretch_with_widen_fails_ratio_error_widen_alone_passes(copies):

@@ -189,16 +189,17 @@ def test_sizing_figures_against_independent_closed_forms():
 
 @pytest.mark.parametrize("rid,ok,bad", [
     ("transfer_error", [1.0e-5, -1.0e-5, 0.0], [1.01e-5, -1.01e-5]),
-    ("ripple_msb", [61e-9, 0.0], [61.01e-9]),
+    ("ripple_msb", [61e-9, 1e-15], [61.01e-9]),
 ])
 def test_stage_limits_just_past_their_edges(rid, ok, bad):
     """The transfer's |x| <= 1e-5 on both signs and the ripple's 61 nA, the specification's figure; NaN
-    and infinity are no readings (tests/flow/test_gates.py holds every row)."""
+    and infinity are no readings (tests/flow/test_gates.py holds every row), nor is a ripple of 0 A (an
+    output that did not move over a rotation period)."""
     for v in ok:
         assert spec.check("stage", rid, v).passed is True, v
     for v in bad:
         assert spec.check("stage", rid, v).passed is False, v
-    for v in (float("nan"), float("inf")):
+    for v in (float("nan"), float("inf")) + ((0.0, -1e-15) if rid == "ripple_msb" else ()):
         with pytest.raises(spec.InvalidFigure, match=f"stage.{rid}"):
             spec.check("stage", rid, v)
 

@@ -210,6 +210,7 @@ def _sample(k: int, err: float, transfer: float = 1e-6) -> StageMeasurement:
     m.ratio_error = {o: err for o in OUTPUTS}
     m.ripple_pp = {o: 50e-9 for o in OUTPUTS}
     m.transfer_error = transfer
+    m.extra["interchange"] = []       # its window showed the planned interchange
     return m
 
 
@@ -218,11 +219,11 @@ def test_a_nan_sample_of_the_stage_bench_is_refused_wherever_it_sits(where):
     """max() kept or dropped a NaN by its place in the list; now any NaN sample raises, naming the row."""
     ms = [_sample(0, 1e-6), _sample(1, 2e-6)]
     ms[where].ratio_error["o1a"] = float("nan")
-    with pytest.raises(spec.InvalidFigure, match="stage.ratio_error_rotated"):
+    with pytest.raises(spec.InvalidFigure, match=r"stage\.ratio_error_rotated .*NaN"):
         stage_bench.checks(ms)
     ms = [_sample(0, 1e-6), _sample(1, 2e-6)]
     ms[where].transfer_error = float("nan")
-    with pytest.raises(spec.InvalidFigure, match="stage.transfer_error"):
+    with pytest.raises(spec.InvalidFigure, match=r"stage\.transfer_error .*NaN"):
         stage_bench.checks(ms)
 
 

@@ -27,7 +27,8 @@ def closed_form_sample(sample, x, eps, resolution=1e-8):
         element_currents=np.repeat((I * (1 + d))[:, None], 4, 1).tolist(),
         filter={"order": 1, "tau": tau},
         ratio_error={"o2": (slot[0] + slot[1]) / 2, "o1a": slot[2], "o1b": slot[3]},
-        ripple_pp={"o1a": float(pp)}, resolution=resolution)
+        ripple_pp={"o1a": float(pp)}, resolution=resolution,
+        extra={"interchange": []})      # as the bench records a window that shows the planned rotation
 
 
 SAMPLES = [closed_form_sample(0, 0.01, [0.02, -0.01, 0.0, -0.01]),
@@ -68,6 +69,23 @@ def test_a_wrong_transistor_answer_fails(monkeypatch):
     bad.ratio_error = {k: 1.3 * v for k, v in bad.ratio_error.items()}
     _fake(monkeypatch, [bad])
     assert agree.main(_args()) == 1
+
+
+@pytest.mark.parametrize("where", ["nominal", "stretched"])
+def test_a_set_without_interchange_is_refused(monkeypatch, where):
+    """A sample (nominal, or of a stretched set) whose window does not show the planned rotation: the
+    agreement of figures after rotation is refused (stage bench.refuse_unrotated), naming the set."""
+    bad = closed_form_sample(1, -0.02, [-0.005, 0.01, 0.005, -0.01])
+    bad.extra["interchange"] = ["phase 1 (10.500..11.500 us): at its centre gates g0 high, not g1 alone"]
+
+    def run_samples(corner, vdd, temp, mc, seed, stretch=None, **kw):
+        if stretch is None:
+            return [SAMPLES[0], bad] if where == "nominal" else SAMPLES
+        return [bad] if where == "stretched" and stretch == agree.STRETCHES[-1] else []
+    monkeypatch.setattr(agree.bench, "run_samples", run_samples)
+    label = "nominal" if where == "nominal" else f"stretch {agree.STRETCHES[-1]:g}"
+    with pytest.raises(ValueError, match=f"schematic {label}: no reading after rotation.*sample 1: phase 1"):
+        agree.main(_args())
 
 
 def test_sets_asked_of_the_bench(monkeypatch):

@@ -156,7 +156,7 @@ def test_report_passes_when_every_comparison_is_within(monkeypatch, capsys):
 
 def test_nothing_resolved_fails_the_command(monkeypatch, capsys):
     """Every comparison below its floor: the command fails and says why (never a pass on nothing)."""
-    m = _m(resolution=1.0, extra={"ripple_resolution": 1.0})
+    m = _m(resolution=1.0, extra={"ripple_resolution": 1.0, "interchange": []})
     ratio, ripple = _model(m)
     m.ratio_error, m.ripple_pp = ratio, ripple
     monkeypatch.setattr(agree.bench, "run_samples",

@@ -209,6 +209,8 @@ def run(args, stretches: tuple[float, ...] = STRETCHES) -> tuple[dict, str]:
     mc_st = args.mc if getattr(args, "stretched_mc", None) is None else args.stretched_mc
     for label, akw in asym:
         sets[label] = bench.run_samples(args.corner, args.vdd, args.temp, mc_st, args.seed, **akw, **kw)
+    for label, ms in sets.items():     # both views' figures are after rotation: only from windows that show it
+        bench.refuse_unrotated(ms, f"{args.corner} {args.vdd:g} V {args.temp:g} C {args.view} {label}")
     n = sum(len(v) for v in sets.values())
     cond = (f"{args.view}, {args.corner} {args.vdd:g} V {args.temp:g} C, {n} sample(s) "
             f"({', '.join(f'{k} {len(v)}' for k, v in sets.items())}), seed {args.seed}")

@@ -56,7 +56,7 @@ def _m(sample, err, rip, tf, rotation=True, temp=TEMP, one_hot=True):
     m.transition_durations = [-1e-9] * 4
     m.element_currents = [[125e-6] * 4] * 4
     m.resolution = 1e-9
-    m.extra.update(wall_s=1.0, one_hot=one_hot)
+    m.extra.update(wall_s=1.0, one_hot=one_hot, interchange=[] if rotation else None)
     return m
 
 
@@ -162,6 +162,10 @@ def _waves(pl, overlap_at=None, stopped=False, delta=4e-5):
         if p == extra:          # the next phase's gate high too, around overlap_at only
             on |= np.abs(t - overlap_at) < 0.25 * bench.T_CLK
         d[f"g{p}"] = np.where(on, VDD, 0.0)
+    for k in range(4):          # each element's current through the switch its phase's gate turns on
+        d[f"el{k}"] = np.full_like(t, I_EL)
+        for p in range(4):
+            d[f"sw{k}{p}"] = np.where(d[f"g{p}"] > VDD / 2, I_EL, 0.0)
     return d
 
 
@@ -185,6 +189,7 @@ def test_analyse_reads_averages_convergence_and_drain_range(no_events):
     assert max(diffs) > 2 * min(diffs)
     assert m.resolution == pytest.approx(max(diffs), rel=2e-3)
     assert m.extra["one_hot"] is True
+    assert m.extra["interchange"] == []       # the planned rotation, seen in the window
     assert m.extra["v_d0_min"] == pytest.approx(1.19, abs=1e-5)
     assert m.extra["v_d0_max"] == pytest.approx(1.21, abs=1e-5)
     assert m.ripple_pp["o2"] == 0.0 and m.ripple_pp["o1b"] == 0.0
@@ -196,6 +201,12 @@ def test_one_hot_needs_exactly_one_phase_in_every_clock_period(no_events):
     mid = next(e + 0.5 * bench.T_CLK for e in pl.edges if e + 0.5 * bench.T_CLK > pl.t_avg0 + 2e-6)
     assert bench.analyse(_waves(pl, overlap_at=mid), pl, VDD, new()).extra["one_hot"] is False
     assert bench.analyse(_waves(pl, stopped=True), pl, VDD, new()).extra["one_hot"] is False
+    # the interchange is looked at too (tests/blocks/stage/test_interchange.py): two gates high at a phase's
+    # centre, no gate high at all; and not at all without rotation
+    assert any("gates g" in x for x in bench.analyse(_waves(pl, overlap_at=mid), pl, VDD, new()).extra["interchange"])
+    assert any("no gate high" in x for x in bench.analyse(_waves(pl, stopped=True), pl, VDD, new()).extra["interchange"])
+    off = StageMeasurement(CORNER, VDD, TEMP, 7, 0, False)
+    assert bench.analyse(_waves(pl, stopped=True), pl, VDD, off).extra["interchange"] is None
     # a window holding no clock period shows no phase at all: not one-hot
     assert bench.analyse(_waves(pl), replace(pl, edges=[]), VDD, new()).extra["one_hot"] is False
 

@@ -351,9 +351,115 @@ def build_view_deck(corner, vdd, temp, seed, rotation, periods, reltol=RELTOL, d
     return deck, names, pl, info
 
 
+# What the window must show before the rows after rotation are read from it (interchange, refuse_unrotated):
+PHASE_SLACK = 0.25      # of a planned phase: how far its gate's rise and fall may lie from the clock edges that
+                        # plan them (the gates follow the edges by 3.5..4.2 ns at the three datasheet conditions,
+                        # and a phase lasts its planned length within 1 ns; a timing asymmetry of the circuit up
+                        # to a quarter phase is a figure the rows measure, beyond it the counter is not following
+                        # the clock)
+SWITCH_SHARE = 0.9      # of an element's current that the active phase's switch carries mid-phase (1.0000 seen)
+ELEMENT_SHARE = 0.5     # of sizing.I_EL that each element carries mid-phase (125 uA seen at the three conditions)
+ROTATED_ROWS = ("ratio_error_rotated", "ripple_msb", "transfer_error")
+
+
+def planned_phases(pl: Plan) -> list[tuple[int, float, float]]:
+    """(phase, start, end) of every phase the clock plans after reset: phase 0 from the first edge after
+    reset (t_first), then phase j % 4 from each following edge to the next."""
+    e = pl.edges[N_RESET_CLK:]
+    return [(j % 4, e[j], e[j + 1]) for j in range(len(e) - 1)]
+
+
+def interchange(d: dict, pl: Plan, vdd: float) -> list[str]:
+    """What of the rotation the clock plans the averaging window [t_avg0, t_avg1) does not show; empty when it
+    shows all of it. For every planned phase whose centre lies in the window: at its centre its own gate
+    alone is high, and each element carries its current (at least ELEMENT_SHARE of I_EL, in its sense)
+    through that phase's switch (at least SWITCH_SHARE of it): the elements are interchanged among the
+    slots as planned. Each gate rises and falls once within PHASE_SLACK of every clock edge that plans one of
+    its edges from the first of these phases' start to the last one's end, and nowhere else from there to
+    the window's end: the window holds whole rotation periods of this circuit. A column the check needs that
+    the waveform lacks is named as not seen."""
+    need = ["x"] + [f"g{p}" for p in range(4)] + [f"el{k}" for k in range(N_EL)] + \
+        [f"sw{k}{p}" for k in range(N_EL) for p in range(4)]
+    lack = [n for n in need if n not in d]
+    if lack:
+        return [f"the waveform has no {', '.join(lack)}: the interchange cannot be seen"]
+    t, a, b, level = d["x"], pl.t_avg0, pl.t_avg1, vdd / 2
+    at = lambda name, tm: float(np.interp(tm, t, d[name]))      # noqa: E731
+    us = lambda x: f"{x * 1e6:.3f}"                             # noqa: E731
+    planned = planned_phases(pl)
+    # by centre, as model.waves.phases takes the gates' phases: a planned centre on t_avg0 belongs to the window
+    # and one on t_avg1 does not (the window's ends lie on planned centres; the gates follow the edges with a delay)
+    plan_in = [(p, s, e) for p, s, e in planned if a - 1e-12 <= 0.5 * (s + e) < b - 1e-12]
+    if not plan_in:
+        return [f"the window {us(a)}..{us(b)} us holds no planned phase"]
+    if t[0] > a or t[-1] < b:
+        return [f"the waveform spans {us(t[0])}..{us(t[-1])} us, not the window {us(a)}..{us(b)} us"]
+    out = []
+    for p, s, e in plan_in:
+        c = 0.5 * (s + e)
+        where = f"phase {p} ({us(s)}..{us(e)} us)"
+        high = [q for q in range(4) if at(f"g{q}", c) > level]
+        if high != [p]:
+            out.append(f"{where}: at its centre {'gates ' + ', '.join(f'g{q}' for q in high) if high else 'no gate'}"
+                       f" high, not g{p} alone")
+            continue          # its switches follow their gates: the gates are the finding
+        for k in range(N_EL):
+            el, sw = at(f"el{k}", c), at(f"sw{k}{p}", c)
+            if not el >= ELEMENT_SHARE * sizing.I_EL:
+                out.append(f"{where}: element {k} carries {el * 1e6:.3g} uA at its centre, not its "
+                           f"{sizing.I_EL * 1e6:.0f} uA")
+            elif not sw / el >= SWITCH_SHARE:
+                out.append(f"{where}: element {k}'s phase-{p} switch carries {sw / el:.0%} of its current at "
+                           f"its centre")
+    # the gates' edges: every planned edge from the first of these phases' start to the last one's end is
+    # matched by one crossing of its kind within the slack of its phase; a crossing near no planned edge,
+    # from the first edge's slack on to the window's end (or the last edge's slack, if later), is one the
+    # plan does not have
+    lo, hi = plan_in[0][1], plan_in[-1][2]
+    span = (lo - PHASE_SLACK * (plan_in[0][2] - lo), max(b, hi + PHASE_SLACK * (hi - plan_in[-1][1])))
+    for q in range(4):
+        seen = {kind: waves.crossings(t, d[f"g{q}"], level, kind == "rise") for kind in ("rise", "fall")}
+        used = {kind: set() for kind in seen}
+        for s, e in [(s, e) for g, s, e in planned if g == q]:
+            for kind, x in (("rise", s), ("fall", e)):
+                slack = PHASE_SLACK * (e - s)
+                near = np.nonzero(np.abs(seen[kind] - x) <= slack)[0]
+                used[kind].update(int(i) for i in near)
+                if lo - 1e-12 <= x <= hi + 1e-12 and len(near) != 1:
+                    out.append(f"gate g{q}: {len(near) if len(near) else 'no'} {kind}{'s' if len(near) > 1 else ''}"
+                               f" within {slack * 1e9:.0f} ns of {us(x)} us (phase {q} planned {us(s)}..{us(e)} us)")
+        for kind, xs in seen.items():
+            extra = [x for i, x in enumerate(xs) if i not in used[kind] and span[0] <= x <= span[1]]
+            if extra:
+                out.append(f"gate g{q}: {kind} at {', '.join(us(x) for x in extra)} us, which no planned phase has")
+    return out
+
+
+def refuse_unrotated(ms: list[StageMeasurement], cond: str = "") -> None:
+    """Refuse (spec.InvalidFigure, naming the rows after rotation) a set of rotated samples any of whose
+    windows does not show the planned interchange (interchange); a measurement that holds no such record
+    was never looked at and is refused as well. Samples without rotation are not asked."""
+    bad = []
+    for m in ms:
+        if not m.rotation:
+            continue
+        seen = m.extra.get("interchange")
+        if not isinstance(seen, list):
+            bad.append(f"sample {m.sample}: its window was not looked at for the interchange")
+        elif seen:
+            bad.append(f"sample {m.sample}: " + "; ".join(seen[:3])
+                       + (f"; and {len(seen) - 3} more" if len(seen) > 3 else ""))
+    if bad:
+        raise spec.InvalidFigure(
+            f"stage {', '.join(ROTATED_ROWS)}{' at ' + cond if cond else ''}: no reading after rotation, the "
+            f"elements were not interchanged as the clock plans in the averaging window ({' | '.join(bad)})")
+
+
 def analyse(d: dict, pl: Plan, vdd: float, m: StageMeasurement) -> StageMeasurement:
     t = d["x"]
     a, b = pl.t_avg0, pl.t_avg1
+    # the interchange the rows after rotation are defined on, as this window shows it (refuse_unrotated)
+    m.extra["interchange"] = interchange(d, pl, vdd) if m.rotation else None
     win = b - a
     iout = {o: -d[f"i_{o}"] for o in OUTPUTS}          # the stage sinks: current into its output pins
     avg = {o: waves.integ(t, iout[o], a, b) / win for o in OUTPUTS}
@@ -617,10 +723,14 @@ def cond_of(ms: list[StageMeasurement]) -> dict:
 
 def checks(ms: list[StageMeasurement], cond: str = "") -> list:
     """The datasheet rows this bench measures, each the worst over the samples: ratio error (rotated, or
-    static reported), ripple and current transfer (rotated; static reported)."""
+    static reported), ripple and current transfer (rotated; static reported). Rotated samples whose windows
+    do not show the planned interchange are refused, not judged (refuse_unrotated)."""
     rot = ms[0].rotation
     cd = cond_of(ms)
     cond = cond or open_figures.cond_text(cd)
+    if any(m.rotation != rot for m in ms):
+        raise ValueError(f"stage samples at {cond}: rotation on and off in one set")
+    refuse_unrotated(ms, cond)     # the rows after rotation only from windows that show it
     er = _largest(worst(m, "ratio_error") for m in ms)
     rp = _largest(worst(m, "ripple_pp") for m in ms)
     te = worst_signed(ms, "transfer_error")

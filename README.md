@@ -94,6 +94,19 @@ outside its band (a window wholly inside the band read as settled at once was th
 60 % of each data file) on the settling bench, and the same stand-in under every other amplifier bench and
 under the stage's transient.
 
+The stage's rows after rotation (ratio error, ripple, current transfer) are read only from a window that
+shows the rotation the clock plans (blocks/stage/bench.py `interchange`). At the centre of every planned
+phase in the window its own gate alone is high and each element carries its current (at least half of its
+125 uA) through that phase's switch (at least 90 % of it). Each gate rises and falls once within a quarter
+phase of every clock edge that plans one of its edges, and nowhere else up to the window's end. A sample
+that does not show this, or whose window was never looked at, makes `sim stage` and `agree stage` refuse
+those rows with exit 2 and no verdict, whatever the sample count and the open list (before, a stage whose
+counter had stopped passed "ratio error after rotation" and the ripple at nominal). A ripple of exactly 0 A
+is no reading either. `tests/blocks/stage/test_case_c3.py` runs case c-3 (`tests/fixtures/c-3/`: the
+switch-gate drivers tied so that phase 0 stays on, and a stand-in ngspice that holds every value from the
+middle line of the data file on); `tests/blocks/stage/test_interchange.py` puts each term just past its edge
+on one phase among correct ones; the stuck ring counter (tests/faults/stage/stuck.patch) is refused this way.
+
 A tool run counts only if its whole log says it ran. An ngspice run fails on a non-zero exit (a clean log
 does not excuse it), on a line that says an analysis failed ("Timestep too small", "simulation(s) aborted",
 a line starting Error or Fatal: ngspice 45 exits 0 after a failed analysis in a .control block), on the
@@ -115,7 +128,8 @@ tools/, model/ and the block benches (a limit moved past its edge, min for max, 
 code ignored), one at a time on a copy: each such change they were written for fails one of them.
 
 Exit codes: a failed spec check 1; bad input (a waveform file that does not hold its analysis among it, a
-value ngspice did not print once as a number) 2; a missing tool or kit, or a tool run that failed or hung 3.
+value ngspice did not print once as a number, a rotated stage run whose window shows no planned
+interchange) 2; a missing tool or kit, or a tool run that failed or hung 3.
 
 ## What is not met: the open list
 
