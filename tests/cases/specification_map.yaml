@@ -187,6 +187,9 @@
     - tests/blocks/stage/test_stage_bench.py::test_spec_checks_skewed_corners_and_ripple_cross_pairs
     - tests/blocks/stage/test_stage_bench.py::test_full_monte_carlo
     - tests/blocks/stage/test_stage_bench.py::test_ratio_error_converges_with_reltol
+    - tests/blocks/stage/test_interchange.py::test_one_sample_of_three_without_interchange_refuses_the_rows
+    - tests/blocks/stage/test_case_c3.py::test_case_c3_a_stage_that_does_not_rotate_passes_no_row_after_rotation
+  note: read only from a window that shows the planned interchange; otherwise refused (exit 2)
 - item: "Without rotation the error is only reported"
   kind: table row
   built:
@@ -198,6 +201,7 @@
     - tests/blocks/stage/test_stage_bench.py::test_spec_checks_typical_and_extremes
     - tests/blocks/stage/test_stage_bench.py::test_spec_checks_skewed_corners_and_ripple_cross_pairs
     - tests/flow/test_foundation.py::test_stage_limits_just_past_their_edges
+    - tests/blocks/stage/test_case_c3.py::test_case_c3_a_stage_that_does_not_rotate_passes_no_row_after_rotation
   misses: [stage.ripple_msb]
 - item: "14-bit INL: ≤ ±1 LSB with rotation on"
   kind: table row

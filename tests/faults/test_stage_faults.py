@@ -8,8 +8,8 @@ the copy at typical (mos_tt 3.3 V 27 C), one rotation period averaged (CI's shor
                                  must fail; the widened device alone (--stretch 1) passes
     filter_cap     nominal       the 2I output's second filter capacitor shrunk 16x: the ripple must fail
 
-A fault fails its check by the check's plain verdict, whatever the open list holds (an open-list entry
-never excuses a planted fault). The unpatched stage passes the same rows at the same condition
+A fault fails its check by the check's plain verdict, or by the command's refusal to read it (exit 2, no
+verdict), whatever the open list holds (an open-list entry never excuses a planted fault). The unpatched stage passes the same rows at the same condition
 (tests/blocks/stage/test_stage_bench.py::test_nominal_passes_ratio_error_and_ripple and the mc 8 set).
 """
 import json
